@@ -1,0 +1,35 @@
+# nagskew build and test
+
+BUILD ?= build
+CONFIG := signoff/nagskew.toml
+CORNER ?= tt_025C_1v80
+
+.PHONY: all test test-measure loop calib signoff plots clean
+
+all: logic
+
+include mk/logic.mk
+
+# Tcl measurement procs, then the logic testbenches
+test: test-measure test-logic
+
+test-measure:
+	tclsh tests/run.tcl
+
+# Transistor loop at one corner, through signoff's own header and netlist
+loop: logic
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Transistor calibration at typical with 1 and 4 segments, recorded
+calib:
+	tclsh scripts/calib.tcl --corner $(CORNER) --segments "1 4" --record runs/calib_tt.txt
+
+signoff: all
+	signoff run $(CONFIG)
+
+# Lock transient plot from the last recorded loop run
+plots:
+	python3 scripts/plot_lock.py runs/loop_tt_wave.txt doc/lock_transient.png
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,49 @@
+* Lattice delay unit
+
+.subckt ldu fin fout ra_in ra_out rb_in rb_out sel_a sel_b tap vdd vss
+
+* forward
+* F keeps its tied input as a full NAND2 so that fout carries the same drain load
+* as the return nodes.
+xnfa fout fin f_m vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.189 ad=0.3654 ps=0.3 pd=3.1 $ 3x: two in series, sets t_tap
+xnfb f_m vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.189 ps=3.1 pd=0.3 $ 3x: two in series, sets t_tap
+xpfa fout fin vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ 3x: sets t_tap
+xpfb fout vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ 3x: sets t_tap
+
+* turns
+xntaa ta fin ta_m vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.189 ad=0.3654 ps=0.3 pd=3.1 $ 3x: two in series, sets t_tap
+xntab ta_m sel_a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.189 ps=3.1 pd=0.3 $ 3x: two in series, sets t_tap
+xptaa ta fin vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ 3x: sets t_tap
+xptab ta sel_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ 3x: sets t_tap
+xntba tb fin tb_m vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.189 ad=0.3654 ps=0.3 pd=3.1 $ 3x: two in series, sets t_tap
+xntbb tb_m sel_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.189 ps=3.1 pd=0.3 $ 3x: two in series, sets t_tap
+xptba tb fin vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ 3x: sets t_tap
+xptbb tb sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ 3x: sets t_tap
+
+* returns
+xnraa ra_out ra_in ra_m vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.189 ad=0.3654 ps=0.3 pd=3.1 $ 3x: two in series, sets t_tap
+xnrab ra_m ta vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.189 ps=3.1 pd=0.3 $ 3x: two in series, sets t_tap
+xpraa ra_out ra_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ 3x: sets t_tap
+xprab ra_out ta vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ 3x: sets t_tap
+xnrba rb_out rb_in rb_m vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.189 ad=0.3654 ps=0.3 pd=3.1 $ 3x: two in series, sets t_tap
+xnrbb rb_m tb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.189 ps=3.1 pd=0.3 $ 3x: two in series, sets t_tap
+xprba rb_out rb_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ 3x: sets t_tap
+xprbb rb_out tb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ 3x: sets t_tap
+
+* tap
+xntap tap fout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum: light load on fout
+xptap tap fout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum: light load on fout
+
+* Load each return node with a dummy inverter, so that it matches fout, which
+* also drives two turn inputs and the tap inverter. Sized at tt, holds at ss and ff.
+xnrad ra_dummy ra_out vss vss sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 as=0.5481 ad=0.5481 ps=4.36 pd=4.36 $ tuned: return stage delay equals forward
+xprad ra_dummy ra_out vdd vdd sky130_fd_pr__pfet_01v8 w=2.42 l=0.15 as=0.7018 ad=0.7018 ps=5.42 pd=5.42 $ tuned: return stage delay equals forward
+xnrbd rb_dummy rb_out vss vss sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 as=0.5481 ad=0.5481 ps=4.36 pd=4.36 $ tuned: return stage delay equals forward
+xprbd rb_dummy rb_out vdd vdd sky130_fd_pr__pfet_01v8 w=2.42 l=0.15 as=0.7018 ad=0.7018 ps=5.42 pd=5.42 $ tuned: return stage delay equals forward
+
+* wiring to the next unit
+cw_fout fout vss 0.5f $ wire to the next unit
+cw_ra ra_out vss 0.5f $ wire to the next unit
+cw_rb rb_out vss 0.5f $ wire to the next unit
+
+.ends ldu

@@ -1,0 +1,137 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and who worked
+concrete failing cases through it by reading and arithmetic. A second reading of the plan added cases
+S1 to S4. Every finding below was fixed in the plan or in the design, and none eased a limit. The last
+column says which test or run covers the finding today, or that none does yet and what will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Slow corner at 800 MHz, a carry from (c, 0) to (c-1, 7): fine and coarse latches catch the
+       update on different edges, one edge moves by a whole coarse step and a phase falls to 36%.
+     - blocks min_phase
+     - Two return chains with their own turn points and a 0 to 8 weight interpolator. A turn moves
+       only while its branch has zero weight, so every step is t_c/8. Coarse corrections after the
+       preset go as fine steps.
+     - Logic: the codemap testbench checks that every code step moves one driver or one idle turn.
+       Not covered yet on transistors: the line bench with carries swept over the period.
+   * - R2
+     - clk8 sampled by a slow watchdog ring reads the same level every time and freezes a running loop.
+     - blocks freeze_false_flags
+     - Gray count of clk8 synchronised into a 100 to 300 MHz ring domain, threshold 12 ring cycles.
+     - Not covered yet: the watchdog logic and bench come with the sequencer. The ring's frequency
+       range is measured by its own bench.
+   * - R3
+     - Four segments, 600 ps: a short pulse shrinks through eight RC hops and vanishes, and a longer
+       die-2 turn overruns the capture at the fast corner.
+     - blocks the alignment rows
+     - Pulse width of three segment time constants at the slow corner, matched die-2 forward and
+       return twins, and a pre-delay of P lattice units in front of the capture.
+     - Calibration run at typical with 1 and 4 segments (pulse width at every repeater in both
+       directions, dir against the returned edge), recorded in the runs folder.
+   * - R4
+     - NAND2 ratio of 2.9 between slow and fast corners: 0.75 tap of quantization reaches 70 ps and the
+       error sum 153 ps.
+     - blocks static_phase_error
+     - The mirror is held through a copy of the interpolator in quarter-tap steps.
+     - The loop bench holds the mirror at 2N + offset quarter taps. Not covered yet: the mirror bench
+       at the slow and fast corners with 8 samples.
+   * - R5
+     - A half-unit NAND inverts, so the loop locks to the wrong edge and die 2 sits half a period away.
+     - blocks static_phase_error
+     - No half-unit NAND. Fine resolution comes from the interpolator, which does not invert.
+     - Loop bench (die 2 against die 1 at the end of the transistor loop). Not covered yet: the mirror
+       bench stepping the channel in 50 ps steps.
+   * - R6
+     - Forward nodes also drive a capture flop, so forward NANDs are slower than return NANDs and the
+       held mirror is 0.915 of the one-way delay.
+     - blocks static_phase_error
+     - Equal loads on every forward and return node, cdl and mirror from the same unit.
+     - Not covered yet: the mirror bench at 1 to 4 segments with the slope against channel delay.
+   * - R7
+     - At the slow corner the largest fine step is 1.6 times the ideal.
+     - budget
+     - The budget takes the largest measured step, and the model takes the measured steps.
+     - Interpolator step bench. Not covered yet: every corner in the line bench.
+   * - R8
+     - A round trip of 66 taps at the fast corner leaves a band of ones, so overrun decodes as N = 63
+       with no flag.
+     - misses the calibration-fail requirement
+     - Decode the band's leading edge and raise cal_fail at tap 62 or above, with no band, or with a
+       broken band.
+     - Logic: the capdec testbench (band, overrun at 62 and 63, no band, broken band, band wider
+       than the window). Not covered yet: the mirror bench near the top at the fast corner.
+   * - R9
+     - Die 1 reset alone after a calibration, or die 2 released late, leaves turn2 disarmed so every
+       later calibration fails, and a die-2 reset while locked can echo a clock edge.
+     - blocks lock after a die-1 reset
+     - turn2 arms after its reset or on a preamble, only after t_quiet with no edges, for one pulse.
+       Die 1 holds the channel low in reset and while ref_lost.
+     - Not covered yet: the calibration bench cases come with the sequencer.
+   * - R10
+     - Supply split between the dies: the die-2 turn slows 15% and the round trip passes the capture.
+     - blocks align_missed_points
+     - Matched die-2 forward and return twins that cancel in N/2, with margin at both splits.
+     - Not covered yet: the mirror bench with vdd2 at 1.71 and 1.89 V (a locked row).
+   * - R11
+     - A preset on code 2 with the true lock at 1.5 steps to code 1 and declares loss of lock.
+     - blocks align_missed_points
+     - Preset into 2 + e to 61 - e with e = 4, and move by a period at the ends.
+     - Not covered yet: the preset and the period move come with the sequencer and the model.
+   * - R12
+     - An override write of several units leaves latches past the turn unclocked with power-up
+       states, and a release moves an edge by 400 ps.
+     - blocks min_phase
+     - The forward chain runs the whole length and every select latch is reset. Override walks one
+       fine step at a time.
+     - Line design (every unit's latch is clocked by its own forward tap). Not covered yet: the line
+       bench with override writes and latches preset wrong by .ic.
+   * - R13
+     - Three coarse codes corrected by fine steps take 72 controller cycles, not 12.
+     - budget slip
+     - Budget corrected to about 120 to 160 of 250 controller cycles.
+     - Not covered yet: the model's lock time at every corner.
+   * - R14
+     - The transistor loop is estimated at 11 to 100 minutes a corner.
+     - may break CI's time
+     - Time a 20-cycle slice at each corner first and use the two-run form past 30 minutes.
+     - Loop run times recorded in the runs folder.
+   * - S1
+     - The detector compares refbuf's output with fb, so die 2 aligns with refbuf's output and lags
+       the pin by the whole refbuf delay (about 100 ps at the slow corner), and a residual taken at
+       the detector hides it.
+     - blocks static_phase_error
+     - A second refbuf (fbbuf) sits between the mirror and the detector, and the loop bench measures
+       die 2 against the reference pin.
+     - Loop bench.
+   * - S2
+     - A reference missing before calibration ends lets the loop lock on an uncalibrated mirror, with
+       lock set and cal_fail clear.
+     - blocks static_phase_error
+     - Resume at the fine search only when calibration and preset have completed since reset;
+       otherwise recalibrate, preamble first.
+     - Not covered yet: the sequencer and its logic-bench cases come with the next logic.
+   * - S3
+     - The period move lets the idle branch jump several coarse steps, so at weight 4/8 the mixing
+       node splits two edges 224 ps apart and a phase falls to 32%.
+     - blocks min_phase
+     - Make the period move by ordinary fine steps and carries, the branches never more than one
+       coarse step apart, and include the whole move in the line bench.
+     - The first loop's controller moves only by fine steps (its testbench checks it). Not covered
+       yet: the period move itself comes with the sequencer.
+   * - S4
+     - A stopped TSPC divider leaks at 125 C, clk8 toggles during an outage and clears ref_lost.
+     - blocks the freeze for a long outage
+     - Keepers on the divider's dynamic nodes. Clear ref_lost only after several counter changes at
+       the normal rate.
+     - Divider bench with the clock stopped high and low at the slow corner. Not covered yet: the
+       watchdog bench with a long stop.

@@ -1,0 +1,79 @@
+# Logic builds and testbenches
+
+BUILD ?= build
+IVERILOG ?= iverilog
+VVP ?= vvp
+LOGIC_FLAGS := -g2012 -Wall -Wno-timescale
+
+LOGIC_TESTBENCHES := codemap_tb capdec_tb bbctl_tb reset_tb
+LOGIC_CLI_CASES := tests/cases/logic_cli.txt
+
+.PHONY: logic test-logic
+
+logic: $(BUILD)/bbctl_cosim.vvp $(BUILD)/capdec_cli.vvp $(BUILD)/codemap_cli.vvp
+
+$(BUILD)/bbctl_cosim.vvp: rtl/codemap.sv rtl/bbctl.sv tb/bbctl_cosim.sv
+	@mkdir -p $(BUILD)
+	$(IVERILOG) $(LOGIC_FLAGS) -s bbctl_cosim -o $@ $^
+
+$(BUILD)/capdec_cli.vvp: rtl/capdec.sv tb/capdec_cli.sv
+	@mkdir -p $(BUILD)
+	$(IVERILOG) $(LOGIC_FLAGS) -s capdec_cli -o $@ $^
+
+$(BUILD)/codemap_cli.vvp: rtl/codemap.sv tb/codemap_cli.sv
+	@mkdir -p $(BUILD)
+	$(IVERILOG) $(LOGIC_FLAGS) -s codemap_cli -o $@ $^
+
+$(BUILD)/codemap_tb.vvp: rtl/codemap.sv tb/codemap_tb.sv
+	@mkdir -p $(BUILD)
+	$(IVERILOG) $(LOGIC_FLAGS) -s codemap_tb -o $@ $^
+
+$(BUILD)/capdec_tb.vvp: rtl/capdec.sv tb/capdec_tb.sv
+	@mkdir -p $(BUILD)
+	$(IVERILOG) $(LOGIC_FLAGS) -s capdec_tb -o $@ $^
+
+$(BUILD)/bbctl_tb.vvp: rtl/codemap.sv rtl/bbctl.sv tb/bbctl_tb.sv
+	@mkdir -p $(BUILD)
+	$(IVERILOG) $(LOGIC_FLAGS) -s bbctl_tb -o $@ $^
+
+$(BUILD)/reset_tb.vvp: rtl/codemap.sv rtl/bbctl.sv tb/bbctl_cosim.sv tb/reset_tb.sv
+	@mkdir -p $(BUILD)
+	$(IVERILOG) $(LOGIC_FLAGS) -s reset_tb -o $@ $^
+
+# Run every testbench, then the command-line cases
+# A testbench fails by $fatal (non-zero exit) and must also end on "0 failed".
+# An error case must exit non-zero with a first stderr line starting "error:".
+test-logic: logic $(LOGIC_TESTBENCHES:%=$(BUILD)/%.vvp)
+	@failures=0; \
+	for bench in $(LOGIC_TESTBENCHES); do \
+	  echo "test-logic: $$bench"; \
+	  $(VVP) -n $(BUILD)/$$bench.vvp +preset=300 > $(BUILD)/$$bench.log 2>&1; status=$$?; \
+	  cat $(BUILD)/$$bench.log; \
+	  if [ $$status -ne 0 ] || ! tail -n 1 $(BUILD)/$$bench.log | grep -q '^[0-9]* passed, 0 failed$$'; then \
+	    echo "test-logic: $$bench FAILED"; failures=$$((failures + 1)); \
+	  fi; \
+	done; \
+	cases=0; \
+	while IFS='|' read -r tool arguments expected; do \
+	  case "$$tool" in ''|'#'*) continue ;; esac; \
+	  cases=$$((cases + 1)); \
+	  output=$$($(VVP) -n $(BUILD)/$$tool.vvp $$arguments 2> $(BUILD)/logic_cli.err); status=$$?; \
+	  if [ "$$expected" = error ]; then \
+	    if [ $$status -ne 0 ] && head -n 1 $(BUILD)/logic_cli.err | grep -q '^error:'; then \
+	      echo "test-logic: $$tool $$arguments: rejected as expected"; \
+	    else \
+	      echo "test-logic: $$tool $$arguments: FAILED, exit $$status, expected an error"; failures=$$((failures + 1)); \
+	    fi; \
+	  else \
+	    joined=$$(printf '%s\n' "$$output" | paste -sd ';' -); \
+	    if [ $$status -eq 0 ] && [ "$$joined" = "$$expected" ]; then \
+	      echo "test-logic: $$tool $$arguments: $$joined"; \
+	    else \
+	      echo "test-logic: $$tool $$arguments: FAILED, got '$$joined' (exit $$status), expected '$$expected'"; \
+	      failures=$$((failures + 1)); \
+	    fi; \
+	  fi; \
+	done < $(LOGIC_CLI_CASES); \
+	echo "test-logic: $$cases command-line cases, $$failures failures in all"; \
+	[ $$failures -eq 0 ]
+

@@ -1,0 +1,526 @@
+# Transistor loop bench
+
+set root [file normalize [file dirname [file dirname [info script]]]]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts calib.tcl]
+
+namespace eval loop {
+    variable root
+    variable period 1.25e-9
+    variable segments 4
+    variable units 64
+    # Quarter taps from the capture's leading edge to the mirror code, from the schematic at typical
+    variable hold_offset 0
+    # Fine steps between the estimated lock code and the preset
+    variable preset_error 3
+    # Reference cycles of the transistor loop and of its final window
+    variable cycles 360
+    variable window_cycles 48
+    # Delay of each event-driven gate in the behavioural line
+    variable gate 1e-12
+}
+set loop::root $root
+
+proc loop::env {name {default ""}} {
+    if {[info exists ::env($name)]} {
+        return $::env($name)
+    }
+    if {$default eq ""} {
+        error "loop: $name is not set; run this bench through signoff"
+    }
+    return $default
+}
+
+proc loop::say {text} {
+    puts stderr "loop: $text"
+    flush stderr
+}
+
+# Run one deck and return its log, failing on any ngspice error
+proc loop::spice {deck} {
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd [file dirname $deck]
+    set failed [catch {exec ngspice -b [file tail $deck] >& $log} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $deck: $message"
+    }
+    set text [read [set handle [open $log]]][close $handle]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open input file|mismatched xspice} $line]} {
+            error "ngspice reported '$line' in $log"
+        }
+    }
+    return $text
+}
+
+proc loop::cpu_seconds {log} {
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
+        error "no analysis time in the ngspice log"
+    }
+    return $seconds
+}
+
+# Call a logic command-line tool and return its name = value lines
+proc loop::logic {tool args} {
+    variable root
+    set image [file join $root build $tool.vvp]
+    if {![file exists $image]} {
+        error "$image is missing; run make first"
+    }
+    set text [exec vvp -n $image {*}$args]
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# Expand a hex word into a list of bits, bit 0 first
+proc loop::bits {hex count} {
+    set bits {}
+    set hex [string trimleft $hex 0x]
+    set digits [split [string reverse [format %0*s [expr {($count + 3) / 4}] $hex]] ""]
+    foreach digit $digits {
+        scan $digit %x value
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend bits [expr {($value >> $bit) & 1}]
+        }
+    }
+    return [lrange $bits 0 [expr {$count - 1}]]
+}
+
+# Tie nodes holding one code of the line
+proc loop::code_ties {code} {
+    set map [logic codemap_cli +code=$code +idle_up=1]
+    set ties [dict create turn_a [bits [dict get $map turn_a] 64] turn_b [bits [dict get $map turn_b] 64] \
+        weight [bits [dict get $map weight] 8]]
+    set nodes {}
+    foreach name {turn_a turn_b} {
+        foreach bit [dict get $ties $name] {
+            lappend nodes [expr {$bit ? "vdd" : "0"}]
+        }
+    }
+    foreach bit [dict get $ties weight] {
+        lappend nodes [expr {$bit ? "vdd" : "0"}]
+    }
+    return $nodes
+}
+
+proc loop::numbered {prefix count} {
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend names $prefix$index
+    }
+    return $names
+}
+
+proc loop::header_lines {} {
+    variable root
+    return [list \
+        ".include [env SIGNOFF_HEADER]" \
+        ".include [env SIGNOFF_NETLIST]" \
+        ".include [file join $root cells line.spice]" \
+        ".include [file join $root cells cdl.spice]" \
+        ".include [file join $root cells mirror.spice]" \
+        ".include [file join $root cells predly.spice]" \
+        ".options method=trap" \
+        "vdd vdd 0 {vdd}" \
+        "vdd2 vdd2 0 {vdd2}" \
+        "vddr vddr 0 {vdd}"]
+}
+
+# Reference through a 100 ohm source with 50 ps edges
+proc loop::reference_lines {} {
+    variable period
+    set half [expr {$period / 2 - 50e-12}]
+    return [list \
+        "vsource source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)" \
+        "rsource source clk_ref 100" \
+        "xrefbuf clk_ref ref vdd 0 refbuf"]
+}
+
+# Mirror held at a code, fed by the cdl output, and fbbuf into the detector
+proc loop::mirror_lines {hold} {
+    variable units
+    return [list \
+        "xmirror line_out 0 0 0 rst_b [code_ties $hold] mirror_out [numbered mq $units] vdd 0 mirror" \
+        "xfbbuf mirror_out fb vdd 0 refbuf" \
+        "xpd ref fb early vdd 0 pd"]
+}
+
+# Channel from the driver to die 2, with the return twin and its turn control
+proc loop::channel_lines {} {
+    variable segments
+    set lines [list "xtxdrv line_out pg_pulse vdd 0 chan0 chan_rx vdd 0 txdrv"]
+    for {set segment 1} {$segment <= $segments} {incr segment} {
+        lappend lines "xchseg$segment chan[expr {$segment - 1}] chan$segment dir vddr vdd 0 chseg"
+    }
+    lappend lines \
+        "xrx2 chan$segments die2_rx vdd2 0 rx2" \
+        "xdly2 die2_rx die2_fwd vdd2 0 dly2" \
+        "xobuf die2_fwd clk_die2 vdd2 0 obuf" \
+        "xload clk_die2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85" \
+        "xdly2r die2_fwd die2_ret vdd2 0 dly2r" \
+        "xtx2 die2_ret die2_oe chan$segments vdd2 0 tx2" \
+        "xturn2 rst_b die2_rx die2_oe vdd2 0 turn2"
+    return $lines
+}
+
+# Blocks that idle during the loop but draw power
+proc loop::idle_lines {} {
+    return [list \
+        "xdiv8 ref rst_b clk8 vdd 0 div8" \
+        "xwdring vdd ring_clk vdd 0 wdring" \
+        "xpg ref 0 pg_pulse dir vdd 0 pg" \
+        "xpredly 0 predly_out vdd 0 predly"]
+}
+
+# Link a logic image into the run folder under a lower-case name
+# ngspice lowers the case of the whole .model line, so d_cosim is given a
+# name relative to the run folder.
+proc loop::link_image {folder name} {
+    variable root
+    set image [file join $root build $name.vvp]
+    if {![file exists $image]} {
+        error "$image is missing; run make first"
+    }
+    set link [file join $folder $name.vvp]
+    file delete $link
+    file link -symbolic $link $image
+    return $name.vvp
+}
+
+# Event-driven delay of a fixed length, as buffers shorter than half a period
+proc loop::delay_chain {name from to seconds} {
+    set count [expr {max(1, int(ceil($seconds / 300e-12)))}]
+    set each [expr {$seconds / $count}]
+    set lines [list ".model ${name}_buffer d_buffer(rise_delay=$each fall_delay=$each input_load=0)"]
+    set node $from
+    for {set index 1} {$index <= $count} {incr index} {
+        set next [expr {$index == $count ? $to : "${name}_$index"}]
+        lappend lines "a${name}_$index $node $next ${name}_buffer"
+        set node $next
+    }
+    return $lines
+}
+
+# Behavioural cdl and mirror: binary-weighted stages selected by the code bits
+# Each stage adds one and and one or gate (2 ps) on both paths, which the
+# insertion takes back.
+proc loop::behavioural_lines {fit} {
+    variable gate
+    set step [expr {[dict get $fit step_ps] * 1e-12}]
+    set lines [list \
+        ".model gate_and d_and(rise_delay=$gate fall_delay=$gate input_load=0)" \
+        ".model gate_or d_or(rise_delay=$gate fall_delay=$gate input_load=0)" \
+        ".model gate_not d_inverter(rise_delay=$gate fall_delay=$gate input_load=0)"]
+    set fixed [expr {[dict get $fit insertion_ps] * 1e-12 - 18 * $gate}]
+    lappend lines {*}[delay_chain insertion d_ref d_stage0 $fixed]
+    for {set bit 0} {$bit < 9} {incr bit} {
+        set next [expr {$bit == 8 ? "d_line" : "d_stage[expr {$bit + 1}]"}]
+        lappend lines {*}[delay_chain late$bit d_stage$bit d_late$bit [expr {(1 << $bit) * $step}]] \
+            "anot$bit d_code$bit d_code${bit}_n gate_not" \
+            "aslow$bit \[d_late$bit d_code$bit\] d_slow$bit gate_and" \
+            "afast$bit \[d_stage$bit d_code${bit}_n\] d_fast$bit gate_and" \
+            "amerge$bit \[d_slow$bit d_fast$bit\] $next gate_or"
+    }
+    lappend lines {*}[delay_chain mirror d_line d_mirror [expr {[dict get $fit mirror_ps] * 1e-12}]]
+    return $lines
+}
+
+# Settling run: behavioural cdl and mirror, transistors around the detector
+proc loop::settle_deck {path preset fit cycles} {
+    variable period
+    variable units
+    set stop [expr {($cycles + 0.5) * $period}]
+    set step [expr {$period / 50}]
+    set image [link_image [file dirname $path] bbctl_cosim]
+    set outputs [concat locked [lreverse [numbered code 9]] [lreverse [numbered w 8]] \
+        [lreverse [numbered tb $units]] [lreverse [numbered ta $units]]]
+    set digital [lmap node $outputs {string cat d_ $node}]
+    set lines [list "* nagskew settling run from code $preset" {*}[header_lines] {*}[reference_lines]]
+    lappend lines \
+        "vreset rst_b 0 pwl(0 0 2n 0 2.1n {vdd})" \
+        "xfbbuf mirror_out fb vdd 0 refbuf" \
+        "xpd ref fb early vdd 0 pd" \
+        "xdiv8 ref rst_b clk8 vdd 0 div8" \
+        "aadc \[ref clk8 rst_b early\] \[d_ref d_clk8 d_rst_b d_early\] adc_logic" \
+        ".model adc_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)" \
+        "acontrol \[d_clk8 d_rst_b d_early\] \[$digital\] controller" \
+        ".model controller d_cosim(simulation=\"ivlng\" delay=1p sim_args=\[\"$image\" \"+preset=$preset\"\])" \
+        {*}[behavioural_lines $fit] \
+        "aecho d_ref d_echo gate_and_echo" \
+        ".model gate_and_echo d_buffer(rise_delay=1p fall_delay=1p input_load=0)" \
+        "adac \[d_line d_mirror d_echo d_locked [lmap bit [numbered code 9] {string cat d_ $bit}]\] \[line_out mirror_out echo locked [numbered code 9]\] dac_logic" \
+        ".model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)" \
+        ".tran $step $stop 0 $step uic" \
+        ".control" "run" "rusage all" \
+        "wrdata [file rootname [file tail $path]].txt v(clk_ref) v(ref) v(fb) v(echo) v(line_out) v(mirror_out) v(locked) [lmap node [numbered code 9] {string cat v($node)}]" \
+        ".endc" ".end"
+    write_file $path $lines
+}
+
+# Transistor run at a fixed code, every block on transistors
+proc loop::transistor_deck {path code hold cycles} {
+    variable period
+    set stop [expr {($cycles + 0.5) * $period}]
+    set step [expr {$period / 50}]
+    set window_start [expr {$stop - 8 * $period}]
+    set lines [list "* nagskew transistor loop at code $code" {*}[header_lines] {*}[reference_lines]]
+    lappend lines \
+        "vreset rst_b 0 pwl(0 0 0.1n 0 0.15n {vdd})" \
+        "xcdl ref rst_b [code_ties $code] line_out vdd 0 cdl" \
+        {*}[mirror_lines $hold] {*}[channel_lines] {*}[idle_lines] \
+        ".tran $step $stop 0 $step uic" \
+        ".control" "run" "rusage all" \
+        "wrdata [file rootname [file tail $path]].txt v(clk_ref) v(clk_die2) v(ref) v(fb) v(early) v(clk8) v(line_out) v(mirror_out)" \
+        "meas tran supply_die1 avg i(vdd) from=$window_start to=$stop" \
+        "meas tran supply_die2 avg i(vdd2) from=$window_start to=$stop" \
+        ".endc" ".end"
+    write_file $path $lines
+}
+
+proc loop::write_file {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Code as the controller drives it, from its dac outputs
+proc loop::code_at {signals index level} {
+    set code 0
+    for {set bit 0} {$bit < 9} {incr bit} {
+        if {[lindex [dict get $signals code$bit value] $index] > $level} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return $code
+}
+
+
+# Mean delay from each edge of one signal to the next edge of another
+proc loop::mean_delay {signals from to level start} {
+    set pairs [measure::edge_delays [dict get $signals $from] [dict get $signals $to] $level next]
+    return [dict get [measure::summary $pairs $start] mean]
+}
+
+# Calibrate on transistors and fit the behavioural line to the result
+proc loop::calibrate {folder} {
+    variable segments
+    variable hold_offset
+    set result [calib::run $segments [env SIGNOFF_HEADER] [env SIGNOFF_NETLIST] [file join $folder calib.sp]]
+    set decoded [logic capdec_cli +word=[dict get $result word] +offset=$hold_offset]
+    return [dict merge $result $decoded]
+}
+
+# Run the settling deck and read its waveforms
+proc loop::settle {folder name preset fit cycles} {
+    set deck [file join $folder $name.sp]
+    settle_deck $deck $preset $fit $cycles
+    set log [spice $deck]
+    if {![regexp "bbctl_cosim: preset $preset\\y" $log]} {
+        error "the co-simulated logic of $name did not start with preset $preset"
+    }
+    set names [concat clk_ref ref fb echo line_out mirror_out locked [numbered code 9]]
+    return [dict create signals [measure::read_wrdata [file rootname $deck].txt $names] cpu [cpu_seconds $log]]
+}
+
+# Code held by the controller in a window, from its monitored outputs
+proc loop::codes {signals from level} {
+    set times [dict get $signals code0 time]
+    set codes {}
+    for {set index 0} {$index < [llength $times]} {incr index 25} {
+        if {[lindex $times $index] >= $from} {
+            lappend codes [code_at $signals $index $level]
+        }
+    }
+    return $codes
+}
+
+proc loop::main {} {
+    variable period
+    variable window_cycles
+    set started [clock milliseconds]
+    set folder [env SIGNOFF_DIR]
+    set vdd [env SIGNOFF_VDD]
+    set vdd2 [env SIGNOFF_VDD2]
+    set level [expr {$vdd / 2.0}]
+    set level2 [expr {$vdd2 / 2.0}]
+    set cycles [env NAGSKEW_SETTLE_CYCLES $loop::cycles]
+
+    # Calibrate on transistors
+    say "calibrating with $loop::segments segments"
+    set calibration [calibrate $folder]
+    foreach name {n cal_fail hold tap_ps round_trip_ps mirror0_ps w_ps d_ps turn_margin_ps} {
+        puts "calib_$name = [dict get $calibration $name]"
+    }
+    if {[dict get $calibration cal_fail]} {
+        puts "locked = 0"
+        error "calibration failed, so the loop was not run"
+    }
+    set hold [dict get $calibration hold]
+    set tap [dict get $calibration tap_ps]
+    set step [expr {$tap / 4.0}]
+
+    # Fit the behavioural cdl and mirror: the mirror is the cdl behind a
+    # two-NAND input mux, and a code step is a quarter tap.
+    set insertion [expr {[dict get $calibration mirror0_ps] - 2 * $tap}]
+    set fit [dict create insertion_ps $insertion step_ps $step mirror_ps [expr {$insertion + 2 * $tap + $hold * $step}]]
+
+    # Measure the bridges and the loop delay at a middle code
+    say "measuring the loop delay of the settling deck"
+    set probe 240
+    set run [settle $folder probe $probe $fit 16]
+    set signals [dict get $run signals]
+    set from [expr {6 * $period}]
+    set bridge [expr {[mean_delay $signals ref echo $level $from] * 1e12}]
+    set delay [expr {[mean_delay $signals ref fb $level $from] * 1e12 - $bridge}]
+    dict set fit insertion_ps [expr {$insertion - $bridge}]
+    puts "settle_bridge_ps = [format %.1f $bridge]"
+    set low [expr {8 * 6}]
+    set high [expr {8 * 57}]
+    set target -1
+    for {set periods -64} {$periods < 64} {incr periods} {
+        set code [expr {round($probe + ($periods * $period * 1e12 - $delay) / $step)}]
+        if {$code >= $low} {
+            set target $code
+            break
+        }
+    }
+    if {$target < $low || $target > $high} {
+        error "no code from $low to $high gives a whole number of periods"
+    }
+    set preset [expr {$target - $loop::preset_error}]
+    puts "lock_code_estimate = $target"
+    puts "preset_code = $preset"
+
+    # Settle from a few codes off lock
+    say "settling for $cycles reference cycles from code $preset"
+    set run [settle $folder settle $preset $fit $cycles]
+    set signals [dict get $run signals]
+    puts "settle_cpu_s = [format %.0f [dict get $run cpu]]"
+    set stop [expr {($cycles + 0.5) * $period}]
+    set window [expr {$stop - $window_cycles * $period}]
+    set rises [measure::crossings [dict get $signals locked] $level rise]
+    set falls [measure::crossings [dict get $signals locked] $level fall]
+    set settled 0
+    if {[llength $rises]} {
+        set first [lindex $rises 0]
+        set later [lmap fall $falls {expr {$fall > $first ? $fall : [continue]}}]
+        set settled [expr {[llength $later] == 0 && $first < $window}]
+        puts "lock_ref_cycles = [format %.0f [expr {$first / $period}]]"
+    }
+    puts "settle_locked = $settled"
+    set codes [codes $signals $window $level]
+    set upper [tcl::mathfunc::max {*}$codes]
+    puts "settle_code_low = [tcl::mathfunc::min {*}$codes]"
+    puts "settle_code_high = $upper"
+    write_trace [file join $folder trace.csv] $signals $level
+
+    # Start the transistor loop at the upper code of the dither
+    say "running ten reference cycles on transistors at code $upper"
+    set deck [file join $folder transistor.sp]
+    transistor_deck $deck $upper $hold 12
+    set log [spice $deck]
+    puts "transistor_cpu_s = [format %.0f [cpu_seconds $log]]"
+    set signals [measure::read_wrdata [file rootname $deck].txt {clk_ref clk_die2 ref fb early clk8 line_out mirror_out}]
+    set from [expr {2.5 * $period}]
+
+    # Count: div8 toggles every four reference cycles, and fb sits within a
+    # few fine steps of ref, so the loop holds the settling run's lock point
+    set toggles [measure::crossings [dict get $signals clk8] $level both]
+    set spans [lmap first [lrange $toggles 0 end-1] second [lrange $toggles 1 end] {expr {($second - $first) / $period}}]
+    set divider_ok [expr {[llength $spans] >= 2}]
+    foreach span $spans {
+        if {abs($span - 4) > 0.2} {
+            set divider_ok 0
+        }
+    }
+    set residual [expr {[dict get [measure::summary [measure::phase_errors [dict get $signals ref] [dict get $signals fb] $level $period] $from] mean] * 1e12}]
+    set count_ok [expr {$divider_ok && abs($residual) < 4 * $step}]
+    puts "transistor_divider_ok = $divider_ok"
+    puts "transistor_count_ok = $count_ok"
+
+    # Sign: the detector asks for less delay when fb is late, and more when early
+    set phases [measure::phase_errors [dict get $signals ref] [dict get $signals fb] $level $period]
+    set agree 0
+    set judged 0
+    set early [dict get $signals early]
+    foreach pair $phases {
+        lassign $pair time phase
+        if {$time < $from || abs($phase) < 2e-12 || $time + 0.6 * $period > [lindex [dict get $early time] end]} {
+            continue
+        }
+        incr judged
+        set sample [value_at $early [expr {$time + 0.6 * $period}]]
+        if {($sample > $level) == ($phase < 0)} {
+            incr agree
+        }
+    }
+    set sign_ok [expr {$judged >= 5 && $agree == $judged}]
+    puts "transistor_sign_ok = $sign_ok"
+    puts "detector_residual_ps = [format %.1f $residual]"
+    puts "locked = [expr {$settled && $count_ok && $sign_ok}]"
+
+    # Static phase error: die 2 against the reference pin on transistors at the
+    # upper dither code, plus one fine step for the lower one
+    set errors {}
+    foreach pair [measure::edge_delays [dict get $signals clk_ref] [dict get $signals clk_die2] $level nearest] {
+        lassign $pair time delay
+        if {$time >= $from} {
+            lappend errors [list $time [measure::fold_phase $delay $period]]
+        }
+    }
+    set worst [expr {abs([dict get [measure::summary $errors] worst]) * 1e12}]
+    puts "die2_error_ps = [format %.1f [expr {[dict get [measure::summary $errors] mean] * 1e12}]]"
+    puts "static_phase_error_ps = [format %.1f [expr {$worst + $step}]]"
+
+    # Power of die 1 and die 2 over the last eight cycles
+    if {![regexp -nocase {supply_die1\s*=\s*(\S+)} $log -> current1] || ![regexp -nocase {supply_die2\s*=\s*(\S+)} $log -> current2]} {
+        error "the supply measures are missing from the transistor log"
+    }
+    puts "power_mw = [format %.2f [expr {-($current1 * $vdd + $current2 * $vdd2) * 1e3}]]"
+    puts "bench_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"
+}
+
+# Value of a signal at a time, by linear interpolation
+proc loop::value_at {signal time} {
+    set times [dict get $signal time]
+    set values [dict get $signal value]
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        error "time $time is outside the waveform"
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Write the lock trace: detector phase error and code once a reference cycle
+proc loop::write_trace {path signals level} {
+    variable period
+    set trace [open $path w]
+    puts $trace "time_ns,phase_error_ps,code"
+    set times [dict get $signals code0 time]
+    set index 0
+    foreach pair [measure::edge_delays [dict get $signals ref] [dict get $signals fb] $level nearest] {
+        lassign $pair time delay
+        set index [lsearch -sorted -real -bisect $times $time]
+        puts $trace [format "%.3f,%.1f,%d" [expr {$time * 1e9}] [expr {[measure::fold_phase $delay $period] * 1e12}] \
+            [code_at $signals [expr {max($index, 0)}] $level]]
+    }
+    close $trace
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch loop::main message]} {
+        puts stderr "loop: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,55 @@
+# nagskew
+
+nagskew is an all-digital deskew DLL for the clock that die 1 of a stacked pair forwards to die 2.
+It runs at 600 to 800 MHz in SKY130 at 1.71 to 1.89 V over -40 to 125 C. The clock crosses one
+bidirectional channel of 150 to 600 ps, and die 2 receives it aligned with die 1's own clock.
+
+At reset a pulse measures the channel's round trip. A 64-tap NAND lattice line with a capture flop on
+every forward tap (the TDC-embedded mirror) records it, and the mirror is then held at half of it, so
+it stands in for the channel inside the loop. A bang-bang detector compares the reference with the
+line output after the mirror and steps a coarse NAND lattice line and an 8-step interpolator until
+the two agree. Die 2 then sees die 1's edge.
+
+```
+ die 1                                                                | channel (bench) | die 2
+ clk_ref -> refbuf -+-> cdl (line + interp) -+-> txdrv ==============|== chseg x1..4 ==|==> rx2 -> dly2 -> obuf -> clk_die2
+                    |        ^ codes          |        ^ rx           |                 |            |
+                    |     bbctl (clk8)        |                       |                 |   dly2r -> tx2 (oe: turn2)
+                    |        ^ early          +-> mirror (held at N/2) -> fbbuf -> pd.fb
+                    +--------------------------------------------------------> pd.ref
+ div8 (TSPC) clocks the controller; wdring clocks the watchdog; pg fires the calibration pulse; predly delays the capture start.
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+You need ngspice 45 with XSPICE and its `ivlng` co-simulation library, Icarus Verilog 13, Tcl 8.6
+with tcllib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
+`signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed stands on the list of open items in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make loop` | builds the logic, then calibrates and runs the transistor loop at the typical corner and prints its figures |
+| `make test` | runs the tests of the Tcl measurement procs and the logic testbenches |
+| `make signoff` | runs `signoff run signoff/nagskew.toml`, every corner |
+| `make calib` | the transistor calibration at typical with 1 and 4 segments, recorded in `runs/` |
+
+CI (`.ci/run`) installs its packages, builds everything, runs `make test` and then `signoff run` on
+each configuration in `signoff/`, and prints the open items.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit per block, on kit devices |
+| `bench/` | ngspice decks of the block benches |
+| `rtl/`, `tb/` | SystemVerilog logic and its testbenches |
+| `scripts/` | Tcl: measurement procs, the calibration and loop benches |
+| `signoff/` | the sign-off configuration, its locked limits and the open items |
+| `runs/` | recorded results of runs too long for CI |
+| `doc/` | the datasheet, the design review table and notes on design failures |
+| `tests/` | test inputs written here (`cases/`), taken from elsewhere (`fixtures/`), and planted faults (`faults/`) |
