@@ -4,7 +4,7 @@ BUILD ?= build
 CONFIG := signoff/nagskew.toml
 CORNER ?= tt_025C_1v80
 
-.PHONY: all test test-measure loop calib signoff plots clean
+.PHONY: all test test-measure loop loop-record calib signoff plots clean
 
 all: logic
 
@@ -20,6 +20,11 @@ test-measure:
 loop: logic
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# The same, with its printout and settling trace kept in runs/
+loop-record: logic
+	signoff sim $(CONFIG) loop --corner $(CORNER) | tee runs/loop_$(CORNER).txt
+	cp $$(ls -t $$(find $(BUILD)/signoff -name trace.csv -path '*$(CORNER)*') | head -1) runs/loop_$(CORNER)_trace.csv
+
 # Transistor calibration at typical with 1 and 4 segments, recorded
 calib:
 	tclsh scripts/calib.tcl --corner $(CORNER) --segments "1 4" --record runs/calib_tt.txt
@@ -27,9 +32,9 @@ calib:
 signoff: all
 	signoff run $(CONFIG)
 
-# Lock transient plot from the last recorded loop run
+# Lock transient plot from the recorded settling trace at typical
 plots:
-	python3 scripts/plot_lock.py runs/loop_tt_wave.txt doc/lock_transient.png
+	python3 scripts/plot_lock.py runs/loop_tt_025C_1v80_trace.csv doc/lock_transient.png "settling run at tt_025C_1v80 (behavioural line and mirror)"
 
 clean:
 	rm -rf $(BUILD)

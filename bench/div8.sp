@@ -37,7 +37,6 @@ xroot clk8 vdd vss clkroot
 
 .options method=trap
 .control
-set wr_singlescale
 let vhalf = 0
 let works = 1
 let got = 0

@@ -14,11 +14,12 @@ rclk clk_src clk_r 100
 xclk1 clk_r vss vss vpwr vpwr clk_b sky130_fd_sc_hd__inv_2
 xclk2 clk_b vss vss vpwr vpwr in sky130_fd_sc_hd__inv_4
 
-* reset, released before the first edge
-vrst rst_src 0 pulse({vdd} 0 0 50p 50p 0.8n 100n 1)
+* reset, asserted from the start and released before the first edge
+* Hold rst_b low in the operating point, so that no latch starts from a floating state.
+vrst rst_src 0 pulse(0 {vdd} 0.5n 50p 50p 100n 200n 1)
 rrst rst_src rst_r 100
 xrst1 rst_r vss vss vpwr vpwr rst_i sky130_fd_sc_hd__inv_2
-xrst2 rst_i vss vss vpwr vpwr rst_b sky130_fd_sc_hd__inv_4
+xrst2 rst_i vss vss vpwr vpwr rst_b sky130_fd_sc_hd__inv_8
 
 * short code, a turned at unit 0 and b at unit 1
 xshort in rst_b
@@ -63,9 +64,11 @@ xload_short y_short vss vss vpwr vpwr yb_short sky130_fd_sc_hd__inv_2
 xload_long y_long vss vss vpwr vpwr yb_long sky130_fd_sc_hd__inv_2
 
 .options method=trap klu
+.save v(in) v(rst_b) v(a_short) v(b_short) v(a_long) v(b_long)
 .tran 1p 21n 0 25p
 
 * delays of the last clock edges, which leave every output quiet before the end
+.meas tran rst_release when v(rst_b)='vdd/2' rise=1
 .meas tran a_short_rise trig v(in) val='vdd/2' rise=last targ v(a_short) val='vdd/2' rise=last
 .meas tran a_short_fall trig v(in) val='vdd/2' fall=last targ v(a_short) val='vdd/2' fall=last
 .meas tran b_short_rise trig v(in) val='vdd/2' rise=last targ v(b_short) val='vdd/2' rise=last

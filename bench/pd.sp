@@ -39,7 +39,6 @@ xload early vdd vss dload
 
 .options method=trap
 .control
-set wr_singlescale
 let per = 1.25e-9
 let tm = 1e-9 + 2*per
 let tstop = tm + 1.5*per

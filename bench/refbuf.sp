@@ -56,7 +56,6 @@ cw_bare bare vss 30f $ route to pd
 
 .options method=trap
 .control
-set wr_singlescale
 echo "refbuf: delays at 800 MHz"
 let tmax = 1.25e-9/50
 tran 5p 8n 0 $&tmax

@@ -28,7 +28,6 @@ xroot clk vdd vss clkroot
 
 .options method=trap
 .control
-set wr_singlescale
 echo "wdring: enable, run and stop"
 tran 10p 160n 0 50p
 meas tran ring_vdd find v(vdd) at=1n

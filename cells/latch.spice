@@ -9,17 +9,21 @@ xnrs rst rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218
 xprs rst rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 
 * master, open while clk is low
+* Reset sets mb as well, so that q stays low when rst_b rises while clk is high.
 xpm1 pm d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1.42 pd=0.3 $ minimum
 xpm2 mb clk pm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.1218 ps=0.3 pd=1.42 $ minimum
-xnm2 mb clkb nm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.1218 ps=0.3 pd=1.42 $ minimum
-xnm1 nm d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1.42 pd=0.3 $ minimum
+xpmr mb rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xnm2 mb clkb nm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.1218 ps=0.3 pd=1.42 $ minimum
+xnm1 nm1 d nm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.063 ps=0.3 pd=0.3 $ minimum
+xnmr nm2 rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1.42 pd=0.3 $ minimum
 
 * slave, open while clk is high, cleared by rst
+* The clocked devices sit away from q so that clock edges do not kick the held level.
 xps1 ps1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.126 ps=2.26 pd=0.3 $ 2x: three in series
-xps2 ps2 mb ps1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.126 ad=0.126 ps=0.3 pd=0.3 $ 2x: three in series
-xps3 q clkb ps2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.126 ad=0.2436 ps=0.3 pd=2.26 $ 2x: three in series
-xns2 q clk ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.1218 ps=0.3 pd=1.42 $ minimum
-xns1 ns mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1.42 pd=0.3 $ minimum
+xps2 ps2 clkb ps1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.126 ad=0.126 ps=0.3 pd=0.3 $ 2x: three in series
+xps3 q mb ps2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.126 ad=0.2436 ps=0.3 pd=2.26 $ 2x: three in series
+xns2 q mb ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.1218 ps=0.3 pd=1.42 $ minimum
+xns1 ns clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1.42 pd=0.3 $ minimum
 xnsr q rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 
 * complement

@@ -28,12 +28,25 @@ module capdec #(
   output logic [8:0]  hold
 );
 
+  logic [63:0] raw;
   logic [63:0] band;
   logic [63:0] starts;
   logic [6:0]  runs;
 
   // Undo the inversion of the odd taps
-  assign band = q ^ 64'hAAAA_AAAA_AAAA_AAAA;
+  assign raw = q ^ 64'hAAAA_AAAA_AAAA_AAAA;
+
+  // Suppress one-tap bubbles by a majority of three neighbours
+  // Odd and even taps carry the pulse in opposite polarity, and unequal rise
+  // and fall delays leave the trailing edge ragged by one tap.
+  always_comb begin
+    for (int k = 0; k < 64; k++) begin
+      logic below, above;
+      below = (k == 0) ? 1'b0 : raw[k-1];
+      above = (k == 63) ? 1'b0 : raw[k+1];
+      band[k] = (below & raw[k]) | (raw[k] & above) | (below & above);
+    end
+  end
 
   // Mark where each run of ones begins
   assign starts = band & ~{band[62:0], 1'b0};

@@ -9,11 +9,13 @@ namespace eval calib {
     variable root $::calib_root
     # Reference period and bench timing in seconds
     variable period 1.25e-9
-    variable reset_release 2e-9
-    variable arm_time 4e-9
-    variable stop_time 16e-9
-    variable max_step 10e-12
+    variable reset_release 1e-9
+    variable arm_time 1.6e-9
+    variable stop_time 10e-9
+    variable max_step 20e-12
     variable units 64
+    # Command words in front of ngspice, such as a lock that queues big runs
+    variable launcher {}
     variable leaf_cells {ldu latch capff interp refbuf pd pg txdrv div8 wdring
         rx2 dly2 obuf dly2r tx2 turn2 chseg}
     variable corners {
@@ -83,60 +85,60 @@ proc calib::deck {segments header netlist path} {
     if {$predly} {
         lappend lines ".include [file join $root cells predly.spice]"
     }
-    lappend lines ".options method=trap" "" \
+    lappend lines ".options method=trap klu" "" \
         "* Supplies" \
-        "vdd vdd 0 {vdd}" "vdd2 vdd2 0 {vdd2}" "vddr vddr 0 {vdd}" ""
+        "vsupply vpwr 0 {vdd}" "vsupply2 vpwr2 0 {vdd2}" "vrepeat vrep 0 {vdd}" ""
 
     # Bench sources through 100 ohm into kit inverter pairs
     lappend lines "* Reference, arm and resets" \
         "vclock clock_source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)" \
         "rclock clock_source clock_in 100" \
-        [bench_buffer clock clock_in clk vdd] \
+        [bench_buffer clock clock_in clk vpwr] \
         "varm arm_source 0 pwl(0 0 $arm_time 0 [expr {$arm_time + 50e-12}] {vdd})" \
         "rarm arm_source arm_in 100" \
-        [bench_buffer arm arm_in arm vdd] \
+        [bench_buffer arm arm_in arm vpwr] \
         "vreset reset_source 0 pwl(0 0 $reset_release 0 [expr {$reset_release + 50e-12}] {vdd})" \
         "rreset reset_source reset_in 100" \
-        [bench_buffer reset reset_in rst_b vdd] \
+        [bench_buffer reset reset_in rst_b vpwr] \
         "vreset2 reset2_source 0 pwl(0 0 $reset_release 0 [expr {$reset_release + 50e-12}] {vdd2})" \
         "rreset2 reset2_source reset2_in 100" \
-        [bench_buffer reset2 reset2_in rst_b2 vdd2] ""
+        [bench_buffer reset2 reset2_in rst_b2 vpwr2] ""
 
     # Die 1 pulse generator and driver
     lappend lines "* Die 1" \
-        "xpg clk arm pulse dir vdd 0 pg" \
-        "xenp en dir vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26" \
+        "xpg clk arm pulse dir vpwr 0 pg" \
+        "xenp en dir vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26" \
         "xenn en dir 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42" \
-        "xtxdrv 0 pulse en 0 chan0 rx vdd 0 txdrv" ""
+        "xtxdrv 0 pulse en 0 chan0 rx vpwr 0 txdrv" ""
 
     # Channel segments
     lappend lines "* Channel"
     for {set segment 1} {$segment <= $segments} {incr segment} {
-        lappend lines "xseg$segment chan[expr {$segment - 1}] chan$segment dir vddr vdd 0 chseg"
+        lappend lines "xseg$segment chan[expr {$segment - 1}] chan$segment dir vrep vpwr 0 chseg"
     }
     lappend lines ""
 
     # Die 2 forward path and return twin
     lappend lines "* Die 2" \
-        "xrx2 $far sense vdd2 0 rx2" \
-        "xdly2 sense forward vdd2 0 dly2" \
-        "xobuf forward clk_die2 vdd2 0 obuf" \
+        "xrx2 $far sense vpwr2 0 rx2" \
+        "xdly2 sense forward vpwr2 0 dly2" \
+        "xobuf forward clk_die2 vpwr2 0 obuf" \
         "xcload clk_die2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85" \
-        "xdly2r forward return vdd2 0 dly2r" \
-        "xtx2 return oe $far vdd2 0 tx2" \
-        "xturn2 rst_b2 sense oe vdd2 0 turn2" ""
+        "xdly2r forward return vpwr2 0 dly2r" \
+        "xtx2 return oe $far vpwr2 0 tx2" \
+        "xturn2 rst_b2 sense oe vpwr2 0 turn2" ""
 
     # Pre-delay, then the capture in calibration mode with code 0 on the turns
     if {$predly} {
-        lappend lines "* Capture" "xpredly pulse start vdd 0 predly"
+        lappend lines "* Capture" "xpredly pulse start vpwr 0 predly"
     }
     if {$capture} {
         set turn_a [lrepeat $units 0]
         set turn_b [lrepeat $units 0]
-        lset turn_a 0 vdd
-        lset turn_b 1 vdd
+        lset turn_a 0 vpwr
+        lset turn_b 1 vpwr
         lappend lines \
-            "xmirror 0 start rx vdd rst_b $turn_a $turn_b [lrepeat 8 0] mirror_y [numbered q $units] vdd 0 mirror"
+            "xmirror 0 start rx vpwr rst_b $turn_a $turn_b [lrepeat 8 0] mirror_y [numbered q $units] vpwr 0 mirror"
     }
     lappend lines ""
 
@@ -163,7 +165,7 @@ proc calib::deck {segments header netlist path} {
 
 # List the nodes that the deck records
 proc calib::probes {segments predly} {
-    set nodes [list vdd vdd2 pulse dir en chan0 rx xseg$segments.rev]
+    set nodes [list vpwr vpwr2 pulse dir en chan0 rx xseg$segments.rev]
     for {set segment 1} {$segment <= $segments} {incr segment} {
         lappend nodes chan$segment xseg$segment.m
     }
@@ -184,16 +186,20 @@ proc calib::bench_buffer {name in out supply} {
 }
 
 # Run ngspice on a deck and return its log, failing on any error
-proc calib::spice {deck} {
+proc calib::spice {deck {prefix {}}} {
     set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
+    set here [pwd]
+    cd [file dirname $deck]
+    set failed [catch {exec {*}$prefix ngspice -b [file tail $deck] >& $log} message]
+    cd $here
+    if {$failed} {
         error "ngspice failed on $deck: $message (see $log)"
     }
     set handle [open $log]
     set text [read $handle]
     close $handle
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open input file|mismatched xspice} $line]} {
             error "ngspice reported '$line' in $log"
         }
     }
@@ -244,10 +250,11 @@ proc calib::hex_word {voltages level} {
 # The result holds the figures as name-value pairs, in picoseconds where
 # they are times, and the capture word when the mirror is built.
 proc calib::run {segments header netlist path} {
+    variable launcher
     variable units
     deck $segments $header $netlist $path
     say "running $segments segments: $path"
-    set log [spice $path]
+    set log [spice $path $launcher]
 
     # Take the capture and pre-delay from the deck, since cells may appear while it runs
     set handle [open $path]
@@ -258,8 +265,8 @@ proc calib::run {segments header netlist path} {
     set far chan$segments
     set nodes [probes $segments $predly]
     set waves [measure::read_wrdata [file rootname $path].txt $nodes]
-    set vdd [lindex [dict get $waves vdd value] end]
-    set vdd2 [lindex [dict get $waves vdd2 value] end]
+    set vdd [lindex [dict get $waves vpwr value] end]
+    set vdd2 [lindex [dict get $waves vpwr2 value] end]
     set level [expr {$vdd / 2.0}]
     set level2 [expr {$vdd2 / 2.0}]
     foreach node $nodes {
@@ -330,13 +337,6 @@ proc calib::run {segments header netlist path} {
         dict set result word [hex_word $voltages $level]
     }
     return $result
-}
-
-# Print a result as name = value lines
-proc calib::report {result {channel stdout}} {
-    dict for {name value} $result {
-        puts $channel "$name = $value"
-    }
 }
 
 # Write a header for a hand run at a named corner

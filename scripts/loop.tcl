@@ -10,12 +10,14 @@ namespace eval loop {
     variable segments 4
     variable units 64
     # Quarter taps from the capture's leading edge to the mirror code, from the schematic at typical
-    variable hold_offset 0
+    variable hold_offset -1
     # Fine steps between the estimated lock code and the preset
     variable preset_error 3
     # Reference cycles of the transistor loop and of its final window
     variable cycles 360
     variable window_cycles 48
+    # Reference cycles of the transistor run, lead-in included
+    variable transistor_cycles 16
     # Delay of each event-driven gate in the behavioural line
     variable gate 1e-12
 }
@@ -37,22 +39,19 @@ proc loop::say {text} {
 }
 
 # Run one deck and return its log, failing on any ngspice error
-proc loop::spice {deck} {
-    set log [file rootname $deck].log
-    set here [pwd]
-    cd [file dirname $deck]
-    set failed [catch {exec ngspice -b [file tail $deck] >& $log} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $deck: $message"
-    }
-    set text [read [set handle [open $log]]][close $handle]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open input file|mismatched xspice} $line]} {
-            error "ngspice reported '$line' in $log"
-        }
-    }
-    return $text
+proc loop::spice {deck {heavy 0}} {
+    return [calib::spice $deck [expr {$heavy ? [lock] : {}}]]
+}
+
+# Command words that queue a big run on one of two lock files
+# A whole transistor loop needs about 8 GB, so at most two such runs of the
+# corners that sign-off starts side by side may hold memory at once.
+proc loop::lock {} {
+    variable root
+    set folder [file join $root build]
+    file mkdir $folder
+    set script {flock -n -E 99 "$0.0" "$@"; status=$?; if [ $status -eq 99 ]; then exec flock "$0.1" "$@"; fi; exit $status}
+    return [list sh -c $script [file join $folder loop.lock]]
 }
 
 proc loop::cpu_seconds {log} {
@@ -101,11 +100,11 @@ proc loop::code_ties {code} {
     set nodes {}
     foreach name {turn_a turn_b} {
         foreach bit [dict get $ties $name] {
-            lappend nodes [expr {$bit ? "vdd" : "0"}]
+            lappend nodes [expr {$bit ? "vpwr" : "0"}]
         }
     }
     foreach bit [dict get $ties weight] {
-        lappend nodes [expr {$bit ? "vdd" : "0"}]
+        lappend nodes [expr {$bit ? "vpwr" : "0"}]
     }
     return $nodes
 }
@@ -128,9 +127,9 @@ proc loop::header_lines {} {
         ".include [file join $root cells mirror.spice]" \
         ".include [file join $root cells predly.spice]" \
         ".options method=trap" \
-        "vdd vdd 0 {vdd}" \
-        "vdd2 vdd2 0 {vdd2}" \
-        "vddr vddr 0 {vdd}"]
+        "vsupply vpwr 0 {vdd}" \
+        "vsupply2 vpwr2 0 {vdd2}" \
+        "vrepeat vrep 0 {vdd}"]
 }
 
 # Reference through a 100 ohm source with 50 ps edges
@@ -140,43 +139,52 @@ proc loop::reference_lines {} {
     return [list \
         "vsource source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)" \
         "rsource source clk_ref 100" \
-        "xrefbuf clk_ref ref vdd 0 refbuf"]
+        "xrefbuf clk_ref ref vpwr 0 refbuf"]
 }
 
 # Mirror held at a code, fed by the cdl output, and fbbuf into the detector
 proc loop::mirror_lines {hold} {
     variable units
     return [list \
-        "xmirror line_out 0 0 0 rst_b [code_ties $hold] mirror_out [numbered mq $units] vdd 0 mirror" \
-        "xfbbuf mirror_out fb vdd 0 refbuf" \
-        "xpd ref fb early vdd 0 pd"]
+        "xmirror line_out 0 0 0 rst_b [code_ties $hold] mirror_out [numbered mq $units] vpwr 0 mirror" \
+        {*}[fbbuf_lines]]
+}
+
+# fbbuf with copies of refbuf's loads, so the two buffers match
+proc loop::fbbuf_lines {} {
+    return [list \
+        "xfbbuf mirror_out fb vpwr 0 refbuf" \
+        "xpd ref fb early vpwr 0 pd" \
+        "xfbload_line fb fbload_fout vpwr fbload_ra vpwr fbload_rb 0 0 fbload_tap vpwr 0 ldu" \
+        "xfbload_div fb 0 fbload_clk8 vpwr 0 div8"]
 }
 
 # Channel from the driver to die 2, with the return twin and its turn control
 proc loop::channel_lines {} {
     variable segments
-    set lines [list "xtxdrv line_out pg_pulse vdd 0 chan0 chan_rx vdd 0 txdrv"]
+    set lines [list "xtxdrv line_out pg_pulse vpwr 0 chan0 chan_rx vpwr 0 txdrv"]
     for {set segment 1} {$segment <= $segments} {incr segment} {
-        lappend lines "xchseg$segment chan[expr {$segment - 1}] chan$segment dir vddr vdd 0 chseg"
+        lappend lines "xchseg$segment chan[expr {$segment - 1}] chan$segment dir vrep vpwr 0 chseg"
     }
     lappend lines \
-        "xrx2 chan$segments die2_rx vdd2 0 rx2" \
-        "xdly2 die2_rx die2_fwd vdd2 0 dly2" \
-        "xobuf die2_fwd clk_die2 vdd2 0 obuf" \
+        "xrx2 chan$segments die2_rx vpwr2 0 rx2" \
+        "xdly2 die2_rx die2_fwd vpwr2 0 dly2" \
+        "xobuf die2_fwd clk_die2 vpwr2 0 obuf" \
         "xload clk_die2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85" \
-        "xdly2r die2_fwd die2_ret vdd2 0 dly2r" \
-        "xtx2 die2_ret die2_oe chan$segments vdd2 0 tx2" \
-        "xturn2 rst_b die2_rx die2_oe vdd2 0 turn2"
+        "xdly2r die2_fwd die2_ret vpwr2 0 dly2r" \
+        "xtx2 die2_ret die2_oe chan$segments vpwr2 0 tx2" \
+        "vreset2 rst2_b 0 pwl(0 0 15n 0 15.1n {vdd2})" \
+        "xturn2 rst2_b die2_rx die2_oe vpwr2 0 turn2"
     return $lines
 }
 
 # Blocks that idle during the loop but draw power
 proc loop::idle_lines {} {
     return [list \
-        "xdiv8 ref rst_b clk8 vdd 0 div8" \
-        "xwdring vdd ring_clk vdd 0 wdring" \
-        "xpg ref 0 pg_pulse dir vdd 0 pg" \
-        "xpredly 0 predly_out vdd 0 predly"]
+        "xdiv8 ref rst_b clk8 vpwr 0 div8" \
+        "xwdring vpwr ring_clk vpwr 0 wdring" \
+        "xpg ref 0 pg_pulse dir vpwr 0 pg" \
+        "xpredly 0 predly_out vpwr 0 predly"]
 }
 
 # Link a logic image into the run folder under a lower-case name
@@ -245,9 +253,9 @@ proc loop::settle_deck {path preset fit cycles} {
     set lines [list "* nagskew settling run from code $preset" {*}[header_lines] {*}[reference_lines]]
     lappend lines \
         "vreset rst_b 0 pwl(0 0 2n 0 2.1n {vdd})" \
-        "xfbbuf mirror_out fb vdd 0 refbuf" \
-        "xpd ref fb early vdd 0 pd" \
-        "xdiv8 ref rst_b clk8 vdd 0 div8" \
+        {*}[fbbuf_lines] \
+        "xdiv8 ref rst_b clk8 vpwr 0 div8" \
+        "xrefload_line ref refload_fout vpwr refload_ra vpwr refload_rb 0 0 refload_tap vpwr 0 ldu" \
         "aadc \[ref clk8 rst_b early\] \[d_ref d_clk8 d_rst_b d_early\] adc_logic" \
         ".model adc_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)" \
         "acontrol \[d_clk8 d_rst_b d_early\] \[$digital\] controller" \
@@ -264,6 +272,24 @@ proc loop::settle_deck {path preset fit cycles} {
     write_file $path $lines
 }
 
+# Mirror alone at code 0, fed through refbuf, for the behavioural fit
+proc loop::mirror_deck {path} {
+    variable period
+    variable units
+    set stop [expr {4.5 * $period}]
+    set step [expr {$period / 50}]
+    set lines [list "* nagskew mirror at code 0" {*}[header_lines] {*}[reference_lines]]
+    lappend lines \
+        "vreset rst_b 0 pwl(0 0 0.1n 0 0.15n {vdd})" \
+        "xmirror ref 0 0 0 rst_b [code_ties 0] mirror_out [numbered mq $units] vpwr 0 mirror" \
+        {*}[fbbuf_lines] \
+        ".tran $step $stop 0 $step uic" \
+        ".control" "run" "rusage all" \
+        "wrdata [file rootname [file tail $path]].txt v(ref) v(xmirror.lin) v(mirror_out)" \
+        ".endc" ".end"
+    write_file $path $lines
+}
+
 # Transistor run at a fixed code, every block on transistors
 proc loop::transistor_deck {path code hold cycles} {
     variable period
@@ -273,13 +299,13 @@ proc loop::transistor_deck {path code hold cycles} {
     set lines [list "* nagskew transistor loop at code $code" {*}[header_lines] {*}[reference_lines]]
     lappend lines \
         "vreset rst_b 0 pwl(0 0 0.1n 0 0.15n {vdd})" \
-        "xcdl ref rst_b [code_ties $code] line_out vdd 0 cdl" \
+        "xcdl ref rst_b [code_ties $code] line_out vpwr 0 cdl" \
         {*}[mirror_lines $hold] {*}[channel_lines] {*}[idle_lines] \
         ".tran $step $stop 0 $step uic" \
         ".control" "run" "rusage all" \
         "wrdata [file rootname [file tail $path]].txt v(clk_ref) v(clk_die2) v(ref) v(fb) v(early) v(clk8) v(line_out) v(mirror_out)" \
-        "meas tran supply_die1 avg i(vdd) from=$window_start to=$stop" \
-        "meas tran supply_die2 avg i(vdd2) from=$window_start to=$stop" \
+        "meas tran supply_die1 avg i(vsupply) from=$window_start to=$stop" \
+        "meas tran supply_die2 avg i(vsupply2) from=$window_start to=$stop" \
         ".endc" ".end"
     write_file $path $lines
 }
@@ -312,6 +338,7 @@ proc loop::mean_delay {signals from to level start} {
 proc loop::calibrate {folder} {
     variable segments
     variable hold_offset
+    set calib::launcher [lock]
     set result [calib::run $segments [env SIGNOFF_HEADER] [env SIGNOFF_NETLIST] [file join $folder calib.sp]]
     set decoded [logic capdec_cli +word=[dict get $result word] +offset=$hold_offset]
     return [dict merge $result $decoded]
@@ -355,7 +382,7 @@ proc loop::main {} {
     # Calibrate on transistors
     say "calibrating with $loop::segments segments"
     set calibration [calibrate $folder]
-    foreach name {n cal_fail hold tap_ps round_trip_ps mirror0_ps w_ps d_ps turn_margin_ps} {
+    foreach name {n cal_fail hold tap_ps round_trip_ps w_ps d_ps turn_margin_ps die2_residual_ps} {
         puts "calib_$name = [dict get $calibration $name]"
     }
     if {[dict get $calibration cal_fail]} {
@@ -366,10 +393,23 @@ proc loop::main {} {
     set tap [dict get $calibration tap_ps]
     set step [expr {$tap / 4.0}]
 
-    # Fit the behavioural cdl and mirror: the mirror is the cdl behind a
-    # two-NAND input mux, and a code step is a quarter tap.
-    set insertion [expr {[dict get $calibration mirror0_ps] - 2 * $tap}]
-    set fit [dict create insertion_ps $insertion step_ps $step mirror_ps [expr {$insertion + 2 * $tap + $hold * $step}]]
+    # Fit the behavioural cdl and mirror to the mirror at code 0: the cdl is
+    # the mirror less its input mux, and a code step is a quarter tap.
+    say "measuring the mirror at code 0"
+    set deck [file join $folder mirror.sp]
+    mirror_deck $deck
+    set log [spice $deck 1]
+    set signals [measure::read_wrdata [file rootname $deck].txt {ref lin mirror_out}]
+    set from [expr {2.5 * $period}]
+    set mux [expr {[mean_delay $signals ref lin $level $from] * 1e12}]
+    set mirror0 [expr {[mean_delay $signals ref mirror_out $level $from] * 1e12}]
+    while {$mirror0 < $mux} {
+        set mirror0 [expr {$mirror0 + $period * 1e12}]
+    }
+    puts "mirror_mux_ps = [format %.1f $mux]"
+    puts "mirror_code0_ps = [format %.1f $mirror0]"
+    set insertion [expr {$mirror0 - $mux}]
+    set fit [dict create insertion_ps $insertion step_ps $step mirror_ps [expr {$mirror0 + $hold * $step}]]
 
     # Measure the bridges and the loop delay at a middle code
     say "measuring the loop delay of the settling deck"
@@ -424,8 +464,8 @@ proc loop::main {} {
     # Start the transistor loop at the upper code of the dither
     say "running ten reference cycles on transistors at code $upper"
     set deck [file join $folder transistor.sp]
-    transistor_deck $deck $upper $hold 12
-    set log [spice $deck]
+    transistor_deck $deck $upper $hold $loop::transistor_cycles
+    set log [spice $deck 1]
     puts "transistor_cpu_s = [format %.0f [cpu_seconds $log]]"
     set signals [measure::read_wrdata [file rootname $deck].txt {clk_ref clk_die2 ref fb early clk8 line_out mirror_out}]
     set from [expr {2.5 * $period}]

@@ -75,10 +75,15 @@ proc measure::read_wrdata {path names} {
         # Convert with scan because expr reads a leading zero as octal
         set numbers [scan $line $row_format]
 
-        # Store each pair and check that its time increases
+        # Store each pair and check that its time never goes back
+        # ngspice writes a breakpoint twice, so a repeated time keeps the later value.
         foreach {time value} $numbers name $names {
-            if {$previous($name) ne "" && $time <= $previous($name)} {
-                error "read_wrdata $path line $line_number: time of $name does not increase ($time after $previous($name))"
+            if {$previous($name) ne "" && $time < $previous($name)} {
+                error "read_wrdata $path line $line_number: time of $name goes back ($time after $previous($name))"
+            }
+            if {$previous($name) ne "" && $time == $previous($name)} {
+                lset values($name) end $value
+                continue
             }
             set previous($name) $time
             lappend times($name) $time

@@ -65,8 +65,8 @@ module capdec_tb;
     // Decode good bands
     expect_word("clean band",           band_word(20, 37), 37, 1'b0);
     expect_word("band at 0",            band_word(0, 9),   9,  1'b0);
-    expect_word("single tap at 0",      band_word(0, 0),   0,  1'b0);
-    expect_word("single odd tap",       band_word(13, 13), 13, 1'b0);
+    expect_word("ragged trailing edge", band_word(24, 28) ^ band_word(22, 22) ^ ODD_TAPS, 28, 1'b0);
+    expect_word("one-tap hole",         band_word(10, 20) ^ band_word(15, 15) ^ ODD_TAPS, 20, 1'b0);
     expect_word("edge at 61",           band_word(30, 61), 61, 1'b0);
     expect_word("edge at 40, even",     band_word(25, 40), 40, 1'b0);
     expect_word("edge at 41, odd",      band_word(25, 41), 41, 1'b0);
@@ -76,12 +76,14 @@ module capdec_tb;
     expect_word("overrun at 63",        band_word(40, 63), 63, 1'b1);
     expect_word("no band",              band_word(1, 0),   0,  1'b1);
     expect_word("broken band",          band_word(10, 20) ^ band_word(25, 30) ^ ODD_TAPS, 30, 1'b1);
-    expect_word("one-tap hole",         band_word(10, 20) ^ band_word(15, 15) ^ ODD_TAPS, 20, 1'b1);
+    expect_word("two-tap hole",         band_word(10, 20) ^ band_word(15, 16) ^ ODD_TAPS, 20, 1'b1);
+    expect_word("single tap at 0",      band_word(0, 0),   0,  1'b1);
+    expect_word("single odd tap",       band_word(13, 13), 0,  1'b1);
     expect_word("wider than window",    band_word(0, 63),  63, 1'b1);
 
     // Check the polarity of the raw word
-    expect_word("raw zeros",            64'h0, 63, 1'b1);
-    expect_word("uninverted band",      64'h0000_0000_ffff_0000, 63, 1'b1);
+    expect_word("raw zeros",            64'h0, 62, 1'b1);
+    expect_word("uninverted band",      64'h0000_0000_ffff_0000, 62, 1'b1);
 
     // Check the clamp at both ends of the line
     q = band_word(0, 5);

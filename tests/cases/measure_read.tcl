@@ -110,7 +110,21 @@ case "too few names for the columns fails" {
 case "time that goes back fails" {
     expect_error {
         measure::read_wrdata [case_file wave_backwards.txt] {clk late}
-    } "*line 5: time of late does not increase*"
+    } "*line 5: time of late goes back*"
+}
+
+case "repeated breakpoint time keeps the later value" {
+    set path [scratch_file repeated.txt]
+    set channel [open $path w]
+    puts $channel " 0.0e+00  0.0e+00"
+    puts $channel " 1.0e-10  2.0e-01"
+    puts $channel " 1.0e-10  4.0e-01"
+    puts $channel " 2.0e-10  8.0e-01"
+    close $channel
+    set signal [dict get [measure::read_wrdata $path {clk}] clk]
+    expect_equal [llength [dict get $signal time]] 3 "row count"
+    expect_near [lindex [dict get $signal time] 1] 1e-10 1e-15 "repeated time"
+    expect_near [lindex [dict get $signal value] 1] 0.4 1e-9 "later value"
 }
 
 case "blank line fails" {

@@ -1,0 +1,99 @@
+Design failures
+===============
+
+Each entry is a failure met while the first loop was built, with its cause and the fix that is in
+the design now. Figures name the run that showed them. All runs were on schematics.
+
+Dead line behind a long port list
+---------------------------------
+
+The capture word read all zeros and the line output never moved. ngspice leaves a subcircuit port
+unconnected when the port, or the node on a long instance line, sits at position 100 or later and
+carries the name of a global parameter. The line's supply port was called ``vdd``, the same name as
+the corner's ``.param vdd``, so all 64 units were unpowered (every tap near 0.1 V in a hand run at
+typical). The line, cdl and mirror now name their supply port ``vpwr``, and the benches name the
+supply nets ``vpwr``, ``vpwr2`` and ``vrep``.
+
+Kit models too heavy for a transistor settle
+--------------------------------------------
+
+The kit's transistor models are subcircuits that hold 66 binned model cards each, and ngspice makes
+a copy of every card for every instance. A hand run of the whole loop deck at typical grew to 8.5 GB
+and took about 0.4 s per Newton iteration, so a settle of several hundred reference cycles would take
+hours. The loop bench therefore uses the specification's two-run form: a settling run with a
+behavioural line, interpolator and mirror fitted at the same corner, and a short run with every block
+on transistors, started in lock. Runs that need several gigabytes queue on a lock file, so that the
+corners of one sign-off do not run out of memory together.
+
+Co-simulated delays and rejected time steps
+-------------------------------------------
+
+The first behavioural line was written in SystemVerilog inside d_cosim. ngspice rejects and repeats
+time steps, which Icarus cannot undo, and the log filled with "time reversal" errors. The line and
+mirror are now event-driven XSPICE buffers and gates, which ngspice can roll back, and only the
+controller (clocked by clk8) runs in Icarus.
+
+Detector offset
+---------------
+
+The first detector was a sense-amplifier flop with fb as data and ref as clock. It flipped only when
+fb was 86 ps late at typical, because the amplifier samples well after the clock edge. A symmetric
+NAND arbiter now decides which edge came first, and the sense amplifier only samples its settled
+result. The offset is now 0.03 ps at typical in the detector bench.
+
+Divider output too late for the controller
+------------------------------------------
+
+A plain ripple divider gave clk8 721 ps after clk at the slow corner, within about 170 ps of the
+detector's update. A fourth flop now retimes the ripple output on clk, so clk8 follows clk by 153 to
+266 ps over the three corners (divider bench).
+
+Divider keepers
+---------------
+
+A stopped TSPC divider leaks at 125 C. Without keepers, 12 of 16 stopped states toggled clk8 within
+30 us at the slow corner. The first keepers were driven from neighbouring nodes and fought nodes that
+float on purpose across a clock edge, and at the fast corner and -40 C a keeper beat the reset
+pull-up. At the slow corner and -40 C a keeper stalled the divider. Each keeper now holds only its
+own node, through a minimum switch in series with a long current limiter, and the reset pull-up is
+wider. No stopped state toggles in 30 us at any corner (divider bench).
+
+Slow channel segment
+--------------------
+
+Repeaters built from an inverter and a stacked tri-state stage gave 270 to 320 ps a segment, because
+their drains and gates loaded both ends of the line. NAND and NOR gate drive into an output pair that
+is not stacked, and two resistors in parallel per section, brought one segment to 158 ps at typical.
+
+False operating point in turn2
+------------------------------
+
+The xhigh_po resistor model's voltage term turns negative at high voltage, so the whole calibration
+deck found a DC solution with turn2's timer nodes near 480 V and turn2 never armed. The timers now use
+res_high_po, whose model is linear.
+
+Slow dir buffer
+---------------
+
+chseg's dir buffer took 510 ps, so the forward repeater fought tx2 and cut the returned pulse to
+215 ps. The buffer was widened, and the forward repeater now releases the line about 130 ps after
+dir.
+
+Supply-sensitive die-2 delays
+-----------------------------
+
+Long-channel delay stages (l = 0.5 um) slowed by a factor of 1.28 from 1.89 to 1.71 V at the fast
+corner. That moved the round trip at the supply split and squeezed the turn margin at the opposite
+split. Minimum-length FO1 chains slow by 1.17 only, and the die-2 forward path and its return twin
+now use them.
+
+Ragged trailing edge in the capture word
+----------------------------------------
+
+The first transistor calibration at typical with four segments captured a band at taps 24 to 28
+with a lone one at tap 22, and the decoder flagged a broken band. The forward chain carries the pulse
+in opposite polarity on odd and even taps, and unequal rise and fall delays leave the trailing edge
+ragged by one tap. The decoder now suppresses one-tap bubbles by a majority of three neighbours
+before it finds the leading edge, so a two-tap hole or a second band still raises cal_fail. A band of
+a single tap is now rejected, which costs nothing because the pulse spans at least four taps at every
+corner.
