@@ -126,7 +126,7 @@ proc loop::header_lines {} {
         ".include [file join $root cells cdl.spice]" \
         ".include [file join $root cells mirror.spice]" \
         ".include [file join $root cells predly.spice]" \
-        ".options method=trap" \
+        ".options method=trap klu" \
         "vsupply vpwr 0 {vdd}" \
         "vsupply2 vpwr2 0 {vdd2}" \
         "vrepeat vrep 0 {vdd}"]
@@ -467,8 +467,19 @@ proc loop::main {} {
     transistor_deck $deck $upper $hold $loop::transistor_cycles
     set log [spice $deck 1]
     puts "transistor_cpu_s = [format %.0f [cpu_seconds $log]]"
+    transistor_figures $deck $log $step $settled $vdd $vdd2
+    puts "bench_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"
+}
+
+# Figures of the transistor run: count, sign, static phase error and power
+proc loop::transistor_figures {deck log step settled vdd vdd2} {
+    variable period
+    variable transistor_cycles
+    set level [expr {$vdd / 2.0}]
     set signals [measure::read_wrdata [file rootname $deck].txt {clk_ref clk_die2 ref fb early clk8 line_out mirror_out}]
-    set from [expr {2.5 * $period}]
+
+    # Judge the last ten reference cycles, after fb has come through the mirror
+    set from [expr {($transistor_cycles - 9.5) * $period}]
 
     # Count: div8 toggles every four reference cycles, and fb sits within a
     # few fine steps of ref, so the loop holds the settling run's lock point
@@ -524,7 +535,6 @@ proc loop::main {} {
         error "the supply measures are missing from the transistor log"
     }
     puts "power_mw = [format %.2f [expr {-($current1 * $vdd + $current2 * $vdd2) * 1e3}]]"
-    puts "bench_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"
 }
 
 # Value of a signal at a time, by linear interpolation
