@@ -67,8 +67,10 @@ xload_long y_long vss vss vpwr vpwr yb_long sky130_fd_sc_hd__inv_2
 .save v(in) v(rst_b) v(a_short) v(b_short) v(a_long) v(b_long)
 .tran 1p 21n 0 25p
 
-* delays of the last clock edges, which leave every output quiet before the end
+* reset release
 .meas tran rst_release when v(rst_b)='vdd/2' rise=1
+
+* delays of the last clock edges, which leave every output quiet before the end
 .meas tran a_short_rise trig v(in) val='vdd/2' rise=last targ v(a_short) val='vdd/2' rise=last
 .meas tran a_short_fall trig v(in) val='vdd/2' fall=last targ v(a_short) val='vdd/2' fall=last
 .meas tran b_short_rise trig v(in) val='vdd/2' rise=last targ v(b_short) val='vdd/2' rise=last

@@ -14,7 +14,7 @@ namespace eval loop {
     # Fine steps between the estimated lock code and the preset
     variable preset_error 3
     # Reference cycles of the transistor loop and of its final window
-    variable cycles 360
+    variable cycles 400
     variable window_cycles 48
     # Reference cycles of the transistor run, lead-in included
     variable transistor_cycles 16
@@ -44,13 +44,14 @@ proc loop::spice {deck {heavy 0}} {
 }
 
 # Command words that queue a big run on one of two lock files
-# A whole transistor loop needs about 8 GB, so at most two such runs of the
-# corners that sign-off starts side by side may hold memory at once.
+# A whole transistor loop needs about 9 GB, so at most two such runs of the
+# corners that sign-off starts side by side may hold memory at once. The
+# script polls both locks, so a run starts as soon as either is free.
 proc loop::lock {} {
     variable root
     set folder [file join $root build]
     file mkdir $folder
-    set script {flock -n -E 99 "$0.0" "$@"; status=$?; if [ $status -eq 99 ]; then exec flock "$0.1" "$@"; fi; exit $status}
+    set script {while true; do for slot in 0 1; do flock -n -E 99 "$0.$slot" "$@"; status=$?; if [ $status -ne 99 ]; then exit $status; fi; done; sleep 5; done}
     return [list sh -c $script [file join $folder loop.lock]]
 }
 
@@ -272,16 +273,16 @@ proc loop::settle_deck {path preset fit cycles} {
     write_file $path $lines
 }
 
-# Mirror alone at code 0, fed through refbuf, for the behavioural fit
-proc loop::mirror_deck {path} {
+# Mirror alone at one code, fed through refbuf, for the behavioural fit
+proc loop::mirror_deck {path code} {
     variable period
     variable units
-    set stop [expr {4.5 * $period}]
+    set stop [expr {($code / 40 + 6.5) * $period}]
     set step [expr {$period / 50}]
-    set lines [list "* nagskew mirror at code 0" {*}[header_lines] {*}[reference_lines]]
+    set lines [list "* nagskew mirror at code $code" {*}[header_lines] {*}[reference_lines]]
     lappend lines \
         "vreset rst_b 0 pwl(0 0 0.1n 0 0.15n {vdd})" \
-        "xmirror ref 0 0 0 rst_b [code_ties 0] mirror_out [numbered mq $units] vpwr 0 mirror" \
+        "xmirror ref 0 0 0 rst_b [code_ties $code] mirror_out [numbered mq $units] vpwr 0 mirror" \
         {*}[fbbuf_lines] \
         ".tran $step $stop 0 $step uic" \
         ".control" "run" "rusage all" \
@@ -327,6 +328,24 @@ proc loop::code_at {signals index level} {
     return $code
 }
 
+
+# Delay of the mirror at a code on transistors, and of its input mux
+# The delay is measured modulo a period and placed nearest to a guess.
+proc loop::probe_mirror {folder code guess} {
+    variable period
+    set vdd [env SIGNOFF_VDD]
+    set deck [file join $folder mirror$code.sp]
+    mirror_deck $deck $code
+    spice $deck 1
+    set signals [measure::read_wrdata [file rootname $deck].txt {ref lin mirror_out}]
+    set last [lindex [dict get $signals ref time] end]
+    set from [expr {$last - 2.5 * $period}]
+    set mux [expr {[mean_delay $signals ref lin [expr {$vdd / 2.0}] $from] * 1e12}]
+    set delay [expr {[mean_delay $signals ref mirror_out [expr {$vdd / 2.0}] $from] * 1e12}]
+    set whole [expr {$period * 1e12}]
+    set delay [expr {$delay + $whole * round(($guess - $delay) / $whole)}]
+    return [list $delay $mux]
+}
 
 # Mean delay from each edge of one signal to the next edge of another
 proc loop::mean_delay {signals from to level start} {
@@ -396,16 +415,7 @@ proc loop::main {} {
     # Fit the behavioural cdl and mirror to the mirror at code 0: the cdl is
     # the mirror less its input mux, and a code step is a quarter tap.
     say "measuring the mirror at code 0"
-    set deck [file join $folder mirror.sp]
-    mirror_deck $deck
-    set log [spice $deck 1]
-    set signals [measure::read_wrdata [file rootname $deck].txt {ref lin mirror_out}]
-    set from [expr {2.5 * $period}]
-    set mux [expr {[mean_delay $signals ref lin $level $from] * 1e12}]
-    set mirror0 [expr {[mean_delay $signals ref mirror_out $level $from] * 1e12}]
-    while {$mirror0 < $mux} {
-        set mirror0 [expr {$mirror0 + $period * 1e12}]
-    }
+    lassign [probe_mirror $folder 0 [expr {8 * $tap}]] mirror0 mux
     puts "mirror_mux_ps = [format %.1f $mux]"
     puts "mirror_code0_ps = [format %.1f $mirror0]"
     set insertion [expr {$mirror0 - $mux}]
@@ -423,6 +433,30 @@ proc loop::main {} {
     puts "settle_bridge_ps = [format %.1f $bridge]"
     set low [expr {8 * 6}]
     set high [expr {8 * 57}]
+    set target -1
+    for {set periods -64} {$periods < 64} {incr periods} {
+        set code [expr {round($probe + ($periods * $period * 1e12 - $delay) / $step)}]
+        if {$code >= $low} {
+            set target $code
+            break
+        }
+    }
+    if {$target < $low || $target > $high} {
+        error "no code from $low to $high gives a whole number of periods"
+    }
+
+    # Refit on transistors near lock: the interpolator and the line are not
+    # linear over a whole range, so the model is pinned at the estimated lock
+    # code and at the mirror's hold code
+    say "measuring the mirror at codes $target and $hold"
+    lassign [probe_mirror $folder $target [expr {$mirror0 + $target * $step}]] near
+    lassign [probe_mirror $folder $hold [expr {$mirror0 + $hold * $step}]] held
+    set moved [expr {($near - $mux - $target * $step) - $insertion}]
+    dict set fit insertion_ps [expr {$near - $mux - $target * $step - $bridge}]
+    dict set fit mirror_ps $held
+    puts "mirror_near_lock_ps = [format %.1f $near]"
+    puts "mirror_hold_ps = [format %.1f $held]"
+    set delay [expr {$delay + $moved + ($held - ($mirror0 + $hold * $step))}]
     set target -1
     for {set periods -64} {$periods < 64} {incr periods} {
         set code [expr {round($probe + ($periods * $period * 1e12 - $delay) / $step)}]
@@ -483,7 +517,9 @@ proc loop::transistor_figures {deck log step settled vdd vdd2} {
 
     # Count: div8 toggles every four reference cycles, and fb sits within a
     # few fine steps of ref, so the loop holds the settling run's lock point
-    set toggles [measure::crossings [dict get $signals clk8] $level both]
+    set toggles [lmap toggle [measure::crossings [dict get $signals clk8] $level both] {
+        expr {$toggle > 2 * $period ? $toggle : [continue]}
+    }]
     set spans [lmap first [lrange $toggles 0 end-1] second [lrange $toggles 1 end] {expr {($second - $first) / $period}}]
     set divider_ok [expr {[llength $spans] >= 2}]
     foreach span $spans {

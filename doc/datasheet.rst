@@ -1,0 +1,121 @@
+nagskew datasheet
+=================
+
+nagskew aligns the clock that die 1 forwards over one bidirectional channel with die 1's own clock,
+at 600 to 800 MHz, in SKY130 at 1.71 to 1.89 V over -40 to 125 C. Every figure below names the run
+that made it and whether it comes from the schematic, the model or an extracted layout. This first
+release has no model and no drawn block, so every figure is from the schematic.
+
+Operation
+---------
+
+After reset, pg fires one pulse of width W into the channel driver and into predly. Die 2 passes the
+pulse through rx2 and dly2 and returns it through dly2r and tx2 while turn2 enables the driver for
+that one pulse. The returned edge clocks 64 capture flops on the mirror's forward taps. The decoder
+takes the leading edge N of the band of ones, after a three-tap majority that removes one-tap
+bubbles, and raises cal_fail when the edge is at tap 62 or above, when there is no band, or when the
+band is broken. The mirror is held at 2N + offset quarter taps, with an offset of -1.
+
+In operation the bang-bang detector compares the buffered reference with the mirror output through
+fbbuf, a second refbuf with the same loads. The controller, clocked by the reference divided by 8,
+makes one fine step per decision, only from a sample taken three controller cycles after the
+previous step, and moves the coarse turn points only while their branch carries no weight.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - Transistors
+   * - ldu
+     - lattice unit: forward, two turn and two return NAND2, tap inverter, dummy loads
+     - 26
+   * - latch
+     - select retiming flop with reset
+     - 16
+   * - line
+     - 64 ldu and 128 latches
+     - 3712
+   * - interp
+     - 8 + 8 tri-state drivers, slowed mixing node, output stage
+     - 70
+   * - cdl, mirror
+     - line, 8 weight latches and interp; the mirror adds an input mux and 64 capture flops
+     - about 3930 and 5050
+   * - refbuf, pd, div8, wdring
+     - reference buffer, arbiter detector, TSPC divider with keepers, watchdog ring
+     - 4, 57, 110, 74
+   * - pg, txdrv, chseg, turn2
+     - pulse generator, channel driver, channel segment (bench), die-2 turn control
+     - 122, 26, 24, 108
+   * - rx2, dly2, obuf, dly2r, tx2
+     - die-2 forward path and its return twin
+     - 4, 40, 4, 56, 12
+
+Block figures
+-------------
+
+The block benches in ``bench/`` were run at the three corners of the sign-off configuration, outside
+CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+     - Run
+   * - refbuf delay (ps)
+     - 113.6
+     - 146.0
+     - 92.8
+     - bench/refbuf.sp, schematic
+   * - detector offset (ps)
+     - -0.03
+     - -0.04
+     - -0.03
+     - bench/pd.sp, schematic, no mismatch
+   * - clk to clk8 (ps)
+     - 200
+     - 266
+     - 153
+     - bench/div8.sp, schematic
+   * - watchdog ring (MHz)
+     - 178.6
+     - 135.3
+     - 237.9
+     - bench/wdring.sp, schematic
+   * - NAND tap (ps)
+     - 69.8
+     - 93.1
+     - 54.7
+     - calibration deck, predly taps, schematic
+   * - channel segment (ps)
+     - 146
+     - 174
+     - 116
+     - calibration deck, 4 segments, schematic
+   * - round trip, 1 and 4 segments (ps)
+     - 2106, 3050
+     - 2812, 3951
+     - 1612, 2353
+     - calibration deck, schematic
+
+Loop figures
+------------
+
+LOOP_TABLE
+
+The lock transient of the settling run at typical is in ``lock_transient.png``, drawn by
+``scripts/plot_lock.py`` from ``runs/loop_tt_025C_1v80_trace.csv``.
+
+Not measured yet
+----------------
+
+Mismatch, the supply split on the mirror, the line's shortest phase during code steps, jitter, the
+freeze on a missing reference, the model and its agreement with the transistors, and the OpenROAD
+flow have no figure yet. They stand in ``signoff/pending`` with their reasons.

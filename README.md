@@ -22,7 +22,31 @@ the two agree. Die 2 then sees die 1's edge.
 
 ## Results
 
+The first loop is built on transistors and locks at the typical corner in sign-off. Every figure
+below is from schematics (no block is drawn yet) and comes from the `loop` bench of
+`signoff run signoff/nagskew.toml` in CI, at 800 MHz with a channel of four segments. The bench works
+in the specification's two-run form, because a settle on transistors would take hours (see
+[design failures](doc/design_failures.rst)):
+
+1. a transistor calibration (pg, txdrv, four channel segments, the die-2 path, turn2, predly and the
+   mirror's capture) that gives N and the mirror's hold code;
+2. a settling run with a behavioural line, interpolator and mirror, fitted to a transistor run of the
+   mirror at the same corner, and transistors around the detector (refbuf, fbbuf, pd, div8), closed
+   by the co-simulated controller and started three fine steps from lock;
+3. sixteen reference cycles with every block on transistors, at the upper code of the settled
+   dither, judged over the last ten: the divider's count, the detector's sign, die 2 against the
+   reference pin, and power.
+
 RESULTS_TABLE
+
+`locked` is 1 when the settling run reached lock and held it to its end, and the transistor run
+showed the right count and a correction of the right sign. The static phase error is the largest
+error of die 2 against the reference pin in the transistor run, plus one fine step for the other code
+of the dither. Power covers die 1 and die 2 and leaves out the channel repeaters and the logic.
+
+![Lock transient](doc/lock_transient.png)
+
+The plot is drawn by `scripts/plot_lock.py` (`make plots`) from the settling run's trace in `runs/`.
 
 ## Running it
 
