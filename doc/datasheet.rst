@@ -108,7 +108,119 @@ CI.
 Loop figures
 ------------
 
-LOOP_TABLE
+Figures from the loop bench in a clean-clone CI run of commit 77b5ebb, schematic. The fast corner had not finished when this table was written, so its later rows say so. The transistor run missed the lock point by 165 ps at typical, so `locked` is 0 there and loop_lock_typical stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+     - Run
+   * - capture leading edge N, 4 segments
+     - taps
+     - 28
+     - 28
+     - 26
+     - transistor calibration
+   * - round trip, 4 segments
+     - ps
+     - 3054.5
+     - 4108.8
+     - 2257.9
+     - transistor calibration
+   * - NAND tap
+     - ps
+     - 69.82
+     - 93.13
+     - 54.52
+     - transistor calibration
+   * - mirror hold code
+     - quarter taps
+     - 55
+     - 55
+     - 51
+     - capture decode
+   * - die-2 turn beyond W + D
+     - ps
+     - 401.5
+     - 528.5
+     - 312.2
+     - transistor calibration
+   * - lock from 3 fine steps off
+     - reference cycles
+     - 290
+     - 258
+     - 330
+     - settling run
+   * - lock reached and held
+     - 1 = yes
+     - 1
+     - 1
+     - 1
+     - settling run
+   * - right count (div8, same lock point)
+     - 1 = yes
+     - 0
+     - 0
+     - not finished
+     - transistor run
+   * - detector correction of the right sign
+     - 1 = yes
+     - 1
+     - 1
+     - not finished
+     - transistor run
+   * - locked (both runs)
+     - 1 = yes
+     - 0
+     - 0
+     - not finished
+     - both runs
+   * - fb against ref
+     - ps
+     - 164.9
+     - 220.4
+     - not finished
+     - transistor run
+   * - die 2 against the reference pin, mean
+     - ps
+     - 179.4
+     - 206.2
+     - not finished
+     - transistor run
+   * - static phase error
+     - ps
+     - 198.9
+     - 232.3
+     - not finished
+     - transistor run
+   * - power of die 1 and die 2
+     - mW
+     - 15.50
+     - 14.46
+     - not finished
+     - transistor run
+   * - settling run CPU time
+     - s
+     - 427
+     - 371
+     - 414
+     - settling run
+   * - transistor run CPU time
+     - s
+     - 535
+     - 447
+     - not finished
+     - transistor run
+   * - whole bench, wall clock
+     - s
+     - 2217
+     - 1628
+     - not finished
+     - loop bench
 
 The lock transient of the settling run at typical is in ``lock_transient.png``, drawn by
 ``scripts/plot_lock.py`` from ``runs/loop_tt_025C_1v80_trace.csv``.

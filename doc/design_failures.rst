@@ -97,3 +97,24 @@ ragged by one tap. The decoder now suppresses one-tap bubbles by a majority of t
 before it finds the leading edge, so a two-tap hole or a second band still raises cal_fail. A band of
 a single tap is now rejected, which costs nothing because the pulse spans at least four taps at every
 corner.
+
+Settling model off by ten steps near lock
+-----------------------------------------
+
+The first settling model took the line's delay as the mirror's delay at code 0 plus a quarter tap a
+code. In the sign-off run of that version at ss_125C_1v71, the transistor run at the settled code
+found fb 241 ps after ref, about ten fine steps, so the count check failed. The cdl at code 92 was
+206 ps slower than the linear model, because the interpolator at half weight and the return chain do
+not follow the forward taps exactly. The model is now pinned to two transistor runs of the mirror,
+one at the estimated lock code and one at the hold code, before the settling run starts.
+
+Unequal output loads of cdl and mirror (open)
+---------------------------------------------
+
+With the model pinned near lock, the transistor run at ss_125C_1v71 still found fb 220 ps after ref
+(sign-off CI run, schematic), and the static phase error reached 232 ps. The cdl output drives txdrv
+(about 27 um of gate) and the mirror input, while the mirror output drives only fbbuf (about 3 um),
+so the cdl is slower than the mirror at the same code, and the behavioural fit, which is taken from
+the mirror, misses that. Even and odd coarse steps also differ (129 and 154 ps at typical in the
+interpolator bench). The fix is not made yet. It is to give both outputs the same buffered load and to
+fit the settling model to the cdl in its own load, and it stands on the pending list.

@@ -36,8 +36,10 @@ column says which test or run covers the finding today, or that none does yet an
      - blocks the alignment rows
      - Pulse width of three segment time constants at the slow corner, matched die-2 forward and
        return twins, and a pre-delay of P lattice units in front of the capture.
-     - Calibration run at typical with 1 and 4 segments (pulse width at every repeater in both
-       directions, dir against the returned edge), recorded in the runs folder.
+     - Calibration at typical with 1 and 4 segments (pulse width at every repeater in both
+       directions, dir against the returned edge), recorded in the runs folder. The loop bench
+       calibrates on transistors with 4 segments at every corner and prints W, D, the turn margin and
+       the capture word.
    * - R4
      - NAND2 ratio of 2.9 between slow and fast corners: 0.75 tap of quantization reaches 70 ps and the
        error sum 153 ps.
@@ -69,7 +71,8 @@ column says which test or run covers the finding today, or that none does yet an
      - Decode the band's leading edge and raise cal_fail at tap 62 or above, with no band, or with a
        broken band.
      - Logic: the capdec testbench (band, overrun at 62 and 63, no band, broken band, band wider
-       than the window). Not covered yet: the mirror bench near the top at the fast corner.
+       than the window, and the one-tap bubble that the transistor capture showed). Not covered
+       yet: the mirror bench near the top at the fast corner.
    * - R9
      - Die 1 reset alone after a calibration, or die 2 released late, leaves turn2 disarmed so every
        later calibration fails, and a die-2 reset while locked can echo a clock edge.
@@ -104,7 +107,9 @@ column says which test or run covers the finding today, or that none does yet an
      - The transistor loop is estimated at 11 to 100 minutes a corner.
      - may break CI's time
      - Time a 20-cycle slice at each corner first and use the two-run form past 30 minutes.
-     - Loop run times recorded in the runs folder.
+     - The full settle on transistors was measured at about 0.4 s per Newton iteration and 8.5 GB, so
+       the loop bench uses the two-run form. Its run times at every corner are recorded in the runs
+       folder.
    * - S1
      - The detector compares refbuf's output with fb, so die 2 aligns with refbuf's output and lags
        the pin by the whole refbuf delay (about 100 ps at the slow corner), and a residual taken at
@@ -112,7 +117,8 @@ column says which test or run covers the finding today, or that none does yet an
      - blocks static_phase_error
      - A second refbuf (fbbuf) sits between the mirror and the detector, and the loop bench measures
        die 2 against the reference pin.
-     - Loop bench.
+     - Loop bench: fbbuf carries copies of refbuf's loads, and die 2 is measured against the
+       reference pin in the transistor run.
    * - S2
      - A reference missing before calibration ends lets the loop lock on an uncalibrated mirror, with
        lock set and cal_fail clear.

@@ -347,6 +347,24 @@ proc loop::probe_mirror {folder code guess} {
     return [list $delay $mux]
 }
 
+# Lowest code in the coarse window that makes the loop delay a whole number of
+# periods, from the delay in ps at a probe code and the step in ps a code
+proc loop::lock_code {probe delay step} {
+    variable period
+    set low [expr {8 * 6}]
+    set high [expr {8 * 57}]
+    for {set periods -64} {$periods < 64} {incr periods} {
+        set code [expr {round($probe + ($periods * $period * 1e12 - $delay) / $step)}]
+        if {$code >= $low} {
+            break
+        }
+    }
+    if {$code < $low || $code > $high} {
+        error "no code from $low to $high gives a whole number of periods"
+    }
+    return $code
+}
+
 # Mean delay from each edge of one signal to the next edge of another
 proc loop::mean_delay {signals from to level start} {
     set pairs [measure::edge_delays [dict get $signals $from] [dict get $signals $to] $level next]
@@ -431,19 +449,7 @@ proc loop::main {} {
     set delay [expr {[mean_delay $signals ref fb $level $from] * 1e12 - $bridge}]
     dict set fit insertion_ps [expr {$insertion - $bridge}]
     puts "settle_bridge_ps = [format %.1f $bridge]"
-    set low [expr {8 * 6}]
-    set high [expr {8 * 57}]
-    set target -1
-    for {set periods -64} {$periods < 64} {incr periods} {
-        set code [expr {round($probe + ($periods * $period * 1e12 - $delay) / $step)}]
-        if {$code >= $low} {
-            set target $code
-            break
-        }
-    }
-    if {$target < $low || $target > $high} {
-        error "no code from $low to $high gives a whole number of periods"
-    }
+    set target [lock_code $probe $delay $step]
 
     # Refit on transistors near lock: the interpolator and the line are not
     # linear over a whole range, so the model is pinned at the estimated lock
@@ -457,17 +463,7 @@ proc loop::main {} {
     puts "mirror_near_lock_ps = [format %.1f $near]"
     puts "mirror_hold_ps = [format %.1f $held]"
     set delay [expr {$delay + $moved + ($held - ($mirror0 + $hold * $step))}]
-    set target -1
-    for {set periods -64} {$periods < 64} {incr periods} {
-        set code [expr {round($probe + ($periods * $period * 1e12 - $delay) / $step)}]
-        if {$code >= $low} {
-            set target $code
-            break
-        }
-    }
-    if {$target < $low || $target > $high} {
-        error "no code from $low to $high gives a whole number of periods"
-    }
+    set target [lock_code $probe $delay $step]
     set preset [expr {$target - $loop::preset_error}]
     puts "lock_code_estimate = $target"
     puts "preset_code = $preset"
