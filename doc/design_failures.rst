@@ -118,3 +118,40 @@ so the cdl is slower than the mirror at the same code, and the behavioural fit, 
 the mirror, misses that. Even and odd coarse steps also differ (129 and 154 ps at typical in the
 interpolator bench). The fix is not made yet. It is to give both outputs the same buffered load and to
 fit the settling model to the cdl in its own load, and it stands on the pending list.
+
+Latch master not reset
+----------------------
+
+If rst_b rose while the clock was high, the select latch passed the master's stale state to q (a hand
+run of the latch at typical with the master preset wrong showed q at 1.8 V). Reset devices on the
+master fix it, which takes the latch from 16 to 18 transistors.
+
+Latch output disturbed by its clock
+-----------------------------------
+
+The held level of q moved by 0.28 V on clock edges in a hand run of the latch at typical. The slave's
+clocked devices were moved away from q.
+
+Floating weight lines
+---------------------
+
+A latch output floats while its clock is low, and the interpolator's mixing node dragged the weight
+lines through the enable gates, so a zero-weight turn move shifted y by 7 ps (hand run of cdl at
+typical). Static inverters now drive every weight line in cdl and mirror, and the shift is 3.1 ps.
+The rest comes from a turn NAND that starts or stops switching and changes its forward node's load.
+
+Interpolator duty at the slow corner
+------------------------------------
+
+At ss the nfet keeps 0.57 of its typical current and the pfet 0.82, and the slow mixing node turned
+that into duty error: y was high for 42.6% of the period (interpolator bench, hand run at ss). The
+pull-up enable length is now 0.18 um and the mixing capacitor smaller, so y is high for 49.5% at ss
+and 53.1% at typical.
+
+Capture flop late on odd taps (open)
+------------------------------------
+
+A falling D input needs about 80 ps more setup than a rising one in capff, and the mirror's tap
+spacing alternates, so in a hand run of the mirror at typical the capture word's leading edge came
+out one tap early. Wider first-stage pfets are the candidate fix and have not been measured. The loop
+bench's hold offset of -1 was set at typical with this flop in place.
