@@ -106,18 +106,41 @@ code. In the sign-off run of that version at ss_125C_1v71, the transistor run at
 found fb 241 ps after ref, about ten fine steps, so the count check failed. The cdl at code 92 was
 206 ps slower than the linear model, because the interpolator at half weight and the return chain do
 not follow the forward taps exactly. The model is now pinned to two transistor runs of the mirror,
-one at the estimated lock code and one at the hold code, before the settling run starts.
+one at the estimated lock code and one at the hold code, before the settling run starts. That fit
+was replaced later (see the next entry).
 
-Unequal output loads of cdl and mirror (open)
----------------------------------------------
+Settling model fitted to the mirror alone
+-----------------------------------------
 
-With the model pinned near lock, the transistor run at ss_125C_1v71 still found fb 220 ps after ref
-(sign-off CI run, schematic), and the static phase error reached 232 ps. The cdl output drives txdrv
-(about 27 um of gate) and the mirror input, while the mirror output drives only fbbuf (about 3 um),
-so the cdl is slower than the mirror at the same code, and the behavioural fit, which is taken from
-the mirror, misses that. Even and odd coarse steps also differ (129 and 154 ps at typical in the
-interpolator bench). The fix is not made yet. It is to give both outputs the same buffered load and to
-fit the settling model to the cdl in its own load, and it stands on the pending list.
+With the model pinned to the mirror near lock, the transistor run at typical still found fb 165 ps
+after ref at code 98 (220 ps at ss_125C_1v71, sign-off CI run of commit 77b5ebb, schematic), and
+the static phase error read 199 ps. The cdl drives txdrv and the mirror input, while the mirror drives
+only fbbuf, so the cdl was slower than the mirror at the same code, and even and odd coarse steps
+also differ (129 and 154 ps at typical in the interpolator bench). A fit taken from the mirror
+missed both.
+
+The settling model is now pinned to short runs of the whole transistor loop deck, in which the cdl
+drives its real loads and the mirror sits at its hold code. Each probe gives fb against ref at one
+code, and the lock code follows from it with a quarter tap a code. The model's loop delay is set
+equal to the transistors' at the last probe, so it only has to extrapolate over a few codes. In the
+loop bench at typical (``make loop``, schematic) the probes at codes 84 and 89 found fb 79.1 ps early
+and 3.3 ps late, the settling run dithered at codes 88 and 89, and the transistor run at code 89
+found fb 2.2 ps from ref, with a static phase error of 36 ps. The outputs of cdl and mirror still
+carry different loads, which the fit now absorbs. Equal loads are left for the mirror bench, where
+they decide how well the mirror copies the channel.
+
+Newton iterations at the fast cold corner
+-----------------------------------------
+
+The fast corner's transistor run took three times the CPU of typical's. Hand runs of three reference
+cycles of the whole loop deck showed why: 4,377 Newton iterations over 343 time points at
+ff_n40C_1v89 against 1,415 over 259 at typical, so nearly every point at -40 C ran to the iteration
+limit. The same deck at the fast process and 25 C needed 1,682, and a shunt of 10^12 ohm on every
+node changed nothing. The cdl alone reproduced it (4,238 iterations against 1,304 at typical). Capping
+the time step at a hundredth of a period instead of a fiftieth brought the cdl at the fast corner
+to 2,002 iterations and 55 s of CPU against 98 s, while the cdl at typical went from 36 to 41 s. A
+two-hundredth was slower again (72 s). The transistor decks of the loop bench and the calibration now use a
+hundredth of a period.
 
 Latch master not reset
 ----------------------

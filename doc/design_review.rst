@@ -141,3 +141,46 @@ column says which test or run covers the finding today, or that none does yet an
        the normal rate.
      - Divider bench with the clock stopped high and low at the slow corner. Not covered yet: the
        watchdog bench with a long stop.
+   * - R15
+     - Typical corner, 800 MHz, four segments: the settling run dithers at codes 96 to 98, but the
+       transistor run at code 98 finds fb 165 ps from ref (220 ps at the slow corner), so lock is not
+       shown and the static phase error reads 199 ps. The behavioural line was fitted to the mirror
+       driving fbbuf, not to the cdl in its own load.
+     - blocks loop_lock, static_phase_error
+     - The settling model is pinned to short runs of the whole transistor loop, with the cdl driving
+       txdrv and the mirror and the mirror at its hold code. At most two such probes find the lock
+       code, and the model's loop delay equals the transistors' at the last one. Equal output loads
+       on cdl and mirror are not made yet.
+     - Loop bench at every corner: the probes' fb phase, then the detector residual of the
+       transistor run started at the settled code.
+   * - R16
+     - Typical corner, 800 MHz: 15.50 mW against 16 before any logic is counted. Both lines clock
+       all 256 select latches every cycle and run 64 forward units.
+     - blocks power
+     - Not fixed yet. A power table by block comes first, then a leaner latch or a forward enable
+       past the furthest turn, whose change to the R12 fix is reviewed before it is built.
+     - Power row in the loop bench at typical. Not covered yet: the table by block.
+   * - R17
+     - capff needs about 80 ps more setup for a falling D, so the leading edge comes a tap early on
+       odd taps, and a hold offset of -1 found at typical is used at every corner.
+     - blocks static_phase_error at the slow and fast corners
+     - Not fixed yet. Equal setup on both polarities, and no constant tuned at one corner.
+     - Not covered yet: the mirror bench at three corners with 8 samples.
+   * - R18
+     - One segment is 146, 174 and 116 ps at the typical, slow and fast corners, so four segments
+       give 584 ps at typical and 464 ps at fast, short of 600 ps. With five segments at the fast
+       corner dir reaches the far repeater 23 ps after the pulse's tail.
+     - blocks the alignment rows at the long end
+     - Not fixed yet. Size the segment so that four give 600 ps at typical, W and D with 100 ps to
+       spare at the far repeater, at least 600 ps of channel in the loop and mirror benches, and
+       cal_fail for a channel too long for the window.
+     - Not covered yet: the mirror bench over 150 to 600 ps. The loop bench runs four segments.
+   * - R19
+     - The whole CI took 63 minutes. The loop bench took 34 to 63 minutes a corner with two 9 GB
+       decks at a time, and the fast corner's transistor run took three times the CPU of typical's.
+     - may break CI's time
+     - The loop bench prints the CPU time and peak memory of every deck it runs. The fast corner's
+       slowness was Newton iterations at -40 C, and a time step capped at a hundredth of a period
+       halves the line's CPU there. The first transistor probe is placed from the loop's insertion,
+       so one probe usually finds the lock.
+     - Loop bench figures in every sign-off run, recorded in the runs folder.

@@ -12,7 +12,8 @@ namespace eval calib {
     variable reset_release 1e-9
     variable arm_time 1.6e-9
     variable stop_time 10e-9
-    variable max_step 20e-12
+    # A hundredth of a period, as in the loop's transistor decks
+    variable max_step 12.5e-12
     variable units 64
     # Command words in front of ngspice, such as a lock that queues big runs
     variable launcher {}
@@ -151,7 +152,7 @@ proc calib::deck {segments header netlist path} {
     }
 
     # Save only what is measured, since the mirror holds thousands of nodes
-    lappend lines ".save $saved" ".tran 1p $stop_time 0 $max_step" ".control" "run" \
+    lappend lines ".save $saved" ".tran 1p $stop_time 0 $max_step" ".control" "run" "rusage all" \
         "wrdata $data [lmap node $nodes {string cat v( $node )}]"
     if {$capture} {
         foreach name [numbered q $units] {
@@ -354,7 +355,7 @@ proc calib::header {corner path {vdd {}} {vdd2 {}}} {
         set vdd2 $supply
     }
     write_file $path [list \
-        ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice $process" \
+        ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] $process" \
         ".temp $temperature" \
         ".param vdd=$vdd vdd2=$vdd2"]
     return $key

@@ -13,6 +13,21 @@ namespace eval loop {
     variable hold_offset -1
     # Fine steps between the estimated lock code and the preset
     variable preset_error 3
+    # Coarse window in fine codes, units 6 to 57
+    variable code_low 48
+    variable code_high 456
+    # Transistor probes of the loop delay before the settling run
+    variable probes 3
+    variable probe_cycles 8
+    # Loop delay outside the two codes, in taps: refbuf, the insertion of cdl
+    # and mirror, the mirror's input mux and fbbuf. It only places the first
+    # probe, and the probes correct it.
+    variable insertion_taps 17.5
+    # Time steps a period in the transistor decks
+    # At ff_n40C_1v89 a cap of a fiftieth of a period left nearly every time
+    # point of the line at the Newton iteration limit. A hundredth took half
+    # the CPU there and 12% more at typical, in runs of the cdl alone.
+    variable steps 100
     # Reference cycles of the transistor loop and of its final window
     variable cycles 400
     variable window_cycles 48
@@ -55,11 +70,22 @@ proc loop::lock {} {
     return [list sh -c $script [file join $folder loop.lock]]
 }
 
-proc loop::cpu_seconds {log} {
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
+# CPU seconds and peak memory in MB of one ngspice run, from its log
+proc loop::usage {log} {
+    if {![regexp {Total analysis time \(seconds\) =\s*([0-9.eE+-]+)} $log -> seconds]} {
         error "no analysis time in the ngspice log"
     }
-    return $seconds
+    if {![regexp {Maximum ngspice program size =\s*([0-9.eE+-]+) MB} $log -> size]} {
+        error "no program size in the ngspice log"
+    }
+    return [list $seconds $size]
+}
+
+# Print the usage of one run under a name
+proc loop::print_usage {name log} {
+    lassign [usage $log] seconds size
+    puts "${name}_cpu_s = [format %.0f $seconds]"
+    puts "${name}_memory_mb = [format %.0f $size]"
 }
 
 # Call a logic command-line tool and return its name = value lines
@@ -273,29 +299,12 @@ proc loop::settle_deck {path preset fit cycles} {
     write_file $path $lines
 }
 
-# Mirror alone at one code, fed through refbuf, for the behavioural fit
-proc loop::mirror_deck {path code} {
-    variable period
-    variable units
-    set stop [expr {($code / 40 + 6.5) * $period}]
-    set step [expr {$period / 50}]
-    set lines [list "* nagskew mirror at code $code" {*}[header_lines] {*}[reference_lines]]
-    lappend lines \
-        "vreset rst_b 0 pwl(0 0 0.1n 0 0.15n {vdd})" \
-        "xmirror ref 0 0 0 rst_b [code_ties $code] mirror_out [numbered mq $units] vpwr 0 mirror" \
-        {*}[fbbuf_lines] \
-        ".tran $step $stop 0 $step uic" \
-        ".control" "run" "rusage all" \
-        "wrdata [file rootname [file tail $path]].txt v(ref) v(xmirror.lin) v(mirror_out)" \
-        ".endc" ".end"
-    write_file $path $lines
-}
-
 # Transistor run at a fixed code, every block on transistors
 proc loop::transistor_deck {path code hold cycles} {
     variable period
+    variable steps
     set stop [expr {($cycles + 0.5) * $period}]
-    set step [expr {$period / 50}]
+    set step [expr {$period / $steps}]
     set window_start [expr {$stop - 8 * $period}]
     set lines [list "* nagskew transistor loop at code $code" {*}[header_lines] {*}[reference_lines]]
     lappend lines \
@@ -329,38 +338,39 @@ proc loop::code_at {signals index level} {
 }
 
 
-# Delay of the mirror at a code on transistors, and of its input mux
-# The delay is measured modulo a period and placed nearest to a guess.
-proc loop::probe_mirror {folder code guess} {
+# Phase of fb against ref on transistors, with the cdl held at a code
+# The whole loop deck runs, so the cdl drives txdrv and the mirror as in the
+# loop, and the mirror sits at its hold code.
+proc loop::probe_loop {folder code hold} {
     variable period
-    set vdd [env SIGNOFF_VDD]
-    set deck [file join $folder mirror$code.sp]
-    mirror_deck $deck $code
-    spice $deck 1
-    set signals [measure::read_wrdata [file rootname $deck].txt {ref lin mirror_out}]
-    set last [lindex [dict get $signals ref time] end]
-    set from [expr {$last - 2.5 * $period}]
-    set mux [expr {[mean_delay $signals ref lin [expr {$vdd / 2.0}] $from] * 1e12}]
-    set delay [expr {[mean_delay $signals ref mirror_out [expr {$vdd / 2.0}] $from] * 1e12}]
-    set whole [expr {$period * 1e12}]
-    set delay [expr {$delay + $whole * round(($guess - $delay) / $whole)}]
-    return [list $delay $mux]
+    variable probe_cycles
+    set level [expr {[env SIGNOFF_VDD] / 2.0}]
+    set deck [file join $folder probe$code.sp]
+    transistor_deck $deck $code $hold $probe_cycles
+    set log [spice $deck 1]
+    set signals [measure::read_wrdata [file rootname $deck].txt {clk_ref clk_die2 ref fb early clk8 line_out mirror_out}]
+    set phases [measure::phase_errors [dict get $signals ref] [dict get $signals fb] $level $period]
+    set from [expr {($probe_cycles - 3.5) * $period}]
+    if {[llength [measure::window $phases $from]] < 2} {
+        error "the probe at code $code gave fewer than two fb edges after [format %.3g $from] s"
+    }
+    return [list [expr {[measure::mean_phase $phases $period $from] * 1e12}] $log]
 }
 
 # Lowest code in the coarse window that makes the loop delay a whole number of
 # periods, from the delay in ps at a probe code and the step in ps a code
 proc loop::lock_code {probe delay step} {
     variable period
-    set low [expr {8 * 6}]
-    set high [expr {8 * 57}]
+    variable code_low
+    variable code_high
     for {set periods -64} {$periods < 64} {incr periods} {
         set code [expr {round($probe + ($periods * $period * 1e12 - $delay) / $step)}]
-        if {$code >= $low} {
+        if {$code >= $code_low} {
             break
         }
     }
-    if {$code < $low || $code > $high} {
-        error "no code from $low to $high gives a whole number of periods"
+    if {$code < $code_low || $code > $code_high} {
+        error "no code from $code_low to $code_high gives a whole number of periods"
     }
     return $code
 }
@@ -390,7 +400,7 @@ proc loop::settle {folder name preset fit cycles} {
         error "the co-simulated logic of $name did not start with preset $preset"
     }
     set names [concat clk_ref ref fb echo line_out mirror_out locked [numbered code 9]]
-    return [dict create signals [measure::read_wrdata [file rootname $deck].txt $names] cpu [cpu_seconds $log]]
+    return [dict create signals [measure::read_wrdata [file rootname $deck].txt $names] log $log]
 }
 
 # Code held by the controller in a window, from its monitored outputs
@@ -422,6 +432,9 @@ proc loop::main {} {
     foreach name {n cal_fail hold tap_ps round_trip_ps w_ps d_ps turn_margin_ps die2_residual_ps} {
         puts "calib_$name = [dict get $calibration $name]"
     }
+    set handle [open [file join $folder calib.log]]
+    print_usage calib [read $handle]
+    close $handle
     if {[dict get $calibration cal_fail]} {
         puts "locked = 0"
         error "calibration failed, so the loop was not run"
@@ -430,40 +443,45 @@ proc loop::main {} {
     set tap [dict get $calibration tap_ps]
     set step [expr {$tap / 4.0}]
 
-    # Fit the behavioural cdl and mirror to the mirror at code 0: the cdl is
-    # the mirror less its input mux, and a code step is a quarter tap.
-    say "measuring the mirror at code 0"
-    lassign [probe_mirror $folder 0 [expr {8 * $tap}]] mirror0 mux
-    puts "mirror_mux_ps = [format %.1f $mux]"
-    puts "mirror_code0_ps = [format %.1f $mirror0]"
-    set insertion [expr {$mirror0 - $mux}]
-    set fit [dict create insertion_ps $insertion step_ps $step mirror_ps [expr {$mirror0 + $hold * $step}]]
+    # Start the behavioural cdl and mirror from the tap, then pin them below
+    set fit [dict create insertion_ps [expr {8 * $tap}] step_ps $step mirror_ps [expr {8 * $tap + $hold * $step}]]
 
-    # Measure the bridges and the loop delay at a middle code
+    # Measure the bridges and the model's loop delay at a middle code
     say "measuring the loop delay of the settling deck"
     set probe 240
     set run [settle $folder probe $probe $fit 16]
     set signals [dict get $run signals]
     set from [expr {6 * $period}]
     set bridge [expr {[mean_delay $signals ref echo $level $from] * 1e12}]
-    set delay [expr {[mean_delay $signals ref fb $level $from] * 1e12 - $bridge}]
-    dict set fit insertion_ps [expr {$insertion - $bridge}]
+    set model_delay [expr {[mean_delay $signals ref fb $level $from] * 1e12}]
     puts "settle_bridge_ps = [format %.1f $bridge]"
-    set target [lock_code $probe $delay $step]
 
-    # Refit on transistors near lock: the interpolator and the line are not
-    # linear over a whole range, so the model is pinned at the estimated lock
-    # code and at the mirror's hold code
-    say "measuring the mirror at codes $target and $hold"
-    lassign [probe_mirror $folder $target [expr {$mirror0 + $target * $step}]] near
-    lassign [probe_mirror $folder $hold [expr {$mirror0 + $hold * $step}]] held
-    set moved [expr {($near - $mux - $target * $step) - $insertion}]
-    dict set fit insertion_ps [expr {$near - $mux - $target * $step - $bridge}]
-    dict set fit mirror_ps $held
-    puts "mirror_near_lock_ps = [format %.1f $near]"
-    puts "mirror_hold_ps = [format %.1f $held]"
-    set delay [expr {$delay + $moved + ($held - ($mirror0 + $hold * $step))}]
-    set target [lock_code $probe $delay $step]
+    # Find the lock code on transistors. The first probe sits where the
+    # insertion in taps puts the lock, and a probe whose lock code lies within
+    # half a coarse step is the last one.
+    set code [lock_code 0 [expr {$loop::insertion_taps * $tap + $hold * $step}] $step]
+    for {set count 1} {$count <= $loop::probes} {incr count} {
+        say "probing the transistor loop at code $code"
+        lassign [probe_loop $folder $code $hold] residual log
+        puts "probe${count}_code = $code"
+        puts "probe${count}_fb_ps = [format %.1f $residual]"
+        print_usage probe$count $log
+        set target [lock_code $code $residual $step]
+        if {abs($target - $code) <= 4 || $count == $loop::probes} {
+            break
+        }
+        set code $target
+    }
+
+    # Pin the model to the last probe: the same loop delay, modulo a period,
+    # at the same code
+    set model_at_code [expr {$model_delay + ($code - $probe) * $step}]
+    set shift [expr {[measure::fold_phase [expr {($residual - $model_at_code) * 1e-12}] $period] * 1e12}]
+    set insertion [expr {[dict get $fit insertion_ps] + $shift}]
+    while {$insertion < 50} {
+        set insertion [expr {$insertion + $period * 1e12}]
+    }
+    dict set fit insertion_ps $insertion
     set preset [expr {$target - $loop::preset_error}]
     puts "lock_code_estimate = $target"
     puts "preset_code = $preset"
@@ -472,7 +490,7 @@ proc loop::main {} {
     say "settling for $cycles reference cycles from code $preset"
     set run [settle $folder settle $preset $fit $cycles]
     set signals [dict get $run signals]
-    puts "settle_cpu_s = [format %.0f [dict get $run cpu]]"
+    print_usage settle [dict get $run log]
     set stop [expr {($cycles + 0.5) * $period}]
     set window [expr {$stop - $window_cycles * $period}]
     set rises [measure::crossings [dict get $signals locked] $level rise]
@@ -496,7 +514,7 @@ proc loop::main {} {
     set deck [file join $folder transistor.sp]
     transistor_deck $deck $upper $hold $loop::transistor_cycles
     set log [spice $deck 1]
-    puts "transistor_cpu_s = [format %.0f [cpu_seconds $log]]"
+    print_usage transistor $log
     transistor_figures $deck $log $step $settled $vdd $vdd2
     puts "bench_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"
 }

@@ -245,6 +245,25 @@ proc measure::phase_errors {reference other level period} {
     return $result
 }
 
+# Mean of phase errors folded about the first one, then folded again
+# Phases near half a period may fold to either sign, and a plain mean of
+# +620 and -620 ps would read zero.
+proc measure::mean_phase {pairs period {from {}}} {
+    set values {}
+    foreach pair [window $pairs $from] {
+        lappend values [lindex $pair 1]
+    }
+    if {[llength $values] == 0} {
+        error "mean_phase: no phase after [expr {$from eq "" ? "start" : $from}]"
+    }
+    set first [lindex $values 0]
+    set total 0.0
+    foreach value $values {
+        set total [expr {$total + $first + [fold_phase [expr {$value - $first}] $period]}]
+    }
+    return [fold_phase [expr {$total / [llength $values]}] $period]
+}
+
 # Pick the value of largest magnitude, keeping its sign
 #
 # Equal magnitudes of opposite sign resolve to the positive value, so the

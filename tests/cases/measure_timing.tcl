@@ -349,6 +349,28 @@ case "phase error of clocks near half a period apart" {
     }
 }
 
+case "mean phase of 580, 600 and 620 ps" {
+    set period 1250e-12
+    set pairs [list {1e-9 580e-12} {2e-9 600e-12} {3e-9 620e-12}]
+    expect_near [measure::mean_phase $pairs $period] 600e-12 0.01e-12 "all three"
+    expect_near [measure::mean_phase $pairs $period 0.5e-9] 600e-12 0.01e-12 "from 0.5 ns"
+    expect_near [measure::mean_phase $pairs $period 1.5e-9] 610e-12 0.01e-12 "from 1.5 ns"
+    expect_near [measure::mean_phase {{1e-9 -600e-12} {2e-9 -620e-12}} $period] -610e-12 0.01e-12 "negative"
+}
+
+case "mean phase across half a period keeps its sign" {
+    set period 1250e-12
+    expect_near [measure::mean_phase {{1e-9 620e-12} {2e-9 -620e-12} {3e-9 -620e-12}} $period] -623.33e-12 0.01e-12 "+620 first"
+    expect_near [measure::mean_phase {{1e-9 -620e-12} {2e-9 620e-12} {3e-9 620e-12}} $period] 623.33e-12 0.01e-12 "-620 first"
+    expect_near [measure::mean_phase {{1e-9 -20e-12} {2e-9 -30e-12}} $period] -25e-12 0.01e-12 "early"
+}
+
+case "mean phase with nothing in the window fails" {
+    expect_error {measure::mean_phase {{1e-9 10e-12}} 1250e-12 2e-9} "*no phase after*"
+    expect_error {measure::mean_phase {} 1250e-12} "*no phase after start*"
+    expect_error {measure::mean_phase {{1e-9 10e-12}} 0} "*period must be positive*"
+}
+
 case "bad arguments fail" {
     set clock [pulse_train [clock_crossings 1250 0.5 200 2]]
     expect_error {measure::crossings $clock 0.9 up} "*edge must be rise, fall or both*"

@@ -30,10 +30,13 @@ in the specification's two-run form, because a settle on transistors would take 
 
 1. a transistor calibration (pg, txdrv, four channel segments, the die-2 path, turn2, predly and the
    mirror's capture) that gives N and the mirror's hold code;
-2. a settling run with a behavioural line, interpolator and mirror, fitted to a transistor run of the
-   mirror at the same corner, and transistors around the detector (refbuf, fbbuf, pd, div8), closed
-   by the co-simulated controller and started three fine steps from lock;
-3. sixteen reference cycles with every block on transistors, at the upper code of the settled
+2. one or more short runs of the whole loop on transistors (eight reference cycles each, at most
+   three), with the cdl held at a code near the estimated lock, driving its real loads, and the
+   mirror at its hold code, which give fb against ref at that code;
+3. a settling run with a behavioural line, interpolator and mirror whose loop delay equals the
+   transistors' at the last of those codes, and transistors around the detector (refbuf, fbbuf, pd,
+   div8), closed by the co-simulated controller and started three fine steps from lock;
+4. sixteen reference cycles with every block on transistors, at the upper code of the settled
    dither, judged over the last ten: the divider's count, the detector's sign, die 2 against the
    reference pin, and power.
 
