@@ -108,7 +108,10 @@ CI.
 Loop figures
 ------------
 
-Figures from the loop bench in a clean-clone CI run of commit 77b5ebb, schematic. The fast corner had not finished when this table was written, so its later rows say so. The transistor run missed the lock point by 165 ps at typical, so `locked` is 0 there and loop_lock_typical stands on the pending list.
+Figures from the loop bench in a clean-clone CI run of commit 5988134, schematic, at 800 MHz with four
+channel segments. The loop locks at every corner. One transistor probe placed the lock at each
+corner, and the transistor run at the upper code of the settled dither found fb within 14 ps of ref.
+Power is judged at typical only. CPU times differ by up to about 20% between runs of the same deck.
 
 .. list-table::
    :header-rows: 1
@@ -123,35 +126,47 @@ Figures from the loop bench in a clean-clone CI run of commit 77b5ebb, schematic
      - taps
      - 28
      - 28
-     - 26
+     - 25
      - transistor calibration
    * - round trip, 4 segments
      - ps
-     - 3054.5
-     - 4108.8
-     - 2257.9
+     - 3027.0
+     - 4086.5
+     - 2227.9
      - transistor calibration
    * - NAND tap
      - ps
-     - 69.82
-     - 93.13
-     - 54.52
+     - 69.68
+     - 93.00
+     - 54.29
      - transistor calibration
    * - mirror hold code
      - quarter taps
      - 55
      - 55
-     - 51
+     - 49
      - capture decode
    * - die-2 turn beyond W + D
      - ps
-     - 401.5
-     - 528.5
-     - 312.2
+     - 398.8
+     - 525.3
+     - 311.6
      - transistor calibration
+   * - probe code
+     - code
+     - 90
+     - 90
+     - 65
+     - transistor probe
+   * - fb against ref at the probe
+     - ps
+     - 4.2
+     - 73.0
+     - -31.0
+     - transistor probe
    * - lock from 3 fine steps off
      - reference cycles
-     - 290
+     - 266
      - 258
      - 330
      - settling run
@@ -161,73 +176,92 @@ Figures from the loop bench in a clean-clone CI run of commit 77b5ebb, schematic
      - 1
      - 1
      - settling run
+   * - settled dither
+     - codes
+     - 89, 90
+     - 86, 87
+     - 67, 68
+     - settling run
    * - right count (div8, same lock point)
      - 1 = yes
-     - 0
-     - 0
-     - not finished
+     - 1
+     - 1
+     - 1
      - transistor run
    * - detector correction of the right sign
      - 1 = yes
      - 1
      - 1
-     - not finished
+     - 1
      - transistor run
    * - locked (both runs)
      - 1 = yes
-     - 0
-     - 0
-     - not finished
+     - 1
+     - 1
+     - 1
      - both runs
    * - fb against ref
      - ps
-     - 164.9
-     - 220.4
-     - not finished
+     - 4.2
+     - 13.3
+     - 8.4
      - transistor run
    * - die 2 against the reference pin, mean
      - ps
-     - 179.4
-     - 206.2
-     - not finished
+     - 6.0
+     - -9.8
+     - 43.5
      - transistor run
    * - static phase error
      - ps
-     - 198.9
-     - 232.3
-     - not finished
+     - 24.6
+     - 34.6
+     - 57.8
      - transistor run
    * - power of die 1 and die 2
      - mW
-     - 15.50
-     - 14.46
-     - not finished
+     - 15.37
+     - 14.31
+     - 16.28
      - transistor run
-   * - settling run CPU time
-     - s
-     - 427
-     - 371
-     - 414
+   * - calibration CPU time and peak memory
+     - s, MB
+     - 125, 5110
+     - 119, 5110
+     - 192, 5110
+     - transistor calibration
+   * - probe CPU time and peak memory
+     - s, MB
+     - 260, 9057
+     - 229, 9057
+     - 315, 9059
+     - transistor probe
+   * - settling run CPU time and peak memory
+     - s, MB
+     - 191, 799
+     - 200, 765
+     - 180, 828
      - settling run
-   * - transistor run CPU time
-     - s
-     - 535
-     - 447
-     - not finished
+   * - transistor run CPU time and peak memory
+     - s, MB
+     - 487, 9329
+     - 441, 9329
+     - 565, 9334
      - transistor run
    * - whole bench, wall clock
      - s
-     - 2217
-     - 1628
-     - not finished
+     - 1528
+     - 1294
+     - 1949
      - loop bench
 
-The lock transient of the settling run at typical is in ``lock_transient.png``, drawn by
-``scripts/plot_lock.py`` from ``runs/loop_tt_025C_1v80_trace.csv``.
+The lock transient of the settling run at typical in that CI run is in ``lock_transient.png``, drawn
+by ``scripts/plot_lock.py`` from ``runs/loop_tt_025C_1v80_trace.csv``.
 
 Not measured yet
 ----------------
 
 Mismatch, the supply split on the mirror, the line's shortest phase during code steps, jitter, the
 freeze on a missing reference, the model and its agreement with the transistors, and the OpenROAD
-flow have no figure yet. They stand in ``signoff/pending`` with their reasons.
+flow have no figure yet. The loop runs with four channel segments, which fall short of 600 ps at the
+typical and fast corners. They stand in ``signoff/pending`` with their reasons.

@@ -122,10 +122,13 @@ missed both.
 The settling model is now pinned to short runs of the whole transistor loop deck, in which the cdl
 drives its real loads and the mirror sits at its hold code. Each probe gives fb against ref at one
 code, and the lock code follows from it with a quarter tap a code. The model's loop delay is set
-equal to the transistors' at the last probe, so it only has to extrapolate over a few codes. In the
-loop bench at typical (``make loop``, schematic) the probes at codes 84 and 89 found fb 79.1 ps early
-and 3.3 ps late, the settling run dithered at codes 88 and 89, and the transistor run at code 89
-found fb 2.2 ps from ref, with a static phase error of 36 ps. The outputs of cdl and mirror still
+equal to the transistors' at the last probe, so it only has to extrapolate over a few codes. In a
+first loop bench at typical (``make loop``, schematic, time step of a fiftieth of a period) the
+probes at codes 84 and 89 found fb 79.1 ps early and 3.3 ps late, the settling run dithered at codes
+88 and 89, and the transistor run at code 89 found fb 2.2 ps from ref. In the CI run of commit
+5988134 (schematic) one probe placed the lock at every corner, and the transistor run found fb 4.2,
+13.3 and 8.4 ps from ref at the typical, slow and fast corners, with static phase errors of 24.6,
+34.6 and 57.8 ps. The outputs of cdl and mirror still
 carry different loads, which the fit now absorbs. Equal loads are left for the mirror bench, where
 they decide how well the mirror copies the channel.
 

@@ -22,11 +22,13 @@ the two agree. Die 2 then sees die 1's edge.
 
 ## Results
 
-The first loop is built on transistors. Its settling run locks at every corner that finished, but the transistor run does not yet sit at the settled lock point, so the loop is not signed off as locked. Every figure
-below is from schematics (no block is drawn yet) and comes from the `loop` bench of
-`signoff run signoff/nagskew.toml` in CI, at 800 MHz with a channel of four segments. The bench works
-in the specification's two-run form, because a settle on transistors would take hours (see
-[design failures](doc/design_failures.rst)):
+The first loop is built on transistors and locks at every corner. Every figure below is from
+schematics (no block is drawn yet) and comes from the `loop` bench of
+`signoff run signoff/nagskew.toml` in a clean-clone CI run of commit 5988134, at 800 MHz with a
+channel of four segments. Note that four segments are about 584 ps at typical and 464 ps at the fast
+corner, short of the 600 ps that the specification's rows name, and that this stands on the pending
+list. The bench works in the specification's two-run form, because a settle on transistors would
+take hours (see [design failures](doc/design_failures.rst)):
 
 1. a transistor calibration (pg, txdrv, four channel segments, the die-2 path, turn2, predly and the
    mirror's capture) that gives N and the mirror's hold code;
@@ -40,27 +42,32 @@ in the specification's two-run form, because a settle on transistors would take 
    dither, judged over the last ten: the divider's count, the detector's sign, die 2 against the
    reference pin, and power.
 
-Figures from the loop bench in a clean-clone CI run of commit 77b5ebb, schematic. The fast corner had not finished when this table was written, so its later rows say so. The transistor run missed the lock point by 165 ps at typical, so `locked` is 0 there and loop_lock_typical stands on the pending list.
-
 | Figure | Unit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| capture leading edge N, 4 segments | taps | 28 | 28 | 26 | transistor calibration |
-| round trip, 4 segments | ps | 3054.5 | 4108.8 | 2257.9 | transistor calibration |
-| NAND tap | ps | 69.82 | 93.13 | 54.52 | transistor calibration |
-| mirror hold code | quarter taps | 55 | 55 | 51 | capture decode |
-| die-2 turn beyond W + D | ps | 401.5 | 528.5 | 312.2 | transistor calibration |
-| lock from 3 fine steps off | reference cycles | 290 | 258 | 330 | settling run |
+| capture leading edge N, 4 segments | taps | 28 | 28 | 25 | transistor calibration |
+| round trip, 4 segments | ps | 3027.0 | 4086.5 | 2227.9 | transistor calibration |
+| NAND tap | ps | 69.68 | 93.00 | 54.29 | transistor calibration |
+| mirror hold code | quarter taps | 55 | 55 | 49 | capture decode |
+| die-2 turn beyond W + D | ps | 398.8 | 525.3 | 311.6 | transistor calibration |
+| probe code, and fb against ref there | code, ps | 90, 4.2 | 90, 73.0 | 65, -31.0 | transistor probe |
+| lock from 3 fine steps off | reference cycles | 266 | 258 | 330 | settling run |
 | lock reached and held | 1 = yes | 1 | 1 | 1 | settling run |
-| right count (div8, same lock point) | 1 = yes | 0 | 0 | not finished | transistor run |
-| detector correction of the right sign | 1 = yes | 1 | 1 | not finished | transistor run |
-| locked (both runs) | 1 = yes | 0 | 0 | not finished | both runs |
-| fb against ref | ps | 164.9 | 220.4 | not finished | transistor run |
-| die 2 against the reference pin, mean | ps | 179.4 | 206.2 | not finished | transistor run |
-| static phase error | ps | 198.9 | 232.3 | not finished | transistor run |
-| power of die 1 and die 2 | mW | 15.50 | 14.46 | not finished | transistor run |
-| settling run CPU time | s | 427 | 371 | 414 | settling run |
-| transistor run CPU time | s | 535 | 447 | not finished | transistor run |
-| whole bench, wall clock | s | 2217 | 1628 | not finished | loop bench |
+| settled dither | codes | 89, 90 | 86, 87 | 67, 68 | settling run |
+| right count (div8, same lock point) | 1 = yes | 1 | 1 | 1 | transistor run |
+| detector correction of the right sign | 1 = yes | 1 | 1 | 1 | transistor run |
+| locked (both runs) | 1 = yes | 1 | 1 | 1 | both runs |
+| fb against ref | ps | 4.2 | 13.3 | 8.4 | transistor run |
+| die 2 against the reference pin, mean | ps | 6.0 | -9.8 | 43.5 | transistor run |
+| static phase error | ps | 24.6 | 34.6 | 57.8 | transistor run |
+| power of die 1 and die 2 | mW | 15.37 | 14.31 | 16.28 | transistor run |
+| CPU time: calibration, probe, settling, transistor run | s | 125, 260, 191, 487 | 119, 229, 200, 441 | 192, 315, 180, 565 | each run |
+| peak memory of the transistor run | MB | 9329 | 9329 | 9334 | transistor run |
+| whole bench, wall clock | s | 1528 | 1294 | 1949 | loop bench |
+
+The limits are 150 ps for the static phase error at every corner and 16 mW for power at typical.
+Power at the fast corner is printed but not judged. CPU times differ by up to about 20% between runs
+of the same deck, with the load on the machine. The whole CI run took 33 minutes on 8 cores, with the
+three corners side by side and at most two transistor decks of about 9 GB at a time.
 
 `locked` is 1 when the settling run reached lock and held it to its end, and the transistor run
 showed the right count and a correction of the right sign. The static phase error is the largest
