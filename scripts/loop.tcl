@@ -33,6 +33,8 @@ namespace eval loop {
     variable window_cycles 48
     # Reference cycles of the transistor run, lead-in included
     variable transistor_cycles 16
+    # Nodes that the transistor decks record
+    variable recorded {clk_ref clk_die2 ref fb early clk8 line_out mirror_out}
     # Delay of each event-driven gate in the behavioural line
     variable gate 1e-12
 }
@@ -303,6 +305,7 @@ proc loop::settle_deck {path preset fit cycles} {
 proc loop::transistor_deck {path code hold cycles} {
     variable period
     variable steps
+    variable recorded
     set stop [expr {($cycles + 0.5) * $period}]
     set step [expr {$period / $steps}]
     set window_start [expr {$stop - 8 * $period}]
@@ -313,7 +316,7 @@ proc loop::transistor_deck {path code hold cycles} {
         {*}[mirror_lines $hold] {*}[channel_lines] {*}[idle_lines] \
         ".tran $step $stop 0 $step uic" \
         ".control" "run" "rusage all" \
-        "wrdata [file rootname [file tail $path]].txt v(clk_ref) v(clk_die2) v(ref) v(fb) v(early) v(clk8) v(line_out) v(mirror_out)" \
+        "wrdata [file rootname [file tail $path]].txt [lmap node $recorded {string cat v($node)}]" \
         "meas tran supply_die1 avg i(vsupply) from=$window_start to=$stop" \
         "meas tran supply_die2 avg i(vsupply2) from=$window_start to=$stop" \
         ".endc" ".end"
@@ -348,7 +351,7 @@ proc loop::probe_loop {folder code hold} {
     set deck [file join $folder probe$code.sp]
     transistor_deck $deck $code $hold $probe_cycles
     set log [spice $deck 1]
-    set signals [measure::read_wrdata [file rootname $deck].txt {clk_ref clk_die2 ref fb early clk8 line_out mirror_out}]
+    set signals [measure::read_wrdata [file rootname $deck].txt $loop::recorded]
     set phases [measure::phase_errors [dict get $signals ref] [dict get $signals fb] $level $period]
     set from [expr {($probe_cycles - 3.5) * $period}]
     if {[llength [measure::window $phases $from]] < 2} {
@@ -524,7 +527,7 @@ proc loop::transistor_figures {deck log step settled vdd vdd2} {
     variable period
     variable transistor_cycles
     set level [expr {$vdd / 2.0}]
-    set signals [measure::read_wrdata [file rootname $deck].txt {clk_ref clk_die2 ref fb early clk8 line_out mirror_out}]
+    set signals [measure::read_wrdata [file rootname $deck].txt $loop::recorded]
 
     # Judge the last ten reference cycles, after fb has come through the mirror
     set from [expr {($transistor_cycles - 9.5) * $period}]
