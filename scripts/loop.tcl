@@ -544,7 +544,7 @@ proc loop::transistor_figures {deck log step settled vdd vdd2} {
             set divider_ok 0
         }
     }
-    set residual [expr {[dict get [measure::summary [measure::phase_errors [dict get $signals ref] [dict get $signals fb] $level $period] $from] mean] * 1e12}]
+    set residual [expr {[measure::mean_phase [measure::phase_errors [dict get $signals ref] [dict get $signals fb] $level $period] $period $from] * 1e12}]
     set count_ok [expr {$divider_ok && abs($residual) < 4 * $step}]
     puts "transistor_divider_ok = $divider_ok"
     puts "transistor_count_ok = $count_ok"
