@@ -8,10 +8,12 @@ CORNER ?= tt_025C_1v80
 
 all: logic
 
-include mk/logic.mk
+# Each block's own targets; a file there may add its tests to TESTS
+TESTS := test-measure test-logic
+include $(sort $(wildcard mk/*.mk))
 
-# Tcl measurement procs, then the logic testbenches
-test: test-measure test-logic
+# Tcl measurement procs, the logic testbenches and each block's tests
+test: $(TESTS)
 
 test-measure:
 	tclsh tests/run.tcl

@@ -37,6 +37,9 @@ namespace eval loop {
     variable recorded {clk_ref clk_die2 ref fb early clk8 line_out mirror_out}
     # Delay of each event-driven gate in the behavioural line
     variable gate 1e-12
+    # Peak memory of the calibration and the whole transistor loop, in MB
+    variable calib_mb 5500
+    variable loop_mb 9500
 }
 set loop::root $root
 
@@ -56,20 +59,16 @@ proc loop::say {text} {
 }
 
 # Run one deck and return its log, failing on any ngspice error
-proc loop::spice {deck {heavy 0}} {
-    return [calib::spice $deck [expr {$heavy ? [lock] : {}}]]
+proc loop::spice {deck {megabytes 0}} {
+    return [calib::spice $deck [expr {$megabytes ? [queue $megabytes] : {}}]]
 }
 
-# Command words that queue a big run on one of two lock files
-# A whole transistor loop needs about 9 GB, so at most two such runs of the
-# corners that sign-off starts side by side may hold memory at once. The
-# script polls both locks, so a run starts as soon as either is free.
-proc loop::lock {} {
+# Command words that queue a run for its memory
+# A whole transistor loop needs about 9.3 GB and the calibration 5.1 GB,
+# while sign-off starts one bench run a core.
+proc loop::queue {megabytes} {
     variable root
-    set folder [file join $root build]
-    file mkdir $folder
-    set script {while true; do for slot in 0 1; do flock -n -E 99 "$0.$slot" "$@"; status=$?; if [ $status -ne 99 ]; then exit $status; fi; done; sleep 5; done}
-    return [list sh -c $script [file join $folder loop.lock]]
+    return [list tclsh [file join $root scripts memory.tcl] $megabytes]
 }
 
 # CPU seconds and peak memory in MB of one ngspice run, from its log
@@ -350,7 +349,7 @@ proc loop::probe_loop {folder code hold} {
     set level [expr {[env SIGNOFF_VDD] / 2.0}]
     set deck [file join $folder probe$code.sp]
     transistor_deck $deck $code $hold $probe_cycles
-    set log [spice $deck 1]
+    set log [spice $deck $loop::loop_mb]
     set signals [measure::read_wrdata [file rootname $deck].txt $loop::recorded]
     set phases [measure::phase_errors [dict get $signals ref] [dict get $signals fb] $level $period]
     set from [expr {($probe_cycles - 3.5) * $period}]
@@ -388,7 +387,7 @@ proc loop::mean_delay {signals from to level start} {
 proc loop::calibrate {folder} {
     variable segments
     variable hold_offset
-    set calib::launcher [lock]
+    set calib::launcher [queue $loop::calib_mb]
     set result [calib::run $segments [env SIGNOFF_HEADER] [env SIGNOFF_NETLIST] [file join $folder calib.sp]]
     set decoded [logic capdec_cli +word=[dict get $result word] +offset=$hold_offset]
     return [dict merge $result $decoded]
@@ -516,7 +515,7 @@ proc loop::main {} {
     say "running ten reference cycles on transistors at code $upper"
     set deck [file join $folder transistor.sp]
     transistor_deck $deck $upper $hold $loop::transistor_cycles
-    set log [spice $deck 1]
+    set log [spice $deck $loop::loop_mb]
     print_usage transistor $log
     transistor_figures $deck $log $step $settled $vdd $vdd2
     puts "bench_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"

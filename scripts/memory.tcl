@@ -1,0 +1,178 @@
+# Memory queue for ngspice runs
+#
+#   tclsh scripts/memory.tcl MEGABYTES command args...
+#
+# runs the command once the runs already admitted leave MEGABYTES free, in
+# the order of arrival, and exits with the command's status. sign-off starts
+# one bench run a core, and a 10,000-MOSFET deck needs about 9 GB, so every
+# bench queues its larger decks here. NAGSKEW_MEMORY_MB sets the budget;
+# otherwise it is the machine's memory less 3 GB. The queue lives in
+# build/memory, or in NAGSKEW_MEMORY_DIR. A run larger than the
+# budget starts alone.
+
+namespace eval memory {
+    variable root [file normalize [file dirname [file dirname [info script]]]]
+    variable folder [file join $root build memory]
+    if {[info exists ::env(NAGSKEW_MEMORY_DIR)]} {
+        set folder $::env(NAGSKEW_MEMORY_DIR)
+    }
+    variable poll_ms 2000
+    variable script [file normalize [info script]]
+}
+
+proc memory::budget {} {
+    if {[info exists ::env(NAGSKEW_MEMORY_MB)]} {
+        set value $::env(NAGSKEW_MEMORY_MB)
+        if {![string is integer -strict $value] || $value <= 0} {
+            error "NAGSKEW_MEMORY_MB is '$value', not a positive whole number"
+        }
+        return $value
+    }
+    set handle [open /proc/meminfo]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^MemTotal:\s+([0-9]+) kB} $text -> kilobytes]} {
+        error "no MemTotal in /proc/meminfo"
+    }
+    return [expr {max(1024, $kilobytes / 1024 - 3072)}]
+}
+
+# Read the ledger as a list of {sequence pid megabytes state}
+proc memory::read_ledger {path} {
+    set entries {}
+    if {![file exists $path]} {
+        return $entries
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 4} {
+            error "memory ledger $path has a garbled line '$line'"
+        }
+        lassign $line sequence pid megabytes state
+        if {![string is integer -strict $sequence] || ![string is integer -strict $pid]
+                || ![string is integer -strict $megabytes] || $state ni {wait run}} {
+            error "memory ledger $path has a garbled line '$line'"
+        }
+        lappend entries $line
+    }
+    return $entries
+}
+
+proc memory::write_ledger {path entries} {
+    set handle [open $path.new w]
+    foreach entry $entries {
+        puts $handle $entry
+    }
+    close $handle
+    file rename -force $path.new $path
+}
+
+proc memory::alive {pid} {
+    return [file exists /proc/$pid]
+}
+
+# One step on the ledger, called under flock
+#   join PID MB    append a waiting entry
+#   admit PID      mark it running if it is the first waiter and fits
+#   leave PID      remove it
+# prints 1 or 0 for admit
+proc memory::step {path operation pid {megabytes 0}} {
+    set entries [lmap entry [read_ledger $path] {
+        if {![alive [lindex $entry 1]]} continue
+        set entry
+    }]
+    switch -- $operation {
+        join {
+            set last [expr {[llength $entries] ? [lindex $entries end 0] : 0}]
+            lappend entries [list [expr {$last + 1}] $pid $megabytes wait]
+        }
+        admit {
+            set used 0
+            set running 0
+            foreach entry $entries {
+                if {[lindex $entry 3] eq "run"} {
+                    incr used [lindex $entry 2]
+                    incr running
+                }
+            }
+            set first [lsearch -index 3 -inline $entries wait]
+            set ok 0
+            if {[lindex $first 1] == $pid} {
+                set need [lindex $first 2]
+                if {$running == 0 || $used + $need <= [budget]} {
+                    set ok 1
+                    set index [lsearch -index 1 $entries $pid]
+                    lset entries $index 3 run
+                }
+            }
+            puts $ok
+        }
+        leave {
+            set entries [lmap entry $entries {
+                if {[lindex $entry 1] == $pid} continue
+                set entry
+            }]
+        }
+        default {
+            error "unknown ledger operation '$operation'"
+        }
+    }
+    write_ledger $path $entries
+}
+
+# Call one ledger step under the folder's lock
+proc memory::locked {operation args} {
+    variable folder
+    variable script
+    file mkdir $folder
+    set ledger [file join $folder ledger]
+    return [exec flock [file join $folder ledger.lock] \
+        tclsh $script --step $ledger $operation {*}$args]
+}
+
+proc memory::main {arguments} {
+    variable poll_ms
+    if {[lindex $arguments 0] eq "--step"} {
+        step {*}[lrange $arguments 1 end]
+        return 0
+    }
+    set megabytes [lindex $arguments 0]
+    set command [lrange $arguments 1 end]
+    if {![string is integer -strict $megabytes] || $megabytes <= 0 || ![llength $command]} {
+        error "usage: tclsh scripts/memory.tcl MEGABYTES command args..."
+    }
+
+    # Wait for a place in the queue
+    budget
+    set me [pid]
+    locked join $me $megabytes
+    while {[locked admit $me] != 1} {
+        after $poll_ms
+    }
+
+    # Run, then leave the queue whatever happened
+    set status [catch {exec {*}$command <@stdin >@stdout 2>@stderr} message options]
+    locked leave $me
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            return [lindex [dict get $options -errorcode] 2]
+        }
+        puts stderr "memory: $message"
+        return 1
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {memory::main $argv} result]} {
+        puts stderr "memory: $result"
+        exit 1
+    }
+    exit $result
+}
