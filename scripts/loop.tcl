@@ -312,14 +312,47 @@ proc loop::transistor_deck {path code hold cycles} {
     lappend lines \
         "vreset rst_b 0 pwl(0 0 0.1n 0 0.15n {vdd})" \
         "xcdl ref rst_b [code_ties $code] line_out vpwr 0 cdl" \
-        {*}[mirror_lines $hold] {*}[channel_lines] {*}[idle_lines] \
+        {*}[mirror_lines $hold] {*}[channel_lines] {*}[idle_lines]
+    lassign [split_supplies $lines] lines supplies
+    lappend lines \
         ".tran $step $stop 0 $step uic" \
         ".control" "run" "rusage all" \
-        "wrdata [file rootname [file tail $path]].txt [lmap node $recorded {string cat v($node)}]" \
-        "meas tran supply_die1 avg i(vsupply) from=$window_start to=$stop" \
-        "meas tran supply_die2 avg i(vsupply2) from=$window_start to=$stop" \
-        ".endc" ".end"
+        "wrdata [file rootname [file tail $path]].txt [lmap node $recorded {string cat v($node)}]"
+    foreach source $supplies {
+        lappend lines "meas tran current_$source avg i($source) from=$window_start to=$stop"
+    }
+    lappend lines ".endc" ".end"
     write_file $path $lines
+}
+
+# Give every instance on vpwr or vpwr2 a supply source of its own
+# Returns the new lines and the names of the sources. A tie to vpwr inside
+# an instance goes to its own supply too, which draws no current.
+proc loop::split_supplies {lines} {
+    set split {}
+    set sources {}
+    foreach line $lines {
+        set tokens [split $line]
+        set instance [lindex $tokens 0]
+        if {![string match -nocase x* $instance] || ([lsearch -exact $tokens vpwr] < 0 && [lsearch -exact $tokens vpwr2] < 0)} {
+            lappend split $line
+            continue
+        }
+        set name [string range $instance 1 end]
+        set die1 [lsearch -exact $tokens vpwr]
+        set die2 [lsearch -exact $tokens vpwr2]
+        if {$die1 >= 0 && $die2 >= 0} {
+            error "instance $instance sits on both dies' supplies"
+        }
+        if {$die1 >= 0} {
+            lappend split "vsup1_$name vpwr_$name 0 {vdd}" [string map [list " vpwr " " vpwr_$name "] "$line "]
+            lappend sources vsup1_$name
+        } else {
+            lappend split "vsup2_$name vpwr2_$name 0 {vdd2}" [string map [list " vpwr2 " " vpwr2_$name "] "$line "]
+            lappend sources vsup2_$name
+        }
+    }
+    return [list [lmap line $split {string trimright $line}] $sources]
 }
 
 proc loop::write_file {path lines} {
@@ -582,11 +615,31 @@ proc loop::transistor_figures {deck log step settled vdd vdd2} {
     puts "die2_error_ps = [format %.1f [expr {[dict get [measure::summary $errors] mean] * 1e12}]]"
     puts "static_phase_error_ps = [format %.1f [expr {$worst + $step}]]"
 
-    # Power of die 1 and die 2 over the last eight cycles
-    if {![regexp -nocase {supply_die1\s*=\s*(\S+)} $log -> current1] || ![regexp -nocase {supply_die2\s*=\s*(\S+)} $log -> current2]} {
+    # Power by block over the last eight cycles
+    # The channel segments are the bench's, so they stay out of the IP's sum.
+    set die1 0.0
+    set die2 0.0
+    set channel 0.0
+    set found 0
+    foreach {match die name current} [regexp -all -inline -nocase -line {^current_vsup([12])_(\w+)\s*=\s*(\S+)} $log] {
+        incr found
+        set power [expr {-$current * ($die == 1 ? $vdd : $vdd2) * 1e3}]
+        puts "power_${name}_mw = [format %.3f $power]"
+        if {[string match chseg* $name]} {
+            set channel [expr {$channel + $power}]
+        } elseif {$die == 1} {
+            set die1 [expr {$die1 + $power}]
+        } else {
+            set die2 [expr {$die2 + $power}]
+        }
+    }
+    if {$found == 0} {
         error "the supply measures are missing from the transistor log"
     }
-    puts "power_mw = [format %.2f [expr {-($current1 * $vdd + $current2 * $vdd2) * 1e3}]]"
+    puts "power_channel_mw = [format %.3f $channel]"
+    puts "power_die1_mw = [format %.2f $die1]"
+    puts "power_die2_mw = [format %.2f $die2]"
+    puts "power_mw = [format %.2f [expr {$die1 + $die2}]]"
 }
 
 # Value of a signal at a time, by linear interpolation
