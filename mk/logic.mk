@@ -5,12 +5,19 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 LOGIC_FLAGS := -g2012 -Wall -Wno-timescale
 
-LOGIC_TESTBENCHES := codemap_tb capdec_tb bbctl_tb reset_tb
+LOGIC_TESTBENCHES := codemap_tb capdec_tb bbctl_tb reset_tb logic_reset_tb logic_tb
 LOGIC_CLI_CASES := tests/cases/logic_cli.txt
+LOGIC_PARAMETERS := tests/cases/analog_typical.txt
+LOGIC_SOURCES := rtl/codemap.sv rtl/capdec.sv rtl/watchdog.sv rtl/sequencer.sv rtl/regblock.sv \
+                 rtl/nagskew_logic.sv
+YOSYS ?= yosys
 
-.PHONY: logic test-logic
+TESTS += test-logic-synth
 
-logic: $(BUILD)/bbctl_cosim.vvp $(BUILD)/capdec_cli.vvp $(BUILD)/codemap_cli.vvp
+.PHONY: logic logic-bench test-logic test-logic-synth
+
+logic: $(BUILD)/bbctl_cosim.vvp $(BUILD)/capdec_cli.vvp $(BUILD)/codemap_cli.vvp \
+       $(BUILD)/logic_tb.vvp $(BUILD)/logic_reset_tb.vvp
 
 $(BUILD)/bbctl_cosim.vvp: rtl/codemap.sv rtl/bbctl.sv tb/bbctl_cosim.sv
 	@mkdir -p $(BUILD)
@@ -40,6 +47,22 @@ $(BUILD)/reset_tb.vvp: rtl/codemap.sv rtl/bbctl.sv tb/bbctl_cosim.sv tb/reset_tb
 	@mkdir -p $(BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s reset_tb -o $@ $^
 
+$(BUILD)/logic_tb.vvp: $(LOGIC_SOURCES) tb/logic_tb.sv
+	@mkdir -p $(BUILD)
+	$(IVERILOG) $(LOGIC_FLAGS) -s logic_tb -o $@ $^
+
+$(BUILD)/logic_reset_tb.vvp: $(LOGIC_SOURCES) tb/logic_reset_tb.sv
+	@mkdir -p $(BUILD)
+	$(IVERILOG) $(LOGIC_FLAGS) -s logic_reset_tb -o $@ $^
+
+# Synthesise the whole logic and reject latches
+test-logic-synth: $(LOGIC_SOURCES)
+	@mkdir -p $(BUILD)
+	@echo "test-logic-synth: yosys on nagskew_logic"
+	$(YOSYS) -q -l $(BUILD)/logic_synth.log -p "read_slang $(LOGIC_SOURCES); synth -top nagskew_logic; \
+	  check -assert; select -assert-none t:\$$_DLATCH_* t:\$$_SR_* t:\$$dlatch; tee -o $(BUILD)/logic_synth.txt stat"
+	@echo "test-logic-synth: $$(grep -m 1 -E '^ +[0-9]+ +cells$$' $(BUILD)/logic_synth.txt | tr -s ' '), no latch"
+
 # Run every testbench, then the command-line cases
 # A testbench fails by $fatal (non-zero exit) and must also end on "0 failed".
 # An error case must exit non-zero with a first stderr line starting "error:".
@@ -47,7 +70,7 @@ test-logic: logic $(LOGIC_TESTBENCHES:%=$(BUILD)/%.vvp)
 	@failures=0; \
 	for bench in $(LOGIC_TESTBENCHES); do \
 	  echo "test-logic: $$bench"; \
-	  $(VVP) -n $(BUILD)/$$bench.vvp +preset=300 > $(BUILD)/$$bench.log 2>&1; status=$$?; \
+	  $(VVP) -n $(BUILD)/$$bench.vvp +preset=300 +params=$(LOGIC_PARAMETERS) > $(BUILD)/$$bench.log 2>&1; status=$$?; \
 	  cat $(BUILD)/$$bench.log; \
 	  if [ $$status -ne 0 ] || ! tail -n 1 $(BUILD)/$$bench.log | grep -q '^[0-9]* passed, 0 failed$$'; then \
 	    echo "test-logic: $$bench FAILED"; failures=$$((failures + 1)); \
@@ -77,3 +100,6 @@ test-logic: logic $(LOGIC_TESTBENCHES:%=$(BUILD)/%.vvp)
 	echo "test-logic: $$cases command-line cases, $$failures failures in all"; \
 	[ $$failures -eq 0 ]
 
+# Logic bench and reset test, as sign-off runs them
+logic-bench: logic
+	signoff sim $(CONFIG) logic

@@ -1,0 +1,885 @@
+// Logic testbench around the analog path
+`timescale 1ps/1fs
+
+module logic_tb;
+
+  localparam logic [63:0] ODD_TAPS = 64'hAAAA_AAAA_AAAA_AAAA;
+  localparam int HOLD_OFFSET = 1;
+  localparam int INSERTION = 70;
+  localparam int PREAMBLE_CYCLES = 256;
+  localparam int SEARCH_LOW = 16;
+  localparam int SEARCH_HIGH = 488;
+  localparam logic [2:0] STATUS = 3'd0;
+  localparam logic [2:0] CODE = 3'd1;
+  localparam logic [2:0] HOLD = 3'd2;
+  localparam logic [2:0] PERIOD = 3'd3;
+  localparam logic [2:0] OVERRIDE = 3'd4;
+  localparam logic [2:0] CONTROL = 3'd5;
+
+  // Calibration pulse width at typical, from the calibration deck with one segment
+  localparam real PULSE_PS = 390.5;
+  // Reference edge to clk8 at typical, from the divider bench
+  localparam real CLK8_DELAY_PS = 200.0;
+  // Reference edge to a settled detector output
+  localparam real DETECTOR_PS = 100.0;
+  localparam real LOST_LIMIT_NS = 400.0;
+
+  // Analog parameters
+  localparam int NAMES = 21;
+  string names [NAMES] = '{"tap_ps", "predly_units", "coarse_even_ps", "coarse_odd_ps",
+                           "fine_ps_1", "fine_ps_2", "fine_ps_3", "fine_ps_4",
+                           "fine_ps_5", "fine_ps_6", "fine_ps_7", "fine_ps_8",
+                           "mirror_quarter_ps", "insertion_ps", "driver_ps", "die2_turn_ps",
+                           "pd_offset_ps", "pd_aperture_ps", "decision_cycles", "ring_mhz",
+                           "line_jitter_ps"};
+  real values [NAMES];
+  bit  seen [NAMES];
+
+  real tap_ps, coarse_even_ps, coarse_odd_ps, mirror_quarter_ps, insertion_ps;
+  real driver_ps, die2_turn_ps, pd_offset_ps, pd_aperture_ps, ring_mhz, line_jitter_ps;
+  real fine_ps [1:8];
+  real fine_sum, step_limit;
+  int  predly_units;
+
+  // Case settings
+  real   period_ps = 1250.0;
+  real   channel_ps = 600.0;
+  real   ring_period_ps = 5600.0;
+  real   ring_phase_ps = 0.0;
+  real   insertion_shift_ps = 0.0;
+  int    capture_fault = 0;
+  bit    ref_running = 1'b0;
+  string case_name = "none";
+
+  // DUT
+  logic        clk_ref = 1'b0;
+  logic        clk8 = 1'b0;
+  logic        ring_clk = 1'b0;
+  logic        rst_b = 1'b0;
+  logic        por_b = 1'b0;
+  logic        early = 1'b0;
+  logic [63:0] q = ODD_TAPS;
+  logic        reg_write = 1'b0;
+  logic [2:0]  reg_addr = 3'd0;
+  logic [15:0] reg_wdata = '0;
+  logic [15:0] reg_rdata;
+  logic        pg_arm, mirror_mode, mirror_start, mirror_stop, preamble;
+  logic        txdrv_en, txdrv_hold_low, locked, cal_fail, ref_lost;
+  logic [63:0] cdl_turn_a, cdl_turn_b, mirror_turn_a, mirror_turn_b;
+  logic [7:0]  cdl_weight, mirror_weight;
+
+  nagskew_logic #(
+    .HOLD_OFFSET     (HOLD_OFFSET),
+    .INSERTION       (INSERTION),
+    .PREAMBLE_CYCLES (PREAMBLE_CYCLES)
+  ) dut (
+    .clk8           (clk8),
+    .ring_clk       (ring_clk),
+    .rst_b          (rst_b),
+    .por_b          (por_b),
+    .pg_arm         (pg_arm),
+    .mirror_mode    (mirror_mode),
+    .mirror_start   (mirror_start),
+    .mirror_stop    (mirror_stop),
+    .q              (q),
+    .txdrv_en       (txdrv_en),
+    .txdrv_hold_low (txdrv_hold_low),
+    .preamble       (preamble),
+    .cdl_turn_a     (cdl_turn_a),
+    .cdl_turn_b     (cdl_turn_b),
+    .cdl_weight     (cdl_weight),
+    .mirror_turn_a  (mirror_turn_a),
+    .mirror_turn_b  (mirror_turn_b),
+    .mirror_weight  (mirror_weight),
+    .early          (early),
+    .reg_write      (reg_write),
+    .reg_addr       (reg_addr),
+    .reg_wdata      (reg_wdata),
+    .reg_rdata      (reg_rdata),
+    .locked         (locked),
+    .cal_fail       (cal_fail),
+    .ref_lost       (ref_lost)
+  );
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input bit ok, input string what);
+    if (ok) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s at %0.1f ns: %s", case_name, $realtime / 1000.0, what);
+    end
+  endtask
+
+  task automatic fail_input(input string message);
+    $fdisplay(32'h8000_0002, "error: %s", message);
+    $fatal(1);
+  endtask
+
+  // Read the analog parameters
+  function automatic bit is_space(input byte symbol);
+    return symbol == 8'd32 || symbol == 8'd9 || symbol == 8'd10 || symbol == 8'd13;
+  endfunction
+
+  function automatic string trim(input string text);
+    int first, last;
+    first = 0;
+    last  = text.len() - 1;
+    while (first <= last && is_space(text[first]))
+      first++;
+    while (last >= first && is_space(text[last]))
+      last--;
+    if (first > last)
+      return "";
+    return text.substr(first, last);
+  endfunction
+
+  function automatic bit is_number(input string text);
+    int  i;
+    bit  digits;
+    i = 0;
+    digits = 1'b0;
+    if (i < text.len() && (text[i] == "-" || text[i] == "+"))
+      i++;
+    while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+      i++;
+      digits = 1'b1;
+    end
+    if (i < text.len() && text[i] == ".") begin
+      i++;
+      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+        i++;
+        digits = 1'b1;
+      end
+    end
+    if (!digits)
+      return 1'b0;
+    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      if (i < text.len() && (text[i] == "-" || text[i] == "+"))
+        i++;
+      digits = 1'b0;
+      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+        i++;
+        digits = 1'b1;
+      end
+      if (!digits)
+        return 1'b0;
+    end
+    return (i == text.len());
+  endfunction
+
+  task automatic read_parameters(input string path);
+    int    handle, equals, hash, line_number;
+    string line, name, value;
+    string given [$];
+    handle = $fopen(path, "r");
+    if (handle == 0)
+      fail_input($sformatf("cannot open the analog parameters '%s'", path));
+    line_number = 0;
+    while ($fgets(line, handle) != 0) begin
+      line_number++;
+      hash = -1;
+      for (int i = 0; i < line.len(); i++)
+        if (hash < 0 && line[i] == "#")
+          hash = i;
+      if (hash == 0)
+        line = "";
+      else if (hash > 0)
+        line = line.substr(0, hash - 1);
+      line = trim(line);
+      if (line.len() == 0)
+        continue;
+      equals = -1;
+      for (int i = 0; i < line.len(); i++)
+        if (equals < 0 && line[i] == "=")
+          equals = i;
+      if (equals <= 0 || equals == line.len() - 1)
+        fail_input($sformatf("%s:%0d: not 'name = value': '%s'", path, line_number, line));
+      name  = trim(line.substr(0, equals - 1));
+      value = trim(line.substr(equals + 1, line.len() - 1));
+      if (!is_number(value))
+        fail_input($sformatf("%s:%0d: %s is not a number: '%s'", path, line_number, name, value));
+      foreach (given[i])
+        if (given[i] == name)
+          fail_input($sformatf("%s:%0d: %s is given twice", path, line_number, name));
+      given.push_back(name);
+      for (int k = 0; k < NAMES; k++) begin
+        if (names[k] == name) begin
+          seen[k]   = 1'b1;
+          values[k] = value.atoreal();
+        end
+      end
+    end
+    $fclose(handle);
+    for (int k = 0; k < NAMES; k++)
+      if (!seen[k])
+        fail_input($sformatf("%s: %s is missing", path, names[k]));
+  endtask
+
+  function automatic real parameter_value(input string name);
+    for (int k = 0; k < NAMES; k++)
+      if (names[k] == name)
+        return values[k];
+    return 0.0;
+  endfunction
+
+  task automatic take_parameters();
+    tap_ps            = parameter_value("tap_ps");
+    predly_units      = int'(parameter_value("predly_units"));
+    coarse_even_ps    = parameter_value("coarse_even_ps");
+    coarse_odd_ps     = parameter_value("coarse_odd_ps");
+    mirror_quarter_ps = parameter_value("mirror_quarter_ps");
+    insertion_ps      = parameter_value("insertion_ps");
+    driver_ps         = parameter_value("driver_ps");
+    die2_turn_ps      = parameter_value("die2_turn_ps");
+    pd_offset_ps      = parameter_value("pd_offset_ps");
+    pd_aperture_ps    = parameter_value("pd_aperture_ps");
+    ring_mhz          = parameter_value("ring_mhz");
+    line_jitter_ps    = parameter_value("line_jitter_ps");
+    fine_sum = 0.0;
+    for (int i = 1; i <= 8; i++) begin
+      fine_ps[i] = parameter_value($sformatf("fine_ps_%0d", i));
+      fine_sum   = fine_sum + fine_ps[i];
+    end
+    if (tap_ps <= 0.0 || coarse_even_ps <= 0.0 || coarse_odd_ps <= 0.0 || fine_sum <= 0.0 ||
+        mirror_quarter_ps <= 0.0 || ring_mhz <= 0.0 || predly_units < 1)
+      fail_input("a tap, step, unit count or ring frequency is not positive");
+
+    // Bound one update by the largest fine step, scaled to the larger coarse step
+    step_limit = 0.0;
+    for (int i = 1; i <= 8; i++)
+      if (fine_ps[i] > step_limit)
+        step_limit = fine_ps[i];
+    step_limit = step_limit * ((coarse_even_ps > coarse_odd_ps) ? coarse_even_ps : coarse_odd_ps) /
+                 fine_sum * 1.001 + 0.01;
+  endtask
+
+  // Line model
+  function automatic real unit_delay(input int unit);
+    real total;
+    total = 0.0;
+    for (int j = 0; j < unit; j++)
+      total = total + ((j % 2 == 0) ? coarse_even_ps : coarse_odd_ps);
+    return total;
+  endfunction
+
+  function automatic real fine_fraction(input int weight);
+    real total;
+    total = 0.0;
+    for (int i = 1; i <= weight; i++)
+      total = total + fine_ps[i];
+    return total / fine_sum;
+  endfunction
+
+  // Decode turns and weight into a code, eight a unit, or -1 if illegal
+  function automatic int decode_line(input logic [63:0] turn_a, input logic [63:0] turn_b,
+                                     input logic [7:0] weight);
+    int unit_a, unit_b, drivers_b;
+    // Check each port apart: Icarus 13 gives a false x for a wide concatenation
+    if ($isunknown(turn_a) || $isunknown(turn_b) || $isunknown(weight) ||
+        $countones(turn_a) != 1 || $countones(turn_b) != 1)
+      return -1;
+    drivers_b = $countones(weight);
+    if (weight != 8'((1 << drivers_b) - 1))
+      return -1;
+    unit_a = 0;
+    unit_b = 0;
+    for (int i = 0; i < 64; i++) begin
+      if (turn_a[i])
+        unit_a = i;
+      if (turn_b[i])
+        unit_b = i;
+    end
+    if (unit_b == unit_a + 1)
+      return 8 * unit_a + drivers_b;
+    if (unit_a == unit_b + 1)
+      return 8 * unit_b + 8 - drivers_b;
+    return -1;
+  endfunction
+
+  function automatic real line_delay(input int code);
+    int lower;
+    lower = code / 8;
+    return unit_delay(lower) + fine_fraction(code % 8) *
+           ((lower % 2 == 0) ? coarse_even_ps : coarse_odd_ps);
+  endfunction
+
+  function automatic int mirror_code();
+    return decode_line(mirror_turn_a, mirror_turn_b, mirror_weight);
+  endfunction
+
+  function automatic int code_now();
+    return decode_line(cdl_turn_a, cdl_turn_b, cdl_weight);
+  endfunction
+
+  // Loop delay from the reference pin to fb
+  function automatic real loop_delay();
+    return insertion_ps + insertion_shift_ps + line_delay(code_now()) +
+           mirror_code() * mirror_quarter_ps;
+  endfunction
+
+  // fb against the nearest reference edge, fb late positive
+  function automatic real phase_error();
+    real delay;
+    delay = loop_delay();
+    return delay - period_ps * $floor(delay / period_ps + 0.5) + pd_offset_ps;
+  endfunction
+
+  // Place the lock at a line code, keeping the mirror as it is
+  task automatic place_lock(input real code);
+    real delay;
+    delay = insertion_ps + code * (coarse_even_ps / 8.0) + mirror_code() * mirror_quarter_ps;
+    insertion_shift_ps = period_ps * $ceil(delay / period_ps) - delay;
+  endtask
+
+  // Clocks
+  initial begin
+    forever begin
+      if (ref_running) begin
+        clk_ref = 1'b1;
+        #(period_ps / 2.0);
+        clk_ref = 1'b0;
+        #(period_ps / 2.0);
+      end else begin
+        #(100.0);
+      end
+    end
+  end
+
+  int ref_count = 0;
+  always @(posedge clk_ref) begin
+    ref_count++;
+    if (ref_count % 4 == 0)
+      clk8 <= #(CLK8_DELAY_PS) ~clk8;
+  end
+
+  initial begin
+    #(ring_phase_ps);
+    forever begin
+      ring_clk = 1'b1;
+      #(ring_period_ps / 2.0);
+      ring_clk = 1'b0;
+      #(ring_period_ps / 2.0);
+    end
+  end
+
+  // Detector
+  int seed = 20261;
+  always @(posedge clk_ref) begin
+    real error, noise;
+    bit  decision;
+    noise = $dist_normal(seed, 0, 1000) / 1000.0 * line_jitter_ps;
+    error = phase_error() + noise;
+    if (error > -pd_aperture_ps / 2.0 && error < pd_aperture_ps / 2.0)
+      decision = $urandom(seed) % 2;
+    else
+      decision = (error < 0.0);
+    early <= #(DETECTOR_PS) decision;
+  end
+
+  // Capture words
+  int model_n = 0;
+  int model_period = 0;
+
+  function automatic logic [63:0] band(input int bottom, input int top);
+    logic [63:0] raw;
+    raw = '0;
+    for (int k = 0; k < 64; k++)
+      if (k >= bottom && k <= top)
+        raw[k] = 1'b1;
+    return raw;
+  endfunction
+
+  function automatic logic [63:0] round_trip_word();
+    real         round_trip, edge_taps;
+    int          top, bottom;
+    logic [63:0] raw;
+    round_trip = driver_ps + 2.0 * channel_ps + die2_turn_ps;
+    edge_taps  = (round_trip - 2.0 * predly_units * tap_ps) / tap_ps;
+    top        = int'($floor(edge_taps));
+    bottom     = int'($floor(edge_taps - PULSE_PS / tap_ps)) + 1;
+    model_n    = top;
+    raw        = band(bottom, top);
+    if (capture_fault == 1)
+      raw = '0;
+    if (capture_fault == 2) begin
+      raw[top - 2] = 1'b0;
+      raw[top - 3] = 1'b0;
+    end
+    return raw ^ ODD_TAPS;
+  endfunction
+
+  function automatic logic [63:0] period_word();
+    model_period = int'($floor(period_ps / tap_ps));
+    return band(0, model_period) ^ ODD_TAPS;
+  endfunction
+
+  int arms = 0;
+  initial forever begin
+    @(posedge pg_arm);
+    arms++;
+    #(10.0);
+    if (mirror_mode && !mirror_start)
+      q <= #(driver_ps + 2.0 * channel_ps + die2_turn_ps + 500.0) round_trip_word();
+  end
+
+  initial forever begin
+    @(posedge mirror_start);
+    #(10.0);
+    if (mirror_mode && mirror_stop)
+      q <= #(2.0 * period_ps) period_word();
+  end
+
+  // Preamble, ref_lost and lock events
+  int      preambles = 0;
+  realtime preamble_rise = 0;
+  real     preamble_ns = 0.0;
+  int      lost_rises = 0;
+  realtime lost_rise = 0;
+  int      unlocks = 0;
+
+  always @(posedge preamble) begin
+    preambles++;
+    preamble_rise = $realtime;
+  end
+
+  always @(negedge preamble)
+    preamble_ns = ($realtime - preamble_rise) / 1000.0;
+
+  always @(posedge ref_lost) begin
+    lost_rises++;
+    lost_rise = $realtime;
+  end
+
+  always @(negedge locked)
+    if (rst_b && por_b)
+      unlocks++;
+
+  // Step monitor
+  // Every update the line makes while it drives the channel must move the
+  // output by at most one fine step, keep both branches one unit apart, and
+  // move a turn point only while its branch carries no weight.
+  logic [63:0] last_a, last_b;
+  logic [7:0]  last_weight;
+  bit          last_en = 1'b0;
+  bit          watching = 1'b0;
+  int          updates = 0;
+  int          code_low = 999, code_high = -1;
+  real         largest_step = 0.0;
+
+  always @(negedge clk8) begin
+    int  code, last_code;
+    real change;
+    if (watching && por_b) begin
+      code = code_now();
+      if (txdrv_en)
+        check(code >= 0, $sformatf("cdl turns %h %h weight %h are not two adjacent units with a thermometer weight", cdl_turn_a, cdl_turn_b, cdl_weight));
+      if ((cdl_turn_a != last_a || cdl_turn_b != last_b || cdl_weight != last_weight) && txdrv_en && last_en) begin
+        last_code = decode_line(last_a, last_b, last_weight);
+        updates++;
+        if (code >= 0 && last_code >= 0) begin
+          change = line_delay(code) - line_delay(last_code);
+          if (change < 0.0)
+            change = -change;
+          if (change > largest_step)
+            largest_step = change;
+          check(change <= step_limit, $sformatf("an update moved the edge by %0.1f ps, code %0d to %0d",
+                change, last_code, code));
+          if (cdl_turn_a != last_a)
+            check($countones(last_weight) == 8 && $countones(cdl_weight) == 8,
+                  "turn_a moved while branch a carried weight");
+          if (cdl_turn_b != last_b)
+            check($countones(last_weight) == 0 && $countones(cdl_weight) == 0,
+                  "turn_b moved while branch b carried weight");
+        end
+      end
+      if (txdrv_en && !last_en)
+        check(code >= SEARCH_LOW - 1 && code <= SEARCH_HIGH + 8,
+              $sformatf("the driver was enabled at code %0d, before a preset", code));
+      if (code >= 0 && txdrv_en) begin
+        if (code < code_low)
+          code_low = code;
+        if (code > code_high)
+          code_high = code;
+      end
+      check(!(!rst_b || ref_lost) || txdrv_hold_low, "channel not held low in reset or while ref_lost");
+      last_a      = cdl_turn_a;
+      last_b      = cdl_turn_b;
+      last_weight = cdl_weight;
+      last_en     = txdrv_en;
+    end
+  end
+
+  // Register access
+  task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+    @(negedge clk8);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge clk8);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [2:0] address, output logic [15:0] data);
+    reg_addr = address;
+    #(1.0);
+    data = reg_rdata;
+  endtask
+
+  // Case control
+  task automatic start_case(input string name, input real period, input real channel);
+    case_name          = name;
+    period_ps          = period;
+    channel_ps         = channel;
+    insertion_shift_ps = 0.0;
+    capture_fault      = 0;
+    watching           = 1'b0;
+    ref_running        = 1'b1;
+    por_b              = 1'b0;
+    rst_b              = 1'b0;
+    q                  = ODD_TAPS;
+    #(10.0 * period_ps);
+    arms         = 0;
+    preambles    = 0;
+    lost_rises   = 0;
+    unlocks      = 0;
+    updates      = 0;
+    code_low     = 999;
+    code_high    = -1;
+    largest_step = 0.0;
+    last_en      = 1'b0;
+    watching     = 1'b1;
+    $display("logic_tb: case %s, %0.0f MHz, channel %0.0f ps, ring %0.1f MHz",
+             name, 1.0e6 / period_ps, channel_ps, 1.0e6 / ring_period_ps);
+    por_b = 1'b1;
+    #(3.0 * period_ps);
+    rst_b = 1'b1;
+  endtask
+
+  task automatic wait_cycles(input int count);
+    repeat (count) @(posedge clk8);
+  endtask
+
+  task automatic wait_locked(input int limit, output int cycles);
+    cycles = 0;
+    while (!locked && cycles < limit) begin
+      @(posedge clk8);
+      cycles++;
+    end
+  endtask
+
+  task automatic wait_calibrated(input int limit);
+    logic [15:0] status;
+    int          cycles;
+    cycles = 0;
+    read_register(STATUS, status);
+    while (!status[4] && !cal_fail && cycles < limit) begin
+      @(posedge clk8);
+      cycles++;
+      read_register(STATUS, status);
+    end
+  endtask
+
+  // Check a lock, its codes and the calibration read back
+  task automatic check_lock(input int limit);
+    int          cycles, expected_hold;
+    logic [15:0] status, code_read, hold_read, period_read;
+    real         error, bound;
+    wait_locked(limit, cycles);
+    check(locked, $sformatf("not locked after %0d controller cycles", cycles));
+    $display("logic_tb: %s locked after %0d controller cycles at code %0d, fb %0.1f ps from ref",
+             case_name, cycles, code_now(), phase_error() - pd_offset_ps);
+    wait_cycles(96);
+    check(locked && unlocks == 0, "lock not held for 96 controller cycles");
+    read_register(STATUS, status);
+    read_register(CODE, code_read);
+    read_register(HOLD, hold_read);
+    read_register(PERIOD, period_read);
+    expected_hold = 2 * model_n + HOLD_OFFSET;
+    check(status[0] && !status[2] && status[4] && !status[1], $sformatf("status %04h", status));
+    check(status[13:8] == 6'(model_n), $sformatf("N read back %0d, model %0d", status[13:8], model_n));
+    check(int'(hold_read) == expected_hold && mirror_code() == expected_hold,
+          $sformatf("hold read back %0d, mirror at %0d, expected %0d", hold_read, mirror_code(), expected_hold));
+    check(int'(period_read) == model_period, $sformatf("period read back %0d, model %0d", period_read, model_period));
+    check(int'(code_read) == code_now(), $sformatf("code read back %0d, line at %0d", code_read, code_now()));
+    check(code_now() >= SEARCH_LOW && code_now() <= SEARCH_HIGH + 7, $sformatf("code %0d outside the window", code_now()));
+    error = phase_error() - pd_offset_ps;
+    bound = 2.0 * step_limit + pd_aperture_ps + 3.0 * line_jitter_ps;
+    check(error < bound && error > -bound, $sformatf("fb %0.1f ps from ref at lock", error));
+    check(!cal_fail && txdrv_en && !txdrv_hold_low, "driver not enabled at lock");
+    check(lost_rises == 0, "ref_lost raised with the reference running");
+  endtask
+
+  task automatic check_reset_codes();
+    check(cdl_turn_a == 64'd1 && cdl_turn_b == 64'd2 && cdl_weight == 8'd0, "cdl codes moved from reset");
+    check(mirror_turn_a == 64'd1 && mirror_turn_b == 64'd2 && mirror_weight == 8'd0, "mirror codes moved from reset");
+  endtask
+
+  task automatic check_cal_fail(input int expected_arms);
+    logic [15:0] status;
+    wait_cycles(600);
+    read_register(STATUS, status);
+    check(cal_fail && status[2], "cal_fail not raised");
+    check(!locked && !status[4], "locked or calibrated after a failed calibration");
+    check(!txdrv_en && txdrv_hold_low, "driver enabled after a failed calibration");
+    check(arms == expected_arms, $sformatf("%0d calibration pulses, expected %0d", arms, expected_arms));
+    check_reset_codes();
+    $display("logic_tb: %s cal_fail %0d, N read back %0d, %0d pulses, %0d preambles",
+             case_name, cal_fail, status[13:8], arms, preambles);
+  endtask
+
+  // Cases
+  task automatic case_lock(input real period, input real channel);
+    start_case($sformatf("lock_%0.0fMHz_%0.0fps", 1.0e6 / period, channel), period, channel);
+    check_lock(250);
+    check(arms == 1 && preambles == 0, $sformatf("%0d pulses and %0d preambles from power-on", arms, preambles));
+    $display("logic_tb: %s N %0d, period %0d taps, codes %0d to %0d, %0d updates, largest %0.1f ps",
+             case_name, model_n, model_period, code_low, code_high, updates, largest_step);
+  endtask
+
+  task automatic case_window_end(input bit high);
+    int  target, moved, arms_at_start;
+    real lock_code, expected;
+    start_case(high ? "window_high" : "window_low", 1.0e6 / 600.0, 300.0);
+    check_lock(250);
+    target = high ? SEARCH_HIGH : SEARCH_LOW;
+    write_register(OVERRIDE, 16'h8000 | 16'(target));
+    wait_cycles(800);
+    check(code_now() == target, $sformatf("override left the code at %0d, not %0d", code_now(), target));
+
+    // Put the lock half a coarse step beyond the end (coarse 1.5 or 61.5)
+    lock_code = high ? target + 4.0 : target - 4.0;
+    place_lock(lock_code);
+    code_low  = 999;
+    code_high = -1;
+    unlocks   = 0;
+    arms_at_start = arms;
+    write_register(OVERRIDE, 16'h0000);
+    check_lock(400);
+    moved    = code_now();
+    expected = high ? lock_code - 4.0 * model_period : lock_code + 4.0 * model_period;
+    check(moved > expected - 12.0 && moved < expected + 12.0 &&
+          (high ? moved < target : moved > target),
+          $sformatf("locked at code %0d after the period move, expected near %0.1f", moved, expected));
+    check(high ? code_high <= SEARCH_HIGH : code_low >= SEARCH_LOW,
+          $sformatf("codes %0d to %0d left the search window", code_low, code_high));
+    check(arms == arms_at_start, "the period move recalibrated");
+    $display("logic_tb: %s lock placed at %0.1f, relocked at %0d, codes %0d to %0d, largest step %0.1f ps",
+             case_name, lock_code, moved, code_low, code_high, largest_step);
+  endtask
+
+  task automatic case_cal_fail(input string name, input real channel, input int fault, input int expected_arms);
+    start_case(name, 1250.0, channel);
+    capture_fault = fault;
+    check_cal_fail(expected_arms);
+  endtask
+
+  task automatic case_ref_lost();
+    int          held, cycles;
+    logic [15:0] status, code_read;
+    realtime     stopped;
+    start_case("ref_lost", 1250.0, 600.0);
+    check_lock(250);
+    held = code_now();
+    @(negedge clk_ref);
+    ref_running = 1'b0;
+    stopped = $realtime;
+    #(LOST_LIMIT_NS * 1000.0);
+    read_register(STATUS, status);
+    read_register(CODE, code_read);
+    check(ref_lost && status[1], "ref_lost not raised within 400 ns");
+    check(status[3] && !status[0], "status shows no freeze, or still locked");
+    if (lost_rises > 0)
+      $display("logic_tb: ref_lost %0.1f ns after the last reference edge", (lost_rise - stopped) / 1000.0);
+    check(txdrv_hold_low, "channel not held low while the reference is missing");
+    check(int'(code_read) == held && code_now() == held,
+          $sformatf("code %0d read back, %0d on the line, %0d held", code_read, code_now(), held));
+    #(2.0e6);
+    read_register(CODE, code_read);
+    check(int'(code_read) == held && code_now() == held, "codes moved during the outage");
+    check(ref_lost && txdrv_hold_low, "ref_lost or the hold fell during the outage");
+
+    ref_running = 1'b1;
+    cycles = 0;
+    while (ref_lost && cycles < 64) begin
+      @(posedge clk8);
+      cycles++;
+    end
+    check(!ref_lost, "ref_lost still raised 64 controller cycles after the reference returned");
+    check(arms == 1, "recalibrated after the reference returned");
+    wait_cycles(4);
+    check(code_now() > held - 4 && code_now() < held + 4, "codes moved when the reference returned");
+    unlocks = 0;
+    lost_rises = 0;
+    check_lock(200);
+    check(!txdrv_hold_low, "channel still held low after the reference returned");
+  endtask
+
+  // Slow the reference until the watchdog trips with clk8 still running
+  // The controller may still take one step in the two clk8 cycles that
+  // ref_lost needs to cross into its domain, and none after.
+  task automatic case_ref_slow();
+    int          held, locked_code;
+    logic [15:0] status;
+    start_case("ref_slow", 1250.0, 600.0);
+    check_lock(250);
+    locked_code = code_now();
+    @(negedge clk_ref);
+    period_ps = 25000.0;
+    fork
+      @(posedge ref_lost);
+      #(1.0e6);
+    join_any
+    disable fork;
+    check(ref_lost, "ref_lost not raised with a reference at 40 MHz");
+    wait_cycles(2);
+    #(1000.0);
+    held = code_now();
+    check(held > locked_code - 2 && held < locked_code + 2,
+          $sformatf("code moved from %0d to %0d before the freeze", locked_code, held));
+    wait_cycles(24);
+    read_register(STATUS, status);
+    check(ref_lost && status[3] && !locked, $sformatf("status %04h with a reference at 40 MHz", status));
+    check(txdrv_hold_low, "channel not held low with a reference at 40 MHz");
+    check(code_now() == held, $sformatf("codes moved from %0d to %0d with clk8 running and ref_lost raised",
+                                        held, code_now()));
+    @(negedge clk_ref);
+    period_ps = 1250.0;
+    unlocks    = 0;
+    lost_rises = 0;
+    check_lock(250);
+    check(arms == 1, "recalibrated after the reference recovered");
+  endtask
+
+  int target_steps [2] = '{32, -8};
+
+  task automatic case_override();
+    int          locked_code, target, cycles, updates_at_start;
+    logic [15:0] status, code_read, override_read;
+    start_case("override", 1250.0, 150.0);
+    check_lock(250);
+    locked_code = code_now();
+    foreach (target_steps[i]) begin
+      target = locked_code + target_steps[i];
+      updates_at_start = updates;
+      write_register(OVERRIDE, 16'h8000 | 16'(target));
+      cycles = 0;
+      while (code_now() != target && cycles < 200) begin
+        @(posedge clk8);
+        cycles++;
+      end
+      wait_cycles(8);
+      read_register(CODE, code_read);
+      read_register(OVERRIDE, override_read);
+      read_register(STATUS, status);
+      check(int'(code_read) == target && code_now() == target,
+            $sformatf("override to %0d read back %0d", target, code_read));
+      check(override_read == (16'h8000 | 16'(target)), $sformatf("override register reads %04h", override_read));
+      check(status[5] && !locked, "override not shown in the status, or still locked");
+      check(updates - updates_at_start >= (target > locked_code ? target - locked_code : locked_code - target),
+            "override reached its target in fewer updates than fine steps");
+      $display("logic_tb: override to %0d in %0d updates", target, updates - updates_at_start);
+    end
+    write_register(OVERRIDE, 16'h0000);
+    unlocks = 0;
+    check_lock(250);
+    check(code_now() > locked_code - 8 && code_now() < locked_code + 8,
+          $sformatf("relocked at %0d after release, locked before at %0d", code_now(), locked_code));
+  endtask
+
+  task automatic case_recalibrate();
+    start_case("recalibrate", 1250.0, 600.0);
+    check_lock(250);
+    write_register(CONTROL, 16'h0001);
+    wait_cycles(8);
+    check(!locked && !txdrv_en, "still locked or driving after the recalibration request");
+    check(preamble && !txdrv_hold_low, "no preamble on the channel after the recalibration request");
+    unlocks = 0;
+    check_lock(PREAMBLE_CYCLES + 300);
+    check(preambles == 1 && arms == 2, $sformatf("%0d preambles and %0d pulses", preambles, arms));
+    check(preamble_ns >= PREAMBLE_CYCLES * 8.0 * period_ps / 1000.0 - 1.0,
+          $sformatf("preamble %0.0f ns", preamble_ns));
+  endtask
+
+  task automatic case_die1_reset();
+    int held;
+    start_case("die1_reset_locked", 1250.0, 600.0);
+    check_lock(250);
+    held = code_now();
+    @(negedge clk8);
+    #(1000.0);
+    rst_b = 1'b0;
+    wait_cycles(16);
+    check(txdrv_hold_low && !txdrv_en && !locked, "channel not held low in a die-1 reset");
+    check(code_now() == held, "codes lost in a die-1 reset");
+    rst_b = 1'b1;
+    unlocks = 0;
+    check_lock(120);
+    check(arms == 1 && preambles == 0, "a die-1 reset after calibration recalibrated");
+    check(code_now() > held - 8 && code_now() < held + 8, "relocked away from the held code");
+
+    // Reset again before the preset is loaded
+    start_case("die1_reset_calibrating", 1250.0, 600.0);
+    @(posedge pg_arm);
+    wait_cycles(2);
+    rst_b = 1'b0;
+    wait_cycles(4);
+    check(txdrv_hold_low && !txdrv_en, "channel not held low in a die-1 reset");
+    rst_b = 1'b1;
+    wait_cycles(4);
+    check(preamble, "no preamble after a die-1 reset during calibration");
+    unlocks = 0;
+    check_lock(PREAMBLE_CYCLES + 300);
+    check(preambles == 1 && arms == 2, $sformatf("%0d preambles and %0d pulses", preambles, arms));
+  endtask
+
+  task automatic case_ring(input real ratio);
+    real saved;
+    saved = ring_period_ps;
+    ring_period_ps = 8.0 * 1250.0 / ratio;
+    start_case($sformatf("ring_%0.0fx_clk8", ratio), 1250.0, 600.0);
+    check_lock(250);
+    wait_cycles(250);
+    check(lost_rises == 0 && !ref_lost && locked, "ref_lost raised with clk8 running");
+    ring_period_ps = saved;
+  endtask
+
+  initial begin
+    string path;
+    if (!$value$plusargs("params=%s", path))
+      fail_input("missing +params=<analog parameter file>");
+    read_parameters(path);
+    take_parameters();
+    $display("logic_tb: parameters from %s, tap %0.2f ps, largest fine step %0.2f ps",
+             path, tap_ps, step_limit);
+    ring_period_ps = 1.0e6 / ring_mhz;
+    ring_phase_ps  = 3100.0;
+
+    case_lock(1.0e6 / 600.0, 150.0);
+    case_lock(1.0e6 / 600.0, 600.0);
+    case_lock(1250.0, 150.0);
+    case_lock(1250.0, 600.0);
+    case_cal_fail("overrun_band", 1950.0, 0, 1);
+    case_cal_fail("no_return", 600.0, 1, 2);
+    case_cal_fail("broken_band", 600.0, 2, 1);
+    case_window_end(1'b0);
+    case_window_end(1'b1);
+    case_ref_lost();
+    case_ref_slow();
+    case_override();
+    case_recalibrate();
+    case_die1_reset();
+    case_ring(1.0);
+    case_ring(2.0);
+
+    $display("logic_tb: %0d checks", passed + failed);
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1, "logic testbench failed");
+    $finish(0);
+  end
+
+endmodule
