@@ -1,0 +1,64 @@
+"""Command line: python3 -m model figures|step PARAMETERS"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from .parameters import ParameterError, read_parameters
+from .loop import phase_step
+from .sweep import sweep
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    figures = commands.add_parser("figures", help="alignment, missed points and lock time over the grid")
+    figures.add_argument("parameters")
+    figures.add_argument("--seed", type=int, default=1)
+    step = commands.add_parser("step", help="settling of a phase step")
+    step.add_argument("parameters")
+    step.add_argument("--step-ps", type=float, required=True)
+    step.add_argument("--frequency", type=float, default=800.0)
+    step.add_argument("--channel", type=float, default=600.0)
+    step.add_argument("--cycles", type=int, default=400)
+    step.add_argument("--seed", type=int, default=1)
+    step.add_argument("--trace", help="CSV of reference cycle, code and phase error")
+    arguments = parser.parse_args(argv)
+
+    try:
+        values = read_parameters(arguments.parameters)
+    except (OSError, ParameterError) as problem:
+        print(f"model: {arguments.parameters}: {problem}", file=sys.stderr)
+        return 2
+
+    if arguments.command == "figures":
+        print(f"model: sweeping {arguments.parameters}", file=sys.stderr)
+        result = sweep(values, seed=arguments.seed)
+        for line in result.lines():
+            print(line)
+        for frequency, channel, reason in result.missed[:20]:
+            print(f"model: missed {frequency:g} MHz, {channel:g} ps: {reason}", file=sys.stderr)
+        return 0
+
+    try:
+        response = phase_step(values, arguments.step_ps, arguments.frequency, arguments.channel,
+                              arguments.cycles, arguments.seed)
+    except RuntimeError as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        return 1
+    print(f"step_ps = {response.step_ps:g}")
+    print(f"step_lock_ref_cycles = {response.lock_ref_cycles}")
+    print(f"step_settle_ref_cycles = {response.settle_ref_cycles}")
+    print(f"step_fine_ps = {response.fine_step_ps:.2f}")
+    print(f"step_final_error_ps = {response.phase_error_ps[-1]:.2f}")
+    if arguments.trace:
+        np.savetxt(arguments.trace, np.column_stack((response.reference_cycles, response.codes,
+                                                     response.phase_error_ps)),
+                   delimiter=",", header="reference_cycle,code,phase_error_ps", comments="",
+                   fmt=("%d", "%d", "%.2f"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

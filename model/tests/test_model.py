@@ -1,0 +1,217 @@
+"""Tests of the phase-domain model"""
+
+import io
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+
+import numpy as np
+
+from model import Line, Loop, ParameterError, parse_parameters, phase_step, read_parameters, sweep
+from model import calibration as cal
+from model.__main__ import main
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+TYPICAL = os.path.join(ROOT, "tests", "cases", "model_typical.txt")
+
+
+def typical(**changes):
+    values = read_parameters(TYPICAL)
+    values.update(changes)
+    return values
+
+
+class ParameterFileTest(unittest.TestCase):
+
+    def setUp(self):
+        with open(TYPICAL, encoding="utf-8") as handle:
+            self.text = handle.read()
+
+    def test_reads_every_name(self):
+        print("model: reading the typical parameter file")
+        values = parse_parameters(self.text)
+        self.assertEqual(values["tap_ps"], 69.7)
+        self.assertEqual(values["predly_units"], 9)
+
+    def test_garbled_value_fails(self):
+        with self.assertRaisesRegex(ParameterError, "tap_ps"):
+            parse_parameters(self.text.replace("tap_ps = 69.7", "tap_ps = 69..7"))
+
+    def test_garbled_line_fails(self):
+        with self.assertRaisesRegex(ParameterError, "expected"):
+            parse_parameters(self.text + "ring_mhz 178\n")
+
+    def test_missing_name_fails(self):
+        with self.assertRaisesRegex(ParameterError, "missing die2_turn_ps"):
+            parse_parameters(self.text.replace("die2_turn_ps = 1593\n", ""))
+
+    def test_repeated_name_fails(self):
+        with self.assertRaisesRegex(ParameterError, "twice"):
+            parse_parameters(self.text + "tap_ps = 70\n")
+
+    def test_count_must_be_whole(self):
+        with self.assertRaisesRegex(ParameterError, "count"):
+            parse_parameters(self.text.replace("predly_units = 9", "predly_units = 8.5"))
+
+    def test_command_fails_on_garbled_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "garbled.txt")
+            with open(path, "w", encoding="utf-8") as handle:
+                handle.write(self.text.replace("coarse_odd_ps = 140.0", "coarse_odd_ps = nan"))
+            status = subprocess.run([sys.executable, "-B", "-m", "model", "figures", path], cwd=ROOT,
+                                    capture_output=True, text=True)
+            self.assertNotEqual(status.returncode, 0)
+            self.assertIn("coarse_odd_ps", status.stderr)
+            self.assertEqual(status.stdout, "")
+
+    def test_command_fails_on_missing_file(self):
+        with redirect_stderr(io.StringIO()):
+            self.assertEqual(main(["figures", os.path.join(ROOT, "tests", "cases", "no_such_file.txt")]), 2)
+
+
+class LineTest(unittest.TestCase):
+
+    def test_coarse_steps_by_parity(self):
+        print("model: line delay against code")
+        line = Line(100.0, 120.0, [10, 10, 10, 20, 20, 10, 10, 10])
+        self.assertAlmostEqual(line.delay(8), 100.0)
+        self.assertAlmostEqual(line.delay(16), 220.0)
+        self.assertAlmostEqual(line.delay(24), 320.0)
+
+    def test_fine_steps_scale_to_the_coarse_step(self):
+        line = Line(100.0, 120.0, [10, 10, 10, 20, 20, 10, 10, 10])
+        self.assertAlmostEqual(line.delay(4) - line.delay(3), 20.0)
+        self.assertAlmostEqual(line.delay(12) - line.delay(11), 24.0)
+        self.assertAlmostEqual(line.step(4), 20.0)
+
+    def test_delay_rises_with_code(self):
+        line = Line.from_parameters(typical())
+        self.assertTrue(np.all(np.diff(line.delays) > 0))
+
+
+class CalibrationTest(unittest.TestCase):
+
+    def test_leading_edge_and_hold(self):
+        print("model: capture and hold")
+        values = typical()
+        result = cal.calibrate(values, 300.0)
+        trip = 221 + 600 + 1593
+        self.assertAlmostEqual(result.round_trip_ps, trip)
+        self.assertEqual(result.leading_edge, int(trip / 69.7 - 18))
+        self.assertEqual(result.hold, 2 * result.leading_edge + 1)
+        self.assertFalse(result.cal_fail)
+
+    def test_preset_takes_the_smallest_period_count(self):
+        code, added = cal.preset(hold=55, period=17)
+        self.assertEqual((code, added), (-125 + 3 * 68, 3))
+        self.assertGreaterEqual(code, cal.PRESET_LOW)
+        self.assertIsNone(cal.preset(hold=55, period=62)[0])
+
+    def test_turn_shorter_than_the_reversal_fails(self):
+        values = typical(die2_turn_ps=900.0)
+        self.assertIn("before dir reverses", cal.calibrate(values, 150.0).reason)
+
+
+class StepResponseTest(unittest.TestCase):
+
+    def quiet_loop(self):
+        values = typical(line_jitter_ps=0.0, pd_aperture_ps=0.0)
+        return Loop(values, 800.0, 300.0)
+
+    def test_known_step_response(self):
+        print("model: known step response")
+        loop = self.quiet_loop()
+        start = 8 * 20 + 1
+        loop.extra_ps = -(loop.phase_error(start + 3) + loop.phase_error(start + 4)) / 2
+        self.assertLess(loop.phase_error(start + 3), 0)
+        self.assertGreater(loop.phase_error(start + 4), 0)
+        trace = []
+        lock_cycle, held, moves, _ = loop.search(start, 60, stop_at_lock=False, trace=trace)
+
+        # Four steps up, one every three cycles, then eight reversals
+        codes = [code for _, code, _, _ in trace]
+        self.assertEqual(codes[2], start + 1)
+        self.assertEqual(codes[11], start + 4)
+        self.assertEqual(lock_cycle, 36)
+        self.assertEqual(moves, 0)
+        self.assertEqual(set(held), {start + 3, start + 4})
+
+    def test_step_the_other_way(self):
+        loop = self.quiet_loop()
+        start = 8 * 20 + 5
+        loop.extra_ps = -(loop.phase_error(start - 4) + loop.phase_error(start - 3)) / 2
+        lock_cycle, held, _, _ = loop.search(start, 60, stop_at_lock=False)
+        self.assertEqual(lock_cycle, 36)
+        self.assertEqual(set(held), {start - 4, start - 3})
+
+    def test_search_moves_one_period_at_the_window_edge(self):
+        print("model: a period move at the short end of the search window")
+        loop = self.quiet_loop()
+        low = 12
+        loop.extra_ps = -(loop.phase_error(low) + loop.phase_error(low + 1)) / 2
+        lock_cycle, held, moves, _ = loop.search(24, 400, stop_at_lock=False)
+        self.assertEqual(moves, 1)
+        self.assertIsNotNone(lock_cycle)
+        self.assertGreaterEqual(min(held), 16)
+
+        # The new lock point is one period of delay later
+        shift = loop.line.delay(max(held)) - loop.line.delay(low)
+        self.assertLess(abs(shift - loop.period_ps), 2 * 17.5)
+
+    def test_phase_step_entry_point(self):
+        values = typical(line_jitter_ps=0.0, pd_aperture_ps=0.0)
+        late = phase_step(values, 3 * 17.5, cycles=120)
+        early = phase_step(values, -3 * 17.5, cycles=120)
+        self.assertGreater(late.lock_ref_cycles, 0)
+        self.assertGreater(early.lock_ref_cycles, 0)
+
+        # A late fb asks for less delay, and the code falls
+        self.assertLess(late.codes[-1], late.codes[0])
+        self.assertGreater(early.codes[-1], early.codes[0])
+        self.assertLess(abs(late.phase_error_ps[-1]), 2 * late.fine_step_ps)
+
+
+class SweepTest(unittest.TestCase):
+
+    def test_missed_point_is_found(self):
+        print("model: a grid point out of the capture window")
+        values = typical(die2_turn_ps=4165.0)
+        self.assertEqual(cal.calibrate(values, 600.0).leading_edge, 62)
+        self.assertEqual(cal.calibrate(values, 590.0).leading_edge, 61)
+        result = sweep(values, frequencies=(700.0,))
+        self.assertEqual(result.missed_points, 1)
+        self.assertEqual(result.missed[0][:2], (700.0, 600.0))
+        self.assertIn("tap 62", result.missed[0][2])
+
+    def test_worst_is_the_same_in_both_orders(self):
+        values = typical()
+        forward = sweep(values, frequencies=(600.0, 800.0), channels=(150.0, 600.0))
+        backward = sweep(values, frequencies=(800.0, 600.0), channels=(600.0, 150.0))
+        self.assertEqual(forward.missed_points, 0)
+        for name in ("spare_short_steps", "spare_long_steps", "lock_ref_cycles"):
+            self.assertEqual(getattr(forward, name), getattr(backward, name), name)
+        self.assertEqual(forward.worst_lock, backward.worst_lock)
+
+    def test_failed_lock_shows_in_the_lock_time(self):
+        values = typical(die2_turn_ps=900.0)
+        result = sweep(values, frequencies=(600.0,), channels=(150.0,))
+        self.assertEqual(result.missed_points, 1)
+        self.assertGreater(result.lock_ref_cycles, 2000)
+        self.assertEqual(result.spare_short_steps, 0.0)
+
+    def test_typical_grid_figures(self):
+        print("model: typical grid")
+        with redirect_stdout(io.StringIO()) as output, redirect_stderr(io.StringIO()):
+            self.assertEqual(main(["figures", TYPICAL]), 0)
+        figures = dict(line.split(" = ") for line in output.getvalue().splitlines())
+        self.assertEqual(figures["missed_points"], "0")
+        self.assertGreaterEqual(float(figures["spare_short_steps"]), 2)
+        self.assertGreaterEqual(float(figures["spare_long_steps"]), 2)
+        self.assertLess(int(figures["lock_ref_cycles"]), 2000)
+
+
+if __name__ == "__main__":
+    unittest.main()

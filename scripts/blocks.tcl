@@ -1,0 +1,656 @@
+# Block measurements at one corner
+
+set blocks_root [file normalize [file dirname [file dirname [info script]]]]
+if {![namespace exists ::measure]} {
+    source [file join $blocks_root scripts measure.tcl]
+}
+
+namespace eval blocks {
+    variable root $::blocks_root
+    # Reference period of the line deck and its time steps a period
+    # Fifty steps a period left about 3 ps of numerical scatter on the 13 ps
+    # fine steps at ff_n40C_1v89; a hundred took the same CPU there.
+    variable period 1.25e-9
+    variable steps 100
+    # Units of the short lines, enough for turns at units 0 to 4
+    # The last unit must be odd, as unit 63 is, because the idle return
+    # chains pass a turn only with the full line's parity at their ends.
+    variable units 6
+    # Codes walked by the short cdl, one window of three reference cycles
+    # each: code 0, the turn at odd unit 1, and every fine step at even unit 2
+    variable walk {0 8 16 17 18 19 20 21 22 23 24}
+    variable window_cycles 3
+    variable lead_cycles 2
+    # Codes of the short mirror by the window that starts them
+    variable mirror_walk {0 0 3 8 7 24}
+    # Control changes after a window's first edge, in periods
+    # A change must come after the last measured edge has left the line (up
+    # to 1.5 ns through the cdl and 3 ns through cdl and mirror at the slow
+    # corner), and a period before the next measured edge enters, because a
+    # unit's latch takes a new select only on its own tap's edge.
+    variable cdl_change 0.3
+    variable mirror_change 1.5
+    # Peak memory of the decks in MB, with some margin
+    variable line_mb 1800
+    variable channel_mb 1000
+    variable small_mb 300
+    # Line jitter, not measured: about 140 gates at 0.3 ps each in quadrature
+    variable line_jitter_ps 3.5
+    # CPU seconds and peak MB of each deck run, by deck name
+    variable usage {}
+}
+
+proc blocks::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc blocks::say {text} {
+    puts stderr "blocks: $text"
+    flush stderr
+}
+
+proc blocks::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc blocks::write_file {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc blocks::numbered {prefix count {first 0}} {
+    set names {}
+    for {set index $first} {$index < $count} {incr index} {
+        lappend names $prefix$index
+    }
+    return $names
+}
+
+# CPU seconds used so far by the finished children of this process
+# ngspice's own analysis time leaves out a control section's later runs, so
+# the children's times from the kernel are taken instead.
+proc blocks::children_cpu {} {
+    set handle [open /proc/self/stat]
+    set stat [read $handle]
+    close $handle
+    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
+    return [expr {double([lindex $fields 13] + [lindex $fields 14]) / [exec getconf CLK_TCK]}]
+}
+
+# Run one deck through the memory queue and return its log
+# Any ngspice error or a missing log fails the run; a missing value fails
+# where it is read. The run's CPU seconds and peak memory are kept.
+proc blocks::spice {deck megabytes} {
+    variable root
+    variable usage
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd [file dirname $deck]
+    set before [children_cpu]
+    set failed [catch {
+        exec tclsh [file join $root scripts memory.tcl] $megabytes ngspice -b [file tail $deck] >& $log
+    } message]
+    set seconds [expr {[children_cpu] - $before}]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $deck: $message (see $log)"
+    }
+    set text [read_file $log]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|unable to open input file} $line]} {
+            error "ngspice reported '[string trim $line]' in $log"
+        }
+    }
+    if {![regexp {Maximum ngspice program size =\s*([0-9.eE+-]+) MB} $text -> size]} {
+        error "no program size in $log"
+    }
+    dict set usage [file rootname [file tail $deck]] [list $seconds $size]
+    return $text
+}
+
+# Printed values of a log, as a dict of name to number
+proc blocks::printed {log names} {
+    set values [dict create]
+    foreach name $names {
+        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+            error "no value of $name in the ngspice log"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc blocks::header_lines {title} {
+    return [list "* $title" ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]"]
+}
+
+# Bench source through 100 ohm into a kit inverter pair
+proc blocks::bench_buffer {name in out supply} {
+    return [list \
+        "x${name}p1 ${name}_mid $in $supply $supply sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58" \
+        "x${name}n1 ${name}_mid $in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58" \
+        "x${name}p2 $out ${name}_mid $supply $supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58" \
+        "x${name}n2 $out ${name}_mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58"]
+}
+
+# Short line, cdl and mirror
+#
+# Each is the cell's own netlist with the line cut to a few units: the units,
+# latches, tap wires and capture flops past the cut are dropped, and the last
+# unit's return inputs are tied as the full line ties unit 63. Taps and turn
+# bits past the cut are tied low at the parent's line instance.
+proc blocks::short_cells {path units} {
+    variable root
+    set lines {}
+
+    # Line
+    foreach line [split [read_file [file join $root cells line.spice]] \n] {
+        if {[regexp {^\.subckt line } $line]} {
+            set line [regsub {^\.subckt line } $line ".subckt line_short "]
+        } elseif {[regexp {^\.ends line} $line]} {
+            set line ".ends line_short"
+        } elseif {[regexp {^x(u|la|lb)([0-9]+) } $line -> kind index] || [regexp {^cw_tap([0-9]+) } $line -> index]} {
+            if {$index >= $units} {
+                continue
+            }
+            if {$kind eq "u" && $index == $units - 1} {
+                set tokens [split $line]
+                lset tokens 3 vss
+                lset tokens 5 vpwr
+                set line [join $tokens]
+            }
+        } elseif {[regexp {^xspare f64 } $line]} {
+            set line [regsub {^xspare f64 } $line "xspare f$units "]
+        }
+        lappend lines $line
+    }
+    if {[llength [lsearch -all -regexp $lines {^xu[0-9]+ }]] != $units} {
+        error "the line netlist does not have the expected unit lines"
+    }
+
+    # Parents
+    foreach cell {cdl mirror} {
+        set found 0
+        foreach line [split [read_file [file join $root cells $cell.spice]] \n] {
+            if {[regexp "^\\.subckt $cell " $line]} {
+                set line [regsub "^\\.subckt $cell " $line ".subckt ${cell}_short "]
+            } elseif {[regexp "^\\.ends $cell" $line]} {
+                set line ".ends ${cell}_short"
+            } elseif {[regexp -nocase {^xline } $line]} {
+                set tokens [lmap token [split $line] {
+                    if {[regexp {^(turn_a|turn_b|tap)([0-9]+)$} $token -> kind index] && $index >= $units} {
+                        string cat vss
+                    } else {
+                        string cat $token
+                    }
+                }]
+                lset tokens end line_short
+                set line [join $tokens]
+                incr found
+            } elseif {[regexp -nocase {^xcap([0-9]+) } $line -> index] && $index >= $units} {
+                continue
+            }
+            lappend lines $line
+        }
+        if {$found != 1} {
+            error "cells/$cell.spice does not hold one line instance"
+        }
+    }
+    write_file $path $lines
+}
+
+# Turn and weight bits of a code, as the logic's code map with the idle branch above
+proc blocks::code_bits {code} {
+    set coarse [expr {$code >> 3}]
+    set fine [expr {$code & 7}]
+    set partner [expr {$coarse == 63 ? 62 : $coarse + 1}]
+    if {$coarse % 2 == 0} {
+        set unit_a $coarse
+        set unit_b $partner
+        set drivers_b $fine
+    } else {
+        set unit_b $coarse
+        set unit_a $partner
+        set drivers_b [expr {8 - $fine}]
+    }
+    set bits [dict create]
+    for {set unit 0} {$unit < 64} {incr unit} {
+        dict set bits turn_a$unit [expr {$unit == $unit_a}]
+        dict set bits turn_b$unit [expr {$unit == $unit_b}]
+    }
+    for {set index 0} {$index < 8} {incr index} {
+        dict set bits w$index [expr {$index < $drivers_b}]
+    }
+    return $bits
+}
+
+# Rising edge of the reference that starts cycle n
+proc blocks::edge_time {cycle} {
+    variable period
+    return [expr {0.2e-9 + 25e-12 + $cycle * $period}]
+}
+
+# Reference cycle whose rising edge starts a window
+proc blocks::window_cycle {window} {
+    variable lead_cycles
+    variable window_cycles
+    return [expr {$lead_cycles + $window_cycles * $window}]
+}
+
+# Control sources of one line, each stepping through its schedule of window and code
+proc blocks::control_lines {prefix schedule change} {
+    variable units
+    variable period
+    set names [concat [numbered turn_a $units] [numbered turn_b $units] [numbered w 8]]
+    set lines {}
+    foreach name $names {
+        set level [dict get [code_bits [lindex $schedule 1]] $name]
+        set points [list 0 [expr {$level ? "{vdd}" : 0}]]
+        foreach {window code} [lrange $schedule 2 end] {
+            set next [dict get [code_bits $code] $name]
+            if {$next != $level} {
+                set start [expr {[edge_time [window_cycle $window]] + $change * $period}]
+                set from [expr {$level ? "{vdd}" : 0}]
+                set to [expr {$next ? "{vdd}" : 0}]
+                lappend points [format %.4g $start] $from [format %.4g [expr {$start + 50e-12}]] $to
+                set level $next
+            }
+        }
+        lappend lines "v${prefix}_$name ${prefix}_${name}_source 0 pwl($points)" \
+            "r${prefix}_$name ${prefix}_${name}_source ${prefix}_$name 100"
+    }
+    return $lines
+}
+
+# Ports of a short line's turns and weights at its parent's instance
+proc blocks::control_ports {prefix} {
+    variable units
+    set ports {}
+    foreach kind {turn_a turn_b} {
+        for {set unit 0} {$unit < 64} {incr unit} {
+            lappend ports [expr {$unit < $units ? "${prefix}_$kind$unit" : "0"}]
+        }
+    }
+    return [concat $ports [lmap name [numbered w 8] {string cat ${prefix}_$name}]]
+}
+
+# Window and code of each step of the cdl's walk
+proc blocks::cdl_schedule {} {
+    variable walk
+    set schedule {}
+    foreach code $walk {
+        lappend schedule [expr {[llength $schedule] / 2}] $code
+    }
+    return $schedule
+}
+
+# Nodes recorded by the line deck
+proc blocks::line_nodes {} {
+    variable units
+    return [concat clk_ref ref cdl_y mirror_y fb [lmap name [numbered f [expr {$units + 1}] 1] {string cat xmirror.xline.$name}]]
+}
+
+# Short cdl walking its codes into the mirror, which walks with it
+# The slice is the loop from clk_ref to fb with its real loads: refbuf, the
+# cdl into txdrv and the mirror, the mirror into fbbuf, and the detector.
+proc blocks::line_deck {path cells} {
+    variable period
+    variable steps
+    variable walk
+    variable lead_cycles
+    variable units
+    set half [expr {$period / 2 - 50e-12}]
+    # Run the last measured edge through cdl, mirror and fbbuf at the slow corner
+    set stop [expr {[edge_time [expr {[window_cycle [llength $walk]] - 1}]] + 3.5e-9}]
+    set step [expr {$period / $steps}]
+    set lines [header_lines "nagskew short cdl and mirror, codes [join $walk {, }]"]
+    lappend lines ".include $cells" ".options method=trap klu" \
+        "vsupply vpwr 0 {vdd}" \
+        "vsource source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)" \
+        "rsource source clk_ref 100" \
+        "vreset reset_source 0 pwl(0 0 0.1n 0 0.15n {vdd})" \
+        "rreset reset_source rst_b 100" \
+        "xrefbuf clk_ref ref vpwr 0 refbuf" \
+        "xpd ref fb early vpwr 0 pd" \
+        "xdiv8 ref rst_b clk8 vpwr 0 div8" \
+        "xrefload ref refload_fout vpwr refload_ra vpwr refload_rb 0 0 refload_tap vpwr 0 ldu" \
+        "xcdl ref rst_b [control_ports cdl] cdl_y vpwr 0 cdl_short" \
+        "xtxdrv cdl_y 0 vpwr 0 chan0 chan_rx vpwr 0 txdrv" \
+        "xchseg chan0 chan1 0 vpwr vpwr 0 chseg" \
+        "xrx2 chan1 die2_rx vpwr 0 rx2" \
+        "xmirror cdl_y 0 0 0 rst_b [control_ports mirror] mirror_y [numbered q $units] [lrepeat [expr {64 - $units}] 0] vpwr 0 mirror_short" \
+        "xfbbuf mirror_y fb vpwr 0 refbuf" \
+        "xfbload fb fbload_fout vpwr fbload_ra vpwr fbload_rb 0 0 fbload_tap vpwr 0 ldu" \
+        "xfbdiv fb 0 fbload_clk8 vpwr 0 div8" \
+        {*}[control_lines cdl [cdl_schedule] $blocks::cdl_change] \
+        {*}[control_lines mirror $blocks::mirror_walk $blocks::mirror_change]
+    set nodes [line_nodes]
+    lappend lines ".save [lmap node $nodes {string cat v( $node )}]" \
+        ".tran $step $stop 0 $step" ".control" "run" "rusage all" \
+        "wrdata [file rootname [file tail $path]].txt [lmap node $nodes {string cat v( $node )}]" \
+        ".endc" ".end"
+    write_file $path $lines
+}
+
+# Rising edge of one signal at or after a time, and the delay to the rising
+# edge of another that lies nearest an estimate
+proc blocks::rise_after {from to level time estimate} {
+    set start {}
+    foreach edge [measure::crossings $from $level rise] {
+        if {$edge >= $time - 1e-13} {
+            set start $edge
+            break
+        }
+    }
+    if {$start eq "" || $start - $time > 0.2e-9} {
+        error "no rising edge within 0.2 ns after [format %.4g $time] s"
+    }
+    set best {}
+    foreach edge [measure::crossings $to $level rise] {
+        if {$edge > $start && ($best eq "" || abs($edge - $start - $estimate) < abs($best - $start - $estimate))} {
+            set best $edge
+        }
+    }
+    if {$best eq "" || abs($best - $start - $estimate) > 0.5e-9} {
+        error "no rising edge within 0.5 ns of [format %.4g [expr {$start + $estimate}]] s"
+    }
+    return [list $start [expr {$best - $start}]]
+}
+
+# Delays from every crossing of one signal to the next crossing of another
+proc blocks::next_crossings {from to level after} {
+    set later [measure::crossings $to $level both]
+    set delays {}
+    foreach edge [measure::crossings $from $level both] {
+        if {$edge < $after} {
+            continue
+        }
+        foreach other $later {
+            if {$other > $edge} {
+                lappend delays [expr {$other - $edge}]
+                break
+            }
+        }
+    }
+    return $delays
+}
+
+# Steps of the cdl and mirror, the capture tap and the insertion
+proc blocks::measure_line {folder cells} {
+    variable walk
+    variable lead_cycles
+    variable units
+    set deck [file join $folder line.sp]
+    line_deck $deck $cells
+    say "running the short cdl and mirror: $deck"
+    set log [spice $deck $blocks::line_mb]
+    set waves [measure::read_wrdata [file rootname $deck].txt [line_nodes]]
+    set level [expr {[env SIGNOFF_VDD] / 2.0}]
+
+    # Windows that end each code of the mirror
+    set ends {}
+    foreach {window code} [lrange $blocks::mirror_walk 2 end] {
+        lappend ends [expr {$window - 1}]
+    }
+    lappend ends [expr {[llength $walk] - 1}]
+    set mirror_codes [dict create]
+    foreach {window code} $blocks::mirror_walk end $ends {
+        dict set mirror_codes $end $code
+    }
+
+    # Each window's last rising edge, through refbuf and cdl, and at a
+    # mirror code's last window on through mirror and fbbuf
+    set cdl [dict create]
+    set mirror [dict create]
+    set refbuf {}
+    set fbbuf {}
+    set guess 0.8e-9
+    foreach code $walk {
+        set window [expr {[dict size $cdl]}]
+        set cycle [expr {[window_cycle $window] + $blocks::window_cycles - 1}]
+        lassign [rise_after [dict get $waves clk_ref] [dict get $waves ref] $level [expr {[edge_time $cycle] - 0.1e-9}] 0.1e-9] pin delay
+        lappend refbuf $delay
+        lassign [rise_after [dict get $waves ref] [dict get $waves cdl_y] $level [expr {$pin + $delay}] $guess] start delay
+        dict set cdl $code [expr {$delay * 1e12}]
+        set guess $delay
+        if {[dict exists $mirror_codes $window]} {
+            # The cdl at the mirror's code is the mirror's estimate, since they are one design
+            set held [dict get $mirror_codes $window]
+            set estimate [expr {[dict get $cdl $held] * 1e-12}]
+            lassign [rise_after [dict get $waves cdl_y] [dict get $waves mirror_y] $level [expr {$start + $delay}] $estimate] start delay
+            dict set mirror $held [expr {$delay * 1e12}]
+            lassign [rise_after [dict get $waves mirror_y] [dict get $waves fb] $level [expr {$start + $delay}] 0.1e-9] start delay
+            lappend fbbuf $delay
+        }
+    }
+
+    # Tap from the mirror's forward nodes, both edges
+    set first [dict get $waves xmirror.xline.f1]
+    set last [dict get $waves xmirror.xline.f$units]
+    set taps [lmap delay [next_crossings $first $last $level [edge_time $lead_cycles]] {
+        expr {$delay / ($units - 1)}
+    }]
+    if {[llength $taps] < 10} {
+        error "too few forward edges in the mirror's short line"
+    }
+
+    set result [dict create cdl_ps $cdl mirror_ps $mirror]
+    dict set result tap_ps [expr {[tcl::mathop::+ {*}$taps] / [llength $taps] * 1e12}]
+    dict set result refbuf_ps [expr {[tcl::mathop::+ {*}$refbuf] / [llength $refbuf] * 1e12}]
+    dict set result fbbuf_ps [expr {[tcl::mathop::+ {*}$fbbuf] / [llength $fbbuf] * 1e12}]
+    return $result
+}
+
+# Channel deck: pg, txdrv and one segment forward, die 2's turn, one segment back
+# The die-2 return drives a node of its own, loaded as the channel end, so
+# that the turn is measured apart from the repeaters' reversal.
+proc blocks::channel_deck {path} {
+    variable root
+    variable period
+    set half [expr {$period / 2 - 50e-12}]
+    set lines [header_lines "nagskew channel blocks"]
+    lappend lines ".include [file join $root cells predly.spice]" ".options method=trap klu" \
+        "vsupply vpwr 0 {vdd}" "vsupply2 vpwr2 0 {vdd2}" "vrepeat vrep 0 {vdd}" \
+        "vclock clock_source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)" \
+        "rclock clock_source clock_in 100" \
+        {*}[bench_buffer clock clock_in clk vpwr] \
+        "varm arm_source 0 pwl(0 0 1.6n 0 1.65n {vdd})" \
+        "rarm arm_source arm_in 100" \
+        {*}[bench_buffer arm arm_in arm vpwr] \
+        "vreset2 reset2_source 0 pwl(0 0 1n 0 1.05n {vdd2})" \
+        "rreset2 reset2_source reset2_in 100" \
+        {*}[bench_buffer reset2 reset2_in rst_b2 vpwr2]
+
+    # Die 1 pulse, driver and pre-delay
+    lappend lines \
+        "xpg clk arm pulse dir vpwr 0 pg" \
+        "xenp en dir vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26" \
+        "xenn en dir 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42" \
+        "xtxdrv 0 pulse en 0 chan0 rx vpwr 0 txdrv" \
+        "xpredly pulse start vpwr 0 predly" \
+        "xstartp start_b start vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26" \
+        "xstartn start_b start 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26"
+
+    # One segment out, die 2 and one segment back
+    lappend lines \
+        "xseg1 chan0 chan1 dir vrep vpwr 0 chseg" \
+        "xrx2 chan1 sense vpwr2 0 rx2" \
+        "xtx2load 0 0 chan1 vpwr2 0 tx2" \
+        "xdly2 sense forward vpwr2 0 dly2" \
+        "xobuf forward clk_die2 vpwr2 0 obuf" \
+        "xcload clk_die2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85" \
+        "xdly2r forward return vpwr2 0 dly2r" \
+        "xturn2 rst_b2 sense oe vpwr2 0 turn2" \
+        "xtx2 return oe ret1 vpwr2 0 tx2" \
+        "xrx2load ret1 ret1_sense vpwr2 0 rx2" \
+        "xseg2 ret0 ret1 vpwr vrep vpwr 0 chseg" \
+        "xreceiver 0 0 0 0 ret0 ret_rx vpwr 0 txdrv"
+    set nodes {pulse dir xseg1.rev chan0 chan1 clk_die2 ret1 ret0 ret_rx start}
+    lappend lines ".save [lmap node $nodes {string cat v( $node )}]" \
+        ".tran 1p 12n 0 25p" ".control" "run" "rusage all" \
+        "wrdata [file rootname [file tail $path]].txt [lmap node $nodes {string cat v( $node )}]" \
+        ".endc" ".end"
+    write_file $path $lines
+    return $nodes
+}
+
+# First crossing of a kind after a time
+proc blocks::edge {signal level kind {after -1}} {
+    foreach time [measure::crossings $signal $level $kind] {
+        if {$time > $after} {
+            return $time
+        }
+    }
+    error "no $kind edge after [format %.4g $after] s"
+}
+
+proc blocks::measure_channel {folder} {
+    set deck [file join $folder channel.sp]
+    set nodes [channel_deck $deck]
+    say "running the channel blocks: $deck"
+    set log [spice $deck $blocks::channel_mb]
+    set waves [measure::read_wrdata [file rootname $deck].txt $nodes]
+    set level [expr {[env SIGNOFF_VDD] / 2.0}]
+    set level2 [expr {[env SIGNOFF_VDD2] / 2.0}]
+    foreach node $nodes {
+        set wave($node) [dict get $waves $node]
+    }
+    set launch [edge $wave(pulse) $level rise]
+    set tail [edge $wave(pulse) $level fall $launch]
+    set reverse [edge $wave(dir) $level rise $launch]
+    set out [edge $wave(chan0) $level rise $launch]
+    set far [edge $wave(chan1) $level rise $out]
+    set turned [edge $wave(ret1) $level2 rise $far]
+    set back [edge $wave(ret0) $level rise $turned]
+    set received [edge $wave(ret_rx) $level rise $back]
+    set result [dict create]
+    foreach {name from to} [list \
+            pulse_width_ps $launch $tail \
+            dir_delay_ps $tail $reverse \
+            dir_buffer_ps $reverse [edge $wave(xseg1.rev) $level rise $reverse] \
+            driver_out_ps $launch $out \
+            segment_fwd_ps $out $far \
+            die2_turn_ps $far $turned \
+            die2_fwd_ps $far [edge $wave(clk_die2) $level2 rise $far] \
+            segment_rev_ps $turned $back \
+            receiver_ps $back $received \
+            predly_ps $launch [edge $wave(start) $level rise $launch]] {
+        dict set result $name [expr {($to - $from) * 1e12}]
+    }
+    return $result
+}
+
+# A bench deck of bench/, with the corner's header and netlist in front
+# Its resource use is printed before the control section ends.
+proc blocks::bench_copy {name path} {
+    variable root
+    set text [split [read_file [file join $root bench $name.sp]] \n]
+    set end [lsearch -exact $text .endc]
+    if {$end < 0} {
+        error "bench/$name.sp has no control section"
+    }
+    set text [linsert $text $end "rusage all"]
+    write_file $path [list {*}[header_lines "[lindex $text 0], from bench/$name.sp"] {*}[lrange $text 1 end]]
+}
+
+proc blocks::measure_pd {folder} {
+    set deck [file join $folder pd.sp]
+    bench_copy pd $deck
+    say "running the detector bench: $deck"
+    set log [spice $deck $blocks::small_mb]
+    set values [printed $log {works offset_ps aperture_ps hysteresis_ps}]
+    if {[dict get $values works] != 1} {
+        error "the detector bench reports a wrong decision sign or a lost decision"
+    }
+    return $values
+}
+
+proc blocks::measure_ring {folder} {
+    set deck [file join $folder wdring.sp]
+    bench_copy wdring $deck
+    say "running the watchdog ring bench: $deck"
+    set log [spice $deck $blocks::small_mb]
+    set values [printed $log {works freq_mhz}]
+    if {[dict get $values works] != 1} {
+        error "the watchdog ring bench reports a ring outside 100 to 300 MHz or one that does not stop"
+    }
+    return $values
+}
+
+# Controller cycles from a step to the next decision, from the logic
+proc blocks::decision_cycles {} {
+    variable root
+    foreach file {rtl/sequencer.sv rtl/bbctl.sv} {
+        set path [file join $root $file]
+        if {[file exists $path] && [regexp {localparam\s+int\s+SETTLE\s*=\s*([0-9]+)\s*;} [read_file $path] -> cycles]} {
+            return $cycles
+        }
+    }
+    error "no SETTLE in the logic"
+}
+
+# Measure every block and return the parameters and the runs' usage
+proc blocks::parameters {folder} {
+    set cells [file join $folder short_cells.spice]
+    short_cells $cells $blocks::units
+    set line [measure_line $folder $cells]
+    set channel [measure_channel $folder]
+    set pd [measure_pd $folder]
+    set ring [measure_ring $folder]
+
+    # Steps of the cdl: unit 1 is odd and unit 2 even, from codes 8 to 24
+    set cdl [dict get $line cdl_ps]
+    set mirror [dict get $line mirror_ps]
+    set tap [dict get $line tap_ps]
+    set values [dict create]
+    dict set values tap_ps $tap
+    dict set values predly_units [expr {round([dict get $channel predly_ps] / (2 * $tap))}]
+    dict set values coarse_even_ps [expr {[dict get $cdl 24] - [dict get $cdl 16]}]
+    dict set values coarse_odd_ps [expr {[dict get $cdl 16] - [dict get $cdl 8]}]
+    for {set step 1} {$step <= 8} {incr step} {
+        dict set values fine_ps_$step [expr {[dict get $cdl [expr {16 + $step}]] - [dict get $cdl [expr {15 + $step}]]}]
+    }
+    dict set values mirror_quarter_ps [expr {([dict get $mirror 24] - [dict get $mirror 8]) / 16.0}]
+    dict set values insertion_ps [expr {[dict get $line refbuf_ps] + [dict get $cdl 0] + [dict get $mirror 0] + [dict get $line fbbuf_ps]}]
+    dict set values driver_ps [expr {[dict get $channel driver_out_ps] + [dict get $channel receiver_ps]}]
+    dict set values die2_turn_ps [dict get $channel die2_turn_ps]
+    dict set values pd_offset_ps [dict get $pd offset_ps]
+    dict set values pd_aperture_ps [dict get $pd aperture_ps]
+    dict set values decision_cycles [decision_cycles]
+    dict set values ring_mhz [dict get $ring freq_mhz]
+    dict set values line_jitter_ps $blocks::line_jitter_ps
+
+    # Names beyond the shared set
+    dict set values refbuf_ps [dict get $line refbuf_ps]
+    foreach name {driver_out_ps segment_fwd_ps segment_rev_ps pulse_width_ps dir_delay_ps dir_buffer_ps
+            receiver_ps die2_fwd_ps predly_ps} {
+        dict set values $name [dict get $channel $name]
+    }
+    dict set values coarse_unit0_ps [expr {[dict get $cdl 8] - [dict get $cdl 0]}]
+    dict set values cdl_zero_ps [dict get $cdl 0]
+    dict set values mirror_zero_ps [dict get $mirror 0]
+    dict set values fbbuf_ps [dict get $line fbbuf_ps]
+    dict set values pd_hysteresis_ps [dict get $pd hysteresis_ps]
+
+    return [list $values $blocks::usage]
+}
+
+# Write the parameter file
+proc blocks::write_parameters {path values} {
+    set lines [list "# nagskew block parameters at [env SIGNOFF_CORNER], measured by the model bench"]
+    dict for {name value} $values {
+        if {$name in {predly_units decision_cycles}} {
+            lappend lines "$name = $value"
+        } else {
+            lappend lines [format "%s = %.3f" $name $value]
+        }
+    }
+    write_file $path $lines
+}

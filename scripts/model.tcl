@@ -1,0 +1,68 @@
+# Model bench: block measurements, then the phase-domain model
+
+set root [file normalize [file dirname [file dirname [info script]]]]
+source [file join $root scripts blocks.tcl]
+
+namespace eval model {
+    variable root $::root
+    # Parameters that come from elsewhere than this run's decks
+    variable not_measured {
+        decision_cycles "the logic's settle count"
+        line_jitter_ps "an estimate of about 140 gates at 0.3 ps each in quadrature"
+    }
+}
+
+proc model::say {text} {
+    puts stderr "model: $text"
+    flush stderr
+}
+
+proc model::main {} {
+    variable root
+    variable not_measured
+    set started [clock milliseconds]
+    set folder [blocks::env SIGNOFF_DIR]
+    file mkdir $folder
+
+    # Measure the blocks at this corner
+    say "measuring the blocks at [blocks::env SIGNOFF_CORNER]"
+    lassign [blocks::parameters $folder] values usage
+    set path [file join $folder parameters.txt]
+    blocks::write_parameters $path $values
+    dict for {name value} $values {
+        puts [format "%s = %.4g" $name $value]
+    }
+    dict for {name figures} $usage {
+        lassign $figures seconds size
+        puts "${name}_cpu_s = [format %.1f $seconds]"
+        puts "${name}_memory_mb = [format %.0f $size]"
+    }
+    dict for {name source} $not_measured {
+        say "$name is taken from $source, not measured"
+    }
+
+    # Run the model on them
+    say "running the model on $path"
+    set ::env(PYTHONPATH) $root
+    if {[catch {exec python3 -B -m model figures $path 2>@ stderr} output]} {
+        error "the model failed: $output"
+    }
+    set found 0
+    foreach line [split $output \n] {
+        if {[regexp {^(spare_short_steps|spare_long_steps|missed_points|lock_ref_cycles) = } $line]} {
+            incr found
+        }
+        puts $line
+    }
+    if {$found != 4} {
+        error "the model printed $found of its 4 figures"
+    }
+    puts "bench_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch model::main message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,91 @@
+# Block measurement procs
+
+source [file join $root scripts blocks.tcl]
+
+# Square wave with linear 20 ps edges, first rise at start
+proc square {start period count {high 1.8}} {
+    set times [list 0.0]
+    set values [list 0.0]
+    for {set index 0} {$index < $count} {incr index} {
+        set rise [expr {$start + $index * $period}]
+        set fall [expr {$rise + $period / 2}]
+        lappend times [expr {$rise - 10e-12}] [expr {$rise + 10e-12}] [expr {$fall - 10e-12}] [expr {$fall + 10e-12}]
+        lappend values 0.0 $high $high 0.0
+    }
+    lappend times [expr {$start + $count * $period}]
+    lappend values 0.0
+    return [measure::signal $times $values]
+}
+
+case "rise_after finds a known delay" {
+    set from [square 1e-9 1.25e-9 4]
+    set to [square 1.3e-9 1.25e-9 4]
+    lassign [blocks::rise_after $from $to 0.9 2.2e-9 0.3e-9] start delay
+    expect_near $start 2.25e-9 1e-13 "start"
+    expect_near $delay 0.3e-9 1e-13 "delay"
+}
+
+case "rise_after takes the edge nearest the estimate, either way" {
+    set from [square 1e-9 1.25e-9 4]
+    set to [square 1.9e-9 1.25e-9 4]
+    lassign [blocks::rise_after $from $to 0.9 1e-9 0.9e-9] start delay
+    expect_near $delay 0.9e-9 1e-13 "late estimate"
+    lassign [blocks::rise_after $from $to 0.9 1e-9 2.0e-9] start delay
+    expect_near $delay 2.15e-9 1e-13 "later estimate"
+}
+
+case "rise_after fails with no edge near the time" {
+    set from [square 1e-9 1.25e-9 2]
+    set to [square 1.3e-9 1.25e-9 2]
+    expect_error {blocks::rise_after $from $to 0.9 5e-9 0.3e-9} "*no rising edge*"
+    set lone [square 1.3e-9 1.25e-9 1]
+    expect_error {blocks::rise_after $from $lone 0.9 1e-9 1.2e-9} "*within 0.5 ns*"
+}
+
+case "next_crossings times both edges" {
+    set from [square 1e-9 1.25e-9 3]
+    set to [square 1.28e-9 1.25e-9 3]
+    set delays [blocks::next_crossings $from $to 0.9 0]
+    expect_equal [llength $delays] 6 "count"
+    foreach delay $delays {
+        expect_near $delay 0.28e-9 1e-13 "delay"
+    }
+}
+
+case "edge fails when the signal never crosses" {
+    set flat [measure::signal {0 1e-9 2e-9} {0 0 0}]
+    expect_error {blocks::edge $flat 0.9 rise} "*no rise edge*"
+}
+
+case "printed reads values and fails on garbled or missing ones" {
+    set log "works = 1.000e+00\noffset_ps = -2.95e-02\naperture_ps = 1..0\n"
+    set values [blocks::printed $log {works offset_ps}]
+    expect_near [dict get $values offset_ps] -0.0295 1e-9 "offset"
+    expect_error {blocks::printed $log {aperture_ps}} "*no value of aperture_ps*"
+    expect_error {blocks::printed $log {hysteresis_ps}} "*no value of hysteresis_ps*"
+}
+
+case "code bits follow the code map in both parities" {
+    set bits [blocks::code_bits 0]
+    expect_equal [list [dict get $bits turn_a0] [dict get $bits turn_b1] [dict get $bits w0]] {1 1 0} "code 0"
+    set bits [blocks::code_bits 8]
+    expect_equal [list [dict get $bits turn_b1] [dict get $bits turn_a2] [dict get $bits w7] [dict get $bits turn_a0]] {1 1 1 0} "code 8"
+    set bits [blocks::code_bits 19]
+    expect_equal [list [dict get $bits turn_a2] [dict get $bits turn_b3] [dict get $bits w2] [dict get $bits w3]] {1 1 1 0} "code 19"
+}
+
+case "short cells cut the line and tie its end as unit 63" {
+    set path [scratch_file short_cells.spice]
+    blocks::short_cells $path 6
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    expect_equal [llength [regexp -all -inline -line {^xu[0-9]+ } $text]] 6 "units"
+    expect_equal [regexp -line {^xu5 f5 f6 vss ra5 vpwr rb5 } $text] 1 "last unit"
+    expect_equal [llength [regexp -all -inline -nocase -line {^xcap[0-9]+ } $text]] 6 "capture flops"
+    expect_equal [llength [regexp -all -inline -line {^\.subckt (?:line|cdl|mirror)_short } $text]] 3 "cells"
+}
+
+case "decision cycles come from the logic" {
+    expect_equal [blocks::decision_cycles] 3 "settle count"
+}

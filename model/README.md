@@ -1,0 +1,119 @@
+# Phase-domain model
+
+The model follows the loop one controller cycle at a time. It takes the block
+parameters that the `model` bench measures at a corner, calibrates the mirror
+for a channel, presets the coarse line, and runs the sequencer's search until
+lock, with the detector's offset, aperture and the line's jitter on every
+decision. Every figure it gives is a model figure.
+
+## Running it
+
+You need Python 3 with NumPy and SciPy. From the project root:
+
+| Command | What it does |
+|---|---|
+| `python3 -m model figures PARAMETERS` | sweeps 600 to 800 MHz in 10 MHz steps by 150 to 600 ps in 10 ps steps and prints `spare_short_steps`, `spare_long_steps`, `missed_points` and `lock_ref_cycles` |
+| `python3 -m model step PARAMETERS --step-ps S` | locks at 800 MHz and 600 ps, applies a phase step of S ps and prints the settling figures; `--trace FILE` writes the trace as CSV |
+| `make test-model` | runs the model's unit tests |
+
+The parameter file holds one `name = value` a line, with `#` comments, in ps
+unless the name says otherwise. A missing, repeated or non-numeric value is an
+error. The bench writes it as `parameters.txt` in its run folder. Besides the
+names shared with the logic bench, the model reads these:
+
+| Name | Meaning |
+|---|---|
+| `refbuf_ps` | refbuf alone, which `insertion_ps` includes but the detector does not see |
+| `driver_out_ps` | txdrv from its pulse input to the channel |
+| `segment_fwd_ps`, `segment_rev_ps` | one channel segment each way, with die 1's and die 2's end loads |
+| `pulse_width_ps`, `dir_delay_ps` | pg's pulse width W and its delay D from the pulse's end to dir |
+| `dir_buffer_ps` | dir to a segment's reversed repeaters |
+| `fine_odd_ps_1` to `fine_odd_ps_8` | optional interpolator steps at odd units; without them the even ones serve both |
+
+## Where the parameters come from
+
+The `model` bench measures every parameter at its corner in four short decks,
+except two. `decision_cycles` is the logic's settle count, and `line_jitter_ps`
+is 3.5 ps, an estimate of about 140 gates at 0.3 ps each in
+quadrature, because no jitter bench feeds it yet.
+
+| Deck | Cells | Gives |
+|---|---|---|
+| `line` | refbuf, a six-unit cut of cdl and of mirror (their own netlists), txdrv, chseg, rx2, fbbuf, pd, div8 | tap, coarse and fine steps, mirror step, insertion, refbuf |
+| `channel` | pg, txdrv, predly, two chseg, rx2, dly2, obuf, dly2r, turn2, tx2 | pulse timing, driver, segment each way, die-2 turn, predly (P) |
+| `pd` | the detector bench | offset and aperture |
+| `wdring` | the watchdog ring bench | ring frequency |
+
+In the `line` deck the cdl holds codes 0, 8 and 16 to 24 for three reference
+cycles each at 800 MHz, and the mirror holds codes 0, 8 and 24 for several of
+those windows. Each delay is taken from the last rising edge of a window, so
+that the line's latches have taken the code and the edge has left the line
+before the next change.
+
+## Equations
+
+**Line.** A code k turns the line at unit c = k div 8 with weight f = k mod 8
+on the branch one unit further. With t_c(j) the measured coarse step for the
+parity of unit j and s_1 to s_8 the measured interpolator steps,
+
+    line(k) = sum of t_c(j) for j < c  +  t_c(c) (s_1 + ... + s_f) / (s_1 + ... + s_8)
+
+**Calibration.** For a one-way channel delay X, the round trip is
+
+    R = driver + X + (X + segment_rev - segment_fwd) + die2_turn
+
+and the capture's leading edge is N = floor(R / t_tap - 2P). Calibration fails
+when N is 62 or above, when N is below 0 (no band), when dir reaches the far
+repeater before the pulse's tail has passed it, or when the return reaches it
+before dir does. The mirror is held at h = 2N - 1 quarter taps.
+
+**Preset.** The period capture gives T_p = floor(T / t_tap) taps. As the
+sequencer does, the preset starts from minus 70 quarter taps of insertion and
+minus h, and adds 4 T_p a cycle until it reaches code 48. A sum above 456 fails.
+
+**Loop.** The detector sees
+
+    e(k) = fold(insertion - refbuf + line(k) + h q - pd_offset)
+
+folded into one period, fb late positive. It asks for more delay with the
+probability Phi(-e / sigma), where sigma is the root sum of squares of the line
+jitter and half the aperture. The search steps one code per decision, one
+decision each `decision_cycles` controller cycles, with a turn move costing one
+more cycle. A step that would leave codes 16 to 488 moves one period by single
+fine steps, one a cycle. Lock is declared after 8 reversals in 16 decisions.
+Lock time counts 16 controller cycles of start-up and the preset's cycles,
+8 reference cycles each.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `spare_short_steps` | coarse steps from the lowest code held after lock to the line's short end, worst over the grid |
+| `spare_long_steps` | coarse steps from the highest code held after lock to unit 63, worst over the grid |
+| `missed_points` | grid points where calibration or the preset fails, or the loop does not lock in 2,000 controller cycles |
+| `lock_ref_cycles` | reference cycles from reset to lock at 600 MHz, worst over the channel range |
+| `period_moves` | period moves made by the search over the whole grid |
+| `cal_tail_margin_ps` | least time from the pulse's tail passing the far repeater to dir reversing it |
+| `cal_return_margin_ps` | least time from dir reversing the far repeater to the return reaching it |
+| `cal_highest_edge` | highest capture leading edge over the grid, against the window's 62 |
+
+## Settling of a phase step
+
+`model.phase_step(values, step_ps, frequency_mhz=800.0, channel_ps=600.0,
+cycles=400, seed=1)` is the entry point for a comparison with the transistor
+loop. It locks the loop from reset, makes fb later by `step_ps` (earlier for a
+negative step) and runs the search from the held code. It returns a
+`StepResponse` with one row per controller cycle:
+
+| Field | Meaning |
+|---|---|
+| `reference_cycles` | reference cycles after the step |
+| `codes` | the cdl code |
+| `phase_error_ps` | fb against ref at the detector |
+| `lock_ref_cycles` | reference cycles to the first lock after the step, or -1 |
+| `settle_ref_cycles` | reference cycles until the error is first within one fine step, or -1 |
+| `fine_step_ps` | the mean fine step around the lock code |
+
+The sequencer constants (start-up cycles, search and maintain windows, the
+insertion of 70 quarter taps and the hold offset of -1) are the logic's. If
+the logic changes them, `model/calibration.py` and `model/loop.py` must follow.
