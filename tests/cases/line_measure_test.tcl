@@ -1,0 +1,229 @@
+# Line bench procs
+
+source [file join $::root scripts line.tcl]
+
+set period 1.25e-9
+
+# Square wave from a list of edge times, starting low, 20 ps edges
+proc square {edges {high 1.8}} {
+    set times {0.0}
+    set values {0.0}
+    set level 0.0
+    foreach edge $edges {
+        lappend times [expr {$edge - 10e-12}] [expr {$edge + 10e-12}]
+        lappend values $level [expr {$level == 0.0 ? $high : 0.0}]
+        set level [lindex $values end]
+    }
+    lappend times [expr {[lindex $edges end] + 1e-9}]
+    lappend values $level
+    return [measure::signal $times $values]
+}
+
+# Clock of a period with rising edges at start + k period
+proc clock {start count period {high_fraction 0.5}} {
+    set edges {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend edges [expr {$start + $k * $::period}] [expr {$start + ($k + $high_fraction) * $::period}]
+    }
+    return $edges
+}
+
+# Level that steps between values at given times
+proc level_signal {pairs} {
+    set times {0.0}
+    set values [list [lindex $pairs 1]]
+    foreach {time value} [lrange $pairs 2 end] {
+        lappend times [expr {$time - 10e-12}] [expr {$time + 10e-12}]
+        lappend values [lindex $values end] $value
+    }
+    lappend times 1e-6
+    lappend values [lindex $values end]
+    return [measure::signal $times $values]
+}
+
+case "walk up across a whole code moves the idle branch first" {
+    set states [line::walk 22 1 26]
+    expect_equal $states {{23 1} {24 0} {24 1} {25 1} {26 1}} "states"
+}
+
+case "walk down across a whole code moves the idle branch first" {
+    set states [line::walk 26 1 22]
+    expect_equal $states {{25 1} {24 1} {24 0} {23 0} {22 0}} "states"
+}
+
+case "walk to the same code is empty" {
+    expect_equal [line::walk 30 1 30] {} "states"
+}
+
+proc state {a b drivers_b} {
+    set turn_a [lrepeat 64 0]
+    set turn_b [lrepeat 64 0]
+    lset turn_a $a 1
+    lset turn_b $b 1
+    set weight {}
+    for {set i 0} {$i < 8} {incr i} {
+        lappend weight [expr {$i < $drivers_b}]
+    }
+    return [dict create turn_a $turn_a turn_b $turn_b weight $weight]
+}
+
+case "a weight step of one driver is a weight change" {
+    expect_equal [line::change_kind [state 4 5 2] [state 4 5 3]] weight "kind"
+    expect_equal [line::change_kind [state 4 5 3] [state 4 5 2]] weight "kind"
+}
+
+case "a turn move of the branch with no weight is a turn change" {
+    expect_equal [line::change_kind [state 4 3 0] [state 4 5 0]] turn "b idle"
+    expect_equal [line::change_kind [state 4 5 8] [state 6 5 8]] turn "a idle"
+}
+
+case "a turn move of a branch with weight is refused" {
+    expect_error {line::change_kind [state 4 3 1] [state 4 5 1]} "*branch b moves while it has weight*"
+    expect_error {line::change_kind [state 4 5 7] [state 6 5 7]} "*branch a moves while it has weight*"
+}
+
+case "a turn move with a weight step, a double step or no change is refused" {
+    expect_error {line::change_kind [state 4 3 0] [state 4 5 1]} "*turn and the weight at once*"
+    expect_error {line::change_kind [state 4 5 2] [state 4 5 4]} "*moves 2 drivers*"
+    expect_error {line::change_kind [state 4 5 2] [state 4 5 2]} "*moves nothing*"
+}
+
+case "branches two units apart are refused" {
+    expect_error {line::change_kind [state 4 5 8] [state 4 6 8]} "*not one unit apart*"
+}
+
+case "updates sweep the phase and wait for a turn to settle" {
+    set plan [dict create]
+    set time [line::next_slot 0.0 3]
+    expect_near $time [expr {0.2e-9 + 3 * $::period / 8}] 1e-15 "first slot"
+    expect_near [line::next_slot [expr {$time + 1e-12}] 3] [expr {$time + $::period}] 1e-15 "next slot"
+    expect_near [line::turn_wait 61] [expr {62 * 100e-12 + 0.6e-9}] 1e-15 "wait at unit 61"
+    expect_near [line::turn_wait 1] $::period 1e-15 "wait near the input"
+}
+
+case "case phases find each case's shortest phase" {
+    # 625 ps phases, but the high phase from 5.5 ns ends 225 ps early
+    set edges [clock 0.5e-9 10 $::period]
+    lset edges 9 [expr {[lindex $edges 9] - 225e-12}]
+    set out [square $edges]
+    set results [line::case_phases $out 0.9 $::period {{first 0.4e-9 4.6e-9} {second 4.6e-9 12e-9}} {{0.4e-9 12e-9}}]
+    expect_equal [lindex $results 0 0] first "first name"
+    expect_near [lindex $results 0 1] 50.0 0.1 "first percent"
+    expect_equal [lindex $results 1 0] second "second name"
+    expect_near [lindex $results 1 1] 32.0 0.1 "second percent"
+    expect_equal [lindex $results 1 2] high "second kind"
+    expect_near [lindex $results 1 3] 5.5e-9 1e-12 "second start"
+}
+
+case "case phases count a phase across two cases for the case where it starts" {
+    set edges [clock 0.5e-9 10 $::period]
+    lset edges 9 [expr {[lindex $edges 9] - 225e-12}]
+    set out [square $edges]
+    set results [line::case_phases $out 0.9 $::period {{first 0.4e-9 5.6e-9} {second 5.6e-9 12e-9}} {{0.4e-9 12e-9}}]
+    expect_near [lindex $results 0 1] 32.0 0.1 "first percent"
+    expect_near [lindex $results 1 1] 50.0 0.1 "second percent"
+}
+
+case "case phases leave out a phase across the end of a window" {
+    set edges [clock 0.5e-9 10 $::period]
+    lset edges 9 [expr {[lindex $edges 9] - 225e-12}]
+    set out [square $edges]
+    set results [line::case_phases $out 0.9 $::period {{first 0.4e-9 5.6e-9}} {{0.4e-9 5.8e-9}}]
+    expect_near [lindex $results 0 1] 50.0 0.1 "first percent"
+}
+
+case "case phases keep two cases of one name apart" {
+    set edges [clock 0.5e-9 10 $::period]
+    lset edges 9 [expr {[lindex $edges 9] - 225e-12}]
+    set out [square $edges]
+    set results [line::case_phases $out 0.9 $::period {{dither 0.4e-9 4.6e-9} {dither 4.6e-9 12e-9}} {{0.4e-9 12e-9}}]
+    expect_near [lindex $results 0 1] 50.0 0.1 "first"
+    expect_near [lindex $results 1 1] 32.0 0.1 "second"
+}
+
+case "case phases fail on a case with no complete phase" {
+    set out [square [clock 0.5e-9 4 $::period]]
+    expect_error {line::case_phases $out 0.9 $::period {{late 20e-9 30e-9}} {{0 40e-9}}} "*no complete phase in case late*"
+}
+
+case "worst case picks the shortest in either order" {
+    set a {dither 47.5 high 1e-9}
+    set b {carry_61 41.2 low 9e-9}
+    expect_equal [line::worst_case [list $a $b]] $b "a then b"
+    expect_equal [line::worst_case [list $b $a]] $b "b then a"
+}
+
+case "worst case resolves a tie to the earlier phase" {
+    set a {first 45.0 high 3e-9}
+    set b {second 45.0 low 2e-9}
+    expect_equal [line::worst_case [list $a $b]] $b "a then b"
+    expect_equal [line::worst_case [list $b $a]] $b "b then a"
+}
+
+case "worst case of nothing fails" {
+    expect_error {line::worst_case {}} "*no case*"
+}
+
+# Two weight lines: 00 until 4 ns, 10 until 8 ns, 11 after
+proc two_weights {} {
+    return [list [level_signal {0 0.0 4e-9 1.8}] [level_signal {0 0.0 8e-9 1.8}]]
+}
+
+case "edge codes follow the weights on the lines" {
+    set out [square [clock 1e-9 10 $::period]]
+    set updates {{0 20 {0 0}} {3.9e-9 21 {1 0}} {7.9e-9 22 {1 1}}}
+    set edges [line::edge_codes $out [two_weights] 0.9 $::period $updates 0 20e-9]
+    set codes [lmap edge $edges {lindex $edge 1}]
+    expect_equal $codes {20 20 20 21 21 21 22 22 22 22} "codes"
+}
+
+case "edge codes take an update that the latch caught a cycle late" {
+    # The update at 5 ns has not reached the weight lines until 8 ns
+    set out [square [clock 1e-9 10 $::period]]
+    set updates {{0 20 {0 0}} {3.9e-9 21 {1 0}} {5e-9 22 {1 1}}}
+    set edges [line::edge_codes $out [two_weights] 0.9 $::period $updates 0 20e-9]
+    set codes [lmap edge $edges {lindex $edge 1}]
+    expect_equal $codes {20 20 20 21 21 21 22 22 22 22} "codes"
+}
+
+case "edge codes fail on weights that match no recent update" {
+    set out [square [clock 1e-9 10 $::period]]
+    set updates {{0 20 {0 0}} {3.9e-9 21 {0 1}}}
+    expect_error {line::edge_codes $out [two_weights] 0.9 $::period $updates 0 20e-9} "*match no code*"
+}
+
+case "edge delays unwrap across the period" {
+    # Output edges 1.0, 1.1, 1.2, 1.3 ns after reference edges 1.25 ns apart
+    set reference [square [clock 0.5e-9 8 $::period]]
+    set delays {1.0e-9 1.1e-9 1.2e-9 1.3e-9}
+    set edges {}
+    set k 0
+    foreach delay $delays {
+        lappend edges [list [expr {0.5e-9 + (2 * $k + 1) * $::period + $delay}] [expr {30 + $k}]]
+        incr k
+    }
+    set result [line::edge_delays $edges $reference 0.9 $::period]
+    set base [lindex $result 0 1]
+    foreach pair $result delay $delays {
+        expect_near [expr {[lindex $pair 1] - $base}] [expr {$delay - 1.0e-9}] 1e-13 "code [lindex $pair 0]"
+    }
+}
+
+case "edge delays fail on an edge before any reference edge" {
+    set reference [square [clock 5e-9 4 $::period]]
+    expect_error {line::edge_delays {{1e-9 20}} $reference 0.9 $::period} "*no reference edge*"
+}
+
+case "code steps average each code and give signed steps" {
+    set delays {{20 100e-12} {20 102e-12} {21 117.5e-12} {22 135e-12} {21 118e-12}}
+    lassign [line::code_steps $delays] runs steps
+    expect_equal [llength $runs] 4 "runs"
+    expect_near [expr {[lindex $runs 0 1] / [lindex $runs 0 2]}] 101e-12 1e-16 "first mean"
+    expect_equal [lmap step $steps {lrange $step 0 1}] {{20 21} {21 22} {22 21}} "codes"
+    expect_near [lindex $steps 0 2] 16.5e-12 1e-16 "up step"
+    expect_near [lindex $steps 2 2] -17e-12 1e-16 "down step"
+}
+
+case "code steps fail when the output skips a code" {
+    expect_error {line::code_steps {{20 100e-12} {22 135e-12}}} "*from code 20 to code 22*"
+}
