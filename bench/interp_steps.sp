@@ -50,7 +50,7 @@ xw7_e0 vss w7_e0 wn7_e0 vdd vss wdrive
 xi_e0 a_e0 b_e0 w0_e0 w1_e0 w2_e0 w3_e0 w4_e0 w5_e0 w6_e0 w7_e0 wn0_e0 wn1_e0 wn2_e0 wn3_e0 wn4_e0 wn5_e0 wn6_e0 wn7_e0 y_e0 vdd vss interp
 xg_e0 a_e0 b_e0 vdd vss gateload
 xt_e0 y_e0 vss vdd vss chan_e0 rx_e0 vdd vss txdrv
-cw_chan_e0 chan_e0 vss 250f $ one channel segment
+xcchan_e0 chan_e0 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * even code, weight 1 on b
 rs_e1 sclk in_e1 100
@@ -69,7 +69,7 @@ xw7_e1 vss w7_e1 wn7_e1 vdd vss wdrive
 xi_e1 a_e1 b_e1 w0_e1 w1_e1 w2_e1 w3_e1 w4_e1 w5_e1 w6_e1 w7_e1 wn0_e1 wn1_e1 wn2_e1 wn3_e1 wn4_e1 wn5_e1 wn6_e1 wn7_e1 y_e1 vdd vss interp
 xg_e1 a_e1 b_e1 vdd vss gateload
 xt_e1 y_e1 vss vdd vss chan_e1 rx_e1 vdd vss txdrv
-cw_chan_e1 chan_e1 vss 250f $ one channel segment
+xcchan_e1 chan_e1 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * even code, weight 2 on b
 rs_e2 sclk in_e2 100
@@ -88,7 +88,7 @@ xw7_e2 vss w7_e2 wn7_e2 vdd vss wdrive
 xi_e2 a_e2 b_e2 w0_e2 w1_e2 w2_e2 w3_e2 w4_e2 w5_e2 w6_e2 w7_e2 wn0_e2 wn1_e2 wn2_e2 wn3_e2 wn4_e2 wn5_e2 wn6_e2 wn7_e2 y_e2 vdd vss interp
 xg_e2 a_e2 b_e2 vdd vss gateload
 xt_e2 y_e2 vss vdd vss chan_e2 rx_e2 vdd vss txdrv
-cw_chan_e2 chan_e2 vss 250f $ one channel segment
+xcchan_e2 chan_e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * even code, weight 3 on b
 rs_e3 sclk in_e3 100
@@ -107,7 +107,7 @@ xw7_e3 vss w7_e3 wn7_e3 vdd vss wdrive
 xi_e3 a_e3 b_e3 w0_e3 w1_e3 w2_e3 w3_e3 w4_e3 w5_e3 w6_e3 w7_e3 wn0_e3 wn1_e3 wn2_e3 wn3_e3 wn4_e3 wn5_e3 wn6_e3 wn7_e3 y_e3 vdd vss interp
 xg_e3 a_e3 b_e3 vdd vss gateload
 xt_e3 y_e3 vss vdd vss chan_e3 rx_e3 vdd vss txdrv
-cw_chan_e3 chan_e3 vss 250f $ one channel segment
+xcchan_e3 chan_e3 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * even code, weight 4 on b
 rs_e4 sclk in_e4 100
@@ -126,7 +126,7 @@ xw7_e4 vss w7_e4 wn7_e4 vdd vss wdrive
 xi_e4 a_e4 b_e4 w0_e4 w1_e4 w2_e4 w3_e4 w4_e4 w5_e4 w6_e4 w7_e4 wn0_e4 wn1_e4 wn2_e4 wn3_e4 wn4_e4 wn5_e4 wn6_e4 wn7_e4 y_e4 vdd vss interp
 xg_e4 a_e4 b_e4 vdd vss gateload
 xt_e4 y_e4 vss vdd vss chan_e4 rx_e4 vdd vss txdrv
-cw_chan_e4 chan_e4 vss 250f $ one channel segment
+xcchan_e4 chan_e4 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * even code, weight 5 on b
 rs_e5 sclk in_e5 100
@@ -145,7 +145,7 @@ xw7_e5 vss w7_e5 wn7_e5 vdd vss wdrive
 xi_e5 a_e5 b_e5 w0_e5 w1_e5 w2_e5 w3_e5 w4_e5 w5_e5 w6_e5 w7_e5 wn0_e5 wn1_e5 wn2_e5 wn3_e5 wn4_e5 wn5_e5 wn6_e5 wn7_e5 y_e5 vdd vss interp
 xg_e5 a_e5 b_e5 vdd vss gateload
 xt_e5 y_e5 vss vdd vss chan_e5 rx_e5 vdd vss txdrv
-cw_chan_e5 chan_e5 vss 250f $ one channel segment
+xcchan_e5 chan_e5 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * even code, weight 6 on b
 rs_e6 sclk in_e6 100
@@ -164,7 +164,7 @@ xw7_e6 vss w7_e6 wn7_e6 vdd vss wdrive
 xi_e6 a_e6 b_e6 w0_e6 w1_e6 w2_e6 w3_e6 w4_e6 w5_e6 w6_e6 w7_e6 wn0_e6 wn1_e6 wn2_e6 wn3_e6 wn4_e6 wn5_e6 wn6_e6 wn7_e6 y_e6 vdd vss interp
 xg_e6 a_e6 b_e6 vdd vss gateload
 xt_e6 y_e6 vss vdd vss chan_e6 rx_e6 vdd vss txdrv
-cw_chan_e6 chan_e6 vss 250f $ one channel segment
+xcchan_e6 chan_e6 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * even code, weight 7 on b
 rs_e7 sclk in_e7 100
@@ -183,7 +183,7 @@ xw7_e7 vss w7_e7 wn7_e7 vdd vss wdrive
 xi_e7 a_e7 b_e7 w0_e7 w1_e7 w2_e7 w3_e7 w4_e7 w5_e7 w6_e7 w7_e7 wn0_e7 wn1_e7 wn2_e7 wn3_e7 wn4_e7 wn5_e7 wn6_e7 wn7_e7 y_e7 vdd vss interp
 xg_e7 a_e7 b_e7 vdd vss gateload
 xt_e7 y_e7 vss vdd vss chan_e7 rx_e7 vdd vss txdrv
-cw_chan_e7 chan_e7 vss 250f $ one channel segment
+xcchan_e7 chan_e7 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * even code, weight 8 on b
 rs_e8 sclk in_e8 100
@@ -202,7 +202,7 @@ xw7_e8 vdd w7_e8 wn7_e8 vdd vss wdrive
 xi_e8 a_e8 b_e8 w0_e8 w1_e8 w2_e8 w3_e8 w4_e8 w5_e8 w6_e8 w7_e8 wn0_e8 wn1_e8 wn2_e8 wn3_e8 wn4_e8 wn5_e8 wn6_e8 wn7_e8 y_e8 vdd vss interp
 xg_e8 a_e8 b_e8 vdd vss gateload
 xt_e8 y_e8 vss vdd vss chan_e8 rx_e8 vdd vss txdrv
-cw_chan_e8 chan_e8 vss 250f $ one channel segment
+xcchan_e8 chan_e8 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * odd code, weight 0 on b
 rs_o0 sclk in_o0 100
@@ -222,7 +222,7 @@ xw7_o0 vss w7_o0 wn7_o0 vdd vss wdrive
 xi_o0 a_o0 b_o0 w0_o0 w1_o0 w2_o0 w3_o0 w4_o0 w5_o0 w6_o0 w7_o0 wn0_o0 wn1_o0 wn2_o0 wn3_o0 wn4_o0 wn5_o0 wn6_o0 wn7_o0 y_o0 vdd vss interp
 xg_o0 a_o0 b_o0 vdd vss gateload
 xt_o0 y_o0 vss vdd vss chan_o0 rx_o0 vdd vss txdrv
-cw_chan_o0 chan_o0 vss 250f $ one channel segment
+xcchan_o0 chan_o0 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * odd code, weight 1 on b
 rs_o1 sclk in_o1 100
@@ -242,7 +242,7 @@ xw7_o1 vss w7_o1 wn7_o1 vdd vss wdrive
 xi_o1 a_o1 b_o1 w0_o1 w1_o1 w2_o1 w3_o1 w4_o1 w5_o1 w6_o1 w7_o1 wn0_o1 wn1_o1 wn2_o1 wn3_o1 wn4_o1 wn5_o1 wn6_o1 wn7_o1 y_o1 vdd vss interp
 xg_o1 a_o1 b_o1 vdd vss gateload
 xt_o1 y_o1 vss vdd vss chan_o1 rx_o1 vdd vss txdrv
-cw_chan_o1 chan_o1 vss 250f $ one channel segment
+xcchan_o1 chan_o1 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * odd code, weight 2 on b
 rs_o2 sclk in_o2 100
@@ -262,7 +262,7 @@ xw7_o2 vss w7_o2 wn7_o2 vdd vss wdrive
 xi_o2 a_o2 b_o2 w0_o2 w1_o2 w2_o2 w3_o2 w4_o2 w5_o2 w6_o2 w7_o2 wn0_o2 wn1_o2 wn2_o2 wn3_o2 wn4_o2 wn5_o2 wn6_o2 wn7_o2 y_o2 vdd vss interp
 xg_o2 a_o2 b_o2 vdd vss gateload
 xt_o2 y_o2 vss vdd vss chan_o2 rx_o2 vdd vss txdrv
-cw_chan_o2 chan_o2 vss 250f $ one channel segment
+xcchan_o2 chan_o2 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * odd code, weight 3 on b
 rs_o3 sclk in_o3 100
@@ -282,7 +282,7 @@ xw7_o3 vss w7_o3 wn7_o3 vdd vss wdrive
 xi_o3 a_o3 b_o3 w0_o3 w1_o3 w2_o3 w3_o3 w4_o3 w5_o3 w6_o3 w7_o3 wn0_o3 wn1_o3 wn2_o3 wn3_o3 wn4_o3 wn5_o3 wn6_o3 wn7_o3 y_o3 vdd vss interp
 xg_o3 a_o3 b_o3 vdd vss gateload
 xt_o3 y_o3 vss vdd vss chan_o3 rx_o3 vdd vss txdrv
-cw_chan_o3 chan_o3 vss 250f $ one channel segment
+xcchan_o3 chan_o3 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * odd code, weight 4 on b
 rs_o4 sclk in_o4 100
@@ -302,7 +302,7 @@ xw7_o4 vss w7_o4 wn7_o4 vdd vss wdrive
 xi_o4 a_o4 b_o4 w0_o4 w1_o4 w2_o4 w3_o4 w4_o4 w5_o4 w6_o4 w7_o4 wn0_o4 wn1_o4 wn2_o4 wn3_o4 wn4_o4 wn5_o4 wn6_o4 wn7_o4 y_o4 vdd vss interp
 xg_o4 a_o4 b_o4 vdd vss gateload
 xt_o4 y_o4 vss vdd vss chan_o4 rx_o4 vdd vss txdrv
-cw_chan_o4 chan_o4 vss 250f $ one channel segment
+xcchan_o4 chan_o4 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * odd code, weight 5 on b
 rs_o5 sclk in_o5 100
@@ -322,7 +322,7 @@ xw7_o5 vss w7_o5 wn7_o5 vdd vss wdrive
 xi_o5 a_o5 b_o5 w0_o5 w1_o5 w2_o5 w3_o5 w4_o5 w5_o5 w6_o5 w7_o5 wn0_o5 wn1_o5 wn2_o5 wn3_o5 wn4_o5 wn5_o5 wn6_o5 wn7_o5 y_o5 vdd vss interp
 xg_o5 a_o5 b_o5 vdd vss gateload
 xt_o5 y_o5 vss vdd vss chan_o5 rx_o5 vdd vss txdrv
-cw_chan_o5 chan_o5 vss 250f $ one channel segment
+xcchan_o5 chan_o5 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * odd code, weight 6 on b
 rs_o6 sclk in_o6 100
@@ -342,7 +342,7 @@ xw7_o6 vss w7_o6 wn7_o6 vdd vss wdrive
 xi_o6 a_o6 b_o6 w0_o6 w1_o6 w2_o6 w3_o6 w4_o6 w5_o6 w6_o6 w7_o6 wn0_o6 wn1_o6 wn2_o6 wn3_o6 wn4_o6 wn5_o6 wn6_o6 wn7_o6 y_o6 vdd vss interp
 xg_o6 a_o6 b_o6 vdd vss gateload
 xt_o6 y_o6 vss vdd vss chan_o6 rx_o6 vdd vss txdrv
-cw_chan_o6 chan_o6 vss 250f $ one channel segment
+xcchan_o6 chan_o6 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * odd code, weight 7 on b
 rs_o7 sclk in_o7 100
@@ -362,7 +362,7 @@ xw7_o7 vss w7_o7 wn7_o7 vdd vss wdrive
 xi_o7 a_o7 b_o7 w0_o7 w1_o7 w2_o7 w3_o7 w4_o7 w5_o7 w6_o7 w7_o7 wn0_o7 wn1_o7 wn2_o7 wn3_o7 wn4_o7 wn5_o7 wn6_o7 wn7_o7 y_o7 vdd vss interp
 xg_o7 a_o7 b_o7 vdd vss gateload
 xt_o7 y_o7 vss vdd vss chan_o7 rx_o7 vdd vss txdrv
-cw_chan_o7 chan_o7 vss 250f $ one channel segment
+xcchan_o7 chan_o7 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 * odd code, weight 8 on b
 rs_o8 sclk in_o8 100
@@ -382,7 +382,7 @@ xw7_o8 vdd w7_o8 wn7_o8 vdd vss wdrive
 xi_o8 a_o8 b_o8 w0_o8 w1_o8 w2_o8 w3_o8 w4_o8 w5_o8 w6_o8 w7_o8 wn0_o8 wn1_o8 wn2_o8 wn3_o8 wn4_o8 wn5_o8 wn6_o8 wn7_o8 y_o8 vdd vss interp
 xg_o8 a_o8 b_o8 vdd vss gateload
 xt_o8 y_o8 vss vdd vss chan_o8 rx_o8 vdd vss txdrv
-cw_chan_o8 chan_o8 vss 250f $ one channel segment
+xcchan_o8 chan_o8 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MIM, the capacitance of one channel segment
 
 .options method=trap
 .control
