@@ -3,16 +3,16 @@
 * The repeaters draw only from vddr, so that their power is metered apart, and vdd is left unconnected.
 
 * Line in five pi sections
-XR1a a l1 vss sky130_fd_pr__res_high_po_5p73 l=0.3 $ 90 ohm, two in parallel per section
-XR1b a l1 vss sky130_fd_pr__res_high_po_5p73 l=0.3 $ 90 ohm, two in parallel per section
-XR2a l1 l2 vss sky130_fd_pr__res_high_po_5p73 l=0.3 $ 90 ohm, two in parallel per section
-XR2b l1 l2 vss sky130_fd_pr__res_high_po_5p73 l=0.3 $ 90 ohm, two in parallel per section
-XR3a l2 l3 vss sky130_fd_pr__res_high_po_5p73 l=0.3 $ 90 ohm, two in parallel per section
-XR3b l2 l3 vss sky130_fd_pr__res_high_po_5p73 l=0.3 $ 90 ohm, two in parallel per section
-XR4a l3 l4 vss sky130_fd_pr__res_high_po_5p73 l=0.3 $ 90 ohm, two in parallel per section
-XR4b l3 l4 vss sky130_fd_pr__res_high_po_5p73 l=0.3 $ 90 ohm, two in parallel per section
-XR5a l4 m vss sky130_fd_pr__res_high_po_5p73 l=0.3 $ 90 ohm, two in parallel per section
-XR5b l4 m vss sky130_fd_pr__res_high_po_5p73 l=0.3 $ 90 ohm, two in parallel per section
+XR1a a l1 vss sky130_fd_pr__res_high_po_5p73 l=0.8 $ 118 ohm, two in parallel per section; 295 ohm in all puts four segments over 600 ps at tt
+XR1b a l1 vss sky130_fd_pr__res_high_po_5p73 l=0.8 $ 118 ohm, two in parallel per section; 295 ohm in all puts four segments over 600 ps at tt
+XR2a l1 l2 vss sky130_fd_pr__res_high_po_5p73 l=0.8 $ 118 ohm, two in parallel per section; 295 ohm in all puts four segments over 600 ps at tt
+XR2b l1 l2 vss sky130_fd_pr__res_high_po_5p73 l=0.8 $ 118 ohm, two in parallel per section; 295 ohm in all puts four segments over 600 ps at tt
+XR3a l2 l3 vss sky130_fd_pr__res_high_po_5p73 l=0.8 $ 118 ohm, two in parallel per section; 295 ohm in all puts four segments over 600 ps at tt
+XR3b l2 l3 vss sky130_fd_pr__res_high_po_5p73 l=0.8 $ 118 ohm, two in parallel per section; 295 ohm in all puts four segments over 600 ps at tt
+XR4a l3 l4 vss sky130_fd_pr__res_high_po_5p73 l=0.8 $ 118 ohm, two in parallel per section; 295 ohm in all puts four segments over 600 ps at tt
+XR4b l3 l4 vss sky130_fd_pr__res_high_po_5p73 l=0.8 $ 118 ohm, two in parallel per section; 295 ohm in all puts four segments over 600 ps at tt
+XR5a l4 m vss sky130_fd_pr__res_high_po_5p73 l=0.8 $ 118 ohm, two in parallel per section; 295 ohm in all puts four segments over 600 ps at tt
+XR5b l4 m vss sky130_fd_pr__res_high_po_5p73 l=0.8 $ 118 ohm, two in parallel per section; 295 ohm in all puts four segments over 600 ps at tt
 XCa a vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 $ 25 fF end cap
 XCl1 l1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF section cap
 XCl2 l2 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF section cap

@@ -99,41 +99,41 @@ cw_stop_l1_0 stop_l1_0 vss 20f $ branch to two quarters, about 130 um
 Xnstop1_1 stop_l1_1 stop_l0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives two branches
 Xpstop1_1 stop_l1_1 stop_l0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives two branches
 cw_stop_l1_1 stop_l1_1 vss 20f $ branch to two quarters, about 130 um
-Xnstop2_0 stop_l2_0 stop_l1_0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives two leaf buffers
-Xpstop2_0 stop_l2_0 stop_l1_0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ drives two leaf buffers
+Xnstop2_0 stop_l2_0 stop_l1_0 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ drives two leaf buffers
+Xpstop2_0 stop_l2_0 stop_l1_0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ drives two leaf buffers
 cw_stop_l2_0 stop_l2_0 vss 10f $ branch to two eighths, about 65 um
-Xnstop2_1 stop_l2_1 stop_l1_0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives two leaf buffers
-Xpstop2_1 stop_l2_1 stop_l1_0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ drives two leaf buffers
+Xnstop2_1 stop_l2_1 stop_l1_0 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ drives two leaf buffers
+Xpstop2_1 stop_l2_1 stop_l1_0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ drives two leaf buffers
 cw_stop_l2_1 stop_l2_1 vss 10f $ branch to two eighths, about 65 um
-Xnstop2_2 stop_l2_2 stop_l1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives two leaf buffers
-Xpstop2_2 stop_l2_2 stop_l1_1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ drives two leaf buffers
+Xnstop2_2 stop_l2_2 stop_l1_1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ drives two leaf buffers
+Xpstop2_2 stop_l2_2 stop_l1_1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ drives two leaf buffers
 cw_stop_l2_2 stop_l2_2 vss 10f $ branch to two eighths, about 65 um
-Xnstop2_3 stop_l2_3 stop_l1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives two leaf buffers
-Xpstop2_3 stop_l2_3 stop_l1_1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ drives two leaf buffers
+Xnstop2_3 stop_l2_3 stop_l1_1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ drives two leaf buffers
+Xpstop2_3 stop_l2_3 stop_l1_1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ drives two leaf buffers
 cw_stop_l2_3 stop_l2_3 vss 10f $ branch to two eighths, about 65 um
-Xnstop3_0 cap_clk0 stop_l2_0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight flop clocks
-Xpstop3_0 cap_clk0 stop_l2_0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight flop clocks
+Xnstop3_0 cap_clk0 stop_l2_0 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x: a sharp clock keeps the setup equal on both polarities
+Xpstop3_0 cap_clk0 stop_l2_0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x: a sharp clock keeps the setup equal on both polarities
 cw_cap_clk0 cap_clk0 vss 6f $ leaf wire along eight taps
-Xnstop3_1 cap_clk1 stop_l2_0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight flop clocks
-Xpstop3_1 cap_clk1 stop_l2_0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight flop clocks
+Xnstop3_1 cap_clk1 stop_l2_0 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x: a sharp clock keeps the setup equal on both polarities
+Xpstop3_1 cap_clk1 stop_l2_0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x: a sharp clock keeps the setup equal on both polarities
 cw_cap_clk1 cap_clk1 vss 6f $ leaf wire along eight taps
-Xnstop3_2 cap_clk2 stop_l2_1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight flop clocks
-Xpstop3_2 cap_clk2 stop_l2_1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight flop clocks
+Xnstop3_2 cap_clk2 stop_l2_1 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x: a sharp clock keeps the setup equal on both polarities
+Xpstop3_2 cap_clk2 stop_l2_1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x: a sharp clock keeps the setup equal on both polarities
 cw_cap_clk2 cap_clk2 vss 6f $ leaf wire along eight taps
-Xnstop3_3 cap_clk3 stop_l2_1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight flop clocks
-Xpstop3_3 cap_clk3 stop_l2_1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight flop clocks
+Xnstop3_3 cap_clk3 stop_l2_1 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x: a sharp clock keeps the setup equal on both polarities
+Xpstop3_3 cap_clk3 stop_l2_1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x: a sharp clock keeps the setup equal on both polarities
 cw_cap_clk3 cap_clk3 vss 6f $ leaf wire along eight taps
-Xnstop3_4 cap_clk4 stop_l2_2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight flop clocks
-Xpstop3_4 cap_clk4 stop_l2_2 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight flop clocks
+Xnstop3_4 cap_clk4 stop_l2_2 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x: a sharp clock keeps the setup equal on both polarities
+Xpstop3_4 cap_clk4 stop_l2_2 vpwr vpwr sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x: a sharp clock keeps the setup equal on both polarities
 cw_cap_clk4 cap_clk4 vss 6f $ leaf wire along eight taps
-Xnstop3_5 cap_clk5 stop_l2_2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight flop clocks
-Xpstop3_5 cap_clk5 stop_l2_2 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight flop clocks
+Xnstop3_5 cap_clk5 stop_l2_2 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x: a sharp clock keeps the setup equal on both polarities
+Xpstop3_5 cap_clk5 stop_l2_2 vpwr vpwr sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x: a sharp clock keeps the setup equal on both polarities
 cw_cap_clk5 cap_clk5 vss 6f $ leaf wire along eight taps
-Xnstop3_6 cap_clk6 stop_l2_3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight flop clocks
-Xpstop3_6 cap_clk6 stop_l2_3 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight flop clocks
+Xnstop3_6 cap_clk6 stop_l2_3 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x: a sharp clock keeps the setup equal on both polarities
+Xpstop3_6 cap_clk6 stop_l2_3 vpwr vpwr sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x: a sharp clock keeps the setup equal on both polarities
 cw_cap_clk6 cap_clk6 vss 6f $ leaf wire along eight taps
-Xnstop3_7 cap_clk7 stop_l2_3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight flop clocks
-Xpstop3_7 cap_clk7 stop_l2_3 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight flop clocks
+Xnstop3_7 cap_clk7 stop_l2_3 vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3x: a sharp clock keeps the setup equal on both polarities
+Xpstop3_7 cap_clk7 stop_l2_3 vpwr vpwr sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x: a sharp clock keeps the setup equal on both polarities
 cw_cap_clk7 cap_clk7 vss 6f $ leaf wire along eight taps
 
 * Capture the taps

@@ -56,7 +56,18 @@ proc calib::has_capture {} {
     return [expr {[has_cell line] && [has_cell mirror] && [has_cell predly]}]
 }
 
-# Write the calibration deck for one to four channel segments
+# Segments that make at least 600 ps of channel at a process corner
+# One segment is about 162 ps at tt, 214 at ss and 115 at ff (schematic, with
+# the corner's passives), so the fast corner needs six.
+proc calib::channel_segments {process} {
+    switch -- $process {
+        tt - ss {return 4}
+        ff {return 6}
+    }
+    error "no channel length for process \"$process\""
+}
+
+# Write the calibration deck for 1 to 16 channel segments
 #
 # The deck takes models, temperature, vdd and vdd2 from the header and the
 # leaf cells from the netlist. pg fires into txdrv and predly; die 2 returns
@@ -70,8 +81,8 @@ proc calib::deck {segments header netlist path} {
     variable stop_time
     variable max_step
     variable units
-    if {![string is integer -strict $segments] || $segments < 1 || $segments > 4} {
-        error "calib::deck: segments must be 1 to 4, not \"$segments\""
+    if {![string is integer -strict $segments] || $segments < 1 || $segments > 16} {
+        error "calib::deck: segments must be 1 to 16, not \"$segments\""
     }
     set capture [has_capture]
     set predly [has_cell predly]
@@ -200,7 +211,7 @@ proc calib::spice {deck {prefix {}}} {
     set text [read $handle]
     close $handle
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open input file|mismatched xspice} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|unable to open input file|mismatched xspice} $line]} {
             error "ngspice reported '$line' in $log"
         }
     }
@@ -274,56 +285,7 @@ proc calib::run {segments header netlist path} {
         set wave($node) [dict get $waves $node]
     }
 
-    # Pulse, dir and the round trip
-    set launch [edge $wave(pulse) $level rise]
-    set pulse_end [edge $wave(pulse) $level fall $launch]
-    set dir_rise [edge $wave(dir) $level rise $launch]
     set result [dict create segments $segments vdd $vdd vdd2 $vdd2]
-    dict set result w_ps [ps [expr {$pulse_end - $launch}]]
-    dict set result d_ps [ps [expr {$dir_rise - $pulse_end}]]
-    set returned [edge $wave(rx) $level rise $dir_rise]
-    dict set result round_trip_ps [ps [expr {$returned - $launch}]]
-
-    # Pulse width at every repeater output, forward then returned
-    for {set segment 1} {$segment <= $segments} {incr segment} {
-        set forward_node $wave(chan$segment)
-        set return_node $wave(xseg$segment.m)
-        dict set result width_fwd${segment}_ps [ps [width $forward_node $level $launch]]
-        dict set result width_ret${segment}_ps [ps [width $return_node $level $dir_rise]]
-    }
-    dict set result width_ret0_ps [ps [width $wave(chan0) $level $dir_rise]]
-
-    # Die 2 turn and the arrival of dir at the far repeater
-    set far_wave $wave($far)
-    set far_fwd_rise [edge $far_wave $level rise $launch]
-    set far_fwd_fall [edge $far_wave $level fall $far_fwd_rise]
-    set far_ret_rise [edge $far_wave $level rise $dir_rise]
-    set dir_far [edge $wave(xseg$segments.rev) $level rise $launch]
-    dict set result transit_ps [ps [expr {$far_fwd_rise - $launch}]]
-    if {$segments > 1} {
-        set first [edge $wave(chan1) $level rise $launch]
-        dict set result segment_ps [ps [expr {($far_fwd_rise - $first) / ($segments - 1)}]]
-    }
-    dict set result turn_ps [ps [expr {$far_ret_rise - $far_fwd_rise}]]
-    dict set result turn_margin_ps [ps [expr {($far_ret_rise - $far_fwd_rise) - ($dir_rise - $launch)}]]
-    dict set result dir_after_fwd_ps [ps [expr {$dir_far - $far_fwd_fall}]]
-    dict set result dir_before_ret_ps [ps [expr {$far_ret_rise - $dir_far}]]
-    set die2_out [edge $wave(clk_die2) $level2 rise $far_fwd_rise]
-    dict set result die2_fwd_ps [ps [expr {$die2_out - $far_fwd_rise}]]
-    dict set result die2_residual_ps [ps [expr {($far_ret_rise - $far_fwd_rise) / 2.0 - ($die2_out - $far_fwd_rise)}]]
-    dict set result width_die2_ps [ps [width $wave(clk_die2) $level2 $far_fwd_rise]]
-    dict set result oe_width_ps [ps [width $wave(oe) $level2 $far_fwd_rise]]
-
-    # Tap from the pre-delay's forward taps, and where the leading edge lands
-    if {$predly} {
-        set first_tap [edge $wave(xpredly.tap0) $level rise $launch]
-        set last_tap [edge $wave(xpredly.tap8) $level rise $launch]
-        set started [edge $wave(start) $level rise $launch]
-        set tap [expr {($last_tap - $first_tap) / 8.0}]
-        dict set result tap_ps [format %.2f [expr {$tap * 1e12}]]
-        dict set result predly_taps [format %.2f [expr {($started - $launch) / $tap}]]
-        dict set result n_estimate [format %.1f [expr {($returned - $started) / $tap}]]
-    }
 
     # Capture word
     if {$capture} {
@@ -336,6 +298,65 @@ proc calib::run {segments header netlist path} {
             dict set result $name [format %.3f $voltage]
         }
         dict set result word [hex_word $voltages $level]
+    }
+
+    # Time the pulse through the channel
+    # A channel too long for the window can leave no returned edge. The word
+    # then decides, so the failure is kept as a figure for the caller to judge.
+    if {[catch {
+        # Pulse, dir and the round trip
+        set launch [edge $wave(pulse) $level rise]
+        set pulse_end [edge $wave(pulse) $level fall $launch]
+        set dir_rise [edge $wave(dir) $level rise $launch]
+        dict set result w_ps [ps [expr {$pulse_end - $launch}]]
+        dict set result d_ps [ps [expr {$dir_rise - $pulse_end}]]
+        set returned [edge $wave(rx) $level rise $dir_rise]
+        dict set result round_trip_ps [ps [expr {$returned - $launch}]]
+
+        # Pulse width at every repeater output, forward then returned
+        for {set segment 1} {$segment <= $segments} {incr segment} {
+            set forward_node $wave(chan$segment)
+            set return_node $wave(xseg$segment.m)
+            dict set result width_fwd${segment}_ps [ps [width $forward_node $level $launch]]
+            dict set result width_ret${segment}_ps [ps [width $return_node $level $dir_rise]]
+        }
+        dict set result width_ret0_ps [ps [width $wave(chan0) $level $dir_rise]]
+
+        # Die 2 turn and the arrival of dir at the far repeater
+        set far_wave $wave($far)
+        set far_fwd_rise [edge $far_wave $level rise $launch]
+        set far_fwd_fall [edge $far_wave $level fall $far_fwd_rise]
+        set far_ret_rise [edge $far_wave $level rise $dir_rise]
+        set dir_far [edge $wave(xseg$segments.rev) $level rise $launch]
+        dict set result transit_ps [ps [expr {$far_fwd_rise - $launch}]]
+        dict set result channel_ps [ps [expr {$far_fwd_rise - [edge $wave(chan0) $level rise $launch]}]]
+        if {$segments > 1} {
+            set first [edge $wave(chan1) $level rise $launch]
+            dict set result segment_ps [ps [expr {($far_fwd_rise - $first) / ($segments - 1)}]]
+        }
+        dict set result turn_ps [ps [expr {$far_ret_rise - $far_fwd_rise}]]
+        dict set result turn_margin_ps [ps [expr {($far_ret_rise - $far_fwd_rise) - ($dir_rise - $launch)}]]
+        dict set result dir_after_fwd_ps [ps [expr {$dir_far - $far_fwd_fall}]]
+        dict set result dir_before_ret_ps [ps [expr {$far_ret_rise - $dir_far}]]
+        set die2_out [edge $wave(clk_die2) $level2 rise $far_fwd_rise]
+        dict set result die2_fwd_ps [ps [expr {$die2_out - $far_fwd_rise}]]
+        dict set result oneway_ps [ps [expr {$die2_out - $launch}]]
+        dict set result die2_residual_ps [ps [expr {($far_ret_rise - $far_fwd_rise) / 2.0 - ($die2_out - $far_fwd_rise)}]]
+        dict set result width_die2_ps [ps [width $wave(clk_die2) $level2 $far_fwd_rise]]
+        dict set result oe_width_ps [ps [width $wave(oe) $level2 $far_fwd_rise]]
+
+        # Tap from the pre-delay's forward taps, and where the leading edge lands
+        if {$predly} {
+            set first_tap [edge $wave(xpredly.tap0) $level rise $launch]
+            set last_tap [edge $wave(xpredly.tap8) $level rise $launch]
+            set started [edge $wave(start) $level rise $launch]
+            set tap [expr {($last_tap - $first_tap) / 8.0}]
+            dict set result tap_ps [format %.2f [expr {$tap * 1e12}]]
+            dict set result predly_taps [format %.2f [expr {($started - $launch) / $tap}]]
+            dict set result n_estimate [format %.1f [expr {($returned - $started) / $tap}]]
+        }
+    } message]} {
+        dict set result timing_error $message
     }
     return $result
 }
@@ -354,10 +375,22 @@ proc calib::header {corner path {vdd {}} {vdd2 {}}} {
     if {$vdd2 eq ""} {
         set vdd2 $supply
     }
-    write_file $path [list \
-        ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] $process" \
-        ".temp $temperature" \
-        ".param vdd=$vdd vdd2=$vdd2"]
+    # Swap the passives with the process, as signoff's corners do
+    set passives [dict get {tt {nom typical} ss {high high} ff {low low}} $process]
+    lassign $passives level rescap
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set lines [list ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1"]
+    foreach name [list parameters_fet_$process parameters_res_$level parameters_cap_$level models_global \
+        models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend lines ".include [file join $kit continuous $name.spice]"
+    }
+    lappend lines ".include [file join $kit corners $process.spice]" \
+        ".include [file join $kit corners $process specialized_cells.spice]" \
+        ".include [file join $kit rescap res_${rescap}__cap_${rescap}.spice]" \
+        ".include [file join $kit rescap res_${rescap}__cap_${rescap}__lin.spice]" \
+        ".temp $temperature" ".param vdd=$vdd vdd2=$vdd2"
+    write_file $path $lines
     return $key
 }
 

@@ -1,0 +1,127 @@
+# Mirror bench figures
+
+source [file join $root scripts mirror.tcl]
+
+# Setup log with the flops of each polarity taking the new value from a step
+proc setup_log {rise_from fall_from {glitch {}}} {
+    set count [llength $::mirror::setup_offsets]
+    set lines [list "clock_at = 2.000e-09" "fout_fall_at = 1.900e-09" "fout_rise_at = 1.950e-09"]
+    for {set step 0} {$step < $count} {incr step} {
+        set taken [expr {$step >= $rise_from && $step ne $glitch}]
+        lappend lines "final$step = [expr {$taken ? 1.8 : 0.0}]"
+    }
+    for {set step 0} {$step < $count} {incr step} {
+        set taken [expr {$step >= $fall_from}]
+        lappend lines "final[expr {$count + $step}] = [expr {$taken ? 0.0 : 1.8}]"
+    }
+    return [join $lines \n]
+}
+
+# Two-column wave file: a clock and its copy delayed by a list of delays
+proc held_waves {path delays} {
+    set handle [open $path w]
+    set period $::mirror::held_period
+    set rows {}
+    set edges {}
+    for {set cycle 0} {$cycle < [llength $delays]} {incr cycle} {
+        set start [expr {0.2e-9 + 1.25e-12 + $cycle * $period}]
+        lappend edges $start [expr {$start + [lindex $delays $cycle] * 1e-12}]
+    }
+    for {set index 0} {$index <= 2000} {incr index} {
+        set time [expr {$index * 5e-12}]
+        set input 0.0
+        set output 0.0
+        foreach {start delayed} $edges {
+            if {$time >= $start && $time < $start + $period / 2} {
+                set input 1.8
+            }
+            if {$time >= $delayed && $time < $delayed + $period / 2} {
+                set output 1.8
+            }
+        }
+        puts $handle [format " %.8e  %.8e  %.8e  %.8e " $time $input $time $output]
+    }
+    close $handle
+}
+
+case "setup of each polarity from the first step that stays taken" {
+    set result [mirror::setup_figures [setup_log 20 36] 1.8]
+    expect_near [dict get $result setup_d_rise_ps] 200.0 0.05 "rise"
+    expect_near [dict get $result setup_d_fall_ps] 230.0 0.05 "fall"
+    expect_near [dict get $result setup_skew_ps] 30.0 0.05 "skew"
+}
+
+case "setup polarities swapped give a skew of the other sign" {
+    set result [mirror::setup_figures [setup_log 26 30] 1.8]
+    expect_near [dict get $result setup_d_rise_ps] 230.0 0.05 "rise"
+    expect_near [dict get $result setup_d_fall_ps] 200.0 0.05 "fall"
+    expect_near [dict get $result setup_skew_ps] -30.0 0.05 "skew"
+}
+
+case "setup skips a flop that misses after an earlier one took the value" {
+    set result [mirror::setup_figures [setup_log 20 36 24] 1.8]
+    expect_near [dict get $result setup_d_rise_ps] 225.0 0.05 "rise"
+}
+
+case "setup fails when a polarity never takes the new value" {
+    expect_error {mirror::setup_figures [setup_log 1000 36] 1.8} "*never take the new value*"
+}
+
+case "setup fails when a polarity takes the value at every offset" {
+    expect_error {mirror::setup_figures [setup_log 0 36] 1.8} "*at every offset*"
+}
+
+case "setup fails on a missing or garbled measure" {
+    set log [setup_log 20 36]
+    expect_error {mirror::setup_figures [string map {"clock_at = 2.000e-09" ""} $log] 1.8} "*no clock_at*"
+    expect_error {mirror::setup_figures [string map {"final5 = 0.0" "final5 = failed"} $log] 1.8} "*flop 5*"
+}
+
+case "held mirror delay from the rising edges after the first three cycles" {
+    set path [scratch_file held_steady.txt]
+    held_waves $path {900 1100 1300 1500 1500 1500 1500}
+    expect_near [mirror::held_delay $path 1.8] 1500.0 5.0 "delay"
+}
+
+case "held mirror delay that moves between cycles fails, in both orders" {
+    set path [scratch_file held_rising.txt]
+    held_waves $path {1500 1500 1500 1500 1500 1500 1540}
+    expect_error {mirror::held_delay $path 1.8} "*moved by*"
+    held_waves $path {1500 1500 1500 1540 1500 1500 1500}
+    expect_error {mirror::held_delay $path 1.8} "*moved by*"
+}
+
+case "held mirror delay fails on a missing or cut file" {
+    expect_error {mirror::held_delay [scratch_file held_none.txt] 1.8} "*no such file*"
+    set path [scratch_file held_cut.txt]
+    held_waves $path {1500 1500 1500}
+    set handle [open $path a]
+    puts -nonewline $handle " 1.0e-08  1.8"
+    close $handle
+    expect_error {mirror::held_delay $path 1.8} "*truncated*"
+}
+
+case "channel segments by process, and a process that is not a corner" {
+    expect_equal [calib::channel_segments tt] 4
+    expect_equal [calib::channel_segments ss] 4
+    expect_equal [calib::channel_segments ff] 6
+    expect_error {calib::channel_segments nokit} "*no channel length*"
+}
+
+case "error slope from a known line, with the points in either order" {
+    set points {{150.0 -10.0} {300.0 -7.0} {450.0 -4.0} {600.0 -1.0}}
+    expect_near [mirror::slope $points] 0.02 1e-9 "slope"
+    expect_near [mirror::slope [lreverse $points]] 0.02 1e-9 "reversed"
+    expect_near [mirror::slope {{600.0 5.0} {150.0 14.0}}] -0.02 1e-9 "falling"
+}
+
+case "error slope fails on one point or one channel delay" {
+    expect_error {mirror::slope {{600.0 5.0}}} "*two or more points*"
+    expect_error {mirror::slope {{600.0 5.0} {600.0 9.0}}} "*two different*"
+}
+
+case "held mirror delay pairs edges by count when the mirror holds more than a period" {
+    set path [scratch_file held_slow_first.txt]
+    held_waves $path {2600 2400 2200 1975 1975 1975 1975}
+    expect_near [mirror::held_delay $path 1.8] 1975.0 5.0 "delay"
+}
