@@ -3,8 +3,9 @@ nagskew datasheet
 
 nagskew aligns the clock that die 1 forwards over one bidirectional channel with die 1's own clock,
 at 600 to 800 MHz, in SKY130 at 1.71 to 1.89 V over -40 to 125 C. Every figure below names the run
-that made it and whether it comes from the schematic, the model or an extracted layout. This first
-release has no model and no drawn block, so every figure is from the schematic.
+that made it and whether it comes from the schematic, the model or an extracted layout. No block is
+drawn yet, so every simulated figure is from the schematic, and the model's figures take parameters
+that the same run measured on the schematic at its corner.
 
 Operation
 ---------
@@ -14,7 +15,9 @@ pulse through rx2 and dly2 and returns it through dly2r and tx2 while turn2 enab
 that one pulse. The returned edge clocks 64 capture flops on the mirror's forward taps. The decoder
 takes the leading edge N of the band of ones, after a three-tap majority that removes one-tap
 bubbles, and raises cal_fail when the edge is at tap 62 or above, when there is no band, or when the
-band is broken. The mirror is held at 2N + offset quarter taps, with an offset of -1.
+band is broken. The mirror is held at 2N + 1 quarter taps: the leading edge is the last tap that the
+pulse passed, so it truncates the round trip by half a tap on average, which is one quarter tap of
+the held code.
 
 In operation the bang-bang detector compares the buffered reference with the mirror output through
 fbbuf, a second refbuf with the same loads. The controller, clocked by the reference divided by 8,
@@ -258,10 +261,229 @@ Power is judged at typical only. CPU times differ by up to about 20% between run
 The lock transient of the settling run at typical in that CI run is in ``lock_transient.png``, drawn
 by ``scripts/plot_lock.py`` from ``runs/loop_tt_025C_1v80_trace.csv``.
 
+Registers
+---------
+
+The register port is synchronous to clk8 and reads combinationally, so the held codes and the status
+can be read while the reference is missing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Contents
+   * - 0
+     - status
+     - bit 0 locked, 1 ref_lost, 2 cal_fail, 3 held, 4 calibrated, 5 override active, 13:8 N
+   * - 1
+     - code
+     - the cdl's code, 9 bits (coarse unit in 8:3, weight in 2:0)
+   * - 2
+     - hold
+     - the mirror's code in quarter taps
+   * - 3
+     - period
+     - the period capture, in taps
+   * - 4
+     - override
+     - bit 15 on, 8:0 target code; the controller walks to it one fine step at a time, and a release
+       resumes the search from the code it holds
+   * - 5
+     - control
+     - bit 0 requests a recalibration, which sends the preamble first
+
+Alignment range and lock time (model)
+-------------------------------------
+
+The ``model`` bench measures the blocks at its corner (tap, coarse steps at even and odd units, the
+eight fine steps, the mirror's quarter-tap step, insertion, driver, die-2 turn, detector, ring) and
+runs the phase-domain model over 600 to 800 MHz by 150 to 600 ps in 10 MHz and 10 ps steps, with the
+sequencer's own cycle counts. The line's jitter in the model is 3.5 ps, an estimate. Figures from
+single-corner runs of the bench while it was written (model figures on schematic parameters).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - coarse steps spare at the short end
+     - 2 min
+     - 6.0
+     - 6.25
+     - 7.25
+   * - coarse steps spare at the long end
+     - 2 min
+     - 45.4
+     - 48.1
+     - 43.6
+   * - missed points of the grid
+     - 0 max
+     - 0
+     - 0
+     - 0
+   * - reference cycles from reset to lock at 600 MHz
+     - 2000 max
+     - 608
+     - 640
+     - 736
+   * - tap, ps
+     -
+     - 70.07
+     - 93.46
+     - 54.6
+   * - coarse step at an even and an odd unit, ps
+     -
+     - 129.7, 146.4
+     - 183.1, 185.3
+     - 96.1, 119.3
+   * - largest and smallest fine step, ps
+     -
+     - 17.5, 10.3
+     - 24.4, 15.6
+     - 13.1, 6.6
+
+The coarse step alternates with the parity of the turn unit, so the capture's two taps match a
+coarse step only on average. The eighth fine step, taken with the idle branch above, is the smallest.
+
+Code steps (line bench)
+-----------------------
+
+The ``line`` bench runs the transistor cdl at 800 MHz with its real loads, through refbuf from a 100 ohm
+source, and drives its select bits through the real retiming latches. Each update is placed at one
+of eight phases across the period. The cases are a start from reset with every latch set wrong,
+single steps both ways, carries both ways near units 3, 30 and 61, overrides of -1 and +4 units walked
+one step at a time and their releases. ``make line-period`` adds the move by one period from the low
+end of the window. Figures from single-corner runs while the bench was written (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - shortest output phase through every case
+     - 40% min
+     - 42.88%
+     - 44.38%
+     - 43.59%
+   * - shortest output phase through the period move
+     - 40% min
+     - 42.96%
+     - not run
+     - not run
+   * - fine steps crossed, smallest and largest, ps
+     -
+     - 10.78, 22.37
+     - 15.76, 29.83
+     - 8.81, 17.70
+   * - CPU time and peak memory of a run
+     -
+     - 1303 s, 3570 MB
+     - 1079 s, 3570 MB
+     - 2129 s, 3571 MB
+
+Note that the cdl's output is low for about 43 to 44% of the period at every code before any step,
+so most of the margin to 40% is spent before a step begins. A fine step at a carry also depends on the
+direction of travel (10.8 ps down and 15.7 ps up across the carry at code 24 at typical).
+
+Loss of reference (watchdog bench)
+----------------------------------
+
+refbuf, div8 and wdring run on transistors and the watchdog logic is co-simulated. The reference runs
+at 600, 700 and 800 MHz and at frequencies whose clk8 is 1x and 1/2x (and 1/3x where it falls in
+range) of the ring measured in the same run, each beating once across a ring period, then stops for
+400 ns high and low. A second deck stops the divider for 20 us at each level. ``ref_lost`` rises 15
+ring cycles after the last clk8 edge and clears after eight counter changes, one whole turn of the
+Gray count. Figures from single-corner runs while the bench was written (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - freeze from the last reference edge, worst of the divider's states
+     - 400 ns max
+     - 81.8
+     - 107.3
+     - 61.4
+   * - false flags while the reference runs
+     - 0 max
+     - 0
+     - 0
+     - 0
+   * - flag drops during a stop, clk8 edges during 20 us stops
+     - 0 max
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ring frequency, MHz
+     - 100 to 300
+     - 181.1
+     - 136.6
+     - 243.1
+   * - release after the reference returns at 600 MHz, ns
+     -
+     - 112.9
+     - 115.2
+     - 109.1
+
+``make watchdog-sweep`` at the slow corner (600 to 800 MHz in 10 MHz steps, 1 us stops and 50 us
+holds) found no false flag and a freeze of 108.6 ns, recorded in ``runs/``.
+
+Jitter (estimate)
+-----------------
+
+ngspice's devices are silent in a transient, so the added random jitter is an estimate. The ``jitter``
+bench runs the path at the longest code on transistors (refbuf, cdl with a shortened line whose stages
+are counted up to the whole path, txdrv, one channel segment, rx2, dly2, obuf), takes each stage's
+bias at its 50% crossing, runs .noise there, divides each stage's noise by its edge slope, integrates
+10 kHz to 400 MHz and adds the 161 stages in quadrature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_025C_1v80
+     - ss_125C_1v71
+   * - added random jitter at 800 MHz, longest code
+     - 7 ps max at ss
+     - 0.87 ps
+     - 1.21 ps
+   * - largest contributors (return chain, forward chain, dly2), ps
+     -
+     - 0.56, 0.53, 0.24
+     - 0.76, 0.73, 0.36
+
+One line NAND adds about 0.09 ps at the slow corner, well under the 0.3 ps a gate that the plan
+budgeted.
+
+Logic
+-----
+
+The logic bench closes the sequencer, the watchdog and the registers around a model of the analog
+path at typical in Icarus. Its cases lock at 600 and 800 MHz with 150 and 600 ps of channel, fail the
+three calibrations that cannot succeed (an overrun shaped as a band, no return, a broken band) with
+the codes at their reset values, relock through a period move from either end, freeze and resume on
+a lost reference, walk an override and release it, resume after a die-1 reset without a new
+calibration, and hold with the ring at 1x and 2x clk8. It makes 16,649 checks with no failure, and
+the reset test finds no unknown output. Synthesised onto the kit's standard cells the logic has 285
+flops in about 16,200 um2 of cells, and OpenSTA estimates 1.60 mW at typical with a toggle rate of
+0.05 and no clock tree (``make logic-power``).
+
 Not measured yet
 ----------------
 
-Mismatch, the supply split on the mirror, the line's shortest phase during code steps, jitter, the
-freeze on a missing reference, the model and its agreement with the transistors, and the OpenROAD
-flow have no figure yet. The loop runs with four channel segments, which fall short of 600 ps at the
-typical and fast corners. They stand in ``signoff/pending`` with their reasons.
+The mirror bench has run only at the fast corner, so mismatch and the supply split on the mirror
+stand on the pending list. The model's agreement with the transistors, the OpenROAD flow, the drawn
+interpolator and the range crossings have no figure yet. The power row counts the transistor blocks
+and not the logic. Each stands in ``signoff/pending`` with its reason.

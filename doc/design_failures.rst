@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first loop was built, with its cause and the fix that is in
-the design now. Figures name the run that showed them. All runs were on schematics.
+Each entry is a failure met while the design was built, with its cause and the fix that is in the
+design now, or the word open where there is none yet. Figures name the run that showed them. All runs
+were on schematics, and the logic's on its own testbench in Icarus.
 
 Dead line behind a long port list
 ---------------------------------
@@ -174,10 +175,84 @@ that into duty error: y was high for 42.6% of the period (interpolator bench, ha
 pull-up enable length is now 0.18 um and the mixing capacitor smaller, so y is high for 49.5% at ss
 and 53.1% at typical.
 
-Capture flop late on odd taps (open)
-------------------------------------
+Capture flop late on odd taps
+-----------------------------
 
-A falling D input needs about 80 ps more setup than a rising one in capff, and the mirror's tap
-spacing alternates, so in a hand run of the mirror at typical the capture word's leading edge came
-out one tap early. Wider first-stage pfets are the candidate fix and have not been measured. The loop
-bench's hold offset of -1 was set at typical with this flop in place.
+A falling D needed 149 ps more setup than a rising one in capff (first run of its setup deck at
+typical), and the mirror's tap polarity alternates, so the capture word's leading edge came out one
+tap early on odd taps, and a hold offset of -1 quarter tap found at typical made up for it at every
+corner. The D pfet sat on the supply side and kept the first stage low, the first stage's pfets were
+minimum size, the one-size leaf buffer of the stop tree gave a slow clock edge, and qb could start to
+fall while the second node was still high. The clocked pfet now sits on the supply side, the first
+stage's pfets are four times wider, the leaf and second-level stop buffers are larger, and the third
+stage waits for a delayed clock. The setup now differs by 4.2, 5.4 and 7.0 ps between the polarities
+at the typical, slow and fast corners (``make mirror-setup``, recorded in the runs folder). The hold
+offset is +1 quarter tap at every corner, from the leading edge's truncation of half a tap on average.
+
+Channel short of 600 ps at the fast corner
+------------------------------------------
+
+One segment gave 146, 174 and 116 ps at the three corners, so four segments fell short of 600 ps at
+typical and fast. The segment's line resistors are now 118 ohm each (295 ohm a segment), which gives
+162, 214 and 115 ps, and the loop and mirror benches use four segments at typical and slow and six at
+fast (648, 858 and 694 ps in the calibration's own measure). pg's dir delay D grew from 29 to 41
+stages, so dir reaches the far repeater 175 ps after the pulse's tail with six segments at the fast
+corner. The hand-run calibration header used typical passives at every corner, while sign-off swaps
+in high and low ones, which hid that the fast corner needs six segments and not five. The header now
+takes the same passives as sign-off.
+
+Errors that did not fail a run
+------------------------------
+
+The calibration's check of the ngspice log matched ``\b`` for a word boundary, which is a backspace
+in Tcl, so an ngspice line that began with ``Error:`` never failed the run. It is now ``\y``. The
+logs of the line and watchdog benches, which share the check, held no such line.
+
+Held mirror drifting at the slow corner (open)
+----------------------------------------------
+
+In the mirror bench at the slow corner with a 2.5 ns clock, the held mirror's delay crept by 5 to
+6 ps a cycle, and both held decks failed the bench's drift check. Leakage on the dynamic select
+levels at 125 C is the likely cause and has not been confirmed. The held deck now runs at 800 MHz and
+pairs edges by count, and has not run at the slow corner in that form.
+
+Codes lost across a die-1 reset
+-------------------------------
+
+The sequencer resumes at the fine search from the held codes after a die-1 reset, so the state that
+says a calibration and preset completed must outlive ``rst_b``. Those flops then had no reset at
+all, and the Icarus reset test of the whole logic found them unknown after power-up. The logic now
+has a power-on reset input ``por_b`` that clears the kept state, and ``rst_b`` alone resumes the
+search. The first calibration after power-on skips the preamble, because die 2 arms on its own
+reset, and a die 2 released late is reached by the preamble of the retry after no return.
+
+Lock flag high through an outage
+--------------------------------
+
+clk8 stops with the reference, so the controller could not enter its freeze state, and ``locked``
+stayed high for the whole outage in the logic bench. ``locked`` and the held bit of the status
+register are now gated by ``ref_lost`` without a flop. The controller enters its freeze state when
+clk8 returns, or at once when the reference is slowed rather than stopped. With a reference slowed to
+40 MHz, one fine step can still land in the two clk8 cycles that ``ref_lost`` takes to reach the
+controller's clock domain, after the channel is already held low. The logic bench allows exactly
+that one step.
+
+Detector output sampled on clk8 (open)
+--------------------------------------
+
+The controller samples ``early`` directly on clk8, as the first loop's filter did. The detector
+settles at about the time that div8 delivers clk8 (200 ps after the reference edge at typical, 153 ps
+at the fast corner), so the flow must constrain ``early`` against clk8, or a retiming stage is
+needed. Neither is built yet.
+
+Power over the limit with the logic counted (open)
+--------------------------------------------------
+
+The transistor loop draws 15.37 mW at typical for die 1 and die 2 (clean-clone CI run of commit
+5988134). The logic synthesised onto the kit's standard cells has 285 flops, mostly the turn and
+weight registers of the cdl and the mirror, and OpenSTA estimates 1.60 mW for it at clk8 = 100 MHz
+with a toggle rate of 0.05 and no clock tree or wires (``make logic-power``, recorded in the runs
+folder). The sum is about 17 mW against the 16 mW limit. The table by block now comes from the loop
+bench, and the cuts are not made yet: clock gating of the mirror's registers, which do not change
+after calibration, and a forward enable in the lines are the candidates.
+

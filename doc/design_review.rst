@@ -23,13 +23,18 @@ column says which test or run covers the finding today, or that none does yet an
        only while its branch has zero weight, so every step is t_c/8. Coarse corrections after the
        preset go as fine steps.
      - Logic: the codemap testbench checks that every code step moves one driver or one idle turn.
-       Not covered yet on transistors: the line bench with carries swept over the period.
+       Line bench at every corner on transistors: carries both ways at codes 3, 30 and 61 with the
+       update at eight phases across the period (min_phase), and the low-end cases in every mismatch
+       sample (min_phase_mismatch).
    * - R2
      - clk8 sampled by a slow watchdog ring reads the same level every time and freezes a running loop.
      - blocks freeze_false_flags
      - Gray count of clk8 synchronised into a 100 to 300 MHz ring domain, threshold 12 ring cycles.
-     - Not covered yet: the watchdog logic and bench come with the sequencer. The ring's frequency
-       range is measured by its own bench.
+     - Watchdog bench at every corner (wdring, div8 and refbuf on transistors, the watchdog logic
+       co-simulated): 600, 700 and 800 MHz, and clk8 at 1x and 1/2x of the ring measured in the same
+       run (1/3x where it lands in range), each beating once across a ring period. The watchdog
+       testbench at 1x and 1/2x with coincident edges, and the logic bench with the ring at 1x and 2x
+       clk8. A 600 to 800 MHz sweep in 10 MHz steps at the slow corner is recorded in the runs folder.
    * - R3
      - Four segments, 600 ps: a short pulse shrinks through eight RC hops and vanishes, and a longer
        die-2 turn overruns the capture at the fast corner.
@@ -63,7 +68,8 @@ column says which test or run covers the finding today, or that none does yet an
      - At the slow corner the largest fine step is 1.6 times the ideal.
      - budget
      - The budget takes the largest measured step, and the model takes the measured steps.
-     - Interpolator step bench. Not covered yet: every corner in the line bench.
+     - The line bench prints every fine step it crosses at every corner, and the model bench
+       measures the eight steps at every corner and the model takes them.
    * - R8
      - A round trip of 66 taps at the fast corner leaves a band of ones, so overrun decodes as N = 63
        with no flag.
@@ -71,15 +77,18 @@ column says which test or run covers the finding today, or that none does yet an
      - Decode the band's leading edge and raise cal_fail at tap 62 or above, with no band, or with a
        broken band.
      - Logic: the capdec testbench (band, overrun at 62 and 63, no band, broken band, band wider
-       than the window, and the one-tap bubble that the transistor capture showed). Not covered
-       yet: the mirror bench near the top at the fast corner.
+       than the window, and the one-tap bubble that the transistor capture showed), and the logic
+       bench's overrun shaped as a band, no return and broken band, each ending in cal_fail with the
+       codes at their reset values. Not covered yet: the mirror bench near the top at the fast corner.
    * - R9
      - Die 1 reset alone after a calibration, or die 2 released late, leaves turn2 disarmed so every
        later calibration fails, and a die-2 reset while locked can echo a clock edge.
      - blocks lock after a die-1 reset
      - turn2 arms after its reset or on a preamble, only after t_quiet with no edges, for one pulse.
        Die 1 holds the channel low in reset and while ref_lost.
-     - Not covered yet: the calibration bench cases come with the sequencer.
+     - Logic bench: a die-1 reset after lock resumes the search with no preamble or pulse, and a
+       die-1 reset during calibration sends the preamble first. Not covered yet on transistors: a
+       die-2 reset 200 ns late and a die-2 reset alone while locked.
    * - R10
      - Supply split between the dies: the die-2 turn slows 15% and the round trip passes the capture.
      - blocks align_missed_points
@@ -89,20 +98,25 @@ column says which test or run covers the finding today, or that none does yet an
      - A preset on code 2 with the true lock at 1.5 steps to code 1 and declares loss of lock.
      - blocks align_missed_points
      - Preset into 2 + e to 61 - e with e = 4, and move by a period at the ends.
-     - Not covered yet: the preset and the period move come with the sequencer and the model.
+     - Logic bench: codes at 2 with the lock at coarse 1.5, and at 61 with the lock at 61.5, both
+       relock through a period move with the codes kept inside the window. The model bench sweeps
+       600 to 800 MHz by 150 to 600 ps in 10 MHz and 10 ps steps at every corner
+       (align_missed_points, align_spare_short, align_spare_long).
    * - R12
      - An override write of several units leaves latches past the turn unclocked with power-up
        states, and a release moves an edge by 400 ps.
      - blocks min_phase
      - The forward chain runs the whole length and every select latch is reset. Override walks one
        fine step at a time.
-     - Line design (every unit's latch is clocked by its own forward tap). Not covered yet: the line
-       bench with override writes and latches preset wrong by .ic.
+     - Line bench at every corner: a start from reset with every select latch set wrong by .ic,
+       overrides of -1 and +4 units walked one fine step at a time, and their releases. Logic bench:
+       override write, readback and release.
    * - R13
      - Three coarse codes corrected by fine steps take 72 controller cycles, not 12.
      - budget slip
      - Budget corrected to about 120 to 160 of 250 controller cycles.
-     - Not covered yet: the model's lock time at every corner.
+     - The model bench's lock_ref_cycles at every corner (lock_time), with the sequencer's own
+       cycle counts.
    * - R14
      - The transistor loop is estimated at 11 to 100 minutes a corner.
      - may break CI's time
@@ -125,22 +139,26 @@ column says which test or run covers the finding today, or that none does yet an
      - blocks static_phase_error
      - Resume at the fine search only when calibration and preset have completed since reset;
        otherwise recalibrate, preamble first.
-     - Not covered yet: the sequencer and its logic-bench cases come with the next logic.
+     - Logic bench: a die-1 reset resumes at the fine search only after calibration and preset,
+       and a reset during calibration recalibrates with the preamble.
    * - S3
      - The period move lets the idle branch jump several coarse steps, so at weight 4/8 the mixing
        node splits two edges 224 ps apart and a phase falls to 32%.
      - blocks min_phase
      - Make the period move by ordinary fine steps and carries, the branches never more than one
        coarse step apart, and include the whole move in the line bench.
-     - The first loop's controller moves only by fine steps (its testbench checks it). Not covered
-       yet: the period move itself comes with the sequencer.
+     - Logic bench: both period moves are checked to move no edge by more than one fine step, and
+       a planted fault that carries with weight on the moving branch is caught by it. Not covered
+       yet: the whole move on the transistor line.
    * - S4
      - A stopped TSPC divider leaks at 125 C, clk8 toggles during an outage and clears ref_lost.
      - blocks the freeze for a long outage
      - Keepers on the divider's dynamic nodes. Clear ref_lost only after several counter changes at
        the normal rate.
-     - Divider bench with the clock stopped high and low at the slow corner. Not covered yet: the
-       watchdog bench with a long stop.
+     - Divider bench with the clock stopped high and low at the slow corner. Watchdog bench at
+       every corner: 400 ns stops at each level with ref_lost held (freeze_held), and 20 us stops of
+       the divider alone with no clk8 edge (freeze_divider_still). Release needs eight counter
+       changes, one whole turn of the Gray count.
    * - R15
      - Typical corner, 800 MHz, four segments: the settling run dithers at codes 96 to 98, but the
        transistor run at code 98 finds fb 165 ps from ref (220 ps at the slow corner), so lock is not
@@ -157,24 +175,35 @@ column says which test or run covers the finding today, or that none does yet an
      - Typical corner, 800 MHz: 15.50 mW against 16 before any logic is counted. Both lines clock
        all 256 select latches every cycle and run 64 forward units.
      - blocks power
-     - Not fixed yet. A power table by block comes first, then a leaner latch or a forward enable
-       past the furthest turn, whose change to the R12 fix is reviewed before it is built.
-     - Power row in the loop bench at typical. Not covered yet: the table by block.
+     - Not fixed yet. The loop bench's transistor run now gives every block a supply source of its
+       own and prints the table by block, and the logic's share is estimated from its synthesised
+       cells (1.60 mW at typical). Clock gating of the mirror's registers and a leaner latch or a
+       forward enable past the furthest turn are next, and a change to the R12 fix is reviewed
+       before it is built.
+     - Power row and the table by block in the loop bench at typical, and ``make logic-power``.
    * - R17
      - capff needs about 80 ps more setup for a falling D, so the leading edge comes a tap early on
        odd taps, and a hold offset of -1 found at typical is used at every corner.
      - blocks static_phase_error at the slow and fast corners
-     - Not fixed yet. Equal setup on both polarities, and no constant tuned at one corner.
-     - Not covered yet: the mirror bench at three corners with 8 samples.
+     - capff's clocked pfet on the supply side, wider first-stage pfets, larger stop buffers and a
+       delayed clock for the third stage: the setup differs by 4 to 7 ps between polarities at the
+       three corners. The hold offset is +1 quarter tap everywhere, from the leading edge's
+       truncation of half a tap on average.
+     - capff setup deck at three corners (``make mirror-setup``, in the runs folder), and the loop
+       bench's calibration at every corner. Not covered yet: the mirror bench's 8 samples.
    * - R18
      - One segment is 146, 174 and 116 ps at the typical, slow and fast corners, so four segments
        give 584 ps at typical and 464 ps at fast, short of 600 ps. With five segments at the fast
        corner dir reaches the far repeater 23 ps after the pulse's tail.
      - blocks the alignment rows at the long end
-     - Not fixed yet. Size the segment so that four give 600 ps at typical, W and D with 100 ps to
-       spare at the far repeater, at least 600 ps of channel in the loop and mirror benches, and
-       cal_fail for a channel too long for the window.
-     - Not covered yet: the mirror bench over 150 to 600 ps. The loop bench runs four segments.
+     - The segment is 162, 214 and 115 ps at the three corners, and the loop and mirror benches use
+       four segments at typical and slow and six at fast (648, 858 and 694 ps). D grew so that dir
+       reaches the far repeater 175 ps after the pulse's tail with six segments at fast. A channel
+       too long for the window is a point of the mirror sweep, which expects cal_fail.
+     - Loop bench at every corner with at least 600 ps, printing the channel's delay. Mirror bench at
+       the fast corner with vdd2 at both ends. Not covered yet: the sweep over 150 to 600 ps and the
+       too-long channel (``make mirror-sweep``), and the die-2 turn margin beyond W + D at the supply
+       split, which fell to about 70 ps at typical and slow with the longer D.
    * - R19
      - The whole CI took 63 minutes. The loop bench took 34 to 63 minutes a corner with two 9 GB
        decks at a time, and the fast corner's transistor run took three times the CPU of typical's.

@@ -7,10 +7,15 @@ source [file join $root scripts calib.tcl]
 namespace eval loop {
     variable root
     variable period 1.25e-9
-    variable segments 4
+    # Segments for at least 600 ps of channel at this corner
+    variable segments [calib::channel_segments [expr {[info exists ::env(SIGNOFF_PROCESS)] ? $::env(SIGNOFF_PROCESS) : "tt"}]]
     variable units 64
-    # Quarter taps from the capture's leading edge to the mirror code, from the schematic at typical
-    variable hold_offset -1
+    # Quarter taps from the capture's leading edge to the mirror code
+    # The leading edge is the last tap that the pulse passed before the stop, so
+    # it truncates the round trip by half a tap on average. Half of that is one
+    # quarter tap of the held code. The pre-delay's 2P taps cancel the mirror's
+    # own insertion, and the capture flops take both polarities with equal setup.
+    variable hold_offset 1
     # Fine steps between the estimated lock code and the preset
     variable preset_error 3
     # Coarse window in fine codes, units 6 to 57
@@ -39,7 +44,7 @@ namespace eval loop {
     variable gate 1e-12
     # Peak memory of the calibration and the whole transistor loop, in MB
     variable calib_mb 5500
-    variable loop_mb 9500
+    variable loop_mb 9800
 }
 set loop::root $root
 
@@ -71,20 +76,9 @@ proc loop::queue {megabytes} {
     return [list tclsh [file join $root scripts memory.tcl] $megabytes]
 }
 
-# CPU seconds and peak memory in MB of one ngspice run, from its log
-proc loop::usage {log} {
-    if {![regexp {Total analysis time \(seconds\) =\s*([0-9.eE+-]+)} $log -> seconds]} {
-        error "no analysis time in the ngspice log"
-    }
-    if {![regexp {Maximum ngspice program size =\s*([0-9.eE+-]+) MB} $log -> size]} {
-        error "no program size in the ngspice log"
-    }
-    return [list $seconds $size]
-}
-
 # Print the usage of one run under a name
 proc loop::print_usage {name log} {
-    lassign [usage $log] seconds size
+    lassign [measure::ngspice_usage $log] seconds size
     puts "${name}_cpu_s = [format %.0f $seconds]"
     puts "${name}_memory_mb = [format %.0f $size]"
 }
@@ -372,7 +366,6 @@ proc loop::code_at {signals index level} {
     return $code
 }
 
-
 # Phase of fb against ref on transistors, with the cdl held at a code
 # The whole loop deck runs, so the cdl drives txdrv and the mirror as in the
 # loop, and the mirror sits at its hold code.
@@ -423,6 +416,8 @@ proc loop::calibrate {folder} {
     set calib::launcher [queue $loop::calib_mb]
     set result [calib::run $segments [env SIGNOFF_HEADER] [env SIGNOFF_NETLIST] [file join $folder calib.sp]]
     set decoded [logic capdec_cli +word=[dict get $result word] +offset=$hold_offset]
+    puts "calib_segments = $segments"
+    puts "calib_channel_ps = [dict get $result channel_ps]"
     return [dict merge $result $decoded]
 }
 
@@ -592,7 +587,7 @@ proc loop::transistor_figures {deck log step settled vdd vdd2} {
             continue
         }
         incr judged
-        set sample [value_at $early [expr {$time + 0.6 * $period}]]
+        set sample [measure::value_at $early [expr {$time + 0.6 * $period}]]
         if {($sample > $level) == ($phase < 0)} {
             incr agree
         }
@@ -640,21 +635,6 @@ proc loop::transistor_figures {deck log step settled vdd vdd2} {
     puts "power_die1_mw = [format %.2f $die1]"
     puts "power_die2_mw = [format %.2f $die2]"
     puts "power_mw = [format %.2f [expr {$die1 + $die2}]]"
-}
-
-# Value of a signal at a time, by linear interpolation
-proc loop::value_at {signal time} {
-    set times [dict get $signal time]
-    set values [dict get $signal value]
-    set index [lsearch -sorted -real -bisect $times $time]
-    if {$index < 0 || $index >= [llength $times] - 1} {
-        error "time $time is outside the waveform"
-    }
-    set t0 [lindex $times $index]
-    set t1 [lindex $times [expr {$index + 1}]]
-    set v0 [lindex $values $index]
-    set v1 [lindex $values [expr {$index + 1}]]
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
 # Write the lock trace: detector phase error and code once a reference cycle

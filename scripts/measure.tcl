@@ -339,3 +339,30 @@ proc measure::shortest_phase {signal level period {from {}} {to {}}} {
     return [dict create kind $kind start $start width $width \
         percent [expr {100.0 * $width / $period}]]
 }
+
+# Value of a signal at a time, by linear interpolation
+proc measure::value_at {signal time} {
+    set times [dict get $signal time]
+    set values [dict get $signal value]
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        error "time $time is outside the waveform"
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# CPU seconds and peak memory in MB of one ngspice run, from its log
+proc measure::ngspice_usage {log} {
+    if {![regexp {Total analysis time \(seconds\) =\s*([0-9.eE+-]+)} $log -> seconds]} {
+        error "no analysis time in the ngspice log"
+    }
+    if {![regexp {Maximum ngspice program size =\s*([0-9.eE+-]+) MB} $log -> size]} {
+        error "no program size in the ngspice log"
+    }
+    return [list $seconds $size]
+}
+

@@ -78,19 +78,66 @@ of the dither. Power covers die 1 and die 2 and leaves out the channel repeaters
 
 The plot is drawn by `scripts/plot_lock.py` (`make plots`) from the settling run's trace in `runs/`.
 
+### Block benches, the model and the logic
+
+These figures come from single-corner `signoff sim` runs of each bench on the schematics, made while
+the benches were written and before the commit that added them (the model's are model figures from
+parameters that the same run measured). The CI run of that commit repeats every one of them.
+
+| Figure | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench |
+|---|---|---|---|---|---|
+| coarse steps spare at the short end | 2 min | 6.0 | 6.25 | 7.25 | model |
+| coarse steps spare at the long end | 2 min | 45.4 | 48.1 | 43.6 | model |
+| missed points of the grid | 0 max | 0 | 0 | 0 | model |
+| reference cycles from reset to lock at 600 MHz | 2000 max | 608 | 640 | 736 | model |
+| shortest output phase through code steps | 40% min | 42.88% | 44.38% | 43.59% | line |
+| shortest output phase through the period move | 40% min | 42.96% | not run | not run | line (`make line-period`) |
+| freeze from the last reference edge | 400 ns max | 81.8 | 107.3 | 61.4 | watchdog |
+| false flags, 600 to 800 MHz and ring multiples | 0 max | 0 | 0 | 0 | watchdog |
+| watchdog ring | 100 to 300 MHz | 181.1 | 136.6 | 243.1 | watchdog |
+| added random jitter, longest code (estimate) | 7 ps max at ss | 0.87 | 1.21 | not run | jitter |
+| capture flop setup, rising and falling D | | 66.5, 70.7 | 89.8, 95.2 | 46.9, 53.9 | `make mirror-setup` |
+| mirror capture error at vdd2 1.71 and 1.89 V | 150 ps max | not run | not run | 5.8, 24.4 | `make mirror-record` |
+
+The logic bench (Icarus, against a model of the analog path at typical) makes 16,649 checks with no
+failure, and the reset test finds no unknown output after reset. The line bench's mismatch samples
+run the low-end case set; one of them gave 43.17% at typical. The jitter figure is an estimate from
+.noise at the bias points of every edge and the edge slopes, because ngspice's devices are silent in
+a transient. Power of the logic, estimated from its synthesised cells with OpenSTA, is 1.60 mW at
+typical (`make logic-power`), which the power row does not count yet.
+
+The mirror bench is built but not yet in the sign-off configuration: one run costs about 8 CPU
+minutes and 5 GB, and its 8 samples and 6 supply runs do not fit beside the loop and line benches in
+CI's hour. Its two rows stand on the pending list.
+
 ## Running it
 
-You need ngspice 45 with XSPICE and its `ivlng` co-simulation library, Icarus Verilog 13, Tcl 8.6
-with tcllib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
+You need ngspice 45 with XSPICE and its `ivlng` co-simulation library, Icarus Verilog 13, Yosys
+with `read_slang`, OpenSTA (`sta`), Tcl 8.6 with tcllib, GNU time, Python 3 with NumPy and SciPy,
+the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
 `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands on the list of open items in `signoff/pending`.
 
+Every bench runs at one corner with `CORNER=` (default `tt_025C_1v80`), one ngspice thread a run.
+Runs that need more than about a gigabyte queue for memory through `scripts/memory.tcl`, so you can
+start several at once.
+
 | Command | What it does |
 |---|---|
-| `make loop` | builds the logic, then calibrates and runs the transistor loop at the typical corner and prints its figures |
-| `make test` | runs the tests of the Tcl measurement procs and the logic testbenches |
-| `make signoff` | runs `signoff run signoff/nagskew.toml`, every corner |
-| `make calib` | the transistor calibration at typical with 1 and 4 segments, recorded in `runs/` |
+| `make test` | the Tcl measurement procs, the logic testbenches, synthesis of the logic, the watchdog testbench and the model's unit tests |
+| `make loop` | calibration, probes, settling run and transistor run of the whole loop, with power by block |
+| `make model` | every block measured at the corner, then the phase-domain model over the grid |
+| `make line` | the transistor cdl through code steps, carries, overrides and resets (nominal run) |
+| `make line-period` | the move by one period on the transistor line, recorded in `runs/` |
+| `make watchdog` | loss of reference on transistors with the watchdog logic co-simulated |
+| `make watchdog-sweep` | the same over 600 to 800 MHz in 10 MHz steps, recorded in `runs/` |
+| `make jitter` | added random jitter, an estimate from .noise and edge slopes |
+| `make mirror`, `make mirror-record`, `make mirror-setup`, `make mirror-sweep` | the calibration capture and the held mirror against the channel, its record, capff's setup by polarity, and the channel sweep |
+| `make logic-bench` | the logic's testbench around the analog model and the reset test, as sign-off runs them |
+| `make logic-power` | power of the logic from its synthesised cells (OpenSTA estimate), recorded in `runs/` |
+| `make bench-<deck>`, `make bench-record` | the block decks in `bench/` (div8, interp_steps, line_steps, pd, refbuf, wdring) |
+| `make calib` | the transistor calibration with 1 and 4 segments, recorded in `runs/` |
+| `make signoff` | `signoff run signoff/nagskew.toml`, every bench at every corner |
 
 CI (`.ci/run`) installs its packages, builds everything, runs `make test` and then `signoff run` on
 each configuration in `signoff/`, and prints the open items.
@@ -101,8 +148,10 @@ each configuration in `signoff/`, and prints the open items.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, on kit devices |
 | `bench/` | ngspice decks of the block benches |
-| `rtl/`, `tb/` | SystemVerilog logic and its testbenches |
-| `scripts/` | Tcl: measurement procs, the calibration and loop benches |
+| `rtl/`, `tb/` | SystemVerilog logic (sequencer, watchdog, registers, code map, capture decode) and its testbenches |
+| `model/` | the phase-domain model in Python, with its own guide |
+| `scripts/` | Tcl: measurement procs, the benches, block measurements and the memory queue |
+| `mk/` | make targets of each block and bench |
 | `signoff/` | the sign-off configuration, its locked limits and the open items |
 | `runs/` | recorded results of runs too long for CI |
 | `doc/` | the datasheet, the design review table and notes on design failures |
