@@ -8,7 +8,8 @@
 # bench queues its larger decks here. NAGSKEW_MEMORY_MB sets the budget;
 # otherwise it is the machine's memory less 3 GB. The queue lives in
 # build/memory, or in NAGSKEW_MEMORY_DIR. A run larger than the
-# budget starts alone.
+# budget starts alone, and a run of 2 GB or less (NAGSKEW_MEMORY_SMALL_MB)
+# starts out of order whenever it fits.
 
 namespace eval memory {
     variable root [file normalize [file dirname [file dirname [info script]]]]
@@ -35,6 +36,20 @@ proc memory::budget {} {
         error "no MemTotal in /proc/meminfo"
     }
     return [expr {max(1024, $kilobytes / 1024 - 3072)}]
+}
+
+# Largest run that may pass the queue's order when it fits
+# Sign-off's job slots wait here too, so without it a short run of a few
+# hundred MB waits behind a 9 GB deck while cores stand idle.
+proc memory::small {} {
+    if {[info exists ::env(NAGSKEW_MEMORY_SMALL_MB)]} {
+        set value $::env(NAGSKEW_MEMORY_SMALL_MB)
+        if {![string is integer -strict $value] || $value < 0} {
+            error "NAGSKEW_MEMORY_SMALL_MB is '$value', not a whole number"
+        }
+        return $value
+    }
+    return 2000
 }
 
 # Read the ledger as a list of {sequence pid megabytes state}
@@ -78,7 +93,8 @@ proc memory::alive {pid} {
 
 # One step on the ledger, called under flock
 #   join PID MB    append a waiting entry
-#   admit PID      mark it running if it is the first waiter and fits
+#   admit PID      mark it running if it is the first waiter and fits, or
+#                  small and fits
 #   leave PID      remove it
 # prints 1 or 0 for admit
 proc memory::step {path operation pid {megabytes 0}} {
@@ -101,14 +117,16 @@ proc memory::step {path operation pid {megabytes 0}} {
                 }
             }
             set first [lsearch -index 3 -inline $entries wait]
+            set index [lsearch -index 1 $entries $pid]
+            set need [lindex $entries $index 2]
             set ok 0
             if {[lindex $first 1] == $pid} {
-                set need [lindex $first 2]
-                if {$running == 0 || $used + $need <= [budget]} {
-                    set ok 1
-                    set index [lsearch -index 1 $entries $pid]
-                    lset entries $index 3 run
-                }
+                set ok [expr {$running == 0 || $used + $need <= [budget]}]
+            } elseif {$need <= [small] && $used + $need <= [budget]} {
+                set ok 1
+            }
+            if {$ok} {
+                lset entries $index 3 run
             }
             puts $ok
         }

@@ -55,6 +55,12 @@ case "two runs that do not fit take turns" {
     expect_equal [overlap $stamps a b] 0 "overlap"
 }
 
+case "a small run passes a large one that waits" {
+    set stamps [run_queued $::queue 1000 {a 800 b 900 c 150}]
+    expect_equal [overlap $stamps a b] 0 "large runs overlap"
+    expect_equal [overlap $stamps a c] 1 "small run waited"
+}
+
 case "a run larger than the budget still runs" {
     set stamps [run_queued $::queue 100 {a 600}]
     expect_equal [llength [dict get $stamps a]] 2 "stamps"
