@@ -34,9 +34,12 @@ calib:
 signoff: all
 	signoff run $(CONFIG)
 
-# Lock transient plot from the recorded settling trace at typical
+# Plots from recorded runs: the lock transient, delay against code, jitter by source
 plots:
 	python3 scripts/plot_lock.py runs/loop_tt_025C_1v80_trace.csv doc/lock_transient.png "settling run at tt_025C_1v80 (behavioural line and mirror)"
+	PYTHONPATH=. python3 scripts/plot_delay.py doc/delay_code.png runs/model_parameters_tt_025C_1v80.txt \
+	  runs/model_parameters_ss_125C_1v71.txt runs/model_parameters_ff_n40C_1v89.txt
+	python3 scripts/plot_jitter.py runs/jitter_ss_125C_1v71.txt doc/jitter_sources.png "ss_125C_1v71, longest code"
 
 clean:
 	rm -rf $(BUILD)

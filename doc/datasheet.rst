@@ -111,10 +111,11 @@ CI.
 Loop figures
 ------------
 
-Figures from the loop bench in a clean-clone CI run of commit 5988134, schematic, at 800 MHz with four
-channel segments. The loop locks at every corner. One transistor probe placed the lock at each
-corner, and the transistor run at the upper code of the settled dither found fb within 14 ps of ref.
-Power is judged at typical only. CPU times differ by up to about 20% between runs of the same deck.
+Figures from the loop bench in the clean-clone CI run of commit 1a995f6, schematic, at 800 MHz with
+at least 600 ps of channel (four segments at typical and slow, six at fast). The loop locks at every
+corner. One transistor probe placed the lock at each corner, and the transistor run at the upper code
+of the settled dither found fb within 10 ps of ref. Power is judged at typical only. CPU times differ
+by up to about 20% between runs of the same deck, and the wall clock includes waits for memory.
 
 .. list-table::
    :header-rows: 1
@@ -125,77 +126,65 @@ Power is judged at typical only. CPU times differ by up to about 20% between run
      - ss_125C_1v71
      - ff_n40C_1v89
      - Run
-   * - capture leading edge N, 4 segments
-     - taps
-     - 28
-     - 28
-     - 25
+   * - channel segments, and the channel's delay
+     - count, ps
+     - 4, 648.2
+     - 4, 857.8
+     - 6, 694.2
      - transistor calibration
-   * - round trip, 4 segments
+   * - capture leading edge N
+     - taps
+     - 29
+     - 29
+     - 35
+     - transistor calibration
+   * - round trip
      - ps
-     - 3027.0
-     - 4086.5
-     - 2227.9
+     - 3116.7
+     - 4213.7
+     - 2765.0
      - transistor calibration
    * - NAND tap
      - ps
      - 69.68
      - 93.00
-     - 54.29
+     - 54.30
      - transistor calibration
    * - mirror hold code
      - quarter taps
-     - 55
-     - 55
-     - 49
+     - 59
+     - 59
+     - 71
      - capture decode
    * - die-2 turn beyond W + D
      - ps
-     - 398.8
-     - 525.3
-     - 311.6
+     - 71.8
+     - 69.2
+     - 34.3
      - transistor calibration
-   * - probe code
+   * - probe codes (fb against ref, ps)
      - code
-     - 90
-     - 90
-     - 65
-     - transistor probe
-   * - fb against ref at the probe
-     - ps
-     - 4.2
-     - 73.0
-     - -31.0
-     - transistor probe
+     - 86 (7.5)
+     - 86 (77.2)
+     - 135 (-47.6)
+     - transistor probes
    * - lock from 3 fine steps off
      - reference cycles
-     - 266
      - 258
-     - 330
-     - settling run
-   * - lock reached and held
-     - 1 = yes
-     - 1
-     - 1
-     - 1
+     - 258
+     - 258
      - settling run
    * - settled dither
      - codes
-     - 89, 90
-     - 86, 87
-     - 67, 68
+     - 85, 86
+     - 82, 83
+     - 138, 139
      - settling run
-   * - right count (div8, same lock point)
+   * - right count and right sign
      - 1 = yes
-     - 1
-     - 1
-     - 1
-     - transistor run
-   * - detector correction of the right sign
-     - 1 = yes
-     - 1
-     - 1
-     - 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
      - transistor run
    * - locked (both runs)
      - 1 = yes
@@ -205,61 +194,128 @@ Power is judged at typical only. CPU times differ by up to about 20% between run
      - both runs
    * - fb against ref
      - ps
-     - 4.2
-     - 13.3
-     - 8.4
+     - 7.6
+     - 8.1
+     - 9.3
      - transistor run
    * - die 2 against the reference pin, mean
      - ps
-     - 6.0
-     - -9.8
-     - 43.5
+     - -16.6
+     - -45.4
+     - 22.4
      - transistor run
    * - static phase error
      - ps
-     - 24.6
-     - 34.6
-     - 57.8
+     - 35.2
+     - 70.0
+     - 36.8
      - transistor run
-   * - power of die 1 and die 2
+   * - power of every transistor block
      - mW
-     - 15.37
-     - 14.31
-     - 16.28
+     - 15.73
+     - 14.74
+     - 17.86
      - transistor run
-   * - calibration CPU time and peak memory
-     - s, MB
-     - 125, 5110
-     - 119, 5110
-     - 192, 5110
-     - transistor calibration
-   * - probe CPU time and peak memory
-     - s, MB
-     - 260, 9057
-     - 229, 9057
-     - 315, 9059
-     - transistor probe
-   * - settling run CPU time and peak memory
-     - s, MB
-     - 191, 799
-     - 200, 765
-     - 180, 828
-     - settling run
-   * - transistor run CPU time and peak memory
-     - s, MB
-     - 487, 9329
-     - 441, 9329
-     - 565, 9334
-     - transistor run
-   * - whole bench, wall clock
+   * - CPU time: calibration, first probe, settling, transistor run
      - s
-     - 1528
-     - 1294
-     - 1949
+     - 170, 301, 250, 681
+     - 160, 286, 220, 540
+     - 223, 327, 242, 744
+     - each run
+   * - peak memory of the transistor run
+     - MB
+     - 9617
+     - 9617
+     - 9663
+     - transistor run
+   * - whole bench, wall clock, memory queue included
+     - s
+     - 2961
+     - 2075
+     - 3934
      - loop bench
 
 The lock transient of the settling run at typical in that CI run is in ``lock_transient.png``, drawn
 by ``scripts/plot_lock.py`` from ``runs/loop_tt_025C_1v80_trace.csv``.
+
+Power by block
+--------------
+
+The loop bench's transistor run gives every block a supply source of its own and averages each over
+the last eight reference cycles at 800 MHz. The channel's segments belong to the bench and draw
+nothing from the IP's supplies, because their repeaters sit on their own supply. Figures in mW from
+``make loop`` one corner at a time (``runs/loop_make_loop.txt``; typical and slow on the tree of the
+commit that added the table, fast on an earlier tree with the same cells), schematic. The limit of
+16 mW holds at typical only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - cdl (line, weight latches, interpolator)
+     - 5.947
+     - 5.540
+     - 7.229
+   * - mirror (held, capture flops idle)
+     - 6.380
+     - 5.950
+     - 7.045
+   * - txdrv
+     - 1.371
+     - 1.363
+     - 1.423
+   * - obuf into 200 fF
+     - 0.704
+     - 0.708
+     - 0.696
+   * - pd
+     - 0.263
+     - 0.221
+     - 0.283
+   * - dly2r, dly2, rx2
+     - 0.228, 0.195, 0.028
+     - 0.213, 0.181, 0.026
+     - 0.246, 0.210, 0.030
+   * - fbbuf and its matching loads
+     - 0.174
+     - 0.163
+     - 0.189
+   * - refbuf
+     - 0.121
+     - 0.112
+     - 0.131
+   * - div8
+     - 0.118
+     - 0.109
+     - 0.130
+   * - wdring
+     - 0.102
+     - 0.072
+     - 0.146
+   * - turn2, tx2
+     - 0.080, 0.000
+     - 0.070, 0.000
+     - 0.093, 0.000
+   * - pg, predly
+     - 0.011, 0.000
+     - 0.011, 0.001
+     - 0.012, 0.000
+   * - die 1, die 2
+     - 14.49, 1.24
+     - 13.54, 1.20
+     - 16.59, 1.28
+   * - all transistor blocks (the power row)
+     - 15.73
+     - 14.74
+     - 17.86
+
+The two lines draw 12.3 of the 15.73 mW at typical, because both run their forward chains the whole
+64 units and clock all of their select latches on every cycle. The logic is not on transistors. Its
+estimate from synthesised cells is 1.60 mW at typical (``make logic-power``), which would bring the
+total to about 17.3 mW, over the limit. The cuts are not made yet.
 
 Registers
 ---------
@@ -299,8 +355,9 @@ Alignment range and lock time (model)
 The ``model`` bench measures the blocks at its corner (tap, coarse steps at even and odd units, the
 eight fine steps, the mirror's quarter-tap step, insertion, driver, die-2 turn, detector, ring) and
 runs the phase-domain model over 600 to 800 MHz by 150 to 600 ps in 10 MHz and 10 ps steps, with the
-sequencer's own cycle counts. The line's jitter in the model is 3.5 ps, an estimate. Figures from
-single-corner runs of the bench while it was written (model figures on schematic parameters).
+sequencer's own cycle counts. The line's jitter in the model is 3.5 ps, an estimate. Model figures
+on schematic parameters: typical from the clean-clone CI run of commit 1a995f6, slow and fast from
+``make model`` runs of that commit, because their CI runs timed out while waiting for memory.
 
 .. list-table::
    :header-rows: 1
@@ -317,9 +374,9 @@ single-corner runs of the bench while it was written (model figures on schematic
      - 7.25
    * - coarse steps spare at the long end
      - 2 min
-     - 45.4
-     - 48.1
-     - 43.6
+     - 44.9
+     - 48.3
+     - 43.9
    * - missed points of the grid
      - 0 max
      - 0
@@ -327,9 +384,9 @@ single-corner runs of the bench while it was written (model figures on schematic
      - 0
    * - reference cycles from reset to lock at 600 MHz
      - 2000 max
-     - 608
+     - 624
      - 640
-     - 736
+     - 704
    * - tap, ps
      -
      - 70.07
@@ -348,6 +405,11 @@ single-corner runs of the bench while it was written (model figures on schematic
 
 The coarse step alternates with the parity of the turn unit, so the capture's two taps match a
 coarse step only on average. The eighth fine step, taken with the idle branch above, is the smallest.
+The plot below is drawn by ``scripts/plot_delay.py`` (``make plots``) from the parameters that the
+model bench measured at each corner, recorded in ``runs/``: the typical corner's from the CI run of
+commit 1a995f6, the slow and fast corners' from ``make model`` runs beside it.
+
+.. image:: delay_code.png
 
 Code steps (line bench)
 -----------------------
@@ -465,7 +527,10 @@ bias at its 50% crossing, runs .noise there, divides each stage's noise by its e
      - 0.76, 0.73, 0.36
 
 One line NAND adds about 0.09 ps at the slow corner, well under the 0.3 ps a gate that the plan
-budgeted.
+budgeted. The plot below is drawn by ``scripts/plot_jitter.py`` (``make plots``) from the bench's
+printout in the clean-clone CI run of commit 1a995f6, recorded in ``runs/``.
+
+.. image:: jitter_sources.png
 
 Logic
 -----

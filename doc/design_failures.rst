@@ -256,3 +256,15 @@ folder). The sum is about 17 mW against the 16 mW limit. The table by block now 
 bench, and the cuts are not made yet: clock gating of the mirror's registers, which do not change
 after calibration, and a forward enable in the lines are the candidates.
 
+Model bench timed out behind the memory queue
+---------------------------------------------
+
+In the clean-clone CI run of commit 1a995f6 the spec part of sign-off took 70 minutes, and the
+model bench's runs at the slow and fast corners were stopped by their 20-minute time-out although
+each needs about 6 CPU minutes. Sign-off starts one bench run a core and every run that waits for
+memory holds its core's slot, so while two 9.6 GB loop decks ran, the model's 1.5 GB decks and the
+watchdog and jitter runs waited behind them in a strict first-come queue, with the load near 4 of
+8 cores. A run of 2 GB or less may now pass the queue's order whenever it fits, and the model,
+jitter, watchdog and loop benches have time-outs of 60, 45, 45 and 110 minutes. Neither change has
+been through a whole CI run yet.
+

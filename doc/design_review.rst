@@ -212,4 +212,7 @@ column says which test or run covers the finding today, or that none does yet an
        slowness was Newton iterations at -40 C, and a time step capped at a hundredth of a period
        halves the line's CPU there. The first transistor probe is placed from the loop's insertion,
        so one probe usually finds the lock.
-     - Loop bench figures in every sign-off run, recorded in the runs folder.
+     - Loop bench figures in every sign-off run, recorded in the runs folder. Not met yet: with the
+       model, line, watchdog and jitter benches added, the spec part of the CI run of commit 1a995f6
+       took 70 minutes, because runs waited for memory in a strict first-come queue. Small runs
+       now pass the queue when they fit; the lean mirror and line decks come next.

@@ -22,15 +22,13 @@ the two agree. Die 2 then sees die 1's edge.
 
 ## Results
 
-The first loop is built on transistors and locks at every corner. Every figure below is from
-schematics (no block is drawn yet) and comes from the `loop` bench of
-`signoff run signoff/nagskew.toml` in a clean-clone CI run of commit 5988134, at 800 MHz with a
-channel of four segments. Note that four segments are about 584 ps at typical and 464 ps at the fast
-corner, short of the 600 ps that the specification's rows name, and that this stands on the pending
-list. The bench works in the specification's two-run form, because a settle on transistors would
-take hours (see [design failures](doc/design_failures.rst)):
+The loop is built on transistors and locks at every corner. Every figure below is from schematics
+(no block is drawn yet) and comes from the `loop` bench of `signoff run signoff/nagskew.toml` in a
+clean-clone CI run of commit 1a995f6, at 800 MHz with at least 600 ps of channel: four segments at
+typical and slow, six at fast. The bench works in the specification's two-run form, because a settle
+on transistors would take hours (see [design failures](doc/design_failures.rst)):
 
-1. a transistor calibration (pg, txdrv, four channel segments, the die-2 path, turn2, predly and the
+1. a transistor calibration (pg, txdrv, the channel segments, the die-2 path, turn2, predly and the
    mirror's capture) that gives N and the mirror's hold code;
 2. one or more short runs of the whole loop on transistors (eight reference cycles each, at most
    three), with the cdl held at a code near the estimated lock, driving its real loads, and the
@@ -44,35 +42,38 @@ take hours (see [design failures](doc/design_failures.rst)):
 
 | Figure | Unit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| capture leading edge N, 4 segments | taps | 28 | 28 | 25 | transistor calibration |
-| round trip, 4 segments | ps | 3027.0 | 4086.5 | 2227.9 | transistor calibration |
-| NAND tap | ps | 69.68 | 93.00 | 54.29 | transistor calibration |
-| mirror hold code | quarter taps | 55 | 55 | 49 | capture decode |
-| die-2 turn beyond W + D | ps | 398.8 | 525.3 | 311.6 | transistor calibration |
-| probe code, and fb against ref there | code, ps | 90, 4.2 | 90, 73.0 | 65, -31.0 | transistor probe |
-| lock from 3 fine steps off | reference cycles | 266 | 258 | 330 | settling run |
-| lock reached and held | 1 = yes | 1 | 1 | 1 | settling run |
-| settled dither | codes | 89, 90 | 86, 87 | 67, 68 | settling run |
-| right count (div8, same lock point) | 1 = yes | 1 | 1 | 1 | transistor run |
-| detector correction of the right sign | 1 = yes | 1 | 1 | 1 | transistor run |
+| channel segments, and the channel's delay | count, ps | 4, 648.2 | 4, 857.8 | 6, 694.2 | transistor calibration |
+| capture leading edge N | taps | 29 | 29 | 35 | transistor calibration |
+| round trip | ps | 3116.7 | 4213.7 | 2765.0 | transistor calibration |
+| NAND tap | ps | 69.68 | 93.00 | 54.30 | transistor calibration |
+| mirror hold code | quarter taps | 59 | 59 | 71 | capture decode |
+| die-2 turn beyond W + D | ps | 71.8 | 69.2 | 34.3 | transistor calibration |
+| probe codes (fb against ref, ps) | code | 86 (7.5) | 86 (77.2) | 135 (-47.6) | transistor probes |
+| lock from 3 fine steps off | reference cycles | 258 | 258 | 258 | settling run |
+| settled dither | codes | 85, 86 | 82, 83 | 138, 139 | settling run |
+| right count and right sign | 1 = yes | 1, 1 | 1, 1 | 1, 1 | transistor run |
 | locked (both runs) | 1 = yes | 1 | 1 | 1 | both runs |
-| fb against ref | ps | 4.2 | 13.3 | 8.4 | transistor run |
-| die 2 against the reference pin, mean | ps | 6.0 | -9.8 | 43.5 | transistor run |
-| static phase error | ps | 24.6 | 34.6 | 57.8 | transistor run |
-| power of die 1 and die 2 | mW | 15.37 | 14.31 | 16.28 | transistor run |
-| CPU time: calibration, probe, settling, transistor run | s | 125, 260, 191, 487 | 119, 229, 200, 441 | 192, 315, 180, 565 | each run |
-| peak memory of the transistor run | MB | 9329 | 9329 | 9334 | transistor run |
-| whole bench, wall clock | s | 1528 | 1294 | 1949 | loop bench |
+| fb against ref | ps | 7.6 | 8.1 | 9.3 | transistor run |
+| die 2 against the reference pin, mean | ps | -16.6 | -45.4 | 22.4 | transistor run |
+| static phase error | ps | 35.2 | 70.0 | 36.8 | transistor run |
+| power of every transistor block | mW | 15.73 | 14.74 | 17.86 | transistor run |
+| CPU time: calibration, first probe, settling, transistor run | s | 170, 301, 250, 681 | 160, 286, 220, 540 | 223, 327, 242, 744 | each run |
+| peak memory of the transistor run | MB | 9617 | 9617 | 9663 | transistor run |
+| whole bench, wall clock, memory queue included | s | 2961 | 2075 | 3934 | loop bench |
 
 The limits are 150 ps for the static phase error at every corner and 16 mW for power at typical.
-Power at the fast corner is printed but not judged. CPU times differ by up to about 20% between runs
-of the same deck, with the load on the machine. The whole CI run took 33 minutes on 8 cores, with the
-three corners side by side and at most two transistor decks of about 9 GB at a time.
+Power at the other corners is printed but not judged. CPU times differ by up to about 20% between
+runs of the same deck, with the load on the machine, and the wall clock includes the waits in the
+memory queue. The spec part of that sign-off took 70 minutes on 8 cores (4,204 s), because
+sign-off's job slots waited in the memory queue behind the 9.6 GB decks; the model bench's runs at
+the slow and fast corners waited past their 20-minute time-out there, and both the time-out and the
+queue have changed since (see the design failures).
 
 `locked` is 1 when the settling run reached lock and held it to its end, and the transistor run
 showed the right count and a correction of the right sign. The static phase error is the largest
 error of die 2 against the reference pin in the transistor run, plus one fine step for the other code
-of the dither. Power covers die 1 and die 2 and leaves out the channel repeaters and the logic.
+of the dither. Power covers every block of die 1 and die 2 on transistors, by block in the
+[datasheet](doc/datasheet.rst), and leaves out the bench's channel and the logic.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -80,28 +81,29 @@ The plot is drawn by `scripts/plot_lock.py` (`make plots`) from the settling run
 
 ### Block benches, the model and the logic
 
-These figures come from single-corner `signoff sim` runs of each bench on the schematics, made while
-the benches were written and before the commit that added them (the model's are model figures from
-parameters that the same run measured). The CI run of that commit repeats every one of them.
+These figures come from the clean-clone CI run of commit 1a995f6 on the schematics, except the
+model's at the slow and fast corners, whose CI runs timed out (see the design failures) and which come
+from `make model` runs of the same commit, and the rows marked otherwise. The model's are model
+figures from parameters that the same run measured.
 
 | Figure | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench |
 |---|---|---|---|---|---|
 | coarse steps spare at the short end | 2 min | 6.0 | 6.25 | 7.25 | model |
-| coarse steps spare at the long end | 2 min | 45.4 | 48.1 | 43.6 | model |
+| coarse steps spare at the long end | 2 min | 44.9 | 48.3 | 43.9 | model |
 | missed points of the grid | 0 max | 0 | 0 | 0 | model |
-| reference cycles from reset to lock at 600 MHz | 2000 max | 608 | 640 | 736 | model |
+| reference cycles from reset to lock at 600 MHz | 2000 max | 624 | 640 | 704 | model |
 | shortest output phase through code steps | 40% min | 42.88% | 44.38% | 43.59% | line |
 | shortest output phase through the period move | 40% min | 42.96% | not run | not run | line (`make line-period`) |
 | freeze from the last reference edge | 400 ns max | 81.8 | 107.3 | 61.4 | watchdog |
 | false flags, 600 to 800 MHz and ring multiples | 0 max | 0 | 0 | 0 | watchdog |
 | watchdog ring | 100 to 300 MHz | 181.1 | 136.6 | 243.1 | watchdog |
-| added random jitter, longest code (estimate) | 7 ps max at ss | 0.87 | 1.21 | not run | jitter |
+| added random jitter, longest code (estimate) | 7 ps max at ss | 0.87 (single run) | 1.21 | not run | jitter |
 | capture flop setup, rising and falling D | | 66.5, 70.7 | 89.8, 95.2 | 46.9, 53.9 | `make mirror-setup` |
 | mirror capture error at vdd2 1.71 and 1.89 V | 150 ps max | not run | not run | 5.8, 24.4 | `make mirror-record` |
 
 The logic bench (Icarus, against a model of the analog path at typical) makes 16,649 checks with no
 failure, and the reset test finds no unknown output after reset. The line bench's mismatch samples
-run the low-end case set; one of them gave 43.17% at typical. The jitter figure is an estimate from
+run the low-end case set, and the eight gave 40.50% to 44.95% at typical. The jitter figure is an estimate from
 .noise at the bias points of every edge and the edge slopes, because ngspice's devices are silent in
 a transient. Power of the logic, estimated from its synthesised cells with OpenSTA, is 1.60 mW at
 typical (`make logic-power`), which the power row does not count yet.

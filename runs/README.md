@@ -8,14 +8,16 @@ estimate from its synthesised cells.
 |---|---|---|
 | `calib_tt.txt` | `make calib` (`scripts/calib.tcl`) | transistor calibration at tt_025C_1v80 with 1 and 4 segments: W, D, round trip, pulse width at every repeater in both directions, dir at the far repeater against the returned edge, die-2 turn |
 | `loop_tt_025C_1v80_trace.csv` | the `loop` bench (`scripts/loop.tcl`) in CI, copied from its run folder | the settling run at typical, once a reference cycle: fb against ref and the controller's code |
-| `loop_signoff.txt` | the `loop` bench inside `signoff run signoff/nagskew.toml` in CI | every figure the bench printed at the three corners, with the CPU time and peak memory of each deck |
+| `loop_signoff.txt` | the `loop` bench inside `signoff run signoff/nagskew.toml` in the CI run of commit 1a995f6 | every figure the bench printed at the three corners, with the CPU time, peak memory and power by block of each deck |
+| `model_parameters_<corner>.txt` | the `model` bench, copied from its run folder (typical from that CI run, slow and fast from `make model`) | every block parameter measured at the corner, the input of `make plots`' delay against code |
+| `jitter_ss_125C_1v71.txt` | the `jitter` bench in that CI run, copied from its run folder | the estimate and its contributors by stage type, the input of `make plots`' jitter by source |
 | `bench_tt.txt` | `make bench-record` | every block deck in `bench/` at tt_025C_1v80 |
 | `capff_setup.txt` | `make mirror-setup` at each corner | capff's setup for a rising and a falling D at three corners |
 | `mirror_ff_n40C_1v89.txt` | `make mirror-record CORNER=ff_n40C_1v89` | the mirror bench at the fast corner with vdd2 at 1.71 and 1.89 V: N, hold, capture error, channel delay, dir against the pulse's tail |
 | `line_period_tt_025C_1v80.txt` | `make line-period CORNER=tt_025C_1v80` | the move by one period on the transistor line, shortest phase and every fine step |
 | `watchdog_sweep_ss_125C_1v71.txt` | `make watchdog-sweep CORNER=ss_125C_1v71` | 600 to 800 MHz in 10 MHz steps, clk8 at 1x and 1/2x of the ring, 1 us stops and 50 us divider holds at each level |
 | `logic_power_tt.txt` | `make logic-power` | the logic's cells, flops and power at typical, an OpenSTA estimate |
-| `loop_make_loop.txt` | `make loop` at one corner at a time, before that CI run | the same figures from single-corner runs, one of them made before the last two changes to the bench |
+| `loop_make_loop.txt` | `make loop` at one corner at a time | the loop bench's figures at each corner with the channel of at least 600 ps, the power table by block included |
 
 `calib_tt.txt` was recorded before the line's supply port was renamed (see the design failures), so
 its capture words are all zeros and its N is an estimate from the predly taps. Its pulse widths, dir
