@@ -16,6 +16,8 @@ namespace eval bench {
         refbuf 400
         wdring 400
     }
+    # Passives that each process takes unless the corner names its own
+    variable passives {tt nom ss high ff low sf nom fs nom}
 }
 
 proc bench::say {text} {
@@ -28,6 +30,47 @@ proc bench::read_file {path} {
     set text [read $handle]
     close $handle
     return $text
+}
+
+# Read a corner name as process, temperature, supply and passives
+#
+# The three named corners and their short forms (tt, ss, ff) keep the
+# passives that sign-off gives them. Any other corner is spelled as
+# PROCESS_TEMPC_VvMV (ss_n40C_1v71), with _rclow, _rcnom or _rchigh added to
+# move the kit's resistors and capacitors away from the transistors' own
+# pairing, such as ss_125C_1v71_rclow.
+proc bench::corner {name} {
+    variable passives
+    set key [lsearch -inline -glob [dict keys $::calib::corners] ${name}*]
+    if {$name ne "" && $key ne ""} {
+        lassign [dict get $::calib::corners $key] process temperature vdd
+        return [dict create name $key process $process temperature $temperature vdd $vdd \
+            passives [dict get $passives $process]]
+    }
+    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]{2})(_rc(low|nom|high))?$} $name \
+            -> process minus degrees volts hundredths -> level]} {
+        error "unknown corner \"$name\"; use one of [dict keys $::calib::corners], or a name such as ss_n40C_1v71 or ss_125C_1v71_rclow"
+    }
+    set temperature [expr {$minus eq "n" ? -[scan $degrees %d] : [scan $degrees %d]}]
+    set vdd [format %.2f [expr {[scan $volts %d] + [scan $hundredths %d] / 100.0}]]
+    if {$temperature < -40 || $temperature > 125} {
+        error "corner $name: $temperature C is outside -40 to 125 C"
+    }
+    if {$vdd < 1.71 || $vdd > 1.89} {
+        error "corner $name: $vdd V is outside 1.71 to 1.89 V"
+    }
+    if {$level eq ""} {
+        set level [dict get $passives $process]
+    }
+    return [dict create name $name process $process temperature $temperature vdd $vdd passives $level]
+}
+
+# Write the model header of a corner, die 2 at the same supply
+proc bench::header {corner_name path} {
+    set corner [corner $corner_name]
+    dict with corner {}
+    calib::write_file $path [calib::model_lines $process $passives $temperature $vdd $vdd]
+    return [dict get $corner name]
 }
 
 # Write a runnable deck: the bench's title, the corner's header, the leaf
@@ -102,7 +145,7 @@ proc bench::run {name corner folder} {
     file mkdir $folder
     set header [file join $folder header.sp]
     set netlist [file join $folder cells.sp]
-    set corner [calib::header $corner $header]
+    set corner [header $corner $header]
     calib::netlist $netlist
     calib::write_file [file join $folder .spiceinit] [list "set num_threads=1" "set ngbehavior=hsa" "set ng_nomodcheck"]
     set deck [file join $folder $name.sp]

@@ -238,6 +238,28 @@ by up to about 20% between runs of the same deck, and the wall clock includes wa
 The lock transient of the settling run at typical in that CI run is in ``lock_transient.png``, drawn
 by ``scripts/plot_lock.py`` from ``runs/loop_tt_025C_1v80_trace.csv``.
 
+The probes, which only place the lock code, run both lines cut four units past the furthest turn
+of either, built from the lines' own netlists as the model bench's short lines are. A hand run of
+the probe at code 86 and hold 59 at typical (``loop::probe_loop`` with the loop bench's header) kept
+16 units and gave fb 7.35 ps from ref in 94 s of CPU and 4.6 GB, against 7.5 ps, 343 s and 9.3 GB for
+the whole deck in the ``make loop`` run above. The transistor run keeps both whole lines, because it
+gives the power.
+
+Model against the loop
+----------------------
+
+The settling run co-simulates the product's own search core (the one that the sequencer
+instantiates), so the phase-domain model and the loop bench follow the same decisions. While the
+calibration and probes run, the loop bench measures every block as the model bench does and writes
+the parameters into its run folder. After the transistor run it gives the model the settling run's
+initial error in codes (the preset less the lock point found from the detector's mean phase at the
+two dither codes) at 800 MHz and the bench's channel, and compares the reference cycles from reset
+release to lock, counted in clk8 edges by the same rule in both. ``make loop`` at typical on the
+schematic gave an initial error of -2.30 codes and 264 reference cycles in the settling run and in
+the model, so ``settling_error_pct`` is 0.0% (limit 20%). Note that the settling run's lines are
+behavioural, fitted to the transistor probes, so the figure compares the model with that run and
+not with a settle on transistors. The block measurement adds about 310 s of CPU on a second core.
+
 Power by block
 --------------
 
@@ -314,7 +336,7 @@ commit that added the table, fast on an earlier tree with the same cells), schem
 
 The two lines draw 12.3 of the 15.73 mW at typical, because both run their forward chains the whole
 64 units and clock all of their select latches on every cycle. The logic is not on transistors. Its
-estimate from synthesised cells is 1.60 mW at typical (``make logic-power``), which would bring the
+estimate from synthesised cells is 1.59 mW at typical (``make logic-power``), which would bring the
 total to about 17.3 mW, over the limit. The cuts are not made yet.
 
 Registers
@@ -420,6 +442,18 @@ of eight phases across the period. The cases are a start from reset with every l
 single steps both ways, carries both ways near units 3, 30 and 61, overrides of -1 and +4 units walked
 one step at a time and their releases. ``make line-period`` adds the move by one period from the low
 end of the window. Figures from single-corner runs while the bench was written (schematic).
+
+Each group of cases (the low end, the carry near unit 30 and the carry near unit 61) runs as its
+own deck, starting from reset with its latches set wrong, and each deck keeps only the units up to
+four past its furthest turn. Beyond the turn only the forward chain switches and the return inputs
+are static, so the cut leaves the output's timing alone. The last kept unit takes the return ties of
+unit 63 and the spare unit loads its forward node. The low end runs on 12 units, the carry near unit
+30 on 36 and the carry near unit 61 on the whole line. The mismatch samples run the low-end group
+alone, on 10 units. In a ``signoff sim`` run of the line bench at typical with two samples, the
+nominal run took 157, 139 and 359 s of CPU for the three decks (1029, 2201 and 3569 MB) against
+1060 s for the single deck in the CI run of commit 8f243a9, and a sample took 90 s and 931 MB
+against about 300 s and 3569 MB. The shortest phase at typical moved from 42.88% to 42.95%
+(schematic).
 
 .. list-table::
    :header-rows: 1
@@ -542,13 +576,72 @@ the codes at their reset values, relock through a period move from either end, f
 a lost reference, walk an override and release it, resume after a die-1 reset without a new
 calibration, and hold with the ring at 1x and 2x clk8. It makes 16,649 checks with no failure, and
 the reset test finds no unknown output. Synthesised onto the kit's standard cells the logic has 285
-flops in about 16,200 um2 of cells, and OpenSTA estimates 1.60 mW at typical with a toggle rate of
+flops in about 16,000 um2 of cells, and OpenSTA estimates 1.59 mW at typical with a toggle rate of
 0.05 and no clock tree (``make logic-power``).
+
+Calibration capture (mirror bench)
+----------------------------------
+
+The ``mirror`` bench runs the calibration on transistors (pg, txdrv, the channel, the die-2 path,
+turn2, predly and the mirror's capture) and, in the same deck, holds the mirror at the decoded code
+and measures its delay against the channel's one-way delay, so that one mismatch draw serves both.
+The code is decoded in the deck and checked against the logic's own decoder after the run. The
+mirror keeps its first 17 units whole. The units beyond carry only the forward chain, the turn
+NANDs and the tap, with each select latch replaced by its clock-input devices, which keeps every tap
+within 0.8 ps of the whole mirror. At typical the lean deck gave the same N (29), hold code (59) and
+capture error (8.4 ps) as the whole mirror (``make mirror-compare``, schematic). A run takes 250 to
+320 s of CPU and 4.2 GB at typical. The loop bench's calibration uses the same capture with two
+whole units (3.6 GB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (600 ps or more of channel)
+     - N
+     - hold
+     - capture error, ps
+     - die-2 turn beyond W + D, ps
+     - Source
+   * - tt_025C_1v80, vdd2 1.71 V
+     - 31
+     - 63
+     - 22.1
+     - 203.7
+     - ``signoff sim`` of the mirror bench
+   * - tt_025C_1v80, vdd2 1.89 V
+     - 27
+     - 55
+     - 13.3
+     - -34.7
+     - ``signoff sim`` of the mirror bench
+   * - tt_025C_1v80, two mismatch samples
+     - 29, 29
+     - 59, 59
+     - 8.5, 10.8
+     - 69.8, 47.6
+     - ``signoff sim`` of the mirror bench
+   * - ss_125C_1v71, vdd2 1.71 and 1.89 V
+     - 29, 25
+     - 59, 51
+     - 41.5, -12.6
+     - 69.2, -214.2
+     - ``make mirror-record``
+   * - ff_n40C_1v89, vdd2 1.71 and 1.89 V
+     - 39, 35
+     - 79, 71
+     - 5.6, -23.4
+     - 230.4, 34.3
+     - ``make mirror-record``
+
+The limit is 150 ps on the capture error. The die-2 turn beyond W + D is negative at high vdd2 at
+the slow and typical corners, and a channel longer than W + D gives a false capture at the fast
+corner. Both are open (see the design failures). A short channel segment of 1 to 4 sections gives
+0.58 to 0.87 of a whole one at every corner (``make mirror-segments``), so the channel sweep can
+step in about 50 ps; the sweep over 150 to 600 ps has not run at any corner yet.
 
 Not measured yet
 ----------------
 
-The mirror bench has run only at the fast corner, so mismatch and the supply split on the mirror
-stand on the pending list. The model's agreement with the transistors, the OpenROAD flow, the drawn
-interpolator and the range crossings have no figure yet. The power row counts the transistor blocks
-and not the logic. Each stands in ``signoff/pending`` with its reason.
+The OpenROAD flow and the drawn interpolator have no figure yet, and the loop, line and mirror
+benches have not run at the range crossings. The power row counts the transistor blocks and not the
+logic. Each stands in ``signoff/pending`` with its reason.

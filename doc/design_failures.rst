@@ -250,7 +250,7 @@ Power over the limit with the logic counted (open)
 
 The transistor loop draws 15.37 mW at typical for die 1 and die 2 (clean-clone CI run of commit
 5988134). The logic synthesised onto the kit's standard cells has 285 flops, mostly the turn and
-weight registers of the cdl and the mirror, and OpenSTA estimates 1.60 mW for it at clk8 = 100 MHz
+weight registers of the cdl and the mirror, and OpenSTA estimates 1.59 mW for it at clk8 = 100 MHz
 with a toggle rate of 0.05 and no clock tree or wires (``make logic-power``, recorded in the runs
 folder). The sum is about 17 mW against the 16 mW limit. The table by block now comes from the loop
 bench, and the cuts are not made yet: clock gating of the mirror's registers, which do not change
@@ -265,6 +265,56 @@ each needs about 6 CPU minutes. Sign-off starts one bench run a core and every r
 memory holds its core's slot, so while two 9.6 GB loop decks ran, the model's 1.5 GB decks and the
 watchdog and jitter runs waited behind them in a strict first-come queue, with the load near 4 of
 8 cores. A run of 2 GB or less may now pass the queue's order whenever it fits, and the model,
-jitter, watchdog and loop benches have time-outs of 60, 45, 45 and 110 minutes. Neither change has
-been through a whole CI run yet.
+jitter, watchdog and loop benches have time-outs of 60, 45, 45 and 110 minutes. In the whole CI run
+of commit 8f243a9 with both changes every model run finished (254, 245 and 447 s of wall time) and
+the spec part took 3,389 s.
 
+Interpolator duty at slow and cold
+----------------------------------
+
+At ss_n40C_1v71 (``make crossings``) the interpolator's output is high for 63.6% of the period at
+even codes and 67.7% at odd codes, so its low phase falls to 32 to 36%, under the 40% that the
+shortest-phase row asks. Its input is at 49.1%, but the mix node rises in 366 ps and falls in
+174 ps: the two-PMOS pull-up was balanced against the long starved pull-down at typical and at slow
+and hot, and at cold it loses. The fast and hot crossing reads 48.5%. Open: the pull-up must be
+stronger, or the pull-down's ratio to it must track temperature, and the three corners and the
+crossings must then be run again.
+
+Capture setup skew at slow and cold
+-----------------------------------
+
+At ss_n40C_1v71 capff needs 68.5 ps of setup for a rising D and 148.3 ps for a falling D, where the
+three corners give 2 to 7 ps of difference since R17. The skew of 0.9 tap makes the leading edge
+come a tap early on odd taps, which adds about 45 ps to the held mirror. In scratch variants a
+low-threshold first NMOS cut the skew to 65 ps and a wider PMOS stack to 55 ps at the cost of the
+rising setup, so each accounts for part of it. Open: a first stage with equal setup for both
+polarities by construction, such as a sense-amplifier capture.
+
+Mirror read one period late in the one-deck bench
+-------------------------------------------------
+
+The mirror bench now holds the capture and the held mirror in one deck, so that a mismatch sample
+is one chip. In its first run at typical the held mirror's first clock edge gave no output edge,
+so pairing edges by count read the mirror one period late and printed a capture error of 1256 ps.
+The held clock now leaves out one pulse as a marker, and the bench pairs each output edge with its
+own input around that gap.
+
+False capture from a channel longer than W + D
+----------------------------------------------
+
+At ff_n40C_1v89 a channel of 16 segments (``make mirror-sweep``) ended with a clean band at N = 32
+and cal_fail low, where the calibration must fail. dir flips while the pulse is still in the
+channel, and the repeaters send the pulse back, so die 1 sees it as a return. With 12 segments
+cal_fail rose, but the round trip read 2515.6 ps, shorter than with 6 segments. The channels of the
+specification, up to 600 ps, lie well inside W + D at every corner. Open: the repeaters must turn
+only on an idle line, or die 2 must mark its return, or die 1 must refuse a return earlier than
+about 2(W + D).
+
+Die-2 turn margin at high vdd2
+------------------------------
+
+With vdd2 at 1.89 V die 2 turns sooner than W + D at the slow corner (by 214 ps) and at typical (by
+35 ps), in the mirror bench's supply-split runs. With four segments the pulse's tail still passes
+the far repeater 670 ps before dir at the slow corner, and the capture error stays at -12.6 ps, but
+a shorter channel has not been run there. Open: a longer die-2 turn, or a shorter W + D at the slow
+corner.

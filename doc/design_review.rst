@@ -3,8 +3,10 @@ Design review findings
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and who worked
 concrete failing cases through it by reading and arithmetic. A second reading of the plan added cases
-S1 to S4. Every finding below was fixed in the plan or in the design, and none eased a limit. The last
-column says which test or run covers the finding today, or that none does yet and what will.
+S1 to S4. Every finding from those readings was fixed in the plan or in the design, and none eased a
+limit. R15 to R19 came from the first loop on transistors, R20 and R21 from the block benches at the
+range crossings, and R22 and R23 from the mirror bench. R20 to R23 are not fixed yet. The last column says which test or run covers the
+finding today, or that none does yet and what will.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +179,7 @@ column says which test or run covers the finding today, or that none does yet an
      - blocks power
      - Not fixed yet. The loop bench's transistor run now gives every block a supply source of its
        own and prints the table by block, and the logic's share is estimated from its synthesised
-       cells (1.60 mW at typical). Clock gating of the mirror's registers and a leaner latch or a
+       cells (1.59 mW at typical). Clock gating of the mirror's registers and a leaner latch or a
        forward enable past the furthest turn are next, and a change to the R12 fix is reviewed
        before it is built.
      - Power row and the table by block in the loop bench at typical, and ``make logic-power``.
@@ -212,7 +214,47 @@ column says which test or run covers the finding today, or that none does yet an
        slowness was Newton iterations at -40 C, and a time step capped at a hundredth of a period
        halves the line's CPU there. The first transistor probe is placed from the loop's insertion,
        so one probe usually finds the lock.
-     - Loop bench figures in every sign-off run, recorded in the runs folder. Not met yet: with the
-       model, line, watchdog and jitter benches added, the spec part of the CI run of commit 1a995f6
-       took 70 minutes, because runs waited for memory in a strict first-come queue. Small runs
-       now pass the queue when they fit; the lean mirror and line decks come next.
+     - Loop bench figures in every sign-off run, recorded in the runs folder. The spec part of the
+       CI run of commit 1a995f6 took 70 minutes, because runs waited for memory in a strict
+       first-come queue. Small runs now pass the queue when they fit, and the whole CI run of
+       commit 8f243a9 took 63 minutes (spec part 3,389 s). The line bench now runs each group of
+       cases on a line cut a few units past its furthest turn, which took its nominal run at typical
+       from 1,060 to 655 s of CPU and a mismatch sample from about 300 s and 3.6 GB to 90 s and
+       0.9 GB. Not met yet: 60 minutes is not shown by a whole CI run, and the loop's 9.3 GB probe
+       deck could take the same cut.
+   * - R20
+     - Crossing ss_n40C_1v71 (slow, cold, low supply), 800 MHz: the interpolator's output is high
+       for 63.6% of the period at even codes and 67.7% at odd codes, so its low phase is 32 to 36%.
+       The mix node falls in 174 ps but rises in 366 ps, because the two-PMOS pull-up loses more
+       than the long starved pull-down at cold.
+     - blocks min_phase at that crossing
+     - Not made yet. A stronger pull-up, or a pull-down whose ratio to it tracks temperature, then
+       the three corners and the crossings again.
+     - ``make crossings`` (interp_steps duty), recorded in ``runs/crossings_ss_n40C_1v71.txt``.
+       The line bench has not run at the crossing.
+   * - R21
+     - Crossing ss_n40C_1v71: capff needs 68.5 ps of setup for a rising D and 148.3 ps for a falling
+       D, so R17's skew returns there (0.9 tap) and the leading edge lands a tap early on odd taps,
+       about 45 ps more on the held code. The static phase error estimate there grows from 121 ps to
+       about 166 ps.
+     - likely blocks static_phase_error at that crossing
+     - Not made yet. A first stage with equal setup for both polarities by construction (a
+       sense-amplifier capture), then setup at every corner and crossing.
+     - ``make crossings`` (capff setup). The mirror and loop benches have not run at the crossing.
+   * - R22
+     - ss_125C_1v71 with vdd2 at 1.89 V, 600 ps or more of channel: die 2 turns 1865 ps after the
+       pulse, while W + D is 2080 ps, so its turn margin beyond W + D is -214 ps (-35 ps at typical).
+       Four segments hide it, because dir reaches the far repeater 670 ps after the pulse's tail, but
+       a short channel may let die 2's turn meet the far repeater's release.
+     - medium
+     - Not made yet. Die 2's turn must grow, or W + D shrink, at the slow corner and high vdd2.
+     - Mirror bench (supply split, every corner, in sign-off), which prints the turn margin; a
+       one-segment run at that corner is still to do.
+   * - R23
+     - ff_n40C_1v89, a channel of 16 segments, longer than W + D: dir flips while the pulse is still
+       in the channel, the repeaters send it back, and die 1 captures a clean band at N = 32 with
+       cal_fail low. With 12 segments cal_fail rises, but the round trip reads shorter than with 6.
+     - high (outside 150 to 600 ps, but a channel too long for the window must end in cal_fail)
+     - Not made yet. The repeaters should turn only on an idle line, or die 2 should mark its
+       return, or die 1 should refuse a return earlier than about 2(W + D).
+     - ``make mirror-sweep CORNER=ff_n40C_1v89 MIRROR_POINTS="16 12"``, recorded in the runs folder.

@@ -8,8 +8,8 @@ LOGIC_FLAGS := -g2012 -Wall -Wno-timescale
 LOGIC_TESTBENCHES := codemap_tb capdec_tb bbctl_tb reset_tb logic_reset_tb logic_tb
 LOGIC_CLI_CASES := tests/cases/logic_cli.txt
 LOGIC_PARAMETERS := tests/cases/analog_typical.txt
-LOGIC_SOURCES := rtl/codemap.sv rtl/capdec.sv rtl/watchdog.sv rtl/sequencer.sv rtl/regblock.sv \
-                 rtl/nagskew_logic.sv
+LOGIC_SOURCES := rtl/codemap.sv rtl/capdec.sv rtl/watchdog.sv rtl/bbctl.sv rtl/sequencer.sv \
+                 rtl/regblock.sv rtl/nagskew_logic.sv
 YOSYS ?= yosys
 
 TESTS += test-logic-synth
@@ -47,13 +47,14 @@ $(BUILD)/reset_tb.vvp: rtl/codemap.sv rtl/bbctl.sv tb/bbctl_cosim.sv tb/reset_tb
 	@mkdir -p $(BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s reset_tb -o $@ $^
 
-$(BUILD)/logic_tb.vvp: $(LOGIC_SOURCES) tb/logic_tb.sv
+# Both whole-logic testbenches include the DUT from the project root
+$(BUILD)/logic_tb.vvp: $(LOGIC_SOURCES) tb/logic_tb.sv tb/logic_dut.svh
 	@mkdir -p $(BUILD)
-	$(IVERILOG) $(LOGIC_FLAGS) -s logic_tb -o $@ $^
+	$(IVERILOG) $(LOGIC_FLAGS) -s logic_tb -o $@ $(filter %.sv,$^)
 
-$(BUILD)/logic_reset_tb.vvp: $(LOGIC_SOURCES) tb/logic_reset_tb.sv
+$(BUILD)/logic_reset_tb.vvp: $(LOGIC_SOURCES) tb/logic_reset_tb.sv tb/logic_dut.svh
 	@mkdir -p $(BUILD)
-	$(IVERILOG) $(LOGIC_FLAGS) -s logic_reset_tb -o $@ $^
+	$(IVERILOG) $(LOGIC_FLAGS) -s logic_reset_tb -o $@ $(filter %.sv,$^)
 
 # Synthesise the whole logic and reject latches
 test-logic-synth: $(LOGIC_SOURCES)

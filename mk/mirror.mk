@@ -1,8 +1,10 @@
-# Mirror capture bench, capture-flop setup and channel sweep
+# Mirror capture bench, capture-flop setup, lean deck check and channel sweep
 
 MIRROR_CONFIG ?= $(CONFIG)
+# Sweep points, such as "2 3:2 12"; empty takes the corner's plan
+MIRROR_POINTS ?=
 
-.PHONY: mirror mirror-record mirror-setup mirror-sweep
+.PHONY: mirror mirror-record mirror-setup mirror-segments mirror-sweep mirror-compare
 
 # Mirror bench at one corner, as sign-off runs it, without mismatch samples
 mirror: logic
@@ -12,9 +14,18 @@ mirror: logic
 mirror-setup:
 	tclsh scripts/mirror.tcl setup --corners "tt ss ff" --dir $(abspath $(BUILD))/mirror/setup --record runs/capff_setup.txt
 
+# Whole and short channel segments at the three corners, recorded
+mirror-segments:
+	tclsh scripts/mirror.tcl segments --dir $(abspath $(BUILD))/mirror/segments --record runs/mirror_segments.txt --command "make mirror-segments"
+
+# Full and lean calibration decks on one channel at one corner, recorded
+mirror-compare: logic
+	tclsh scripts/mirror.tcl compare --corner $(CORNER) --dir $(abspath $(BUILD))/mirror/compare_$(CORNER) --record runs/mirror_lean_$(CORNER).txt --command "make mirror-compare CORNER=$(CORNER)"
+
 # Channel sweep, near-top and overrun points at one corner, recorded
 mirror-sweep: logic
-	tclsh scripts/mirror.tcl sweep --corner $(CORNER) --dir $(abspath $(BUILD))/mirror/sweep_$(CORNER) --record runs/mirror_sweep_$(CORNER).txt
+	tclsh scripts/mirror.tcl sweep --corner $(CORNER) --points "$(MIRROR_POINTS)" --dir $(abspath $(BUILD))/mirror/sweep_$(CORNER) \
+	  --record runs/mirror_sweep_$(CORNER).txt --command "make mirror-sweep CORNER=$(CORNER)$(if $(MIRROR_POINTS), MIRROR_POINTS=\"$(MIRROR_POINTS)\")"
 
 # Mirror bench at one corner with the figures of every run kept in runs/
 mirror-record: logic

@@ -18,7 +18,10 @@ def main(argv=None):
     figures.add_argument("--seed", type=int, default=1)
     step = commands.add_parser("step", help="settling of a phase step")
     step.add_argument("parameters")
-    step.add_argument("--step-ps", type=float, required=True)
+    size = step.add_mutually_exclusive_group(required=True)
+    size.add_argument("--step-ps", type=float, help="step of fb against ref, positive when fb goes later")
+    size.add_argument("--error-codes", type=float,
+                      help="start this many codes from the lock point after the step, negative below it")
     step.add_argument("--frequency", type=float, default=800.0)
     step.add_argument("--channel", type=float, default=600.0)
     step.add_argument("--cycles", type=int, default=400)
@@ -43,11 +46,12 @@ def main(argv=None):
 
     try:
         response = phase_step(values, arguments.step_ps, arguments.frequency, arguments.channel,
-                              arguments.cycles, arguments.seed)
+                              arguments.cycles, arguments.seed, error_codes=arguments.error_codes)
     except RuntimeError as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
-    print(f"step_ps = {response.step_ps:g}")
+    print(f"step_ps = {response.step_ps:.2f}")
+    print(f"step_start_code = {response.start_code}")
     print(f"step_lock_ref_cycles = {response.lock_ref_cycles}")
     print(f"step_settle_ref_cycles = {response.settle_ref_cycles}")
     print(f"step_fine_ps = {response.fine_step_ps:.2f}")

@@ -51,6 +51,7 @@ class StepResponse:
     settle_ref_cycles: int          # first time within one fine step of zero, or -1
     fine_step_ps: float = 0.0
     states: list = field(default_factory=list)
+    start_code: int = 0
 
 
 class Loop:
@@ -207,20 +208,29 @@ class Loop:
         return result
 
 
-def phase_step(values, step_ps, frequency_mhz=800.0, channel_ps=600.0, cycles=400, seed=1):
+def phase_step(values, step_ps=None, frequency_mhz=800.0, channel_ps=600.0, cycles=400, seed=1,
+               error_codes=None):
     """Settling of a phase step applied to a locked loop.
 
     The loop is brought to lock from reset, then the delay from ref to fb
     jumps by step_ps (fb later for a positive step) and the sequencer's
     search runs for cycles controller cycles from the held code. Returns a
     StepResponse whose times are reference cycles after the step.
+
+    With error_codes in place of step_ps, the step is the one that leaves the
+    held code error_codes away from the new lock point, counted in codes of
+    the line as the start code less the lock point (negative when fb is early).
     """
+    if (step_ps is None) == (error_codes is None):
+        raise ValueError("give either step_ps or error_codes")
     loop = Loop(values, frequency_mhz, channel_ps, seed=seed)
     locked = loop.lock_from_reset()
     if not locked.locked:
         raise RuntimeError(f"the loop does not lock at {frequency_mhz} MHz, {channel_ps} ps: {locked.reason}")
     start = locked.low_code
     fine = float(np.mean(np.diff(loop.line.delays[start - 8:start + 8])))
+    if error_codes is not None:
+        step_ps = step_for_error(loop, start, error_codes)
     loop.extra_ps = step_ps
     trace = []
     lock_cycle, _, _, _ = loop.search(start, cycles, stop_at_lock=False, trace=trace)
@@ -236,4 +246,23 @@ def phase_step(values, step_ps, frequency_mhz=800.0, channel_ps=600.0, cycles=40
         settle_ref_cycles=-1 if inside.size == 0 else int(rows[inside[0], 0]) * REFERENCE_PER_CONTROLLER,
         fine_step_ps=fine,
         states=[state for _, _, _, state in trace],
+        start_code=start,
     )
+
+
+def step_for_error(loop, start, error_codes):
+    """Phase step that puts the lock point error_codes away from start, on a loop with no step yet.
+
+    The lock point is where the detector's error crosses zero, interpolated
+    between the two codes around it, so a fractional error keeps its fraction.
+    """
+    point = start - error_codes
+    below = int(np.floor(point))
+    if below < 0 or below + 1 >= len(loop.line.delays):
+        raise RuntimeError(f"a lock point at code {point:g} lies outside the line")
+
+    # Unfold the error from the start code, since a fold between the codes would break it
+    base = loop.phase_error(start)
+    errors = [base + loop.loop_delay(code) - loop.loop_delay(start) for code in (below, below + 1)]
+    crossing = errors[0] + (point - below) * (errors[1] - errors[0])
+    return float((-crossing + loop.period_ps / 2) % loop.period_ps - loop.period_ps / 2)

@@ -46,15 +46,6 @@ module sequencer #(
   output logic        overriding
 );
 
-  localparam int         SETTLE = 3;
-  localparam int         WINDOW = 16;
-  localparam int         LOCK_REVERSALS = 8;
-  localparam int         UNLOCK_RUN = 16;
-  localparam logic [8:0] SEARCH_LOW = 9'd16;
-  localparam logic [8:0] SEARCH_HIGH = 9'd488;
-  // Lock is lost on reaching coarse unit 1 or 62
-  localparam logic [8:0] MAINTAIN_LOW = 9'd16;
-  localparam logic [8:0] MAINTAIN_HIGH = 9'd495;
   localparam logic signed [11:0] PRESET_LOW = 12'sd48;
   localparam logic signed [11:0] PRESET_HIGH = 12'sd456;
   localparam int         PERIOD_MIN = 4;
@@ -62,7 +53,7 @@ module sequencer #(
 
   typedef enum logic [3:0] {
     BOOT, CLEAR, SEND_PREAMBLE, QUIET, ARM, CAPTURE, DECODE, MEASURE_PERIOD,
-    DECODE_PERIOD, PRESET, FAIL, SEARCH, MAINTAIN, MOVE, OVERRIDE, FREEZE
+    DECODE_PERIOD, PRESET, FAIL, SEARCH, MOVE, OVERRIDE, FREEZE
   } state_t;
 
   logic              reset_b;
@@ -73,48 +64,29 @@ module sequencer #(
   logic              retried, retried_next;
   logic              fresh, fresh_next;
 
-  logic              idle_up, idle_next;
-  logic [8:0]        code_next;
   logic [8:0]        hold_next;
   logic [5:0]        round_trip_next, period_next;
   logic              cal_fail_next, calibrated_next;
   logic signed [11:0] preset_sum, preset_sum_next;
   logic [8:0]        target, target_next;
 
-  logic [1:0]        settle, settle_next;
-  logic              pending, pending_next;
-  logic              pending_up, pending_up_next;
-  logic              last_up, last_up_next;
-  logic              have_last, have_last_next;
-  logic [WINDOW-1:0] reversals, reversals_next;
-  logic [4:0]        run, run_next;
-
-  logic              walk, walk_up;
+  logic              restart, halt, seek;
   logic              load;
   logic [8:0]        load_code;
-  logic              turn_move;
+  logic              leave, leave_up;
 
   logic [5:0]        decoded_n;
   logic              decoded_fail;
   logic [8:0]        decoded_hold;
   logic              no_return;
 
-  logic              decide, up;
-  logic [8:0]        code_step;
-  logic [WINDOW-1:0] reversals_shift;
-  logic [4:0]        reversal_count;
-  logic [8:0]        override_target;
   logic [8:0]        period_codes;
 
-  logic [63:0]       cdl_a_next, cdl_b_next, mirror_a_next, mirror_b_next;
-  logic [7:0]        cdl_w_next, mirror_w_next;
-
-  function automatic logic is_search(input state_t value);
-    return (value == SEARCH) || (value == MAINTAIN);
-  endfunction
+  logic [63:0]       mirror_a_next, mirror_b_next;
+  logic [7:0]        mirror_w_next;
 
   function automatic logic is_running(input state_t value);
-    return is_search(value) || (value == MOVE) || (value == OVERRIDE);
+    return (value == SEARCH) || (value == MOVE) || (value == OVERRIDE);
   endfunction
 
   function automatic logic is_capturing(input state_t value);
@@ -143,22 +115,6 @@ module sequencer #(
 
   assign no_return = ((q ^ ODD_TAPS) == '0);
 
-  // Decode the decision
-  assign decide     = !pending && (settle == 2'(SETTLE - 1));
-  assign up         = early;
-  assign code_step  = up ? code + 9'd1 : code - 9'd1;
-  assign reversals_shift = {reversals[WINDOW-2:0], have_last && (up != last_up)};
-
-  always_comb begin
-    reversal_count = '0;
-    for (int i = 0; i < WINDOW; i++)
-      reversal_count = reversal_count + 5'(reversals_shift[i]);
-  end
-
-  // Clamp an override into the search window
-  assign override_target = (override_code < SEARCH_LOW) ? SEARCH_LOW :
-                           (override_code > SEARCH_HIGH) ? SEARCH_HIGH : override_code;
-
   // One period in fine codes, four quarter taps a tap
   assign period_codes = {1'b0, period, 2'b00};
 
@@ -174,18 +130,11 @@ module sequencer #(
     calibrated_next  = calibrated;
     preset_sum_next  = preset_sum;
     target_next      = target;
-    settle_next      = settle;
-    pending_next     = 1'b0;
-    pending_up_next  = pending_up;
-    last_up_next     = last_up;
-    have_last_next   = have_last;
-    reversals_next   = reversals;
-    run_next         = run;
-    walk             = 1'b0;
-    walk_up          = 1'b0;
+    restart          = 1'b0;
+    halt             = 1'b0;
+    seek             = 1'b0;
     load             = 1'b0;
     load_code        = code;
-    turn_move        = 1'b0;
 
     case (state)
       BOOT: begin
@@ -286,84 +235,41 @@ module sequencer #(
           load            = 1'b1;
           load_code       = 9'(preset_sum);
           calibrated_next = 1'b1;
-          settle_next     = '0;
-          have_last_next  = 1'b0;
-          reversals_next  = '0;
-          run_next        = '0;
+          restart         = 1'b1;
           state_next      = SEARCH;
         end
       end
 
       FAIL: ;
 
-      SEARCH, MAINTAIN: begin
-        if (pending) begin
-          // Finish a turn move with its weight step
-          walk        = 1'b1;
-          walk_up     = pending_up;
-          settle_next = '0;
-        end else if (!decide) begin
-          settle_next = settle + 2'd1;
-        end else begin
-          // Count reversals and same-sign runs
-          reversals_next = reversals_shift;
-          run_next       = (have_last && (up == last_up)) ?
-                           ((run == 5'(UNLOCK_RUN)) ? run : run + 5'd1) : 5'd1;
-          last_up_next   = up;
-          have_last_next = 1'b1;
-          settle_next    = '0;
-
-          if (state == SEARCH && ((up && code_step > SEARCH_HIGH) ||
-                                  (!up && code_step < SEARCH_LOW))) begin
-            // Move one period instead of leaving the search window
-            target_next    = up ? code - period_codes : code + period_codes;
-            have_last_next = 1'b0;
-            reversals_next = '0;
-            run_next       = '0;
-            state_next     = MOVE;
-          end else begin
-            walk    = 1'b1;
-            walk_up = up;
-            if (state == SEARCH && reversal_count >= 5'(LOCK_REVERSALS) && run_next != 5'(UNLOCK_RUN))
-              state_next = MAINTAIN;
-            if (state == MAINTAIN && (run_next == 5'(UNLOCK_RUN) ||
-                                      code_step < MAINTAIN_LOW || code_step > MAINTAIN_HIGH))
-              state_next = SEARCH;
-          end
+      SEARCH: begin
+        // Move one period instead of leaving the search window
+        if (leave) begin
+          target_next = leave_up ? code - period_codes : code + period_codes;
+          state_next  = MOVE;
         end
       end
 
       MOVE: begin
-        // Walk one fine step a cycle, turn moves included
-        if (code != target) begin
-          walk    = 1'b1;
-          walk_up = (target > code);
-        end else begin
-          settle_next = '0;
-          state_next  = SEARCH;
-        end
+        // One period from either end of the window lands inside it, so the walk reaches target
+        seek = 1'b1;
+        if (code == target)
+          state_next = SEARCH;
       end
 
       OVERRIDE: begin
         if (!override_on) begin
-          settle_next    = '0;
-          have_last_next = 1'b0;
-          reversals_next = '0;
-          run_next       = '0;
-          state_next     = SEARCH;
-        end else if (code != override_target) begin
-          walk    = 1'b1;
-          walk_up = (override_target > code);
+          restart    = 1'b1;
+          state_next = SEARCH;
+        end else begin
+          seek = 1'b1;
         end
       end
 
       FREEZE: begin
         if (!lost) begin
-          settle_next    = '0;
-          have_last_next = 1'b0;
-          reversals_next = '0;
-          run_next       = '0;
-          timer_next     = '0;
+          restart    = 1'b1;
+          timer_next = '0;
           if (calibrated)
             state_next = SEARCH;
           else
@@ -375,14 +281,14 @@ module sequencer #(
     endcase
 
     // Take an override once the codes are preset
-    if (override_on && calibrated && (is_search(state) || state == MOVE)) begin
+    if (override_on && calibrated && (state == SEARCH || state == MOVE)) begin
       state_next = OVERRIDE;
-      walk       = 1'b0;
+      halt       = 1'b1;
     end
 
     // Restart the calibration on request
     if (recalibrate && state != BOOT && state != FREEZE) begin
-      walk            = 1'b0;
+      halt            = 1'b1;
       load            = 1'b0;
       hold_next       = hold;
       calibrated_next = calibrated;
@@ -393,7 +299,7 @@ module sequencer #(
 
     // Freeze the codes while the reference is missing
     if (lost && state != BOOT) begin
-      walk            = 1'b0;
+      halt            = 1'b1;
       load            = 1'b0;
       hold_next       = hold;
       round_trip_next = round_trip;
@@ -402,40 +308,28 @@ module sequencer #(
       calibrated_next = calibrated;
       state_next      = FREEZE;
     end
-
-    // Hold the weight step of a turn move for the next cycle
-    // A turn point moves only while its branch carries no weight: at a whole
-    // code whose idle branch sits on the wrong side, that branch moves first and
-    // the weight step follows on the next cycle.
-    turn_move = walk && (code[2:0] == 3'd0) && (idle_up != walk_up);
-    if (turn_move && is_search(state) && is_search(state_next)) begin
-      pending_next    = 1'b1;
-      pending_up_next = walk_up;
-    end
   end
 
-  // Step the line code
-  always_comb begin
-    code_next = code;
-    idle_next = idle_up;
-    if (load) begin
-      code_next = load_code;
-      idle_next = 1'b1;
-    end else if (turn_move) begin
-      idle_next = walk_up;
-    end else if (walk) begin
-      code_next = walk_up ? code + 9'd1 : code - 9'd1;
-      if (code_next[2:0] == 3'd0)
-        idle_next = !walk_up;
-    end
-  end
-
-  codemap cdl_map (
-    .code    (code_next),
-    .idle_up (idle_next),
-    .turn_a  (cdl_a_next),
-    .turn_b  (cdl_b_next),
-    .weight  (cdl_w_next)
+  // Search and walk the line code
+  bbctl line_search (
+    .clk8      (clk8),
+    .por_b     (por_b),
+    .reset_b   (reset_b),
+    .early     (early),
+    .track     (state == SEARCH),
+    .restart   (restart),
+    .halt      (halt),
+    .seek      (seek),
+    .seek_code ((state == MOVE) ? target : override_code),
+    .load      (load),
+    .load_code (load_code),
+    .code      (code),
+    .turn_a    (cdl_turn_a),
+    .turn_b    (cdl_turn_b),
+    .weight    (cdl_weight),
+    .locked    (locked),
+    .leave     (leave),
+    .leave_up  (leave_up)
   );
 
   codemap mirror_map (
@@ -452,11 +346,6 @@ module sequencer #(
   // resumes the search from the codes it held.
   always_ff @(posedge clk8 or negedge por_b)
     if (!por_b) begin
-      code          <= '0;
-      idle_up       <= 1'b1;
-      cdl_turn_a    <= 64'd1;
-      cdl_turn_b    <= 64'd2;
-      cdl_weight    <= '0;
       hold          <= '0;
       mirror_turn_a <= 64'd1;
       mirror_turn_b <= 64'd2;
@@ -467,11 +356,6 @@ module sequencer #(
       calibrated    <= 1'b0;
       fresh         <= 1'b1;
     end else begin
-      code          <= code_next;
-      idle_up       <= idle_next;
-      cdl_turn_a    <= cdl_a_next;
-      cdl_turn_b    <= cdl_b_next;
-      cdl_weight    <= cdl_w_next;
       hold          <= hold_next;
       mirror_turn_a <= mirror_a_next;
       mirror_turn_b <= mirror_b_next;
@@ -491,13 +375,6 @@ module sequencer #(
       retried      <= 1'b0;
       preset_sum   <= '0;
       target       <= '0;
-      settle       <= '0;
-      pending      <= 1'b0;
-      pending_up   <= 1'b0;
-      last_up      <= 1'b0;
-      have_last    <= 1'b0;
-      reversals    <= '0;
-      run          <= '0;
       pg_arm       <= 1'b0;
       mirror_mode  <= 1'b0;
       mirror_start <= 1'b0;
@@ -505,7 +382,6 @@ module sequencer #(
       preamble     <= 1'b0;
       txdrv_en     <= 1'b0;
       hold_request <= 1'b1;
-      locked       <= 1'b0;
       frozen       <= 1'b0;
       overriding   <= 1'b0;
     end else begin
@@ -514,13 +390,6 @@ module sequencer #(
       retried      <= retried_next;
       preset_sum   <= preset_sum_next;
       target       <= target_next;
-      settle       <= settle_next;
-      pending      <= pending_next;
-      pending_up   <= pending_up_next;
-      last_up      <= last_up_next;
-      have_last    <= have_last_next;
-      reversals    <= reversals_next;
-      run          <= run_next;
 
       // Drive the analog controls from the next state
       pg_arm       <= (state_next == ARM);
@@ -531,7 +400,6 @@ module sequencer #(
       txdrv_en     <= calibrated_next && (is_running(state_next) || state_next == FREEZE);
       hold_request <= !(state_next == SEND_PREAMBLE || state_next == ARM || state_next == CAPTURE) &&
                       !(calibrated_next && is_running(state_next));
-      locked       <= (state_next == MAINTAIN);
       frozen       <= (state_next == FREEZE);
       overriding   <= (state_next == OVERRIDE);
     end

@@ -585,15 +585,24 @@ proc blocks::measure_ring {folder} {
 }
 
 # Controller cycles from a step to the next decision, from the logic
+# Every SETTLE in the logic must agree, since the product and the loop's
+# co-simulated controller take their decisions from the same count.
 proc blocks::decision_cycles {} {
     variable root
-    foreach file {rtl/sequencer.sv rtl/bbctl.sv} {
-        set path [file join $root $file]
-        if {[file exists $path] && [regexp {localparam\s+int\s+SETTLE\s*=\s*([0-9]+)\s*;} [read_file $path] -> cycles]} {
-            return $cycles
+    set counts {}
+    foreach path [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]] {
+        foreach {match cycles} [regexp -all -inline {(?:localparam|parameter)\s+(?:int\s+)?SETTLE\s*=\s*([0-9]+)\s*[;,)]} [read_file $path]] {
+            lappend counts $cycles
         }
     }
-    error "no SETTLE in the logic"
+    set counts [lsort -unique -integer $counts]
+    if {[llength $counts] == 0} {
+        error "no SETTLE in the logic"
+    }
+    if {[llength $counts] > 1} {
+        error "the logic holds more than one SETTLE: [join $counts {, }]"
+    }
+    return [lindex $counts 0]
 }
 
 # Measure every block and return the parameters and the runs' usage
@@ -644,7 +653,7 @@ proc blocks::parameters {folder} {
 
 # Write the parameter file
 proc blocks::write_parameters {path values} {
-    set lines [list "# nagskew block parameters at [env SIGNOFF_CORNER], measured by the model bench"]
+    set lines [list "# nagskew block parameters at [env SIGNOFF_CORNER], measured by blocks::parameters"]
     dict for {name value} $values {
         if {$name in {predly_units decision_cycles}} {
             lappend lines "$name = $value"
@@ -653,4 +662,26 @@ proc blocks::write_parameters {path values} {
         }
     }
     write_file $path $lines
+}
+
+# Measure into a folder, write parameters.txt there and print each deck's cost
+proc blocks::main {folder} {
+    file mkdir $folder
+    say "measuring the blocks at [env SIGNOFF_CORNER] in $folder"
+    lassign [parameters $folder] values usage
+    write_parameters [file join $folder parameters.txt] $values
+    dict for {name figures} $usage {
+        measure::print_cost blocks_$name {*}$figures
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh scripts/blocks.tcl FOLDER"
+        exit 2
+    }
+    if {[catch {blocks::main [lindex $argv 0]} message]} {
+        puts stderr "blocks: $message"
+        exit 1
+    }
 }

@@ -19,6 +19,15 @@ namespace eval calib {
     variable launcher {}
     variable leaf_cells {ldu latch capff interp refbuf pd pg txdrv div8 wdring
         rx2 dly2 obuf dly2r tx2 turn2 chseg}
+    # Units of the lean capture line that keep their returns and select latches
+    # Calibration turns units 0 and 1. A held code is 2N + 1 quarter taps with
+    # N at most 63, so it turns unit 16 at most.
+    variable lean 1
+    variable capture_turn_units 2
+    variable held_turn_units 17
+    # Levels of a select latch's inner nodes with d low and reset released
+    # The clock load keeps every device on clk and clkb at these levels.
+    variable latch_levels {mb vdd pm vdd nm1 vdd ps1 vdd ps2 vdd ns vss}
     variable corners {
         tt_025C_1v80 {tt 25 1.80}
         ss_125C_1v71 {ss 125 1.71}
@@ -73,7 +82,12 @@ proc calib::channel_segments {process} {
 # leaf cells from the netlist. pg fires into txdrv and predly; die 2 returns
 # the pulse through rx2, dly2, dly2r and tx2 under turn2, and the returned
 # edge at txdrv rx stops the mirror's capture flops.
-proc calib::deck {segments header netlist path} {
+#
+# Extra parts, when given, come from the mirror bench as a dict: pins of the
+# mirror that it drives, netlist lines and saved vectors, control lines run
+# after the capture, the units that its codes may turn, and the sections of a
+# short last segment.
+proc calib::deck {segments header netlist path {extra {}}} {
     variable root
     variable period
     variable reset_release
@@ -81,6 +95,8 @@ proc calib::deck {segments header netlist path} {
     variable stop_time
     variable max_step
     variable units
+    variable lean
+    variable capture_turn_units
     if {![string is integer -strict $segments] || $segments < 1 || $segments > 16} {
         error "calib::deck: segments must be 1 to 16, not \"$segments\""
     }
@@ -91,11 +107,28 @@ proc calib::deck {segments header netlist path} {
 
     set lines [list "* nagskew calibration, $segments segments" \
         ".include $header" ".include $netlist"]
+    set mirror_cell mirror
     if {$capture} {
-        lappend lines ".include [file join $root cells line.spice]" ".include [file join $root cells mirror.spice]"
+        set turn_units [expr {[dict exists $extra turn_units] ? [dict get $extra turn_units] : $capture_turn_units}]
+        if {$lean} {
+            set cells [file rootname $path]_cells.sp
+            lean_cells $netlist $turn_units $cells
+            lappend lines ".include $cells"
+            set mirror_cell mirror_lean
+        } else {
+            lappend lines ".include [file join $root cells line.spice]" ".include [file join $root cells mirror.spice]"
+        }
     }
     if {$predly} {
         lappend lines ".include [file join $root cells predly.spice]"
+    }
+    set short [expr {[dict exists $extra short] ? [dict get $extra short] : 5}]
+    if {$short != 5} {
+        set cell [file rootname $path]_short.sp
+        set handle [open $netlist]
+        write_file $cell [list "* Short channel segment, written by scripts/calib.tcl" {*}[short_segment [read $handle] $short]]
+        close $handle
+        lappend lines ".include $cell"
     }
     lappend lines ".options method=trap klu" "" \
         "* Supplies" \
@@ -126,7 +159,8 @@ proc calib::deck {segments header netlist path} {
     # Channel segments
     lappend lines "* Channel"
     for {set segment 1} {$segment <= $segments} {incr segment} {
-        lappend lines "xseg$segment chan[expr {$segment - 1}] chan$segment dir vrep vpwr 0 chseg"
+        set cell [expr {$segment == $segments && $short != 5 ? "chseg_short" : "chseg"}]
+        lappend lines "xseg$segment chan[expr {$segment - 1}] chan$segment dir vrep vpwr 0 $cell"
     }
     lappend lines ""
 
@@ -145,12 +179,18 @@ proc calib::deck {segments header netlist path} {
         lappend lines "* Capture" "xpredly pulse start vpwr 0 predly"
     }
     if {$capture} {
-        set turn_a [lrepeat $units 0]
-        set turn_b [lrepeat $units 0]
-        lset turn_a 0 vpwr
-        lset turn_b 1 vpwr
-        lappend lines \
-            "xmirror 0 start rx vpwr rst_b $turn_a $turn_b [lrepeat 8 0] mirror_y [numbered q $units] vpwr 0 mirror"
+        set pins [dict create in 0 mode vpwr turn_a [lrepeat $units 0] turn_b [lrepeat $units 0] \
+            weight [lrepeat 8 0] y mirror_y]
+        dict set pins turn_a [lreplace [dict get $pins turn_a] 0 0 vpwr]
+        dict set pins turn_b [lreplace [dict get $pins turn_b] 1 1 vpwr]
+        if {[dict exists $extra pins]} {
+            set pins [dict merge $pins [dict get $extra pins]]
+        }
+        lappend lines "xmirror [dict get $pins in] start rx [dict get $pins mode] rst_b [dict get $pins turn_a]\
+            [dict get $pins turn_b] [dict get $pins weight] [dict get $pins y] [numbered q $units] vpwr 0 $mirror_cell"
+    }
+    if {[dict exists $extra lines]} {
+        lappend lines {*}[dict get $extra lines]
     }
     lappend lines ""
 
@@ -161,6 +201,9 @@ proc calib::deck {segments header netlist path} {
     if {$capture} {
         lappend saved {*}[lmap name [numbered q $units] {string cat v( $name )}]
     }
+    if {[dict exists $extra saved]} {
+        lappend saved {*}[dict get $extra saved]
+    }
 
     # Save only what is measured, since the mirror holds thousands of nodes
     lappend lines ".save $saved" ".tran 1p $stop_time 0 $max_step" ".control" "run" "rusage all" \
@@ -169,6 +212,9 @@ proc calib::deck {segments header netlist path} {
         foreach name [numbered q $units] {
             lappend lines "meas tran $name find v($name) at=$stop_time"
         }
+    }
+    if {[dict exists $extra control]} {
+        lappend lines {*}[dict get $extra control]
     }
     lappend lines ".endc" ".end"
     write_file $path $lines
@@ -261,10 +307,10 @@ proc calib::hex_word {voltages level} {
 #
 # The result holds the figures as name-value pairs, in picoseconds where
 # they are times, and the capture word when the mirror is built.
-proc calib::run {segments header netlist path} {
+proc calib::run {segments header netlist path {extra {}}} {
     variable launcher
     variable units
-    deck $segments $header $netlist $path
+    deck $segments $header $netlist $path $extra
     say "running $segments segments: $path"
     set log [spice $path $launcher]
 
@@ -376,8 +422,16 @@ proc calib::header {corner path {vdd {}} {vdd2 {}}} {
         set vdd2 $supply
     }
     # Swap the passives with the process, as signoff's corners do
-    set passives [dict get {tt {nom typical} ss {high high} ff {low low}} $process]
-    lassign $passives level rescap
+    set level [dict get {tt nom ss high ff low} $process]
+    write_file $path [model_lines $process $level $temperature $vdd $vdd2]
+    return $key
+}
+
+# Model lines of a process, a passive level (nom, low or high), a temperature and both supplies
+# The kit's sections load the typical passives with every process, so the
+# passive corner is swapped in by file.
+proc calib::model_lines {process level temperature vdd vdd2} {
+    set rescap [dict get {nom typical low low high high} $level]
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set lines [list ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
         ".param process_mc_factor=1" ".param mismatch_factor=1"]
@@ -390,8 +444,7 @@ proc calib::header {corner path {vdd {}} {vdd2 {}}} {
         ".include [file join $kit rescap res_${rescap}__cap_${rescap}.spice]" \
         ".include [file join $kit rescap res_${rescap}__cap_${rescap}__lin.spice]" \
         ".temp $temperature" ".param vdd=$vdd vdd2=$vdd2"
-    write_file $path $lines
-    return $key
+    return $lines
 }
 
 # Concatenate the leaf cells that exist into one netlist
@@ -410,25 +463,346 @@ proc calib::netlist {path} {
     write_file $path $lines
 }
 
-proc calib::main {arguments} {
-    set options [dict create --corner tt --segments {1 4} --dir [file join $calib::root build calib] \
-        --record {} --vdd {} --vdd2 {}]
+# Body and ports of one subcircuit in a netlist's text
+proc calib::subckt {text cell} {
+    set inside 0
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        set line [string trim [regsub {\s\$.*$} $line ""]]
+        if {!$inside} {
+            if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
+                set inside 1
+                set body {}
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            return [list $ports $body]
+        }
+        if {$line ne "" && ![string match {\**} $line]} {
+            lappend body $line
+        }
+    }
+    error "no subcircuit $cell in the netlist"
+}
+
+# Nodes of one element line
+proc calib::element_nodes {line} {
+    set words [regexp -all -inline {\S+} $line]
+    switch -- [string tolower [string index [lindex $words 0] 0]] {
+        c - r - l {
+            return [lrange $words 1 2]
+        }
+        m {
+            return [lrange $words 1 4]
+        }
+        x {
+            set nodes {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend nodes $word
+            }
+            return [lrange $nodes 0 end-1]
+        }
+    }
+    error "cannot read the nodes of \"$line\""
+}
+
+# Rename the nodes of one element line through a map
+proc calib::map_nodes {line map} {
+    set words [regexp -all -inline {\S+} $line]
+    set count [llength [element_nodes $line]]
+    for {set index 1} {$index <= $count} {incr index} {
+        set node [lindex $words $index]
+        if {[dict exists $map $node]} {
+            lset words $index [dict get $map $node]
+        }
+    }
+    return [join $words]
+}
+
+proc calib::expect_ports {cell ports expected} {
+    if {[join $ports] ne [join $expected]} {
+        error "$cell has ports \"[join $ports]\", not the \"[join $expected]\" that the lean capture was built for"
+    }
+}
+
+# Lattice unit without its return chain
+# The forward NAND, both turn NANDs on fin and the tap inverter stay, so fin and
+# fout carry every load that hangs on them in the full unit.
+proc calib::forward_unit {text} {
+    lassign [subckt $text ldu] ports body
+    expect_ports ldu $ports {fin fout ra_in ra_out rb_in rb_out sel_a sel_b tap vdd vss}
+    set lines [list ".subckt ldu_forward fin fout sel_a sel_b tap vdd vss"]
+    foreach line $body {
+        if {[lsearch -regexp [element_nodes $line] {^r[ab]_}] < 0} {
+            lappend lines $line
+        }
+    }
+    lappend lines ".ends ldu_forward"
+    return $lines
+}
+
+# Clock input of a select latch that holds a low d
+# Every device on clk and clkb stays, with its other nodes at the levels that
+# the whole latch holds, so the tap sees the latch's own gate load. Without
+# these loads the tap edges come up to 54 ps early at tt, most of a tap.
+proc calib::latch_clock {text} {
+    variable latch_levels
+    lassign [subckt $text latch] ports body
+    expect_ports latch $ports {d clk rst_b q qb vdd vss}
+    set lines [list ".subckt latch_clock clk vdd vss"]
+    foreach line $body {
+        set nodes [element_nodes $line]
+        if {"clk" ni $nodes && "clkb" ni $nodes} {
+            continue
+        }
+        set line [map_nodes $line $latch_levels]
+        foreach node [element_nodes $line] {
+            if {$node ni {clk clkb vdd vss}} {
+                error "the latch's clock device \"$line\" reaches node $node, which has no held level"
+            }
+        }
+        lappend lines $line
+    }
+    lappend lines ".ends latch_clock"
+    return $lines
+}
+
+# Line whose first units keep their returns and latches
+#
+# Units from turn_units on carry no turn in the run, so their returns only
+# pass static levels back. The cut ties the last kept unit's return inputs to
+# those levels, found by inverting the line's end ties once a unit.
+proc calib::lean_line {turn_units} {
+    variable root
+    set handle [open [file join $root cells line.spice]]
+    set text [read $handle]
+    close $handle
+    lassign [subckt $text line] ports body
+    set last -1
+    foreach line $body {
+        if {[regexp {^xu(\d+)\s} $line -> unit]} {
+            set last [expr {max($last, $unit)}]
+            set units($unit) [element_nodes $line]
+        }
+    }
+    if {$turn_units < 1 || $turn_units > $last} {
+        error "lean_line: turn_units must be 1 to $last, not $turn_units"
+    }
+
+    # Static return levels at the cut
+    set cut [expr {$turn_units - 1}]
+    set flips [expr {$last - $cut}]
+    set map [dict create]
+    foreach branch {a b} position {2 4} {
+        set end [lindex $units($last) $position]
+        if {$end ni {vpwr vss}} {
+            error "lean_line: unit $last ends branch $branch on $end, not a rail"
+        }
+        set high [expr {($end eq "vpwr") ^ ($flips % 2)}]
+        dict set map [lindex $units($cut) $position] [expr {$high ? "vpwr" : "vss"}]
+    }
+
+    set lines [list ".subckt line_lean $ports"]
+    foreach line $body {
+        set nodes [element_nodes $line]
+        set unit {}
+        if {[regexp {^xspare\s} $line]} {
+            set unit [expr {$last + 1}]
+        }
+        if {[regexp {^xu(\d+)\s} $line -> unit] || $unit ne ""} {
+            if {$unit == $cut} {
+                lappend lines [map_nodes $line $map]
+            } elseif {$unit > $cut} {
+                lassign $nodes fin fout - - - - sel_a sel_b tap supply ground
+                set sel_a [expr {$unit <= $last ? "vss" : $sel_a}]
+                set sel_b [expr {$unit <= $last ? "vss" : $sel_b}]
+                lappend lines "[lindex $line 0] $fin $fout $sel_a $sel_b $tap $supply $ground ldu_forward"
+            } else {
+                lappend lines $line
+            }
+        } elseif {[regexp {^xl[ab](\d+)\s} $line -> unit] && $unit > $cut} {
+            lassign $nodes - clock - - - supply ground
+            lappend lines "[lindex $line 0] $clock $supply $ground latch_clock"
+        } else {
+            lappend lines $line
+        }
+    }
+    lappend lines ".ends line_lean"
+    return $lines
+}
+
+# Channel segment with the first sections of its line
+# The repeaters and the end caps stay. The kept line ends on the segment's own
+# end node, so its last section cap gives way to the end cap.
+proc calib::short_segment {text sections} {
+    lassign [subckt $text chseg] ports body
+    expect_ports chseg $ports {a b dir vddr vdd vss}
+
+    # Follow the resistors from a to m
+    set chain [list a]
+    while {[lindex $chain end] ne "m"} {
+        set next {}
+        foreach line $body {
+            if {[string match -nocase xr* [lindex $line 0]]} {
+                lassign [element_nodes $line] first second
+                if {$first eq [lindex $chain end] && $second ni $chain} {
+                    set next $second
+                }
+            }
+        }
+        if {$next eq "" || [llength $chain] > 20} {
+            error "the channel segment's line does not run from a to m"
+        }
+        lappend chain $next
+    }
+    set total [expr {[llength $chain] - 1}]
+    if {![string is integer -strict $sections] || $sections < 1 || $sections > $total} {
+        error "short_segment: sections must be 1 to $total, not \"$sections\""
+    }
+
+    set dropped [lrange $chain [expr {$sections + 1}] end-1]
+    set end [lindex $chain $sections]
+    set lines [list ".subckt chseg_short $ports"]
+    foreach line $body {
+        set nodes [element_nodes $line]
+        set kind [string tolower [string range [lindex $line 0] 0 1]]
+        set beyond 0
+        foreach node $nodes {
+            if {$node in $dropped} {
+                set beyond 1
+            }
+        }
+        if {$beyond} {
+            continue
+        }
+        if {$end ne "m" && $kind eq "xc" && $end in $nodes} {
+            continue
+        }
+        if {$end ne "m" && $kind eq "xr" && $end in $nodes && "m" in $nodes} {
+            continue
+        }
+        lappend lines [map_nodes $line [dict create $end m]]
+    }
+    lappend lines ".ends chseg_short"
+    return $lines
+}
+
+# Lean mirror cells for a deck, from the netlist's leaf cells
+proc calib::lean_cells {netlist turn_units path} {
+    variable root
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set lines [list "* Lean capture cells, written by scripts/calib.tcl"]
+    lappend lines {*}[forward_unit $text] {*}[latch_clock $text] {*}[lean_line $turn_units]
+
+    # Mirror around the lean line
+    set handle [open [file join $root cells mirror.spice]]
+    set text [read $handle]
+    close $handle
+    lassign [subckt $text mirror] ports body
+    lappend lines ".subckt mirror_lean $ports"
+    set found 0
+    foreach line $body {
+        if {[regexp {^[xX]line\s.*\sline$} $line]} {
+            set line "[string range $line 0 end-4]line_lean"
+            incr found
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "the mirror has $found line instances, not one"
+    }
+    lappend lines ".ends mirror_lean"
+    write_file $path $lines
+}
+
+# Kit transistors in a deck, counted through its subcircuits
+# Only the listed files are read for subcircuits, so the kit's own are left out.
+proc calib::mosfets {deck files} {
+    set top {}
+    set current {}
+    foreach file [linsert $files 0 $deck] {
+        set handle [open $file]
+        set text [read $handle]
+        close $handle
+        foreach line [split [regsub -all {\n\+} $text " "] \n] {
+            set line [string trim $line]
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> current]} {
+                set cells($current) {}
+            } elseif {[regexp -nocase {^\.ends} $line]} {
+                set current {}
+            } elseif {[regexp -nocase {^x} $line]} {
+                set words [regexp -all -inline {\S+} $line]
+                set model [lindex $words [expr {[llength [element_nodes $line]] + 1}]]
+                if {$current eq ""} {
+                    if {$file eq $deck} {
+                        lappend top $model
+                    }
+                } else {
+                    lappend cells($current) $model
+                }
+            }
+        }
+    }
+    set total 0
+    foreach model $top {
+        incr total [cell_mosfets cells $model]
+    }
+    return $total
+}
+
+proc calib::cell_mosfets {cells_name model} {
+    upvar 1 $cells_name cells
+    if {[string match -nocase sky130_fd_pr__*fet_* $model]} {
+        return 1
+    }
+    if {![info exists cells($model)]} {
+        return 0
+    }
+    set count 0
+    foreach child $cells($model) {
+        incr count [cell_mosfets cells $child]
+    }
+    return $count
+}
+
+# Parse name-value options against their defaults
+proc calib::options {usage defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "usage: $usage"
+    }
+    set options $defaults
     foreach {name value} $arguments {
-        if {![dict exists $options $name]} {
-            error "usage: calib.tcl ?--corner C? ?--segments {1 4}? ?--vdd V? ?--vdd2 V? ?--dir D? ?--record F?"
+        if {![dict exists $defaults $name]} {
+            error "usage: $usage"
         }
         dict set options $name $value
     }
+    return $options
+}
+
+# Run ngspice on one thread with the kit's compatibility mode
+proc calib::spice_init {folder} {
+    if {![info exists ::env(SPICE_USERINIT_DIR)]} {
+        file mkdir $folder
+        write_file [file join $folder .spiceinit] [list "set num_threads=1" "set ngbehavior=hsa"]
+        set ::env(SPICE_USERINIT_DIR) $folder
+    }
+}
+
+proc calib::main {arguments} {
+    set options [options "calib.tcl ?--corner C? ?--segments {1 4}? ?--vdd V? ?--vdd2 V? ?--dir D? ?--record F?" \
+        [dict create --corner tt --segments {1 4} --dir [file join $calib::root build calib] \
+            --record {} --vdd {} --vdd2 {}] $arguments]
     set folder [dict get $options --dir]
     file mkdir $folder
     set header [file join $folder header.sp]
     set netlist [file join $folder netlist.sp]
-
-    # Run ngspice on one thread with the kit's compatibility mode
-    if {![info exists ::env(SPICE_USERINIT_DIR)]} {
-        write_file [file join $folder .spiceinit] [list "set num_threads=1" "set ngbehavior=hsa"]
-        set ::env(SPICE_USERINIT_DIR) $folder
-    }
+    spice_init $folder
     set corner [header [dict get $options --corner] $header [dict get $options --vdd] [dict get $options --vdd2]]
     netlist $netlist
     if {![has_capture]} {

@@ -1,7 +1,7 @@
 # Added random jitter of the clock path
 
 set root [file normalize [file dirname [file dirname [info script]]]]
-source [file join $root scripts measure.tcl]
+source [file join $root scripts loop.tcl]
 
 namespace eval jitter {
     variable root
@@ -42,25 +42,14 @@ proc jitter::env {name} {
     return $::env($name)
 }
 
-proc jitter::write_file {path lines} {
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-}
+interp alias {} jitter::write_file {} loop::write_file
+interp alias {} jitter::numbered {} loop::numbered
 
 proc jitter::read_file {path} {
     set handle [open $path]
     set text [read $handle]
     close $handle
     return $text
-}
-
-proc jitter::numbered {prefix count} {
-    set names {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend names $prefix$index
-    }
-    return $names
 }
 
 # Stages of the path
@@ -210,7 +199,6 @@ proc jitter::short_line {} {
 # nodes float in a DC point with the clock stopped, which kept the operating
 # point from converging at the slow corner, and ref is held anyway.
 proc jitter::circuit {source {loads 1}} {
-    variable root
     variable short_units
     variable short_turn_a
     variable short_turn_b
@@ -220,15 +208,7 @@ proc jitter::circuit {source {loads 1}} {
     lset turn_a $short_turn_a vpwr
     lset turn_b $short_turn_b vpwr
     set weights [lmap bit $weight {expr {$bit ? "vpwr" : "0"}}]
-    set lines [list \
-        ".include [env SIGNOFF_HEADER]" \
-        ".include [env SIGNOFF_NETLIST]" \
-        ".include [file join $root cells cdl.spice]" \
-        {*}[short_line] \
-        "vsupply vpwr 0 {vdd}" "vsupply2 vpwr2 0 {vdd2}" "vrepeat vrep 0 {vdd}" \
-        $source \
-        "rsource source clk_ref 100" \
-        "xrefbuf clk_ref ref vpwr 0 refbuf"]
+    set lines [concat [loop::include_lines cdl] [short_line] [loop::supply_lines] [loop::reference_lines $source]]
     if {$loads} {
         lappend lines "xpd ref 0 early vpwr 0 pd" "xdiv8 ref rst_b clk8 vpwr 0 div8"
     }
@@ -236,13 +216,7 @@ proc jitter::circuit {source {loads 1}} {
         "xcdl ref rst_b $turn_a $turn_b $weights line_out vpwr 0 cdl" \
         "xtxdrv line_out 0 vpwr 0 chan0 chan_rx vpwr 0 txdrv" \
         "xchseg1 chan0 chan1 0 vrep vpwr 0 chseg" \
-        "xrx2 chan1 die2_rx vpwr2 0 rx2" \
-        "xdly2 die2_rx die2_fwd vpwr2 0 dly2" \
-        "xobuf die2_fwd clk_die2 vpwr2 0 obuf" \
-        "xload clk_die2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85" \
-        "xdly2r die2_fwd die2_ret vpwr2 0 dly2r" \
-        "xtx2 die2_ret die2_oe chan1 vpwr2 0 tx2" \
-        "xturn2 0 die2_rx die2_oe vpwr2 0 turn2"
+        {*}[loop::die2_lines chan1 0]
     return $lines
 }
 
@@ -288,12 +262,6 @@ proc jitter::spice {deck} {
         }
     }
     return $text
-}
-
-proc jitter::print_usage {name log} {
-    lassign [measure::ngspice_usage $log] seconds size
-    puts "${name}_cpu_s = [format %.0f $seconds]"
-    puts "${name}_memory_mb = [format %.0f $size]"
 }
 
 # Follow one edge through a chain of nodes
@@ -585,7 +553,7 @@ proc jitter::main {} {
     set deck [file join $folder jitter_tran.sp]
     set nodes [transient_deck $deck]
     set log [spice $deck]
-    print_usage tran $log
+    measure::print_usage tran $log
     set signals [measure::read_wrdata [file rootname $deck].txt $nodes]
     set levels [dict create]
     set swings [dict create]
@@ -644,7 +612,7 @@ proc jitter::main {} {
     set deck [file join $folder jitter_noise.sp]
     noise_deck $deck $cases $nodes $models
     set log [spice $deck]
-    print_usage noise $log
+    measure::print_usage noise $log
 
     # Refer each stage's noise to time and add the stages in quadrature
     set results {}

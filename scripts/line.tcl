@@ -22,9 +22,16 @@ namespace eval line {
     variable insertion 0.6e-9
     # Reference cycles of reset at the start of each segment
     variable reset_cycles 1.5
-    # Peak memory of one run in MB
+    # Peak memory of one run in MB, for the whole line and for each unit of a
+    # shortened one
     variable megabytes 3700
+    variable unit_megabytes 50
     variable units 64
+    # Units kept beyond the furthest turn of a run's plan
+    # Beyond the turn only the forward chain switches, and its return inputs
+    # are static, so a run whose turns stay at the low end keeps the units up
+    # to a few past its furthest turn, an even count as the short cells need.
+    variable spare_units 4
     # Segments of the bench: start code, then cases of {name target...}
     variable segments {
         {28 {dither {29 28 29 28 29 28 29 28}} {override_down {20}} {release_down {21}}
@@ -311,12 +318,11 @@ proc line::reset_line {plan} {
 }
 
 # Power-up states opposite to the first code on every select latch
-proc line::wrong_states {plan vdd} {
-    variable units
+proc line::wrong_states {plan vdd kept} {
     set first [lindex [dict get $plan events] 0]
     set state [select [lindex $first 1] [lindex $first 2]]
     set values {}
-    for {set index 0} {$index < $units} {incr index} {
+    for {set index 0} {$index < $kept} {incr index} {
         foreach branch {a b} {
             set bit [bit_value $state turn_$branch $index]
             lappend values "v(xcdl.xline.sel_$branch$index)=[expr {$bit ? 0 : $vdd}]"
@@ -338,18 +344,43 @@ proc line::recorded {} {
     return [concat ref line_out [loop::numbered xcdl.weight 8]]
 }
 
+# Units that a plan needs: a few past its furthest turn, or the whole line
+proc line::kept_units {plan} {
+    variable units
+    variable spare_units
+    set furthest 0
+    foreach event [dict get $plan events] {
+        lassign $event time code idle_up
+        set state [select $code $idle_up]
+        foreach unit [concat [turns [dict get $state turn_a]] [turns [dict get $state turn_b]]] {
+            set furthest [expr {max($furthest, $unit)}]
+        }
+    }
+    set kept [expr {$furthest + 1 + $spare_units}]
+    incr kept [expr {$kept % 2}]
+    return [expr {$kept + $spare_units >= $units ? $units : $kept}]
+}
+
 # Write the bench deck
 proc line::deck {path plan vdd temp} {
     variable root
     variable period
+    variable units
     lassign [select_lines $plan] nodes sources
     set step [expr {$period / ($temp < 0 ? $line::cold_steps : $line::steps)}]
     set stop [dict get $plan stop]
-    set lines [list "* nagskew line bench, [llength [dict get $plan events]] events" \
+    set kept [kept_units $plan]
+    set cells [list [file join $root cells line.spice] [file join $root cells cdl.spice]]
+    set cdl cdl
+    if {$kept < $units} {
+        set cells [list [file join [file dirname $path] short_cells.spice]]
+        blocks::short_cells [lindex $cells 0] $kept
+        set cdl cdl_short
+    }
+    set lines [list "* nagskew line bench, [llength [dict get $plan events]] events, $kept units" \
         ".include [loop::env SIGNOFF_HEADER]" \
         ".include [loop::env SIGNOFF_NETLIST]" \
-        ".include [file join $root cells line.spice]" \
-        ".include [file join $root cells cdl.spice]" \
+        {*}[lmap cell $cells {string cat ".include " $cell}] \
         ".options method=trap klu" \
         "vsupply vpwr 0 {vdd}" ""]
 
@@ -360,7 +391,7 @@ proc line::deck {path plan vdd temp} {
 
     # Line under test with the controller's selects and reset
     lappend lines "* Line" [reset_line $plan] {*}$sources \
-        "xcdl ref rst_b [join $nodes] line_out vpwr 0 cdl" {*}[wrong_states $plan $vdd] ""
+        "xcdl ref rst_b [join $nodes] line_out vpwr 0 $cdl" {*}[wrong_states $plan $vdd $kept] ""
 
     # Loads: the channel driver into a segment's capacitance, and the mirror's
     # input NAND and first stage with mode low
@@ -547,7 +578,7 @@ proc line::code_steps {delays} {
 
 proc line::main {} {
     variable period
-    variable megabytes
+    variable units
     set folder [loop::env SIGNOFF_DIR]
     set vdd [loop::env SIGNOFF_VDD]
     set level [expr {$vdd / 2.0}]
@@ -561,26 +592,49 @@ proc line::main {} {
         default {error "NAGSKEW_LINE_CASES is '$which', not bench or period"}
     }
 
-    # Plan and run the transient
-    set plan [schedule $segments]
-    set cycles [expr {[dict get $plan stop] / $period}]
-    say "running [llength [dict get $plan events]] updates in [format %.0f $cycles] reference cycles"
-    set deck [file join $folder line.sp]
-    deck $deck $plan $vdd [loop::env SIGNOFF_TEMP]
-    set log [calib::spice $deck [loop::queue $megabytes]]
-    loop::print_usage line $log
-    puts "line_cycles = [format %.0f $cycles]"
-    set names [concat ref line_out [loop::numbered weight 8]]
-    figures $plan [measure::read_wrdata [file rootname $deck].txt $names] $level
+    # Run each segment in its own deck, cut to the units it turns in
+    set results {}
+    set steps [dict create fine {} coarse {} wrong_sign 0]
+    set steps_ok 1
+    set seconds 0.0
+    set peak 0.0
+    set number 0
+    foreach segment $segments {
+        incr number
+        set plan [schedule [list $segment]]
+        set kept [kept_units $plan]
+        set cycles [expr {[dict get $plan stop] / $period}]
+        say "segment $number: [llength [dict get $plan events]] updates in [format %.0f $cycles] reference cycles on $kept units"
+        set deck [file join $folder line$number.sp]
+        deck $deck $plan $vdd [loop::env SIGNOFF_TEMP]
+        set megabytes [expr {$line::megabytes - ($units - $kept) * $line::unit_megabytes}]
+        set log [calib::spice $deck [loop::queue $megabytes]]
+        lassign [measure::ngspice_usage $log] run_seconds run_peak
+        set seconds [expr {$seconds + $run_seconds}]
+        set peak [expr {max($peak, $run_peak)}]
+        puts "line${number}_units = $kept"
+        puts "line${number}_cycles = [format %.0f $cycles]"
+        loop::print_usage line$number $log
+
+        set names [concat ref line_out [loop::numbered weight 8]]
+        set signals [measure::read_wrdata [file rootname $deck].txt $names]
+        lappend results {*}[case_phases [dict get $signals line_out] $level $period \
+            [dict get $plan cases] [dict get $plan windows]]
+        if {[catch {step_data $plan $signals $level} data]} {
+            say "no step table from segment $number: $data"
+            set steps_ok 0
+        } else {
+            set steps [merge_steps $steps $data]
+        }
+    }
+    puts "line_cpu_s = [format %.0f $seconds]"
+    puts "line_memory_mb = [format %.0f $peak]"
+    figures $results $steps $steps_ok
 }
 
-# Print the phases and steps of a run
-proc line::figures {plan signals level} {
+# Print the phases of every case and the steps of every segment
+proc line::figures {results steps steps_ok} {
     variable period
-    set output [dict get $signals line_out]
-
-    # Shortest phase of every case
-    set results [case_phases $output $level $period [dict get $plan cases] [dict get $plan windows]]
     foreach result $results {
         lassign $result name percent
         puts "phase_${name}_pct = [format %.2f $percent]"
@@ -591,20 +645,18 @@ proc line::figures {plan signals level} {
     puts "min_phase_high = [expr {$kind eq "high"}]"
     puts "min_phase_pct = [format %.2f $percent]"
 
-    # Steps of every segment, which the model takes
     # A fault in the line can leave codes unseen at the output, which voids the
     # step table but not the phases above.
-    if {[catch {step_table $plan $signals $level} lines]} {
-        say "no step table: $lines"
-        puts "step_table_ok = 0"
-    } else {
-        puts [join $lines \n]
+    if {$steps_ok && [dict size [dict get $steps fine]]} {
+        puts [join [step_lines $steps] \n]
         puts "step_table_ok = 1"
+    } else {
+        puts "step_table_ok = 0"
     }
 }
 
-# Fine and coarse steps of every segment, as lines to print
-proc line::step_table {plan signals level} {
+# Fine and coarse steps of one run, as {fine {key values} coarse {unit ps} wrong_sign n}
+proc line::step_data {plan signals level} {
     variable period
     set output [dict get $signals line_out]
     set weights [lmap name [loop::numbered weight 8] {dict get $signals $name}]
@@ -640,6 +692,25 @@ proc line::step_table {plan signals level} {
             }
         }
     }
+    return [dict create fine $fine coarse $coarse wrong_sign $wrong_sign]
+}
+
+# Add one run's steps to those of the runs before
+proc line::merge_steps {total data} {
+    set fine [dict get $total fine]
+    dict for {key values} [dict get $data fine] {
+        dict lappend fine $key {*}$values
+    }
+    dict set total fine $fine
+    dict set total coarse [dict merge [dict get $total coarse] [dict get $data coarse]]
+    dict incr total wrong_sign [dict get $data wrong_sign]
+    return $total
+}
+
+# Lines to print of the merged steps
+proc line::step_lines {steps} {
+    set fine [dict get $steps fine]
+    set coarse [dict get $steps coarse]
     set lines {}
     set magnitudes {}
     foreach key [lsort -dictionary [dict keys $fine]] {
@@ -656,7 +727,7 @@ proc line::step_table {plan signals level} {
     if {[dict size $coarse]} {
         lappend lines "coarse_step_mean_ps = [format %.2f [expr {[tcl::mathop::+ {*}[dict values $coarse]] / [dict size $coarse]}]]"
     }
-    lappend lines "steps_wrong_sign = $wrong_sign"
+    lappend lines "steps_wrong_sign = [dict get $steps wrong_sign]"
     return $lines
 }
 

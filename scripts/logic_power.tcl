@@ -1,7 +1,7 @@
 # Logic power estimate from synthesised cells
 
 set root [file normalize [file dirname [file dirname [info script]]]]
-set sources {rtl/codemap.sv rtl/capdec.sv rtl/watchdog.sv rtl/sequencer.sv rtl/regblock.sv rtl/nagskew_logic.sv}
+set sources {rtl/codemap.sv rtl/capdec.sv rtl/watchdog.sv rtl/bbctl.sv rtl/sequencer.sv rtl/regblock.sv rtl/nagskew_logic.sv}
 set folder [file join $root [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}] logic_power]
 # Controller at 800 MHz divided by 8, ring at the middle of its range
 set clk8_ns 10.0

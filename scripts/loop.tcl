@@ -3,6 +3,7 @@
 set root [file normalize [file dirname [file dirname [info script]]]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts calib.tcl]
+source [file join $root scripts blocks.tcl]
 
 namespace eval loop {
     variable root
@@ -43,8 +44,15 @@ namespace eval loop {
     # Delay of each event-driven gate in the behavioural line
     variable gate 1e-12
     # Peak memory of the calibration and the whole transistor loop, in MB
-    variable calib_mb 5500
+    variable calib_mb 3900
     variable loop_mb 9800
+    # Memory of one unit of both lines with its capture flop, in MB, and the
+    # units a probe keeps past the furthest turn
+    variable unit_mb 100
+    variable spare_units 4
+    # Block measurement running beside the transistor decks, for the model
+    variable blocks_job ""
+    variable blocks_folder ""
 }
 set loop::root $root
 
@@ -76,12 +84,7 @@ proc loop::queue {megabytes} {
     return [list tclsh [file join $root scripts memory.tcl] $megabytes]
 }
 
-# Print the usage of one run under a name
-proc loop::print_usage {name log} {
-    lassign [measure::ngspice_usage $log] seconds size
-    puts "${name}_cpu_s = [format %.0f $seconds]"
-    puts "${name}_memory_mb = [format %.0f $size]"
-}
+interp alias {} loop::print_usage {} measure::print_usage
 
 # Call a logic command-line tool and return its name = value lines
 proc loop::logic {tool args} {
@@ -139,36 +142,44 @@ proc loop::numbered {prefix count} {
     return $names
 }
 
-proc loop::header_lines {} {
+# Corner's models and netlist, then the parents of the leaf cells
+proc loop::include_lines {{cells {line cdl mirror predly}}} {
     variable root
-    return [list \
-        ".include [env SIGNOFF_HEADER]" \
-        ".include [env SIGNOFF_NETLIST]" \
-        ".include [file join $root cells line.spice]" \
-        ".include [file join $root cells cdl.spice]" \
-        ".include [file join $root cells mirror.spice]" \
-        ".include [file join $root cells predly.spice]" \
-        ".options method=trap klu" \
-        "vsupply vpwr 0 {vdd}" \
-        "vsupply2 vpwr2 0 {vdd2}" \
-        "vrepeat vrep 0 {vdd}"]
+    set lines [list ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]"]
+    foreach cell $cells {
+        lappend lines ".include [file join $root cells $cell.spice]"
+    }
+    return $lines
 }
 
-# Reference through a 100 ohm source with 50 ps edges
-proc loop::reference_lines {} {
+# Die 1, die 2 and the channel's repeaters on supplies of their own
+proc loop::supply_lines {} {
+    return [list "vsupply vpwr 0 {vdd}" "vsupply2 vpwr2 0 {vdd2}" "vrepeat vrep 0 {vdd}"]
+}
+
+proc loop::header_lines {{short ""}} {
+    set includes [expr {$short eq "" ? [include_lines] : [concat [include_lines predly] [list ".include $short"]]}]
+    return [concat $includes [list ".options method=trap klu"] [supply_lines]]
+}
+
+# Reference through a 100 ohm source into refbuf
+# The default source has 50 ps edges at the loop's period.
+proc loop::reference_lines {{source ""}} {
     variable period
-    set half [expr {$period / 2 - 50e-12}]
-    return [list \
-        "vsource source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)" \
-        "rsource source clk_ref 100" \
-        "xrefbuf clk_ref ref vpwr 0 refbuf"]
+    if {$source eq ""} {
+        set half [expr {$period / 2 - 50e-12}]
+        set source "vsource source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)"
+    }
+    return [list $source "rsource source clk_ref 100" "xrefbuf clk_ref ref vpwr 0 refbuf"]
 }
 
 # Mirror held at a code, fed by the cdl output, and fbbuf into the detector
-proc loop::mirror_lines {hold} {
+proc loop::mirror_lines {hold {kept 64}} {
     variable units
+    set cell [expr {$kept < $units ? "mirror_short" : "mirror"}]
+    set outputs [concat [numbered mq $kept] [lrepeat [expr {$units - $kept}] 0]]
     return [list \
-        "xmirror line_out 0 0 0 rst_b [code_ties $hold] mirror_out [numbered mq $units] vpwr 0 mirror" \
+        "xmirror line_out 0 0 0 rst_b [code_ties $hold] mirror_out $outputs vpwr 0 $cell" \
         {*}[fbbuf_lines]]
 }
 
@@ -188,16 +199,21 @@ proc loop::channel_lines {} {
     for {set segment 1} {$segment <= $segments} {incr segment} {
         lappend lines "xchseg$segment chan[expr {$segment - 1}] chan$segment dir vrep vpwr 0 chseg"
     }
-    lappend lines \
-        "xrx2 chan$segments die2_rx vpwr2 0 rx2" \
+    set die2 [die2_lines chan$segments rst2_b]
+    lappend lines {*}[lrange $die2 0 end-1] "vreset2 rst2_b 0 pwl(0 0 15n 0 15.1n {vdd2})" [lindex $die2 end]
+    return $lines
+}
+
+# Die 2 on the channel's far end: forward path into its load, return twin and turn control
+proc loop::die2_lines {channel reset} {
+    return [list \
+        "xrx2 $channel die2_rx vpwr2 0 rx2" \
         "xdly2 die2_rx die2_fwd vpwr2 0 dly2" \
         "xobuf die2_fwd clk_die2 vpwr2 0 obuf" \
         "xload clk_die2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85" \
         "xdly2r die2_fwd die2_ret vpwr2 0 dly2r" \
-        "xtx2 die2_ret die2_oe chan$segments vpwr2 0 tx2" \
-        "vreset2 rst2_b 0 pwl(0 0 15n 0 15.1n {vdd2})" \
-        "xturn2 rst2_b die2_rx die2_oe vpwr2 0 turn2"
-    return $lines
+        "xtx2 die2_ret die2_oe $channel vpwr2 0 tx2" \
+        "xturn2 $reset die2_rx die2_oe vpwr2 0 turn2"]
 }
 
 # Blocks that idle during the loop but draw power
@@ -289,24 +305,32 @@ proc loop::settle_deck {path preset fit cycles} {
         ".model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)" \
         ".tran $step $stop 0 $step uic" \
         ".control" "run" "rusage all" \
-        "wrdata [file rootname [file tail $path]].txt v(clk_ref) v(ref) v(fb) v(echo) v(line_out) v(mirror_out) v(locked) [lmap node [numbered code 9] {string cat v($node)}]" \
+        "wrdata [file rootname [file tail $path]].txt [lmap node [settle_nodes] {string cat v($node)}]" \
         ".endc" ".end"
     write_file $path $lines
 }
 
 # Transistor run at a fixed code, every block on transistors
-proc loop::transistor_deck {path code hold cycles} {
+proc loop::transistor_deck {path code hold cycles {kept 64}} {
     variable period
     variable steps
     variable recorded
+    variable units
     set stop [expr {($cycles + 0.5) * $period}]
     set step [expr {$period / $steps}]
     set window_start [expr {$stop - 8 * $period}]
-    set lines [list "* nagskew transistor loop at code $code" {*}[header_lines] {*}[reference_lines]]
+    set short ""
+    set cdl cdl
+    if {$kept < $units} {
+        set short [file join [file dirname $path] short_cells.spice]
+        blocks::short_cells $short $kept
+        set cdl cdl_short
+    }
+    set lines [list "* nagskew transistor loop at code $code, $kept units" {*}[header_lines $short] {*}[reference_lines]]
     lappend lines \
         "vreset rst_b 0 pwl(0 0 0.1n 0 0.15n {vdd})" \
-        "xcdl ref rst_b [code_ties $code] line_out vpwr 0 cdl" \
-        {*}[mirror_lines $hold] {*}[channel_lines] {*}[idle_lines]
+        "xcdl ref rst_b [code_ties $code] line_out vpwr 0 $cdl" \
+        {*}[mirror_lines $hold $kept] {*}[channel_lines] {*}[idle_lines]
     lassign [split_supplies $lines] lines supplies
     lappend lines \
         ".tran $step $stop 0 $step uic" \
@@ -372,10 +396,13 @@ proc loop::code_at {signals index level} {
 proc loop::probe_loop {folder code hold} {
     variable period
     variable probe_cycles
+    variable units
     set level [expr {[env SIGNOFF_VDD] / 2.0}]
     set deck [file join $folder probe$code.sp]
-    transistor_deck $deck $code $hold $probe_cycles
-    set log [spice $deck $loop::loop_mb]
+    set kept [probe_units [list $code $hold]]
+    transistor_deck $deck $code $hold $probe_cycles $kept
+    set log [spice $deck [expr {$loop::loop_mb - ($units - $kept) * $loop::unit_mb}]]
+    puts "probe_units = $kept"
     set signals [measure::read_wrdata [file rootname $deck].txt $loop::recorded]
     set phases [measure::phase_errors [dict get $signals ref] [dict get $signals fb] $level $period]
     set from [expr {($probe_cycles - 3.5) * $period}]
@@ -383,6 +410,31 @@ proc loop::probe_loop {folder code hold} {
         error "the probe at code $code gave fewer than two fb edges after [format %.3g $from] s"
     }
     return [list [expr {[measure::mean_phase $phases $period $from] * 1e12}] $log]
+}
+
+# Units that a probe keeps of the cdl and the mirror
+# Beyond the furthest turn of either line only the forward chain switches and
+# the return inputs are static, so a probe, which only places the lock code,
+# runs lines cut a few units past it. The count is even, as the short cells need.
+proc loop::probe_units {codes} {
+    variable units
+    variable spare_units
+    set furthest 0
+    foreach code $codes {
+        set map [logic codemap_cli +code=$code +idle_up=1]
+        foreach name {turn_a turn_b} {
+            set index 0
+            foreach bit [bits [dict get $map $name] $units] {
+                if {$bit} {
+                    set furthest [expr {max($furthest, $index)}]
+                }
+                incr index
+            }
+        }
+    }
+    set kept [expr {$furthest + 1 + $spare_units}]
+    incr kept [expr {$kept % 2}]
+    return [expr {min($kept, $units)}]
 }
 
 # Lowest code in the coarse window that makes the loop delay a whole number of
@@ -429,8 +481,12 @@ proc loop::settle {folder name preset fit cycles} {
     if {![regexp "bbctl_cosim: preset $preset\\y" $log]} {
         error "the co-simulated logic of $name did not start with preset $preset"
     }
-    set names [concat clk_ref ref fb echo line_out mirror_out locked [numbered code 9]]
-    return [dict create signals [measure::read_wrdata [file rootname $deck].txt $names] log $log]
+    return [dict create signals [measure::read_wrdata [file rootname $deck].txt [settle_nodes]] log $log]
+}
+
+# Nodes that the settling deck records
+proc loop::settle_nodes {} {
+    return [concat clk_ref ref fb echo line_out mirror_out locked clk8 rst_b [numbered code 9]]
 }
 
 # Code held by the controller in a window, from its monitored outputs
@@ -446,6 +502,18 @@ proc loop::codes {signals from level} {
 }
 
 proc loop::main {} {
+    start_blocks [file join [env SIGNOFF_DIR] blocks]
+    if {[catch run message options]} {
+        variable blocks_job
+        if {$blocks_job ne ""} {
+            say "waiting for the block measurement to end"
+            catch finish_blocks
+        }
+        return -options $options $message
+    }
+}
+
+proc loop::run {} {
     variable period
     variable window_cycles
     set started [clock milliseconds]
@@ -546,6 +614,11 @@ proc loop::main {} {
     set log [spice $deck $loop::loop_mb]
     print_usage transistor $log
     transistor_figures $deck $log $step $settled $vdd $vdd2
+
+    # Compare the model's phase step with the settling run
+    say "comparing the model's phase step with the settling run (behavioural cdl and mirror fitted to the\
+        transistor probes, transistors around the detector, the controller co-simulated)"
+    compare [finish_blocks] $signals $level $preset [dict get $calibration channel_ps]
     puts "bench_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"
 }
 
@@ -637,20 +710,220 @@ proc loop::transistor_figures {deck log step settled vdd vdd2} {
     puts "power_mw = [format %.2f [expr {$die1 + $die2}]]"
 }
 
-# Write the lock trace: detector phase error and code once a reference cycle
-proc loop::write_trace {path signals level} {
+# Phase of fb against ref and the code held, at every reference edge
+proc loop::phase_codes {signals level} {
     variable period
-    set trace [open $path w]
-    puts $trace "time_ns,phase_error_ps,code"
     set times [dict get $signals code0 time]
-    set index 0
+    set rows {}
     foreach pair [measure::edge_delays [dict get $signals ref] [dict get $signals fb] $level nearest] {
         lassign $pair time delay
         set index [lsearch -sorted -real -bisect $times $time]
-        puts $trace [format "%.3f,%.1f,%d" [expr {$time * 1e9}] [expr {[measure::fold_phase $delay $period] * 1e12}] \
-            [code_at $signals [expr {max($index, 0)}] $level]]
+        lappend rows [list $time [measure::fold_phase $delay $period] [code_at $signals [expr {max($index, 0)}] $level]]
+    }
+    return $rows
+}
+
+# Write the lock trace: detector phase error and code once a reference cycle
+proc loop::write_trace {path signals level} {
+    set trace [open $path w]
+    puts $trace "time_ns,phase_error_ps,code"
+    foreach row [phase_codes $signals $level] {
+        lassign $row time phase code
+        puts $trace [format "%.3f,%.1f,%d" [expr {$time * 1e9}] [expr {$phase * 1e12}] $code]
     }
     close $trace
+}
+
+# Start the model bench's block measurement in the background
+# It queues its decks for memory like any other, and runs beside the
+# calibration and the probes so that the bench takes no longer.
+proc loop::start_blocks {folder} {
+    variable root
+    variable blocks_job
+    variable blocks_folder
+    set blocks_folder $folder
+    say "measuring the blocks for the model in $folder"
+    set blocks_job [open "|[list tclsh [file join $root scripts blocks.tcl] $folder 2>@ stderr]" r]
+}
+
+# Wait for the block measurement, print its cost and return its parameter file
+proc loop::finish_blocks {} {
+    variable blocks_job
+    variable blocks_folder
+    if {$blocks_job eq ""} {
+        error "the block measurement was not started"
+    }
+    set job $blocks_job
+    set blocks_job ""
+    set output [read $job]
+    if {[catch {close $job} message]} {
+        error "the block measurement failed: $message"
+    }
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^blocks_\w+ = [0-9.]+$} $line]} {
+            error "the block measurement printed a garbled line: \"$line\""
+        }
+        puts $line
+    }
+    set path [file join $blocks_folder parameters.txt]
+    if {![file isfile $path]} {
+        error "the block measurement wrote no $path"
+    }
+    return $path
+}
+
+# Value of one name in a parameter file
+proc loop::parameter {path name} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+        error "no value of $name in $path"
+    }
+    return $value
+}
+
+# Reference cycles from the controller's first active clk8 edge to lock
+# Every clk8 rise after rst_b's release is counted, up to and including the
+# one that raises locked, at eight reference cycles a controller cycle. The
+# model counts its cycles after a step in the same way, from its first cycle
+# to the one that declares lock.
+proc loop::lock_count {signals level} {
+    variable period
+    set release [lindex [measure::crossings [dict get $signals rst_b] $level rise] 0]
+    if {$release eq ""} {
+        error "rst_b never rises in the settling run"
+    }
+    set lock [lindex [measure::crossings [dict get $signals locked] $level rise] 0]
+    if {$lock eq ""} {
+        error "locked never rises in the settling run"
+    }
+    set edges 0
+    set last ""
+    foreach edge [measure::crossings [dict get $signals clk8] $level rise] {
+        if {$edge > $release && $edge < $lock} {
+            incr edges
+            set last $edge
+        }
+    }
+    if {$last eq "" || $lock - $last > $period} {
+        error "locked rises at [format %.4g $lock] s, not just after a clk8 rise"
+    }
+    return [expr {8 * $edges}]
+}
+
+# Code at which the detector's decision turns, from the phases after lock
+# Each code held from a time on gets the mean phase of fb, leaving out the
+# reference edges within four cycles of a code change, whose fb edges left
+# the line before the change. The point lies between the two neighbouring
+# codes whose means straddle the detector's offset.
+proc loop::lock_point {rows from offset} {
+    variable period
+    set phases [dict create]
+    set held ""
+    set changed 0
+    foreach row $rows {
+        lassign $row time phase code
+        if {$code ne $held} {
+            set held $code
+            set changed $time
+        }
+        if {$time >= $from && $time - $changed >= 4 * $period} {
+            dict lappend phases $code $phase
+        }
+    }
+    set means [dict create]
+    dict for {code values} $phases {
+        dict set means $code [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    }
+    set points {}
+    foreach code [lsort -integer [dict keys $means]] {
+        set next [expr {$code + 1}]
+        if {![dict exists $means $next]} {
+            continue
+        }
+        set low [dict get $means $code]
+        set high [dict get $means $next]
+        if {$low < $offset && $high >= $offset} {
+            lappend points [expr {$code + ($offset - $low) / ($high - $low)}]
+        }
+    }
+    if {[llength $points] != 1} {
+        error "[llength $points] pairs of neighbouring codes straddle the detector's offset after lock, not one"
+    }
+    return [lindex $points 0]
+}
+
+# Figures of the model's step response, refusing a garbled or partial printout
+proc loop::model_figures {text} {
+    if {[string trim $text] eq ""} {
+        error "the model printed nothing"
+    }
+    set figures [dict create]
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "the model printed a garbled line: \"$line\""
+        }
+        dict set figures $name $value
+    }
+    foreach name {step_ps step_start_code step_lock_ref_cycles} {
+        if {![dict exists $figures $name]} {
+            error "the model printed no $name"
+        }
+    }
+    set cycles [dict get $figures step_lock_ref_cycles]
+    if {![string is integer -strict $cycles]} {
+        error "the model's step_lock_ref_cycles is not a count: $cycles"
+    }
+    if {$cycles <= 0} {
+        error "the model did not lock after the step"
+    }
+    return $figures
+}
+
+# Model's step response at the loop's frequency, from an error in codes
+proc loop::model_step {parameters error channel} {
+    variable root
+    variable period
+    set ::env(PYTHONPATH) $root
+    set command [list python3 -B -m model step $parameters --error-codes [format %.4f $error] \
+        --frequency [format %.6g [expr {1e-6 / $period}]] --channel [format %.1f $channel]]
+    if {[catch {exec {*}$command 2>@ stderr} output]} {
+        error "the model failed: $output"
+    }
+    return [model_figures $output]
+}
+
+# Percentage by which the model's settling differs from the loop's
+proc loop::settling_error {loop model} {
+    foreach value [list $loop $model] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "settling_error: \"$value\" is not a positive cycle count"
+        }
+    }
+    return [expr {100.0 * abs($model - $loop) / $loop}]
+}
+
+# Model's phase step against the settling run, at the bench's channel
+# The loop's side is the settling run, with the behavioural cdl and mirror
+# fitted to the transistor probes. The model starts as far from its lock
+# point, in codes, as that run started from its own, on the same side.
+proc loop::compare {parameters signals level preset channel} {
+    set count [lock_count $signals $level]
+    set lock [lindex [measure::crossings [dict get $signals locked] $level rise] 0]
+    set offset [expr {[parameter $parameters pd_offset_ps] * 1e-12}]
+    set point [lock_point [phase_codes $signals $level] $lock $offset]
+    set initial [expr {$preset - $point}]
+    puts "settle_lock_point_code = [format %.2f $point]"
+    puts "settle_initial_error_codes = [format %.2f $initial]"
+    puts "settle_step_lock_ref_cycles = $count"
+
+    say "running the model's phase step from [format %.2f $initial] codes at [format %.1f $channel] ps of channel"
+    set figures [model_step $parameters $initial $channel]
+    set model [dict get $figures step_lock_ref_cycles]
+    puts "model_step_ps = [format %.2f [dict get $figures step_ps]]"
+    puts "model_step_lock_ref_cycles = $model"
+    puts "settling_error_pct = [format %.1f [settling_error $count $model]]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

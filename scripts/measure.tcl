@@ -366,3 +366,19 @@ proc measure::ngspice_usage {log} {
     return [list $seconds $size]
 }
 
+
+# Print the CPU seconds and peak memory of one run as figures
+proc measure::print_cost {name seconds megabytes} {
+    foreach value [list $seconds $megabytes] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "print_cost $name: \"$value\" is not a usage"
+        }
+    }
+    puts "${name}_cpu_s = [format %.0f $seconds]"
+    puts "${name}_memory_mb = [format %.0f $megabytes]"
+}
+
+# Print the usage of one ngspice run from its log
+proc measure::print_usage {name log} {
+    print_cost $name {*}[ngspice_usage $log]
+}

@@ -14,14 +14,22 @@ namespace eval mirror {
         lappend setup_offsets [expr {$offset * 1e-12}]
     }
     variable setup_mb 2400
-    # Peak memory of the calibration and the held-mirror decks, in MB
-    variable calib_mb 5600
-    variable held_mb 4800
-    # Held-mirror deck at the loop's clock, with the first edges left out
-    # because the turn latches load the code on them
+    # Peak memory of the calibration deck with its held phase, and of the
+    # capture alone, in MB
+    variable calib_mb 4600
+    variable capture_mb 3900
+    variable full_mb 5900
+    # Held phase at the loop's clock, after the reset. The first edges are
+    # left out, because the turn latches load the code on them and the first
+    # of them may give no output at all. One clock pulse is left out as a
+    # marker, so that each output edge is paired with its own input although
+    # the mirror holds more than a period.
+    variable held_start 1.2e-9
     variable held_period 1.25e-9
-    variable held_cycles 8
+    variable held_cycles 7
+    variable held_marker 5
     variable held_skip 3
+    variable held_tail 4e-9
     variable held_steps 100
 }
 
@@ -46,13 +54,13 @@ proc mirror::queue {megabytes} {
     return [list tclsh [file join $root scripts memory.tcl] $megabytes]
 }
 
-# CPU seconds and peak memory of one ngspice run, from its log
+# CPU seconds and peak memory of an ngspice run, from the last usage in its log
+# A deck with a held phase reports its usage after each transient.
 proc mirror::usage {log} {
-    if {![regexp {Total analysis time \(seconds\) =\s*([0-9.eE+-]+)} $log -> seconds]} {
-        error "no analysis time in the ngspice log"
-    }
-    if {![regexp {Maximum ngspice program size =\s*([0-9.eE+-]+) MB} $log -> size]} {
-        error "no program size in the ngspice log"
+    set seconds [lindex [regexp -all -inline {Total analysis time \(seconds\) =\s*([0-9.eE+-]+)} $log] end]
+    set size [lindex [regexp -all -inline {Maximum ngspice program size =\s*([0-9.eE+-]+) MB} $log] end]
+    if {![string is double -strict $seconds] || ![string is double -strict $size]} {
+        error "no usage in the ngspice log"
     }
     return [list [format %.0f $seconds] [format %.0f $size]]
 }
@@ -167,55 +175,231 @@ proc mirror::setup_figures {log vdd} {
     return $result
 }
 
-# Held mirror at a code, driven like the cdl output and loaded like the loop
-proc mirror::held_deck {header netlist hold path} {
-    variable root
+# Supply of a header, for the levels that the held phase sets
+proc mirror::header_vdd {header} {
+    set handle [open $header]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\.param\s.*\mvdd\s*=\s*([0-9.eE+-]+)} $text -> vdd] || ![string is double -strict $vdd]} {
+        error "no vdd parameter in $header"
+    }
+    return $vdd
+}
+
+# Decode of the capture word in the deck's control language
+#
+# The lines repeat capdec (majority of three, one run, N below 62, hold at
+# 2N + offset) and codemap with idle_up high, so that the deck can hold the
+# mirror at its own code. The bench checks both against the logic after the run.
+# They read the capture's measures q0 to q63, because from those measures on
+# the names q0 to q63 no longer reach the nodes.
+proc mirror::decode_lines {units offset vdd} {
+    set level [expr {$vdd / 2.0}]
+    set lines {}
+    for {set tap 0} {$tap < $units} {incr tap} {
+        set sense [expr {$tap % 2 ? "lt" : "gt"}]
+        lappend lines "let dec_r$tap = q$tap $sense $level"
+    }
+    lappend lines "let dec_n = 0" "let dec_runs = 0" "let dec_last = 0"
+    for {set tap 0} {$tap < $units} {incr tap} {
+        set terms [list dec_r$tap]
+        if {$tap > 0} {
+            lappend terms dec_r[expr {$tap - 1}]
+        }
+        if {$tap < $units - 1} {
+            lappend terms dec_r[expr {$tap + 1}]
+        }
+        lappend lines "let dec_band = ([join $terms +]) gt 1.5" \
+            "let dec_runs = dec_runs + dec_band * (1 - dec_last)" \
+            "let dec_n = dec_band * $tap + (1 - dec_band) * dec_n" \
+            "let dec_last = dec_band"
+    }
+    lappend lines \
+        "let dec_fail = ((dec_runs ne 1) + (dec_n ge [expr {$units - 2}])) gt 0.5" \
+        "let dec_hold = 2 * dec_n + $offset" \
+        "let dec_hold = dec_hold + (dec_hold lt 8) * (8 - dec_hold)" \
+        "let dec_hold = dec_hold - (dec_hold gt 503) * (dec_hold - 503)" \
+        "let dec_coarse = floor(dec_hold / 8)" \
+        "let dec_fine = dec_hold - 8 * dec_coarse" \
+        "let dec_odd = dec_coarse - 2 * floor(dec_coarse / 2)" \
+        "let dec_partner = dec_coarse + 2 * (dec_coarse ne 63) - 1" \
+        "let dec_unit_a = dec_odd * dec_partner + (1 - dec_odd) * dec_coarse" \
+        "let dec_unit_b = dec_odd * dec_coarse + (1 - dec_odd) * dec_partner" \
+        "let dec_drivers = dec_odd * (8 - dec_fine) + (1 - dec_odd) * dec_fine" \
+        "print dec_n dec_runs dec_fail dec_hold dec_unit_a dec_unit_b dec_drivers"
+    return $lines
+}
+
+# Clock of the held phase as pwl points, and the phase's stop time
+# The pulses have 50 ps edges and the loop's duty cycle, and the marker
+# cycle has none.
+proc mirror::held_clock {vdd} {
+    variable held_start
     variable held_period
     variable held_cycles
+    variable held_marker
+    variable held_tail
+    set edge 50e-12
+    set points [list 0 0]
+    for {set cycle 0} {$cycle < $held_cycles} {incr cycle} {
+        if {$cycle == $held_marker} {
+            continue
+        }
+        set rise [expr {$held_start + $cycle * $held_period}]
+        set fall [expr {$rise + $held_period / 2 - $edge}]
+        lappend points $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0
+    }
+    set stop [expr {$held_start + ($held_cycles - 1) * $held_period + $held_tail}]
+    return [list [join [lmap value $points {format %.6g $value}]] $stop]
+}
+
+# Set the code sources to the decoded turns and weights
+proc mirror::code_lines {turn_units vdd} {
+    set lines {}
+    foreach branch {a b} {
+        for {set unit 0} {$unit < $turn_units} {incr unit} {
+            lappend lines "let dec_level = (dec_unit_$branch eq $unit) * $vdd" \
+                "alter vcode_$branch$unit dc = \$&dec_level"
+        }
+    }
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend lines "let dec_level = (dec_drivers gt $bit) * $vdd" "alter vcode_w$bit dc = \$&dec_level"
+    }
+    return $lines
+}
+
+# Held phase of the calibration deck
+#
+# After the capture, the deck decodes the word, sets the turn and weight
+# inputs of the same mirror to the hold code, switches it to its clock input
+# and runs a second transient. Both transients use one mismatch draw, since
+# the draw is made once per run. The second leaves pg unarmed and the
+# reference still.
+proc mirror::held_phase {header path} {
+    variable held_period
     variable held_steps
-    set half [expr {$held_period / 2 - 50e-12}]
-    set stop [expr {($held_cycles + 0.2) * $held_period}]
+    set units $::calib::units
+    set turn_units $::calib::held_turn_units
+    set vdd [header_vdd $header]
+    lassign [held_clock $vdd] points stop
     set step [expr {$held_period / $held_steps}]
-    set lines [list "* nagskew held mirror at code $hold" ".include $header" ".include $netlist" \
-        ".include [file join $root cells line.spice]" ".include [file join $root cells mirror.spice]" \
-        ".options method=trap klu" "vsupply vpwr 0 {vdd}" "" \
-        "* Clock through 100 ohm and a driver like the cdl output" \
-        "vsource source 0 pulse(0 {vdd} 0.2n 50p 50p $half $held_period)" \
-        "rsource source clock_in 100" \
-        [calib::bench_buffer drive clock_in line_out vpwr] \
-        "vreset rst_b 0 pwl(0 0 0.1n 0 0.15n {vdd})" "" \
-        "* Mirror with the loop's fbbuf and detector loads" \
-        "xmirror line_out 0 0 0 rst_b [loop::code_ties $hold] mirror_out [loop::numbered mq 64] vpwr 0 mirror" \
-        "xrefbuf clock_in ref vpwr 0 refbuf" \
-        {*}[loop::fbbuf_lines] "" \
-        ".save v(line_out) v(mirror_out)" \
-        ".tran $step $stop 0 $step" ".control" "run" "rusage all" \
-        "wrdata [file rootname [file tail $path]].txt v(line_out) v(mirror_out)" ".endc" ".end"]
-    calib::write_file $path $lines
+    set data [file rootname $path]_held.txt
+
+    # Code inputs driven in both phases, tied above the units that can turn
+    set lines [list "* Held phase: clock into the mirror, code inputs, loop loads" \
+        "vheld held_source 0 pwl(0 0 1n 0)" \
+        "rheld held_source held_in 100" \
+        [calib::bench_buffer drive held_in line_out vpwr] \
+        "vmode mode 0 dc {vdd}" \
+        "xrefbuf held_in ref vpwr 0 refbuf" \
+        {*}[loop::fbbuf_lines]]
+    set pins [dict create in line_out mode mode y mirror_out]
+    foreach branch {a b} first {0 1} {
+        set nodes {}
+        for {set unit 0} {$unit < $units} {incr unit} {
+            if {$unit < $turn_units} {
+                lappend nodes code_$branch$unit
+                lappend lines "vcode_$branch$unit code_$branch$unit 0 dc [expr {$unit == $first ? "{vdd}" : 0}]"
+            } else {
+                lappend nodes 0
+            }
+        }
+        dict set pins turn_$branch $nodes
+    }
+    set nodes {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend nodes code_w$bit
+        lappend lines "vcode_w$bit code_w$bit 0 dc 0"
+    }
+    dict set pins weight $nodes
+
+    # Decode, set the code and run the held transient
+    set control [decode_lines $units $::loop::hold_offset $vdd]
+    lappend control "let dec_fits = (dec_unit_a lt $turn_units) * (dec_unit_b lt $turn_units)" \
+        "print dec_fits" "if dec_fail < 0.5" "if dec_fits > 0.5" {*}[code_lines $turn_units $vdd]
+    set clock_half [expr {$::calib::period / 2 - 50e-12}]
+    lappend control "alter vmode dc = 0" \
+        "alter @varm\[pwl\] = \[ 0 0 1e-9 0 \]" \
+        "alter @vclock\[pulse\] = \[ 0 0 0.2e-9 50e-12 50e-12 $clock_half $::calib::period \]" \
+        "alter @vheld\[pwl\] = \[ $points \]" \
+        "tran $step $stop 0 $step" "rusage all" \
+        "wrdata $data v(line_out) v(mirror_out)" "end" "end"
+    return [dict create turn_units $turn_units pins $pins lines $lines control $control \
+        saved {v(line_out) v(mirror_out)}]
+}
+
+# Decoded figures that the deck printed, checked against the logic
+proc mirror::check_decode {log result} {
+    foreach name {n runs fail hold unit_a unit_b drivers} {
+        if {![regexp -line "^dec_$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+            error "the deck printed no decoded $name"
+        }
+        set deck($name) [expr {round($value)}]
+    }
+    set logic [loop::logic capdec_cli +word=[dict get $result word] +offset=$::loop::hold_offset]
+    if {$deck(fail) != [dict get $logic cal_fail]} {
+        error "the deck decoded cal_fail $deck(fail), the logic [dict get $logic cal_fail]"
+    }
+    if {$deck(fail)} {
+        return $logic
+    }
+    if {[regexp -line {^dec_fits\s*=\s*(\S+)} $log -> fits] && $fits < 0.5} {
+        error "the hold code turns units $deck(unit_a) and $deck(unit_b), beyond the lean line's $::calib::held_turn_units"
+    }
+    if {$deck(n) != [dict get $logic n] || $deck(hold) != [dict get $logic hold]} {
+        error "the deck decoded N $deck(n) and hold $deck(hold), the logic N [dict get $logic n] and hold [dict get $logic hold]"
+    }
+    set map [loop::logic codemap_cli +code=$deck(hold) +idle_up=1]
+    set turn_a [loop::bits [dict get $map turn_a] 64]
+    set turn_b [loop::bits [dict get $map turn_b] 64]
+    set weight [loop::bits [dict get $map weight] 8]
+    if {[lsearch -all $turn_a 1] ne $deck(unit_a) || [lsearch -all $turn_b 1] ne $deck(unit_b)
+        || [llength [lsearch -all $weight 1]] != $deck(drivers) || [lsearch $weight 0] ni [list -1 $deck(drivers)]} {
+        error "the deck set turns at $deck(unit_a) and $deck(unit_b) with $deck(drivers) weights, not the logic's code for hold $deck(hold)"
+    }
+    return $logic
 }
 
 # Delay of the held mirror's rising edges after the first few cycles, in ps
-# The clock runs at the loop's rate, since the select latches hold their
-# levels dynamically and droop over a longer low phase at the hot corner.
+#
+# The output edge after the only gap of more than one and a half periods
+# belongs to the first input after the marker. The edges before that gap
+# pair with the inputs before the marker, counted back from it.
 proc mirror::held_delay {path vdd} {
     variable held_period
+    variable held_marker
     variable held_skip
     set signals [measure::read_wrdata [file rootname $path].txt {line_out mirror_out}]
     set level [expr {$vdd / 2.0}]
-
-    # Pair edges by count, since the mirror holds more than a period
+    set inputs [measure::crossings [dict get $signals line_out] $level rise]
     set outputs [measure::crossings [dict get $signals mirror_out] $level rise]
-    set delays {}
-    foreach rise [measure::crossings [dict get $signals line_out] $level rise] output $outputs {
-        if {$rise eq "" || $output eq ""} {
-            break
+    if {[llength $inputs] != $::mirror::held_cycles - 1} {
+        error "the held clock gave [llength $inputs] rising edges, not [expr {$::mirror::held_cycles - 1}]"
+    }
+
+    # Find the marker's gap in the output
+    set gaps {}
+    for {set index 1} {$index < [llength $outputs]} {incr index} {
+        if {[lindex $outputs $index] - [lindex $outputs $index-1] > 1.5 * $held_period} {
+            lappend gaps $index
         }
-        if {$output <= $rise} {
+    }
+    if {[llength $gaps] != 1} {
+        error "the held mirror's output shows [llength $gaps] gaps where the marker should leave one"
+    }
+    set after [lindex $gaps 0]
+
+    # Pair the edges before the marker, counted back from it
+    set delays {}
+    for {set cycle [expr {$held_marker - 1}]; set index [expr {$after - 1}]} {$cycle >= $held_skip} {incr cycle -1; incr index -1} {
+        if {$index < 0} {
+            error "the held mirror gave no output for input [expr {$cycle + 1}]"
+        }
+        set delay [expr {[lindex $outputs $index] - [lindex $inputs $cycle]}]
+        if {$delay <= 0} {
             error "the held mirror gave a rising edge before its input"
         }
-        if {$rise > $held_skip * $held_period} {
-            lappend delays [expr {$output - $rise}]
-        }
+        lappend delays $delay
     }
     if {[llength $delays] < 2} {
         error "the held mirror gave fewer than two rising edges to measure"
@@ -226,40 +410,56 @@ proc mirror::held_delay {path vdd} {
     if {$spread > 2.0} {
         error "the held mirror's delay moved by [format %.1f $spread] ps between cycles"
     }
-    return [expr {[lindex $delays end] * 1e12}]
+    return [expr {[lindex $delays 0] * 1e12}]
 }
 
-# Calibrate one channel length, hold the mirror at the decoded code and
+# Kit transistors of a calibration deck and the cells that it includes
+proc mirror::deck_mosfets {deck netlist} {
+    set files [list $netlist]
+    foreach cell {predly line mirror} {
+        lappend files [file join $::mirror::root cells $cell.spice]
+    }
+    foreach suffix {_cells.sp _short.sp} {
+        if {[file exists [file rootname $deck]$suffix]} {
+            lappend files [file rootname $deck]$suffix
+        }
+    }
+    return [calib::mosfets $deck $files]
+}
+
+# Calibrate one channel length, hold the same mirror at its decoded code and
 # compare it with the channel's one-way delay
-proc mirror::point {folder name segments header netlist} {
-    set calib::launcher [queue $::mirror::calib_mb]
+proc mirror::point {folder name segments header netlist {sections {}}} {
+    set calib::launcher [queue [expr {$calib::lean ? $::mirror::calib_mb : $::mirror::full_mb}]]
     set deck [file join $folder $name.sp]
-    say "calibrating $segments segments: $deck"
-    set result [calib::run $segments $header $netlist $deck]
+    say "calibrating $segments segments and holding the mirror: $deck"
+    set extra [held_phase $header $deck]
+    if {$sections ne ""} {
+        dict set extra short $sections
+    }
+    set result [calib::run $segments $header $netlist $deck $extra]
+    if {$sections ne ""} {
+        dict set result short_sections $sections
+    }
     set handle [open [file rootname $deck].log]
-    lassign [usage [read $handle]] seconds size
+    set log [read $handle]
     close $handle
+    lassign [usage $log] seconds size
     dict set result calib_cpu_s $seconds
     dict set result calib_memory_mb $size
-    dict for {key value} [loop::logic capdec_cli +word=[dict get $result word] +offset=$::loop::hold_offset] {
+    dict set result calib_mosfets [deck_mosfets $deck $netlist]
+    dict for {key value} [check_decode $log $result] {
         dict set result $key $value
     }
     if {[dict get $result cal_fail]} {
         return $result
     }
     if {[dict exists $result timing_error]} {
-        error "the calibration passed but its timing failed: [dict get $result timing_error]"
+        error "the calibration passed with N = [dict get $result n] but its timing failed: [dict get $result timing_error]"
     }
 
     # Held mirror against the one-way delay
-    set held [file join $folder ${name}_held.sp]
-    held_deck $header $netlist [dict get $result hold] $held
-    say "holding the mirror at code [dict get $result hold]: $held"
-    set log [calib::spice $held [queue $::mirror::held_mb]]
-    lassign [usage $log] seconds size
-    dict set result held_cpu_s $seconds
-    dict set result held_memory_mb $size
-    set delay [held_delay $held [dict get $result vdd]]
+    set delay [held_delay [file rootname $deck]_held.txt [dict get $result vdd]]
     dict set result mirror_ps [format %.1f $delay]
     dict set result error_ps [format %.1f [expr {$delay - [dict get $result oneway_ps]}]]
     return $result
@@ -272,7 +472,7 @@ proc mirror::print_point {prefix result} {
         puts "${prefix}capture word [dict get $result word]"
     }
     foreach name {segments channel_ps oneway_ps round_trip_ps tap_ps w_ps d_ps dir_after_fwd_ps turn_margin_ps
-        n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb held_cpu_s held_memory_mb} {
+        n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb calib_mosfets} {
         if {[dict exists $result $name]} {
             puts "$prefix$name = [dict get $result $name]"
         }
@@ -326,17 +526,41 @@ proc mirror::slope {points} {
     return [expr {$numerator / $denominator}]
 }
 
-# Channel sweep at one corner: whole segments up to 600 ps, then longer
-# channels toward and past the top of the capture window
-proc mirror::main_sweep {arguments} {
-    set options [dict create --corner tt --dir [file join $::mirror::root build mirror sweep] --record {} \
-        --segments {} --long {} --vdd2 {}]
-    foreach {name value} $arguments {
-        if {![dict exists $options $name]} {
-            error "usage: mirror.tcl sweep ?--corner C? ?--segments {1 2 3 4}? ?--long {12 16}? ?--vdd2 V? ?--dir D? ?--record F?"
+# Sweep points at a process corner
+#
+# A point is a count of segments, or count:sections when the last segment is
+# short. The points are placed with planning estimates, and every point prints
+# the channel that it measured. A short segment of 1 to 4 sections takes 0.58,
+# 0.65, 0.75 and 0.87 of a whole one at all three corners (make mirror-segments).
+# The long points put the round trip near the top of the window and past it.
+proc mirror::sweep_plan {process} {
+    set segment [dict get {tt 167 ss 221 ff 117} $process]
+    set fractions {0.58 0.65 0.75 0.87 1.0}
+    set long [dict get {tt {10 14} ss {10 14} ff {12 16}} $process]
+    set points {}
+    for {set target 150} {$target <= 600} {incr target 50} {
+        set best {}
+        set best_error {}
+        for {set whole 0} {$whole * $segment < $target} {incr whole} {
+            for {set sections 1} {$sections <= 5} {incr sections} {
+                set delay [expr {($whole + [lindex $fractions $sections-1]) * $segment}]
+                set error [expr {abs($delay - $target)}]
+                if {$best_error eq "" || $error < $best_error} {
+                    set best_error $error
+                    set best [expr {$sections == 5 ? $whole + 1 : "[expr {$whole + 1}]:$sections"}]
+                }
+            }
         }
-        dict set options $name $value
+        if {$best ni $points} {
+            lappend points $best
+        }
     }
+    return [concat $points $long]
+}
+
+# Run folder, header and netlist of a hand run from its options
+# Returns the folder, header and netlist paths, the corner's key and its process.
+proc mirror::hand_setup {options} {
     set folder [dict get $options --dir]
     file mkdir $folder
     set header [file join $folder header.sp]
@@ -344,46 +568,189 @@ proc mirror::main_sweep {arguments} {
     set key [calib::header [dict get $options --corner] $header {} [dict get $options --vdd2]]
     calib::netlist $netlist
     lassign [dict get $::calib::corners $key] process
-    set segments [dict get $options --segments]
-    if {$segments eq ""} {
-        for {set count 1} {$count <= [calib::channel_segments $process]} {incr count} {
-            lappend segments $count
-        }
-    }
-    set long [dict get $options --long]
-    if {$long eq ""} {
-        set long {12 16}
-    }
+    return [list $folder $header $netlist $key $process]
+}
 
-    set output [list "# tclsh scripts/mirror.tcl sweep $arguments (corner $key, schematic)"]
-    set points {}
-    foreach count [concat $segments $long] {
-        set result [point $folder seg$count $count $header $netlist]
-        set lines {}
-        foreach name {segments channel_ps oneway_ps round_trip_ps tap_ps w_ps d_ps dir_after_fwd_ps turn_margin_ps
-            n_estimate word n hold cal_fail mirror_ps error_ps timing_error calib_cpu_s calib_memory_mb held_cpu_s held_memory_mb} {
-            if {[dict exists $result $name]} {
-                lappend lines "seg${count}_$name = [dict get $result $name]"
+# Channel sweep at one corner
+# Every point is recorded as it ends, and a point that fails is recorded with
+# its message, so the sweep goes on and exits non-zero at the end.
+proc mirror::main_sweep {arguments} {
+    set options [calib::options "mirror.tcl sweep ?--corner C? ?--points {1 2:3 2 ...}? ?--vdd2 V? ?--dir D? ?--record F? ?--command C?" \
+        [dict create --corner tt --dir [file join $::mirror::root build mirror sweep] --record {} \
+            --points {} --vdd2 {} --command "tclsh scripts/mirror.tcl sweep $arguments"] $arguments]
+    lassign [hand_setup $options] folder header netlist key process
+    set points [dict get $options --points]
+    if {$points eq ""} {
+        set points [sweep_plan $process]
+    }
+    set whole [calib::channel_segments $process]
+
+    set output [list "# made by [dict get $options --command] (corner $key, schematic)" "# points: $points"]
+    set record [dict get $options --record]
+    set failures 0
+    set errors {}
+    foreach point $points {
+        if {![regexp {^(\d+)(?::(\d))?$} $point -> count sections]} {
+            error "sweep point \"$point\" is not a segment count or count:sections"
+        }
+        set name [string map {: s} seg$point]
+        if {[catch {point $folder $name $count $header $netlist $sections} result]} {
+            incr failures
+            set lines [list "# $name failed: [string map {\n " "} $result]"]
+        } else {
+            set lines {}
+            foreach figure {segments short_sections channel_ps oneway_ps round_trip_ps tap_ps w_ps d_ps dir_after_fwd_ps
+                turn_margin_ps n_estimate n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb calib_mosfets} {
+                if {[dict exists $result $figure]} {
+                    lappend lines "${name}_$figure = [dict get $result $figure]"
+                }
+            }
+            if {[dict exists $result timing_error]} {
+                lappend lines "# ${name} timing: [dict get $result timing_error]"
+            }
+            set overrun [expr {[dict exists $result timing_error] || [dict get $result n_estimate] >= 62}]
+            if {$overrun && ![dict get $result cal_fail]} {
+                incr failures
+                lappend lines "# $name overran the window but gave N = [dict get $result n] without cal_fail"
+            } elseif {![dict get $result cal_fail]} {
+                lappend errors [list [dict get $result channel_ps] [dict get $result error_ps]]
+            } elseif {$count <= $whole} {
+                incr failures
+                lappend lines "# $name gave cal_fail inside the channel range"
             }
         }
         puts [join $lines \n]
         lappend output {*}$lines
-        if {$count in $segments && ![dict get $result cal_fail]} {
-            lappend points [list [dict get $result channel_ps] [dict get $result error_ps]]
-        }
-        # A round trip past the window, or none at all, must raise cal_fail
-        if {$count in $long && ![dict get $result cal_fail]} {
-            if {[dict exists $result timing_error] || [dict get $result n_estimate] >= 62} {
-                error "$count segments overran the capture but gave N = [dict get $result n] without cal_fail"
-            }
+        if {$record ne ""} {
+            calib::write_file $record $output
         }
     }
-    if {[llength $points] >= 2} {
-        set line "error_slope_percent = [format %.2f [expr {100.0 * [slope $points]}]]"
+    if {[llength $errors] >= 2} {
+        set line "error_slope_percent = [format %.2f [expr {100.0 * [slope $errors]}]]"
         puts $line
         lappend output $line
     }
+    if {$record ne ""} {
+        calib::write_file $record $output
+        say "recorded in $record"
+    }
+    if {$failures} {
+        error "$failures sweep points failed"
+    }
+}
+
+# Delay of a whole or short segment between two whole ones, in ps
+proc mirror::segment_delay {corner sections folder} {
+    file mkdir $folder
+    set header [file join $folder header.sp]
+    set netlist [file join $folder netlist.sp]
+    set key [calib::header $corner $header]
+    calib::netlist $netlist
+    set lines [list "* channel segment of $sections sections at $key" ".include $header" ".include $netlist"]
+    set cell chseg
+    if {$sections != 5} {
+        set handle [open $netlist]
+        lappend lines {*}[calib::short_segment [read $handle] $sections]
+        close $handle
+        set cell chseg_short
+    }
+    lappend lines "vsupply vpwr 0 {vdd}" "vdir dir 0 0" \
+        "vsource source 0 pulse(0 {vdd} 0.3n 50p 50p 1n 3n)" "rsource source source_in 100" \
+        [calib::bench_buffer drive source_in chan0 vpwr] \
+        "xseg1 chan0 chan1 dir vpwr vpwr 0 chseg" "xseg2 chan1 chan2 dir vpwr vpwr 0 $cell" \
+        "xseg3 chan2 chan3 dir vpwr vpwr 0 chseg" \
+        ".tran 1p 3n 0 5p" ".control" "run" "rusage all" \
+        "meas tran enter when v(chan1)=[expr {[header_vdd $header] / 2.0}] rise=1" \
+        "meas tran leave when v(chan2)=[expr {[header_vdd $header] / 2.0}] rise=1" ".endc" ".end"
+    set deck [file join $folder segment_$sections.sp]
+    calib::write_file $deck $lines
+    set log [calib::spice $deck]
+    foreach name {enter leave} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> time($name)] || ![string is double -strict $time($name)]} {
+            error "no $name time in the log of $deck"
+        }
+    }
+    return [expr {($time(leave) - $time(enter)) * 1e12}]
+}
+
+# Whole and short segments at the three corners
+proc mirror::main_segments {arguments} {
+    set options [calib::options "mirror.tcl segments ?--dir D? ?--record F? ?--command C?" \
+        [dict create --dir [file join $::mirror::root build mirror segments] --record {} \
+            --command "tclsh scripts/mirror.tcl segments $arguments"] $arguments]
+    set output [list "# made by [dict get $options --command] (schematic, each segment between two whole ones)"]
+    foreach corner {tt ss ff} {
+        set whole [segment_delay $corner 5 [file join [dict get $options --dir] $corner]]
+        lappend output "${corner}_segment_ps = [format %.1f $whole]"
+        for {set sections 1} {$sections < 5} {incr sections} {
+            set delay [segment_delay $corner $sections [file join [dict get $options --dir] $corner]]
+            lappend output "${corner}_short${sections}_ps = [format %.1f $delay]" \
+                "${corner}_short${sections}_fraction = [format %.3f [expr {$delay / $whole}]]"
+        }
+        puts [join [lrange $output end-8 end] \n]
+    }
     set record [dict get $options --record]
+    if {$record ne ""} {
+        calib::write_file $record $output
+        say "recorded in $record"
+    }
+}
+
+# Full and lean decks at one corner on the same channel
+# The full deck holds the whole mirror through both transients. The capture
+# deck is the lean one that the loop's calibration runs, without a held phase.
+proc mirror::main_compare {arguments} {
+    set options [calib::options "mirror.tcl compare ?--corner C? ?--vdd2 V? ?--dir D? ?--record F? ?--command C?" \
+        [dict create --corner tt --dir [file join $::mirror::root build mirror compare] --record {} --vdd2 {} \
+            --command "tclsh scripts/mirror.tcl compare $arguments"] $arguments]
+    lassign [hand_setup $options] folder header netlist key process
+    set segments [calib::channel_segments $process]
+    set figures {channel_ps oneway_ps round_trip_ps tap_ps w_ps d_ps dir_after_fwd_ps turn_margin_ps n_estimate
+        n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb calib_mosfets}
+    set output [list "# made by [dict get $options --command] (corner $key, $segments segments, schematic)"]
+    set record [dict get $options --record]
+
+    # Full deck, lean deck, then the lean capture alone
+    foreach variant {full lean capture} lean {0 1 1} {
+        set calib::lean $lean
+        if {$variant eq "capture"} {
+            set calib::launcher [queue $::mirror::capture_mb]
+            set deck [file join $folder $variant.sp]
+            say "lean capture alone: $deck"
+            set result [calib::run $segments $header $netlist $deck]
+            set handle [open [file rootname $deck].log]
+            lassign [usage [read $handle]] seconds size
+            close $handle
+            dict set result calib_cpu_s $seconds
+            dict set result calib_memory_mb $size
+            dict set result calib_mosfets [deck_mosfets $deck $netlist]
+            set result [dict merge $result [loop::logic capdec_cli +word=[dict get $result word] +offset=$::loop::hold_offset]]
+        } else {
+            set result [point $folder $variant $segments $header $netlist]
+        }
+        set values($variant) $result
+        lappend output "${variant}_capture_word = [dict get $result word]"
+        foreach name $figures {
+            if {[dict exists $result $name]} {
+                lappend output "${variant}_$name = [dict get $result $name]"
+            }
+        }
+        puts [join [lrange $output end-[llength $figures] end] \n]
+        if {$record ne ""} {
+            calib::write_file $record $output
+        }
+    }
+    set calib::lean 1
+
+    # Moves against the full deck
+    foreach variant {lean capture} {
+        foreach name {channel_ps round_trip_ps tap_ps turn_margin_ps n hold error_ps} {
+            if {[dict exists $values(full) $name] && [dict exists $values($variant) $name]} {
+                lappend output "${variant}_move_$name = [format %.2f [expr {[dict get $values($variant) $name] - [dict get $values(full) $name]}]]"
+            }
+        }
+    }
+    puts [join [lsearch -all -inline -glob $output *_move_*] \n]
     if {$record ne ""} {
         calib::write_file $record $output
         say "recorded in $record"
@@ -408,13 +775,8 @@ proc mirror::setup {corner folder} {
 }
 
 proc mirror::main_setup {arguments} {
-    set options [dict create --corners {tt ss ff} --dir [file join $::mirror::root build mirror setup] --record {}]
-    foreach {name value} $arguments {
-        if {![dict exists $options $name]} {
-            error "usage: mirror.tcl setup ?--corners {tt ss ff}? ?--dir D? ?--record F?"
-        }
-        dict set options $name $value
-    }
+    set options [calib::options "mirror.tcl setup ?--corners {tt ss ff}? ?--dir D? ?--record F?" \
+        [dict create --corners {tt ss ff} --dir [file join $::mirror::root build mirror setup] --record {}] $arguments]
     set output [list "# tclsh scripts/mirror.tcl setup $arguments (schematic)"]
     foreach corner [dict get $options --corners] {
         lassign [setup $corner [file join [dict get $options --dir] $corner]] key result
@@ -432,17 +794,16 @@ proc mirror::main_setup {arguments} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists ::env(SPICE_USERINIT_DIR)]} {
-        set init [file join $mirror_root build mirror]
-        file mkdir $init
-        calib::write_file [file join $init .spiceinit] [list "set num_threads=1" "set ngbehavior=hsa"]
-        set ::env(SPICE_USERINIT_DIR) $init
-    }
+    calib::spice_init [file join $mirror_root build mirror]
     set mode [lindex $argv 0]
     if {$mode eq "setup"} {
         set status [catch {mirror::main_setup [lrange $argv 1 end]} message]
     } elseif {$mode eq "sweep"} {
         set status [catch {mirror::main_sweep [lrange $argv 1 end]} message]
+    } elseif {$mode eq "segments"} {
+        set status [catch {mirror::main_segments [lrange $argv 1 end]} message]
+    } elseif {$mode eq "compare"} {
+        set status [catch {mirror::main_compare [lrange $argv 1 end]} message]
     } else {
         set status [catch mirror::main message]
     }

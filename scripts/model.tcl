@@ -33,9 +33,7 @@ proc model::main {} {
         puts [format "%s = %.4g" $name $value]
     }
     dict for {name figures} $usage {
-        lassign $figures seconds size
-        puts "${name}_cpu_s = [format %.1f $seconds]"
-        puts "${name}_memory_mb = [format %.0f $size]"
+        measure::print_cost $name {*}$figures
     }
     dict for {name source} $not_measured {
         say "$name is taken from $source, not measured"

@@ -1,8 +1,7 @@
 # Watchdog bench with co-simulated logic
 
 set root [file normalize [file dirname [file dirname [info script]]]]
-source [file join $root scripts measure.tcl]
-source [file join $root scripts calib.tcl]
+source [file join $root scripts loop.tcl]
 
 namespace eval watchdog {
     variable root
@@ -56,11 +55,7 @@ proc watchdog::write_file {path lines} {
     close $handle
 }
 
-proc watchdog::print_usage {name log} {
-    lassign [measure::ngspice_usage $log] seconds size
-    puts "${name}_cpu_s = [format %.0f $seconds]"
-    puts "${name}_memory_mb = [format %.0f $size]"
-}
+interp alias {} watchdog::link_image {} loop::link_image
 
 # Ring with its clock root, as the watchdog logic loads it
 proc watchdog::ring_lines {} {
@@ -195,21 +190,6 @@ proc watchdog::pwl {edges} {
     }
     lappend lines "+ )"
     return $lines
-}
-
-# Link the logic image into the run folder under a lower-case name
-# ngspice lowers the case of the whole .model line, so d_cosim is given a
-# name relative to the run folder.
-proc watchdog::link_image {folder name} {
-    variable root
-    set image [file join $root build $name.vvp]
-    if {![file exists $image]} {
-        error "$image is missing; run make first"
-    }
-    set link [file join $folder $name.vvp]
-    file delete $link
-    file link -symbolic $link $image
-    return $name.vvp
 }
 
 # Reference through refbuf into the divider, with reset and loads
@@ -496,7 +476,7 @@ proc watchdog::main {arguments} {
     set deck [file join $folder ring.sp]
     ring_deck $deck
     set log [calib::spice $deck]
-    print_usage ring $log
+    measure::print_usage ring $log
     set ring [measure::read_wrdata [file rootname $deck].txt ring_clk]
     set ring_hz [frequency [dict get $ring ring_clk] $level [expr {$watchdog::ring_settle_ns * 1e-9}]]
     puts "ring_alone_mhz = [format %.2f [expr {$ring_hz / 1e6}]]"
@@ -515,7 +495,7 @@ proc watchdog::main {arguments} {
     deck $deck $edges $stop
     say "running [format %.2f [expr {$stop * 1e6}]] us of reference, divider, ring and logic"
     set log [calib::spice $deck]
-    print_usage watchdog $log
+    measure::print_usage watchdog $log
     set signals [read_run [file rootname $deck].txt]
     set reference [dict get $signals clk_ref]
     set clk8 [dict get $signals clk8]
@@ -600,7 +580,7 @@ proc watchdog::main {arguments} {
     hold_deck $deck $edges $stop
     say "holding the reference high and low for $watchdog::hold_us us each, divider alone"
     set log [calib::spice $deck]
-    print_usage hold $log
+    measure::print_usage hold $log
     set held [measure::read_wrdata [file rootname $deck].txt {clk_ref clk8}]
     set hold [hold_figures [dict get $held clk8] $level $stops]
     puts "hold_us = $watchdog::hold_us"

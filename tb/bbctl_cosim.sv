@@ -1,4 +1,4 @@
-// Bang-bang filter for d_cosim
+// Bang-bang search for d_cosim
 `timescale 1ns/1ps
 
 // The ivlng bridge of ngspice 45 passes at most 32 bits a port (a wider port
@@ -17,8 +17,10 @@ module bbctl_cosim (
 
   logic        clk8, rst_b, early;
   logic [8:0]  preset = '0;
-  logic [1:0]  boot = 2'd2;
-  logic        rst_b_core;
+  logic        booting = 1'b1;
+  logic        boot_clock = 1'b0;
+  logic        boot_reset_b = 1'b1;
+  logic        core_clock, core_reset_b;
   logic [63:0] turn_a, turn_b;
   logic [7:0]  weight;
   logic [8:0]  code;
@@ -54,28 +56,41 @@ module bbctl_cosim (
     $display("bbctl_cosim: preset %0d", value);
   end
 
-  // Pulse the reset once every process waits
+  // Reset the core, then load the preset, once every process waits
   // ivlng drives din at the start of the run, before the flops wait for an
   // edge, so that first reset edge can be lost. The core therefore sees its
-  // own reset edge at time 0 and follows din one picosecond later.
+  // own reset and a load edge of its own near time 0, and follows din from
+  // 3 ps on. The decisions stay in reset through the load edge, so the first
+  // clk8 edge after rst_b rises starts the settle count as in the product.
   initial begin
-    #0 boot = 2'd1;
-    #0.001 boot = 2'd0;
+    #0 boot_reset_b = 1'b0;
+    #0.001 boot_reset_b = 1'b1;
+    #0.001 boot_clock = 1'b1;
+    #0.001 booting = 1'b0;
   end
 
-  assign rst_b_core = (boot == 2'd2) ? 1'b1 :
-                      (boot == 2'd1) ? 1'b0 : rst_b;
+  assign core_clock   = booting ? boot_clock : clk8;
+  assign core_reset_b = booting ? 1'b0 : rst_b;
 
   bbctl core (
-    .clk8   (clk8),
-    .rst_b  (rst_b_core),
-    .early  (early),
-    .preset (preset),
-    .turn_a (turn_a),
-    .turn_b (turn_b),
-    .weight (weight),
-    .code   (code),
-    .locked (locked)
+    .clk8      (core_clock),
+    .por_b     (boot_reset_b),
+    .reset_b   (core_reset_b),
+    .early     (early),
+    .track     (1'b1),
+    .restart   (1'b0),
+    .halt      (1'b0),
+    .seek      (1'b0),
+    .seek_code (9'd0),
+    .load      (booting),
+    .load_code (preset),
+    .turn_a    (turn_a),
+    .turn_b    (turn_b),
+    .weight    (weight),
+    .code      (code),
+    .locked    (locked),
+    .leave     (),
+    .leave_up  ()
   );
 
   assign status      = {locked, code, weight};

@@ -1,35 +1,32 @@
-// Bang-bang filter testbench
+// Bang-bang search testbench
 `timescale 1ns/1ps
 
 module bbctl_tb;
 
-  localparam int CODE_MIN = 8;
-  localparam int CODE_MAX = 503;
+  localparam int SEARCH_LOW = 16;
+  localparam int SEARCH_HIGH = 488;
 
   logic        clk8 = 1'b0;
-  logic        rst_b = 1'b1;
+  logic        por_b = 1'b1;
+  logic        reset_b = 1'b1;
   logic        early = 1'b0;
-  logic [8:0]  preset = 9'd256;
+  logic        track = 1'b1;
+  logic        restart = 1'b0;
+  logic        halt = 1'b0;
+  logic        seek = 1'b0;
+  logic [8:0]  seek_code = 9'd0;
+  logic        load = 1'b0;
+  logic [8:0]  load_code = 9'd256;
   logic [63:0] turn_a, turn_b;
   logic [7:0]  weight;
   logic [8:0]  code;
-  logic        locked;
+  logic        locked, leave, leave_up;
 
   int passed = 0;
   int failed = 0;
   int cycle = 0;
 
-  bbctl dut (
-    .clk8   (clk8),
-    .rst_b  (rst_b),
-    .early  (early),
-    .preset (preset),
-    .turn_a (turn_a),
-    .turn_b (turn_b),
-    .weight (weight),
-    .code   (code),
-    .locked (locked)
-  );
+  bbctl dut (.*);
 
   always #5 clk8 = ~clk8;
 
@@ -104,7 +101,7 @@ module bbctl_tb;
   int          lock_checks = 0;
 
   // The lock rule is checked from the steps seen, so it is left out where the
-  // clamp blocks steps.
+  // window end blocks steps.
   bit          lock_rule = 1'b1;
 
   // Apply the lock rule to one observed decision
@@ -131,7 +128,7 @@ module bbctl_tb;
     int           weight_bits;
     bit           turned_a, turned_b;
 
-    if (monitor && rst_b) begin
+    if (monitor && reset_b) begin
       now      = {turn_a, turn_b, weight};
       flipped  = weight ^ last_weight;
       weight_bits = $countones(flipped);
@@ -139,7 +136,7 @@ module bbctl_tb;
       turned_b = (turn_b != last_b);
 
       check(known_outputs(), "unknown output");
-      check(code >= CODE_MIN && code <= CODE_MAX, $sformatf("code %0d out of range", code));
+      check(code >= SEARCH_LOW && code <= SEARCH_HIGH, $sformatf("code %0d outside the window", code));
       check(now == expected_map(code, 1'b0) || now == expected_map(code, 1'b1),
             $sformatf("outputs do not match code %0d", code));
 
@@ -185,18 +182,47 @@ module bbctl_tb;
     last_locked = locked;
   end
 
-  // Reset at a preset and release on a falling clk8 edge
+  // Walk to a set code, checking that each cycle moves one weight bit or one idle turn point
+  task automatic seek_walk(input int goal, input int cycles);
+    logic [63:0] before_a, before_b;
+    logic [7:0]  before_weight, flipped;
+    int          drivers;
+    seek_code = 9'(goal);
+    seek      = 1'b1;
+    repeat (cycles) begin
+      before_a      = turn_a;
+      before_b      = turn_b;
+      before_weight = weight;
+      @(negedge clk8);
+      if (turn_a != before_a)
+        check(before_weight == 8'hff && weight == 8'hff, $sformatf("walk turned a carrying weight at code %0d", code));
+      if (turn_b != before_b)
+        check(before_weight == 8'h00 && weight == 8'h00, $sformatf("walk turned b carrying weight at code %0d", code));
+      // Count the flipped bits from a variable: Icarus 13 miscounts $countones of an expression
+      flipped = weight ^ before_weight;
+      drivers = $countones(flipped) + int'(turn_a != before_a) + int'(turn_b != before_b);
+      check(drivers <= 1, $sformatf("walk moved %0d drivers at code %0d", drivers, code));
+      check({turn_a, turn_b, weight} == expected_map(code, 1'b0) ||
+            {turn_a, turn_b, weight} == expected_map(code, 1'b1),
+            $sformatf("walk outputs do not match code %0d", code));
+    end
+  endtask
+
+  // Load a code with the decisions in reset and release on a falling clk8 edge
   task automatic start(input int start_code);
     monitor = 1'b0;
     @(negedge clk8);
-    preset = 9'(start_code);
-    rst_b  = 1'b0;
+    reset_b = 1'b0;
     #1;
     check(known_outputs(), "unknown output in reset");
+    load_code = 9'(start_code);
+    load      = 1'b1;
+    @(negedge clk8);
+    load = 1'b0;
     for (int i = 0; i < 8; i++)
       history[i] = code;
-    repeat (2) @(negedge clk8);
-    rst_b      = 1'b1;
+    @(negedge clk8);
+    reset_b    = 1'b1;
     last_step  = cycle;
     turn_cycle = -100;
     last_dir   = 0;
@@ -219,7 +245,7 @@ module bbctl_tb;
     while (!locked && cycle - start_cycle < 4 * bound)
       @(negedge clk8);
     lock_cycles = cycle - start_cycle;
-    $display("bbctl: %-28s preset %3d target %3d latency %0d: locked after %3d cycles (bound %3d) at code %0d",
+    $display("bbctl: %-28s load %3d target %3d latency %0d: locked after %3d cycles (bound %3d) at code %0d",
              name, start_code, goal, delay, lock_cycles, bound, code);
     check(locked && lock_cycles <= bound, $sformatf("%s: no lock within %0d cycles", name, bound));
 
@@ -239,6 +265,20 @@ module bbctl_tb;
   initial begin
     int count, fall_cycle, turn_before;
 
+    // Check the outputs in a power-on reset before the first clk8 edge
+    #0.1;
+    $display("bbctl: outputs before the first reset are %s", known_outputs() ? "known" : "unknown");
+    reset_b = 1'b0;
+    for (int value = 0; value < 512; value += 37) begin
+      load_code = 9'(value);
+      por_b = 1'b0;
+      #0.1;
+      check(known_outputs(), $sformatf("load code %0d: unknown output in a power-on reset", value));
+      por_b = 1'b1;
+      #0.1;
+    end
+    reset_b = 1'b1;
+
     // Lock from below and above, at the f = 0 boundaries, with each latency
     for (int delay = 0; delay <= 2; delay++) begin
       lock_case("up across whole codes",   200, 260, delay);
@@ -248,8 +288,8 @@ module bbctl_tb;
     lock_case("target above a whole code", 270, 257, 2);
     lock_case("target below a whole code", 240, 255, 2);
     lock_case("already there",          128, 128, 2);
-    lock_case("low end of the line",     30,   9, 2);
-    lock_case("high end of the line",   480, 503, 2);
+    lock_case("low end of the window",   30,  17, 2);
+    lock_case("high end of the window", 470, 488, 2);
 
     // Check the turn-then-weight sequence from a whole preset
     // The reset places the idle branch above, so a first step down must turn it.
@@ -285,30 +325,86 @@ module bbctl_tb;
 
     $display("bbctl: lock rule checked at %0d decisions", lock_checks);
 
-    // Clamp presets and targets beyond the line
+    // Hold the code at each end of the window and flag each step beyond it
     lock_rule = 1'b0;
     target = 0;
-    start(2);
-    check(code == CODE_MIN, $sformatf("preset 2 gave code %0d", code));
-    repeat (120) @(negedge clk8);
-    check(code == CODE_MIN && !locked, "code left the low end or locked there");
+    start(24);
+    count = 0;
+    repeat (120) begin
+      @(negedge clk8);
+      if (leave && !leave_up)
+        count++;
+    end
+    check(code == SEARCH_LOW && !locked && count > 0,
+          $sformatf("code %0d at the low end, %0d steps flagged, locked %0d", code, count, locked));
     target = 600;
-    start(511);
-    check(code == CODE_MAX, $sformatf("preset 511 gave code %0d", code));
-    repeat (120) @(negedge clk8);
-    check(code == CODE_MAX && !locked, "code left the high end or locked there");
-    $display("bbctl: clamps hold at %0d and %0d", CODE_MIN, CODE_MAX);
+    start(480);
+    count = 0;
+    repeat (120) begin
+      @(negedge clk8);
+      if (leave && leave_up)
+        count++;
+    end
+    check(code == SEARCH_HIGH && !locked && count > 0,
+          $sformatf("code %0d at the high end, %0d steps flagged, locked %0d", code, count, locked));
+    $display("bbctl: window ends hold at %0d and %0d", SEARCH_LOW, SEARCH_HIGH);
 
-    // Reset in the middle of a walk returns to the preset at once
+    // Keep the code through a decision reset in the middle of a walk
     target = 400;
     start(300);
     repeat (40) @(negedge clk8);
     monitor = 1'b0;
-    #2 rst_b = 1'b0;
+    count = code;
+    #2 reset_b = 1'b0;
     #1;
-    check(code == 300 && !locked && known_outputs(),
-          "reset in a walk did not return to the preset");
-    $display("bbctl: reset in a walk returns to code %0d", code);
+    check(code == count && !locked && known_outputs(), "a decision reset moved the code");
+    $display("bbctl: decision reset in a walk keeps code %0d", code);
+
+    // Walk toward a set code without tracking, clamped into the window
+    target  = 0;
+    track   = 1'b0;
+    reset_b = 1'b1;
+    seek_walk(500, 400);
+    check(code == SEARCH_HIGH && !locked, $sformatf("walk to 500 stopped at %0d", code));
+    seek_walk(250, 100);
+    halt = 1'b1;
+    count = code;
+    repeat (20) @(negedge clk8);
+    check(code == count, "the code moved while halted");
+    halt = 1'b0;
+    seek_walk(250, 400);
+    check(code == 250, $sformatf("walk to 250 stopped at %0d", code));
+    seek  = 1'b0;
+    $display("bbctl: set-code walks reach %0d and 250, none while halted", SEARCH_HIGH);
+
+    // Lose the lock on a halt and forget the history on a restart
+    lock_rule = 1'b1;
+    track = 1'b1;
+    lock_case("before a halt", 250, 250, 2);
+    @(negedge clk8);
+    monitor = 1'b0;
+    halt    = 1'b1;
+    @(negedge clk8);
+    check(!locked, "still locked after a halt");
+    halt    = 1'b0;
+    track   = 1'b0;
+    restart = 1'b1;
+    @(negedge clk8);
+    restart    = 1'b0;
+    track      = 1'b1;
+    flips      = '0;
+    run        = 0;
+    last_dir   = 0;
+    last_step  = cycle;
+    turn_cycle = -100;
+    monitor    = 1'b1;
+    repeat (20) @(negedge clk8);
+    check(!locked, "locked again too soon after a restart");
+    count = cycle;
+    while (!locked && cycle - count < 200)
+      @(negedge clk8);
+    check(locked && code >= 249 && code <= 250, "no lock again after a restart");
+    $display("bbctl: relocked %0d cycles after a halt and a restart, at code %0d", cycle - count, code);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)

@@ -4,9 +4,6 @@
 module logic_tb;
 
   localparam logic [63:0] ODD_TAPS = 64'hAAAA_AAAA_AAAA_AAAA;
-  localparam int HOLD_OFFSET = 1;
-  localparam int INSERTION = 70;
-  localparam int PREAMBLE_CYCLES = 256;
   localparam int SEARCH_LOW = 16;
   localparam int SEARCH_HIGH = 488;
   localparam logic [2:0] STATUS = 3'd0;
@@ -62,44 +59,7 @@ module logic_tb;
   logic        reg_write = 1'b0;
   logic [2:0]  reg_addr = 3'd0;
   logic [15:0] reg_wdata = '0;
-  logic [15:0] reg_rdata;
-  logic        pg_arm, mirror_mode, mirror_start, mirror_stop, preamble;
-  logic        txdrv_en, txdrv_hold_low, locked, cal_fail, ref_lost;
-  logic [63:0] cdl_turn_a, cdl_turn_b, mirror_turn_a, mirror_turn_b;
-  logic [7:0]  cdl_weight, mirror_weight;
-
-  nagskew_logic #(
-    .HOLD_OFFSET     (HOLD_OFFSET),
-    .INSERTION       (INSERTION),
-    .PREAMBLE_CYCLES (PREAMBLE_CYCLES)
-  ) dut (
-    .clk8           (clk8),
-    .ring_clk       (ring_clk),
-    .rst_b          (rst_b),
-    .por_b          (por_b),
-    .pg_arm         (pg_arm),
-    .mirror_mode    (mirror_mode),
-    .mirror_start   (mirror_start),
-    .mirror_stop    (mirror_stop),
-    .q              (q),
-    .txdrv_en       (txdrv_en),
-    .txdrv_hold_low (txdrv_hold_low),
-    .preamble       (preamble),
-    .cdl_turn_a     (cdl_turn_a),
-    .cdl_turn_b     (cdl_turn_b),
-    .cdl_weight     (cdl_weight),
-    .mirror_turn_a  (mirror_turn_a),
-    .mirror_turn_b  (mirror_turn_b),
-    .mirror_weight  (mirror_weight),
-    .early          (early),
-    .reg_write      (reg_write),
-    .reg_addr       (reg_addr),
-    .reg_wdata      (reg_wdata),
-    .reg_rdata      (reg_rdata),
-    .locked         (locked),
-    .cal_fail       (cal_fail),
-    .ref_lost       (ref_lost)
-  );
+  `include "tb/logic_dut.svh"
 
   int passed = 0;
   int failed = 0;

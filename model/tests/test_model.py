@@ -13,6 +13,7 @@ import numpy as np
 from model import Line, Loop, ParameterError, parse_parameters, phase_step, read_parameters, sweep
 from model import calibration as cal
 from model.__main__ import main
+from model.loop import step_for_error
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TYPICAL = os.path.join(ROOT, "tests", "cases", "model_typical.txt")
@@ -172,6 +173,57 @@ class StepResponseTest(unittest.TestCase):
         self.assertLess(late.codes[-1], late.codes[0])
         self.assertGreater(early.codes[-1], early.codes[0])
         self.assertLess(abs(late.phase_error_ps[-1]), 2 * late.fine_step_ps)
+
+
+class ErrorInCodesTest(unittest.TestCase):
+
+    def quiet(self):
+        return typical(line_jitter_ps=0.0, pd_aperture_ps=0.0)
+
+    def test_step_puts_the_lock_point_at_the_error(self):
+        print("model: a step given as an error in codes")
+        values = self.quiet()
+        loop = Loop(values, 800.0, 300.0)
+        start = loop.lock_from_reset().low_code
+        for error in (-2.4, 2.4, -0.6):
+            loop.extra_ps = 0.0
+            loop.extra_ps = step_for_error(loop, start, error)
+            self.assertAlmostEqual(loop.lock_code(start - error), start - error, places=6)
+
+    def test_known_lock_count_below_and_above(self):
+        values = self.quiet()
+        early = phase_step(values, channel_ps=300.0, cycles=120, error_codes=-2.5)
+        late = phase_step(values, channel_ps=300.0, cycles=120, error_codes=2.5)
+        self.assertLess(early.step_ps, 0)
+        self.assertGreater(late.step_ps, 0)
+
+        # Three steps and eight reversals at three cycles a decision. The
+        # start is code 112, a whole code, so the walk down first moves the
+        # idle branch, which costs one more cycle.
+        self.assertEqual(early.start_code, 112)
+        self.assertEqual(early.lock_ref_cycles, (3 + 8) * 3 * 8)
+        self.assertEqual(late.lock_ref_cycles, ((3 + 8) * 3 + 1) * 8)
+        self.assertEqual(set(early.codes[-6:]), {114, 115})
+        self.assertEqual(set(late.codes[-6:]), {109, 110})
+
+    def test_farther_start_takes_longer(self):
+        values = self.quiet()
+        near = phase_step(values, channel_ps=300.0, cycles=200, error_codes=-2.5)
+        far = phase_step(values, channel_ps=300.0, cycles=200, error_codes=-5.5)
+        self.assertEqual(far.lock_ref_cycles - near.lock_ref_cycles, 3 * 3 * 8)
+
+    def test_step_and_error_exclude_each_other(self):
+        with self.assertRaisesRegex(ValueError, "either"):
+            phase_step(self.quiet(), 10.0, error_codes=-2.0)
+        with self.assertRaisesRegex(ValueError, "either"):
+            phase_step(self.quiet())
+
+    def test_command_prints_the_step(self):
+        with redirect_stdout(io.StringIO()) as output, redirect_stderr(io.StringIO()):
+            self.assertEqual(main(["step", TYPICAL, "--error-codes", "-2.5", "--channel", "300"]), 0)
+        figures = dict(line.split(" = ") for line in output.getvalue().splitlines())
+        self.assertLess(float(figures["step_ps"]), 0)
+        self.assertGreater(int(figures["step_lock_ref_cycles"]), 0)
 
 
 class SweepTest(unittest.TestCase):

@@ -227,3 +227,27 @@ case "code steps average each code and give signed steps" {
 case "code steps fail when the output skips a code" {
     expect_error {line::code_steps {{20 100e-12} {22 135e-12}}} "*from code 20 to code 22*"
 }
+
+case "a plan at the low end keeps a few units past its furthest turn" {
+    set plan [line::schedule $line::sample_segments]
+    set kept [line::kept_units $plan]
+    expect_equal [expr {$kept > 4 && $kept < 16 && $kept % 2 == 0}] 1 "kept units $kept, an even count"
+    set plan [line::schedule $line::segments]
+    expect_equal [line::kept_units $plan] 64 "units of the carry at code 61"
+}
+
+case "steps of two runs merge, each fine step averaged over both" {
+    set first [dict create fine {20_21 {10.0}} coarse {3 100.0} wrong_sign 0]
+    set second [dict create fine {20_21 {14.0} 21_22 {-2.0}} coarse {30 120.0} wrong_sign 1]
+    foreach order [list [list $first $second] [list $second $first]] {
+        set total [dict create fine {} coarse {} wrong_sign 0]
+        foreach data $order {
+            set total [line::merge_steps $total $data]
+        }
+        set lines [line::step_lines $total]
+        expect_equal [lsearch -inline $lines fine_step_20_21_ps*] "fine_step_20_21_ps = 12.00" "mean of 10 and 14"
+        expect_equal [lsearch -inline $lines fine_step_min_ps*] "fine_step_min_ps = 2.00" "smallest magnitude"
+        expect_equal [lsearch -inline $lines coarse_step_mean_ps*] "coarse_step_mean_ps = 110.00" "coarse mean"
+        expect_equal [lsearch -inline $lines steps_wrong_sign*] "steps_wrong_sign = 1" "wrong signs"
+    }
+}

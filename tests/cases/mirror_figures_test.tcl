@@ -17,17 +17,21 @@ proc setup_log {rise_from fall_from {glitch {}}} {
     return [join $lines \n]
 }
 
-# Two-column wave file: a clock and its copy delayed by a list of delays
+# Wave file of the held clock, without its marker pulse, and the mirror output
+# One delay a cycle, in ps; the marker's is ignored and an empty one gives no output
 proc held_waves {path delays} {
     set handle [open $path w]
     set period $::mirror::held_period
-    set rows {}
     set edges {}
     for {set cycle 0} {$cycle < [llength $delays]} {incr cycle} {
-        set start [expr {0.2e-9 + 1.25e-12 + $cycle * $period}]
-        lappend edges $start [expr {$start + [lindex $delays $cycle] * 1e-12}]
+        if {$cycle == $::mirror::held_marker} {
+            continue
+        }
+        set start [expr {1.2e-9 + 1.25e-12 + $cycle * $period}]
+        set delay [lindex $delays $cycle]
+        lappend edges $start [expr {$delay eq "" ? 1.0 : $start + $delay * 1e-12}]
     }
-    for {set index 0} {$index <= 2000} {incr index} {
+    for {set index 0} {$index <= 2600} {incr index} {
         set time [expr {$index * 5e-12}]
         set input 0.0
         set output 0.0
@@ -79,26 +83,42 @@ case "setup fails on a missing or garbled measure" {
 
 case "held mirror delay from the rising edges after the first three cycles" {
     set path [scratch_file held_steady.txt]
-    held_waves $path {900 1100 1300 1500 1500 1500 1500}
+    held_waves $path {900 1100 1300 1500 1500 - 1500}
     expect_near [mirror::held_delay $path 1.8] 1500.0 5.0 "delay"
 }
 
 case "held mirror delay that moves between cycles fails, in both orders" {
     set path [scratch_file held_rising.txt]
-    held_waves $path {1500 1500 1500 1500 1500 1500 1540}
+    held_waves $path {1500 1500 1500 1500 1540 - 1500}
     expect_error {mirror::held_delay $path 1.8} "*moved by*"
-    held_waves $path {1500 1500 1500 1540 1500 1500 1500}
+    held_waves $path {1500 1500 1500 1540 1500 - 1500}
     expect_error {mirror::held_delay $path 1.8} "*moved by*"
 }
 
 case "held mirror delay fails on a missing or cut file" {
     expect_error {mirror::held_delay [scratch_file held_none.txt] 1.8} "*no such file*"
     set path [scratch_file held_cut.txt]
-    held_waves $path {1500 1500 1500}
+    held_waves $path {1500 1500 1500 1500 1500 - 1500}
     set handle [open $path a]
     puts -nonewline $handle " 1.0e-08  1.8"
     close $handle
     expect_error {mirror::held_delay $path 1.8} "*truncated*"
+}
+
+case "held mirror delay pairs each edge with its own input when the first gives no output" {
+    set path [scratch_file held_swallowed.txt]
+    held_waves $path {{} 2400 2200 1975 1975 - 1975}
+    expect_near [mirror::held_delay $path 1.8] 1975.0 5.0 "delay"
+    held_waves $path {{} {} 2200 1975 1975 - 1975}
+    expect_near [mirror::held_delay $path 1.8] 1975.0 5.0 "delay"
+}
+
+case "held mirror delay fails when the marker's gap is missing or doubled" {
+    set path [scratch_file held_no_gap.txt]
+    held_waves $path {1500 1500 1500 1500 1500 - {}}
+    expect_error {mirror::held_delay $path 1.8} "*0 gaps*"
+    held_waves $path {1500 1500 1500 {} 1500 - 1500}
+    expect_error {mirror::held_delay $path 1.8} "*2 gaps*"
 }
 
 case "channel segments by process, and a process that is not a corner" {
@@ -118,10 +138,4 @@ case "error slope from a known line, with the points in either order" {
 case "error slope fails on one point or one channel delay" {
     expect_error {mirror::slope {{600.0 5.0}}} "*two or more points*"
     expect_error {mirror::slope {{600.0 5.0} {600.0 9.0}}} "*two different*"
-}
-
-case "held mirror delay pairs edges by count when the mirror holds more than a period" {
-    set path [scratch_file held_slow_first.txt]
-    held_waves $path {2600 2400 2200 1975 1975 1975 1975}
-    expect_near [mirror::held_delay $path 1.8] 1975.0 5.0 "delay"
 }

@@ -32,10 +32,12 @@ on transistors would take hours (see [design failures](doc/design_failures.rst))
    mirror's capture) that gives N and the mirror's hold code;
 2. one or more short runs of the whole loop on transistors (eight reference cycles each, at most
    three), with the cdl held at a code near the estimated lock, driving its real loads, and the
-   mirror at its hold code, which give fb against ref at that code;
+   mirror at its hold code, which give fb against ref at that code; both lines are cut four units
+   past their furthest turn, because only the forward chain switches beyond it;
 3. a settling run with a behavioural line, interpolator and mirror whose loop delay equals the
    transistors' at the last of those codes, and transistors around the detector (refbuf, fbbuf, pd,
-   div8), closed by the co-simulated controller and started three fine steps from lock;
+   div8), closed by the co-simulated search core of the product's sequencer and started three
+   fine steps from lock;
 4. sixteen reference cycles with every block on transistors, at the upper code of the settled
    dither, judged over the last ten: the divider's count, the detector's sign, die 2 against the
    reference pin, and power.
@@ -65,9 +67,9 @@ The limits are 150 ps for the static phase error at every corner and 16 mW for p
 Power at the other corners is printed but not judged. CPU times differ by up to about 20% between
 runs of the same deck, with the load on the machine, and the wall clock includes the waits in the
 memory queue. The spec part of that sign-off took 70 minutes on 8 cores (4,204 s), because
-sign-off's job slots waited in the memory queue behind the 9.6 GB decks; the model bench's runs at
-the slow and fast corners waited past their 20-minute time-out there, and both the time-out and the
-queue have changed since (see the design failures).
+sign-off's job slots waited in the memory queue behind the 9.6 GB decks. With small runs allowed
+past the queue, the whole CI run of commit 8f243a9 gave the same loop figures, took 63 minutes
+(spec part 3,389 s) and ended in `SIGNOFF OPEN`.
 
 `locked` is 1 when the settling run reached lock and held it to its end, and the transistor run
 showed the right count and a correction of the right sign. The static phase error is the largest
@@ -99,18 +101,40 @@ figures from parameters that the same run measured.
 | watchdog ring | 100 to 300 MHz | 181.1 | 136.6 | 243.1 | watchdog |
 | added random jitter, longest code (estimate) | 7 ps max at ss | 0.87 (single run) | 1.21 | not run | jitter |
 | capture flop setup, rising and falling D | | 66.5, 70.7 | 89.8, 95.2 | 46.9, 53.9 | `make mirror-setup` |
-| mirror capture error at vdd2 1.71 and 1.89 V | 150 ps max | not run | not run | 5.8, 24.4 | `make mirror-record` |
+| mirror capture error at vdd2 1.71 and 1.89 V | 150 ps max | 22.1, 13.3 | 41.5, -12.6 | 5.6, -23.4 | mirror (tt: `signoff sim`; ss, ff: `make mirror-record`) |
+| mirror capture error, two mismatch samples | 150 ps max | 8.5, 10.8 | | | mirror (`signoff sim`) |
 
 The logic bench (Icarus, against a model of the analog path at typical) makes 16,649 checks with no
 failure, and the reset test finds no unknown output after reset. The line bench's mismatch samples
-run the low-end case set, and the eight gave 40.50% to 44.95% at typical. The jitter figure is an estimate from
-.noise at the bias points of every edge and the edge slopes, because ngspice's devices are silent in
-a transient. Power of the logic, estimated from its synthesised cells with OpenSTA, is 1.60 mW at
-typical (`make logic-power`), which the power row does not count yet.
+run the low-end case set, and the eight gave 40.50% to 44.95% at typical. The line bench now runs
+each group of cases on a line cut a few units past its furthest turn (see the datasheet). In a
+`signoff sim` run at typical with two samples that gave 42.95% nominal and 41.32% and 43.41% for the
+samples, at 655 s of CPU for the nominal run and 90 s a sample. With the patch
+`tests/faults/line_swapped_mix.patch` on a copy, the same run gave 13.66% nominal and 14.95% and
+34.98% for the samples, so the fault is now a sign-off entry on the mismatch row.
 
-The mirror bench is built but not yet in the sign-off configuration: one run costs about 8 CPU
-minutes and 5 GB, and its 8 samples and 6 supply runs do not fit beside the loop and line benches in
-CI's hour. Its two rows stand on the pending list.
+The loop bench compares the model with its settling run on the settling from the preset
+(`settling_error_pct`, limit 20%). `make loop` at typical gave 264 reference cycles to lock in both,
+0.0% (model figures from parameters that the same run measured, loop figures from the settling run
+with behavioural lines fitted to the transistor probes). The slow and fast corners have not run yet.
+
+The jitter figure is an estimate from .noise at the bias points of every edge and the edge slopes,
+because ngspice's devices are silent in a transient. Power of the logic, estimated from its
+synthesised cells with OpenSTA, is 1.59 mW at typical (`make logic-power`), which the power row
+does not count yet.
+
+Outside the specification's three corners, `make crossings` runs the shortest block benches, capff's
+setup and a calibration at ss_n40C_1v71, ff_125C_1v71, ss_125C_1v71 with low passives and
+ff_n40C_1v89 with high passives (records in `runs/`). Every block works at the last three. At slow
+and cold the interpolator's output is 64 to 68% high, so its low phase is under the 40% that the
+shortest-phase row asks, and capff's setup differs by 80 ps between the two polarities. Both are
+open design failures (R20 and R21 in the design review).
+
+The mirror bench now holds the calibration capture and the held mirror in one lean deck (4.2 GB,
+about 5 CPU minutes at typical) and is in the sign-off configuration. The mirror figures in the
+table come from single runs of this deck, not from a CI run. At high vdd2 die 2 turns sooner than
+W + D at the slow and typical corners, and a channel longer than W + D gives a false capture at the
+fast corner; both are open design failures (R22 and R23 in the design review).
 
 ## Running it
 
@@ -137,6 +161,7 @@ start several at once.
 | `make mirror`, `make mirror-record`, `make mirror-setup`, `make mirror-sweep` | the calibration capture and the held mirror against the channel, its record, capff's setup by polarity, and the channel sweep |
 | `make logic-bench` | the logic's testbench around the analog model and the reset test, as sign-off runs them |
 | `make logic-power` | power of the logic from its synthesised cells (OpenSTA estimate), recorded in `runs/` |
+| `make crossings [CROSSING=...]` | the shortest block benches at the range crossings, recorded in `runs/` |
 | `make bench-<deck>`, `make bench-record` | the block decks in `bench/` (div8, interp_steps, line_steps, pd, refbuf, wdring) |
 | `make calib` | the transistor calibration with 1 and 4 segments, recorded in `runs/` |
 | `make signoff` | `signoff run signoff/nagskew.toml`, every bench at every corner |

@@ -13,7 +13,8 @@ You need Python 3 with NumPy and SciPy. From the project root:
 | Command | What it does |
 |---|---|
 | `python3 -m model figures PARAMETERS` | sweeps 600 to 800 MHz in 10 MHz steps by 150 to 600 ps in 10 ps steps and prints `spare_short_steps`, `spare_long_steps`, `missed_points` and `lock_ref_cycles` |
-| `python3 -m model step PARAMETERS --step-ps S` | locks at 800 MHz and 600 ps, applies a phase step of S ps and prints the settling figures; `--trace FILE` writes the trace as CSV |
+| `python3 -m model step PARAMETERS --step-ps S` | locks at 800 MHz and 600 ps, applies a phase step of S ps and prints the settling figures, `step_start_code` among them; `--trace FILE` writes the trace as CSV |
+| `python3 -m model step PARAMETERS --error-codes E` | the same, with the step chosen so that the held code starts E codes from the new lock point (negative below it), as the loop bench's settling run starts |
 | `make test-model` | runs the model's unit tests |
 
 The parameter file holds one `name = value` a line, with `#` comments, in ps
@@ -100,9 +101,11 @@ Lock time counts 16 controller cycles of start-up and the preset's cycles,
 ## Settling of a phase step
 
 `model.phase_step(values, step_ps, frequency_mhz=800.0, channel_ps=600.0,
-cycles=400, seed=1)` is the entry point for a comparison with the transistor
-loop. It locks the loop from reset, makes fb later by `step_ps` (earlier for a
-negative step) and runs the search from the held code. It returns a
+cycles=400, seed=1, error_codes=None)` is the entry point for the loop bench's
+comparison (`settling_error_pct`). It locks the loop from reset, makes fb later
+by `step_ps` (earlier for a negative step) and runs the search from the held
+code. With `error_codes` in place of `step_ps`, the step leaves the held code
+that many codes from the new lock point. It returns a
 `StepResponse` with one row per controller cycle:
 
 | Field | Meaning |
@@ -115,5 +118,5 @@ negative step) and runs the search from the held code. It returns a
 | `fine_step_ps` | the mean fine step around the lock code |
 
 The sequencer constants (start-up cycles, search and maintain windows, the
-insertion of 70 quarter taps and the hold offset of -1) are the logic's. If
+insertion of 70 quarter taps and the hold offset of +1) are the logic's. If
 the logic changes them, `model/calibration.py` and `model/loop.py` must follow.

@@ -13,10 +13,14 @@ estimate from its synthesised cells.
 | `jitter_ss_125C_1v71.txt` | the `jitter` bench in that CI run, copied from its run folder | the estimate and its contributors by stage type, the input of `make plots`' jitter by source |
 | `bench_tt.txt` | `make bench-record` | every block deck in `bench/` at tt_025C_1v80 |
 | `capff_setup.txt` | `make mirror-setup` at each corner | capff's setup for a rising and a falling D at three corners |
-| `mirror_ff_n40C_1v89.txt` | `make mirror-record CORNER=ff_n40C_1v89` | the mirror bench at the fast corner with vdd2 at 1.71 and 1.89 V: N, hold, capture error, channel delay, dir against the pulse's tail |
+| `mirror_ff_n40C_1v89.txt`, `mirror_ss_125C_1v71.txt` | `make mirror-record CORNER=...` | the mirror bench's one deck at that corner with vdd2 at 1.71 and 1.89 V: N, hold, capture error, channel delay, turn margin, dir against the pulse's tail |
+| `mirror_lean_tt_025C_1v80.txt` | `make mirror-compare CORNER=tt_025C_1v80` | the lean capture deck against the whole mirror at typical: capture word, N, hold, round trip, capture error |
+| `mirror_segments.txt` | `make mirror-segments` | delay of a short channel segment of 1 to 4 sections between two whole ones, at three corners |
+| `mirror_sweep_ff_n40C_1v89.txt` | `make mirror-sweep CORNER=ff_n40C_1v89 MIRROR_POINTS="16 12"` | two channels too long for the window at the fast corner, one of which gave a false capture |
 | `line_period_tt_025C_1v80.txt` | `make line-period CORNER=tt_025C_1v80` | the move by one period on the transistor line, shortest phase and every fine step |
 | `watchdog_sweep_ss_125C_1v71.txt` | `make watchdog-sweep CORNER=ss_125C_1v71` | 600 to 800 MHz in 10 MHz steps, clk8 at 1x and 1/2x of the ring, 1 us stops and 50 us divider holds at each level |
 | `logic_power_tt.txt` | `make logic-power` | the logic's cells, flops and power at typical, an OpenSTA estimate |
+| `crossings_<crossing>.txt` | `make crossings` (`scripts/crossings.tcl`) | the shortest block benches, capff's setup and a calibration at a range crossing, judged, with misses and notes |
 | `loop_make_loop.txt` | `make loop` at one corner at a time | the loop bench's figures at each corner with the channel of at least 600 ps, the power table by block included |
 
 `calib_tt.txt` was recorded before the line's supply port was renamed (see the design failures), so
