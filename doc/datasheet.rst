@@ -105,13 +105,13 @@ CI.
    * - round trip, 1 and 4 segments (ps)
      - 2106, 3050
      - 2812, 3951
-     - 1612, 2353
+     - 4213.8
      - calibration deck, schematic
 
 Loop figures
 ------------
 
-Figures from the loop bench in the clean-clone CI run of commit 1a995f6, schematic, at 800 MHz with
+Figures from the loop bench in the clean-clone CI run of commit b0cc803, schematic, at 800 MHz with
 at least 600 ps of channel (four segments at typical and slow, six at fast). The loop locks at every
 corner. One transistor probe placed the lock at each corner, and the transistor run at the upper code
 of the settled dither found fb within 10 ps of ref. Power is judged at typical only. CPU times differ
@@ -164,14 +164,14 @@ by up to about 20% between runs of the same deck, and the wall clock includes wa
      - transistor calibration
    * - probe codes (fb against ref, ps)
      - code
-     - 86 (7.5)
-     - 86 (77.2)
-     - 135 (-47.6)
+     - 86 (7.4)
+     - 86 (82.5)
+     - 135 (-47.8)
      - transistor probes
    * - lock from 3 fine steps off
      - reference cycles
      - 258
-     - 258
+     - 290
      - 258
      - settling run
    * - settled dither
@@ -218,9 +218,9 @@ by up to about 20% between runs of the same deck, and the wall clock includes wa
      - transistor run
    * - CPU time: calibration, first probe, settling, transistor run
      - s
-     - 170, 301, 250, 681
-     - 160, 286, 220, 540
-     - 223, 327, 242, 744
+     - 96, 148, 251, 612
+     - 88, 104, 229, 506
+     - 134, 163, 313, 714
      - each run
    * - peak memory of the transistor run
      - MB
@@ -230,9 +230,9 @@ by up to about 20% between runs of the same deck, and the wall clock includes wa
      - transistor run
    * - whole bench, wall clock, memory queue included
      - s
-     - 2961
-     - 2075
-     - 3934
+     - 2982
+     - 1637
+     - 2266
      - loop bench
 
 The lock transient of the settling run at typical in that CI run is in ``lock_transient.png``, drawn
@@ -254,9 +254,10 @@ calibration and probes run, the loop bench measures every block as the model ben
 the parameters into its run folder. After the transistor run it gives the model the settling run's
 initial error in codes (the preset less the lock point found from the detector's mean phase at the
 two dither codes) at 800 MHz and the bench's channel, and compares the reference cycles from reset
-release to lock, counted in clk8 edges by the same rule in both. ``make loop`` at typical on the
-schematic gave an initial error of -2.30 codes and 264 reference cycles in the settling run and in
-the model, so ``settling_error_pct`` is 0.0% (limit 20%). Note that the settling run's lines are
+release to lock, counted in clk8 edges by the same rule in both. In the CI run of commit b0cc803
+(schematic) the initial errors were -2.34, -3.24 and -2.60 codes at typical, slow and fast, and the
+settling run and the model both took 264, 296 and 264 reference cycles, so ``settling_error_pct`` is
+0.0% at every corner (limit 20%). Note that the settling run's lines are
 behavioural, fitted to the transistor probes, so the figure compares the model with that run and
 not with a settle on transistors. The block measurement adds about 310 s of CPU on a second core.
 
@@ -453,7 +454,9 @@ alone, on 10 units. In a ``signoff sim`` run of the line bench at typical with t
 nominal run took 157, 139 and 359 s of CPU for the three decks (1029, 2201 and 3569 MB) against
 1060 s for the single deck in the CI run of commit 8f243a9, and a sample took 90 s and 931 MB
 against about 300 s and 3569 MB. The shortest phase at typical moved from 42.88% to 42.95%
-(schematic).
+(schematic). In the CI run of commit b0cc803 the nominal runs took 623, 571 and 1031 s of CPU at
+typical, slow and fast, the eight samples 57 to 90 s each, and the samples' shortest phase was
+40.18% to 43.89%.
 
 .. list-table::
    :header-rows: 1
@@ -590,8 +593,9 @@ mirror keeps its first 17 units whole. The units beyond carry only the forward c
 NANDs and the tap, with each select latch replaced by its clock-input devices, which keeps every tap
 within 0.8 ps of the whole mirror. At typical the lean deck gave the same N (29), hold code (59) and
 capture error (8.4 ps) as the whole mirror (``make mirror-compare``, schematic). A run takes 250 to
-320 s of CPU and 4.2 GB at typical. The loop bench's calibration uses the same capture with two
-whole units (3.6 GB).
+330 s of CPU and 4.2 GB at typical. The loop bench's calibration uses the same capture with two
+whole units (3.6 GB). The figures below come from the mirror bench in the CI run of commit b0cc803
+(schematic), and the capture error is its magnitude.
 
 .. list-table::
    :header-rows: 1
@@ -601,37 +605,26 @@ whole units (3.6 GB).
      - hold
      - capture error, ps
      - die-2 turn beyond W + D, ps
-     - Source
-   * - tt_025C_1v80, vdd2 1.71 V
-     - 31
-     - 63
-     - 22.1
-     - 203.7
-     - ``signoff sim`` of the mirror bench
-   * - tt_025C_1v80, vdd2 1.89 V
-     - 27
-     - 55
-     - 13.3
-     - -34.7
-     - ``signoff sim`` of the mirror bench
-   * - tt_025C_1v80, two mismatch samples
-     - 29, 29
-     - 59, 59
-     - 8.5, 10.8
-     - 69.8, 47.6
-     - ``signoff sim`` of the mirror bench
+   * - tt_025C_1v80, vdd2 1.71 and 1.89 V
+     - 31, 27
+     - 63, 55
+     - 22.1, 13.3
+     - 203.7, -34.7
+   * - tt_025C_1v80, eight mismatch samples
+     - 29
+     - 59
+     - 4.3 to 14.5
+     - 47.6 to 107.4
    * - ss_125C_1v71, vdd2 1.71 and 1.89 V
      - 29, 25
      - 59, 51
-     - 41.5, -12.6
+     - 41.5, 12.6
      - 69.2, -214.2
-     - ``make mirror-record``
    * - ff_n40C_1v89, vdd2 1.71 and 1.89 V
      - 39, 35
      - 79, 71
-     - 5.6, -23.4
+     - 5.6, 23.4
      - 230.4, 34.3
-     - ``make mirror-record``
 
 The limit is 150 ps on the capture error. The die-2 turn beyond W + D is negative at high vdd2 at
 the slow and typical corners, and a channel longer than W + D gives a false capture at the fast

@@ -318,3 +318,14 @@ With vdd2 at 1.89 V die 2 turns sooner than W + D at the slow corner (by 214 ps)
 the far repeater 670 ps before dir at the slow corner, and the capture error stays at -12.6 ps, but
 a shorter channel has not been run there. Open: a longer die-2 turn, or a shorter W + D at the slow
 corner.
+
+CI over the hour with the mirror bench
+--------------------------------------
+
+The whole CI run of commit b0cc803 took 73 minutes on 8 cores, against 63 for commit 8f243a9,
+although the line bench's CPU time fell by about 60% and the loop's probes and calibration shrank
+to 3.6 GB. The mirror bench joined sign-off with 14 runs of 4.2 GB and 220 to 500 s each. Its runs
+took the memory queue early, and the line bench's three whole-line nominal runs started last and
+finished about 70 minutes in, so the spec part took 3,589 s and the faults another 718 s. Open: the
+line's nominal runs must start first, or the mirror's runs must get leaner, and the loop's 9.6 GB
+transistor runs still let only two corners run at once.

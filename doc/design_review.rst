@@ -192,7 +192,8 @@ finding today, or that none does yet and what will.
        three corners. The hold offset is +1 quarter tap everywhere, from the leading edge's
        truncation of half a tap on average.
      - capff setup deck at three corners (``make mirror-setup``, in the runs folder), and the loop
-       bench's calibration at every corner. Not covered yet: the mirror bench's 8 samples.
+       bench's calibration at every corner, and the mirror bench's 8 samples at typical in sign-off
+       (4.3 to 14.5 ps, CI run of commit b0cc803). Not covered: the crossing ss_n40C_1v71 (R21).
    * - R18
      - One segment is 146, 174 and 116 ps at the typical, slow and fast corners, so four segments
        give 584 ps at typical and 464 ps at fast, short of 600 ps. With five segments at the fast
@@ -202,10 +203,10 @@ finding today, or that none does yet and what will.
        four segments at typical and slow and six at fast (648, 858 and 694 ps). D grew so that dir
        reaches the far repeater 175 ps after the pulse's tail with six segments at fast. A channel
        too long for the window is a point of the mirror sweep, which expects cal_fail.
-     - Loop bench at every corner with at least 600 ps, printing the channel's delay. Mirror bench at
-       the fast corner with vdd2 at both ends. Not covered yet: the sweep over 150 to 600 ps and the
-       too-long channel (``make mirror-sweep``), and the die-2 turn margin beyond W + D at the supply
-       split, which fell to about 70 ps at typical and slow with the longer D.
+     - Loop bench at every corner with at least 600 ps, printing the channel's delay. Mirror bench in
+       sign-off at every corner with vdd2 at both ends, printing the die-2 turn margin. Not covered
+       yet: the sweep over 150 to 600 ps (``make mirror-sweep``), and the too-long channel, which
+       gave a false capture at the fast corner (R23).
    * - R19
      - The whole CI took 63 minutes. The loop bench took 34 to 63 minutes a corner with two 9 GB
        decks at a time, and the fast corner's transistor run took three times the CPU of typical's.
@@ -220,8 +221,9 @@ finding today, or that none does yet and what will.
        commit 8f243a9 took 63 minutes (spec part 3,389 s). The line bench now runs each group of
        cases on a line cut a few units past its furthest turn, which took its nominal run at typical
        from 1,060 to 655 s of CPU and a mismatch sample from about 300 s and 3.6 GB to 90 s and
-       0.9 GB. Not met yet: 60 minutes is not shown by a whole CI run, and the loop's 9.3 GB probe
-       deck could take the same cut.
+       0.9 GB, and the loop's probes take the same cut (9.3 GB to 3.6 GB at typical). Not met yet:
+       the CI run of commit b0cc803, with the mirror bench's 14 runs of 4.2 GB added, took 73
+       minutes, because the line bench's whole-line decks started last.
    * - R20
      - Crossing ss_n40C_1v71 (slow, cold, low supply), 800 MHz: the interpolator's output is high
        for 63.6% of the period at even codes and 67.7% at odd codes, so its low phase is 32 to 36%.

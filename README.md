@@ -24,7 +24,7 @@ the two agree. Die 2 then sees die 1's edge.
 
 The loop is built on transistors and locks at every corner. Every figure below is from schematics
 (no block is drawn yet) and comes from the `loop` bench of `signoff run signoff/nagskew.toml` in a
-clean-clone CI run of commit 1a995f6, at 800 MHz with at least 600 ps of channel: four segments at
+clean-clone CI run of commit b0cc803, at 800 MHz with at least 600 ps of channel: four segments at
 typical and slow, six at fast. The bench works in the specification's two-run form, because a settle
 on transistors would take hours (see [design failures](doc/design_failures.rst)):
 
@@ -46,12 +46,12 @@ on transistors would take hours (see [design failures](doc/design_failures.rst))
 |---|---|---|---|---|---|
 | channel segments, and the channel's delay | count, ps | 4, 648.2 | 4, 857.8 | 6, 694.2 | transistor calibration |
 | capture leading edge N | taps | 29 | 29 | 35 | transistor calibration |
-| round trip | ps | 3116.7 | 4213.7 | 2765.0 | transistor calibration |
+| round trip | ps | 3116.7 | 4213.8 | 2765.0 | transistor calibration |
 | NAND tap | ps | 69.68 | 93.00 | 54.30 | transistor calibration |
 | mirror hold code | quarter taps | 59 | 59 | 71 | capture decode |
 | die-2 turn beyond W + D | ps | 71.8 | 69.2 | 34.3 | transistor calibration |
-| probe codes (fb against ref, ps) | code | 86 (7.5) | 86 (77.2) | 135 (-47.6) | transistor probes |
-| lock from 3 fine steps off | reference cycles | 258 | 258 | 258 | settling run |
+| probe codes (fb against ref, ps) | code | 86 (7.4) | 86 (82.5) | 135 (-47.8) | transistor probes, lines cut to 16, 16 and 22 units |
+| lock from 3 fine steps off | reference cycles | 258 | 290 | 258 | settling run |
 | settled dither | codes | 85, 86 | 82, 83 | 138, 139 | settling run |
 | right count and right sign | 1 = yes | 1, 1 | 1, 1 | 1, 1 | transistor run |
 | locked (both runs) | 1 = yes | 1 | 1 | 1 | both runs |
@@ -59,17 +59,19 @@ on transistors would take hours (see [design failures](doc/design_failures.rst))
 | die 2 against the reference pin, mean | ps | -16.6 | -45.4 | 22.4 | transistor run |
 | static phase error | ps | 35.2 | 70.0 | 36.8 | transistor run |
 | power of every transistor block | mW | 15.73 | 14.74 | 17.86 | transistor run |
-| CPU time: calibration, first probe, settling, transistor run | s | 170, 301, 250, 681 | 160, 286, 220, 540 | 223, 327, 242, 744 | each run |
+| CPU time: calibration, first probe, settling, transistor run | s | 96, 148, 251, 612 | 88, 104, 229, 506 | 134, 163, 313, 714 | each run |
+| peak memory of the calibration and the probe | MB | 3611, 3627 | 3611, 3627 | 3648, 4381 | calibration, probe |
 | peak memory of the transistor run | MB | 9617 | 9617 | 9663 | transistor run |
-| whole bench, wall clock, memory queue included | s | 2961 | 2075 | 3934 | loop bench |
+| model against the settling run | % | 0.0 | 0.0 | 0.0 | settling run and model |
+| whole bench, wall clock, memory queue included | s | 2982 | 1637 | 2266 | loop bench |
 
 The limits are 150 ps for the static phase error at every corner and 16 mW for power at typical.
 Power at the other corners is printed but not judged. CPU times differ by up to about 20% between
 runs of the same deck, with the load on the machine, and the wall clock includes the waits in the
-memory queue. The spec part of that sign-off took 70 minutes on 8 cores (4,204 s), because
-sign-off's job slots waited in the memory queue behind the 9.6 GB decks. With small runs allowed
-past the queue, the whole CI run of commit 8f243a9 gave the same loop figures, took 63 minutes
-(spec part 3,389 s) and ended in `SIGNOFF OPEN`.
+memory queue. That CI run took 73 minutes on 8 cores and ended in `SIGNOFF OPEN` (spec part
+3,589 s, faults 718 s), over the 60 minutes that the project allows: the mirror bench's 14 runs of
+4.2 GB joined it, and the line bench's whole-line decks started late behind them. The run of commit
+8f243a9 before these changes took 63 minutes.
 
 `locked` is 1 when the settling run reached lock and held it to its end, and the transistor run
 showed the right count and a correction of the right sign. The static phase error is the largest
@@ -83,9 +85,8 @@ The plot is drawn by `scripts/plot_lock.py` (`make plots`) from the settling run
 
 ### Block benches, the model and the logic
 
-These figures come from the clean-clone CI run of commit 1a995f6 on the schematics, except the
-model's at the slow and fast corners, whose CI runs timed out (see the design failures) and which come
-from `make model` runs of the same commit, and the rows marked otherwise. The model's are model
+These figures come from the clean-clone CI runs of commits 8f243a9 and b0cc803 on the schematics,
+which gave the same model, watchdog and jitter figures, and the rows marked otherwise. The model's are model
 figures from parameters that the same run measured.
 
 | Figure | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench |
@@ -94,29 +95,30 @@ figures from parameters that the same run measured.
 | coarse steps spare at the long end | 2 min | 44.9 | 48.3 | 43.9 | model |
 | missed points of the grid | 0 max | 0 | 0 | 0 | model |
 | reference cycles from reset to lock at 600 MHz | 2000 max | 624 | 640 | 704 | model |
-| shortest output phase through code steps | 40% min | 42.88% | 44.38% | 43.59% | line |
+| shortest output phase through code steps | 40% min | 42.95% | 44.38% | 43.59% | line |
 | shortest output phase through the period move | 40% min | 42.96% | not run | not run | line (`make line-period`) |
 | freeze from the last reference edge | 400 ns max | 81.8 | 107.3 | 61.4 | watchdog |
 | false flags, 600 to 800 MHz and ring multiples | 0 max | 0 | 0 | 0 | watchdog |
 | watchdog ring | 100 to 300 MHz | 181.1 | 136.6 | 243.1 | watchdog |
 | added random jitter, longest code (estimate) | 7 ps max at ss | 0.87 (single run) | 1.21 | not run | jitter |
 | capture flop setup, rising and falling D | | 66.5, 70.7 | 89.8, 95.2 | 46.9, 53.9 | `make mirror-setup` |
-| mirror capture error at vdd2 1.71 and 1.89 V | 150 ps max | 22.1, 13.3 | 41.5, -12.6 | 5.6, -23.4 | mirror (tt: `signoff sim`; ss, ff: `make mirror-record`) |
-| mirror capture error, two mismatch samples | 150 ps max | 8.5, 10.8 | | | mirror (`signoff sim`) |
+| mirror capture error at vdd2 1.71 and 1.89 V | 150 ps max | 22.1, 13.3 | 41.5, 12.6 | 5.6, 23.4 | mirror |
+| mirror capture error, eight mismatch samples | 150 ps max | 4.3 to 14.5 | | | mirror |
 
 The logic bench (Icarus, against a model of the analog path at typical) makes 16,649 checks with no
 failure, and the reset test finds no unknown output after reset. The line bench's mismatch samples
-run the low-end case set, and the eight gave 40.50% to 44.95% at typical. The line bench now runs
-each group of cases on a line cut a few units past its furthest turn (see the datasheet). In a
-`signoff sim` run at typical with two samples that gave 42.95% nominal and 41.32% and 43.41% for the
-samples, at 655 s of CPU for the nominal run and 90 s a sample. With the patch
-`tests/faults/line_swapped_mix.patch` on a copy, the same run gave 13.66% nominal and 14.95% and
-34.98% for the samples, so the fault is now a sign-off entry on the mismatch row.
+run the low-end case set on a line cut to ten units, and the eight gave 40.18% to 43.89% at typical
+in the CI run of commit b0cc803. Each group of cases now runs on a line cut a few units past its
+furthest turn (see the datasheet): the nominal runs took 623, 571 and 1031 s of CPU and a sample 57
+to 90 s at 931 MB. With the patch `tests/faults/line_swapped_mix.patch` the samples fall to 14.95%
+and 34.98% (a `signoff sim` run on a patched copy), and sign-off's fault entry on the mismatch row
+caught it in that CI run.
 
 The loop bench compares the model with its settling run on the settling from the preset
-(`settling_error_pct`, limit 20%). `make loop` at typical gave 264 reference cycles to lock in both,
-0.0% (model figures from parameters that the same run measured, loop figures from the settling run
-with behavioural lines fitted to the transistor probes). The slow and fast corners have not run yet.
+(`settling_error_pct`, limit 20%). In the CI run of commit b0cc803 the two agreed exactly at every
+corner: 264, 296 and 264 reference cycles to lock at typical, slow and fast (model figures from
+parameters that the same run measured, loop figures from the settling run with behavioural lines
+fitted to the transistor probes).
 
 The jitter figure is an estimate from .noise at the bias points of every edge and the edge slopes,
 because ngspice's devices are silent in a transient. Power of the logic, estimated from its
@@ -131,8 +133,8 @@ shortest-phase row asks, and capff's setup differs by 80 ps between the two pola
 open design failures (R20 and R21 in the design review).
 
 The mirror bench now holds the calibration capture and the held mirror in one lean deck (4.2 GB,
-about 5 CPU minutes at typical) and is in the sign-off configuration. The mirror figures in the
-table come from single runs of this deck, not from a CI run. At high vdd2 die 2 turns sooner than
+about 5 CPU minutes at typical) and is in the sign-off configuration. Its figures in the table come
+from the CI run of commit b0cc803, and the capture error is the magnitude. At high vdd2 die 2 turns sooner than
 W + D at the slow and typical corners, and a channel longer than W + D gives a false capture at the
 fast corner; both are open design failures (R22 and R23 in the design review).
 
