@@ -27,11 +27,6 @@ namespace eval line {
     variable megabytes 3700
     variable unit_megabytes 50
     variable units 64
-    # Units kept beyond the furthest turn of a run's plan
-    # Beyond the turn only the forward chain switches, and its return inputs
-    # are static, so a run whose turns stay at the low end keeps the units up
-    # to a few past its furthest turn, an even count as the short cells need.
-    variable spare_units 4
     # Segments of the bench: start code, then cases of {name target...}
     variable segments {
         {28 {dither {29 28 29 28 29 28 29 28}} {override_down {20}} {release_down {21}}
@@ -92,18 +87,7 @@ proc line::walk {code idle_up target} {
     return $states
 }
 
-# Unit of each set turn bit
-proc line::turns {bits} {
-    set units {}
-    set index 0
-    foreach bit $bits {
-        if {$bit} {
-            lappend units $index
-        }
-        incr index
-    }
-    return $units
-}
+interp alias {} line::turns {} loop::turns
 
 # Check one change of the select bits and return its kind (turn or weight)
 # A change moves either a turn of a branch with no weight or the weight, never
@@ -344,10 +328,8 @@ proc line::recorded {} {
     return [concat ref line_out [loop::numbered xcdl.weight 8]]
 }
 
-# Units that a plan needs: a few past its furthest turn, or the whole line
+# Units that a plan needs, cut past its furthest turn
 proc line::kept_units {plan} {
-    variable units
-    variable spare_units
     set furthest 0
     foreach event [dict get $plan events] {
         lassign $event time code idle_up
@@ -356,20 +338,17 @@ proc line::kept_units {plan} {
             set furthest [expr {max($furthest, $unit)}]
         }
     }
-    set kept [expr {$furthest + 1 + $spare_units}]
-    incr kept [expr {$kept % 2}]
-    return [expr {$kept + $spare_units >= $units ? $units : $kept}]
+    return [loop::cut_units $furthest]
 }
 
 # Write the bench deck
-proc line::deck {path plan vdd temp} {
+proc line::deck {path plan vdd temp kept} {
     variable root
     variable period
     variable units
     lassign [select_lines $plan] nodes sources
     set step [expr {$period / ($temp < 0 ? $line::cold_steps : $line::steps)}]
     set stop [dict get $plan stop]
-    set kept [kept_units $plan]
     set cells [list [file join $root cells line.spice] [file join $root cells cdl.spice]]
     set cdl cdl
     if {$kept < $units} {
@@ -606,7 +585,7 @@ proc line::main {} {
         set cycles [expr {[dict get $plan stop] / $period}]
         say "segment $number: [llength [dict get $plan events]] updates in [format %.0f $cycles] reference cycles on $kept units"
         set deck [file join $folder line$number.sp]
-        deck $deck $plan $vdd [loop::env SIGNOFF_TEMP]
+        deck $deck $plan $vdd [loop::env SIGNOFF_TEMP] $kept
         set megabytes [expr {$line::megabytes - ($units - $kept) * $line::unit_megabytes}]
         set log [calib::spice $deck [loop::queue $megabytes]]
         lassign [measure::ngspice_usage $log] run_seconds run_peak
@@ -614,7 +593,7 @@ proc line::main {} {
         set peak [expr {max($peak, $run_peak)}]
         puts "line${number}_units = $kept"
         puts "line${number}_cycles = [format %.0f $cycles]"
-        loop::print_usage line$number $log
+        measure::print_cost line$number $run_seconds $run_peak
 
         set names [concat ref line_out [loop::numbered weight 8]]
         set signals [measure::read_wrdata [file rootname $deck].txt $names]

@@ -413,28 +413,45 @@ proc loop::probe_loop {folder code hold} {
 }
 
 # Units that a probe keeps of the cdl and the mirror
-# Beyond the furthest turn of either line only the forward chain switches and
-# the return inputs are static, so a probe, which only places the lock code,
-# runs lines cut a few units past it. The count is even, as the short cells need.
+# A probe only places the lock code, so it runs both lines cut past the
+# furthest turn of either.
 proc loop::probe_units {codes} {
     variable units
-    variable spare_units
     set furthest 0
     foreach code $codes {
         set map [logic codemap_cli +code=$code +idle_up=1]
         foreach name {turn_a turn_b} {
-            set index 0
-            foreach bit [bits [dict get $map $name] $units] {
-                if {$bit} {
-                    set furthest [expr {max($furthest, $index)}]
-                }
-                incr index
+            foreach unit [turns [bits [dict get $map $name] $units]] {
+                set furthest [expr {max($furthest, $unit)}]
             }
         }
     }
+    return [cut_units $furthest]
+}
+
+# Units kept of a line cut past its furthest turn, or the whole line
+# Beyond the turn only the forward chain switches and the return inputs are
+# static, so a few spare units past it keep the output's timing. The count is
+# even, as the short cells need, and a cut near the end keeps the whole line.
+proc loop::cut_units {furthest} {
+    variable units
+    variable spare_units
     set kept [expr {$furthest + 1 + $spare_units}]
     incr kept [expr {$kept % 2}]
-    return [expr {min($kept, $units)}]
+    return [expr {$kept + $spare_units >= $units ? $units : $kept}]
+}
+
+# Unit of each set turn bit
+proc loop::turns {bits} {
+    set found {}
+    set index 0
+    foreach bit $bits {
+        if {$bit} {
+            lappend found $index
+        }
+        incr index
+    }
+    return $found
 }
 
 # Lowest code in the coarse window that makes the loop delay a whole number of
