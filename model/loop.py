@@ -11,8 +11,8 @@ from .line import Line
 # Sequencer timing in controller cycles, as the logic holds it
 REFERENCE_PER_CONTROLLER = 8
 STARTUP_CYCLES = {
-    "boot": 1, "clear": 1, "quiet": 4, "arm": 1, "capture": 3, "decode": 1,
-    "measure_period": 3, "decode_period": 1, "load": 1,
+    "boot": 1, "clear": 1, "quiet": 8, "arm": 1, "capture": 3, "decode": 1,
+    "measure_period": 3, "decode_period": 1, "load": 1, "settle": 2,
 }
 SEARCH_LOW, SEARCH_HIGH = 16, 488
 MAINTAIN_LOW, MAINTAIN_HIGH = 16, 495
@@ -151,7 +151,11 @@ class Loop:
                             next_state = "maintain"
                         if state == "maintain" and (run == UNLOCK_RUN or step < MAINTAIN_LOW
                                                     or step > MAINTAIN_HIGH):
+                            # Forget the history on a loss of lock, as the controller does
                             next_state = "search"
+                            have_last = False
+                            reversals = [False] * WINDOW
+                            run = 0
             elif state == "move":
                 if code != target:
                     walk, walk_up = True, target > code
