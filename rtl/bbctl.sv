@@ -133,6 +133,15 @@ module bbctl (
       locked_next = 1'b0;
     if (halt)
       walk = 1'b0;
+
+    // Forget the reversals and the run on every loss of lock
+    // A lock lost at an end of the maintain range would otherwise be declared
+    // again by the very next reversal, before the search could move a period.
+    if (locked && !locked_next) begin
+      have_last_next = 1'b0;
+      reversals_next = '0;
+      run_next       = '0;
+    end
   end
 
   // Hold the weight step of a turn move for the next cycle

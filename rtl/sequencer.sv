@@ -11,7 +11,9 @@ module sequencer #(
   // Four time constants of die 2's quiet timer (20 ns)
   parameter int QUIET_CYCLES = 8,
   // The longest round trip that fits the capture is under 7 ns
-  parameter int CAPTURE_CYCLES = 3
+  parameter int CAPTURE_CYCLES = 3,
+  // Every select latch takes a loaded code within one reference cycle
+  parameter int SETTLE_CYCLES = 2
 ) (
   input  logic        clk8,
   input  logic        rst_b,
@@ -49,11 +51,10 @@ module sequencer #(
   localparam logic signed [11:0] PRESET_LOW = 12'sd48;
   localparam logic signed [11:0] PRESET_HIGH = 12'sd456;
   localparam int         PERIOD_MIN = 4;
-  localparam logic [63:0] ODD_TAPS = 64'hAAAA_AAAA_AAAA_AAAA;
 
   typedef enum logic [3:0] {
     BOOT, CLEAR, SEND_PREAMBLE, QUIET, ARM, CAPTURE, DECODE, MEASURE_PERIOD,
-    DECODE_PERIOD, PRESET, FAIL, SEARCH, MOVE, OVERRIDE, FREEZE
+    DECODE_PERIOD, PRESET, FAIL, SEARCH, MOVE, OVERRIDE, FREEZE, SETTLE
   } state_t;
 
   logic              reset_b;
@@ -63,6 +64,8 @@ module sequencer #(
   logic              lost;
   logic              retried, retried_next;
   logic              fresh, fresh_next;
+  logic              recal_pending, recal_pending_next;
+  logic              recal_request;
 
   logic [8:0]        hold_next;
   logic [5:0]        round_trip_next, period_next;
@@ -113,35 +116,41 @@ module sequencer #(
     .hold     (decoded_hold)
   );
 
-  assign no_return = ((q ^ ODD_TAPS) == '0);
+  // Retry only when the filtered band is empty
+  // capdec decodes an empty band as n = 0 with a fail, and no other word so.
+  assign no_return = decoded_fail && (decoded_n == '0);
+
+  // Keep a recalibration request until the sequence can take it
+  assign recal_request = recalibrate || recal_pending;
 
   // One period in fine codes, four quarter taps a tap
   assign period_codes = {1'b0, period, 2'b00};
 
   always_comb begin
-    state_next       = state;
-    timer_next       = timer;
-    retried_next     = retried;
-    fresh_next       = fresh;
-    hold_next        = hold;
-    round_trip_next  = round_trip;
-    period_next      = period;
-    cal_fail_next    = cal_fail;
-    calibrated_next  = calibrated;
-    preset_sum_next  = preset_sum;
-    target_next      = target;
-    restart          = 1'b0;
-    halt             = 1'b0;
-    seek             = 1'b0;
-    load             = 1'b0;
-    load_code        = code;
+    state_next         = state;
+    timer_next         = timer;
+    retried_next       = retried;
+    recal_pending_next = recal_pending;
+    fresh_next         = fresh;
+    hold_next          = hold;
+    round_trip_next    = round_trip;
+    period_next        = period;
+    cal_fail_next      = cal_fail;
+    calibrated_next    = calibrated;
+    preset_sum_next    = preset_sum;
+    target_next        = target;
+    restart            = 1'b0;
+    halt               = 1'b0;
+    seek               = 1'b0;
+    load               = 1'b0;
+    load_code          = code;
 
     case (state)
       BOOT: begin
         // Resume from the held codes only after a completed calibration
         timer_next = '0;
         if (calibrated)
-          state_next = SEARCH;
+          state_next = SETTLE;
         else
           state_next = CLEAR;
       end
@@ -236,7 +245,18 @@ module sequencer #(
           load_code       = 9'(preset_sum);
           calibrated_next = 1'b1;
           restart         = 1'b1;
-          state_next      = SEARCH;
+          timer_next      = '0;
+          state_next      = SETTLE;
+        end
+      end
+
+      SETTLE: begin
+        // Release the channel only once every select latch holds the code
+        timer_next = timer + 9'd1;
+        if (timer == 9'(SETTLE_CYCLES - 1)) begin
+          timer_next = '0;
+          restart    = 1'b1;
+          state_next = SEARCH;
         end
       end
 
@@ -267,10 +287,13 @@ module sequencer #(
       end
 
       FREEZE: begin
+        // Keep a failed calibration failed, and resume a completed one
         if (!lost) begin
           restart    = 1'b1;
           timer_next = '0;
-          if (calibrated)
+          if (cal_fail)
+            state_next = FAIL;
+          else if (calibrated)
             state_next = SEARCH;
           else
             state_next = CLEAR;
@@ -280,6 +303,13 @@ module sequencer #(
       default: state_next = BOOT;
     endcase
 
+    // Put both lines back to their reset codes on every entry to FAIL
+    if (state_next == FAIL && state != FAIL) begin
+      load      = 1'b1;
+      load_code = '0;
+      hold_next = '0;
+    end
+
     // Take an override once the codes are preset
     if (override_on && calibrated && (state == SEARCH || state == MOVE)) begin
       state_next = OVERRIDE;
@@ -287,14 +317,18 @@ module sequencer #(
     end
 
     // Restart the calibration on request
-    if (recalibrate && state != BOOT && state != FREEZE) begin
-      halt            = 1'b1;
-      load            = 1'b0;
-      hold_next       = hold;
-      calibrated_next = calibrated;
-      timer_next      = '0;
-      fresh_next = 1'b0;
-      state_next = CLEAR;
+    // A request that comes in BOOT or while the reference is missing waits in
+    // recal_pending, and is taken on the next cycle that can take it.
+    recal_pending_next = recal_request;
+    if (recal_request && state != BOOT && !lost) begin
+      halt               = 1'b1;
+      load               = 1'b0;
+      hold_next          = hold;
+      calibrated_next    = calibrated;
+      timer_next         = '0;
+      fresh_next         = 1'b0;
+      recal_pending_next = 1'b0;
+      state_next         = CLEAR;
     end
 
     // Freeze the codes while the reference is missing
@@ -370,26 +404,28 @@ module sequencer #(
   // Run the sequence
   always_ff @(posedge clk8 or negedge reset_b)
     if (!reset_b) begin
-      state        <= BOOT;
-      timer        <= '0;
-      retried      <= 1'b0;
-      preset_sum   <= '0;
-      target       <= '0;
-      pg_arm       <= 1'b0;
-      mirror_mode  <= 1'b0;
-      mirror_start <= 1'b0;
-      mirror_stop  <= 1'b0;
-      preamble     <= 1'b0;
-      txdrv_en     <= 1'b0;
-      hold_request <= 1'b1;
-      frozen       <= 1'b0;
-      overriding   <= 1'b0;
+      state         <= BOOT;
+      timer         <= '0;
+      retried       <= 1'b0;
+      recal_pending <= 1'b0;
+      preset_sum    <= '0;
+      target        <= '0;
+      pg_arm        <= 1'b0;
+      mirror_mode   <= 1'b0;
+      mirror_start  <= 1'b0;
+      mirror_stop   <= 1'b0;
+      preamble      <= 1'b0;
+      txdrv_en      <= 1'b0;
+      hold_request  <= 1'b1;
+      frozen        <= 1'b0;
+      overriding    <= 1'b0;
     end else begin
-      state        <= state_next;
-      timer        <= timer_next;
-      retried      <= retried_next;
-      preset_sum   <= preset_sum_next;
-      target       <= target_next;
+      state         <= state_next;
+      timer         <= timer_next;
+      retried       <= retried_next;
+      recal_pending <= recal_pending_next;
+      preset_sum    <= preset_sum_next;
+      target        <= target_next;
 
       // Drive the analog controls from the next state
       pg_arm       <= (state_next == ARM);
