@@ -48,7 +48,7 @@ $(BUILD)/reset_tb.vvp: rtl/codemap.sv rtl/bbctl.sv tb/bbctl_cosim.sv tb/reset_tb
 	$(IVERILOG) $(LOGIC_FLAGS) -s reset_tb -o $@ $^
 
 # Both whole-logic testbenches include the DUT from the project root
-$(BUILD)/logic_tb.vvp: $(LOGIC_SOURCES) tb/logic_tb.sv tb/logic_dut.svh
+$(BUILD)/logic_tb.vvp: $(LOGIC_SOURCES) tb/logic_tb.sv tb/logic_dut.svh tb/analog_model.svh
 	@mkdir -p $(BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s logic_tb -o $@ $(filter %.sv,$^)
 

@@ -3,49 +3,18 @@
 
 module logic_tb;
 
-  localparam logic [63:0] ODD_TAPS = 64'hAAAA_AAAA_AAAA_AAAA;
   localparam int SEARCH_LOW = 16;
   localparam int SEARCH_HIGH = 488;
+  localparam int MAINTAIN_LOW = 16;
+  localparam int MAINTAIN_HIGH = 495;
   localparam logic [2:0] STATUS = 3'd0;
   localparam logic [2:0] CODE = 3'd1;
   localparam logic [2:0] HOLD = 3'd2;
   localparam logic [2:0] PERIOD = 3'd3;
   localparam logic [2:0] OVERRIDE = 3'd4;
   localparam logic [2:0] CONTROL = 3'd5;
-
-  // Calibration pulse width at typical, from the calibration deck with one segment
-  localparam real PULSE_PS = 390.5;
-  // Reference edge to clk8 at typical, from the divider bench
-  localparam real CLK8_DELAY_PS = 200.0;
-  // Reference edge to a settled detector output
-  localparam real DETECTOR_PS = 100.0;
   localparam real LOST_LIMIT_NS = 400.0;
 
-  // Analog parameters
-  localparam int NAMES = 21;
-  string names [NAMES] = '{"tap_ps", "predly_units", "coarse_even_ps", "coarse_odd_ps",
-                           "fine_ps_1", "fine_ps_2", "fine_ps_3", "fine_ps_4",
-                           "fine_ps_5", "fine_ps_6", "fine_ps_7", "fine_ps_8",
-                           "mirror_quarter_ps", "insertion_ps", "driver_ps", "die2_turn_ps",
-                           "pd_offset_ps", "pd_aperture_ps", "decision_cycles", "ring_mhz",
-                           "line_jitter_ps"};
-  real values [NAMES];
-  bit  seen [NAMES];
-
-  real tap_ps, coarse_even_ps, coarse_odd_ps, mirror_quarter_ps, insertion_ps;
-  real driver_ps, die2_turn_ps, pd_offset_ps, pd_aperture_ps, ring_mhz, line_jitter_ps;
-  real fine_ps [1:8];
-  real fine_sum, step_limit;
-  int  predly_units;
-
-  // Case settings
-  real   period_ps = 1250.0;
-  real   channel_ps = 600.0;
-  real   ring_period_ps = 5600.0;
-  real   ring_phase_ps = 0.0;
-  real   insertion_shift_ps = 0.0;
-  int    capture_fault = 0;
-  bit    ref_running = 1'b0;
   string case_name = "none";
 
   // DUT
@@ -55,11 +24,12 @@ module logic_tb;
   logic        rst_b = 1'b0;
   logic        por_b = 1'b0;
   logic        early = 1'b0;
-  logic [63:0] q = ODD_TAPS;
+  logic [63:0] q = 64'hAAAA_AAAA_AAAA_AAAA;
   logic        reg_write = 1'b0;
   logic [2:0]  reg_addr = 3'd0;
   logic [15:0] reg_wdata = '0;
   `include "tb/logic_dut.svh"
+  `include "tb/analog_model.svh"
 
   int passed = 0;
   int failed = 0;
@@ -72,326 +42,6 @@ module logic_tb;
       $display("FAIL %s at %0.1f ns: %s", case_name, $realtime / 1000.0, what);
     end
   endtask
-
-  task automatic fail_input(input string message);
-    $fdisplay(32'h8000_0002, "error: %s", message);
-    $fatal(1);
-  endtask
-
-  // Read the analog parameters
-  function automatic bit is_space(input byte symbol);
-    return symbol == 8'd32 || symbol == 8'd9 || symbol == 8'd10 || symbol == 8'd13;
-  endfunction
-
-  function automatic string trim(input string text);
-    int first, last;
-    first = 0;
-    last  = text.len() - 1;
-    while (first <= last && is_space(text[first]))
-      first++;
-    while (last >= first && is_space(text[last]))
-      last--;
-    if (first > last)
-      return "";
-    return text.substr(first, last);
-  endfunction
-
-  function automatic bit is_number(input string text);
-    int  i;
-    bit  digits;
-    i = 0;
-    digits = 1'b0;
-    if (i < text.len() && (text[i] == "-" || text[i] == "+"))
-      i++;
-    while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
-      i++;
-      digits = 1'b1;
-    end
-    if (i < text.len() && text[i] == ".") begin
-      i++;
-      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
-        i++;
-        digits = 1'b1;
-      end
-    end
-    if (!digits)
-      return 1'b0;
-    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
-      i++;
-      if (i < text.len() && (text[i] == "-" || text[i] == "+"))
-        i++;
-      digits = 1'b0;
-      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
-        i++;
-        digits = 1'b1;
-      end
-      if (!digits)
-        return 1'b0;
-    end
-    return (i == text.len());
-  endfunction
-
-  task automatic read_parameters(input string path);
-    int    handle, equals, hash, line_number;
-    string line, name, value;
-    string given [$];
-    handle = $fopen(path, "r");
-    if (handle == 0)
-      fail_input($sformatf("cannot open the analog parameters '%s'", path));
-    line_number = 0;
-    while ($fgets(line, handle) != 0) begin
-      line_number++;
-      hash = -1;
-      for (int i = 0; i < line.len(); i++)
-        if (hash < 0 && line[i] == "#")
-          hash = i;
-      if (hash == 0)
-        line = "";
-      else if (hash > 0)
-        line = line.substr(0, hash - 1);
-      line = trim(line);
-      if (line.len() == 0)
-        continue;
-      equals = -1;
-      for (int i = 0; i < line.len(); i++)
-        if (equals < 0 && line[i] == "=")
-          equals = i;
-      if (equals <= 0 || equals == line.len() - 1)
-        fail_input($sformatf("%s:%0d: not 'name = value': '%s'", path, line_number, line));
-      name  = trim(line.substr(0, equals - 1));
-      value = trim(line.substr(equals + 1, line.len() - 1));
-      if (!is_number(value))
-        fail_input($sformatf("%s:%0d: %s is not a number: '%s'", path, line_number, name, value));
-      foreach (given[i])
-        if (given[i] == name)
-          fail_input($sformatf("%s:%0d: %s is given twice", path, line_number, name));
-      given.push_back(name);
-      for (int k = 0; k < NAMES; k++) begin
-        if (names[k] == name) begin
-          seen[k]   = 1'b1;
-          values[k] = value.atoreal();
-        end
-      end
-    end
-    $fclose(handle);
-    for (int k = 0; k < NAMES; k++)
-      if (!seen[k])
-        fail_input($sformatf("%s: %s is missing", path, names[k]));
-  endtask
-
-  function automatic real parameter_value(input string name);
-    for (int k = 0; k < NAMES; k++)
-      if (names[k] == name)
-        return values[k];
-    return 0.0;
-  endfunction
-
-  task automatic take_parameters();
-    tap_ps            = parameter_value("tap_ps");
-    predly_units      = int'(parameter_value("predly_units"));
-    coarse_even_ps    = parameter_value("coarse_even_ps");
-    coarse_odd_ps     = parameter_value("coarse_odd_ps");
-    mirror_quarter_ps = parameter_value("mirror_quarter_ps");
-    insertion_ps      = parameter_value("insertion_ps");
-    driver_ps         = parameter_value("driver_ps");
-    die2_turn_ps      = parameter_value("die2_turn_ps");
-    pd_offset_ps      = parameter_value("pd_offset_ps");
-    pd_aperture_ps    = parameter_value("pd_aperture_ps");
-    ring_mhz          = parameter_value("ring_mhz");
-    line_jitter_ps    = parameter_value("line_jitter_ps");
-    fine_sum = 0.0;
-    for (int i = 1; i <= 8; i++) begin
-      fine_ps[i] = parameter_value($sformatf("fine_ps_%0d", i));
-      fine_sum   = fine_sum + fine_ps[i];
-    end
-    if (tap_ps <= 0.0 || coarse_even_ps <= 0.0 || coarse_odd_ps <= 0.0 || fine_sum <= 0.0 ||
-        mirror_quarter_ps <= 0.0 || ring_mhz <= 0.0 || predly_units < 1)
-      fail_input("a tap, step, unit count or ring frequency is not positive");
-
-    // Bound one update by the largest fine step, scaled to the larger coarse step
-    step_limit = 0.0;
-    for (int i = 1; i <= 8; i++)
-      if (fine_ps[i] > step_limit)
-        step_limit = fine_ps[i];
-    step_limit = step_limit * ((coarse_even_ps > coarse_odd_ps) ? coarse_even_ps : coarse_odd_ps) /
-                 fine_sum * 1.001 + 0.01;
-  endtask
-
-  // Line model
-  function automatic real unit_delay(input int unit);
-    real total;
-    total = 0.0;
-    for (int j = 0; j < unit; j++)
-      total = total + ((j % 2 == 0) ? coarse_even_ps : coarse_odd_ps);
-    return total;
-  endfunction
-
-  function automatic real fine_fraction(input int weight);
-    real total;
-    total = 0.0;
-    for (int i = 1; i <= weight; i++)
-      total = total + fine_ps[i];
-    return total / fine_sum;
-  endfunction
-
-  // Decode turns and weight into a code, eight a unit, or -1 if illegal
-  function automatic int decode_line(input logic [63:0] turn_a, input logic [63:0] turn_b,
-                                     input logic [7:0] weight);
-    int unit_a, unit_b, drivers_b;
-    // Check each port apart: Icarus 13 gives a false x for a wide concatenation
-    if ($isunknown(turn_a) || $isunknown(turn_b) || $isunknown(weight) ||
-        $countones(turn_a) != 1 || $countones(turn_b) != 1)
-      return -1;
-    drivers_b = $countones(weight);
-    if (weight != 8'((1 << drivers_b) - 1))
-      return -1;
-    unit_a = 0;
-    unit_b = 0;
-    for (int i = 0; i < 64; i++) begin
-      if (turn_a[i])
-        unit_a = i;
-      if (turn_b[i])
-        unit_b = i;
-    end
-    if (unit_b == unit_a + 1)
-      return 8 * unit_a + drivers_b;
-    if (unit_a == unit_b + 1)
-      return 8 * unit_b + 8 - drivers_b;
-    return -1;
-  endfunction
-
-  function automatic real line_delay(input int code);
-    int lower;
-    lower = code / 8;
-    return unit_delay(lower) + fine_fraction(code % 8) *
-           ((lower % 2 == 0) ? coarse_even_ps : coarse_odd_ps);
-  endfunction
-
-  function automatic int mirror_code();
-    return decode_line(mirror_turn_a, mirror_turn_b, mirror_weight);
-  endfunction
-
-  function automatic int code_now();
-    return decode_line(cdl_turn_a, cdl_turn_b, cdl_weight);
-  endfunction
-
-  // Loop delay from the reference pin to fb
-  function automatic real loop_delay();
-    return insertion_ps + insertion_shift_ps + line_delay(code_now()) +
-           mirror_code() * mirror_quarter_ps;
-  endfunction
-
-  // fb against the nearest reference edge, fb late positive
-  function automatic real phase_error();
-    real delay;
-    delay = loop_delay();
-    return delay - period_ps * $floor(delay / period_ps + 0.5) + pd_offset_ps;
-  endfunction
-
-  // Place the lock at a line code, keeping the mirror as it is
-  task automatic place_lock(input real code);
-    real delay;
-    delay = insertion_ps + code * (coarse_even_ps / 8.0) + mirror_code() * mirror_quarter_ps;
-    insertion_shift_ps = period_ps * $ceil(delay / period_ps) - delay;
-  endtask
-
-  // Clocks
-  initial begin
-    forever begin
-      if (ref_running) begin
-        clk_ref = 1'b1;
-        #(period_ps / 2.0);
-        clk_ref = 1'b0;
-        #(period_ps / 2.0);
-      end else begin
-        #(100.0);
-      end
-    end
-  end
-
-  int ref_count = 0;
-  always @(posedge clk_ref) begin
-    ref_count++;
-    if (ref_count % 4 == 0)
-      clk8 <= #(CLK8_DELAY_PS) ~clk8;
-  end
-
-  initial begin
-    #(ring_phase_ps);
-    forever begin
-      ring_clk = 1'b1;
-      #(ring_period_ps / 2.0);
-      ring_clk = 1'b0;
-      #(ring_period_ps / 2.0);
-    end
-  end
-
-  // Detector
-  int seed = 20261;
-  always @(posedge clk_ref) begin
-    real error, noise;
-    bit  decision;
-    noise = $dist_normal(seed, 0, 1000) / 1000.0 * line_jitter_ps;
-    error = phase_error() + noise;
-    if (error > -pd_aperture_ps / 2.0 && error < pd_aperture_ps / 2.0)
-      decision = $urandom(seed) % 2;
-    else
-      decision = (error < 0.0);
-    early <= #(DETECTOR_PS) decision;
-  end
-
-  // Capture words
-  int model_n = 0;
-  int model_period = 0;
-
-  function automatic logic [63:0] band(input int bottom, input int top);
-    logic [63:0] raw;
-    raw = '0;
-    for (int k = 0; k < 64; k++)
-      if (k >= bottom && k <= top)
-        raw[k] = 1'b1;
-    return raw;
-  endfunction
-
-  function automatic logic [63:0] round_trip_word();
-    real         round_trip, edge_taps;
-    int          top, bottom;
-    logic [63:0] raw;
-    round_trip = driver_ps + 2.0 * channel_ps + die2_turn_ps;
-    edge_taps  = (round_trip - 2.0 * predly_units * tap_ps) / tap_ps;
-    top        = int'($floor(edge_taps));
-    bottom     = int'($floor(edge_taps - PULSE_PS / tap_ps)) + 1;
-    model_n    = top;
-    raw        = band(bottom, top);
-    if (capture_fault == 1)
-      raw = '0;
-    if (capture_fault == 2) begin
-      raw[top - 2] = 1'b0;
-      raw[top - 3] = 1'b0;
-    end
-    return raw ^ ODD_TAPS;
-  endfunction
-
-  function automatic logic [63:0] period_word();
-    model_period = int'($floor(period_ps / tap_ps));
-    return band(0, model_period) ^ ODD_TAPS;
-  endfunction
-
-  int arms = 0;
-  initial forever begin
-    @(posedge pg_arm);
-    arms++;
-    #(10.0);
-    if (mirror_mode && !mirror_start)
-      q <= #(driver_ps + 2.0 * channel_ps + die2_turn_ps + 500.0) round_trip_word();
-  end
-
-  initial forever begin
-    @(posedge mirror_start);
-    #(10.0);
-    if (mirror_mode && mirror_stop)
-      q <= #(2.0 * period_ps) period_word();
-  end
 
   // Preamble, ref_lost and lock events
   int      preambles = 0;
@@ -418,6 +68,42 @@ module logic_tb;
     if (rst_b && por_b)
       unlocks++;
 
+  int lock_rises = 0;
+  always @(posedge locked)
+    if (rst_b && por_b)
+      lock_rises++;
+
+  // Channel monitor
+  // While the channel is driven, the line may be taking at most one fine step
+  // through its latches: a larger change, a line in reset or an illegal code
+  // reaches die 2 as a runt or a jump.
+  bit  watching = 1'b0;
+  int  settled_edges = 0;
+  int  release_edges = -1;
+  bit  last_driven = 1'b0;
+
+  task automatic line_watch(input int earlier, input int later, input bit driven);
+    real change;
+    if (earlier != later || later < 0)
+      settled_edges = 0;
+    else
+      settled_edges++;
+    if (watching && driven && !last_driven)
+      release_edges = settled_edges;
+    last_driven = driven;
+    if (!watching || !driven || (earlier == later && later >= 0))
+      return;
+    if (earlier < 0 || later < 0) begin
+      check(1'b0, $sformatf("channel driven while the line is in reset or illegal (%0d, then %0d)", earlier, later));
+      return;
+    end
+    change = line_delay(later) - line_delay(earlier);
+    if (change < 0.0)
+      change = -change;
+    check(change <= step_limit, $sformatf("channel driven while the line takes code %0d after %0d (%0.1f ps)",
+                                          later, earlier, change));
+  endtask
+
   // Step monitor
   // Every update the line makes while it drives the channel must move the
   // output by at most one fine step, keep both branches one unit apart, and
@@ -425,7 +111,6 @@ module logic_tb;
   logic [63:0] last_a, last_b;
   logic [7:0]  last_weight;
   bit          last_en = 1'b0;
-  bit          watching = 1'b0;
   int          updates = 0;
   int          code_low = 999, code_high = -1;
   real         largest_step = 0.0;
@@ -501,11 +186,14 @@ module logic_tb;
     por_b              = 1'b0;
     rst_b              = 1'b0;
     q                  = ODD_TAPS;
+    clear_history();
     #(10.0 * period_ps);
-    arms         = 0;
-    preambles    = 0;
-    lost_rises   = 0;
-    unlocks      = 0;
+    arms          = 0;
+    preambles     = 0;
+    lost_rises    = 0;
+    unlocks       = 0;
+    lock_rises    = 0;
+    release_edges = -1;
     updates      = 0;
     code_low     = 999;
     code_high    = -1;
@@ -596,8 +284,10 @@ module logic_tb;
     start_case($sformatf("lock_%0.0fMHz_%0.0fps", 1.0e6 / period, channel), period, channel);
     check_lock(250);
     check(arms == 1 && preambles == 0, $sformatf("%0d pulses and %0d preambles from power-on", arms, preambles));
-    $display("logic_tb: %s N %0d, period %0d taps, codes %0d to %0d, %0d updates, largest %0.1f ps",
-             case_name, model_n, model_period, code_low, code_high, updates, largest_step);
+    check(release_edges >= 1, $sformatf("channel released %0d reference edges after the last code change",
+                                        release_edges));
+    $display("logic_tb: %s N %0d, period %0d taps, codes %0d to %0d, %0d updates, largest %0.1f ps, released %0d edges after the preset",
+             case_name, model_n, model_period, code_low, code_high, updates, largest_step, release_edges);
   endtask
 
   task automatic case_window_end(input bit high);
@@ -620,7 +310,7 @@ module logic_tb;
     write_register(OVERRIDE, 16'h0000);
     check_lock(400);
     moved    = code_now();
-    expected = high ? lock_code - 4.0 * model_period : lock_code + 4.0 * model_period;
+    expected = code_for_delay(line_delay_between(lock_code) + (high ? -period_ps : period_ps));
     check(moved > expected - 12.0 && moved < expected + 12.0 &&
           (high ? moved < target : moved > target),
           $sformatf("locked at code %0d after the period move, expected near %0.1f", moved, expected));
@@ -635,6 +325,75 @@ module logic_tb;
     start_case(name, 1250.0, channel);
     capture_fault = fault;
     check_cal_fail(expected_arms);
+  endtask
+
+  // Fail on the period capture: a reference whose period fills the 64 taps
+  task automatic case_period_fail();
+    logic [15:0] status;
+    start_case("period_overrun", 63.5 * tap_ps, 600.0);
+    check_cal_fail(1);
+    read_register(STATUS, status);
+    check(status[13:8] == 6'(model_n) && model_period >= 62,
+          $sformatf("N read back %0d, model %0d, period word %0d taps", status[13:8], model_n, model_period));
+  endtask
+
+  // Keep cal_fail through an outage of the reference
+  task automatic case_fail_outage();
+    int cycles;
+    start_case("fail_outage", 1250.0, channel_for_taps(65.5));
+    check_cal_fail(1);
+    @(negedge clk_ref);
+    ref_running = 1'b0;
+    #(2.0e6);
+    check(ref_lost, "ref_lost not raised in the outage");
+    ref_running = 1'b1;
+    cycles = 0;
+    while (ref_lost && cycles < 64) begin
+      @(posedge clk8);
+      cycles++;
+    end
+    check(!ref_lost, "ref_lost still raised 64 controller cycles after the reference returned");
+    check_cal_fail(1);
+    check(preambles == 0, "the outage started a recalibration");
+  endtask
+
+  // Drift the lock point to one end of the maintain range and hold it there
+  // The loop must drop the lock once at the end, move one period and lock
+  // again, not drop and declare it on every dither step.
+  task automatic case_maintain_end(input bit high);
+    int  start, rises, falls, moved, expected;
+    real lock_code, end_code;
+    start_case(high ? "maintain_high" : "maintain_low", 1.0e6 / 600.0, 300.0);
+    check_lock(250);
+    start = high ? MAINTAIN_HIGH - 24 : MAINTAIN_LOW + 24;
+    write_register(OVERRIDE, 16'h8000 | 16'(start));
+    wait_cycles(800);
+    place_lock(start);
+    write_register(OVERRIDE, 16'h0000);
+    unlocks = 0;
+    check_lock(250);
+
+    // Move the lock an eighth of a step every controller cycle
+    end_code  = high ? MAINTAIN_HIGH : MAINTAIN_LOW;
+    lock_code = start;
+    rises     = lock_rises;
+    falls     = unlocks;
+    while (high ? lock_code < end_code : lock_code > end_code) begin
+      lock_code = high ? lock_code + 0.125 : lock_code - 0.125;
+      place_lock(lock_code);
+      wait_cycles(1);
+    end
+    wait_cycles(1200);
+    rises = lock_rises - rises;
+    falls = unlocks - falls;
+    moved = code_now();
+    expected = code_for_delay(line_delay_between(end_code) + (high ? -period_ps : period_ps));
+    $display("logic_tb: %s lock drifted to %0.1f, %0d falls and %0d rises of locked, now at code %0d, expected near %0d",
+             case_name, end_code, falls, rises, moved, expected);
+    check(falls <= 1 && rises <= 1, $sformatf("locked fell %0d and rose %0d times at the end of the range", falls, rises));
+    check(locked && moved > expected - 12 && moved < expected + 12,
+          $sformatf("locked %0d at code %0d, expected a lock near %0d after one period move", locked, moved, expected));
+    check(arms == 1, "the period move recalibrated");
   endtask
 
   task automatic case_ref_lost();
@@ -764,6 +523,67 @@ module logic_tb;
           $sformatf("preamble %0.0f ns", preamble_ns));
   endtask
 
+  // Recalibration requests that come while the sequence cannot take them at once
+  task automatic expect_recalibration();
+    unlocks = 0;
+    check_lock(PREAMBLE_CYCLES + 300);
+    check(preambles == 1 && arms == 2, $sformatf("%0d preambles and %0d pulses after the request", preambles, arms));
+  endtask
+
+  task automatic case_recalibrate_frozen();
+    logic [15:0] status;
+    start_case("recalibrate_frozen", 1250.0, 600.0);
+    check_lock(250);
+    @(negedge clk_ref);
+    period_ps = 25000.0;
+    fork
+      @(posedge ref_lost);
+      #(1.0e6);
+    join_any
+    disable fork;
+    wait_cycles(4);
+    read_register(STATUS, status);
+    check(status[3], "not frozen with a reference at 40 MHz");
+    write_register(CONTROL, 16'h0001);
+    wait_cycles(4);
+    @(negedge clk_ref);
+    period_ps  = 1250.0;
+    lost_rises = 0;
+    expect_recalibration();
+  endtask
+
+  // Hold the write for two cycles, so the second request comes in CLEAR
+  task automatic case_recalibrate_clear();
+    start_case("recalibrate_clear", 1250.0, 600.0);
+    check_lock(250);
+    @(negedge clk8);
+    reg_addr  = CONTROL;
+    reg_wdata = 16'h0001;
+    reg_write = 1'b1;
+    wait_cycles(2);
+    @(negedge clk8);
+    reg_write = 1'b0;
+    expect_recalibration();
+  endtask
+
+  task automatic case_recalibrate_boot();
+    start_case("recalibrate_boot", 1250.0, 600.0);
+    check_lock(250);
+    @(negedge clk8);
+    #(1000.0);
+    rst_b = 1'b0;
+    wait_cycles(4);
+    @(negedge clk8);
+    #(1000.0);
+    rst_b     = 1'b1;
+    reg_addr  = CONTROL;
+    reg_wdata = 16'h0001;
+    reg_write = 1'b1;
+    @(negedge clk8);
+    reg_write = 1'b0;
+    expect_recalibration();
+  endtask
+
   task automatic case_die1_reset();
     int held;
     start_case("die1_reset_locked", 1250.0, 600.0);
@@ -822,15 +642,23 @@ module logic_tb;
     case_lock(1.0e6 / 600.0, 600.0);
     case_lock(1250.0, 150.0);
     case_lock(1250.0, 600.0);
-    case_cal_fail("overrun_band", 1950.0, 0, 1);
+    case_cal_fail("overrun_band", channel_for_taps(65.5), 0, 1);
     case_cal_fail("no_return", 600.0, 1, 2);
     case_cal_fail("broken_band", 600.0, 2, 1);
+    case_cal_fail("no_return_stray_tap", 600.0, 3, 2);
+    case_period_fail();
+    case_fail_outage();
     case_window_end(1'b0);
     case_window_end(1'b1);
+    case_maintain_end(1'b0);
+    case_maintain_end(1'b1);
     case_ref_lost();
     case_ref_slow();
     case_override();
     case_recalibrate();
+    case_recalibrate_frozen();
+    case_recalibrate_clear();
+    case_recalibrate_boot();
     case_die1_reset();
     case_ring(1.0);
     case_ring(2.0);
