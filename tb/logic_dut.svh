@@ -13,8 +13,13 @@
   logic [63:0] cdl_turn_a, cdl_turn_b, mirror_turn_a, mirror_turn_b;
   logic [7:0]  cdl_weight, mirror_weight;
 
+`ifdef GATE_LEVEL
+  // The synthesised netlist carries the RTL defaults, which equal these
+  nagskew_logic dut (.*);
+`else
   nagskew_logic #(
     .HOLD_OFFSET     (HOLD_OFFSET),
     .INSERTION       (INSERTION),
     .PREAMBLE_CYCLES (PREAMBLE_CYCLES)
   ) dut (.*);
+`endif
