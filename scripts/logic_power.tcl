@@ -142,6 +142,92 @@ proc logic_power::count_flops {netlist} {
     return $count
 }
 
+# List the nets on the clock pins of a mapped netlist
+proc logic_power::clock_nets {netlist} {
+    set names {}
+    foreach {-> name} [regexp -all -inline {\.G?CLK\(\s*\\?([^\s()]+)\s*\)} $netlist] {
+        if {$name ni $names} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] == 0} {
+        error "no clock pin in the netlist"
+    }
+    return [lsort $names]
+}
+
+# Keep only the clocks in a VCD: the named nets of one scope and the clock pins of its cells
+# The power run with this VCD sees the clocks as simulated, gated ones
+# included, and every other net still.
+proc logic_power::clock_vcd {text scope names} {
+    set result {}
+    set kept {}
+    set found {}
+    set path {}
+    set lines [split $text \n]
+    set index 0
+    set defined 0
+
+    # Copy the header with only the clock variables
+    foreach line $lines {
+        incr index
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            \$scope {
+                lappend path [lindex $words 2]
+            }
+            \$upscope {
+                set path [lrange $path 0 end-1]
+            }
+            \$var {
+                set name [string trimleft [lindex $words 4] \\]
+                set cell_pin [expr {[lrange $path 0 end-1] eq $scope && $name in {CLK GCLK}}]
+                if {!($path eq $scope && $name in $names) && !$cell_pin} {
+                    continue
+                }
+                if {!$cell_pin} {
+                    lappend found $name
+                }
+                dict set kept [lindex $words 3] 1
+            }
+        }
+        lappend result $line
+        if {[lindex $words 0] eq "\$enddefinitions"} {
+            set defined 1
+            break
+        }
+    }
+    if {!$defined} {
+        error "the VCD has no end of its definitions"
+    }
+    set missing {}
+    foreach name $names {
+        if {$name ni $found} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "the VCD lacks the clock nets [join $missing {, }] in scope [join $scope .]"
+    }
+
+    # Copy the times and the changes of the kept variables
+    foreach line [lrange $lines $index end] {
+        set first [string index $line 0]
+        if {$first eq "#" || [string match {$*} $line]} {
+            lappend result $line
+        } elseif {$first in {0 1 x z X Z}} {
+            if {[dict exists $kept [string range $line 1 end]]} {
+                lappend result $line
+            }
+        } elseif {$first in {b B r R}} {
+            if {[dict exists $kept [lindex [split $line " "] end]]} {
+                lappend result $line
+            }
+        }
+    }
+    return [join $result \n]
+}
+
 proc logic_power::write_file {path text} {
     set handle [open $path w]
     puts $handle $text
@@ -215,7 +301,7 @@ proc logic_power::main {argv} {
     set netlist [file join $folder logic.v]
     set files [lmap source $sources {file join $root $source}]
     set excluded [join [lmap pattern $dont_use {string cat "-dont_use " $pattern}]]
-    run $folder synth [tool yosys] -q -p "read_slang $files; synth -top nagskew_logic -flatten;\
+    run $folder synth [tool yosys] -q -p "read_liberty -lib $liberty; read_slang $files; synth -top nagskew_logic -flatten;\
         dfflibmap -liberty $liberty $excluded; abc -liberty $liberty $excluded; opt_clean;\
         write_verilog -noattr $netlist"
     set flops [count_flops [read_file $netlist]]
@@ -252,12 +338,17 @@ proc logic_power::main {argv} {
     parse_annotation $report
     set groups [parse_report $report]
 
+    set clock_vcd [file join $folder clocks.vcd]
+    set names [clock_nets [read_file $netlist]]
+    write_file $clock_vcd [clock_vcd [read_file $vcd] {logic_power_tb dut} $names]
     set script [file join $folder clocks.tcl]
     write_file $script [join [concat $common [list \
-        "set_power_activity -global -activity 0.0" \
         "set_power_activity -input -activity 0.0" \
+        "read_vcd -scope logic_power_tb/dut $clock_vcd" \
         "report_power"]] \n]
-    set clocks [parse_report [run $folder clock_power [tool sta] -no_splash -exit $script]]
+    set report [run $folder clock_power [tool sta] -no_splash -exit $script]
+    parse_annotation $report
+    set clocks [parse_report $report]
 
     # Print the figures
     set total_mw [expr {[dict get $groups Total total] * 1e3}]

@@ -112,3 +112,58 @@ case "the script fails without its options or with a wrong corner" {
     expect_error {logic_power::main {--corner nokit_025C_1v80 --folder x}} "*not one of*"
     expect_error {logic_power::main {--corner tt_025C_1v80}} "*usage*"
 }
+
+case "lists the nets on clock pins, gated ones included" {
+    set netlist "  sky130_fd_sc_hd__dfrtp_1 _1_ (\n    .CLK(clk8),\n    .D(a)\n  );\n\
+  sky130_fd_sc_hd__dlclkp_1 \\control.gate  (\n    .CLK(clk8),\n    .GATE(en),\n    .GCLK(\\control.gclk )\n  );\n\
+  sky130_fd_sc_hd__dfrtp_1 _2_ (\n    .CLK(\\control.gclk ),\n    .D(b)\n  );\n"
+    expect_equal [logic_power::clock_nets $netlist] {clk8 control.gclk} "clock nets"
+    expect_error {logic_power::clock_nets "  sky130_fd_sc_hd__nand2_1 _3_ (.A(a), .B(b), .Y(y));\n"} "*no clock pin*"
+}
+
+set vcd {$timescale
+	1fs
+$end
+$scope module tb $end
+$scope module dut $end
+$var wire 1 ! clk8 $end
+$var wire 1 " data $end
+$var wire 2 # bus [1:0] $end
+$scope module _1_ $end
+$var wire 1 ! CLK $end
+$var wire 1 " D $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#100
+$dumpvars
+0!
+1"
+b01 #
+$end
+#200
+1!
+0"
+b10 #
+#300
+0!}
+
+case "keeps the clock net, the clock pins of cells and every time" {
+    set text [logic_power::clock_vcd $::vcd {tb dut} {clk8}]
+    set lines [split $text \n]
+    expect_equal [llength [lsearch -all $lines {$var wire 1 ! clk8 $end}]] 1 "clock net"
+    expect_equal [llength [lsearch -all $lines {$var wire 1 ! CLK $end}]] 1 "clock pin"
+    expect_equal [llength [lsearch -all -glob $lines {$var*data*}]] 0 "data net"
+    expect_equal [llength [lsearch -all -glob $lines {$var* D *}]] 0 "data pin"
+    expect_equal [lsearch -all -inline -regexp $lines {^[01xzb]}] {0! 1! 0!} "changes"
+    expect_equal [join [lsearch -all -inline -glob $lines {#*}]] "#100 #200 #300" "times"
+    expect_equal [llength [lsearch -all $lines {$scope module _1_ $end}]] 1 "cell scope"
+}
+
+case "a VCD without a clock net or its definitions fails" {
+    expect_error {logic_power::clock_vcd $::vcd {tb dut} {clk8 gclk}} "*lacks the clock nets gclk*"
+    expect_error {logic_power::clock_vcd $::vcd {tb other} {clk8}} "*lacks the clock nets clk8*"
+    set cut [string range $::vcd 0 [expr {[string first {$enddefinitions} $::vcd] - 1}]]
+    expect_error {logic_power::clock_vcd $cut {tb dut} {clk8}} "*no end of its definitions*"
+}
