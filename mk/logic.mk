@@ -8,18 +8,20 @@ LOGIC_FLAGS := -g2012 -Wall -Wno-timescale
 LOGIC_TESTBENCHES := codemap_tb capdec_tb bbctl_tb reset_tb logic_reset_tb logic_tb
 LOGIC_CLI_CASES := tests/cases/logic_cli.txt
 LOGIC_PARAMETERS := tests/cases/analog_typical.txt
+LOGIC_MODELS := tb/kit_cells.sv
 LOGIC_SOURCES := rtl/codemap.sv rtl/capdec.sv rtl/watchdog.sv rtl/bbctl.sv rtl/sequencer.sv \
                  rtl/regblock.sv rtl/nagskew_logic.sv
+KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 YOSYS ?= yosys
 
 TESTS += test-logic-synth
 
-.PHONY: logic logic-bench test-logic test-logic-synth
+.PHONY: logic logic-bench logic-bench-corners test-logic test-logic-synth
 
 logic: $(BUILD)/bbctl_cosim.vvp $(BUILD)/capdec_cli.vvp $(BUILD)/codemap_cli.vvp \
        $(BUILD)/logic_tb.vvp $(BUILD)/logic_reset_tb.vvp
 
-$(BUILD)/bbctl_cosim.vvp: rtl/codemap.sv rtl/bbctl.sv tb/bbctl_cosim.sv
+$(BUILD)/bbctl_cosim.vvp: rtl/codemap.sv rtl/bbctl.sv $(LOGIC_MODELS) tb/bbctl_cosim.sv
 	@mkdir -p $(BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s bbctl_cosim -o $@ $^
 
@@ -39,28 +41,30 @@ $(BUILD)/capdec_tb.vvp: rtl/capdec.sv tb/capdec_tb.sv
 	@mkdir -p $(BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s capdec_tb -o $@ $^
 
-$(BUILD)/bbctl_tb.vvp: rtl/codemap.sv rtl/bbctl.sv tb/bbctl_tb.sv
+$(BUILD)/bbctl_tb.vvp: rtl/codemap.sv rtl/bbctl.sv $(LOGIC_MODELS) tb/bbctl_tb.sv
 	@mkdir -p $(BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s bbctl_tb -o $@ $^
 
-$(BUILD)/reset_tb.vvp: rtl/codemap.sv rtl/bbctl.sv tb/bbctl_cosim.sv tb/reset_tb.sv
+$(BUILD)/reset_tb.vvp: rtl/codemap.sv rtl/bbctl.sv $(LOGIC_MODELS) tb/bbctl_cosim.sv tb/reset_tb.sv
 	@mkdir -p $(BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s reset_tb -o $@ $^
 
 # Both whole-logic testbenches include the DUT from the project root
-$(BUILD)/logic_tb.vvp: $(LOGIC_SOURCES) tb/logic_tb.sv tb/logic_dut.svh tb/analog_model.svh
+$(BUILD)/logic_tb.vvp: $(LOGIC_SOURCES) $(LOGIC_MODELS) tb/logic_tb.sv tb/logic_dut.svh tb/analog_model.svh
 	@mkdir -p $(BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s logic_tb -o $@ $(filter %.sv,$^)
 
-$(BUILD)/logic_reset_tb.vvp: $(LOGIC_SOURCES) tb/logic_reset_tb.sv tb/logic_dut.svh
+$(BUILD)/logic_reset_tb.vvp: $(LOGIC_SOURCES) $(LOGIC_MODELS) tb/logic_reset_tb.sv tb/logic_dut.svh
 	@mkdir -p $(BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s logic_reset_tb -o $@ $(filter %.sv,$^)
 
 # Synthesise the whole logic and reject latches
+# The kit's cells placed in the RTL (the clock gate) come in as black boxes.
 test-logic-synth: $(LOGIC_SOURCES)
 	@mkdir -p $(BUILD)
+	@test -f "$(KIT_LIBERTY)" || { echo "test-logic-synth: no kit Liberty at '$(KIT_LIBERTY)'; set PDK_ROOT"; exit 1; }
 	@echo "test-logic-synth: yosys on nagskew_logic"
-	$(YOSYS) -q -l $(BUILD)/logic_synth.log -p "read_slang $(LOGIC_SOURCES); synth -top nagskew_logic; \
+	$(YOSYS) -q -l $(BUILD)/logic_synth.log -p "read_liberty -lib $(KIT_LIBERTY); read_slang $(LOGIC_SOURCES); synth -top nagskew_logic; \
 	  check -assert; select -assert-none t:\$$_DLATCH_* t:\$$_SR_* t:\$$dlatch; tee -o $(BUILD)/logic_synth.txt stat"
 	@echo "test-logic-synth: $$(grep -m 1 -E '^ +[0-9]+ +cells$$' $(BUILD)/logic_synth.txt | tr -s ' '), no latch"
 
@@ -104,3 +108,22 @@ test-logic: logic $(LOGIC_TESTBENCHES:%=$(BUILD)/%.vvp)
 # Logic bench and reset test, as sign-off runs them
 logic-bench: logic
 	signoff sim $(CONFIG) logic
+
+# Logic bench with the recorded parameter files of every corner, recorded
+LOGIC_CORNER_PARAMETERS := runs/model_parameters_tt_025C_1v80.txt runs/model_parameters_ss_125C_1v71.txt \
+                           runs/model_parameters_ff_n40C_1v89.txt
+
+logic-bench-corners: $(BUILD)/logic_tb.vvp
+	@failures=0; \
+	{ echo "# Made by make logic-bench-corners: the logic bench (Icarus, RTL) around the analog model with each"; \
+	  echo "# corner's parameter file from the schematic block benches"; } > $(BUILD)/logic_bench_corners.txt; \
+	for parameters in $(LOGIC_PARAMETERS) $(LOGIC_CORNER_PARAMETERS); do \
+	  echo "logic-bench-corners: $$parameters"; \
+	  $(VVP) -n $(BUILD)/logic_tb.vvp +params=$$parameters > $(BUILD)/logic_bench_corner.log 2>&1; status=$$?; \
+	  grep '^FAIL' $(BUILD)/logic_bench_corner.log; \
+	  summary=$$(tail -n 1 $(BUILD)/logic_bench_corner.log); \
+	  echo "$$parameters: $$summary (exit $$status)" | tee -a $(BUILD)/logic_bench_corners.txt; \
+	  if [ $$status -ne 0 ] || ! echo "$$summary" | grep -q '^[0-9]* passed, 0 failed$$'; then failures=$$((failures + 1)); fi; \
+	done; \
+	cp $(BUILD)/logic_bench_corners.txt runs/logic_bench_corners.txt; \
+	[ $$failures -eq 0 ]

@@ -52,6 +52,8 @@ module bbctl (
   logic [4:0]        reversal_count;
   logic [63:0]       turn_a_next, turn_b_next;
   logic [7:0]        weight_next;
+  logic              turn_change;
+  logic              turn_clk;
 
   // Decode the decision
   assign decide = !pending && (settle == 2'(SETTLE - 1));
@@ -185,15 +187,31 @@ module bbctl (
     if (!por_b) begin
       code    <= '0;
       idle_up <= 1'b1;
-      turn_a  <= 64'd1;
-      turn_b  <= 64'd2;
       weight  <= '0;
     end else begin
       code    <= code_next;
       idle_up <= idle_next;
-      turn_a  <= turn_a_next;
-      turn_b  <= turn_b_next;
       weight  <= weight_next;
+    end
+
+  // Clock the turn points only when one of them moves
+  // In maintain they move once in eight steps or less, and the weight and
+  // code registers carry every other step.
+  assign turn_change = (turn_a_next != turn_a) || (turn_b_next != turn_b);
+
+  sky130_fd_sc_hd__dlclkp_1 turn_gate (
+    .CLK  (clk8),
+    .GATE (turn_change),
+    .GCLK (turn_clk)
+  );
+
+  always_ff @(posedge turn_clk or negedge por_b)
+    if (!por_b) begin
+      turn_a <= 64'd1;
+      turn_b <= 64'd2;
+    end else begin
+      turn_a <= turn_a_next;
+      turn_b <= turn_b_next;
     end
 
   // Clear the decision history in reset

@@ -88,6 +88,9 @@ module sequencer #(
   logic [63:0]       mirror_a_next, mirror_b_next;
   logic [7:0]        mirror_w_next;
 
+  logic              calibration_change;
+  logic              calibration_clk;
+
   function automatic logic is_running(input state_t value);
     return (value == SEARCH) || (value == MOVE) || (value == OVERRIDE);
   endfunction
@@ -374,11 +377,25 @@ module sequencer #(
     .weight  (mirror_w_next)
   );
 
+  // Clock the calibration registers only when one of them changes
+  // They hold still through search and maintain. The mirror codes follow
+  // hold_next, so a change of hold covers them. The kit's gate latches the
+  // enable while clk8 is low.
+  assign calibration_change = (hold_next != hold) || (round_trip_next != round_trip) ||
+                              (period_next != period) || (cal_fail_next != cal_fail) ||
+                              (calibrated_next != calibrated) || (fresh_next != fresh);
+
+  sky130_fd_sc_hd__dlclkp_1 calibration_gate (
+    .CLK  (clk8),
+    .GATE (calibration_change),
+    .GCLK (calibration_clk)
+  );
+
   // Keep the calibration and codes across a die-1 reset
   // Only a power-on reset clears these. A die-1 reset holds the sequence in
   // BOOT, which changes none of them, so a reset after a completed calibration
   // resumes the search from the codes it held.
-  always_ff @(posedge clk8 or negedge por_b)
+  always_ff @(posedge calibration_clk or negedge por_b)
     if (!por_b) begin
       hold          <= '0;
       mirror_turn_a <= 64'd1;
