@@ -346,7 +346,7 @@
     now        = $realtime;
     slot       = ref_count % HISTORY;
     previous   = (ref_count - 1) % HISTORY;
-    line_code  = rst_b ? code_now() : LINE_RESET;
+    line_code  = (rst_b && por_b) ? code_now() : LINE_RESET;
     mirror_now = mirror_code();
     driven     = txdrv_en && !txdrv_hold_low;
     line_watch((valid_edges > 0) ? line_seen[previous] : line_code, line_code, driven);
