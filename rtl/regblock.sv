@@ -30,18 +30,32 @@ module regblock (
   localparam logic [2:0] OVERRIDE = 3'd4;
   localparam logic [2:0] CONTROL = 3'd5;
 
+  logic override_write;
+  logic override_clk;
+
   // Take writes on clk8
   always_ff @(posedge clk8 or negedge reset_b)
+    if (!reset_b)
+      recalibrate <= 1'b0;
+    else
+      recalibrate <= reg_write && (reg_addr == CONTROL) && reg_wdata[0];
+
+  // Clock the override register only on its own writes
+  assign override_write = reg_write && (reg_addr == OVERRIDE);
+
+  sky130_fd_sc_hd__dlclkp_1 override_gate (
+    .CLK  (clk8),
+    .GATE (override_write),
+    .GCLK (override_clk)
+  );
+
+  always_ff @(posedge override_clk or negedge reset_b)
     if (!reset_b) begin
       override_on   <= 1'b0;
       override_code <= '0;
-      recalibrate   <= 1'b0;
     end else begin
-      recalibrate <= reg_write && (reg_addr == CONTROL) && reg_wdata[0];
-      if (reg_write && reg_addr == OVERRIDE) begin
-        override_on   <= reg_wdata[15];
-        override_code <= reg_wdata[8:0];
-      end
+      override_on   <= reg_wdata[15];
+      override_code <= reg_wdata[8:0];
     end
 
   // Read without a clock

@@ -90,6 +90,8 @@ module sequencer #(
 
   logic              calibration_change;
   logic              calibration_clk;
+  logic              sequence_change;
+  logic              sequence_clk;
 
   function automatic logic is_running(input state_t value);
     return (value == SEARCH) || (value == MOVE) || (value == OVERRIDE);
@@ -418,15 +420,34 @@ module sequencer #(
       fresh         <= fresh_next;
     end
 
+  // Clock the timer, the preset sum and the move target only when one changes
+  assign sequence_change = (timer_next != timer) || (retried_next != retried) ||
+                           (preset_sum_next != preset_sum) || (target_next != target);
+
+  sky130_fd_sc_hd__dlclkp_1 sequence_gate (
+    .CLK  (clk8),
+    .GATE (sequence_change),
+    .GCLK (sequence_clk)
+  );
+
+  always_ff @(posedge sequence_clk or negedge reset_b)
+    if (!reset_b) begin
+      timer      <= '0;
+      retried    <= 1'b0;
+      preset_sum <= '0;
+      target     <= '0;
+    end else begin
+      timer      <= timer_next;
+      retried    <= retried_next;
+      preset_sum <= preset_sum_next;
+      target     <= target_next;
+    end
+
   // Run the sequence
   always_ff @(posedge clk8 or negedge reset_b)
     if (!reset_b) begin
       state         <= BOOT;
-      timer         <= '0;
-      retried       <= 1'b0;
       recal_pending <= 1'b0;
-      preset_sum    <= '0;
-      target        <= '0;
       pg_arm        <= 1'b0;
       mirror_mode   <= 1'b0;
       mirror_start  <= 1'b0;
@@ -438,11 +459,7 @@ module sequencer #(
       overriding    <= 1'b0;
     end else begin
       state         <= state_next;
-      timer         <= timer_next;
-      retried       <= retried_next;
       recal_pending <= recal_pending_next;
-      preset_sum    <= preset_sum_next;
-      target        <= target_next;
 
       // Drive the analog controls from the next state
       pg_arm       <= (state_next == ARM);
