@@ -67,13 +67,26 @@ xnp2 qbs q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.15 ps=2.58 pd
 xpp1 qb sar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ mirror of the q side
 xpp2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ mirror of the q side
 
-* pass the decision while sclk is low
-* The decision lands early in the high phase. Holding it until the falling edge
-* keeps early still for a whole cycle, clear of the clk8 edges that follow the
-* rising edge of ref.
-xnm1 m1 q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.126 ps=2.26 pd=0.30 $ clocked inverter, 2x for series
+* sample the decision at the falling edge of sclk
+* A decision close to the aperture can settle late in the low phase, and early
+* would then follow it up to the rising edge of ref, where clk8 samples it. This
+* latch closes on the falling edge, so early moves only once a cycle, half a
+* period clear of clk8.
+xnh1 h1 q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.126 ps=2.26 pd=0.30 $ clocked inverter, 2x for series
+xnh2 hb sclk h1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.126 ad=0.2436 ps=0.30 pd=2.26 $ enable while sclk is high
+xph1 h2 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.126 ps=2.26 pd=0.30 $ clocked inverter
+xph2 hb ckb h2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.126 ad=0.2436 ps=0.30 pd=2.26 $ enable while ckb is low
+xnhi h hb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives the latch below as q did
+xphi h hb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as the pull-ups of q
+xnj1 j1 h vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1.42 pd=0.30 $ hold only
+xnj2 hb ckb j1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.1218 ps=0.30 pd=1.42 $ hold while ckb is high
+xpj1 j2 h vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1.42 pd=0.30 $ hold only
+xpj2 hb sclk j2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.1218 ps=0.30 pd=1.42 $ hold while sclk is low
+
+* pass the sample while sclk is low
+xnm1 m1 h vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.126 ps=2.26 pd=0.30 $ clocked inverter, 2x for series
 xnm2 m ckb m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.126 ad=0.2436 ps=0.30 pd=2.26 $ enable while ckb is high
-xpm1 m2 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.126 ps=2.26 pd=0.30 $ clocked inverter
+xpm1 m2 h vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.126 ps=2.26 pd=0.30 $ clocked inverter
 xpm2 m sclk m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.126 ad=0.2436 ps=0.30 pd=2.26 $ enable while sclk is low
 xnk1 k1 early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1.42 pd=0.30 $ hold only
 xnk2 m sclk k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.1218 ps=0.30 pd=1.42 $ hold while sclk is high

@@ -14,12 +14,13 @@ namespace eval early {
     variable periods {1.25e-9 1.6667e-9}
     # fb's skew against ref in ps, cycle by cycle
     # The sign alternates every cycle, so early changes on every reference
-    # cycle. Three sizes over a six-cycle pattern put each size in front of a
-    # clk8 edge, including one close to the aperture.
+    # cycle, and clk8 edges every eight cycles meet three sizes of one sign.
+    # Halfway the pattern skips a step, so the second half meets the other
+    # sign, including the slow decisions close to the aperture.
     variable skews_ps {60 -5 1 -60 5 -1}
     # Reset release, then the reference cycles that follow it
     variable release 6e-9
-    variable cycles 40
+    variable cycles 56
     variable megabytes 600
     # Smallest margin wanted, as a share of the period
     variable aim_pct 25.0
@@ -89,7 +90,8 @@ proc early::fb_source {start period count vdd} {
     set points [list 0 0]
     set high [expr {$period / 2.0 - 50e-12}]
     for {set cycle 0} {$cycle < $count} {incr cycle} {
-        set skew [expr {[lindex $skews_ps [expr {$cycle % [llength $skews_ps]}]] * 1e-12}]
+        set step [expr {$cycle < $count / 2 ? $cycle : $cycle + 1}]
+        set skew [expr {[lindex $skews_ps [expr {$step % [llength $skews_ps]}]] * 1e-12}]
         set rise [expr {$start + $cycle * $period + $skew}]
         lappend points [format %.6g $rise] 0 [format %.6g [expr {$rise + 50e-12}]] $vdd \
             [format %.6g [expr {$rise + 50e-12 + $high}]] $vdd [format %.6g [expr {$rise + 100e-12 + $high}]] 0
