@@ -5,20 +5,24 @@ source [file join $root scripts loop.tcl]
 
 namespace eval watchdog {
     variable root
-    # Reference frequencies in MHz, and clk8 cycles at each
-    # Each point lasts 16 clk8 cycles, at least 17 ring cycles, so more than
-    # the 15 ring edges from a change to the flag. The points tied to the ring
-    # run 1/16 of a ring period longer per clk8 cycle than the exact ratio, so
-    # their clk8 edges walk once across a whole ring period in steps of 1/16
-    # of it. The beat of every point is printed, and the longest as
-    # beat_cycles_max.
+    # Reference frequencies in MHz
     variable frequencies {600 700 800}
-    variable point_cycles 16
-    # Stop of the reference at each level, as long as the limit, and the
-    # return at 600 MHz
-    variable stop_ns 400
+    # Each point spans at least 17 ring periods, more than the 15 ring edges
+    # from a clk8 change to the flag, and at least one beat of clk8 across a
+    # ring period. The points tied to the ring walk clk8 by 1/16 of the
+    # divisor in ring periods each clk8 cycle, so every one of them beats
+    # within 17 ring periods. A count given by --cycles sets every point to
+    # that many clk8 cycles and the walk to a ring period over them.
+    variable ring_span 17
+    variable ring_walk 16
+    variable point_cycles {}
+    # Stop of the reference at each level, and the return at 600 MHz
+    # An empty stop lasts 16 reference periods and 32 ring periods: the flag
+    # comes within 16 ring periods of the last clk8 rise, and the stop then
+    # holds it for as long again.
+    variable stop_ns {}
     variable return_mhz 600
-    variable return_cycles 20
+    variable return_cycles 16
     # clk8 cycles after a return that the release may take: eight changes,
     # three ring edges of latency and a margin
     variable release_cycles 12
@@ -27,13 +31,15 @@ namespace eval watchdog {
     # Ring warm-up and window of the frequency run
     variable ring_settle_ns 30
     variable ring_stop_ns 120
-    # Largest time step, a fiftieth of the 800 MHz period
+    # Largest time step of the ring alone, a fiftieth of the 800 MHz period
     variable max_step 25e-12
+    # Largest time step of the whole bench
+    variable run_step 25e-12
     # Long stops of the divider alone at each level, and their largest step
     # The ring sets the time step of the whole bench, so the long stops run
     # without it. A drop of the flag needs a clk8 rise, and none may come.
     variable hold_us 20
-    variable hold_step 1e-9
+    variable hold_step 10e-9
 }
 set watchdog::root $root
 
@@ -97,14 +103,17 @@ proc watchdog::beat_cycles {clk8_hz ring_hz} {
     return [expr {1.0 / $offset}]
 }
 
-# Reference points: the fixed frequencies, then clk8 at 1x and 1/2x the ring
-# and at every whole fraction of it that lands in 600 to 800 MHz
+# Reference points as {name hertz kind cycles}: the fixed frequencies, then
+# clk8 at 1x and 1/2x the ring and at every whole fraction of it that lands
+# in 600 to 800 MHz
 proc watchdog::points {ring_hz} {
     variable frequencies
     variable point_cycles
+    variable ring_walk
     set points {}
     foreach mhz $frequencies {
-        lappend points [list "${mhz} MHz" [expr {$mhz * 1e6}] fixed]
+        set hertz [expr {$mhz * 1e6}]
+        lappend points [list "${mhz} MHz" $hertz fixed [point_length [expr {8 / $hertz}] $ring_hz]]
     }
     set fractions {1 2}
     for {set divisor 3} {8 * $ring_hz / $divisor >= 600e6} {incr divisor} {
@@ -113,11 +122,37 @@ proc watchdog::points {ring_hz} {
         }
     }
     foreach divisor $fractions {
-        set clk8_period [expr {$divisor / $ring_hz + 1.0 / ($ring_hz * $point_cycles)}]
+        if {$point_cycles ne ""} {
+            set clk8_period [expr {$divisor / $ring_hz + 1.0 / ($ring_hz * $point_cycles)}]
+        } else {
+            set clk8_period [expr {$divisor * (1.0 + 1.0 / $ring_walk) / $ring_hz}]
+        }
         set name [expr {$divisor == 1 ? "clk8 at 1x the ring" : "clk8 at 1/${divisor}x the ring"}]
-        lappend points [list $name [expr {8 / $clk8_period}] ring]
+        lappend points [list $name [expr {8 / $clk8_period}] ring [point_length $clk8_period $ring_hz]]
     }
     return $points
+}
+
+# clk8 cycles of one point: one beat and the ring span, or the fixed count
+proc watchdog::point_length {clk8_period ring_hz} {
+    variable point_cycles
+    variable ring_span
+    if {$point_cycles ne ""} {
+        return $point_cycles
+    }
+    set span [expr {int(ceil($ring_span / ($ring_hz * $clk8_period) - 1e-9))}]
+    set beat [expr {int(ceil([beat_cycles [expr {1.0 / $clk8_period}] $ring_hz] - 1e-9))}]
+    return [expr {max($span, $beat)}]
+}
+
+# Stop length in seconds, given or from the ring
+proc watchdog::stop_length {ring_hz} {
+    variable stop_ns
+    variable return_mhz
+    if {$stop_ns ne ""} {
+        return [expr {$stop_ns * 1e-9}]
+    }
+    return [expr {2 * (8.0 / ($return_mhz * 1e6) + 16.0 / $ring_hz)}]
 }
 
 # Edges of the reference as {time level} and the phases of the run
@@ -125,9 +160,7 @@ proc watchdog::points {ring_hz} {
 # The running points follow each other without a gap. The reference then
 # stops high after a rising edge, returns at 600 MHz, stops low after a
 # falling edge and returns again.
-proc watchdog::schedule {points} {
-    variable point_cycles
-    variable stop_ns
+proc watchdog::schedule {points stop_length} {
     variable return_mhz
     variable return_cycles
     set edges {}
@@ -136,10 +169,10 @@ proc watchdog::schedule {points} {
 
     # Run every point
     foreach point $points {
-        lassign $point name hertz
+        lassign $point name hertz kind cycles
         set period [expr {1.0 / $hertz}]
         set start $time
-        for {set cycle 0} {$cycle < 8 * $point_cycles} {incr cycle} {
+        for {set cycle 0} {$cycle < 8 * $cycles} {incr cycle} {
             lappend edges [list $time 1] [list [expr {$time + $period / 2}] 0]
             set time [expr {$time + $period}]
         }
@@ -152,12 +185,12 @@ proc watchdog::schedule {points} {
         if {$level} {
             lappend edges [list $time 1]
             set last $time
-            set start [expr {$time + $stop_ns * 1e-9}]
+            set start [expr {$time + $stop_length}]
             lappend edges [list $start 0]
             set time [expr {$start + $period / 2}]
         } else {
-            set last [expr {$time - $period / 2}]
-            set start [expr {$last + $stop_ns * 1e-9}]
+            set last [lindex $edges end 0]
+            set start [expr {$last + $stop_length}]
             set time $start
         }
         lappend phases [list stop [expr {$level ? "stop high" : "stop low"}] $last $start {}]
@@ -238,7 +271,7 @@ proc watchdog::hold_schedule {} {
             lappend edges [list $time 1]
             set last $time
         } else {
-            set last [expr {$time - $period / 2}]
+            set last [lindex $edges end 0]
         }
         set time [expr {$last + $hold_us * 1e-6}]
         lappend stops [list $last $time]
@@ -311,7 +344,7 @@ proc watchdog::deck {path edges stop} {
     # Save only the measured nodes
     lappend lines \
         ".save v(clk_ref) v(clk8) v(ring_clk) v(ref_lost) v(rst_b)" \
-        ".tran 1p $stop 0 $watchdog::max_step uic" \
+        ".tran 1p $stop 0 $watchdog::run_step uic" \
         ".control" "run" "rusage all" \
         "wrdata [file rootname [file tail $path]].txt v(clk_ref) v(clk8) v(ring_clk) v(ref_lost) v(rst_b)" \
         ".endc" ".end"
@@ -413,7 +446,7 @@ proc watchdog::read_run {path} {
     return [measure::read_wrdata $path {clk_ref clk8 ring_clk ref_lost rst_b}]
 }
 
-# Read the options: --frequencies "600 650 ...", --step-mhz N, --stop-ns N, --hold-us N, --cycles N
+# Read the options: --frequencies "600 650 ...", --step-mhz N, --stop-ns N, --hold-us N, --cycles N, --step-ps N
 proc watchdog::options {arguments} {
     if {[llength $arguments] % 2} {
         error "option \"[lindex $arguments end]\" has no value"
@@ -449,6 +482,18 @@ proc watchdog::options {arguments} {
                 }
                 set watchdog::hold_us $value
             }
+            --step-ps {
+                if {![string is integer -strict $value] || $value < 5 || $value > 200} {
+                    error "--step-ps takes a whole number from 5 to 200, not \"$value\""
+                }
+                set watchdog::run_step [expr {$value * 1e-12}]
+            }
+            --hold-step-ns {
+                if {![string is integer -strict $value] || $value < 1 || $value > 100} {
+                    error "--hold-step-ns takes a whole number from 1 to 100, not \"$value\""
+                }
+                set watchdog::hold_step [expr {$value * 1e-9}]
+            }
             --cycles {
                 if {![string is integer -strict $value] || $value < 16} {
                     error "--cycles takes a whole number of at least 16, not \"$value\""
@@ -463,7 +508,6 @@ proc watchdog::options {arguments} {
 }
 
 proc watchdog::main {arguments} {
-    variable point_cycles
     variable release_cycles
     variable return_mhz
     options $arguments
@@ -483,12 +527,13 @@ proc watchdog::main {arguments} {
 
     # Build the reference schedule from the ring
     set points [points $ring_hz]
-    lassign [schedule $points] edges phases stop
+    set stop_length [stop_length $ring_hz]
+    lassign [schedule $points $stop_length] edges phases stop
     foreach point $points {
-        lassign $point name hertz
-        say "point $name: reference at [format %.2f [expr {$hertz / 1e6}]] MHz, $point_cycles clk8 cycles"
+        lassign $point name hertz kind cycles
+        say "point $name: reference at [format %.2f [expr {$hertz / 1e6}]] MHz, $cycles clk8 cycles"
     }
-    say "stops of $watchdog::stop_ns ns high and low, returns at $return_mhz MHz"
+    say "stops of [format %.1f [expr {$stop_length * 1e9}]] ns high and low, returns at $return_mhz MHz"
 
     # Run the whole bench
     set deck [file join $folder watchdog.sp]

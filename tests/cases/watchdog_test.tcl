@@ -142,9 +142,7 @@ case "a fast ring adds its 1/3x point in range" {
 }
 
 case "schedule stops high after a rise and low after a fall" {
-    set watchdog::point_cycles 20
-    set watchdog::stop_ns 500
-    lassign [watchdog::schedule {{"700 MHz" 700e6 fixed}}] edges phases stop
+    lassign [watchdog::schedule {{"700 MHz" 700e6 fixed 20}} 500e-9] edges phases stop
     set stops [lmap phase $phases {expr {[lindex $phase 0] eq "stop" ? $phase : [continue]}}]
     expect_equal [llength $stops] 2 "stops"
     foreach phase $stops level {1 0} {
@@ -154,6 +152,46 @@ case "schedule stops high after a rise and low after a fall" {
         expect_equal [lindex $before end 1] $level "$name level"
     }
     expect_equal [llength [watchdog::pwl $edges]] [expr {[llength $edges] + 3}] "pwl lines"
+}
+
+case "schedule runs each point for its own count of clk8 cycles" {
+    lassign [watchdog::schedule {{"600 MHz" 600e6 fixed 10} {"800 MHz" 800e6 fixed 13}} 200e-9] edges phases stop
+    lassign [lindex $phases 0] kind name from to
+    expect_near [expr {$to - $from}] [expr {80 / 600e6}] 1e-15 "600 MHz length"
+    lassign [lindex $phases 1] kind name from to
+    expect_near [expr {$to - $from}] [expr {104 / 800e6}] 1e-15 "800 MHz length"
+}
+
+case "shortest points at a 135 MHz ring: ring span or one beat" {
+    set watchdog::point_cycles {}
+    set points [watchdog::points 135e6]
+    expect_equal [llength $points] 5 "point count"
+    expect_equal [lmap point $points {lindex $point 3}] {10 12 13 16 8} "clk8 cycles"
+    lassign [lindex $points 3] name hertz kind cycles
+    expect_near $hertz [expr {8 * 135e6 / 1.0625}] 1 "1x"
+    expect_near [watchdog::beat_cycles [expr {$hertz / 8}] 135e6] 16 1e-6 "1x beat"
+    lassign [lindex $points 4] name hertz kind cycles
+    expect_near $hertz [expr {8 * 135e6 / 2.125}] 1 "1/2x"
+    expect_near [watchdog::beat_cycles [expr {$hertz / 8}] 135e6] 8 1e-6 "1/2x beat"
+}
+
+case "point length takes the longer of the beat and the ring span" {
+    set watchdog::point_cycles {}
+    expect_equal [watchdog::point_length [expr {8 / 700e6}] 181e6] 15 "beat of 14.6 cycles"
+    expect_equal [watchdog::point_length [expr {8 / 600e6}] 181e6] 8 "span of 7.7 cycles"
+    expect_equal [watchdog::point_length [expr {8 / 800e6}] 135e6] 13 "span of 12.4 cycles"
+    set watchdog::point_cycles 16
+    expect_equal [watchdog::point_length [expr {8 / 700e6}] 181e6] 16 "fixed count"
+    set watchdog::point_cycles {}
+}
+
+case "stop length from the ring, or as given" {
+    set watchdog::stop_ns {}
+    expect_near [watchdog::stop_length 135e6] [expr {2 * (8 / 600e6 + 16 / 135e6)}] 1e-15 "from a 135 MHz ring"
+    expect_near [watchdog::stop_length 270e6] [expr {2 * (8 / 600e6 + 16 / 270e6)}] 1e-15 "from a 270 MHz ring"
+    set watchdog::stop_ns 1000
+    expect_near [watchdog::stop_length 135e6] 1e-6 1e-15 "given"
+    set watchdog::stop_ns {}
 }
 
 case "pwl refuses an edge that keeps the level" {
@@ -189,6 +227,8 @@ case "options reject bad values" {
     expect_error {watchdog::options {--cycles}} "*no value*"
     expect_error {watchdog::options {--speed 3}} "*unknown option*"
     expect_error {watchdog::options {--hold-us 0}} "*from 1 to 1000*"
+    expect_error {watchdog::options {--step-ps 1}} "*from 5 to 200*"
+    expect_error {watchdog::options {--hold-step-ns x}} "*from 1 to 100*"
 }
 
 case "hold counts clk8 edges and swing inside the stops only" {
