@@ -86,7 +86,10 @@ proc calib::channel_segments {process} {
 # Extra parts, when given, come from the mirror bench as a dict: pins of the
 # mirror that it drives, netlist lines and saved vectors, control lines run
 # after the capture, the units that its codes may turn, and the sections of a
-# short last segment.
+# short last segment. It may also give the mirror's own cells file and cell
+# (cells), put the mirror ahead of every other device (mirror_first), and move
+# the clock's first edge, the reset release, the arm and the stop (clock,
+# reset, arm, stop, in seconds).
 proc calib::deck {segments header netlist path {extra {}}} {
     variable root
     variable period
@@ -103,6 +106,9 @@ proc calib::deck {segments header netlist path {extra {}}} {
     set capture [has_capture]
     set predly [has_cell predly]
     set half [expr {$period / 2 - 50e-12}]
+    foreach {name default} [list clock 0.2e-9 reset $reset_release arm $arm_time stop $stop_time] {
+        set timing($name) [expr {[dict exists $extra $name] ? [dict get $extra $name] : $default}]
+    }
     set far chan$segments
 
     set lines [list "* nagskew calibration, $segments segments" \
@@ -110,7 +116,10 @@ proc calib::deck {segments header netlist path {extra {}}} {
     set mirror_cell mirror
     if {$capture} {
         set turn_units [expr {[dict exists $extra turn_units] ? [dict get $extra turn_units] : $capture_turn_units}]
-        if {$lean} {
+        if {[dict exists $extra cells]} {
+            lassign [dict get $extra cells] cells mirror_cell
+            lappend lines ".include $cells"
+        } elseif {$lean} {
             set cells [file rootname $path]_cells.sp
             lean_cells $netlist $turn_units $cells
             lappend lines ".include $cells"
@@ -130,22 +139,24 @@ proc calib::deck {segments header netlist path {extra {}}} {
         close $handle
         lappend lines ".include $cell"
     }
-    lappend lines ".options method=trap klu" "" \
+    lappend lines ".options method=trap klu" ""
+    set mirror_at [llength $lines]
+    lappend lines \
         "* Supplies" \
         "vsupply vpwr 0 {vdd}" "vsupply2 vpwr2 0 {vdd2}" "vrepeat vrep 0 {vdd}" ""
 
     # Bench sources through 100 ohm into kit inverter pairs
     lappend lines "* Reference, arm and resets" \
-        "vclock clock_source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)" \
+        "vclock clock_source 0 pulse(0 {vdd} $timing(clock) 50p 50p $half $period)" \
         "rclock clock_source clock_in 100" \
         [bench_buffer clock clock_in clk vpwr] \
-        "varm arm_source 0 pwl(0 0 $arm_time 0 [expr {$arm_time + 50e-12}] {vdd})" \
+        "varm arm_source 0 pwl(0 0 $timing(arm) 0 [expr {$timing(arm) + 50e-12}] {vdd})" \
         "rarm arm_source arm_in 100" \
         [bench_buffer arm arm_in arm vpwr] \
-        "vreset reset_source 0 pwl(0 0 $reset_release 0 [expr {$reset_release + 50e-12}] {vdd})" \
+        "vreset reset_source 0 pwl(0 0 $timing(reset) 0 [expr {$timing(reset) + 50e-12}] {vdd})" \
         "rreset reset_source reset_in 100" \
         [bench_buffer reset reset_in rst_b vpwr] \
-        "vreset2 reset2_source 0 pwl(0 0 $reset_release 0 [expr {$reset_release + 50e-12}] {vdd2})" \
+        "vreset2 reset2_source 0 pwl(0 0 $timing(reset) 0 [expr {$timing(reset) + 50e-12}] {vdd2})" \
         "rreset2 reset2_source reset2_in 100" \
         [bench_buffer reset2 reset2_in rst_b2 vpwr2] ""
 
@@ -186,8 +197,13 @@ proc calib::deck {segments header netlist path {extra {}}} {
         if {[dict exists $extra pins]} {
             set pins [dict merge $pins [dict get $extra pins]]
         }
-        lappend lines "xmirror [dict get $pins in] start rx [dict get $pins mode] rst_b [dict get $pins turn_a]\
+        set mirror "xmirror [dict get $pins in] start rx [dict get $pins mode] rst_b [dict get $pins turn_a]\
             [dict get $pins turn_b] [dict get $pins weight] [dict get $pins y] [numbered q $units] vpwr 0 $mirror_cell"
+        if {[dict exists $extra mirror_first]} {
+            set lines [linsert $lines $mirror_at "* Mirror first, so that its devices take the first mismatch draws" $mirror ""]
+        } else {
+            lappend lines $mirror
+        }
     }
     if {[dict exists $extra lines]} {
         lappend lines {*}[dict get $extra lines]
@@ -206,11 +222,11 @@ proc calib::deck {segments header netlist path {extra {}}} {
     }
 
     # Save only what is measured, since the mirror holds thousands of nodes
-    lappend lines ".save $saved" ".tran 1p $stop_time 0 $max_step" ".control" "run" "rusage all" \
+    lappend lines ".save $saved" ".tran 1p $timing(stop) 0 $max_step" ".control" "run" "rusage all" \
         "wrdata $data [lmap node $nodes {string cat v( $node )}]"
     if {$capture} {
         foreach name [numbered q $units] {
-            lappend lines "meas tran $name find v($name) at=$stop_time"
+            lappend lines "meas tran $name find v($name) at=$timing(stop)"
         }
     }
     if {[dict exists $extra control]} {
