@@ -4,7 +4,7 @@ MIRROR_CONFIG ?= $(CONFIG)
 # Sweep points, such as "2 3:2 12"; empty takes the corner's plan
 MIRROR_POINTS ?=
 
-.PHONY: mirror mirror-record mirror-setup mirror-segments mirror-sweep mirror-compare
+.PHONY: mirror mirror-record mirror-setup mirror-segments mirror-sweep mirror-compare mirror-split
 
 # Mirror bench at one corner, as sign-off runs it, without mismatch samples
 mirror: logic
@@ -21,6 +21,10 @@ mirror-segments:
 # Full and lean calibration decks on one channel at one corner, recorded
 mirror-compare: logic
 	tclsh scripts/mirror.tcl compare --corner $(CORNER) --dir $(abspath $(BUILD))/mirror/compare_$(CORNER) --record runs/mirror_lean_$(CORNER).txt --command "make mirror-compare CORNER=$(CORNER)"
+
+# Single deck of the earlier bench against the split capture and held decks at one corner, recorded
+mirror-split: logic
+	tclsh scripts/mirror.tcl split --corner $(CORNER) --dir $(abspath $(BUILD))/mirror/split_$(CORNER) --record runs/mirror_split_$(CORNER).txt --command "make mirror-split CORNER=$(CORNER)"
 
 # Channel sweep, near-top and overrun points at one corner, recorded
 mirror-sweep: logic

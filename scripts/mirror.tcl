@@ -31,6 +31,32 @@ namespace eval mirror {
     variable held_skip 3
     variable held_tail 4e-9
     variable held_steps 100
+    # Split decks: the capture, then the same mirror held at its code with the
+    # line cut a few units past its furthest turn. Each deck puts the mirror
+    # ahead of every other device, and the held deck's mirror is a prefix of
+    # the capture's, so a mismatch sample draws the same values for every
+    # device that they share.
+    variable split_capture_mb 4300
+    variable split_held_mb 1300
+    variable spare_units 4
+    # Capture timing of the split deck, in seconds. The arm comes before the
+    # first clock edge, so the pulse leaves about 1 ns into the run, and the
+    # run stops a margin after the estimated return, enough for the returned
+    # pulse's tail at the driver and the flops to settle. The estimate is
+    # twice the channel plus the rest of the round trip, in ps by process,
+    # taken from the longest of the recorded runs with either vdd2.
+    variable split_clock 0.45e-9
+    variable split_reset 0.15e-9
+    variable split_arm 0.3e-9
+    variable split_launch 1.2e-9
+    variable split_margin 0.9e-9
+    variable trip_segment {tt 165 ss 218 ff 118}
+    variable trip_rest {tt 2000 ss 2600 ff 1700}
+    # Held schedule of the split deck: reset release and first clock edge,
+    # two cycles left out, two measured, the marker, one more, and a tail of
+    # the measured one-way delay and a margin
+    variable split_held {reset 0.2e-9 start 0.4e-9 cycles 6 marker 4 skip 2}
+    variable split_tail 0.6e-9
 }
 
 proc mirror::say {text} {
@@ -232,25 +258,34 @@ proc mirror::decode_lines {units offset vdd} {
 
 # Clock of the held phase as pwl points, and the phase's stop time
 # The pulses have 50 ps edges and the loop's duty cycle, and the marker
-# cycle has none.
-proc mirror::held_clock {vdd} {
-    variable held_start
+# cycle has none. A schedule dict (start cycles marker tail) replaces the
+# single deck's.
+proc mirror::held_clock {vdd {schedule {}}} {
     variable held_period
-    variable held_cycles
-    variable held_marker
-    variable held_tail
+    set schedule [held_schedule $schedule]
     set edge 50e-12
     set points [list 0 0]
-    for {set cycle 0} {$cycle < $held_cycles} {incr cycle} {
-        if {$cycle == $held_marker} {
+    for {set cycle 0} {$cycle < [dict get $schedule cycles]} {incr cycle} {
+        if {$cycle == [dict get $schedule marker]} {
             continue
         }
-        set rise [expr {$held_start + $cycle * $held_period}]
+        set rise [expr {[dict get $schedule start] + $cycle * $held_period}]
         set fall [expr {$rise + $held_period / 2 - $edge}]
         lappend points $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0
     }
-    set stop [expr {$held_start + ($held_cycles - 1) * $held_period + $held_tail}]
+    set stop [expr {[dict get $schedule start] + ([dict get $schedule cycles] - 1) * $held_period + [dict get $schedule tail]}]
     return [list [join [lmap value $points {format %.6g $value}]] $stop]
+}
+
+# Held schedule: the single deck's, with any given entries in its place
+proc mirror::held_schedule {schedule} {
+    variable held_start
+    variable held_cycles
+    variable held_marker
+    variable held_skip
+    variable held_tail
+    return [dict merge [dict create start $held_start cycles $held_cycles marker $held_marker skip $held_skip \
+        tail $held_tail] $schedule]
 }
 
 # Set the code sources to the decoded turns and weights
@@ -365,16 +400,18 @@ proc mirror::check_decode {log result} {
 # The output edge after the only gap of more than one and a half periods
 # belongs to the first input after the marker. The edges before that gap
 # pair with the inputs before the marker, counted back from it.
-proc mirror::held_delay {path vdd} {
+proc mirror::held_delay {path vdd {schedule {}}} {
     variable held_period
-    variable held_marker
-    variable held_skip
+    set schedule [held_schedule $schedule]
+    set held_marker [dict get $schedule marker]
+    set held_skip [dict get $schedule skip]
+    set held_cycles [dict get $schedule cycles]
     set signals [measure::read_wrdata [file rootname $path].txt {line_out mirror_out}]
     set level [expr {$vdd / 2.0}]
     set inputs [measure::crossings [dict get $signals line_out] $level rise]
     set outputs [measure::crossings [dict get $signals mirror_out] $level rise]
-    if {[llength $inputs] != $::mirror::held_cycles - 1} {
-        error "the held clock gave [llength $inputs] rising edges, not [expr {$::mirror::held_cycles - 1}]"
+    if {[llength $inputs] != $held_cycles - 1} {
+        error "the held clock gave [llength $inputs] rising edges, not [expr {$held_cycles - 1}]"
     }
 
     # Find the marker's gap in the output
@@ -428,8 +465,8 @@ proc mirror::deck_mosfets {deck netlist} {
 }
 
 # Calibrate one channel length, hold the same mirror at its decoded code and
-# compare it with the channel's one-way delay
-proc mirror::point {folder name segments header netlist {sections {}}} {
+# compare it with the channel's one-way delay, in one deck with both transients
+proc mirror::point_single {folder name segments header netlist {sections {}}} {
     set calib::launcher [queue [expr {$calib::lean ? $::mirror::calib_mb : $::mirror::full_mb}]]
     set deck [file join $folder $name.sp]
     say "calibrating $segments segments and holding the mirror: $deck"
@@ -465,6 +502,248 @@ proc mirror::point {folder name segments header netlist {sections {}}} {
     return $result
 }
 
+# Lines of a lean line's body by unit
+# Returns the wires and other elements that are no instance, one list a unit
+# with its select latches and tap wire, and the other instances (the spare
+# unit), each in the body's order.
+proc mirror::line_groups {body} {
+    set head {}
+    set tail {}
+    set units {}
+    foreach line $body {
+        if {[regexp {^(?:xu|xla|xlb|cw_tap)(\d+)\s} $line -> unit]} {
+            dict lappend units $unit $line
+        } elseif {[string match -nocase x* $line]} {
+            lappend tail $line
+        } else {
+            lappend head $line
+        }
+    }
+    set groups {}
+    for {set unit 0} {$unit < [dict size $units]} {incr unit} {
+        if {![dict exists $units $unit]} {
+            error "the lean line has no unit $unit"
+        }
+        lappend groups [dict get $units $unit]
+    }
+    return [list $head $groups $tail]
+}
+
+# Lean capture line with each unit's devices together, in unit order
+proc mirror::ordered_line {name} {
+    set lines [calib::lean_line $::calib::held_turn_units]
+    lassign [line_groups [lrange $lines 1 end-1]] head groups tail
+    set ports [lrange [lindex $lines 0] 2 end]
+    return [list ".subckt $name $ports" {*}$head {*}[concat {*}$groups] {*}$tail ".ends $name"]
+}
+
+# Held line: the ordered line's first units up to the last that runs
+# Below the lean line's own cut, the last unit's return inputs are tied to
+# the static levels that the units beyond it would pass back.
+proc mirror::held_line {name last} {
+    set ordered [ordered_line line_ordered]
+    lassign [line_groups [lrange $ordered 1 end-1]] head groups
+    if {$last < 1 || $last >= [llength $groups]} {
+        error "held_line: the last unit must be 1 to [expr {[llength $groups] - 1}], not $last"
+    }
+    set kept [lrange $groups 0 $last]
+    if {$last < $::calib::held_turn_units - 1} {
+        set cut [calib::lean_line [expr {$last + 1}]]
+        set unit [lsearch -inline -regexp $cut "^xu$last\\s"]
+        set group [lindex $kept end]
+        lset kept end [lreplace $group 0 0 $unit]
+    }
+    return [list ".subckt $name [lrange [lindex $ordered 0] 2 end]" {*}$head {*}[concat {*}$kept] ".ends $name"]
+}
+
+# Data input of a capture flop whose clock is low and reset released
+# The first stage stays as an inverter into its own node, so the tap sees the
+# flop's gate load.
+proc mirror::capff_input {text} {
+    lassign [calib::subckt $text capff] ports body
+    calib::expect_ports capff $ports {d clk rst_b q vdd vss}
+    set lines [list ".subckt capff_input d vdd vss"]
+    foreach line $body {
+        if {"d" ni [calib::element_nodes $line]} {
+            continue
+        }
+        set line [calib::map_nodes $line {s1 vdd r1 vss}]
+        foreach node [calib::element_nodes $line] {
+            if {$node ni {d n1 vdd vss}} {
+                error "the capture flop's input device \"$line\" reaches node $node, which has no held level"
+            }
+        }
+        lappend lines $line
+    }
+    lappend lines ".ends capff_input"
+    return $lines
+}
+
+# Mirror body in three parts: its own devices, the line, and the capture
+# clock tree with the flops
+proc mirror::mirror_parts {} {
+    variable root
+    set handle [open [file join $root cells mirror.spice]]
+    set text [read $handle]
+    close $handle
+    lassign [calib::subckt $text mirror] ports body
+    set own {}
+    set line {}
+    set capture {}
+    foreach item $body {
+        if {[regexp {^[xX]line\s.*\sline$} $item]} {
+            lappend line [string range $item 0 end-5]
+        } elseif {[regexp {^(?:[xX][np]stop|cw_stop|cw_cap_clk|[xX]cap\d)} $item]} {
+            lappend capture $item
+        } else {
+            lappend own $item
+        }
+    }
+    if {[llength $line] != 1} {
+        error "the mirror has [llength $line] line instances, not one"
+    }
+    if {[llength [lsearch -all -regexp $capture {^[xX]cap\d+\s}]] != $::calib::units} {
+        error "the mirror's capture flops are not the $::calib::units that the split decks expect"
+    }
+    return [list $ports $own [lindex $line 0] $capture]
+}
+
+# Capture cells of the split decks: the lean mirror with the line after the
+# mirror's own devices and the capture after the line
+proc mirror::capture_cells {netlist path} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    lassign [mirror_parts] ports own line capture
+    set lines [list "* Split capture cells, written by scripts/mirror.tcl"]
+    lappend lines {*}[calib::forward_unit $text] {*}[calib::latch_clock $text] {*}[ordered_line line_ordered] \
+        ".subckt mirror_ordered $ports" {*}$own "$line line_ordered" {*}$capture ".ends mirror_ordered"
+    calib::write_file $path $lines
+    return [list $path mirror_ordered]
+}
+
+# Held cells: the same mirror up to the line's last running unit, with the
+# capture flops' inputs on the kept taps in place of the flops
+proc mirror::held_cells {netlist path last} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    lassign [mirror_parts] ports own line
+    set lines [list "* Split held cells, written by scripts/mirror.tcl"]
+    lappend lines {*}[calib::forward_unit $text] {*}[calib::latch_clock $text] {*}[capff_input $text] \
+        {*}[held_line line_held $last] ".subckt mirror_held $ports" {*}$own "$line line_held"
+    for {set tap 0} {$tap <= $last} {incr tap} {
+        lappend lines "Xcapin$tap tap$tap vpwr vss capff_input"
+    }
+    lappend lines ".ends mirror_held"
+    calib::write_file $path $lines
+}
+
+# Stop of the split capture at a process corner, in seconds
+proc mirror::capture_stop {process segments} {
+    variable trip_segment
+    variable trip_rest
+    if {![dict exists $trip_segment $process]} {
+        error "no round-trip estimate for process \"$process\""
+    }
+    set trip [expr {(2 * $segments * [dict get $trip_segment $process] + [dict get $trip_rest $process]) * 1e-12}]
+    return [expr {$::mirror::split_launch + $trip + $::mirror::split_margin}]
+}
+
+# Held deck of the split point: the mirror first, at its code, with its clock
+# drive, loop loads and reset
+proc mirror::held_deck {header netlist cells path code vdd tail} {
+    variable held_period
+    variable held_steps
+    variable split_held
+    set schedule [dict merge $split_held [dict create tail $tail]]
+    lassign [held_clock $vdd $schedule] points stop
+    set step [expr {$held_period / $held_steps}]
+    set reset [dict get $schedule reset]
+    set lines [list "* nagskew held mirror at code $code" ".include $header" ".include $netlist" ".include $cells" \
+        ".options method=trap klu" "" \
+        "* Mirror first, so that its devices take the first mismatch draws" \
+        "xmirror line_out 0 0 0 rst_b [loop::code_ties $code] mirror_out [calib::numbered q $::calib::units] vpwr 0 mirror_held" "" \
+        "vsupply vpwr 0 {vdd}" \
+        "vreset reset_source 0 pwl(0 0 $reset 0 [expr {$reset + 50e-12}] {vdd})" \
+        "rreset reset_source reset_in 100" \
+        [calib::bench_buffer reset reset_in rst_b vpwr] \
+        "vheld held_source 0 pwl($points)" \
+        "rheld held_source held_in 100" \
+        [calib::bench_buffer drive held_in line_out vpwr] \
+        "xrefbuf held_in ref vpwr 0 refbuf" \
+        {*}[loop::fbbuf_lines] "" \
+        ".save v(line_out) v(mirror_out)" ".tran 1p $stop 0 $step" ".control" "run" "rusage all" \
+        "wrdata [file rootname $path].txt v(line_out) v(mirror_out)" ".endc" ".end"]
+    calib::write_file $path $lines
+    return $schedule
+}
+
+# Last running unit of the held line for a code: the furthest turn and the spares
+proc mirror::held_units {code} {
+    variable spare_units
+    set ties [loop::code_ties $code]
+    set turns [concat [lsearch -all [lrange $ties 0 63] vpwr] [lsearch -all [lrange $ties 64 127] vpwr]]
+    if {[llength $turns] != 2} {
+        error "code $code turns [llength $turns] units, not two"
+    }
+    return [expr {min($::calib::units - 1, [tcl::mathfunc::max {*}$turns] + $spare_units)}]
+}
+
+# Calibrate one channel length in the capture deck, hold the same mirror at
+# its decoded code in the held deck and compare it with the channel's one-way
+# delay
+proc mirror::point {folder name segments header netlist process {sections {}}} {
+    variable split_clock
+    variable split_reset
+    variable split_arm
+    set calib::launcher [queue $::mirror::split_capture_mb]
+    set deck [file join $folder $name.sp]
+    say "calibrating $segments segments: $deck"
+    set extra [dict create cells [capture_cells $netlist [file rootname $deck]_cells.sp] mirror_first 1 \
+        clock $split_clock reset $split_reset arm $split_arm stop [capture_stop $process $segments]]
+    if {$sections ne ""} {
+        dict set extra short $sections
+    }
+    set result [calib::run $segments $header $netlist $deck $extra]
+    if {$sections ne ""} {
+        dict set result short_sections $sections
+    }
+    set handle [open [file rootname $deck].log]
+    lassign [usage [read $handle]] seconds size
+    close $handle
+    dict set result calib_cpu_s $seconds
+    dict set result calib_memory_mb $size
+    dict set result calib_mosfets [deck_mosfets $deck $netlist]
+    set result [dict merge $result [loop::logic capdec_cli +word=[dict get $result word] +offset=$::loop::hold_offset]]
+    if {[dict get $result cal_fail]} {
+        return $result
+    }
+    if {[dict exists $result timing_error]} {
+        error "the calibration passed with N = [dict get $result n] but its timing failed: [dict get $result timing_error]"
+    }
+
+    # Held mirror against the one-way delay
+    set hold [dict get $result hold]
+    set last [held_units $hold]
+    set held [file join $folder ${name}_held.sp]
+    set cells [file rootname $held]_cells.sp
+    held_cells $netlist $cells $last
+    set tail [expr {[dict get $result oneway_ps] * 1e-12 + $::mirror::split_tail}]
+    set schedule [held_deck $header $netlist $cells $held $hold [dict get $result vdd] $tail]
+    say "holding the mirror at code $hold with units 0 to $last: $held"
+    set log [calib::spice $held [queue $::mirror::split_held_mb]]
+    lassign [usage $log] seconds size
+    dict set result held_units [expr {$last + 1}]
+    dict set result held_cpu_s $seconds
+    dict set result held_memory_mb $size
+    dict set result held_mosfets [calib::mosfets $held [list $netlist $cells]]
+    set delay [held_delay $held [dict get $result vdd] $schedule]
+    dict set result mirror_ps [format %.1f $delay]
+    dict set result error_ps [format %.1f [expr {$delay - [dict get $result oneway_ps]}]]
+    return $result
+}
+
 # Figures of one point under a prefix
 # The capture word goes on a line of its own, since it is not a number
 proc mirror::print_point {prefix result} {
@@ -472,7 +751,8 @@ proc mirror::print_point {prefix result} {
         puts "${prefix}capture word [dict get $result word]"
     }
     foreach name {segments channel_ps oneway_ps round_trip_ps tap_ps w_ps d_ps dir_after_fwd_ps turn_margin_ps
-        n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb calib_mosfets} {
+        n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb calib_mosfets held_units held_cpu_s
+        held_memory_mb held_mosfets} {
         if {[dict exists $result $name]} {
             puts "$prefix$name = [dict get $result $name]"
         }
@@ -487,7 +767,7 @@ proc mirror::main {} {
     set process [env SIGNOFF_PROCESS]
     env SIGNOFF_VDD2
     set segments [calib::channel_segments $process]
-    set result [point $folder calib $segments $header $netlist]
+    set result [point $folder calib $segments $header $netlist $process]
     print_point "" $result
     if {[dict get $result cal_fail]} {
         error "calibration failed at $segments segments, so the capture error cannot be measured"
@@ -594,13 +874,14 @@ proc mirror::main_sweep {arguments} {
             error "sweep point \"$point\" is not a segment count or count:sections"
         }
         set name [string map {: s} seg$point]
-        if {[catch {point $folder $name $count $header $netlist $sections} result]} {
+        if {[catch {point $folder $name $count $header $netlist $process $sections} result]} {
             incr failures
             set lines [list "# $name failed: [string map {\n " "} $result]"]
         } else {
             set lines {}
             foreach figure {segments short_sections channel_ps oneway_ps round_trip_ps tap_ps w_ps d_ps dir_after_fwd_ps
-                turn_margin_ps n_estimate n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb calib_mosfets} {
+                turn_margin_ps n_estimate n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb calib_mosfets
+                held_units held_cpu_s held_memory_mb held_mosfets} {
                 if {[dict exists $result $figure]} {
                     lappend lines "${name}_$figure = [dict get $result $figure]"
                 }
@@ -726,7 +1007,7 @@ proc mirror::main_compare {arguments} {
             dict set result calib_mosfets [deck_mosfets $deck $netlist]
             set result [dict merge $result [loop::logic capdec_cli +word=[dict get $result word] +offset=$::loop::hold_offset]]
         } else {
-            set result [point $folder $variant $segments $header $netlist]
+            set result [point_single $folder $variant $segments $header $netlist]
         }
         set values($variant) $result
         lappend output "${variant}_capture_word = [dict get $result word]"
@@ -751,6 +1032,58 @@ proc mirror::main_compare {arguments} {
         }
     }
     puts [join [lsearch -all -inline -glob $output *_move_*] \n]
+    if {$record ne ""} {
+        calib::write_file $record $output
+        say "recorded in $record"
+    }
+}
+
+# Single and split decks at one corner on the same channel
+proc mirror::main_split {arguments} {
+    set options [calib::options "mirror.tcl split ?--corner C? ?--vdd2 V? ?--dir D? ?--record F? ?--command C?" \
+        [dict create --corner tt --dir [file join $::mirror::root build mirror split] --record {} --vdd2 {} \
+            --command "tclsh scripts/mirror.tcl split $arguments"] $arguments]
+    lassign [hand_setup $options] folder header netlist key process
+    set segments [calib::channel_segments $process]
+    set figures {channel_ps oneway_ps round_trip_ps tap_ps w_ps d_ps dir_after_fwd_ps turn_margin_ps n_estimate
+        n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb calib_mosfets held_units held_cpu_s
+        held_memory_mb held_mosfets}
+    set output [list "# made by [dict get $options --command] (corner $key, $segments segments, schematic)"]
+    set record [dict get $options --record]
+
+    # Single deck of the earlier bench, then the split decks
+    set calib::lean 1
+    foreach variant {single split} {
+        if {$variant eq "single"} {
+            set result [point_single $folder $variant $segments $header $netlist]
+        } else {
+            set result [point $folder $variant $segments $header $netlist $process]
+        }
+        set values($variant) $result
+        lappend output "${variant}_capture_word = [dict get $result word]"
+        foreach name $figures {
+            if {[dict exists $result $name]} {
+                lappend output "${variant}_$name = [dict get $result $name]"
+            }
+        }
+        foreach name {calib_cpu_s held_cpu_s} {
+            if {[dict exists $result $name]} {
+                dict incr values($variant) total_cpu_s [dict get $result $name]
+            }
+        }
+        lappend output "${variant}_total_cpu_s = [dict get $values($variant) total_cpu_s]"
+        puts [join [lrange $output end-[llength $figures] end] \n]
+        if {$record ne ""} {
+            calib::write_file $record $output
+        }
+    }
+
+    # Moves of the split decks against the single deck
+    foreach name {channel_ps round_trip_ps tap_ps turn_margin_ps n hold mirror_ps error_ps} {
+        lappend output "split_move_$name = [format %.2f [expr {[dict get $values(split) $name] - [dict get $values(single) $name]}]]"
+    }
+    lappend output "split_cpu_ratio = [format %.3f [expr {double([dict get $values(split) total_cpu_s]) / [dict get $values(single) total_cpu_s]}]]"
+    puts [join [lsearch -all -inline -regexp $output {^split_(move|cpu)_}] \n]
     if {$record ne ""} {
         calib::write_file $record $output
         say "recorded in $record"
@@ -804,6 +1137,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set status [catch {mirror::main_segments [lrange $argv 1 end]} message]
     } elseif {$mode eq "compare"} {
         set status [catch {mirror::main_compare [lrange $argv 1 end]} message]
+    } elseif {$mode eq "split"} {
+        set status [catch {mirror::main_split [lrange $argv 1 end]} message]
     } else {
         set status [catch mirror::main message]
     }

@@ -19,15 +19,18 @@ proc setup_log {rise_from fall_from {glitch {}}} {
 
 # Wave file of the held clock, without its marker pulse, and the mirror output
 # One delay a cycle, in ps; the marker's is ignored and an empty one gives no output
-proc held_waves {path delays} {
+proc held_waves {path delays {first 1.2e-9} {marker {}}} {
     set handle [open $path w]
     set period $::mirror::held_period
+    if {$marker eq ""} {
+        set marker $::mirror::held_marker
+    }
     set edges {}
     for {set cycle 0} {$cycle < [llength $delays]} {incr cycle} {
-        if {$cycle == $::mirror::held_marker} {
+        if {$cycle == $marker} {
             continue
         }
-        set start [expr {1.2e-9 + 1.25e-12 + $cycle * $period}]
+        set start [expr {$first + 1.25e-12 + $cycle * $period}]
         set delay [lindex $delays $cycle]
         lappend edges $start [expr {$delay eq "" ? 1.0 : $start + $delay * 1e-12}]
     }
@@ -119,6 +122,41 @@ case "held mirror delay fails when the marker's gap is missing or doubled" {
     expect_error {mirror::held_delay $path 1.8} "*0 gaps*"
     held_waves $path {1500 1500 1500 {} 1500 - 1500}
     expect_error {mirror::held_delay $path 1.8} "*2 gaps*"
+}
+
+case "split held delay from the two cycles before its earlier marker" {
+    set path [scratch_file held_split.txt]
+    set schedule [dict merge $::mirror::split_held {tail 3e-9}]
+    held_waves $path {{} 1700 1620 1620 - 1620} 0.4e-9 4
+    expect_near [mirror::held_delay $path 1.8 $schedule] 1620.0 5.0 "delay"
+    held_waves $path {{} 1700 1620 1660 - 1620} 0.4e-9 4
+    expect_error {mirror::held_delay $path 1.8 $schedule} "*moved by*"
+    held_waves $path {{} 1700 1660 1620 - 1620} 0.4e-9 4
+    expect_error {mirror::held_delay $path 1.8 $schedule} "*moved by*"
+    expect_error {mirror::held_delay $path 1.8} "*not 6*"
+}
+
+case "split held clock: five pulses from 0.4 ns with the fifth left out" {
+    set schedule [dict merge $::mirror::split_held {tail 2e-9}]
+    lassign [mirror::held_clock 1.8 $schedule] points stop
+    expect_near $stop [expr {0.4e-9 + 5 * 1.25e-9 + 2e-9}] 1e-15 "stop"
+    set rises [lmap {time level} [lrange $points 2 end] {expr {$level == 1.8 ? $time : [continue]}}]
+    expect_equal [llength $rises] 10 "high corners"
+    expect_near [lindex $rises 0] 0.45e-9 1e-15 "first rise"
+    expect_near [lindex $rises end-1] [expr {0.4e-9 + 5 * 1.25e-9 + 50e-12}] 1e-15 "last rise after the marker"
+}
+
+case "capture stop from the channel estimate at each process" {
+    expect_near [mirror::capture_stop tt 4] [expr {1.2e-9 + 3.32e-9 + 0.9e-9}] 1e-15 "tt"
+    expect_near [mirror::capture_stop ss 4] [expr {1.2e-9 + 4.344e-9 + 0.9e-9}] 1e-15 "ss"
+    expect_near [mirror::capture_stop ff 6] [expr {1.2e-9 + 3.116e-9 + 0.9e-9}] 1e-15 "ff"
+    expect_error {mirror::capture_stop nokit 4} "*no round-trip estimate*"
+}
+
+case "held line ends on the furthest turn and four spares" {
+    expect_equal [mirror::held_units 59] 12 "code 59 turns units 7 and 8"
+    expect_equal [mirror::held_units 8] 6 "code 8 turns units 1 and 2"
+    expect_equal [mirror::held_units 127] 20 "code 127 turns units 15 and 16"
 }
 
 case "channel segments by process, and a process that is not a corner" {

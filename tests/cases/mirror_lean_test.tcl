@@ -94,6 +94,108 @@ case "mirror deck holds one lean mirror with its code sources and both transient
     expect_equal [calib::mosfets $deck [list $netlist [file rootname $deck]_cells.sp [file join $::mirror::root cells predly.spice]]] 5297 "transistors"
 }
 
+# Kit devices of a cell in the order of the expanded netlist, with their sizes
+proc flat_devices {files cell} {
+    foreach file $files {
+        set handle [open $file]
+        set text [read $handle]
+        close $handle
+        set current {}
+        foreach line [split [regsub -all {\n\+} $text " "] \n] {
+            set line [string trim [regsub {\s\$.*$} $line ""]]
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> current]} {
+                set body($current) {}
+            } elseif {[regexp -nocase {^\.ends} $line]} {
+                set current {}
+            } elseif {$current ne "" && [string match -nocase x* $line]} {
+                lappend body($current) $line
+            }
+        }
+    }
+    return [expand_devices body $cell ""]
+}
+
+proc expand_devices {body_name cell prefix} {
+    upvar 1 $body_name body
+    set devices {}
+    foreach line $body($cell) {
+        set words [regexp -all -inline {\S+} $line]
+        set count [llength [calib::element_nodes $line]]
+        set model [lindex $words [expr {$count + 1}]]
+        if {[string match -nocase sky130_fd_pr__* $model]} {
+            lappend devices "$prefix[lindex $words 0] $model [lrange $words [expr {$count + 2}] end]"
+        } elseif {[info exists body($model)]} {
+            lappend devices {*}[expand_devices body $model $prefix[lindex $words 0].]
+        }
+    }
+    return $devices
+}
+
+case "held mirror is a prefix of the capture mirror, device for device" {
+    set netlist [scratch_file split_netlist.sp]
+    calib::netlist $netlist
+    set capture [scratch_file split_capture.sp]
+    expect_equal [mirror::capture_cells $netlist $capture] [list $capture mirror_ordered] "capture cell"
+    set whole [flat_devices [list $netlist $capture] mirror_ordered]
+    foreach last {3 12 16 20} {
+        set held [scratch_file split_held_$last.sp]
+        mirror::held_cells $netlist $held $last
+        set devices [lsearch -all -inline -not -glob [flat_devices [list $netlist $held] mirror_held] Xcapin*]
+        expect_equal $devices [lrange $whole 0 [expr {[llength $devices] - 1}]] "prefix with units 0 to $last"
+        set inputs [lsearch -all -inline -glob [flat_devices [list $netlist $held] mirror_held] Xcapin*]
+        expect_equal [llength $inputs] [expr {2 * ($last + 1)}] "flop inputs with units 0 to $last"
+        expect_equal [llength [lsearch -all -regexp $devices {^Xline\.xu\d+\.}]] \
+            [llength [lsearch -all -regexp [lrange $whole 0 [expr {[llength $devices] - 1}]] {^Xline\.xu\d+\.}]] "units"
+    }
+    expect_equal [llength [lsearch -all -regexp $whole {^Xline\.xu(\d+)\.}]] \
+        [llength [lsearch -all -regexp [flat_devices [list $netlist $capture] line_ordered] {^xu(\d+)\.}]] "whole line in the capture"
+}
+
+case "held line ties the last unit's returns below the lean cut, and keeps forward units past it" {
+    set lines [mirror::held_line line_held 12]
+    expect_equal [lindex [lsearch -inline -regexp $lines {^xu12\s}] 3] vpwr "unit 12 ra_in"
+    expect_equal [lindex [lsearch -inline -regexp $lines {^xu11\s}] 3] ra12 "unit 11 ra_in"
+    expect_equal [llength [lsearch -all -regexp $lines {^xu\d+\s}]] 13 "units"
+    expect_equal [lsearch -regexp $lines {^xu13\s}] -1 "no unit 13"
+    set lines [mirror::held_line line_held 20]
+    expect_equal [lindex [lsearch -inline -regexp $lines {^xu20\s}] end] ldu_forward "unit 20"
+    expect_equal [lindex [lsearch -inline -regexp $lines {^xla20\s}] end] latch_clock "latch of unit 20"
+    expect_equal [lindex [lsearch -inline -regexp $lines {^xu16\s}] end] ldu "unit 16"
+    expect_error {mirror::held_line line_held 0} "*must be 1 to 63*"
+    expect_error {mirror::held_line line_held 64} "*must be 1 to 63*"
+}
+
+case "capture flop input keeps its first stage as an inverter" {
+    set lines [mirror::capff_input [leaf_text]]
+    expect_equal [element_names $lines] {Xp1d Xn1d} "devices"
+    expect_equal [lrange [lindex $lines 1] 1 4] {n1 d vdd vdd} "pull-up to the supply"
+    expect_equal [lrange [lindex $lines 2] 1 4] {n1 d vss vss} "pull-down to ground"
+    set text [string map {"Xn1d n1 d r1 vss" "Xn1d n1 d r9 vss"} [leaf_text]]
+    expect_error {mirror::capff_input $text} "*reaches node r9*"
+}
+
+case "split capture deck puts the mirror first and stops after the estimated return" {
+    set folder [scratch_file split_deck]
+    file mkdir $folder
+    set header [file join $folder header.sp]
+    set netlist [file join $folder netlist.sp]
+    calib::header tt $header
+    calib::netlist $netlist
+    set deck [file join $folder calib.sp]
+    set extra [dict create cells [mirror::capture_cells $netlist [file join $folder cells.sp]] mirror_first 1 \
+        clock 0.45e-9 reset 0.15e-9 arm 0.3e-9 stop [mirror::capture_stop tt 4]]
+    calib::deck 4 $header $netlist $deck $extra
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    set instances [regexp -all -inline -line {^x\S+} $text]
+    expect_equal [lindex $instances 0] xmirror "first instance"
+    expect_equal [lindex [lsearch -inline -regexp [split $text \n] {^xmirror }] end] mirror_ordered "mirror cell"
+    expect_equal [lindex [regexp -inline -line {^\.tran .*$} $text] 0] ".tran 1p 5.42e-9 0 12.5e-12" "stop"
+    expect_equal [lindex [regexp -inline -line {^vclock .*$} $text] 0] "vclock clock_source 0 pulse(0 {vdd} 4.5e-10 50p 50p 5.75e-10 1.25e-9)" "clock"
+    expect_equal [lindex [regexp -inline -line {^varm .*$} $text] 0] "varm arm_source 0 pwl(0 0 3e-10 0 3.5e-10 {vdd})" "arm"
+}
+
 case "short segment keeps the first sections and ends on the end cap" {
     set text [leaf_text]
     foreach sections {1 2 4} {
