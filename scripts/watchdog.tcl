@@ -19,10 +19,11 @@ namespace eval watchdog {
     # Stop of the reference at each level, and the return at 600 MHz
     # An empty stop lasts 16 reference periods and 32 ring periods: the flag
     # comes within 16 ring periods of the last clk8 rise, and the stop then
-    # holds it for as long again.
+    # holds it for as long again. A return lasts one clk8 cycle past the
+    # release allowance, so a flag that has not cleared counts as false.
     variable stop_ns {}
     variable return_mhz 600
-    variable return_cycles 16
+    variable return_cycles 13
     # clk8 cycles after a return that the release may take: eight changes,
     # three ring edges of latency and a margin
     variable release_cycles 12
@@ -34,6 +35,8 @@ namespace eval watchdog {
     # Largest time step of the ring alone, a fiftieth of the 800 MHz period
     variable max_step 25e-12
     # Largest time step of the whole bench
+    # The reference's edges set most time points. A cap of 100 ps ran no
+    # faster at typical, since each longer step took more Newton iterations.
     variable run_step 25e-12
     # Long stops of the divider alone at each level, and their largest step
     # The ring sets the time step of the whole bench, so the long stops run
@@ -225,6 +228,49 @@ proc watchdog::pwl {edges} {
     return $lines
 }
 
+# Input stage of a cell as a load: the devices on its input, with the nodes
+# that they reach mapped to held levels or kept as the stage's own output
+proc watchdog::input_load {text cell name keep map allowed ports} {
+    lassign [calib::subckt $text $cell] cell_ports body
+    set lines [list ".subckt $name $ports"]
+    foreach line $body {
+        set nodes [calib::element_nodes $line]
+        if {![llength [lmap node $nodes {expr {$node in $keep ? $node : [continue]}}]]} {
+            continue
+        }
+        set line [calib::map_nodes $line $map]
+        foreach node [calib::element_nodes $line] {
+            if {$node ni $allowed} {
+                error "the input device \"$line\" of $cell reaches node $node, which has no held level"
+            }
+        }
+        lappend lines $line
+    }
+    if {[llength $lines] == 1} {
+        error "$cell has no device on [join $keep {, }]"
+    }
+    lappend lines ".ends $name"
+    return $lines
+}
+
+# Loads of refbuf in the loop, as the input stages of the line and detector
+#
+# The whole ldu and pd switch inner nodes at their own times on every edge
+# of the reference, and each such edge costs the bench time steps. The line's
+# unit keeps its forward NAND as an inverter into fout and its turn NANDs,
+# whose selects are low, as gates to the supply. The detector keeps its two
+# input inverters, as far as rin.
+proc watchdog::load_cells {netlist path} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set lines [list "* refbuf loads, written by scripts/watchdog.tcl"]
+    lappend lines {*}[input_load $text ldu ldu_input {fin} {f_m vss ta vdd tb vdd ta_m vdd tb_m vdd} \
+        {fin fout vdd vss} "fin vdd vss"]
+    lappend lines {*}[input_load $text pd pd_input {ref refb} {} {ref refb rin vdd vss} "ref vdd vss"]
+    calib::write_file $path $lines
+}
+
 # Reference through refbuf into the divider, with reset and loads
 proc watchdog::divider_lines {edges} {
     variable reset_ns
@@ -236,8 +282,8 @@ proc watchdog::divider_lines {edges} {
         "rsource source clk_ref 100" \
         "xrefbuf clk_ref ref vpwr 0 refbuf" \
         "cw_ref ref 0 40f" \
-        "xrefload_line ref refload_fout vpwr refload_ra vpwr refload_rb 0 0 refload_tap vpwr 0 ldu" \
-        "xrefload_pd ref 0 refload_early vpwr 0 pd" ""
+        "xrefload_line ref vpwr 0 ldu_input" \
+        "xrefload_pd ref vpwr 0 pd_input" ""
 
     # Reset through 100 ohm and an inverter pair
     lappend lines \
@@ -287,7 +333,7 @@ proc watchdog::hold_schedule {} {
 proc watchdog::hold_deck {path edges stop} {
     variable hold_step
     set lines [list "* nagskew watchdog divider hold" \
-        ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" \
+        ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" ".include loads.sp" \
         ".options method=trap klu" "vsupply vpwr 0 {vdd}" "" {*}[divider_lines $edges] "" \
         ".save v(clk_ref) v(clk8)" \
         ".tran 1p $stop 0 $hold_step uic" \
@@ -327,7 +373,7 @@ proc watchdog::hold_figures {clk8 level stops} {
 proc watchdog::deck {path edges stop} {
     set image [link_image [file dirname $path] watchdog_cosim]
     set lines [list "* nagskew watchdog" \
-        ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" \
+        ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" ".include loads.sp" \
         ".options method=trap klu" "vsupply vpwr 0 {vdd}" ""]
 
     lappend lines {*}[divider_lines $edges] {*}[ring_lines] ""
@@ -524,6 +570,9 @@ proc watchdog::main {arguments} {
     set ring [measure::read_wrdata [file rootname $deck].txt ring_clk]
     set ring_hz [frequency [dict get $ring ring_clk] $level [expr {$watchdog::ring_settle_ns * 1e-9}]]
     puts "ring_alone_mhz = [format %.2f [expr {$ring_hz / 1e6}]]"
+
+    # Write the loads of refbuf
+    load_cells [env SIGNOFF_NETLIST] [file join $folder loads.sp]
 
     # Build the reference schedule from the ring
     set points [points $ring_hz]

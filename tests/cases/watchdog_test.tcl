@@ -194,6 +194,35 @@ case "stop length from the ring, or as given" {
     set watchdog::stop_ns {}
 }
 
+proc leaf_text {} {
+    set path [scratch_file watchdog_netlist.sp]
+    calib::netlist $path
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+case "refbuf loads keep the input stages of the line unit and the detector" {
+    set path [scratch_file watchdog_loads.sp]
+    calib::write_file $path [list [leaf_text]]
+    watchdog::load_cells $path $path.loads
+    set handle [open $path.loads]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set ldu [lrange $lines [lsearch $lines ".subckt ldu_input*"] [lsearch $lines ".ends ldu_input"]]
+    expect_equal [lmap line [lrange $ldu 1 end-1] {lindex $line 0}] {xnfa xpfa xntaa xptaa xntba xptba} "unit devices"
+    expect_equal [lrange [lindex $ldu 1] 1 4] {fout fin vss vss} "forward NAND as an inverter"
+    expect_equal [lrange [lindex $ldu 3] 1 4] {vdd fin vdd vss} "turn NAND gate to the supply"
+    set pd [lrange $lines [lsearch $lines ".subckt pd_input*"] [lsearch $lines ".ends pd_input"]]
+    expect_equal [lmap line [lrange $pd 1 end-1] {lindex $line 0}] {xnr1 xpr1 xnr2 xpr2} "detector devices"
+}
+
+case "an input load fails on a node with no held level, or a pin with no device" {
+    expect_error {watchdog::input_load [leaf_text] ldu ldu_input {fin} {f_m vss} {fin fout vdd vss} "fin vdd vss"} "*reaches node ta*"
+    expect_error {watchdog::input_load [leaf_text] pd pd_input {nothing} {} {ref vdd vss} "ref vdd vss"} "*no device on nothing*"
+}
+
 case "pwl refuses an edge that keeps the level" {
     expect_error {watchdog::pwl {{1e-9 1} {2e-9 1}}} "*does not change*"
 }
