@@ -107,8 +107,8 @@ proc watchdog::beat_cycles {clk8_hz ring_hz} {
 }
 
 # Reference points as {name hertz kind cycles}: the fixed frequencies, then
-# clk8 at 1x and 1/2x the ring and at every whole fraction of it that lands
-# in 600 to 800 MHz
+# clk8 at 1x and 1/2x the ring and at every smaller whole fraction of it whose
+# reference, walk included, lands in 600 to 800 MHz
 proc watchdog::points {ring_hz} {
     variable frequencies
     variable point_cycles
@@ -118,20 +118,18 @@ proc watchdog::points {ring_hz} {
         set hertz [expr {$mhz * 1e6}]
         lappend points [list "${mhz} MHz" $hertz fixed [point_length [expr {8 / $hertz}] $ring_hz]]
     }
-    set fractions {1 2}
-    for {set divisor 3} {8 * $ring_hz / $divisor >= 600e6} {incr divisor} {
-        if {8 * $ring_hz / $divisor <= 800e6} {
-            lappend fractions $divisor
-        }
-    }
-    foreach divisor $fractions {
+    for {set divisor 1} {$divisor <= 2 || 8 * $ring_hz / $divisor >= 600e6} {incr divisor} {
         if {$point_cycles ne ""} {
             set clk8_period [expr {$divisor / $ring_hz + 1.0 / ($ring_hz * $point_cycles)}]
         } else {
             set clk8_period [expr {$divisor * (1.0 + 1.0 / $ring_walk) / $ring_hz}]
         }
+        set hertz [expr {8 / $clk8_period}]
+        if {$divisor > 2 && ($hertz < 600e6 || $hertz > 800e6)} {
+            continue
+        }
         set name [expr {$divisor == 1 ? "clk8 at 1x the ring" : "clk8 at 1/${divisor}x the ring"}]
-        lappend points [list $name [expr {8 / $clk8_period}] ring [point_length $clk8_period $ring_hz]]
+        lappend points [list $name $hertz ring [point_length $clk8_period $ring_hz]]
     }
     return $points
 }

@@ -175,6 +175,12 @@ case "shortest points at a 135 MHz ring: ring span or one beat" {
     expect_near [watchdog::beat_cycles [expr {$hertz / 8}] 135e6] 8 1e-6 "1/2x beat"
 }
 
+case "a fraction of the ring whose walked reference falls under 600 MHz is left out" {
+    set watchdog::point_cycles {}
+    expect_equal [llength [watchdog::points 242e6]] 6 "1/3x of a 242 MHz ring at 607 MHz"
+    expect_equal [llength [watchdog::points 230e6]] 5 "1/3x of a 230 MHz ring at 577 MHz"
+}
+
 case "point length takes the longer of the beat and the ring span" {
     set watchdog::point_cycles {}
     expect_equal [watchdog::point_length [expr {8 / 700e6}] 181e6] 15 "beat of 14.6 cycles"
