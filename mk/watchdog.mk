@@ -29,6 +29,7 @@ test-watchdog: $(BUILD)/watchdog_tb.vvp $(BUILD)/watchdog_cosim.vvp
 	fi
 
 # Sweep 600 to 800 MHz in 10 MHz steps with 1 us stops and 50 us holds at one corner, outside CI
+# Every point keeps 16 clk8 cycles and the divider hold a 1 ns step.
 # The bench runs through a copy of the configuration with a bench of its own,
 # and the printout with the bench's progress lines is kept in runs/.
 WATCHDOG_SWEEP := $(BUILD)/watchdog-sweep
@@ -37,11 +38,11 @@ WATCHDOG_SWEEP_LOG := build/signoff/nagskew.sim.watchdog_sweep/spec/watchdog_swe
 watchdog-sweep: $(BUILD)/watchdog_cosim.vvp
 	@mkdir -p $(WATCHDOG_SWEEP)
 	@{ cat $(CONFIG); printf '%s\n' '' '[[bench]]' 'name = "watchdog_sweep"' \
-	  'command = "tclsh scripts/watchdog.tcl --step-mhz 10 --stop-ns 1000 --hold-us 50"' \
+	  'command = "tclsh scripts/watchdog.tcl --step-mhz 10 --stop-ns 1000 --hold-us 50 --cycles 16 --hold-step-ns 1"' \
 	  'cell = ["refbuf", "div8", "wdring", "ldu", "pd"]' 'minutes = 90'; } > $(WATCHDOG_SWEEP)/nagskew.toml
 	@echo "watchdog-sweep: 600 to 800 MHz in 10 MHz steps at $(CORNER)"
 	@signoff sim $(WATCHDOG_SWEEP)/nagskew.toml watchdog_sweep --corner $(CORNER) > $(WATCHDOG_SWEEP)/summary.txt 2>&1; status=$$?; \
-	{ echo "make watchdog-sweep CORNER=$(CORNER) (scripts/watchdog.tcl --step-mhz 10 --stop-ns 1000 --hold-us 50), schematic"; \
+	{ echo "make watchdog-sweep CORNER=$(CORNER) (scripts/watchdog.tcl --step-mhz 10 --stop-ns 1000 --hold-us 50 --cycles 16 --hold-step-ns 1), schematic"; \
 	  cat $(WATCHDOG_SWEEP)/summary.txt; echo; cat $(WATCHDOG_SWEEP_LOG); } > runs/watchdog_sweep_$(CORNER).txt; \
 	cat runs/watchdog_sweep_$(CORNER).txt; exit $$status
 
