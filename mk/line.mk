@@ -1,16 +1,28 @@
 # Line bench
 
-.PHONY: line line-period
+.PHONY: line line-period line-preset
 
 # Line bench at one corner, nominal only
 line: logic
-	signoff sim $(CONFIG) line --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) line --corner $(CORNER) --samples 0 --out $(abspath $(BUILD))/sim_line_$(CORNER)
 
-# Move of one period from the low end of the coarse window, recorded in runs/
-LINE_PERIOD_RECORD = runs/line_period_$(CORNER).txt
-line-period: logic
+# One run of the line bench with other cases, recorded in runs/
+# Arguments: case set, record file, target name
+define line_record
 	@mkdir -p $(BUILD)
-	echo "# Written by make line-period CORNER=$(CORNER): the line bench with NAGSKEW_LINE_CASES=period" > $(LINE_PERIOD_RECORD)
-	NAGSKEW_LINE_CASES=period signoff sim $(CONFIG) line --corner $(CORNER) --samples 0 > $(BUILD)/line_period.txt 2>&1; \
-	status=$$?; cat $(BUILD)/line_period.txt; \
-	cat $(BUILD)/signoff/nagskew.sim.line/spec/line/$(CORNER)/command.log >> $(LINE_PERIOD_RECORD); exit $$status
+	NAGSKEW_LINE_CASES=$(1) signoff sim $(CONFIG) line --corner $(CORNER) --samples 0 \
+	  --out $(abspath $(BUILD))/sim_$(3)_$(CORNER) > $(BUILD)/$(3)_$(CORNER).txt 2>&1; \
+	status=$$?; cat $(BUILD)/$(3)_$(CORNER).txt; \
+	{ echo "# Written by make $(3) CORNER=$(CORNER): the line bench with NAGSKEW_LINE_CASES=$(1), schematic"; \
+	  cat $(abspath $(BUILD))/sim_$(3)_$(CORNER)/spec/line/$(CORNER)/command.log; } > $(2); \
+	exit $$status
+endef
+
+# Move of one period from the low end of the coarse window
+line-period: logic
+	$(call line_record,period,runs/line_period_$(CORNER).txt,line-period)
+
+# Jump from code 0 to the preset with the channel held low, then the release
+# at each update phase, judged at clk_die2
+line-preset: logic
+	$(call line_record,preset,runs/line_preset_$(CORNER).txt,line-preset)

@@ -14,7 +14,7 @@ namespace eval line {
     variable cold_steps 100
     # Select edges, as the controller's outputs give them
     variable edge 60e-12
-    # Update phases swept across the period by each case
+    # Update phases swept across the period
     variable phases 8
     # Bound on the tap at every corner and under mismatch, and on the insertion
     # of the mux and interpolator. They only place the bench's waits.
@@ -22,28 +22,49 @@ namespace eval line {
     variable insertion 0.6e-9
     # Reference cycles of reset at the start of each segment
     variable reset_cycles 1.5
+    # Run time past the last window, for die 2 to show it
+    # The path from line_out to clk_die2 is under 2.5 ns at every corner.
+    variable die2_cycles 3
     # Peak memory of one run in MB, for the whole line and for each unit of a
     # shortened one
-    variable megabytes 3700
+    variable megabytes 4000
     variable unit_megabytes 50
     variable units 64
     # Segments of the bench: start code, then cases of {name target...}
+    # A target is a code to walk to, or flip, which moves the idle branch across
+    # a whole code. Each carry_N case moves the turn at unit N in both directions
+    # at all eight update phases, with the weight steps on either side.
     variable segments {
-        {28 {dither {29 28 29 28 29 28 29 28}} {override_down {20}} {release_down {21}}
-            {override_up {53}} {release_up {52}}}
-        {241 {carry_30 {239 241}}}
-        {489 {carry_61 {487 489}}}
+        {28 {dither {29 28 29 28 29 28 29 28}}
+            {carry_3 {25 24 flip flip flip flip flip flip flip flip flip flip flip flip flip flip flip 23 24 flip 25}}
+            {override_down {17}} {release_down {18}} {override_up {50}} {release_up {49}}}
+        {241 {carry_30 {240 flip flip flip flip flip flip flip flip flip flip flip flip flip flip flip 239 240 flip 241}}}
+        {489 {carry_61 {488 flip flip flip flip flip flip flip flip flip flip flip flip flip flip flip 487 488 flip 489}}}
     }
-    # Mismatch samples keep the low end alone, with an override of +1 unit
+    # Mismatch samples: the low end with an override of +1 unit in every sample,
+    # and a carry at unit 30 or 61 by turns
+    # Each sample moves its carry's turn twice each way, at two update phases
+    # half a period apart that step on by one a sample pair, so eight samples
+    # cover every phase at both units.
     variable sample_segments {
         {28 {dither {29 28 29 28 29 28 29 28}} {override_down {20}} {release_down {21}}
             {override_up {29}} {release_up {28}}}
+    }
+    variable sample_carries {
+        {240 {carry_30 {flip flip flip flip}}}
+        {488 {carry_61 {flip flip flip flip}}}
     }
     # Move of one period from the low end of the coarse window, longer than a
     # period at every corner (the fast corner needs 92 codes)
     variable period_segments {
         {16 {period_move {112}}}
     }
+    # Preset: the code jumps from 0 to the preset while txdrv holds the channel
+    # low for two clk8 cycles, and the release is then repeated at each phase
+    variable preset_code 80
+    variable preset_hold_cycles 16
+    variable release_cycles 3
+    variable rehold_cycles 2
     variable code_cache [dict create]
 }
 set line::root $root
@@ -166,17 +187,24 @@ proc line::fill_wait {unit} {
 # Place every change of the bench in time
 #
 # Returns a dict: resets (list of {assert release}), events (list of
-# {time code idle_up kind case}) and cases (list of {name start end}) whose
-# windows are judged. Each case sweeps its updates across the period, one
-# phase index a change.
-proc line::schedule {segments} {
+# {time code idle_up kind case phase}), cases (list of {name start end}) and
+# the windows that are judged. Weight steps take the update phases in turn
+# across the whole plan. The turn moves at each unit and in each direction
+# take theirs from the order given, so every carry lands at every phase. A
+# weight step waits until edges have passed the last turn that moved, while
+# one turn move may follow another a period later, because the idle branch
+# carries no weight.
+proc line::schedule {segments {turn_order {0 1 2 3 4 5 6 7}}} {
     variable period
+    variable phases
     variable reset_cycles
     set time 0.0
     set resets {}
     set events {}
     set cases {}
     set windows {}
+    set weight_phase 0
+    set turn_counts [dict create]
     foreach segment $segments {
         set cases_of_segment [lassign $segment code]
         set idle_up 1
@@ -187,42 +215,126 @@ proc line::schedule {segments} {
         set units [concat [turns [dict get $state turn_a]] [turns [dict get $state turn_b]]]
         set judged [expr {$release + [fill_wait [tcl::mathfunc::max {*}$units]]}]
         set earliest [expr {$judged + 2 * $period}]
-        lappend events [list $assert $code $idle_up reset reset_$code]
+        set settled $earliest
+        lappend events [list $assert $code $idle_up reset reset_$code 0]
         lappend cases [list reset_$code $judged {}]
 
         foreach case $cases_of_segment {
             lassign $case name targets
-            set phase 0
             foreach target $targets {
-                foreach next [walk $code $idle_up $target] {
+                if {$target eq "flip"} {
+                    if {$code % 8 != 0} {
+                        error "case $name flips the idle branch at code $code, which is not a whole code"
+                    }
+                    set moves [list [list $code [expr {!$idle_up}]]]
+                } else {
+                    set moves [walk $code $idle_up $target]
+                }
+                foreach next $moves {
                     lassign $next next_code next_idle
                     set after [select $next_code $next_idle]
                     set kind [change_kind $state $after]
-                    set time [next_slot $earliest $phase]
+                    if {$kind eq "turn"} {
+                        set key "[expr {$code / 8}] $next_idle"
+                        dict incr turn_counts $key
+                        set count [expr {[dict get $turn_counts $key] - 1}]
+                        set phase [lindex $turn_order [expr {$count % [llength $turn_order]}]]
+                        set time [next_slot $earliest $phase]
+                    } else {
+                        set phase $weight_phase
+                        set weight_phase [expr {($weight_phase + 1) % $phases}]
+                        set time [next_slot [expr {max($earliest, $settled)}] $phase]
+                    }
                     if {[lindex $cases end 0] ne $name} {
                         lset cases end 2 $time
                         lappend cases [list $name $time {}]
                     }
-                    lappend events [list $time $next_code $next_idle $kind $name]
+                    lappend events [list $time $next_code $next_idle $kind $name $phase]
+                    set earliest [expr {$time + $period}]
                     if {$kind eq "turn"} {
                         set units [concat [turns [dict get $state turn_a]] [turns [dict get $state turn_b]] \
                             [turns [dict get $after turn_a]] [turns [dict get $after turn_b]]]
-                        set earliest [expr {$time + [turn_wait [tcl::mathfunc::max {*}$units]]}]
-                    } else {
-                        set earliest [expr {$time + $period}]
+                        set settled [expr {max($settled, $time + [turn_wait [tcl::mathfunc::max {*}$units]])}]
                     }
                     set state $after
                     set code $next_code
                     set idle_up $next_idle
-                    set phase [expr {($phase + 1) % $line::phases}]
                 }
             }
         }
-        set time [expr {$earliest + 2 * $period}]
+        set time [expr {max($earliest, $settled) + 2 * $period}]
         lset cases end 2 $time
         lappend windows [list $judged $time]
     }
-    return [dict create resets $resets events $events cases $cases windows $windows stop $time]
+    return [dict create resets $resets events $events cases $cases windows $windows stop $time holds {}]
+}
+
+# Update phases of the turn moves in a plan, as {unit direction} to phases
+proc line::turn_phases {plan} {
+    set result [dict create]
+    foreach event [dict get $plan events] {
+        lassign $event time code idle_up kind name phase
+        if {$kind eq "turn"} {
+            dict lappend result [list [expr {$code / 8}] [expr {$idle_up ? "up" : "down"}]] $phase
+        }
+    }
+    return $result
+}
+
+# Check that the turn at a unit moves both ways at every update phase
+proc line::check_carry {plan unit} {
+    variable phases
+    set found [turn_phases $plan]
+    foreach direction {up down} {
+        set seen {}
+        if {[dict exists $found [list $unit $direction]]} {
+            set seen [lsort -integer -unique [dict get $found [list $unit $direction]]]
+        }
+        if {[llength $seen] != $phases} {
+            error "the turn at unit $unit moves $direction only at update phases {$seen}"
+        }
+    }
+}
+
+# Plan of the preset: reset at code 0 with the channel held low, a jump to the
+# preset, and the channel released two clk8 cycles later
+#
+# The release is then repeated at each update phase: the channel is held low
+# again for a few cycles and released a phase later. Each release opens a
+# case whose window starts a quarter period before it and ends a quarter
+# period before the next hold, so the first phase after every release is
+# judged and the cut before each hold is not.
+proc line::preset_plan {} {
+    variable period
+    variable phases
+    variable reset_cycles
+    variable preset_code
+    variable preset_hold_cycles
+    variable release_cycles
+    variable rehold_cycles
+    set release [expr {$reset_cycles * $period}]
+    set state [select 0 1]
+    set units [concat [turns [dict get $state turn_a]] [turns [dict get $state turn_b]]]
+    set judged [expr {$release + [fill_wait [tcl::mathfunc::max {*}$units]]}]
+    set load [next_slot [expr {$judged + 2 * $period}] 0]
+    set events [list [list 0.0 0 1 reset reset_0 0] [list $load $preset_code 1 load preset 0]]
+    set free [expr {$load + $preset_hold_cycles * $period}]
+    set holds [list [list 0.0 $free]]
+    set cases {}
+    set windows {}
+    for {set phase 0} {$phase < $phases} {incr phase} {
+        if {$phase > 0} {
+            set free [next_slot [expr {$hold + $rehold_cycles * $period}] $phase]
+            lappend holds [list $hold $free]
+        }
+        set hold [expr {$free + $release_cycles * $period}]
+        set from [expr {$free - $period / 4}]
+        set to [expr {$hold - $period / 4}]
+        lappend cases [list release_$phase $from $to]
+        lappend windows [list $from $to]
+    }
+    return [dict create resets [list [list 0.0 $release]] events $events cases $cases windows $windows \
+        stop $hold holds $holds]
 }
 
 # Select node of one bit, and the bit's value in a state
@@ -323,9 +435,39 @@ proc line::wrong_states {plan vdd kept} {
     return $lines
 }
 
-# Nodes that the bench records
+# Hold of the channel by txdrv, as its node and its source lines
+# The node is tied low where the plan holds nothing.
+proc line::hold_line {plan} {
+    variable edge
+    set holds [dict get $plan holds]
+    if {[llength $holds] == 0} {
+        return [list 0 {}]
+    }
+    set half [expr {$edge / 2}]
+    set points [list 0 [expr {[lindex $holds 0 0] > 0 ? 0 : "{vdd}"}]]
+    foreach hold $holds {
+        lassign $hold assert free
+        if {$assert > 0} {
+            lappend points [format %.4e [expr {$assert - $half}]] 0 [format %.4e [expr {$assert + $half}]] "{vdd}"
+        }
+        lappend points [format %.4e [expr {$free - $half}]] "{vdd}" [format %.4e [expr {$free + $half}]] 0
+    }
+    return [list hold_low [list "vhold hold_low 0 pwl([join $points])"]]
+}
+
+# Nodes from line_out to clk_die2 that are in phase, each hop under a period
+proc line::path_nodes {} {
+    return [concat line_out [loop::numbered chan [expr {$loop::segments + 1}]] die2_rx die2_fwd clk_die2]
+}
+
+# Nodes that the bench records, under the names that the bench reads
 proc line::recorded {} {
-    return [concat ref line_out [loop::numbered xcdl.weight 8]]
+    return [concat ref [path_nodes] die2_oe [loop::numbered weight 8]]
+}
+
+proc line::saved {} {
+    return [concat v(ref) [lmap node [path_nodes] {string cat v( $node )}] v(die2_oe) \
+        [lmap node [loop::numbered xcdl.weight 8] {string cat v( $node )}]]
 }
 
 # Units that a plan needs, cut past its furthest turn
@@ -341,14 +483,35 @@ proc line::kept_units {plan} {
     return [loop::cut_units $furthest]
 }
 
+# Channel of the loop at this corner and die 2 behind it
+# The repeaters face die 2 throughout. turn2 is held in reset, so tx2 stays off
+# as after calibration; released, it would arm while the preset holds the
+# channel quiet and echo the first pulse.
+proc line::channel_lines {hold} {
+    set lines [list "xtxdrv line_out 0 vpwr $hold chan0 chan_rx vpwr 0 txdrv"]
+    foreach line [loop::channel_lines] {
+        if {[string match xchseg* $line]} {
+            set tokens [split $line]
+            if {[lindex $tokens 3] ne "dir"} {
+                error "the channel segment \"$line\" has no dir pin where the bench expects it"
+            }
+            lappend lines [join [lreplace $tokens 3 3 0]]
+        }
+    }
+    lappend lines {*}[loop::die2_lines chan$loop::segments 0]
+    return $lines
+}
+
 # Write the bench deck
 proc line::deck {path plan vdd temp kept} {
     variable root
     variable period
     variable units
+    variable die2_cycles
     lassign [select_lines $plan] nodes sources
+    lassign [hold_line $plan] hold hold_source
     set step [expr {$period / ($temp < 0 ? $line::cold_steps : $line::steps)}]
-    set stop [dict get $plan stop]
+    set stop [expr {[dict get $plan stop] + $die2_cycles * $period}]
     set cells [list [file join $root cells line.spice] [file join $root cells cdl.spice]]
     set cdl cdl
     if {$kept < $units} {
@@ -361,7 +524,7 @@ proc line::deck {path plan vdd temp kept} {
         ".include [loop::env SIGNOFF_NETLIST]" \
         {*}[lmap cell $cells {string cat ".include " $cell}] \
         ".options method=trap klu" \
-        "vsupply vpwr 0 {vdd}" ""]
+        {*}[loop::supply_lines] ""]
 
     # Reference through refbuf, with the detector and divider on it as in the loop
     lappend lines "* Reference" {*}[loop::reference_lines] \
@@ -372,11 +535,10 @@ proc line::deck {path plan vdd temp kept} {
     lappend lines "* Line" [reset_line $plan] {*}$sources \
         "xcdl ref rst_b [join $nodes] line_out vpwr 0 $cdl" {*}[wrong_states $plan $vdd $kept] ""
 
-    # Loads: the channel driver into a segment's capacitance, and the mirror's
-    # input NAND and first stage with mode low
-    lappend lines "* Loads" \
-        "xtxdrv line_out 0 vpwr 0 chan0 chan_rx vpwr 0 txdrv" \
-        "xchan chan0 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2" \
+    # Loads: the channel to die 2, and the mirror's input NAND and first stage
+    # with mode low
+    lappend lines "* Channel and die 2" {*}$hold_source {*}[channel_lines $hold] "" \
+        "* Mirror input" \
         "xmpint pick_in line_out vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26" \
         "xmpinb pick_in vpwr vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26" \
         "xmnint pick_in line_out in_m 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=0.3" \
@@ -390,11 +552,10 @@ proc line::deck {path plan vdd temp kept} {
         "xmunit lin mirror_f1 vpwr mirror_a vpwr mirror_b 0 0 mirror_tap vpwr 0 ldu" ""
 
     # Run, keeping only the recorded nodes
-    set saved [lmap node [recorded] {string cat v( $node )}]
-    lappend lines ".save [join $saved]" \
+    lappend lines ".save [join [saved]]" \
         ".tran $step [format %.4e $stop] 0 $step uic" \
         ".control" "run" "rusage all" \
-        "wrdata [file rootname [file tail $path]].txt [join $saved]" \
+        "wrdata [file rootname [file tail $path]].txt [join [saved]]" \
         ".endc" ".end"
     loop::write_file $path $lines
 }
@@ -456,6 +617,116 @@ proc line::worst_case {results} {
         if {[lindex $result 1] < [lindex $worst 1]
                 || ([lindex $result 1] == [lindex $worst 1] && [lindex $result 3] < [lindex $worst 3])} {
             set worst $result
+        }
+    }
+    return $worst
+}
+
+# Delay from the first to the last of a chain of in-phase nodes
+#
+# The folded phase of the last node against the first gives the delay within
+# a period, and the sum of the hops, each matched to its next edge and so
+# taken as under a period, gives the whole periods. Only input edges inside
+# the window count. The two must agree, else a hop inverts or is too long.
+proc line::path_delay {signals nodes level period from to} {
+    if {[llength $nodes] < 2} {
+        error "path_delay: a path needs two nodes, not {$nodes}"
+    }
+    foreach node $nodes {
+        if {![dict exists $signals $node]} {
+            error "path_delay: no signal $node"
+        }
+    }
+    set total 0.0
+    foreach input [lrange $nodes 0 end-1] output [lrange $nodes 1 end] {
+        set pairs [measure::edge_delays [dict get $signals $input] [dict get $signals $output] $level next]
+        set total [expr {$total + [dict get [measure::summary $pairs $from $to] mean]}]
+    }
+    set phases [measure::window [measure::phase_errors [dict get $signals [lindex $nodes 0]] \
+        [dict get $signals [lindex $nodes end]] $level $period] $from $to]
+    if {[llength $phases] == 0} {
+        error "path_delay: no edge of [lindex $nodes 0] between $from and $to"
+    }
+    set folded [measure::mean_phase $phases $period]
+    set delay [expr {$folded + round(($total - $folded) / $period) * $period}]
+    if {abs($delay - $total) > $period / 4} {
+        error "path_delay: the hops add to [format %.4g $total] s but the path's phase is [format %.4g $folded] s"
+    }
+    return $delay
+}
+
+# Cases and windows moved later by a delay
+proc line::shifted {cases windows delay} {
+    set moved_cases [lmap case $cases {
+        lassign $case name from to
+        list $name [expr {$from + $delay}] [expr {$to + $delay}]
+    }]
+    set moved_windows [lmap window $windows {
+        lassign $window from to
+        list [expr {$from + $delay}] [expr {$to + $delay}]
+    }]
+    return [list $moved_cases $moved_windows]
+}
+
+# Shortest phase of each case over two nodes, as {case percent kind start node}
+# A tie goes to the first node.
+proc line::worst_nodes {first second {names {line die2}}} {
+    if {[llength $first] != [llength $second]} {
+        error "worst_nodes: [llength $first] cases at one node but [llength $second] at the other"
+    }
+    lassign $names first_name second_name
+    return [lmap one $first other $second {
+        if {[lindex $one 0] ne [lindex $other 0]} {
+            error "worst_nodes: case [lindex $one 0] meets case [lindex $other 0]"
+        }
+        if {[lindex $other 1] < [lindex $one 1]} {
+            list {*}$other $second_name
+        } else {
+            list {*}$one $first_name
+        }
+    }]
+}
+
+# High time in percent of the whole cycles inside a window
+# The cycles run from the first rising edge in the window to the last.
+proc line::high_fraction {signal level from to} {
+    set inside {}
+    foreach phase [measure::phases $signal $level] {
+        lassign $phase kind start width
+        if {$start >= $from && $start + $width <= $to} {
+            lappend inside $phase
+        }
+    }
+    while {[llength $inside] && [lindex $inside 0 0] ne "high"} {
+        set inside [lrange $inside 1 end]
+    }
+    if {[llength $inside] % 2} {
+        set inside [lrange $inside 0 end-1]
+    }
+    if {[llength $inside] == 0} {
+        error "high_fraction: no whole cycle between $from and $to"
+    }
+    set high 0.0
+    set total 0.0
+    foreach phase $inside {
+        lassign $phase kind start width
+        if {$kind eq "high"} {
+            set high [expr {$high + $width}]
+        }
+        set total [expr {$total + $width}]
+    }
+    return [expr {100.0 * $high / $total}]
+}
+
+# High fraction furthest from half, and the first of a tie
+proc line::worst_duty {values} {
+    if {[llength $values] == 0} {
+        error "worst_duty: no value"
+    }
+    set worst [lindex $values 0]
+    foreach value [lrange $values 1 end] {
+        if {abs($value - 50.0) > abs($worst - 50.0)} {
+            set worst $value
         }
     }
     return $worst
@@ -555,6 +826,56 @@ proc line::code_steps {delays} {
     return [list $runs $steps]
 }
 
+# Plans of one run, one a deck
+# A nominal deck must move the turn of each carry_N case both ways at every
+# update phase.
+proc line::plans {which seed} {
+    variable segments
+    switch -- $which {
+        bench {
+            if {$seed ne ""} {
+                return [sample_plans $seed]
+            }
+            set plans {}
+            foreach segment $segments {
+                set plan [schedule [list $segment]]
+                foreach case [lrange $segment 1 end] {
+                    if {[regexp {^carry_([0-9]+)$} [lindex $case 0] -> unit]} {
+                        check_carry $plan $unit
+                    }
+                }
+                lappend plans $plan
+            }
+            return $plans
+        }
+        period {
+            return [lmap segment $line::period_segments {schedule [list $segment]}]
+        }
+        preset {
+            return [list [preset_plan]]
+        }
+    }
+    error "NAGSKEW_LINE_CASES is '$which', not bench, period or preset"
+}
+
+# Plans of one mismatch sample: the low end, then one carry chosen by the seed
+proc line::sample_plans {seed} {
+    variable sample_segments
+    variable sample_carries
+    variable phases
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "the sample seed is \"$seed\", not a whole number from 1"
+    }
+    set index [expr {$seed - 1}]
+    set count [llength $sample_carries]
+    set carry [lindex $sample_carries [expr {$index % $count}]]
+    set half [expr {$phases / 2}]
+    set first [expr {($index / $count) % $half}]
+    set plans [lmap segment $sample_segments {schedule [list $segment]}]
+    lappend plans [schedule [list $carry] [list $first [expr {$first + $half}]]]
+    return $plans
+}
+
 proc line::main {} {
     variable period
     variable units
@@ -562,28 +883,23 @@ proc line::main {} {
     set vdd [loop::env SIGNOFF_VDD]
     set level [expr {$vdd / 2.0}]
     set which [loop::env NAGSKEW_LINE_CASES bench]
-    switch -- $which {
-        bench {
-            set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
-            set segments [expr {$sample ? $line::sample_segments : $line::segments}]
-        }
-        period {set segments $line::period_segments}
-        default {error "NAGSKEW_LINE_CASES is '$which', not bench or period"}
-    }
+    set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    set plans [plans $which $seed]
 
-    # Run each segment in its own deck, cut to the units it turns in
-    set results {}
+    # Run each plan in its own deck, cut to the units it turns in
+    set line_results {}
+    set die2_results {}
+    set duties [dict create line {} die2 {}]
     set steps [dict create fine {} coarse {} wrong_sign 0]
     set steps_ok 1
     set seconds 0.0
     set peak 0.0
     set number 0
-    foreach segment $segments {
+    foreach plan $plans {
         incr number
-        set plan [schedule [list $segment]]
         set kept [kept_units $plan]
-        set cycles [expr {[dict get $plan stop] / $period}]
-        say "segment $number: [llength [dict get $plan events]] updates in [format %.0f $cycles] reference cycles on $kept units"
+        set cycles [expr {[dict get $plan stop] / $period + $line::die2_cycles}]
+        say "deck $number: [llength [dict get $plan events]] updates in [format %.0f $cycles] reference cycles on $kept units"
         set deck [file join $folder line$number.sp]
         deck $deck $plan $vdd [loop::env SIGNOFF_TEMP] $kept
         set megabytes [expr {$line::megabytes - ($units - $kept) * $line::unit_megabytes}]
@@ -594,13 +910,23 @@ proc line::main {} {
         puts "line${number}_units = $kept"
         puts "line${number}_cycles = [format %.0f $cycles]"
         measure::print_cost line$number $run_seconds $run_peak
+        set signals [measure::read_wrdata [file rootname $deck].txt [recorded]]
+        set results [judge $plan $signals $level $number]
+        lappend line_results {*}[lindex $results 0]
+        lappend die2_results {*}[lindex $results 1]
 
-        set names [concat ref line_out [loop::numbered weight 8]]
-        set signals [measure::read_wrdata [file rootname $deck].txt $names]
-        lappend results {*}[case_phases [dict get $signals line_out] $level $period \
-            [dict get $plan cases] [dict get $plan windows]]
+        # Static high fraction and steps, where the plan starts from a reset
+        if {$which eq "preset"} {
+            set steps_ok 0
+            continue
+        }
+        lassign [lindex $results 2] line_high die2_high
+        puts "line${number}_line_high_pct = [format %.2f $line_high]"
+        puts "line${number}_die2_high_pct = [format %.2f $die2_high]"
+        dict lappend duties line $line_high
+        dict lappend duties die2 $die2_high
         if {[catch {step_data $plan $signals $level} data]} {
-            say "no step table from segment $number: $data"
+            say "no step table from deck $number: $data"
             set steps_ok 0
         } else {
             set steps [merge_steps $steps $data]
@@ -608,21 +934,64 @@ proc line::main {} {
     }
     puts "line_cpu_s = [format %.0f $seconds]"
     puts "line_memory_mb = [format %.0f $peak]"
-    figures $results $steps $steps_ok
+    figures $line_results $die2_results $duties $steps $steps_ok
 }
 
-# Print the phases of every case and the steps of every segment
-proc line::figures {results steps steps_ok} {
+# Judge one run at line_out and at clk_die2
+#
+# Returns the cases' shortest phases at each node and, for a plan that starts
+# from a reset, the high fractions at both nodes in its reset case. Die 2's
+# windows are the line's, later by the path's delay, measured in the reset
+# case or in the steady part of the preset's last release.
+proc line::judge {plan signals level number} {
     variable period
-    foreach result $results {
-        lassign $result name percent
-        puts "phase_${name}_pct = [format %.2f $percent]"
+    set oe [dict get $signals die2_oe value]
+    if {[tcl::mathfunc::max {*}$oe] > $level} {
+        error "tx2 was enabled on die 2, so the channel did not carry the line alone"
     }
-    lassign [worst_case $results] name percent kind start
-    say "shortest phase: $kind, [format %.1f [expr {$percent * $period * 1e10}]] ps, at [format %.3f [expr {$start * 1e9}]] ns in case $name"
+    set cases [dict get $plan cases]
+    set windows [dict get $plan windows]
+    lassign [lindex $cases 0] name from to
+    if {[dict get $plan holds] ne ""} {
+        lassign [lindex $cases end] name from to
+        set from [expr {$from + $period}]
+    }
+    set delay [path_delay $signals [path_nodes] $level $period $from $to]
+    puts "line${number}_die2_delay_ps = [format %.1f [expr {$delay * 1e12}]]"
+    lassign [shifted $cases $windows $delay] die2_cases die2_windows
+    set last [lindex [dict get $signals clk_die2 time] end]
+    if {[lindex $die2_windows end 1] > $last} {
+        error "die 2's last window ends at [format %.4g [lindex $die2_windows end 1]] s, after the run's end"
+    }
+    set line [case_phases [dict get $signals line_out] $level $period $cases $windows]
+    set die2 [case_phases [dict get $signals clk_die2] $level $period $die2_cases $die2_windows]
+    set duty {}
+    if {[dict get $plan holds] eq ""} {
+        set duty [list [high_fraction [dict get $signals line_out] $level $from $to] \
+            [high_fraction [dict get $signals clk_die2] $level [expr {$from + $delay}] [expr {$to + $delay}]]]
+    }
+    return [list $line $die2 $duty]
+}
+
+# Print the phases of every case at both nodes, the duties and the steps
+proc line::figures {line_results die2_results duties steps steps_ok} {
+    variable period
+    foreach line $line_results die2 $die2_results {
+        puts "phase_[lindex $line 0]_line_pct = [format %.2f [lindex $line 1]]"
+        puts "phase_[lindex $die2 0]_die2_pct = [format %.2f [lindex $die2 1]]"
+    }
+    puts "min_phase_line_pct = [format %.2f [lindex [worst_case $line_results] 1]]"
+    puts "min_phase_die2_pct = [format %.2f [lindex [worst_case $die2_results] 1]]"
+    lassign [worst_case [worst_nodes $line_results $die2_results]] name percent kind start node
+    say "shortest phase: $kind, [format %.1f [expr {$percent * $period * 1e10}]] ps at $node, at [format %.3f [expr {$start * 1e9}]] ns in case $name"
     puts "min_phase_time_ns = [format %.3f [expr {$start * 1e9}]]"
     puts "min_phase_high = [expr {$kind eq "high"}]"
+    puts "min_phase_at_die2 = [expr {$node eq "die2"}]"
     puts "min_phase_pct = [format %.2f $percent]"
+    if {[llength [dict get $duties line]]} {
+        puts "line_high_pct = [format %.2f [worst_duty [dict get $duties line]]]"
+        puts "die2_high_pct = [format %.2f [worst_duty [dict get $duties die2]]]"
+    }
 
     # A fault in the line can leave codes unseen at the output, which voids the
     # step table but not the phases above.
