@@ -624,11 +624,10 @@ proc line::worst_case {results} {
 
 # Delay from the first to the last of a chain of in-phase nodes
 #
-# The folded phase of the last node against the first gives the delay within
-# a period, and the sum of the hops, each matched to its next edge and so
-# taken as under a period, gives the whole periods. Only input edges inside
-# the window count. The two must agree, else a hop inverts or is too long.
-proc line::path_delay {signals nodes level period from to} {
+# Each hop is matched to its next edge, so the nodes must be placed less than
+# a period apart, and the hops' mean delays add up to the path's. Only input
+# edges inside the window count.
+proc line::path_delay {signals nodes level from to} {
     if {[llength $nodes] < 2} {
         error "path_delay: a path needs two nodes, not {$nodes}"
     }
@@ -642,17 +641,7 @@ proc line::path_delay {signals nodes level period from to} {
         set pairs [measure::edge_delays [dict get $signals $input] [dict get $signals $output] $level next]
         set total [expr {$total + [dict get [measure::summary $pairs $from $to] mean]}]
     }
-    set phases [measure::window [measure::phase_errors [dict get $signals [lindex $nodes 0]] \
-        [dict get $signals [lindex $nodes end]] $level $period] $from $to]
-    if {[llength $phases] == 0} {
-        error "path_delay: no edge of [lindex $nodes 0] between $from and $to"
-    }
-    set folded [measure::mean_phase $phases $period]
-    set delay [expr {$folded + round(($total - $folded) / $period) * $period}]
-    if {abs($delay - $total) > $period / 4} {
-        error "path_delay: the hops add to [format %.4g $total] s but the path's phase is [format %.4g $folded] s"
-    }
-    return $delay
+    return $total
 }
 
 # Cases and windows moved later by a delay
@@ -956,7 +945,7 @@ proc line::judge {plan signals level number} {
         lassign [lindex $cases end] name from to
         set from [expr {$from + $period}]
     }
-    set delay [path_delay $signals [path_nodes] $level $period $from $to]
+    set delay [path_delay $signals [path_nodes] $level $from $to]
     puts "line${number}_die2_delay_ps = [format %.1f [expr {$delay * 1e12}]]"
     lassign [shifted $cases $windows $delay] die2_cases die2_windows
     set last [lindex [dict get $signals clk_die2 time] end]

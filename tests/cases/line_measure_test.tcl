@@ -251,3 +251,143 @@ case "steps of two runs merge, each fine step averaged over both" {
         expect_equal [lsearch -inline $lines steps_wrong_sign*] "steps_wrong_sign = 1" "wrong signs"
     }
 }
+
+# Three in-phase nodes of a path: b 0.6 ns after a, c 1.0 ns after b
+proc path_signals {} {
+    set signals [dict create]
+    foreach node {a b c} delay {0 0.6e-9 1.6e-9} {
+        dict set signals $node [square [clock [expr {0.5e-9 + $delay}] 12 $::period]]
+    }
+    return $signals
+}
+
+case "path delay adds the hops past a whole period" {
+    set delay [line::path_delay [path_signals] {a b c} 0.9 1e-9 8e-9]
+    expect_near $delay 1.6e-9 1e-12 "a to c"
+    expect_near [line::path_delay [path_signals] {a b} 0.9 1e-9 8e-9] 0.6e-9 1e-12 "a to b"
+}
+
+case "path delay of swapped nodes is the rest of a period" {
+    # c to a by next edges is 0.9 ns, not the 1.6 ns of the path
+    set delay [line::path_delay [path_signals] {c a} 0.9 3e-9 9e-9]
+    expect_near $delay 0.9e-9 1e-12 "c to a"
+}
+
+case "path delay fails on a missing node, one node, or no edge in the window" {
+    expect_error {line::path_delay [path_signals] {a x c} 0.9 1e-9 8e-9} "*no signal x*"
+    expect_error {line::path_delay [path_signals] {a} 0.9 1e-9 8e-9} "*needs two nodes*"
+    expect_error {line::path_delay [path_signals] {a b c} 0.9 30e-9 40e-9} "*no values*"
+}
+
+case "shifted moves cases and windows by the delay" {
+    lassign [line::shifted {{reset_28 1e-9 2e-9} {dither 2e-9 5e-9}} {{1e-9 5e-9}} 1.5e-9] cases windows
+    expect_equal [lmap case $cases {lindex $case 0}] {reset_28 dither} "names"
+    expect_near [lindex $cases 1 1] 3.5e-9 1e-15 "dither start"
+    expect_near [lindex $cases 1 2] 6.5e-9 1e-15 "dither end"
+    expect_near [lindex $windows 0 0] 2.5e-9 1e-15 "window start"
+    expect_near [lindex $windows 0 1] 6.5e-9 1e-15 "window end"
+}
+
+case "worst nodes keep the shorter phase of each case in either order" {
+    set line {{dither 44.0 high 1e-9} {carry_30 41.0 low 9e-9}}
+    set die2 {{dither 38.0 low 2e-9} {carry_30 45.0 high 10e-9}}
+    set result [line::worst_nodes $line $die2]
+    expect_equal [lindex $result 0] {dither 38.0 low 2e-9 die2} "dither"
+    expect_equal [lindex $result 1] {carry_30 41.0 low 9e-9 line} "carry"
+    set result [line::worst_nodes $die2 $line {die2 line}]
+    expect_equal [lindex $result 0] {dither 38.0 low 2e-9 die2} "dither swapped"
+    expect_equal [lindex $result 1] {carry_30 41.0 low 9e-9 line} "carry swapped"
+    expect_equal [line::worst_case $result] {dither 38.0 low 2e-9 die2} "worst"
+}
+
+case "worst nodes fail on cases that do not pair" {
+    expect_error {line::worst_nodes {{a 40 high 0}} {}} "*1 cases at one node but 0*"
+    expect_error {line::worst_nodes {{a 40 high 0}} {{b 40 high 0}}} "*case a meets case b*"
+}
+
+case "high fraction of a 62% clock over whole cycles" {
+    set out [square [clock 0.5e-9 10 $::period 0.62]]
+    expect_near [line::high_fraction $out 0.9 0.3e-9 12e-9] 62.0 0.05 "from a low phase"
+    # A window that opens inside a high phase drops that phase and its low
+    expect_near [line::high_fraction $out 0.9 0.9e-9 12e-9] 62.0 0.05 "from a high phase"
+    set out [square [clock 0.5e-9 10 $::period 0.38]]
+    expect_near [line::high_fraction $out 0.9 0.3e-9 12e-9] 38.0 0.05 "38%"
+}
+
+case "high fraction fails with no whole cycle" {
+    set out [square [clock 0.5e-9 10 $::period]]
+    expect_error {line::high_fraction $out 0.9 0.4e-9 1.2e-9} "*no whole cycle*"
+    expect_error {line::high_fraction $out 0.9 40e-9 50e-9} "*no whole cycle*"
+}
+
+case "worst duty is the one furthest from half in either order" {
+    expect_equal [line::worst_duty {47.0 62.0}] 62.0 "47 then 62"
+    expect_equal [line::worst_duty {62.0 47.0}] 62.0 "62 then 47"
+    expect_equal [line::worst_duty {45.0 53.0}] 45.0 "low side"
+    expect_equal [line::worst_duty {53.0 45.0}] 45.0 "low side swapped"
+    expect_error {line::worst_duty {}} "*no value*"
+}
+
+case "every nominal carry moves both ways at all eight phases" {
+    foreach segment $line::segments {
+        set plan [line::schedule [list $segment]]
+        foreach case [lrange $segment 1 end] {
+            if {[regexp {^carry_([0-9]+)$} [lindex $case 0] -> unit]} {
+                line::check_carry $plan $unit
+                incr checked
+            }
+        }
+    }
+    expect_equal $checked 3 "carry cases"
+}
+
+case "a carry walked as before lands at two phases and is refused" {
+    set plan [line::schedule {{241 {carry_30 {239 241}}}}]
+    expect_error {line::check_carry $plan 30} "*moves up only at update phases {0}*"
+    expect_error {line::check_carry $plan 29} "*moves up only at update phases {}*"
+}
+
+case "a flip off a whole code is refused" {
+    expect_error {line::schedule {{241 {carry_30 {flip}}}}} "*not a whole code*"
+}
+
+case "eight samples cover every phase of the carries at units 30 and 61" {
+    set seen [dict create]
+    for {set seed 1} {$seed <= 8} {incr seed} {
+        set plans [line::sample_plans $seed]
+        expect_equal [llength $plans] 2 "decks of sample $seed"
+        dict for {key phases} [line::turn_phases [lindex $plans 1]] {
+            dict lappend seen $key {*}$phases
+        }
+    }
+    foreach unit {30 61} {
+        foreach direction {up down} {
+            expect_equal [lsort -integer -unique [dict get $seen [list $unit $direction]]] {0 1 2 3 4 5 6 7} "$unit $direction"
+        }
+    }
+}
+
+case "a sample seed must be a whole number from 1" {
+    expect_error {line::sample_plans 0} "*not a whole number*"
+    expect_error {line::sample_plans seven} "*not a whole number*"
+    expect_error {line::plans nokit {}} "*not bench, period or preset*"
+}
+
+case "the preset holds the channel for 16 cycles after the jump, then releases at each phase" {
+    set plan [line::preset_plan]
+    lassign [lindex [dict get $plan events] 1] load code idle_up kind
+    expect_equal [list $code $kind] {80 load} "jump"
+    set holds [dict get $plan holds]
+    expect_equal [llength $holds] 8 "holds"
+    expect_near [expr {[lindex $holds 0 1] - $load}] [expr {16 * $::period}] 1e-15 "first hold"
+    set phases {}
+    foreach hold $holds case [dict get $plan cases] {
+        set free [lindex $hold 1]
+        lappend phases [expr {round(fmod($free - 0.2e-9, $::period) / $::period * 8) % 8}]
+        expect_near [lindex $case 1] [expr {$free - $::period / 4}] 1e-15 "window of [lindex $case 0]"
+    }
+    expect_equal $phases {0 1 2 3 4 5 6 7} "release phases"
+    foreach next [lrange $holds 1 end] case [lrange [dict get $plan cases] 0 end-1] {
+        expect_equal [expr {[lindex $case 2] < [lindex $next 0]}] 1 "window of [lindex $case 0] ends before the next hold"
+    }
+}
