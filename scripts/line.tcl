@@ -934,9 +934,14 @@ proc line::main {} {
 # case or in the steady part of the preset's last release.
 proc line::judge {plan signals level number} {
     variable period
-    set oe [dict get $signals die2_oe value]
-    if {[tcl::mathfunc::max {*}$oe] > $level} {
-        error "tx2 was enabled on die 2, so the channel did not carry the line alone"
+    # Check that tx2 stayed off once the first reset was released
+    # The run starts from zero on every node, and turn2 takes a few picoseconds
+    # to pull its enable down.
+    set ready [lindex [dict get $plan resets] 0 1]
+    foreach time [dict get $signals die2_oe time] value [dict get $signals die2_oe value] {
+        if {$time >= $ready && $value > $level} {
+            error "tx2 was enabled on die 2 at [format %.4g $time] s, so the channel did not carry the line alone"
+        }
     }
     set cases [dict get $plan cases]
     set windows [dict get $plan windows]
