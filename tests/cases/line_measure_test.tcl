@@ -391,3 +391,33 @@ case "the preset holds the channel for 16 cycles after the jump, then releases a
         expect_equal [expr {[lindex $case 2] < [lindex $next 0]}] 1 "window of [lindex $case 0] ends before the next hold"
     }
 }
+
+case "judge fails once tx2 drives the channel after the first reset" {
+    set plan [dict create resets {{0.0 1.875e-9}} cases {{reset_28 5e-9 8e-9}} windows {{5e-9 8e-9}} holds {}]
+    set signals [dict create die2_oe [level_signal {0 0.0 6e-9 1.8}]]
+    expect_error {line::judge $plan $signals 0.9 1} "*tx2 was enabled on die 2 at 6*"
+    # A start-up pulse before the release passes this check and meets the next
+    dict set signals die2_oe [measure::signal {0 1e-12 2e-12 20e-9} {1.0 1.0 0.0 0.0}]
+    expect_error {line::judge $plan $signals 0.9 1} "*no signal line_out*"
+}
+
+case "the channel holds only in the preset's plan" {
+    lassign [line::hold_line [line::schedule $line::sample_segments]] node lines
+    expect_equal [list $node $lines] {0 {}} "bench"
+    lassign [line::hold_line [line::preset_plan]] node lines
+    expect_equal $node hold_low "preset node"
+    expect_equal [llength $lines] 1 "preset source"
+    expect_equal [string match "vhold hold_low 0 pwl(0 {vdd} *" [lindex $lines 0]] 1 "held from the start"
+}
+
+case "the channel faces die 2 with turn2 in reset" {
+    set lines [line::channel_lines hold_low]
+    expect_equal [lindex $lines 0] "xtxdrv line_out 0 vpwr hold_low chan0 chan_rx vpwr 0 txdrv" "driver"
+    set segments [lsearch -all -inline $lines xchseg*]
+    expect_equal [llength $segments] $loop::segments "segments"
+    foreach line $segments {
+        expect_equal [lindex [split $line] 3] 0 "dir of $line"
+    }
+    expect_equal [lindex [split [lsearch -inline $lines xturn2*]] 1] 0 "turn2 reset"
+    expect_equal [lindex [line::path_nodes] end] clk_die2 "last node"
+}
