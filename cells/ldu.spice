@@ -1,14 +1,14 @@
 * Lattice delay unit
 
-.subckt ldu fin fout ra_in ra_out rb_in rb_out sel_a sel_b tap vdd vss
+.subckt ldu fin fout ra_in ra_out rb_in rb_out sel_a sel_b fen tap vdd vss
 
 * forward
-* F keeps its tied input as a full NAND2 so that fout carries the same drain load
-* as the return nodes.
+* fen low holds fout high, so the tap and every later unit stay quiet. fin sees
+* the same gates whatever fen is, so an enabled unit keeps its delay.
 xnfa fout fin f_m vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.189 ad=0.3654 ps=0.3 pd=3.1 $ 3x: two in series, sets t_tap
-xnfb f_m vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.189 ps=3.1 pd=0.3 $ 3x: two in series, sets t_tap
+xnfb f_m fen vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.189 ps=3.1 pd=0.3 $ 3x: two in series, sets t_tap
 xpfa fout fin vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 as=0.5481 ad=0.5481 ps=4.36 pd=4.36 $ 4.5x: evens rise and fall, so a and b steps match
-xpfb fout vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 as=0.5481 ad=0.5481 ps=4.36 pd=4.36 $ 4.5x: evens rise and fall, so a and b steps match
+xpfb fout fen vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 as=0.5481 ad=0.5481 ps=4.36 pd=4.36 $ 4.5x: evens rise and fall, so a and b steps match
 
 * turns
 xntaa ta fin ta_m vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.189 ad=0.3654 ps=0.3 pd=3.1 $ 3x: two in series, sets t_tap

@@ -1,6 +1,6 @@
 * Mirror line with capture flops
 
-.subckt mirror in start stop mode rst_b turn_a0 turn_a1 turn_a2 turn_a3 turn_a4 turn_a5 turn_a6 turn_a7 turn_a8 turn_a9 turn_a10 turn_a11 turn_a12 turn_a13 turn_a14 turn_a15 turn_a16 turn_a17 turn_a18 turn_a19 turn_a20 turn_a21 turn_a22 turn_a23 turn_a24 turn_a25 turn_a26 turn_a27 turn_a28 turn_a29 turn_a30 turn_a31 turn_a32 turn_a33 turn_a34 turn_a35 turn_a36 turn_a37 turn_a38 turn_a39 turn_a40 turn_a41 turn_a42 turn_a43 turn_a44 turn_a45 turn_a46 turn_a47 turn_a48 turn_a49 turn_a50 turn_a51 turn_a52 turn_a53 turn_a54 turn_a55 turn_a56 turn_a57 turn_a58 turn_a59 turn_a60 turn_a61 turn_a62 turn_a63 turn_b0 turn_b1 turn_b2 turn_b3 turn_b4 turn_b5 turn_b6 turn_b7 turn_b8 turn_b9 turn_b10 turn_b11 turn_b12 turn_b13 turn_b14 turn_b15 turn_b16 turn_b17 turn_b18 turn_b19 turn_b20 turn_b21 turn_b22 turn_b23 turn_b24 turn_b25 turn_b26 turn_b27 turn_b28 turn_b29 turn_b30 turn_b31 turn_b32 turn_b33 turn_b34 turn_b35 turn_b36 turn_b37 turn_b38 turn_b39 turn_b40 turn_b41 turn_b42 turn_b43 turn_b44 turn_b45 turn_b46 turn_b47 turn_b48 turn_b49 turn_b50 turn_b51 turn_b52 turn_b53 turn_b54 turn_b55 turn_b56 turn_b57 turn_b58 turn_b59 turn_b60 turn_b61 turn_b62 turn_b63 w0 w1 w2 w3 w4 w5 w6 w7 y q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 vpwr vss
+.subckt mirror in start stop mode rst_b turn_a0 turn_a1 turn_a2 turn_a3 turn_a4 turn_a5 turn_a6 turn_a7 turn_a8 turn_a9 turn_a10 turn_a11 turn_a12 turn_a13 turn_a14 turn_a15 turn_a16 turn_a17 turn_a18 turn_a19 turn_a20 turn_a21 turn_a22 turn_a23 turn_a24 turn_a25 turn_a26 turn_a27 turn_a28 turn_a29 turn_a30 turn_a31 turn_a32 turn_a33 turn_a34 turn_a35 turn_a36 turn_a37 turn_a38 turn_a39 turn_a40 turn_a41 turn_a42 turn_a43 turn_a44 turn_a45 turn_a46 turn_a47 turn_a48 turn_a49 turn_a50 turn_a51 turn_a52 turn_a53 turn_a54 turn_a55 turn_a56 turn_a57 turn_a58 turn_a59 turn_a60 turn_a61 turn_a62 turn_a63 turn_b0 turn_b1 turn_b2 turn_b3 turn_b4 turn_b5 turn_b6 turn_b7 turn_b8 turn_b9 turn_b10 turn_b11 turn_b12 turn_b13 turn_b14 turn_b15 turn_b16 turn_b17 turn_b18 turn_b19 turn_b20 turn_b21 turn_b22 turn_b23 turn_b24 turn_b25 turn_b26 turn_b27 turn_b28 turn_b29 turn_b30 turn_b31 turn_b32 turn_b33 turn_b34 turn_b35 turn_b36 turn_b37 turn_b38 turn_b39 turn_b40 turn_b41 turn_b42 turn_b43 turn_b44 turn_b45 turn_b46 turn_b47 turn_b48 turn_b49 turn_b50 turn_b51 turn_b52 turn_b53 turn_b54 turn_b55 turn_b56 turn_b57 turn_b58 turn_b59 turn_b60 turn_b61 turn_b62 turn_b63 w0 w1 w2 w3 w4 w5 w6 w7 fen0 fen1 fen2 fen3 fen4 fen5 fen6 fen7 fen8 fen9 fen10 fen11 fen12 fen13 fen14 fen15 y q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 vpwr vss
 
 * The supply port is named vpwr inside this cell. ngspice replaces a node token that matches
 * a global parameter (vdd) once an instance line passes 100 tokens, so the line instance
@@ -25,7 +25,7 @@ Xnliny2 lin pick_in lin_m2 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 a
 Xnlinx2 lin_m2 pick_start vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.0945 as=0.1827 pd=0.3 ps=1.84 $ two half stacks: an ldu NAND pull-down, equal from both inputs
 
 * Delay
-Xline lin rst_b turn_a0 turn_a1 turn_a2 turn_a3 turn_a4 turn_a5 turn_a6 turn_a7 turn_a8 turn_a9 turn_a10 turn_a11 turn_a12 turn_a13 turn_a14 turn_a15 turn_a16 turn_a17 turn_a18 turn_a19 turn_a20 turn_a21 turn_a22 turn_a23 turn_a24 turn_a25 turn_a26 turn_a27 turn_a28 turn_a29 turn_a30 turn_a31 turn_a32 turn_a33 turn_a34 turn_a35 turn_a36 turn_a37 turn_a38 turn_a39 turn_a40 turn_a41 turn_a42 turn_a43 turn_a44 turn_a45 turn_a46 turn_a47 turn_a48 turn_a49 turn_a50 turn_a51 turn_a52 turn_a53 turn_a54 turn_a55 turn_a56 turn_a57 turn_a58 turn_a59 turn_a60 turn_a61 turn_a62 turn_a63 turn_b0 turn_b1 turn_b2 turn_b3 turn_b4 turn_b5 turn_b6 turn_b7 turn_b8 turn_b9 turn_b10 turn_b11 turn_b12 turn_b13 turn_b14 turn_b15 turn_b16 turn_b17 turn_b18 turn_b19 turn_b20 turn_b21 turn_b22 turn_b23 turn_b24 turn_b25 turn_b26 turn_b27 turn_b28 turn_b29 turn_b30 turn_b31 turn_b32 turn_b33 turn_b34 turn_b35 turn_b36 turn_b37 turn_b38 turn_b39 turn_b40 turn_b41 turn_b42 turn_b43 turn_b44 turn_b45 turn_b46 turn_b47 turn_b48 turn_b49 turn_b50 turn_b51 turn_b52 turn_b53 turn_b54 turn_b55 turn_b56 turn_b57 turn_b58 turn_b59 turn_b60 turn_b61 turn_b62 turn_b63 a b tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 vpwr vss line
+Xline lin rst_b turn_a0 turn_a1 turn_a2 turn_a3 turn_a4 turn_a5 turn_a6 turn_a7 turn_a8 turn_a9 turn_a10 turn_a11 turn_a12 turn_a13 turn_a14 turn_a15 turn_a16 turn_a17 turn_a18 turn_a19 turn_a20 turn_a21 turn_a22 turn_a23 turn_a24 turn_a25 turn_a26 turn_a27 turn_a28 turn_a29 turn_a30 turn_a31 turn_a32 turn_a33 turn_a34 turn_a35 turn_a36 turn_a37 turn_a38 turn_a39 turn_a40 turn_a41 turn_a42 turn_a43 turn_a44 turn_a45 turn_a46 turn_a47 turn_a48 turn_a49 turn_a50 turn_a51 turn_a52 turn_a53 turn_a54 turn_a55 turn_a56 turn_a57 turn_a58 turn_a59 turn_a60 turn_a61 turn_a62 turn_a63 turn_b0 turn_b1 turn_b2 turn_b3 turn_b4 turn_b5 turn_b6 turn_b7 turn_b8 turn_b9 turn_b10 turn_b11 turn_b12 turn_b13 turn_b14 turn_b15 turn_b16 turn_b17 turn_b18 turn_b19 turn_b20 turn_b21 turn_b22 turn_b23 turn_b24 turn_b25 turn_b26 turn_b27 turn_b28 turn_b29 turn_b30 turn_b31 turn_b32 turn_b33 turn_b34 turn_b35 turn_b36 turn_b37 turn_b38 turn_b39 turn_b40 turn_b41 turn_b42 turn_b43 turn_b44 turn_b45 turn_b46 turn_b47 turn_b48 turn_b49 turn_b50 turn_b51 turn_b52 turn_b53 turn_b54 turn_b55 turn_b56 turn_b57 turn_b58 turn_b59 turn_b60 turn_b61 turn_b62 turn_b63 a b tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 fen0 fen1 fen2 fen3 fen4 fen5 fen6 fen7 fen8 fen9 fen10 fen11 fen12 fen13 fen14 fen15 vpwr vss line
 
 * Clock the weights while a and b are both high
 * A weight moves a driver between a and b, which changes nothing while both sit at the
@@ -89,9 +89,13 @@ Xpw7 weight7 weight_b7 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872
 Xmix a b weight0 weight1 weight2 weight3 weight4 weight5 weight6 weight7 weight_b0 weight_b1 weight_b2 weight_b3 weight_b4 weight_b5 weight_b6 weight_b7 y vpwr vss interp
 
 * Buffer stop to the capture flops
-* A balanced tree: every flop clock sees the same four inverters and wire lengths.
-Xnstop0 stop_l0 stop vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives two branches and the longest wire
+* A balanced tree: every flop clock sees the same four stages and wire lengths.
+* The first stage is a NAND with mode, because stop follows the channel return
+* at every clock edge outside capture. With mode low the flops stay clocked off.
+Xnstop0 stop_l0 stop stop_m vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.504 pd=7.3 ps=0.3 $ 2x: two in series, falls as fast as the inverter it replaced
+Xnstop0m stop_m mode vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.504 as=0.9744 pd=0.3 ps=7.3 $ 2x: two in series; mode sits at the rail, stop nearest the output
 Xpstop0 stop_l0 stop vpwr vpwr sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives two branches and the longest wire
+Xpstop0m stop_l0 mode vpwr vpwr sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ holds the tree's input high outside capture
 cw_stop_l0 stop_l0 vss 40f $ trunk to both halves of the line, about 260 um
 Xnstop1_0 stop_l1_0 stop_l0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives two branches
 Xpstop1_0 stop_l1_0 stop_l0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives two branches

@@ -3,18 +3,18 @@
 .subckt predly in y vdd vss
 
 * units, branch a turned at unit 8
-xu0 in f1 ra1 y rb1 rb0 vss vss tap0 vdd vss ldu
-xu1 f1 f2 ra2 ra1 rb2 rb1 vss vss tap1 vdd vss ldu
-xu2 f2 f3 ra3 ra2 rb3 rb2 vss vss tap2 vdd vss ldu
-xu3 f3 f4 ra4 ra3 rb4 rb3 vss vss tap3 vdd vss ldu
-xu4 f4 f5 ra5 ra4 rb5 rb4 vss vss tap4 vdd vss ldu
-xu5 f5 f6 ra6 ra5 rb6 rb5 vss vss tap5 vdd vss ldu
-xu6 f6 f7 ra7 ra6 rb7 rb6 vss vss tap6 vdd vss ldu
-xu7 f7 f8 ra8 ra7 rb8 rb7 vss vss tap7 vdd vss ldu
-xu8 f8 f9 vdd ra8 vdd rb8 vdd vss tap8 vdd vss ldu
+xu0 in f1 ra1 y rb1 rb0 vss vss vdd tap0 vdd vss ldu
+xu1 f1 f2 ra2 ra1 rb2 rb1 vss vss vdd tap1 vdd vss ldu
+xu2 f2 f3 ra3 ra2 rb3 rb2 vss vss vdd tap2 vdd vss ldu
+xu3 f3 f4 ra4 ra3 rb4 rb3 vss vss vdd tap3 vdd vss ldu
+xu4 f4 f5 ra5 ra4 rb5 rb4 vss vss vdd tap4 vdd vss ldu
+xu5 f5 f6 ra6 ra5 rb6 rb5 vss vss vdd tap5 vdd vss ldu
+xu6 f6 f7 ra7 ra6 rb7 rb6 vss vss vdd tap6 vdd vss ldu
+xu7 f7 f8 ra8 ra7 rb8 rb7 vss vss vdd tap7 vdd vss ldu
+xu8 f8 f9 vdd ra8 vdd rb8 vdd vss vdd tap8 vdd vss ldu
 
-* Load the last forward node with a spare unit, as in the line.
-xspare f9 spare_f vss spare_ra vdd spare_rb vss vss spare_tap vdd vss ldu
+* Load the last forward node with a spare unit, held off as in the line.
+xspare f9 spare_f vss spare_ra vdd spare_rb vss vss vss spare_tap vdd vss ldu
 
 * Load each tap with two held latches, as in the line.
 xla0 vss tap0 vss qa0 qba0 vdd vss latch

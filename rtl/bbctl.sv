@@ -17,6 +17,7 @@ module bbctl (
   output logic [63:0] turn_a,
   output logic [63:0] turn_b,
   output logic [7:0]  weight,
+  output logic [15:0] enable,       // forward groups of the line, registered beside the selects
   output logic        locked,
   output logic        leave,        // 1: this search step would leave the window, and is not taken
   output logic        leave_up
@@ -208,5 +209,37 @@ module bbctl (
       run        <= run_next;
       locked     <= locked_next;
     end
+
+  // Enable the line's forward groups for the code sent and the code before it
+  // A group that a turn needs is enabled on the same edge as its select, and
+  // stops one clk8 cycle after the last select that needed it. The enable is a
+  // flop output, so an active group never sees a glitch.
+  localparam logic [15:0] ENABLE_RESET = 16'h0003;
+
+  logic [15:0] enable_sent, enable_before;
+
+  codemap enable_sent_map (
+    .code    (code_next),
+    .idle_up (idle_next),
+    .turn_a  (),
+    .turn_b  (),
+    .weight  (),
+    .enable  (enable_sent)
+  );
+
+  codemap enable_before_map (
+    .code    (code),
+    .idle_up (idle_up),
+    .turn_a  (),
+    .turn_b  (),
+    .weight  (),
+    .enable  (enable_before)
+  );
+
+  always_ff @(posedge clk8 or negedge por_b)
+    if (!por_b)
+      enable <= ENABLE_RESET;
+    else
+      enable <= enable_sent | enable_before;
 
 endmodule

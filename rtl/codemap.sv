@@ -6,7 +6,8 @@ module codemap (
   input  logic        idle_up,
   output logic [63:0] turn_a,
   output logic [63:0] turn_b,
-  output logic [7:0]  weight
+  output logic [7:0]  weight,
+  output logic [15:0] enable
 );
 
   logic [5:0] coarse;
@@ -17,6 +18,7 @@ module codemap (
   logic [5:0] unit_a;
   logic [5:0] unit_b;
   logic [3:0] drivers_b;
+  logic [5:0] front;
 
   assign coarse = code[8:3];
   assign fine   = code[2:0];
@@ -50,6 +52,12 @@ module codemap (
     turn_b = 64'd1 << unit_b;
     for (int i = 0; i < 8; i++)
       weight[i] = (i < drivers_b);
+
+    // Enable the forward groups up to four units past the further turn
+    // Group g holds units 4g to 4g+3.
+    front = (unit_a > unit_b) ? unit_a : unit_b;
+    for (int g = 0; g < 16; g++)
+      enable[g] = (7'(4 * g) <= 7'(front) + 7'd4);
   end
 
 endmodule

@@ -32,6 +32,8 @@ module nagskew_logic #(
   output logic [63:0] mirror_turn_a,
   output logic [63:0] mirror_turn_b,
   output logic [7:0]  mirror_weight,
+  output logic [15:0] cdl_enable,       // forward groups of each line, 1: running
+  output logic [15:0] mirror_enable,
   input  logic        early,
 
   // Registers and status
@@ -89,6 +91,8 @@ module nagskew_logic #(
     .mirror_turn_a (mirror_turn_a),
     .mirror_turn_b (mirror_turn_b),
     .mirror_weight (mirror_weight),
+    .cdl_enable    (cdl_enable),
+    .mirror_enable (mirror_enable),
     .code          (code),
     .hold          (hold),
     .round_trip    (round_trip),

@@ -35,6 +35,8 @@ module sequencer #(
   output logic [63:0] mirror_turn_a,
   output logic [63:0] mirror_turn_b,
   output logic [7:0]  mirror_weight,
+  output logic [15:0] cdl_enable,
+  output logic [15:0] mirror_enable,
   output logic [8:0]  code,
   output logic [8:0]  hold,
   output logic [5:0]  round_trip,
@@ -327,6 +329,7 @@ module sequencer #(
     .turn_a    (cdl_turn_a),
     .turn_b    (cdl_turn_b),
     .weight    (cdl_weight),
+    .enable    (cdl_enable),
     .locked    (locked),
     .leave     (leave),
     .leave_up  (leave_up)
@@ -403,5 +406,37 @@ module sequencer #(
       frozen       <= (state_next == FREEZE);
       overriding   <= (state_next == OVERRIDE);
     end
+
+  // Enable the mirror's forward groups
+  // The capture needs the whole chain, so every group runs from the edge that
+  // enters ARM, as mirror_mode does. Otherwise the enable follows the hold as
+  // the cdl's follows its code. Like the hold, it is cleared only at power-on.
+  logic [15:0] mirror_enable_sent, mirror_enable_before;
+
+  codemap mirror_enable_sent_map (
+    .code    (hold_next),
+    .idle_up (1'b1),
+    .turn_a  (),
+    .turn_b  (),
+    .weight  (),
+    .enable  (mirror_enable_sent)
+  );
+
+  codemap mirror_enable_before_map (
+    .code    (hold),
+    .idle_up (1'b1),
+    .turn_a  (),
+    .turn_b  (),
+    .weight  (),
+    .enable  (mirror_enable_before)
+  );
+
+  always_ff @(posedge clk8 or negedge por_b)
+    if (!por_b)
+      mirror_enable <= 16'h0003;
+    else if (is_capturing(state_next))
+      mirror_enable <= '1;
+    else
+      mirror_enable <= mirror_enable_sent | mirror_enable_before;
 
 endmodule

@@ -19,6 +19,7 @@ module bbctl_tb;
   logic [8:0]  load_code = 9'd256;
   logic [63:0] turn_a, turn_b;
   logic [7:0]  weight;
+  logic [15:0] enable;
   logic [8:0]  code;
   logic        locked, leave, leave_up;
 

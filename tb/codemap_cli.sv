@@ -7,8 +7,10 @@ module codemap_cli;
   logic        idle_up;
   logic [63:0] turn_a, turn_b;
   logic [7:0]  weight;
+  logic [15:0] enable;
 
-  codemap map (.code(code), .idle_up(idle_up), .turn_a(turn_a), .turn_b(turn_b), .weight(weight));
+  codemap map (.code(code), .idle_up(idle_up), .turn_a(turn_a), .turn_b(turn_b), .weight(weight),
+               .enable(enable));
 
   task automatic fail(input string message);
     $fdisplay(32'h8000_0002, "error: %s", message);
@@ -44,6 +46,7 @@ module codemap_cli;
     $display("turn_a = %016h", turn_a);
     $display("turn_b = %016h", turn_b);
     $display("weight = %02h", weight);
+    $display("enable = %04h", enable);
     $finish(0);
   end
 

@@ -7,6 +7,7 @@ module codemap_tb;
   logic        idle_up;
   logic [63:0] turn_a, turn_b;
   logic [7:0]  weight;
+  logic [15:0] enable;
 
   int passed = 0;
   int failed = 0;
@@ -16,7 +17,8 @@ module codemap_tb;
     .idle_up (idle_up),
     .turn_a  (turn_a),
     .turn_b  (turn_b),
-    .weight  (weight)
+    .weight  (weight),
+    .enable  (enable)
   );
 
   typedef struct packed {
@@ -72,6 +74,16 @@ module codemap_tb;
       check(1'b0, $sformatf("%s: %0d weight bits changed", what, weight_bits));
   endtask
 
+  // Groups of four units up to four units past the further turn
+  function automatic logic [15:0] expected_enable(input int ua, input int ub);
+    int front;
+    front = (ua > ub) ? ua : ub;
+    expected_enable = '0;
+    for (int g = 0; g < 16; g++)
+      if (4 * g <= front + 4)
+        expected_enable[g] = 1'b1;
+  endfunction
+
   initial begin
     map_t map, next;
     int   c, f, ua, ub, nb, position;
@@ -96,6 +108,8 @@ module codemap_tb;
               $sformatf("code %0d: n_b %0d", value, nb));
         check(ua - ub == 1 || ub - ua == 1,
               $sformatf("code %0d side %0d: branches at %0d and %0d", value, side, ua, ub));
+        check(enable == expected_enable(ua, ub),
+              $sformatf("code %0d side %0d: enable %04h with turns at %0d and %0d", value, side, enable, ua, ub));
 
         // Check the output position in eighths of a coarse step
         // Code 63 has no unit above it, so the map only keeps it legal.
@@ -117,6 +131,17 @@ module codemap_tb;
       end
     end
     $display("codemap: %0d passed, %0d failed after the code sweep", passed, failed);
+
+    // Check the enable at known codes
+    $display("codemap: enable at known codes");
+    apply(0, 1'b1, map);
+    check(enable == 16'h0003, $sformatf("code 0: enable %04h, not 0003", enable));
+    apply(8 * 27, 1'b0, map);
+    check(enable == 16'h00ff, $sformatf("code 216 idle down: enable %04h, not 00ff", enable));
+    apply(8 * 27, 1'b1, map);
+    check(enable == 16'h01ff, $sformatf("code 216 idle up: enable %04h, not 01ff", enable));
+    apply(8 * 59 + 3, 1'b1, map);
+    check(enable == 16'hffff, $sformatf("code 475: enable %04h, not ffff", enable));
 
     // Walk up through the legal range
     $display("codemap: walk up from 8 to 503");

@@ -12,6 +12,7 @@
   logic        txdrv_en, txdrv_hold_low, locked, cal_fail, ref_lost;
   logic [63:0] cdl_turn_a, cdl_turn_b, mirror_turn_a, mirror_turn_b;
   logic [7:0]  cdl_weight, mirror_weight;
+  logic [15:0] cdl_enable, mirror_enable;
 
   nagskew_logic #(
     .HOLD_OFFSET     (HOLD_OFFSET),
