@@ -36,9 +36,9 @@ vclk sclk vss pulse(0 {vdd} 200p 50p 50p 575p 1.25n)
 * even code, weight 0 on b
 rs_e0 sclk in_e0 100
 xs_e0 in_e0 fin_e0 vdd vss srcbuf
-xu0_e0 fin_e0 f1_e0 ra1_e0 a_e0 rb1_e0 b_e0 vdd vss tap0_e0 vdd vss ldu
-xu1_e0 f1_e0 f2_e0 vss ra1_e0 vdd rb1_e0 vss vdd tap1_e0 vdd vss ldu
-xu2_e0 f2_e0 f3_e0 vss ra2_e0 vdd rb2_e0 vss vss tap2_e0 vdd vss ldu
+xu0_e0 fin_e0 f1_e0 ra1_e0 a_e0 rb1_e0 b_e0 vdd vss vdd tap0_e0 vdd vss ldu
+xu1_e0 f1_e0 f2_e0 vss ra1_e0 vdd rb1_e0 vss vdd vdd tap1_e0 vdd vss ldu
+xu2_e0 f2_e0 f3_e0 vss ra2_e0 vdd rb2_e0 vss vss vdd tap2_e0 vdd vss ldu
 xw0_e0 vss w0_e0 wn0_e0 vdd vss wdrive
 xw1_e0 vss w1_e0 wn1_e0 vdd vss wdrive
 xw2_e0 vss w2_e0 wn2_e0 vdd vss wdrive
@@ -55,9 +55,9 @@ xcchan_e0 chan_e0 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * even code, weight 1 on b
 rs_e1 sclk in_e1 100
 xs_e1 in_e1 fin_e1 vdd vss srcbuf
-xu0_e1 fin_e1 f1_e1 ra1_e1 a_e1 rb1_e1 b_e1 vdd vss tap0_e1 vdd vss ldu
-xu1_e1 f1_e1 f2_e1 vss ra1_e1 vdd rb1_e1 vss vdd tap1_e1 vdd vss ldu
-xu2_e1 f2_e1 f3_e1 vss ra2_e1 vdd rb2_e1 vss vss tap2_e1 vdd vss ldu
+xu0_e1 fin_e1 f1_e1 ra1_e1 a_e1 rb1_e1 b_e1 vdd vss vdd tap0_e1 vdd vss ldu
+xu1_e1 f1_e1 f2_e1 vss ra1_e1 vdd rb1_e1 vss vdd vdd tap1_e1 vdd vss ldu
+xu2_e1 f2_e1 f3_e1 vss ra2_e1 vdd rb2_e1 vss vss vdd tap2_e1 vdd vss ldu
 xw0_e1 vdd w0_e1 wn0_e1 vdd vss wdrive
 xw1_e1 vss w1_e1 wn1_e1 vdd vss wdrive
 xw2_e1 vss w2_e1 wn2_e1 vdd vss wdrive
@@ -74,9 +74,9 @@ xcchan_e1 chan_e1 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * even code, weight 2 on b
 rs_e2 sclk in_e2 100
 xs_e2 in_e2 fin_e2 vdd vss srcbuf
-xu0_e2 fin_e2 f1_e2 ra1_e2 a_e2 rb1_e2 b_e2 vdd vss tap0_e2 vdd vss ldu
-xu1_e2 f1_e2 f2_e2 vss ra1_e2 vdd rb1_e2 vss vdd tap1_e2 vdd vss ldu
-xu2_e2 f2_e2 f3_e2 vss ra2_e2 vdd rb2_e2 vss vss tap2_e2 vdd vss ldu
+xu0_e2 fin_e2 f1_e2 ra1_e2 a_e2 rb1_e2 b_e2 vdd vss vdd tap0_e2 vdd vss ldu
+xu1_e2 f1_e2 f2_e2 vss ra1_e2 vdd rb1_e2 vss vdd vdd tap1_e2 vdd vss ldu
+xu2_e2 f2_e2 f3_e2 vss ra2_e2 vdd rb2_e2 vss vss vdd tap2_e2 vdd vss ldu
 xw0_e2 vdd w0_e2 wn0_e2 vdd vss wdrive
 xw1_e2 vdd w1_e2 wn1_e2 vdd vss wdrive
 xw2_e2 vss w2_e2 wn2_e2 vdd vss wdrive
@@ -93,9 +93,9 @@ xcchan_e2 chan_e2 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * even code, weight 3 on b
 rs_e3 sclk in_e3 100
 xs_e3 in_e3 fin_e3 vdd vss srcbuf
-xu0_e3 fin_e3 f1_e3 ra1_e3 a_e3 rb1_e3 b_e3 vdd vss tap0_e3 vdd vss ldu
-xu1_e3 f1_e3 f2_e3 vss ra1_e3 vdd rb1_e3 vss vdd tap1_e3 vdd vss ldu
-xu2_e3 f2_e3 f3_e3 vss ra2_e3 vdd rb2_e3 vss vss tap2_e3 vdd vss ldu
+xu0_e3 fin_e3 f1_e3 ra1_e3 a_e3 rb1_e3 b_e3 vdd vss vdd tap0_e3 vdd vss ldu
+xu1_e3 f1_e3 f2_e3 vss ra1_e3 vdd rb1_e3 vss vdd vdd tap1_e3 vdd vss ldu
+xu2_e3 f2_e3 f3_e3 vss ra2_e3 vdd rb2_e3 vss vss vdd tap2_e3 vdd vss ldu
 xw0_e3 vdd w0_e3 wn0_e3 vdd vss wdrive
 xw1_e3 vdd w1_e3 wn1_e3 vdd vss wdrive
 xw2_e3 vdd w2_e3 wn2_e3 vdd vss wdrive
@@ -112,9 +112,9 @@ xcchan_e3 chan_e3 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * even code, weight 4 on b
 rs_e4 sclk in_e4 100
 xs_e4 in_e4 fin_e4 vdd vss srcbuf
-xu0_e4 fin_e4 f1_e4 ra1_e4 a_e4 rb1_e4 b_e4 vdd vss tap0_e4 vdd vss ldu
-xu1_e4 f1_e4 f2_e4 vss ra1_e4 vdd rb1_e4 vss vdd tap1_e4 vdd vss ldu
-xu2_e4 f2_e4 f3_e4 vss ra2_e4 vdd rb2_e4 vss vss tap2_e4 vdd vss ldu
+xu0_e4 fin_e4 f1_e4 ra1_e4 a_e4 rb1_e4 b_e4 vdd vss vdd tap0_e4 vdd vss ldu
+xu1_e4 f1_e4 f2_e4 vss ra1_e4 vdd rb1_e4 vss vdd vdd tap1_e4 vdd vss ldu
+xu2_e4 f2_e4 f3_e4 vss ra2_e4 vdd rb2_e4 vss vss vdd tap2_e4 vdd vss ldu
 xw0_e4 vdd w0_e4 wn0_e4 vdd vss wdrive
 xw1_e4 vdd w1_e4 wn1_e4 vdd vss wdrive
 xw2_e4 vdd w2_e4 wn2_e4 vdd vss wdrive
@@ -131,9 +131,9 @@ xcchan_e4 chan_e4 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * even code, weight 5 on b
 rs_e5 sclk in_e5 100
 xs_e5 in_e5 fin_e5 vdd vss srcbuf
-xu0_e5 fin_e5 f1_e5 ra1_e5 a_e5 rb1_e5 b_e5 vdd vss tap0_e5 vdd vss ldu
-xu1_e5 f1_e5 f2_e5 vss ra1_e5 vdd rb1_e5 vss vdd tap1_e5 vdd vss ldu
-xu2_e5 f2_e5 f3_e5 vss ra2_e5 vdd rb2_e5 vss vss tap2_e5 vdd vss ldu
+xu0_e5 fin_e5 f1_e5 ra1_e5 a_e5 rb1_e5 b_e5 vdd vss vdd tap0_e5 vdd vss ldu
+xu1_e5 f1_e5 f2_e5 vss ra1_e5 vdd rb1_e5 vss vdd vdd tap1_e5 vdd vss ldu
+xu2_e5 f2_e5 f3_e5 vss ra2_e5 vdd rb2_e5 vss vss vdd tap2_e5 vdd vss ldu
 xw0_e5 vdd w0_e5 wn0_e5 vdd vss wdrive
 xw1_e5 vdd w1_e5 wn1_e5 vdd vss wdrive
 xw2_e5 vdd w2_e5 wn2_e5 vdd vss wdrive
@@ -150,9 +150,9 @@ xcchan_e5 chan_e5 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * even code, weight 6 on b
 rs_e6 sclk in_e6 100
 xs_e6 in_e6 fin_e6 vdd vss srcbuf
-xu0_e6 fin_e6 f1_e6 ra1_e6 a_e6 rb1_e6 b_e6 vdd vss tap0_e6 vdd vss ldu
-xu1_e6 f1_e6 f2_e6 vss ra1_e6 vdd rb1_e6 vss vdd tap1_e6 vdd vss ldu
-xu2_e6 f2_e6 f3_e6 vss ra2_e6 vdd rb2_e6 vss vss tap2_e6 vdd vss ldu
+xu0_e6 fin_e6 f1_e6 ra1_e6 a_e6 rb1_e6 b_e6 vdd vss vdd tap0_e6 vdd vss ldu
+xu1_e6 f1_e6 f2_e6 vss ra1_e6 vdd rb1_e6 vss vdd vdd tap1_e6 vdd vss ldu
+xu2_e6 f2_e6 f3_e6 vss ra2_e6 vdd rb2_e6 vss vss vdd tap2_e6 vdd vss ldu
 xw0_e6 vdd w0_e6 wn0_e6 vdd vss wdrive
 xw1_e6 vdd w1_e6 wn1_e6 vdd vss wdrive
 xw2_e6 vdd w2_e6 wn2_e6 vdd vss wdrive
@@ -169,9 +169,9 @@ xcchan_e6 chan_e6 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * even code, weight 7 on b
 rs_e7 sclk in_e7 100
 xs_e7 in_e7 fin_e7 vdd vss srcbuf
-xu0_e7 fin_e7 f1_e7 ra1_e7 a_e7 rb1_e7 b_e7 vdd vss tap0_e7 vdd vss ldu
-xu1_e7 f1_e7 f2_e7 vss ra1_e7 vdd rb1_e7 vss vdd tap1_e7 vdd vss ldu
-xu2_e7 f2_e7 f3_e7 vss ra2_e7 vdd rb2_e7 vss vss tap2_e7 vdd vss ldu
+xu0_e7 fin_e7 f1_e7 ra1_e7 a_e7 rb1_e7 b_e7 vdd vss vdd tap0_e7 vdd vss ldu
+xu1_e7 f1_e7 f2_e7 vss ra1_e7 vdd rb1_e7 vss vdd vdd tap1_e7 vdd vss ldu
+xu2_e7 f2_e7 f3_e7 vss ra2_e7 vdd rb2_e7 vss vss vdd tap2_e7 vdd vss ldu
 xw0_e7 vdd w0_e7 wn0_e7 vdd vss wdrive
 xw1_e7 vdd w1_e7 wn1_e7 vdd vss wdrive
 xw2_e7 vdd w2_e7 wn2_e7 vdd vss wdrive
@@ -188,9 +188,9 @@ xcchan_e7 chan_e7 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * even code, weight 8 on b
 rs_e8 sclk in_e8 100
 xs_e8 in_e8 fin_e8 vdd vss srcbuf
-xu0_e8 fin_e8 f1_e8 ra1_e8 a_e8 rb1_e8 b_e8 vdd vss tap0_e8 vdd vss ldu
-xu1_e8 f1_e8 f2_e8 vss ra1_e8 vdd rb1_e8 vss vdd tap1_e8 vdd vss ldu
-xu2_e8 f2_e8 f3_e8 vss ra2_e8 vdd rb2_e8 vss vss tap2_e8 vdd vss ldu
+xu0_e8 fin_e8 f1_e8 ra1_e8 a_e8 rb1_e8 b_e8 vdd vss vdd tap0_e8 vdd vss ldu
+xu1_e8 f1_e8 f2_e8 vss ra1_e8 vdd rb1_e8 vss vdd vdd tap1_e8 vdd vss ldu
+xu2_e8 f2_e8 f3_e8 vss ra2_e8 vdd rb2_e8 vss vss vdd tap2_e8 vdd vss ldu
 xw0_e8 vdd w0_e8 wn0_e8 vdd vss wdrive
 xw1_e8 vdd w1_e8 wn1_e8 vdd vss wdrive
 xw2_e8 vdd w2_e8 wn2_e8 vdd vss wdrive
@@ -207,10 +207,10 @@ xcchan_e8 chan_e8 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * odd code, weight 0 on b
 rs_o0 sclk in_o0 100
 xs_o0 in_o0 fin_o0 vdd vss srcbuf
-xu0_o0 fin_o0 f1_o0 ra1_o0 a_o0 rb1_o0 b_o0 vss vss tap0_o0 vdd vss ldu
-xu1_o0 f1_o0 f2_o0 ra2_o0 ra1_o0 rb2_o0 rb1_o0 vss vdd tap1_o0 vdd vss ldu
-xu2_o0 f2_o0 f3_o0 ra3_o0 ra2_o0 rb3_o0 rb2_o0 vdd vss tap2_o0 vdd vss ldu
-xu3_o0 f3_o0 f4_o0 vss ra3_o0 vdd rb3_o0 vss vss tap3_o0 vdd vss ldu
+xu0_o0 fin_o0 f1_o0 ra1_o0 a_o0 rb1_o0 b_o0 vss vss vdd tap0_o0 vdd vss ldu
+xu1_o0 f1_o0 f2_o0 ra2_o0 ra1_o0 rb2_o0 rb1_o0 vss vdd vdd tap1_o0 vdd vss ldu
+xu2_o0 f2_o0 f3_o0 ra3_o0 ra2_o0 rb3_o0 rb2_o0 vdd vss vdd tap2_o0 vdd vss ldu
+xu3_o0 f3_o0 f4_o0 vss ra3_o0 vdd rb3_o0 vss vss vdd tap3_o0 vdd vss ldu
 xw0_o0 vss w0_o0 wn0_o0 vdd vss wdrive
 xw1_o0 vss w1_o0 wn1_o0 vdd vss wdrive
 xw2_o0 vss w2_o0 wn2_o0 vdd vss wdrive
@@ -227,10 +227,10 @@ xcchan_o0 chan_o0 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * odd code, weight 1 on b
 rs_o1 sclk in_o1 100
 xs_o1 in_o1 fin_o1 vdd vss srcbuf
-xu0_o1 fin_o1 f1_o1 ra1_o1 a_o1 rb1_o1 b_o1 vss vss tap0_o1 vdd vss ldu
-xu1_o1 f1_o1 f2_o1 ra2_o1 ra1_o1 rb2_o1 rb1_o1 vss vdd tap1_o1 vdd vss ldu
-xu2_o1 f2_o1 f3_o1 ra3_o1 ra2_o1 rb3_o1 rb2_o1 vdd vss tap2_o1 vdd vss ldu
-xu3_o1 f3_o1 f4_o1 vss ra3_o1 vdd rb3_o1 vss vss tap3_o1 vdd vss ldu
+xu0_o1 fin_o1 f1_o1 ra1_o1 a_o1 rb1_o1 b_o1 vss vss vdd tap0_o1 vdd vss ldu
+xu1_o1 f1_o1 f2_o1 ra2_o1 ra1_o1 rb2_o1 rb1_o1 vss vdd vdd tap1_o1 vdd vss ldu
+xu2_o1 f2_o1 f3_o1 ra3_o1 ra2_o1 rb3_o1 rb2_o1 vdd vss vdd tap2_o1 vdd vss ldu
+xu3_o1 f3_o1 f4_o1 vss ra3_o1 vdd rb3_o1 vss vss vdd tap3_o1 vdd vss ldu
 xw0_o1 vdd w0_o1 wn0_o1 vdd vss wdrive
 xw1_o1 vss w1_o1 wn1_o1 vdd vss wdrive
 xw2_o1 vss w2_o1 wn2_o1 vdd vss wdrive
@@ -247,10 +247,10 @@ xcchan_o1 chan_o1 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * odd code, weight 2 on b
 rs_o2 sclk in_o2 100
 xs_o2 in_o2 fin_o2 vdd vss srcbuf
-xu0_o2 fin_o2 f1_o2 ra1_o2 a_o2 rb1_o2 b_o2 vss vss tap0_o2 vdd vss ldu
-xu1_o2 f1_o2 f2_o2 ra2_o2 ra1_o2 rb2_o2 rb1_o2 vss vdd tap1_o2 vdd vss ldu
-xu2_o2 f2_o2 f3_o2 ra3_o2 ra2_o2 rb3_o2 rb2_o2 vdd vss tap2_o2 vdd vss ldu
-xu3_o2 f3_o2 f4_o2 vss ra3_o2 vdd rb3_o2 vss vss tap3_o2 vdd vss ldu
+xu0_o2 fin_o2 f1_o2 ra1_o2 a_o2 rb1_o2 b_o2 vss vss vdd tap0_o2 vdd vss ldu
+xu1_o2 f1_o2 f2_o2 ra2_o2 ra1_o2 rb2_o2 rb1_o2 vss vdd vdd tap1_o2 vdd vss ldu
+xu2_o2 f2_o2 f3_o2 ra3_o2 ra2_o2 rb3_o2 rb2_o2 vdd vss vdd tap2_o2 vdd vss ldu
+xu3_o2 f3_o2 f4_o2 vss ra3_o2 vdd rb3_o2 vss vss vdd tap3_o2 vdd vss ldu
 xw0_o2 vdd w0_o2 wn0_o2 vdd vss wdrive
 xw1_o2 vdd w1_o2 wn1_o2 vdd vss wdrive
 xw2_o2 vss w2_o2 wn2_o2 vdd vss wdrive
@@ -267,10 +267,10 @@ xcchan_o2 chan_o2 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * odd code, weight 3 on b
 rs_o3 sclk in_o3 100
 xs_o3 in_o3 fin_o3 vdd vss srcbuf
-xu0_o3 fin_o3 f1_o3 ra1_o3 a_o3 rb1_o3 b_o3 vss vss tap0_o3 vdd vss ldu
-xu1_o3 f1_o3 f2_o3 ra2_o3 ra1_o3 rb2_o3 rb1_o3 vss vdd tap1_o3 vdd vss ldu
-xu2_o3 f2_o3 f3_o3 ra3_o3 ra2_o3 rb3_o3 rb2_o3 vdd vss tap2_o3 vdd vss ldu
-xu3_o3 f3_o3 f4_o3 vss ra3_o3 vdd rb3_o3 vss vss tap3_o3 vdd vss ldu
+xu0_o3 fin_o3 f1_o3 ra1_o3 a_o3 rb1_o3 b_o3 vss vss vdd tap0_o3 vdd vss ldu
+xu1_o3 f1_o3 f2_o3 ra2_o3 ra1_o3 rb2_o3 rb1_o3 vss vdd vdd tap1_o3 vdd vss ldu
+xu2_o3 f2_o3 f3_o3 ra3_o3 ra2_o3 rb3_o3 rb2_o3 vdd vss vdd tap2_o3 vdd vss ldu
+xu3_o3 f3_o3 f4_o3 vss ra3_o3 vdd rb3_o3 vss vss vdd tap3_o3 vdd vss ldu
 xw0_o3 vdd w0_o3 wn0_o3 vdd vss wdrive
 xw1_o3 vdd w1_o3 wn1_o3 vdd vss wdrive
 xw2_o3 vdd w2_o3 wn2_o3 vdd vss wdrive
@@ -287,10 +287,10 @@ xcchan_o3 chan_o3 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * odd code, weight 4 on b
 rs_o4 sclk in_o4 100
 xs_o4 in_o4 fin_o4 vdd vss srcbuf
-xu0_o4 fin_o4 f1_o4 ra1_o4 a_o4 rb1_o4 b_o4 vss vss tap0_o4 vdd vss ldu
-xu1_o4 f1_o4 f2_o4 ra2_o4 ra1_o4 rb2_o4 rb1_o4 vss vdd tap1_o4 vdd vss ldu
-xu2_o4 f2_o4 f3_o4 ra3_o4 ra2_o4 rb3_o4 rb2_o4 vdd vss tap2_o4 vdd vss ldu
-xu3_o4 f3_o4 f4_o4 vss ra3_o4 vdd rb3_o4 vss vss tap3_o4 vdd vss ldu
+xu0_o4 fin_o4 f1_o4 ra1_o4 a_o4 rb1_o4 b_o4 vss vss vdd tap0_o4 vdd vss ldu
+xu1_o4 f1_o4 f2_o4 ra2_o4 ra1_o4 rb2_o4 rb1_o4 vss vdd vdd tap1_o4 vdd vss ldu
+xu2_o4 f2_o4 f3_o4 ra3_o4 ra2_o4 rb3_o4 rb2_o4 vdd vss vdd tap2_o4 vdd vss ldu
+xu3_o4 f3_o4 f4_o4 vss ra3_o4 vdd rb3_o4 vss vss vdd tap3_o4 vdd vss ldu
 xw0_o4 vdd w0_o4 wn0_o4 vdd vss wdrive
 xw1_o4 vdd w1_o4 wn1_o4 vdd vss wdrive
 xw2_o4 vdd w2_o4 wn2_o4 vdd vss wdrive
@@ -307,10 +307,10 @@ xcchan_o4 chan_o4 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * odd code, weight 5 on b
 rs_o5 sclk in_o5 100
 xs_o5 in_o5 fin_o5 vdd vss srcbuf
-xu0_o5 fin_o5 f1_o5 ra1_o5 a_o5 rb1_o5 b_o5 vss vss tap0_o5 vdd vss ldu
-xu1_o5 f1_o5 f2_o5 ra2_o5 ra1_o5 rb2_o5 rb1_o5 vss vdd tap1_o5 vdd vss ldu
-xu2_o5 f2_o5 f3_o5 ra3_o5 ra2_o5 rb3_o5 rb2_o5 vdd vss tap2_o5 vdd vss ldu
-xu3_o5 f3_o5 f4_o5 vss ra3_o5 vdd rb3_o5 vss vss tap3_o5 vdd vss ldu
+xu0_o5 fin_o5 f1_o5 ra1_o5 a_o5 rb1_o5 b_o5 vss vss vdd tap0_o5 vdd vss ldu
+xu1_o5 f1_o5 f2_o5 ra2_o5 ra1_o5 rb2_o5 rb1_o5 vss vdd vdd tap1_o5 vdd vss ldu
+xu2_o5 f2_o5 f3_o5 ra3_o5 ra2_o5 rb3_o5 rb2_o5 vdd vss vdd tap2_o5 vdd vss ldu
+xu3_o5 f3_o5 f4_o5 vss ra3_o5 vdd rb3_o5 vss vss vdd tap3_o5 vdd vss ldu
 xw0_o5 vdd w0_o5 wn0_o5 vdd vss wdrive
 xw1_o5 vdd w1_o5 wn1_o5 vdd vss wdrive
 xw2_o5 vdd w2_o5 wn2_o5 vdd vss wdrive
@@ -327,10 +327,10 @@ xcchan_o5 chan_o5 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * odd code, weight 6 on b
 rs_o6 sclk in_o6 100
 xs_o6 in_o6 fin_o6 vdd vss srcbuf
-xu0_o6 fin_o6 f1_o6 ra1_o6 a_o6 rb1_o6 b_o6 vss vss tap0_o6 vdd vss ldu
-xu1_o6 f1_o6 f2_o6 ra2_o6 ra1_o6 rb2_o6 rb1_o6 vss vdd tap1_o6 vdd vss ldu
-xu2_o6 f2_o6 f3_o6 ra3_o6 ra2_o6 rb3_o6 rb2_o6 vdd vss tap2_o6 vdd vss ldu
-xu3_o6 f3_o6 f4_o6 vss ra3_o6 vdd rb3_o6 vss vss tap3_o6 vdd vss ldu
+xu0_o6 fin_o6 f1_o6 ra1_o6 a_o6 rb1_o6 b_o6 vss vss vdd tap0_o6 vdd vss ldu
+xu1_o6 f1_o6 f2_o6 ra2_o6 ra1_o6 rb2_o6 rb1_o6 vss vdd vdd tap1_o6 vdd vss ldu
+xu2_o6 f2_o6 f3_o6 ra3_o6 ra2_o6 rb3_o6 rb2_o6 vdd vss vdd tap2_o6 vdd vss ldu
+xu3_o6 f3_o6 f4_o6 vss ra3_o6 vdd rb3_o6 vss vss vdd tap3_o6 vdd vss ldu
 xw0_o6 vdd w0_o6 wn0_o6 vdd vss wdrive
 xw1_o6 vdd w1_o6 wn1_o6 vdd vss wdrive
 xw2_o6 vdd w2_o6 wn2_o6 vdd vss wdrive
@@ -347,10 +347,10 @@ xcchan_o6 chan_o6 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * odd code, weight 7 on b
 rs_o7 sclk in_o7 100
 xs_o7 in_o7 fin_o7 vdd vss srcbuf
-xu0_o7 fin_o7 f1_o7 ra1_o7 a_o7 rb1_o7 b_o7 vss vss tap0_o7 vdd vss ldu
-xu1_o7 f1_o7 f2_o7 ra2_o7 ra1_o7 rb2_o7 rb1_o7 vss vdd tap1_o7 vdd vss ldu
-xu2_o7 f2_o7 f3_o7 ra3_o7 ra2_o7 rb3_o7 rb2_o7 vdd vss tap2_o7 vdd vss ldu
-xu3_o7 f3_o7 f4_o7 vss ra3_o7 vdd rb3_o7 vss vss tap3_o7 vdd vss ldu
+xu0_o7 fin_o7 f1_o7 ra1_o7 a_o7 rb1_o7 b_o7 vss vss vdd tap0_o7 vdd vss ldu
+xu1_o7 f1_o7 f2_o7 ra2_o7 ra1_o7 rb2_o7 rb1_o7 vss vdd vdd tap1_o7 vdd vss ldu
+xu2_o7 f2_o7 f3_o7 ra3_o7 ra2_o7 rb3_o7 rb2_o7 vdd vss vdd tap2_o7 vdd vss ldu
+xu3_o7 f3_o7 f4_o7 vss ra3_o7 vdd rb3_o7 vss vss vdd tap3_o7 vdd vss ldu
 xw0_o7 vdd w0_o7 wn0_o7 vdd vss wdrive
 xw1_o7 vdd w1_o7 wn1_o7 vdd vss wdrive
 xw2_o7 vdd w2_o7 wn2_o7 vdd vss wdrive
@@ -367,10 +367,10 @@ xcchan_o7 chan_o7 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF kit MI
 * odd code, weight 8 on b
 rs_o8 sclk in_o8 100
 xs_o8 in_o8 fin_o8 vdd vss srcbuf
-xu0_o8 fin_o8 f1_o8 ra1_o8 a_o8 rb1_o8 b_o8 vss vss tap0_o8 vdd vss ldu
-xu1_o8 f1_o8 f2_o8 ra2_o8 ra1_o8 rb2_o8 rb1_o8 vss vdd tap1_o8 vdd vss ldu
-xu2_o8 f2_o8 f3_o8 ra3_o8 ra2_o8 rb3_o8 rb2_o8 vdd vss tap2_o8 vdd vss ldu
-xu3_o8 f3_o8 f4_o8 vss ra3_o8 vdd rb3_o8 vss vss tap3_o8 vdd vss ldu
+xu0_o8 fin_o8 f1_o8 ra1_o8 a_o8 rb1_o8 b_o8 vss vss vdd tap0_o8 vdd vss ldu
+xu1_o8 f1_o8 f2_o8 ra2_o8 ra1_o8 rb2_o8 rb1_o8 vss vdd vdd tap1_o8 vdd vss ldu
+xu2_o8 f2_o8 f3_o8 ra3_o8 ra2_o8 rb3_o8 rb2_o8 vdd vss vdd tap2_o8 vdd vss ldu
+xu3_o8 f3_o8 f4_o8 vss ra3_o8 vdd rb3_o8 vss vss vdd tap3_o8 vdd vss ldu
 xw0_o8 vdd w0_o8 wn0_o8 vdd vss wdrive
 xw1_o8 vdd w1_o8 wn1_o8 vdd vss wdrive
 xw2_o8 vdd w2_o8 wn2_o8 vdd vss wdrive

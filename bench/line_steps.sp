@@ -21,7 +21,7 @@ rrst rst_src rst_r 100
 xrst1 rst_r vss vss vpwr vpwr rst_i sky130_fd_sc_hd__inv_2
 xrst2 rst_i vss vss vpwr vpwr rst_b sky130_fd_sc_hd__inv_8
 
-* short code, a turned at unit 0 and b at unit 1
+* short code, a turned at unit 0 and b at unit 1, every forward group enabled
 xshort in rst_b
 + vpwr vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
@@ -36,9 +36,10 @@ xshort in rst_b
 + s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
 + s32 s33 s34 s35 s36 s37 s38 s39 s40 s41 s42 s43 s44 s45 s46 s47
 + s48 s49 s50 s51 s52 s53 s54 s55 s56 s57 s58 s59 s60 s61 s62 s63
++ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
 + vpwr vss line
 
-* long code, a turned at unit 62 and b at unit 63
+* long code, a turned at unit 62 and b at unit 63, every forward group enabled
 xlong in rst_b
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
@@ -53,6 +54,7 @@ xlong in rst_b
 + l16 l17 l18 l19 l20 l21 l22 l23 l24 l25 l26 l27 l28 l29 l30 l31
 + l32 l33 l34 l35 l36 l37 l38 l39 l40 l41 l42 l43 l44 l45 l46 l47
 + l48 l49 l50 l51 l52 l53 l54 l55 l56 l57 l58 l59 l60 l61 l62 l63
++ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
 + vpwr vss line
 
 * interpolators as the loads on a and b, weight on a

@@ -300,6 +300,8 @@ proc blocks::line_nodes {} {
 # Short cdl walking its codes into the mirror, which walks with it
 # The slice is the loop from clk_ref to fb with its real loads: refbuf, the
 # cdl into txdrv and the mirror, the mirror into fbbuf, and the detector.
+# Each line's enables hold the groups of every code of its walk, which cover
+# all of the kept units.
 proc blocks::line_deck {path cells} {
     variable period
     variable steps
@@ -320,14 +322,14 @@ proc blocks::line_deck {path cells} {
         "xrefbuf clk_ref ref vpwr 0 refbuf" \
         "xpd ref fb early vpwr 0 pd" \
         "xdiv8 ref rst_b clk8 vpwr 0 div8" \
-        "xrefload ref refload_fout vpwr refload_ra vpwr refload_rb 0 0 refload_tap vpwr 0 ldu" \
-        "xcdl ref rst_b [control_ports cdl] cdl_y vpwr 0 cdl_short" \
+        "xrefload ref refload_fout vpwr refload_ra vpwr refload_rb 0 0 vpwr refload_tap vpwr 0 ldu" \
+        "xcdl ref rst_b [control_ports cdl] [loop::enable_ties $walk] cdl_y vpwr 0 cdl_short" \
         "xtxdrv cdl_y 0 vpwr 0 chan0 chan_rx vpwr 0 txdrv" \
         "xchseg chan0 chan1 0 vpwr vpwr 0 chseg" \
         "xrx2 chan1 die2_rx vpwr 0 rx2" \
-        "xmirror cdl_y 0 0 0 rst_b [control_ports mirror] mirror_y [numbered q $units] [lrepeat [expr {64 - $units}] 0] vpwr 0 mirror_short" \
+        "xmirror cdl_y 0 0 0 rst_b [control_ports mirror] [loop::enable_ties [dict values $blocks::mirror_walk]] mirror_y [numbered q $units] [lrepeat [expr {64 - $units}] 0] vpwr 0 mirror_short" \
         "xfbbuf mirror_y fb vpwr 0 refbuf" \
-        "xfbload fb fbload_fout vpwr fbload_ra vpwr fbload_rb 0 0 fbload_tap vpwr 0 ldu" \
+        "xfbload fb fbload_fout vpwr fbload_ra vpwr fbload_rb 0 0 vpwr fbload_tap vpwr 0 ldu" \
         "xfbdiv fb 0 fbload_clk8 vpwr 0 div8" \
         {*}[control_lines cdl [cdl_schedule] $blocks::cdl_change] \
         {*}[control_lines mirror $blocks::mirror_walk $blocks::mirror_change]
@@ -673,6 +675,11 @@ proc blocks::main {folder} {
     dict for {name figures} $usage {
         measure::print_cost blocks_$name {*}$figures
     }
+}
+
+# Line enables come from the loop bench's code map
+if {![namespace exists ::loop]} {
+    source [file join $blocks_root scripts loop.tcl]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

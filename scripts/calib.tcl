@@ -180,14 +180,14 @@ proc calib::deck {segments header netlist path {extra {}}} {
     }
     if {$capture} {
         set pins [dict create in 0 mode vpwr turn_a [lrepeat $units 0] turn_b [lrepeat $units 0] \
-            weight [lrepeat 8 0] y mirror_y]
+            weight [lrepeat 8 0] enable [loop::enable_ties capture] y mirror_y]
         dict set pins turn_a [lreplace [dict get $pins turn_a] 0 0 vpwr]
         dict set pins turn_b [lreplace [dict get $pins turn_b] 1 1 vpwr]
         if {[dict exists $extra pins]} {
             set pins [dict merge $pins [dict get $extra pins]]
         }
         lappend lines "xmirror [dict get $pins in] start rx [dict get $pins mode] rst_b [dict get $pins turn_a]\
-            [dict get $pins turn_b] [dict get $pins weight] [dict get $pins y] [numbered q $units] vpwr 0 $mirror_cell"
+            [dict get $pins turn_b] [dict get $pins weight] [dict get $pins enable] [dict get $pins y] [numbered q $units] vpwr 0 $mirror_cell"
     }
     if {[dict exists $extra lines]} {
         lappend lines {*}[dict get $extra lines]
@@ -533,8 +533,8 @@ proc calib::expect_ports {cell ports expected} {
 # fout carry every load that hangs on them in the full unit.
 proc calib::forward_unit {text} {
     lassign [subckt $text ldu] ports body
-    expect_ports ldu $ports {fin fout ra_in ra_out rb_in rb_out sel_a sel_b tap vdd vss}
-    set lines [list ".subckt ldu_forward fin fout sel_a sel_b tap vdd vss"]
+    expect_ports ldu $ports {fin fout ra_in ra_out rb_in rb_out sel_a sel_b fen tap vdd vss}
+    set lines [list ".subckt ldu_forward fin fout sel_a sel_b fen tap vdd vss"]
     foreach line $body {
         if {[lsearch -regexp [element_nodes $line] {^r[ab]_}] < 0} {
             lappend lines $line
@@ -616,10 +616,10 @@ proc calib::lean_line {turn_units} {
             if {$unit == $cut} {
                 lappend lines [map_nodes $line $map]
             } elseif {$unit > $cut} {
-                lassign $nodes fin fout - - - - sel_a sel_b tap supply ground
+                lassign $nodes fin fout - - - - sel_a sel_b enable tap supply ground
                 set sel_a [expr {$unit <= $last ? "vss" : $sel_a}]
                 set sel_b [expr {$unit <= $last ? "vss" : $sel_b}]
-                lappend lines "[lindex $line 0] $fin $fout $sel_a $sel_b $tap $supply $ground ldu_forward"
+                lappend lines "[lindex $line 0] $fin $fout $sel_a $sel_b $enable $tap $supply $ground ldu_forward"
             } else {
                 lappend lines $line
             }
@@ -823,6 +823,11 @@ proc calib::main {arguments} {
         write_file $record $output
         say "recorded in $record"
     }
+}
+
+# Line enables come from the loop bench's code map
+if {![namespace exists ::loop]} {
+    source [file join $calib_root scripts loop.tcl]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -18,6 +18,8 @@ namespace eval jitter {
     variable short_units 8
     variable short_turn_a 6
     variable short_turn_b 5
+    # Code of those turns and that weight, whose enables the bench line takes
+    variable short_code 47
     variable weight {1 0 0 0 0 0 0 0}
     # Lower end of the jitter band and the noise sweep
     # The band's upper end is half the reference frequency, where the edges
@@ -168,7 +170,7 @@ proc jitter::die2 {node} {
 # of the 65 units, and the unused ports stay open.
 proc jitter::short_line {} {
     variable short_units
-    set ports [concat in rst_b [numbered turn_a 64] [numbered turn_b 64] a b [numbered tap 64] vpwr vss]
+    set ports [concat in rst_b [numbered turn_a 64] [numbered turn_b 64] a b [numbered tap 64] [numbered fen 16] vpwr vss]
     set lines [list ".subckt line $ports"]
     for {set unit 0} {$unit < $short_units} {incr unit} {
         set fin [expr {$unit == 0 ? "in" : "f$unit"}]
@@ -181,9 +183,9 @@ proc jitter::short_line {} {
             set ra_in ra[expr {$unit + 1}]
             set rb_in rb[expr {$unit + 1}]
         }
-        lappend lines "xu$unit $fin f[expr {$unit + 1}] $ra_in $ra_out $rb_in $rb_out sel_a$unit sel_b$unit tap$unit vpwr vss ldu"
+        lappend lines "xu$unit $fin f[expr {$unit + 1}] $ra_in $ra_out $rb_in $rb_out sel_a$unit sel_b$unit fen[expr {$unit / 4}] tap$unit vpwr vss ldu"
     }
-    lappend lines "xspare f$short_units spare_f vss spare_ra vpwr spare_rb vss vss spare_tap vpwr vss ldu"
+    lappend lines "xspare f$short_units spare_f vss spare_ra vpwr spare_rb vss vss vss spare_tap vpwr vss ldu"
     for {set unit 0} {$unit < $short_units} {incr unit} {
         lappend lines \
             "xla$unit turn_a$unit tap$unit rst_b sel_a$unit selb_a$unit vpwr vss latch" \
@@ -203,6 +205,7 @@ proc jitter::circuit {source {loads 1}} {
     variable short_turn_a
     variable short_turn_b
     variable weight
+    variable short_code
     set turn_a [lrepeat 64 0]
     set turn_b [lrepeat 64 0]
     lset turn_a $short_turn_a vpwr
@@ -213,7 +216,7 @@ proc jitter::circuit {source {loads 1}} {
         lappend lines "xpd ref 0 early vpwr 0 pd" "xdiv8 ref rst_b clk8 vpwr 0 div8"
     }
     lappend lines \
-        "xcdl ref rst_b $turn_a $turn_b $weights line_out vpwr 0 cdl" \
+        "xcdl ref rst_b $turn_a $turn_b $weights [loop::enable_ties $short_code] line_out vpwr 0 cdl" \
         "xtxdrv line_out 0 vpwr 0 chan0 chan_rx vpwr 0 txdrv" \
         "xchseg1 chan0 chan1 0 vrep vpwr 0 chseg" \
         {*}[loop::die2_lines chan1 0]

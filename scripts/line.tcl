@@ -370,7 +370,7 @@ proc line::deck {path plan vdd temp kept} {
 
     # Line under test with the controller's selects and reset
     lappend lines "* Line" [reset_line $plan] {*}$sources \
-        "xcdl ref rst_b [join $nodes] line_out vpwr 0 $cdl" {*}[wrong_states $plan $vdd $kept] ""
+        "xcdl ref rst_b [join $nodes] [loop::enable_ties [lmap event [dict get $plan events] {lindex $event 1}]] line_out vpwr 0 $cdl" {*}[wrong_states $plan $vdd $kept] ""
 
     # Loads: the channel driver into a segment's capacitance, and the mirror's
     # input NAND and first stage with mode low
@@ -387,7 +387,7 @@ proc line::deck {path plan vdd temp kept} {
         "xmnliny1 lin_m1 pick_in 0 0 sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.0945 as=0.1827 pd=0.3 ps=1.84" \
         "xmnliny2 lin pick_in lin_m2 0 sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.0945 pd=1.84 ps=0.3" \
         "xmnlinx2 lin_m2 vpwr 0 0 sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.0945 as=0.1827 pd=0.3 ps=1.84" \
-        "xmunit lin mirror_f1 vpwr mirror_a vpwr mirror_b 0 0 mirror_tap vpwr 0 ldu" ""
+        "xmunit lin mirror_f1 vpwr mirror_a vpwr mirror_b 0 0 vpwr mirror_tap vpwr 0 ldu" ""
 
     # Run, keeping only the recorded nodes
     set saved [lmap node [recorded] {string cat v( $node )}]

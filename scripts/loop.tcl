@@ -1,9 +1,15 @@
 # Transistor loop bench
 
 set root [file normalize [file dirname [file dirname [info script]]]]
+# Name the namespace first, since calib.tcl and blocks.tcl load this file when run alone
+namespace eval loop {}
 source [file join $root scripts measure.tcl]
-source [file join $root scripts calib.tcl]
-source [file join $root scripts blocks.tcl]
+if {![namespace exists ::calib]} {
+    source [file join $root scripts calib.tcl]
+}
+if {![namespace exists ::blocks]} {
+    source [file join $root scripts blocks.tcl]
+}
 
 namespace eval loop {
     variable root
@@ -134,6 +140,31 @@ proc loop::code_ties {code} {
     return $nodes
 }
 
+# Enable nodes of a line's 16 forward groups, as the controller drives them
+# The groups are those of every code given, so a walk gets the union of its
+# codes. The word capture enables every group, as the sequencer does while
+# the mirror captures.
+proc loop::enable_ties {codes {high vpwr} {low 0}} {
+    if {$codes eq "capture"} {
+        return [lrepeat 16 $high]
+    }
+    if {[llength $codes] == 0} {
+        error "enable_ties: no code given"
+    }
+    set groups [lrepeat 16 0]
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 511} {
+            error "enable_ties: \"$code\" is not a line code"
+        }
+        set map [logic codemap_cli +code=$code +idle_up=1]
+        if {![dict exists $map enable]} {
+            error "enable_ties: the code map printed no enable for code $code"
+        }
+        set groups [lmap held $groups bit [bits [dict get $map enable] 16] {expr {$held | $bit}}]
+    }
+    return [lmap bit $groups {expr {$bit ? $high : $low}}]
+}
+
 proc loop::numbered {prefix count} {
     set names {}
     for {set index 0} {$index < $count} {incr index} {
@@ -179,7 +210,7 @@ proc loop::mirror_lines {hold {kept 64}} {
     set cell [expr {$kept < $units ? "mirror_short" : "mirror"}]
     set outputs [concat [numbered mq $kept] [lrepeat [expr {$units - $kept}] 0]]
     return [list \
-        "xmirror line_out 0 0 0 rst_b [code_ties $hold] mirror_out $outputs vpwr 0 $cell" \
+        "xmirror line_out 0 chan_rx 0 rst_b [code_ties $hold] [enable_ties $hold] mirror_out $outputs vpwr 0 $cell" \
         {*}[fbbuf_lines]]
 }
 
@@ -188,7 +219,7 @@ proc loop::fbbuf_lines {} {
     return [list \
         "xfbbuf mirror_out fb vpwr 0 refbuf" \
         "xpd ref fb early vpwr 0 pd" \
-        "xfbload_line fb fbload_fout vpwr fbload_ra vpwr fbload_rb 0 0 fbload_tap vpwr 0 ldu" \
+        "xfbload_line fb fbload_fout vpwr fbload_ra vpwr fbload_rb 0 0 vpwr fbload_tap vpwr 0 ldu" \
         "xfbload_div fb 0 fbload_clk8 vpwr 0 div8"]
 }
 
@@ -293,7 +324,7 @@ proc loop::settle_deck {path preset fit cycles} {
         "vreset rst_b 0 pwl(0 0 2n 0 2.1n {vdd})" \
         {*}[fbbuf_lines] \
         "xdiv8 ref rst_b clk8 vpwr 0 div8" \
-        "xrefload_line ref refload_fout vpwr refload_ra vpwr refload_rb 0 0 refload_tap vpwr 0 ldu" \
+        "xrefload_line ref refload_fout vpwr refload_ra vpwr refload_rb 0 0 vpwr refload_tap vpwr 0 ldu" \
         "aadc \[ref clk8 rst_b early\] \[d_ref d_clk8 d_rst_b d_early\] adc_logic" \
         ".model adc_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)" \
         "acontrol \[d_clk8 d_rst_b d_early\] \[$digital\] controller" \
@@ -329,7 +360,7 @@ proc loop::transistor_deck {path code hold cycles {kept 64}} {
     set lines [list "* nagskew transistor loop at code $code, $kept units" {*}[header_lines $short] {*}[reference_lines]]
     lappend lines \
         "vreset rst_b 0 pwl(0 0 0.1n 0 0.15n {vdd})" \
-        "xcdl ref rst_b [code_ties $code] line_out vpwr 0 $cdl" \
+        "xcdl ref rst_b [code_ties $code] [enable_ties $code] line_out vpwr 0 $cdl" \
         {*}[mirror_lines $hold $kept] {*}[channel_lines] {*}[idle_lines]
     lassign [split_supplies $lines] lines supplies
     lappend lines \

@@ -313,10 +313,21 @@ proc mirror::held_phase {header path} {
     }
     dict set pins weight $nodes
 
+    # Enable every group for the capture, then those that any hold within the lean line needs
+    # A hold with both turns below turn_units needs groups 0 to 5 at most.
+    set held_enable [loop::enable_ties [expr {8 * ($turn_units - 1) - 1}] $vdd 0]
+    set alters {}
+    for {set group 0} {$group < 16} {incr group} {
+        dict lappend pins enable fen$group
+        lappend lines "vfen$group fen$group 0 dc {vdd}"
+        lappend alters "alter vfen$group dc = [lindex $held_enable $group]"
+    }
+
     # Decode, set the code and run the held transient
     set control [decode_lines $units $::loop::hold_offset $vdd]
     lappend control "let dec_fits = (dec_unit_a lt $turn_units) * (dec_unit_b lt $turn_units)" \
-        "print dec_fits" "if dec_fail < 0.5" "if dec_fits > 0.5" {*}[code_lines $turn_units $vdd]
+        "print dec_fits" "if dec_fail < 0.5" "if dec_fits > 0.5" {*}[code_lines $turn_units $vdd] \
+        {*}$alters
     set clock_half [expr {$::calib::period / 2 - 50e-12}]
     lappend control "alter vmode dc = 0" \
         "alter @varm\[pwl\] = \[ 0 0 1e-9 0 \]" \

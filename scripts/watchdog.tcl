@@ -203,7 +203,7 @@ proc watchdog::divider_lines {edges} {
         "rsource source clk_ref 100" \
         "xrefbuf clk_ref ref vpwr 0 refbuf" \
         "cw_ref ref 0 40f" \
-        "xrefload_line ref refload_fout vpwr refload_ra vpwr refload_rb 0 0 refload_tap vpwr 0 ldu" \
+        "xrefload_line ref refload_fout vpwr refload_ra vpwr refload_rb 0 0 vpwr refload_tap vpwr 0 ldu" \
         "xrefload_pd ref 0 refload_early vpwr 0 pd" ""
 
     # Reset through 100 ohm and an inverter pair

@@ -17,7 +17,7 @@ proc element_names {lines} {
 
 case "forward unit keeps the forward, turn and tap devices and no return node" {
     set lines [calib::forward_unit [leaf_text]]
-    expect_equal [lindex $lines 0] ".subckt ldu_forward fin fout sel_a sel_b tap vdd vss" "ports"
+    expect_equal [lindex $lines 0] ".subckt ldu_forward fin fout sel_a sel_b fen tap vdd vss" "ports"
     expect_equal [element_names $lines] {xnfa xnfb xpfa xpfb xntaa xntab xptaa xptab xntba xntbb xptba xptbb xntap xptap cw_fout} "devices"
 }
 
@@ -52,7 +52,7 @@ case "lean line ties the cut to the static return levels, in both parities" {
         expect_equal [lrange [calib::element_nodes $unit] 2 5] [list $ra ra$cut $rb rb$cut] "unit $cut returns"
         expect_equal [lindex $unit end] ldu "unit $cut cell"
         set next [lsearch -inline -regexp $lines "^xu$units\\s"]
-        expect_equal $next "xu$units f$units f[expr {$units + 1}] vss vss tap$units vpwr vss ldu_forward" "unit $units"
+        expect_equal $next "xu$units f$units f[expr {$units + 1}] vss vss fen[expr {$units / 4}] tap$units vpwr vss ldu_forward" "unit $units"
         expect_equal [lsearch -inline -regexp $lines "^xla$units\\s"] "xla$units tap$units vpwr vss latch_clock" "latch $units"
         expect_equal [lindex [lsearch -inline -regexp $lines "^xla$cut\\s"] end] latch "latch $cut"
     }
@@ -86,12 +86,12 @@ case "mirror deck holds one lean mirror with its code sources and both transient
     set text [read $handle]
     close $handle
     set mirror [lsearch -inline -regexp [split $text \n] {^xmirror }]
-    expect_equal [llength $mirror] 210 "mirror words"
+    expect_equal [llength $mirror] 226 "mirror words"
     expect_equal [lindex $mirror end] mirror_lean "mirror cell"
     expect_equal [lrange $mirror 1 6] {line_out start rx mode rst_b code_a0} "first pins"
     expect_equal [llength [regexp -all -inline -line {^vcode_} $text]] 42 "code sources"
     expect_equal [llength [regexp -all -inline -line {^tran } $text]] 1 "held transient"
-    expect_equal [calib::mosfets $deck [list $netlist [file rootname $deck]_cells.sp [file join $::mirror::root cells predly.spice]]] 5297 "transistors"
+    expect_equal [calib::mosfets $deck [list $netlist [file rootname $deck]_cells.sp [file join $::mirror::root cells predly.spice]]] 5299 "transistors"
 }
 
 case "short segment keeps the first sections and ends on the end cap" {
