@@ -59,6 +59,8 @@ namespace eval loop {
     # Block measurement running beside the transistor decks, for the model
     variable blocks_job ""
     variable blocks_folder ""
+    # Script that prints the logic's power at a corner
+    variable logic_power_script scripts/logic_power.tcl
 }
 set loop::root $root
 
@@ -394,10 +396,10 @@ proc loop::split_supplies {lines} {
             error "instance $instance sits on both dies' supplies"
         }
         if {$die1 >= 0} {
-            lappend split "vsup1_$name vpwr_$name 0 {vdd}" [string map [list " vpwr " " vpwr_$name "] "$line "]
+            lappend split "vsup1_$name vpwr_$name 0 {vdd}" [join [lmap token $tokens {expr {$token eq "vpwr" ? "vpwr_$name" : $token}}]]
             lappend sources vsup1_$name
         } else {
-            lappend split "vsup2_$name vpwr2_$name 0 {vdd2}" [string map [list " vpwr2 " " vpwr2_$name "] "$line "]
+            lappend split "vsup2_$name vpwr2_$name 0 {vdd2}" [join [lmap token $tokens {expr {$token eq "vpwr2" ? "vpwr2_$name" : $token}}]]
             lappend sources vsup2_$name
         }
     }
@@ -753,9 +755,71 @@ proc loop::transistor_figures {deck log step settled vdd vdd2} {
         error "the supply measures are missing from the transistor log"
     }
     puts "power_channel_mw = [format %.3f $channel]"
+    set logic [logic_power [file join [file dirname $deck] logic_power]]
+    puts "power_logic_mw = [format %.3f $logic]"
     puts "power_die1_mw = [format %.2f $die1]"
     puts "power_die2_mw = [format %.2f $die2]"
-    puts "power_mw = [format %.2f [expr {$die1 + $die2}]]"
+    puts "power_mw = [format %.2f [expr {$die1 + $die2 + $logic}]]"
+
+    # Sampling margins of early at the controller's clock
+    set margins [sampling_margins [dict get $signals clk8] [dict get $signals early] $level $from]
+    set setup [dict get $margins setup]
+    set hold [dict get $margins hold]
+    puts "early_edges = [dict get $margins edges]"
+    puts "early_setup_ps = [format %.1f [expr {$setup * 1e12}]]"
+    puts "early_hold_ps = [format %.1f [expr {$hold * 1e12}]]"
+    puts "early_margin_pct = [format %.1f [expr {100.0 * min($setup, $hold) / $period}]]"
+}
+
+# Logic power at the bench's corner, in mW
+# The logic is not in the transistor deck, so its figure comes from the logic
+# power script. A missing or non-positive figure fails the bench.
+proc loop::logic_power {folder} {
+    variable root
+    variable logic_power_script
+    set corner [env SIGNOFF_CORNER]
+    say "estimating the logic's power at $corner"
+    if {[catch {exec tclsh [file join $root $logic_power_script] --corner $corner --folder $folder 2>@ stderr} text]} {
+        error "the logic power script failed: $text"
+    }
+    if {![regexp -line {^logic_power_mw = (\S+)\s*$} $text -> value] || ![string is double -strict $value]} {
+        error "the logic power script printed no logic_power_mw"
+    }
+    if {$value <= 0} {
+        error "the logic power script gave $value mW, which is not a power"
+    }
+    return $value
+}
+
+# Setup and hold of a sampled signal at the rising edges of its clock
+# Setup runs from the data's last change before an edge to the edge, and hold
+# from the edge to the data's next change. Edges before the given time are
+# left out. Returns the smallest of each in seconds and the edges judged.
+proc loop::sampling_margins {clock data level from} {
+    set changes [measure::crossings $data $level both]
+    set setups {}
+    set holds {}
+    set edges 0
+    foreach edge [measure::crossings $clock $level rise] {
+        if {$edge < $from} {
+            continue
+        }
+        incr edges
+        set index [lsearch -sorted -real -bisect $changes $edge]
+        if {$index >= 0} {
+            lappend setups [expr {$edge - [lindex $changes $index]}]
+        }
+        if {$index + 1 < [llength $changes]} {
+            lappend holds [expr {[lindex $changes [expr {$index + 1}]] - $edge}]
+        }
+    }
+    if {$edges == 0} {
+        error "sampling_margins: no rising clock edge after [format %.4g $from] s"
+    }
+    if {[llength $setups] == 0 || [llength $holds] == 0} {
+        error "sampling_margins: the data has no change on both sides of the judged clock edges"
+    }
+    return [dict create setup [tcl::mathfunc::min {*}$setups] hold [tcl::mathfunc::min {*}$holds] edges $edges]
 }
 
 # Phase of fb against ref and the code held, at every reference edge
