@@ -145,7 +145,9 @@ proc blocks::bench_buffer {name in out supply} {
 # Each is the cell's own netlist with the line cut to a few units: the units,
 # latches, tap wires and capture flops past the cut are dropped, and the last
 # unit's return inputs are tied as the full line ties unit 63. Taps and turn
-# bits past the cut are tied low at the parent's line instance.
+# bits past the cut are tied low at the parent's line instance. A held-off
+# unit loads its input less than a running one, because its output does not
+# swing against the gate, so the spare keeps the enable of the unit it replaces.
 proc blocks::short_cells {path units} {
     variable root
     set lines {}
@@ -167,7 +169,10 @@ proc blocks::short_cells {path units} {
                 set line [join $tokens]
             }
         } elseif {[regexp {^xspare f64 } $line]} {
-            set line [regsub {^xspare f64 } $line "xspare f$units "]
+            # The spare stands in for the first unit past the cut, so it takes that unit's group enable
+            set tokens [split [regsub {^xspare f64 } $line "xspare f$units "]]
+            lset tokens 9 fen[expr {$units / 4}]
+            set line [join $tokens]
         }
         lappend lines $line
     }

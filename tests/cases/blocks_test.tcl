@@ -82,6 +82,7 @@ case "short cells cut the line and tie its end as unit 63" {
     close $handle
     expect_equal [llength [regexp -all -inline -line {^xu[0-9]+ } $text]] 6 "units"
     expect_equal [regexp -line {^xu5 f5 f6 vss ra5 vpwr rb5 } $text] 1 "last unit"
+    expect_equal [regexp -line {^xspare f6 spare_f vss spare_ra vpwr spare_rb vss vss fen1 } $text] 1 "spare on unit 6's enable"
     expect_equal [llength [regexp -all -inline -nocase -line {^xcap[0-9]+ } $text]] 6 "capture flops"
     expect_equal [llength [regexp -all -inline -line {^\.subckt (?:line|cdl|mirror)_short } $text]] 3 "cells"
 }
