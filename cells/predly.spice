@@ -13,8 +13,10 @@ xu6 f6 f7 ra7 ra6 rb7 rb6 vss vss vdd tap6 vdd vss ldu
 xu7 f7 f8 ra8 ra7 rb8 rb7 vss vss vdd tap7 vdd vss ldu
 xu8 f8 f9 vdd ra8 vdd rb8 vdd vss vdd tap8 vdd vss ldu
 
-* Load the last forward node with a spare unit, held off as in the line.
-xspare f9 spare_f vss spare_ra vdd spare_rb vss vss vss spare_tap vdd vss ldu
+* Load the last forward node with a spare unit, as in the line.
+* The spare keeps running, because a held-off unit loads its input less and the
+* calibration bench takes the tap from tap0 to tap8.
+xspare f9 spare_f vss spare_ra vdd spare_rb vss vss vdd spare_tap vdd vss ldu
 
 * Load each tap with two held latches, as in the line.
 xla0 vss tap0 vss qa0 qba0 vdd vss latch
