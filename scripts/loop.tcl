@@ -762,10 +762,12 @@ proc loop::transistor_figures {deck log step settled vdd vdd2} {
     puts "power_mw = [format %.2f [expr {$die1 + $die2 + $logic}]]"
 
     # Sampling margins of early at the controller's clock
-    set margins [sampling_margins [dict get $signals clk8] [dict get $signals early] $level $from]
+    set margins [sampling_margins [dict get $signals clk8] [dict get $signals early] [dict get $signals ref] $level $from]
     set setup [dict get $margins setup]
     set hold [dict get $margins hold]
     puts "early_edges = [dict get $margins edges]"
+    puts "early_delay_min_ps = [format %.1f [expr {[dict get $margins fastest] * 1e12}]]"
+    puts "early_delay_max_ps = [format %.1f [expr {[dict get $margins slowest] * 1e12}]]"
     puts "early_setup_ps = [format %.1f [expr {$setup * 1e12}]]"
     puts "early_hold_ps = [format %.1f [expr {$hold * 1e12}]]"
     puts "early_margin_pct = [format %.1f [expr {100.0 * min($setup, $hold) / $period}]]"
@@ -792,11 +794,28 @@ proc loop::logic_power {folder} {
 }
 
 # Setup and hold of a sampled signal at the rising edges of its clock
-# Setup runs from the data's last change before an edge to the edge, and hold
-# from the edge to the data's next change. Edges before the given time are
-# left out. Returns the smallest of each in seconds and the edges judged.
-proc loop::sampling_margins {clock data level from} {
-    set changes [measure::crossings $data $level both]
+# The data is launched by the rising edges of another clock, and it can change
+# only at those edges plus its own output delay. In a run at a fixed code it
+# may change too seldom to show the margins, so every launch edge counts as a
+# possible change. The delay is taken from the data's observed changes, the
+# longest for setup and the shortest for hold. Setup runs from the last
+# possible change to a sampling edge, hold from that edge to the next one.
+# Sampling edges before the given time are left out. Returns the smallest of
+# each in seconds, the delays seen and the edges judged.
+proc loop::sampling_margins {clock data launch level from} {
+    set launches [measure::crossings $launch $level rise]
+    set delays {}
+    foreach change [measure::crossings $data $level both] {
+        set index [lsearch -sorted -real -bisect $launches $change]
+        if {$index >= 0} {
+            lappend delays [expr {$change - [lindex $launches $index]}]
+        }
+    }
+    if {[llength $delays] == 0} {
+        error "sampling_margins: the data has no change after a launch edge, so its delay is unknown"
+    }
+    set slowest [tcl::mathfunc::max {*}$delays]
+    set fastest [tcl::mathfunc::min {*}$delays]
     set setups {}
     set holds {}
     set edges 0
@@ -805,21 +824,27 @@ proc loop::sampling_margins {clock data level from} {
             continue
         }
         incr edges
-        set index [lsearch -sorted -real -bisect $changes $edge]
-        if {$index >= 0} {
-            lappend setups [expr {$edge - [lindex $changes $index]}]
+        set last {}
+        set next {}
+        foreach launched $launches {
+            if {$launched + $slowest <= $edge} {
+                set last [expr {$launched + $slowest}]
+            }
+            if {$next eq "" && $launched + $fastest > $edge} {
+                set next [expr {$launched + $fastest}]
+            }
         }
-        if {$index + 1 < [llength $changes]} {
-            lappend holds [expr {[lindex $changes [expr {$index + 1}]] - $edge}]
+        if {$last eq "" || $next eq ""} {
+            error "sampling_margins: the clock edge at [format %.4g $edge] s has no launch edge on one side"
         }
+        lappend setups [expr {$edge - $last}]
+        lappend holds [expr {$next - $edge}]
     }
     if {$edges == 0} {
         error "sampling_margins: no rising clock edge after [format %.4g $from] s"
     }
-    if {[llength $setups] == 0 || [llength $holds] == 0} {
-        error "sampling_margins: the data has no change on both sides of the judged clock edges"
-    }
-    return [dict create setup [tcl::mathfunc::min {*}$setups] hold [tcl::mathfunc::min {*}$holds] edges $edges]
+    return [dict create setup [tcl::mathfunc::min {*}$setups] hold [tcl::mathfunc::min {*}$holds] \
+        slowest $slowest fastest $fastest edges $edges]
 }
 
 # Phase of fb against ref and the code held, at every reference edge

@@ -18,51 +18,69 @@ proc toggles {times {start 0.0} {stop 60e-9}} {
     return [measure::signal $points $values]
 }
 
-# clk8 rising at 5, 15 and 25 ns, falling at 10, 20 and 30 ns
+# Rising edges at the given times, each high for 0.5 ns
+proc pulses {times} {
+    set edges {}
+    foreach time $times {
+        lappend edges $time [expr {$time + 0.5e-9}]
+    }
+    return [toggles $edges]
+}
+
+# clk8 rising at 5.2, 15.2 and 25.2 ns
 proc clock8 {} {
-    return [toggles {5e-9 10e-9 15e-9 20e-9 25e-9 30e-9}]
+    return [toggles {5.2e-9 10.2e-9 15.2e-9 20.2e-9 25.2e-9 30.2e-9}]
+}
+
+# Reference edges every 2 ns from 1 ns, with some moved
+proc launches {moved} {
+    set times {}
+    for {set time 1} {$time < 30} {incr time 2} {
+        lappend times [expr {[dict exists $moved $time] ? [dict get $moved $time] : $time}]
+    }
+    return [pulses [lmap time $times {expr {$time * 1e-9}}]]
+}
+
+# early changing 0.7 ns after the edge at 7 ns and 1.9 ns after the one at 19 ns
+proc early_changes {} {
+    return [toggles {7.7e-9 20.9e-9}]
 }
 
 case "margins of a known signal, worst setup and hold at different edges" {
-    puts "  loop: margins with changes at 4, 7.5, 14.2, 16 and 26.1 ns"
-    set early [toggles {4e-9 7.5e-9 14.2e-9 16e-9 26.1e-9}]
-    set margins [loop::sampling_margins [clock8] $early 0.9 0]
-    expect_near [dict get $margins setup] 0.8e-9 1e-12 "setup"
-    expect_near [dict get $margins hold] 1.0e-9 1e-12 "hold"
+    puts "  loop: margins with early 0.7 to 1.9 ns after the reference"
+    set margins [loop::sampling_margins [clock8] [early_changes] [launches {3 3.1 25 24.6}] 0.9 0]
+    expect_near [dict get $margins fastest] 0.7e-9 1e-12 "shortest delay"
+    expect_near [dict get $margins slowest] 1.9e-9 1e-12 "longest delay"
+    expect_near [dict get $margins setup] 0.2e-9 1e-12 "setup, worst at the first edge"
+    expect_near [dict get $margins hold] 0.1e-9 1e-12 "hold, worst at the last edge"
     expect_equal [dict get $margins edges] 3 "edges"
 }
 
-case "the worst edge is found in both orders" {
-    set early [toggles {4.9e-9 8e-9 12e-9 17e-9 22e-9 25.3e-9}]
-    set margins [loop::sampling_margins [clock8] $early 0.9 0]
-    expect_near [dict get $margins setup] 0.1e-9 1e-12 "setup worst at the first edge"
-    expect_near [dict get $margins hold] 0.3e-9 1e-12 "hold worst at the last edge"
-    set early [toggles {2e-9 5.2e-9 14.6e-9 18e-9 24e-9 29e-9}]
-    set margins [loop::sampling_margins [clock8] $early 0.9 0]
-    expect_near [dict get $margins setup] 0.4e-9 1e-12 "setup worst at the second edge"
-    expect_near [dict get $margins hold] 0.2e-9 1e-12 "hold worst at the first edge"
+case "the worst edge is found in the other order" {
+    set margins [loop::sampling_margins [clock8] [early_changes] [launches {5 4.6 23 23.1}] 0.9 0]
+    expect_near [dict get $margins setup] 0.2e-9 1e-12 "setup, worst at the last edge"
+    expect_near [dict get $margins hold] 0.1e-9 1e-12 "hold, worst at the first edge"
 }
 
 case "only rising clock edges after the start are judged" {
-    # Falling edges would give 2.5 ns of setup, and the first edge 1.0 ns
-    set early [toggles {4e-9 7.5e-9 14.2e-9 16e-9 26.1e-9}]
-    set margins [loop::sampling_margins [clock8] $early 0.9 10e-9]
-    expect_near [dict get $margins setup] 0.8e-9 1e-12 "setup after 10 ns"
-    expect_near [dict get $margins hold] 1.0e-9 1e-12 "hold after 10 ns"
+    # Falling clk8 edges, or the delays swapped, would give other answers
+    set margins [loop::sampling_margins [clock8] [early_changes] [launches {3 3.1 25 24.6}] 0.9 10e-9]
+    expect_near [dict get $margins setup] 0.3e-9 1e-12 "setup after 10 ns"
+    expect_near [dict get $margins hold] 0.1e-9 1e-12 "hold after 10 ns"
     expect_equal [dict get $margins edges] 2 "edges after 10 ns"
-    set early [toggles {4.6e-9 9e-9 13e-9 21e-9 23e-9}]
-    set margins [loop::sampling_margins [clock8] $early 0.9 10e-9]
-    expect_near [dict get $margins setup] 2.0e-9 1e-12 "setup with the 0.4 ns edge left out"
+    set margins [loop::sampling_margins [clock8] [early_changes] [launches {3 3.1 25 24.6}] 0.9 20e-9]
+    expect_near [dict get $margins setup] 0.3e-9 1e-12 "setup of the last edge alone"
 }
 
 case "a missing or still signal fails" {
     set still [measure::signal {0 60e-9} {0 0}]
     set empty [measure::signal {} {}]
-    expect_error {loop::sampling_margins [clock8] $still 0.9 0} "*no change*"
-    expect_error {loop::sampling_margins [clock8] $empty 0.9 0} "*no change*"
-    expect_error {loop::sampling_margins $empty [toggles {4e-9}] 0.9 0} "*no rising clock edge*"
-    expect_error {loop::sampling_margins [clock8] [toggles {4e-9}] 0.9 40e-9} "*no rising clock edge*"
-    expect_error {loop::sampling_margins [clock8] [toggles {26e-9}] 0.9 0} "*no change*"
+    expect_error {loop::sampling_margins [clock8] $still [launches {}] 0.9 0} "*delay is unknown*"
+    expect_error {loop::sampling_margins [clock8] $empty [launches {}] 0.9 0} "*delay is unknown*"
+    expect_error {loop::sampling_margins [clock8] [early_changes] $empty 0.9 0} "*delay is unknown*"
+    expect_error {loop::sampling_margins $empty [early_changes] [launches {}] 0.9 0} "*no rising clock edge*"
+    expect_error {loop::sampling_margins [clock8] [early_changes] [launches {}] 0.9 40e-9} "*no rising clock edge*"
+    expect_error {loop::sampling_margins [toggles {1.5e-9 2e-9}] [early_changes] [launches {}] 0.9 0} "*no launch edge on one side*"
 }
 
 # Logic power through a stand-in script that prints the given text
