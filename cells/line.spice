@@ -69,7 +69,9 @@ xu62 f62 f63 ra63 ra62 rb63 rb62 sel_a62 sel_b62 fen15 tap62 vpwr vss ldu
 xu63 f63 f64 vss ra63 vpwr rb63 sel_a63 sel_b63 fen15 tap63 vpwr vss ldu
 
 * Load the last forward node with a spare unit, so that unit 63 sees the same load as the rest.
-* Its forward NAND is held off, since nothing reads its output.
+* Its forward NAND is held off, since nothing reads its output. A held-off unit loads
+* its input less than a running one, so tap 63 comes about 5 ps early at typical,
+* which only a capture overrun reaches.
 xspare f64 spare_f vss spare_ra vpwr spare_rb vss vss vss spare_tap vpwr vss ldu
 
 * select latches
