@@ -1,9 +1,15 @@
 # Transistor loop bench
 
 set root [file normalize [file dirname [file dirname [info script]]]]
+# Name the namespace first, since calib.tcl and blocks.tcl load this file when run alone
+namespace eval loop {}
 source [file join $root scripts measure.tcl]
-source [file join $root scripts calib.tcl]
-source [file join $root scripts blocks.tcl]
+if {![namespace exists ::calib]} {
+    source [file join $root scripts calib.tcl]
+}
+if {![namespace exists ::blocks]} {
+    source [file join $root scripts blocks.tcl]
+}
 
 namespace eval loop {
     variable root
@@ -53,6 +59,8 @@ namespace eval loop {
     # Block measurement running beside the transistor decks, for the model
     variable blocks_job ""
     variable blocks_folder ""
+    # Script that prints the logic's power at a corner
+    variable logic_power_script scripts/logic_power.tcl
 }
 set loop::root $root
 
@@ -134,6 +142,31 @@ proc loop::code_ties {code} {
     return $nodes
 }
 
+# Enable nodes of a line's 16 forward groups, as the controller drives them
+# The groups are those of every code given, so a walk gets the union of its
+# codes. The word capture enables every group, as the sequencer does while
+# the mirror captures.
+proc loop::enable_ties {codes {high vpwr} {low 0}} {
+    if {$codes eq "capture"} {
+        return [lrepeat 16 $high]
+    }
+    if {[llength $codes] == 0} {
+        error "enable_ties: no code given"
+    }
+    set groups [lrepeat 16 0]
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 511} {
+            error "enable_ties: \"$code\" is not a line code"
+        }
+        set map [logic codemap_cli +code=$code +idle_up=1]
+        if {![dict exists $map enable]} {
+            error "enable_ties: the code map printed no enable for code $code"
+        }
+        set groups [lmap held $groups bit [bits [dict get $map enable] 16] {expr {$held | $bit}}]
+    }
+    return [lmap bit $groups {expr {$bit ? $high : $low}}]
+}
+
 proc loop::numbered {prefix count} {
     set names {}
     for {set index 0} {$index < $count} {incr index} {
@@ -179,7 +212,7 @@ proc loop::mirror_lines {hold {kept 64}} {
     set cell [expr {$kept < $units ? "mirror_short" : "mirror"}]
     set outputs [concat [numbered mq $kept] [lrepeat [expr {$units - $kept}] 0]]
     return [list \
-        "xmirror line_out 0 0 0 rst_b [code_ties $hold] mirror_out $outputs vpwr 0 $cell" \
+        "xmirror line_out 0 chan_rx 0 rst_b [code_ties $hold] [enable_ties $hold] mirror_out $outputs vpwr 0 $cell" \
         {*}[fbbuf_lines]]
 }
 
@@ -188,7 +221,7 @@ proc loop::fbbuf_lines {} {
     return [list \
         "xfbbuf mirror_out fb vpwr 0 refbuf" \
         "xpd ref fb early vpwr 0 pd" \
-        "xfbload_line fb fbload_fout vpwr fbload_ra vpwr fbload_rb 0 0 fbload_tap vpwr 0 ldu" \
+        "xfbload_line fb fbload_fout vpwr fbload_ra vpwr fbload_rb 0 0 vpwr fbload_tap vpwr 0 ldu" \
         "xfbload_div fb 0 fbload_clk8 vpwr 0 div8"]
 }
 
@@ -293,7 +326,7 @@ proc loop::settle_deck {path preset fit cycles} {
         "vreset rst_b 0 pwl(0 0 2n 0 2.1n {vdd})" \
         {*}[fbbuf_lines] \
         "xdiv8 ref rst_b clk8 vpwr 0 div8" \
-        "xrefload_line ref refload_fout vpwr refload_ra vpwr refload_rb 0 0 refload_tap vpwr 0 ldu" \
+        "xrefload_line ref refload_fout vpwr refload_ra vpwr refload_rb 0 0 vpwr refload_tap vpwr 0 ldu" \
         "aadc \[ref clk8 rst_b early\] \[d_ref d_clk8 d_rst_b d_early\] adc_logic" \
         ".model adc_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)" \
         "acontrol \[d_clk8 d_rst_b d_early\] \[$digital\] controller" \
@@ -329,7 +362,7 @@ proc loop::transistor_deck {path code hold cycles {kept 64}} {
     set lines [list "* nagskew transistor loop at code $code, $kept units" {*}[header_lines $short] {*}[reference_lines]]
     lappend lines \
         "vreset rst_b 0 pwl(0 0 0.1n 0 0.15n {vdd})" \
-        "xcdl ref rst_b [code_ties $code] line_out vpwr 0 $cdl" \
+        "xcdl ref rst_b [code_ties $code] [enable_ties $code] line_out vpwr 0 $cdl" \
         {*}[mirror_lines $hold $kept] {*}[channel_lines] {*}[idle_lines]
     lassign [split_supplies $lines] lines supplies
     lappend lines \
@@ -363,10 +396,10 @@ proc loop::split_supplies {lines} {
             error "instance $instance sits on both dies' supplies"
         }
         if {$die1 >= 0} {
-            lappend split "vsup1_$name vpwr_$name 0 {vdd}" [string map [list " vpwr " " vpwr_$name "] "$line "]
+            lappend split "vsup1_$name vpwr_$name 0 {vdd}" [join [lmap token $tokens {expr {$token eq "vpwr" ? "vpwr_$name" : $token}}]]
             lappend sources vsup1_$name
         } else {
-            lappend split "vsup2_$name vpwr2_$name 0 {vdd2}" [string map [list " vpwr2 " " vpwr2_$name "] "$line "]
+            lappend split "vsup2_$name vpwr2_$name 0 {vdd2}" [join [lmap token $tokens {expr {$token eq "vpwr2" ? "vpwr2_$name" : $token}}]]
             lappend sources vsup2_$name
         }
     }
@@ -722,9 +755,96 @@ proc loop::transistor_figures {deck log step settled vdd vdd2} {
         error "the supply measures are missing from the transistor log"
     }
     puts "power_channel_mw = [format %.3f $channel]"
+    set logic [logic_power [file join [file dirname $deck] logic_power]]
+    puts "power_logic_mw = [format %.3f $logic]"
     puts "power_die1_mw = [format %.2f $die1]"
     puts "power_die2_mw = [format %.2f $die2]"
-    puts "power_mw = [format %.2f [expr {$die1 + $die2}]]"
+    puts "power_mw = [format %.2f [expr {$die1 + $die2 + $logic}]]"
+
+    # Sampling margins of early at the controller's clock
+    set margins [sampling_margins [dict get $signals clk8] [dict get $signals early] [dict get $signals ref] $level $from]
+    set setup [dict get $margins setup]
+    set hold [dict get $margins hold]
+    puts "early_edges = [dict get $margins edges]"
+    puts "early_delay_min_ps = [format %.1f [expr {[dict get $margins fastest] * 1e12}]]"
+    puts "early_delay_max_ps = [format %.1f [expr {[dict get $margins slowest] * 1e12}]]"
+    puts "early_setup_ps = [format %.1f [expr {$setup * 1e12}]]"
+    puts "early_hold_ps = [format %.1f [expr {$hold * 1e12}]]"
+    puts "early_margin_pct = [format %.1f [expr {100.0 * min($setup, $hold) / $period}]]"
+}
+
+# Logic power at the bench's corner, in mW
+# The logic is not in the transistor deck, so its figure comes from the logic
+# power script. A missing or non-positive figure fails the bench.
+proc loop::logic_power {folder} {
+    variable root
+    variable logic_power_script
+    set corner [env SIGNOFF_CORNER]
+    say "estimating the logic's power at $corner"
+    if {[catch {exec tclsh [file join $root $logic_power_script] --corner $corner --folder $folder 2>@ stderr} text]} {
+        error "the logic power script failed: $text"
+    }
+    if {![regexp -line {^logic_power_mw = (\S+)\s*$} $text -> value] || ![string is double -strict $value]} {
+        error "the logic power script printed no logic_power_mw"
+    }
+    if {$value <= 0} {
+        error "the logic power script gave $value mW, which is not a power"
+    }
+    return $value
+}
+
+# Setup and hold of a sampled signal at the rising edges of its clock
+# The data is launched by the rising edges of another clock, and it can change
+# only at those edges plus its own output delay. In a run at a fixed code it
+# may change too seldom to show the margins, so every launch edge counts as a
+# possible change. The delay is taken from the data's observed changes, the
+# longest for setup and the shortest for hold. Setup runs from the last
+# possible change to a sampling edge, hold from that edge to the next one.
+# Sampling edges before the given time are left out. Returns the smallest of
+# each in seconds, the delays seen and the edges judged.
+proc loop::sampling_margins {clock data launch level from} {
+    set launches [measure::crossings $launch $level rise]
+    set delays {}
+    foreach change [measure::crossings $data $level both] {
+        set index [lsearch -sorted -real -bisect $launches $change]
+        if {$index >= 0} {
+            lappend delays [expr {$change - [lindex $launches $index]}]
+        }
+    }
+    if {[llength $delays] == 0} {
+        error "sampling_margins: the data has no change after a launch edge, so its delay is unknown"
+    }
+    set slowest [tcl::mathfunc::max {*}$delays]
+    set fastest [tcl::mathfunc::min {*}$delays]
+    set setups {}
+    set holds {}
+    set edges 0
+    foreach edge [measure::crossings $clock $level rise] {
+        if {$edge < $from} {
+            continue
+        }
+        incr edges
+        set last {}
+        set next {}
+        foreach launched $launches {
+            if {$launched + $slowest <= $edge} {
+                set last [expr {$launched + $slowest}]
+            }
+            if {$next eq "" && $launched + $fastest > $edge} {
+                set next [expr {$launched + $fastest}]
+            }
+        }
+        if {$last eq "" || $next eq ""} {
+            error "sampling_margins: the clock edge at [format %.4g $edge] s has no launch edge on one side"
+        }
+        lappend setups [expr {$edge - $last}]
+        lappend holds [expr {$next - $edge}]
+    }
+    if {$edges == 0} {
+        error "sampling_margins: no rising clock edge after [format %.4g $from] s"
+    }
+    return [dict create setup [tcl::mathfunc::min {*}$setups] hold [tcl::mathfunc::min {*}$holds] \
+        slowest $slowest fastest $fastest edges $edges]
 }
 
 # Phase of fb against ref and the code held, at every reference edge
