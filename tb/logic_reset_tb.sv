@@ -3,7 +3,7 @@
 
 module logic_reset_tb;
 
-  localparam int OUTPUTS = 18;
+  localparam int OUTPUTS = 20;
 
   logic        clk8 = 1'b0;
   logic        ring_clk = 1'b0;
@@ -24,7 +24,8 @@ module logic_reset_tb;
                                    "preamble", "txdrv_en", "txdrv_hold_low", "locked",
                                    "cal_fail", "ref_lost", "cdl_turn_a", "cdl_turn_b",
                                    "cdl_weight", "mirror_turn_a", "mirror_turn_b",
-                                   "mirror_weight", "reg_rdata", "reg_rdata_all"};
+                                   "mirror_weight", "reg_rdata", "reg_rdata_all",
+                                   "cdl_enable", "mirror_enable"};
   logic [63:0] unknown [OUTPUTS];
   int          samples = 0;
   int          passed = 0;
@@ -58,6 +59,8 @@ module logic_reset_tb;
     mark(14, mirror_turn_b, 64);
     mark(15, 64'(mirror_weight), 8);
     mark(16, 64'(reg_rdata), 16);
+    mark(18, 64'(cdl_enable), 16);
+    mark(19, 64'(mirror_enable), 16);
 
     // Read every register address
     for (int address = 0; address < 8; address++) begin
