@@ -1,6 +1,6 @@
 # Line bench
 
-.PHONY: line line-period line-preset
+.PHONY: line line-period line-preset line-long line-sample-carries
 
 # Line bench at one corner, nominal only
 line: logic
@@ -26,3 +26,20 @@ line-period: logic
 # at each update phase, judged at clk_die2
 line-preset: logic
 	$(call line_record,preset,runs/line_preset_$(CORNER).txt,line-preset)
+
+# Carry at unit 61 on the whole line, at all eight update phases both ways
+line-long: logic
+	$(call line_record,long,runs/line_long_$(CORNER).txt,line-long)
+
+# Carries at units 30 and 61 under mismatch, eight samples at typical
+LINE_SAMPLES := $(abspath $(BUILD))/sim_line_sample_carries
+line-sample-carries: logic
+	@mkdir -p $(BUILD)
+	NAGSKEW_LINE_CASES=sample_carries signoff sim $(CONFIG) line --corner tt_025C_1v80 --samples 8 \
+	  --out $(LINE_SAMPLES) > $(BUILD)/line_sample_carries.txt 2>&1; \
+	status=$$?; cat $(BUILD)/line_sample_carries.txt; \
+	{ echo "# Written by make line-sample-carries: the line bench with NAGSKEW_LINE_CASES=sample_carries, 8 samples at tt_025C_1v80, schematic"; \
+	  cat $(BUILD)/line_sample_carries.txt; \
+	  for log in $(LINE_SAMPLES)/spec/line/*/command.log; do echo "## $$(basename $$(dirname $$log))"; grep ' = ' $$log; done; \
+	} > runs/line_sample_carries_tt_025C_1v80.txt; \
+	exit $$status

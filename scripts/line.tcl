@@ -39,13 +39,18 @@ namespace eval line {
             {carry_3 {25 24 flip flip flip flip flip flip flip flip flip flip flip flip flip flip flip 23 24 flip 25}}
             {override_down {17}} {release_down {18}} {override_up {50}} {release_up {49}}}
         {241 {carry_30 {240 flip flip flip flip flip flip flip flip flip flip flip flip flip flip flip 239 240 flip 241}}}
+    }
+    # Carry at the far end of the line, recorded outside sign-off
+    # It needs the whole line (about 3.8 GB and 820 CPU s at typical a run),
+    # which CI's time cannot hold at three corners.
+    variable long_segments {
         {489 {carry_61 {488 flip flip flip flip flip flip flip flip flip flip flip flip flip flip flip 487 488 flip 489}}}
     }
-    # Mismatch samples: the low end with an override of +1 unit in every sample,
-    # and a carry at unit 30 or 61 by turns
-    # Each sample moves its carry's turn twice each way, at two update phases
-    # half a period apart that step on by one a sample pair, so eight samples
-    # cover every phase at both units.
+    # Mismatch samples: the low end with an override of +1 unit in every sample
+    # The carries at units 30 and 61 under mismatch run outside sign-off
+    # (sample_carries), one by turns a sample. Each moves its carry's turn
+    # twice each way, at two update phases half a period apart that step on by
+    # one a sample pair, so eight samples cover every phase at both units.
     variable sample_segments {
         {28 {dither {29 28 29 28 29 28 29 28}} {override_down {20}} {release_down {21}}
             {override_up {29}} {release_up {28}}}
@@ -837,6 +842,14 @@ proc line::plans {which seed} {
             }
             return $plans
         }
+        long {
+            set plans [lmap segment $line::long_segments {schedule [list $segment]}]
+            check_carry [lindex $plans 0] 61
+            return $plans
+        }
+        sample_carries {
+            return [list [sample_carry $seed]]
+        }
         period {
             return [lmap segment $line::period_segments {schedule [list $segment]}]
         }
@@ -844,25 +857,33 @@ proc line::plans {which seed} {
             return [list [preset_plan]]
         }
     }
-    error "NAGSKEW_LINE_CASES is '$which', not bench, period or preset"
+    error "NAGSKEW_LINE_CASES is '$which', not bench, long, sample_carries, period or preset"
 }
 
-# Plans of one mismatch sample: the low end, then one carry chosen by the seed
+# Plans of one mismatch sample in sign-off: the low end
 proc line::sample_plans {seed} {
     variable sample_segments
+    check_seed $seed
+    return [lmap segment $sample_segments {schedule [list $segment]}]
+}
+
+# Carry of one mismatch sample, chosen by the seed
+proc line::sample_carry {seed} {
     variable sample_carries
     variable phases
-    if {![string is integer -strict $seed] || $seed < 1} {
-        error "the sample seed is \"$seed\", not a whole number from 1"
-    }
+    check_seed $seed
     set index [expr {$seed - 1}]
     set count [llength $sample_carries]
     set carry [lindex $sample_carries [expr {$index % $count}]]
     set half [expr {$phases / 2}]
     set first [expr {($index / $count) % $half}]
-    set plans [lmap segment $sample_segments {schedule [list $segment]}]
-    lappend plans [schedule [list $carry] [list $first [expr {$first + $half}]]]
-    return $plans
+    return [schedule [list $carry] [list $first [expr {$first + $half}]]]
+}
+
+proc line::check_seed {seed} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "the sample seed is \"$seed\", not a whole number from 1"
+    }
 }
 
 proc line::main {} {

@@ -232,7 +232,7 @@ case "a plan at the low end keeps a few units past its furthest turn" {
     set plan [line::schedule $line::sample_segments]
     set kept [line::kept_units $plan]
     expect_equal [expr {$kept > 4 && $kept < 16 && $kept % 2 == 0}] 1 "kept units $kept, an even count"
-    set plan [line::schedule $line::segments]
+    set plan [line::schedule $line::long_segments]
     expect_equal [line::kept_units $plan] 64 "units of the carry at code 61"
 }
 
@@ -329,7 +329,7 @@ case "worst duty is the one furthest from half in either order" {
 }
 
 case "every nominal carry moves both ways at all eight phases" {
-    foreach segment $line::segments {
+    foreach segment [concat $line::segments $line::long_segments] {
         set plan [line::schedule [list $segment]]
         foreach case [lrange $segment 1 end] {
             if {[regexp {^carry_([0-9]+)$} [lindex $case 0] -> unit]} {
@@ -339,6 +339,7 @@ case "every nominal carry moves both ways at all eight phases" {
         }
     }
     expect_equal $checked 3 "carry cases"
+    expect_equal [llength [line::plans long {}]] 1 "decks of the long carry"
 }
 
 case "a carry walked as before lands at two phases and is refused" {
@@ -354,9 +355,10 @@ case "a flip off a whole code is refused" {
 case "eight samples cover every phase of the carries at units 30 and 61" {
     set seen [dict create]
     for {set seed 1} {$seed <= 8} {incr seed} {
-        set plans [line::sample_plans $seed]
-        expect_equal [llength $plans] 2 "decks of sample $seed"
-        dict for {key phases} [line::turn_phases [lindex $plans 1]] {
+        expect_equal [llength [line::sample_plans $seed]] 1 "decks of sample $seed in sign-off"
+        set plans [line::plans sample_carries $seed]
+        expect_equal [llength $plans] 1 "carry decks of sample $seed"
+        dict for {key phases} [line::turn_phases [lindex $plans 0]] {
             dict lappend seen $key {*}$phases
         }
     }
@@ -370,7 +372,8 @@ case "eight samples cover every phase of the carries at units 30 and 61" {
 case "a sample seed must be a whole number from 1" {
     expect_error {line::sample_plans 0} "*not a whole number*"
     expect_error {line::sample_plans seven} "*not a whole number*"
-    expect_error {line::plans nokit {}} "*not bench, period or preset*"
+    expect_error {line::plans sample_carries {}} "*not a whole number*"
+    expect_error {line::plans nokit {}} "*not bench, long, sample_carries, period or preset*"
 }
 
 case "the preset holds the channel for 16 cycles after the jump, then releases at each phase" {
