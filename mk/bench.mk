@@ -2,13 +2,18 @@
 
 BENCH_DECKS := div8 interp_steps line_steps pd refbuf wdring
 
-.PHONY: benches bench-record jitter $(BENCH_DECKS:%=bench-%)
+.PHONY: benches bench-record bench-duty jitter $(BENCH_DECKS:%=bench-%)
 
 # One block bench at one corner, such as make bench-pd CORNER=ss_125C_1v71
 $(BENCH_DECKS:%=bench-%): bench-%:
 	tclsh bench/run.tcl $* --corner $(CORNER)
 
 benches: $(BENCH_DECKS:%=bench-%)
+
+# High share of the clock after every stage from refbuf to clk_die2, at one
+# corner or crossing, such as make bench-duty CORNER=ss_n40C_1v71
+bench-duty:
+	tclsh bench/duty.tcl --corner $(CORNER) --dir $(abspath $(BUILD))/duty/$(CORNER)
 
 # Every block bench at typical, recorded
 bench-record:
