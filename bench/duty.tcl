@@ -77,6 +77,38 @@ proc duty::high_percent {signal level period from to} {
     return [expr {100.0 * $mean_high / $cycle}]
 }
 
+# Supply currents recorded: die 1 (the IP's front and the driver) and die 2
+proc duty::supplies {} {
+    return {i(vsupply) i(vsupply2)}
+}
+
+# Mean power drawn from a supply over a window, in microwatts
+# A source that delivers power carries a negative current in ngspice.
+proc duty::power_uw {signal supply from to} {
+    set times [dict get $signal time]
+    set values [dict get $signal value]
+    set area 0.0
+    set span 0.0
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set start [expr {max([lindex $times $index-1], $from)}]
+        set end [expr {min([lindex $times $index], $to)}]
+        if {$end <= $start} {
+            continue
+        }
+        set t0 [lindex $times $index-1]
+        set t1 [lindex $times $index]
+        set v0 [lindex $values $index-1]
+        set slope [expr {$t1 > $t0 ? ([lindex $values $index] - $v0) / ($t1 - $t0) : 0.0}]
+        set mean [expr {$v0 + $slope * (($start + $end) / 2.0 - $t0)}]
+        set area [expr {$area + $mean * ($end - $start)}]
+        set span [expr {$span + $end - $start}]
+    }
+    if {$span < 0.9 * ($to - $from)} {
+        error "power_uw: the current covers [format %.2f [expr {$span * 1e9}]] ns of a [format %.2f [expr {($to - $from) * 1e9}]] ns window"
+    }
+    return [expr {-1e6 * $supply * $area / $span}]
+}
+
 # Name of a figure from a node
 proc duty::figure_name {node} {
     set map {
@@ -171,6 +203,7 @@ proc duty::deck {path cells code segments with_path} {
     foreach {node supply inverted} [stages $segments $with_path] {
         lappend saved "v($node)"
     }
+    lappend saved {*}[supplies]
     set stop [expr {$cycles * $period}]
     lappend lines ".control" \
         "tran 1p $stop 0 [expr {$period / $steps}]" \
@@ -235,7 +268,7 @@ proc duty::run_code {folder corner code segments with_path} {
 
     set stages [stages $segments $with_path]
     set nodes [lmap {node supply inverted} $stages {set node}]
-    set names [lmap node $nodes {string cat v( $node )}]
+    set names [concat [lmap node $nodes {string cat v( $node )}] [supplies]]
     set signals [measure::read_wrdata [file join $folder $name.txt] $names]
     set to [expr {$cycles * $period}]
     set from [expr {$to - $measured * $period}]
@@ -244,6 +277,10 @@ proc duty::run_code {folder corner code segments with_path} {
         set level [expr {[dict get $corner $supply] / 2.0}]
         set high [high_percent [dict get $signals v($node)] $level $period $from $to]
         lappend figures "code${code}_[figure_name $node]_high_pct" [format %.2f $high]
+    }
+    foreach current [supplies] name {die1 die2} supply {vdd vdd2} {
+        set power [power_uw [dict get $signals $current] [dict get $corner $supply] $from $to]
+        lappend figures "code${code}_${name}_power_uw" [format %.0f $power]
     }
     lassign [bench::usage $text] seconds size
     lappend figures usage [list $seconds $size]

@@ -87,3 +87,16 @@ case "the path deck ends the channel at die 2 and names every stage" {
     set names [lmap {node supply inverted} $stages {duty::figure_name $node}]
     expect_equal [lrange $names end-10 end] {txdrv chseg1 chseg2 chseg3 chseg4 chseg5 chseg6 rx2 dly2 clk_die2 dly2r} "stages"
 }
+
+case "a draw of 1 mA at 1.8 V reads 1800 uW, and a ramp reads its mean over the window" {
+    set signal [measure::signal {0 5e-9 10e-9} {-1e-3 -1e-3 -1e-3}]
+    expect_near [duty::power_uw $signal 1.8 1e-9 9e-9] 1800.0 0.1 "power"
+    set ramp [measure::signal {0 10e-9} {0 -2e-3}]
+    expect_near [duty::power_uw $ramp 1.8 0 10e-9] 1800.0 0.1 "ramp"
+    expect_near [duty::power_uw $ramp 1.8 5e-9 10e-9] 2700.0 0.1 "second half"
+}
+
+case "a current that stops short of the window fails" {
+    set signal [measure::signal {0 5e-9} {-1e-3 -1e-3}]
+    expect_error {duty::power_uw $signal 1.8 1e-9 9e-9} "*covers*"
+}
