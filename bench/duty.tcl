@@ -273,9 +273,13 @@ proc duty::run_code {folder corner code segments with_path} {
     set to [expr {$cycles * $period}]
     set from [expr {$to - $measured * $period}]
     set figures {}
+    set lost {}
     foreach {node supply inverted} $stages {
         set level [expr {[dict get $corner $supply] / 2.0}]
-        set high [high_percent [dict get $signals v($node)] $level $period $from $to]
+        if {[catch {high_percent [dict get $signals v($node)] $level $period $from $to} high]} {
+            lappend lost "[figure_name $node] ($high)"
+            continue
+        }
         lappend figures "code${code}_[figure_name $node]_high_pct" [format %.2f $high]
     }
     foreach current [supplies] name {die1 die2} supply {vdd vdd2} {
@@ -284,7 +288,7 @@ proc duty::run_code {folder corner code segments with_path} {
     }
     lassign [bench::usage $text] seconds size
     lappend figures usage [list $seconds $size]
-    return $figures
+    return [list $figures $lost]
 }
 
 proc duty::main {arguments} {
@@ -325,7 +329,7 @@ proc duty::main {arguments} {
     puts "# duty at [dict get $corner name], schematic, [llength [dict get $options --codes]] codes, $segments segments"
     set first 1
     foreach code [dict get $options --codes] {
-        set figures [run_code $folder $corner $code $segments $first]
+        lassign [run_code $folder $corner $code $segments $first] figures lost
         set first 0
         foreach {figure value} $figures {
             if {$figure eq "usage"} {
@@ -334,6 +338,12 @@ proc duty::main {arguments} {
                 puts "$figure = $value"
             }
         }
+        foreach stage $lost {
+            lappend missed "code $code: no clock at $stage"
+        }
+    }
+    if {[info exists missed]} {
+        error [join $missed "; "]
     }
 }
 
