@@ -157,6 +157,7 @@ proc duty::cdl_line {code} {
     for {set index 0} {$index < 8} {incr index} {
         lappend nodes [expr {[dict get $bits w$index] ? "vpwr" : "0"}]
     }
+    lappend nodes {*}[loop::enable_ties $code]
     return "xline ref rst_b $nodes line_out vpwr 0 cdl_short"
 }
 

@@ -237,24 +237,36 @@ clk8 returns, or at once when the reference is slowed rather than stopped. With 
 controller's clock domain, after the channel is already held low. The logic bench allows exactly
 that one step.
 
-Detector output sampled on clk8 (open)
---------------------------------------
+Detector output sampled on clk8
+-------------------------------
 
-The controller samples ``early`` directly on clk8, as the first loop's filter did. The detector
-settles at about the time that div8 delivers clk8 (200 ps after the reference edge at typical, 153 ps
-at the fast corner), so the flow must constrain ``early`` against clk8, or a retiming stage is
-needed. Neither is built yet.
+The controller samples ``early`` on clk8's rising edge, and a review of the first loop put clk8 about
+where the detector settles. On transistors that does not hold for the detector as built: its decision
+already passed a latch that opens while sclk is low, so ``early`` moves 840 to 950 ps after the
+reference edge at typical, while clk8 rises 201 ps after it. A decision close to the aperture can
+still settle late in sclk's low phase, and ``early`` followed it: at ss_n40C_1v71 and 800 MHz, fb
+0.8 ps late moved ``early`` 1202 ps after the reference, 305 ps ahead of the next clk8 rise. pd now
+samples its decision on sclk's falling edge through a second latch, so ``early`` moves only after that
+edge. The smallest margin on either side of clk8's rising edge is 31.9% of the period at 800 MHz
+over the three corners and ss_n40C_1v71 (``make bench-early-record``, recorded in
+``runs/early_timing.txt``, schematic), and the loop bench prints the same margins from its transistor
+run at every corner. The offset and aperture stay under 1 ps (``runs/pd_sampled_decision.txt``).
 
-Power over the limit with the logic counted (open)
---------------------------------------------------
+Power over the limit with the logic counted
+-------------------------------------------
 
-The transistor loop draws 15.37 mW at typical for die 1 and die 2 (clean-clone CI run of commit
-5988134). The logic synthesised onto the kit's standard cells has 285 flops, mostly the turn and
-weight registers of the cdl and the mirror, and OpenSTA estimates 1.59 mW for it at clk8 = 100 MHz
-with a toggle rate of 0.05 and no clock tree or wires (``make logic-power``, recorded in the runs
-folder). The sum is about 17 mW against the 16 mW limit. The table by block now comes from the loop
-bench, and the cuts are not made yet: clock gating of the mirror's registers, which do not change
-after calibration, and a forward enable in the lines are the candidates.
+The transistor loop drew 15.73 mW at typical for die 1 and die 2 (clean-clone CI run of commit
+b0cc803, schematic), and the power row left out the logic, which OpenSTA then put at 1.59 mW from a
+toggle rate of 0.05. Both lines ran all 64 forward units and clocked all 128 select latches every
+reference cycle, the mirror too after calibration, although only the units up to the furthest turn
+set the output. Each lattice unit's forward NAND now takes a forward enable in place of its tied
+input, in sixteen groups of four units, and the controller enables the groups up to four units past
+the furthest turn of the code it applies now and of the code before (see the datasheet). The mirror
+runs whole only while it captures. The logic's registers that hold still in maintain sit behind four
+kit clock gates. The power row now counts the logic from its synthesised netlist with the activity of
+a gate-level run in maintain. In ``make loop`` runs at typical the cdl fell from 5.95 to 2.76 mW and
+the mirror from 6.38 to 2.58 mW (``runs/loop_enable_tt_025C_1v80.txt``, schematic), and the logic's
+estimate with simulated activity is 0.56 mW (``runs/logic_power_tt.txt``).
 
 Model bench timed out behind the memory queue
 ---------------------------------------------
@@ -269,26 +281,60 @@ jitter, watchdog and loop benches have time-outs of 60, 45, 45 and 110 minutes. 
 of commit 8f243a9 with both changes every model run finished (254, 245 and 447 s of wall time) and
 the spec part took 3,389 s.
 
-Interpolator duty at slow and cold
-----------------------------------
+Interpolator duty at slow and cold (open)
+-----------------------------------------
 
 At ss_n40C_1v71 (``make crossings``) the interpolator's output is high for 63.6% of the period at
 even codes and 67.7% at odd codes, so its low phase falls to 32 to 36%, under the 40% that the
 shortest-phase row asks. Its input is at 49.1%, but the mix node rises in 366 ps and falls in
-174 ps: the two-PMOS pull-up was balanced against the long starved pull-down at typical and at slow
-and hot, and at cold it loses. The fast and hot crossing reads 48.5%. Open: the pull-up must be
-stronger, or the pull-down's ratio to it must track temperature, and the three corners and the
-crossings must then be run again.
+174 ps. The mixing node is a contention mixer, so its duty follows the ratio of pull-up to pull-down
+current, and the long starved pull-down keeps its current at cold while the short PMOS stack loses
+about a third of its own. Through 600 ps of channel the low phase then shrinks to nothing: with the
+cells of commit 165a8c8 the clock never reached clk_die2 at that crossing, and with the driver fix
+below it arrives 72.5% high (``make bench-duty CORNER=ss_n40C_1v71``, ``runs/duty_path.txt``).
 
-Capture setup skew at slow and cold
------------------------------------
+Four sizings were tried on short decks, each measured at tt, ss_n40C_1v71, ss_125C_1v71,
+ff_n40C_1v89 and ff_125C_1v71 (interpolator output high at code 4; the cell as built gives 54.6,
+67.3, 49.4, 54.9 and 49.1%):
+
+1. A short pull-down with a long low-threshold pull-up (2.4/1.0) and 29 fF: 51.6, 55.3, 51.5, 50.0
+   and 53.3%, but the rising insertion grew 57 ps at ss_125C_1v71, which the pre-delay does not
+   follow.
+2. A long low-threshold pull-up (1.1/1.0) at the node, the long pull-down kept: 49.6, 55.1, 48.0,
+   49.8 and 47.8%, but the idle branch couples through the large device, so codes 0 and 8 leave the
+   node 26 ps apart at typical and an idle turn move would move the output.
+3. The long device moved to the rail side: similar duty, but the idle branch's inner nodes share
+   charge with the node, and the coarse step at y was 152 ps for a 191 ps spacing at ss.
+4. A third, long low-threshold device at the rail: 48.0, 53.7, 39.9, 49.7 and 44.6%, worse at hot.
+
+The cell keeps its sizes. A mixer in which both edges come from the same device type (separate rise
+and fall mixers, each pulling down, with small enables at the node) is the next candidate.
+
+Capture setup skew at slow and cold (open)
+------------------------------------------
 
 At ss_n40C_1v71 capff needs 68.5 ps of setup for a rising D and 148.3 ps for a falling D, where the
 three corners give 2 to 7 ps of difference since R17. The skew of 0.9 tap makes the leading edge
-come a tap early on odd taps, which adds about 45 ps to the held mirror. In scratch variants a
-low-threshold first NMOS cut the skew to 65 ps and a wider PMOS stack to 55 ps at the cost of the
-rising setup, so each accounts for part of it. Open: a first stage with equal setup for both
-polarities by construction, such as a sense-amplifier capture.
+come a tap early on odd taps, which adds about 45 ps to the held mirror. capff is a TSPC flop: a
+falling D charges n1 through two stacked PMOS devices that the rising clock cuts off, and at -40 C and
+1.71 V n1 stops near 0.85 V, so n2 discharges too late, while a rising D pulls n1 down through an
+unclocked NMOS. In scratch variants a low-threshold first NMOS cut the skew to 65 ps and a wider PMOS
+stack to 55 ps at the cost of the rising setup. Six more first stages were tried at ss_n40C_1v71 with
+the setup deck of ``make mirror-setup`` on the sign-off models (rise, fall and skew in ps):
+
+1. Tap copies into a PMOS-input sense amplifier: 11.3, -73.9, -85.2.
+2. A copy into an NMOS sense amplifier against a mid-supply reference of kit resistors, with and
+   without low-threshold inputs: not settled 600 ps after the clock.
+3. A copy into a static master-slave flop of four equal inverting stages: 252.3, 117.1, -135.2.
+4. The flop as built with a low-threshold evaluate device: 76.9, 116.8, 39.9.
+5. Copies sampled by NMOS switches into a clocked CMOS latch: 132.2, 227.0, 94.8.
+6. A copy against a mid-supply reference through transmission gates into a CMOS latch: setup over
+   250 ps, so it was stopped there.
+
+A single-ended tap cannot give both polarities the same setup by construction, because one polarity
+always passes one more inversion than the other, so the skew follows the PMOS to NMOS strength
+ratio. The remaining choices are a sized balance checked at every corner and crossing, or a capture
+of one polarity only, which halves the resolution and changes the quantization budget.
 
 Mirror read one period late in the one-deck bench
 -------------------------------------------------
@@ -319,13 +365,129 @@ the far repeater 670 ps before dir at the slow corner, and the capture error sta
 a shorter channel has not been run there. Open: a longer die-2 turn, or a shorter W + D at the slow
 corner.
 
-CI over the hour with the mirror bench
---------------------------------------
+CI over its budget
+------------------
 
-The whole CI run of commit b0cc803 took 73 minutes on 8 cores, against 63 for commit 8f243a9,
-although the line bench's CPU time fell by about 60% and the loop's probes and calibration shrank
-to 3.6 GB. The mirror bench joined sign-off with 14 runs of 4.2 GB and 220 to 500 s each. Its runs
-took the memory queue early, and the line bench's three whole-line nominal runs started last and
-finished about 70 minutes in, so the spec part took 3,589 s and the faults another 718 s. Open: the
-line's nominal runs must start first, or the mirror's runs must get leaner, and the loop's 9.6 GB
-transistor runs still let only two corners run at once.
+The whole CI run of commit b0cc803 took 73 minutes on 8 cores, and a later clean-clone run of
+commit 165a8c8 took about 100 minutes (spec part 5,108 s, about 25,600 CPU seconds), against a
+budget of 45 minutes and 15,000 CPU seconds for the whole CI, spec and faults. The mirror bench ran
+14 decks of about 5,300 MOSFETs over 23 ns each (about 4,400 CPU s), because one deck kept the whole
+capture line, its 64 flops, the channel and die 2 through a second operating point and a 12.7 ns
+held transient. The watchdog bench took about 1,300 CPU s a corner, because every reference edge
+took time points through the whole line unit and detector that loaded refbuf, and its points, stops
+and returns had fixed lengths. The changes:
+
+- The mirror bench runs a capture deck that stops 0.9 ns after the estimated return, then a held
+  deck with the line cut four units past the furthest turn and the flops reduced to their input
+  stage. Both decks place the mirror first, so that a mismatch sample draws the same values for
+  their shared devices. At typical one run fell from 399 to 138 CPU s and at fast from 562 to
+  243 s, with the same N, hold and capture error (``make mirror-split``, recorded in the runs
+  folder).
+- The watchdog bench loads refbuf with the input stages of the lattice unit and the detector, and
+  each row is shown by its shortest case (see the datasheet). It fell from 1,273 to 427 CPU s at
+  typical (``runs/watchdog_cut.txt``).
+- The line bench, which now judges die 2 behind 600 ps of channel and moves every carry at all
+  eight update phases, keeps the carry at unit 61 and the carries under mismatch as recorded make
+  targets (``make line-long``, ``make line-sample-carries``).
+
+
+Channel enabled on the edge that loads the preset
+-------------------------------------------------
+
+The preset load enabled the channel driver and released the channel on the same clk8 edge, while
+each select latch took the new code over the next reference cycle, so die 2 received edges from a
+line whose turn points were still moving. The logic bench applied codes at once and could not see
+it. A SETTLE state of two clk8 cycles now follows the preset and a calibrated BOOT, and the logic
+bench's analog model gives the line one reference cycle of latch latency and fails any drive of the
+channel while the line takes more than one fine step.
+
+Lock chatter at the ends of maintain
+------------------------------------
+
+A loss of lock at an end of the maintain range kept the reversal window, so the next reversal
+declared lock again: 98 rises and falls of ``locked`` at code 16 and 36 at code 495 in 1,200
+controller cycles (logic bench on the earlier RTL). The reversal window and the run count are now
+cleared on every loss of lock, and the search then moves one period and locks once. The model does
+the same.
+
+Codes left at the hold after a failed calibration
+-------------------------------------------------
+
+A cal_fail from the period capture (a 227 MHz reference gives a 63-tap period word) left the mirror
+at the decoded hold. Every entry to FAIL now loads the reset codes. An outage while in FAIL also
+cleared cal_fail and started a calibration, and now returns to FAIL. A recalibration request written
+while the reference was missing was lost, and now waits until the reference returns. The preamble
+retry tested the raw capture word, so one stray tap stopped it, and it now tests the filtered band.
+
+Logic bench constants from one corner
+-------------------------------------
+
+The logic bench's constants and its placement of the lock point were typical ones, so 10 of its
+checks failed with the slow corner's parameter file and 2 with the fast one's. They now follow the
+parameter file, and ``make logic-bench-corners`` runs the bench with each corner's file.
+
+Mirror capture clocked in maintain
+----------------------------------
+
+In the product, stop follows the channel's return after calibration, so the 64 capture flops and the
+stop tree were clocked at 800 MHz in maintain. The loop decks tied stop low and never counted it. The
+first stage of the stop tree is now a NAND with ``mode``, and the loop decks drive stop from the
+channel driver's receiver.
+
+Held-off unit loads its input less
+----------------------------------
+
+A unit whose forward enable is low does not swing its output against its input gates, so it loads
+the node before it less than a running unit. Taps measured on a node that drives a held-off spare
+came early: the pre-delay's last tap by 5 ps and the model bench's tap from 70.07 to 69.66 ps at
+typical. The pre-delay's spare unit keeps running, and the short cells' spare takes the enable of
+the unit that it stands in for. The line's own spare stays off, so tap 63 is about 5 ps early at
+typical, which only a capture overrun reaches.
+
+Supply split skipped every second tie
+-------------------------------------
+
+The loop bench gives each block its own supply source for the power table, and the map from
+``vpwr`` to each block's source skipped every second of two adjacent ``vpwr`` tokens on an instance
+line, which left them on the shared supply. They were gate ties, so no power figure was wrong. The
+map now works token by token.
+
+Channel driver late on falling edges
+------------------------------------
+
+The channel driver added 3.6 points of high time at typical (45 ps), 4.5 at ss_125C_1v71 and 7 at
+ss_n40C_1v71. Its gate pull-ups were about half as strong as the pull-downs, so on every falling edge
+the output PMOS turned off and the NMOS turned on late. They are now 10 and 14 um, and the driver adds
+0.6 points at typical. The die-2 receiver's first PMOS and refbuf's first PMOS were widened to move
+their thresholds to the middle of the swing. clk_die2 with no code step went from 61.5 to 56.2% high
+at typical (``make bench-duty``, ``runs/duty_path.txt``, schematic), which still misses the 47 to 53%
+aim, mostly through the interpolator (see above) and the cdl's input mux.
+
+Output phases at die 2
+----------------------
+
+The line bench judged the shortest phase at line_out only. Behind 600 ps of channel and die 2's path,
+with the cells of commit 165a8c8, clk_die2 was 61.0 to 62.4% high at typical, so its low phase was
+about five points shorter than the line's, and the shortest phase at die 2 was 36.50% at typical
+against 42.51% at line_out (``runs/line_tt_025C_1v80.txt``, schematic). The bench now judges both
+nodes, and the row takes the smaller.
+
+Channel released inside a high phase (open)
+-------------------------------------------
+
+In the preset run at typical (``make line-preset``) the code jumps from 0 to 80 with the channel held
+low, and the hold is released 16 reference cycles later at each of eight update phases. A release
+inside a high phase of line_out raises the channel at once, and the first high phase at clk_die2 is
+then 253 ps (20.24%) with 449 ps of that phase left (``runs/line_preset_tt_025C_1v80.txt``,
+schematic). A retiming flop on the falling edge of the driver's input was planned, with reset and
+loss of reference forcing the hold at once. It is not built, because the calibration decks hold the
+driver's input low, so such a flop would never load, and its state after reset must first be
+defined.
+
+Calibration pulse not driven by the controller's enable (open)
+--------------------------------------------------------------
+
+The channel driver passes ``pulse`` only while ``en`` is high, but the sequencer holds
+``txdrv_en`` low in ARM and CAPTURE. The calibration decks drive ``en`` from pg's ``dir`` and so
+hide it. The driver's enable during calibration must come from ``dir`` or the driver must pass the
+pulse on its own, with the pulse path kept as long as the line's. Not mended yet.

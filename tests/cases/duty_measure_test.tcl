@@ -76,6 +76,8 @@ case "code 4 turns a at unit 0 and b at unit 1 with four drivers on b" {
     expect_equal [lindex $words [expr {3 + 64 + 1}]] vpwr "turn_b1"
     expect_equal [lsearch -all [lrange $words 3 130] vpwr] {0 65} "turns"
     expect_equal [lrange $words 131 138] {vpwr vpwr vpwr vpwr 0 0 0 0} "weights"
+    expect_equal [lrange $words 139 154] [concat {vpwr vpwr} [lrepeat 14 0]] "forward enables"
+    expect_equal [lrange $words 155 end] {line_out vpwr 0 cdl_short} "output, supplies and cell"
 }
 
 case "a code past the short line fails" {
