@@ -5,8 +5,11 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
 concrete failing cases through it by reading and arithmetic. A second reading of the plan added cases
 S1 to S4. Every finding from those readings was fixed in the plan or in the design, and none eased a
 limit. R15 to R19 came from the first loop on transistors, R20 and R21 from the block benches at the
-range crossings, and R22 and R23 from the mirror bench. R20 to R23 are not fixed yet. The last column says which test or run covers the
-finding today, or that none does yet and what will.
+range crossings, R22 and R23 from the mirror bench, R24 to R29 from a review of the loop at three
+corners, and R33 to R42 from the work on those. R30 to R32 are kept for the model's agreement with
+the transistors, which is not taken up yet. The last column says which test or run covers the
+finding today, or that none does yet and what will. The change that R24 made to the line was
+reviewed on its own before it was built, and its findings F1 to F6 follow the main table.
 
 .. list-table::
    :header-rows: 1
@@ -108,8 +111,11 @@ finding today, or that none does yet and what will.
      - An override write of several units leaves latches past the turn unclocked with power-up
        states, and a release moves an edge by 400 ps.
      - blocks min_phase
-     - The forward chain runs the whole length and every select latch is reset. Override walks one
-       fine step at a time.
+     - Every select latch is reset, and override walks one fine step at a time. The forward chain
+       no longer runs the whole length (R24): it runs four units past the furthest turn of the
+       code applied now and of the code before, so the latch at a turn is always clocked while its
+       select changes, and the enable of a group shrinks one clk8 cycle after its select went
+       away. The change was reviewed before it was built (F1 to F6 below).
      - Line bench at every corner: a start from reset with every select latch set wrong by .ic,
        overrides of -1 and +4 units walked one fine step at a time, and their releases. Logic bench:
        override write, readback and release.
@@ -177,12 +183,9 @@ finding today, or that none does yet and what will.
      - Typical corner, 800 MHz: 15.50 mW against 16 before any logic is counted. Both lines clock
        all 256 select latches every cycle and run 64 forward units.
      - blocks power
-     - Not fixed yet. The loop bench's transistor run now gives every block a supply source of its
-       own and prints the table by block, and the logic's share is estimated from its synthesised
-       cells (1.59 mW at typical). Clock gating of the mirror's registers and a leaner latch or a
-       forward enable past the furthest turn are next, and a change to the R12 fix is reviewed
-       before it is built.
-     - Power row and the table by block in the loop bench at typical, and ``make logic-power``.
+     - Fixed by R24: a forward enable in both lines, the mirror quiet after calibration, and
+       clock gates on the logic's still registers.
+     - Power row and the table by block in the loop bench at typical, with the logic counted.
    * - R17
      - capff needs about 80 ps more setup for a falling D, so the leading edge comes a tap early on
        odd taps, and a hold offset of -1 found at typical is used at every corner.
@@ -230,9 +233,10 @@ finding today, or that none does yet and what will.
        The mix node falls in 174 ps but rises in 366 ps, because the two-PMOS pull-up loses more
        than the long starved pull-down at cold.
      - blocks min_phase at that crossing
-     - Not made yet. A stronger pull-up, or a pull-down whose ratio to it tracks temperature, then
-       the three corners and the crossings again.
-     - ``make crossings`` (interp_steps duty), recorded in ``runs/crossings_ss_n40C_1v71.txt``.
+     - Not made. Four sizings of the mixer's pull-up and pull-down were tried and each broke
+       something else (design failures, "Interpolator duty at slow and cold"). Through 600 ps of
+       channel the output reaches clk_die2 72.5% high at that crossing.
+     - ``make bench-duty CORNER=ss_n40C_1v71`` (``runs/duty_path.txt``) and ``make crossings``.
        The line bench has not run at the crossing.
    * - R21
      - Crossing ss_n40C_1v71: capff needs 68.5 ps of setup for a rising D and 148.3 ps for a falling
@@ -240,8 +244,10 @@ finding today, or that none does yet and what will.
        about 45 ps more on the held code. The static phase error estimate there grows from 121 ps to
        about 166 ps.
      - likely blocks static_phase_error at that crossing
-     - Not made yet. A first stage with equal setup for both polarities by construction (a
-       sense-amplifier capture), then setup at every corner and crossing.
+     - Not made. Six first stages were tried at the crossing, and none gave equal setup; a
+       single-ended tap cannot give it by construction (design failures, "Capture setup skew at
+       slow and cold"). A balance sized and checked at every corner and crossing, or a capture of
+       one polarity, remains.
      - ``make crossings`` (capff setup). The mirror and loop benches have not run at the crossing.
    * - R22
      - ss_125C_1v71 with vdd2 at 1.89 V, 600 ps or more of channel: die 2 turns 1865 ps after the
@@ -260,3 +266,170 @@ finding today, or that none does yet and what will.
      - Not made yet. The repeaters should turn only on an idle line, or die 2 should mark its
        return, or die 1 should refuse a return earlier than about 2(W + D).
      - ``make mirror-sweep CORNER=ff_n40C_1v89 MIRROR_POINTS="16 12"``, recorded in the runs folder.
+   * - R24
+     - Typical corner, 800 MHz: the power row summed die 1 and die 2 (15.73 mW) and left out the
+       logic (1.59 mW estimated), so the IP drew about 17.3 mW against 16 while the row passed. Both
+       lines ran all 64 forward units and clocked all 128 select latches, the mirror too after
+       calibration.
+     - blocks power
+     - The row counts the logic, from its synthesised netlist with the activity of a gate-level run
+       in maintain at 800 MHz. A forward enable in sixteen groups of four units stops each line four
+       units past its furthest turn, the mirror runs whole only while it captures, its capture
+       clock is gated with mode (R40), and four kit clock gates hold the logic's still registers.
+     - Loop bench at typical: power with the logic and the table by block; ``enable_tb`` and
+       ``enable_mirror_tb`` for the enable rule; ``make logic-power``.
+   * - R25
+     - clk_die2 is the IP's output, but the shortest phase was judged at line_out only. With the codes
+       tied clk_die2 was 61.9% high at typical, so its low phase was 38.1%.
+     - blocks min_phase at die 2
+     - The line bench drives txdrv into 600 ps of channel and die 2's path and judges every case at
+       both nodes; the row takes the smaller. The channel driver, die 2's receiver and refbuf were
+       balanced (R36). The 47 to 53% aim at die 2 is not met: 56.2% high at typical and 72.5% at
+       ss_n40C_1v71, through the interpolator (R20) and the cdl's input mux.
+     - Line bench at every corner (``min_phase_line_pct``, ``min_phase_die2_pct``,
+       ``die2_high_pct``); ``make bench-duty`` at three corners and four crossings.
+   * - R26
+     - The line bench swept only one weight step over eight update phases. Turn moves landed at one or
+       two phases each, none at phases 0, 2 or 7, and the period move ran at typical only.
+     - hides min_phase failures
+     - Every carry moves its turn both ways at all eight update phases, checked when the plan is
+       built. The carries at units 3 and 30 run in sign-off; the carry at unit 61 on the whole line,
+       the carries at units 30 and 61 under mismatch and the period move are recorded make targets,
+       because CI's time cannot hold them.
+     - Line bench; ``make line-long``, ``make line-sample-carries``, ``make line-period`` at three
+       corners, recorded in the runs folder.
+   * - R27
+     - The preset load, the channel driver's enable and the release of hold_low came on one clk8
+       edge, while each select settled through its own unit's latch over the next reference cycle.
+     - glitch on clk_die2 at start-up
+     - A SETTLE state of two clk8 cycles after the preset and after a calibrated BOOT, before the
+       channel is released. The logic bench's model gives the line one reference cycle of latch
+       latency.
+     - Logic bench: a check on every release and step; ``make line-preset`` on transistors (R39).
+   * - R28
+     - Locked near a maintain end, a step past it drops lock and the step back declares it again at
+       once, 96 rises and falls in 1,200 controller cycles.
+     - loss-of-lock rule
+     - The reversal window and the run count are cleared on every loss of lock, in the logic and
+       the model.
+     - Logic bench ``maintain_low`` and ``maintain_high``: at most one fall and one rise.
+   * - R29
+     - A cal_fail from the period capture left the mirror at the decoded hold.
+     - cal_fail rule
+     - Every entry to FAIL loads the reset codes.
+     - Logic bench ``period_overrun``.
+   * - R33
+     - An outage while in FAIL cleared cal_fail and started a calibration.
+     - cal_fail rule
+     - The exit from FREEZE returns to FAIL while cal_fail is set.
+     - Logic bench ``fail_outage``.
+   * - R34
+     - A recalibration request written while the reference was missing was lost.
+     - lost request
+     - The request waits until the reference returns.
+     - Logic bench ``recalibrate_frozen``; ``recalibrate_clear`` and ``recalibrate_boot`` pass on
+       the earlier RTL too.
+   * - R35
+     - One stray tap in a word with no return stopped the preamble retry.
+     - calibration retry
+     - The retry tests the filtered band.
+     - Logic bench ``no_return_stray_tap``.
+   * - R36
+     - Typical corner: txdrv added 3.6 points of high time, refbuf 1.0 and rx2 0.4.
+     - min_phase at die 2
+     - Wider gate pull-ups in txdrv; rx2's and refbuf's first stages moved to mid-swing.
+     - ``make bench-duty`` (``runs/duty_path.txt``).
+   * - R37
+     - txdrv passes the calibration pulse only while en is high, and the sequencer holds txdrv_en
+       low in ARM and CAPTURE; the calibration decks drive en from dir and hide it.
+     - blocks calibration on the chip
+     - Not made. en during calibration must come from dir, or the driver must pass the pulse on
+       its own with the pulse path as long as the line's.
+     - None yet: a calibration deck driven by the logic's own txdrv_en.
+   * - R38
+     - The retiming flop that F1 and F2 call for is clocked by txdrv's input, which every calibration
+       deck holds low, so it would never load, and its state after reset is undefined.
+     - blocks F1 and F2
+     - Not made. The flop needs a defined state after reset and a clock during calibration.
+     - None yet.
+   * - R39
+     - Typical corner, preset of 80 with the channel held 16 reference cycles: a release inside a
+       high phase of line_out gives a first high phase of 253 ps (20.24%) at clk_die2.
+     - min_phase at start-up
+     - Not made: the release must land in a low phase of the driver's input (F2, R38).
+     - ``make line-preset`` (``runs/line_preset_tt_025C_1v80.txt``).
+   * - R40
+     - After calibration stop follows the channel's return, so the mirror's 64 capture flops and
+       stop tree ran at 800 MHz in maintain; the loop decks tied stop low and never counted it.
+     - power
+     - The stop tree's first stage is a NAND with mode, and the loop decks drive stop from the
+       channel driver's receiver.
+     - Loop bench power table.
+   * - R41
+     - A unit whose forward enable is low loads its input less, so taps that drive a held-off spare
+       came about 5 ps early at typical.
+     - static_phase_error (calibration tap)
+     - The pre-delay's spare keeps running and the short cells' spare takes its unit's enable.
+     - Model bench parameters against the recorded ones; ``blocks_test``.
+   * - R42
+     - ss_n40C_1v71, 800 MHz: a detector decision 0.8 ps from the aperture settled late in sclk's
+       low phase and moved early 305 ps ahead of the next clk8 rise.
+     - controller samples a moving early
+     - pd samples its decision on sclk's falling edge.
+     - ``make bench-early-record`` at three corners and ss_n40C_1v71 (smallest margin 31.9%); the
+       loop bench prints the margins from its transistor run.
+
+Review of the forward enable
+----------------------------
+
+The forward enable (R24) changes R12's fix, so it was reviewed before it was built, by a reviewer who
+had no part in it and who got the specification and the changed plan only. The reviewer worked the
+override walks and release, the period move both ways from both ends, a die-1 reset while locked,
+the preset load, recalibration, loss of reference, the mirror from calibration into maintain and
+power-up, and found the line side sound in each. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - A transparent-low latch on hold_low in txdrv, as planned, blocks the hold when the reference
+       stops with the line output high, so the channel stays high past t_arm, turn2 arms and tx2
+       fights txdrv when the clock returns.
+     - high
+     - Reset and loss of reference must force the hold at once; only its release is retimed. The
+       retiming is not built (R38), so hold_low still acts at once in both directions.
+     - None yet.
+   * - F2
+     - A latch closes on the very rising edge it passes, so a release in its closing window cuts the
+       first high phase to 375 to 475 ps at the slow corner.
+     - low
+     - A flop on the falling edge of the driver's input in place of the latch. Not built (R38).
+     - ``make line-preset`` shows the runt that it would remove (R39).
+   * - F3
+     - A recalibration from maintain: CLEAR moves the code to 0 with the channel live.
+     - min_phase
+     - The sequencer asserts the channel hold on entering CLEAR, a clk8 cycle before the code
+       load, and releases it only after SETTLE.
+     - Logic bench: the channel is never driven while the line takes more than one fine step.
+   * - F4
+     - The period move jumps up to 5 units at the fast corner and 600 MHz, the preset up to 35.
+     - remark
+     - Front plus four is kept. The enable grows on the edge that sends the new select, and the
+       jumped branch carries no weight for at least three controller cycles.
+     - ``enable_tb``: loads 0 to 300, 420 to 40 and 40 to 480, walks and fine search.
+   * - F5
+     - A period move inside the lock path would cost 144 to 240 controller cycles.
+     - budget
+     - The preset error stays below e = 4, so no period move happens before lock.
+     - Model bench ``lock_time`` at every corner.
+   * - F6
+     - A mirror enable one clk8 behind the state leaves the chain quiet when the pulse fires in ARM.
+     - lock
+     - The mirror's enable is registered from the next state, all ones in every capture state.
+     - ``enable_mirror_tb``; a version that takes the present state fails it.
