@@ -674,7 +674,7 @@ proc mirror::held_deck {header netlist cells path code vdd tail} {
     set lines [list "* nagskew held mirror at code $code" ".include $header" ".include $netlist" ".include $cells" \
         ".options method=trap klu" "" \
         "* Mirror first, so that its devices take the first mismatch draws" \
-        "xmirror line_out 0 0 0 rst_b [loop::code_ties $code] mirror_out [calib::numbered q $::calib::units] vpwr 0 mirror_held" "" \
+        "xmirror line_out 0 0 0 rst_b [loop::code_ties $code] [loop::enable_ties $code] mirror_out [calib::numbered q $::calib::units] vpwr 0 mirror_held" "" \
         "vsupply vpwr 0 {vdd}" \
         "vreset reset_source 0 pwl(0 0 $reset 0 [expr {$reset + 50e-12}] {vdd})" \
         "rreset reset_source reset_in 100" \

@@ -229,3 +229,27 @@ case "options take known names in any order and refuse others" {
     expect_error {calib::options "mirror.tcl sweep" $defaults {--corners ff}} "usage: mirror.tcl sweep"
     expect_error {calib::options "mirror.tcl sweep" $defaults {--corner}} "usage: mirror.tcl sweep"
 }
+
+case "held deck's mirror instance fills every port of the held cell" {
+    set folder [scratch_file held_deck]
+    file mkdir $folder
+    set header [file join $folder header.sp]
+    set netlist [file join $folder netlist.sp]
+    set cells [file join $folder cells.sp]
+    calib::header tt $header
+    calib::netlist $netlist
+    mirror::held_cells $netlist $cells 12
+    set deck [file join $folder held.sp]
+    mirror::held_deck $header $netlist $cells $deck 59 1.8 1e-9
+    set handle [open $cells]
+    set text [read $handle]
+    close $handle
+    regexp -line {^\.subckt mirror_held (.*)$} $text -> ports
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    regexp -line {^xmirror (.*) mirror_held$} $text -> nodes
+    expect_equal [llength $nodes] [llength $ports] "nodes against ports"
+    set first [lsearch $ports fen0]
+    expect_equal [lrange $nodes $first [expr {$first + 15}]] [loop::enable_ties 59] "forward enables of the hold"
+}
