@@ -152,19 +152,22 @@ start several at once.
 
 | Command | What it does |
 |---|---|
-| `make test` | the Tcl measurement procs, the logic testbenches, synthesis of the logic, the watchdog testbench and the model's unit tests |
+| `make test` | the Tcl measurement procs, the logic testbenches (enable rule included), synthesis of the logic, the watchdog testbench and the model's unit tests |
 | `make loop` | calibration, probes, settling run and transistor run of the whole loop, with power by block |
 | `make model` | every block measured at the corner, then the phase-domain model over the grid |
 | `make line` | the transistor cdl through code steps, carries, overrides and resets (nominal run) |
-| `make line-period` | the move by one period on the transistor line, recorded in `runs/` |
+| `make line-period`, `make line-long`, `make line-preset` | the move by one period, the carry at unit 61 on the whole line, and the release of the channel after a preset, on the transistor line judged at line_out and clk_die2, recorded in `runs/` |
+| `make line-sample-carries` | the carries at units 30 and 61 in eight mismatch samples at typical, recorded in `runs/` |
 | `make watchdog` | loss of reference on transistors with the watchdog logic co-simulated |
 | `make watchdog-sweep` | the same over 600 to 800 MHz in 10 MHz steps, recorded in `runs/` |
 | `make jitter` | added random jitter, an estimate from .noise and edge slopes |
-| `make mirror`, `make mirror-record`, `make mirror-setup`, `make mirror-sweep` | the calibration capture and the held mirror against the channel, its record, capff's setup by polarity, and the channel sweep |
+| `make mirror`, `make mirror-record`, `make mirror-setup`, `make mirror-sweep`, `make mirror-split` | the calibration capture and the held mirror against the channel, its record, capff's setup by polarity, the channel sweep, and the split decks against the single deck |
 | `make logic-bench` | the logic's testbench around the analog model and the reset test, as sign-off runs them |
-| `make logic-power` | power of the logic from its synthesised cells (OpenSTA estimate), recorded in `runs/` |
+| `make logic-power` | power of the logic from its synthesised netlist with the activity of a gate-level run in maintain (OpenSTA estimate), recorded in `runs/` |
+| `make logic-bench-corners` | the logic bench with each corner's parameter file, recorded in `runs/` |
 | `make crossings [CROSSING=...]` | the shortest block benches at the range crossings, recorded in `runs/` |
 | `make bench-<deck>`, `make bench-record` | the block decks in `bench/` (div8, interp_steps, line_steps, pd, refbuf, wdring) |
+| `make bench-duty`, `make bench-early`, `make bench-early-record` | the high share after every stage from refbuf to clk_die2, and the margins with which clk8 samples the detector, at a corner or crossing |
 | `make calib` | the transistor calibration with 1 and 4 segments, recorded in `runs/` |
 | `make signoff` | `signoff run signoff/nagskew.toml`, every bench at every corner |
 
