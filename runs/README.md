@@ -17,9 +17,17 @@ estimate from its synthesised cells.
 | `mirror_lean_tt_025C_1v80.txt` | `make mirror-compare CORNER=tt_025C_1v80` | the lean capture deck against the whole mirror at typical: capture word, N, hold, round trip, capture error |
 | `mirror_segments.txt` | `make mirror-segments` | delay of a short channel segment of 1 to 4 sections between two whole ones, at three corners |
 | `mirror_sweep_ff_n40C_1v89.txt` | `make mirror-sweep CORNER=ff_n40C_1v89 MIRROR_POINTS="16 12"` | two channels too long for the window at the fast corner, one of which gave a false capture |
-| `line_period_tt_025C_1v80.txt` | `make line-period CORNER=tt_025C_1v80` | the move by one period on the transistor line, shortest phase and every fine step |
+| `line_period_<corner>.txt`, `line_long_<corner>.txt`, `line_preset_tt_025C_1v80.txt` | `make line-period`, `make line-long`, `make line-preset` at that corner | the move by one period on 20 units, the carry at unit 61 on the whole line, and the channel's release after a preset of 80 at each update phase, judged at line_out and clk_die2, with every fine step |
+| `line_sample_carries_tt_025C_1v80.txt` | `make line-sample-carries` | the carries at units 30 and 61 in eight mismatch samples at typical |
+| `line_tt_025C_1v80.txt`, `line_ss_125C_1v71.txt` | `signoff sim` of the line bench when it first judged clk_die2, on the cells before the duty fix | every figure of the nominal runs and, at typical, two samples |
+| `line_enable_tt_025C_1v80.txt`, `loop_enable_tt_025C_1v80.txt`, `loop_enable_ss_125C_1v71.txt` | `signoff sim` of the line and loop benches when the forward enable was added, before the later cell changes | every figure, power by block with the logic counted |
 | `watchdog_sweep_ss_125C_1v71.txt` | `make watchdog-sweep CORNER=ss_125C_1v71` | 600 to 800 MHz in 10 MHz steps, clk8 at 1x and 1/2x of the ring, 1 us stops and 50 us divider holds at each level |
-| `logic_power_tt.txt` | `make logic-power` | the logic's cells, flops and power at typical, an OpenSTA estimate |
+| `logic_power_tt.txt` | `make logic-power` | the logic's cells, flops and power at typical, an OpenSTA estimate from the synthesised netlist with the activity of a gate-level run in maintain at 800 MHz |
+| `logic_bench_corners.txt` | `make logic-bench-corners` | the logic bench with the typical, slow and fast parameter files |
+| `duty_path.txt`, `duty_checks_tt.txt` | `make bench-duty CORNER=...` at three corners and four crossings, and the checks beside it | the high share after every stage from refbuf to clk_die2 before and after the driver fix, the interpolator's steps and the mirror bench at typical |
+| `early_timing.txt`, `pd_sampled_decision.txt` | `make bench-early-record`, and the detector bench at three corners and ss_n40C_1v71 | the margins on either side of clk8's rising edge, and the detector's offset, hysteresis and aperture with the sampled decision |
+| `mirror_split_<corner>.txt`, `mirror_split_bench.txt` | `make mirror-split CORNER=...`, and `signoff sim` of the mirror bench on the split decks | the single deck against the capture and held decks on the same channel, and every figure of six runs on the split decks |
+| `watchdog_cut.txt` | `signoff sim` of the watchdog bench before and after its cut | every figure, CPU and memory of each deck |
 | `crossings_<crossing>.txt` | `make crossings` (`scripts/crossings.tcl`) | the shortest block benches, capff's setup and a calibration at a range crossing, judged, with misses and notes |
 | `loop_make_loop.txt` | `make loop` at one corner at a time | the loop bench's figures at each corner with the channel of at least 600 ps, the power table by block included |
 
