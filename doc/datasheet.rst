@@ -19,10 +19,29 @@ band is broken. The mirror is held at 2N + 1 quarter taps: the leading edge is t
 pulse passed, so it truncates the round trip by half a tap on average, which is one quarter tap of
 the held code.
 
+The capture line then measures the period, the sequencer presets the cdl's code and holds the code
+for a SETTLE state of two clk8 cycles, so that every select has passed its unit's latch, and only
+then enables the channel driver and releases the channel.
+
 In operation the bang-bang detector compares the buffered reference with the mirror output through
 fbbuf, a second refbuf with the same loads. The controller, clocked by the reference divided by 8,
 makes one fine step per decision, only from a sample taken three controller cycles after the
-previous step, and moves the coarse turn points only while their branch carries no weight.
+previous step, and moves the coarse turn points only while their branch carries no weight. A loss
+of lock clears the reversal window and the run count, so a lock lost at an end of the maintain range
+is not declared again by the next reversal.
+
+Each line runs its forward chain only as far as it needs. The 64 lattice units form 16 groups of four,
+and group g (units 4g to 4g+3) runs while its enable is high. The controller registers, for each
+line, the enable of every group whose first unit lies at most four units past the furthest turn unit
+of either branch, over the code it applies on a clk8 edge and the code of the edge before. The enable
+therefore grows on the edge that sends a new select and shrinks one clk8 cycle after the select that
+needed it went away, so the latch at a turn is always clocked while its select changes. A group that
+is held off keeps its forward output high, so its taps and select latches are still. The mirror runs
+all 16 groups in every capture state, registered from the next state, and afterwards the groups of
+its held code. Its capture clock is gated with ``mode``, so the 64 capture flops are still in
+maintain. The logic's registers that hold still in maintain (the calibration results, the mirror's
+codes, the turn points, the sequence timer, the preset sum, the move target and the override
+register) sit behind four kit clock gates.
 
 Blocks
 ------
