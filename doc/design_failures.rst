@@ -478,8 +478,8 @@ Channel released inside a high phase (open)
 In the preset run at typical (``make line-preset``) the code jumps from 0 to 80 with the channel held
 low, and the hold is released 16 reference cycles later at each of eight update phases. A release
 inside a high phase of line_out raises the channel at once, and the first high phase at clk_die2 is
-then 253 ps (20.24%) with 449 ps of that phase left (``runs/line_preset_tt_025C_1v80.txt``,
-schematic). A retiming flop on the falling edge of the driver's input was planned, with reset and
+then 191 ps (15.28%) at the worst of the eight phases (``runs/line_preset_tt_025C_1v80.txt``,
+schematic); on the cells before the duty fix it was 253 ps (20.24%). A retiming flop on the falling edge of the driver's input was planned, with reset and
 loss of reference forcing the hold at once. It is not built, because the calibration decks hold the
 driver's input low, so such a flop would never load, and its state after reset must first be
 defined.

@@ -354,7 +354,8 @@ reviewed on its own before it was built, and its findings F1 to F6 follow the ma
      - None yet.
    * - R39
      - Typical corner, preset of 80 with the channel held 16 reference cycles: a release inside a
-       high phase of line_out gives a first high phase of 253 ps (20.24%) at clk_die2.
+       high phase of line_out gives a first high phase of 191 ps (15.28%) at clk_die2 (253 ps with
+       the cells before the duty fix).
      - min_phase at start-up
      - Not made: the release must land in a low phase of the driver's input (F2, R38).
      - ``make line-preset`` (``runs/line_preset_tt_025C_1v80.txt``).
