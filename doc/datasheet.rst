@@ -592,14 +592,47 @@ Logic
 -----
 
 The logic bench closes the sequencer, the watchdog and the registers around a model of the analog
-path at typical in Icarus. Its cases lock at 600 and 800 MHz with 150 and 600 ps of channel, fail the
-three calibrations that cannot succeed (an overrun shaped as a band, no return, a broken band) with
-the codes at their reset values, relock through a period move from either end, freeze and resume on
-a lost reference, walk an override and release it, resume after a die-1 reset without a new
-calibration, and hold with the ring at 1x and 2x clk8. It makes 16,649 checks with no failure, and
-the reset test finds no unknown output. Synthesised onto the kit's standard cells the logic has 285
-flops in about 16,000 um2 of cells, and OpenSTA estimates 1.59 mW at typical with a toggle rate of
-0.05 and no clock tree (``make logic-power``).
+path in Icarus. The model takes its constants from a parameter file of block figures, gives the line
+one reference cycle of latch latency and the detector its loop delay, and fails any case in which the
+channel is driven while the line takes more than one fine step, is in reset or holds an illegal code.
+Its cases lock at 600 and 800 MHz with 150 and 600 ps of channel, fail the calibrations that cannot
+succeed (an overrun shaped as a band, no return, a broken band, a period word of 63 taps) with the
+codes at their reset values, relock through a period move from either end, hold lock once at each
+end of the maintain range, freeze and resume on a lost reference (in FAIL too), walk an override and
+release it, resume after a die-1 reset without a new calibration, take a recalibration request
+written while frozen, and hold with the ring at 1x and 2x clk8. With the typical parameter file it
+makes 38,211 checks with no failure, and ``make logic-bench-corners`` passes with the slow and fast
+files too (``runs/logic_bench_corners.txt``). The reset test finds no unknown output, the lines'
+enables included. The two enable testbenches check the forward-enable rule through fine steps,
+period moves, loads, calibration, a die-1 reset and a recalibration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Entered
+     - Does
+     - Leaves to
+   * - SETTLE
+     - after PRESET, and after BOOT when calibrated
+     - holds the codes two clk8 cycles with the channel held low and txdrv_en low
+     - SEARCH
+   * - FAIL
+     - on any calibration failure
+     - cdl and mirror at their reset codes, cal_fail set
+     - CLEAR on a recalibration request; an outage returns to FAIL
+   * - FREEZE
+     - ref_lost
+     - codes held, a recalibration request waits
+     - FAIL while cal_fail is set, SEARCH when calibrated, else CLEAR; a waiting request goes to
+       CLEAR
+
+Synthesised onto the kit's standard cells the logic has 286 flops and four clock gates. Its power
+comes from the synthesised netlist run in Icarus with the kit's cell models around the same analog
+model, from reset through calibration to lock, with the activity of 2 us of maintain at 800 MHz
+read by OpenSTA (``make logic-power``, ``runs/logic_power_tt.txt``): 0.56 mW at typical, an estimate
+from the kit's cell library with no clock tree or wires. The loop bench runs the same estimate at
+its own corner for the power row.
 
 Calibration capture (mirror bench)
 ----------------------------------
