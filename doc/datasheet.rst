@@ -53,23 +53,25 @@ Blocks
      - Function
      - Transistors
    * - ldu
-     - lattice unit: forward, two turn and two return NAND2, tap inverter, dummy loads
+     - lattice unit: forward NAND2 with its forward enable, two turn and two return NAND2, tap
+       inverter, dummy loads
      - 26
    * - latch
      - select retiming flop with reset
      - 16
    * - line
-     - 64 ldu and 128 latches
+     - 64 ldu in 16 enable groups of four, and 128 latches
      - 3712
    * - interp
      - 8 + 8 tri-state drivers, slowed mixing node, output stage
      - 70
    * - cdl, mirror
-     - line, 8 weight latches and interp; the mirror adds an input mux and 64 capture flops
+     - line, 8 weight latches and interp; the mirror adds an input mux and 64 capture flops whose
+       clock is gated with mode
      - about 3930 and 5050
    * - refbuf, pd, div8, wdring
      - reference buffer, arbiter detector, TSPC divider with keepers, watchdog ring
-     - 4, 57, 110, 74
+     - 4, 67, 110, 74
    * - pg, txdrv, chseg, turn2
      - pulse generator, channel driver, channel segment (bench), die-2 turn control
      - 122, 26, 24, 108
