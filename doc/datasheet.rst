@@ -58,7 +58,7 @@ Blocks
      - 26
    * - latch
      - select retiming flop with reset
-     - 16
+     - 18
    * - line
      - 64 ldu in 16 enable groups of four, and 128 latches
      - 3712
