@@ -10,12 +10,12 @@ TESTS += test-enable
 
 .PHONY: test-enable
 
-$(BUILD)/enable_tb.vvp: rtl/codemap.sv rtl/bbctl.sv tb/kit_cells.sv tb/enable_tb.sv
+$(BUILD)/enable_tb.vvp: rtl/codemap.sv rtl/bbctl.sv tb/kit_cells.sv tb/enable_tb.sv tb/enable_checks.svh
 	@mkdir -p $(BUILD)
-	$(IVERILOG) $(LOGIC_FLAGS) -s enable_tb -o $@ $^
+	$(IVERILOG) $(LOGIC_FLAGS) -s enable_tb -o $@ $(filter %.sv,$^)
 
 # The whole-logic testbench includes the DUT from the project root
-$(BUILD)/enable_mirror_tb.vvp: $(ENABLE_LOGIC) tb/enable_mirror_tb.sv tb/logic_dut.svh
+$(BUILD)/enable_mirror_tb.vvp: $(ENABLE_LOGIC) tb/enable_mirror_tb.sv tb/logic_dut.svh tb/enable_checks.svh
 	@mkdir -p $(BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s enable_mirror_tb -o $@ $(filter %.sv,$^)
 

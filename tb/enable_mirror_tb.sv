@@ -27,27 +27,7 @@ module enable_mirror_tb;
   always #5 clk8 = !clk8;
   always #2.8 ring_clk = !ring_clk;
 
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL: cycle %0d: %s", cycle, what);
-    end
-  endtask
-
-  // Groups up to four units past the further turn
-  function automatic logic [15:0] groups_for(input logic [63:0] a, input logic [63:0] b);
-    int front;
-    front = -1;
-    for (int unit = 0; unit < 64; unit++)
-      if (a[unit] || b[unit])
-        front = unit;
-    groups_for = '0;
-    for (int g = 0; g < 16; g++)
-      if (front >= 0 && 4 * g <= front + 4)
-        groups_for[g] = 1'b1;
-  endfunction
+  `include "tb/enable_checks.svh"
 
   // Check both lines' enables after every edge
   // The mirror runs whole from the very edge that raises mirror_mode, and
