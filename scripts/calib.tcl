@@ -225,8 +225,11 @@ proc calib::deck {segments header netlist path {extra {}}} {
     lappend lines ".save $saved" ".tran 1p $timing(stop) 0 $max_step" ".control" "run" "rusage all" \
         "wrdata $data [lmap node $nodes {string cat v( $node )}]"
     if {$capture} {
+        # Read the word one step before the end, since a find at the very last
+        # point can fall outside the run by rounding
+        set read [expr {$timing(stop) - $max_step}]
         foreach name [numbered q $units] {
-            lappend lines "meas tran $name find v($name) at=$timing(stop)"
+            lappend lines "meas tran $name find v($name) at=$read"
         }
     }
     if {[dict exists $extra control]} {

@@ -53,9 +53,11 @@ namespace eval mirror {
     variable trip_segment {tt 165 ss 218 ff 118}
     variable trip_rest {tt 2000 ss 2600 ff 1700}
     # Held schedule of the split deck: reset release and first clock edge,
-    # two cycles left out, two measured, the marker, one more, and a tail of
+    # three cycles left out, two measured, the marker, one more, and a tail of
     # the measured one-way delay and a margin
-    variable split_held {reset 0.2e-9 start 0.4e-9 cycles 6 marker 4 skip 2}
+    # At ss_125C_1v71 the held mirror still moves by 2.2 ps from the third
+    # cycle to the fourth, so three cycles settle it, as in the single deck.
+    variable split_held {reset 0.2e-9 start 0.4e-9 cycles 7 marker 5 skip 3}
     variable split_tail 0.6e-9
 }
 

@@ -124,26 +124,26 @@ case "held mirror delay fails when the marker's gap is missing or doubled" {
     expect_error {mirror::held_delay $path 1.8} "*2 gaps*"
 }
 
-case "split held delay from the two cycles before its earlier marker" {
+case "split held delay from the two cycles before its marker" {
     set path [scratch_file held_split.txt]
     set schedule [dict merge $::mirror::split_held {tail 3e-9}]
-    held_waves $path {{} 1700 1620 1620 - 1620} 0.4e-9 4
+    held_waves $path {{} 1700 1660 1620 1620 - 1620} 0.4e-9 5
     expect_near [mirror::held_delay $path 1.8 $schedule] 1620.0 5.0 "delay"
-    held_waves $path {{} 1700 1620 1660 - 1620} 0.4e-9 4
+    held_waves $path {{} 1700 1660 1620 1660 - 1620} 0.4e-9 5
     expect_error {mirror::held_delay $path 1.8 $schedule} "*moved by*"
-    held_waves $path {{} 1700 1660 1620 - 1620} 0.4e-9 4
+    held_waves $path {{} 1700 1660 1660 1620 - 1620} 0.4e-9 5
     expect_error {mirror::held_delay $path 1.8 $schedule} "*moved by*"
-    expect_error {mirror::held_delay $path 1.8} "*not 6*"
+    expect_error {mirror::held_delay $path 1.8 [dict merge $schedule {cycles 6}]} "*not 5*"
 }
 
-case "split held clock: five pulses from 0.4 ns with the fifth left out" {
+case "split held clock: six pulses from 0.4 ns with the sixth left out" {
     set schedule [dict merge $::mirror::split_held {tail 2e-9}]
     lassign [mirror::held_clock 1.8 $schedule] points stop
-    expect_near $stop [expr {0.4e-9 + 5 * 1.25e-9 + 2e-9}] 1e-15 "stop"
+    expect_near $stop [expr {0.4e-9 + 6 * 1.25e-9 + 2e-9}] 1e-15 "stop"
     set rises [lmap {time level} [lrange $points 2 end] {expr {$level == 1.8 ? $time : [continue]}}]
-    expect_equal [llength $rises] 10 "high corners"
+    expect_equal [llength $rises] 12 "high corners"
     expect_near [lindex $rises 0] 0.45e-9 1e-15 "first rise"
-    expect_near [lindex $rises end-1] [expr {0.4e-9 + 5 * 1.25e-9 + 50e-12}] 1e-15 "last rise after the marker"
+    expect_near [lindex $rises end-1] [expr {0.4e-9 + 6 * 1.25e-9 + 50e-12}] 1e-15 "last rise after the marker"
 }
 
 case "capture stop from the channel estimate at each process" {
