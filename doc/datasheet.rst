@@ -132,11 +132,13 @@ CI.
 Loop figures
 ------------
 
-Figures from the loop bench in the clean-clone CI run of commit b0cc803, schematic, at 800 MHz with
+Figures from the loop bench in the clean-clone CI run of commit 83e9369, schematic, at 800 MHz with
 at least 600 ps of channel (four segments at typical and slow, six at fast). The loop locks at every
-corner. One transistor probe placed the lock at each corner, and the transistor run at the upper code
-of the settled dither found fb within 10 ps of ref. Power is judged at typical only. CPU times differ
-by up to about 20% between runs of the same deck, and the wall clock includes waits for memory.
+corner. One or two transistor probes placed the lock at each corner, and the transistor run at the
+upper code of the settled dither found fb within 13 ps of ref. The transistor run also records the
+detector's output and clk8, and gives the margins on either side of clk8's rising edge. Power is
+judged at typical only. CPU times differ by up to about 20% between runs of the same deck, and the
+wall clock includes waits for memory.
 
 .. list-table::
    :header-rows: 1
@@ -149,9 +151,9 @@ by up to about 20% between runs of the same deck, and the wall clock includes wa
      - Run
    * - channel segments, and the channel's delay
      - count, ps
-     - 4, 648.2
-     - 4, 857.8
-     - 6, 694.2
+     - 4, 647.7
+     - 4, 857.4
+     - 6, 693.5
      - transistor calibration
    * - capture leading edge N
      - taps
@@ -161,15 +163,15 @@ by up to about 20% between runs of the same deck, and the wall clock includes wa
      - transistor calibration
    * - round trip
      - ps
-     - 3116.7
-     - 4213.7
-     - 2765.0
+     - 3131.9
+     - 4234.2
+     - 2777.5
      - transistor calibration
    * - NAND tap
      - ps
-     - 69.68
-     - 93.00
-     - 54.30
+     - 69.66
+     - 92.99
+     - 54.28
      - transistor calibration
    * - mirror hold code
      - quarter taps
@@ -179,27 +181,27 @@ by up to about 20% between runs of the same deck, and the wall clock includes wa
      - capture decode
    * - die-2 turn beyond W + D
      - ps
-     - 71.8
-     - 69.2
-     - 34.3
+     - 88.6
+     - 89.5
+     - 49.7
      - transistor calibration
    * - probe codes (fb against ref, ps)
      - code
-     - 86 (7.4)
-     - 86 (82.5)
-     - 135 (-47.8)
+     - 86 (35.5)
+     - 86 (126.6), 81 (5.1)
+     - 135 (-27.7)
      - transistor probes
    * - lock from 3 fine steps off
      - reference cycles
      - 258
-     - 290
-     - 258
+     - 266
+     - 338
      - settling run
    * - settled dither
      - codes
-     - 85, 86
-     - 82, 83
-     - 138, 139
+     - 83, 84
+     - 80, 81
+     - 137, 138
      - settling run
    * - right count and right sign
      - 1 = yes
@@ -215,45 +217,57 @@ by up to about 20% between runs of the same deck, and the wall clock includes wa
      - both runs
    * - fb against ref
      - ps
-     - 7.6
-     - 8.1
-     - 9.3
+     - 2.3
+     - 2.6
+     - 12.6
      - transistor run
    * - die 2 against the reference pin, mean
      - ps
-     - -16.6
-     - -45.4
-     - 22.4
+     - -11.1
+     - -39.2
+     - 37.9
      - transistor run
    * - static phase error
      - ps
-     - 35.2
-     - 70.0
-     - 36.8
+     - 29.2
+     - 63.7
+     - 52.6
      - transistor run
-   * - power of every transistor block
+   * - power, both dies and the logic
      - mW
-     - 15.73
-     - 14.74
-     - 17.86
+     - 9.56
+     - 8.89
+     - 11.88
+     - transistor run and logic estimate
+   * - early's setup and hold at clk8, smallest as % of the period
+     - ps, %
+     - 420.2, 723.7, 33.6
+     - 387.2, 731.5, 31.0
+     - 451.4, 714.0, 36.1
      - transistor run
-   * - CPU time: calibration, first probe, settling, transistor run
+   * - CPU time: calibration, probes, settling, transistor run
      - s
-     - 96, 148, 251, 612
-     - 88, 104, 229, 506
-     - 134, 163, 313, 714
+     - 157, 176, 399, 739
+     - 148, 139+141, 341, 711
+     - 207, 214, 437, 791
      - each run
+   * - CPU time of the block measurement for the model
+     - s
+     - 429
+     - 390
+     - 493
+     - block decks
    * - peak memory of the transistor run
      - MB
-     - 9617
-     - 9617
-     - 9663
+     - 9627
+     - 9627
+     - 9673
      - transistor run
    * - whole bench, wall clock, memory queue included
      - s
-     - 2982
-     - 1637
-     - 2266
+     - 2024
+     - 2894
+     - 2677
      - loop bench
 
 The lock transient of the settling run at typical in that CI run is in ``lock_transient.png``, drawn
@@ -275,22 +289,25 @@ calibration and probes run, the loop bench measures every block as the model ben
 the parameters into its run folder. After the transistor run it gives the model the settling run's
 initial error in codes (the preset less the lock point found from the detector's mean phase at the
 two dither codes) at 800 MHz and the bench's channel, and compares the reference cycles from reset
-release to lock, counted in clk8 edges by the same rule in both. In the CI run of commit b0cc803
-(schematic) the initial errors were -2.34, -3.24 and -2.60 codes at typical, slow and fast, and the
-settling run and the model both took 264, 296 and 264 reference cycles, so ``settling_error_pct`` is
-0.0% at every corner (limit 20%). Note that the settling run's lines are
-behavioural, fitted to the transistor probes, so the figure compares the model with that run and
-not with a settle on transistors. The block measurement adds about 310 s of CPU on a second core.
+release to lock, counted in clk8 edges by the same rule in both. In the CI run of commit 83e9369
+(schematic) the initial errors were -2.70, -2.62 and -3.28 codes at typical, slow and fast, the
+settling run took 264, 272 and 344 reference cycles and the model 264, 264 and 288, so
+``settling_error_pct`` is 0.0, 2.9 and 16.3% (limit 20%). Note that the settling run's lines are
+behavioural, fitted to the transistor probes, and its search core is the model's, so the figure
+compares the model with that run and not with a settle on transistors. The block measurement adds
+about 400 s of CPU a corner.
 
 Power by block
 --------------
 
-The loop bench's transistor run gives every block a supply source of its own and averages each over
-the last eight reference cycles at 800 MHz. The channel's segments belong to the bench and draw
-nothing from the IP's supplies, because their repeaters sit on their own supply. Figures in mW from
-``make loop`` one corner at a time (``runs/loop_make_loop.txt``; typical and slow on the tree of the
-commit that added the table, fast on an earlier tree with the same cells), schematic. The limit of
-16 mW holds at typical only.
+The loop bench's transistor run keeps both whole 64-unit lines, with their forward enables set from
+the cdl's code and the mirror's hold as the controller sets them, gives every block a supply source
+of its own, and averages each over the last eight reference cycles at 800 MHz. The channel's
+segments belong to the bench and draw nothing from the IP's supplies, because their repeaters sit on
+their own supply. The logic's figure is an estimate from its synthesised netlist on the kit's cell
+library of the corner, with the activity of a gate-level run in maintain at 800 MHz and no clock
+tree or wires. Figures in mW from the loop bench in the clean-clone CI run of commit 83e9369
+(schematic). The limit of 16 mW holds at typical only.
 
 .. list-table::
    :header-rows: 1
@@ -300,37 +317,37 @@ commit that added the table, fast on an earlier tree with the same cells), schem
      - ss_125C_1v71
      - ff_n40C_1v89
    * - cdl (line, weight latches, interpolator)
-     - 5.947
-     - 5.540
-     - 7.229
-   * - mirror (held, capture flops idle)
-     - 6.380
-     - 5.950
-     - 7.045
+     - 2.790
+     - 2.607
+     - 4.358
+   * - mirror (held, capture clock gated)
+     - 2.578
+     - 2.412
+     - 2.901
    * - txdrv
-     - 1.371
-     - 1.363
-     - 1.423
+     - 1.468
+     - 1.454
+     - 1.541
    * - obuf into 200 fF
      - 0.704
      - 0.708
      - 0.696
    * - pd
-     - 0.263
-     - 0.221
-     - 0.283
+     - 0.268
+     - 0.226
+     - 0.287
    * - dly2r, dly2, rx2
-     - 0.228, 0.195, 0.028
-     - 0.213, 0.181, 0.026
-     - 0.246, 0.210, 0.030
+     - 0.228, 0.194, 0.028
+     - 0.213, 0.181, 0.027
+     - 0.246, 0.210, 0.031
    * - fbbuf and its matching loads
-     - 0.174
-     - 0.163
-     - 0.189
+     - 0.175
+     - 0.164
+     - 0.190
    * - refbuf
-     - 0.121
-     - 0.112
-     - 0.131
+     - 0.122
+     - 0.113
+     - 0.132
    * - div8
      - 0.118
      - 0.109
@@ -340,26 +357,30 @@ commit that added the table, fast on an earlier tree with the same cells), schem
      - 0.072
      - 0.146
    * - turn2, tx2
-     - 0.080, 0.000
-     - 0.070, 0.000
-     - 0.093, 0.000
+     - 0.083, 0.000
+     - 0.073, 0.000
+     - 0.096, 0.000
    * - pg, predly
      - 0.011, 0.000
      - 0.011, 0.001
      - 0.012, 0.000
-   * - die 1, die 2
-     - 14.49, 1.24
-     - 13.54, 1.20
-     - 16.59, 1.28
-   * - all transistor blocks (the power row)
-     - 15.73
-     - 14.74
-     - 17.86
+   * - logic (estimate)
+     - 0.684
+     - 0.519
+     - 0.899
+   * - die 1 transistors, die 2
+     - 7.63, 1.24
+     - 7.17, 1.20
+     - 9.70, 1.28
+   * - the IP (the power row)
+     - 9.56
+     - 8.89
+     - 11.88
 
-The two lines draw 12.3 of the 15.73 mW at typical, because both run their forward chains the whole
-64 units and clock all of their select latches on every cycle. The logic is not on transistors. Its
-estimate from synthesised cells is 1.59 mW at typical (``make logic-power``), which would bring the
-total to about 17.3 mW, over the limit. The cuts are not made yet.
+Before the forward enable the two lines drew 12.3 of 15.73 mW at typical (CI run of commit b0cc803),
+because both ran their forward chains the whole 64 units and clocked every select latch on every
+cycle, the mirror too after calibration. They now draw 5.4 mW, and the IP as a whole draws less than
+the lines alone did.
 
 Registers
 ---------
@@ -399,9 +420,9 @@ Alignment range and lock time (model)
 The ``model`` bench measures the blocks at its corner (tap, coarse steps at even and odd units, the
 eight fine steps, the mirror's quarter-tap step, insertion, driver, die-2 turn, detector, ring) and
 runs the phase-domain model over 600 to 800 MHz by 150 to 600 ps in 10 MHz and 10 ps steps, with the
-sequencer's own cycle counts. The line's jitter in the model is 3.5 ps, an estimate. Model figures
-on schematic parameters: typical from the clean-clone CI run of commit 1a995f6, slow and fast from
-``make model`` runs of that commit, because their CI runs timed out while waiting for memory.
+sequencer's own cycle counts, the settle state and the quiet timer included. The line's jitter in the
+model is 3.5 ps, an estimate. Model figures on schematic parameters from the clean-clone CI run of
+commit 83e9369; the rows below the first four are parameters from the CI run of commit 1a995f6.
 
 .. list-table::
    :header-rows: 1
@@ -413,14 +434,14 @@ on schematic parameters: typical from the clean-clone CI run of commit 1a995f6, 
      - ff_n40C_1v89
    * - coarse steps spare at the short end
      - 2 min
-     - 6.0
-     - 6.25
-     - 7.25
+     - 5.750
+     - 6.000
+     - 7.125
    * - coarse steps spare at the long end
      - 2 min
-     - 44.9
-     - 48.3
-     - 43.9
+     - 45.125
+     - 48.500
+     - 44.125
    * - missed points of the grid
      - 0 max
      - 0
@@ -428,8 +449,8 @@ on schematic parameters: typical from the clean-clone CI run of commit 1a995f6, 
      - 0
    * - reference cycles from reset to lock at 600 MHz
      - 2000 max
-     - 624
-     - 640
+     - 728
+     - 688
      - 704
    * - tap, ps
      -
@@ -459,25 +480,20 @@ Code steps (line bench)
 -----------------------
 
 The ``line`` bench runs the transistor cdl at 800 MHz with its real loads, through refbuf from a 100 ohm
-source, and drives its select bits through the real retiming latches. Each update is placed at one
-of eight phases across the period. The cases are a start from reset with every latch set wrong,
-single steps both ways, carries both ways near units 3, 30 and 61, overrides of -1 and +4 units walked
-one step at a time and their releases. ``make line-period`` adds the move by one period from the low
-end of the window. Figures from single-corner runs while the bench was written (schematic).
+source, and drives its select bits through the real retiming latches. The cdl drives txdrv into the
+loop's channel (four segments at typical and slow, six at fast, at least 600 ps) and die 2's path
+(rx2, dly2, obuf into 200 fF, with dly2r, tx2 and turn2 as loads), so that every case is judged at
+line_out and at clk_die2. Die 2's windows are the line's, later by the path's delay, and the row takes
+the smaller of the two shortest phases. The cases are a start from reset with every latch set wrong,
+single steps both ways, carries, overrides of -1 and +4 units walked one step at a time and their
+releases. Every carry moves its turn both ways at all eight update phases, which the bench checks when
+it builds the plan. Each group of cases runs as its own deck on a line cut four units past its
+furthest turn, where the product stops its forward chain too: the low end with the carry at unit 3
+on 12 units, and the carry at unit 30 on 36 units. The mismatch samples run the low end on 10 units.
 
-Each group of cases (the low end, the carry near unit 30 and the carry near unit 61) runs as its
-own deck, starting from reset with its latches set wrong, and each deck keeps only the units up to
-four past its furthest turn. Beyond the turn only the forward chain switches and the return inputs
-are static, so the cut leaves the output's timing alone. The last kept unit takes the return ties of
-unit 63 and the spare unit loads its forward node. The low end runs on 12 units, the carry near unit
-30 on 36 and the carry near unit 61 on the whole line. The mismatch samples run the low-end group
-alone, on 10 units. In a ``signoff sim`` run of the line bench at typical with two samples, the
-nominal run took 157, 139 and 359 s of CPU for the three decks (1029, 2201 and 3569 MB) against
-1060 s for the single deck in the CI run of commit 8f243a9, and a sample took 90 s and 931 MB
-against about 300 s and 3569 MB. The shortest phase at typical moved from 42.88% to 42.95%
-(schematic). In the CI run of commit b0cc803 the nominal runs took 623, 571 and 1031 s of CPU at
-typical, slow and fast, the eight samples 57 to 90 s each, and the samples' shortest phase was
-40.18% to 43.89%.
+Figures from the line bench in the clean-clone CI run of commit 83e9369 (schematic), and from the
+make targets beside it on the same cells, recorded in the runs folder. The high share is the one
+furthest from 50% over the decks' reset cases, before any step.
 
 .. list-table::
    :header-rows: 1
@@ -487,40 +503,65 @@ typical, slow and fast, the eight samples 57 to 90 s each, and the samples' shor
      - tt_025C_1v80
      - ss_125C_1v71
      - ff_n40C_1v89
-   * - shortest output phase through every case
+   * - shortest phase, the row (line_out, clk_die2)
      - 40% min
-     - 42.88%
-     - 44.38%
-     - 43.59%
-   * - shortest output phase through the period move
-     - 40% min
-     - 42.96%
-     - not run
-     - not run
+     - 42.24% (44.52, 42.24)
+     - 47.19% (47.19, 47.78)
+     - 42.33% (44.94, 42.33)
+   * - high share with no step, line_out and clk_die2
+     - 
+     - 54.67, 56.08%
+     - 51.96, 50.89%
+     - 54.18, 56.80%
    * - fine steps crossed, smallest and largest, ps
-     -
-     - 10.78, 22.37
-     - 15.76, 29.83
-     - 8.81, 17.70
-   * - CPU time and peak memory of a run
-     -
-     - 1303 s, 3570 MB
-     - 1079 s, 3570 MB
-     - 2129 s, 3571 MB
+     - 
+     - 13.60, 20.66
+     - 15.68, 29.32
+     - 8.60, 17.35
+   * - CPU time of the two decks, peak memory
+     - 
+     - 440 + 444 s, 2462 MB
+     - 366 + 365 s, 2462 MB
+     - 701 + 688 s, 2500 MB
+   * - carry at unit 61 on the whole line (``make line-long``)
+     - 40% min
+     - 42.07% (43.82, 42.07)
+     - 48.01% (48.01, 48.15)
+     - 42.21% (44.91, 42.21)
+   * - move by one period on 20 units (``make line-period``)
+     - 40% min
+     - 42.33% (44.63, 42.33)
+     - 47.76% (47.76, 48.10)
+     - 42.25% (44.95, 42.25)
 
-Note that the cdl's output is low for about 43 to 44% of the period at every code before any step,
-so most of the margin to 40% is spent before a step begins. A fine step at a carry also depends on the
-direction of travel (10.8 ps down and 15.7 ps up across the carry at code 24 at typical).
+In the same CI run the eight mismatch samples at typical gave 40.83% to 45.40% (met), always at
+clk_die2, in 159 to 192 s of CPU and 1192 MB each. ``make line-sample-carries`` runs the carries at
+units 30 and 61 under the same eight draws, two update phases a sample, so that the eight cover every
+phase at both units. It has not run on the current cells. The carry at unit 61 needs the whole line
+(3.8 GB, 700 to 1,200 s of CPU a corner), and the period move 720 to 1,440 s, which CI's time does not
+hold, so both are recorded make targets.
+
+``make line-preset`` jumps the code from 0 to 80 with the channel held low for two clk8 cycles, then
+releases the hold at each of eight update phases. A release in a low phase of line_out gives a first
+high phase of 44% at clk_die2, but a release in a high phase cuts it to 15.28% (open, R39).
+
+Note that most of the margin to 40% is spent before any step: clk_die2 is 56.1% high at typical and
+56.8% at fast with the codes still, because the interpolator and the cdl's input mux stretch the
+high phase (R20, R25). A fine step at a carry also depends on the direction of travel.
 
 Loss of reference (watchdog bench)
 ----------------------------------
 
-refbuf, div8 and wdring run on transistors and the watchdog logic is co-simulated. The reference runs
-at 600, 700 and 800 MHz and at frequencies whose clk8 is 1x and 1/2x (and 1/3x where it falls in
-range) of the ring measured in the same run, each beating once across a ring period, then stops for
-400 ns high and low. A second deck stops the divider for 20 us at each level. ``ref_lost`` rises 15
+refbuf, div8 and wdring run on transistors and the watchdog logic is co-simulated. refbuf is loaded by
+the input stages of the lattice unit and the detector, as it is in the loop. The reference runs at
+600, 700 and 800 MHz and at frequencies whose clk8 is 1x and 1/2x (and 1/3x where the walked
+reference falls in range) of the ring measured in the same run. Each point lasts the longer of one
+beat of clk8 across a ring period and 17 ring periods, so any single point could raise a flag on its
+own. The reference then stops high and low, each stop lasting 16 reference periods and 32 ring
+periods, which covers the threshold count twice, and each return lasts 13 clk8 cycles, one more than
+the release allows. A second deck stops the divider for 20 us at each level. ``ref_lost`` rises 15
 ring cycles after the last clk8 edge and clears after eight counter changes, one whole turn of the
-Gray count. Figures from single-corner runs while the bench was written (schematic).
+Gray count. Figures from the clean-clone CI run of commit 83e9369 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -532,9 +573,9 @@ Gray count. Figures from single-corner runs while the bench was written (schemat
      - ff_n40C_1v89
    * - freeze from the last reference edge, worst of the divider's states
      - 400 ns max
-     - 81.8
-     - 107.3
-     - 61.4
+     - 78.9
+     - 106.6
+     - 60.3
    * - false flags while the reference runs
      - 0 max
      - 0
@@ -547,14 +588,14 @@ Gray count. Figures from single-corner runs while the bench was written (schemat
      - 0, 0
    * - ring frequency, MHz
      - 100 to 300
-     - 181.1
-     - 136.6
-     - 243.1
-   * - release after the reference returns at 600 MHz, ns
-     -
-     - 112.9
-     - 115.2
-     - 109.1
+     - 181.11
+     - 136.62
+     - 243.10
+   * - CPU time of the ring, main and hold decks, s
+     - 
+     - 6, 329, 15
+     - 6, 289, 17
+     - 8, 342, 27
 
 ``make watchdog-sweep`` at the slow corner (600 to 800 MHz in 10 MHz steps, 1 us stops and 50 us
 holds) found no false flag and a freeze of 108.6 ns, recorded in ``runs/``.
@@ -640,16 +681,21 @@ Calibration capture (mirror bench)
 ----------------------------------
 
 The ``mirror`` bench runs the calibration on transistors (pg, txdrv, the channel, the die-2 path,
-turn2, predly and the mirror's capture) and, in the same deck, holds the mirror at the decoded code
-and measures its delay against the channel's one-way delay, so that one mismatch draw serves both.
-The code is decoded in the deck and checked against the logic's own decoder after the run. The
-mirror keeps its first 17 units whole. The units beyond carry only the forward chain, the turn
-NANDs and the tap, with each select latch replaced by its clock-input devices, which keeps every tap
-within 0.8 ps of the whole mirror. At typical the lean deck gave the same N (29), hold code (59) and
-capture error (8.4 ps) as the whole mirror (``make mirror-compare``, schematic). A run takes 250 to
-330 s of CPU and 4.2 GB at typical. The loop bench's calibration uses the same capture with two
-whole units (3.6 GB). The figures below come from the mirror bench in the CI run of commit b0cc803
-(schematic), and the capture error is its magnitude.
+turn2, predly and the mirror's capture) in a capture deck that stops 0.9 ns after the estimated
+return, decodes the word in the deck and checks it against the logic's own decoder. A held deck then
+runs the same mirror at the decoded code, with its line cut four units past the furthest turn, its
+forward enables set from the hold, and the capture flops reduced to their input stage, and measures
+the mirror's delay against the channel's one-way delay. Both decks place the mirror first, so that a
+mismatch sample draws the same values for the devices they share, and the held mirror is a prefix of
+the capture mirror, device for device. At typical and fast the split decks gave the same N, hold and
+capture error as the single deck that held both (``make mirror-split``, recorded in the runs folder),
+in 138 s against 399 s of CPU at typical. The figures below come from the mirror bench in the CI run
+of commit 83e9369 (schematic), except the slow corner, where that run stopped on a measure at the
+very end of the capture deck and the held deck then moved by 2.2 ps between its two measured cycles.
+The capture word is now read one time step before the end, and the held deck lets the mirror settle
+three cycles, as the single deck did; a ``signoff sim`` of the mirror bench on that code gave the
+slow corner's figures, and the same figures at typical and fast as the CI run. The capture error is
+its magnitude.
 
 .. list-table::
    :header-rows: 1
@@ -662,26 +708,27 @@ whole units (3.6 GB). The figures below come from the mirror bench in the CI run
    * - tt_025C_1v80, vdd2 1.71 and 1.89 V
      - 31, 27
      - 63, 55
-     - 22.1, 13.3
-     - 203.7, -34.7
+     - 11.7, 23.2
+     - 221.1, -17.1
    * - tt_025C_1v80, eight mismatch samples
-     - 29
-     - 59
-     - 4.3 to 14.5
-     - 47.6 to 107.4
+     - 27 or 29
+     - 55 or 59
+     - 0.7 to 62.4
+     - 55.0 to 126.6
    * - ss_125C_1v71, vdd2 1.71 and 1.89 V
      - 29, 25
      - 59, 51
-     - 41.5, 12.6
-     - 69.2, -214.2
+     - 26.0, 28.4
+     - 90.7, -193.0
    * - ff_n40C_1v89, vdd2 1.71 and 1.89 V
      - 39, 35
      - 79, 71
-     - 5.6, 23.4
-     - 230.4, 34.3
+     - 5.7, 33.5
+     - 248.7, 49.4
 
-The limit is 150 ps on the capture error. The die-2 turn beyond W + D is negative at high vdd2 at
-the slow and typical corners, and a channel longer than W + D gives a false capture at the fast
+The limit is 150 ps on the capture error. A run takes 120 to 235 s of CPU (122 to 160 s for the
+samples) and 4.0 GB for the capture deck and 1.1 GB for the held deck. The die-2 turn beyond W + D is
+negative at high vdd2 at typical and slow (R22), and a channel longer than W + D gives a false capture at the fast
 corner. Both are open (see the design failures). A short channel segment of 1 to 4 sections gives
 0.58 to 0.87 of a whole one at every corner (``make mirror-segments``), so the channel sweep can
 step in about 50 ps; the sweep over 150 to 600 ps has not run at any corner yet.
@@ -690,5 +737,6 @@ Not measured yet
 ----------------
 
 The OpenROAD flow and the drawn interpolator have no figure yet, and the loop, line and mirror
-benches have not run at the range crossings. The power row counts the transistor blocks and not the
-logic. Each stands in ``signoff/pending`` with its reason.
+benches have not run at the range crossings. The high share at clk_die2 misses the 47 to 53% aim,
+the channel's release after a preset can cut a runt, and a calibration driven by the controller's
+own channel enable has not run. Each stands in ``signoff/pending`` with its reason.
