@@ -390,6 +390,13 @@ and returns had fixed lengths. The changes:
   eight update phases, keeps the carry at unit 61 and the carries under mismatch as recorded make
   targets (``make line-long``, ``make line-sample-carries``).
 
+The clean-clone CI run of commit 83e9369 took 73.8 minutes (sign-off's spec part 3,379 s, faults
+976 s) and 19,945 CPU seconds for the whole sign-off, still over the budget. The loop bench took
+5,912 CPU s, and its transistor runs of 9.6 GB, which keep the whole lines for the power row, let
+only two corners run at once, so the third ended about 55 minutes in. Open: the whole lines are needed
+only at typical, where power is judged, so the transistor runs at the slow and fast corners can take
+the cut lines and run beside each other.
+
 
 Channel enabled on the edge that loads the preset
 -------------------------------------------------

@@ -226,7 +226,14 @@ reviewed on its own before it was built, and its findings F1 to F6 follow the ma
        from 1,060 to 655 s of CPU and a mismatch sample from about 300 s and 3.6 GB to 90 s and
        0.9 GB, and the loop's probes take the same cut (9.3 GB to 3.6 GB at typical). Not met yet:
        the CI run of commit b0cc803, with the mirror bench's 14 runs of 4.2 GB added, took 73
-       minutes, because the line bench's whole-line decks started last.
+       minutes, and a run of commit 165a8c8 about 100 minutes and 25,600 CPU s in its spec part.
+       The mirror bench now runs a capture deck and a held deck (138 s against 399 s a run at
+       typical), the watchdog bench its shortest cases (about 350 s a corner against 1,273 s), and
+       the line bench's carry at unit 61 and its carries under mismatch are recorded make targets.
+       The CI run of commit 83e9369 took 73.8 minutes and 19,945 CPU s, spec and faults, with the
+       line bench now judging die 2 and every carry at eight phases and the loop counting the logic.
+       Not met: the budget of 45 minutes and 15,000 CPU s; the loop bench's 9.6 GB transistor
+       runs let only two corners run at once.
    * - R20
      - Crossing ss_n40C_1v71 (slow, cold, low supply), 800 MHz: the interpolator's output is high
        for 63.6% of the period at even codes and 67.7% at odd codes, so its low phase is 32 to 36%.

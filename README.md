@@ -23,61 +23,51 @@ the two agree. Die 2 then sees die 1's edge.
 ## Results
 
 The loop is built on transistors and locks at every corner. Every figure below is from schematics
-(no block is drawn yet) and comes from the `loop` bench of `signoff run signoff/nagskew.toml` in a
-clean-clone CI run of commit b0cc803, at 800 MHz with at least 600 ps of channel: four segments at
-typical and slow, six at fast. The bench works in the specification's two-run form, because a settle
-on transistors would take hours (see [design failures](doc/design_failures.rst)):
+(no block is drawn yet) and comes from `signoff run signoff/nagskew.toml` in a clean-clone CI run of
+commit 83e9369, at 800 MHz with at least 600 ps of channel: four segments at typical and slow, six at
+fast, unless a row says otherwise. The loop bench works in the specification's two-run form, because
+a settle on transistors would take hours (see [design failures](doc/design_failures.rst)):
 
 1. a transistor calibration (pg, txdrv, the channel segments, the die-2 path, turn2, predly and the
    mirror's capture) that gives N and the mirror's hold code;
 2. one or more short runs of the whole loop on transistors (eight reference cycles each, at most
    three), with the cdl held at a code near the estimated lock, driving its real loads, and the
    mirror at its hold code, which give fb against ref at that code; both lines are cut four units
-   past their furthest turn, because only the forward chain switches beyond it;
+   past their furthest turn, where the product stops their forward chains;
 3. a settling run with a behavioural line, interpolator and mirror whose loop delay equals the
    transistors' at the last of those codes, and transistors around the detector (refbuf, fbbuf, pd,
    div8), closed by the co-simulated search core of the product's sequencer and started three
    fine steps from lock;
-4. sixteen reference cycles with every block on transistors, at the upper code of the settled
-   dither, judged over the last ten: the divider's count, the detector's sign, die 2 against the
-   reference pin, and power.
+4. sixteen reference cycles with every block on transistors and both whole lines, their forward
+   enables set as the controller sets them, at the upper code of the settled dither, judged over the
+   last ten: the divider's count, the detector's sign, die 2 against the reference pin, the margins
+   with which clk8 samples the detector, and power, to which the logic's estimate is added.
 
 | Figure | Unit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| channel segments, and the channel's delay | count, ps | 4, 648.2 | 4, 857.8 | 6, 694.2 | transistor calibration |
-| capture leading edge N | taps | 29 | 29 | 35 | transistor calibration |
-| round trip | ps | 3116.7 | 4213.8 | 2765.0 | transistor calibration |
-| NAND tap | ps | 69.68 | 93.00 | 54.30 | transistor calibration |
-| mirror hold code | quarter taps | 59 | 59 | 71 | capture decode |
-| die-2 turn beyond W + D | ps | 71.8 | 69.2 | 34.3 | transistor calibration |
-| probe codes (fb against ref, ps) | code | 86 (7.4) | 86 (82.5) | 135 (-47.8) | transistor probes, lines cut to 16, 16 and 22 units |
-| lock from 3 fine steps off | reference cycles | 258 | 290 | 258 | settling run |
-| settled dither | codes | 85, 86 | 82, 83 | 138, 139 | settling run |
-| right count and right sign | 1 = yes | 1, 1 | 1, 1 | 1, 1 | transistor run |
+| channel segments, and the channel's delay | count, ps | 4, 647.7 | 4, 857.4 | 6, 693.5 | transistor calibration |
+| capture leading edge N, mirror hold code | taps, quarter taps | 29, 59 | 29, 59 | 35, 71 | transistor calibration |
+| probe codes (fb against ref, ps) | code | 86 (35.5) | 86 (126.6), 81 (5.1) | 135 (-27.7) | transistor probes |
+| lock from 3 fine steps off | reference cycles | 258 | 266 | 338 | settling run |
+| settled dither | codes | 83, 84 | 80, 81 | 137, 138 | settling run |
 | locked (both runs) | 1 = yes | 1 | 1 | 1 | both runs |
-| fb against ref | ps | 7.6 | 8.1 | 9.3 | transistor run |
-| die 2 against the reference pin, mean | ps | -16.6 | -45.4 | 22.4 | transistor run |
-| static phase error | ps | 35.2 | 70.0 | 36.8 | transistor run |
-| power of every transistor block | mW | 15.73 | 14.74 | 17.86 | transistor run |
-| CPU time: calibration, first probe, settling, transistor run | s | 96, 148, 251, 612 | 88, 104, 229, 506 | 134, 163, 313, 714 | each run |
-| peak memory of the calibration and the probe | MB | 3611, 3627 | 3611, 3627 | 3648, 4381 | calibration, probe |
-| peak memory of the transistor run | MB | 9617 | 9617 | 9663 | transistor run |
-| model against the settling run | % | 0.0 | 0.0 | 0.0 | settling run and model |
-| whole bench, wall clock, memory queue included | s | 2982 | 1637 | 2266 | loop bench |
+| fb against ref | ps | 2.3 | 2.6 | 12.6 | transistor run |
+| static phase error | ps | 29.2 | 63.7 | 52.6 | transistor run |
+| power: die 1, die 2, logic, the IP | mW | 7.63, 1.24, 0.684, 9.56 | 7.17, 1.20, 0.519, 8.89 | 9.70, 1.28, 0.899, 11.88 | transistor run and logic estimate |
+| smallest sampling margin of early at clk8 | % of the period | 33.6 | 31.0 | 36.1 | transistor run |
+| model against the settling run | % | 0.0 | 2.9 | 16.3 | settling run and model |
+| CPU time of the whole bench | s | 1900 | 1870 | 2142 | every deck of the bench |
+| peak memory of the transistor run | MB | 9627 | 9627 | 9673 | transistor run |
+| whole bench, wall clock, memory queue included | s | 2024 | 2894 | 2677 | loop bench |
 
 The limits are 150 ps for the static phase error at every corner and 16 mW for power at typical.
-Power at the other corners is printed but not judged. CPU times differ by up to about 20% between
-runs of the same deck, with the load on the machine, and the wall clock includes the waits in the
-memory queue. That CI run took 73 minutes on 8 cores and ended in `SIGNOFF OPEN` (spec part
-3,589 s, faults 718 s), over the 60 minutes that the project allows: the mirror bench's 14 runs of
-4.2 GB joined it, and the line bench's whole-line decks started late behind them. The run of commit
-8f243a9 before these changes took 63 minutes.
-
-`locked` is 1 when the settling run reached lock and held it to its end, and the transistor run
-showed the right count and a correction of the right sign. The static phase error is the largest
-error of die 2 against the reference pin in the transistor run, plus one fine step for the other code
-of the dither. Power covers every block of die 1 and die 2 on transistors, by block in the
-[datasheet](doc/datasheet.rst), and leaves out the bench's channel and the logic.
+Power at the other corners is printed but not judged. The logic's power is an estimate from its
+synthesised netlist on the kit's cell library, with the activity of a gate-level run in maintain at
+800 MHz and no clock tree or wires. `locked` is 1 when the settling run reached lock and held it to
+its end, and the transistor run showed the right count and a correction of the right sign. The
+static phase error is the largest error of die 2 against the reference pin in the transistor run,
+plus one fine step for the other code of the dither. The table by block is in the
+[datasheet](doc/datasheet.rst). CPU times differ by up to about 20% between runs of the same deck.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -85,58 +75,62 @@ The plot is drawn by `scripts/plot_lock.py` (`make plots`) from the settling run
 
 ### Block benches, the model and the logic
 
-These figures come from the clean-clone CI runs of commits 8f243a9 and b0cc803 on the schematics,
-which gave the same model, watchdog and jitter figures, and the rows marked otherwise. The model's are model
-figures from parameters that the same run measured.
+From the same CI run, unless the bench column says otherwise. The model's figures come from
+parameters that the same run measured.
 
 | Figure | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench |
 |---|---|---|---|---|---|
-| coarse steps spare at the short end | 2 min | 6.0 | 6.25 | 7.25 | model |
-| coarse steps spare at the long end | 2 min | 44.9 | 48.3 | 43.9 | model |
+| coarse steps spare at the short end | 2 min | 5.750 | 6.000 | 7.125 | model |
+| coarse steps spare at the long end | 2 min | 45.125 | 48.500 | 44.125 | model |
 | missed points of the grid | 0 max | 0 | 0 | 0 | model |
-| reference cycles from reset to lock at 600 MHz | 2000 max | 624 | 640 | 704 | model |
-| shortest output phase through code steps | 40% min | 42.95% | 44.38% | 43.59% | line |
-| shortest output phase through the period move | 40% min | 42.96% | not run | not run | line (`make line-period`) |
-| freeze from the last reference edge | 400 ns max | 81.8 | 107.3 | 61.4 | watchdog |
+| reference cycles from reset to lock at 600 MHz | 2000 max | 728 | 688 | 704 | model |
+| shortest phase through code steps, worst of line_out and clk_die2 | 40% min | 42.24% (44.52, 42.24) | 47.19% (47.19, 47.78) | 42.33% (44.94, 42.33) | line |
+| the same, eight mismatch samples | 40% min | 40.83% to 45.40% |  |  | line |
+| clk_die2 high with no step | 47 to 53% aim | 56.08% | 50.89% | 56.80% | line |
+| shortest phase, carry at unit 61 on the whole line | 40% min | 42.07% | 48.01% | 42.21% | `make line-long` |
+| shortest phase through the period move | 40% min | 42.33% | 47.76% | 42.25% | `make line-period` |
+| freeze from the last reference edge | 400 ns max | 78.9 | 106.6 | 60.3 | watchdog |
 | false flags, 600 to 800 MHz and ring multiples | 0 max | 0 | 0 | 0 | watchdog |
-| watchdog ring | 100 to 300 MHz | 181.1 | 136.6 | 243.1 | watchdog |
-| added random jitter, longest code (estimate) | 7 ps max at ss | 0.87 (single run) | 1.21 | not run | jitter |
-| capture flop setup, rising and falling D | | 66.5, 70.7 | 89.8, 95.2 | 46.9, 53.9 | `make mirror-setup` |
-| mirror capture error at vdd2 1.71 and 1.89 V | 150 ps max | 22.1, 13.3 | 41.5, 12.6 | 5.6, 23.4 | mirror |
-| mirror capture error, eight mismatch samples | 150 ps max | 4.3 to 14.5 | | | mirror |
+| watchdog ring | 100 to 300 MHz | 181.11 | 136.62 | 243.10 | watchdog |
+| added random jitter, longest code (estimate) | 7 ps max at ss |  | 1.205 |  | jitter |
+| mirror capture error at vdd2 1.71 and 1.89 V | 150 ps max | 11.7, 23.2 | 26.0, 28.4 (after the fix below) | 5.7, 33.5 | mirror |
+| mirror capture error, eight mismatch samples | 150 ps max | 0.7 to 62.4 |  |  | mirror |
 
-The logic bench (Icarus, against a model of the analog path at typical) makes 16,649 checks with no
-failure, and the reset test finds no unknown output after reset. The line bench's mismatch samples
-run the low-end case set on a line cut to ten units, and the eight gave 40.18% to 43.89% at typical
-in the CI run of commit b0cc803. Each group of cases now runs on a line cut a few units past its
-furthest turn (see the datasheet): the nominal runs took 623, 571 and 1031 s of CPU and a sample 57
-to 90 s at 931 MB. With the patch `tests/faults/line_swapped_mix.patch` the samples fall to 14.95%
-and 34.98% (a `signoff sim` run on a patched copy), and sign-off's fault entry on the mismatch row
-caught it in that CI run.
+The mirror bench's capture error is its magnitude. In that CI run its two runs at the slow corner
+stopped on a measure at the very end of the capture deck, so the mirror_supply_split row gave no
+value there and sign-off ended in `SIGNOFF FAIL`. The capture word is now read one time step before
+the end, and the held deck lets the mirror settle three cycles as the single deck did; a `signoff sim`
+of the mirror bench on that code gave 26.0 and 28.4 ps at the slow corner and the same figures as
+the CI run at typical (the eight samples included) and fast. No whole CI has run on that code.
 
-The loop bench compares the model with its settling run on the settling from the preset
-(`settling_error_pct`, limit 20%). In the CI run of commit b0cc803 the two agreed exactly at every
-corner: 264, 296 and 264 reference cycles to lock at typical, slow and fast (model figures from
-parameters that the same run measured, loop figures from the settling run with behavioural lines
-fitted to the transistor probes).
+The logic bench (Icarus, against a model of the analog path) makes 38,211 checks with no failure,
+and the reset test finds no unknown output after reset. Every planted fault was caught in that run:
+the swapped interpolator inputs (line samples), twice the pre-delay's units (the model's missed
+points) and the period move that carries with weight (logic bench).
 
 The jitter figure is an estimate from .noise at the bias points of every edge and the edge slopes,
-because ngspice's devices are silent in a transient. Power of the logic, estimated from its
-synthesised cells with OpenSTA, is 1.59 mW at typical (`make logic-power`), which the power row
-does not count yet.
+because ngspice's devices are silent in a transient.
 
 Outside the specification's three corners, `make crossings` runs the shortest block benches, capff's
 setup and a calibration at ss_n40C_1v71, ff_125C_1v71, ss_125C_1v71 with low passives and
-ff_n40C_1v89 with high passives (records in `runs/`). Every block works at the last three. At slow
-and cold the interpolator's output is 64 to 68% high, so its low phase is under the 40% that the
-shortest-phase row asks, and capff's setup differs by 80 ps between the two polarities. Both are
-open design failures (R20 and R21 in the design review).
+ff_n40C_1v89 with high passives (records in `runs/`), and `make bench-duty` measures the high share
+after every stage at each of them. At slow and cold the interpolator's output is 64 to 68% high and
+clk_die2 arrives 72.5% high, and capff's setup differs by 80 ps between the two polarities. Both are
+open design failures (R20 and R21 in the design review), with the attempts made on each in the
+design failures.
 
-The mirror bench now holds the calibration capture and the held mirror in one lean deck (4.2 GB,
-about 5 CPU minutes at typical) and is in the sign-off configuration. Its figures in the table come
-from the CI run of commit b0cc803, and the capture error is the magnitude. At high vdd2 die 2 turns sooner than
-W + D at the slow and typical corners, and a channel longer than W + D gives a false capture at the
-fast corner; both are open design failures (R22 and R23 in the design review).
+### CI time
+
+The whole CI must fit 15,000 CPU seconds and 45 minutes on 8 cores, and it does not yet. The
+clean-clone run of commit 83e9369 took 73.8 minutes: sign-off's spec part 3,379 s and its faults
+976 s, with 19,945 CPU seconds (user and system) for the whole sign-off, where the run of commit
+165a8c8 took about 100 minutes and 25,600 CPU seconds in its spec part alone. The bench runs took
+about 18,000 CPU seconds: loop 5,912, line 4,409 (three nominal runs 3,004, eight samples 1,405),
+mirror 1,789 (without its two failed runs), model 1,321, watchdog 1,039, jitter 453, logic 26, and
+the faults 3,051. The wall time is set by the loop bench's transistor runs of 9.6 GB, which keep the
+whole lines for the power row and let only two corners run at once, so the third corner's ended
+about 55 minutes in. `.ci/run` prints every bench run's CPU and peak memory after sign-off, and the
+whole run's CPU and wall time at the end.
 
 ## Running it
 
