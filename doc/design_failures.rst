@@ -498,3 +498,15 @@ The channel driver passes ``pulse`` only while ``en`` is high, but the sequencer
 ``txdrv_en`` low in ARM and CAPTURE. The calibration decks drive ``en`` from pg's ``dir`` and so
 hide it. The driver's enable during calibration must come from ``dir`` or the driver must pass the
 pulse on its own, with the pulse path kept as long as the line's. Not mended yet.
+
+Mirror bench stopped at the slow corner
+---------------------------------------
+
+In the CI run of commit 83e9369 both mirror runs at ss_125C_1v71 stopped. The split capture deck
+read the capture word at the very last time point of its run, and at that corner the measure fell
+outside the run by rounding ("out of interval"). With that mended, the held deck then failed its own
+check at vdd2 1.71 V, because the mirror's delay still moved by 2.2 ps from its third cycle to its
+fourth, where the split deck measured after two cycles. The word is now read one time step before
+the end, and the held deck lets the mirror settle three cycles, as the single deck did. A
+``signoff sim`` of the mirror bench at the slow corner on that code gave 26.0 and 28.4 ps, and at
+typical (eight samples included) and fast the same figures as the CI run.
