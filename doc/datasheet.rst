@@ -670,10 +670,10 @@ period moves, loads, calibration, a die-1 reset and a recalibration.
      - FAIL while cal_fail is set, SEARCH when calibrated, else CLEAR; a waiting request goes to
        CLEAR
 
-Synthesised onto the kit's standard cells the logic has 286 flops and four clock gates. Its power
+Synthesised onto the kit's standard cells the logic has 314 flops and four clock gates. Its power
 comes from the synthesised netlist run in Icarus with the kit's cell models around the same analog
 model, from reset through calibration to lock, with the activity of 2 us of maintain at 800 MHz
-read by OpenSTA (``make logic-power``, ``runs/logic_power_tt.txt``): 0.56 mW at typical, an estimate
+read by OpenSTA (``make logic-power``, ``runs/logic_power_tt.txt``): 0.684 mW at typical, an estimate
 from the kit's cell library with no clock tree or wires. The loop bench runs the same estimate at
 its own corner for the power row.
 

@@ -266,7 +266,8 @@ runs whole only while it captures. The logic's registers that hold still in main
 kit clock gates. The power row now counts the logic from its synthesised netlist with the activity of
 a gate-level run in maintain. In ``make loop`` runs at typical the cdl fell from 5.95 to 2.76 mW and
 the mirror from 6.38 to 2.58 mW (``runs/loop_enable_tt_025C_1v80.txt``, schematic), and the logic's
-estimate with simulated activity is 0.56 mW (``runs/logic_power_tt.txt``).
+estimate with simulated activity is 0.684 mW with the lines' enable registers included
+(``runs/logic_power_tt.txt``); the whole IP draws 9.56 mW at typical in the CI run of commit 83e9369.
 
 Model bench timed out behind the memory queue
 ---------------------------------------------
