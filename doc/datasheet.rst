@@ -537,7 +537,9 @@ furthest from 50% over the decks' reset cases, before any step.
 In the same CI run the eight mismatch samples at typical gave 40.83% to 45.40% (met), always at
 clk_die2, in 159 to 192 s of CPU and 1192 MB each. ``make line-sample-carries`` runs the carries at
 units 30 and 61 under the same eight draws, two update phases a sample, so that the eight cover every
-phase at both units. It has not run on the current cells. The carry at unit 61 needs the whole line
+phase at both units. On the merged cells it gave 38.74% to 46.13%: sample 6, a carry at unit 61,
+reached 38.74% at clk_die2, under the 40% limit, which stands open (``runs/line_sample_carries_tt_025C_1v80.txt``;
+the target's nominal run stops, because its cases need a sample's seed). The carry at unit 61 needs the whole line
 (3.8 GB, 700 to 1,200 s of CPU a corner), and the period move 720 to 1,440 s, which CI's time does not
 hold, so both are recorded make targets.
 

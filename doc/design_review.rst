@@ -304,7 +304,8 @@ reviewed on its own before it was built, and its findings F1 to F6 follow the ma
        the carries at units 30 and 61 under mismatch and the period move are recorded make targets,
        because CI's time cannot hold them.
      - Line bench; ``make line-long``, ``make line-sample-carries``, ``make line-period`` at three
-       corners, recorded in the runs folder.
+       corners, recorded in the runs folder. The carries under mismatch miss: sample 6, a carry at
+       unit 61, gives 38.74% at clk_die2 (open, through R25's static duty).
    * - R27
      - The preset load, the channel driver's enable and the release of hold_low came on one clk8
        edge, while each select settled through its own unit's latch over the next reference cycle.

@@ -88,6 +88,7 @@ parameters that the same run measured.
 | the same, eight mismatch samples | 40% min | 40.83% to 45.40% |  |  | line |
 | clk_die2 high with no step | 47 to 53% aim | 56.08% | 50.89% | 56.80% | line |
 | shortest phase, carry at unit 61 on the whole line | 40% min | 42.07% | 48.01% | 42.21% | `make line-long` |
+| shortest phase, carries at units 30 and 61 in eight mismatch samples | 40% min | 38.74% to 46.13% (missed) |  |  | `make line-sample-carries` |
 | shortest phase through the period move | 40% min | 42.33% | 47.76% | 42.25% | `make line-period` |
 | freeze from the last reference edge | 400 ns max | 78.9 | 106.6 | 60.3 | watchdog |
 | false flags, 600 to 800 MHz and ring multiples | 0 max | 0 | 0 | 0 | watchdog |
