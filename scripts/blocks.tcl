@@ -16,20 +16,23 @@ namespace eval blocks {
     # The last unit must be odd, as unit 63 is, because the idle return
     # chains pass a turn only with the full line's parity at their ends.
     variable units 6
-    # Codes walked by the short cdl, one window of three reference cycles
-    # each: code 0, the turn at odd unit 1, and every fine step at even unit 2
-    variable walk {0 8 16 17 18 19 20 21 22 23 24}
-    variable window_cycles 3
-    variable lead_cycles 2
+    # Codes walked by the short cdl, each with the reference cycles from its
+    # change to its measured edge: code 0, the turn at odd unit 1, and every
+    # fine step at even unit 2. A weight step is clean on the first edge after
+    # its change, a turn move on the second.
+    # A change lands on the edge after the previous measured edge, because a
+    # change that lands while a measured edge is still in the cdl moves that
+    # edge by up to 0.9 ps at ff_n40C_1v89.
+    variable walk {0 2 8 2 16 2 17 1 18 1 19 1 20 1 21 1 22 1 23 1 24 2}
     # Codes of the short mirror by the window that starts them
     variable mirror_walk {0 0 3 8 7 24}
-    # Control changes after a window's first edge, in periods
-    # A change must come after the last measured edge has left the line (up
-    # to 1.5 ns through the cdl and 3 ns through cdl and mirror at the slow
-    # corner), and a period before the next measured edge enters, because a
-    # unit's latch takes a new select only on its own tap's edge.
+    # Control changes after their edge, in periods
+    # A cdl change reaches the weight latches before that edge does, so that
+    # they take it while a and b are both high. A mirror change follows the
+    # previous window's measured edge once it has left the mirror (3 ns
+    # through cdl and mirror at the slow corner).
     variable cdl_change 0.3
-    variable mirror_change 1.5
+    variable mirror_change 2.5
     # Peak memory of the decks in MB, with some margin
     variable line_mb 1800
     variable channel_mb 1000
@@ -242,26 +245,43 @@ proc blocks::edge_time {cycle} {
     return [expr {0.2e-9 + 25e-12 + $cycle * $period}]
 }
 
-# Reference cycle whose rising edge starts a window
-proc blocks::window_cycle {window} {
-    variable lead_cycles
-    variable window_cycles
-    return [expr {$lead_cycles + $window_cycles * $window}]
+# Reference cycle whose rising edge is measured in a window
+proc blocks::measured_cycle {window} {
+    variable walk
+    if {$window < 0 || 2 * $window >= [llength $walk]} {
+        error "no window $window in the walk"
+    }
+    set cycle -1
+    foreach {code settle} [lrange $walk 0 [expr {2 * $window + 1}]] {
+        incr cycle [expr {1 + $settle}]
+    }
+    return $cycle
 }
 
-# Control sources of one line, each stepping through its schedule of window and code
-proc blocks::control_lines {prefix schedule change} {
+# Reference cycle measured in the window before, or -1 for the first
+proc blocks::previous_cycle {window} {
+    if {$window == 0} {
+        return -1
+    }
+    return [measured_cycle [expr {$window - 1}]]
+}
+
+# Reference cycle whose rising edge carries a window's cdl change
+proc blocks::window_cycle {window} {
+    return [expr {[previous_cycle $window] + 1}]
+}
+
+# Control sources of one line, from its first code and a list of change time and code
+proc blocks::control_lines {prefix first changes} {
     variable units
-    variable period
     set names [concat [numbered turn_a $units] [numbered turn_b $units] [numbered w 8]]
     set lines {}
     foreach name $names {
-        set level [dict get [code_bits [lindex $schedule 1]] $name]
+        set level [dict get [code_bits $first] $name]
         set points [list 0 [expr {$level ? "{vdd}" : 0}]]
-        foreach {window code} [lrange $schedule 2 end] {
+        foreach {start code} $changes {
             set next [dict get [code_bits $code] $name]
             if {$next != $level} {
-                set start [expr {[edge_time [window_cycle $window]] + $change * $period}]
                 set from [expr {$level ? "{vdd}" : 0}]
                 set to [expr {$next ? "{vdd}" : 0}]
                 lappend points [format %.4g $start] $from [format %.4g [expr {$start + 50e-12}]] $to
@@ -286,14 +306,65 @@ proc blocks::control_ports {prefix} {
     return [concat $ports [lmap name [numbered w 8] {string cat ${prefix}_$name}]]
 }
 
-# Window and code of each step of the cdl's walk
-proc blocks::cdl_schedule {} {
+# Codes of the cdl's walk
+proc blocks::walk_codes {} {
     variable walk
-    set schedule {}
-    foreach code $walk {
-        lappend schedule [expr {[llength $schedule] / 2}] $code
+    return [dict keys $walk]
+}
+
+# Code of the mirror by the window whose edge measures it, the last window of each code
+proc blocks::mirror_ends {} {
+    variable mirror_walk
+    set ends {}
+    foreach {window code} [lrange $mirror_walk 2 end] {
+        lappend ends [expr {$window - 1}]
     }
-    return $schedule
+    lappend ends [expr {[llength [walk_codes]] - 1}]
+    set codes [dict create]
+    foreach {window code} $mirror_walk end $ends {
+        dict set codes $end $code
+    }
+    return $codes
+}
+
+# Refuse a walk that measures the mirror before four edges have passed it at its new code
+# A mirror change lands between the edges of cycles m + 2 and m + 3 after the
+# measured edge m of the window before, so the fourth edge after it is m + 5.
+proc blocks::check_walk {} {
+    variable walk
+    variable mirror_walk
+    foreach {code settle} $walk {
+        if {![string is integer -strict $settle] || $settle < 1} {
+            error "code $code of the walk has a settling of \"$settle\" cycles"
+        }
+    }
+    foreach {window code} $mirror_walk {end held} [mirror_ends] {
+        if {[measured_cycle $end] < [previous_cycle $window] + 5} {
+            error "the mirror's code $code is measured on cycle [measured_cycle $end], before four edges have passed it"
+        }
+    }
+}
+
+# Change times and codes of the cdl
+proc blocks::cdl_changes {} {
+    variable period
+    set changes {}
+    set window 0
+    foreach code [lrange [walk_codes] 1 end] {
+        incr window
+        lappend changes [expr {[edge_time [window_cycle $window]] + $blocks::cdl_change * $period}] $code
+    }
+    return $changes
+}
+
+# Change times and codes of the mirror
+proc blocks::mirror_changes {} {
+    variable period
+    set changes {}
+    foreach {window code} [lrange $blocks::mirror_walk 2 end] {
+        lappend changes [expr {[edge_time [previous_cycle $window]] + $blocks::mirror_change * $period}] $code
+    }
+    return $changes
 }
 
 # Nodes recorded by the line deck
@@ -311,13 +382,15 @@ proc blocks::line_deck {path cells} {
     variable period
     variable steps
     variable walk
-    variable lead_cycles
     variable units
+    check_walk
     set half [expr {$period / 2 - 50e-12}]
+    set codes [walk_codes]
+
     # Run the last measured edge through cdl, mirror and fbbuf at the slow corner
-    set stop [expr {[edge_time [expr {[window_cycle [llength $walk]] - 1}]] + 3.5e-9}]
+    set stop [format %.4g [expr {[edge_time [measured_cycle [expr {[llength $codes] - 1}]]] + 3.5e-9}]]
     set step [expr {$period / $steps}]
-    set lines [header_lines "nagskew short cdl and mirror, codes [join $walk {, }]"]
+    set lines [header_lines "nagskew short cdl and mirror, codes [join $codes {, }]"]
     lappend lines ".include $cells" ".options method=trap klu" \
         "vsupply vpwr 0 {vdd}" \
         "vsource source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)" \
@@ -328,7 +401,7 @@ proc blocks::line_deck {path cells} {
         "xpd ref fb early vpwr 0 pd" \
         "xdiv8 ref rst_b clk8 vpwr 0 div8" \
         "xrefload ref refload_fout vpwr refload_ra vpwr refload_rb 0 0 vpwr refload_tap vpwr 0 ldu" \
-        "xcdl ref rst_b [control_ports cdl] [loop::enable_ties $walk] cdl_y vpwr 0 cdl_short" \
+        "xcdl ref rst_b [control_ports cdl] [loop::enable_ties $codes] cdl_y vpwr 0 cdl_short" \
         "xtxdrv cdl_y 0 vpwr 0 chan0 chan_rx vpwr 0 txdrv" \
         "xchseg chan0 chan1 0 vpwr vpwr 0 chseg" \
         "xrx2 chan1 die2_rx vpwr 0 rx2" \
@@ -336,8 +409,8 @@ proc blocks::line_deck {path cells} {
         "xfbbuf mirror_y fb vpwr 0 refbuf" \
         "xfbload fb fbload_fout vpwr fbload_ra vpwr fbload_rb 0 0 vpwr fbload_tap vpwr 0 ldu" \
         "xfbdiv fb 0 fbload_clk8 vpwr 0 div8" \
-        {*}[control_lines cdl [cdl_schedule] $blocks::cdl_change] \
-        {*}[control_lines mirror $blocks::mirror_walk $blocks::mirror_change]
+        {*}[control_lines cdl [lindex $codes 0] [cdl_changes]] \
+        {*}[control_lines mirror [lindex $blocks::mirror_walk 1] [mirror_changes]]
     set nodes [line_nodes]
     lappend lines ".save [lmap node $nodes {string cat v( $node )}]" \
         ".tran $step $stop 0 $step" ".control" "run" "rusage all" \
@@ -391,9 +464,8 @@ proc blocks::next_crossings {from to level after} {
 
 # Steps of the cdl and mirror, the capture tap and the insertion
 proc blocks::measure_line {folder cells} {
-    variable walk
-    variable lead_cycles
     variable units
+    set codes [walk_codes]
     set deck [file join $folder line.sp]
     line_deck $deck $cells
     say "running the short cdl and mirror: $deck"
@@ -401,27 +473,18 @@ proc blocks::measure_line {folder cells} {
     set waves [measure::read_wrdata [file rootname $deck].txt [line_nodes]]
     set level [expr {[env SIGNOFF_VDD] / 2.0}]
 
-    # Windows that end each code of the mirror
-    set ends {}
-    foreach {window code} [lrange $blocks::mirror_walk 2 end] {
-        lappend ends [expr {$window - 1}]
-    }
-    lappend ends [expr {[llength $walk] - 1}]
-    set mirror_codes [dict create]
-    foreach {window code} $blocks::mirror_walk end $ends {
-        dict set mirror_codes $end $code
-    }
+    set mirror_codes [mirror_ends]
 
-    # Each window's last rising edge, through refbuf and cdl, and at a
+    # Each window's measured rising edge, through refbuf and cdl, and at a
     # mirror code's last window on through mirror and fbbuf
     set cdl [dict create]
     set mirror [dict create]
     set refbuf {}
     set fbbuf {}
     set guess 0.8e-9
-    foreach code $walk {
+    foreach code $codes {
         set window [expr {[dict size $cdl]}]
-        set cycle [expr {[window_cycle $window] + $blocks::window_cycles - 1}]
+        set cycle [measured_cycle $window]
         lassign [rise_after [dict get $waves clk_ref] [dict get $waves ref] $level [expr {[edge_time $cycle] - 0.1e-9}] 0.1e-9] pin delay
         lappend refbuf $delay
         lassign [rise_after [dict get $waves ref] [dict get $waves cdl_y] $level [expr {$pin + $delay}] $guess] start delay
@@ -441,7 +504,7 @@ proc blocks::measure_line {folder cells} {
     # Tap from the mirror's forward nodes, both edges
     set first [dict get $waves xmirror.xline.f1]
     set last [dict get $waves xmirror.xline.f$units]
-    set taps [lmap delay [next_crossings $first $last $level [edge_time $lead_cycles]] {
+    set taps [lmap delay [next_crossings $first $last $level [edge_time [measured_cycle 0]]] {
         expr {$delay / ($units - 1)}
     }]
     if {[llength $taps] < 10} {
