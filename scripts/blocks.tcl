@@ -563,8 +563,10 @@ proc blocks::channel_deck {path} {
         "xseg2 ret0 ret1 vpwr vrep vpwr 0 chseg" \
         "xreceiver 0 0 0 0 ret0 ret_rx vpwr 0 txdrv"
     set nodes {pulse dir xseg1.rev chan0 chan1 clk_die2 ret1 ret0 ret_rx start}
+
+    # Stop 2 ns after the slow corner's return, so that a predly twice as long still ends inside the run
     lappend lines ".save [lmap node $nodes {string cat v( $node )}]" \
-        ".tran 1p 12n 0 25p" ".control" "run" "rusage all" \
+        ".tran 1p 9n 0 25p" ".control" "run" "rusage all" \
         "wrdata [file rootname [file tail $path]].txt [lmap node $nodes {string cat v( $node )}]" \
         ".endc" ".end"
     write_file $path $lines
