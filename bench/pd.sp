@@ -16,12 +16,12 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=
 
 * Skew is set at the sources, fb against the measured ref edge. With pol = 1
 * fb starts high, so the measured edge always moves q away from its old value.
-.param per=1.25n skew=0 pol=0
-.param tmeas={1n+2*per}
+.param per=1.25n skew=0 pol=0 lead=0.3n
+.param tmeas={lead+2*per}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vref sref vss pulse(0 {vdd} 1n 50p 50p {per/2-50p} {per})
+vref sref vss pulse(0 {vdd} {lead} 50p 50p {per/2-50p} {per})
 vfb sfb vss pulse({pol*vdd} {(1-pol)*vdd} {tmeas+skew-pol*per/2} 50p 50p {per/2-50p} {per})
 rref sref ref_in 100
 rfb sfb fb_in 100
@@ -39,8 +39,9 @@ xload early vdd vss dload
 
 .options method=trap
 .control
+let lead = 0.3e-9
 let per = 1.25e-9
-let tm = 1e-9 + 2*per
+let tm = lead + 2*per
 let tstop = tm + 1.5*per
 let tcheck = tm + 1.5*per - 60e-12
 let vhalf = 0
@@ -58,7 +59,7 @@ let qt = 0
 echo "pd: sign checks at 800 and 600 MHz"
 foreach period 1.25e-9 1.6667e-9
   let per = $period
-  let tm = 1e-9 + 2*per
+  let tm = lead + 2*per
   let tstop = tm + 1.5*per
   let tcheck = tm + 1.5*per - 60e-12
   alterparam per = $period
@@ -90,7 +91,7 @@ end
 * bisect the flip point from each start state at 800 MHz
 alterparam per = 1.25e-9
 let per = 1.25e-9
-let tm = 1e-9 + 2*per
+let tm = lead + 2*per
 let tstop = tm + 1.5*per
 let tcheck = tm + 1.5*per - 60e-12
 foreach p 0 1
@@ -98,8 +99,43 @@ foreach p 0 1
   alterparam pol = $p
   let lo = -150e-12
   let hi = 150e-12
-  let n = 0
-  while n < 20
+
+  * narrow the bracket to 1 ps around the flip point from start state 0
+  * Both probes keep the bracket valid, so a flip point outside them is still found.
+  let centre = 0
+  if $p = 1
+    let centre = flip[0]
+  end
+  let probe = centre - 0.5e-12
+  alterparam skew = $&probe
+  reset
+  tran 5p $&tstop 0 5p
+  meas tran near_low_early find v(early) at=$&tcheck
+  let const.got = near_low_early
+  setplot const
+  destroy all
+  if got > vhalf
+    let lo = probe
+    let probe = centre + 0.5e-12
+    alterparam skew = $&probe
+    reset
+    tran 5p $&tstop 0 5p
+    meas tran near_high_early find v(early) at=$&tcheck
+    let const.got = near_high_early
+    setplot const
+    destroy all
+    if got > vhalf
+      let lo = probe
+    else
+      let hi = probe
+    end
+  else
+    let hi = probe
+  end
+
+  * bisect down to 0.29 fs, the width of twenty halvings of 300 ps
+  let width = hi - lo
+  while width > 0.29e-15
     let mid = (lo + hi)/2
     alterparam skew = $&mid
     reset
@@ -113,7 +149,7 @@ foreach p 0 1
     else
       let hi = mid
     end
-    let n = n + 1
+    let width = hi - lo
   end
   if $p = 0
     let early_side = lo
