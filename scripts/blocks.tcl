@@ -19,11 +19,12 @@ namespace eval blocks {
     # Codes walked by the short cdl, each with the reference cycles from its
     # change to its measured edge: code 0, the turn at odd unit 1, and every
     # fine step at even unit 2. A weight step is clean on the first edge after
-    # its change, a turn move on the second.
+    # its change, a turn move on the second. Code 0 is measured on the third
+    # edge, because the second is still 1.7 ps late at ss_125C_1v71.
     # A change lands on the edge after the previous measured edge, because a
     # change that lands while a measured edge is still in the cdl moves that
     # edge by up to 0.9 ps at ff_n40C_1v89.
-    variable walk {0 2 8 2 16 2 17 1 18 1 19 1 20 1 21 1 22 1 23 1 24 2}
+    variable walk {0 3 8 2 16 2 17 1 18 1 19 1 20 1 21 1 22 1 23 1 24 2}
     # Codes of the short mirror by the window that starts them
     variable mirror_walk {0 0 3 8 7 24}
     # Control changes after their edge, in periods

@@ -92,13 +92,13 @@ case "decision cycles come from the logic" {
 }
 
 case "measured cycles add up the settling of each code" {
-    expect_equal [blocks::measured_cycle 0] 2 "code 0"
-    expect_equal [blocks::window_cycle 1] 3 "change to code 8"
-    expect_equal [blocks::measured_cycle 1] 5 "code 8, a turn move"
-    expect_equal [blocks::measured_cycle 3] 10 "code 17, a weight step"
-    expect_equal [blocks::window_cycle 4] 11 "change to code 18"
-    expect_equal [blocks::measured_cycle 6] 16 "code 20"
-    expect_equal [blocks::measured_cycle 10] 25 "code 24"
+    expect_equal [blocks::measured_cycle 0] 3 "code 0"
+    expect_equal [blocks::window_cycle 1] 4 "change to code 8"
+    expect_equal [blocks::measured_cycle 1] 6 "code 8, a turn move"
+    expect_equal [blocks::measured_cycle 3] 11 "code 17, a weight step"
+    expect_equal [blocks::window_cycle 4] 12 "change to code 18"
+    expect_equal [blocks::measured_cycle 6] 17 "code 20"
+    expect_equal [blocks::measured_cycle 10] 26 "code 24"
     expect_equal [blocks::previous_cycle 0] -1 "before the first window"
     expect_error {blocks::measured_cycle 11} "*no window 11*"
 }
@@ -110,12 +110,12 @@ case "mirror codes end where the next one starts" {
 case "change times follow the measured edges" {
     set cdl [blocks::cdl_changes]
     expect_equal [llength $cdl] 20 "cdl changes"
-    expect_near [lindex $cdl 0] [expr {0.225e-9 + 3.3 * 1.25e-9}] 1e-15 "change to code 8"
+    expect_near [lindex $cdl 0] [expr {0.225e-9 + 4.3 * 1.25e-9}] 1e-15 "change to code 8"
     expect_equal [lindex $cdl 1] 8 "first new code"
-    expect_near [lindex $cdl 6] [expr {0.225e-9 + 11.3 * 1.25e-9}] 1e-15 "change to code 18"
+    expect_near [lindex $cdl 6] [expr {0.225e-9 + 12.3 * 1.25e-9}] 1e-15 "change to code 18"
     set mirror [blocks::mirror_changes]
-    expect_near [lindex $mirror 0] [expr {0.225e-9 + 10.5 * 1.25e-9}] 1e-15 "mirror to code 8"
-    expect_near [lindex $mirror 2] [expr {0.225e-9 + 18.5 * 1.25e-9}] 1e-15 "mirror to code 24"
+    expect_near [lindex $mirror 0] [expr {0.225e-9 + 11.5 * 1.25e-9}] 1e-15 "mirror to code 8"
+    expect_near [lindex $mirror 2] [expr {0.225e-9 + 19.5 * 1.25e-9}] 1e-15 "mirror to code 24"
     expect_equal [list [lindex $mirror 1] [lindex $mirror 3]] {8 24} "mirror codes"
 }
 
@@ -125,7 +125,7 @@ case "walk check refuses a mirror measured too soon or a bad count" {
     set mirror $blocks::mirror_walk
     try {
         set blocks::mirror_walk {0 0 3 8 5 24}
-        expect_error blocks::check_walk "*code 8 is measured on cycle 12*"
+        expect_error blocks::check_walk "*code 8 is measured on cycle 13*"
         set blocks::mirror_walk $mirror
         set blocks::walk [lreplace $saved 3 3 0]
         expect_error blocks::check_walk "*settling of \"0\" cycles*"
