@@ -382,7 +382,6 @@ proc blocks::line_nodes {} {
 proc blocks::line_deck {path cells} {
     variable period
     variable steps
-    variable walk
     variable units
     check_walk
     set half [expr {$period / 2 - 50e-12}]
