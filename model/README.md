@@ -45,11 +45,12 @@ quadrature, because no jitter bench feeds it yet.
 | `pd` | the detector bench | offset and aperture |
 | `wdring` | the watchdog ring bench | ring frequency |
 
-In the `line` deck the cdl holds codes 0, 8 and 16 to 24 for three reference
-cycles each at 800 MHz, and the mirror holds codes 0, 8 and 24 for several of
-those windows. Each delay is taken from the last rising edge of a window, so
-that the line's latches have taken the code and the edge has left the line
-before the next change.
+In the `line` deck the cdl walks codes 0, 8 and 16 to 24 at 800 MHz, and the
+mirror holds codes 0, 8 and 24 while the cdl is measured at 16, 20 and 24. Each
+code is changed on the edge after the previous code's measured edge, and is
+measured one edge later for a weight step, two for a turn move and three for
+code 0, so that no change lands while a measured edge is still in the cdl. The
+mirror has passed four edges at each code before it is measured.
 
 ## Equations
 
