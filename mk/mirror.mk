@@ -1,10 +1,10 @@
-# Mirror capture bench, capture-flop setup, lean deck check and channel sweep
+# Mirror capture bench, capture-flop setup, lean deck check, channel sweep and the loop's calibration
 
 MIRROR_CONFIG ?= $(CONFIG)
 # Sweep points, such as "2 3:2 12"; empty takes the corner's plan
 MIRROR_POINTS ?=
 
-.PHONY: mirror mirror-record mirror-setup mirror-segments mirror-sweep mirror-compare mirror-split
+.PHONY: mirror mirror-record mirror-setup mirror-segments mirror-sweep mirror-compare mirror-split mirror-calib
 
 # Mirror bench at one corner, as sign-off runs it, without mismatch samples
 mirror: logic
@@ -39,4 +39,19 @@ mirror-record: logic
 	  for log in $(BUILD)/mirror/record_$(CORNER)/spec/mirror/*/command.log; do \
 	    echo "## $$(basename $$(dirname $$log))"; grep ' = ' $$log; \
 	  done; } > runs/mirror_$(CORNER).txt; \
+	exit $$status
+
+# The loop bench's calibration alone at one corner, through a copy of the
+# configuration with a bench of its own, recorded
+MIRROR_CALIB := $(BUILD)/mirror-calib
+
+mirror-calib: logic
+	@mkdir -p $(MIRROR_CALIB)
+	@{ cat $(MIRROR_CONFIG); printf '%s\n' '' '[[bench]]' 'name = "calib"' 'command = "tclsh scripts/calib.tcl bench"' \
+	  'cell = ["ldu", "latch", "capff", "interp", "refbuf", "pd", "pg", "txdrv", "div8", "rx2", "dly2", "obuf", "dly2r", "tx2", "turn2", "chseg"]' \
+	  'minutes = 30'; } > $(MIRROR_CALIB)/nagskew.toml
+	signoff sim $(MIRROR_CALIB)/nagskew.toml calib --corner $(CORNER) -j 1 --out $(abspath $(MIRROR_CALIB))/$(CORNER); \
+	status=$$?; \
+	{ echo "# made by make mirror-calib CORNER=$(CORNER) (signoff sim of tclsh scripts/calib.tcl bench, the loop bench's calibration, schematic)"; \
+	  grep ' = ' $(MIRROR_CALIB)/$(CORNER)/spec/calib/*/command.log; } > runs/mirror_calib_$(CORNER).txt; \
 	exit $$status

@@ -25,6 +25,24 @@ namespace eval calib {
     variable lean 1
     variable capture_turn_units 2
     variable held_turn_units 17
+    # Taps of the short capture by process, and the guard below its cut
+    # 600 ps of channel with vdd2 at 1.71 V gives N of 31 at tt and 39 at ff.
+    # The guard taps must still be idle when the run ends, which shows that
+    # the pulse's front stayed short of the cut.
+    variable capture_taps {tt 40 ss 40 ff 48}
+    variable guard_taps 4
+    # Timing of the short capture in seconds: the reference's first edge, the
+    # reset release and the arm, then the estimates that set the stop. The
+    # round trip is twice the channel plus the rest, which grows as vdd2
+    # falls. The tail covers the stop tree, about 0.4 ns at tt, the flops'
+    # settling and the returned pulse's tail at the driver.
+    variable short_timing {clock 0.45e-9 reset 0.15e-9 arm 0.3e-9}
+    variable launch {tt 0.95e-9 ss 1.12e-9 ff 0.85e-9}
+    variable trip_segment {tt 165e-12 ss 218e-12 ff 118e-12}
+    variable trip_rest {tt {2.05e-9 1.81e-9} ss {2.59e-9 2.30e-9} ff {1.66e-9 1.46e-9}}
+    variable trip_tail {tt 0.78e-9 ss 0.95e-9 ff 0.7e-9}
+    # Time between the two reads of the capture word, which must agree
+    variable settle_check 50e-12
     # Levels of a select latch's inner nodes with d low and reset released
     # The clock load keeps every device on clk and clkb at these levels.
     variable latch_levels {mb vdd pm vdd nm1 vdd ps1 vdd ps2 vdd ns vss}
@@ -89,7 +107,8 @@ proc calib::channel_segments {process} {
 # short last segment. It may also give the mirror's own cells file and cell
 # (cells), put the mirror ahead of every other device (mirror_first), and move
 # the clock's first edge, the reset release, the arm and the stop (clock,
-# reset, arm, stop, in seconds).
+# reset, arm, stop, in seconds). A process, vdd2 and taps select the short
+# capture (see short_plan), and an empty process keeps the whole line.
 proc calib::deck {segments header netlist path {extra {}}} {
     variable root
     variable period
@@ -100,25 +119,43 @@ proc calib::deck {segments header netlist path {extra {}}} {
     variable units
     variable lean
     variable capture_turn_units
+    variable short_timing
+    variable settle_check
     if {![string is integer -strict $segments] || $segments < 1 || $segments > 16} {
         error "calib::deck: segments must be 1 to 16, not \"$segments\""
     }
     set capture [has_capture]
     set predly [has_cell predly]
+    set plan [short_plan $segments $extra]
     set half [expr {$period / 2 - 50e-12}]
-    foreach {name default} [list clock 0.2e-9 reset $reset_release arm $arm_time stop $stop_time] {
-        set timing($name) [expr {[dict exists $extra $name] ? [dict get $extra $name] : $default}]
+    set defaults [dict create clock 0.2e-9 reset $reset_release arm $arm_time stop $stop_time]
+    if {[dict size $plan]} {
+        set defaults [dict merge $defaults $short_timing [dict create stop [dict get $plan stop]]]
+    }
+    foreach name {clock reset arm stop} {
+        set timing($name) [expr {[dict exists $extra $name] ? [dict get $extra $name] : [dict get $defaults $name]}]
     }
     set far chan$segments
 
     set lines [list "* nagskew calibration, $segments segments" \
         ".include $header" ".include $netlist"]
     set mirror_cell mirror
+    set predly_cell predly
+    set taps $units
     if {$capture} {
         set turn_units [expr {[dict exists $extra turn_units] ? [dict get $extra turn_units] : $capture_turn_units}]
+        if {[dict size $plan]} {
+            set taps [dict get $plan taps]
+            set predly_cell predly_capture
+        }
         if {[dict exists $extra cells]} {
             lassign [dict get $extra cells] cells mirror_cell
             lappend lines ".include $cells"
+        } elseif {[dict size $plan] && $lean} {
+            set cells [file rootname $path]_cells.sp
+            capture_cells $netlist $cells $turn_units $taps
+            lappend lines ".include $cells"
+            set mirror_cell mirror_capture
         } elseif {$lean} {
             set cells [file rootname $path]_cells.sp
             lean_cells $netlist $turn_units $cells
@@ -128,7 +165,7 @@ proc calib::deck {segments header netlist path {extra {}}} {
             lappend lines ".include [file join $root cells line.spice]" ".include [file join $root cells mirror.spice]"
         }
     }
-    if {$predly} {
+    if {$predly && $predly_cell eq "predly"} {
         lappend lines ".include [file join $root cells predly.spice]"
     }
     set short [expr {[dict exists $extra short] ? [dict get $extra short] : 5}]
@@ -187,7 +224,7 @@ proc calib::deck {segments header netlist path {extra {}}} {
 
     # Pre-delay, then the capture in calibration mode with code 0 on the turns
     if {$predly} {
-        lappend lines "* Capture" "xpredly pulse start vpwr 0 predly"
+        lappend lines "* Capture" "xpredly pulse start vpwr 0 $predly_cell"
     }
     if {$capture} {
         set pins [dict create in 0 mode vpwr turn_a [lrepeat $units 0] turn_b [lrepeat $units 0] \
@@ -198,7 +235,7 @@ proc calib::deck {segments header netlist path {extra {}}} {
             set pins [dict merge $pins [dict get $extra pins]]
         }
         set mirror "xmirror [dict get $pins in] start rx [dict get $pins mode] rst_b [dict get $pins turn_a]\
-            [dict get $pins turn_b] [dict get $pins weight] [dict get $pins enable] [dict get $pins y] [numbered q $units] vpwr 0 $mirror_cell"
+            [dict get $pins turn_b] [dict get $pins weight] [dict get $pins enable] [dict get $pins y] [numbered q $taps] vpwr 0 $mirror_cell"
         if {[dict exists $extra mirror_first]} {
             set lines [linsert $lines $mirror_at "* Mirror first, so that its devices take the first mismatch draws" $mirror ""]
         } else {
@@ -215,21 +252,25 @@ proc calib::deck {segments header netlist path {extra {}}} {
     set data [file rootname $path].txt
     set saved [lmap node $nodes {string cat v( $node )}]
     if {$capture} {
-        lappend saved {*}[lmap name [numbered q $units] {string cat v( $name )}]
+        lappend saved {*}[lmap name [numbered q $taps] {string cat v( $name )}]
     }
     if {[dict exists $extra saved]} {
         lappend saved {*}[dict get $extra saved]
     }
 
     # Save only what is measured, since the mirror holds thousands of nodes
-    lappend lines ".save $saved" ".tran 1p $timing(stop) 0 $max_step" ".control" "run" "rusage all" \
+    lappend lines ".save $saved" ".tran 1p [format %.6g $timing(stop)] 0 $max_step" ".control" "run" "rusage all" \
         "wrdata $data [lmap node $nodes {string cat v( $node )}]"
     if {$capture} {
         # Read the word one step before the end, since a find at the very last
-        # point can fall outside the run by rounding
+        # point can fall outside the run by rounding. The early reads come
+        # first, because from a measure on its name no longer reaches the node.
         set read [expr {$timing(stop) - $max_step}]
-        foreach name [numbered q $units] {
-            lappend lines "meas tran $name find v($name) at=$read"
+        foreach name [numbered q $taps] {
+            lappend lines "meas tran ${name}_early find v($name) at=[format %.6g [expr {$read - $settle_check}]]"
+        }
+        foreach name [numbered q $taps] {
+            lappend lines "meas tran $name find v($name) at=[format %.6g $read]"
         }
     }
     if {[dict exists $extra control]} {
@@ -238,6 +279,65 @@ proc calib::deck {segments header netlist path {extra {}}} {
     lappend lines ".endc" ".end"
     write_file $path $lines
     return
+}
+
+# Process, vdd2, taps and stop of the short capture, or none for the whole line
+#
+# The extra parts may give the process, vdd2 and taps. Otherwise a run under
+# signoff takes its corner's process and vdd2, so that the loop's calibration
+# runs short too. An empty process, or a hand run, keeps the whole line.
+proc calib::short_plan {segments extra} {
+    variable capture_taps
+    variable units
+    if {[dict exists $extra process]} {
+        set process [dict get $extra process]
+    } elseif {[info exists ::env(SIGNOFF_PROCESS)]} {
+        set process $::env(SIGNOFF_PROCESS)
+    } else {
+        return {}
+    }
+    if {$process eq ""} {
+        return {}
+    }
+    if {[dict exists $extra vdd2]} {
+        set vdd2 [dict get $extra vdd2]
+    } elseif {[info exists ::env(SIGNOFF_VDD2)]} {
+        set vdd2 $::env(SIGNOFF_VDD2)
+    } else {
+        error "the short capture at process $process needs vdd2"
+    }
+    if {[dict exists $extra taps]} {
+        set taps [dict get $extra taps]
+    } elseif {[dict exists $capture_taps $process]} {
+        set taps [dict get $capture_taps $process]
+    } else {
+        error "no capture length for process \"$process\""
+    }
+    if {![string is integer -strict $taps] || $taps < 8 || $taps > $units} {
+        error "the short capture takes 8 to $units taps, not \"$taps\""
+    }
+    return [dict create process $process vdd2 $vdd2 taps $taps stop [capture_stop $process $segments $vdd2]]
+}
+
+# Stop of the short capture in seconds
+# The rest of the round trip is interpolated in vdd2 between its values at
+# 1.71 and 1.89 V, extended below 1.71 V and held above 1.89 V.
+proc calib::capture_stop {process segments vdd2} {
+    variable launch
+    variable trip_segment
+    variable trip_rest
+    variable trip_tail
+    if {![dict exists $trip_segment $process]} {
+        error "no round-trip estimate for process \"$process\""
+    }
+    if {![string is double -strict $vdd2]} {
+        error "vdd2 \"$vdd2\" is not a voltage"
+    }
+    lassign [dict get $trip_rest $process] low high
+    set share [expr {min(1.0, ($vdd2 - 1.71) / 0.18)}]
+    set rest [expr {$low + ($high - $low) * $share}]
+    return [expr {[dict get $launch $process] + 2 * $segments * [dict get $trip_segment $process] + $rest
+        + [dict get $trip_tail $process]}]
 }
 
 # List the nodes that the deck records
@@ -352,15 +452,16 @@ proc calib::run {segments header netlist path {extra {}}} {
 
     set result [dict create segments $segments vdd $vdd vdd2 $vdd2]
 
-    # Capture word
+    # Capture word, read twice, and filled past a short capture's cut
     if {$capture} {
-        set voltages {}
-        foreach name [numbered q $units] {
-            if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> voltage] || ![string is double -strict $voltage]} {
-                error "no final value of $name in the log of $path"
-            }
-            lappend voltages $voltage
+        set taps [llength [regexp -all -line -inline {^meas tran q\d+ } $text]]
+        set voltages [capture_voltages $log $taps $level]
+        foreach name [numbered q $taps] voltage $voltages {
             dict set result $name [format %.3f $voltage]
+        }
+        if {$taps < $units} {
+            set voltages [fill_word $voltages $units $vdd]
+            dict set result capture_taps $taps
         }
         dict set result word [hex_word $voltages $level]
     }
@@ -424,6 +525,51 @@ proc calib::run {segments header netlist path {extra {}}} {
         dict set result timing_error $message
     }
     return $result
+}
+
+# Final levels of the capture flops from a log, each read twice
+# Both reads of a flop must lie on the same side of the level, or the word
+# was still moving when the run ended.
+proc calib::capture_voltages {log taps level} {
+    set voltages {}
+    for {set tap 0} {$tap < $taps} {incr tap} {
+        foreach name [list q$tap q${tap}_early] {
+            if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value($name)] || ![string is double -strict $value($name)]} {
+                error "no final value of $name in the ngspice log"
+            }
+        }
+        if {($value(q$tap) > $level) != ($value(q${tap}_early) > $level)} {
+            error "capture flop $tap changed between the last two reads, so the run ended before the word settled"
+        }
+        lappend voltages $value(q$tap)
+    }
+    if {$taps == 0} {
+        error "the ngspice log holds no capture flop"
+    }
+    return $voltages
+}
+
+# Capture levels of a short capture, filled to the whole line
+#
+# Taps past the cut never see the pulse, so they take their idle levels:
+# low on even taps and high on odd ones. The guard taps below the cut must
+# still be idle, or the pulse's front may have passed the cut.
+proc calib::fill_word {voltages units vdd} {
+    variable guard_taps
+    set taps [llength $voltages]
+    if {$taps <= $guard_taps || $taps > $units} {
+        error "a short capture of $taps taps cannot be filled to $units"
+    }
+    for {set tap [expr {$taps - $guard_taps}]} {$tap < $taps} {incr tap} {
+        set high [expr {[lindex $voltages $tap] > $vdd / 2.0}]
+        if {$high != $tap % 2} {
+            error "tap $tap is not idle, so the pulse came within $guard_taps taps of the capture's cut at $taps"
+        }
+    }
+    for {set tap $taps} {$tap < $units} {incr tap} {
+        lappend voltages [expr {$tap % 2 ? $vdd : 0.0}]
+    }
+    return $voltages
 }
 
 # Write a header for a hand run at a named corner
@@ -739,6 +885,192 @@ proc calib::lean_cells {netlist turn_units path} {
     write_file $path $lines
 }
 
+# Clock input of a capture flop past the short capture's cut
+# Every device on clk stays with its other nodes on rails, so that the stop
+# tree drives the flop's own gate load and no device conducts between rails.
+proc calib::flop_clock {text} {
+    lassign [subckt $text capff] ports body
+    expect_ports capff $ports {d clk rst_b q vdd vss}
+    set lines [list ".subckt capff_clock clk vdd vss"]
+    foreach line $body {
+        if {"clk" ni [element_nodes $line]} {
+            continue
+        }
+        set line [map_nodes $line {s1 vdd n2 vdd s2 vss qb vdd s3 vdd}]
+        foreach node [element_nodes $line] {
+            if {$node ni {clk ck1 vdd vss}} {
+                error "the capture flop's clock device \"$line\" reaches node $node, which has no held level"
+            }
+        }
+        lappend lines $line
+    }
+    lappend lines ".ends capff_clock"
+    return $lines
+}
+
+# Pre-delay whose select latches are clock loads, as in the capture line
+# Its latches sit in reset with d low, so their inner nodes hold the levels
+# that latch_clock gives them.
+proc calib::predly_capture {} {
+    variable root
+    set handle [open [file join $root cells predly.spice]]
+    set text [read $handle]
+    close $handle
+    lassign [subckt $text predly] ports body
+    set lines [list ".subckt predly_capture $ports"]
+    set count 0
+    foreach line $body {
+        if {[regexp {^xl[ab]\d+\s} $line]} {
+            lassign [element_nodes $line] d clock reset - - supply ground
+            if {$d ne "vss" || $reset ne "vss"} {
+                error "the pre-delay latch \"$line\" is not held in reset with d low"
+            }
+            set line "[lindex $line 0] $clock $supply $ground latch_clock"
+            incr count
+        }
+        lappend lines $line
+    }
+    if {$count == 0} {
+        error "the pre-delay has no select latch"
+    }
+    lappend lines ".ends predly_capture"
+    return $lines
+}
+
+# Lines of a line's body by unit
+# Returns the elements that belong to no unit, one list a unit with its
+# select latches and tap wire, and the other instances (the spare unit),
+# each in the body's order.
+proc calib::unit_groups {body} {
+    set head {}
+    set tail {}
+    set units {}
+    foreach line $body {
+        if {[regexp {^(?:xu|xla|xlb|cw_tap)(\d+)\s} $line -> unit]} {
+            dict lappend units $unit $line
+        } elseif {[string match -nocase x* $line]} {
+            lappend tail $line
+        } else {
+            lappend head $line
+        }
+    }
+    set groups {}
+    for {set unit 0} {$unit < [dict size $units]} {incr unit} {
+        if {![dict exists $units $unit]} {
+            error "the line has no unit $unit"
+        }
+        lappend groups [dict get $units $unit]
+    }
+    return [list $head $groups $tail]
+}
+
+# Lean line with each unit's devices together, in unit order, up to a last unit
+# Without the line's end the spare goes too, and the last unit's fout drives
+# nothing but its own tap.
+proc calib::capture_line {name turn_units {last 63}} {
+    set lines [lean_line $turn_units]
+    lassign [unit_groups [lrange $lines 1 end-1]] head groups tail
+    if {$last < $turn_units || $last >= [llength $groups]} {
+        error "capture_line: the last unit must be $turn_units to [expr {[llength $groups] - 1}], not $last"
+    }
+    if {$last < [llength $groups] - 1} {
+        set tail {}
+    }
+    set ports [lrange [lindex $lines 0] 2 end]
+    return [list ".subckt $name $ports" {*}$head {*}[concat {*}[lrange $groups 0 $last]] {*}$tail ".ends $name"]
+}
+
+# Mirror body in four parts: the devices ahead of the line, the line, the
+# devices after it, and the capture clock tree with the flops
+proc calib::mirror_parts {} {
+    variable root
+    variable units
+    set handle [open [file join $root cells mirror.spice]]
+    set text [read $handle]
+    close $handle
+    lassign [subckt $text mirror] ports body
+    set front {}
+    set line {}
+    set back {}
+    set capture {}
+    foreach item $body {
+        if {[regexp {^[xX]line\s.*\sline$} $item]} {
+            lappend line [string range $item 0 end-5]
+        } elseif {[regexp {^(?:[xX][np]stop|cw_stop|cw_cap_clk|[xX]cap\d)} $item]} {
+            lappend capture $item
+        } elseif {[llength $line]} {
+            lappend back $item
+        } else {
+            lappend front $item
+        }
+    }
+    if {[llength $line] != 1} {
+        error "the mirror has [llength $line] line instances, not one"
+    }
+    if {[llength [lsearch -all -regexp $capture {^[xX]cap\d+\s}]] != $units} {
+        error "the mirror's capture flops are not the $units that the capture expects"
+    }
+    return [list $ports $front [lindex $line 0] $back $capture]
+}
+
+# Two subcircuits that together make one cell: the named devices in the
+# cell's order, then the others
+# Inner nodes that both halves reach become extra ports of each, after the
+# cell's own ports, and are returned with the lines.
+proc calib::split_cell {text cell names front back} {
+    lassign [subckt $text $cell] ports body
+    set parts [dict create front {} back {}]
+    foreach line $body {
+        dict lappend parts [expr {[lindex $line 0] in $names ? "front" : "back"}] $line
+    }
+    foreach part {front back} {
+        set nodes($part) {}
+        foreach line [dict get $parts $part] {
+            foreach node [element_nodes $line] {
+                if {$node ni $nodes($part) && $node ni $ports} {
+                    lappend nodes($part) $node
+                }
+            }
+        }
+    }
+    set found [lmap line [dict get $parts front] {lindex $line 0}]
+    if {$found ne $names} {
+        error "$cell holds \"[join $found]\" of the devices \"[join $names]\""
+    }
+    set shared [lmap node $nodes(front) {expr {$node in $nodes(back) ? $node : [continue]}}]
+    return [list $shared [list ".subckt $front $ports $shared" {*}[dict get $parts front] ".ends $front" \
+        ".subckt $back $ports $shared" {*}[dict get $parts back] ".ends $back"]]
+}
+
+# Short capture cells: the mirror's devices ahead of the line, the lean line
+# up to one unit past the last tap, the stop tree, flops on the kept taps and
+# clock loads in place of the others
+#
+# The interpolator, its weight latches and the return chains past the turn
+# units are left out, because no capture figure depends on them.
+proc calib::capture_cells {netlist path turn_units taps {line_name line_capture} {cell mirror_capture}} {
+    variable units
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    lassign [mirror_parts] ports front line back capture
+    set last [expr {min($taps, $units - 1)}]
+    set kept [lmap port $ports {expr {[regexp {^q(\d+)$} $port -> tap] && $tap >= $taps ? [continue] : $port}}]
+    set lines [list "* Capture cells, written by scripts/calib.tcl"]
+    lappend lines {*}[forward_unit $text] {*}[latch_clock $text] {*}[flop_clock $text] {*}[predly_capture] \
+        {*}[capture_line $line_name $turn_units $last] ".subckt $cell $kept" {*}$front "$line $line_name"
+    foreach item $capture {
+        if {[regexp {^[xX]cap(\d+)\s} $item -> tap] && $tap >= $taps} {
+            lassign [element_nodes $item] - clock - - supply ground
+            set item "[lindex $item 0] $clock $supply $ground capff_clock"
+        }
+        lappend lines $item
+    }
+    lappend lines ".ends $cell"
+    write_file $path $lines
+    return [list $path $cell]
+}
+
 # Kit transistors in a deck, counted through its subcircuits
 # Only the listed files are read for subcircuits, so the kit's own are left out.
 proc calib::mosfets {deck files} {
@@ -844,13 +1176,50 @@ proc calib::main {arguments} {
     }
 }
 
+# Loop bench's calibration alone, as a command bench under signoff
+# The deck and its figures are the ones that the loop bench prints.
+proc calib::bench {} {
+    variable root
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_PROCESS} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set; run this bench through signoff"
+        }
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set segments [channel_segments $::env(SIGNOFF_PROCESS)]
+    set calib::launcher [list tclsh [file join $root scripts memory.tcl] $loop::calib_mb]
+    say "calibrating with $segments segments"
+    set deck [file join $folder calib.sp]
+    set result [run $segments $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $deck]
+    set result [dict merge $result [loop::logic capdec_cli +word=[dict get $result word] +offset=$loop::hold_offset]]
+    puts "calib_segments = $segments"
+    puts "calib_channel_ps = [dict get $result channel_ps]"
+    foreach name {n cal_fail hold tap_ps round_trip_ps w_ps d_ps turn_margin_ps die2_residual_ps} {
+        puts "calib_$name = [dict get $result $name]"
+    }
+    set handle [open [file rootname $deck].log]
+    measure::print_usage calib [read $handle]
+    close $handle
+    set files [list $::env(SIGNOFF_NETLIST) [file rootname $deck]_cells.sp]
+    puts "calib_mosfets = [mosfets $deck $files]"
+    if {[dict exists $result capture_taps]} {
+        puts "calib_capture_taps = [dict get $result capture_taps]"
+    }
+    say "capture word [dict get $result word]"
+}
+
 # Line enables come from the loop bench's code map
 if {![namespace exists ::loop]} {
     source [file join $calib_root scripts loop.tcl]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {calib::main $argv} message]} {
+    if {[lindex $argv 0] eq "bench"} {
+        set status [catch calib::bench message]
+    } else {
+        set status [catch {calib::main $argv} message]
+    }
+    if {$status} {
         puts stderr "calib: $message"
         exit 1
     }

@@ -31,27 +31,14 @@ namespace eval mirror {
     variable held_skip 3
     variable held_tail 4e-9
     variable held_steps 100
-    # Split decks: the capture, then the same mirror held at its code with the
-    # line cut a few units past its furthest turn. Each deck puts the mirror
-    # ahead of every other device, and the held deck's mirror is a prefix of
-    # the capture's, so a mismatch sample draws the same values for every
-    # device that they share.
-    variable split_capture_mb 4300
+    # Split decks: the short capture, then the same mirror held at its code
+    # with the line cut a few units past its furthest turn. Each deck puts the
+    # mirror ahead of every other device, and every device of the held mirror
+    # that the capture also holds comes first in both, in the same order, so a
+    # mismatch sample draws the same values for them.
+    variable split_capture_mb 3200
     variable split_held_mb 1300
     variable spare_units 4
-    # Capture timing of the split deck, in seconds. The arm comes before the
-    # first clock edge, so the pulse leaves about 1 ns into the run, and the
-    # run stops a margin after the estimated return, enough for the returned
-    # pulse's tail at the driver and the flops to settle. The estimate is
-    # twice the channel plus the rest of the round trip, in ps by process,
-    # taken from the longest of the recorded runs with either vdd2.
-    variable split_clock 0.45e-9
-    variable split_reset 0.15e-9
-    variable split_arm 0.3e-9
-    variable split_launch 1.2e-9
-    variable split_margin 0.9e-9
-    variable trip_segment {tt 165 ss 218 ff 118}
-    variable trip_rest {tt 2000 ss 2600 ff 1700}
     # Held schedule of the split deck: reset release and first clock edge,
     # three cycles left out, two measured, the marker, one more, and a tail of
     # the measured one-way delay and a margin
@@ -483,7 +470,7 @@ proc mirror::point_single {folder name segments header netlist {sections {}}} {
     set calib::launcher [queue [expr {$calib::lean ? $::mirror::calib_mb : $::mirror::full_mb}]]
     set deck [file join $folder $name.sp]
     say "calibrating $segments segments and holding the mirror: $deck"
-    set extra [held_phase $header $deck]
+    set extra [dict merge [held_phase $header $deck] [dict create process {}]]
     if {$sections ne ""} {
         dict set extra short $sections
     }
@@ -515,47 +502,16 @@ proc mirror::point_single {folder name segments header netlist {sections {}}} {
     return $result
 }
 
-# Lines of a lean line's body by unit
-# Returns the wires and other elements that are no instance, one list a unit
-# with its select latches and tap wire, and the other instances (the spare
-# unit), each in the body's order.
-proc mirror::line_groups {body} {
-    set head {}
-    set tail {}
-    set units {}
-    foreach line $body {
-        if {[regexp {^(?:xu|xla|xlb|cw_tap)(\d+)\s} $line -> unit]} {
-            dict lappend units $unit $line
-        } elseif {[string match -nocase x* $line]} {
-            lappend tail $line
-        } else {
-            lappend head $line
-        }
-    }
-    set groups {}
-    for {set unit 0} {$unit < [dict size $units]} {incr unit} {
-        if {![dict exists $units $unit]} {
-            error "the lean line has no unit $unit"
-        }
-        lappend groups [dict get $units $unit]
-    }
-    return [list $head $groups $tail]
-}
-
-# Lean capture line with each unit's devices together, in unit order
-proc mirror::ordered_line {name} {
-    set lines [calib::lean_line $::calib::held_turn_units]
-    lassign [line_groups [lrange $lines 1 end-1]] head groups tail
-    set ports [lrange [lindex $lines 0] 2 end]
-    return [list ".subckt $name $ports" {*}$head {*}[concat {*}$groups] {*}$tail ".ends $name"]
-}
-
-# Held line: the ordered line's first units up to the last that runs
-# Below the lean line's own cut, the last unit's return inputs are tied to
-# the static levels that the units beyond it would pass back.
-proc mirror::held_line {name last} {
-    set ordered [ordered_line line_ordered]
-    lassign [line_groups [lrange $ordered 1 end-1]] head groups
+# Held line: the lean line's first units up to the last that runs
+#
+# Units that can turn but the capture holds lean are split, so that their
+# forward and clock devices come first, in the capture's order, and their
+# returns and latch cores follow every unit. Below the lean line's own cut,
+# the last unit's return inputs are tied to the static levels that the units
+# beyond it would pass back.
+proc mirror::held_line {name last {fronts {}}} {
+    set ordered [calib::capture_line line_ordered $::calib::held_turn_units]
+    lassign [calib::unit_groups [lrange $ordered 1 end-1]] head groups
     if {$last < 1 || $last >= [llength $groups]} {
         error "held_line: the last unit must be 1 to [expr {[llength $groups] - 1}], not $last"
     }
@@ -566,7 +522,28 @@ proc mirror::held_line {name last} {
         set group [lindex $kept end]
         lset kept end [lreplace $group 0 0 $unit]
     }
-    return [list ".subckt $name [lrange [lindex $ordered 0] 2 end]" {*}$head {*}[concat {*}$kept] ".ends $name"]
+
+    # Split the units between the capture's turn units and the lean ones
+    set backs {}
+    if {[dict size $fronts]} {
+        for {set unit $::calib::capture_turn_units} {$unit <= min($last, $::calib::held_turn_units - 1)} {incr unit} {
+            set group {}
+            foreach line [lindex $kept $unit] {
+                set cell [lindex $line end]
+                if {![dict exists $fronts $cell]} {
+                    lappend group $line
+                    continue
+                }
+                set instance [lindex $line 0]
+                set nodes [lmap node [dict get $fronts $cell] {string cat $instance _ $node}]
+                set pins [lrange $line 1 end-1]
+                lappend group "$instance $pins $nodes ${cell}_front"
+                lappend backs "${instance}r $pins $nodes ${cell}_back"
+            }
+            lset kept $unit $group
+        }
+    }
+    return [list ".subckt $name [lrange [lindex $ordered 0] 2 end]" {*}$head {*}[concat {*}$kept] {*}$backs ".ends $name"]
 }
 
 # Data input of a capture flop whose clock is low and reset released
@@ -592,75 +569,32 @@ proc mirror::capff_input {text} {
     return $lines
 }
 
-# Mirror body in three parts: its own devices, the line, and the capture
-# clock tree with the flops
-proc mirror::mirror_parts {} {
-    variable root
-    set handle [open [file join $root cells mirror.spice]]
-    set text [read $handle]
-    close $handle
-    lassign [calib::subckt $text mirror] ports body
-    set own {}
-    set line {}
-    set capture {}
-    foreach item $body {
-        if {[regexp {^[xX]line\s.*\sline$} $item]} {
-            lappend line [string range $item 0 end-5]
-        } elseif {[regexp {^(?:[xX][np]stop|cw_stop|cw_cap_clk|[xX]cap\d)} $item]} {
-            lappend capture $item
-        } else {
-            lappend own $item
-        }
-    }
-    if {[llength $line] != 1} {
-        error "the mirror has [llength $line] line instances, not one"
-    }
-    if {[llength [lsearch -all -regexp $capture {^[xX]cap\d+\s}]] != $::calib::units} {
-        error "the mirror's capture flops are not the $::calib::units that the split decks expect"
-    }
-    return [list $ports $own [lindex $line 0] $capture]
-}
-
-# Capture cells of the split decks: the lean mirror with the line after the
-# mirror's own devices and the capture after the line
-proc mirror::capture_cells {netlist path} {
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
-    lassign [mirror_parts] ports own line capture
-    set lines [list "* Split capture cells, written by scripts/mirror.tcl"]
-    lappend lines {*}[calib::forward_unit $text] {*}[calib::latch_clock $text] {*}[ordered_line line_ordered] \
-        ".subckt mirror_ordered $ports" {*}$own "$line line_ordered" {*}$capture ".ends mirror_ordered"
-    calib::write_file $path $lines
-    return [list $path mirror_ordered]
-}
-
 # Held cells: the same mirror up to the line's last running unit, with the
 # capture flops' inputs on the kept taps in place of the flops
+# The mirror's devices after the line, such as the interpolator, follow the
+# line, because the short capture leaves them out.
 proc mirror::held_cells {netlist path last} {
     set handle [open $netlist]
     set text [read $handle]
     close $handle
-    lassign [mirror_parts] ports own line
+    lassign [calib::mirror_parts] ports front line back
     set lines [list "* Split held cells, written by scripts/mirror.tcl"]
-    lappend lines {*}[calib::forward_unit $text] {*}[calib::latch_clock $text] {*}[capff_input $text] \
-        {*}[held_line line_held $last] ".subckt mirror_held $ports" {*}$own "$line line_held"
+    lappend lines {*}[calib::forward_unit $text] {*}[calib::latch_clock $text] {*}[capff_input $text]
+
+    # Split the unit and the latch as the capture's lean units hold them
+    set fronts [dict create]
+    foreach cell {ldu latch} lean [list [calib::forward_unit $text] [calib::latch_clock $text]] {
+        set names [lmap item [lrange $lean 1 end-1] {lindex $item 0}]
+        lassign [calib::split_cell $text $cell $names ${cell}_front ${cell}_back] shared parts
+        dict set fronts $cell $shared
+        lappend lines {*}$parts
+    }
+    lappend lines {*}[held_line line_held $last $fronts] ".subckt mirror_held $ports" {*}$front "$line line_held" {*}$back
     for {set tap 0} {$tap <= $last} {incr tap} {
         lappend lines "Xcapin$tap tap$tap vpwr vss capff_input"
     }
     lappend lines ".ends mirror_held"
     calib::write_file $path $lines
-}
-
-# Stop of the split capture at a process corner, in seconds
-proc mirror::capture_stop {process segments} {
-    variable trip_segment
-    variable trip_rest
-    if {![dict exists $trip_segment $process]} {
-        error "no round-trip estimate for process \"$process\""
-    }
-    set trip [expr {(2 * $segments * [dict get $trip_segment $process] + [dict get $trip_rest $process]) * 1e-12}]
-    return [expr {$::mirror::split_launch + $trip + $::mirror::split_margin}]
 }
 
 # Held deck of the split point: the mirror first, at its code, with its clock
@@ -706,15 +640,16 @@ proc mirror::held_units {code} {
 # Calibrate one channel length in the capture deck, hold the same mirror at
 # its decoded code in the held deck and compare it with the channel's one-way
 # delay
-proc mirror::point {folder name segments header netlist process {sections {}}} {
-    variable split_clock
-    variable split_reset
-    variable split_arm
+# The capture keeps the taps given, or the process's short capture.
+proc mirror::point {folder name segments header netlist process vdd2 {sections {}} {taps {}}} {
     set calib::launcher [queue $::mirror::split_capture_mb]
     set deck [file join $folder $name.sp]
     say "calibrating $segments segments: $deck"
-    set extra [dict create cells [capture_cells $netlist [file rootname $deck]_cells.sp] mirror_first 1 \
-        clock $split_clock reset $split_reset arm $split_arm stop [capture_stop $process $segments]]
+    if {$taps eq ""} {
+        set taps [dict get $::calib::capture_taps $process]
+    }
+    set extra [dict create cells [calib::capture_cells $netlist [file rootname $deck]_cells.sp $::calib::capture_turn_units $taps] \
+        mirror_first 1 process $process vdd2 $vdd2 taps $taps]
     if {$sections ne ""} {
         dict set extra short $sections
     }
@@ -764,7 +699,7 @@ proc mirror::print_point {prefix result} {
         puts "${prefix}capture word [dict get $result word]"
     }
     foreach name {segments channel_ps oneway_ps round_trip_ps tap_ps w_ps d_ps dir_after_fwd_ps turn_margin_ps
-        n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb calib_mosfets held_units held_cpu_s
+        n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb calib_mosfets capture_taps held_units held_cpu_s
         held_memory_mb held_mosfets} {
         if {[dict exists $result $name]} {
             puts "$prefix$name = [dict get $result $name]"
@@ -778,9 +713,9 @@ proc mirror::main {} {
     set header [env SIGNOFF_HEADER]
     set netlist [env SIGNOFF_NETLIST]
     set process [env SIGNOFF_PROCESS]
-    env SIGNOFF_VDD2
+    set vdd2 [env SIGNOFF_VDD2]
     set segments [calib::channel_segments $process]
-    set result [point $folder calib $segments $header $netlist $process]
+    set result [point $folder calib $segments $header $netlist $process $vdd2]
     print_point "" $result
     if {[dict get $result cal_fail]} {
         error "calibration failed at $segments segments, so the capture error cannot be measured"
@@ -852,7 +787,7 @@ proc mirror::sweep_plan {process} {
 }
 
 # Run folder, header and netlist of a hand run from its options
-# Returns the folder, header and netlist paths, the corner's key and its process.
+# Returns the folder, header and netlist paths, the corner's key, its process and vdd2.
 proc mirror::hand_setup {options} {
     set folder [dict get $options --dir]
     file mkdir $folder
@@ -860,8 +795,12 @@ proc mirror::hand_setup {options} {
     set netlist [file join $folder netlist.sp]
     set key [calib::header [dict get $options --corner] $header {} [dict get $options --vdd2]]
     calib::netlist $netlist
-    lassign [dict get $::calib::corners $key] process
-    return [list $folder $header $netlist $key $process]
+    lassign [dict get $::calib::corners $key] process - supply
+    set vdd2 [dict get $options --vdd2]
+    if {$vdd2 eq ""} {
+        set vdd2 $supply
+    }
+    return [list $folder $header $netlist $key $process $vdd2]
 }
 
 # Channel sweep at one corner
@@ -871,7 +810,7 @@ proc mirror::main_sweep {arguments} {
     set options [calib::options "mirror.tcl sweep ?--corner C? ?--points {1 2:3 2 ...}? ?--vdd2 V? ?--dir D? ?--record F? ?--command C?" \
         [dict create --corner tt --dir [file join $::mirror::root build mirror sweep] --record {} \
             --points {} --vdd2 {} --command "tclsh scripts/mirror.tcl sweep $arguments"] $arguments]
-    lassign [hand_setup $options] folder header netlist key process
+    lassign [hand_setup $options] folder header netlist key process vdd2
     set points [dict get $options --points]
     if {$points eq ""} {
         set points [sweep_plan $process]
@@ -887,7 +826,8 @@ proc mirror::main_sweep {arguments} {
             error "sweep point \"$point\" is not a segment count or count:sections"
         }
         set name [string map {: s} seg$point]
-        if {[catch {point $folder $name $count $header $netlist $process $sections} result]} {
+        # Keep the whole line, since the long points must reach its top
+        if {[catch {point $folder $name $count $header $netlist $process $vdd2 $sections $calib::units} result]} {
             incr failures
             set lines [list "# $name failed: [string map {\n " "} $result]"]
         } else {
@@ -997,7 +937,7 @@ proc mirror::main_compare {arguments} {
     set options [calib::options "mirror.tcl compare ?--corner C? ?--vdd2 V? ?--dir D? ?--record F? ?--command C?" \
         [dict create --corner tt --dir [file join $::mirror::root build mirror compare] --record {} --vdd2 {} \
             --command "tclsh scripts/mirror.tcl compare $arguments"] $arguments]
-    lassign [hand_setup $options] folder header netlist key process
+    lassign [hand_setup $options] folder header netlist key process vdd2
     set segments [calib::channel_segments $process]
     set figures {channel_ps oneway_ps round_trip_ps tap_ps w_ps d_ps dir_after_fwd_ps turn_margin_ps n_estimate
         n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb calib_mosfets}
@@ -1056,7 +996,7 @@ proc mirror::main_split {arguments} {
     set options [calib::options "mirror.tcl split ?--corner C? ?--vdd2 V? ?--dir D? ?--record F? ?--command C?" \
         [dict create --corner tt --dir [file join $::mirror::root build mirror split] --record {} --vdd2 {} \
             --command "tclsh scripts/mirror.tcl split $arguments"] $arguments]
-    lassign [hand_setup $options] folder header netlist key process
+    lassign [hand_setup $options] folder header netlist key process vdd2
     set segments [calib::channel_segments $process]
     set figures {channel_ps oneway_ps round_trip_ps tap_ps w_ps d_ps dir_after_fwd_ps turn_margin_ps n_estimate
         n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb calib_mosfets held_units held_cpu_s
@@ -1070,7 +1010,7 @@ proc mirror::main_split {arguments} {
         if {$variant eq "single"} {
             set result [point_single $folder $variant $segments $header $netlist]
         } else {
-            set result [point $folder $variant $segments $header $netlist $process]
+            set result [point $folder $variant $segments $header $netlist $process $vdd2]
         }
         set values($variant) $result
         lappend output "${variant}_capture_word = [dict get $result word]"

@@ -146,11 +146,55 @@ case "split held clock: six pulses from 0.4 ns with the sixth left out" {
     expect_near [lindex $rises end-1] [expr {0.4e-9 + 6 * 1.25e-9 + 50e-12}] 1e-15 "last rise after the marker"
 }
 
-case "capture stop from the channel estimate at each process" {
-    expect_near [mirror::capture_stop tt 4] [expr {1.2e-9 + 3.32e-9 + 0.9e-9}] 1e-15 "tt"
-    expect_near [mirror::capture_stop ss 4] [expr {1.2e-9 + 4.344e-9 + 0.9e-9}] 1e-15 "ss"
-    expect_near [mirror::capture_stop ff 6] [expr {1.2e-9 + 3.116e-9 + 0.9e-9}] 1e-15 "ff"
-    expect_error {mirror::capture_stop nokit 4} "*no round-trip estimate*"
+case "capture stop from the channel estimate at each process and vdd2" {
+    expect_near [calib::capture_stop tt 4 1.71] [expr {0.95e-9 + 1.32e-9 + 2.05e-9 + 0.78e-9}] 1e-15 "tt at 1.71 V"
+    expect_near [calib::capture_stop tt 4 1.8] [expr {0.95e-9 + 1.32e-9 + 1.93e-9 + 0.78e-9}] 1e-15 "tt at 1.8 V"
+    expect_near [calib::capture_stop tt 4 1.89] [expr {0.95e-9 + 1.32e-9 + 1.81e-9 + 0.78e-9}] 1e-15 "tt at 1.89 V"
+    expect_near [calib::capture_stop tt 4 1.95] [calib::capture_stop tt 4 1.89] 1e-15 "tt held above 1.89 V"
+    expect_near [calib::capture_stop tt 4 1.62] [expr {0.95e-9 + 1.32e-9 + 2.17e-9 + 0.78e-9}] 1e-15 "tt extended below 1.71 V"
+    expect_near [calib::capture_stop ss 4 1.71] [expr {1.12e-9 + 1.744e-9 + 2.59e-9 + 0.95e-9}] 1e-15 "ss"
+    expect_near [calib::capture_stop ff 6 1.89] [expr {0.85e-9 + 1.416e-9 + 1.46e-9 + 0.7e-9}] 1e-15 "ff"
+    expect_error {calib::capture_stop nokit 4 1.8} "*no round-trip estimate*"
+    expect_error {calib::capture_stop tt 4 high} "*not a voltage*"
+}
+
+# Voltages of a word with a band of ones from one tap to another, raw levels
+proc band_voltages {taps from to} {
+    set voltages {}
+    for {set tap 0} {$tap < $taps} {incr tap} {
+        set band [expr {$tap >= $from && $tap <= $to}]
+        lappend voltages [expr {($tap % 2) != $band ? 1.8 : 0.0}]
+    }
+    return $voltages
+}
+
+case "short capture fills its word with idle taps past the cut" {
+    set filled [calib::fill_word [band_voltages 40 26 31] 64 1.8]
+    expect_equal [llength $filled] 64 "taps"
+    expect_equal [calib::hex_word $filled 0.9] [calib::hex_word [band_voltages 64 26 31] 0.9] "word"
+    expect_equal [calib::hex_word $filled 0.9] aaaaaaaa56aaaaaa "known word"
+    expect_equal [calib::fill_word [band_voltages 64 26 31] 64 1.8] [band_voltages 64 26 31] "whole line unchanged"
+}
+
+case "short capture fails when the band reaches its guard, on either parity" {
+    expect_error {calib::fill_word [band_voltages 40 31 36] 64 1.8} "*tap 36 is not idle*"
+    expect_error {calib::fill_word [band_voltages 40 30 39] 64 1.8} "*tap 36 is not idle*"
+    expect_error {calib::fill_word [band_voltages 40 37 37] 64 1.8} "*tap 37 is not idle*"
+    expect_equal [llength [calib::fill_word [band_voltages 40 30 35] 64 1.8]] 64 "band just below the guard"
+    expect_error {calib::fill_word [band_voltages 4 0 1] 64 1.8} "*cannot be filled*"
+    expect_error {calib::fill_word [band_voltages 65 0 1] 64 1.8} "*cannot be filled*"
+}
+
+case "capture word read twice, and a flop that moved between the reads fails" {
+    set lines {}
+    foreach tap {0 1 2} early {0.01 1.79 1.2} final {0.0 1.8 1.7} {
+        lappend lines "q${tap}_early = $early" "q$tap = $final"
+    }
+    expect_equal [calib::capture_voltages [join $lines \n] 3 0.9] {0.0 1.8 1.7} "levels"
+    expect_error {calib::capture_voltages [string map {"q2_early = 1.2" "q2_early = 0.3"} [join $lines \n]] 3 0.9} "*flop 2 changed*"
+    expect_error {calib::capture_voltages [string map {"q1 = 1.8" "q1 = high"} [join $lines \n]] 3 0.9} "*no final value of q1*"
+    expect_error {calib::capture_voltages [join [lrange $lines 0 3] \n] 3 0.9} "*no final value of q2*"
+    expect_error {calib::capture_voltages "" 0 0.9} "*no capture flop*"
 }
 
 case "held line ends on the furthest turn and four spares" {

@@ -131,24 +131,96 @@ proc expand_devices {body_name cell prefix} {
     return $devices
 }
 
-case "held mirror is a prefix of the capture mirror, device for device" {
+case "every held device that the capture also holds comes first, in the capture's order" {
     set netlist [scratch_file split_netlist.sp]
     calib::netlist $netlist
     set capture [scratch_file split_capture.sp]
-    expect_equal [mirror::capture_cells $netlist $capture] [list $capture mirror_ordered] "capture cell"
-    set whole [flat_devices [list $netlist $capture] mirror_ordered]
+    expect_equal [calib::capture_cells $netlist $capture 2 40] [list $capture mirror_capture] "capture cell"
+    set whole [flat_devices [list $netlist $capture] mirror_capture]
+    set names [lmap device $whole {lindex $device 0}]
     foreach last {3 12 16 20} {
         set held [scratch_file split_held_$last.sp]
         mirror::held_cells $netlist $held $last
-        set devices [lsearch -all -inline -not -glob [flat_devices [list $netlist $held] mirror_held] Xcapin*]
-        expect_equal $devices [lrange $whole 0 [expr {[llength $devices] - 1}]] "prefix with units 0 to $last"
-        set inputs [lsearch -all -inline -glob [flat_devices [list $netlist $held] mirror_held] Xcapin*]
-        expect_equal [llength $inputs] [expr {2 * ($last + 1)}] "flop inputs with units 0 to $last"
-        expect_equal [llength [lsearch -all -regexp $devices {^Xline\.xu\d+\.}]] \
-            [llength [lsearch -all -regexp [lrange $whole 0 [expr {[llength $devices] - 1}]] {^Xline\.xu\d+\.}]] "units"
+        set devices [flat_devices [list $netlist $held] mirror_held]
+        set shared [lmap device $devices {expr {[lindex $device 0] in $names ? $device : [continue]}}]
+        expect_equal [lrange $devices 0 [expr {[llength $shared] - 1}]] [lrange $whole 0 [expr {[llength $shared] - 1}]] \
+            "prefix with units 0 to $last"
+        set forward [lsearch -all -inline -regexp $devices {^Xline\.xu\d+\.xnfa }]
+        expect_equal [llength $forward] [expr {$last + 1}] "forward NANDs with units 0 to $last"
+        expect_equal [llength [lsearch -all -regexp $shared {^Xline\.xu\d+\.xnfa }]] [expr {$last + 1}] "shared forward NANDs"
+        set returns [lsearch -all -regexp $devices {^Xline\.xu\d+r?\.xnraa }]
+        expect_equal [llength $returns] [expr {min($last + 1, 17)}] "return NANDs with units 0 to $last"
+        expect_equal [llength [lsearch -all -inline -glob $devices Xcapin*]] [expr {2 * ($last + 1)}] "flop inputs with units 0 to $last"
     }
-    expect_equal [llength [lsearch -all -regexp $whole {^Xline\.xu(\d+)\.}]] \
-        [llength [lsearch -all -regexp [flat_devices [list $netlist $capture] line_ordered] {^xu(\d+)\.}]] "whole line in the capture"
+    expect_equal [llength [lsearch -all -regexp $whole {^Xline\.xu\d+\.xnfa }]] 41 "capture units"
+    expect_equal [llength [lsearch -all -regexp $whole {^Xcap\d+\.Xn1d }]] 40 "capture flops"
+    expect_equal [llength [lsearch -all -regexp $whole {^Xcap\d+\.Xp1c }]] 64 "flop clock loads"
+    expect_equal [lsearch -regexp $whole {^Xmix\.}] -1 "no interpolator"
+}
+
+case "held mirror splits the units that the capture holds lean, and no other" {
+    set netlist [scratch_file split_netlist.sp]
+    calib::netlist $netlist
+    set held [scratch_file split_held_cells.sp]
+    mirror::held_cells $netlist $held 12
+    set handle [open $held]
+    set lines [split [read $handle] \n]
+    close $handle
+    expect_equal [lindex [lsearch -inline -regexp $lines {^xu1\s}] end] ldu "unit 1"
+    expect_equal [lindex [lsearch -inline -regexp $lines {^xu2\s}] end] ldu_front "unit 2"
+    expect_equal [lrange [lsearch -inline -regexp $lines {^xu2\s}] end-2 end-1] {xu2_ta xu2_tb} "unit 2 shared nodes"
+    expect_equal [lindex [lsearch -inline -regexp $lines {^xu2r\s}] end] ldu_back "unit 2 returns"
+    expect_equal [lindex [lsearch -inline -regexp $lines {^xla12r\s}] end] latch_back "latch a of unit 12"
+    set first [lsearch -regexp $lines {^xu\d+r\s}]
+    expect_equal [lsearch -regexp [lrange $lines $first end] {^xu\d+\s}] -1 "returns after every forward part"
+    expect_equal [lindex [lsearch -inline -regexp $lines {^xu12r\s}] 3] vpwr "unit 12 tied ra_in"
+}
+
+case "split cell keeps the named devices in order and passes the shared nodes" {
+    set text [leaf_text]
+    set names [lmap line [lrange [calib::forward_unit $text] 1 end-1] {lindex $line 0}]
+    lassign [calib::split_cell $text ldu $names ldu_front ldu_back] shared lines
+    expect_equal $shared {ta tb} "shared nodes"
+    expect_equal [lindex $lines 0] ".subckt ldu_front fin fout ra_in ra_out rb_in rb_out sel_a sel_b fen tap vdd vss ta tb" "front ports"
+    set back [lsearch $lines ".subckt ldu_back *"]
+    expect_equal [lrange [lmap line [lrange $lines 1 [expr {$back - 2}]] {lindex $line 0}] 0 end] $names "front devices"
+    expect_equal [expr {[llength $lines] - 4}] [llength [lindex [calib::subckt $text ldu] 1]] "every device once"
+    expect_error {calib::split_cell $text ldu [linsert $names 1 xnothere] a b} "*of the devices*"
+}
+
+case "flop clock load keeps the clocked devices with no path between rails" {
+    set lines [calib::flop_clock [leaf_text]]
+    expect_equal [element_names $lines] {Xp1c Xp2 Xn2b Xdl1p Xdl1n Xn3c} "devices"
+    foreach line [lrange $lines 1 end-1] {
+        lassign [calib::element_nodes $line] drain gate source
+        expect_equal $gate clk "gate of [lindex $line 0]"
+        if {[lsort [list $drain $source]] eq {vdd vss}} {
+            error "[lindex $line 0] conducts between the rails"
+        }
+    }
+    set text [string map {"Xn2b s2 clk vss" "Xn2b s9 clk vss"} [leaf_text]]
+    expect_error {calib::flop_clock $text} "*node s9*"
+}
+
+case "capture pre-delay turns its reset latches into clock loads" {
+    set lines [calib::predly_capture]
+    expect_equal [lindex $lines 0] ".subckt predly_capture in y vdd vss" "ports"
+    expect_equal [llength [lsearch -all -regexp $lines {latch_clock$}]] 18 "clock loads"
+    expect_equal [lsearch -regexp $lines {\slatch$}] -1 "no whole latch"
+    expect_equal [lsearch -inline -regexp $lines {^xla3\s}] "xla3 tap3 vdd vss latch_clock" "latch a of unit 3"
+}
+
+case "capture line ends one unit past the last tap, or keeps the spare on the whole line" {
+    set lines [calib::capture_line line_capture 2 40]
+    expect_equal [llength [lsearch -all -regexp $lines {^xu\d+\s}]] 41 "units"
+    expect_equal [lsearch -regexp $lines {^xspare\s}] -1 "no spare"
+    expect_equal [lindex [lsearch -inline -regexp $lines {^xu40\s}] end] ldu_forward "unit 40"
+    expect_equal [lindex [lsearch -inline -regexp $lines {^xu1\s}] end] ldu "unit 1"
+    set lines [calib::capture_line line_capture 2]
+    expect_equal [llength [lsearch -all -regexp $lines {^xu\d+\s}]] 64 "whole line"
+    expect_equal [llength [lsearch -all -regexp $lines {^xspare\s}]] 1 "spare"
+    expect_error {calib::capture_line line_capture 2 1} "*must be 2 to 63*"
+    expect_error {calib::capture_line line_capture 2 64} "*must be 2 to 63*"
 }
 
 case "held line ties the last unit's returns below the lean cut, and keeps forward units past it" {
@@ -174,7 +246,7 @@ case "capture flop input keeps its first stage as an inverter" {
     expect_error {mirror::capff_input $text} "*reaches node r9*"
 }
 
-case "split capture deck puts the mirror first and stops after the estimated return" {
+case "short capture deck puts the mirror first and stops after the estimated return" {
     set folder [scratch_file split_deck]
     file mkdir $folder
     set header [file join $folder header.sp]
@@ -182,18 +254,50 @@ case "split capture deck puts the mirror first and stops after the estimated ret
     calib::header tt $header
     calib::netlist $netlist
     set deck [file join $folder calib.sp]
-    set extra [dict create cells [mirror::capture_cells $netlist [file join $folder cells.sp]] mirror_first 1 \
-        clock 0.45e-9 reset 0.15e-9 arm 0.3e-9 stop [mirror::capture_stop tt 4]]
+    set extra [dict create cells [calib::capture_cells $netlist [file join $folder cells.sp] 2 40] mirror_first 1 \
+        process tt vdd2 1.71 taps 40]
     calib::deck 4 $header $netlist $deck $extra
     set handle [open $deck]
     set text [read $handle]
     close $handle
     set instances [regexp -all -inline -line {^x\S+} $text]
     expect_equal [lindex $instances 0] xmirror "first instance"
-    expect_equal [lindex [lsearch -inline -regexp [split $text \n] {^xmirror }] end] mirror_ordered "mirror cell"
-    expect_equal [lindex [regexp -inline -line {^\.tran .*$} $text] 0] ".tran 1p 5.42e-9 0 12.5e-12" "stop"
+    set mirror [lsearch -inline -regexp [split $text \n] {^xmirror }]
+    expect_equal [lindex $mirror end] mirror_capture "mirror cell"
+    expect_equal [lindex $mirror end-3] q39 "last flop"
+    expect_equal [lindex [lsearch -inline -regexp [split $text \n] {^xpredly }] end] predly_capture "pre-delay"
+    expect_equal [lindex [regexp -inline -line {^\.tran .*$} $text] 0] ".tran 1p 5.1e-09 0 12.5e-12" "stop"
     expect_equal [lindex [regexp -inline -line {^vclock .*$} $text] 0] "vclock clock_source 0 pulse(0 {vdd} 4.5e-10 50p 50p 5.75e-10 1.25e-9)" "clock"
     expect_equal [lindex [regexp -inline -line {^varm .*$} $text] 0] "varm arm_source 0 pwl(0 0 3e-10 0 3.5e-10 {vdd})" "arm"
+    set reads [regexp -all -inline -line {^meas tran q\S+} $text]
+    expect_equal [llength $reads] 80 "two reads of 40 flops"
+    expect_equal [lindex $reads 0] "meas tran q0_early" "early reads first"
+    expect_equal [lindex [regexp -inline -line {^meas tran q39 .*$} $text] 0] "meas tran q39 find v(q39) at=5.0875e-09" "last read"
+    expect_equal [lindex [regexp -inline -line {^meas tran q39_early .*$} $text] 0] "meas tran q39_early find v(q39) at=5.0375e-09" "early read"
+}
+
+case "short capture plan from the extra parts, and none for a hand run" {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    expect_equal [calib::short_plan 4 {}] {} "hand run"
+    expect_equal [calib::short_plan 4 {process {}}] {} "whole line asked"
+    set plan [calib::short_plan 4 {process ff vdd2 1.89}]
+    expect_equal [dict get $plan taps] 48 "ff taps"
+    expect_near [dict get $plan stop] [calib::capture_stop ff 4 1.89] 1e-18 "ff stop"
+    expect_equal [dict get [calib::short_plan 6 {process tt vdd2 1.8 taps 64}] taps] 64 "taps given"
+    set ::env(SIGNOFF_PROCESS) ss
+    set ::env(SIGNOFF_VDD2) 1.71
+    expect_equal [dict get [calib::short_plan 4 {}] taps] 40 "from signoff"
+    expect_equal [calib::short_plan 4 {process {}}] {} "whole line under signoff"
+    unset ::env(SIGNOFF_VDD2)
+    expect_error {calib::short_plan 4 {}} "*needs vdd2*"
+    unset ::env(SIGNOFF_PROCESS)
+    expect_error {calib::short_plan 4 {process nokit vdd2 1.8}} "*no capture length*"
+    expect_error {calib::short_plan 4 {process tt vdd2 1.8 taps 65}} "*8 to 64 taps*"
+    expect_error {calib::short_plan 4 {process tt vdd2 1.8 taps 4}} "*8 to 64 taps*"
+    array set ::env $saved
 }
 
 case "short segment keeps the first sections and ends on the end cap" {
@@ -252,4 +356,13 @@ case "held deck's mirror instance fills every port of the held cell" {
     expect_equal [llength $nodes] [llength $ports] "nodes against ports"
     set first [lsearch $ports fen0]
     expect_equal [lrange $nodes $first [expr {$first + 15}]] [loop::enable_ties 59] "forward enables of the hold"
+}
+
+case "calibration bench refuses to run outside signoff" {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    expect_error {calib::bench} "*SIGNOFF_DIR is not set*"
+    array set ::env $saved
 }
