@@ -176,7 +176,16 @@ proc calib::deck {segments header netlist path {extra {}}} {
         close $handle
         lappend lines ".include $cell"
     }
-    lappend lines ".options method=trap klu" ""
+    # Go straight to source stepping below 0 C, since gmin stepping fails on
+    # this deck there and its fallback takes about 3,000 iterations (76 s at
+    # ff_n40C_1v89), where source stepping reaches the same operating point
+    # within 1 mV in about 570
+    set options ".options method=trap klu"
+    set temperature [header_temperature $header]
+    if {$temperature ne "" && $temperature < 0} {
+        append options " gminsteps=0"
+    }
+    lappend lines $options ""
     set mirror_at [llength $lines]
     lappend lines \
         "* Supplies" \
@@ -279,6 +288,20 @@ proc calib::deck {segments header netlist path {extra {}}} {
     lappend lines ".endc" ".end"
     write_file $path $lines
     return
+}
+
+# Temperature that a header sets, or nothing when it sets none
+proc calib::header_temperature {header} {
+    set handle [open $header]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\.temp\s+(\S+)} $text -> temperature]} {
+        return ""
+    }
+    if {![string is double -strict $temperature]} {
+        error "the header $header sets the temperature \"$temperature\""
+    }
+    return $temperature
 }
 
 # Process, vdd2, taps and stop of the short capture, or none for the whole line

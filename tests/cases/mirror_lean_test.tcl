@@ -366,3 +366,25 @@ case "calibration bench refuses to run outside signoff" {
     expect_error {calib::bench} "*SIGNOFF_DIR is not set*"
     array set ::env $saved
 }
+
+case "calibration deck goes straight to source stepping below 0 C only" {
+    set folder [scratch_file cold_deck]
+    file mkdir $folder
+    set netlist [file join $folder netlist.sp]
+    calib::netlist $netlist
+    foreach corner {ff tt} expected {".options method=trap klu gminsteps=0" ".options method=trap klu"} {
+        set header [file join $folder header_$corner.sp]
+        calib::header $corner $header
+        set deck [file join $folder calib_$corner.sp]
+        calib::deck 6 $header $netlist $deck {process ff vdd2 1.89}
+        set handle [open $deck]
+        set text [read $handle]
+        close $handle
+        expect_equal [lindex [regexp -inline -line {^\.options .*$} $text] 0] $expected "options at $corner"
+    }
+    set header [file join $folder header_bad.sp]
+    calib::write_file $header [list ".temp cold"]
+    expect_error {calib::header_temperature $header} "*sets the temperature \"cold\"*"
+    calib::write_file $header [list ".param vdd=1.8"]
+    expect_equal [calib::header_temperature $header] "" "no temperature"
+}
