@@ -38,6 +38,11 @@ namespace eval watchdog {
     # The reference's edges set most time points. A cap of 100 ps ran no
     # faster at typical, since each longer step took more Newton iterations.
     variable run_step 25e-12
+    # Truncation tolerance of the whole bench
+    # ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an
+    # XSPICE device, so the ring and divider would step far finer than in any
+    # other deck. The control variable xtrtol sets it back.
+    variable run_trtol 7
     # Long stops of the divider alone at each level, and their largest step
     # The ring sets the time step of the whole bench, so the long stops run
     # without it. A drop of the flag needs a clk8 rise, and none may come.
@@ -389,7 +394,7 @@ proc watchdog::deck {path edges stop} {
     lappend lines \
         ".save v(clk_ref) v(clk8) v(ring_clk) v(ref_lost) v(rst_b)" \
         ".tran 1p $stop 0 $watchdog::run_step uic" \
-        ".control" "run" "rusage all" \
+        ".control" "set xtrtol=$watchdog::run_trtol" "run" "rusage all" \
         "wrdata [file rootname [file tail $path]].txt v(clk_ref) v(clk8) v(ring_clk) v(ref_lost) v(rst_b)" \
         ".endc" ".end"
     write_file $path $lines
