@@ -576,16 +576,25 @@ proc calib::capture_voltages {log taps level} {
 #
 # Taps past the cut never see the pulse, so they take their idle levels:
 # low on even taps and high on odd ones. The guard taps below the cut must
-# still be idle, or the pulse's front may have passed the cut.
+# still be idle, or the pulse's front may have passed the cut. A word with
+# no tap off its idle level fails too, since its band may lie past the cut.
 proc calib::fill_word {voltages units vdd} {
     variable guard_taps
     set taps [llength $voltages]
     if {$taps <= $guard_taps || $taps > $units} {
         error "a short capture of $taps taps cannot be filled to $units"
     }
-    for {set tap [expr {$taps - $guard_taps}]} {$tap < $taps} {incr tap} {
-        set high [expr {[lindex $voltages $tap] > $vdd / 2.0}]
-        if {$high != $tap % 2} {
+    set busy {}
+    for {set tap 0} {$tap < $taps} {incr tap} {
+        if {([lindex $voltages $tap] > $vdd / 2.0) != $tap % 2} {
+            lappend busy $tap
+        }
+    }
+    if {[llength $busy] == 0} {
+        error "no tap of the short capture left its idle level, so the band may lie past its cut at $taps"
+    }
+    foreach tap $busy {
+        if {$tap >= $taps - $guard_taps} {
             error "tap $tap is not idle, so the pulse came within $guard_taps taps of the capture's cut at $taps"
         }
     }

@@ -181,6 +181,7 @@ case "short capture fails when the band reaches its guard, on either parity" {
     expect_error {calib::fill_word [band_voltages 40 30 39] 64 1.8} "*tap 36 is not idle*"
     expect_error {calib::fill_word [band_voltages 40 37 37] 64 1.8} "*tap 37 is not idle*"
     expect_equal [llength [calib::fill_word [band_voltages 40 30 35] 64 1.8]] 64 "band just below the guard"
+    expect_error {calib::fill_word [band_voltages 40 40 45] 64 1.8} "*band may lie past its cut at 40*"
     expect_error {calib::fill_word [band_voltages 4 0 1] 64 1.8} "*cannot be filled*"
     expect_error {calib::fill_word [band_voltages 65 0 1] 64 1.8} "*cannot be filled*"
 }
