@@ -35,3 +35,8 @@ estimate from its synthesised cells.
 its capture words are all zeros and its N is an estimate from the predly taps. Its pulse widths, dir
 timing, round trips and turn margins stand. The loop bench repeats the calibration with a working
 capture at every corner.
+| `model_blocks_cut.txt` | `signoff sim` of the model bench at three corners before and after the cut of the block measurement | every parameter and model figure, the CPU time and Newton iterations of each deck |
+| `fault_predly_units_tt_025C_1v80.txt` | the model bench at typical in a copy patched with the planted predly_units fault | the parameters and figures with predly built at twice its units |
+| `mirror_short_capture.txt` | `signoff sim` of the mirror bench before and after the short capture, at three corners and two samples | every figure, the capture deck's MOSFETs, memory, CPU time and Newton iterations |
+| `mirror_calib_<corner>.txt` | `make mirror-calib CORNER=...` | the loop bench's calibration on the short capture: N, hold, tap, round trip, W, D, turn margin |
+| `watchdog_trtol.txt` | `signoff sim` of the watchdog bench before and after its trtol is set back to 7 | every figure, CPU time and iterations of each deck at three corners |
