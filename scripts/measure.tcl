@@ -356,9 +356,20 @@ proc measure::value_at {signal time} {
 }
 
 # CPU seconds and peak memory in MB of one ngspice run, from its log
+# The netlist's loading, expansion and parsing come before the analysis and
+# take up to a fifth of a large deck's time, so they are added where printed.
+# A control section's earlier analyses are still left out.
 proc measure::ngspice_usage {log} {
     if {![regexp {Total analysis time \(seconds\) =\s*([0-9.eE+-]+)} $log -> seconds]} {
         error "no analysis time in the ngspice log"
+    }
+    foreach stage {{Netlist loading time} {Subckt and Param expansion time} {Netlist parsing time}} {
+        if {[regexp "(?n)^$stage =\\s*(\\S+)" $log -> value]} {
+            if {![string is double -strict $value]} {
+                error "bad [string tolower $stage] \"$value\" in the ngspice log"
+            }
+            set seconds [expr {$seconds + $value}]
+        }
     }
     if {![regexp {Maximum ngspice program size =\s*([0-9.eE+-]+) MB} $log -> size]} {
         error "no program size in the ngspice log"

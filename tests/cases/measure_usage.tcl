@@ -21,6 +21,15 @@ case "usage reads CPU time and peak size, one or two spaces" {
     expect_equal [measure::ngspice_usage $log] {3 9663.1} "usage"
 }
 
+case "usage adds the netlist's setup to the analysis" {
+    set log "Netlist loading time = 0.5\nSubckt and Param expansion time = 134.0\nNetlist parsing time = 51.5\n"
+    append log "Total analysis time (seconds) = 738.0\nMaximum ngspice program size = 9627.0 MB\n"
+    lassign [measure::ngspice_usage $log] seconds size
+    expect_near $seconds 924.0 1e-9 "setup and analysis"
+    expect_equal $size 9627.0 "size"
+    expect_error {measure::ngspice_usage "Netlist parsing time = x\nTotal analysis time (seconds) = 1\nMaximum ngspice program size = 1 MB"} "*netlist parsing time*"
+}
+
 case "usage without its lines fails" {
     expect_error {measure::ngspice_usage "Maximum ngspice program size = 1 MB"} "*no analysis time*"
     expect_error {measure::ngspice_usage "Total analysis time (seconds) = 1"} "*no program size*"
