@@ -33,8 +33,10 @@ namespace eval loop {
     variable probe_cycles 8
     # Loop delay outside the two codes, in taps: refbuf, the insertion of cdl
     # and mirror, the mirror's input mux and fbbuf. It only places the first
-    # probe, and the probes correct it.
-    variable insertion_taps 17.5
+    # probe, and the probes correct it. The probes of the CI run of commit
+    # 83e9369 found 18.1, 18.8 and 17.1 taps at tt, ss and ff, so the middle of
+    # that spread lets one probe end the search at every corner.
+    variable insertion_taps 17.9
     # Time steps a period in the transistor decks
     # At ff_n40C_1v89 a cap of a fiftieth of a period left nearly every time
     # point of the line at the Newton iteration limit. A hundredth took half
@@ -445,9 +447,7 @@ proc loop::probe_loop {folder code hold} {
     return [list [expr {[measure::mean_phase $phases $period $from] * 1e12}] $log]
 }
 
-# Units that a probe keeps of the cdl and the mirror
-# A probe only places the lock code, so it runs both lines cut past the
-# furthest turn of either.
+# Units kept of the cdl and the mirror, cut past the furthest turn of either
 proc loop::probe_units {codes} {
     variable units
     set furthest 0
@@ -472,6 +472,18 @@ proc loop::cut_units {furthest} {
     set kept [expr {$furthest + 1 + $spare_units}]
     incr kept [expr {$kept % 2}]
     return [expr {$kept + $spare_units >= $units ? $units : $kept}]
+}
+
+# Whole lines in the transistor run, or lines cut as in the probes
+# The power row is judged at the typical process alone, and only whole lines
+# count the static draw of the units past the forward enable. Every other
+# figure of the run comes from the switching units, so the other processes cut
+# the lines and save more than half of the deck's time and memory.
+proc loop::whole_lines {process} {
+    if {$process ni {tt ss ff}} {
+        error "whole_lines: \"$process\" is not a process corner"
+    }
+    return [expr {$process eq "tt"}]
 }
 
 # Unit of each set turn bit
@@ -658,12 +670,14 @@ proc loop::run {} {
     write_trace [file join $folder trace.csv] $signals $level
 
     # Start the transistor loop at the upper code of the dither
-    say "running ten reference cycles on transistors at code $upper"
+    set kept [expr {[whole_lines [env SIGNOFF_PROCESS]] ? $loop::units : [probe_units [list $upper $hold]]}]
+    say "running ten reference cycles on transistors at code $upper with $kept units of each line"
     set deck [file join $folder transistor.sp]
-    transistor_deck $deck $upper $hold $loop::transistor_cycles
-    set log [spice $deck $loop::loop_mb]
+    transistor_deck $deck $upper $hold $loop::transistor_cycles $kept
+    set log [spice $deck [expr {$loop::loop_mb - ($loop::units - $kept) * $loop::unit_mb}]]
+    puts "transistor_units = $kept"
     print_usage transistor $log
-    transistor_figures $deck $log $step $settled $vdd $vdd2
+    transistor_figures $deck $log $step $settled $vdd $vdd2 $kept
 
     # Compare the model's phase step with the settling run
     say "comparing the model's phase step with the settling run (behavioural cdl and mirror fitted to the\
@@ -673,7 +687,7 @@ proc loop::run {} {
 }
 
 # Figures of the transistor run: count, sign, static phase error and power
-proc loop::transistor_figures {deck log step settled vdd vdd2} {
+proc loop::transistor_figures {deck log step settled vdd vdd2 kept} {
     variable period
     variable transistor_cycles
     set level [expr {$vdd / 2.0}]
@@ -734,32 +748,16 @@ proc loop::transistor_figures {deck log step settled vdd vdd2} {
     puts "static_phase_error_ps = [format %.1f [expr {$worst + $step}]]"
 
     # Power by block over the last eight cycles
-    # The channel segments are the bench's, so they stay out of the IP's sum.
-    set die1 0.0
-    set die2 0.0
-    set channel 0.0
-    set found 0
-    foreach {match die name current} [regexp -all -inline -nocase -line {^current_vsup([12])_(\w+)\s*=\s*(\S+)} $log] {
-        incr found
-        set power [expr {-$current * ($die == 1 ? $vdd : $vdd2) * 1e3}]
-        puts "power_${name}_mw = [format %.3f $power]"
-        if {[string match chseg* $name]} {
-            set channel [expr {$channel + $power}]
-        } elseif {$die == 1} {
-            set die1 [expr {$die1 + $power}]
-        } else {
-            set die2 [expr {$die2 + $power}]
-        }
+    set cut [expr {$kept < $loop::units}]
+    set figures [power_figures $log $vdd $vdd2 $cut]
+    dict for {name value} $figures {
+        puts "${name} = [format [expr {[string match power_die* $name] ? "%.2f" : "%.3f"}] $value]"
     }
-    if {$found == 0} {
-        error "the supply measures are missing from the transistor log"
-    }
-    puts "power_channel_mw = [format %.3f $channel]"
     set logic [logic_power [file join [file dirname $deck] logic_power]]
     puts "power_logic_mw = [format %.3f $logic]"
-    puts "power_die1_mw = [format %.2f $die1]"
-    puts "power_die2_mw = [format %.2f $die2]"
-    puts "power_mw = [format %.2f [expr {$die1 + $die2 + $logic}]]"
+    if {!$cut} {
+        puts "power_mw = [format %.2f [expr {[dict get $figures power_die1_mw] + [dict get $figures power_die2_mw] + $logic}]]"
+    }
 
     # Sampling margins of early at the controller's clock
     set margins [sampling_margins [dict get $signals clk8] [dict get $signals early] [dict get $signals ref] $level $from]
@@ -771,6 +769,41 @@ proc loop::transistor_figures {deck log step settled vdd vdd2} {
     puts "early_setup_ps = [format %.1f [expr {$setup * 1e12}]]"
     puts "early_hold_ps = [format %.1f [expr {$hold * 1e12}]]"
     puts "early_margin_pct = [format %.1f [expr {100.0 * min($setup, $hold) / $period}]]"
+}
+
+# Power of each block and each die in mW, from a transistor log's supply measures
+# The channel segments are the bench's, so they stay out of the dies' sums.
+# With the lines cut, cdl and mirror lack the static draw of their quiet
+# units, so they and die 1 take names that say so.
+proc loop::power_figures {log vdd vdd2 cut} {
+    set suffix [expr {$cut ? "_cut" : ""}]
+    set figures [dict create]
+    set sums [dict create die1 0.0 die2 0.0 channel 0.0]
+    foreach {match die name current} [regexp -all -inline -nocase -line {^current_vsup([12])_(\w+)\s*=\s*(\S+)} $log] {
+        if {![string is double -strict $current]} {
+            error "the supply measure of $name reads \"$current\""
+        }
+        set power [expr {-$current * ($die == 1 ? $vdd : $vdd2) * 1e3}]
+        set label [expr {$name in {cdl mirror} ? "$name$suffix" : $name}]
+        if {[dict exists $figures power_${label}_mw]} {
+            error "the supply measure of $name appears twice"
+        }
+        dict set figures power_${label}_mw $power
+        set sum [expr {[string match chseg* $name] ? "channel" : "die$die"}]
+        dict set sums $sum [expr {[dict get $sums $sum] + $power}]
+    }
+    if {[dict size $figures] == 0} {
+        error "the supply measures are missing from the transistor log"
+    }
+    foreach name {cdl mirror} {
+        if {![dict exists $figures power_$name${suffix}_mw]} {
+            error "the supply measure of $name is missing from the transistor log"
+        }
+    }
+    dict set figures power_channel_mw [dict get $sums channel]
+    dict set figures power_die1${suffix}_mw [dict get $sums die1]
+    dict set figures power_die2_mw [dict get $sums die2]
+    return $figures
 }
 
 # Logic power at the bench's corner, in mW
