@@ -314,9 +314,7 @@ proc loop::behavioural_lines {fit} {
 }
 
 # Settling run: behavioural cdl and mirror, transistors around the detector
-# With delays set, the line and an echo of ref are bridged out so that the
-# bridge and the loop delay can be measured.
-proc loop::settle_deck {path preset fit cycles {delays 1}} {
+proc loop::settle_deck {path preset fit cycles} {
     variable period
     variable units
     set stop [expr {($cycles + 0.5) * $period}]
@@ -335,26 +333,14 @@ proc loop::settle_deck {path preset fit cycles {delays 1}} {
         ".model adc_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)" \
         "acontrol \[d_clk8 d_rst_b d_early\] \[$digital\] controller" \
         ".model controller d_cosim(simulation=\"ivlng\" delay=1p sim_args=\[\"$image\" \"+preset=$preset\"\])" \
-        {*}[behavioural_lines $fit]
-
-    # Bridge the line and the echo only where their delays are measured
-    # Every edge of a bridged output is a breakpoint of the analog solution,
-    # so the long settle bridges out no node that it does not read.
-    set dac_inputs [list d_mirror d_locked {*}[lmap bit [numbered code 9] {string cat d_ $bit}]]
-    set dac_outputs [list mirror_out locked {*}[numbered code 9]]
-    if {$delays} {
-        set dac_inputs [concat d_line d_echo $dac_inputs]
-        set dac_outputs [concat line_out echo $dac_outputs]
-        lappend lines \
-            "aecho d_ref d_echo gate_and_echo" \
-            ".model gate_and_echo d_buffer(rise_delay=1p fall_delay=1p input_load=0)"
-    }
-    lappend lines \
-        "adac \[$dac_inputs\] \[$dac_outputs\] dac_logic" \
+        {*}[behavioural_lines $fit] \
+        "aecho d_ref d_echo gate_and_echo" \
+        ".model gate_and_echo d_buffer(rise_delay=1p fall_delay=1p input_load=0)" \
+        "adac \[d_line d_mirror d_echo d_locked [lmap bit [numbered code 9] {string cat d_ $bit}]\] \[line_out mirror_out echo locked [numbered code 9]\] dac_logic" \
         ".model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)" \
         ".tran $step $stop 0 $step uic" \
-        ".control" "save [settle_nodes $delays]" "run" "rusage all" \
-        "wrdata [file rootname [file tail $path]].txt [lmap node [settle_nodes $delays] {string cat v($node)}]" \
+        ".control" "save [settle_nodes]" "run" "rusage all" \
+        "wrdata [file rootname [file tail $path]].txt [lmap node [settle_nodes] {string cat v($node)}]" \
         ".endc" ".end"
     write_file $path $lines
 }
@@ -381,6 +367,8 @@ proc loop::transistor_deck {path code hold cycles {kept 64}} {
         "xcdl ref rst_b [code_ties $code] [enable_ties $code] line_out vpwr 0 $cdl" \
         {*}[mirror_lines $hold $kept] {*}[channel_lines] {*}[idle_lines]
     lassign [split_supplies $lines] lines supplies
+
+    # Keep only the recorded nodes and the measured supply currents in memory
     lappend lines \
         ".tran $step $stop 0 $step uic" \
         ".control" "save $recorded [lmap source $supplies {string cat $source#branch}]" "run" "rusage all" \
@@ -550,20 +538,19 @@ proc loop::calibrate {folder} {
 }
 
 # Run the settling deck and read its waveforms
-proc loop::settle {folder name preset fit cycles {delays 1}} {
+proc loop::settle {folder name preset fit cycles} {
     set deck [file join $folder $name.sp]
-    settle_deck $deck $preset $fit $cycles $delays
+    settle_deck $deck $preset $fit $cycles
     set log [spice $deck]
     if {![regexp "bbctl_cosim: preset $preset\\y" $log]} {
         error "the co-simulated logic of $name did not start with preset $preset"
     }
-    return [dict create signals [measure::read_wrdata [file rootname $deck].txt [settle_nodes $delays]] log $log]
+    return [dict create signals [measure::read_wrdata [file rootname $deck].txt [settle_nodes]] log $log]
 }
 
 # Nodes that the settling deck records
-proc loop::settle_nodes {{delays 1}} {
-    set bridged [expr {$delays ? {echo line_out mirror_out} : {mirror_out}}]
-    return [concat clk_ref ref fb $bridged locked clk8 rst_b [numbered code 9]]
+proc loop::settle_nodes {} {
+    return [concat clk_ref ref fb echo line_out mirror_out locked clk8 rst_b [numbered code 9]]
 }
 
 # Code held by the controller in a window, from its monitored outputs
@@ -663,7 +650,7 @@ proc loop::run {} {
 
     # Settle from a few codes off lock
     say "settling for $cycles reference cycles from code $preset"
-    set run [settle $folder settle $preset $fit $cycles 0]
+    set run [settle $folder settle $preset $fit $cycles]
     set signals [dict get $run signals]
     print_usage settle [dict get $run log]
     set stop [expr {($cycles + 0.5) * $period}]

@@ -21,33 +21,20 @@ proc deck_line {text first} {
     return [lindex $found 0]
 }
 
-proc settle_text {delays} {
-    set folder [file join $::scratch settle$delays]
+case "the settling deck saves the nodes that it writes, and bridges the line and the echo" {
+    puts "  loop: settling deck"
+    set folder [file join $::scratch settle]
     file mkdir $folder
     set path [file join $folder settle.sp]
-    loop::settle_deck $path 81 [dict create insertion_ps 600.0 step_ps 23.0 mirror_ps 2100.0] 40 $delays
-    return [read_text $path]
-}
-
-case "the delay deck bridges the line and the echo, and saves what it reads" {
-    puts "  loop: settling deck with the bridge delays"
-    set text [settle_text 1]
-    set adac [deck_line $text adac]
+    loop::settle_deck $path 81 [dict create insertion_ps 600.0 step_ps 23.0 mirror_ps 2100.0] 40
+    set text [read_text $path]
+    set adac [regexp -all -inline {\w+} [deck_line $text adac]]
     foreach node {line_out echo mirror_out locked code8} {
-        expect_equal [expr {$node in [regexp -all -inline {\w+} $adac]}] 1 "$node bridged"
+        expect_equal [expr {$node in $adac}] 1 "$node bridged"
     }
-    expect_equal [regexp -line {^aecho } $text] 1 "echo buffer"
-    expect_equal [lrange [deck_line $text save] 1 end] [loop::settle_nodes 1] "saved nodes"
-}
-
-case "the long settle bridges no line or echo" {
-    puts "  loop: settling deck without them"
-    set text [settle_text 0]
-    expect_equal [regexp {\y(line_out|echo|d_echo)\y} $text] 0 "line or echo in the deck"
-    expect_equal [lrange [deck_line $text save] 1 end] [loop::settle_nodes 0] "saved nodes"
-    expect_equal [expr {"mirror_out" in [loop::settle_nodes 0]}] 1 "mirror_out still read"
+    expect_equal [lrange [deck_line $text save] 1 end] [loop::settle_nodes] "saved nodes"
     set written [regexp -all -inline {v\((\w+)\)} [deck_line $text wrdata]]
-    expect_equal [lmap {match node} $written {set node}] [loop::settle_nodes 0] "written nodes"
+    expect_equal [lmap {match node} $written {set node}] [loop::settle_nodes] "written nodes"
 }
 
 case "the transistor deck saves every supply that it measures" {
