@@ -33,10 +33,8 @@ namespace eval loop {
     variable probe_cycles 8
     # Loop delay outside the two codes, in taps: refbuf, the insertion of cdl
     # and mirror, the mirror's input mux and fbbuf. It only places the first
-    # probe, and the probes correct it. The probes of the CI run of commit
-    # 83e9369 found 18.1, 18.8 and 17.1 taps at tt, ss and ff, so the middle of
-    # that spread lets one probe end the search at every corner.
-    variable insertion_taps 17.9
+    # probe, and the probes correct it.
+    variable insertion_taps 17.5
     # Time steps a period in the transistor decks
     # At ff_n40C_1v89 a cap of a fiftieth of a period left nearly every time
     # point of the line at the Newton iteration limit. A hundredth took half
