@@ -9,27 +9,37 @@ namespace eval line {
     # Time steps a period, and below 0 C
     # At ff_n40C_1v89 a cap of a fiftieth of a period leaves the line at the
     # Newton iteration limit on nearly every time point, and a hundredth runs
-    # faster there.
+    # faster there. A seventieth takes a tenth fewer iterations than a
+    # hundredth but moves the edges of clk_die2 by up to 17 ps.
     variable steps 50
     variable cold_steps 100
     # Select edges, as the controller's outputs give them
     variable edge 60e-12
     # Update phases swept across the period
     variable phases 8
-    # Bound on the tap at every corner and under mismatch, and on the insertion
-    # of the mux and interpolator. They only place the bench's waits.
+    # Bound on the tap under mismatch at each process corner, and on the
+    # insertion of the mux and interpolator. They only place the bench's waits.
+    # The model bench measures a tap of 70, 93 and 55 ps at tt, ss and ff, and a
+    # process not listed here takes the slowest bound.
+    variable tap_bounds {tt 80e-12 ss 100e-12 ff 65e-12}
     variable slow_tap 100e-12
     variable insertion 0.6e-9
     # Reference cycles of reset at the start of each segment
     variable reset_cycles 1.5
     # Run time past the last window, for die 2 to show it
-    # The path from line_out to clk_die2 is under 2.5 ns at every corner.
-    variable die2_cycles 3
+    # The path from line_out to clk_die2 is under 2.5 ns at every corner (2.15 ns
+    # at ss_125C_1v71), and a run that ends before die 2's last window fails.
+    variable die2_cycles 2
     # Peak memory of one run in MB, for the whole line and for each unit of a
     # shortened one
     variable megabytes 4000
     variable unit_megabytes 50
     variable units 64
+    # Units kept past the furthest turn
+    # Past the turn only the forward chain switches, and the output's path sees
+    # it through the inputs of the next unit alone. That unit is kept with the
+    # short line's spare cell behind it as its load.
+    variable spare_units 1
     # Segments of the bench: start code, then cases of {name target...}
     # A target is a code to walk to, or flip, which moves the idle branch across
     # a whole code. Each carry_N case moves the turn at unit N in both directions
@@ -171,6 +181,15 @@ proc line::next_slot {time phase} {
         incr cycle
     }
     return [slot $cycle $phase]
+}
+
+# Bound on the tap at a process corner
+proc line::tap_bound {process} {
+    variable tap_bounds
+    if {[dict exists $tap_bounds $process]} {
+        return [dict get $tap_bounds $process]
+    }
+    return [tcl::mathfunc::max {*}[dict values $tap_bounds]]
 }
 
 # Time for every edge in the line to pass a turn at a unit
@@ -476,7 +495,11 @@ proc line::saved {} {
 }
 
 # Units that a plan needs, cut past its furthest turn
+# The count is even, as the short cells need, and a cut near the end keeps the
+# whole line.
 proc line::kept_units {plan} {
+    variable units
+    variable spare_units
     set furthest 0
     foreach event [dict get $plan events] {
         lassign $event time code idle_up
@@ -485,7 +508,9 @@ proc line::kept_units {plan} {
             set furthest [expr {max($furthest, $unit)}]
         }
     }
-    return [loop::cut_units $furthest]
+    set kept [expr {$furthest + 1 + $spare_units}]
+    incr kept [expr {$kept % 2}]
+    return [expr {$kept + $spare_units >= $units ? $units : $kept}]
 }
 
 # Channel of the loop at this corner and die 2 behind it
@@ -894,6 +919,8 @@ proc line::main {} {
     set level [expr {$vdd / 2.0}]
     set which [loop::env NAGSKEW_LINE_CASES bench]
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    set line::slow_tap [tap_bound [loop::env SIGNOFF_PROCESS]]
+    say "waits placed for a tap of [format %.0f [expr {$line::slow_tap * 1e12}]] ps"
     set plans [plans $which $seed]
 
     # Run each plan in its own deck, cut to the units it turns in

@@ -228,12 +228,11 @@ case "code steps fail when the output skips a code" {
     expect_error {line::code_steps {{20 100e-12} {22 135e-12}}} "*from code 20 to code 22*"
 }
 
-case "a plan at the low end keeps a few units past its furthest turn" {
-    set plan [line::schedule $line::sample_segments]
-    set kept [line::kept_units $plan]
-    expect_equal [expr {$kept > 4 && $kept < 16 && $kept % 2 == 0}] 1 "kept units $kept, an even count"
-    set plan [line::schedule $line::long_segments]
-    expect_equal [line::kept_units $plan] 64 "units of the carry at code 61"
+case "a plan keeps one unit past its furthest turn, rounded up to an even count" {
+    expect_equal [line::kept_units [line::schedule $line::sample_segments]] 6 "samples, furthest turn at unit 4"
+    expect_equal [line::kept_units [line::schedule [lrange $line::segments 0 0]]] 10 "low end, furthest turn at unit 7"
+    expect_equal [line::kept_units [line::schedule [lrange $line::segments 1 1]]] 34 "carry at unit 30, furthest turn at unit 31"
+    expect_equal [line::kept_units [line::schedule $line::long_segments]] 64 "units of the carry at code 61"
 }
 
 case "steps of two runs merge, each fine step averaged over both" {
@@ -340,6 +339,23 @@ case "every nominal carry moves both ways at all eight phases" {
     }
     expect_equal $checked 3 "carry cases"
     expect_equal [llength [line::plans long {}]] 1 "decks of the long carry"
+}
+
+case "the waits follow the tap bound of the process corner" {
+    expect_equal [line::tap_bound tt] 80e-12 "typical"
+    expect_equal [line::tap_bound ff] 65e-12 "fast"
+    expect_equal [line::tap_bound ss] 100e-12 "slow"
+    expect_equal [line::tap_bound nokit] 100e-12 "a process not listed takes the slowest bound"
+    set saved $line::slow_tap
+    set stops {}
+    foreach tap {100e-12 80e-12 65e-12} {
+        set line::slow_tap $tap
+        set plan [line::schedule [lrange $line::segments 1 1]]
+        line::check_carry $plan 30
+        lappend stops [format %.2f [expr {[dict get $plan stop] / $line::period}]]
+    }
+    set line::slow_tap $saved
+    expect_equal $stops {38.54 37.54 35.54} "cycles of the carry at unit 30"
 }
 
 case "a carry walked as before lands at two phases and is refused" {
