@@ -2,14 +2,15 @@ Design review findings
 ======================
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and who worked
-concrete failing cases through it by reading and arithmetic. A second reading of the plan added cases
-S1 to S4. Every finding from those readings was fixed in the plan or in the design, and none eased a
-limit. R15 to R19 came from the first loop on transistors, R20 and R21 from the block benches at the
-range crossings, R22 and R23 from the mirror bench, R24 to R29 from a review of the loop at three
-corners, and R33 to R42 from the work on those. R30 to R32 are kept for the model's agreement with
-the transistors, which is not taken up yet. The last column says which test or run covers the
-finding today, or that none does yet and what will. The change that R24 made to the line was
-reviewed on its own before it was built, and its findings F1 to F6 follow the main table.
+concrete failing cases through it by reading and arithmetic. A second reading of the plan added
+cases S1 to S4. Every finding from those readings was fixed in the plan or in the design, and none
+eased a limit. R15 to R19 came from the first loop on transistors, R20 and R21 from the block
+benches at the range crossings, R22 and R23 from the mirror bench, R24 to R29 from a review of the
+loop at three corners, R33 to R42 from the work on those, and R43 to R50 from bringing CI within its
+time. R30 to R32 are kept for the model's agreement with the transistors, which is not taken up yet.
+The last column says which test or run covers the finding today, or that none does yet and what
+will. The change that R24 made to the line was reviewed on its own before it was built, and its
+findings F1 to F6 follow the main table.
 
 .. list-table::
    :header-rows: 1
@@ -387,6 +388,83 @@ reviewed on its own before it was built, and its findings F1 to F6 follow the ma
      - pd samples its decision on sclk's falling edge.
      - ``make bench-early-record`` at three corners and ss_n40C_1v71 (smallest margin 31.9%); the
        loop bench prints the margins from its transistor run.
+   * - R43
+     - A deck's printed CPU time was ngspice's analysis time alone, so the netlist's expansion and
+       parsing (185 s of the 874 s whole-line transistor run at typical, 45 s of a capture deck) and
+       every earlier analysis of a control section were left out. The benches printed about 18,000
+       CPU s where sign-off used 19,945.
+     - CI's time is misjudged
+     - Each deck's figure adds the netlist's loading, expansion and parsing times. A control section
+       with several analyses (the detector bench, the jitter bench's noise runs) still prints its
+       last analysis alone, and the block measurement takes its children's time from the kernel.
+       The budget is judged by the whole run's CPU, which ``.ci/run`` takes from the shell.
+     - ``measure_usage.tcl``; the usage table of ``.ci/run``.
+   * - R44
+     - The mirror's capture deck held 5,094 MOSFETs and 4 GB, although the pulse's front reaches
+       tap 31 at typical and tap 39 at fast with 600 ps of channel. The loop's calibration ran the
+       same capture for 10 ns. At -40 C gmin stepping failed on it and its fallback took about 3,000
+       Newton iterations.
+     - may break CI's time
+     - The capture keeps 40 taps at typical and slow and 48 at fast, with the cut flops as clock
+       loads, returns and latches on the two turned units only and no interpolator. It fails if the
+       band reaches its last four kept taps, if no kept tap holds the band, or if a flop reads
+       differently 50 ps apart. The held deck puts the shared devices first, so both decks draw the
+       same mismatch. Below 0 C the deck goes straight to source stepping. The mirror sweep keeps
+       the whole line.
+     - ``runs/mirror_short_capture.txt`` (every figure unchanged at three corners except tap_ps at
+       slow, 93.00 against 92.99 ps), ``runs/mirror_calib_<corner>.txt``, ``mirror_lean_test.tcl``.
+   * - R45
+     - ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE device, so the
+       watchdog deck stepped finer than any other deck and rejected about 15,000 steps a run.
+     - may break CI's time
+     - The watchdog deck sets xtrtol to 7. A 50 ps step cap was tried and not kept, because the
+       ring then ran 1% slow against the ring-alone deck.
+     - ``runs/watchdog_trtol.txt``: freeze moved by at most 2.3 ns, CPU fell 15 to 27%.
+   * - R46
+     - The block measurement ran 35 reference cycles of line deck and 59 detector runs a corner, and
+       it runs nine times in CI (model bench, loop bench, and the predly_units fault). A walk of one
+       cycle a code, tried for it, measured edges that the next change overtook and moved two fine
+       steps by 0.85 and 0.71 ps at fast.
+     - may break CI's time
+     - Each code changes on the edge after the previous measured edge and is measured one edge later
+       for a weight step, two for a turn move and three for code 0 (26 cycles). The detector's
+       bisection starts from a 1 ps bracket around the flip point, and the channel deck stops at
+       9 ns.
+     - ``blocks_test.tcl`` (the walk's cycles and its checks); ``runs/model_blocks_cut.txt``, every
+       parameter within its own noise at three corners.
+   * - R47
+     - The loop's transistor run kept both whole lines at every corner (710 to 790 CPU s, 9.6 GB),
+       so only two corners fit in memory at once.
+     - may break CI's time
+     - At slow and fast the run cuts both lines four units past the furthest turn, as the probes
+       do. Typical keeps the whole lines, because the power row is judged there and only whole
+       lines count the static draw of the quiet units. At a cut corner the cdl, mirror and die-1
+       powers are printed with names ending in _cut and no total.
+     - ``runs/loop_cut_ss_125C_1v71.txt`` against ``runs/loop_whole_ss_125C_1v71.txt``: the same
+       residual, die-2 error and static phase error (63.7 ps) in 267 s and 3.7 GB against 728 s and
+       9.0 GB; ``loop_power_test.tcl``, ``loop_decks_test.tcl``.
+   * - R48
+     - The line bench kept four units past each furthest turn, waited for a 100 ps tap at every
+       corner and ran three cycles after the last window.
+     - may break CI's time
+     - One unit past the furthest turn, the waits placed by the corner's tap bound (80, 100 and
+       65 ps), two cycles for die 2. Fast keeps 100 steps a period: 50 stalled Newton and 70 moved
+       clk_die2's edges by 12 to 17 ps.
+     - ``line_measure_test.tcl``; ``runs/line_cut.txt`` (every figure within 0.25 points at
+       typical and 0.04 at fast).
+   * - R49
+     - Typical corner: against a cap of a hundredth of a period, the line bench's cap of a fiftieth
+       moves clk_die2's edges by 25 ps on average (32 ps at most) and its shortest phase by 1.8 ps.
+     - low: min_phase is judged to about 0.15 points
+     - Not made. Every bench that judges die 2 at 50 steps a period carries this error.
+     - ``runs/line_cut.txt`` (the cap trials).
+   * - R50
+     - The settling comparison behind model_agreement moves on changes that should make no
+       difference: at fast a probe one code lower moved the settling run's lock from cycle 338 to
+       290 and the model's count from 288 to 360, so the row would read 21.6% against 16.3%.
+     - model_agreement can fail at random
+     - Not made here. The comparison is rebuilt against a transistor settling run under R30.
+     - ``runs/loop_settle_decks.txt``.
 
 Review of the forward enable
 ----------------------------
