@@ -1,6 +1,6 @@
 # Line bench
 
-.PHONY: line line-period line-preset line-long line-sample-carries
+.PHONY: line line-period line-preset line-long line-sample-carries line-steps
 
 # Line bench at one corner, nominal only
 line: logic
@@ -43,3 +43,17 @@ line-sample-carries: logic
 	  for log in $(LINE_SAMPLES)/spec/line/*/command.log; do echo "## $$(basename $$(dirname $$log))"; grep ' = ' $$log; done; \
 	} > runs/line_sample_carries_tt_025C_1v80.txt; \
 	exit $$status
+
+# Step table of the mismatch samples' cases on nominal models at typical
+# Every code step must move the output the way that the code moves. The planted
+# fault line_swapped_mix is aimed at this target, one deck where the mismatch
+# row reruns eight.
+LINE_STEPS := $(abspath $(BUILD))/sim_line_steps
+# The run's own rows are judged by sign-off, so a missed min_phase does not stop
+# the target, while a run that prints no step table fails it.
+line-steps: logic
+	@mkdir -p $(BUILD)
+	rm -rf $(LINE_STEPS)
+	NAGSKEW_LINE_CASES=samples signoff sim $(CONFIG) line --corner tt_025C_1v80 --samples 0 \
+	  --out $(LINE_STEPS) > $(BUILD)/line_steps.txt 2>&1; cat $(BUILD)/line_steps.txt
+	tclsh scripts/line.tcl steps $(LINE_STEPS)/spec/line/tt_025C_1v80/command.log

@@ -875,6 +875,9 @@ proc line::plans {which seed} {
         sample_carries {
             return [list [sample_carry $seed]]
         }
+        samples {
+            return [lmap segment $line::sample_segments {schedule [list $segment]}]
+        }
         period {
             return [lmap segment $line::period_segments {schedule [list $segment]}]
         }
@@ -882,7 +885,7 @@ proc line::plans {which seed} {
             return [list [preset_plan]]
         }
     }
-    error "NAGSKEW_LINE_CASES is '$which', not bench, long, sample_carries, period or preset"
+    error "NAGSKEW_LINE_CASES is '$which', not bench, long, sample_carries, samples, period or preset"
 }
 
 # Plans of one mismatch sample in sign-off: the low end
@@ -1121,7 +1124,43 @@ proc line::step_lines {steps} {
     return $lines
 }
 
+# Judge the step table of a finished run from its printed figures
+# Every code step must move the output the way that the code moves, and a run
+# whose table is void or missing fails.
+proc line::check_steps {log} {
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set values [dict create]
+    foreach name {step_table_ok steps_wrong_sign fine_step_min_ps} {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+            error "$log prints no $name"
+        }
+        dict set values $name $value
+    }
+    if {[dict get $values step_table_ok] != 1} {
+        error "the step table of $log is void"
+    }
+    set wrong [dict get $values steps_wrong_sign]
+    if {$wrong > 0} {
+        error "$wrong code steps of the wrong sign in $log"
+    }
+    return "every code step moves the right way, the smallest by [dict get $values fine_step_min_ps] ps"
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "steps"} {
+        if {[llength $argv] != 2} {
+            puts stderr "usage: tclsh scripts/line.tcl steps COMMAND_LOG"
+            exit 2
+        }
+        if {[catch {line::check_steps [lindex $argv 1]} message]} {
+            puts "line steps: $message"
+            exit 1
+        }
+        puts "line steps: $message"
+        exit 0
+    }
     if {[catch line::main message]} {
         puts stderr "line: $message"
         exit 1

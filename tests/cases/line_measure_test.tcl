@@ -389,7 +389,7 @@ case "a sample seed must be a whole number from 1" {
     expect_error {line::sample_plans 0} "*not a whole number*"
     expect_error {line::sample_plans seven} "*not a whole number*"
     expect_error {line::plans sample_carries {}} "*not a whole number*"
-    expect_error {line::plans nokit {}} "*not bench, long, sample_carries, period or preset*"
+    expect_error {line::plans nokit {}} "*not bench, long, sample_carries, samples, period or preset*"
 }
 
 case "the preset holds the channel for 16 cycles after the jump, then releases at each phase" {
@@ -439,4 +439,24 @@ case "the channel faces die 2 with turn2 in reset" {
     }
     expect_equal [lindex [split [lsearch -inline $lines xturn2*]] 1] 0 "turn2 reset"
     expect_equal [lindex [line::path_nodes] end] clk_die2 "last node"
+}
+
+case "the step check passes a clean table and refuses wrong signs, a void table or a missing line" {
+    set path [scratch_file steps.log]
+    set handle [open $path w]
+    puts $handle "fine_step_min_ps = 13.46\nsteps_wrong_sign = 0\nstep_table_ok = 1"
+    close $handle
+    expect_equal [string match "*smallest by 13.46 ps*" [line::check_steps $path]] 1 "clean"
+    foreach {text pattern} {
+        "fine_step_min_ps = 4.10\nsteps_wrong_sign = 24\nstep_table_ok = 1" "*24 code steps of the wrong sign*"
+        "fine_step_min_ps = 4.10\nsteps_wrong_sign = 0\nstep_table_ok = 0" "*void*"
+        "fine_step_min_ps = 4.10\nstep_table_ok = 1" "*no steps_wrong_sign*"
+        "fine_step_min_ps = 4.10\nsteps_wrong_sign = many\nstep_table_ok = 1" "*no steps_wrong_sign*"
+    } {
+        set handle [open $path w]
+        puts $handle $text
+        close $handle
+        expect_error {line::check_steps $path} $pattern
+    }
+    expect_error {line::check_steps [scratch_file missing.log]} "*couldn't open*"
 }
