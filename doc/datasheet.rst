@@ -277,8 +277,14 @@ The probes, which only place the lock code, run both lines cut four units past t
 of either, built from the lines' own netlists as the model bench's short lines are. A hand run of
 the probe at code 86 and hold 59 at typical (``loop::probe_loop`` with the loop bench's header) kept
 16 units and gave fb 7.35 ps from ref in 94 s of CPU and 4.6 GB, against 7.5 ps, 343 s and 9.3 GB for
-the whole deck in the ``make loop`` run above. The transistor run keeps both whole lines, because it
-gives the power.
+the whole deck in the ``make loop`` run above. At typical the transistor run keeps both whole lines,
+because it gives the power row, and only whole lines count the static draw of the units that the
+forward enable holds quiet. At slow and fast it cuts both lines four units past the furthest turn,
+as the probes do (16 units at slow, 24 at fast), and prints the cdl, mirror and die-1 powers under
+names ending in _cut, with no total. At ss_125C_1v71, code 81 and hold 59, the cut run gave the same
+detector residual (2.6 ps), die-2 error (-39.2 ps) and static phase error (63.7 ps) as the whole
+lines, and early's margins within 0.5 ps, in 267 s of CPU and 3.7 GB against 728 s and 9.0 GB
+(``runs/loop_cut_ss_125C_1v71.txt`` and ``runs/loop_whole_ss_125C_1v71.txt``, schematic).
 
 Model against the loop
 ----------------------
