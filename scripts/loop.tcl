@@ -50,7 +50,7 @@ namespace eval loop {
     # Delay of each event-driven gate in the behavioural line
     variable gate 1e-12
     # Peak memory of the calibration and the whole transistor loop, in MB
-    variable calib_mb 3900
+    variable calib_mb 3200
     variable loop_mb 9800
     # Memory of one unit of both lines with its capture flop, in MB, and the
     # units that a cut line keeps past the furthest turn
