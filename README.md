@@ -38,10 +38,12 @@ a settle on transistors would take hours (see [design failures](doc/design_failu
    transistors' at the last of those codes, and transistors around the detector (refbuf, fbbuf, pd,
    div8), closed by the co-simulated search core of the product's sequencer and started three
    fine steps from lock;
-4. sixteen reference cycles with every block on transistors and both whole lines, their forward
-   enables set as the controller sets them, at the upper code of the settled dither, judged over the
-   last ten: the divider's count, the detector's sign, die 2 against the reference pin, the margins
-   with which clk8 samples the detector, and power, to which the logic's estimate is added.
+4. sixteen reference cycles with every block on transistors, their forward enables set as the
+   controller sets them, at the upper code of the settled dither, judged over the last ten: the
+   divider's count, the detector's sign, die 2 against the reference pin, the margins with which
+   clk8 samples the detector, and power by block. At typical, where the power row is judged, both
+   lines are whole and the logic's estimate is added to the IP's total. At slow and fast both lines
+   are cut four units past their furthest turn, as in the probes, and no total is printed.
 
 | Figure | Unit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
