@@ -35,12 +35,14 @@ namespace eval calib {
     # reset release and the arm, then the estimates that set the stop. The
     # round trip is twice the channel plus the rest, which grows as vdd2
     # falls. The tail covers the stop tree, about 0.4 ns at tt, the flops'
-    # settling and the returned pulse's tail at the driver.
+    # settling and the returned pulse's tail at the driver, and 0.5 ns more
+    # for a flop whose data moved with the stop to resolve. Mismatch sample 8
+    # at tt left flop 24 at 0.59 V and falling at the end of a run without it.
     variable short_timing {clock 0.45e-9 reset 0.15e-9 arm 0.3e-9}
     variable launch {tt 0.95e-9 ss 1.12e-9 ff 0.85e-9}
     variable trip_segment {tt 165e-12 ss 218e-12 ff 118e-12}
     variable trip_rest {tt {2.05e-9 1.81e-9} ss {2.59e-9 2.30e-9} ff {1.66e-9 1.46e-9}}
-    variable trip_tail {tt 0.78e-9 ss 0.95e-9 ff 0.7e-9}
+    variable trip_tail {tt 1.28e-9 ss 1.45e-9 ff 1.2e-9}
     # Time between the two reads of the capture word, which must agree
     variable settle_check 50e-12
     # Levels of a select latch's inner nodes with d low and reset released

@@ -147,13 +147,13 @@ case "split held clock: six pulses from 0.4 ns with the sixth left out" {
 }
 
 case "capture stop from the channel estimate at each process and vdd2" {
-    expect_near [calib::capture_stop tt 4 1.71] [expr {0.95e-9 + 1.32e-9 + 2.05e-9 + 0.78e-9}] 1e-15 "tt at 1.71 V"
-    expect_near [calib::capture_stop tt 4 1.8] [expr {0.95e-9 + 1.32e-9 + 1.93e-9 + 0.78e-9}] 1e-15 "tt at 1.8 V"
-    expect_near [calib::capture_stop tt 4 1.89] [expr {0.95e-9 + 1.32e-9 + 1.81e-9 + 0.78e-9}] 1e-15 "tt at 1.89 V"
+    expect_near [calib::capture_stop tt 4 1.71] [expr {0.95e-9 + 1.32e-9 + 2.05e-9 + 1.28e-9}] 1e-15 "tt at 1.71 V"
+    expect_near [calib::capture_stop tt 4 1.8] [expr {0.95e-9 + 1.32e-9 + 1.93e-9 + 1.28e-9}] 1e-15 "tt at 1.8 V"
+    expect_near [calib::capture_stop tt 4 1.89] [expr {0.95e-9 + 1.32e-9 + 1.81e-9 + 1.28e-9}] 1e-15 "tt at 1.89 V"
     expect_near [calib::capture_stop tt 4 1.95] [calib::capture_stop tt 4 1.89] 1e-15 "tt held above 1.89 V"
-    expect_near [calib::capture_stop tt 4 1.62] [expr {0.95e-9 + 1.32e-9 + 2.17e-9 + 0.78e-9}] 1e-15 "tt extended below 1.71 V"
-    expect_near [calib::capture_stop ss 4 1.71] [expr {1.12e-9 + 1.744e-9 + 2.59e-9 + 0.95e-9}] 1e-15 "ss"
-    expect_near [calib::capture_stop ff 6 1.89] [expr {0.85e-9 + 1.416e-9 + 1.46e-9 + 0.7e-9}] 1e-15 "ff"
+    expect_near [calib::capture_stop tt 4 1.62] [expr {0.95e-9 + 1.32e-9 + 2.17e-9 + 1.28e-9}] 1e-15 "tt extended below 1.71 V"
+    expect_near [calib::capture_stop ss 4 1.71] [expr {1.12e-9 + 1.744e-9 + 2.59e-9 + 1.45e-9}] 1e-15 "ss"
+    expect_near [calib::capture_stop ff 6 1.89] [expr {0.85e-9 + 1.416e-9 + 1.46e-9 + 1.2e-9}] 1e-15 "ff"
     expect_error {calib::capture_stop nokit 4 1.8} "*no round-trip estimate*"
     expect_error {calib::capture_stop tt 4 high} "*not a voltage*"
 }

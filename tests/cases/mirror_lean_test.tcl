@@ -266,14 +266,14 @@ case "short capture deck puts the mirror first and stops after the estimated ret
     expect_equal [lindex $mirror end] mirror_capture "mirror cell"
     expect_equal [lindex $mirror end-3] q39 "last flop"
     expect_equal [lindex [lsearch -inline -regexp [split $text \n] {^xpredly }] end] predly_capture "pre-delay"
-    expect_equal [lindex [regexp -inline -line {^\.tran .*$} $text] 0] ".tran 1p 5.1e-09 0 12.5e-12" "stop"
+    expect_equal [lindex [regexp -inline -line {^\.tran .*$} $text] 0] ".tran 1p 5.6e-09 0 12.5e-12" "stop"
     expect_equal [lindex [regexp -inline -line {^vclock .*$} $text] 0] "vclock clock_source 0 pulse(0 {vdd} 4.5e-10 50p 50p 5.75e-10 1.25e-9)" "clock"
     expect_equal [lindex [regexp -inline -line {^varm .*$} $text] 0] "varm arm_source 0 pwl(0 0 3e-10 0 3.5e-10 {vdd})" "arm"
     set reads [regexp -all -inline -line {^meas tran q\S+} $text]
     expect_equal [llength $reads] 80 "two reads of 40 flops"
     expect_equal [lindex $reads 0] "meas tran q0_early" "early reads first"
-    expect_equal [lindex [regexp -inline -line {^meas tran q39 .*$} $text] 0] "meas tran q39 find v(q39) at=5.0875e-09" "last read"
-    expect_equal [lindex [regexp -inline -line {^meas tran q39_early .*$} $text] 0] "meas tran q39_early find v(q39) at=5.0375e-09" "early read"
+    expect_equal [lindex [regexp -inline -line {^meas tran q39 .*$} $text] 0] "meas tran q39 find v(q39) at=5.5875e-09" "last read"
+    expect_equal [lindex [regexp -inline -line {^meas tran q39_early .*$} $text] 0] "meas tran q39_early find v(q39) at=5.5375e-09" "early read"
 }
 
 case "short capture plan from the extra parts, and none for a hand run" {
