@@ -6,7 +6,7 @@ concrete failing cases through it by reading and arithmetic. A second reading of
 cases S1 to S4. Every finding from those readings was fixed in the plan or in the design, and none
 eased a limit. R15 to R19 came from the first loop on transistors, R20 and R21 from the block
 benches at the range crossings, R22 and R23 from the mirror bench, R24 to R29 from a review of the
-loop at three corners, R33 to R42 from the work on those, and R43 to R50 from bringing CI within its
+loop at three corners, R33 to R42 from the work on those, and R43 to R51 from bringing CI within its
 time. R30 to R32 are kept for the model's agreement with the transistors, which is not taken up yet.
 The last column says which test or run covers the finding today, or that none does yet and what
 will. The change that R24 made to the line was reviewed on its own before it was built, and its
@@ -465,6 +465,15 @@ findings F1 to F6 follow the main table.
      - model_agreement can fail at random
      - Not made here. The comparison is rebuilt against a transistor settling run under R30.
      - ``runs/loop_settle_decks.txt``.
+   * - R51
+     - Mismatch sample 8 at typical: the short capture ended 0.78 ns after its estimated return, and
+       flop 24, whose data moved with the stop, read 1.36 V and then 0.59 V in its last 62 ps, so
+       the guard stopped the run (clean-clone CI run of commit 6d3e82e).
+     - mirror_error_mismatch gives no value
+     - The capture's tail grew by 0.5 ns at every process, so a flop caught moving resolves before
+       the reads. The product reads the word clk8 cycles later.
+     - ``runs/mirror_samples_tail.txt``: all eight samples and both supply ends at typical met
+       (0.8 to 12.9 ps); ``mirror_figures_test.tcl``, ``mirror_lean_test.tcl``.
 
 Review of the forward enable
 ----------------------------

@@ -44,3 +44,4 @@ capture at every corner.
 | `loop_whole_ss_125C_1v71.txt` | the transistor deck with whole lines at the cut run's code and hold (command in its header) | the figures and power by block to set against the cut run |
 | `loop_settle_decks.txt` | ngspice on settling decks from one preset and fit, at three corners | iterations, CPU, memory and settle figures with and without the bridges and saved nodes |
 | `line_cut.txt` | `signoff sim` of the line bench before and after its cut at tt and ff, after at ss, and `scripts/line.tcl` alone for eight samples and the swapped-mix fault | every figure, with the MOSFETs, Newton iterations and CPU of each deck, and the time-step cap trials |
+| `mirror_samples_tail.txt` | `signoff sim` of the mirror bench at typical with its eight samples, after the short capture's tail grew | every figure of the ten runs, CPU and memory |
