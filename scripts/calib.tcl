@@ -749,24 +749,7 @@ proc calib::forward_unit {text} {
 # these loads the tap edges come up to 54 ps early at tt, most of a tap.
 proc calib::latch_clock {text} {
     variable latch_levels
-    lassign [subckt $text latch] ports body
-    expect_ports latch $ports {d clk rst_b q qb vdd vss}
-    set lines [list ".subckt latch_clock clk vdd vss"]
-    foreach line $body {
-        set nodes [element_nodes $line]
-        if {"clk" ni $nodes && "clkb" ni $nodes} {
-            continue
-        }
-        set line [map_nodes $line $latch_levels]
-        foreach node [element_nodes $line] {
-            if {$node ni {clk clkb vdd vss}} {
-                error "the latch's clock device \"$line\" reaches node $node, which has no held level"
-            }
-        }
-        lappend lines $line
-    }
-    lappend lines ".ends latch_clock"
-    return $lines
+    return [clock_load $text latch {d clk rst_b q qb vdd vss} latch_clock {clk clkb} $latch_levels {clk clkb} "the latch's"]
 }
 
 # Line whose first units keep their returns and latches
@@ -923,22 +906,30 @@ proc calib::lean_cells {netlist turn_units path} {
 # Every device on clk stays with its other nodes on rails, so that the stop
 # tree drives the flop's own gate load and no device conducts between rails.
 proc calib::flop_clock {text} {
-    lassign [subckt $text capff] ports body
-    expect_ports capff $ports {d clk rst_b q vdd vss}
-    set lines [list ".subckt capff_clock clk vdd vss"]
+    return [clock_load $text capff {d clk rst_b q vdd vss} capff_clock {clk} {s1 vdd n2 vdd s2 vss qb vdd s3 vdd} \
+        {clk ck1} "the capture flop's"]
+}
+
+# Clock load of a cell: the devices on its clocks, with their other nodes at
+# held levels, as a subcircuit of clk and the rails
+proc calib::clock_load {text cell ports name clocks levels held owner} {
+    lassign [subckt $text $cell] found body
+    expect_ports $cell $found $ports
+    set lines [list ".subckt $name clk vdd vss"]
     foreach line $body {
-        if {"clk" ni [element_nodes $line]} {
+        set nodes [element_nodes $line]
+        if {![llength [lmap node $clocks {expr {$node in $nodes ? $node : [continue]}}]]} {
             continue
         }
-        set line [map_nodes $line {s1 vdd n2 vdd s2 vss qb vdd s3 vdd}]
+        set line [map_nodes $line $levels]
         foreach node [element_nodes $line] {
-            if {$node ni {clk ck1 vdd vss}} {
-                error "the capture flop's clock device \"$line\" reaches node $node, which has no held level"
+            if {$node ni [concat $held vdd vss]} {
+                error "$owner clock device \"$line\" reaches node $node, which has no held level"
             }
         }
         lappend lines $line
     }
-    lappend lines ".ends capff_clock"
+    lappend lines ".ends $name"
     return $lines
 }
 
