@@ -233,8 +233,10 @@ findings F1 to F6 follow the main table.
        the line bench's carry at unit 61 and its carries under mismatch are recorded make targets.
        The CI run of commit 83e9369 took 73.8 minutes and 19,945 CPU s, spec and faults, with the
        line bench now judging die 2 and every carry at eight phases and the loop counting the logic.
-       Not met: the budget of 45 minutes and 15,000 CPU s; the loop bench's 9.6 GB transistor
-       runs let only two corners run at once.
+       After R43 to R51 the spec part of the CI run of commit c5c0211 took 2,384 s against 3,379 s,
+       and its bench runs printed about 13,500 CPU s with the netlists' setup now counted.
+       Not met: the budget of 45 minutes and 15,000 CPU s. The loop's 9.6 GB runs now come only at
+       typical, and the jitter bench, which starts last, sets the spec part's end.
    * - R20
      - Crossing ss_n40C_1v71 (slow, cold, low supply), 800 MHz: the interpolator's output is high
        for 63.6% of the period at even codes and 67.7% at odd codes, so its low phase is 32 to 36%.

@@ -24,7 +24,7 @@ the two agree. Die 2 then sees die 1's edge.
 
 The loop is built on transistors and locks at every corner. Every figure below is from schematics
 (no block is drawn yet) and comes from `signoff run signoff/nagskew.toml` in a clean-clone CI run of
-commit 83e9369, at 800 MHz with at least 600 ps of channel: four segments at typical and slow, six at
+commit c5c0211, at 800 MHz with at least 600 ps of channel: four segments at typical and slow, six at
 fast, unless a row says otherwise. The loop bench works in the specification's two-run form, because
 a settle on transistors would take hours (see [design failures](doc/design_failures.rst)):
 
@@ -54,13 +54,13 @@ a settle on transistors would take hours (see [design failures](doc/design_failu
 | settled dither | codes | 83, 84 | 80, 81 | 137, 138 | settling run |
 | locked (both runs) | 1 = yes | 1 | 1 | 1 | both runs |
 | fb against ref | ps | 2.3 | 2.6 | 12.6 | transistor run |
-| static phase error | ps | 29.2 | 63.7 | 52.6 | transistor run |
-| power: die 1, die 2, logic, the IP | mW | 7.63, 1.24, 0.684, 9.56 | 7.17, 1.20, 0.519, 8.89 | 9.70, 1.28, 0.899, 11.88 | transistor run and logic estimate |
+| static phase error | ps | 29.2 | 63.7 | 52.5 | transistor run |
+| power: die 1, die 2, logic, the IP | mW | 7.63, 1.24, 0.684, 9.56 | 7.16 (cut lines), 1.20, 0.519, no total | 9.70 (cut lines), 1.28, 0.899, no total | transistor run and logic estimate |
 | smallest sampling margin of early at clk8 | % of the period | 33.6 | 31.0 | 36.1 | transistor run |
-| model against the settling run | % | 0.0 | 2.9 | 16.3 | settling run and model |
-| CPU time of the whole bench | s | 1900 | 1870 | 2142 | every deck of the bench |
-| peak memory of the transistor run | MB | 9627 | 9627 | 9673 | transistor run |
-| whole bench, wall clock, memory queue included | s | 2024 | 2894 | 2677 | loop bench |
+| model against the settling run | % | 3.0 | 2.9 | 16.3 | settling run and model |
+| CPU time of the whole bench | s | 2063 | 1472 | 1678 | every deck of the bench, netlist setup included |
+| peak memory of the transistor run | MB | 9038 (64 units) | 3519 (16 units) | 4476 (24 units) | transistor run |
+| whole bench, wall clock, memory queue included | s | 1780 | 1817 | 1457 | loop bench |
 
 The limits are 150 ps for the static phase error at every corner and 16 mW for power at typical.
 Power at the other corners is printed but not judged. The logic's power is an estimate from its
@@ -85,31 +85,30 @@ parameters that the same run measured.
 | coarse steps spare at the short end | 2 min | 5.750 | 6.000 | 7.125 | model |
 | coarse steps spare at the long end | 2 min | 45.125 | 48.500 | 44.125 | model |
 | missed points of the grid | 0 max | 0 | 0 | 0 | model |
-| reference cycles from reset to lock at 600 MHz | 2000 max | 728 | 688 | 704 | model |
-| shortest phase through code steps, worst of line_out and clk_die2 | 40% min | 42.24% (44.52, 42.24) | 47.19% (47.19, 47.78) | 42.33% (44.94, 42.33) | line |
-| the same, eight mismatch samples | 40% min | 40.83% to 45.40% |  |  | line |
-| clk_die2 high with no step | 47 to 53% aim | 56.08% | 50.89% | 56.80% | line |
+| reference cycles from reset to lock at 600 MHz | 2000 max | 728 | 640 | 704 | model |
+| shortest phase through code steps, worst of line_out and clk_die2 | 40% min | 42.20% (44.52, 42.20) | 47.19% (47.19, 47.78) | 42.33% (44.94, 42.33) | line |
+| the same, eight mismatch samples | 40% min | 40.05% to 43.64% |  |  | line |
+| clk_die2 high with no step | 47 to 53% aim | 55.94% | 50.89% | 56.80% | line |
 | shortest phase, carry at unit 61 on the whole line | 40% min | 42.07% | 48.01% | 42.21% | `make line-long` |
 | shortest phase, carries at units 30 and 61 in eight mismatch samples | 40% min | 38.74% to 46.13% (missed) |  |  | `make line-sample-carries` |
 | shortest phase through the period move | 40% min | 42.33% | 47.76% | 42.25% | `make line-period` |
-| freeze from the last reference edge | 400 ns max | 78.9 | 106.6 | 60.3 | watchdog |
+| freeze from the last reference edge | 400 ns max | 79.9 | 107.0 | 61.9 | watchdog |
 | false flags, 600 to 800 MHz and ring multiples | 0 max | 0 | 0 | 0 | watchdog |
-| watchdog ring | 100 to 300 MHz | 181.11 | 136.62 | 243.10 | watchdog |
+| watchdog ring | 100 to 300 MHz | 180.96 | 136.57 | 242.49 | watchdog |
 | added random jitter, longest code (estimate) | 7 ps max at ss |  | 1.205 |  | jitter |
-| mirror capture error at vdd2 1.71 and 1.89 V | 150 ps max | 11.7, 23.2 | 26.0, 28.4 (after the fix below) | 5.7, 33.5 | mirror |
-| mirror capture error, eight mismatch samples | 150 ps max | 0.7 to 62.4 |  |  | mirror |
+| mirror capture error at vdd2 1.71 and 1.89 V | 150 ps max | 11.7, 23.2 | 26.0, 28.4 | 5.7, 33.5 | mirror |
+| mirror capture error, eight mismatch samples | 150 ps max | 0.8 to 12.9 |  |  | mirror |
 
-The mirror bench's capture error is its magnitude. In that CI run its two runs at the slow corner
-stopped on a measure at the very end of the capture deck, so the mirror_supply_split row gave no
-value there and sign-off ended in `SIGNOFF FAIL`. The capture word is now read one time step before
-the end, and the held deck lets the mirror settle three cycles as the single deck did; a `signoff sim`
-of the mirror bench on that code gave 26.0 and 28.4 ps at the slow corner and the same figures as
-the CI run at typical (the eight samples included) and fast. No whole CI has run on that code.
+The mirror bench's capture error is its magnitude. The line and mirror benches' mismatch samples
+are new draws since the decks were cut (mismatch is drawn device by device in netlist order), so
+they differ from earlier runs. The carries at units 30 and 61 under mismatch were recorded before
+the line's cut.
 
 The logic bench (Icarus, against a model of the analog path) makes 38,211 checks with no failure,
-and the reset test finds no unknown output after reset. Every planted fault was caught in that run:
-the swapped interpolator inputs (line samples), twice the pre-delay's units (the model's missed
-points) and the period move that carries with weight (logic bench).
+and the reset test finds no unknown output after reset. The planted faults are the swapped
+interpolator inputs (caught by the line bench's step table in one deck of the samples' cases,
+`make line-steps`), twice the pre-delay's units (the model's missed points) and the period move
+that carries with weight (logic bench).
 
 The jitter figure is an estimate from .noise at the bias points of every edge and the edge slopes,
 because ngspice's devices are silent in a transient.
@@ -124,16 +123,18 @@ design failures.
 
 ### CI time
 
-The whole CI must fit 15,000 CPU seconds and 45 minutes on 8 cores, and it does not yet. The
-clean-clone run of commit 83e9369 took 73.8 minutes: sign-off's spec part 3,379 s and its faults
-976 s, with 19,945 CPU seconds (user and system) for the whole sign-off, where the run of commit
-165a8c8 took about 100 minutes and 25,600 CPU seconds in its spec part alone. The bench runs took
-about 18,000 CPU seconds: loop 5,912, line 4,409 (three nominal runs 3,004, eight samples 1,405),
-mirror 1,789 (without its two failed runs), model 1,321, watchdog 1,039, jitter 453, logic 26, and
-the faults 3,051. The wall time is set by the loop bench's transistor runs of 9.6 GB, which keep the
-whole lines for the power row and let only two corners run at once, so the third corner's ended
-about 55 minutes in. `.ci/run` prints every bench run's CPU and peak memory after sign-off, and the
-whole run's CPU and wall time at the end.
+The whole CI must fit 15,000 CPU seconds and 45 minutes on 8 cores, and it does not yet. In the
+clean-clone run of commit c5c0211 sign-off's spec part took 2,384 s (3,379 s in the run of commit
+83e9369), with every row met that is not on the open list. The bench runs printed about 13,500 CPU
+seconds in the spec part: loop 5,213, line 4,353 (three nominal runs 2,936, eight samples 1,417),
+mirror 1,324, watchdog 1,147, model 1,029, jitter 407 and logic 28. These figures now count each
+netlist's expansion and parsing, which the earlier ones left out. The cuts behind them are R43 to
+R51 of the design review: the loop's transistor run on cut lines at slow and fast, the mirror's
+short capture, the block measurement's shorter walk, the line's decks cut to one unit past the
+furthest turn, the watchdog's step control, and the swapped-mix fault aimed at one line deck. The
+wall time is set by the loop bench at typical (1,780 s, with the whole-line transistor run of
+9.0 GB that the power row needs) and by the jitter bench, which starts last. `.ci/run` prints every
+bench run's CPU and peak memory after sign-off, and the whole run's CPU and wall time at the end.
 
 ## Running it
 
