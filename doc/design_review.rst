@@ -236,7 +236,8 @@ findings F1 to F6 follow the main table.
        After R43 to R51 the spec part of the CI run of commit c5c0211 took 2,384 s against 3,379 s,
        and its bench runs printed about 13,500 CPU s with the netlists' setup now counted.
        Not met: the budget of 45 minutes and 15,000 CPU s. The loop's 9.6 GB runs now come only at
-       typical, and the jitter bench, which starts last, sets the spec part's end.
+       typical, and the line bench at fast (minutes 11 to 39) and the jitter bench, started last
+       at minute 29, set the spec part's end.
    * - R20
      - Crossing ss_n40C_1v71 (slow, cold, low supply), 800 MHz: the interpolator's output is high
        for 63.6% of the period at even codes and 67.7% at odd codes, so its low phase is 32 to 36%.

@@ -132,8 +132,9 @@ netlist's expansion and parsing, which the earlier ones left out. The cuts behin
 R51 of the design review: the loop's transistor run on cut lines at slow and fast, the mirror's
 short capture, the block measurement's shorter walk, the line's decks cut to one unit past the
 furthest turn, the watchdog's step control, and the swapped-mix fault aimed at one line deck. The
-wall time is set by the loop bench at typical (1,780 s, with the whole-line transistor run of
-9.0 GB that the power row needs) and by the jitter bench, which starts last. `.ci/run` prints every
+loop bench ends its three corners within 30 minutes. The spec part's end is set by the line bench
+at fast (from minute 11 to 39, with 100 time steps a period at -40 C) and the jitter bench, which
+sign-off starts last, at minute 29. `.ci/run` prints every
 bench run's CPU and peak memory after sign-off, and the whole run's CPU and wall time at the end.
 
 ## Running it
