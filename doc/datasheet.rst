@@ -245,29 +245,29 @@ wall clock includes waits for memory.
      - 387.2, 731.5, 31.0
      - 451.4, 714.0, 36.1
      - transistor run
-   * - CPU time: calibration, probes, settling, transistor run
+   * - CPU time: calibration, probes, settling, transistor run (CI run of commit c5c0211, netlist setup counted)
      - s
-     - 157, 176, 399, 739
-     - 148, 139+141, 341, 711
-     - 207, 214, 437, 791
+     - 112, 200, 349, 1086
+     - 127, 175+167, 327, 369
+     - 149, 252, 355, 538
      - each run
-   * - CPU time of the block measurement for the model
+   * - CPU time of the block measurement for the model (CI run of commit c5c0211)
      - s
-     - 429
-     - 390
-     - 493
+     - 316
+     - 307
+     - 384
      - block decks
-   * - peak memory of the transistor run
+   * - peak memory of the transistor run (CI run of commit c5c0211), units kept of each line
      - MB
-     - 9627
-     - 9627
-     - 9673
+     - 9038, 64
+     - 3519, 16
+     - 4476, 24
      - transistor run
-   * - whole bench, wall clock, memory queue included
+   * - whole bench, wall clock, memory queue included (CI run of commit c5c0211)
      - s
-     - 2024
-     - 2894
-     - 2677
+     - 1780
+     - 1817
+     - 1457
      - loop bench
 
 The lock transient of the settling run at typical in that CI run is in ``lock_transient.png``, drawn
@@ -295,13 +295,15 @@ calibration and probes run, the loop bench measures every block as the model ben
 the parameters into its run folder. After the transistor run it gives the model the settling run's
 initial error in codes (the preset less the lock point found from the detector's mean phase at the
 two dither codes) at 800 MHz and the bench's channel, and compares the reference cycles from reset
-release to lock, counted in clk8 edges by the same rule in both. In the CI run of commit 83e9369
+release to lock, counted in clk8 edges by the same rule in both. In the CI run of commit c5c0211
 (schematic) the initial errors were -2.70, -2.62 and -3.28 codes at typical, slow and fast, the
-settling run took 264, 272 and 344 reference cycles and the model 264, 264 and 288, so
-``settling_error_pct`` is 0.0, 2.9 and 16.3% (limit 20%). Note that the settling run's lines are
+settling run took 264, 272 and 344 reference cycles and the model 272, 264 and 288, so
+``settling_error_pct`` is 3.0, 2.9 and 16.3% (limit 20%). The typical figure moved from 0.0% in the
+run of commit 83e9369 with the block measurement's shorter walk, and a probe one code away moves
+the fast corner's figure to 21.6% (R50). Note that the settling run's lines are
 behavioural, fitted to the transistor probes, and its search core is the model's, so the figure
 compares the model with that run and not with a settle on transistors. The block measurement adds
-about 400 s of CPU a corner.
+about 300 to 400 s of CPU a corner.
 
 Power by block
 --------------
@@ -313,7 +315,10 @@ segments belong to the bench and draw nothing from the IP's supplies, because th
 their own supply. The logic's figure is an estimate from its synthesised netlist on the kit's cell
 library of the corner, with the activity of a gate-level run in maintain at 800 MHz and no clock
 tree or wires. Figures in mW from the loop bench in the clean-clone CI run of commit 83e9369
-(schematic). The limit of 16 mW holds at typical only.
+(schematic), when the transistor run kept the whole lines at every corner. Since then it keeps them
+at typical only, and the CI run of commit c5c0211 gave the same typical column (9.56 mW in all). At
+slow and fast its cdl, mirror and die-1 figures now come from cut lines and leave out the quiet
+units' static draw. The limit of 16 mW holds at typical only.
 
 .. list-table::
    :header-rows: 1
