@@ -8,7 +8,7 @@ estimate from its synthesised cells.
 |---|---|---|
 | `calib_tt.txt` | `make calib` (`scripts/calib.tcl`) | transistor calibration at tt_025C_1v80 with 1 and 4 segments: W, D, round trip, pulse width at every repeater in both directions, dir at the far repeater against the returned edge, die-2 turn |
 | `loop_tt_025C_1v80_trace.csv` | the `loop` bench (`scripts/loop.tcl`) in CI, copied from its run folder | the settling run at typical, once a reference cycle: fb against ref and the controller's code |
-| `loop_signoff.txt`, `mirror_signoff.txt` | the `loop` and `mirror` benches inside `signoff run signoff/nagskew.toml` in the CI run of commit b0cc803 | every figure the benches printed at their corners, samples and supply-split runs, with the CPU time, peak memory and power by block of each deck |
+| `loop_signoff.txt`, `mirror_signoff.txt` | the `loop` and `mirror` benches inside `signoff run signoff/nagskew.toml` in the CI run of commit c5c0211 | every figure the benches printed at their corners, samples and supply-split runs, with the CPU time, peak memory and power by block of each deck |
 | `model_parameters_<corner>.txt` | the `model` bench, copied from its run folder (typical from that CI run, slow and fast from `make model`) | every block parameter measured at the corner, the input of `make plots`' delay against code |
 | `jitter_ss_125C_1v71.txt` | the `jitter` bench in that CI run, copied from its run folder | the estimate and its contributors by stage type, the input of `make plots`' jitter by source |
 | `bench_tt.txt` | `make bench-record` | every block deck in `bench/` at tt_025C_1v80 |
