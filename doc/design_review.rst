@@ -233,8 +233,9 @@ findings F1 to F6 follow the main table.
        the line bench's carry at unit 61 and its carries under mismatch are recorded make targets.
        The CI run of commit 83e9369 took 73.8 minutes and 19,945 CPU s, spec and faults, with the
        line bench now judging die 2 and every carry at eight phases and the loop counting the logic.
-       After R43 to R51 the spec part of the CI run of commit c5c0211 took 2,384 s against 3,379 s,
-       and its bench runs printed about 13,500 CPU s with the netlists' setup now counted.
+       After R43 to R51 the CI run of commit c5c0211 took 53.1 minutes and 15,230 CPU s (spec part
+       2,384 s against 3,379 s, faults 713 s), and its spec part's bench runs printed about 13,500
+       CPU s with the netlists' setup now counted.
        Not met: the budget of 45 minutes and 15,000 CPU s. The loop's 9.6 GB runs now come only at
        typical, and the line bench at fast (minutes 11 to 39) and the jitter bench, started last
        at minute 29, set the spec part's end.

@@ -108,7 +108,7 @@ The logic bench (Icarus, against a model of the analog path) makes 38,211 checks
 and the reset test finds no unknown output after reset. The planted faults are the swapped
 interpolator inputs (caught by the line bench's step table in one deck of the samples' cases,
 `make line-steps`), twice the pre-delay's units (the model's missed points) and the period move
-that carries with weight (logic bench).
+that carries with weight (logic bench). All three were caught in that run.
 
 The jitter figure is an estimate from .noise at the bias points of every edge and the edge slopes,
 because ngspice's devices are silent in a transient.
@@ -123,9 +123,11 @@ design failures.
 
 ### CI time
 
-The whole CI must fit 15,000 CPU seconds and 45 minutes on 8 cores, and it does not yet. In the
-clean-clone run of commit c5c0211 sign-off's spec part took 2,384 s (3,379 s in the run of commit
-83e9369), with every row met that is not on the open list. The bench runs printed about 13,500 CPU
+The whole CI must fit 15,000 CPU seconds and 45 minutes on 8 cores, and it does not yet. The
+clean-clone run of commit c5c0211 took 53.1 minutes and 15,230 CPU seconds in all (73.8 minutes
+and about 20,000 CPU seconds for commit 83e9369), and ended in `SIGNOFF OPEN` with every row met
+that is not on the open list. Sign-off's spec part took 2,384 s and its faults 713 s (all three
+caught). The bench runs printed about 13,500 CPU
 seconds in the spec part: loop 5,213, line 4,353 (three nominal runs 2,936, eight samples 1,417),
 mirror 1,324, watchdog 1,147, model 1,029, jitter 407 and logic 28. These figures now count each
 netlist's expansion and parsing, which the earlier ones left out. The cuts behind them are R43 to
