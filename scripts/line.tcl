@@ -495,10 +495,7 @@ proc line::saved {} {
 }
 
 # Units that a plan needs, cut past its furthest turn
-# The count is even, as the short cells need, and a cut near the end keeps the
-# whole line.
 proc line::kept_units {plan} {
-    variable units
     variable spare_units
     set furthest 0
     foreach event [dict get $plan events] {
@@ -508,9 +505,7 @@ proc line::kept_units {plan} {
             set furthest [expr {max($furthest, $unit)}]
         }
     }
-    set kept [expr {$furthest + 1 + $spare_units}]
-    incr kept [expr {$kept % 2}]
-    return [expr {$kept + $spare_units >= $units ? $units : $kept}]
+    return [loop::cut_units $furthest $spare_units]
 }
 
 # Channel of the loop at this corner and die 2 behind it

@@ -466,12 +466,15 @@ proc loop::probe_units {codes} {
 # Beyond the turn only the forward chain switches and the return inputs are
 # static, so a few spare units past it keep the output's timing. The count is
 # even, as the short cells need, and a cut near the end keeps the whole line.
-proc loop::cut_units {furthest} {
+proc loop::cut_units {furthest {spares ""}} {
     variable units
     variable spare_units
-    set kept [expr {$furthest + 1 + $spare_units}]
+    if {$spares eq ""} {
+        set spares $spare_units
+    }
+    set kept [expr {$furthest + 1 + $spares}]
     incr kept [expr {$kept % 2}]
-    return [expr {$kept + $spare_units >= $units ? $units : $kept}]
+    return [expr {$kept + $spares >= $units ? $units : $kept}]
 }
 
 # Whole lines in the transistor run, or lines cut as in the probes
