@@ -9,7 +9,9 @@
 # otherwise it is the machine's memory less 3 GB. The queue lives in
 # build/memory, or in NAGSKEW_MEMORY_DIR. A run larger than the
 # budget starts alone, and a run of 2 GB or less (NAGSKEW_MEMORY_SMALL_MB)
-# starts out of order whenever it fits.
+# starts out of order whenever it fits. No more runs than the machine's
+# cores (NAGSKEW_CORES) run at once, because a bench may start its decks side
+# by side while sign-off counts it as one core.
 
 namespace eval memory {
     variable root [file normalize [file dirname [file dirname [info script]]]]
@@ -50,6 +52,18 @@ proc memory::small {} {
         return $value
     }
     return 2000
+}
+
+# Runs that may run at once
+proc memory::cores {} {
+    if {[info exists ::env(NAGSKEW_CORES)]} {
+        set value $::env(NAGSKEW_CORES)
+        if {![string is integer -strict $value] || $value <= 0} {
+            error "NAGSKEW_CORES is '$value', not a positive whole number"
+        }
+        return $value
+    }
+    return [exec nproc]
 }
 
 # Read the ledger as a list of {sequence pid megabytes state}
@@ -120,7 +134,9 @@ proc memory::step {path operation pid {megabytes 0}} {
             set index [lsearch -index 1 $entries $pid]
             set need [lindex $entries $index 2]
             set ok 0
-            if {[lindex $first 1] == $pid} {
+            if {$running >= [cores]} {
+                set ok 0
+            } elseif {[lindex $first 1] == $pid} {
                 set ok [expr {$running == 0 || $used + $need <= [budget]}]
             } elseif {$need <= [small] && $used + $need <= [budget]} {
                 set ok 1
@@ -167,6 +183,7 @@ proc memory::main {arguments} {
 
     # Wait for a place in the queue
     budget
+    cores
     set me [pid]
     locked join $me $megabytes
     while {[locked admit $me] != 1} {

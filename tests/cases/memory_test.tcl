@@ -79,3 +79,25 @@ case "a garbled budget fails" {
     expect_equal $failed 1 "failed"
     expect_equal [string match "*not a positive whole number*" $message] 1 "message"
 }
+
+case "no more runs than the cores run at once" {
+    set ::env(NAGSKEW_CORES) 1
+    set stamps [run_queued $::queue 1000 {a 100 b 100}]
+    unset ::env(NAGSKEW_CORES)
+    expect_equal [overlap $stamps a b] 0 "overlap"
+}
+
+case "two cores let two runs share them" {
+    set ::env(NAGSKEW_CORES) 2
+    set stamps [run_queued $::queue 1000 {a 100 b 100}]
+    unset ::env(NAGSKEW_CORES)
+    expect_equal [overlap $stamps a b] 1 "overlap"
+}
+
+case "a garbled core count fails" {
+    set ::env(NAGSKEW_CORES) 0
+    set failed [catch {exec tclsh $::queue 10 true} message]
+    unset ::env(NAGSKEW_CORES)
+    expect_equal $failed 1 "failed"
+    expect_equal [string match "*NAGSKEW_CORES*not a positive whole number*" $message] 1 "message"
+}
