@@ -592,7 +592,7 @@ proc watchdog::main {arguments} {
     deck $deck $edges $stop
     say "running [format %.2f [expr {$stop * 1e6}]] us of reference, divider, ring and logic"
     set log [calib::spice $deck]
-    measure::print_usage watchdog $log
+    measure::print_usage cosim $log
     set signals [read_run [file rootname $deck].txt]
     set reference [dict get $signals clk_ref]
     set clk8 [dict get $signals clk8]
