@@ -4,6 +4,9 @@ set blocks_root [file normalize [file dirname [file dirname [info script]]]]
 if {![namespace exists ::measure]} {
     source [file join $blocks_root scripts measure.tcl]
 }
+if {![namespace exists ::reuse]} {
+    source [file join $blocks_root scripts reuse.tcl]
+}
 
 namespace eval blocks {
     variable root $::blocks_root
@@ -90,22 +93,17 @@ proc blocks::children_cpu {} {
 
 # Run one deck through the memory queue and return its log
 # Any ngspice error or a missing log fails the run; a missing value fails
-# where it is read. The run's CPU seconds and peak memory are kept.
+# where it is read. The run's CPU seconds and peak memory are kept. A deck
+# that another bench or corner has run unchanged is copied from that run
+# (scripts/reuse.tcl), and costs this run no CPU and no memory.
 proc blocks::spice {deck megabytes} {
-    variable root
     variable usage
     set log [file rootname $deck].log
-    set here [pwd]
-    cd [file dirname $deck]
     set before [children_cpu]
-    set failed [catch {
-        exec tclsh [file join $root scripts memory.tcl] $megabytes ngspice -b [file tail $deck] >& $log
-    } message]
-    set seconds [expr {[children_cpu] - $before}]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $deck: $message (see $log)"
+    if {[catch {reuse::run $deck $megabytes} reused]} {
+        error "ngspice failed on $deck: $reused (see $log)"
     }
+    set seconds [expr {[children_cpu] - $before}]
     set text [read_file $log]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|unable to open input file} $line]} {
@@ -114,6 +112,9 @@ proc blocks::spice {deck megabytes} {
     }
     if {![regexp {Maximum ngspice program size =\s*([0-9.eE+-]+) MB} $text -> size]} {
         error "no program size in $log"
+    }
+    if {$reused} {
+        set size 0
     }
     dict set usage [file rootname [file tail $deck]] [list $seconds $size]
     return $text
