@@ -133,13 +133,17 @@ proc memory::step {path operation pid {megabytes 0}} {
             set first [lsearch -index 3 -inline $entries wait]
             set index [lsearch -index 1 $entries $pid]
             set need [lindex $entries $index 2]
+            set free [expr {[cores] - $running}]
+            set first_need [expr {$first eq "" ? 0 : [lindex $first 2]}]
+            set first_fits [expr {$running == 0 || $used + $first_need <= [budget]}]
             set ok 0
-            if {$running >= [cores]} {
+            if {$free <= 0} {
                 set ok 0
             } elseif {[lindex $first 1] == $pid} {
-                set ok [expr {$running == 0 || $used + $need <= [budget]}]
+                set ok $first_fits
             } elseif {$need <= [small] && $used + $need <= [budget]} {
-                set ok 1
+                # Pass a first waiter that fits only where it keeps a core and its memory
+                set ok [expr {!$first_fits || ($free >= 2 && $used + $need + $first_need <= [budget])}]
             }
             if {$ok} {
                 lset entries $index 3 run

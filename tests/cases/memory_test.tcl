@@ -101,3 +101,28 @@ case "a garbled core count fails" {
     expect_equal $failed 1 "failed"
     expect_equal [string match "*NAGSKEW_CORES*not a positive whole number*" $message] 1 "message"
 }
+
+case "a small run leaves the last core to a first waiter that fits" {
+    set folder [scratch_file queue_order_[clock microseconds]]
+    file mkdir $folder
+    set ::env(NAGSKEW_MEMORY_MB) 1000
+    set ::env(NAGSKEW_MEMORY_DIR) $folder
+    set ::env(NAGSKEW_CORES) 1
+    foreach {name megabytes} {a 100 b 800 c 100} {
+        set out [file join $folder $name.txt]
+        exec tclsh $::queue $megabytes sh -c "date +%s%N > $out.part; sleep 1; date +%s%N >> $out.part; mv $out.part $out" &
+        after 300
+    }
+    set deadline [expr {[clock seconds] + 30}]
+    foreach name {a b c} {
+        while {![file exists [file join $folder $name.txt]]} {
+            if {[clock seconds] > $deadline} {
+                error "run $name did not finish"
+            }
+            after 100
+        }
+    }
+    unset ::env(NAGSKEW_MEMORY_MB) ::env(NAGSKEW_MEMORY_DIR) ::env(NAGSKEW_CORES)
+    set starts [lmap name {a b c} {lindex [split [string trim [read_all [file join $folder $name.txt]]] \n] 0}]
+    expect_equal [lsort -integer $starts] $starts "start order"
+}
