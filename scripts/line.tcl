@@ -540,7 +540,9 @@ proc line::deck {path plan vdd temp kept} {
     set cells [list [file join $root cells line.spice] [file join $root cells cdl.spice]]
     set cdl cdl
     if {$kept < $units} {
-        set cells [list [file join [file dirname $path] short_cells.spice]]
+        # Name the cut cells after the deck, because every deck of a run is
+        # written before the first one starts
+        set cells [list [file rootname $path]_cells.spice]
         blocks::short_cells [lindex $cells 0] $kept
         set cdl cdl_short
     }
@@ -921,14 +923,8 @@ proc line::main {} {
     say "waits placed for a tap of [format %.0f [expr {$line::slow_tap * 1e12}]] ps"
     set plans [plans $which $seed]
 
-    # Run each plan in its own deck, cut to the units it turns in
-    set line_results {}
-    set die2_results {}
-    set duties [dict create line {} die2 {}]
-    set steps [dict create fine {} coarse {} wrong_sign 0]
-    set steps_ok 1
-    set seconds 0.0
-    set peak 0.0
+    # Write each plan's deck, cut to the units it turns in
+    set runs {}
     set number 0
     foreach plan $plans {
         incr number
@@ -937,8 +933,24 @@ proc line::main {} {
         say "deck $number: [llength [dict get $plan events]] updates in [format %.0f $cycles] reference cycles on $kept units"
         set deck [file join $folder line$number.sp]
         deck $deck $plan $vdd [loop::env SIGNOFF_TEMP] $kept
-        set megabytes [expr {$line::megabytes - ($units - $kept) * $line::unit_megabytes}]
-        set log [calib::spice $deck [loop::queue $megabytes]]
+        lappend runs [list $deck [expr {$line::megabytes - ($units - $kept) * $line::unit_megabytes}] $kept $cycles]
+    }
+
+    # Run the decks side by side
+    set logs [run_decks $runs]
+
+    # Judge each deck in plan order
+    set line_results {}
+    set die2_results {}
+    set duties [dict create line {} die2 {}]
+    set steps [dict create fine {} coarse {} wrong_sign 0]
+    set steps_ok 1
+    set seconds 0.0
+    set peak 0.0
+    set number 0
+    foreach plan $plans run $runs log $logs {
+        incr number
+        lassign $run deck megabytes kept cycles
         lassign [measure::ngspice_usage $log] run_seconds run_peak
         set seconds [expr {$seconds + $run_seconds}]
         set peak [expr {max($peak, $run_peak)}]
@@ -970,6 +982,46 @@ proc line::main {} {
     puts "line_cpu_s = [format %.0f $seconds]"
     puts "line_memory_mb = [format %.0f $peak]"
     figures $line_results $die2_results $duties $steps $steps_ok
+}
+
+# Run decks side by side and return their logs in order
+#
+# Each run is {deck megabytes ...} and goes through calib::spice and the
+# memory queue in its own process. A failed run fails the bench only once
+# every other run has ended, so no ngspice is left running.
+proc line::run_decks {runs} {
+    variable root
+    set jobs {}
+    set failures {}
+    say "running [join [lmap run $runs {file tail [lindex $run 0]}] {, }]"
+    foreach run $runs {
+        lassign $run deck megabytes
+        set command [list tclsh [file join $root scripts line.tcl] spice $deck $megabytes]
+        if {[catch {open "|$command 2>@1" r} job]} {
+            lappend failures "could not start a run of $deck: $job"
+            break
+        }
+        lappend jobs $job
+    }
+
+    # Wait for every run
+    foreach job $jobs {
+        set output [string trim [read $job]]
+        if {[catch {close $job} message]} {
+            lappend failures [expr {$output eq "" ? $message : $output}]
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+
+    # Read the logs, which calib::spice has checked
+    return [lmap run $runs {
+        set handle [open [file rootname [lindex $run 0]].log]
+        set text [read $handle]
+        close $handle
+        set text
+    }]
 }
 
 # Judge one run at line_out and at clk_die2
@@ -1154,6 +1206,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             exit 1
         }
         puts "line steps: $message"
+        exit 0
+    }
+    if {[lindex $argv 0] eq "spice"} {
+        if {[llength $argv] != 3} {
+            puts stderr "usage: tclsh scripts/line.tcl spice DECK MEGABYTES"
+            exit 2
+        }
+        lassign $argv command deck megabytes
+        if {[catch {calib::spice $deck [loop::queue $megabytes]} message]} {
+            puts stderr $message
+            exit 1
+        }
         exit 0
     }
     if {[catch line::main message]} {
