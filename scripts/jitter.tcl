@@ -29,6 +29,8 @@ namespace eval jitter {
     variable points_per_decade 4
     # Peak memory of each run in MB, with margin
     variable megabytes 1500
+    # Noise decks run side by side, each with its share of the cases
+    variable noise_decks 4
 }
 set jitter::root $root
 
@@ -245,17 +247,30 @@ proc jitter::transient_deck {path} {
     return $nodes
 }
 
-# Run ngspice through the memory queue and return its log
-proc jitter::spice {deck} {
+# Start ngspice on a deck through the memory queue
+# The pipe is opened for writing because ngspice's output goes to the log,
+# and Tcl cannot read a pipe whose output is redirected.
+proc jitter::start {deck} {
     variable root
     variable megabytes
+    set deck [file normalize $deck]
     set log [file rootname $deck].log
     set here [pwd]
     cd [file dirname $deck]
-    set failed [catch {exec tclsh [file join $root scripts memory.tcl] $megabytes \
-        /usr/bin/time -f "cpu_seconds %U %S" ngspice -b [file tail $deck] >& $log} message]
+    set failed [catch {open "|[list tclsh [file join $root scripts memory.tcl] $megabytes \
+        /usr/bin/time -f "cpu_seconds %U %S" ngspice -b [file tail $deck] >& $log]" w} job]
     cd $here
     if {$failed} {
+        error "ngspice could not start on $deck: $job"
+    }
+    return [list $job $deck]
+}
+
+# Wait for one run to end and return its log
+proc jitter::finish {run} {
+    lassign $run job deck
+    set log [file rootname $deck].log
+    if {[catch {close $job} message]} {
         error "ngspice failed on $deck: $message (see $log)"
     }
     set text [read_file $log]
@@ -265,6 +280,79 @@ proc jitter::spice {deck} {
         }
     }
     return $text
+}
+
+# Run ngspice on one deck and return its log
+proc jitter::spice {deck} {
+    return [finish [start $deck]]
+}
+
+# Run decks side by side and return their logs in the same order
+# Every started run is waited for before a failure is raised, so that no
+# ngspice is left running behind the bench.
+proc jitter::spice_all {decks} {
+    set runs {}
+    set errors {}
+    foreach deck $decks {
+        if {[catch {start $deck} run]} {
+            lappend errors $run
+            break
+        }
+        lappend runs $run
+    }
+    set logs {}
+    foreach run $runs {
+        if {[catch {finish $run} log]} {
+            lappend errors $log
+        }
+        lappend logs $log
+    }
+    if {[llength $errors]} {
+        error [join $errors "; "]
+    }
+    return $logs
+}
+
+# CPU seconds and peak memory in MB of one run, from its log
+# The CPU is GNU time's user and system time, because ngspice's own analysis
+# time covers only the last analysis of a control section.
+proc jitter::usage {log} {
+    set lines [regexp -all -inline -line {^cpu_seconds.*$} $log]
+    if {[llength $lines] != 1} {
+        error "expected one cpu_seconds line in the ngspice log, found [llength $lines]"
+    }
+    set line [string trimright [lindex $lines 0]]
+    if {![regexp {^cpu_seconds (\S+) (\S+)$} $line -> user system]
+            || ![string is double -strict $user] || ![string is double -strict $system]
+            || $user < 0 || $system < 0} {
+        error "garbled time line \"$line\" in the ngspice log"
+    }
+    if {![regexp {Maximum ngspice program size =\s*(\S+) MB} $log -> size] || ![string is double -strict $size]} {
+        error "no program size in the ngspice log"
+    }
+    return [list [expr {$user + $system}] $size]
+}
+
+# Cases in time order, cut into runs of consecutive cases of nearly equal count
+# Consecutive cases keep each deck's holds moving little from one case to
+# the next, as in a single deck.
+proc jitter::batches {cases count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "batches: the deck count must be a whole number of one or more, not \"$count\""
+    }
+    if {![llength $cases]} {
+        error "batches: no cases"
+    }
+    set ordered [lsort -real -command {apply {{x y} {expr {[dict get $x time] < [dict get $y time] ? -1 : 1}}}} $cases]
+    set total [llength $ordered]
+    set count [expr {min($count, $total)}]
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        set first [expr {$index * $total / $count}]
+        set last [expr {($index + 1) * $total / $count - 1}]
+        lappend result [lrange $ordered $first $last]
+    }
+    return $result
 }
 
 # Follow one edge through a chain of nodes
@@ -431,7 +519,8 @@ proc jitter::noise_vector {models path} {
 # transient's value, because the circuit pushes the edge's currents into
 # the holds. The stage's own node is held the same way, so the noise of its
 # devices flows into that resistor, and the probe current source gives the
-# node's impedance to refer it back to a current.
+# node's impedance to refer it back to a current. The cases are taken in the
+# order given, which batches makes the time order.
 proc jitter::noise_deck {path cases nodes models} {
     variable band_low
     variable sweep_high
@@ -459,10 +548,10 @@ proc jitter::noise_deck {path cases nodes models} {
     }
     lappend lines "let held_current = 0" "let worst = 0"
 
-    # Take the cases in time order, so that each resets only the holds of the
-    # nodes that switched since the one before (an alter costs about 12 ms)
+    # Reset only the holds of the nodes that switched since the case before
+    # (an alter costs about 12 ms)
     set previous {}
-    foreach case [lsort -real -command {apply {{x y} {expr {[dict get $x time] < [dict get $y time] ? -1 : 1}}}} $cases] {
+    foreach case $cases {
         set targets [dict get $case targets]
         set probe [lsearch $nodes [dict get $case node]]
         lappend lines "alter vsource dc = [lindex $targets $reference]"
@@ -547,6 +636,7 @@ proc jitter::main {} {
     variable root
     variable launch
     variable band_low
+    variable noise_decks
     set folder [env SIGNOFF_DIR]
     set vdd [env SIGNOFF_VDD]
     set vdd2 [env SIGNOFF_VDD2]
@@ -556,7 +646,7 @@ proc jitter::main {} {
     set deck [file join $folder jitter_tran.sp]
     set nodes [transient_deck $deck]
     set log [spice $deck]
-    measure::print_usage tran $log
+    measure::print_cost tran {*}[usage $log]
     set signals [measure::read_wrdata [file rootname $deck].txt $nodes]
     set levels [dict create]
     set swings [dict create]
@@ -609,20 +699,31 @@ proc jitter::main {} {
         }
     }
 
-    # Noise at each stage's bias point
-    say "noise at [llength $cases] bias points"
+    # Noise at each stage's bias point, the decks side by side
     set models [models [list [env SIGNOFF_NETLIST] [file join $root cells cdl.spice]]]
-    set deck [file join $folder jitter_noise.sp]
-    noise_deck $deck $cases $nodes $models
-    set log [spice $deck]
-    measure::print_usage noise $log
+    set batches [batches $cases $noise_decks]
+    say "noise at [llength $cases] bias points in [llength $batches] decks"
+    set names {}
+    set decks {}
+    foreach batch $batches {
+        set name noise[expr {[llength $names] + 1}]
+        set deck [file join $folder jitter_$name.sp]
+        noise_deck $deck $batch $nodes $models
+        lappend names $name
+        lappend decks $deck
+    }
+    set logs [spice_all $decks]
+    foreach name $names log $logs {
+        measure::print_cost $name {*}[usage $log]
+    }
+    set log [join $logs \n]
 
     # Refer each stage's noise to time and add the stages in quadrature
     set results {}
     foreach case $cases {
         set name [dict get $case name]
         if {![regexp -line "^held $name (\\S+) (\\S+)\\s*$" $log -> current error]} {
-            error "no bias report for $name in the noise log"
+            error "no bias report for $name in the noise logs"
         }
         if {![string is double -strict $current] || ![string is double -strict $error] || $error > 0.02} {
             error "the holds of $name missed the transient's bias by $error V"
