@@ -511,3 +511,30 @@ fourth, where the split deck measured after two cycles. The word is now read one
 the end, and the held deck lets the mirror settle three cycles, as the single deck did. A
 ``signoff sim`` of the mirror bench at the slow corner on that code gave 26.0 and 28.4 ps, and at
 typical (eight samples included) and fast the same figures as the CI run.
+
+Jitter bench's noise CPU under-counted
+--------------------------------------
+
+The jitter bench printed 329 CPU seconds for its noise deck, which used 518 (CI run of commit
+c5c0211). The figure came from ngspice's "Total analysis time", which in a control section of many
+analyses covers only the last one. Each deck's CPU is now GNU time's user and system time, and a
+missing or garbled time line fails the bench. The noise cases now run in four decks side by side, so
+the bench takes 209 s instead of 602 s with the same figures (``runs/jitter_split_ss_125C_1v71.txt``,
+schematic).
+
+Watchdog deck left out of CI's usage table
+------------------------------------------
+
+CI's usage table takes a deck printed under the bench's own name for the bench's total, as with
+``line_cpu_s`` beside ``line1_cpu_s``. The watchdog bench printed its co-simulated deck as
+``watchdog_cpu_s``, so the table left out about 340 CPU s a corner and showed 26 to 49 s for the
+whole bench. The deck is now printed as ``cosim``.
+
+Line decks sharing one cut netlist
+----------------------------------
+
+Every cut deck of a line bench run included one ``short_cells.spice`` in the run folder, and each
+deck rewrote it before it ran. That was safe only while the decks ran one after another. Once every
+deck is written before the first starts, deck 1 (10 units) would have run on deck 2's 34-unit cells
+with no error. The cut netlist is now named after its deck (``line1_cells.spice``), found before the
+decks ran side by side.

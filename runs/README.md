@@ -45,3 +45,6 @@ capture at every corner.
 | `loop_settle_decks.txt` | ngspice on settling decks from one preset and fit, at three corners | iterations, CPU, memory and settle figures with and without the bridges and saved nodes |
 | `line_cut.txt` | `signoff sim` of the line bench before and after its cut at tt and ff, after at ss, and `scripts/line.tcl` alone for eight samples and the swapped-mix fault | every figure, with the MOSFETs, Newton iterations and CPU of each deck, and the time-step cap trials |
 | `mirror_samples_tail.txt` | `signoff sim` of the mirror bench at typical with its eight samples, after the short capture's tail grew | every figure of the ten runs, CPU and memory |
+| `reuse_model_tt_025C_1v80.txt` | `signoff sim` of the model bench at typical twice, and once in a copy patched with the predly_units fault, on one store of kept deck runs | every figure and parameter, and the CPU of each deck (0 where the run was copied) |
+| `line_ff_n40C_1v89.txt` | `signoff sim` of the nominal line bench at fast with its two decks side by side | every figure against the one-after-the-other run of CI, each deck's CPU and memory, the wall time |
+| `jitter_split_ss_125C_1v71.txt` | the jitter bench in the CI run of commit c5c0211, and `signoff sim` of it with four noise decks side by side | every figure with one noise deck and with four, each deck's CPU seconds, peak memory and wall time |
