@@ -63,7 +63,8 @@ proc memory::cores {} {
         }
         return $value
     }
-    return [exec nproc]
+    # Sign-off sets OMP_NUM_THREADS to 1 for every bench, and nproc obeys it
+    return [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
 }
 
 # Read the ledger as a list of {sequence pid megabytes state}

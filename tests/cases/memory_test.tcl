@@ -126,3 +126,10 @@ case "a small run leaves the last core to a first waiter that fits" {
     set starts [lmap name {a b c} {lindex [split [string trim [read_all [file join $folder $name.txt]]] \n] 0}]
     expect_equal [lsort -integer $starts] $starts "start order"
 }
+
+case "the core count ignores a bench's OpenMP thread limit" {
+    set ::env(OMP_NUM_THREADS) 1
+    set count [exec tclsh << "source [list $::queue]\nputs \[memory::cores\]"]
+    unset ::env(OMP_NUM_THREADS)
+    expect_equal $count [exec env -u OMP_NUM_THREADS nproc] "cores"
+}
