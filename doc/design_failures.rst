@@ -538,3 +538,12 @@ deck rewrote it before it ran. That was safe only while the decks ran one after 
 deck is written before the first starts, deck 1 (10 units) would have run on deck 2's 34-unit cells
 with no error. The cut netlist is now named after its deck (``line1_cells.spice``), found before the
 decks ran side by side.
+
+Memory queue held to one run
+----------------------------
+
+The memory queue's cap on running decks took the machine's cores from ``nproc``, which obeys
+``OMP_NUM_THREADS``, and sign-off sets that to 1 for every bench. Every bench therefore counted one
+core, and a first clean-clone CI attempt with the cap ran one deck at a time: after 15 minutes the
+model and loop benches had not finished their block measurements. The queue now counts the cores
+with the OpenMP limits lifted, and a test sets ``OMP_NUM_THREADS`` to 1 around it.
