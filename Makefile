@@ -6,7 +6,7 @@ CORNER ?= tt_025C_1v80
 
 .PHONY: all test test-measure loop loop-record calib signoff plots clean
 
-all: logic
+all: logic venv
 
 # Each block's own targets; a file there may add its tests to TESTS
 TESTS := test-measure test-logic
@@ -19,11 +19,11 @@ test-measure:
 	tclsh tests/run.tcl
 
 # Transistor loop at one corner, through signoff's own header and netlist
-loop: logic
+loop: logic venv
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # The same, with its printout and settling trace kept in runs/
-loop-record: logic
+loop-record: logic venv
 	signoff sim $(CONFIG) loop --corner $(CORNER) | tee runs/loop_$(CORNER).txt
 	cp $$(ls -t $$(find $(BUILD)/signoff -name trace.csv -path '*$(CORNER)*') | head -1) runs/loop_$(CORNER)_trace.csv
 

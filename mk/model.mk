@@ -1,15 +1,24 @@
 # Phase-domain model, its bench and its tests
 
-PYTHON ?= python3
+VENV := $(BUILD)/venv
+PYTHON ?= $(VENV)/bin/python3
 
-.PHONY: model test-model
+.PHONY: model test-model venv
 
 TESTS += test-model
 
-test-model:
+# Virtual environment with the model's packages
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: model/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r model/requirements.txt
+	touch $@
+
+test-model: venv
 	@echo "test-model: python unittest of model/"
 	$(PYTHON) -B -m unittest discover -s model/tests -t . -v
 
 # Block measurements and the model at one corner
-model: logic
+model: logic venv
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -1059,7 +1059,7 @@ proc loop::model_step {parameters error channel} {
     variable root
     variable period
     set ::env(PYTHONPATH) $root
-    set command [list python3 -B -m model step $parameters --error-codes [format %.4f $error] \
+    set command [list [measure::python] -B -m model step $parameters --error-codes [format %.4f $error] \
         --frequency [format %.6g [expr {1e-6 / $period}]] --channel [format %.1f $channel]]
     if {[catch {exec {*}$command 2>@ stderr} output]} {
         error "the model failed: $output"

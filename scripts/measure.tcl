@@ -1,6 +1,8 @@
 # Waveform measurements
 
-namespace eval measure {}
+namespace eval measure {
+    variable root [file normalize [file dirname [file dirname [info script]]]]
+}
 
 # Build a signal from matching lists of times and values
 proc measure::signal {times values} {
@@ -392,4 +394,18 @@ proc measure::print_cost {name seconds megabytes} {
 # Print the usage of one ngspice run from its log
 proc measure::print_usage {name log} {
     print_cost $name {*}[ngspice_usage $log]
+}
+
+# Python of the model's virtual environment
+# NAGSKEW_PYTHON overrides it; otherwise build/venv must exist (make venv).
+proc measure::python {} {
+    variable root
+    if {[info exists ::env(NAGSKEW_PYTHON)] && $::env(NAGSKEW_PYTHON) ne ""} {
+        return $::env(NAGSKEW_PYTHON)
+    }
+    set path [file join $root build venv bin python3]
+    if {![file executable $path]} {
+        error "the model's Python $path is missing; run make venv"
+    }
+    return $path
 }

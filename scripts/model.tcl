@@ -42,7 +42,7 @@ proc model::main {} {
     # Run the model on them
     say "running the model on $path"
     set ::env(PYTHONPATH) $root
-    if {[catch {exec python3 -B -m model figures $path 2>@ stderr} output]} {
+    if {[catch {exec [measure::python] -B -m model figures $path 2>@ stderr} output]} {
         error "the model failed: $output"
     }
     set found 0

@@ -142,14 +142,18 @@ bench run's CPU and peak memory after sign-off, and the whole run's CPU and wall
 ## Running it
 
 You need ngspice 45 with XSPICE and its `ivlng` co-simulation library, Icarus Verilog 13, Yosys
-with `read_slang`, OpenSTA (`sta`), Tcl 8.6 with tcllib, GNU time, Python 3 with NumPy and SciPy,
-the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
+with `read_slang`, OpenSTA (`sta`), Tcl 8.6 with tcllib, GNU time, Python 3 with its venv module,
+the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `make venv` (part
+of `make all`) installs NumPy and SciPy into `build/venv`, and the benches run the model from there.
+Only a
 `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands on the list of open items in `signoff/pending`.
 
 Every bench runs at one corner with `CORNER=` (default `tt_025C_1v80`), one ngspice thread a run.
 Runs that need more than about a gigabyte queue for memory through `scripts/memory.tcl`, so you can
-start several at once.
+start several at once. No more runs than the machine has cores (or `NAGSKEW_CORES`) run at once,
+because a bench may start its decks side by side. A block measurement deck that has run before,
+unchanged with every subcircuit that it reaches, is copied from `build/reuse` instead of run again.
 
 | Command | What it does |
 |---|---|

@@ -8,7 +8,9 @@ decision. Every figure it gives is a model figure.
 
 ## Running it
 
-You need Python 3 with NumPy and SciPy. From the project root:
+You need Python 3 with NumPy and SciPy; `make venv` installs the pinned versions of
+`model/requirements.txt` into `build/venv`, which the benches run the model from.
+From the project root:
 
 | Command | What it does |
 |---|---|
@@ -67,7 +69,7 @@ parity of unit j and s_1 to s_8 the measured interpolator steps,
 and the capture's leading edge is N = floor(R / t_tap - 2P). Calibration fails
 when N is 62 or above, when N is below 0 (no band), when dir reaches the far
 repeater before the pulse's tail has passed it, or when the return reaches it
-before dir does. The mirror is held at h = 2N - 1 quarter taps.
+before dir does. The mirror is held at h = 2N + 1 quarter taps.
 
 **Preset.** The period capture gives T_p = floor(T / t_tap) taps. As the
 sequencer does, the preset starts from minus 70 quarter taps of insertion and
