@@ -6,7 +6,7 @@ concrete failing cases through it by reading and arithmetic. A second reading of
 cases S1 to S4. Every finding from those readings was fixed in the plan or in the design, and none
 eased a limit. R15 to R19 came from the first loop on transistors, R20 and R21 from the block
 benches at the range crossings, R22 and R23 from the mirror bench, R24 to R29 from a review of the
-loop at three corners, R33 to R42 from the work on those, and R43 to R51 from bringing CI within its
+loop at three corners, R33 to R42 from the work on those, and R43 to R54 from bringing CI within its
 time. R30 to R32 are kept for the model's agreement with the transistors, which is not taken up yet.
 The last column says which test or run covers the finding today, or that none does yet and what
 will. The change that R24 made to the line was reviewed on its own before it was built, and its
@@ -236,9 +236,9 @@ findings F1 to F6 follow the main table.
        After R43 to R51 the CI run of commit c5c0211 took 53.1 minutes and 15,230 CPU s (spec part
        2,384 s against 3,379 s, faults 713 s), and its spec part's bench runs printed about 13,500
        CPU s with the netlists' setup now counted.
-       Not met: the budget of 45 minutes and 15,000 CPU s. The loop's 9.6 GB runs now come only at
-       typical, and the line bench at fast (minutes 11 to 39) and the jitter bench, started last
-       at minute 29, set the spec part's end.
+       After R52 to R54 the CI run of commit bf882f3 took 35.8 minutes and 11,658 CPU s (spec part
+       1,813 s, faults 261 s), within the budget of 45 minutes and 15,000 CPU s
+       (``runs/ci_bf882f3.txt``). The loop bench at typical now sets the spec part's end.
    * - R20
      - Crossing ss_n40C_1v71 (slow, cold, low supply), 800 MHz: the interpolator's output is high
        for 63.6% of the period at even codes and 67.7% at odd codes, so its low phase is 32 to 36%.
@@ -478,6 +478,39 @@ findings F1 to F6 follow the main table.
        the reads. The product reads the word clk8 cycles later.
      - ``runs/mirror_samples_tail.txt``: all eight samples and both supply ends at typical met
        (0.8 to 12.9 ps); ``mirror_figures_test.tcl``, ``mirror_lean_test.tcl``.
+   * - R52
+     - The block measurement ran nine times in CI: in the model bench and the loop bench at each
+       corner, the same decks with the same figures, and again in the predly_units fault's copy
+       (about 1,000 CPU s in the loop bench and 980 s in the fault, run of commit c5c0211).
+     - may break CI's time
+     - A block deck that has run before, unchanged together with every subcircuit that it
+       reaches, the start-up file and ngspice, is copied from ``build/reuse`` instead of run again.
+       Paths of the project and the run folder are left out of the key, so another bench and a
+       fault's copy find the same run, and a lock makes a second bench wait for the first.
+     - ``reuse_test.tcl``; ``runs/reuse_model_tt_025C_1v80.txt`` (a second run copied every deck
+       with the same parameters, and the patched copy reran only the channel deck and gave the
+       fault's 378 missed points); CI run of commit bf882f3, faults part 261 s against 713 s.
+   * - R53
+     - The line bench ran its two decks one after the other (27.8 minutes at fast) and the jitter
+       bench its 56 noise cases in one deck (10 minutes), and sign-off starts the jitter bench
+       last, so the two set the end of CI's spec part at minute 39 (run of commit c5c0211).
+     - may break CI's time
+     - Both benches run their decks side by side, the jitter bench in four noise decks. The memory
+       queue holds the running decks to the machine's cores, and a small run passes a first waiter
+       that fits only where it leaves that waiter a core and its memory. The line decks' cut
+       netlists are named after their decks, where one shared file would have been rewritten under
+       a running deck.
+     - ``line_runs_test.tcl``, ``jitter_runs_test.tcl``, ``memory_test.tcl``;
+       ``runs/line_ff_n40C_1v89.txt`` (12.8 minutes, every figure as before),
+       ``runs/jitter_split_ss_125C_1v71.txt`` (209 s against 602 s, every figure as before).
+   * - R54
+     - CPU figures that left work out: the jitter bench printed 329 s for a noise deck of 518 s,
+       because ngspice's analysis time covers only the last analysis of a control section, and
+       CI's usage table took the watchdog bench's deck, printed under the bench's own name, for the
+       bench's total and left out about 340 s a corner.
+     - the CPU record is wrong
+     - The jitter decks' CPU comes from GNU time, and the watchdog deck is printed as ``cosim``.
+     - ``jitter_runs_test.tcl``; the usage table of ``runs/ci_bf882f3.txt``.
 
 Review of the forward enable
 ----------------------------

@@ -123,21 +123,23 @@ design failures.
 
 ### CI time
 
-The whole CI must fit 15,000 CPU seconds and 45 minutes on 8 cores, and it does not yet. The
-clean-clone run of commit c5c0211 took 53.1 minutes and 15,230 CPU seconds in all (73.8 minutes
-and about 20,000 CPU seconds for commit 83e9369), and ended in `SIGNOFF OPEN` with every row met
-that is not on the open list. Sign-off's spec part took 2,384 s and its faults 713 s (all three
-caught). The bench runs printed about 13,500 CPU
-seconds in the spec part: loop 5,213, line 4,353 (three nominal runs 2,936, eight samples 1,417),
-mirror 1,324, watchdog 1,147, model 1,029, jitter 407 and logic 28. These figures now count each
-netlist's expansion and parsing, which the earlier ones left out. The cuts behind them are R43 to
-R51 of the design review: the loop's transistor run on cut lines at slow and fast, the mirror's
-short capture, the block measurement's shorter walk, the line's decks cut to one unit past the
-furthest turn, the watchdog's step control, and the swapped-mix fault aimed at one line deck. The
-loop bench ends its three corners within 30 minutes. The spec part's end is set by the line bench
-at fast (from minute 11 to 39, with 100 time steps a period at -40 C) and the jitter bench, which
-sign-off starts last, at minute 29. `.ci/run` prints every
-bench run's CPU and peak memory after sign-off, and the whole run's CPU and wall time at the end.
+The whole CI must fit 15,000 CPU seconds and 45 minutes on 8 cores. The clean-clone run of commit
+bf882f3 took 35.8 minutes and 11,658 CPU seconds in all, and ended in `SIGNOFF OPEN` with every row
+met that is not on the open list (``runs/ci_bf882f3.txt``). Sign-off's spec part took 1,813 s and
+its faults 261 s, all three caught. The bench runs printed 11,582 CPU seconds in the spec part: loop
+4,283, line 3,943 (three nominal runs 2,756, eight samples 1,187), mirror 1,404, watchdog 867, model
+544, jitter 519 and logic 22.
+
+Against the run of commit c5c0211 (53.1 minutes, 15,230 CPU seconds), three changes brought it within
+the budget (R52 to R54 in the design review). A block measurement deck that has run before, unchanged
+together with every subcircuit that it reaches, is copied from `build/reuse` instead of run again, so
+the model and loop benches measure the blocks once a corner, and the predly_units fault reruns only the
+channel deck that its patch changes. The line bench runs its decks side by side and the jitter bench
+its noise cases in four decks side by side, through a memory queue that also holds the running decks
+to the machine's cores. The loop bench at typical now sets the spec part's end (minute 30), because
+its whole-line transistor run of 9.0 GB waits about 5 minutes for memory while the line decks run.
+`.ci/run` prints every bench run's CPU and peak memory after sign-off, and the whole run's CPU and
+wall time at the end.
 
 ## Running it
 

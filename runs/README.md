@@ -48,3 +48,4 @@ capture at every corner.
 | `reuse_model_tt_025C_1v80.txt` | `signoff sim` of the model bench at typical twice, and once in a copy patched with the predly_units fault, on one store of kept deck runs | every figure and parameter, and the CPU of each deck (0 where the run was copied) |
 | `line_ff_n40C_1v89.txt` | `signoff sim` of the nominal line bench at fast with its two decks side by side | every figure against the one-after-the-other run of CI, each deck's CPU and memory, the wall time |
 | `jitter_split_ss_125C_1v71.txt` | the jitter bench in the CI run of commit c5c0211, and `signoff sim` of it with four noise decks side by side | every figure with one noise deck and with four, each deck's CPU seconds, peak memory and wall time |
+| `ci_bf882f3.txt` | `bash .ci/run` in a clean clone of commit bf882f3 with shared/ beside it | sign-off's verdict, every bench run's CPU and peak memory, the runs' start and end, the whole run's CPU and wall time |
