@@ -23,12 +23,20 @@ namespace eval memory {
     variable script [file normalize [info script]]
 }
 
+# Whole number from the environment, or "" where it is not set
+proc memory::setting {name least} {
+    if {![info exists ::env($name)]} {
+        return ""
+    }
+    set value $::env($name)
+    if {![string is integer -strict $value] || $value < $least} {
+        error "$name is '$value', not a [expr {$least > 0 ? "positive " : ""}]whole number"
+    }
+    return $value
+}
+
 proc memory::budget {} {
-    if {[info exists ::env(NAGSKEW_MEMORY_MB)]} {
-        set value $::env(NAGSKEW_MEMORY_MB)
-        if {![string is integer -strict $value] || $value <= 0} {
-            error "NAGSKEW_MEMORY_MB is '$value', not a positive whole number"
-        }
+    if {[set value [setting NAGSKEW_MEMORY_MB 1]] ne ""} {
         return $value
     }
     set handle [open /proc/meminfo]
@@ -44,11 +52,7 @@ proc memory::budget {} {
 # Sign-off's job slots wait here too, so without it a short run of a few
 # hundred MB waits behind a 9 GB deck while cores stand idle.
 proc memory::small {} {
-    if {[info exists ::env(NAGSKEW_MEMORY_SMALL_MB)]} {
-        set value $::env(NAGSKEW_MEMORY_SMALL_MB)
-        if {![string is integer -strict $value] || $value < 0} {
-            error "NAGSKEW_MEMORY_SMALL_MB is '$value', not a whole number"
-        }
+    if {[set value [setting NAGSKEW_MEMORY_SMALL_MB 0]] ne ""} {
         return $value
     }
     return 2000
@@ -56,11 +60,7 @@ proc memory::small {} {
 
 # Runs that may run at once
 proc memory::cores {} {
-    if {[info exists ::env(NAGSKEW_CORES)]} {
-        set value $::env(NAGSKEW_CORES)
-        if {![string is integer -strict $value] || $value <= 0} {
-            error "NAGSKEW_CORES is '$value', not a positive whole number"
-        }
+    if {[set value [setting NAGSKEW_CORES 1]] ne ""} {
         return $value
     }
     # Sign-off sets OMP_NUM_THREADS to 1 for every bench, and nproc obeys it
