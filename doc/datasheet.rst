@@ -498,12 +498,14 @@ line_out and at clk_die2. Die 2's windows are the line's, later by the path's de
 the smaller of the two shortest phases. The cases are a start from reset with every latch set wrong,
 single steps both ways, carries, overrides of -1 and +4 units walked one step at a time and their
 releases. Every carry moves its turn both ways at all eight update phases, which the bench checks when
-it builds the plan. Each group of cases runs as its own deck on a line cut four units past its
-furthest turn, where the product stops its forward chain too: the low end with the carry at unit 3
-on 12 units, and the carry at unit 30 on 36 units. The mismatch samples run the low end on 10 units.
+it builds the plan. Each group of cases runs as its own deck on a line cut one unit past its
+furthest turn (R48 in the design review): the low end with the carry at unit 3 on 10 units, and the carry at
+unit 30 on 34 units. The mismatch samples run the low end on 6 units. The decks of one run run side
+by side.
 
-Figures from the line bench in the clean-clone CI run of commit 83e9369 (schematic), and from the
-make targets beside it on the same cells, recorded in the runs folder. The high share is the one
+Figures from the line bench in the clean-clone CI run of commit bf882f3 (schematic), and from the
+make targets (line-long, line-period) in the runs folder, made on the cells of commit 83e9369 before
+the cut to one unit, which the cells have not changed since. The high share is the one
 furthest from 50% over the decks' reset cases, before any step.
 
 .. list-table::
@@ -516,24 +518,24 @@ furthest from 50% over the decks' reset cases, before any step.
      - ff_n40C_1v89
    * - shortest phase, the row (line_out, clk_die2)
      - 40% min
-     - 42.24% (44.52, 42.24)
+     - 42.20% (44.52, 42.20)
      - 47.19% (47.19, 47.78)
      - 42.33% (44.94, 42.33)
    * - high share with no step, line_out and clk_die2
      - 
-     - 54.67, 56.08%
+     - 54.67, 55.94%
      - 51.96, 50.89%
      - 54.18, 56.80%
    * - fine steps crossed, smallest and largest, ps
      - 
-     - 13.60, 20.66
+     - 13.46, 20.91
      - 15.68, 29.32
      - 8.60, 17.35
    * - CPU time of the two decks, peak memory
      - 
-     - 440 + 444 s, 2462 MB
-     - 366 + 365 s, 2462 MB
-     - 701 + 688 s, 2500 MB
+     - 441 + 379 s, 2364 MB
+     - 394 + 351 s, 2364 MB
+     - 658 + 533 s, 2403 MB
    * - carry at unit 61 on the whole line (``make line-long``)
      - 40% min
      - 42.07% (43.82, 42.07)
@@ -545,8 +547,8 @@ furthest from 50% over the decks' reset cases, before any step.
      - 47.76% (47.76, 48.10)
      - 42.25% (44.95, 42.25)
 
-In the same CI run the eight mismatch samples at typical gave 40.83% to 45.40% (met), always at
-clk_die2, in 159 to 192 s of CPU and 1192 MB each. ``make line-sample-carries`` runs the carries at
+In the same CI run the eight mismatch samples at typical gave 40.05% to 43.64% (met), always at
+clk_die2, in 130 to 172 s of CPU and 996 MB each. ``make line-sample-carries`` runs the carries at
 units 30 and 61 under the same eight draws, two update phases a sample, so that the eight cover every
 phase at both units. On the merged cells it gave 38.74% to 46.13%: sample 6, a carry at unit 61,
 reached 38.74% at clk_die2, under the 40% limit, which stands open (``runs/line_sample_carries_tt_025C_1v80.txt``;
@@ -604,11 +606,11 @@ Gray count. Figures from the clean-clone CI run of commit 83e9369 (schematic).
      - 181.11
      - 136.62
      - 243.10
-   * - CPU time of the ring, main and hold decks, s
+   * - CPU time of the ring, main and hold decks, s (CI run of commit bf882f3)
      - 
-     - 6, 329, 15
-     - 6, 289, 17
-     - 8, 342, 27
+     - 4, 240, 17
+     - 4, 252, 17
+     - 6, 294, 33
 
 ``make watchdog-sweep`` at the slow corner (600 to 800 MHz in 10 MHz steps, 1 us stops and 50 us
 holds) found no false flag and a freeze of 108.6 ns, recorded in ``runs/``.
