@@ -1,10 +1,12 @@
-# Mirror capture bench, capture-flop setup, lean deck check, channel sweep and the loop's calibration
+# Mirror capture bench, capture-flop setup, lean deck check, channel sweep, period capture and the loop's calibration
 
 MIRROR_CONFIG ?= $(CONFIG)
 # Sweep points, such as "2 3:2 12"; empty takes the corner's plan
 MIRROR_POINTS ?=
+# Reference frequencies of the period capture in MHz
+PERIOD_MHZ ?= 800
 
-.PHONY: mirror mirror-record mirror-setup mirror-segments mirror-sweep mirror-compare mirror-split mirror-calib
+.PHONY: mirror mirror-record mirror-setup mirror-segments mirror-sweep mirror-compare mirror-split mirror-period mirror-period-bench mirror-calib
 
 # Mirror bench at one corner, as sign-off runs it, without mismatch samples
 mirror: logic
@@ -31,6 +33,11 @@ mirror-sweep: logic
 	tclsh scripts/mirror.tcl sweep --corner $(CORNER) --points "$(MIRROR_POINTS)" --dir $(abspath $(BUILD))/mirror/sweep_$(CORNER) \
 	  --record runs/mirror_sweep_$(CORNER).txt --command "make mirror-sweep CORNER=$(CORNER)$(if $(MIRROR_POINTS), MIRROR_POINTS=\"$(MIRROR_POINTS)\")"
 
+# Period capture on the running reference at one corner, recorded
+mirror-period: logic
+	tclsh scripts/mirror.tcl period --corner $(CORNER) --mhz "$(PERIOD_MHZ)" --dir $(abspath $(BUILD))/mirror/period_$(CORNER) \
+	  --record runs/mirror_period_$(CORNER).txt --command "make mirror-period CORNER=$(CORNER) PERIOD_MHZ=\"$(PERIOD_MHZ)\""
+
 # Mirror bench at one corner with the figures of every run kept in runs/
 mirror-record: logic
 	signoff sim $(MIRROR_CONFIG) mirror --corner $(CORNER) --samples 0 -j 1 --out $(abspath $(BUILD))/mirror/record_$(CORNER); \
@@ -55,3 +62,14 @@ mirror-calib: logic
 	{ echo "# made by make mirror-calib CORNER=$(CORNER) (signoff sim of tclsh scripts/calib.tcl bench, the loop bench's calibration, schematic)"; \
 	  grep ' = ' $(MIRROR_CALIB)/$(CORNER)/spec/calib/*/command.log; } > runs/mirror_calib_$(CORNER).txt; \
 	exit $$status
+
+# The period capture as a command bench at one corner, through a copy of the
+# configuration with a bench of its own
+MIRROR_PERIOD := $(BUILD)/mirror-period
+
+mirror-period-bench: logic
+	@mkdir -p $(MIRROR_PERIOD)
+	@{ cat $(MIRROR_CONFIG); printf '%s\n' '' '[[bench]]' 'name = "period"' 'command = "tclsh scripts/mirror.tcl period-bench"' \
+	  'cell = ["ldu", "latch", "capff", "interp", "refbuf", "pd", "pg", "txdrv", "div8", "rx2", "dly2", "obuf", "dly2r", "tx2", "turn2", "chseg"]' \
+	  'minutes = 15'; } > $(MIRROR_PERIOD)/nagskew.toml
+	signoff sim $(MIRROR_PERIOD)/nagskew.toml period --corner $(CORNER) -j 1 --out $(abspath $(MIRROR_PERIOD))/$(CORNER)

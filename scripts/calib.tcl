@@ -1233,6 +1233,277 @@ proc calib::bench {} {
     say "capture word [dict get $result word]"
 }
 
+# Period capture
+
+namespace eval calib {
+    # Taps by process, used only to place the period capture's select window
+    variable period_tap_estimate {tt 69.7e-12 ss 93.0e-12 ff 54.3e-12}
+    # The capture selects change on clk8, which lags the reference at refbuf's
+    # output by 2.87 taps (the divider bench). The sequencer flop's clock to
+    # output is left out, which gives the shortest last stop pulse. The bench
+    # buffer and refbuf take 2.9 taps from the source (201 ps at tt).
+    variable clk8_delay_taps 2.87
+    variable reference_path_taps 2.9
+    # Reference cycles after the line has filled, so that two whole captures
+    # can be compared before the last one
+    variable period_spare_cycles 3
+    variable period_tail 1.5e-9
+    # Time after a reference edge at the source at which the word from the
+    # previous stop edge is read, well ahead of the stop tree
+    variable period_read_after 30e-12
+    # The sequencer's preset constants
+    variable preset_insertion 70
+    variable preset_low 48
+    variable preset_high 456
+    variable period_min 4
+    variable capture_top 62
+}
+
+# Reference edges, select window and reads of the period capture at a process
+#
+# The select rises on clk8 just after reference edge 1, while the reference is
+# high, so start and stop both rise with it. It falls on clk8 just after edge
+# last, which leaves a stop pulse as short as clk8's delay. The sequencer
+# holds the selects for 24 reference cycles. The run stops once the line has
+# filled and two more whole captures have followed, because a running line
+# repeats the same word from then on.
+proc calib::period_schedule {process period} {
+    variable period_tap_estimate
+    variable clk8_delay_taps
+    variable reference_path_taps
+    variable period_spare_cycles
+    variable period_tail
+    variable period_read_after
+    variable units
+    if {![dict exists $period_tap_estimate $process]} {
+        error "no tap estimate for process \"$process\""
+    }
+    if {![string is double -strict $period] || $period < 1.0e-9 || $period > 2.5e-9} {
+        error "the period capture takes a reference period of 1 to 2.5 ns, not \"$period\""
+    }
+    set tap [dict get $period_tap_estimate $process]
+    set first 0.5e-9
+    set delay [expr {($reference_path_taps + $clk8_delay_taps) * $tap}]
+    set fill [expr {int(ceil(($units * $tap + 1e-9) / $period))}]
+    set last [expr {1 + $fill + $period_spare_cycles}]
+    set select_on [expr {$first + $period + $delay}]
+    set select_off [expr {$first + $last * $period + $delay}]
+    return [dict create period $period first $first select_on $select_on select_off $select_off last $last \
+        previous [expr {$first + ($last - 1) * $period + $period_read_after}] \
+        whole [expr {$first + $last * $period + $period_read_after}] \
+        stop [expr {$select_off + $period_tail}] clk8_delay $delay]
+}
+
+# Two-input selector of kit NAND2s on ldu sizes
+# No cell holds the mirror's start and stop selectors yet, so the deck builds
+# each as the NAND-NAND selector that the logic's mirror_start and
+# mirror_stop imply. The idle leg (pre-delay or channel return) sits low while
+# the reference is selected, so its NAND holds the output stage's second
+# input high.
+proc calib::selector {name select in out} {
+    set upper "sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.189 ad=0.3654 ps=0.3 pd=3.1"
+    set lower "sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.189 ps=3.1 pd=0.3"
+    set pull_up "sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 as=0.5481 ad=0.5481 ps=4.36 pd=4.36"
+    return [list \
+        "x${name}n1 ${name}_b $in ${name}_m1 0 $upper $ 3x: ldu NAND, the reference at the output" \
+        "x${name}n2 ${name}_m1 $select 0 0 $lower $ 3x: ldu NAND" \
+        "x${name}p1 ${name}_b $in vpwr vpwr $pull_up $ 4.5x: ldu NAND, equal edges" \
+        "x${name}p2 ${name}_b $select vpwr vpwr $pull_up $ 4.5x: ldu NAND, equal edges" \
+        "x${name}n3 $out ${name}_b ${name}_m2 0 $upper $ 3x: drives the mirror's input NAND like a unit" \
+        "x${name}n4 ${name}_m2 vpwr 0 0 $lower $ 3x: idle leg, held high" \
+        "x${name}p3 $out ${name}_b vpwr vpwr $pull_up $ 4.5x: equal edges into the mirror" \
+        "x${name}p4 $out vpwr vpwr vpwr $pull_up $ 4.5x: idle leg, off" \
+        "c${name}_wire $out 0 10f $ about 65 um to the mirror's input"]
+}
+
+# Write the period capture deck: the running reference selected onto the
+# mirror's start and stop, with the whole capture line
+# Returns the schedule.
+proc calib::period_deck {header netlist path process period} {
+    variable units
+    variable max_step
+    variable capture_turn_units
+    variable settle_check
+    set schedule [period_schedule $process $period]
+    set half [expr {$period / 2 - 50e-12}]
+    set cells [file rootname $path]_cells.sp
+    capture_cells $netlist $cells $capture_turn_units $units
+
+    set lines [list "* nagskew period capture, $process at [format %.0f [expr {1e-6 / $period}]] MHz" \
+        ".include $header" ".include $netlist" ".include $cells"]
+    set options ".options method=trap klu"
+    set temperature [header_temperature $header]
+    if {$temperature ne "" && $temperature < 0} {
+        append options " gminsteps=0"
+    }
+    lappend lines $options "" "* Supplies" "vsupply vpwr 0 {vdd}" ""
+
+    # Reference through refbuf, reset and the capture select
+    set on [dict get $schedule select_on]
+    set off [dict get $schedule select_off]
+    lappend lines "* Reference, reset and select" \
+        "vclock clock_source 0 pulse(0 {vdd} [dict get $schedule first] 50p 50p $half $period)" \
+        "rclock clock_source clock_in 100" \
+        [bench_buffer clock clock_in clk vpwr] \
+        "xrefbuf clk ref vpwr 0 refbuf" \
+        "cref_load ref 0 60f $ cdl and pd inputs and their wires, the rest of refbuf's 70 fF" \
+        "vreset reset_source 0 pwl(0 0 0.2n 0 0.25n {vdd})" \
+        "rreset reset_source reset_in 100" \
+        [bench_buffer reset reset_in rst_b vpwr] \
+        "vselect select_source 0 pwl(0 0 $on 0 [expr {$on + 50e-12}] {vdd} $off {vdd} [expr {$off + 50e-12}] 0)" \
+        "rselect select_source select_in 100" \
+        [bench_buffer select select_in select vpwr] ""
+
+    # Start and stop selectors, then the capture with calibration's turns
+    lappend lines "* Selectors" {*}[selector start select ref start] {*}[selector stop select ref stop] ""
+    set turn_a [lreplace [lrepeat $units 0] 0 0 vpwr]
+    set turn_b [lreplace [lrepeat $units 0] 1 1 vpwr]
+    lappend lines "* Capture" \
+        "xmirror 0 start stop vpwr rst_b $turn_a $turn_b [lrepeat 8 0] [loop::enable_ties capture] mirror_y\
+            [numbered q $units] vpwr 0 mirror_capture" ""
+
+    # Read the word before the last two stop edges and at the end
+    set nodes {ref select start stop xmirror.cap_clk0}
+    set data [file rootname $path].txt
+    set saved [concat [lmap node $nodes {string cat v( $node )}] [lmap name [numbered q $units] {string cat v( $name )}]]
+    set stop [dict get $schedule stop]
+    set read [expr {$stop - $max_step}]
+    lappend lines ".save $saved" ".tran 1p [format %.6g $stop] 0 $max_step" ".control" "run" "rusage all" \
+        "wrdata $data [lmap node $nodes {string cat v( $node )}]"
+    foreach name [numbered q $units] {
+        lappend lines "meas tran ${name}_previous find v($name) at=[format %.6g [dict get $schedule previous]]" \
+            "meas tran ${name}_whole find v($name) at=[format %.6g [dict get $schedule whole]]" \
+            "meas tran ${name}_early find v($name) at=[format %.6g [expr {$read - $settle_check}]]"
+    }
+    foreach name [numbered q $units] {
+        lappend lines "meas tran $name find v($name) at=[format %.6g $read]"
+    }
+    lappend lines ".endc" ".end"
+    write_file $path $lines
+    return $schedule
+}
+
+# Capture word from one read of every flop in a log, as hex
+proc calib::read_word {log suffix level} {
+    variable units
+    set voltages {}
+    for {set tap 0} {$tap < $units} {incr tap} {
+        set name q$tap$suffix
+        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+            error "no value of $name in the ngspice log"
+        }
+        lappend voltages $value
+    }
+    return [hex_word $voltages $level]
+}
+
+# Bits of a capture word as the logic's decoder filters them, bit 0 first
+# Odd taps are inverted back, and a bit takes the majority of itself and its
+# two neighbours, with zeros beyond both ends.
+proc calib::band_bits {word} {
+    variable units
+    if {![regexp {^[0-9a-fA-F]{16}$} $word]} {
+        error "a capture word is 16 hex digits, not \"$word\""
+    }
+    set raw {}
+    set tap 0
+    foreach bit [loop::bits $word $units] {
+        lappend raw [expr {$bit ^ ($tap % 2)}]
+        incr tap
+    }
+    set band {}
+    for {set tap 0} {$tap < $units} {incr tap} {
+        set below [expr {$tap == 0 ? 0 : [lindex $raw $tap-1]}]
+        set above [expr {$tap == $units - 1 ? 0 : [lindex $raw $tap+1]}]
+        set here [lindex $raw $tap]
+        lappend band [expr {($below + $here + $above) >= 2}]
+    }
+    return $band
+}
+
+# Runs of ones in a filtered word, each as its first and last tap
+proc calib::band_runs {word} {
+    set runs {}
+    set first -1
+    set tap 0
+    foreach bit [concat [band_bits $word] 0] {
+        if {$bit && $first < 0} {
+            set first $tap
+        } elseif {!$bit && $first >= 0} {
+            lappend runs [list $first [expr {$tap - 1}]]
+            set first -1
+        }
+        incr tap
+    }
+    return $runs
+}
+
+# Leading edges of a running reference in a capture word
+# The last tap of each run is where a rising edge had come to. A run that
+# ends at the top tap may go on past the line, so it gives no edge.
+proc calib::period_edges {word} {
+    variable units
+    set edges {}
+    foreach run [band_runs $word] {
+        lassign $run first last
+        if {$last < $units - 1} {
+            lappend edges $last
+        }
+    }
+    return $edges
+}
+
+# Period in taps from the spacing of the leading edges, first to last
+proc calib::period_spacing {word} {
+    set edges [period_edges $word]
+    if {[llength $edges] < 2} {
+        error "the word $word holds [llength $edges] leading edges, and the spacing needs two"
+    }
+    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
+    return [expr {int(floor(double($span) / ([llength $edges] - 1) + 0.5))}]
+}
+
+# Period in quarter taps from the span of the leading edges, first to last
+proc calib::period_quarters {word} {
+    set edges [period_edges $word]
+    if {[llength $edges] < 2} {
+        error "the word $word holds [llength $edges] leading edges, and the span needs two"
+    }
+    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
+    return [expr {int(floor(4.0 * $span / ([llength $edges] - 1) + 0.5))}]
+}
+
+# Preset of the sequencer from a hold code and a period in taps, or in
+# quarter taps with quarters set
+# Returns the code and the periods added, or fail and the reason.
+proc calib::preset {hold period {quarters 0}} {
+    variable preset_insertion
+    variable preset_low
+    variable preset_high
+    variable period_min
+    variable capture_top
+    foreach {name value} [list hold $hold period $period] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "preset: the $name must be a whole number, not \"$value\""
+        }
+    }
+    set step [expr {$quarters ? $period : 4 * $period}]
+    if {$step < 4 * $period_min || $step >= 4 * $capture_top} {
+        return [dict create fail 1 reason "a period of $step quarter taps is outside [expr {4 * $period_min}] to\
+            [expr {4 * $capture_top - 1}]" added 0]
+    }
+    set sum [expr {-$preset_insertion - $hold}]
+    set added 0
+    while {$sum < $preset_low} {
+        incr sum $step
+        incr added
+    }
+    if {$sum > $preset_high} {
+        return [dict create fail 1 reason "the sum $sum passes the window's top at $preset_high" added $added]
+    }
+    return [dict create fail 0 code $sum added $added]
+}
+
 # Line enables come from the loop bench's code map
 if {![namespace exists ::loop]} {
     source [file join $calib_root scripts loop.tcl]

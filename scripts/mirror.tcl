@@ -1079,6 +1079,195 @@ proc mirror::main_setup {arguments} {
     }
 }
 
+namespace eval mirror {
+    # Period capture: peak memory in MB, and the loop bench's hold and lock
+    # codes at 800 MHz in the CI run of commit bf882f3, which the preset is
+    # compared with
+    variable period_mb 3200
+    variable loop_codes {
+        tt_025C_1v80 {hold 59 lock 84 settle_low 83 settle_high 84 tap_ps 69.66}
+        ss_125C_1v71 {hold 59 lock 81 settle_low 80 settle_high 81 tap_ps 92.99}
+        ff_n40C_1v89 {hold 71 lock 137 settle_low 137 settle_high 138 tap_ps 54.28}
+    }
+}
+
+# Run the period capture and return its three words, the last stop pulse and the usage
+#
+# previous and whole are the words of the last two whole stop pulses. word is
+# what the flops hold after the short pulse that ends the select, and it is
+# the one that the sequencer decodes.
+proc mirror::period_point {header netlist path process period} {
+    variable period_mb
+    set calib::launcher [queue $period_mb]
+    set schedule [calib::period_deck $header $netlist $path $process $period]
+    say "period capture at $process, [format %.0f [expr {1e-6 / $period}]] MHz: $path"
+    set log [calib::spice $path $calib::launcher]
+    set nodes {ref select start stop xmirror.cap_clk0}
+    set waves [measure::read_wrdata [file rootname $path].txt $nodes]
+    set level [expr {[header_vdd $header] / 2.0}]
+
+    # Words of the last two whole pulses, and the final one read twice
+    set final [calib::capture_voltages $log $calib::units $level]
+    set result [dict create word_previous [calib::read_word $log _previous $level] \
+        word_whole [calib::read_word $log _whole $level] word [calib::hex_word $final $level]]
+
+    # Last stop pulse at the selector and at the flops
+    set rises [measure::crossings [dict get $waves stop] $level rise]
+    set last [lindex $rises end]
+    if {$last eq ""} {
+        error "the stop never rose"
+    }
+    set clock [dict get $waves xmirror.cap_clk0]
+    dict set result stop_edges [llength $rises]
+    dict set result last_stop_ps [calib::ps [calib::width [dict get $waves stop] $level $last]]
+
+    # A stop pulse too short for the tree leaves no clock edge after it
+    if {[catch {calib::edge $clock $level rise $last} clocked]} {
+        dict set result last_clock_ps 0.0
+    } else {
+        dict set result stop_tree_ps [calib::ps [expr {$clocked - $last}]]
+        dict set result last_clock_ps [calib::ps [calib::width $clock $level $last]]
+    }
+    dict set result select_cycles [expr {[dict get $schedule last]}]
+    lassign [usage $log] seconds size
+    dict set result cpu_s $seconds
+    dict set result memory_mb $size
+    dict set result mosfets [deck_mosfets $path $netlist]
+    return $result
+}
+
+# Decode a period word as the logic does and by the spacing of its edges,
+# with the preset that each gives from a hold code
+proc mirror::period_decode {word hold} {
+    set decoded [loop::logic capdec_cli +word=$word +offset=$::loop::hold_offset]
+    set result [dict create logic_n [dict get $decoded n] logic_cal_fail [dict get $decoded cal_fail] \
+        runs [llength [calib::band_runs $word]] edges [join [calib::period_edges $word] ,]]
+    if {[dict get $decoded cal_fail]} {
+        dict set result logic_preset fail
+    } else {
+        set preset [calib::preset $hold [dict get $decoded n]]
+        dict set result logic_preset [expr {[dict get $preset fail] ? "fail" : [dict get $preset code]}]
+    }
+    foreach decode {spacing quarters} command {calib::period_spacing calib::period_quarters} quarters {0 1} {
+        if {[catch {$command $word} period]} {
+            dict set result ${decode}_period fail
+            dict set result ${decode}_preset fail
+            continue
+        }
+        set preset [calib::preset $hold $period $quarters]
+        dict set result ${decode}_period $period
+        dict set result ${decode}_preset [expr {[dict get $preset fail] ? "fail" : [dict get $preset code]}]
+        dict set result ${decode}_added [dict get $preset added]
+    }
+    return $result
+}
+
+# Period capture at one corner and one or more reference frequencies
+# Each frequency is recorded as it ends. The run exits non-zero when the
+# logic's decode fails or its preset is more than one coarse step from the
+# loop bench's lock code, after every frequency has run.
+proc mirror::main_period {arguments} {
+    variable loop_codes
+    set options [calib::options "mirror.tcl period ?--corner C? ?--mhz {800 600}? ?--dir D? ?--record F? ?--command C?" \
+        [dict create --corner tt --mhz 800 --dir [file join $::mirror::root build mirror period] --record {} \
+            --vdd2 {} --command "tclsh scripts/mirror.tcl period $arguments"] $arguments]
+    lassign [hand_setup $options] folder header netlist key process vdd2
+    set codes [dict get $loop_codes $key]
+    set hold [dict get $codes hold]
+    set output [list "# made by [dict get $options --command] (corner $key, schematic)" \
+        "# hold $hold and, at 800 MHz, lock code [dict get $codes lock] from the loop bench in the CI run of commit bf882f3"]
+    set record [dict get $options --record]
+    set failures {}
+    foreach mhz [dict get $options --mhz] {
+        if {![string is double -strict $mhz] || $mhz < 400 || $mhz > 1000} {
+            error "a reference frequency is 400 to 1000 MHz, not \"$mhz\""
+        }
+        set name period_[format %.0f $mhz]
+        set period [expr {1e-6 / $mhz}]
+        set result [period_point $header $netlist [file join $folder $name.sp] $process $period]
+        lappend output "${name}_capture_word [dict get $result word]" \
+            "${name}_whole_word [dict get $result word_whole]" "${name}_previous_word [dict get $result word_previous]"
+        foreach figure {select_cycles stop_edges stop_tree_ps last_stop_ps last_clock_ps cpu_s memory_mb mosfets} {
+            if {[dict exists $result $figure]} {
+                lappend output "${name}_$figure = [dict get $result $figure]"
+            }
+        }
+        lappend output "${name}_ideal_taps = [format %.2f [expr {1e6 / $mhz / [dict get $codes tap_ps]}]]"
+
+        # Decode the final word and the whole one before it
+        foreach word {word word_whole} prefix [list $name ${name}_whole] {
+            set decoded [period_decode [dict get $result $word] $hold]
+            dict for {figure value} $decoded {
+                lappend output "${prefix}_$figure = $value"
+            }
+            if {$word eq "word"} {
+                set final $decoded
+            }
+        }
+        set same [expr {[dict get $result word] eq [dict get $result word_whole]}]
+        lappend output "${name}_word_kept = $same"
+
+        # Compare with the loop bench's lock code at 800 MHz
+        if {$mhz == 800} {
+            set lock [dict get $codes lock]
+            lappend output "${name}_lock_code = $lock"
+            foreach decode {logic spacing quarters} {
+                set preset [dict get $final ${decode}_preset]
+                if {$preset ne "fail"} {
+                    set codes_off [expr {$preset - $lock}]
+                    lappend output "${name}_${decode}_preset_error_codes = $codes_off" \
+                        "${name}_${decode}_preset_error_ps = [format %.1f [expr {$codes_off * [dict get $codes tap_ps] / 4.0}]]"
+                }
+            }
+        }
+        if {[dict get $final logic_cal_fail]} {
+            lappend failures "$mhz MHz: the logic's decode raised cal_fail on the period word"
+        } elseif {$mhz == 800 && abs([dict get $final logic_preset] - [dict get $codes lock]) > 8} {
+            lappend failures "$mhz MHz: the preset is more than a coarse step from the lock code"
+        }
+        puts [join [lrange $output end-40 end] \n]
+        if {$record ne ""} {
+            calib::write_file $record $output
+        }
+    }
+    foreach failure $failures {
+        lappend output "# fail: $failure"
+    }
+    if {$record ne ""} {
+        calib::write_file $record $output
+        say "recorded in $record"
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+}
+
+# Period capture at 800 MHz as a command bench under signoff
+# The preset needs the hold and the loop's lock code, which other benches
+# find, so the bench judges the decode alone.
+proc mirror::period_bench {} {
+    set folder [env SIGNOFF_DIR]
+    set header [env SIGNOFF_HEADER]
+    set netlist [env SIGNOFF_NETLIST]
+    set result [period_point $header $netlist [file join $folder period.sp] [env SIGNOFF_PROCESS] 1.25e-9]
+    set word [dict get $result word]
+    set decoded [loop::logic capdec_cli +word=$word +offset=$::loop::hold_offset]
+    puts "period capture word $word"
+    puts "period_word_kept = [expr {$word eq [dict get $result word_whole]}]"
+    puts "period_runs = [llength [calib::band_runs $word]]"
+    puts "period_logic_n = [dict get $decoded n]"
+    puts "period_cal_fail = [dict get $decoded cal_fail]"
+    if {![catch {calib::period_quarters $word} quarters]} {
+        puts "period_quarters = $quarters"
+    }
+    foreach figure {stop_tree_ps last_stop_ps last_clock_ps mosfets} {
+        if {[dict exists $result $figure]} {
+            puts "period_$figure = [dict get $result $figure]"
+        }
+    }
+    measure::print_cost period [dict get $result cpu_s] [dict get $result memory_mb]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     calib::spice_init [file join $mirror_root build mirror]
     set mode [lindex $argv 0]
@@ -1092,6 +1281,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set status [catch {mirror::main_compare [lrange $argv 1 end]} message]
     } elseif {$mode eq "split"} {
         set status [catch {mirror::main_split [lrange $argv 1 end]} message]
+    } elseif {$mode eq "period"} {
+        set status [catch {mirror::main_period [lrange $argv 1 end]} message]
+    } elseif {$mode eq "period-bench"} {
+        set status [catch mirror::period_bench message]
     } else {
         set status [catch mirror::main message]
     }
