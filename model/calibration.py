@@ -4,7 +4,9 @@ import math
 from dataclasses import dataclass
 
 # Capture decode and sequencer constants, as the logic holds them
+CAPTURE_TAPS = 64
 CAPTURE_TOP = 62          # a leading edge here or above raises cal_fail
+ODD_TAPS = 0xAAAA_AAAA_AAAA_AAAA   # the flops on odd taps hold the pulse inverted
 HOLD_OFFSET = 1           # quarter taps from the leading edge to the hold code
 HOLD_MIN, HOLD_MAX = 8, 503
 INSERTION_QUARTERS = 70   # the sequencer's loop delay outside both codes
@@ -61,9 +63,50 @@ def calibrate(values, channel_ps, hold_offset=HOLD_OFFSET):
     return Calibration(channel_ps, trip, edge, hold, bool(reason), reason, tail_margin, return_margin)
 
 
+def capture_decode(word):
+    """Leading edge and cal_fail of a 64-bit capture word, as the logic's decoder gives them."""
+    raw = word ^ ODD_TAPS
+
+    # Take the majority of each tap and its two neighbours
+    bits = [(raw >> tap) & 1 for tap in range(CAPTURE_TAPS)]
+    padded = [0, *bits, 0]
+    band = [int(padded[tap] + padded[tap + 1] + padded[tap + 2] >= 2) for tap in range(CAPTURE_TAPS)]
+
+    # Count the runs and find the top of the highest
+    runs = sum(1 for tap in range(CAPTURE_TAPS) if band[tap] and (tap == 0 or not band[tap - 1]))
+    tops = [tap for tap in range(CAPTURE_TAPS) if band[tap]]
+    edge = tops[-1] if tops else 0
+    return edge, runs != 1 or edge >= CAPTURE_TOP
+
+
+def captured_word(values, frequency_mhz):
+    """Period word captured on transistors at this frequency, or None where there is none."""
+    if "period_word_mhz" not in values or abs(values["period_word_mhz"] - frequency_mhz) > 0.5:
+        return None
+    word = 0
+    for index in range(4):
+        name = f"period_word_{index}"
+        if name not in values:
+            raise ValueError(f"the period word lacks {name}")
+        part = values[name]
+        if part != int(part) or not 0 <= part <= 0xFFFF:
+            raise ValueError(f"{name} = {part:g} is not a 16-bit part of the word")
+        word |= int(part) << (16 * index)
+    return word
+
+
 def period_taps(values, frequency_mhz):
-    """Period capture with predly bypassed: start on one reference edge, stop on the next."""
-    return leading_edge(1e6 / frequency_mhz, values["tap_ps"])
+    """Period capture with predly bypassed: start on one reference edge, stop on the next.
+
+    A word captured on transistors at this frequency is decoded as the logic
+    decodes it. A word that the logic rejects gives a period past the capture's
+    top, so that no preset is made, as the sequencer fails.
+    """
+    word = captured_word(values, frequency_mhz)
+    if word is None:
+        return leading_edge(1e6 / frequency_mhz, values["tap_ps"])
+    edge, failed = capture_decode(word)
+    return CAPTURE_TOP + 1 if failed else edge
 
 
 def preset(hold, period, insertion_quarters=INSERTION_QUARTERS):

@@ -25,6 +25,21 @@ def typical(**changes):
     return values
 
 
+def band_word(bands):
+    """Capture word with ones from each first to last tap, odd taps inverted as the flops hold them."""
+    word = 0
+    for tap in range(64):
+        high = any(first <= tap <= last for first, last in bands)
+        word |= (int(high) ^ (tap % 2)) << tap
+    return word
+
+
+def word_parts(word, frequency_mhz):
+    """Parameter values that carry a period word in 16-bit parts."""
+    parts = {f"period_word_{index}": float((word >> (16 * index)) & 0xFFFF) for index in range(4)}
+    return {"period_word_mhz": float(frequency_mhz), **parts}
+
+
 class ParameterFileTest(unittest.TestCase):
 
     def setUp(self):
@@ -110,6 +125,39 @@ class CalibrationTest(unittest.TestCase):
         self.assertEqual((code, added), (-125 + 3 * 68, 3))
         self.assertGreaterEqual(code, cal.PRESET_LOW)
         self.assertIsNone(cal.preset(hold=55, period=62)[0])
+
+    def test_period_word_of_one_band_gives_its_top(self):
+        print("model: a single-band period word decoded as the logic does")
+        word = band_word([(0, 17)])
+        self.assertEqual(cal.capture_decode(word), (17, False))
+        values = typical(**word_parts(word, 800))
+        self.assertEqual(cal.period_taps(values, 800), 17)
+
+    def test_running_reference_word_gives_no_preset(self):
+        print("model: the transistor period word at tt, 800 MHz")
+        # Four bands with tops at taps 1, 19, 37 and 55, captured on transistors at tt_025C_1v80
+        word = 0xAA552A954AA552A9
+        self.assertEqual(cal.capture_decode(word), (55, True))
+        values = typical(**word_parts(word, 800))
+        period = cal.period_taps(values, 800)
+        self.assertGreater(period, cal.CAPTURE_TOP)
+        self.assertIsNone(cal.preset(hold=59, period=period)[0])
+
+    def test_period_word_at_another_frequency_is_not_used(self):
+        print("model: a period word at 600 MHz leaves 800 MHz to the tap")
+        values = typical(**word_parts(0xAA552A954AA552A9, 600))
+        self.assertEqual(cal.period_taps(values, 800), int(1250 / 69.7))
+
+    def test_garbled_period_word_fails(self):
+        print("model: a period word part out of range or missing")
+        parts = word_parts(band_word([(0, 17)]), 800)
+        with self.assertRaisesRegex(ValueError, "16-bit"):
+            cal.period_taps(typical(**{**parts, "period_word_2": 65536.0}), 800)
+        with self.assertRaisesRegex(ValueError, "16-bit"):
+            cal.period_taps(typical(**{**parts, "period_word_0": 3.5}), 800)
+        del parts["period_word_3"]
+        with self.assertRaisesRegex(ValueError, "lacks period_word_3"):
+            cal.period_taps(typical(**parts), 800)
 
     def test_turn_shorter_than_the_reversal_fails(self):
         values = typical(die2_turn_ps=900.0)
