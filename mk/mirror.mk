@@ -64,7 +64,7 @@ mirror-calib: logic
 	exit $$status
 
 # The period capture as a command bench at one corner, through a copy of the
-# configuration with a bench of its own
+# configuration with a bench of its own, recorded
 MIRROR_PERIOD := $(BUILD)/mirror-period
 
 mirror-period-bench: logic
@@ -72,4 +72,8 @@ mirror-period-bench: logic
 	@{ cat $(MIRROR_CONFIG); printf '%s\n' '' '[[bench]]' 'name = "period"' 'command = "tclsh scripts/mirror.tcl period-bench"' \
 	  'cell = ["ldu", "latch", "capff", "interp", "refbuf", "pd", "pg", "txdrv", "div8", "rx2", "dly2", "obuf", "dly2r", "tx2", "turn2", "chseg"]' \
 	  'minutes = 15'; } > $(MIRROR_PERIOD)/nagskew.toml
-	signoff sim $(MIRROR_PERIOD)/nagskew.toml period --corner $(CORNER) -j 1 --out $(abspath $(MIRROR_PERIOD))/$(CORNER)
+	signoff sim $(MIRROR_PERIOD)/nagskew.toml period --corner $(CORNER) -j 1 --out $(abspath $(MIRROR_PERIOD))/$(CORNER); \
+	status=$$?; \
+	{ echo "# made by make mirror-period-bench CORNER=$(CORNER) (signoff sim of tclsh scripts/mirror.tcl period-bench, schematic)"; \
+	  grep -h 'period' $(MIRROR_PERIOD)/$(CORNER)/spec/period/*/command.log | grep -v '^mirror:'; } > runs/mirror_period_bench_$(CORNER).txt; \
+	exit $$status
