@@ -1128,7 +1128,7 @@ proc mirror::period_point {header netlist path process period} {
         dict set result stop_tree_ps [calib::ps [expr {$clocked - $last}]]
         dict set result last_clock_ps [calib::ps [calib::width $clock $level $last]]
     }
-    dict set result select_cycles [expr {[dict get $schedule last]}]
+    dict set result select_cycles [dict get $schedule last]
     lassign [usage $log] seconds size
     dict set result cpu_s $seconds
     dict set result memory_mb $size
@@ -1185,6 +1185,7 @@ proc mirror::main_period {arguments} {
         set name period_[format %.0f $mhz]
         set period [expr {1e-6 / $mhz}]
         set result [period_point $header $netlist [file join $folder $name.sp] $process $period]
+        set first [llength $output]
         lappend output "${name}_capture_word [dict get $result word]" \
             "${name}_whole_word [dict get $result word_whole]" "${name}_previous_word [dict get $result word_previous]"
         foreach figure {select_cycles stop_edges stop_tree_ps last_stop_ps last_clock_ps cpu_s memory_mb mosfets} {
@@ -1225,7 +1226,7 @@ proc mirror::main_period {arguments} {
         } elseif {$mhz == 800 && abs([dict get $final logic_preset] - [dict get $codes lock]) > 8} {
             lappend failures "$mhz MHz: the preset is more than a coarse step from the lock code"
         }
-        puts [join [lrange $output end-40 end] \n]
+        puts [join [lrange $output $first end] \n]
         if {$record ne ""} {
             calib::write_file $record $output
         }
