@@ -4,6 +4,9 @@ set calib_root [file normalize [file dirname [file dirname [info script]]]]
 if {![namespace exists ::measure]} {
     source [file join $calib_root scripts measure.tcl]
 }
+if {![namespace exists ::reuse]} {
+    source [file join $calib_root scripts reuse.tcl]
+}
 
 namespace eval calib {
     variable root $::calib_root
@@ -271,7 +274,7 @@ proc calib::deck {segments header netlist path {extra {}}} {
 
     # Save only what is measured, since the mirror holds thousands of nodes
     lappend lines ".save $saved" ".tran 1p [format %.6g $timing(stop)] 0 $max_step" ".control" "run" "rusage all" \
-        "wrdata $data [lmap node $nodes {string cat v( $node )}]"
+        "wrdata [file tail $data] [lmap node $nodes {string cat v( $node )}]"
     if {$capture} {
         # Read the word one step before the end, since a find at the very last
         # point can fall outside the run by rounding. The early reads come
@@ -397,6 +400,11 @@ proc calib::spice {deck {prefix {}}} {
     if {$failed} {
         error "ngspice failed on $deck: $message (see $log)"
     }
+    return [checked_log $log]
+}
+
+# Read a run's log, failing on any ngspice error in it
+proc calib::checked_log {log} {
     set handle [open $log]
     set text [read $handle]
     close $handle
@@ -406,6 +414,15 @@ proc calib::spice {deck {prefix {}}} {
         }
     }
     return $text
+}
+
+# Megabytes of a launcher that is the memory queue alone, or nothing
+proc calib::queued_megabytes {launcher} {
+    if {[llength $launcher] == 3 && [lindex $launcher 0] eq "tclsh"
+            && [file tail [lindex $launcher 1]] eq "memory.tcl" && [string is integer -strict [lindex $launcher 2]]} {
+        return [lindex $launcher 2]
+    }
+    return ""
 }
 
 # Return the first crossing of a kind at or after a time
@@ -456,7 +473,21 @@ proc calib::run {segments header netlist path {extra {}}} {
     variable units
     deck $segments $header $netlist $path $extra
     say "running $segments segments: $path"
-    set log [spice $path $launcher]
+
+    # Run a plain queued calibration through the deck reuse
+    # The model and loop benches build the same deck at a corner, so it then
+    # runs once for both. A deck with extra parts may name its own folder.
+    set megabytes [queued_megabytes $launcher]
+    set reused 0
+    if {[dict size $extra] == 0 && $megabytes ne ""} {
+        set log [file rootname $path].log
+        if {[catch {reuse::run $path $megabytes} reused]} {
+            error "ngspice failed on $path: $reused (see $log)"
+        }
+        set log [checked_log $log]
+    } else {
+        set log [spice $path $launcher]
+    }
 
     # Take the capture and pre-delay from the deck, since cells may appear while it runs
     set handle [open $path]
@@ -475,7 +506,7 @@ proc calib::run {segments header netlist path {extra {}}} {
         set wave($node) [dict get $waves $node]
     }
 
-    set result [dict create segments $segments vdd $vdd vdd2 $vdd2]
+    set result [dict create segments $segments vdd $vdd vdd2 $vdd2 reused $reused]
 
     # Capture word, read twice, and filled past a short capture's cut
     if {$capture} {
