@@ -20,16 +20,20 @@ namespace eval blocks {
     # chains pass a turn only with the full line's parity at their ends.
     variable units 6
     # Codes walked by the short cdl, each with the reference cycles from its
-    # change to its measured edge: code 0, the turn at odd unit 1, and every
-    # fine step at even unit 2. A weight step is clean on the first edge after
-    # its change, a turn move on the second. Code 0 is measured on the third
-    # edge, because the second is still 1.7 ps late at ss_125C_1v71.
+    # change to its measured edge: code 0, then every fine step at odd unit 1
+    # and at even unit 2. A weight step is clean on the first edge after its
+    # change, a turn move on the second, and codes 16 and 24 also move the
+    # idle branch. Code 0 is measured on the third edge, because the second
+    # is still 1.7 ps late at ss_125C_1v71.
     # A change lands on the edge after the previous measured edge, because a
     # change that lands while a measured edge is still in the cdl moves that
     # edge by up to 0.9 ps at ff_n40C_1v89.
-    variable walk {0 3 8 2 16 2 17 1 18 1 19 1 20 1 21 1 22 1 23 1 24 2}
+    variable walk {0 3 8 2 9 1 10 1 11 1 12 1 13 1 14 1 15 1 16 2 17 1 18 1 19 1 20 1 21 1 22 1 23 1 24 2}
     # Codes of the short mirror by the window that starts them
-    variable mirror_walk {0 0 3 8 7 24}
+    variable mirror_walk {0 0 10 8 14 24}
+    # Time after the last measured edge that takes it through cdl, mirror
+    # and fbbuf, by process
+    variable tail {tt 2.6e-9 ss 3.5e-9 ff 2.2e-9}
     # Control changes after their edge, in periods
     # A cdl change reaches the weight latches before that edge does, so that
     # they take it while a and b are both high. A mirror change follows the
@@ -43,6 +47,9 @@ namespace eval blocks {
     variable small_mb 300
     # Line jitter, not measured: about 140 gates at 0.3 ps each in quadrature
     variable line_jitter_ps 3.5
+    # Taps that the capture's leading edge may lie beyond the round trip less
+    # 2P, outside which the calibration deck is taken as broken
+    variable offset_limit 6
     # CPU seconds and peak MB of each deck run, by deck name
     variable usage {}
 }
@@ -388,8 +395,12 @@ proc blocks::line_deck {path cells} {
     set half [expr {$period / 2 - 50e-12}]
     set codes [walk_codes]
 
-    # Run the last measured edge through cdl, mirror and fbbuf at the slow corner
-    set stop [format %.4g [expr {[edge_time [measured_cycle [expr {[llength $codes] - 1}]]] + 3.5e-9}]]
+    # Run the last measured edge through cdl, mirror and fbbuf
+    set process [env SIGNOFF_PROCESS]
+    if {![dict exists $blocks::tail $process]} {
+        error "no line deck tail for process \"$process\""
+    }
+    set stop [format %.4g [expr {[edge_time [measured_cycle [expr {[llength $codes] - 1}]]] + [dict get $blocks::tail $process]}]]
     set step [expr {$period / $steps}]
     set lines [header_lines "nagskew short cdl and mirror, codes [join $codes {, }]"]
     lappend lines ".include $cells" ".options method=trap klu" \
@@ -657,6 +668,87 @@ proc blocks::measure_ring {folder} {
     return $values
 }
 
+# Eight interpolator steps of the unit whose weight walks from a code
+proc blocks::fine_steps {cdl first} {
+    set steps {}
+    for {set code $first} {$code < $first + 8} {incr code} {
+        foreach measured [list $code [expr {$code + 1}]] {
+            if {![dict exists $cdl $measured]} {
+                error "the walk measured no code $measured"
+            }
+        }
+        lappend steps [expr {[dict get $cdl [expr {$code + 1}]] - [dict get $cdl $code]}]
+    }
+    return $steps
+}
+
+# Taps that the capture's leading edge lies beyond the round trip less 2P
+# One word only bounds the offset to a tap, so the middle of that tap is taken.
+proc blocks::capture_offset {edge round_trip tap predly_units} {
+    foreach {name value} [list edge $edge "predly units" $predly_units] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "capture offset: $name \"$value\" is not a count"
+        }
+    }
+    foreach {name value} [list "round trip" $round_trip tap $tap] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "capture offset: $name \"$value\" is not a positive time"
+        }
+    }
+    set offset [expr {$edge + 0.5 - ($round_trip / $tap - 2 * $predly_units)}]
+    if {abs($offset) > $blocks::offset_limit} {
+        error "capture offset of [format %.2f $offset] taps lies beyond $blocks::offset_limit taps"
+    }
+    return $offset
+}
+
+# Capture offset from the loop bench's calibration deck at its own channel
+# The deck is built exactly as the loop bench builds it, so the deck reuse
+# runs it once a corner for both benches. It runs after the other decks,
+# so that in a whole run the loop bench has usually started it already.
+proc blocks::measure_capture {folder predly_units} {
+    variable usage
+    set deck [file join $folder calib.sp]
+    set segments $loop::segments
+    set calib::launcher [loop::queue $loop::calib_mb]
+    say "running the loop's calibration at $segments segments: $deck"
+    set before [children_cpu]
+    set result [calib::run $segments [env SIGNOFF_HEADER] [env SIGNOFF_NETLIST] $deck]
+    set seconds [expr {[children_cpu] - $before}]
+
+    # Record the run's cost, none when it was copied
+    set size 0
+    if {![dict get $result reused]} {
+        lassign [measure::ngspice_usage [read_file [file rootname $deck].log]] - size
+    }
+    dict set usage calib [list $seconds $size]
+
+    # Decode the word as the logic does
+    if {[dict exists $result timing_error]} {
+        error "the calibration deck gave no round trip: [dict get $result timing_error]"
+    }
+    if {![dict exists $result word]} {
+        error "the calibration deck holds no capture"
+    }
+    set decoded [loop::logic capdec_cli +word=[dict get $result word] +offset=$loop::hold_offset]
+    foreach name {n cal_fail hold} {
+        if {![dict exists $decoded $name] || ![string is integer -strict [dict get $decoded $name]]} {
+            error "the capture decoder gave no $name for word [dict get $result word]"
+        }
+    }
+    if {[dict get $decoded cal_fail]} {
+        error "the calibration failed at the loop's channel (word [dict get $result word])"
+    }
+
+    set capture [dict create n [dict get $decoded n] hold [dict get $decoded hold]]
+    foreach name {channel_ps round_trip_ps tap_ps} {
+        dict set capture $name [dict get $result $name]
+    }
+    dict set capture offset_taps [capture_offset [dict get $decoded n] [dict get $result round_trip_ps] \
+        [dict get $result tap_ps] $predly_units]
+    return $capture
+}
+
 # Controller cycles from a step to the next decision, from the logic
 # Every SETTLE in the logic must agree, since the product and the loop's
 # co-simulated controller take their decisions from the same count.
@@ -687,17 +779,22 @@ proc blocks::parameters {folder} {
     set pd [measure_pd $folder]
     set ring [measure_ring $folder]
 
+    set tap [dict get $line tap_ps]
+    set predly_units [expr {round([dict get $channel predly_ps] / (2 * $tap))}]
+    set capture [measure_capture $folder $predly_units]
+
     # Steps of the cdl: unit 1 is odd and unit 2 even, from codes 8 to 24
     set cdl [dict get $line cdl_ps]
     set mirror [dict get $line mirror_ps]
-    set tap [dict get $line tap_ps]
     set values [dict create]
     dict set values tap_ps $tap
-    dict set values predly_units [expr {round([dict get $channel predly_ps] / (2 * $tap))}]
+    dict set values predly_units $predly_units
     dict set values coarse_even_ps [expr {[dict get $cdl 24] - [dict get $cdl 16]}]
     dict set values coarse_odd_ps [expr {[dict get $cdl 16] - [dict get $cdl 8]}]
-    for {set step 1} {$step <= 8} {incr step} {
-        dict set values fine_ps_$step [expr {[dict get $cdl [expr {16 + $step}]] - [dict get $cdl [expr {15 + $step}]]}]
+    foreach {prefix first} {fine_ps_ 16 fine_odd_ps_ 8} {
+        foreach size [fine_steps $cdl $first] step {1 2 3 4 5 6 7 8} {
+            dict set values $prefix$step $size
+        }
     }
     dict set values mirror_quarter_ps [expr {([dict get $mirror 24] - [dict get $mirror 8]) / 16.0}]
     dict set values insertion_ps [expr {[dict get $line refbuf_ps] + [dict get $cdl 0] + [dict get $mirror 0] + [dict get $line fbbuf_ps]}]
@@ -708,6 +805,7 @@ proc blocks::parameters {folder} {
     dict set values decision_cycles [decision_cycles]
     dict set values ring_mhz [dict get $ring freq_mhz]
     dict set values line_jitter_ps $blocks::line_jitter_ps
+    dict set values capture_offset_taps [dict get $capture offset_taps]
 
     # Names beyond the shared set
     dict set values refbuf_ps [dict get $line refbuf_ps]
@@ -721,6 +819,11 @@ proc blocks::parameters {folder} {
     dict set values fbbuf_ps [dict get $line fbbuf_ps]
     dict set values pd_hysteresis_ps [dict get $pd hysteresis_ps]
 
+    # Transistor calibration that the offset comes from
+    foreach name {channel_ps round_trip_ps tap_ps n hold} {
+        dict set values calib_$name [dict get $capture $name]
+    }
+
     return [list $values $blocks::usage]
 }
 
@@ -728,7 +831,7 @@ proc blocks::parameters {folder} {
 proc blocks::write_parameters {path values} {
     set lines [list "# nagskew block parameters at [env SIGNOFF_CORNER], measured by blocks::parameters"]
     dict for {name value} $values {
-        if {$name in {predly_units decision_cycles}} {
+        if {$name in {predly_units decision_cycles calib_n calib_hold}} {
             lappend lines "$name = $value"
         } else {
             lappend lines [format "%s = %.3f" $name $value]

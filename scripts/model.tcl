@@ -55,7 +55,42 @@ proc model::main {} {
     if {$found != 4} {
         error "the model printed $found of its 4 figures"
     }
+
+    # Compare the model's capture with the transistor calibration
+    set channel [dict get $values calib_channel_ps]
+    say "calibrating the model at the loop's channel of [format %.1f $channel] ps"
+    set figures [model_calibration $path $channel]
+    set model_n [dict get $figures model_calib_n]
+    set transistor_n [dict get $values calib_n]
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+    puts "calib_n = $transistor_n"
+    puts "calib_hold = [dict get $values calib_hold]"
+    puts "model_calib_n_error = [expr {abs($model_n - $transistor_n)}]"
     puts "bench_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"
+}
+
+# Model's capture at one channel, as a dict of its printed figures
+proc model::model_calibration {path channel} {
+    variable root
+    set ::env(PYTHONPATH) $root
+    if {[catch {exec [measure::python] -B -m model calibrate $path --channel $channel 2>@ stderr} output]} {
+        error "the model's calibration failed: $output"
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^(model_calib_\w+) = (-?[0-9.]+)$} $line -> name value]} {
+            error "the model's calibration printed a garbled line: \"$line\""
+        }
+        dict set figures $name $value
+    }
+    foreach name {model_calib_n model_calib_hold model_calib_cal_fail} {
+        if {![dict exists $figures $name] || ![string is integer -strict [dict get $figures $name]]} {
+            error "the model's calibration gave no $name"
+        }
+    }
+    return $figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
