@@ -1,10 +1,11 @@
-"""Command line: python3 -m model figures|step PARAMETERS"""
+"""Command line: python3 -m model figures|step|calibrate PARAMETERS"""
 
 import argparse
 import sys
 
 import numpy as np
 
+from .calibration import calibrate
 from .parameters import ParameterError, read_parameters
 from .loop import phase_step
 from .sweep import sweep
@@ -27,6 +28,9 @@ def main(argv=None):
     step.add_argument("--cycles", type=int, default=400)
     step.add_argument("--seed", type=int, default=1)
     step.add_argument("--trace", help="CSV of reference cycle, code and phase error")
+    capture = commands.add_parser("calibrate", help="round-trip capture and hold at one channel")
+    capture.add_argument("parameters")
+    capture.add_argument("--channel", type=float, required=True, help="one-way channel delay in ps")
     arguments = parser.parse_args(argv)
 
     try:
@@ -42,6 +46,17 @@ def main(argv=None):
             print(line)
         for frequency, channel, reason in result.missed[:20]:
             print(f"model: missed {frequency:g} MHz, {channel:g} ps: {reason}", file=sys.stderr)
+        return 0
+
+    if arguments.command == "calibrate":
+        result = calibrate(values, arguments.channel)
+        print(f"model_calib_channel_ps = {result.channel_ps:.1f}")
+        print(f"model_calib_round_trip_ps = {result.round_trip_ps:.1f}")
+        print(f"model_calib_n = {result.leading_edge}")
+        print(f"model_calib_hold = {result.hold}")
+        print(f"model_calib_cal_fail = {int(result.cal_fail)}")
+        if result.cal_fail:
+            print(f"model: calibration fails at {arguments.channel:g} ps: {result.reason}", file=sys.stderr)
         return 0
 
     try:

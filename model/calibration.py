@@ -40,8 +40,8 @@ def calibrate(values, channel_ps, hold_offset=HOLD_OFFSET):
     tap = values["tap_ps"]
     trip = round_trip(values, channel_ps)
 
-    # Capture behind predly's 2P taps, which are the capture's own taps
-    edge = leading_edge(trip - 2 * values["predly_units"] * tap, tap)
+    # Capture behind predly's 2P taps, with the start and stop paths measured in taps
+    edge = leading_edge(trip + (values["capture_offset_taps"] - 2 * values["predly_units"]) * tap, tap)
 
     # Reverse the repeaters after the pulse's tail and before its return
     dir_at_far = values["pulse_width_ps"] + values["dir_delay_ps"] + values["dir_buffer_ps"]

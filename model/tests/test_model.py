@@ -53,6 +53,16 @@ class ParameterFileTest(unittest.TestCase):
         with self.assertRaisesRegex(ParameterError, "twice"):
             parse_parameters(self.text + "tap_ps = 70\n")
 
+    def test_missing_capture_offset_fails(self):
+        text = "".join(line for line in self.text.splitlines(keepends=True)
+                       if not line.startswith("capture_offset_taps"))
+        with self.assertRaisesRegex(ParameterError, "missing capture_offset_taps"):
+            parse_parameters(text)
+
+    def test_capture_offset_may_be_negative(self):
+        values = parse_parameters(self.text.replace("capture_offset_taps = 2.5", "capture_offset_taps = -0.4"))
+        self.assertEqual(values["capture_offset_taps"], -0.4)
+
     def test_count_must_be_whole(self):
         with self.assertRaisesRegex(ParameterError, "count"):
             parse_parameters(self.text.replace("predly_units = 9", "predly_units = 8.5"))
@@ -101,9 +111,19 @@ class CalibrationTest(unittest.TestCase):
         result = cal.calibrate(values, 300.0)
         trip = 221 + 600 + 1593
         self.assertAlmostEqual(result.round_trip_ps, trip)
-        self.assertEqual(result.leading_edge, int(trip / 69.7 - 18))
+        self.assertEqual(result.leading_edge, int(trip / 69.7 - 18 + 2.5))
         self.assertEqual(result.hold, 2 * result.leading_edge + 1)
         self.assertFalse(result.cal_fail)
+
+    def test_capture_offset_moves_the_edge_by_whole_taps(self):
+        # 2414 ps is 34.63 taps, 16.63 past the pre-delay
+        edges = [cal.calibrate(typical(capture_offset_taps=offset), 300.0).leading_edge
+                 for offset in (0.0, 0.3, 0.4, 2.5, -1.0)]
+        self.assertEqual(edges, [16, 16, 17, 19, 15])
+
+    def test_capture_offset_is_in_taps_not_picoseconds(self):
+        slow = typical(tap_ps=2 * 69.7, capture_offset_taps=2.5)
+        self.assertEqual(cal.calibrate(slow, 300.0).leading_edge, 1)
 
     def test_preset_takes_the_smallest_period_count(self):
         code, added = cal.preset(hold=55, period=17)
@@ -178,7 +198,8 @@ class StepResponseTest(unittest.TestCase):
 class ErrorInCodesTest(unittest.TestCase):
 
     def quiet(self):
-        return typical(line_jitter_ps=0.0, pd_aperture_ps=0.0)
+        # A capture with no offset holds the code that the counts below were worked from
+        return typical(line_jitter_ps=0.0, pd_aperture_ps=0.0, capture_offset_taps=0.0)
 
     def test_step_puts_the_lock_point_at_the_error(self):
         print("model: a step given as an error in codes")
@@ -230,7 +251,7 @@ class SweepTest(unittest.TestCase):
 
     def test_missed_point_is_found(self):
         print("model: a grid point out of the capture window")
-        values = typical(die2_turn_ps=4165.0)
+        values = typical(die2_turn_ps=4165.0, capture_offset_taps=0.0)
         self.assertEqual(cal.calibrate(values, 600.0).leading_edge, 62)
         self.assertEqual(cal.calibrate(values, 590.0).leading_edge, 61)
         result = sweep(values, frequencies=(700.0,))

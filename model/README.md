@@ -17,6 +17,7 @@ From the project root:
 | `python3 -m model figures PARAMETERS` | sweeps 600 to 800 MHz in 10 MHz steps by 150 to 600 ps in 10 ps steps and prints `spare_short_steps`, `spare_long_steps`, `missed_points` and `lock_ref_cycles` |
 | `python3 -m model step PARAMETERS --step-ps S` | locks at 800 MHz and 600 ps, applies a phase step of S ps and prints the settling figures, `step_start_code` among them; `--trace FILE` writes the trace as CSV |
 | `python3 -m model step PARAMETERS --error-codes E` | the same, with the step chosen so that the held code starts E codes from the new lock point (negative below it), as the loop bench's settling run starts |
+| `python3 -m model calibrate PARAMETERS --channel X` | calibrates at a one-way channel of X ps and prints `model_calib_n`, `model_calib_hold`, `model_calib_cal_fail` and the round trip |
 | `make test-model` | runs the model's unit tests |
 
 The parameter file holds one `name = value` a line, with `#` comments, in ps
@@ -31,28 +32,39 @@ names shared with the logic bench, the model reads these:
 | `segment_fwd_ps`, `segment_rev_ps` | one channel segment each way, with die 1's and die 2's end loads |
 | `pulse_width_ps`, `dir_delay_ps` | pg's pulse width W and its delay D from the pulse's end to dir |
 | `dir_buffer_ps` | dir to a segment's reversed repeaters |
-| `fine_odd_ps_1` to `fine_odd_ps_8` | optional interpolator steps at odd units; without them the even ones serve both |
+| `capture_offset_taps` | taps that the capture's leading edge lies beyond the round trip less 2P (see Calibration below) |
+| `fine_odd_ps_1` to `fine_odd_ps_8` | interpolator steps at odd unit 1; a file without them uses the even ones for both parities |
+
+The bench also writes the transistor calibration that the offset comes from
+(`calib_channel_ps`, `calib_round_trip_ps`, `calib_tap_ps`, `calib_n` and
+`calib_hold`). The model reads none of them.
 
 ## Where the parameters come from
 
-The `model` bench measures every parameter at its corner in four short decks,
+The `model` bench measures every parameter at its corner in five decks,
 except two. `decision_cycles` is the logic's settle count, and `line_jitter_ps`
 is 3.5 ps, an estimate of about 140 gates at 0.3 ps each in
 quadrature, because no jitter bench feeds it yet.
 
 | Deck | Cells | Gives |
 |---|---|---|
-| `line` | refbuf, a six-unit cut of cdl and of mirror (their own netlists), txdrv, chseg, rx2, fbbuf, pd, div8 | tap, coarse and fine steps, mirror step, insertion, refbuf |
+| `line` | refbuf, a six-unit cut of cdl and of mirror (their own netlists), txdrv, chseg, rx2, fbbuf, pd, div8 | tap, coarse steps, fine steps at units 1 and 2, mirror step, insertion, refbuf |
 | `channel` | pg, txdrv, predly, two chseg, rx2, dly2, obuf, dly2r, turn2, tx2 | pulse timing, driver, segment each way, die-2 turn, predly (P) |
 | `pd` | the detector bench | offset and aperture |
 | `wdring` | the watchdog ring bench | ring frequency |
+| `calib` | the loop bench's calibration deck at its own channel (4 segments at tt and ss, 6 at ff) | capture offset, and the transistor N and hold |
 
-In the `line` deck the cdl walks codes 0, 8 and 16 to 24 at 800 MHz, and the
+In the `line` deck the cdl walks codes 0 and 8 to 24 at 800 MHz, and the
 mirror holds codes 0, 8 and 24 while the cdl is measured at 16, 20 and 24. Each
 code is changed on the edge after the previous code's measured edge, and is
 measured one edge later for a weight step, two for a turn move and three for
 code 0, so that no change lands while a measured edge is still in the cdl. The
 mirror has passed four edges at each code before it is measured.
+
+The `calib` deck is written exactly as the loop bench writes it, so the deck
+reuse runs it once a corner for both benches. It is the last deck that the
+model bench runs, and a calibration that fails at the loop's channel fails the
+bench.
 
 ## Equations
 
@@ -66,12 +78,33 @@ parity of unit j and s_1 to s_8 the measured interpolator steps,
 
     R = driver + X + (X + segment_rev - segment_fwd) + die2_turn
 
-and the capture's leading edge is N = floor(R / t_tap - 2P). Calibration fails
+and the capture's leading edge is N = floor(R / t_tap - 2P + o), where o is
+`capture_offset_taps`. Calibration fails
 when N is 62 or above, when N is below 0 (no band), when dir reaches the far
 repeater before the pulse's tail has passed it, or when the return reaches it
 before dir does. The mirror is held at h = 2N + 1 quarter taps.
 
-**Preset.** The period capture gives T_p = floor(T / t_tap) taps. As the
+The offset o holds what the capture adds to the round trip in taps: predly's
+and the mirror's input insertion beyond the 2P taps, the stop tree from
+txdrv's receiver to the capture flops' clocks, and the flops' setup. It is
+taken from the `calib` deck as
+
+    o = N_t + 1/2 - (R_t / t_tap,t - 2P)
+
+where N_t is the leading edge decoded by the logic from the deck's capture
+word, R_t the round trip from pg's pulse to txdrv's receiver output, and
+t_tap,t the tap of predly's forward chain, all in that deck. One word bounds
+o to within a tap, so the middle of that tap is taken. An offset beyond
+6 taps fails the bench.
+
+Because o comes from the loop's channel, the model's N there equals the
+transistors' N whenever the model's own round trip, built from the `channel`
+deck's parts, lies within half a tap of the deck's. The bench prints
+`model_calib_n`, `calib_n` and `model_calib_n_error` (their distance in taps)
+to show it. At other channels the model's N rests on the same parts.
+
+**Preset.** The period capture gives T_p = floor(T / t_tap) taps. It takes no
+offset, because the period capture has not been run on transistors. As the
 sequencer does, the preset starts from minus 70 quarter taps of insertion and
 minus h, and adds 4 T_p a cycle until it reaches code 48. A sum above 456 fails.
 
