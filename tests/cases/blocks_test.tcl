@@ -95,27 +95,41 @@ case "measured cycles add up the settling of each code" {
     expect_equal [blocks::measured_cycle 0] 3 "code 0"
     expect_equal [blocks::window_cycle 1] 4 "change to code 8"
     expect_equal [blocks::measured_cycle 1] 6 "code 8, a turn move"
-    expect_equal [blocks::measured_cycle 3] 11 "code 17, a weight step"
-    expect_equal [blocks::window_cycle 4] 12 "change to code 18"
-    expect_equal [blocks::measured_cycle 6] 17 "code 20"
-    expect_equal [blocks::measured_cycle 10] 26 "code 24"
+    expect_equal [blocks::window_cycle 2] 7 "change to code 9"
+    expect_equal [blocks::measured_cycle 2] 8 "code 9, a weight step at the odd unit"
+    expect_equal [blocks::measured_cycle 8] 20 "code 15"
+    expect_equal [blocks::measured_cycle 9] 23 "code 16, a turn move"
+    expect_equal [blocks::measured_cycle 10] 25 "code 17, a weight step at the even unit"
+    expect_equal [blocks::measured_cycle 13] 31 "code 20"
+    expect_equal [blocks::measured_cycle 17] 40 "code 24"
     expect_equal [blocks::previous_cycle 0] -1 "before the first window"
-    expect_error {blocks::measured_cycle 11} "*no window 11*"
+    expect_error {blocks::measured_cycle 18} "*no window 18*"
+}
+
+case "the walk takes every fine step at an odd and an even unit" {
+    expect_equal [blocks::walk_codes] {0 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24} "codes"
+    foreach {code settle} $blocks::walk {
+        if {$code % 8 == 0} {
+            expect_equal [expr {$settle >= 2}] 1 "settling of code $code, a turn move"
+        }
+    }
 }
 
 case "mirror codes end where the next one starts" {
-    expect_equal [blocks::mirror_ends] {2 0 6 8 10 24} "measured windows"
+    expect_equal [blocks::mirror_ends] {9 0 13 8 17 24} "measured windows"
 }
 
 case "change times follow the measured edges" {
     set cdl [blocks::cdl_changes]
-    expect_equal [llength $cdl] 20 "cdl changes"
+    expect_equal [llength $cdl] 34 "cdl changes"
     expect_near [lindex $cdl 0] [expr {0.225e-9 + 4.3 * 1.25e-9}] 1e-15 "change to code 8"
     expect_equal [lindex $cdl 1] 8 "first new code"
-    expect_near [lindex $cdl 6] [expr {0.225e-9 + 12.3 * 1.25e-9}] 1e-15 "change to code 18"
+    expect_near [lindex $cdl 2] [expr {0.225e-9 + 7.3 * 1.25e-9}] 1e-15 "change to code 9"
+    expect_near [lindex $cdl 16] [expr {0.225e-9 + 21.3 * 1.25e-9}] 1e-15 "change to code 16"
+    expect_equal [lindex $cdl 17] 16 "code after 15"
     set mirror [blocks::mirror_changes]
-    expect_near [lindex $mirror 0] [expr {0.225e-9 + 11.5 * 1.25e-9}] 1e-15 "mirror to code 8"
-    expect_near [lindex $mirror 2] [expr {0.225e-9 + 19.5 * 1.25e-9}] 1e-15 "mirror to code 24"
+    expect_near [lindex $mirror 0] [expr {0.225e-9 + 25.5 * 1.25e-9}] 1e-15 "mirror to code 8"
+    expect_near [lindex $mirror 2] [expr {0.225e-9 + 33.5 * 1.25e-9}] 1e-15 "mirror to code 24"
     expect_equal [list [lindex $mirror 1] [lindex $mirror 3]] {8 24} "mirror codes"
 }
 
@@ -124,8 +138,8 @@ case "walk check refuses a mirror measured too soon or a bad count" {
     set saved $blocks::walk
     set mirror $blocks::mirror_walk
     try {
-        set blocks::mirror_walk {0 0 3 8 5 24}
-        expect_error blocks::check_walk "*code 8 is measured on cycle 13*"
+        set blocks::mirror_walk {0 0 10 8 12 24}
+        expect_error blocks::check_walk "*code 8 is measured on cycle 27*"
         set blocks::mirror_walk $mirror
         set blocks::walk [lreplace $saved 3 3 0]
         expect_error blocks::check_walk "*settling of \"0\" cycles*"
@@ -134,5 +148,78 @@ case "walk check refuses a mirror measured too soon or a bad count" {
     } finally {
         set blocks::walk $saved
         set blocks::mirror_walk $mirror
+    }
+}
+
+case "fine steps are taken in code order at the unit asked for" {
+    set cdl [dict create]
+    set delay 600.0
+    foreach code {8 9 10 11 12 13 14 15 16 17} size {- 11 12 13 14 15 16 17 30 99} {
+        if {$size ne "-"} {
+            set delay [expr {$delay + $size}]
+        }
+        dict set cdl $code $delay
+    }
+    expect_equal [blocks::fine_steps $cdl 8] {11.0 12.0 13.0 14.0 15.0 16.0 17.0 30.0} "odd unit"
+    expect_error {blocks::fine_steps $cdl 10} "*no code 18*"
+    dict unset cdl 12
+    expect_error {blocks::fine_steps $cdl 8} "*no code 12*"
+}
+
+case "capture offset is the middle of the tap that the word allows" {
+    # Loop calibration at tt_025C_1v80 of the CI run of bf882f3: N = 29
+    set offset [blocks::capture_offset 29 3132.0 69.66 9]
+    expect_near $offset [expr {29.5 - (3132.0 / 69.66 - 18)}] 1e-9 "offset"
+    expect_near $offset 2.54 0.01 "known answer"
+    expect_equal [expr {int(floor(3132.0 / 69.66 - 18 + $offset))}] 29 "edge back from the offset"
+
+    # A later edge or a longer pre-delay moves it by whole taps
+    expect_near [expr {[blocks::capture_offset 30 3132.0 69.66 9] - $offset}] 1.0 1e-9 "one tap later"
+    expect_near [expr {[blocks::capture_offset 29 3132.0 69.66 10] - $offset}] 2.0 1e-9 "one unit more"
+}
+
+case "capture offset fails on a garbled or implausible calibration" {
+    expect_error {blocks::capture_offset x 3132.0 69.66 9} "*edge \"x\" is not a count*"
+    expect_error {blocks::capture_offset 29 3132.0 0 9} "*tap \"0\" is not a positive time*"
+    expect_error {blocks::capture_offset 29 {} 69.66 9} "*round trip \"\" is not a positive time*"
+    expect_error {blocks::capture_offset 29 3132.0 69.66 8.5} "*predly units \"8.5\" is not a count*"
+    expect_error {blocks::capture_offset 40 3132.0 69.66 9} "*13.54 taps lies beyond 6 taps*"
+    expect_error {blocks::capture_offset 20 3132.0 69.66 9} "*-6.46 taps lies beyond 6 taps*"
+}
+
+case "a queued calibration goes through the reuse, a hand run does not" {
+    expect_equal [calib::queued_megabytes [list tclsh /any/scripts/memory.tcl 3200]] 3200 "queued"
+    expect_equal [calib::queued_megabytes {}] "" "hand run"
+    expect_equal [calib::queued_megabytes [list tclsh /any/scripts/memory.tcl big]] "" "garbled size"
+    expect_equal [calib::queued_megabytes [list nice tclsh /any/scripts/memory.tcl 3200]] "" "other launcher"
+}
+
+case "the calibration deck of two bench folders has one reuse key" {
+    set saved [array get ::env]
+    try {
+        set ::env(NAGSKEW_REUSE_DIR) [scratch_file reuse_store]
+        set ::env(SIGNOFF_PROCESS) tt
+        set ::env(SIGNOFF_VDD2) 1.80
+        set keys {}
+        foreach bench {model loop model_again} {
+            set folder [scratch_file calib_$bench]
+            file mkdir $folder
+            calib::header tt [file join $folder header.spice]
+            calib::netlist [file join $folder cells.spice]
+            set segments [expr {$bench eq "model_again" ? 5 : 4}]
+            set deck [file join $folder calib.sp]
+            calib::deck $segments [file join $folder header.spice] [file join $folder cells.spice] $deck
+            set handle [open $deck]
+            set text [read $handle]
+            close $handle
+            set written [lsearch -inline -regexp [split $text \n] {^wrdata }]
+            expect_equal [lindex $written 1] calib.txt "$bench deck's waveform file"
+            lappend keys [reuse::key $deck]
+        }
+        expect_equal [lindex $keys 0] [lindex $keys 1] "model and loop"
+        expect_equal [expr {[lindex $keys 0] ne [lindex $keys 2]}] 1 "another channel"
+    } finally {
+        array unset ::env
+        array set ::env $saved
     }
 }
