@@ -136,6 +136,49 @@ class CalibrationTest(unittest.TestCase):
         self.assertIn("before dir reverses", cal.calibrate(values, 150.0).reason)
 
 
+class RecordedCalibrationTest(unittest.TestCase):
+    """The model's capture against transistor calibrations recorded by the model bench."""
+
+    CORNERS = ("tt_025C_1v80", "ss_125C_1v71", "ff_n40C_1v89")
+
+    def recorded(self, corner):
+        return read_parameters(os.path.join(ROOT, "runs", f"model_capture_{corner}.txt"))
+
+    def test_model_n_matches_the_transistors(self):
+        print("model: N and hold against recorded transistor calibrations")
+        for corner in self.CORNERS:
+            with self.subTest(corner=corner):
+                values = self.recorded(corner)
+                result = cal.calibrate(values, values["calib_channel_ps"])
+                self.assertFalse(result.cal_fail, result.reason)
+                self.assertEqual(result.leading_edge, values["calib_n"])
+                self.assertEqual(result.hold, values["calib_hold"])
+
+    def test_without_the_offset_n_falls_short(self):
+        for corner in self.CORNERS:
+            with self.subTest(corner=corner):
+                values = self.recorded(corner)
+                values["capture_offset_taps"] = 0.0
+                result = cal.calibrate(values, values["calib_channel_ps"])
+                self.assertLessEqual(result.leading_edge, values["calib_n"] - 2)
+
+    def test_recorded_offset_follows_from_the_recorded_capture(self):
+        for corner in self.CORNERS:
+            with self.subTest(corner=corner):
+                values = self.recorded(corner)
+                taps = values["calib_round_trip_ps"] / values["calib_tap_ps"] - 2 * values["predly_units"]
+                self.assertAlmostEqual(values["capture_offset_taps"], values["calib_n"] + 0.5 - taps, delta=2e-3)
+
+    def test_recorded_fine_steps_cover_both_parities(self):
+        for corner in self.CORNERS:
+            with self.subTest(corner=corner):
+                values = self.recorded(corner)
+                odd = sum(values[f"fine_odd_ps_{index}"] for index in range(1, 9))
+                even = sum(values[f"fine_ps_{index}"] for index in range(1, 9))
+                self.assertAlmostEqual(odd, values["coarse_odd_ps"], delta=0.01)
+                self.assertAlmostEqual(even, values["coarse_even_ps"], delta=0.01)
+
+
 class StepResponseTest(unittest.TestCase):
 
     def quiet_loop(self):
