@@ -32,7 +32,8 @@ namespace eval blocks {
     # Codes of the short mirror by the window that starts them
     variable mirror_walk {0 0 10 8 14 24}
     # Time after the last measured edge that takes it through cdl, mirror
-    # and fbbuf, by process
+    # and fbbuf, by process. The schematic's fb edge arrived 2.19, 3.00 and
+    # 1.66 ns after it, so 0.4 to 0.5 ns is left for an extracted line.
     variable tail {tt 2.6e-9 ss 3.5e-9 ff 2.2e-9}
     # Control changes after their edge, in periods
     # A cdl change reaches the weight latches before that edge does, so that
