@@ -219,7 +219,13 @@ case "the calibration deck of two bench folders has one reuse key" {
         expect_equal [lindex $keys 0] [lindex $keys 1] "model and loop"
         expect_equal [expr {[lindex $keys 0] ne [lindex $keys 2]}] 1 "another channel"
     } finally {
-        array unset ::env
-        array set ::env $saved
+        # Restore by name, since unsetting the whole env array unlinks it from the process
+        foreach name {NAGSKEW_REUSE_DIR SIGNOFF_PROCESS SIGNOFF_VDD2} {
+            if {[dict exists $saved $name]} {
+                set ::env($name) [dict get $saved $name]
+            } else {
+                unset -nocomplain ::env($name)
+            }
+        }
     }
 }
