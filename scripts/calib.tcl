@@ -1253,9 +1253,13 @@ proc calib::bench {} {
     foreach name {n cal_fail hold tap_ps round_trip_ps w_ps d_ps turn_margin_ps die2_residual_ps} {
         puts "calib_$name = [dict get $result $name]"
     }
-    set handle [open [file rootname $deck].log]
-    measure::print_usage calib [read $handle]
-    close $handle
+    if {[dict get $result reused]} {
+        measure::print_cost calib 0 0
+    } else {
+        set handle [open [file rootname $deck].log]
+        measure::print_usage calib [read $handle]
+        close $handle
+    }
     set files [list $::env(SIGNOFF_NETLIST) [file rootname $deck]_cells.sp]
     puts "calib_mosfets = [mosfets $deck $files]"
     if {[dict exists $result capture_taps]} {

@@ -595,9 +595,14 @@ proc loop::run {} {
     foreach name {n cal_fail hold tap_ps round_trip_ps w_ps d_ps turn_margin_ps die2_residual_ps} {
         puts "calib_$name = [dict get $calibration $name]"
     }
-    set handle [open [file join $folder calib.log]]
-    print_usage calib [read $handle]
-    close $handle
+    # A calibration copied from the model bench's run cost this run nothing
+    if {[dict get $calibration reused]} {
+        measure::print_cost calib 0 0
+    } else {
+        set handle [open [file join $folder calib.log]]
+        print_usage calib [read $handle]
+        close $handle
+    }
     if {[dict get $calibration cal_fail]} {
         puts "locked = 0"
         error "calibration failed, so the loop was not run"
