@@ -31,6 +31,11 @@ namespace eval jitter {
     variable megabytes 1500
     # Noise decks run side by side, each with its share of the cases
     variable noise_decks 4
+    # Loop code and mirror hold of line_jitter_ps when the caller gives none
+    # Maintain holds codes up to 495, and calibration holds the mirror at
+    # 2N + 1 with N below 62, so these give the longest path to the detector.
+    variable loop_code 495
+    variable loop_hold 123
 }
 set jitter::root $root
 
@@ -64,38 +69,14 @@ proc jitter::read_file {path} {
 # their kind, split by edge polarity.
 proc jitter::stages {} {
     variable turn_unit
-    set forward_even [expr {$turn_unit / 2}]
-    set forward_odd [expr {$turn_unit - $forward_even}]
-    set return_odd [expr {$turn_unit / 2}]
-    set return_even [expr {$turn_unit - 1 - $return_odd}]
-    set nand {xnfa xnfb xpfa xpfb}
-    set turn {xntaa xntab xptaa xptab}
-    set back {xnraa xnrab xpraa xprab}
-    set drivers {}
-    foreach branch {a b} {
-        for {set index 0} {$index < 8} {incr index} {
-            foreach device {xpd xpe xne xnd} {
-                lappend drivers ${device}_$branch$index
-            }
-        }
-    }
-    set list {}
-    lappend list \
+    set counts [unit_counts $turn_unit]
+    set list [list \
         [list refbuf_mid refbuf xrefbuf.mid [prefixed xrefbuf {xn1 xp1}] 1] \
-        [list refbuf_out refbuf ref [prefixed xrefbuf {xn2 xp2}] 1] \
-        [list mux_pick mux xcdl.pick_in [prefixed xcdl {xpint xpinb xnint xninb}] 1] \
-        [list mux_line mux xcdl.lin [prefixed xcdl {xplinx xpliny xnlinx1 xnliny1 xnliny2 xnlinx2}] 1] \
-        [list forward_odd forward xcdl.xline.f3 [prefixed xcdl.xline.xu2 $nand] $forward_odd] \
-        [list forward_even forward xcdl.xline.f4 [prefixed xcdl.xline.xu3 $nand] $forward_even] \
-        [list turn turn xcdl.xline.xu6.ta [prefixed xcdl.xline.xu6 $turn] 1] \
-        [list return_turn return xcdl.xline.ra6 [prefixed xcdl.xline.xu6 $back] 1] \
-        [list return_odd return xcdl.xline.ra3 [prefixed xcdl.xline.xu3 $back] $return_odd] \
-        [list return_even return xcdl.xline.ra2 [prefixed xcdl.xline.xu2 $back] $return_even] \
-        [list return_out return xcdl.a [prefixed xcdl.xline.xu0 $back] 1] \
-        [list interp_mix interp xcdl.xmix.mix [prefixed xcdl.xmix $drivers] 1] \
-        [list interp_sharp interp xcdl.xmix.sharp [prefixed xcdl.xmix {xns1 xps1}] 1] \
-        [list interp_sharpb interp xcdl.xmix.sharpb [prefixed xcdl.xmix {xns2 xps2}] 1] \
-        [list interp_out interp line_out [prefixed xcdl.xmix {xno2 xpo2}] 1] \
+        [list refbuf_out refbuf ref [prefixed xrefbuf {xn2 xp2}] 1]]
+    foreach stage [line_stages xcdl line_out] {
+        lappend list [concat $stage [dict get $counts [lindex $stage 0]]]
+    }
+    lappend list \
         [list txdrv_up txdrv xtxdrv.upg [prefixed xtxdrv {xua1 xua2 xub xuc xun1 xun2 xun3 xun4}] 1] \
         [list txdrv_down txdrv xtxdrv.dng [prefixed xtxdrv {xda1 xda2 xda3 xdb xdn1 xdn2 xdn3 xdn4}] 1] \
         [list txdrv_out txdrv chan0 [prefixed xtxdrv {xop xon}] 1] \
@@ -112,23 +93,78 @@ proc jitter::stages {} {
     return $list
 }
 
+# Stages of one bench line (cdl or mirror), as {name group node devices}
+# The line turns at unit 6, so units 2 and 3 stand for the two parities.
+proc jitter::line_stages {cell out} {
+    set line $cell.xline
+    set nand {xnfa xnfb xpfa xpfb}
+    set turn {xntaa xntab xptaa xptab}
+    set back {xnraa xnrab xpraa xprab}
+    set drivers {}
+    foreach branch {a b} {
+        for {set index 0} {$index < 8} {incr index} {
+            foreach device {xpd xpe xne xnd} {
+                lappend drivers ${device}_$branch$index
+            }
+        }
+    }
+    return [list \
+        [list mux_pick mux $cell.pick_in [prefixed $cell {xpint xpinb xnint xninb}]] \
+        [list mux_line mux $cell.lin [prefixed $cell {xplinx xpliny xnlinx1 xnliny1 xnliny2 xnlinx2}]] \
+        [list forward_odd forward $line.f3 [prefixed $line.xu2 $nand]] \
+        [list forward_even forward $line.f4 [prefixed $line.xu3 $nand]] \
+        [list turn turn $line.xu6.ta [prefixed $line.xu6 $turn]] \
+        [list return_turn return $line.ra6 [prefixed $line.xu6 $back]] \
+        [list return_odd return $line.ra3 [prefixed $line.xu3 $back]] \
+        [list return_even return $line.ra2 [prefixed $line.xu2 $back]] \
+        [list return_out return $cell.a [prefixed $line.xu0 $back]] \
+        [list interp_mix interp $cell.xmix.mix [prefixed $cell.xmix $drivers]] \
+        [list interp_sharp interp $cell.xmix.sharp [prefixed $cell.xmix {xns1 xps1}]] \
+        [list interp_sharpb interp $cell.xmix.sharpb [prefixed $cell.xmix {xns2 xps2}]] \
+        [list interp_out interp $out [prefixed $cell.xmix {xno2 xpo2}]]]
+}
+
+# Turn unit of the branch that an edge is followed through at a line code
+# A code turns one branch at unit code div 8 and gives the other, a unit
+# further, code mod 8 of the eight drivers. The further branch is taken
+# whenever it drives at all, which bounds the mixed edge's noise from above.
+proc jitter::turn_of_code {code} {
+    if {![string is integer -strict $code] || $code < 0} {
+        error "turn_of_code: \"$code\" is not a line code"
+    }
+    set turn [expr {$code / 8 + ($code % 8 > 0)}]
+    if {$turn > 63} {
+        error "turn_of_code: code $code turns past unit 63"
+    }
+    return $turn
+}
+
+# Stages of each line kind that one edge passes with a turn at a unit
+proc jitter::unit_counts {turn} {
+    if {![string is integer -strict $turn] || $turn < 0 || $turn > 63} {
+        error "unit_counts: \"$turn\" is not a turn unit"
+    }
+    set counts [dict create mux_pick 1 mux_line 1]
+    dict set counts forward_odd [expr {$turn - $turn / 2}]
+    dict set counts forward_even [expr {$turn / 2}]
+    dict set counts turn 1
+    dict set counts return_turn [expr {min($turn, 1)}]
+    dict set counts return_odd [expr {$turn / 2}]
+    dict set counts return_even [expr {max(0, $turn - 1 - $turn / 2)}]
+    dict set counts return_out 1
+    foreach name {interp_mix interp_sharp interp_sharpb interp_out} {
+        dict set counts $name 1
+    }
+    return $counts
+}
+
 proc jitter::prefixed {path names} {
     return [lmap name $names {string cat $path . $name}]
 }
 
 # Nodes one edge crosses in order, from the reference pin to clk_die2
 proc jitter::path {} {
-    variable short_turn_a
-    set nodes {clk_ref xrefbuf.mid ref xcdl.pick_in xcdl.lin}
-    for {set unit 1} {$unit <= $short_turn_a} {incr unit} {
-        lappend nodes xcdl.xline.f$unit
-    }
-    lappend nodes xcdl.xline.xu$short_turn_a.ta
-    for {set unit $short_turn_a} {$unit >= 1} {incr unit -1} {
-        lappend nodes xcdl.xline.ra$unit
-    }
-    lappend nodes xcdl.a xcdl.xmix.mix xcdl.xmix.sharp xcdl.xmix.sharpb line_out \
-        xtxdrv.dng chan0 chan1 xrx2.yb die2_rx
+    set nodes [concat {clk_ref xrefbuf.mid ref} [line_path xcdl] line_out xtxdrv.dng chan0 chan1 xrx2.yb die2_rx]
     for {set stage 1} {$stage <= 17} {incr stage} {
         lappend nodes xdly2.s$stage
     }
@@ -136,24 +172,44 @@ proc jitter::path {} {
     return $nodes
 }
 
+# Nodes of one bench line from its input mux to its interpolator's last inner node
+proc jitter::line_path {cell} {
+    variable short_turn_a
+    set nodes [list $cell.pick_in $cell.lin]
+    for {set unit 1} {$unit <= $short_turn_a} {incr unit} {
+        lappend nodes $cell.xline.f$unit
+    }
+    lappend nodes $cell.xline.xu$short_turn_a.ta
+    for {set unit $short_turn_a} {$unit >= 1} {incr unit -1} {
+        lappend nodes $cell.xline.ra$unit
+    }
+    lappend nodes $cell.a $cell.xmix.mix $cell.xmix.sharp $cell.xmix.sharpb
+    return $nodes
+}
+
+# Select and weight state of one bench line, and its idle ends
+proc jitter::line_state {cell} {
+    variable short_units
+    set nodes [list $cell.b $cell.xline.f$short_units $cell.xline.ra7 $cell.xline.rb7]
+    for {set unit 0} {$unit < $short_units} {incr unit} {
+        lappend nodes $cell.xline.xu$unit.ta $cell.xline.xu$unit.tb $cell.xline.sel_a$unit $cell.xline.sel_b$unit \
+            $cell.tap$unit
+        if {$unit > 0} {
+            lappend nodes $cell.xline.rb$unit
+        }
+    }
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend nodes $cell.wq$bit $cell.weight$bit $cell.weight_b$bit
+    }
+    lappend nodes $cell.both_b $cell.wclk
+    return $nodes
+}
+
 # Nodes held at their transient values in the noise runs
 # Every switching or static node of the bench's signal path and the select
 # and weight state, so that each bistable element keeps its transient state
 proc jitter::held {} {
-    variable short_units
-    set nodes [path]
-    lappend nodes xtxdrv.upg xcdl.b xcdl.xline.f[expr {$short_units + 0}] xcdl.xline.ra7 xcdl.xline.rb7
-    for {set unit 0} {$unit < $short_units} {incr unit} {
-        lappend nodes xcdl.xline.xu$unit.ta xcdl.xline.xu$unit.tb xcdl.xline.sel_a$unit xcdl.xline.sel_b$unit \
-            xcdl.tap$unit
-        if {$unit > 0} {
-            lappend nodes xcdl.xline.rb$unit
-        }
-    }
-    for {set bit 0} {$bit < 8} {incr bit} {
-        lappend nodes xcdl.wq$bit xcdl.weight$bit xcdl.weight_b$bit
-    }
-    lappend nodes xcdl.both_b xcdl.wclk die2_oe
+    set nodes [concat [path] xtxdrv.upg [line_state xcdl] die2_oe]
 
     # The segment's line and repeater, since a DC point has no RC delay
     foreach node {l1 l2 l3 l4 m fu fd} {
@@ -226,16 +282,20 @@ proc jitter::circuit {source {loads 1}} {
 }
 
 # Transient of the path at the longest code, reset released at the start
-proc jitter::transient_deck {path} {
+# The circuit builder is called with the source line and 1 for the loads,
+# and the nodes given are saved.
+proc jitter::transient_deck {path {title "nagskew jitter path"} {builder circuit} {nodes {}}} {
     variable period
     variable steps
     variable cycles
     set half [expr {$period / 2 - 50e-12}]
     set stop [expr {0.2e-9 + $cycles * $period}]
     set step [expr {$period / $steps}]
-    set nodes [held]
-    set lines [list "* nagskew jitter path, transient" \
-        {*}[circuit "vsource source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)"] \
+    if {![llength $nodes]} {
+        set nodes [held]
+    }
+    set lines [list "* $title, transient" \
+        {*}[{*}$builder "vsource source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)" 1] \
         "vreset rst_b 0 pwl(0 0 0.1n 0 0.15n {vdd})" \
         ".options method=trap klu" \
         ".save [lmap node $nodes {string cat v( $node )}]" \
@@ -498,7 +558,7 @@ proc jitter::noise_vector {models path} {
     set parts [split $path .]
     set instance [lindex $parts end]
     set parent [lindex $parts end-1]
-    set cells {xrefbuf refbuf xcdl cdl xline line xmix interp xtxdrv txdrv xrx2 rx2 xdly2 dly2 xobuf obuf}
+    set cells {xrefbuf refbuf xfbbuf refbuf xcdl cdl xmirror mirror xline line xmix interp xtxdrv txdrv xrx2 rx2 xdly2 dly2 xobuf obuf}
     if {[regexp {^xu[0-9]+$} $parent]} {
         set cell ldu
     } elseif {[dict exists $cells $parent]} {
@@ -521,12 +581,12 @@ proc jitter::noise_vector {models path} {
 # devices flows into that resistor, and the probe current source gives the
 # node's impedance to refer it back to a current. The cases are taken in the
 # order given, which batches makes the time order.
-proc jitter::noise_deck {path cases nodes models} {
+proc jitter::noise_deck {path cases nodes models {title "nagskew jitter path"} {builder circuit}} {
     variable band_low
     variable sweep_high
     variable points_per_decade
-    set lines [list "* nagskew jitter path, noise at the edges' bias points" \
-        {*}[circuit "vsource source 0 dc 0" 0] \
+    set lines [list "* $title, noise at the edges' bias points" \
+        {*}[{*}$builder "vsource source 0 dc 0" 0] \
         "vreset rst_b 0 dc {vdd}" \
         ".options sparse"]
     set index 0
@@ -632,10 +692,327 @@ proc jitter::stage_density {path devices} {
     return [list $frequencies $densities]
 }
 
+# Detector path: ref against fb
+#
+# The detector compares a rising fb edge with the rising ref edge that
+# arrives with it. That fb edge left refbuf a loop delay (several periods)
+# earlier and then passed the cdl at the loop's code, the mirror at its hold
+# and fbbuf. refbuf is the only stage on both sides, but it carries the two
+# edges at different times, and its noise at instants that far apart is
+# uncorrelated. Its variance therefore counts twice and nothing cancels.
+# That is exact for white noise, which dominates, and errs high for the part
+# of its flicker noise that the two edges share.
+
+# Bench circuit from clk_ref to fb: short cdl and mirror held at the bench
+# line's code, txdrv on one segment, and fbbuf with its loop loads
+# The noise runs leave out the detector, the dividers and pg, whose dynamic
+# nodes float in a DC point, because ref and fb are held anyway.
+proc jitter::detector_circuit {short source {loads 1}} {
+    variable short_units
+    variable short_turn_a
+    variable short_turn_b
+    variable weight
+    variable short_code
+    set turn_a [lrepeat 64 0]
+    set turn_b [lrepeat 64 0]
+    lset turn_a $short_turn_a vpwr
+    lset turn_b $short_turn_b vpwr
+    set weights [lmap bit $weight {expr {$bit ? "vpwr" : "0"}}]
+    set enables [loop::enable_ties $short_code]
+    set outputs [concat [numbered mq $short_units] [lrepeat [expr {64 - $short_units}] 0]]
+    set lines [concat [loop::include_lines {}] [list ".include $short"] [loop::supply_lines] [loop::reference_lines $source]]
+    if {$loads} {
+        lappend lines \
+            "xpd ref fb early vpwr 0 pd" \
+            "xdiv8 ref rst_b clk8 vpwr 0 div8" \
+            "xpg ref 0 pg_pulse dir vpwr 0 pg" \
+            "xfbload_div fb 0 fbload_clk8 vpwr 0 div8"
+    }
+    lappend lines \
+        "xcdl ref rst_b $turn_a $turn_b $weights $enables line_out vpwr 0 cdl_short" \
+        "xtxdrv line_out 0 vpwr 0 chan0 chan_rx vpwr 0 txdrv" \
+        "xchseg1 chan0 chan1 0 vrep vpwr 0 chseg" \
+        "xrx2 chan1 die2_rx vpwr2 0 rx2" \
+        "xmirror line_out 0 chan_rx 0 rst_b $turn_a $turn_b $weights $enables mirror_out $outputs vpwr 0 mirror_short" \
+        "xfbbuf mirror_out fb vpwr 0 refbuf" \
+        "xfbload_line fb fbload_fout vpwr fbload_ra vpwr fbload_rb 0 0 vpwr fbload_tap vpwr 0 ldu"
+    return $lines
+}
+
+# Nodes one rising edge crosses from the reference pin to fb
+proc jitter::detector_path {} {
+    return [concat {clk_ref xrefbuf.mid ref} [line_path xcdl] line_out [line_path xmirror] mirror_out xfbbuf.mid fb]
+}
+
+# Nodes held in the detector path's noise runs
+proc jitter::detector_held {} {
+    return [lsort -unique [concat [detector_path] [line_state xcdl] [line_state xmirror]]]
+}
+
+# Stages of the detector path as {name group node devices 1}
+# The group is the block. Each line stage stands for every unit of its kind,
+# and the count comes from the code when the stages are added.
+proc jitter::detector_stages {} {
+    set list [list \
+        [list refbuf_mid refbuf xrefbuf.mid [prefixed xrefbuf {xn1 xp1}] 1] \
+        [list refbuf_out refbuf ref [prefixed xrefbuf {xn2 xp2}] 1]]
+    foreach {cell out} {xcdl line_out xmirror mirror_out} {
+        set block [string range $cell 1 end]
+        foreach stage [line_stages $cell $out] {
+            lassign $stage name group node devices
+            lappend list [list ${block}_$name $block $node $devices 1]
+        }
+    }
+    lappend list \
+        [list fbbuf_mid fbbuf xfbbuf.mid [prefixed xfbbuf {xn1 xp1}] 1] \
+        [list fbbuf_out fbbuf fb [prefixed xfbbuf {xn2 xp2}] 1]
+    return $list
+}
+
+# Variance in s^2 of fb against ref, by block and in total
+#
+# The variances are a dict of stage name (as detector_stages gives them) to
+# the variance of one such stage. refbuf counts twice, the cdl's stages by
+# the loop code's turn, the mirror's by the hold's turn.
+proc jitter::detector_variance {variances code hold} {
+    set expected [lmap stage [detector_stages] {lindex $stage 0}]
+    foreach name $expected {
+        if {![dict exists $variances $name]} {
+            error "detector_variance: no variance for stage $name"
+        }
+        set value [dict get $variances $name]
+        if {![non_negative $value]} {
+            error "detector_variance: stage $name has a variance of \"$value\""
+        }
+    }
+    foreach name [dict keys $variances] {
+        if {$name ni $expected} {
+            error "detector_variance: $name is not a stage of the detector path"
+        }
+    }
+    set counts [dict create cdl [unit_counts [turn_of_code $code]] mirror [unit_counts [turn_of_code $hold]]]
+    set result [dict create refbuf 0.0 cdl 0.0 mirror 0.0 fbbuf 0.0]
+    foreach stage [detector_stages] {
+        set name [lindex $stage 0]
+        set block [lindex $stage 1]
+        switch -- $block {
+            refbuf {set count 2}
+            fbbuf {set count 1}
+            default {set count [dict get $counts $block [string range $name [string length $block]+1 end]]}
+        }
+        dict set result $block [expr {[dict get $result $block] + $count * [dict get $variances $name]}]
+    }
+    dict set result total [tcl::mathop::+ {*}[dict values $result]]
+    return $result
+}
+
+# Start one deck through the reuse store, beside others
+# GNU time wraps the store's lock and fill, so its file holds the CPU of
+# the run, or next to none when a kept run is copied.
+proc jitter::reuse_start {deck} {
+    variable megabytes
+    set deck [file normalize $deck]
+    set store [reuse::store]
+    file mkdir $store
+    set entry [file join $store [reuse::key $deck]]
+    set usage [file rootname $deck].usage
+    file delete $usage
+    set command [list /usr/bin/time -o $usage -f "cpu_seconds %U %S" flock $entry.lock \
+        tclsh $reuse::script fill $entry [file dirname $deck] [file tail $deck] $megabytes]
+    if {[catch {open "|$command 2>@stderr" r} job]} {
+        error "ngspice could not start on $deck: $job"
+    }
+    return [list $job $deck $usage]
+}
+
+# Wait for one reused or fresh run and return {log seconds megabytes}
+# A copied run costs no memory here, so its peak is given as zero.
+proc jitter::reuse_finish {run} {
+    lassign $run job deck usage
+    set log [file rootname $deck].log
+    set reply [string trim [read $job]]
+    if {[catch {close $job} message]} {
+        error "ngspice failed on $deck: $message (see $log)"
+    }
+    if {![file exists $log]} {
+        error "no log of $deck"
+    }
+    set text [read_file $log]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|unable to open input file|no such vector|cannot alter} $line]} {
+            error "ngspice reported '$line' in $log"
+        }
+    }
+    lassign [usage "[read_file $usage]\n$text"] seconds megabytes
+    if {[regexp {^reused (.*)$} $reply -> origin]} {
+        say "[file tail $deck] is the deck run in $origin, so its run is copied"
+        set megabytes 0
+    } elseif {$reply ne "ran"} {
+        error "unexpected reply '$reply' from the reuse store for $deck"
+    }
+    return [list $text $seconds $megabytes]
+}
+
+# Run decks side by side through the reuse store, in the order given
+proc jitter::reuse_all {decks} {
+    set runs {}
+    set errors {}
+    foreach deck $decks {
+        if {[catch {reuse_start $deck} run]} {
+            lappend errors $run
+            break
+        }
+        lappend runs $run
+    }
+    set results {}
+    foreach run $runs {
+        if {[catch {reuse_finish $run} result]} {
+            lappend errors $result
+        }
+        lappend results $result
+    }
+    if {[llength $errors]} {
+        error [join $errors "; "]
+    }
+    return $results
+}
+
+# Line jitter seen by the detector, in ps
+#
+# Runs the detector path's transient and noise decks in the folder (through
+# the reuse store, so that benches at one corner share them), prints their
+# cost and the figure, and returns it. The code and hold default to the
+# longest that the loop holds.
+proc jitter::line_jitter {folder {code ""} {hold ""}} {
+    variable root
+    variable launch
+    variable noise_decks
+    variable short_units
+    variable loop_code
+    variable loop_hold
+    if {$code eq ""} {
+        set code $loop_code
+    }
+    if {$hold eq ""} {
+        set hold $loop_hold
+    }
+    turn_of_code $code
+    turn_of_code $hold
+    set vdd [env SIGNOFF_VDD]
+
+    # Cut cdl and mirror to the bench line
+    set short [file join $folder line_jitter_cells.spice]
+    blocks::short_cells $short $short_units
+    set builder [list jitter::detector_circuit $short]
+    set nodes [detector_held]
+
+    # Run ref and fb on transistors
+    say "line jitter: transient of ref and fb"
+    set deck [file join $folder line_jitter_tran.sp]
+    transient_deck $deck "nagskew line jitter, ref and fb" $builder $nodes
+    lassign [lindex [reuse_all [list $deck]] 0] log seconds megabytes
+    measure::print_cost line_jitter_tran $seconds $megabytes
+    set signals [measure::read_wrdata [file rootname $deck].txt $nodes]
+    set levels [dict create]
+    set swings [dict create]
+    foreach node $nodes {
+        dict set swings $node $vdd
+        dict set levels $node [expr {$vdd / 2.0}]
+    }
+
+    # Follow a rising reference edge to fb
+    set rises [measure::crossings [dict get $signals clk_ref] [dict get $levels clk_ref] rise]
+    if {[llength $rises] < $launch} {
+        error "fewer than $launch reference edges in the line jitter transient"
+    }
+    set start [expr {[lindex $rises [expr {$launch - 1}]] - 1e-12}]
+    set crossing_times [follow $signals [detector_path] $levels $start]
+    if {[lindex [dict get $crossing_times fb] 1] ne "rise"} {
+        error "a rising reference edge reaches fb falling, but the detector compares rising edges"
+    }
+    set delay [expr {[lindex [dict get $crossing_times fb] 0] - [lindex [dict get $crossing_times clk_ref] 0]}]
+    say [format "line jitter: clk_ref to fb in %.1f ps on the bench lines" [expr {$delay * 1e12}]]
+    set cases [edge_cases $signals $crossing_times [detector_stages] $nodes $levels $swings rise line_]
+
+    # Noise at each stage's bias point, the decks side by side
+    set models [models [list [env SIGNOFF_NETLIST] [file join $root cells cdl.spice] [file join $root cells mirror.spice]]]
+    set batches [batches $cases $noise_decks]
+    say "line jitter: noise at [llength $cases] bias points in [llength $batches] decks"
+    set decks {}
+    foreach batch $batches {
+        set deck [file join $folder line_jitter_noise[expr {[llength $decks] + 1}].sp]
+        noise_deck $deck $batch $nodes $models "nagskew line jitter, ref and fb" $builder
+        lappend decks $deck
+    }
+    set logs {}
+    foreach deck $decks run [reuse_all $decks] {
+        lassign $run log seconds megabytes
+        measure::print_cost [file rootname [file tail $deck]] $seconds $megabytes
+        lappend logs $log
+    }
+
+    # Add the stages with the counts of the code and the hold
+    set results [stage_results $cases [join $logs \n] $folder $models]
+    set variances [dict create]
+    foreach result $results {
+        dict set variances [dict get $result stage] [dict get $result variance]
+    }
+    set sums [detector_variance $variances $code $hold]
+    say "line jitter: estimate from .noise at the edges' bias points and the edge slopes, cdl at code $code, mirror at $hold"
+    foreach block {refbuf cdl mirror fbbuf} {
+        puts "line_jitter_${block}_ps = [format %.3f [expr {sqrt([dict get $sums $block]) * 1e12}]]"
+    }
+    foreach result $results {
+        say [format "  %-22s slope %6.2f V/ns  window %5.1f ps  current %7.1f uA  %6.3f ps each" \
+            [dict get $result stage] [expr {[dict get $result slope] * 1e-9}] \
+            [expr {[dict get $result window] * 1e12}] [expr {abs([dict get $result current]) * 1e6}] \
+            [expr {sqrt([dict get $result variance]) * 1e12}]]
+    }
+    set jitter [expr {sqrt([dict get $sums total]) * 1e12}]
+    puts "line_jitter_ps = [format %.3f $jitter]"
+    return $jitter
+}
+
+# Bias point, slope and window of each stage at one followed edge
+# The case names take the prefix given and the edge's polarity.
+proc jitter::edge_cases {signals crossing_times stages nodes levels swings polarity {prefix ""}} {
+    set cases {}
+    foreach stage $stages {
+        lassign $stage name group node devices count
+        lassign [dict get $crossing_times $node] time direction
+        set signal [dict get $signals $node]
+        set slope [slope $signal [dict get $levels $node] [dict get $swings $node] $time]
+        set targets [lmap held $nodes {format %.5f [measure::value_at [dict get $signals $held] $time]}]
+        lappend cases [dict create name $prefix${name}_$polarity stage $name group $group node $node \
+            devices $devices count $count polarity $polarity direction $direction time $time \
+            slope $slope window [expr {[dict get $levels $node] / $slope}] targets $targets]
+    }
+    return $cases
+}
+
+# Timing variance of every case from its noise file and its bias report
+proc jitter::stage_results {cases log folder models} {
+    variable band_low
+    set results {}
+    foreach case $cases {
+        set name [dict get $case name]
+        if {![regexp -line "^held $name (\\S+) (\\S+)\\s*$" $log -> current error]} {
+            error "no bias report for $name in the noise logs"
+        }
+        if {![string is double -strict $current] || ![string is double -strict $error] || $error > 0.02} {
+            error "the holds of $name missed the transient's bias by $error V"
+        }
+        set vectors [lmap device [dict get $case devices] {noise_vector $models $device}]
+        lassign [stage_density [file join $folder noise_$name.txt] $vectors] frequencies densities
+        set variance [variance $frequencies $densities [dict get $case window] $current $band_low]
+        lappend results [dict merge $case [dict create current $current variance $variance]]
+    }
+    return $results
+}
+
 proc jitter::main {} {
     variable root
     variable launch
-    variable band_low
     variable noise_decks
     set folder [env SIGNOFF_DIR]
     set vdd [env SIGNOFF_VDD]
@@ -687,16 +1064,7 @@ proc jitter::main {} {
         set crossing_times [dict get $edges $polarity]
         set upg [follow $signals {xtxdrv.upg} $levels [expr {[lindex [dict get $crossing_times line_out] 0]}]]
         dict set crossing_times xtxdrv.upg [dict get $upg xtxdrv.upg]
-        foreach stage [stages] {
-            lassign $stage name group node devices count
-            lassign [dict get $crossing_times $node] time direction
-            set signal [dict get $signals $node]
-            set slope [slope $signal [dict get $levels $node] [dict get $swings $node] $time]
-            set targets [lmap held $nodes {format %.5f [measure::value_at [dict get $signals $held] $time]}]
-            lappend cases [dict create name ${name}_$polarity stage $name group $group node $node \
-                devices $devices count $count polarity $polarity direction $direction time $time \
-                slope $slope window [expr {[dict get $levels $node] / $slope}] targets $targets]
-        }
+        lappend cases {*}[edge_cases $signals $crossing_times [stages] $nodes $levels $swings $polarity]
     }
 
     # Noise at each stage's bias point, the decks side by side
@@ -719,20 +1087,7 @@ proc jitter::main {} {
     set log [join $logs \n]
 
     # Refer each stage's noise to time and add the stages in quadrature
-    set results {}
-    foreach case $cases {
-        set name [dict get $case name]
-        if {![regexp -line "^held $name (\\S+) (\\S+)\\s*$" $log -> current error]} {
-            error "no bias report for $name in the noise logs"
-        }
-        if {![string is double -strict $current] || ![string is double -strict $error] || $error > 0.02} {
-            error "the holds of $name missed the transient's bias by $error V"
-        }
-        set vectors [lmap device [dict get $case devices] {noise_vector $models $device}]
-        lassign [stage_density [file join $folder noise_$name.txt] $vectors] frequencies densities
-        set variance [variance $frequencies $densities [dict get $case window] $current $band_low]
-        lappend results [dict merge $case [dict create current $current variance $variance]]
-    }
+    set results [stage_results $cases $log $folder $models]
 
     # Print the estimate, its largest groups and the stage table
     say "estimate from .noise at the edges' bias points and the edge slopes; ngspice devices are silent in transient"
@@ -763,6 +1118,9 @@ proc jitter::main {} {
     }
     puts "stages = $count"
     puts "rms_ps = [format %.3f $worst]"
+
+    # Line jitter that the detector sees, for the model
+    line_jitter $folder
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
