@@ -282,20 +282,16 @@ proc jitter::circuit {source {loads 1}} {
 }
 
 # Transient of the path at the longest code, reset released at the start
-# The circuit builder is called with the source line and 1 for the loads,
-# and the nodes given are saved.
-proc jitter::transient_deck {path {title "nagskew jitter path"} {builder circuit} {nodes {}}} {
+proc jitter::transient_deck {path} {
     variable period
     variable steps
     variable cycles
     set half [expr {$period / 2 - 50e-12}]
     set stop [expr {0.2e-9 + $cycles * $period}]
     set step [expr {$period / $steps}]
-    if {![llength $nodes]} {
-        set nodes [held]
-    }
-    set lines [list "* $title, transient" \
-        {*}[{*}$builder "vsource source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)" 1] \
+    set nodes [held]
+    set lines [list "* nagskew jitter path, transient" \
+        {*}[circuit "vsource source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)"] \
         "vreset rst_b 0 pwl(0 0 0.1n 0 0.15n {vdd})" \
         ".options method=trap klu" \
         ".save [lmap node $nodes {string cat v( $node )}]" \
@@ -340,37 +336,6 @@ proc jitter::finish {run} {
         }
     }
     return $text
-}
-
-# Run ngspice on one deck and return its log
-proc jitter::spice {deck} {
-    return [finish [start $deck]]
-}
-
-# Run decks side by side and return their logs in the same order
-# Every started run is waited for before a failure is raised, so that no
-# ngspice is left running behind the bench.
-proc jitter::spice_all {decks} {
-    set runs {}
-    set errors {}
-    foreach deck $decks {
-        if {[catch {start $deck} run]} {
-            lappend errors $run
-            break
-        }
-        lappend runs $run
-    }
-    set logs {}
-    foreach run $runs {
-        if {[catch {finish $run} log]} {
-            lappend errors $log
-        }
-        lappend logs $log
-    }
-    if {[llength $errors]} {
-        error [join $errors "; "]
-    }
-    return $logs
 }
 
 # CPU seconds and peak memory in MB of one run, from its log
@@ -558,7 +523,7 @@ proc jitter::noise_vector {models path} {
     set parts [split $path .]
     set instance [lindex $parts end]
     set parent [lindex $parts end-1]
-    set cells {xrefbuf refbuf xfbbuf refbuf xcdl cdl xmirror mirror xline line xmix interp xtxdrv txdrv xrx2 rx2 xdly2 dly2 xobuf obuf}
+    set cells {xrefbuf refbuf xcdl cdl xline line xmix interp xtxdrv txdrv xrx2 rx2 xdly2 dly2 xobuf obuf}
     if {[regexp {^xu[0-9]+$} $parent]} {
         set cell ldu
     } elseif {[dict exists $cells $parent]} {
@@ -581,12 +546,12 @@ proc jitter::noise_vector {models path} {
 # devices flows into that resistor, and the probe current source gives the
 # node's impedance to refer it back to a current. The cases are taken in the
 # order given, which batches makes the time order.
-proc jitter::noise_deck {path cases nodes models {title "nagskew jitter path"} {builder circuit}} {
+proc jitter::noise_deck {path cases nodes models} {
     variable band_low
     variable sweep_high
     variable points_per_decade
-    set lines [list "* $title, noise at the edges' bias points" \
-        {*}[{*}$builder "vsource source 0 dc 0" 0] \
+    set lines [list "* nagskew jitter path, noise at the edges' bias points" \
+        {*}[circuit "vsource source 0 dc 0" 0] \
         "vreset rst_b 0 dc {vdd}" \
         ".options sparse"]
     set index 0
@@ -692,7 +657,7 @@ proc jitter::stage_density {path devices} {
     return [list $frequencies $densities]
 }
 
-# Detector path: ref against fb
+# Line jitter that the detector sees
 #
 # The detector compares a rising fb edge with the rising ref edge that
 # arrives with it. That fb edge left refbuf a loop delay (several periods)
@@ -702,80 +667,29 @@ proc jitter::stage_density {path devices} {
 # uncorrelated. Its variance therefore counts twice and nothing cancels.
 # That is exact for white noise, which dominates, and errs high for the part
 # of its flicker noise that the two edges share.
+#
+# fbbuf is a refbuf with copies of refbuf's loads, and the mirror is the
+# cdl's own mux, line and interpolator, so the jitter path's rising-edge
+# stages of refbuf and the cdl stand for them. The mirror takes the cdl's
+# stages with the hold's counts.
 
-# Bench circuit from clk_ref to fb: short cdl and mirror held at the bench
-# line's code, txdrv on one segment, and fbbuf with its loop loads
-# The noise runs leave out the detector, the dividers and pg, whose dynamic
-# nodes float in a DC point, because ref and fb are held anyway.
-proc jitter::detector_circuit {short source {loads 1}} {
-    variable short_units
-    variable short_turn_a
-    variable short_turn_b
-    variable weight
-    variable short_code
-    set turn_a [lrepeat 64 0]
-    set turn_b [lrepeat 64 0]
-    lset turn_a $short_turn_a vpwr
-    lset turn_b $short_turn_b vpwr
-    set weights [lmap bit $weight {expr {$bit ? "vpwr" : "0"}}]
-    set enables [loop::enable_ties $short_code]
-    set outputs [concat [numbered mq $short_units] [lrepeat [expr {64 - $short_units}] 0]]
-    set lines [concat [loop::include_lines {}] [list ".include $short"] [loop::supply_lines] [loop::reference_lines $source]]
-    if {$loads} {
-        lappend lines \
-            "xpd ref fb early vpwr 0 pd" \
-            "xdiv8 ref rst_b clk8 vpwr 0 div8" \
-            "xpg ref 0 pg_pulse dir vpwr 0 pg" \
-            "xfbload_div fb 0 fbload_clk8 vpwr 0 div8"
-    }
-    lappend lines \
-        "xcdl ref rst_b $turn_a $turn_b $weights $enables line_out vpwr 0 cdl_short" \
-        "xtxdrv line_out 0 vpwr 0 chan0 chan_rx vpwr 0 txdrv" \
-        "xchseg1 chan0 chan1 0 vrep vpwr 0 chseg" \
-        "xrx2 chan1 die2_rx vpwr2 0 rx2" \
-        "xmirror line_out 0 chan_rx 0 rst_b $turn_a $turn_b $weights $enables mirror_out $outputs vpwr 0 mirror_short" \
-        "xfbbuf mirror_out fb vpwr 0 refbuf" \
-        "xfbload_line fb fbload_fout vpwr fbload_ra vpwr fbload_rb 0 0 vpwr fbload_tap vpwr 0 ldu"
-    return $lines
-}
-
-# Nodes one rising edge crosses from the reference pin to fb
-proc jitter::detector_path {} {
-    return [concat {clk_ref xrefbuf.mid ref} [line_path xcdl] line_out [line_path xmirror] mirror_out xfbbuf.mid fb]
-}
-
-# Nodes held in the detector path's noise runs
-proc jitter::detector_held {} {
-    return [lsort -unique [concat [detector_path] [line_state xcdl] [line_state xmirror]]]
-}
-
-# Stages of the detector path as {name group node devices 1}
-# The group is the block. Each line stage stands for every unit of its kind,
-# and the count comes from the code when the stages are added.
-proc jitter::detector_stages {} {
-    set list [list \
-        [list refbuf_mid refbuf xrefbuf.mid [prefixed xrefbuf {xn1 xp1}] 1] \
-        [list refbuf_out refbuf ref [prefixed xrefbuf {xn2 xp2}] 1]]
-    foreach {cell out} {xcdl line_out xmirror mirror_out} {
-        set block [string range $cell 1 end]
-        foreach stage [line_stages $cell $out] {
-            lassign $stage name group node devices
-            lappend list [list ${block}_$name $block $node $devices 1]
-        }
-    }
-    lappend list \
-        [list fbbuf_mid fbbuf xfbbuf.mid [prefixed xfbbuf {xn1 xp1}] 1] \
-        [list fbbuf_out fbbuf fb [prefixed xfbbuf {xn2 xp2}] 1]
-    return $list
+# Cases of the jitter path that the line jitter needs: refbuf and the cdl on the rising edge
+proc jitter::line_cases {cases} {
+    return [lmap case $cases {
+        expr {[dict get $case polarity] eq "rise" && [dict get $case group] in {refbuf mux forward turn return interp}
+            ? $case : [continue]}
+    }]
 }
 
 # Variance in s^2 of fb against ref, by block and in total
 #
-# The variances are a dict of stage name (as detector_stages gives them) to
-# the variance of one such stage. refbuf counts twice, the cdl's stages by
-# the loop code's turn, the mirror's by the hold's turn.
+# The variances are a dict of the jitter path's stage names (refbuf_mid,
+# refbuf_out and the cdl's stages) to the variance of one such stage on the
+# rising edge. refbuf counts twice and once more for fbbuf, the cdl's stages
+# by the loop code's turn and again, for the mirror, by the hold's turn.
 proc jitter::detector_variance {variances code hold} {
-    set expected [lmap stage [detector_stages] {lindex $stage 0}]
+    set line [lmap stage [line_stages xcdl line_out] {lindex $stage 0}]
+    set expected [concat refbuf_mid refbuf_out $line]
     foreach name $expected {
         if {![dict exists $variances $name]} {
             error "detector_variance: no variance for stage $name"
@@ -787,20 +701,17 @@ proc jitter::detector_variance {variances code hold} {
     }
     foreach name [dict keys $variances] {
         if {$name ni $expected} {
-            error "detector_variance: $name is not a stage of the detector path"
+            error "detector_variance: $name is not a stage of ref or fb"
         }
     }
-    set counts [dict create cdl [unit_counts [turn_of_code $code]] mirror [unit_counts [turn_of_code $hold]]]
-    set result [dict create refbuf 0.0 cdl 0.0 mirror 0.0 fbbuf 0.0]
-    foreach stage [detector_stages] {
-        set name [lindex $stage 0]
-        set block [lindex $stage 1]
-        switch -- $block {
-            refbuf {set count 2}
-            fbbuf {set count 1}
-            default {set count [dict get $counts $block [string range $name [string length $block]+1 end]]}
+
+    set buffer [expr {[dict get $variances refbuf_mid] + [dict get $variances refbuf_out]}]
+    set result [dict create refbuf [expr {2 * $buffer}] cdl 0.0 mirror 0.0 fbbuf $buffer]
+    foreach {block code_of_block} [list cdl $code mirror $hold] {
+        set counts [unit_counts [turn_of_code $code_of_block]]
+        foreach name $line {
+            dict set result $block [expr {[dict get $result $block] + [dict get $counts $name] * [dict get $variances $name]}]
         }
-        dict set result $block [expr {[dict get $result $block] + $count * [dict get $variances $name]}]
     }
     dict set result total [tcl::mathop::+ {*}[dict values $result]]
     return $result
@@ -877,17 +788,109 @@ proc jitter::reuse_all {decks} {
     return $results
 }
 
-# Line jitter seen by the detector, in ps
-#
-# Runs the detector path's transient and noise decks in the folder (through
-# the reuse store, so that benches at one corner share them), prints their
-# cost and the figure, and returns it. The code and hold default to the
-# longest that the loop holds.
-proc jitter::line_jitter {folder {code ""} {hold ""}} {
-    variable root
+# Transient of the jitter path, run or copied, with its followed edges
+# Returns a dict of nodes, signals, levels, swings and the rising and
+# falling edges. Its cost is printed as line_jitter_tran, because the line
+# jitter runs it too.
+proc jitter::path_transient {folder} {
     variable launch
-    variable noise_decks
-    variable short_units
+    set vdd [env SIGNOFF_VDD]
+    set vdd2 [env SIGNOFF_VDD2]
+
+    # Run the path on transistors at the longest code
+    say "transient of the path at the longest code"
+    set deck [file join $folder jitter_tran.sp]
+    set nodes [transient_deck $deck]
+    lassign [lindex [reuse_all [list $deck]] 0] log seconds megabytes
+    measure::print_cost line_jitter_tran $seconds $megabytes
+    set signals [measure::read_wrdata [file rootname $deck].txt $nodes]
+    set levels [dict create]
+    set swings [dict create]
+    foreach node $nodes {
+        set swing [expr {[die2 $node] ? $vdd2 : $vdd}]
+        dict set swings $node $swing
+        dict set levels $node [expr {$swing / 2.0}]
+    }
+
+    # Keep die 2's return driver off, as in the loop between calibrations
+    set oe [dict get $signals die2_oe]
+    if {[tcl::mathfunc::max {*}[dict get $oe value]] > $vdd2 / 2} {
+        error "tx2 was enabled during the transient"
+    }
+
+    # Follow a rising and a falling reference edge to clk_die2
+    set path [path]
+    set rises [measure::crossings [dict get $signals clk_ref] [dict get $levels clk_ref] rise]
+    if {[llength $rises] < $launch} {
+        error "fewer than $launch reference edges in the transient"
+    }
+    set start [expr {[lindex $rises [expr {$launch - 1}]] - 1e-12}]
+    set edges [dict create]
+    dict set edges rise [follow $signals $path $levels $start]
+    set fall_start [lindex [dict get $edges rise clk_ref] 0]
+    set falls [measure::crossings [dict get $signals clk_ref] [dict get $levels clk_ref] fall]
+    set fall_time [lindex [lmap time $falls {expr {$time > $fall_start ? $time : [continue]}}] 0]
+    dict set edges fall [follow $signals $path $levels [expr {$fall_time - 1e-12}]]
+    return [dict create nodes $nodes signals $signals levels $levels swings $swings edges $edges]
+}
+
+# Bias point, slope and window of every stage on both edges
+# txdrv's pull-up gate is followed from line_out like the pull-down's.
+proc jitter::path_cases {run} {
+    dict with run {}
+    set cases {}
+    foreach polarity {rise fall} {
+        set crossing_times [dict get $edges $polarity]
+        set upg [follow $signals {xtxdrv.upg} $levels [expr {[lindex [dict get $crossing_times line_out] 0]}]]
+        dict set crossing_times xtxdrv.upg [dict get $upg xtxdrv.upg]
+        lappend cases {*}[edge_cases $signals $crossing_times [stages] $nodes $levels $swings $polarity]
+    }
+    return $cases
+}
+
+# Run the transient and start the noise deck of the line jitter's cases
+#
+# The deck goes through the reuse store, so a bench at the same corner that
+# has run it already gives its run. Returns a dict for line_finish.
+proc jitter::line_start {folder} {
+    variable root
+    set run [path_transient $folder]
+    set cases [path_cases $run]
+    set line [line_cases $cases]
+    set models [models [list [env SIGNOFF_NETLIST] [file join $root cells cdl.spice]]]
+    set deck [file join $folder jitter_line_noise.sp]
+    noise_deck $deck [lindex [batches $line 1] 0] [dict get $run nodes] $models
+    say "line jitter: noise at [llength $line] bias points of refbuf and the cdl"
+    return [dict create folder $folder run $run cases $cases line $line models $models job [reuse_start $deck]]
+}
+
+# Wait for the line jitter's noise deck and print the line jitter at a code and hold
+# Returns a dict of the figure in ps (jitter) and the line cases' results.
+proc jitter::line_finish {state code hold} {
+    dict with state {}
+    lassign [reuse_finish $job] log seconds megabytes
+    measure::print_cost line_jitter_noise $seconds $megabytes
+    set results [stage_results $line $log $folder $models]
+
+    # Add the stages with the counts of the code and the hold
+    set variances [dict create]
+    foreach result $results {
+        dict set variances [dict get $result stage] [dict get $result variance]
+    }
+    set sums [detector_variance $variances $code $hold]
+    say "line jitter: fb against ref from .noise at the edges' bias points and the edge slopes, cdl at code $code, mirror at $hold"
+    foreach block {refbuf cdl mirror fbbuf} {
+        puts "line_jitter_${block}_ps = [format %.3f [expr {sqrt([dict get $sums $block]) * 1e12}]]"
+    }
+    set jitter [expr {sqrt([dict get $sums total]) * 1e12}]
+    puts "line_jitter_ps = [format %.3f $jitter]"
+    return [dict create jitter $jitter results $results]
+}
+
+# Line jitter that the detector sees, in ps, at a loop code and mirror hold
+# Runs or copies its decks in the folder and prints their cost and the
+# figure. The code and hold default to the longest that the loop holds.
+proc jitter::line_jitter {folder {code ""} {hold ""}} {
     variable loop_code
     variable loop_hold
     if {$code eq ""} {
@@ -898,79 +901,7 @@ proc jitter::line_jitter {folder {code ""} {hold ""}} {
     }
     turn_of_code $code
     turn_of_code $hold
-    set vdd [env SIGNOFF_VDD]
-
-    # Cut cdl and mirror to the bench line
-    set short [file join $folder line_jitter_cells.spice]
-    blocks::short_cells $short $short_units
-    set builder [list jitter::detector_circuit $short]
-    set nodes [detector_held]
-
-    # Run ref and fb on transistors
-    say "line jitter: transient of ref and fb"
-    set deck [file join $folder line_jitter_tran.sp]
-    transient_deck $deck "nagskew line jitter, ref and fb" $builder $nodes
-    lassign [lindex [reuse_all [list $deck]] 0] log seconds megabytes
-    measure::print_cost line_jitter_tran $seconds $megabytes
-    set signals [measure::read_wrdata [file rootname $deck].txt $nodes]
-    set levels [dict create]
-    set swings [dict create]
-    foreach node $nodes {
-        dict set swings $node $vdd
-        dict set levels $node [expr {$vdd / 2.0}]
-    }
-
-    # Follow a rising reference edge to fb
-    set rises [measure::crossings [dict get $signals clk_ref] [dict get $levels clk_ref] rise]
-    if {[llength $rises] < $launch} {
-        error "fewer than $launch reference edges in the line jitter transient"
-    }
-    set start [expr {[lindex $rises [expr {$launch - 1}]] - 1e-12}]
-    set crossing_times [follow $signals [detector_path] $levels $start]
-    if {[lindex [dict get $crossing_times fb] 1] ne "rise"} {
-        error "a rising reference edge reaches fb falling, but the detector compares rising edges"
-    }
-    set delay [expr {[lindex [dict get $crossing_times fb] 0] - [lindex [dict get $crossing_times clk_ref] 0]}]
-    say [format "line jitter: clk_ref to fb in %.1f ps on the bench lines" [expr {$delay * 1e12}]]
-    set cases [edge_cases $signals $crossing_times [detector_stages] $nodes $levels $swings rise line_]
-
-    # Noise at each stage's bias point, the decks side by side
-    set models [models [list [env SIGNOFF_NETLIST] [file join $root cells cdl.spice] [file join $root cells mirror.spice]]]
-    set batches [batches $cases $noise_decks]
-    say "line jitter: noise at [llength $cases] bias points in [llength $batches] decks"
-    set decks {}
-    foreach batch $batches {
-        set deck [file join $folder line_jitter_noise[expr {[llength $decks] + 1}].sp]
-        noise_deck $deck $batch $nodes $models "nagskew line jitter, ref and fb" $builder
-        lappend decks $deck
-    }
-    set logs {}
-    foreach deck $decks run [reuse_all $decks] {
-        lassign $run log seconds megabytes
-        measure::print_cost [file rootname [file tail $deck]] $seconds $megabytes
-        lappend logs $log
-    }
-
-    # Add the stages with the counts of the code and the hold
-    set results [stage_results $cases [join $logs \n] $folder $models]
-    set variances [dict create]
-    foreach result $results {
-        dict set variances [dict get $result stage] [dict get $result variance]
-    }
-    set sums [detector_variance $variances $code $hold]
-    say "line jitter: estimate from .noise at the edges' bias points and the edge slopes, cdl at code $code, mirror at $hold"
-    foreach block {refbuf cdl mirror fbbuf} {
-        puts "line_jitter_${block}_ps = [format %.3f [expr {sqrt([dict get $sums $block]) * 1e12}]]"
-    }
-    foreach result $results {
-        say [format "  %-22s slope %6.2f V/ns  window %5.1f ps  current %7.1f uA  %6.3f ps each" \
-            [dict get $result stage] [expr {[dict get $result slope] * 1e-9}] \
-            [expr {[dict get $result window] * 1e12}] [expr {abs([dict get $result current]) * 1e6}] \
-            [expr {sqrt([dict get $result variance]) * 1e12}]]
-    }
-    set jitter [expr {sqrt([dict get $sums total]) * 1e12}]
-    puts "line_jitter_ps = [format %.3f $jitter]"
-    return $jitter
+    return [dict get [line_finish [line_start $folder] $code $hold] jitter]
 }
 
 # Bias point, slope and window of each stage at one followed edge
@@ -1011,83 +942,58 @@ proc jitter::stage_results {cases log folder models} {
 }
 
 proc jitter::main {} {
-    variable root
-    variable launch
     variable noise_decks
+    variable loop_code
+    variable loop_hold
     set folder [env SIGNOFF_DIR]
-    set vdd [env SIGNOFF_VDD]
-    set vdd2 [env SIGNOFF_VDD2]
 
-    # Run the path on transistors at the longest code
-    say "transient of the path at the longest code"
-    set deck [file join $folder jitter_tran.sp]
-    set nodes [transient_deck $deck]
-    set log [spice $deck]
-    measure::print_cost tran {*}[usage $log]
-    set signals [measure::read_wrdata [file rootname $deck].txt $nodes]
-    set levels [dict create]
-    set swings [dict create]
-    foreach node $nodes {
-        set swing [expr {[die2 $node] ? $vdd2 : $vdd}]
-        dict set swings $node $swing
-        dict set levels $node [expr {$swing / 2.0}]
-    }
-
-    # Keep die 2's return driver off, as in the loop between calibrations
-    set oe [dict get $signals die2_oe]
-    if {[tcl::mathfunc::max {*}[dict get $oe value]] > $vdd2 / 2} {
-        error "tx2 was enabled during the transient"
-    }
-
-    # Follow a rising and a falling reference edge to clk_die2
-    set path [path]
-    set rises [measure::crossings [dict get $signals clk_ref] [dict get $levels clk_ref] rise]
-    if {[llength $rises] < $launch} {
-        error "fewer than $launch reference edges in the transient"
-    }
-    set start [expr {[lindex $rises [expr {$launch - 1}]] - 1e-12}]
-    set edges [dict create]
-    dict set edges rise [follow $signals $path $levels $start]
-    set fall_start [lindex [dict get $edges rise clk_ref] 0]
-    set falls [measure::crossings [dict get $signals clk_ref] [dict get $levels clk_ref] fall]
-    set fall_time [lindex [lmap time $falls {expr {$time > $fall_start ? $time : [continue]}}] 0]
-    dict set edges fall [follow $signals $path $levels [expr {$fall_time - 1e-12}]]
+    # Run the path and start the line jitter's deck
+    set state [line_start $folder]
+    set edges [dict get $state run edges]
     foreach polarity {rise fall} {
         set delay [expr {[lindex [dict get $edges $polarity clk_die2] 0] - [lindex [dict get $edges $polarity clk_ref] 0]}]
         puts "path_delay_${polarity}_ps = [format %.1f [expr {$delay * 1e12}]]"
     }
 
-    # Bias point, slope and window of every stage on both edges
-    # txdrv's pull-up gate is followed from line_out like the pull-down's.
-    set cases {}
-    foreach polarity {rise fall} {
-        set crossing_times [dict get $edges $polarity]
-        set upg [follow $signals {xtxdrv.upg} $levels [expr {[lindex [dict get $crossing_times line_out] 0]}]]
-        dict set crossing_times xtxdrv.upg [dict get $upg xtxdrv.upg]
-        lappend cases {*}[edge_cases $signals $crossing_times [stages] $nodes $levels $swings $polarity]
+    # Noise at the other bias points, the decks beside the line jitter's
+    set line [dict get $state line]
+    set rest [lmap case [dict get $state cases] {expr {$case in $line ? [continue] : $case}}]
+    set batches [batches $rest [expr {max(1, $noise_decks - 1)}]]
+    say "noise at [llength $rest] more bias points in [llength $batches] decks"
+    set runs {}
+    set errors {}
+    set index 0
+    foreach batch $batches {
+        set name noise[incr index]
+        set deck [file join $folder jitter_$name.sp]
+        noise_deck $deck $batch [dict get $state run nodes] [dict get $state models]
+        if {[catch {start $deck} run]} {
+            lappend errors $run
+            break
+        }
+        lappend runs $name $run
     }
 
-    # Noise at each stage's bias point, the decks side by side
-    set models [models [list [env SIGNOFF_NETLIST] [file join $root cells cdl.spice]]]
-    set batches [batches $cases $noise_decks]
-    say "noise at [llength $cases] bias points in [llength $batches] decks"
-    set names {}
-    set decks {}
-    foreach batch $batches {
-        set name noise[expr {[llength $names] + 1}]
-        set deck [file join $folder jitter_$name.sp]
-        noise_deck $deck $batch $nodes $models
-        lappend names $name
-        lappend decks $deck
+    # Wait for every run before any failure is raised
+    if {[catch {line_finish $state $loop_code $loop_hold} finished]} {
+        lappend errors $finished
     }
-    set logs [spice_all $decks]
-    foreach name $names log $logs {
+    set logs {}
+    foreach {name run} $runs {
+        if {[catch {finish $run} log]} {
+            lappend errors $log
+            continue
+        }
         measure::print_cost $name {*}[usage $log]
+        lappend logs $log
     }
-    set log [join $logs \n]
+    if {[llength $errors]} {
+        error [join $errors "; "]
+    }
 
     # Refer each stage's noise to time and add the stages in quadrature
-    set results [stage_results $cases $log $folder $models]
+    set results [concat [dict get $finished results] \
+        [stage_results $rest [join $logs \n] $folder [dict get $state models]]]
 
     # Print the estimate, its largest groups and the stage table
     say "estimate from .noise at the edges' bias points and the edge slopes; ngspice devices are silent in transient"
@@ -1118,9 +1024,6 @@ proc jitter::main {} {
     }
     puts "stages = $count"
     puts "rms_ps = [format %.3f $worst]"
-
-    # Line jitter that the detector sees, for the model
-    line_jitter $folder
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -29,11 +29,12 @@ proc with_fake_spice {folder script} {
         {touch "$2.done"}
     } \n]\n
     file attributes $fake -permissions 0755
-    set names {PATH NAGSKEW_MEMORY_DIR NAGSKEW_MEMORY_MB}
+    set names {PATH NAGSKEW_MEMORY_DIR NAGSKEW_MEMORY_MB NAGSKEW_REUSE_DIR}
     set saved [lmap name $names {expr {[info exists ::env($name)] ? [list $name $::env($name)] : [continue]}}]
     set ::env(PATH) $bin:$::env(PATH)
     set ::env(NAGSKEW_MEMORY_DIR) [file join $folder queue]
     set ::env(NAGSKEW_MEMORY_MB) 8000
+    set ::env(NAGSKEW_REUSE_DIR) [file join $folder store]
     catch {uplevel 1 $script} result options
 
     # Restore the environment
@@ -100,35 +101,60 @@ case "a bad batch count or no case fails" {
     expect_error {jitter::batches {} 4} "*no cases*"
 }
 
-case "decks run side by side and their logs come back in deck order" {
-    set folder [scratch_file runs_side]
+# Stand-in decks that differ in their text, so that each has its own store entry
+proc stand_in_decks {folder names} {
     file mkdir $folder
-    set decks [lmap name {first second third} {file join $folder $name.sp}]
-    foreach deck $decks {
-        write_text $deck "* stand-in\n.end\n"
+    set decks {}
+    foreach name $names {
+        set deck [file join $folder $name.sp]
+        write_text $deck "* stand-in\nr$name a 0 1k\n.end\n"
+        lappend decks $deck
     }
+    return $decks
+}
+
+case "decks run side by side through the store and their logs come back in deck order" {
+    set folder [scratch_file runs_side]
+    set decks [stand_in_decks $folder {first second third}]
     set start [clock milliseconds]
-    set logs [with_fake_spice $folder {jitter::spice_all $decks}]
+    set runs [with_fake_spice $folder {jitter::reuse_all $decks}]
     set elapsed [expr {([clock milliseconds] - $start) / 1000.0}]
-    foreach log $logs name {first second third} {
+    foreach run $runs name {first second third} {
+        lassign $run log seconds megabytes
         if {![regexp -line "^deck $name.sp\$" $log]} {
             error "the log of $name is \"$log\""
         }
-        expect_near [lindex [jitter::usage $log] 1] 12.5 1e-9 "$name size"
+        expect_near $megabytes 12.5 1e-9 "$name size"
+        if {![string is double -strict $seconds] || $seconds < 0 || $seconds > 2} {
+            error "the CPU of $name is \"$seconds\""
+        }
     }
     if {$elapsed > 2.8} {
         error "three one-second runs took $elapsed s, so they did not overlap"
     }
 }
 
+case "a deck run before is copied from the store at no memory" {
+    set folder [scratch_file runs_again]
+    set decks [stand_in_decks $folder {kept}]
+    with_fake_spice $folder {jitter::reuse_all $decks}
+    file delete [file join $folder kept.log]
+    set start [clock milliseconds]
+    lassign [lindex [with_fake_spice $folder {jitter::reuse_all $decks}] 0] log seconds megabytes
+    set elapsed [expr {([clock milliseconds] - $start) / 1000.0}]
+    if {![regexp -line {^deck kept.sp$} $log]} {
+        error "the copied log is \"$log\""
+    }
+    expect_near $megabytes 0 1e-9 "copied size"
+    if {$elapsed > 0.9} {
+        error "the copy took $elapsed s, so the deck ran again"
+    }
+}
+
 case "a failed deck fails the runs only after every run has ended" {
     set folder [scratch_file runs_failed]
-    file mkdir $folder
-    set decks [lmap name {bad good} {file join $folder $name.sp}]
-    foreach deck $decks {
-        write_text $deck "* stand-in\n.end\n"
-    }
-    expect_error {with_fake_spice $folder {jitter::spice_all $decks}} "*ngspice failed on*bad.sp*"
+    set decks [stand_in_decks $folder {bad good}]
+    expect_error {with_fake_spice $folder {jitter::reuse_all $decks}} "*ngspice failed on*bad.sp*"
     if {![file exists [file join $folder good.sp.done]]} {
         error "the good run was still going when the failure was raised"
     }
