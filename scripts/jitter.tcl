@@ -546,6 +546,10 @@ proc jitter::noise_vector {models path} {
 # devices flows into that resistor, and the probe current source gives the
 # node's impedance to refer it back to a current. The cases are taken in the
 # order given, which batches makes the time order.
+#
+# An operating point that fails plain Newton goes straight to source
+# stepping (gminsteps=0). At ff_n40C_1v89 nearly every point needs a
+# stepping, and gmin stepping took 27% more CPU for the same spectra.
 proc jitter::noise_deck {path cases nodes models} {
     variable band_low
     variable sweep_high
@@ -553,7 +557,7 @@ proc jitter::noise_deck {path cases nodes models} {
     set lines [list "* nagskew jitter path, noise at the edges' bias points" \
         {*}[circuit "vsource source 0 dc 0" 0] \
         "vreset rst_b 0 dc {vdd}" \
-        ".options sparse"]
+        ".options sparse gminsteps=0"]
     set index 0
     foreach node $nodes {
         lappend lines "vhold$index hold$index 0 dc 0" \
