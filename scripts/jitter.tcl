@@ -29,7 +29,8 @@ namespace eval jitter {
     variable points_per_decade 4
     # Peak memory of each run in MB, with margin
     variable megabytes 1500
-    # Noise decks run side by side, each with its share of the cases
+    # Noise decks run side by side: the line jitter's, and the other cases
+    # cut into the rest
     variable noise_decks 4
     # Loop code and mirror hold of line_jitter_ps when the caller gives none
     # Maintain holds codes up to 495, and calibration holds the mirror at
