@@ -29,8 +29,14 @@ namespace eval jitter {
     variable points_per_decade 4
     # Peak memory of each run in MB, with margin
     variable megabytes 1500
-    # Noise decks run side by side, each with its share of the cases
+    # Noise decks run side by side: the line jitter's, and the other cases
+    # cut into the rest
     variable noise_decks 4
+    # Loop code and mirror hold of line_jitter_ps when the caller gives none
+    # Maintain holds codes up to 495, and calibration holds the mirror at
+    # 2N + 1 with N below 62, so these give the longest path to the detector.
+    variable loop_code 495
+    variable loop_hold 123
 }
 set jitter::root $root
 
@@ -64,38 +70,14 @@ proc jitter::read_file {path} {
 # their kind, split by edge polarity.
 proc jitter::stages {} {
     variable turn_unit
-    set forward_even [expr {$turn_unit / 2}]
-    set forward_odd [expr {$turn_unit - $forward_even}]
-    set return_odd [expr {$turn_unit / 2}]
-    set return_even [expr {$turn_unit - 1 - $return_odd}]
-    set nand {xnfa xnfb xpfa xpfb}
-    set turn {xntaa xntab xptaa xptab}
-    set back {xnraa xnrab xpraa xprab}
-    set drivers {}
-    foreach branch {a b} {
-        for {set index 0} {$index < 8} {incr index} {
-            foreach device {xpd xpe xne xnd} {
-                lappend drivers ${device}_$branch$index
-            }
-        }
-    }
-    set list {}
-    lappend list \
+    set counts [unit_counts $turn_unit]
+    set list [list \
         [list refbuf_mid refbuf xrefbuf.mid [prefixed xrefbuf {xn1 xp1}] 1] \
-        [list refbuf_out refbuf ref [prefixed xrefbuf {xn2 xp2}] 1] \
-        [list mux_pick mux xcdl.pick_in [prefixed xcdl {xpint xpinb xnint xninb}] 1] \
-        [list mux_line mux xcdl.lin [prefixed xcdl {xplinx xpliny xnlinx1 xnliny1 xnliny2 xnlinx2}] 1] \
-        [list forward_odd forward xcdl.xline.f3 [prefixed xcdl.xline.xu2 $nand] $forward_odd] \
-        [list forward_even forward xcdl.xline.f4 [prefixed xcdl.xline.xu3 $nand] $forward_even] \
-        [list turn turn xcdl.xline.xu6.ta [prefixed xcdl.xline.xu6 $turn] 1] \
-        [list return_turn return xcdl.xline.ra6 [prefixed xcdl.xline.xu6 $back] 1] \
-        [list return_odd return xcdl.xline.ra3 [prefixed xcdl.xline.xu3 $back] $return_odd] \
-        [list return_even return xcdl.xline.ra2 [prefixed xcdl.xline.xu2 $back] $return_even] \
-        [list return_out return xcdl.a [prefixed xcdl.xline.xu0 $back] 1] \
-        [list interp_mix interp xcdl.xmix.mix [prefixed xcdl.xmix $drivers] 1] \
-        [list interp_sharp interp xcdl.xmix.sharp [prefixed xcdl.xmix {xns1 xps1}] 1] \
-        [list interp_sharpb interp xcdl.xmix.sharpb [prefixed xcdl.xmix {xns2 xps2}] 1] \
-        [list interp_out interp line_out [prefixed xcdl.xmix {xno2 xpo2}] 1] \
+        [list refbuf_out refbuf ref [prefixed xrefbuf {xn2 xp2}] 1]]
+    foreach stage [line_stages xcdl line_out] {
+        lappend list [concat $stage [dict get $counts [lindex $stage 0]]]
+    }
+    lappend list \
         [list txdrv_up txdrv xtxdrv.upg [prefixed xtxdrv {xua1 xua2 xub xuc xun1 xun2 xun3 xun4}] 1] \
         [list txdrv_down txdrv xtxdrv.dng [prefixed xtxdrv {xda1 xda2 xda3 xdb xdn1 xdn2 xdn3 xdn4}] 1] \
         [list txdrv_out txdrv chan0 [prefixed xtxdrv {xop xon}] 1] \
@@ -112,23 +94,78 @@ proc jitter::stages {} {
     return $list
 }
 
+# Stages of one bench line (cdl or mirror), as {name group node devices}
+# The line turns at unit 6, so units 2 and 3 stand for the two parities.
+proc jitter::line_stages {cell out} {
+    set line $cell.xline
+    set nand {xnfa xnfb xpfa xpfb}
+    set turn {xntaa xntab xptaa xptab}
+    set back {xnraa xnrab xpraa xprab}
+    set drivers {}
+    foreach branch {a b} {
+        for {set index 0} {$index < 8} {incr index} {
+            foreach device {xpd xpe xne xnd} {
+                lappend drivers ${device}_$branch$index
+            }
+        }
+    }
+    return [list \
+        [list mux_pick mux $cell.pick_in [prefixed $cell {xpint xpinb xnint xninb}]] \
+        [list mux_line mux $cell.lin [prefixed $cell {xplinx xpliny xnlinx1 xnliny1 xnliny2 xnlinx2}]] \
+        [list forward_odd forward $line.f3 [prefixed $line.xu2 $nand]] \
+        [list forward_even forward $line.f4 [prefixed $line.xu3 $nand]] \
+        [list turn turn $line.xu6.ta [prefixed $line.xu6 $turn]] \
+        [list return_turn return $line.ra6 [prefixed $line.xu6 $back]] \
+        [list return_odd return $line.ra3 [prefixed $line.xu3 $back]] \
+        [list return_even return $line.ra2 [prefixed $line.xu2 $back]] \
+        [list return_out return $cell.a [prefixed $line.xu0 $back]] \
+        [list interp_mix interp $cell.xmix.mix [prefixed $cell.xmix $drivers]] \
+        [list interp_sharp interp $cell.xmix.sharp [prefixed $cell.xmix {xns1 xps1}]] \
+        [list interp_sharpb interp $cell.xmix.sharpb [prefixed $cell.xmix {xns2 xps2}]] \
+        [list interp_out interp $out [prefixed $cell.xmix {xno2 xpo2}]]]
+}
+
+# Turn unit of the branch that an edge is followed through at a line code
+# A code turns one branch at unit code div 8 and gives the other, a unit
+# further, code mod 8 of the eight drivers. The further branch is taken
+# whenever it drives at all, which bounds the mixed edge's noise from above.
+proc jitter::turn_of_code {code} {
+    if {![string is integer -strict $code] || $code < 0} {
+        error "turn_of_code: \"$code\" is not a line code"
+    }
+    set turn [expr {$code / 8 + ($code % 8 > 0)}]
+    if {$turn > 63} {
+        error "turn_of_code: code $code turns past unit 63"
+    }
+    return $turn
+}
+
+# Stages of each line kind that one edge passes with a turn at a unit
+proc jitter::unit_counts {turn} {
+    if {![string is integer -strict $turn] || $turn < 0 || $turn > 63} {
+        error "unit_counts: \"$turn\" is not a turn unit"
+    }
+    set counts [dict create mux_pick 1 mux_line 1]
+    dict set counts forward_odd [expr {$turn - $turn / 2}]
+    dict set counts forward_even [expr {$turn / 2}]
+    dict set counts turn 1
+    dict set counts return_turn [expr {min($turn, 1)}]
+    dict set counts return_odd [expr {$turn / 2}]
+    dict set counts return_even [expr {max(0, $turn - 1 - $turn / 2)}]
+    dict set counts return_out 1
+    foreach name {interp_mix interp_sharp interp_sharpb interp_out} {
+        dict set counts $name 1
+    }
+    return $counts
+}
+
 proc jitter::prefixed {path names} {
     return [lmap name $names {string cat $path . $name}]
 }
 
 # Nodes one edge crosses in order, from the reference pin to clk_die2
 proc jitter::path {} {
-    variable short_turn_a
-    set nodes {clk_ref xrefbuf.mid ref xcdl.pick_in xcdl.lin}
-    for {set unit 1} {$unit <= $short_turn_a} {incr unit} {
-        lappend nodes xcdl.xline.f$unit
-    }
-    lappend nodes xcdl.xline.xu$short_turn_a.ta
-    for {set unit $short_turn_a} {$unit >= 1} {incr unit -1} {
-        lappend nodes xcdl.xline.ra$unit
-    }
-    lappend nodes xcdl.a xcdl.xmix.mix xcdl.xmix.sharp xcdl.xmix.sharpb line_out \
-        xtxdrv.dng chan0 chan1 xrx2.yb die2_rx
+    set nodes [concat {clk_ref xrefbuf.mid ref} [line_path xcdl] line_out xtxdrv.dng chan0 chan1 xrx2.yb die2_rx]
     for {set stage 1} {$stage <= 17} {incr stage} {
         lappend nodes xdly2.s$stage
     }
@@ -136,24 +173,44 @@ proc jitter::path {} {
     return $nodes
 }
 
+# Nodes of one bench line from its input mux to its interpolator's last inner node
+proc jitter::line_path {cell} {
+    variable short_turn_a
+    set nodes [list $cell.pick_in $cell.lin]
+    for {set unit 1} {$unit <= $short_turn_a} {incr unit} {
+        lappend nodes $cell.xline.f$unit
+    }
+    lappend nodes $cell.xline.xu$short_turn_a.ta
+    for {set unit $short_turn_a} {$unit >= 1} {incr unit -1} {
+        lappend nodes $cell.xline.ra$unit
+    }
+    lappend nodes $cell.a $cell.xmix.mix $cell.xmix.sharp $cell.xmix.sharpb
+    return $nodes
+}
+
+# Select and weight state of one bench line, and its idle ends
+proc jitter::line_state {cell} {
+    variable short_units
+    set nodes [list $cell.b $cell.xline.f$short_units $cell.xline.ra7 $cell.xline.rb7]
+    for {set unit 0} {$unit < $short_units} {incr unit} {
+        lappend nodes $cell.xline.xu$unit.ta $cell.xline.xu$unit.tb $cell.xline.sel_a$unit $cell.xline.sel_b$unit \
+            $cell.tap$unit
+        if {$unit > 0} {
+            lappend nodes $cell.xline.rb$unit
+        }
+    }
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend nodes $cell.wq$bit $cell.weight$bit $cell.weight_b$bit
+    }
+    lappend nodes $cell.both_b $cell.wclk
+    return $nodes
+}
+
 # Nodes held at their transient values in the noise runs
 # Every switching or static node of the bench's signal path and the select
 # and weight state, so that each bistable element keeps its transient state
 proc jitter::held {} {
-    variable short_units
-    set nodes [path]
-    lappend nodes xtxdrv.upg xcdl.b xcdl.xline.f[expr {$short_units + 0}] xcdl.xline.ra7 xcdl.xline.rb7
-    for {set unit 0} {$unit < $short_units} {incr unit} {
-        lappend nodes xcdl.xline.xu$unit.ta xcdl.xline.xu$unit.tb xcdl.xline.sel_a$unit xcdl.xline.sel_b$unit \
-            xcdl.tap$unit
-        if {$unit > 0} {
-            lappend nodes xcdl.xline.rb$unit
-        }
-    }
-    for {set bit 0} {$bit < 8} {incr bit} {
-        lappend nodes xcdl.wq$bit xcdl.weight$bit xcdl.weight_b$bit
-    }
-    lappend nodes xcdl.both_b xcdl.wclk die2_oe
+    set nodes [concat [path] xtxdrv.upg [line_state xcdl] die2_oe]
 
     # The segment's line and repeater, since a DC point has no RC delay
     foreach node {l1 l2 l3 l4 m fu fd} {
@@ -280,37 +337,6 @@ proc jitter::finish {run} {
         }
     }
     return $text
-}
-
-# Run ngspice on one deck and return its log
-proc jitter::spice {deck} {
-    return [finish [start $deck]]
-}
-
-# Run decks side by side and return their logs in the same order
-# Every started run is waited for before a failure is raised, so that no
-# ngspice is left running behind the bench.
-proc jitter::spice_all {decks} {
-    set runs {}
-    set errors {}
-    foreach deck $decks {
-        if {[catch {start $deck} run]} {
-            lappend errors $run
-            break
-        }
-        lappend runs $run
-    }
-    set logs {}
-    foreach run $runs {
-        if {[catch {finish $run} log]} {
-            lappend errors $log
-        }
-        lappend logs $log
-    }
-    if {[llength $errors]} {
-        error [join $errors "; "]
-    }
-    return $logs
 }
 
 # CPU seconds and peak memory in MB of one run, from its log
@@ -521,6 +547,10 @@ proc jitter::noise_vector {models path} {
 # devices flows into that resistor, and the probe current source gives the
 # node's impedance to refer it back to a current. The cases are taken in the
 # order given, which batches makes the time order.
+#
+# An operating point that fails plain Newton goes straight to source
+# stepping (gminsteps=0). At ff_n40C_1v89 nearly every point needs a
+# stepping, and gmin stepping took 27% more CPU for the same spectra.
 proc jitter::noise_deck {path cases nodes models} {
     variable band_low
     variable sweep_high
@@ -528,7 +558,7 @@ proc jitter::noise_deck {path cases nodes models} {
     set lines [list "* nagskew jitter path, noise at the edges' bias points" \
         {*}[circuit "vsource source 0 dc 0" 0] \
         "vreset rst_b 0 dc {vdd}" \
-        ".options sparse"]
+        ".options sparse gminsteps=0"]
     set index 0
     foreach node $nodes {
         lappend lines "vhold$index hold$index 0 dc 0" \
@@ -632,12 +662,143 @@ proc jitter::stage_density {path devices} {
     return [list $frequencies $densities]
 }
 
-proc jitter::main {} {
-    variable root
+# Line jitter that the detector sees
+#
+# The detector compares a rising fb edge with the rising ref edge that
+# arrives with it. That fb edge left refbuf a loop delay (several periods)
+# earlier and then passed the cdl at the loop's code, the mirror at its hold
+# and fbbuf. refbuf is the only stage on both sides, but it carries the two
+# edges at different times, and its noise at instants that far apart is
+# uncorrelated. Its variance therefore counts twice and nothing cancels.
+# That is exact for white noise, which dominates, and errs high for the part
+# of its flicker noise that the two edges share.
+#
+# fbbuf is a refbuf with copies of refbuf's loads, and the mirror is the
+# cdl's own mux, line and interpolator, so the jitter path's rising-edge
+# stages of refbuf and the cdl stand for them. The mirror takes the cdl's
+# stages with the hold's counts.
+
+# Cases of the jitter path that the line jitter needs: refbuf and the cdl on the rising edge
+proc jitter::line_cases {cases} {
+    return [lmap case $cases {
+        expr {[dict get $case polarity] eq "rise" && [dict get $case group] in {refbuf mux forward turn return interp}
+            ? $case : [continue]}
+    }]
+}
+
+# Variance in s^2 of fb against ref, by block and in total
+#
+# The variances are a dict of the jitter path's stage names (refbuf_mid,
+# refbuf_out and the cdl's stages) to the variance of one such stage on the
+# rising edge. refbuf counts twice and once more for fbbuf, the cdl's stages
+# by the loop code's turn and again, for the mirror, by the hold's turn.
+proc jitter::detector_variance {variances code hold} {
+    set line [lmap stage [line_stages xcdl line_out] {lindex $stage 0}]
+    set expected [concat refbuf_mid refbuf_out $line]
+    foreach name $expected {
+        if {![dict exists $variances $name]} {
+            error "detector_variance: no variance for stage $name"
+        }
+        set value [dict get $variances $name]
+        if {![non_negative $value]} {
+            error "detector_variance: stage $name has a variance of \"$value\""
+        }
+    }
+    foreach name [dict keys $variances] {
+        if {$name ni $expected} {
+            error "detector_variance: $name is not a stage of ref or fb"
+        }
+    }
+
+    set buffer [expr {[dict get $variances refbuf_mid] + [dict get $variances refbuf_out]}]
+    set result [dict create refbuf [expr {2 * $buffer}] cdl 0.0 mirror 0.0 fbbuf $buffer]
+    foreach {block code_of_block} [list cdl $code mirror $hold] {
+        set counts [unit_counts [turn_of_code $code_of_block]]
+        foreach name $line {
+            dict set result $block [expr {[dict get $result $block] + [dict get $counts $name] * [dict get $variances $name]}]
+        }
+    }
+    dict set result total [tcl::mathop::+ {*}[dict values $result]]
+    return $result
+}
+
+# Start one deck through the reuse store, beside others
+# GNU time wraps the store's lock and fill, so its file holds the CPU of
+# the run, or next to none when a kept run is copied.
+proc jitter::reuse_start {deck} {
+    variable megabytes
+    set deck [file normalize $deck]
+    set store [reuse::store]
+    file mkdir $store
+    set entry [file join $store [reuse::key $deck]]
+    set usage [file rootname $deck].usage
+    file delete $usage
+    set command [list /usr/bin/time -o $usage -f "cpu_seconds %U %S" flock $entry.lock \
+        tclsh $reuse::script fill $entry [file dirname $deck] [file tail $deck] $megabytes]
+    if {[catch {open "|$command 2>@stderr" r} job]} {
+        error "ngspice could not start on $deck: $job"
+    }
+    return [list $job $deck $usage]
+}
+
+# Wait for one reused or fresh run and return {log seconds megabytes}
+# A copied run costs no memory here, so its peak is given as zero.
+proc jitter::reuse_finish {run} {
+    lassign $run job deck usage
+    set log [file rootname $deck].log
+    set reply [string trim [read $job]]
+    if {[catch {close $job} message]} {
+        error "ngspice failed on $deck: $message (see $log)"
+    }
+    if {![file exists $log]} {
+        error "no log of $deck"
+    }
+    set text [read_file $log]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|unable to open input file|no such vector|cannot alter} $line]} {
+            error "ngspice reported '$line' in $log"
+        }
+    }
+    lassign [usage "[read_file $usage]\n$text"] seconds megabytes
+    if {[regexp {^reused (.*)$} $reply -> origin]} {
+        say "[file tail $deck] is the deck run in $origin, so its run is copied"
+        set megabytes 0
+    } elseif {$reply ne "ran"} {
+        error "unexpected reply '$reply' from the reuse store for $deck"
+    }
+    return [list $text $seconds $megabytes]
+}
+
+# Run decks side by side through the reuse store, in the order given
+proc jitter::reuse_all {decks} {
+    set runs {}
+    set errors {}
+    foreach deck $decks {
+        if {[catch {reuse_start $deck} run]} {
+            lappend errors $run
+            break
+        }
+        lappend runs $run
+    }
+    set results {}
+    foreach run $runs {
+        if {[catch {reuse_finish $run} result]} {
+            lappend errors $result
+        }
+        lappend results $result
+    }
+    if {[llength $errors]} {
+        error [join $errors "; "]
+    }
+    return $results
+}
+
+# Transient of the jitter path, run or copied, with its followed edges
+# Returns a dict of nodes, signals, levels, swings and the rising and
+# falling edges. Its cost is printed as line_jitter_tran, because the line
+# jitter runs it too.
+proc jitter::path_transient {folder} {
     variable launch
-    variable band_low
-    variable noise_decks
-    set folder [env SIGNOFF_DIR]
     set vdd [env SIGNOFF_VDD]
     set vdd2 [env SIGNOFF_VDD2]
 
@@ -645,8 +806,8 @@ proc jitter::main {} {
     say "transient of the path at the longest code"
     set deck [file join $folder jitter_tran.sp]
     set nodes [transient_deck $deck]
-    set log [spice $deck]
-    measure::print_cost tran {*}[usage $log]
+    lassign [lindex [reuse_all [list $deck]] 0] log seconds megabytes
+    measure::print_cost line_jitter_tran $seconds $megabytes
     set signals [measure::read_wrdata [file rootname $deck].txt $nodes]
     set levels [dict create]
     set swings [dict create]
@@ -675,50 +836,99 @@ proc jitter::main {} {
     set falls [measure::crossings [dict get $signals clk_ref] [dict get $levels clk_ref] fall]
     set fall_time [lindex [lmap time $falls {expr {$time > $fall_start ? $time : [continue]}}] 0]
     dict set edges fall [follow $signals $path $levels [expr {$fall_time - 1e-12}]]
-    foreach polarity {rise fall} {
-        set delay [expr {[lindex [dict get $edges $polarity clk_die2] 0] - [lindex [dict get $edges $polarity clk_ref] 0]}]
-        puts "path_delay_${polarity}_ps = [format %.1f [expr {$delay * 1e12}]]"
-    }
+    return [dict create nodes $nodes signals $signals levels $levels swings $swings edges $edges]
+}
 
-    # Bias point, slope and window of every stage on both edges
-    # txdrv's pull-up gate is followed from line_out like the pull-down's.
+# Bias point, slope and window of every stage on both edges
+# txdrv's pull-up gate is followed from line_out like the pull-down's.
+proc jitter::path_cases {run} {
+    dict with run {}
     set cases {}
     foreach polarity {rise fall} {
         set crossing_times [dict get $edges $polarity]
         set upg [follow $signals {xtxdrv.upg} $levels [expr {[lindex [dict get $crossing_times line_out] 0]}]]
         dict set crossing_times xtxdrv.upg [dict get $upg xtxdrv.upg]
-        foreach stage [stages] {
-            lassign $stage name group node devices count
-            lassign [dict get $crossing_times $node] time direction
-            set signal [dict get $signals $node]
-            set slope [slope $signal [dict get $levels $node] [dict get $swings $node] $time]
-            set targets [lmap held $nodes {format %.5f [measure::value_at [dict get $signals $held] $time]}]
-            lappend cases [dict create name ${name}_$polarity stage $name group $group node $node \
-                devices $devices count $count polarity $polarity direction $direction time $time \
-                slope $slope window [expr {[dict get $levels $node] / $slope}] targets $targets]
-        }
+        lappend cases {*}[edge_cases $signals $crossing_times [stages] $nodes $levels $swings $polarity]
     }
+    return $cases
+}
 
-    # Noise at each stage's bias point, the decks side by side
+# Run the transient and start the noise deck of the line jitter's cases
+#
+# The deck goes through the reuse store, so a bench at the same corner that
+# has run it already gives its run. Returns a dict for line_finish.
+proc jitter::line_start {folder} {
+    variable root
+    set run [path_transient $folder]
+    set cases [path_cases $run]
+    set line [line_cases $cases]
     set models [models [list [env SIGNOFF_NETLIST] [file join $root cells cdl.spice]]]
-    set batches [batches $cases $noise_decks]
-    say "noise at [llength $cases] bias points in [llength $batches] decks"
-    set names {}
-    set decks {}
-    foreach batch $batches {
-        set name noise[expr {[llength $names] + 1}]
-        set deck [file join $folder jitter_$name.sp]
-        noise_deck $deck $batch $nodes $models
-        lappend names $name
-        lappend decks $deck
-    }
-    set logs [spice_all $decks]
-    foreach name $names log $logs {
-        measure::print_cost $name {*}[usage $log]
-    }
-    set log [join $logs \n]
+    set deck [file join $folder jitter_line_noise.sp]
+    noise_deck $deck [lindex [batches $line 1] 0] [dict get $run nodes] $models
+    say "line jitter: noise at [llength $line] bias points of refbuf and the cdl"
+    return [dict create folder $folder run $run cases $cases line $line models $models job [reuse_start $deck]]
+}
 
-    # Refer each stage's noise to time and add the stages in quadrature
+# Wait for the line jitter's noise deck and print the line jitter at a code and hold
+# Returns a dict of the figure in ps (jitter) and the line cases' results.
+proc jitter::line_finish {state code hold} {
+    dict with state {}
+    lassign [reuse_finish $job] log seconds megabytes
+    measure::print_cost line_jitter_noise $seconds $megabytes
+    set results [stage_results $line $log $folder $models]
+
+    # Add the stages with the counts of the code and the hold
+    set variances [dict create]
+    foreach result $results {
+        dict set variances [dict get $result stage] [dict get $result variance]
+    }
+    set sums [detector_variance $variances $code $hold]
+    say "line jitter: fb against ref from .noise at the edges' bias points and the edge slopes, cdl at code $code, mirror at $hold"
+    foreach block {refbuf cdl mirror fbbuf} {
+        puts "line_jitter_${block}_ps = [format %.3f [expr {sqrt([dict get $sums $block]) * 1e12}]]"
+    }
+    set jitter [expr {sqrt([dict get $sums total]) * 1e12}]
+    puts "line_jitter_ps = [format %.3f $jitter]"
+    return [dict create jitter $jitter results $results]
+}
+
+# Line jitter that the detector sees, in ps, at a loop code and mirror hold
+# Runs or copies its decks in the folder and prints their cost and the
+# figure. The code and hold default to the longest that the loop holds.
+proc jitter::line_jitter {folder {code ""} {hold ""}} {
+    variable loop_code
+    variable loop_hold
+    if {$code eq ""} {
+        set code $loop_code
+    }
+    if {$hold eq ""} {
+        set hold $loop_hold
+    }
+    turn_of_code $code
+    turn_of_code $hold
+    return [dict get [line_finish [line_start $folder] $code $hold] jitter]
+}
+
+# Bias point, slope and window of each stage at one followed edge
+# The case names take the prefix given and the edge's polarity.
+proc jitter::edge_cases {signals crossing_times stages nodes levels swings polarity {prefix ""}} {
+    set cases {}
+    foreach stage $stages {
+        lassign $stage name group node devices count
+        lassign [dict get $crossing_times $node] time direction
+        set signal [dict get $signals $node]
+        set slope [slope $signal [dict get $levels $node] [dict get $swings $node] $time]
+        set targets [lmap held $nodes {format %.5f [measure::value_at [dict get $signals $held] $time]}]
+        lappend cases [dict create name $prefix${name}_$polarity stage $name group $group node $node \
+            devices $devices count $count polarity $polarity direction $direction time $time \
+            slope $slope window [expr {[dict get $levels $node] / $slope}] targets $targets]
+    }
+    return $cases
+}
+
+# Timing variance of every case from its noise file and its bias report
+proc jitter::stage_results {cases log folder models} {
+    variable band_low
     set results {}
     foreach case $cases {
         set name [dict get $case name]
@@ -733,6 +943,62 @@ proc jitter::main {} {
         set variance [variance $frequencies $densities [dict get $case window] $current $band_low]
         lappend results [dict merge $case [dict create current $current variance $variance]]
     }
+    return $results
+}
+
+proc jitter::main {} {
+    variable noise_decks
+    variable loop_code
+    variable loop_hold
+    set folder [env SIGNOFF_DIR]
+
+    # Run the path and start the line jitter's deck
+    set state [line_start $folder]
+    set edges [dict get $state run edges]
+    foreach polarity {rise fall} {
+        set delay [expr {[lindex [dict get $edges $polarity clk_die2] 0] - [lindex [dict get $edges $polarity clk_ref] 0]}]
+        puts "path_delay_${polarity}_ps = [format %.1f [expr {$delay * 1e12}]]"
+    }
+
+    # Noise at the other bias points, the decks beside the line jitter's
+    set line [dict get $state line]
+    set rest [lmap case [dict get $state cases] {expr {$case in $line ? [continue] : $case}}]
+    set batches [batches $rest [expr {max(1, $noise_decks - 1)}]]
+    say "noise at [llength $rest] more bias points in [llength $batches] decks"
+    set runs {}
+    set errors {}
+    set index 0
+    foreach batch $batches {
+        set name noise[incr index]
+        set deck [file join $folder jitter_$name.sp]
+        noise_deck $deck $batch [dict get $state run nodes] [dict get $state models]
+        if {[catch {start $deck} run]} {
+            lappend errors $run
+            break
+        }
+        lappend runs $name $run
+    }
+
+    # Wait for every run before any failure is raised
+    if {[catch {line_finish $state $loop_code $loop_hold} finished]} {
+        lappend errors $finished
+    }
+    set logs {}
+    foreach {name run} $runs {
+        if {[catch {finish $run} log]} {
+            lappend errors $log
+            continue
+        }
+        measure::print_cost $name {*}[usage $log]
+        lappend logs $log
+    }
+    if {[llength $errors]} {
+        error [join $errors "; "]
+    }
+
+    # Refer each stage's noise to time and add the stages in quadrature
+    set results [concat [dict get $finished results] \
+        [stage_results $rest [join $logs \n] $folder [dict get $state models]]]
 
     # Print the estimate, its largest groups and the stage table
     say "estimate from .noise at the edges' bias points and the edge slopes; ngspice devices are silent in transient"
