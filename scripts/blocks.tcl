@@ -46,8 +46,6 @@ namespace eval blocks {
     variable line_mb 1800
     variable channel_mb 1000
     variable small_mb 300
-    # Line jitter, not measured: about 140 gates at 0.3 ps each in quadrature
-    variable line_jitter_ps 3.5
     # Taps that the capture's leading edge may lie beyond the round trip less
     # 2P, outside which the calibration deck is taken as broken
     variable offset_limit 6
@@ -784,18 +782,62 @@ proc blocks::decision_cycles {} {
     return [lindex $counts 0]
 }
 
+# Start the jitter bench's line jitter in its own folder beside the block decks
+# Its decks are the jitter bench's at the same corner, so the deck reuse runs
+# them once for both benches.
+proc blocks::start_line_jitter {folder} {
+    variable root
+    set place [file join $folder line_jitter]
+    file mkdir $place
+    return [open "|[list tclsh [file join $root scripts jitter.tcl] line $place 2>@ stderr]" r]
+}
+
+# Wait for the line jitter, keep its decks' usage and return it in ps
+proc blocks::finish_line_jitter {job} {
+    variable usage
+    set output [read $job]
+    if {[catch {close $job} message]} {
+        error "the line jitter failed: $message"
+    }
+    set printed [dict create]
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^(\w+) = ([0-9.eE+-]+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "the line jitter printed a garbled line: \"$line\""
+        }
+        dict set printed $name $value
+    }
+    foreach deck {line_jitter_tran line_jitter_noise} {
+        foreach part {cpu_s memory_mb} {
+            if {![dict exists $printed ${deck}_$part]} {
+                error "the line jitter printed no ${deck}_$part"
+            }
+        }
+        dict set usage $deck [list [dict get $printed ${deck}_cpu_s] [dict get $printed ${deck}_memory_mb]]
+    }
+    if {![dict exists $printed line_jitter_ps]} {
+        error "the line jitter printed no line_jitter_ps"
+    }
+    return [dict get $printed line_jitter_ps]
+}
+
 # Measure every block and return the parameters and the runs' usage
 proc blocks::parameters {folder} {
     set cells [file join $folder short_cells.spice]
     short_cells $cells $blocks::units
-    set line [measure_line $folder $cells]
-    set channel [measure_channel $folder]
-    set pd [measure_pd $folder]
-    set ring [measure_ring $folder]
-
-    set tap [dict get $line tap_ps]
-    set predly_units [expr {round([dict get $channel predly_ps] / (2 * $tap))}]
-    set capture [measure_capture $folder $predly_units]
+    set jitter [start_line_jitter $folder]
+    try {
+        set line [measure_line $folder $cells]
+        set channel [measure_channel $folder]
+        set pd [measure_pd $folder]
+        set ring [measure_ring $folder]
+        set tap [dict get $line tap_ps]
+        set predly_units [expr {round([dict get $channel predly_ps] / (2 * $tap))}]
+        set capture [measure_capture $folder $predly_units]
+    } on error {message options} {
+        catch {close $jitter}
+        return -options $options $message
+    }
+    set line_jitter [finish_line_jitter $jitter]
 
     # Steps of the cdl: unit 1 is odd and unit 2 even, from codes 8 to 24
     set cdl [dict get $line cdl_ps]
@@ -818,7 +860,7 @@ proc blocks::parameters {folder} {
     dict set values pd_aperture_ps [dict get $pd aperture_ps]
     dict set values decision_cycles [decision_cycles]
     dict set values ring_mhz [dict get $ring freq_mhz]
-    dict set values line_jitter_ps $blocks::line_jitter_ps
+    dict set values line_jitter_ps $line_jitter
     dict set values capture_offset_taps [dict get $capture offset_taps]
 
     # Names beyond the shared set

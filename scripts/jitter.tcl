@@ -1032,6 +1032,17 @@ proc jitter::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "line"} {
+        if {[llength $argv] != 2} {
+            puts stderr "usage: tclsh scripts/jitter.tcl line FOLDER"
+            exit 2
+        }
+        if {[catch {jitter::line_jitter [lindex $argv 1]} message]} {
+            puts stderr "jitter: $message"
+            exit 1
+        }
+        exit 0
+    }
     if {[catch jitter::main message]} {
         puts stderr "jitter: $message"
         exit 1

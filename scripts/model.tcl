@@ -8,7 +8,6 @@ namespace eval model {
     # Parameters that come from elsewhere than this run's decks
     variable not_measured {
         decision_cycles "the logic's settle count"
-        line_jitter_ps "an estimate of about 140 gates at 0.3 ps each in quadrature"
     }
 }
 
