@@ -41,10 +41,11 @@ The bench also writes the transistor calibration that the offset comes from
 
 ## Where the parameters come from
 
-The `model` bench measures every parameter at its corner in five decks,
-except two. `decision_cycles` is the logic's settle count, and `line_jitter_ps`
-is 3.5 ps, an estimate of about 140 gates at 0.3 ps each in
-quadrature, because no jitter bench feeds it yet.
+The `model` bench measures every parameter at its corner in the decks below,
+except `decision_cycles`, which is the logic's settle count.
+`line_jitter_ps` is the rms of fb against ref at the detector from the jitter
+bench's .noise stages at the corner: refbuf on both sides and again as fbbuf,
+the cdl at the longest code (495) and the mirror at its longest hold (123).
 
 | Deck | Cells | Gives |
 |---|---|---|
@@ -53,6 +54,7 @@ quadrature, because no jitter bench feeds it yet.
 | `pd` | the detector bench | offset and aperture |
 | `wdring` | the watchdog ring bench | ring frequency |
 | `calib` | the loop bench's calibration deck at its own channel (4 segments at tt and ss, 6 at ff) | capture offset, and the transistor N and hold |
+| `jitter_tran`, `jitter_line_noise` | the jitter bench's path from clk_ref to clk_die2 at the longest code, and .noise at the rising edges of refbuf and the cdl | line jitter |
 
 In the `line` deck the cdl walks codes 0 and 8 to 24 at 800 MHz, and the
 mirror holds codes 0, 8 and 24 while the cdl is measured at 16, 20 and 24. Each
