@@ -64,8 +64,6 @@ proc model::main {} {
     dict for {name value} $figures {
         puts "$name = $value"
     }
-    puts "calib_n = $transistor_n"
-    puts "calib_hold = [dict get $values calib_hold]"
     puts "model_calib_n_error = [expr {abs($model_n - $transistor_n)}]"
     puts "bench_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"
 }
