@@ -7,7 +7,7 @@ cases S1 to S4. Every finding from those readings was fixed in the plan or in th
 eased a limit. R15 to R19 came from the first loop on transistors, R20 and R21 from the block
 benches at the range crossings, R22 and R23 from the mirror bench, R24 to R29 from a review of the
 loop at three corners, R33 to R42 from the work on those, and R43 to R54 from bringing CI within its
-time. R30 to R32 are kept for the model's agreement with the transistors, which is not taken up yet.
+time. R30 to R32 come from a review of the model against the transistors.
 The last column says which test or run covers the finding today, or that none does yet and what
 will. The change that R24 made to the line was reviewed on its own before it was built, and its
 findings F1 to F6 follow the main table.
@@ -331,6 +331,47 @@ findings F1 to F6 follow the main table.
      - cal_fail rule
      - Every entry to FAIL loads the reset codes.
      - Logic bench ``period_overrun``.
+   * - R30
+     - settling_error_pct compared the model's phase step with the settling run, whose line and
+       mirror are behavioural and whose search core is the model's, started from the error in codes
+       that the settling run itself produced, so the row could not fail. The model's own calibration
+       gave N = 27, 27 and 33 against the transistors' 29, 29 and 35.
+     - the row shows nothing
+     - In part. The model's N and hold now come from its own parameters with the capture offset
+       (R31) and equal the transistors' at every corner (row model_capture). A transistor settling
+       run with the controller co-simulated, cut lines and a start two fine steps off the lock
+       estimate took 112 to 120 reference cycles and 1,643 to 4,165 CPU s a corner (about 40 minutes
+       at typical), which CI's budget does not hold at three corners, so the row still compares the
+       model with the behavioural settling run. A count of reference cycles to the first reversal
+       moves by one decision (24 cycles, about 25%) when a lock point crosses half a code, so the
+       comparison needs a finer measure before it replaces the present one.
+     - Model bench ``model_calib_n_error`` at every corner; the transistor settling runs are kept
+       with their make target on a branch of their own, outside CI.
+   * - R31
+     - line_jitter_ps was a constant 3.5 ps, the capture's N a floor formula without the capture's
+       start and stop paths, and the odd units' fine steps were the even units'.
+     - model parameters not from benches
+     - The line jitter is the rms of fb against ref at the detector from the jitter bench's .noise
+       stages at the corner (0.93, 1.30 and 1.11 ps at typical, slow and fast, at the longest code
+       and hold), its decks shared with the jitter bench through the deck reuse. The capture offset
+       (2.54, 1.96 and 2.33 taps) comes from the loop's calibration deck at the corner, run once for
+       both benches. The walk measures the fine steps at odd unit 1 too. The detector's aperture
+       still comes from a noiseless run.
+     - ``jitter_line_test.tcl``, ``blocks_test.tcl``, the model's tests of N against
+       ``runs/model_capture_*.txt``; ``runs/line_jitter_corners.txt``,
+       ``runs/model_odd_walk_ff_n40C_1v89.txt``; row model_capture.
+   * - R32
+     - The period capture on transistors (``make mirror-period``, 800 MHz at three corners and
+       600 MHz at typical): the running reference leaves 3 to 5 bands in the word, one a high phase,
+       and the logic's decode accepts one band, so cal_fail rises at every corner and the coarse
+       preset is never loaded. Rounded to whole taps, the period would also put the preset 14 codes
+       off at slow and a whole period low at fast.
+     - high: no lock from reset
+     - Not made. The decode must take the spacing of the leading edges in quarter taps, in capdec
+       and the sequencer, and the selects should change in the reference's low phase (the last stop
+       pulse is 204 ps at fast).
+     - Period bench in sign-off (row period_decoded, open); ``period_capture_test.tcl``;
+       ``runs/mirror_period_*.txt``.
    * - R33
      - An outage while in FAIL cleared cal_fail and started a calibration.
      - cal_fail rule

@@ -49,3 +49,7 @@ capture at every corner.
 | `line_ff_n40C_1v89.txt` | `signoff sim` of the nominal line bench at fast with its two decks side by side | every figure against the one-after-the-other run of CI, each deck's CPU and memory, the wall time |
 | `jitter_split_ss_125C_1v71.txt` | the jitter bench in the CI run of commit c5c0211, and `signoff sim` of it with four noise decks side by side | every figure with one noise deck and with four, each deck's CPU seconds, peak memory and wall time |
 | `ci_bf882f3.txt` | `bash .ci/run` in a clean clone of commit bf882f3 with shared/ beside it | sign-off's verdict, every bench run's CPU and peak memory, the runs' start and end, the whole run's CPU and wall time |
+| `model_capture_<corner>.txt`, `model_bench_cost.txt` | `signoff sim` of the model bench at each corner with the capture offset | the loop's calibration deck in the model bench, the capture offset, the model's N and hold against the transistors', each deck's CPU and memory |
+| `model_odd_walk_ff_n40C_1v89.txt` | the model bench's line deck at fast with one and two edges of settling after each odd-unit change | the fine steps at units 1 and 2 both ways |
+| `line_jitter_corners.txt` | `signoff sim signoff/nagskew.toml jitter --corner ...` at three corners | the line jitter at the detector by block, each deck's CPU and memory, the copy into a model-bench folder, shorter codes, and the whole-path check at typical |
+| `mirror_period_<corner>.txt`, `mirror_period_bench_tt_025C_1v80.txt` | `make mirror-period CORNER=...` (typical with `PERIOD_MHZ="800 600"`), `make mirror-period-bench CORNER=tt_025C_1v80` | the period capture on the running reference: its words, the logic's decode, the leading edges, the period by their spacing in taps and quarter taps, each preset from the loop bench's hold, and its error against the loop bench's lock code from the CI run of commit bf882f3 |
