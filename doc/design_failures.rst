@@ -547,3 +547,43 @@ The memory queue's cap on running decks took the machine's cores from ``nproc``,
 core, and a first clean-clone CI attempt with the cap ran one deck at a time: after 15 minutes the
 model and loop benches had not finished their block measurements. The queue now counts the cores
 with the OpenMP limits lifted, and a test sets ``OMP_NUM_THREADS`` to 1 around it.
+
+Period capture never gives a preset (open)
+------------------------------------------
+
+The period capture on transistors (``make mirror-period``) holds mirror_start and mirror_stop for
+three clk8 cycles while the reference runs through all 64 taps, and every reference edge clocks the
+flops, so the word holds one band a high phase: four at typical and fast, five at slow. The logic's
+decode accepts exactly one band and raises cal_fail on every word, so the sequencer stops in its
+period decode and never loads the coarse preset (``runs/mirror_period_*.txt``). The logic bench
+never showed it, because its analog model feeds one clean band from tap 0. The fix is a decode by the
+spacing of the leading edges, held in quarter taps, since a period rounded to whole taps puts the
+preset 14 codes off at slow and a whole period low at fast. The selects should also change in the
+reference's low phase, because a release on clk8 while the reference is high leaves a last stop
+pulse of 204 ps at fast, which moved one trailing tap. Not made yet.
+
+Model capture short by two to three taps
+----------------------------------------
+
+The model's N left out the capture's start and stop paths and the flops' setup, so it read 27, 27
+and 33 at typical, slow and fast against the transistors' 29, 29 and 35. The model now adds a capture
+offset in taps, measured at the corner from the loop's calibration deck (``runs/model_capture_*.txt``).
+The deck reuse first refused that deck, because it wrote its waveforms to an absolute path in its own
+folder; it now writes them by file name.
+
+Operating points at the fast corner
+-----------------------------------
+
+At ff_n40C_1v89 the model bench's line and channel decks spent about 2,700 and 2,100 Newton
+iterations in gmin stepping, and 73 of 75 operating points of a noise deck failed plain Newton. Below
+0 C these decks now go straight to source stepping, as the calibration deck already did, with every
+parameter unchanged to three decimals and the same noise spectra.
+
+Line jitter from a deck of its own path
+---------------------------------------
+
+A first deck for the line jitter at the detector modelled the whole path from clk_ref to fb with its
+own cdl, mirror and fbbuf. It took 867 CPU s at typical, because the mirror nearly doubled the
+circuit. The line jitter is now taken from the jitter bench's rising-edge stages of refbuf and the
+cdl, which stand for fbbuf and the mirror, and a whole-path run at typical gave the same 0.932 ps
+(``runs/line_jitter_corners.txt``).

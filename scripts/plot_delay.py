@@ -11,6 +11,9 @@ import numpy as np
 from model.line import CODES, Line
 from model.parameters import read_parameters
 
+# Only the line's steps are drawn
+LINE_NAMES = ("coarse_even_ps", "coarse_odd_ps", *(f"fine_ps_{index}" for index in range(1, 9)))
+
 
 def main(image_path, parameter_paths):
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
@@ -21,7 +24,7 @@ def main(image_path, parameter_paths):
         with open(path) as stream:
             title = stream.readline().strip("# \n")
         corner = title.split(" at ")[-1].split(",")[0]
-        line = Line.from_parameters(read_parameters(path))
+        line = Line.from_parameters(read_parameters(path, LINE_NAMES))
         axis.plot(codes, line.delay(codes) / 1000.0, label=corner)
 
     axis.set_xlabel("code (unit x 8 + weight)")
