@@ -3,6 +3,8 @@
 MIRROR_CONFIG ?= $(CONFIG)
 # Sweep points, such as "2 3:2 12"; empty takes the corner's plan
 MIRROR_POINTS ?=
+# Die 2 supply of the sweep, such as 1.89; empty takes the corner's own
+MIRROR_VDD2 ?=
 
 .PHONY: mirror mirror-record mirror-setup mirror-segments mirror-sweep mirror-compare mirror-split mirror-calib
 
@@ -26,10 +28,13 @@ mirror-compare: logic
 mirror-split: logic
 	tclsh scripts/mirror.tcl split --corner $(CORNER) --dir $(abspath $(BUILD))/mirror/split_$(CORNER) --record runs/mirror_split_$(CORNER).txt --command "make mirror-split CORNER=$(CORNER)"
 
-# Channel sweep, near-top and overrun points at one corner, recorded
+# Channel sweep, near-top and overrun points at one corner and vdd2, recorded
+MIRROR_SWEEP := sweep_$(CORNER)$(if $(MIRROR_VDD2),_vdd2_$(MIRROR_VDD2))
+
 mirror-sweep: logic
-	tclsh scripts/mirror.tcl sweep --corner $(CORNER) --points "$(MIRROR_POINTS)" --dir $(abspath $(BUILD))/mirror/sweep_$(CORNER) \
-	  --record runs/mirror_sweep_$(CORNER).txt --command "make mirror-sweep CORNER=$(CORNER)$(if $(MIRROR_POINTS), MIRROR_POINTS=\"$(MIRROR_POINTS)\")"
+	tclsh scripts/mirror.tcl sweep --corner $(CORNER) --points "$(MIRROR_POINTS)" --vdd2 "$(MIRROR_VDD2)" --dir $(abspath $(BUILD))/mirror/$(MIRROR_SWEEP) \
+	  --record runs/mirror_$(MIRROR_SWEEP).txt \
+	  --command "make mirror-sweep CORNER=$(CORNER)$(if $(MIRROR_VDD2), MIRROR_VDD2=$(MIRROR_VDD2))$(if $(MIRROR_POINTS), MIRROR_POINTS=\"$(MIRROR_POINTS)\")"
 
 # Mirror bench at one corner with the figures of every run kept in runs/
 mirror-record: logic

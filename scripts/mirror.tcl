@@ -38,6 +38,7 @@ namespace eval mirror {
     # mismatch sample draws the same values for them.
     variable split_capture_mb 3200
     variable split_held_mb 1300
+    variable segment_mb 100
     variable spare_units 4
     # Held schedule of the split deck: reset release and first clock edge,
     # three cycles left out, two measured, the marker, one more, and a tail of
@@ -637,17 +638,32 @@ proc mirror::held_units {code} {
     return [expr {min($::calib::units - 1, [tcl::mathfunc::max {*}$turns] + $spare_units)}]
 }
 
+# Memory to queue for a capture deck, in MB
+# A capture of the whole line grows with its channel, from 3.2 GB at one
+# segment to 4.3 GB at twelve, so the long sweep points ask for more.
+proc mirror::capture_mb {taps segments} {
+    variable split_capture_mb
+    variable segment_mb
+    if {![string is integer -strict $segments] || $segments < 1} {
+        error "capture_mb: segments must be a positive count, not \"$segments\""
+    }
+    if {$taps != $::calib::units} {
+        return $split_capture_mb
+    }
+    return [expr {$split_capture_mb + $segment_mb * ($segments - 1)}]
+}
+
 # Calibrate one channel length in the capture deck, hold the same mirror at
 # its decoded code in the held deck and compare it with the channel's one-way
 # delay
 # The capture keeps the taps given, or the process's short capture.
 proc mirror::point {folder name segments header netlist process vdd2 {sections {}} {taps {}}} {
-    set calib::launcher [queue $::mirror::split_capture_mb]
     set deck [file join $folder $name.sp]
     say "calibrating $segments segments: $deck"
     if {$taps eq ""} {
         set taps [dict get $::calib::capture_taps $process]
     }
+    set calib::launcher [queue [capture_mb $taps $segments]]
     set extra [dict create cells [calib::capture_cells $netlist [file rootname $deck]_cells.sp $::calib::capture_turn_units $taps] \
         mirror_first 1 process $process vdd2 $vdd2 taps $taps]
     if {$sections ne ""} {
@@ -832,6 +848,9 @@ proc mirror::main_sweep {arguments} {
             set lines [list "# $name failed: [string map {\n " "} $result]"]
         } else {
             set lines {}
+            if {[dict exists $result word]} {
+                lappend lines "# $name capture word [dict get $result word]"
+            }
             foreach figure {segments short_sections channel_ps oneway_ps round_trip_ps tap_ps w_ps d_ps dir_after_fwd_ps
                 turn_margin_ps n_estimate n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb calib_mosfets
                 held_units held_cpu_s held_memory_mb held_mosfets} {

@@ -327,6 +327,14 @@ case "sweep plan covers 150 to 600 ps and ends past the window" {
     expect_error {mirror::sweep_plan nokit} "*nokit*"
 }
 
+case "capture memory grows with the channel only for the whole line" {
+    expect_equal [mirror::capture_mb $calib::units 1] 3200 "one segment"
+    expect_equal [mirror::capture_mb $calib::units 12] 4300 "twelve segments"
+    expect_equal [mirror::capture_mb 40 12] 3200 "short capture"
+    expect_error {mirror::capture_mb $calib::units 0} "*positive count*"
+    expect_error {mirror::capture_mb $calib::units x} "*positive count*"
+}
+
 case "options take known names in any order and refuse others" {
     set defaults [dict create --corner tt --dir build]
     expect_equal [calib::options usage $defaults {--dir x --corner ff}] {--corner ff --dir x} "parsed"
