@@ -6,7 +6,7 @@ MIRROR_POINTS ?=
 # Die 2 supply of the sweep, such as 1.89; empty takes the corner's own
 MIRROR_VDD2 ?=
 
-.PHONY: mirror mirror-record mirror-setup mirror-segments mirror-sweep mirror-compare mirror-split mirror-calib
+.PHONY: mirror mirror-record mirror-setup mirror-segments mirror-sweep mirror-sweep-slope mirror-compare mirror-split mirror-calib
 
 # Mirror bench at one corner, as sign-off runs it, without mismatch samples
 mirror: logic
@@ -35,6 +35,13 @@ mirror-sweep: logic
 	tclsh scripts/mirror.tcl sweep --corner $(CORNER) --points "$(MIRROR_POINTS)" --vdd2 "$(MIRROR_VDD2)" --dir $(abspath $(BUILD))/mirror/$(MIRROR_SWEEP) \
 	  --record runs/mirror_$(MIRROR_SWEEP).txt \
 	  --command "make mirror-sweep CORNER=$(CORNER)$(if $(MIRROR_VDD2), MIRROR_VDD2=$(MIRROR_VDD2))$(if $(MIRROR_POINTS), MIRROR_POINTS=\"$(MIRROR_POINTS)\")"
+
+# Error slope over the sweep records of one corner and vdd2, recorded
+MIRROR_RECORDS ?= $(wildcard runs/mirror_$(MIRROR_SWEEP).txt runs/mirror_$(MIRROR_SWEEP)_more.txt)
+
+mirror-sweep-slope:
+	tclsh scripts/mirror.tcl slope --records "$(MIRROR_RECORDS)" --record runs/mirror_slope_$(patsubst sweep_%,%,$(MIRROR_SWEEP)).txt \
+	  --command "make mirror-sweep-slope CORNER=$(CORNER)$(if $(MIRROR_VDD2), MIRROR_VDD2=$(MIRROR_VDD2))"
 
 # Mirror bench at one corner with the figures of every run kept in runs/
 mirror-record: logic

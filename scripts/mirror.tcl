@@ -892,6 +892,79 @@ proc mirror::main_sweep {arguments} {
     }
 }
 
+# Clean points of a sweep record as channel and error pairs, in ps
+# A point counts when it calibrated without cal_fail, inside the window and
+# with a held mirror. Every record must hold at least one point.
+proc mirror::record_points {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(seg[0-9s]+)_([a-z_]+) = (\S+)$} $line -> name figure value]} {
+            dict set figures $name $figure $value
+        }
+    }
+    if {[dict size $figures] == 0} {
+        error "the record holds no sweep point"
+    }
+    set points {}
+    dict for {name values} $figures {
+        foreach figure {channel_ps cal_fail} {
+            if {![dict exists $values $figure]} {
+                error "sweep point $name has no $figure"
+            }
+        }
+        if {[dict get $values cal_fail] || ![dict exists $values error_ps]} {
+            continue
+        }
+        if {[dict exists $values n_estimate] && [dict get $values n_estimate] >= 62} {
+            continue
+        }
+        foreach figure {channel_ps error_ps} {
+            if {![string is double -strict [dict get $values $figure]]} {
+                error "sweep point $name has $figure \"[dict get $values $figure]\", not a number"
+            }
+        }
+        lappend points [list [dict get $values channel_ps] [dict get $values error_ps]]
+    }
+    return [lsort -real -index 0 $points]
+}
+
+# Error slope over the records of one corner and supply
+proc mirror::main_slope {arguments} {
+    set options [calib::options "mirror.tcl slope --records {F ...} ?--low PS? ?--high PS? ?--record F? ?--command C?" \
+        [dict create --records {} --low 150 --high 600 --record {} --command "tclsh scripts/mirror.tcl slope $arguments"] $arguments]
+    set records [dict get $options --records]
+    if {$records eq ""} {
+        error "no sweep record given"
+    }
+
+    # Gather the clean points of every record
+    set points {}
+    foreach path $records {
+        say "reading $path"
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        lappend points {*}[record_points $text]
+    }
+    set low [dict get $options --low]
+    set high [dict get $options --high]
+    set inside [lmap point $points {expr {[lindex $point 0] >= $low && [lindex $point 0] <= $high ? $point : [continue]}}]
+
+    # Fit the error against the channel delay inside the range
+    set output [list "# made by [dict get $options --command] (schematic)" "# records: [lmap path $records {file tail $path}]"]
+    foreach point [lsort -real -index 0 $points] {
+        lappend output "channel_ps = [lindex $point 0], error_ps = [lindex $point 1]"
+    }
+    lappend output "points_in_range = [llength $inside]" \
+        "error_slope_percent = [format %.2f [expr {100.0 * [slope $inside]}]]" \
+        "largest_error_ps = [format %.1f [tcl::mathfunc::max {*}[lmap point $inside {expr {abs([lindex $point 1])}}]]]"
+    puts [join $output \n]
+    if {[dict get $options --record] ne ""} {
+        calib::write_file [dict get $options --record] $output
+        say "recorded in [dict get $options --record]"
+    }
+}
+
 # Delay of a whole or short segment between two whole ones, in ps
 proc mirror::segment_delay {corner sections folder} {
     file mkdir $folder
@@ -1105,6 +1178,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set status [catch {mirror::main_setup [lrange $argv 1 end]} message]
     } elseif {$mode eq "sweep"} {
         set status [catch {mirror::main_sweep [lrange $argv 1 end]} message]
+    } elseif {$mode eq "slope"} {
+        set status [catch {mirror::main_slope [lrange $argv 1 end]} message]
     } elseif {$mode eq "segments"} {
         set status [catch {mirror::main_segments [lrange $argv 1 end]} message]
     } elseif {$mode eq "compare"} {

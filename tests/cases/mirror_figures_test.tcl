@@ -218,6 +218,23 @@ case "error slope from a known line, with the points in either order" {
     expect_near [mirror::slope {{600.0 5.0} {150.0 14.0}}] -0.02 1e-9 "falling"
 }
 
+case "sweep record gives its clean points sorted by channel" {
+    set text [join {
+        "# made by a test"
+        "seg2_channel_ps = 300.0" "seg2_n_estimate = 15.0" "seg2_cal_fail = 0" "seg2_error_ps = -12.5"
+        "seg1s4_channel_ps = 150.0" "seg1s4_n_estimate = 12.0" "seg1s4_cal_fail = 0" "seg1s4_error_ps = 40.0"
+        "seg1s2_channel_ps = 100.0" "seg1s2_n_estimate = 11.0" "seg1s2_cal_fail = 1"
+        "seg14_channel_ps = 2000.0" "seg14_n_estimate = 70.0" "seg14_cal_fail = 0" "seg14_error_ps = 5.0"
+    } \n]
+    expect_equal [mirror::record_points $text] {{150.0 40.0} {300.0 -12.5}} "points"
+}
+
+case "sweep record fails when empty, short of a figure or garbled" {
+    expect_error {mirror::record_points "# made by a test"} "*no sweep point*"
+    expect_error {mirror::record_points "seg1_cal_fail = 0\nseg1_error_ps = 3.0"} "*no channel_ps*"
+    expect_error {mirror::record_points "seg1_channel_ps = 150.0\nseg1_cal_fail = 0\nseg1_error_ps = x"} "*not a number*"
+}
+
 case "error slope fails on one point or one channel delay" {
     expect_error {mirror::slope {{600.0 5.0}}} "*two or more points*"
     expect_error {mirror::slope {{600.0 5.0} {600.0 9.0}}} "*two different*"
