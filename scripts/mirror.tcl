@@ -894,7 +894,8 @@ proc mirror::main_sweep {arguments} {
 
 # Clean points of a sweep record as channel and error pairs, in ps
 # A point counts when it calibrated without cal_fail, inside the window and
-# with a held mirror. Every record must hold at least one point.
+# with a held mirror. A point that failed may lack its timing figures, since
+# a channel too long for the window returns no edge.
 proc mirror::record_points {text} {
     set figures [dict create]
     foreach line [split $text \n] {
@@ -907,16 +908,17 @@ proc mirror::record_points {text} {
     }
     set points {}
     dict for {name values} $figures {
-        foreach figure {channel_ps cal_fail} {
-            if {![dict exists $values $figure]} {
-                error "sweep point $name has no $figure"
-            }
+        if {![dict exists $values cal_fail]} {
+            error "sweep point $name has no cal_fail"
         }
         if {[dict get $values cal_fail] || ![dict exists $values error_ps]} {
             continue
         }
         if {[dict exists $values n_estimate] && [dict get $values n_estimate] >= 62} {
             continue
+        }
+        if {![dict exists $values channel_ps]} {
+            error "sweep point $name has no channel_ps"
         }
         foreach figure {channel_ps error_ps} {
             if {![string is double -strict [dict get $values $figure]]} {

@@ -225,6 +225,7 @@ case "sweep record gives its clean points sorted by channel" {
         "seg1s4_channel_ps = 150.0" "seg1s4_n_estimate = 12.0" "seg1s4_cal_fail = 0" "seg1s4_error_ps = 40.0"
         "seg1s2_channel_ps = 100.0" "seg1s2_n_estimate = 11.0" "seg1s2_cal_fail = 1"
         "seg14_channel_ps = 2000.0" "seg14_n_estimate = 70.0" "seg14_cal_fail = 0" "seg14_error_ps = 5.0"
+        "seg16_segments = 16" "seg16_n = 0" "seg16_cal_fail = 1"
     } \n]
     expect_equal [mirror::record_points $text] {{150.0 40.0} {300.0 -12.5}} "points"
 }
@@ -232,6 +233,7 @@ case "sweep record gives its clean points sorted by channel" {
 case "sweep record fails when empty, short of a figure or garbled" {
     expect_error {mirror::record_points "# made by a test"} "*no sweep point*"
     expect_error {mirror::record_points "seg1_cal_fail = 0\nseg1_error_ps = 3.0"} "*no channel_ps*"
+    expect_error {mirror::record_points "seg1_channel_ps = 150.0\nseg1_error_ps = 3.0"} "*no cal_fail*"
     expect_error {mirror::record_points "seg1_channel_ps = 150.0\nseg1_cal_fail = 0\nseg1_error_ps = x"} "*not a number*"
 }
 
