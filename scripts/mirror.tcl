@@ -38,7 +38,7 @@ namespace eval mirror {
     # mismatch sample draws the same values for them.
     variable split_capture_mb 3200
     variable split_held_mb 1300
-    variable segment_mb 100
+    variable segment_mb 25
     variable spare_units 4
     # Held schedule of the split deck: reset release and first clock edge,
     # three cycles left out, two measured, the marker, one more, and a tail of
@@ -639,8 +639,8 @@ proc mirror::held_units {code} {
 }
 
 # Memory to queue for a capture deck, in MB
-# A capture of the whole line grows with its channel, from 3.2 GB at one
-# segment to 4.3 GB at twelve, so the long sweep points ask for more.
+# A capture of the whole line grows with its channel, from 3185 MB at one
+# segment to 3469 MB at sixteen in the sweep, so the long points ask for more.
 proc mirror::capture_mb {taps segments} {
     variable split_capture_mb
     variable segment_mb

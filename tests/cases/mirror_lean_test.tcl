@@ -329,7 +329,7 @@ case "sweep plan covers 150 to 600 ps and ends past the window" {
 
 case "capture memory grows with the channel only for the whole line" {
     expect_equal [mirror::capture_mb $calib::units 1] 3200 "one segment"
-    expect_equal [mirror::capture_mb $calib::units 12] 4300 "twelve segments"
+    expect_equal [mirror::capture_mb $calib::units 12] 3475 "twelve segments"
     expect_equal [mirror::capture_mb 40 12] 3200 "short capture"
     expect_error {mirror::capture_mb $calib::units 0} "*positive count*"
     expect_error {mirror::capture_mb $calib::units x} "*positive count*"
