@@ -6,7 +6,10 @@ MIRROR_POINTS ?=
 # Reference frequencies of the period capture in MHz
 PERIOD_MHZ ?= 800
 
-.PHONY: mirror mirror-record mirror-setup mirror-segments mirror-sweep mirror-compare mirror-split mirror-period mirror-period-bench mirror-calib
+# Die 2 supply of the sweep, such as 1.89; empty takes the corner's own
+MIRROR_VDD2 ?=
+
+.PHONY: mirror mirror-record mirror-setup mirror-segments mirror-sweep mirror-sweep-slope mirror-compare mirror-split mirror-period mirror-period-bench mirror-calib
 
 # Mirror bench at one corner, as sign-off runs it, without mismatch samples
 mirror: logic
@@ -28,10 +31,20 @@ mirror-compare: logic
 mirror-split: logic
 	tclsh scripts/mirror.tcl split --corner $(CORNER) --dir $(abspath $(BUILD))/mirror/split_$(CORNER) --record runs/mirror_split_$(CORNER).txt --command "make mirror-split CORNER=$(CORNER)"
 
-# Channel sweep, near-top and overrun points at one corner, recorded
+# Channel sweep, near-top and overrun points at one corner and vdd2, recorded
+MIRROR_SWEEP := sweep_$(CORNER)$(if $(MIRROR_VDD2),_vdd2_$(MIRROR_VDD2))
+
 mirror-sweep: logic
-	tclsh scripts/mirror.tcl sweep --corner $(CORNER) --points "$(MIRROR_POINTS)" --dir $(abspath $(BUILD))/mirror/sweep_$(CORNER) \
-	  --record runs/mirror_sweep_$(CORNER).txt --command "make mirror-sweep CORNER=$(CORNER)$(if $(MIRROR_POINTS), MIRROR_POINTS=\"$(MIRROR_POINTS)\")"
+	tclsh scripts/mirror.tcl sweep --corner $(CORNER) --points "$(MIRROR_POINTS)" --vdd2 "$(MIRROR_VDD2)" --dir $(abspath $(BUILD))/mirror/$(MIRROR_SWEEP) \
+	  --record runs/mirror_$(MIRROR_SWEEP).txt \
+	  --command "make mirror-sweep CORNER=$(CORNER)$(if $(MIRROR_VDD2), MIRROR_VDD2=$(MIRROR_VDD2))$(if $(MIRROR_POINTS), MIRROR_POINTS=\"$(MIRROR_POINTS)\")"
+
+# Error slope over the sweep records of one corner and vdd2, recorded
+MIRROR_RECORDS ?= $(wildcard runs/mirror_$(MIRROR_SWEEP).txt runs/mirror_$(MIRROR_SWEEP)_more.txt)
+
+mirror-sweep-slope:
+	tclsh scripts/mirror.tcl slope --records "$(MIRROR_RECORDS)" --record runs/mirror_slope_$(patsubst sweep_%,%,$(MIRROR_SWEEP)).txt \
+	  --command "make mirror-sweep-slope CORNER=$(CORNER)$(if $(MIRROR_VDD2), MIRROR_VDD2=$(MIRROR_VDD2))"
 
 # Period capture on the running reference at one corner, recorded
 mirror-period: logic

@@ -38,6 +38,7 @@ namespace eval mirror {
     # mismatch sample draws the same values for them.
     variable split_capture_mb 3200
     variable split_held_mb 1300
+    variable segment_mb 25
     variable spare_units 4
     # Held schedule of the split deck: reset release and first clock edge,
     # three cycles left out, two measured, the marker, one more, and a tail of
@@ -637,17 +638,32 @@ proc mirror::held_units {code} {
     return [expr {min($::calib::units - 1, [tcl::mathfunc::max {*}$turns] + $spare_units)}]
 }
 
+# Memory to queue for a capture deck, in MB
+# A capture of the whole line grows with its channel, from 3185 MB at one
+# segment to 3469 MB at sixteen in the sweep, so the long points ask for more.
+proc mirror::capture_mb {taps segments} {
+    variable split_capture_mb
+    variable segment_mb
+    if {![string is integer -strict $segments] || $segments < 1} {
+        error "capture_mb: segments must be a positive count, not \"$segments\""
+    }
+    if {$taps != $::calib::units} {
+        return $split_capture_mb
+    }
+    return [expr {$split_capture_mb + $segment_mb * ($segments - 1)}]
+}
+
 # Calibrate one channel length in the capture deck, hold the same mirror at
 # its decoded code in the held deck and compare it with the channel's one-way
 # delay
 # The capture keeps the taps given, or the process's short capture.
 proc mirror::point {folder name segments header netlist process vdd2 {sections {}} {taps {}}} {
-    set calib::launcher [queue $::mirror::split_capture_mb]
     set deck [file join $folder $name.sp]
     say "calibrating $segments segments: $deck"
     if {$taps eq ""} {
         set taps [dict get $::calib::capture_taps $process]
     }
+    set calib::launcher [queue [capture_mb $taps $segments]]
     set extra [dict create cells [calib::capture_cells $netlist [file rootname $deck]_cells.sp $::calib::capture_turn_units $taps] \
         mirror_first 1 process $process vdd2 $vdd2 taps $taps]
     if {$sections ne ""} {
@@ -832,6 +848,9 @@ proc mirror::main_sweep {arguments} {
             set lines [list "# $name failed: [string map {\n " "} $result]"]
         } else {
             set lines {}
+            if {[dict exists $result word]} {
+                lappend lines "# $name capture word [dict get $result word]"
+            }
             foreach figure {segments short_sections channel_ps oneway_ps round_trip_ps tap_ps w_ps d_ps dir_after_fwd_ps
                 turn_margin_ps n_estimate n hold cal_fail mirror_ps error_ps calib_cpu_s calib_memory_mb calib_mosfets
                 held_units held_cpu_s held_memory_mb held_mosfets} {
@@ -870,6 +889,81 @@ proc mirror::main_sweep {arguments} {
     }
     if {$failures} {
         error "$failures sweep points failed"
+    }
+}
+
+# Clean points of a sweep record as channel and error pairs, in ps
+# A point counts when it calibrated without cal_fail, inside the window and
+# with a held mirror. A point that failed may lack its timing figures, since
+# a channel too long for the window returns no edge.
+proc mirror::record_points {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(seg[0-9s]+)_([a-z_]+) = (\S+)$} $line -> name figure value]} {
+            dict set figures $name $figure $value
+        }
+    }
+    if {[dict size $figures] == 0} {
+        error "the record holds no sweep point"
+    }
+    set points {}
+    dict for {name values} $figures {
+        if {![dict exists $values cal_fail]} {
+            error "sweep point $name has no cal_fail"
+        }
+        if {[dict get $values cal_fail] || ![dict exists $values error_ps]} {
+            continue
+        }
+        if {[dict exists $values n_estimate] && [dict get $values n_estimate] >= 62} {
+            continue
+        }
+        if {![dict exists $values channel_ps]} {
+            error "sweep point $name has no channel_ps"
+        }
+        foreach figure {channel_ps error_ps} {
+            if {![string is double -strict [dict get $values $figure]]} {
+                error "sweep point $name has $figure \"[dict get $values $figure]\", not a number"
+            }
+        }
+        lappend points [list [dict get $values channel_ps] [dict get $values error_ps]]
+    }
+    return [lsort -real -index 0 $points]
+}
+
+# Error slope over the records of one corner and supply
+proc mirror::main_slope {arguments} {
+    set options [calib::options "mirror.tcl slope --records {F ...} ?--low PS? ?--high PS? ?--record F? ?--command C?" \
+        [dict create --records {} --low 150 --high 600 --record {} --command "tclsh scripts/mirror.tcl slope $arguments"] $arguments]
+    set records [dict get $options --records]
+    if {$records eq ""} {
+        error "no sweep record given"
+    }
+
+    # Gather the clean points of every record
+    set points {}
+    foreach path $records {
+        say "reading $path"
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        lappend points {*}[record_points $text]
+    }
+    set low [dict get $options --low]
+    set high [dict get $options --high]
+    set inside [lmap point $points {expr {[lindex $point 0] >= $low && [lindex $point 0] <= $high ? $point : [continue]}}]
+
+    # Fit the error against the channel delay inside the range
+    set output [list "# made by [dict get $options --command] (schematic)" "# records: [lmap path $records {file tail $path}]"]
+    foreach point [lsort -real -index 0 $points] {
+        lappend output "channel_ps = [lindex $point 0], error_ps = [lindex $point 1]"
+    }
+    lappend output "points_in_range = [llength $inside]" \
+        "error_slope_percent = [format %.2f [expr {100.0 * [slope $inside]}]]" \
+        "largest_error_ps = [format %.1f [tcl::mathfunc::max {*}[lmap point $inside {expr {abs([lindex $point 1])}}]]]"
+    puts [join $output \n]
+    if {[dict get $options --record] ne ""} {
+        calib::write_file [dict get $options --record] $output
+        say "recorded in [dict get $options --record]"
     }
 }
 
@@ -1276,6 +1370,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set status [catch {mirror::main_setup [lrange $argv 1 end]} message]
     } elseif {$mode eq "sweep"} {
         set status [catch {mirror::main_sweep [lrange $argv 1 end]} message]
+    } elseif {$mode eq "slope"} {
+        set status [catch {mirror::main_slope [lrange $argv 1 end]} message]
     } elseif {$mode eq "segments"} {
         set status [catch {mirror::main_segments [lrange $argv 1 end]} message]
     } elseif {$mode eq "compare"} {
