@@ -743,10 +743,16 @@ its magnitude.
 
 The limit is 150 ps on the capture error. A run takes 120 to 235 s of CPU (122 to 160 s for the
 samples) and 4.0 GB for the capture deck and 1.1 GB for the held deck. The die-2 turn beyond W + D is
-negative at high vdd2 at typical and slow (R22), and a channel longer than W + D gives a false capture at the fast
-corner. Both are open (see the design failures). A short channel segment of 1 to 4 sections gives
-0.58 to 0.87 of a whole one at every corner (``make mirror-segments``), so the channel sweep can
-step in about 50 ps; the sweep over 150 to 600 ps has not run at any corner yet.
+negative at high vdd2 at typical and slow (R22). A short channel segment of 1 to 4 sections gives
+0.58 to 0.87 of a whole one at every corner (``make mirror-segments``), so the channel sweep steps
+in about 50 ps. The sweep (``make mirror-sweep``, schematic, recorded in ``runs/mirror_sweep_*``
+with the fits in ``runs/mirror_slope_*``) kept every capture error within 150 ps over about 100 to
+575 ps of channel at three corners and both vdd2 ends. The worst was 126.1 ps at the slow corner,
+vdd2 1.89 V and 154 ps, where die 2's return waits for the far repeater to turn, so N stays at 13
+from 154 to 295 ps and the fitted slope is -32% (R22, open). Elsewhere the fits lie between -10.9
+and +10.7%, which the half-tap step of the hold limits to about 5% over that range, so the 2% aim of
+R6 is not shown. Channels of 10 to 16 segments, longer than W + D, ended in cal_fail with an empty
+word at every corner (R23).
 
 Not measured yet
 ----------------

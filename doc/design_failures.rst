@@ -349,22 +349,28 @@ own input around that gap.
 False capture from a channel longer than W + D
 ----------------------------------------------
 
-At ff_n40C_1v89 a channel of 16 segments (``make mirror-sweep``) ended with a clean band at N = 32
-and cal_fail low, where the calibration must fail. dir flips while the pulse is still in the
-channel, and the repeaters send the pulse back, so die 1 sees it as a return. With 12 segments
-cal_fail rose, but the round trip read 2515.6 ps, shorter than with 6 segments. The channels of the
-specification, up to 600 ps, lie well inside W + D at every corner. Open: the repeaters must turn
-only on an idle line, or die 2 must mark its return, or die 1 must refuse a return earlier than
-about 2(W + D).
+An earlier design ended 16 segments at ff_n40C_1v89 with a clean band at N = 32 and cal_fail low,
+where the calibration must fail: dir flipped while the pulse was still in the channel, and the
+repeaters sent it back. On the present cells every channel past W + D (10 to 16 segments at three
+corners, vdd2 1.89 V) ends in cal_fail with an empty word, because the fragment that the turning
+repeaters send back narrows in each segment and dies before die 1. One segment from die 1 it was
+still 78 ps wide at typical with 10 segments, and a fragment that survived would decode as one valid
+band (``runs/mirror_sweep_*_more.txt``). Open: a check that does not rely on the fragment dying.
 
 Die-2 turn margin at high vdd2
 ------------------------------
 
-With vdd2 at 1.89 V die 2 turns sooner than W + D at the slow corner (by 214 ps) and at typical (by
-35 ps), in the mirror bench's supply-split runs. With four segments the pulse's tail still passes
-the far repeater 670 ps before dir at the slow corner, and the capture error stays at -12.6 ps, but
-a shorter channel has not been run there. Open: a longer die-2 turn, or a shorter W + D at the slow
-corner.
+At ss_125C_1v71 with vdd2 at 1.89 V, die 2's return reached its pad before the far repeater had
+turned. dir reaches that repeater about 170 ps after it leaves pg, and the repeater's output holds
+the pad low about 120 ps longer than tx2 can overcome, so the returned edge waited for the repeater:
+N stayed at 13 from 154 to 295 ps of channel, the capture error fell from 126.1 to -17.8 ps over
+that range, and at 105 ps the word stayed empty (``make mirror-sweep CORNER=ss_125C_1v71
+MIRROR_VDD2=1.89``). The turn path runs on vdd2 and shortens by about 280 ps from 1.71 to 1.89 V,
+while W + D is set on die 1. Four more FO1 stages in each of dly2 and dly2r, tried in a copy at that
+corner alone, gave turn margins of 105 to 126 ps and errors of -5.3 and 34.2 ps at 154 and 295 ps
+(``runs/mirror_turn_repair_ss_125C_1v71_vdd2_1.89.txt``). Open until the cells change and every
+bench has run on them at three corners, since the longer turn also adds stages and jitter to die 2's
+forward path.
 
 CI over its budget
 ------------------

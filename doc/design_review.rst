@@ -208,9 +208,9 @@ findings F1 to F6 follow the main table.
        reaches the far repeater 175 ps after the pulse's tail with six segments at fast. A channel
        too long for the window is a point of the mirror sweep, which expects cal_fail.
      - Loop bench at every corner with at least 600 ps, printing the channel's delay. Mirror bench in
-       sign-off at every corner with vdd2 at both ends, printing the die-2 turn margin. Not covered
-       yet: the sweep over 150 to 600 ps (``make mirror-sweep``), and the too-long channel, which
-       gave a false capture at the fast corner (R23).
+       sign-off at every corner with vdd2 at both ends, printing the die-2 turn margin. The sweep
+       (``make mirror-sweep``) at three corners and both vdd2 ends, and the too-long channels of
+       10 to 16 segments, recorded in ``runs/mirror_sweep_*``.
    * - R19
      - The whole CI took 63 minutes. The loop bench took 34 to 63 minutes a corner with two 9 GB
        decks at a time, and the fast corner's transistor run took three times the CPU of typical's.
@@ -267,17 +267,24 @@ findings F1 to F6 follow the main table.
        Four segments hide it, because dir reaches the far repeater 670 ps after the pulse's tail, but
        a short channel may let die 2's turn meet the far repeater's release.
      - medium
-     - Not made yet. Die 2's turn must grow, or W + D shrink, at the slow corner and high vdd2.
-     - Mirror bench (supply split, every corner, in sign-off), which prints the turn margin; a
-       one-segment run at that corner is still to do.
+     - Not made yet. The sweep shows the return waiting for the far repeater at short channels
+       there (N 13 from 154 to 295 ps, error 126.1 ps at 154 ps, an empty word at 105 ps). Four more
+       FO1 stages in each of dly2 and dly2r gave margins of 105 to 126 ps at that corner alone; they
+       have not run at the other corners or in the other benches.
+     - Mirror bench (supply split, every corner, in sign-off), which prints the turn margin;
+       ``runs/mirror_sweep_ss_125C_1v71_vdd2_1.89*.txt``,
+       ``runs/mirror_turn_repair_ss_125C_1v71_vdd2_1.89.txt``.
    * - R23
      - ff_n40C_1v89, a channel of 16 segments, longer than W + D: dir flips while the pulse is still
        in the channel, the repeaters send it back, and die 1 captures a clean band at N = 32 with
        cal_fail low. With 12 segments cal_fail rises, but the round trip reads shorter than with 6.
      - high (outside 150 to 600 ps, but a channel too long for the window must end in cal_fail)
-     - Not made yet. The repeaters should turn only on an idle line, or die 2 should mark its
-       return, or die 1 should refuse a return earlier than about 2(W + D).
-     - ``make mirror-sweep CORNER=ff_n40C_1v89 MIRROR_POINTS="16 12"``, recorded in the runs folder.
+     - Not made. On the present cells it does not occur: channels of 10 to 16 segments at three
+       corners end in cal_fail with an empty word, because the fragment sent back dies one segment or
+       so before die 1 (still 28 to 78 ps wide there). A check that does not rely on that is still
+       needed: the repeaters turning only on an idle line, die 2 marking its return, or a minimum
+       width on the stop path.
+     - ``runs/mirror_sweep_*_vdd2_1.89_more.txt`` (10, 12, 14 and 16 segments).
    * - R24
      - Typical corner, 800 MHz: the power row summed die 1 and die 2 (15.73 mW) and left out the
        logic (1.59 mW estimated), so the IP drew about 17.3 mW against 16 while the row passed. Both
