@@ -429,11 +429,13 @@ Alignment range and lock time (model)
 -------------------------------------
 
 The ``model`` bench measures the blocks at its corner (tap, coarse steps at even and odd units, the
-eight fine steps, the mirror's quarter-tap step, insertion, driver, die-2 turn, detector, ring) and
-runs the phase-domain model over 600 to 800 MHz by 150 to 600 ps in 10 MHz and 10 ps steps, with the
-sequencer's own cycle counts, the settle state and the quiet timer included. The line's jitter in the
-model is 3.5 ps, an estimate. Model figures on schematic parameters from the clean-clone CI run of
-commit 83e9369; the rows below the first four are parameters from the CI run of commit 1a995f6.
+eight fine steps at an even and at an odd unit, the mirror's quarter-tap step, insertion, driver,
+die-2 turn, detector, ring, the capture offset from the loop's calibration deck, and the line jitter
+at the detector from the jitter bench's decks) and runs the phase-domain model over 600 to 800 MHz by
+150 to 600 ps in 10 MHz and 10 ps steps, with the sequencer's own cycle counts, the settle state and
+the quiet timer included. Model figures on schematic parameters from the clean-clone CI run of commit
+edd48f8. The line jitter is an estimate from .noise at the edges' bias points, at the longest code
+and hold.
 
 .. list-table::
    :header-rows: 1
@@ -446,13 +448,13 @@ commit 83e9369; the rows below the first four are parameters from the CI run of 
    * - coarse steps spare at the short end
      - 2 min
      - 5.750
-     - 6.000
-     - 7.125
+     - 5.500
+     - 6.375
    * - coarse steps spare at the long end
      - 2 min
-     - 45.125
-     - 48.500
-     - 44.125
+     - 45.625
+     - 49.125
+     - 44.375
    * - missed points of the grid
      - 0 max
      - 0
@@ -460,24 +462,44 @@ commit 83e9369; the rows below the first four are parameters from the CI run of 
      - 0
    * - reference cycles from reset to lock at 600 MHz
      - 2000 max
-     - 728
-     - 688
-     - 704
+     - 536
+     - 640
+     - 680
+   * - capture N of the model and of the transistor calibration at the loop's channel
+     - equal
+     - 29, 29
+     - 29, 29
+     - 35, 35
+   * - capture offset, taps
+     -
+     - 2.539
+     - 1.959
+     - 2.330
+   * - line jitter at the detector, ps (estimate)
+     -
+     - 0.932
+     - 1.302
+     - 1.114
    * - tap, ps
      -
-     - 70.07
-     - 93.46
-     - 54.6
+     - 69.82
+     - 93.21
+     - 54.39
    * - coarse step at an even and an odd unit, ps
      -
-     - 129.7, 146.4
-     - 183.1, 185.3
-     - 96.1, 119.3
-   * - largest and smallest fine step, ps
+     - 129.4, 147.3
+     - 182.7, 186.8
+     - 96.2, 119.7
+   * - largest and smallest fine step at unit 2, ps
      -
-     - 17.5, 10.3
-     - 24.4, 15.6
-     - 13.1, 6.6
+     - 17.6, 10.8
+     - 24.8, 15.7
+     - 13.2, 7.4
+   * - largest and smallest fine step at unit 1, ps
+     -
+     - 20.2, 12.6
+     - 25.6, 17.1
+     - 17.9, 9.6
 
 The coarse step alternates with the parity of the turn unit, so the capture's two taps match a
 coarse step only on average. The eighth fine step, taken with the idle branch above, is the smallest.

@@ -238,7 +238,9 @@ findings F1 to F6 follow the main table.
        CPU s with the netlists' setup now counted.
        After R52 to R54 the CI run of commit bf882f3 took 35.8 minutes and 11,658 CPU s (spec part
        1,813 s, faults 261 s), within the budget of 45 minutes and 15,000 CPU s
-       (``runs/ci_bf882f3.txt``). The loop bench at typical now sets the spec part's end.
+       (``runs/ci_bf882f3.txt``). The loop bench at typical now sets the spec part's end. With the
+       model's new parameters (R31) and the period capture (R32) added, the CI run of commit edd48f8
+       took 41.0 minutes and 14,764 CPU s (``runs/ci_edd48f8.txt``), 236 s inside the CPU budget.
    * - R20
      - Crossing ss_n40C_1v71 (slow, cold, low supply), 800 MHz: the interpolator's output is high
        for 63.6% of the period at even codes and 67.7% at odd codes, so its low phase is 32 to 36%.

@@ -24,7 +24,7 @@ the two agree. Die 2 then sees die 1's edge.
 
 The loop is built on transistors and locks at every corner. Every figure below is from schematics
 (no block is drawn yet) and comes from `signoff run signoff/nagskew.toml` in a clean-clone CI run of
-commit c5c0211, at 800 MHz with at least 600 ps of channel: four segments at typical and slow, six at
+commit edd48f8, at 800 MHz with at least 600 ps of channel: four segments at typical and slow, six at
 fast, unless a row says otherwise. The loop bench works in the specification's two-run form, because
 a settle on transistors would take hours (see [design failures](doc/design_failures.rst)):
 
@@ -57,10 +57,10 @@ a settle on transistors would take hours (see [design failures](doc/design_failu
 | static phase error | ps | 29.2 | 63.7 | 52.5 | transistor run |
 | power: die 1, die 2, logic, the IP | mW | 7.63, 1.24, 0.684, 9.56 | 7.16 (cut lines), 1.20, 0.519, no total | 9.70 (cut lines), 1.28, 0.899, no total | transistor run and logic estimate |
 | smallest sampling margin of early at clk8 | % of the period | 33.6 | 31.0 | 36.1 | transistor run |
-| model against the settling run | % | 3.0 | 2.9 | 16.3 | settling run and model |
-| CPU time of the whole bench | s | 2063 | 1472 | 1678 | every deck of the bench, netlist setup included |
+| model against the settling run | % | 0.0 | 2.9 | 16.3 | settling run and model |
+| CPU time of the whole bench | s | 2381 | 1505 | 2289 | every deck of the bench, netlist setup included, with the block decks that this bench ran for both it and the model |
 | peak memory of the transistor run | MB | 9038 (64 units) | 3519 (16 units) | 4476 (24 units) | transistor run |
-| whole bench, wall clock, memory queue included | s | 1780 | 1817 | 1457 | loop bench |
+| whole bench, wall clock, memory queue included | s | 2047 | 1655 | 2014 | loop bench |
 
 The limits are 150 ps for the static phase error at every corner and 16 mW for power at typical.
 Power at the other corners is printed but not judged. The logic's power is an estimate from its
@@ -82,10 +82,13 @@ parameters that the same run measured.
 
 | Figure | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench |
 |---|---|---|---|---|---|
-| coarse steps spare at the short end | 2 min | 5.750 | 6.000 | 7.125 | model |
-| coarse steps spare at the long end | 2 min | 45.125 | 48.500 | 44.125 | model |
+| coarse steps spare at the short end | 2 min | 5.750 | 5.500 | 6.375 | model |
+| coarse steps spare at the long end | 2 min | 45.625 | 49.125 | 44.375 | model |
 | missed points of the grid | 0 max | 0 | 0 | 0 | model |
-| reference cycles from reset to lock at 600 MHz | 2000 max | 728 | 640 | 704 | model |
+| reference cycles from reset to lock at 600 MHz | 2000 max | 536 | 640 | 680 | model |
+| capture N of the model and of the transistor calibration (their difference is the row) | 0 max | 29, 29 | 29, 29 | 35, 35 | model |
+| line jitter at the detector, a model parameter (estimate) |  | 0.932 ps | 1.302 ps | 1.114 ps | model (jitter bench's decks) |
+| period capture on transistors: cal_fail from the logic's decode | 0 max | 1 (missed) | 1 (missed) | 1 (missed) | period |
 | shortest phase through code steps, worst of line_out and clk_die2 | 40% min | 42.20% (44.52, 42.20) | 47.19% (47.19, 47.78) | 42.33% (44.94, 42.33) | line |
 | the same, eight mismatch samples | 40% min | 40.05% to 43.64% |  |  | line |
 | clk_die2 high with no step | 47 to 53% aim | 55.94% | 50.89% | 56.80% | line |
@@ -124,22 +127,28 @@ design failures.
 ### CI time
 
 The whole CI must fit 15,000 CPU seconds and 45 minutes on 8 cores. The clean-clone run of commit
-bf882f3 took 35.8 minutes and 11,658 CPU seconds in all, and ended in `SIGNOFF OPEN` with every row
-met that is not on the open list (``runs/ci_bf882f3.txt``). Sign-off's spec part took 1,813 s and
-its faults 261 s, all three caught. The bench runs printed 11,582 CPU seconds in the spec part: loop
-4,283, line 3,943 (three nominal runs 2,756, eight samples 1,187), mirror 1,404, watchdog 867, model
-544, jitter 519 and logic 22.
+edd48f8 took 41.0 minutes and 14,764 CPU seconds in all, and ended in `SIGNOFF OPEN` with every row
+met that is not on the open list (``runs/ci_edd48f8.txt``). Sign-off's spec part took 2,048 s and
+its faults 288 s, all three caught. The bench runs printed 14,499 CPU seconds in the spec part: loop
+6,175 (the block decks that it ran for both itself and the model included), line 4,436 (three
+nominal runs 3,093, eight samples 1,343), mirror 1,554, watchdog 979, model 592, jitter 381, period
+356 and logic 26. Another engineer's mirror sweep shared the machine in its first 15 minutes, and
+the decks ran about 15% slower than in the run of commit bf882f3 (35.8 minutes, 11,658 CPU seconds,
+``runs/ci_bf882f3.txt``). Between the two, the model bench gained the capture offset, the odd units'
+fine steps and the line jitter at every corner (about 1,000 CPU s), the period capture came into
+sign-off (356 s), and the predly_units fault reruns the calibration deck that its patch changes.
+The margin to the CPU budget is 236 s.
 
 Against the run of commit c5c0211 (53.1 minutes, 15,230 CPU seconds), three changes brought it within
 the budget (R52 to R54 in the design review). A block measurement deck that has run before, unchanged
 together with every subcircuit that it reaches, is copied from `build/reuse` instead of run again, so
-the model and loop benches measure the blocks once a corner, and the predly_units fault reruns only the
-channel deck that its patch changes. The line bench runs its decks side by side and the jitter bench
-its noise cases in four decks side by side, through a memory queue that also holds the running decks
-to the machine's cores. The loop bench at typical now sets the spec part's end (minute 30), because
-its whole-line transistor run of 9.0 GB waits about 5 minutes for memory while the line decks run.
-`.ci/run` prints every bench run's CPU and peak memory after sign-off, and the whole run's CPU and
-wall time at the end.
+the model and loop benches measure the blocks once a corner, and a fault reruns only the decks that
+its patch changes. The line bench runs its decks side by side and the jitter bench its noise cases in
+four decks side by side, through a memory queue that also holds the running decks to the machine's
+cores. The loop bench at typical sets the spec part's end (minute 34), because its whole-line
+transistor run of 9.0 GB waits about 6 minutes for memory while the line decks run. `.ci/run` prints
+every bench run's CPU and peak memory after sign-off, and the whole run's CPU and wall time at the
+end.
 
 ## Running it
 
