@@ -240,7 +240,9 @@ findings F1 to F6 follow the main table.
        1,813 s, faults 261 s), within the budget of 45 minutes and 15,000 CPU s
        (``runs/ci_bf882f3.txt``). The loop bench at typical now sets the spec part's end. With the
        model's new parameters (R31) and the period capture (R32) added, the CI run of commit edd48f8
-       took 41.0 minutes and 14,764 CPU s (``runs/ci_edd48f8.txt``), 236 s inside the CPU budget.
+       took 41.0 minutes and 14,764 CPU s with another engineer's runs on the machine
+       (``runs/ci_edd48f8.txt``), and the run of commit 064bcc1 alone 37.3 minutes and 12,837 CPU s
+       (``runs/ci_064bcc1.txt``).
    * - R20
      - Crossing ss_n40C_1v71 (slow, cold, low supply), 800 MHz: the interpolator's output is high
        for 63.6% of the period at even codes and 67.7% at odd codes, so its low phase is 32 to 36%.

@@ -24,7 +24,7 @@ the two agree. Die 2 then sees die 1's edge.
 
 The loop is built on transistors and locks at every corner. Every figure below is from schematics
 (no block is drawn yet) and comes from `signoff run signoff/nagskew.toml` in a clean-clone CI run of
-commit edd48f8, at 800 MHz with at least 600 ps of channel: four segments at typical and slow, six at
+commit edd48f8 (the run of commit 064bcc1 gave the same figures), at 800 MHz with at least 600 ps of channel: four segments at typical and slow, six at
 fast, unless a row says otherwise. The loop bench works in the specification's two-run form, because
 a settle on transistors would take hours (see [design failures](doc/design_failures.rst)):
 
@@ -127,17 +127,18 @@ design failures.
 ### CI time
 
 The whole CI must fit 15,000 CPU seconds and 45 minutes on 8 cores. The clean-clone run of commit
-edd48f8 took 41.0 minutes and 14,764 CPU seconds in all, and ended in `SIGNOFF OPEN` with every row
-met that is not on the open list (``runs/ci_edd48f8.txt``). Sign-off's spec part took 2,048 s and
-its faults 288 s, all three caught. The bench runs printed 14,499 CPU seconds in the spec part: loop
-6,175 (the block decks that it ran for both itself and the model included), line 4,436 (three
-nominal runs 3,093, eight samples 1,343), mirror 1,554, watchdog 979, model 592, jitter 381, period
-356 and logic 26. Another engineer's mirror sweep shared the machine in its first 15 minutes, and
-the decks ran about 15% slower than in the run of commit bf882f3 (35.8 minutes, 11,658 CPU seconds,
-``runs/ci_bf882f3.txt``). Between the two, the model bench gained the capture offset, the odd units'
-fine steps and the line jitter at every corner (about 1,000 CPU s), the period capture came into
-sign-off (356 s), and the predly_units fault reruns the calibration deck that its patch changes.
-The margin to the CPU budget is 236 s.
+064bcc1, with nothing else on the machine, took 37.3 minutes and 12,837 CPU seconds in all, and
+ended in `SIGNOFF OPEN` with every row met that is not on the open list (``runs/ci_064bcc1.txt``).
+Sign-off's spec part took 1,860 s and its faults 258 s, all three caught. The bench runs printed
+11,838 CPU seconds in the spec part: loop 4,034, line 3,379, model 1,504, mirror 1,335, watchdog
+834, jitter 413, period 312 and logic 27. The block decks are counted in whichever of the model and
+loop benches ran them first. The run of commit edd48f8, the same benches with another engineer's
+mirror sweep sharing the machine in its first 15 minutes, took 41.0 minutes and 14,764 CPU seconds
+(``runs/ci_edd48f8.txt``), so a loaded machine leaves only about 240 s of the CPU budget. Against
+the run of commit bf882f3 (35.8 minutes, 11,658 CPU seconds, ``runs/ci_bf882f3.txt``), the model
+bench gained the capture offset, the odd units' fine steps and the line jitter at every corner,
+the period capture came into sign-off, and the predly_units fault reruns the calibration deck that
+its patch changes.
 
 Against the run of commit c5c0211 (53.1 minutes, 15,230 CPU seconds), three changes brought it within
 the budget (R52 to R54 in the design review). A block measurement deck that has run before, unchanged
@@ -145,8 +146,8 @@ together with every subcircuit that it reaches, is copied from `build/reuse` ins
 the model and loop benches measure the blocks once a corner, and a fault reruns only the decks that
 its patch changes. The line bench runs its decks side by side and the jitter bench its noise cases in
 four decks side by side, through a memory queue that also holds the running decks to the machine's
-cores. The loop bench at typical sets the spec part's end (minute 34), because its whole-line
-transistor run of 9.0 GB waits about 6 minutes for memory while the line decks run. `.ci/run` prints
+cores. The loop bench sets the spec part's end: at fast it ended at minute 31 and at typical at
+minute 25, where its whole-line transistor run of 9.0 GB waits for memory while the line decks run. `.ci/run` prints
 every bench run's CPU and peak memory after sign-off, and the whole run's CPU and wall time at the
 end.
 
