@@ -298,24 +298,34 @@ proc reuse::fill {entry folder deck megabytes} {
     puts $said
 }
 
-# Run one deck in its folder, or copy the kept run of the same deck
-#
-# Returns 1 if the run was reused.
-proc reuse::run {deck megabytes} {
+# Command that runs a deck, or copies its kept run, under its entry's lock
+# It prints the reply that copied reads.
+proc reuse::fill_command {deck megabytes} {
     variable script
     set deck [file normalize $deck]
     set store [store]
     file mkdir $store
     set entry [file join $store [key $deck]]
-    set said [exec flock $entry.lock tclsh $script fill $entry [file dirname $deck] [file tail $deck] $megabytes]
-    if {[regexp {^reused (.*)$} $said -> origin]} {
+    return [list flock $entry.lock tclsh $script fill $entry [file dirname $deck] [file tail $deck] $megabytes]
+}
+
+# Whether a fill's reply says that the run was copied, and from where
+proc reuse::copied {deck reply} {
+    if {[regexp {^reused (.*)$} $reply -> origin]} {
         puts stderr "reuse: [file tail $deck] is the deck run in $origin, so its run is copied"
         return 1
     }
-    if {$said ne "ran"} {
-        error "reuse: unexpected reply '$said' for $deck"
+    if {$reply ne "ran"} {
+        error "reuse: unexpected reply '$reply' for $deck"
     }
     return 0
+}
+
+# Run one deck in its folder, or copy the kept run of the same deck
+#
+# Returns 1 if the run was reused.
+proc reuse::run {deck megabytes} {
+    return [copied $deck [exec {*}[fill_command $deck $megabytes]]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
