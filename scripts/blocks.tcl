@@ -142,19 +142,6 @@ proc blocks::header_lines {title} {
     return [list "* $title" ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]"]
 }
 
-# Simulator options of the line and channel decks
-# Go straight to source stepping below 0 C, as the calibration deck does,
-# because dynamic gmin stepping took about 2,700 iterations for the line
-# deck's operating point at ff_n40C_1v89 against about 200 at the others.
-proc blocks::options {} {
-    set options ".options method=trap klu"
-    set temperature [calib::header_temperature [env SIGNOFF_HEADER]]
-    if {$temperature ne "" && $temperature < 0} {
-        append options " gminsteps=0"
-    }
-    return $options
-}
-
 # Bench source through 100 ohm into a kit inverter pair
 proc blocks::bench_buffer {name in out supply} {
     return [list \
@@ -415,7 +402,7 @@ proc blocks::line_deck {path cells} {
     set stop [format %.4g [expr {[edge_time [measured_cycle [expr {[llength $codes] - 1}]]] + [dict get $blocks::tail $process]}]]
     set step [expr {$period / $steps}]
     set lines [header_lines "nagskew short cdl and mirror, codes [join $codes {, }]"]
-    lappend lines ".include $cells" [options] \
+    lappend lines ".include $cells" [calib::transient_options [env SIGNOFF_HEADER]] \
         "vsupply vpwr 0 {vdd}" \
         "vsource source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)" \
         "rsource source clk_ref 100" \
@@ -550,7 +537,7 @@ proc blocks::channel_deck {path} {
     variable period
     set half [expr {$period / 2 - 50e-12}]
     set lines [header_lines "nagskew channel blocks"]
-    lappend lines ".include [file join $root cells predly.spice]" [options] \
+    lappend lines ".include [file join $root cells predly.spice]" [calib::transient_options [env SIGNOFF_HEADER]] \
         "vsupply vpwr 0 {vdd}" "vsupply2 vpwr2 0 {vdd2}" "vrepeat vrep 0 {vdd}" \
         "vclock clock_source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)" \
         "rclock clock_source clock_in 100" \

@@ -181,16 +181,7 @@ proc calib::deck {segments header netlist path {extra {}}} {
         close $handle
         lappend lines ".include $cell"
     }
-    # Go straight to source stepping below 0 C, since gmin stepping fails on
-    # this deck there and its fallback takes about 3,000 iterations (76 s at
-    # ff_n40C_1v89), where source stepping reaches the same operating point
-    # within 1 mV in about 570
-    set options ".options method=trap klu"
-    set temperature [header_temperature $header]
-    if {$temperature ne "" && $temperature < 0} {
-        append options " gminsteps=0"
-    }
-    lappend lines $options ""
+    lappend lines [transient_options $header] ""
     set mirror_at [llength $lines]
     lappend lines \
         "* Supplies" \
@@ -293,6 +284,21 @@ proc calib::deck {segments header netlist path {extra {}}} {
     lappend lines ".endc" ".end"
     write_file $path $lines
     return
+}
+
+# Simulator options of a transient deck under a header
+# Below 0 C they go straight to source stepping, since gmin stepping fails on
+# the calibration deck there and its fallback takes about 3,000 iterations
+# (76 s at ff_n40C_1v89), where source stepping reaches the same operating
+# point within 1 mV in about 570. The block decks' operating points behave
+# the same way.
+proc calib::transient_options {header} {
+    set options ".options method=trap klu"
+    set temperature [header_temperature $header]
+    if {$temperature ne "" && $temperature < 0} {
+        append options " gminsteps=0"
+    }
+    return $options
 }
 
 # Temperature that a header sets, or nothing when it sets none
@@ -1366,12 +1372,7 @@ proc calib::period_deck {header netlist path process period} {
 
     set lines [list "* nagskew period capture, $process at [format %.0f [expr {1e-6 / $period}]] MHz" \
         ".include $header" ".include $netlist" ".include $cells"]
-    set options ".options method=trap klu"
-    set temperature [header_temperature $header]
-    if {$temperature ne "" && $temperature < 0} {
-        append options " gminsteps=0"
-    }
-    lappend lines $options "" "* Supplies" "vsupply vpwr 0 {vdd}" ""
+    lappend lines [transient_options $header] "" "* Supplies" "vsupply vpwr 0 {vdd}" ""
 
     # Reference through refbuf, reset and the capture select
     set on [dict get $schedule select_on]
