@@ -593,3 +593,12 @@ own cdl, mirror and fbbuf. It took 867 CPU s at typical, because the mirror near
 circuit. The line jitter is now taken from the jitter bench's rising-edge stages of refbuf and the
 cdl, which stand for fbbuf and the mirror, and a whole-path run at typical gave the same 0.932 ps
 (``runs/line_jitter_corners.txt``).
+
+A test that left the process environment changed
+------------------------------------------------
+
+The test of the calibration deck's reuse key set SIGNOFF_PROCESS and restored the environment by
+unsetting the whole env array and setting it again. In Tcl that unlinks the array from the process
+environment, so SIGNOFF_PROCESS stayed set for the tests that ran later, and the lean mirror deck's
+test then built the short capture instead of the whole line and failed. The test now restores each
+name that it set.
