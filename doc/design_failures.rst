@@ -602,3 +602,14 @@ unsetting the whole env array and setting it again. In Tcl that unlinks the arra
 environment, so SIGNOFF_PROCESS stayed set for the tests that ran later, and the lean mirror deck's
 test then built the short capture instead of the whole line and failed. The test now restores each
 name that it set.
+
+Jitter bench without its deck runner
+------------------------------------
+
+A change that moved the reuse store's fill command into reuse.tcl also deleted the jitter bench's
+own start and finish procedures, on the belief that every deck of the bench now went through the
+store. The noise decks at the bias points outside the line jitter still used them, so the bench
+stopped with ``invalid command name "start"`` at ss_125C_1v71 and the landing CI of commit 296f768
+failed its jitter row. The Tcl tests and the model bench at typical, which were run on that change,
+never reach that code. The procedures are back, and ``scripts_calls_test.tcl`` now loads every
+bench script and fails when a procedure calls a command that no longer exists.

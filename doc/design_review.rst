@@ -6,7 +6,7 @@ concrete failing cases through it by reading and arithmetic. A second reading of
 cases S1 to S4. Every finding from those readings was fixed in the plan or in the design, and none
 eased a limit. R15 to R19 came from the first loop on transistors, R20 and R21 from the block
 benches at the range crossings, R22 and R23 from the mirror bench, R24 to R29 from a review of the
-loop at three corners, R33 to R42 from the work on those, and R43 to R54 from bringing CI within its
+loop at three corners, R33 to R42 from the work on those, and R43 to R55 from bringing CI within its
 time. R30 to R32 come from a review of the model against the transistors.
 The last column says which test or run covers the finding today, or that none does yet and what
 will. The change that R24 made to the line was reviewed on its own before it was built, and its
@@ -563,6 +563,15 @@ findings F1 to F6 follow the main table.
      - the CPU record is wrong
      - The jitter decks' CPU comes from GNU time, and the watchdog deck is printed as ``cosim``.
      - ``jitter_runs_test.tcl``; the usage table of ``runs/ci_bf882f3.txt``.
+   * - R55
+     - The landing CI of commit 296f768 failed its jitter row at ss_125C_1v71 with ``invalid command
+       name "start"``: a change had deleted the procedures that start and finish the bench's noise
+       decks outside the line jitter, and only the Tcl tests and the model bench at typical were run
+       on it.
+     - CI fails
+     - The procedures are restored. Every bench script is loaded by a test that fails on a call of a
+       command that does not exist.
+     - ``scripts_calls_test.tcl``; the jitter bench at ss_125C_1v71 (``runs/ci_296f768.txt``).
 
 Review of the forward enable
 ----------------------------

@@ -304,6 +304,41 @@ proc jitter::transient_deck {path} {
     return $nodes
 }
 
+# Start ngspice on a deck through the memory queue
+# The pipe is opened for writing because ngspice's output goes to the log,
+# and Tcl cannot read a pipe whose output is redirected.
+proc jitter::start {deck} {
+    variable root
+    variable megabytes
+    set deck [file normalize $deck]
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd [file dirname $deck]
+    set failed [catch {open "|[list tclsh [file join $root scripts memory.tcl] $megabytes \
+        /usr/bin/time -f "cpu_seconds %U %S" ngspice -b [file tail $deck] >& $log]" w} job]
+    cd $here
+    if {$failed} {
+        error "ngspice could not start on $deck: $job"
+    }
+    return [list $job $deck]
+}
+
+# Wait for one run to end and return its log
+proc jitter::finish {run} {
+    lassign $run job deck
+    set log [file rootname $deck].log
+    if {[catch {close $job} message]} {
+        error "ngspice failed on $deck: $message (see $log)"
+    }
+    set text [read_file $log]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|unable to open input file|no such vector|cannot alter} $line]} {
+            error "ngspice reported '$line' in $log"
+        }
+    }
+    return $text
+}
+
 # CPU seconds and peak memory in MB of one run, from its log
 # The CPU is GNU time's user and system time, because ngspice's own analysis
 # time covers only the last analysis of a control section.
