@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and who worked
-concrete failing cases through it by reading and arithmetic. A second reading of the plan added
+The plan was read before any circuit existed, with the requirements and the plan as the only
+inputs, and concrete failing cases were worked through it by reading and arithmetic. A second reading of the plan added
 cases S1 to S4. Every finding from those readings was fixed in the plan or in the design, and none
 eased a limit. R15 to R19 came from the first loop on transistors, R20 and R21 from the block
 benches at the range crossings, R22 and R23 from the mirror bench, R24 to R29 from a review of the
@@ -240,7 +240,7 @@ findings F1 to F6 follow the main table.
        1,813 s, faults 261 s), within the budget of 45 minutes and 15,000 CPU s
        (``runs/ci_bf882f3.txt``). The loop bench at typical now sets the spec part's end. With the
        model's new parameters (R31) and the period capture (R32) added, the CI run of commit edd48f8
-       took 41.0 minutes and 14,764 CPU s with another engineer's runs on the machine
+       took 41.0 minutes and 14,764 CPU s with a mirror sweep running on the same machine
        (``runs/ci_edd48f8.txt``), and the run of commit 064bcc1 alone 37.3 minutes and 12,837 CPU s
        (``runs/ci_064bcc1.txt``).
    * - R20
@@ -576,8 +576,8 @@ findings F1 to F6 follow the main table.
 Review of the forward enable
 ----------------------------
 
-The forward enable (R24) changes R12's fix, so it was reviewed before it was built, by a reviewer who
-had no part in it and who got the specification and the changed plan only. The reviewer worked the
+The forward enable (R24) changes R12's fix, so it was reviewed before it was built, with the
+specification and the changed plan as the only inputs. That reading worked the
 override walks and release, the period move both ways from both ends, a die-1 reset while locked,
 the preset load, recalibration, loss of reference, the mirror from calibration into maintain and
 power-up, and found the line side sound in each. The findings:

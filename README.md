@@ -132,7 +132,7 @@ ended in `SIGNOFF OPEN` with every row met that is not on the open list (``runs/
 Sign-off's spec part took 1,860 s and its faults 258 s, all three caught. The bench runs printed
 11,838 CPU seconds in the spec part: loop 4,034, line 3,379, model 1,504, mirror 1,335, watchdog
 834, jitter 413, period 312 and logic 27. The block decks are counted in whichever of the model and
-loop benches ran them first. The run of commit edd48f8, the same benches with another engineer's
+loop benches ran them first. The run of commit edd48f8, the same benches with a
 mirror sweep sharing the machine in its first 15 minutes, took 41.0 minutes and 14,764 CPU seconds
 (``runs/ci_edd48f8.txt``), so a loaded machine leaves only about 240 s of the CPU budget. Against
 the run of commit bf882f3 (35.8 minutes, 11,658 CPU seconds, ``runs/ci_bf882f3.txt``), the model
