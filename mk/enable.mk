@@ -3,7 +3,7 @@
 ENABLE_TESTBENCHES := enable_tb enable_mirror_tb
 # This file is read before mk/logic.mk, so the logic's sources are listed here
 # The clock gates are kit cells, modelled for simulation in tb/kit_cells.sv.
-ENABLE_LOGIC := rtl/codemap.sv rtl/capdec.sv rtl/watchdog.sv rtl/bbctl.sv rtl/sequencer.sv \
+ENABLE_LOGIC := rtl/codemap.sv rtl/capdec.sv rtl/perdec.sv rtl/watchdog.sv rtl/bbctl.sv rtl/sequencer.sv \
                 rtl/regblock.sv rtl/nagskew_logic.sv tb/kit_cells.sv
 
 TESTS += test-enable

@@ -9,7 +9,7 @@ LOGIC_TESTBENCHES := codemap_tb capdec_tb bbctl_tb reset_tb logic_reset_tb logic
 LOGIC_CLI_CASES := tests/cases/logic_cli.txt
 LOGIC_PARAMETERS := tests/cases/analog_typical.txt
 LOGIC_MODELS := tb/kit_cells.sv
-LOGIC_SOURCES := rtl/codemap.sv rtl/capdec.sv rtl/watchdog.sv rtl/bbctl.sv rtl/sequencer.sv \
+LOGIC_SOURCES := rtl/codemap.sv rtl/capdec.sv rtl/perdec.sv rtl/watchdog.sv rtl/bbctl.sv rtl/sequencer.sv \
                  rtl/regblock.sv rtl/nagskew_logic.sv
 KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 YOSYS ?= yosys
@@ -18,7 +18,7 @@ TESTS += test-logic-synth
 
 .PHONY: logic logic-bench logic-bench-corners test-logic test-logic-synth
 
-logic: $(BUILD)/bbctl_cosim.vvp $(BUILD)/capdec_cli.vvp $(BUILD)/codemap_cli.vvp \
+logic: $(BUILD)/bbctl_cosim.vvp $(BUILD)/capdec_cli.vvp $(BUILD)/perdec_cli.vvp $(BUILD)/codemap_cli.vvp \
        $(BUILD)/logic_tb.vvp $(BUILD)/logic_reset_tb.vvp
 
 $(BUILD)/bbctl_cosim.vvp: rtl/codemap.sv rtl/bbctl.sv $(LOGIC_MODELS) tb/bbctl_cosim.sv
@@ -28,6 +28,10 @@ $(BUILD)/bbctl_cosim.vvp: rtl/codemap.sv rtl/bbctl.sv $(LOGIC_MODELS) tb/bbctl_c
 $(BUILD)/capdec_cli.vvp: rtl/capdec.sv tb/capdec_cli.sv
 	@mkdir -p $(BUILD)
 	$(IVERILOG) $(LOGIC_FLAGS) -s capdec_cli -o $@ $^
+
+$(BUILD)/perdec_cli.vvp: rtl/perdec.sv $(LOGIC_MODELS) tb/perdec_cli.sv
+	@mkdir -p $(BUILD)
+	$(IVERILOG) $(LOGIC_FLAGS) -s perdec_cli -o $@ $^
 
 $(BUILD)/codemap_cli.vvp: rtl/codemap.sv tb/codemap_cli.sv
 	@mkdir -p $(BUILD)

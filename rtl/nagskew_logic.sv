@@ -51,7 +51,8 @@ module nagskew_logic #(
   logic [8:0] override_code;
   logic       recalibrate;
   logic [8:0] code, hold;
-  logic [5:0] round_trip, period;
+  logic [5:0] round_trip;
+  logic [7:0] period;
   logic       calibrated, frozen, overriding;
   logic       in_lock;
 

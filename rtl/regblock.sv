@@ -15,7 +15,7 @@ module regblock (
   input  logic        calibrated,
   input  logic        overriding,
   input  logic [5:0]  round_trip,
-  input  logic [5:0]  period,
+  input  logic [7:0]  period,
   input  logic [8:0]  code,
   input  logic [8:0]  hold,
   output logic        override_on,
@@ -68,7 +68,7 @@ module regblock (
                              frozen || ref_lost, cal_fail, ref_lost, locked};
       CODE:     reg_rdata = {7'd0, code};
       HOLD:     reg_rdata = {7'd0, hold};
-      PERIOD:   reg_rdata = {10'd0, period};
+      PERIOD:   reg_rdata = {8'd0, period};
       OVERRIDE: reg_rdata = {override_on, 6'd0, override_code};
       default:  reg_rdata = '0;
     endcase

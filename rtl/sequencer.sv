@@ -42,7 +42,7 @@ module sequencer #(
   output logic [8:0]  code,
   output logic [8:0]  hold,
   output logic [5:0]  round_trip,
-  output logic [5:0]  period,
+  output logic [7:0]  period,
   output logic        locked,
   output logic        cal_fail,
   output logic        calibrated,
@@ -50,9 +50,8 @@ module sequencer #(
   output logic        overriding
 );
 
-  localparam logic signed [11:0] PRESET_LOW = 12'sd48;
-  localparam logic signed [11:0] PRESET_HIGH = 12'sd456;
-  localparam int         PERIOD_MIN = 4;
+  localparam logic signed [11:0] PRESET_LOW = 12'(perdec_pkg::PRESET_LOW);
+  localparam logic signed [11:0] PRESET_HIGH = 12'(perdec_pkg::PRESET_HIGH);
 
   typedef enum logic [3:0] {
     BOOT, CLEAR, SEND_PREAMBLE, QUIET, ARM, CAPTURE, DECODE, MEASURE_PERIOD,
@@ -70,7 +69,8 @@ module sequencer #(
   logic              recal_request;
 
   logic [8:0]        hold_next;
-  logic [5:0]        round_trip_next, period_next;
+  logic [5:0]        round_trip_next;
+  logic [7:0]        period_next;
   logic              cal_fail_next, calibrated_next;
   logic signed [11:0] preset_sum, preset_sum_next;
   logic [8:0]        target, target_next;
@@ -84,6 +84,11 @@ module sequencer #(
   logic              decoded_fail;
   logic [8:0]        decoded_hold;
   logic              no_return;
+
+  logic              period_start;
+  logic              period_ready;
+  logic [7:0]        decoded_period;
+  logic              period_fail;
 
   logic [8:0]        period_codes;
 
@@ -123,6 +128,21 @@ module sequencer #(
     .hold     (decoded_hold)
   );
 
+  // Decode the period word in DECODE_PERIOD, eight taps a cycle, then divide
+  // The stop tree brings the last stop edge to the flops just after the clk8
+  // edge that enters DECODE_PERIOD, so the decoder takes the word one edge later.
+  assign period_start = (state == DECODE_PERIOD) && (timer == '0);
+
+  perdec period_decoder (
+    .clk8     (clk8),
+    .reset_b  (reset_b),
+    .start    (period_start),
+    .q        (q),
+    .ready    (period_ready),
+    .period   (decoded_period),
+    .cal_fail (period_fail)
+  );
+
   // Retry only when the filtered band is empty
   // capdec decodes an empty band as n = 0 with a fail, and no other word so.
   assign no_return = decoded_fail && (decoded_n == '0);
@@ -130,8 +150,8 @@ module sequencer #(
   // Keep a recalibration request until the sequence can take it
   assign recal_request = recalibrate || recal_pending;
 
-  // One period in fine codes, four quarter taps a tap
-  assign period_codes = {1'b0, period, 2'b00};
+  // One period in fine codes, which are quarter taps
+  assign period_codes = {1'b0, period};
 
   always_comb begin
     state_next         = state;
@@ -230,13 +250,18 @@ module sequencer #(
       end
 
       DECODE_PERIOD: begin
-        period_next     = decoded_n;
-        preset_sum_next = -$signed(12'(INSERTION)) - $signed({3'b000, hold});
-        if (decoded_fail || decoded_n < 6'(PERIOD_MIN)) begin
-          cal_fail_next = 1'b1;
-          state_next    = FAIL;
-        end else begin
-          state_next = PRESET;
+        if (timer == '0) begin
+          timer_next = 9'd1;
+        end else if (period_ready) begin
+          timer_next      = '0;
+          period_next     = decoded_period;
+          preset_sum_next = -$signed(12'(INSERTION)) - $signed({3'b000, hold});
+          if (period_fail) begin
+            cal_fail_next = 1'b1;
+            state_next    = FAIL;
+          end else begin
+            state_next = PRESET;
+          end
         end
       end
 

@@ -4,7 +4,7 @@ set root [file normalize [file dirname [file dirname [info script]]]]
 
 namespace eval logic {
     variable root
-    variable sources {rtl/codemap.sv rtl/capdec.sv rtl/watchdog.sv rtl/bbctl.sv rtl/sequencer.sv rtl/regblock.sv
+    variable sources {rtl/codemap.sv rtl/capdec.sv rtl/perdec.sv rtl/watchdog.sv rtl/bbctl.sv rtl/sequencer.sv rtl/regblock.sv
                       rtl/nagskew_logic.sv tb/kit_cells.sv}
     variable parameters tests/cases/analog_typical.txt
     variable flags {-g2012 -Wall -Wno-timescale}

@@ -2,7 +2,7 @@
 
 namespace eval logic_power {
     variable root [file normalize [file dirname [file dirname [info script]]]]
-    variable sources {rtl/codemap.sv rtl/capdec.sv rtl/watchdog.sv rtl/bbctl.sv rtl/sequencer.sv
+    variable sources {rtl/codemap.sv rtl/capdec.sv rtl/perdec.sv rtl/watchdog.sv rtl/bbctl.sv rtl/sequencer.sv
                       rtl/regblock.sv rtl/nagskew_logic.sv}
     variable corners {tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89}
     # Controller at 800 MHz divided by 8

@@ -8,8 +8,11 @@ module enable_mirror_tb;
   logic        rst_b = 1'b0;
   logic        por_b = 1'b0;
   logic        early = 1'b0;
-  // A clean band with its leading edge at tap 37
-  logic [63:0] q = 64'haaaaaa95555aaaaa;
+  // A clean band with its leading edge at tap 37, and the transistor period
+  // word of the typical corner at 800 MHz
+  localparam logic [63:0] ROUND_TRIP_WORD = 64'haaaaaa95555aaaaa;
+  localparam logic [63:0] PERIOD_WORD = 64'haa552a954aa552a9;
+  logic [63:0] q = ROUND_TRIP_WORD;
   logic        reg_write = 1'b0;
   logic [2:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0;
@@ -28,6 +31,13 @@ module enable_mirror_tb;
   always #2.8 ring_clk = !ring_clk;
 
   `include "tb/enable_checks.svh"
+
+  // Give each capture its own word
+  always @(posedge pg_arm)
+    q = ROUND_TRIP_WORD;
+
+  always @(posedge mirror_start)
+    q = PERIOD_WORD;
 
   // Check both lines' enables after every edge
   // The mirror runs whole from the very edge that raises mirror_mode, and
