@@ -42,6 +42,9 @@
   real ring_phase_ps = 0.0;
   real insertion_shift_ps = 0.0;
   int  capture_fault = 0;
+  int  period_fault = 0;
+  // First leading edge of the period word, as the transistor words at tt and ss hold it
+  real period_phase_taps = 1.0;
   bit  ref_running = 1'b0;
 
   task automatic fail_input(input string message);
@@ -433,9 +436,58 @@
     return raw ^ ODD_TAPS;
   endfunction
 
+  // Running reference in the capture: a band of ones for each high phase,
+  // topped by its rising edge. A band that reaches tap 63 may go on past the
+  // line and gives no edge.
+  int period_edges = 0;
+  bit model_period_fail = 1'b0;
+
   function automatic logic [63:0] period_word();
-    model_period = int'($floor(period_ps / tap_ps));
-    return band(0, model_period) ^ ODD_TAPS;
+    real         taps, rise;
+    int          top, bottom, first, last;
+    logic [63:0] raw;
+    taps   = period_ps / tap_ps;
+    raw    = '0;
+    first  = -1;
+    last   = -1;
+    period_edges = 0;
+    for (int j = 0; period_phase_taps + (j - 0.5) * taps < 63.0; j++) begin
+      rise   = period_phase_taps + j * taps;
+      top    = int'($floor(rise));
+      bottom = int'($floor(rise - taps / 2.0)) + 1;
+      raw    = raw | band(bottom, top);
+
+      // Leave a lone high tap two below the trailing edge
+      // Unequal rise and fall delays of odd and even taps leave it ragged.
+      if (bottom >= 2)
+        raw[bottom - 2] = 1'b1;
+
+      if (top <= 62 && top - (bottom < 0 ? 0 : bottom) >= 1) begin
+        if (first < 0)
+          first = top;
+        last = top;
+        period_edges++;
+      end
+    end
+
+    // Round four times the mean spacing half up, in quarter taps
+    if (period_edges >= 2)
+      model_period = int'($floor(4.0 * (last - first) / (period_edges - 1) + 0.5));
+    else
+      model_period = 0;
+    model_period_fail = period_edges < 2 || model_period < 16;
+
+    // Faults: 1 the odd taps left uninverted, which the filter breaks into
+    // bands two or three taps apart, 2 every flop low
+    if (period_fault != 0) begin
+      model_period      = 0;
+      model_period_fail = 1'b1;
+    end
+    if (period_fault == 1)
+      return raw;
+    if (period_fault == 2)
+      return '0;
+    return raw ^ ODD_TAPS;
   endfunction
 
   // Channel whose round trip puts the leading edge at a given tap

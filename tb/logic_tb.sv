@@ -114,6 +114,7 @@ module logic_tb;
   int          updates = 0;
   int          code_low = 999, code_high = -1;
   real         largest_step = 0.0;
+  int          enable_code = -1;
 
   always @(negedge clk8) begin
     int  code, last_code;
@@ -141,9 +142,11 @@ module logic_tb;
                   "turn_b moved while branch b carried weight");
         end
       end
-      if (txdrv_en && !last_en)
+      if (txdrv_en && !last_en) begin
+        enable_code = code;
         check(code >= SEARCH_LOW - 1 && code <= SEARCH_HIGH + 8,
               $sformatf("the driver was enabled at code %0d, before a preset", code));
+      end
       if (code >= 0 && txdrv_en) begin
         if (code < code_low)
           code_low = code;
@@ -181,6 +184,8 @@ module logic_tb;
     channel_ps         = channel;
     insertion_shift_ps = 0.0;
     capture_fault      = 0;
+    period_fault       = 0;
+    period_phase_taps  = 1.0;
     watching           = 1'b0;
     ref_running        = 1'b1;
     por_b              = 1'b0;
@@ -198,6 +203,7 @@ module logic_tb;
     code_low     = 999;
     code_high    = -1;
     largest_step = 0.0;
+    enable_code  = -1;
     last_en      = 1'b0;
     watching     = 1'b1;
     $display("logic_tb: case %s, %0.0f MHz, channel %0.0f ps, ring %0.1f MHz",
@@ -251,7 +257,8 @@ module logic_tb;
     check(status[13:8] == 6'(model_n), $sformatf("N read back %0d, model %0d", status[13:8], model_n));
     check(int'(hold_read) == expected_hold && mirror_code() == expected_hold,
           $sformatf("hold read back %0d, mirror at %0d, expected %0d", hold_read, mirror_code(), expected_hold));
-    check(int'(period_read) == model_period, $sformatf("period read back %0d, model %0d", period_read, model_period));
+    check(!model_period_fail && int'(period_read) == model_period,
+          $sformatf("period read back %0d quarter taps, model %0d from %0d edges", period_read, model_period, period_edges));
     check(int'(code_read) == code_now(), $sformatf("code read back %0d, line at %0d", code_read, code_now()));
     check(code_now() >= SEARCH_LOW && code_now() <= SEARCH_HIGH + 7, $sformatf("code %0d outside the window", code_now()));
     error = phase_error() - pd_offset_ps;
@@ -279,6 +286,15 @@ module logic_tb;
              case_name, cal_fail, status[13:8], arms, preambles);
   endtask
 
+  // Preset that the first load must give: whole periods added to minus the insertion and hold
+  function automatic int expected_preset();
+    int sum;
+    sum = -INSERTION - (2 * model_n + HOLD_OFFSET);
+    while (sum < 48)
+      sum = sum + model_period;
+    return sum;
+  endfunction
+
   // Cases
   task automatic case_lock(input real period, input real channel);
     start_case($sformatf("lock_%0.0fMHz_%0.0fps", 1.0e6 / period, channel), period, channel);
@@ -286,8 +302,26 @@ module logic_tb;
     check(arms == 1 && preambles == 0, $sformatf("%0d pulses and %0d preambles from power-on", arms, preambles));
     check(release_edges >= 1, $sformatf("channel released %0d reference edges after the last code change",
                                         release_edges));
-    $display("logic_tb: %s N %0d, period %0d taps, codes %0d to %0d, %0d updates, largest %0.1f ps, released %0d edges after the preset",
-             case_name, model_n, model_period, code_low, code_high, updates, largest_step, release_edges);
+    check(enable_code == expected_preset(), $sformatf("driver enabled at code %0d, preset %0d expected",
+                                                      enable_code, expected_preset()));
+    $display("logic_tb: %s N %0d, period %0d quarter taps from %0d edges, preset %0d, codes %0d to %0d, %0d updates, largest %0.1f ps, released %0d edges after the preset",
+             case_name, model_n, model_period, period_edges, enable_code, code_low, code_high, updates, largest_step,
+             release_edges);
+  endtask
+
+  // Lock on a period word with a given number of edges
+  // The period is set in taps, so the word holds the same edges with every
+  // parameter file: 30.7 taps is the fast corner's period at 600 MHz, and
+  // 13.44 taps the slow corner's at 800 MHz.
+  task automatic case_period_edges(input string name, input real taps, input real phase, input int edges);
+    start_case(name, taps * tap_ps, 300.0);
+    period_phase_taps = phase;
+    check_lock(250);
+    check(period_edges == edges, $sformatf("the period word held %0d edges, the case needs %0d", period_edges, edges));
+    check(enable_code == expected_preset(), $sformatf("driver enabled at code %0d, preset %0d expected",
+                                                      enable_code, expected_preset()));
+    $display("logic_tb: %s %0.2f taps a period, %0d edges from tap %0.1f, period %0d quarter taps, preset %0d",
+             case_name, taps, period_edges, phase, model_period, enable_code);
   endtask
 
   task automatic case_window_end(input bit high);
@@ -327,14 +361,16 @@ module logic_tb;
     check_cal_fail(expected_arms);
   endtask
 
-  // Fail on the period capture: a reference whose period fills the 64 taps
-  task automatic case_period_fail();
+  // Fail on the period capture: one edge only, the odd taps uninverted, every flop low
+  task automatic case_period_fail(input string name, input real taps, input int fault);
     logic [15:0] status;
-    start_case("period_overrun", 63.5 * tap_ps, 600.0);
+    start_case(name, taps * tap_ps, 600.0);
+    period_fault = fault;
     check_cal_fail(1);
     read_register(STATUS, status);
-    check(status[13:8] == 6'(model_n) && model_period >= 62,
-          $sformatf("N read back %0d, model %0d, period word %0d taps", status[13:8], model_n, model_period));
+    check(status[13:8] == 6'(model_n) && model_period_fail,
+          $sformatf("N read back %0d, model %0d, period word of %0d edges and %0d quarter taps",
+                    status[13:8], model_n, period_edges, model_period));
   endtask
 
   // Keep cal_fail through an outage of the reference
@@ -646,7 +682,11 @@ module logic_tb;
     case_cal_fail("no_return", 600.0, 1, 2);
     case_cal_fail("broken_band", 600.0, 2, 1);
     case_cal_fail("no_return_stray_tap", 600.0, 3, 2);
-    case_period_fail();
+    case_period_edges("period_two_edges", 30.7, 2.0, 2);
+    case_period_edges("period_five_edges", 13.44, 1.0, 5);
+    case_period_fail("period_one_edge", 63.5, 0);
+    case_period_fail("period_uninverted", 17.94, 1);
+    case_period_fail("period_flops_low", 17.94, 2);
     case_fail_outage();
     case_window_end(1'b0);
     case_window_end(1'b1);
