@@ -1230,18 +1230,13 @@ proc mirror::period_point {header netlist path process period} {
     return $result
 }
 
-# Decode a period word as the logic does and by the spacing of its edges,
-# with the preset that each gives from a hold code
+# Decode a period word with the logic's own period decoder, and in Tcl by the
+# spacing of its edges, with the preset that each gives from a hold code
 proc mirror::period_decode {word hold} {
-    set decoded [loop::logic capdec_cli +word=$word +offset=$::loop::hold_offset]
-    set result [dict create logic_n [dict get $decoded n] logic_cal_fail [dict get $decoded cal_fail] \
-        runs [llength [calib::band_runs $word]] edges [join [calib::period_edges $word] ,]]
-    if {[dict get $decoded cal_fail]} {
-        dict set result logic_preset fail
-    } else {
-        set preset [calib::preset $hold [dict get $decoded n]]
-        dict set result logic_preset [expr {[dict get $preset fail] ? "fail" : [dict get $preset code]}]
-    }
+    set decoded [logic_period $word $hold]
+    set result [dict create logic_period [dict get $decoded period] logic_cal_fail [dict get $decoded cal_fail] \
+        logic_preset [dict get $decoded preset] runs [llength [calib::band_runs $word]] \
+        edges [join [calib::period_edges $word] ,]]
     foreach decode {spacing quarters} command {calib::period_spacing calib::period_quarters} quarters {0 1} {
         if {[catch {$command $word} period]} {
             dict set result ${decode}_period fail
@@ -1254,6 +1249,23 @@ proc mirror::period_decode {word hold} {
         dict set result ${decode}_added [dict get $preset added]
     }
     return $result
+}
+
+# Period, cal_fail and preset of a period word from the logic's period decoder
+# The Tcl decode in quarter taps must agree with it, so a decoder that drifts
+# from the rule fails the bench instead of passing a wrong preset.
+proc mirror::logic_period {word hold} {
+    set decoded [loop::logic perdec_cli +word=$word +hold=$hold]
+    foreach name {period cal_fail preset} {
+        if {![dict exists $decoded $name]} {
+            error "the period decoder printed no $name for the word $word"
+        }
+    }
+    set failed [catch {calib::period_quarters $word} quarters]
+    if {[dict get $decoded cal_fail] == 0 && ($failed || $quarters != [dict get $decoded period])} {
+        error "the period decoder gives [dict get $decoded period] quarter taps for $word, and its edges give $quarters"
+    }
+    return $decoded
 }
 
 # Period capture at one corner and one or more reference frequencies
@@ -1317,6 +1329,8 @@ proc mirror::main_period {arguments} {
         }
         if {[dict get $final logic_cal_fail]} {
             lappend failures "$mhz MHz: the logic's decode raised cal_fail on the period word"
+        } elseif {[dict get $final logic_preset] eq "fail"} {
+            lappend failures "$mhz MHz: no preset code fits the window"
         } elseif {$mhz == 800 && abs([dict get $final logic_preset] - [dict get $codes lock]) > 8} {
             lappend failures "$mhz MHz: the preset is more than a coarse step from the lock code"
         }
@@ -1338,22 +1352,30 @@ proc mirror::main_period {arguments} {
 }
 
 # Period capture at 800 MHz as a command bench under signoff
-# The preset needs the hold and the loop's lock code, which other benches
-# find, so the bench judges the decode alone.
+# The bench judges the decode alone. The preset is printed from the hold that
+# the loop bench found at the same corner, and compared with its lock code.
 proc mirror::period_bench {} {
+    variable loop_codes
+    set corner [env SIGNOFF_CORNER]
+    if {![dict exists $loop_codes $corner]} {
+        error "no recorded hold and lock code at $corner"
+    }
+    set codes [dict get $loop_codes $corner]
     set folder [env SIGNOFF_DIR]
     set header [env SIGNOFF_HEADER]
     set netlist [env SIGNOFF_NETLIST]
     set result [period_point $header $netlist [file join $folder period.sp] [env SIGNOFF_PROCESS] 1.25e-9]
     set word [dict get $result word]
-    set decoded [loop::logic capdec_cli +word=$word +offset=$::loop::hold_offset]
+    set decoded [logic_period $word [dict get $codes hold]]
     puts "period capture word $word"
+    puts "period capture edges [join [calib::period_edges $word] ,]"
     puts "period_word_kept = [expr {$word eq [dict get $result word_whole]}]"
     puts "period_runs = [llength [calib::band_runs $word]]"
-    puts "period_logic_n = [dict get $decoded n]"
+    puts "period_quarters = [dict get $decoded period]"
     puts "period_cal_fail = [dict get $decoded cal_fail]"
-    if {![catch {calib::period_quarters $word} quarters]} {
-        puts "period_quarters = $quarters"
+    if {[dict get $decoded preset] ne "fail"} {
+        puts "period_preset = [dict get $decoded preset]"
+        puts "period_preset_error_codes = [expr {[dict get $decoded preset] - [dict get $codes lock]}]"
     }
     foreach figure {stop_tree_ps last_stop_ps last_clock_ps mosfets} {
         if {[dict exists $result $figure]} {

@@ -119,14 +119,66 @@ case "preset rejects a missing or garbled hold and period" {
     expect_error {calib::preset 59 17.5} "*period must be a whole number*"
 }
 
-case "the logic's decode of a running word raises cal_fail" {
-    puts "period: capdec on four bands, and the spacing's preset of -129 + 3 x 72"
-    set decoded [loop::logic capdec_cli +word=[running_word {4 22 40 58} 9] +offset=1]
-    expect_equal [dict get $decoded cal_fail] 1
+case "the logic's period decoder gives quarter taps and the preset" {
+    puts "period: perdec on the transistor words of tt, ss and ff at 800 MHz"
+    # -129 + 3 x 72 = 87, -129 + 4 x 54 = 87, -141 + 3 x 94 = 141
+    expect_equal [loop::logic perdec_cli +word=aa552a954aa552a9 +hold=59] {period 72 cal_fail 0 preset 87}
+    expect_equal [loop::logic perdec_cli +word=2a54a952952a54a9 +hold=59] {period 54 cal_fail 0 preset 87}
+    expect_equal [loop::logic perdec_cli +word=4aa9554aa9556aad +hold=71] {period 94 cal_fail 0 preset 141}
     set result [mirror::period_decode [running_word {4 22 40 58} 9] 59]
-    expect_equal [dict get $result logic_preset] fail
-    expect_equal [dict get $result spacing_period] 18
-    expect_equal [dict get $result spacing_preset] 87
+    expect_equal [dict get $result logic_period] 72
+    expect_equal [dict get $result logic_preset] 87
+    expect_equal [dict get $result logic_cal_fail] 0
+    expect_equal [dict get $result quarters_period] 72
+}
+
+case "the period decoder rounds half up and not down" {
+    puts "period: whole, a third up and down, and a half, from two to nine edges"
+    # 4 x 61 / 2 = 122, 4 x 60 / 4 = 60, 4 x 59 / 3 = 78.67, 4 x 58 / 3 = 77.33
+    expect_equal [dict get [mirror::logic_period [running_word {1 31 62} 9] 59] period] 122
+    expect_equal [dict get [mirror::logic_period [running_word {2 17 33 48 62} 7] 59] period] 60
+    expect_equal [dict get [mirror::logic_period [running_word {2 21 41 61} 9] 59] period] 79
+    expect_equal [dict get [mirror::logic_period [running_word {2 21 41 60} 9] 59] period] 77
+    # 4 x 33 / 4 = 33, 4 x 35 / 8 = 17.5 rounds to 18
+    expect_equal [dict get [mirror::logic_period [running_word {10 19 27 35 43} 4] 59] period] 33
+    expect_equal [dict get [mirror::logic_period [running_word {3 8 12 16 21 25 29 34 38} 2] 59] period] 18
+}
+
+case "the period decoder fails on one edge, a garbled word and a period out of range" {
+    puts "period: one band, a lone tap at 0, every flop low, bands three and four taps apart"
+    expect_equal [dict get [loop::logic perdec_cli +word=[running_word {20} 9] +hold=59] cal_fail] 1
+    expect_equal [dict get [loop::logic perdec_cli +word=[running_word {20} 9] +hold=59] preset] fail
+    expect_equal [dict get [loop::logic perdec_cli +word=0000000000000000 +hold=59] cal_fail] 1
+    expect_equal [dict get [loop::logic perdec_cli +word=[running_word {2 5 8 11 14 17 20 23} 2] +hold=59] cal_fail] 1
+    expect_equal [dict get [loop::logic perdec_cli +word=[running_word {0 62} 9] +hold=59] cal_fail] 1
+    expect_equal [loop::logic perdec_cli +word=[running_word {2 6 10 14 18 22 26 30} 2] +hold=59] {period 16 cal_fail 0 preset 63}
+    # Two edges lie at most 61 taps apart, since a run at tap 0 alone is filtered
+    expect_equal [loop::logic perdec_cli +word=[running_word {1 62} 9] +hold=59] {period 244 cal_fail 0 preset 115}
+}
+
+case "the period decoder rejects a missing or garbled input" {
+    puts "period: no word, a short, long or non-hex word, no hold, a garbled hold"
+    expect_error {loop::logic perdec_cli +hold=59} "*missing +word*"
+    expect_error {loop::logic perdec_cli +word=aa552a954aa552a +hold=59} "*16 hex digits*"
+    expect_error {loop::logic perdec_cli +word=aa552a954aa552a90 +hold=59} "*16 hex digits*"
+    expect_error {loop::logic perdec_cli +word=aa552a954aa552ag +hold=59} "*not hex*"
+    expect_error {loop::logic perdec_cli +word=aa552a954aa552a9} "*missing +hold*"
+    expect_error {loop::logic perdec_cli +word=aa552a954aa552a9 +hold=5x} "*not a whole number*"
+    expect_error {loop::logic perdec_cli +word=aa552a954aa552a9 +hold=} "*not a whole number*"
+    expect_error {mirror::logic_period aa552a954aa552 59} "*16 hex digits*"
+}
+
+case "a period decoder that disagrees with the edges fails" {
+    puts "period: the Tcl decode moved by one quarter tap"
+    rename calib::period_quarters calib::saved_period_quarters
+    proc calib::period_quarters {word} {
+        return [expr {[saved_period_quarters $word] + 1}]
+    }
+    set status [catch {mirror::logic_period aa552a954aa552a9 59} message]
+    rename calib::period_quarters {}
+    rename calib::saved_period_quarters calib::period_quarters
+    expect_equal $status 1
+    expect_equal [string match "*gives 72 quarter taps*its edges give 73*" $message] 1
 }
 
 case "schedule fills the line before the last two whole captures" {
