@@ -11,7 +11,10 @@ HOLD_OFFSET = 1           # quarter taps from the leading edge to the hold code
 HOLD_MIN, HOLD_MAX = 8, 503
 INSERTION_QUARTERS = 70   # the sequencer's loop delay outside both codes
 PRESET_LOW, PRESET_HIGH = 48, 456
-PERIOD_MIN = 4
+PERIOD_MIN = 16           # quarter taps: a shorter period word raises cal_fail
+# First leading edge of a period word that no transistor run gives, as the
+# transistor words at tt and ss hold it
+PERIOD_PHASE_TAPS = 1.0
 
 
 @dataclass
@@ -63,20 +66,63 @@ def calibrate(values, channel_ps, hold_offset=HOLD_OFFSET):
     return Calibration(channel_ps, trip, edge, hold, bool(reason), reason, tail_margin, return_margin)
 
 
-def capture_decode(word):
-    """Leading edge and cal_fail of a 64-bit capture word, as the logic's decoder gives them."""
-    raw = word ^ ODD_TAPS
+def band_bits(word):
+    """Bits of a capture word after the logic's filter, tap 0 first.
 
-    # Take the majority of each tap and its two neighbours
+    The odd taps are inverted back, and each tap takes the majority of itself
+    and its two neighbours, with zeros beyond both ends.
+    """
+    raw = word ^ ODD_TAPS
     bits = [(raw >> tap) & 1 for tap in range(CAPTURE_TAPS)]
     padded = [0, *bits, 0]
-    band = [int(padded[tap] + padded[tap + 1] + padded[tap + 2] >= 2) for tap in range(CAPTURE_TAPS)]
+    return [int(padded[tap] + padded[tap + 1] + padded[tap + 2] >= 2) for tap in range(CAPTURE_TAPS)]
+
+
+def capture_decode(word):
+    """Leading edge and cal_fail of a 64-bit capture word, as the logic's decoder gives them."""
+    band = band_bits(word)
 
     # Count the runs and find the top of the highest
     runs = sum(1 for tap in range(CAPTURE_TAPS) if band[tap] and (tap == 0 or not band[tap - 1]))
     tops = [tap for tap in range(CAPTURE_TAPS) if band[tap]]
     edge = tops[-1] if tops else 0
     return edge, runs != 1 or edge >= CAPTURE_TOP
+
+
+def period_edges(word):
+    """Leading edges of a running reference: the top tap of each run that ends below tap 63."""
+    band = band_bits(word)
+    return [tap for tap in range(CAPTURE_TAPS - 1) if band[tap] and not band[tap + 1]]
+
+
+def period_decode(word):
+    """Period in quarter taps and cal_fail of a period word, as the logic's period decoder gives them.
+
+    The period is four times the span from the first leading edge to the
+    last, over the number of gaps between them, rounded half up.
+    """
+    edges = period_edges(word)
+    if len(edges) < 2:
+        return 0, True
+    span, gaps = edges[-1] - edges[0], len(edges) - 1
+    quarters = (8 * span + gaps) // (2 * gaps)
+    return quarters, quarters < PERIOD_MIN
+
+
+def running_word(period_taps, phase_taps=PERIOD_PHASE_TAPS):
+    """Period word of a running reference with a high phase of half the period.
+
+    Each high phase leaves a band of ones topped by its rising edge, which lie
+    period_taps apart from phase_taps on. Odd taps are inverted as the flops hold them.
+    """
+    raw = 0
+    rise = phase_taps
+    while rise - period_taps / 2 < CAPTURE_TAPS - 1:
+        bottom = max(math.floor(rise - period_taps / 2) + 1, 0)
+        for tap in range(bottom, min(math.floor(rise), CAPTURE_TAPS - 1) + 1):
+            raw |= 1 << tap
+        rise += period_taps
+    return raw ^ ODD_TAPS
 
 
 def captured_word(values, frequency_mhz):
@@ -95,33 +141,33 @@ def captured_word(values, frequency_mhz):
     return word
 
 
-def period_taps(values, frequency_mhz):
-    """Period capture with predly bypassed: start on one reference edge, stop on the next.
+def period_quarters(values, frequency_mhz):
+    """Period capture with predly bypassed, in quarter taps, or None where the logic raises cal_fail.
 
     A word captured on transistors at this frequency is decoded as the logic
-    decodes it. A word that the logic rejects gives a period past the capture's
-    top, so that no preset is made, as the sequencer fails.
+    decodes it. Without one, the model decodes the word of a running reference
+    at its own tap, with the first leading edge at PERIOD_PHASE_TAPS.
     """
     word = captured_word(values, frequency_mhz)
     if word is None:
-        return leading_edge(1e6 / frequency_mhz, values["tap_ps"])
-    edge, failed = capture_decode(word)
-    return CAPTURE_TOP + 1 if failed else edge
+        word = running_word(1e6 / frequency_mhz / values["tap_ps"])
+    quarters, failed = period_decode(word)
+    return None if failed else quarters
 
 
 def preset(hold, period, insertion_quarters=INSERTION_QUARTERS):
     """Preset code and the periods added, or None where no code fits the window.
 
     The sequencer starts from minus the insertion and the hold, in quarter
-    taps, and adds one period (four quarter taps a tap) a cycle until the sum
-    enters the window.
+    taps, and adds one period in quarter taps a cycle until the sum enters
+    the window. A period that the decode rejects (None) gives no preset.
     """
-    if period >= CAPTURE_TOP or period < PERIOD_MIN:
+    if period is None or period < PERIOD_MIN:
         return None, 0
     total = -insertion_quarters - hold
     added = 0
     while total < PRESET_LOW:
-        total += 4 * period
+        total += period
         added += 1
     if total > PRESET_HIGH:
         return None, added

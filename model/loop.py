@@ -12,7 +12,7 @@ from .line import Line
 REFERENCE_PER_CONTROLLER = 8
 STARTUP_CYCLES = {
     "boot": 1, "clear": 1, "quiet": 8, "arm": 1, "capture": 3, "decode": 1,
-    "measure_period": 3, "decode_period": 1, "load": 1, "settle": 2,
+    "measure_period": 3, "decode_period": 14, "load": 1, "settle": 2,
 }
 SEARCH_LOW, SEARCH_HIGH = 16, 488
 MAINTAIN_LOW, MAINTAIN_HIGH = 16, 495
@@ -33,7 +33,7 @@ class LockResult:
     moves: int = 0
     leading_edge: int = 0
     hold: int = 0
-    period: int = 0
+    period: int = 0              # quarter taps, 0 where the decode failed
 
     @property
     def lock_ref_cycles(self):
@@ -68,7 +68,7 @@ class Loop:
         if self.settle_cycles < 1:
             raise ValueError("decision_cycles must be at least 1")
         self.calibration = cal.calibrate(values, channel_ps)
-        self.period = cal.period_taps(values, frequency_mhz)
+        self.period = cal.period_quarters(values, frequency_mhz)
         self.extra_ps = 0.0
 
     # Loop delay seen by the detector, from ref to fb
@@ -139,7 +139,7 @@ class Loop:
                     settle = 0
                     if state == "search" and (step > SEARCH_HIGH or step < SEARCH_LOW):
                         # Move one period instead of leaving the search window
-                        target = code - 4 * self.period if up else code + 4 * self.period
+                        target = code - self.period if up else code + self.period
                         have_last = False
                         reversals = [False] * WINDOW
                         run = 0
@@ -189,13 +189,13 @@ class Loop:
         """Cycles from reset release to lock, and the dither after it."""
         calibration = self.calibration
         result = LockResult(False, leading_edge=calibration.leading_edge,
-                            hold=calibration.hold, period=self.period)
+                            hold=calibration.hold, period=self.period or 0)
         if calibration.cal_fail:
             result.reason = "calibration: " + calibration.reason
             return result
         code, added = cal.preset(calibration.hold, self.period)
         if code is None:
-            result.reason = f"preset: no code in the window (period {self.period} taps)"
+            result.reason = f"preset: no code in the window (period {self.period} quarter taps)"
             return result
         startup = sum(STARTUP_CYCLES.values()) + added
         result.preset_code = code

@@ -141,43 +141,94 @@ class CalibrationTest(unittest.TestCase):
         self.assertEqual(cal.calibrate(slow, 300.0).leading_edge, 1)
 
     def test_preset_takes_the_smallest_period_count(self):
-        code, added = cal.preset(hold=55, period=17)
-        self.assertEqual((code, added), (-125 + 3 * 68, 3))
+        # -125 + 3 x 68 = 79, with the period in quarter taps
+        code, added = cal.preset(hold=55, period=68)
+        self.assertEqual((code, added), (79, 3))
         self.assertGreaterEqual(code, cal.PRESET_LOW)
-        self.assertIsNone(cal.preset(hold=55, period=62)[0])
+        self.assertIsNone(cal.preset(hold=55, period=15)[0])
+        self.assertIsNone(cal.preset(hold=55, period=None)[0])
 
-    def test_period_word_of_one_band_gives_its_top(self):
-        print("model: a single-band period word decoded as the logic does")
+    def test_period_word_of_two_edges(self):
+        print("model: period words of two, three, four and five edges")
+        # A band past the top gives no edge: edges 2 and 32, 4 x 30 / 1
+        word = band_word([(0, 2), (18, 32), (49, 63)])
+        self.assertEqual(cal.period_edges(word), [2, 32])
+        self.assertEqual(cal.period_decode(word), (120, False))
+        # -141 + 2 x 120 = 99
+        self.assertEqual(cal.preset(hold=71, period=120), (99, 2))
+
+    def test_period_word_of_three_edges(self):
+        # Captured on transistors at tt_025C_1v80 and 600 MHz: edges 1, 25 and 49
+        self.assertEqual(cal.period_edges(0x2AA9552AA9552AA9), [1, 25, 49])
+        self.assertEqual(cal.period_decode(0x2AA9552AA9552AA9), (96, False))
+
+    def test_period_words_of_four_and_five_edges_give_the_logic_presets(self):
+        # Captured on transistors at 800 MHz: tt with edges 1, 19, 37 and 55,
+        # ss with 1, 15, 29, 41 and 55, ff with 2, 25 and 49
+        for word, edges, quarters, hold, code in ((0xAA552A954AA552A9, 4, 72, 59, 87),
+                                                  (0x2A54A952952A54A9, 5, 54, 59, 87),
+                                                  (0x4AA9554AA9556AAD, 3, 94, 71, 141)):
+            with self.subTest(word=f"{word:016x}"):
+                self.assertEqual(len(cal.period_edges(word)), edges)
+                self.assertEqual(cal.period_decode(word), (quarters, False))
+                self.assertEqual(cal.preset(hold, quarters)[0], code)
+
+    def test_period_rounds_half_up(self):
+        # 4 x 35 / 8 = 17.5, 4 x 58 / 3 = 77.33, 4 x 59 / 3 = 78.67
+        eight_gaps = band_word([(edge - 1, edge) for edge in (3, 8, 12, 16, 21, 25, 29, 34, 38)])
+        self.assertEqual(cal.period_decode(eight_gaps), (18, False))
+        self.assertEqual(cal.period_decode(band_word([(0, 2), (17, 21), (37, 41), (56, 60)])), (77, False))
+        self.assertEqual(cal.period_decode(band_word([(0, 2), (17, 21), (37, 41), (57, 61)])), (79, False))
+
+    def test_period_word_of_one_edge_fails(self):
+        print("model: a period word of one edge, a lone tap and the odd taps uninverted")
         word = band_word([(0, 17)])
         self.assertEqual(cal.capture_decode(word), (17, False))
-        values = typical(**word_parts(word, 800))
-        self.assertEqual(cal.period_taps(values, 800), 17)
+        self.assertTrue(cal.period_decode(word)[1])
+        self.assertIsNone(cal.period_quarters(typical(**word_parts(word, 800)), 800))
+        # A lone tap at 0 is filtered, so a band from 40 past the top leaves no edge
+        self.assertTrue(cal.period_decode(band_word([(0, 0), (40, 63)]))[1])
+        # The word at tt with its odd taps uninverted: 21 edges two or three taps apart, 4 x 58 / 20 = 11.6
+        self.assertEqual(cal.period_decode(0xAA552A954AA552A9 ^ cal.ODD_TAPS), (12, True))
 
-    def test_running_reference_word_gives_no_preset(self):
-        print("model: the transistor period word at tt, 800 MHz")
-        # Four bands with tops at taps 1, 19, 37 and 55, captured on transistors at tt_025C_1v80
-        word = 0xAA552A954AA552A9
-        self.assertEqual(cal.capture_decode(word), (55, True))
-        values = typical(**word_parts(word, 800))
-        period = cal.period_taps(values, 800)
-        self.assertGreater(period, cal.CAPTURE_TOP)
-        self.assertIsNone(cal.preset(hold=59, period=period)[0])
+    def test_ragged_trailing_tap_leaves_the_edges(self):
+        clean = band_word([(0, 1), (11, 19), (29, 37), (47, 55)])
+        ragged = clean ^ (1 << 9) ^ (1 << 27)
+        self.assertEqual(cal.period_edges(ragged), [1, 19, 37, 55])
 
-    def test_period_word_at_another_frequency_is_not_used(self):
-        print("model: a period word at 600 MHz leaves 800 MHz to the tap")
+    def test_recorded_period_word_is_decoded(self):
+        values = typical(**word_parts(0xAA552A954AA552A9, 800))
+        self.assertEqual(cal.period_quarters(values, 800), 72)
+
+    def test_running_word_without_a_recorded_word(self):
+        print("model: a period word at 600 MHz leaves 800 MHz to the running word at the tap")
+        # 1250 / 69.7 = 17.93 taps from tap 1: edges 1, 18, 36 and 54, 4 x 53 / 3 = 70.67
+        self.assertEqual(cal.period_edges(cal.running_word(1250 / 69.7)), [1, 18, 36, 54])
         values = typical(**word_parts(0xAA552A954AA552A9, 600))
-        self.assertEqual(cal.period_taps(values, 800), int(1250 / 69.7))
+        self.assertEqual(cal.period_quarters(values, 800), 71)
+        self.assertEqual(cal.period_quarters(typical(), 800), 71)
 
     def test_garbled_period_word_fails(self):
         print("model: a period word part out of range or missing")
         parts = word_parts(band_word([(0, 17)]), 800)
         with self.assertRaisesRegex(ValueError, "16-bit"):
-            cal.period_taps(typical(**{**parts, "period_word_2": 65536.0}), 800)
+            cal.period_quarters(typical(**{**parts, "period_word_2": 65536.0}), 800)
         with self.assertRaisesRegex(ValueError, "16-bit"):
-            cal.period_taps(typical(**{**parts, "period_word_0": 3.5}), 800)
+            cal.period_quarters(typical(**{**parts, "period_word_0": 3.5}), 800)
         del parts["period_word_3"]
         with self.assertRaisesRegex(ValueError, "lacks period_word_3"):
-            cal.period_taps(typical(**parts), 800)
+            cal.period_quarters(typical(**parts), 800)
+
+    def test_cold_start_uses_the_decoded_period(self):
+        values = typical(line_jitter_ps=0.0, pd_aperture_ps=0.0)
+        loop = Loop(values, 800.0, 300.0)
+        self.assertEqual(loop.period, 71)
+        result = loop.lock_from_reset()
+        self.assertTrue(result.locked, result.reason)
+        self.assertEqual(result.preset_code, cal.preset(result.hold, 71)[0])
+        failed = Loop(typical(**word_parts(band_word([(0, 17)]), 800)), 800.0, 300.0).lock_from_reset()
+        self.assertFalse(failed.locked)
+        self.assertIn("preset", failed.reason)
 
     def test_turn_shorter_than_the_reversal_fails(self):
         values = typical(die2_turn_ps=900.0)
