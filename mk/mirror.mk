@@ -76,17 +76,10 @@ mirror-calib: logic
 	  grep ' = ' $(MIRROR_CALIB)/$(CORNER)/spec/calib/*/command.log; } > runs/mirror_calib_$(CORNER).txt; \
 	exit $$status
 
-# The period capture as a command bench at one corner, through a copy of the
-# configuration with a bench of its own, recorded
-MIRROR_PERIOD := $(BUILD)/mirror-period
-
+# The period bench at one corner, as sign-off runs it, recorded
 mirror-period-bench: logic
-	@mkdir -p $(MIRROR_PERIOD)
-	@{ cat $(MIRROR_CONFIG); printf '%s\n' '' '[[bench]]' 'name = "period"' 'command = "tclsh scripts/mirror.tcl period-bench"' \
-	  'cell = ["ldu", "latch", "capff", "interp", "refbuf", "pd", "pg", "txdrv", "div8", "rx2", "dly2", "obuf", "dly2r", "tx2", "turn2", "chseg"]' \
-	  'minutes = 15'; } > $(MIRROR_PERIOD)/nagskew.toml
-	signoff sim $(MIRROR_PERIOD)/nagskew.toml period --corner $(CORNER) -j 1 --out $(abspath $(MIRROR_PERIOD))/$(CORNER); \
+	signoff sim $(MIRROR_CONFIG) period --corner $(CORNER) -j 1 --out $(abspath $(BUILD))/mirror-period/$(CORNER); \
 	status=$$?; \
-	{ echo "# made by make mirror-period-bench CORNER=$(CORNER) (signoff sim of tclsh scripts/mirror.tcl period-bench, schematic)"; \
-	  grep -h 'period' $(MIRROR_PERIOD)/$(CORNER)/spec/period/*/command.log | grep -v '^mirror:'; } > runs/mirror_period_bench_$(CORNER).txt; \
+	{ echo "# made by make mirror-period-bench CORNER=$(CORNER) (signoff sim $(MIRROR_CONFIG) period --corner $(CORNER), schematic)"; \
+	  grep -h 'period' $(BUILD)/mirror-period/$(CORNER)/spec/period/*/command.log | grep -v '^mirror:'; } > runs/mirror_period_bench_$(CORNER).txt; \
 	exit $$status
