@@ -19,9 +19,16 @@ band is broken. The mirror is held at 2N + 1 quarter taps: the leading edge is t
 pulse passed, so it truncates the round trip by half a tap on average, which is one quarter tap of
 the held code.
 
-The capture line then measures the period, the sequencer presets the cdl's code and holds the code
-for a SETTLE state of two clk8 cycles, so that every select has passed its unit's latch, and only
-then enables the channel driver and releases the channel.
+The capture line then measures the period with predly bypassed. The reference runs through all 64
+taps, so the word holds one band of ones for each high phase, each topped by a rising edge. The
+period decoder takes the leading edge at the last tap of each run that ends below tap 63, after the
+same filter, and gives the period in quarter taps as four times the span from the first edge to the
+last over the gaps between them, rounded half up. Fewer than two edges, or a period under 16 quarter
+taps, raise cal_fail. The decoder reads eight taps a clk8 cycle and divides two quotient bits a
+cycle, so the period decode takes 14 clk8 cycles. The sequencer then presets the cdl's code, adding
+one period in fine codes a cycle, and holds the code for a SETTLE state of two clk8 cycles, so that
+every select has passed its unit's latch, and only then enables the channel driver and releases the
+channel.
 
 In operation the bang-bang detector compares the buffered reference with the mirror output through
 fbbuf, a second refbuf with the same loads. The controller, clocked by the reference divided by 8,
@@ -416,7 +423,7 @@ can be read while the reference is missing.
      - the mirror's code in quarter taps
    * - 3
      - period
-     - the period capture, in taps
+     - bits 7:0 the period capture in quarter taps, which is one period in fine codes
    * - 4
      - override
      - bit 15 on, 8:0 target code; the controller walks to it one fine step at a time, and a release
@@ -503,6 +510,10 @@ and hold.
 
 The coarse step alternates with the parity of the turn unit, so the capture's two taps match a
 coarse step only on average. The eighth fine step, taken with the idle branch above, is the smallest.
+Since that run the model decodes the period word in quarter taps as the logic does, and counts the
+period decoder's 14 controller cycles. The model bench at typical then gave 560 reference cycles
+to lock, 5.750 and 46.250 coarse steps spare and no missed point
+(``runs/model_period_decode_tt_025C_1v80.txt``). The slow and fast corners have not been rerun.
 The plot below is drawn by ``scripts/plot_delay.py`` (``make plots``) from the parameters that the
 model bench measured at each corner, recorded in ``runs/``: the typical corner's from the CI run of
 commit 1a995f6, the slow and fast corners' from ``make model`` runs beside it.
@@ -676,12 +687,18 @@ path in Icarus. The model takes its constants from a parameter file of block fig
 one reference cycle of latch latency and the detector its loop delay, and fails any case in which the
 channel is driven while the line takes more than one fine step, is in reset or holds an illegal code.
 Its cases lock at 600 and 800 MHz with 150 and 600 ps of channel, fail the calibrations that cannot
-succeed (an overrun shaped as a band, no return, a broken band, a period word of 63 taps) with the
+succeed (an overrun shaped as a band, no return, a broken band, a period word with one leading edge,
+with its odd taps uninverted, or with every flop low) with the
 codes at their reset values, relock through a period move from either end, hold lock once at each
 end of the maintain range, freeze and resume on a lost reference (in FAIL too), walk an override and
 release it, resume after a die-1 reset without a new calibration, take a recalibration request
-written while frozen, and hold with the ring at 1x and 2x clk8. With the typical parameter file it
-makes 38,211 checks with no failure, and ``make logic-bench-corners`` passes with the slow and fast
+written while frozen, and hold with the ring at 1x and 2x clk8. The period word is the one that a
+running reference leaves on transistors: a band for each high phase, the odd taps inverted, and a
+lone high tap two below each band's trailing edge. Two cases set the period in taps so that every
+parameter file gives the same word, 30.7 taps with two leading edges (the fast corner at 600 MHz)
+and 13.44 taps with five (the slow corner at 800 MHz). Every lock case checks the period read back
+against the word's edges and the code loaded at the preset. With the typical parameter file it
+makes 39,185 checks with no failure, and ``make logic-bench-corners`` passes with the slow and fast
 files too (``runs/logic_bench_corners.txt``). The reset test finds no unknown output, the lines'
 enables included. The two enable testbenches check the forward-enable rule through fine steps,
 period moves, loads, calibration, a die-1 reset and a recalibration.
@@ -707,12 +724,13 @@ period moves, loads, calibration, a die-1 reset and a recalibration.
      - FAIL while cal_fail is set, SEARCH when calibrated, else CLEAR; a waiting request goes to
        CLEAR
 
-Synthesised onto the kit's standard cells the logic has 314 flops and four clock gates. Its power
-comes from the synthesised netlist run in Icarus with the kit's cell models around the same analog
-model, from reset through calibration to lock, with the activity of 2 us of maintain at 800 MHz
-read by OpenSTA (``make logic-power``, ``runs/logic_power_tt.txt``): 0.684 mW at typical, an estimate
-from the kit's cell library with no clock tree or wires. The loop bench runs the same estimate at
-its own corner for the power row.
+Synthesised onto the kit's standard cells the logic has 359 flops and five clock gates (3,659 cells
+in Yosys before mapping, of which the period decoder adds 524). Its power comes from the
+synthesised netlist run in Icarus with the kit's cell models around the same analog model, from
+reset through calibration to lock, with the activity of 2 us of maintain at 800 MHz read by OpenSTA
+(``make logic-power``, ``runs/logic_power_tt.txt``): 0.701 mW at typical with the period decoder
+(0.684 mW in the CI run of commit edd48f8, before it), an estimate from the kit's cell library with
+no clock tree or wires. The loop bench runs the same estimate at its own corner for the power row.
 
 Calibration capture (mirror bench)
 ----------------------------------
@@ -775,6 +793,45 @@ from 154 to 295 ps and the fitted slope is -32% (R22, open). Elsewhere the fits 
 and +10.7%, which the half-tap step of the hold limits to about 5% over that range, so the 2% aim of
 R6 is not shown. Channels of 10 to 16 segments, longer than W + D, ended in cal_fail with an empty
 word at every corner (R23).
+
+Period capture (period bench)
+-----------------------------
+
+The ``period`` bench runs the capture on transistors at 800 MHz with predly bypassed: refbuf drives
+the mirror's start and stop through the NAND selectors that mirror_start and mirror_stop imply, the
+selects stay on until the line has filled and two more whole captures have followed, and the word
+left by the last, short stop pulse is decoded by the logic's own period decoder (``perdec_cli``). A
+Tcl decode of the same edges must give the same period, or the bench fails. The row is
+period_decoded, cal_fail at most 0. The preset uses the hold and the lock code of the loop bench in
+the CI run of commit bf882f3. Figures from ``make mirror-period-bench`` at each corner (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Leading edges
+     - Period, quarter taps (ideal)
+     - cal_fail
+     - Preset, lock code
+   * - tt_025C_1v80
+     - 1, 19, 37, 55
+     - 72 (71.8)
+     - 0
+     - 87, 84
+   * - ss_125C_1v71
+     - 1, 15, 29, 41, 55
+     - 54 (53.8)
+     - 0
+     - 87, 81
+   * - ff_n40C_1v89
+     - 2, 25, 49
+     - 94 (92.1)
+     - 0
+     - 141, 137
+
+The ideal period is the reference period over the loop bench's tap at that corner. Every preset
+lies within one coarse step of the lock code, well inside the e = 4 coarse steps that the window
+keeps spare. A run takes 106 to 118 s of CPU and 2.6 GB with 3,238 MOSFETs.
 
 Not measured yet
 ----------------

@@ -554,19 +554,32 @@ core, and a first clean-clone CI attempt with the cap ran one deck at a time: af
 model and loop benches had not finished their block measurements. The queue now counts the cores
 with the OpenMP limits lifted, and a test sets ``OMP_NUM_THREADS`` to 1 around it.
 
-Period capture never gives a preset (open)
-------------------------------------------
+Period capture never gave a preset
+----------------------------------
 
 The period capture on transistors (``make mirror-period``) holds mirror_start and mirror_stop for
 three clk8 cycles while the reference runs through all 64 taps, and every reference edge clocks the
-flops, so the word holds one band a high phase: four at typical and fast, five at slow. The logic's
-decode accepts exactly one band and raises cal_fail on every word, so the sequencer stops in its
-period decode and never loads the coarse preset (``runs/mirror_period_*.txt``). The logic bench
-never showed it, because its analog model feeds one clean band from tap 0. The fix is a decode by the
-spacing of the leading edges, held in quarter taps, since a period rounded to whole taps puts the
-preset 14 codes off at slow and a whole period low at fast. The selects should also change in the
-reference's low phase, because a release on clk8 while the reference is high leaves a last stop
-pulse of 204 ps at fast, which moved one trailing tap. Not made yet.
+flops, so the word holds one band a high phase: four at typical and fast, five at slow. The logic
+decoded it with the round trip's decoder, which accepts exactly one band, so cal_fail rose on every
+word and the sequencer never loaded the coarse preset. The logic bench never showed it, because its
+analog model fed one clean band from tap 0.
+
+The period now has a decoder of its own (``perdec``). It takes the leading edge at the last tap of
+each run that ends below tap 63 and gives the period in quarter taps from the span of the first and
+last edges, rounded half up, because a period rounded to whole taps put the preset 14 codes off at
+slow and a whole period low at fast. It divides two quotient bits a clk8 cycle. A version that found
+the edges of the whole word at once added 864 cells to the logic's 3,135 (Yosys, before mapping),
+so the decoder reads eight taps a cycle instead, which adds 524 cells and 13 controller cycles to
+the start. The logic bench feeds the word that a running reference leaves, and the period bench
+decodes the transistor word with the logic's own decoder: 72, 54 and 94 quarter taps at typical,
+slow and fast, for presets 3, 6 and 4 codes above the loop bench's lock codes
+(``runs/mirror_period_bench_*.txt``).
+
+Two points stay open. A word of random bits can still decode into a legal period, because the
+decoder checks only that two edges exist and that the period is at least four taps. The selects
+still change on clk8 while the reference is high, which leaves a last stop pulse of 204 ps at fast
+and moved one trailing tap between the last two words there. A trailing tap does not move a leading
+edge, so the decode is the same.
 
 Model capture short by two to three taps
 ----------------------------------------

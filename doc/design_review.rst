@@ -7,7 +7,8 @@ cases S1 to S4. Every finding from those readings was fixed in the plan or in th
 eased a limit. R15 to R19 came from the first loop on transistors, R20 and R21 from the block
 benches at the range crossings, R22 and R23 from the mirror bench, R24 to R29 from a review of the
 loop at three corners, R33 to R42 from the work on those, and R43 to R55 from bringing CI within its
-time. R30 to R32 come from a review of the model against the transistors.
+time. R30 to R32 come from a review of the model against the transistors, and R58 from a review
+of the loop as it starts itself.
 The last column says which test or run covers the finding today, or that none does yet and what
 will. The change that R24 made to the line was reviewed on its own before it was built, and its
 findings F1 to F6 follow the main table.
@@ -374,15 +375,19 @@ findings F1 to F6 follow the main table.
    * - R32
      - The period capture on transistors (``make mirror-period``, 800 MHz at three corners and
        600 MHz at typical): the running reference leaves 3 to 5 bands in the word, one a high phase,
-       and the logic's decode accepts one band, so cal_fail rises at every corner and the coarse
-       preset is never loaded. Rounded to whole taps, the period would also put the preset 14 codes
+       and the logic's decode accepted one band, so cal_fail rose at every corner and the coarse
+       preset was never loaded. Rounded to whole taps, the period would also put the preset 14 codes
        off at slow and a whole period low at fast.
      - high: no lock from reset
-     - Not made. The decode must take the spacing of the leading edges in quarter taps, in capdec
-       and the sequencer, and the selects should change in the reference's low phase (the last stop
-       pulse is 204 ps at fast).
-     - Period bench in sign-off (row period_decoded, open); ``period_capture_test.tcl``;
-       ``runs/mirror_period_*.txt``.
+     - A period decoder of its own takes the leading edge at the top of each run below tap 63 and
+       the period in quarter taps, 4 (last - first) / (edges - 1) rounded half up, over 14 clk8
+       cycles. The sequencer holds the period in 8 bits and adds it as fine codes. The selects still
+       change while the reference is high (the last stop pulse is 204 ps at fast), which moves a
+       trailing tap and no leading edge.
+     - Period bench in sign-off (row period_decoded): 72, 54 and 94 quarter taps, presets 3, 6 and
+       4 codes above the loop bench's lock codes (``runs/mirror_period_bench_*.txt``); logic bench
+       cases of two and five edges, one edge and two garbled words; ``period_capture_test.tcl``;
+       the model's tests.
    * - R33
      - An outage while in FAIL cleared cal_fail and started a calibration.
      - cal_fail rule
@@ -572,6 +577,13 @@ findings F1 to F6 follow the main table.
      - The procedures are restored. Every bench script is loaded by a test that fails on a call of a
        command that does not exist.
      - ``scripts_calls_test.tcl``; the jitter bench at ss_125C_1v71 (``runs/ci_296f768.txt``).
+   * - R58
+     - The period word captured on transistors was never decoded: cal_fail rose at every corner and
+       the preset was never loaded.
+     - high: no start from reset
+     - The decode by the spacing of the leading edges (R32), in the logic, in the period bench
+       through the logic's own decoder, and in the model's cold start.
+     - Period bench, row period_decoded, met at three corners.
 
 Review of the forward enable
 ----------------------------

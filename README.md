@@ -88,7 +88,8 @@ parameters that the same run measured.
 | reference cycles from reset to lock at 600 MHz | 2000 max | 536 | 640 | 680 | model |
 | capture N of the model and of the transistor calibration (their difference is the row) | 0 max | 29, 29 | 29, 29 | 35, 35 | model |
 | line jitter at the detector, a model parameter (estimate) |  | 0.932 ps | 1.302 ps | 1.114 ps | model (jitter bench's decks) |
-| period capture on transistors: cal_fail from the logic's decode | 0 max | 1 (missed) | 1 (missed) | 1 (missed) | period |
+| period capture on transistors: cal_fail from the logic's decode | 0 max | 0 | 0 | 0 | period (`make mirror-period-bench`) |
+| the same: period in quarter taps, and the preset against the loop's lock code |  | 72, 87 / 84 | 54, 87 / 81 | 94, 141 / 137 | period (`make mirror-period-bench`) |
 | shortest phase through code steps, worst of line_out and clk_die2 | 40% min | 42.20% (44.52, 42.20) | 47.19% (47.19, 47.78) | 42.33% (44.94, 42.33) | line |
 | the same, eight mismatch samples | 40% min | 40.05% to 43.64% |  |  | line |
 | clk_die2 high with no step | 47 to 53% aim | 55.94% | 50.89% | 56.80% | line |
@@ -107,7 +108,14 @@ are new draws since the decks were cut (mismatch is drawn device by device in ne
 they differ from earlier runs. The carries at units 30 and 61 under mismatch were recorded before
 the line's cut.
 
-The logic bench (Icarus, against a model of the analog path) makes 38,211 checks with no failure,
+The period rows come from `signoff sim` of the period bench on the logic's period decoder, after
+that CI run (``runs/mirror_period_bench_*.txt``). The preset uses the hold and lock code of the
+loop bench in the CI run of commit bf882f3. With the period decoded in quarter taps and the
+decoder's 14 controller cycles counted, the model bench at typical gives 560 reference cycles to
+lock, 5.750 and 46.250 coarse steps spare and no missed point
+(``runs/model_period_decode_tt_025C_1v80.txt``). The slow and fast corners have not been rerun.
+
+The logic bench (Icarus, against a model of the analog path) makes 39,185 checks with no failure,
 and the reset test finds no unknown output after reset. The planted faults are the swapped
 interpolator inputs (caught by the line bench's step table in one deck of the samples' cases,
 `make line-steps`), twice the pre-delay's units (the model's missed points) and the period move
@@ -179,6 +187,7 @@ unchanged with every subcircuit that it reaches, is copied from `build/reuse` in
 | `make watchdog-sweep` | the same over 600 to 800 MHz in 10 MHz steps, recorded in `runs/` |
 | `make jitter` | added random jitter, an estimate from .noise and edge slopes |
 | `make mirror`, `make mirror-record`, `make mirror-setup`, `make mirror-sweep`, `make mirror-split` | the calibration capture and the held mirror against the channel, its record, capff's setup by polarity, the channel sweep, and the split decks against the single deck |
+| `make mirror-period [PERIOD_MHZ=...]`, `make mirror-period-bench` | the period capture on the running reference, decoded by the logic's period decoder, with its preset against the loop bench's lock code, and the period bench as sign-off runs it, both recorded in `runs/` |
 | `make logic-bench` | the logic's testbench around the analog model and the reset test, as sign-off runs them |
 | `make logic-power` | power of the logic from its synthesised netlist with the activity of a gate-level run in maintain (OpenSTA estimate), recorded in `runs/` |
 | `make logic-bench-corners` | the logic bench with each corner's parameter file, recorded in `runs/` |
@@ -197,7 +206,7 @@ each configuration in `signoff/`, and prints the open items.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, on kit devices |
 | `bench/` | ngspice decks of the block benches |
-| `rtl/`, `tb/` | SystemVerilog logic (sequencer, watchdog, registers, code map, capture decode) and its testbenches |
+| `rtl/`, `tb/` | SystemVerilog logic (sequencer, watchdog, registers, code map, capture and period decode) and its testbenches |
 | `model/` | the phase-domain model in Python, with its own guide |
 | `scripts/` | Tcl: measurement procs, the benches, block measurements and the memory queue |
 | `mk/` | make targets of each block and bench |

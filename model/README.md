@@ -105,10 +105,22 @@ deck's parts, lies within half a tap of the deck's. The bench prints
 `model_calib_n`, `calib_n` and `model_calib_n_error` (their distance in taps)
 to show it. At other channels the model's N rests on the same parts.
 
-**Preset.** The period capture gives T_p = floor(T / t_tap) taps. It takes no
-offset, because the period capture has not been run on transistors. As the
-sequencer does, the preset starts from minus 70 quarter taps of insertion and
-minus h, and adds 4 T_p a cycle until it reaches code 48. A sum above 456 fails.
+**Preset.** The period capture holds one band of ones for each high phase of
+the running reference, topped by its rising edge. The model decodes the word as
+the logic's period decoder does: the odd taps inverted back, the majority of
+three neighbours, a leading edge at the last tap of each run that ends below
+tap 63, and the period in quarter taps
+
+    T_q = round(4 (e_last - e_first) / (n - 1)),  rounded half up,
+
+over the n leading edges. Fewer than two edges, or T_q under 16, raise
+cal_fail. A parameter file can carry a word captured on transistors
+(`period_word_mhz` and `period_word_0` to `period_word_3`, 16 bits each, bit 0
+first). The `model` bench writes none, so the model decodes the word of a
+running reference at its own tap with the first leading edge at tap 1, as the
+transistor words at typical and slow hold it. As the sequencer does, the preset
+starts from minus 70 quarter taps of insertion and minus h, and adds T_q a
+cycle until it reaches code 48. A sum above 456 fails.
 
 **Loop.** The detector sees
 
@@ -120,8 +132,8 @@ jitter and half the aperture. The search steps one code per decision, one
 decision each `decision_cycles` controller cycles, with a turn move costing one
 more cycle. A step that would leave codes 16 to 488 moves one period by single
 fine steps, one a cycle. Lock is declared after 8 reversals in 16 decisions.
-Lock time counts 16 controller cycles of start-up and the preset's cycles,
-8 reference cycles each.
+Lock time counts the sequencer's 35 controller cycles of start-up (14 of
+them in the period decode) and the preset's cycles, 8 reference cycles each.
 
 ## Figures
 
