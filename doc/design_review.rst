@@ -342,7 +342,7 @@ findings F1 to F6 follow the main table.
      - A cal_fail from the period capture left the mirror at the decoded hold.
      - cal_fail rule
      - Every entry to FAIL loads the reset codes.
-     - Logic bench ``period_overrun``.
+     - Logic bench ``period_one_edge``, ``period_uninverted`` and ``period_flops_low``.
    * - R30
      - settling_error_pct compared the model's phase step with the settling run, whose line and
        mirror are behavioural and whose search core is the model's, started from the error in codes
