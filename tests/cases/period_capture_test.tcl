@@ -181,6 +181,20 @@ case "a period decoder that disagrees with the edges fails" {
     expect_equal [string match "*gives 72 quarter taps*its edges give 73*" $message] 1
 }
 
+case "the period bench fails at a corner with no recorded hold, or outside signoff" {
+    puts "period: an unknown corner and no corner at all"
+    set saved [array get ::env SIGNOFF_CORNER]
+    set ::env(SIGNOFF_CORNER) nokit_025C_1v80
+    set unknown [catch mirror::period_bench unknown_message]
+    unset ::env(SIGNOFF_CORNER)
+    set unset [catch mirror::period_bench unset_message]
+    array set ::env $saved
+    expect_equal $unknown 1
+    expect_equal [string match "*no recorded hold*" $unknown_message] 1
+    expect_equal $unset 1
+    expect_equal [string match "*SIGNOFF_CORNER is not set*" $unset_message] 1
+}
+
 case "schedule fills the line before the last two whole captures" {
     puts "period: select window at tt and ss, 800 and 600 MHz"
     foreach process {tt ss ff} period {1.25e-9 1.25e-9 1.6667e-9} {
