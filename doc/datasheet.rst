@@ -833,7 +833,7 @@ The ideal period is the reference period over the loop bench's tap at that corne
 lies within one coarse step of the lock code, well inside the e = 4 coarse steps that the window
 keeps spare. At 600 MHz and typical (``make mirror-period``, ``runs/mirror_period_tt_025C_1v80.txt``)
 the word holds three edges (1, 25 and 49), which give 96 quarter taps (ideal 95.7) and a preset of
-63. A run takes 106 to 118 s of CPU and 2.6 GB with 3,238 MOSFETs.
+63. A run takes 92 to 103 s of CPU and 2.6 GB with 3,238 MOSFETs.
 
 Not measured yet
 ----------------
