@@ -832,8 +832,8 @@ the CI run of commit bf882f3. Figures from ``make mirror-period-bench`` at each 
 The ideal period is the reference period over the loop bench's tap at that corner. Every preset
 lies within one coarse step of the lock code, well inside the e = 4 coarse steps that the window
 keeps spare. At 600 MHz and typical (``make mirror-period``, ``runs/mirror_period_tt_025C_1v80.txt``)
-the word holds three edges (1, 25 and 49), which give 96 quarter taps (ideal 95.7) and a preset of
-63. A run takes 92 to 103 s of CPU and 2.6 GB with 3,238 MOSFETs.
+the word holds three edges (1, 25 and 49), which give 96 quarter taps (ideal 95.7) and a preset
+of 63. A run takes 92 to 103 s of CPU and 2.6 GB with 3,238 MOSFETs.
 
 Not measured yet
 ----------------
