@@ -511,9 +511,9 @@ and hold.
 The coarse step alternates with the parity of the turn unit, so the capture's two taps match a
 coarse step only on average. The eighth fine step, taken with the idle branch above, is the smallest.
 Since that run the model decodes the period word in quarter taps as the logic does, and counts the
-period decoder's 14 controller cycles. The model bench at typical then gave 560 reference cycles
-to lock, 5.750 and 46.250 coarse steps spare and no missed point
-(``runs/model_period_decode_tt_025C_1v80.txt``). The slow and fast corners have not been rerun.
+period decoder's 14 controller cycles. The model bench then gave 560, 640 and 656 reference cycles
+to lock, 5.750, 5.250 and 6.375 coarse steps spare at the short end, 46.250, 49.125 and 44.750 at
+the long end, and no missed point at typical, slow and fast (``runs/model_period_decode_*.txt``).
 The plot below is drawn by ``scripts/plot_delay.py`` (``make plots``) from the parameters that the
 model bench measured at each corner, recorded in ``runs/``: the typical corner's from the CI run of
 commit 1a995f6, the slow and fast corners' from ``make model`` runs beside it.

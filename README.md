@@ -111,9 +111,9 @@ the line's cut.
 The period rows come from `signoff sim` of the period bench on the logic's period decoder, after
 that CI run (``runs/mirror_period_bench_*.txt``). The preset uses the hold and lock code of the
 loop bench in the CI run of commit bf882f3. With the period decoded in quarter taps and the
-decoder's 14 controller cycles counted, the model bench at typical gives 560 reference cycles to
-lock, 5.750 and 46.250 coarse steps spare and no missed point
-(``runs/model_period_decode_tt_025C_1v80.txt``). The slow and fast corners have not been rerun.
+decoder's 14 controller cycles counted, the model bench gives 560, 640 and 656 reference cycles to
+lock at typical, slow and fast, with at least 5.25 coarse steps spare and no missed point
+(``runs/model_period_decode_*.txt``).
 
 The logic bench (Icarus, against a model of the analog path) makes 39,185 checks with no failure,
 and the reset test finds no unknown output after reset. The planted faults are the swapped

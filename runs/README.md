@@ -53,7 +53,7 @@ capture at every corner.
 | `model_odd_walk_ff_n40C_1v89.txt` | the model bench's line deck at fast with one and two edges of settling after each odd-unit change | the fine steps at units 1 and 2 both ways |
 | `line_jitter_corners.txt` | `signoff sim signoff/nagskew.toml jitter --corner ...` at three corners | the line jitter at the detector by block, each deck's CPU and memory, the copy into a model-bench folder, shorter codes, and the whole-path check at typical |
 | `mirror_period_<corner>.txt`, `mirror_period_bench_<corner>.txt` | `make mirror-period CORNER=...` (typical with `PERIOD_MHZ="800 600"`), `make mirror-period-bench CORNER=...` | the period capture on the running reference: its words, the leading edges, the period from the logic's period decoder in quarter taps and by the Tcl decode in taps and quarter taps, each preset from the loop bench's hold, and its error against the loop bench's lock code from the CI run of commit bf882f3; the bench's CPU time and peak memory |
-| `model_period_decode_tt_025C_1v80.txt` | `signoff sim signoff/nagskew.toml model --corner tt_025C_1v80` with the period decoded in quarter taps | every block parameter and model figure at typical, each deck's CPU time and memory |
+| `model_period_decode_<corner>.txt` | `signoff sim signoff/nagskew.toml model --corner ...` at three corners with the period decoded in quarter taps | every block parameter and model figure, each deck's CPU time and memory, and the whole run's CPU time |
 | `mirror_sweep_<corner>_vdd2_<v>.txt`, `..._more.txt` | `make mirror-sweep CORNER=... MIRROR_VDD2=... MIRROR_POINTS=...` | every point's channel delay, N, cal_fail, capture word, turn margin and capture error, with the long channels of 10 to 16 segments at 1.89 V |
 | `mirror_slope_<corner>_vdd2_<v>.txt` | `make mirror-sweep-slope CORNER=... MIRROR_VDD2=...` | the capture error's fitted slope against channel delay over 150 to 600 ps |
 | `mirror_turn_repair_ss_125C_1v71_vdd2_1.89.txt` | the sweep at that corner in a copy with four more FO1 stages in dly2 and dly2r (command in its header) | turn margin, N and capture error at 105 to 295 ps before and after |
