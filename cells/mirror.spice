@@ -141,68 +141,91 @@ Xpstop3_7 cap_clk7 stop_l2_3 vpwr vpwr sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1
 cw_cap_clk7 cap_clk7 vss 6f $ leaf wire along eight taps
 
 * Capture the taps
-Xcap0 tap0 cap_clk0 rst_b q0 vpwr vss capff
-Xcap1 tap1 cap_clk0 rst_b q1 vpwr vss capff
-Xcap2 tap2 cap_clk0 rst_b q2 vpwr vss capff
-Xcap3 tap3 cap_clk0 rst_b q3 vpwr vss capff
-Xcap4 tap4 cap_clk0 rst_b q4 vpwr vss capff
-Xcap5 tap5 cap_clk0 rst_b q5 vpwr vss capff
-Xcap6 tap6 cap_clk0 rst_b q6 vpwr vss capff
-Xcap7 tap7 cap_clk0 rst_b q7 vpwr vss capff
-Xcap8 tap8 cap_clk1 rst_b q8 vpwr vss capff
-Xcap9 tap9 cap_clk1 rst_b q9 vpwr vss capff
-Xcap10 tap10 cap_clk1 rst_b q10 vpwr vss capff
-Xcap11 tap11 cap_clk1 rst_b q11 vpwr vss capff
-Xcap12 tap12 cap_clk1 rst_b q12 vpwr vss capff
-Xcap13 tap13 cap_clk1 rst_b q13 vpwr vss capff
-Xcap14 tap14 cap_clk1 rst_b q14 vpwr vss capff
-Xcap15 tap15 cap_clk1 rst_b q15 vpwr vss capff
-Xcap16 tap16 cap_clk2 rst_b q16 vpwr vss capff
-Xcap17 tap17 cap_clk2 rst_b q17 vpwr vss capff
-Xcap18 tap18 cap_clk2 rst_b q18 vpwr vss capff
-Xcap19 tap19 cap_clk2 rst_b q19 vpwr vss capff
-Xcap20 tap20 cap_clk2 rst_b q20 vpwr vss capff
-Xcap21 tap21 cap_clk2 rst_b q21 vpwr vss capff
-Xcap22 tap22 cap_clk2 rst_b q22 vpwr vss capff
-Xcap23 tap23 cap_clk2 rst_b q23 vpwr vss capff
-Xcap24 tap24 cap_clk3 rst_b q24 vpwr vss capff
-Xcap25 tap25 cap_clk3 rst_b q25 vpwr vss capff
-Xcap26 tap26 cap_clk3 rst_b q26 vpwr vss capff
-Xcap27 tap27 cap_clk3 rst_b q27 vpwr vss capff
-Xcap28 tap28 cap_clk3 rst_b q28 vpwr vss capff
-Xcap29 tap29 cap_clk3 rst_b q29 vpwr vss capff
-Xcap30 tap30 cap_clk3 rst_b q30 vpwr vss capff
-Xcap31 tap31 cap_clk3 rst_b q31 vpwr vss capff
-Xcap32 tap32 cap_clk4 rst_b q32 vpwr vss capff
-Xcap33 tap33 cap_clk4 rst_b q33 vpwr vss capff
-Xcap34 tap34 cap_clk4 rst_b q34 vpwr vss capff
-Xcap35 tap35 cap_clk4 rst_b q35 vpwr vss capff
-Xcap36 tap36 cap_clk4 rst_b q36 vpwr vss capff
-Xcap37 tap37 cap_clk4 rst_b q37 vpwr vss capff
-Xcap38 tap38 cap_clk4 rst_b q38 vpwr vss capff
-Xcap39 tap39 cap_clk4 rst_b q39 vpwr vss capff
-Xcap40 tap40 cap_clk5 rst_b q40 vpwr vss capff
-Xcap41 tap41 cap_clk5 rst_b q41 vpwr vss capff
-Xcap42 tap42 cap_clk5 rst_b q42 vpwr vss capff
-Xcap43 tap43 cap_clk5 rst_b q43 vpwr vss capff
-Xcap44 tap44 cap_clk5 rst_b q44 vpwr vss capff
-Xcap45 tap45 cap_clk5 rst_b q45 vpwr vss capff
-Xcap46 tap46 cap_clk5 rst_b q46 vpwr vss capff
-Xcap47 tap47 cap_clk5 rst_b q47 vpwr vss capff
-Xcap48 tap48 cap_clk6 rst_b q48 vpwr vss capff
-Xcap49 tap49 cap_clk6 rst_b q49 vpwr vss capff
-Xcap50 tap50 cap_clk6 rst_b q50 vpwr vss capff
-Xcap51 tap51 cap_clk6 rst_b q51 vpwr vss capff
-Xcap52 tap52 cap_clk6 rst_b q52 vpwr vss capff
-Xcap53 tap53 cap_clk6 rst_b q53 vpwr vss capff
-Xcap54 tap54 cap_clk6 rst_b q54 vpwr vss capff
-Xcap55 tap55 cap_clk6 rst_b q55 vpwr vss capff
-Xcap56 tap56 cap_clk7 rst_b q56 vpwr vss capff
-Xcap57 tap57 cap_clk7 rst_b q57 vpwr vss capff
-Xcap58 tap58 cap_clk7 rst_b q58 vpwr vss capff
-Xcap59 tap59 cap_clk7 rst_b q59 vpwr vss capff
-Xcap60 tap60 cap_clk7 rst_b q60 vpwr vss capff
-Xcap61 tap61 cap_clk7 rst_b q61 vpwr vss capff
-Xcap62 tap62 cap_clk7 rst_b q62 vpwr vss capff
-Xcap63 tap63 cap_clk7 rst_b q63 vpwr vss capff
+Xcap0 tap0 cap_clk0 cap_rst_b q0 vpwr vss capff
+Xcap1 tap1 cap_clk0 cap_rst_b q1 vpwr vss capff
+Xcap2 tap2 cap_clk0 cap_rst_b q2 vpwr vss capff
+Xcap3 tap3 cap_clk0 cap_rst_b q3 vpwr vss capff
+Xcap4 tap4 cap_clk0 cap_rst_b q4 vpwr vss capff
+Xcap5 tap5 cap_clk0 cap_rst_b q5 vpwr vss capff
+Xcap6 tap6 cap_clk0 cap_rst_b q6 vpwr vss capff
+Xcap7 tap7 cap_clk0 cap_rst_b q7 vpwr vss capff
+Xcap8 tap8 cap_clk1 cap_rst_b q8 vpwr vss capff
+Xcap9 tap9 cap_clk1 cap_rst_b q9 vpwr vss capff
+Xcap10 tap10 cap_clk1 cap_rst_b q10 vpwr vss capff
+Xcap11 tap11 cap_clk1 cap_rst_b q11 vpwr vss capff
+Xcap12 tap12 cap_clk1 cap_rst_b q12 vpwr vss capff
+Xcap13 tap13 cap_clk1 cap_rst_b q13 vpwr vss capff
+Xcap14 tap14 cap_clk1 cap_rst_b q14 vpwr vss capff
+Xcap15 tap15 cap_clk1 cap_rst_b q15 vpwr vss capff
+Xcap16 tap16 cap_clk2 cap_rst_b q16 vpwr vss capff
+Xcap17 tap17 cap_clk2 cap_rst_b q17 vpwr vss capff
+Xcap18 tap18 cap_clk2 cap_rst_b q18 vpwr vss capff
+Xcap19 tap19 cap_clk2 cap_rst_b q19 vpwr vss capff
+Xcap20 tap20 cap_clk2 cap_rst_b q20 vpwr vss capff
+Xcap21 tap21 cap_clk2 cap_rst_b q21 vpwr vss capff
+Xcap22 tap22 cap_clk2 cap_rst_b q22 vpwr vss capff
+Xcap23 tap23 cap_clk2 cap_rst_b q23 vpwr vss capff
+Xcap24 tap24 cap_clk3 cap_rst_b q24 vpwr vss capff
+Xcap25 tap25 cap_clk3 cap_rst_b q25 vpwr vss capff
+Xcap26 tap26 cap_clk3 cap_rst_b q26 vpwr vss capff
+Xcap27 tap27 cap_clk3 cap_rst_b q27 vpwr vss capff
+Xcap28 tap28 cap_clk3 cap_rst_b q28 vpwr vss capff
+Xcap29 tap29 cap_clk3 cap_rst_b q29 vpwr vss capff
+Xcap30 tap30 cap_clk3 cap_rst_b q30 vpwr vss capff
+Xcap31 tap31 cap_clk3 cap_rst_b q31 vpwr vss capff
+Xcap32 tap32 cap_clk4 cap_rst_b q32 vpwr vss capff
+Xcap33 tap33 cap_clk4 cap_rst_b q33 vpwr vss capff
+Xcap34 tap34 cap_clk4 cap_rst_b q34 vpwr vss capff
+Xcap35 tap35 cap_clk4 cap_rst_b q35 vpwr vss capff
+Xcap36 tap36 cap_clk4 cap_rst_b q36 vpwr vss capff
+Xcap37 tap37 cap_clk4 cap_rst_b q37 vpwr vss capff
+Xcap38 tap38 cap_clk4 cap_rst_b q38 vpwr vss capff
+Xcap39 tap39 cap_clk4 cap_rst_b q39 vpwr vss capff
+Xcap40 tap40 cap_clk5 cap_rst_b q40 vpwr vss capff
+Xcap41 tap41 cap_clk5 cap_rst_b q41 vpwr vss capff
+Xcap42 tap42 cap_clk5 cap_rst_b q42 vpwr vss capff
+Xcap43 tap43 cap_clk5 cap_rst_b q43 vpwr vss capff
+Xcap44 tap44 cap_clk5 cap_rst_b q44 vpwr vss capff
+Xcap45 tap45 cap_clk5 cap_rst_b q45 vpwr vss capff
+Xcap46 tap46 cap_clk5 cap_rst_b q46 vpwr vss capff
+Xcap47 tap47 cap_clk5 cap_rst_b q47 vpwr vss capff
+Xcap48 tap48 cap_clk6 cap_rst_b q48 vpwr vss capff
+Xcap49 tap49 cap_clk6 cap_rst_b q49 vpwr vss capff
+Xcap50 tap50 cap_clk6 cap_rst_b q50 vpwr vss capff
+Xcap51 tap51 cap_clk6 cap_rst_b q51 vpwr vss capff
+Xcap52 tap52 cap_clk6 cap_rst_b q52 vpwr vss capff
+Xcap53 tap53 cap_clk6 cap_rst_b q53 vpwr vss capff
+Xcap54 tap54 cap_clk6 cap_rst_b q54 vpwr vss capff
+Xcap55 tap55 cap_clk6 cap_rst_b q55 vpwr vss capff
+Xcap56 tap56 cap_clk7 cap_rst_b q56 vpwr vss capff
+Xcap57 tap57 cap_clk7 cap_rst_b q57 vpwr vss capff
+Xcap58 tap58 cap_clk7 cap_rst_b q58 vpwr vss capff
+Xcap59 tap59 cap_clk7 cap_rst_b q59 vpwr vss capff
+Xcap60 tap60 cap_clk7 cap_rst_b q60 vpwr vss capff
+Xcap61 tap61 cap_clk7 cap_rst_b q61 vpwr vss capff
+Xcap62 tap62 cap_clk7 cap_rst_b q62 vpwr vss capff
+Xcap63 tap63 cap_clk7 cap_rst_b q63 vpwr vss capff
+* Clear the capture on a held stop
+* Die 2 always drives its returned pulse low again. A channel too long for W + D leaves die 2's
+* pad floating high once the far repeater turns, and the repeaters carry that level back as a
+* step. A stop held high for 2 to 4 ns clears every flop, and the decode rejects the all-zero
+* word. Genuine returns and the period capture's reference high phases stay under 1.1 ns.
+Xclrin held_in stop_l0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: light load on the trunk
+Xclrip held_in stop_l0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min: light load on the trunk
+Xclrr held_in held_time vss sky130_fd_pr__res_high_po_0p35 l=50 $ 51 kohm, with the cap and the Schmitt input sets the hold time
+Xclrc held_time vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 $ 25 fF hold timer
+Xclrd held_time stop_l0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the timer whenever stop falls
+Xclrsp1 clr_spm held_time vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=0.3 ps=2.26 $ upper stack
+Xclrsp2 held_b held_time clr_spm vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=0.3 $ upper stack
+Xclrsp3 clr_spm held_b vss vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=0.3 ps=1.42 $ sets the low threshold
+Xclrsn1 clr_snm held_time vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=0.3 ps=1.42 $ lower stack
+Xclrsn2 held_b held_time clr_snm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=0.3 $ lower stack
+Xclrsn3 clr_snm held_b vpwr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=0.3 ps=1.42 $ sets the high threshold
+Xclrgpa clr held_b vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of reset and held
+Xclrgpb clr rst_b vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of reset and held
+Xclrgna clr held_b clr_gm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=0.3 $ 2-stack, drives the clear buffer
+Xclrgnb clr_gm rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=0.3 ps=2.26 $ 2-stack, drives the clear buffer
+Xclrop cap_rst_b clr vpwr vpwr sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears 64 flops within a few hundred ps
+Xclron cap_rst_b clr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears 64 flops within a few hundred ps
+cw_clr cap_rst_b vss 40f $ clear wire along the flops, about 260 um
 .ends mirror

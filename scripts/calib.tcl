@@ -1058,7 +1058,7 @@ proc calib::mirror_parts {} {
     foreach item $body {
         if {[regexp {^[xX]line\s.*\sline$} $item]} {
             lappend line [string range $item 0 end-5]
-        } elseif {[regexp {^(?:[xX][np]stop|cw_stop|cw_cap_clk|[xX]cap\d)} $item]} {
+        } elseif {[regexp {^(?:[xX][np]stop|cw_stop|cw_cap_clk|[xX]cap\d|[xX]clr|cw_clr)} $item]} {
             lappend capture $item
         } elseif {[llength $line]} {
             lappend back $item
