@@ -408,7 +408,8 @@
     return raw;
   endfunction
 
-  // Faults: 1 no return, 2 a ringing return in two runs, 3 no return but one stray tap
+  // Faults: 1 no return, 2 a ringing return in two runs, 3 no return but one stray tap,
+  // 4 a held return, which clears every flop
   function automatic logic [63:0] round_trip_word();
     real         round_trip, edge_taps;
     int          top, bottom;
@@ -430,6 +431,8 @@
       raw = '0;
       raw[top] = 1'b1;
     end
+    if (capture_fault == 4)
+      return '0;
     return raw ^ ODD_TAPS;
   endfunction
 

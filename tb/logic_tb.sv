@@ -646,6 +646,7 @@ module logic_tb;
     case_cal_fail("no_return", 600.0, 1, 2);
     case_cal_fail("broken_band", 600.0, 2, 1);
     case_cal_fail("no_return_stray_tap", 600.0, 3, 2);
+    case_cal_fail("held_return", channel_for_taps(30.5), 4, 1);
     case_period_fail();
     case_fail_outage();
     case_window_end(1'b0);
