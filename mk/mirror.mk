@@ -9,7 +9,7 @@ PERIOD_MHZ ?= 800
 # Die 2 supply of the sweep, such as 1.89; empty takes the corner's own
 MIRROR_VDD2 ?=
 
-.PHONY: mirror mirror-record mirror-setup mirror-segments mirror-sweep mirror-sweep-slope mirror-compare mirror-split mirror-period mirror-period-bench mirror-calib
+.PHONY: mirror mirror-record mirror-setup mirror-clear mirror-segments mirror-sweep mirror-sweep-slope mirror-compare mirror-split mirror-period mirror-period-bench mirror-calib
 
 # Mirror bench at one corner, as sign-off runs it, without mismatch samples
 mirror: logic
@@ -18,6 +18,10 @@ mirror: logic
 # Capture-flop setup of both polarities at the three corners, recorded
 mirror-setup:
 	tclsh scripts/mirror.tcl setup --corners "tt ss ff" --dir $(abspath $(BUILD))/mirror/setup --record runs/capff_setup.txt
+
+# Held-stop clear of the capture at the three corners, recorded
+mirror-clear:
+	tclsh scripts/mirror.tcl clear --corners "tt ss ff" --dir $(abspath $(BUILD))/mirror/clear --record runs/mirror_clear.txt --command "make mirror-clear"
 
 # Whole and short channel segments at the three corners, recorded
 mirror-segments:

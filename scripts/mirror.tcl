@@ -47,6 +47,10 @@ namespace eval mirror {
     # cycle to the fourth, so three cycles settle it, as in the single deck.
     variable split_held {reset 0.2e-9 start 0.4e-9 cycles 7 marker 5 skip 3}
     variable split_tail 0.6e-9
+    # Sweep points past the channel range run this much longer than the
+    # capture's stop estimate, because a channel too long for W + D returns a
+    # held level that clears the capture up to 4 ns after it arrives.
+    variable held_tail 5e-9
 }
 
 proc mirror::say {text} {
@@ -656,8 +660,9 @@ proc mirror::capture_mb {taps segments} {
 # Calibrate one channel length in the capture deck, hold the same mirror at
 # its decoded code in the held deck and compare it with the channel's one-way
 # delay
-# The capture keeps the taps given, or the process's short capture.
-proc mirror::point {folder name segments header netlist process vdd2 {sections {}} {taps {}}} {
+# The capture keeps the taps given, or the process's short capture, and a
+# tail, when given, lengthens the run past the capture's stop estimate.
+proc mirror::point {folder name segments header netlist process vdd2 {sections {}} {taps {}} {tail 0}} {
     set deck [file join $folder $name.sp]
     say "calibrating $segments segments: $deck"
     if {$taps eq ""} {
@@ -668,6 +673,9 @@ proc mirror::point {folder name segments header netlist process vdd2 {sections {
         mirror_first 1 process $process vdd2 $vdd2 taps $taps]
     if {$sections ne ""} {
         dict set extra short $sections
+    }
+    if {$tail > 0} {
+        dict set extra stop [expr {[calib::capture_stop $process $segments $vdd2] + $tail}]
     }
     set result [calib::run $segments $header $netlist $deck $extra]
     if {$sections ne ""} {
@@ -843,7 +851,8 @@ proc mirror::main_sweep {arguments} {
         }
         set name [string map {: s} seg$point]
         # Keep the whole line, since the long points must reach its top
-        if {[catch {point $folder $name $count $header $netlist $process $vdd2 $sections $calib::units} result]} {
+        set tail [expr {$count > $whole ? $::mirror::held_tail : 0}]
+        if {[catch {point $folder $name $count $header $netlist $process $vdd2 $sections $calib::units $tail} result]} {
             incr failures
             set lines [list "# $name failed: [string map {\n " "} $result]"]
         } else {
@@ -1363,6 +1372,158 @@ proc mirror::period_bench {} {
     measure::print_cost period [dict get $result cpu_s] [dict get $result memory_mb]
 }
 
+namespace eval mirror {
+    # Held-stop clear: the stop pulses that must leave the capture alone, as
+    # start and width in seconds, then the held stop. A long genuine return is
+    # under 0.7 ns, and the reference's high phase in the period capture is
+    # 0.83 ns at 600 MHz, so the pulses take 0.9 and 1.1 ns and a burst of ten
+    # at 600 MHz with 60% duty.
+    variable clear_mb 1500
+    variable clear_reset 0.2e-9
+    variable clear_pulses {2e-9 0.9e-9 6e-9 1.1e-9}
+    variable clear_burst {10e-9 1.0e-9 1.6667e-9 10}
+    variable clear_step 32e-9
+    variable clear_stop 42e-9
+}
+
+# Pulses of the clear deck as start and width pairs, the burst's included
+proc mirror::clear_schedule {} {
+    variable clear_pulses
+    variable clear_burst
+    set pulses $clear_pulses
+    lassign $clear_burst start width period count
+    for {set pulse 0} {$pulse < $count} {incr pulse} {
+        lappend pulses [expr {$start + $pulse * $period}] $width
+    }
+    return $pulses
+}
+
+# Deck of the mirror's stop tree, held-stop clear and capture flops alone
+# Flop 0 samples a high tap, so it holds a one until the clear, and the other
+# taps sit low.
+proc mirror::clear_deck {header path} {
+    variable root
+    variable clear_reset
+    variable clear_step
+    variable clear_stop
+    lassign [calib::mirror_parts] ports front line back capture
+    set points "0 0"
+    foreach {start width} [clear_schedule] {
+        append points " [format %.6g $start] 0 [format %.6g [expr {$start + 50e-12}]] {vdd}"
+        append points " [format %.6g [expr {$start + $width}]] {vdd} [format %.6g [expr {$start + $width + 50e-12}]] 0"
+    }
+    append points " [format %.6g $clear_step] 0 [format %.6g [expr {$clear_step + 50e-12}]] {vdd}"
+    set taps [lrepeat $calib::units 0]
+    lset taps 0 vpwr
+    set lines [list "* nagskew held-stop clear" ".include $header" ".include [file join $root cells capff.spice]" \
+        ".subckt clear_path stop mode rst_b [calib::numbered tap $calib::units] vpwr vss" {*}$capture ".ends clear_path" \
+        [calib::transient_options $header] "" \
+        "vsupply vpwr 0 {vdd}" \
+        "vreset reset_source 0 pwl(0 0 $clear_reset 0 [format %.6g [expr {$clear_reset + 50e-12}]] {vdd})" \
+        "rreset reset_source reset_in 100" \
+        [calib::bench_buffer reset reset_in rst_b vpwr] \
+        "vstop stop_source 0 pwl($points)" \
+        "rstop stop_source stop_in 100" \
+        [calib::bench_buffer stop stop_in stop vpwr] "" \
+        "xclear stop vpwr rst_b $taps vpwr 0 clear_path" "" \
+        ".save v(stop) v(xclear.cap_rst_b) v(xclear.held_time) v(xclear.q0)" \
+        ".tran 1p [format %.6g $clear_stop] 0 20p" ".control" "run" "rusage all" \
+        "wrdata [file rootname $path].txt v(stop) v(xclear.cap_rst_b) v(xclear.held_time) v(xclear.q0)" ".endc" ".end"]
+    calib::write_file $path $lines
+}
+
+# Figures of the clear deck from its waves: the time from the held stop's rise
+# to the clear, the clears before it, the timer's peak before it as a share of
+# vdd, and flop 0 before the held stop and at the end
+proc mirror::clear_figures {waves vdd step} {
+    foreach name {stop cap_rst_b held_time q0} {
+        if {![dict exists $waves $name]} {
+            error "the clear deck's waves hold no $name"
+        }
+    }
+    set level [expr {$vdd / 2.0}]
+    set rises [lmap time [measure::crossings [dict get $waves stop] $level rise] {
+        expr {$time >= $step - 0.5e-9 ? $time : [continue]}}]
+    if {![llength $rises]} {
+        error "the stop never rose for the held stop"
+    }
+    set held [lindex $rises 0]
+    set falls [measure::crossings [dict get $waves cap_rst_b] $level fall]
+    set early 0
+    set clear {}
+    foreach time $falls {
+        if {$time < $held} {
+            incr early
+        } elseif {$clear eq ""} {
+            set clear $time
+        }
+    }
+
+    if {$clear eq ""} {
+        error "the held stop never cleared the capture"
+    }
+    set peak 0.0
+    foreach time [dict get $waves held_time time] value [dict get $waves held_time value] {
+        if {$time < $held && $value > $peak} {
+            set peak $value
+        }
+    }
+    set q0 [dict get $waves q0]
+    set before {}
+    set after [lindex [dict get $q0 value] end]
+    foreach time [dict get $q0 time] value [dict get $q0 value] {
+        if {$time >= $held} {
+            break
+        }
+        set before $value
+    }
+    return [dict create clear_ns [format %.3f [expr {($clear - $held) * 1e9}]] early_clears $early \
+        timer_peak [format %.3f [expr {$peak / $vdd}]] q0_before [expr {$before > $level}] q0_after [expr {$after > $level}]]
+}
+
+# Held-stop clear at each corner, recorded
+# A corner fails when a pulse before the held stop clears the capture, when
+# flop 0 has not captured its one, or when the clear leaves it set.
+proc mirror::main_clear {arguments} {
+    variable clear_step
+    set options [calib::options "mirror.tcl clear ?--corners {tt ss ff}? ?--dir D? ?--record F? ?--command C?" \
+        [dict create --corners {tt ss ff} --dir [file join $::mirror::root build mirror clear] --record {} \
+            --command "tclsh scripts/mirror.tcl clear $arguments"] $arguments]
+    set output [list "# made by [dict get $options --command] (schematic)"]
+    set failures {}
+    foreach corner [dict get $options --corners] {
+        set folder [file join [dict get $options --dir] $corner]
+        file mkdir $folder
+        set header [file join $folder header.sp]
+        set key [calib::header $corner $header]
+        set vdd [header_vdd $header]
+        set deck [file join $folder clear.sp]
+        clear_deck $header $deck
+        say "held-stop clear at $key: $deck"
+        set log [calib::spice $deck [queue $::mirror::clear_mb]]
+        set waves [measure::read_wrdata [file rootname $deck].txt {stop cap_rst_b held_time q0}]
+        set result [clear_figures $waves $vdd $clear_step]
+        lassign [usage $log] seconds size
+        lappend output "## $key"
+        dict for {name value} $result {
+            lappend output "$name = $value"
+        }
+        lappend output "clear_cpu_s = $seconds" "clear_memory_mb = $size"
+        puts [join [lrange $output end-[expr {[dict size $result] + 2}] end] \n]
+        if {[dict get $result early_clears] || ![dict get $result q0_before] || [dict get $result q0_after]} {
+            lappend failures $key
+        }
+    }
+    set record [dict get $options --record]
+    if {$record ne ""} {
+        calib::write_file $record $output
+        say "recorded in $record"
+    }
+    if {[llength $failures]} {
+        error "the held-stop clear misbehaved at [join $failures {, }]"
+    }
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     calib::spice_init [file join $mirror_root build mirror]
     set mode [lindex $argv 0]
@@ -1380,6 +1541,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set status [catch {mirror::main_split [lrange $argv 1 end]} message]
     } elseif {$mode eq "period"} {
         set status [catch {mirror::main_period [lrange $argv 1 end]} message]
+    } elseif {$mode eq "clear"} {
+        set status [catch {mirror::main_clear [lrange $argv 1 end]} message]
     } elseif {$mode eq "period-bench"} {
         set status [catch mirror::period_bench message]
     } else {
