@@ -212,15 +212,11 @@ Xcap63 tap63 cap_clk7 cap_rst_b q63 vpwr vss capff
 * word. Genuine returns and the period capture's reference high phases stay under 1.1 ns.
 Xclrin held_in stop_l0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: light load on the trunk
 Xclrip held_in stop_l0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min: light load on the trunk
-Xclrr held_in held_time vss sky130_fd_pr__res_high_po_0p35 l=50 $ 51 kohm, with the cap and the Schmitt input sets the hold time
-Xclrc held_time vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 $ 25 fF hold timer
+Xclrr held_in held_time vss sky130_fd_pr__res_high_po_0p35 l=50 $ 51 kohm, with the cap sets the hold time
+Xclrc held_time vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF hold timer
 Xclrd held_time stop_l0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the timer whenever stop falls
-Xclrsp1 clr_spm held_time vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=0.3 ps=2.26 $ upper stack
-Xclrsp2 held_b held_time clr_spm vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=0.3 $ upper stack
-Xclrsp3 clr_spm held_b vss vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=0.3 ps=1.42 $ sets the low threshold
-Xclrsn1 clr_snm held_time vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=0.3 ps=1.42 $ lower stack
-Xclrsn2 held_b held_time clr_snm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=0.3 $ lower stack
-Xclrsn3 clr_snm held_b vpwr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=0.3 ps=1.42 $ sets the high threshold
+Xclrsp held_b held_time vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min: light load on the timer
+Xclrsn held_b held_time vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: light load on the timer
 Xclrgpa clr held_b vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of reset and held
 Xclrgpb clr rst_b vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of reset and held
 Xclrgna clr held_b clr_gm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=0.3 $ 2-stack, drives the clear buffer

@@ -91,7 +91,7 @@ case "the clear deck holds the stop tree, the clear and every flop" {
     set text [read $handle]
     close $handle
     expect_equal [llength [regexp -all -inline -line {^Xcap\d+ } $text]] 64 "flops"
-    expect_equal [llength [regexp -all -inline -line {^Xclr} $text]] 17 "clear devices"
+    expect_equal [llength [regexp -all -inline -line {^Xclr} $text]] 13 "clear devices"
     set instance [lsearch -inline -regexp [split $text \n] {^xclear }]
     expect_equal [lrange $instance 1 5] {stop vpwr rst_b vpwr 0} "first pins"
 }

@@ -91,7 +91,7 @@ case "mirror deck holds one lean mirror with its code sources and both transient
     expect_equal [lrange $mirror 1 6] {line_out start rx mode rst_b code_a0} "first pins"
     expect_equal [llength [regexp -all -inline -line {^vcode_} $text]] 42 "code sources"
     expect_equal [llength [regexp -all -inline -line {^tran } $text]] 1 "held transient"
-    expect_equal [calib::mosfets $deck [list $netlist [file rootname $deck]_cells.sp [file join $::mirror::root cells predly.spice]]] 5324 "transistors"
+    expect_equal [calib::mosfets $deck [list $netlist [file rootname $deck]_cells.sp [file join $::mirror::root cells predly.spice]]] 5320 "transistors"
 }
 
 # Kit devices of a cell in the order of the expanded netlist, with their sizes
