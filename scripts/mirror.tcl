@@ -1407,12 +1407,16 @@ proc mirror::clear_deck {header path} {
     variable clear_step
     variable clear_stop
     lassign [calib::mirror_parts] ports front line back capture
+
+    # Stop pulses, then the held stop
     set points "0 0"
     foreach {start width} [clear_schedule] {
         append points " [format %.6g $start] 0 [format %.6g [expr {$start + 50e-12}]] {vdd}"
         append points " [format %.6g [expr {$start + $width}]] {vdd} [format %.6g [expr {$start + $width + 50e-12}]] 0"
     }
     append points " [format %.6g $clear_step] 0 [format %.6g [expr {$clear_step + 50e-12}]] {vdd}"
+
+    # Stop tree and flops with the reset and stop sources through bench buffers
     set taps [lrepeat $calib::units 0]
     lset taps 0 vpwr
     set lines [list "* nagskew held-stop clear" ".include $header" ".include [file join $root cells capff.spice]" \
@@ -1442,12 +1446,16 @@ proc mirror::clear_figures {waves vdd step} {
         }
     }
     set level [expr {$vdd / 2.0}]
+
+    # Find the held stop's rise
     set rises [lmap time [measure::crossings [dict get $waves stop] $level rise] {
         expr {$time >= $step - 0.5e-9 ? $time : [continue]}}]
     if {![llength $rises]} {
         error "the stop never rose for the held stop"
     }
     set held [lindex $rises 0]
+
+    # Count the clears before it and take the first one after it
     set falls [measure::crossings [dict get $waves cap_rst_b] $level fall]
     set early 0
     set clear {}
@@ -1458,10 +1466,11 @@ proc mirror::clear_figures {waves vdd step} {
             set clear $time
         }
     }
-
     if {$clear eq ""} {
         error "the held stop never cleared the capture"
     }
+
+    # Read the timer's peak and flop 0 around the held stop
     set peak 0.0
     foreach time [dict get $waves held_time time] value [dict get $waves held_time value] {
         if {$time < $held && $value > $peak} {
