@@ -15,9 +15,11 @@ pulse through rx2 and dly2 and returns it through dly2r and tx2 while turn2 enab
 that one pulse. The returned edge clocks 64 capture flops on the mirror's forward taps. The decoder
 takes the leading edge N of the band of ones, after a three-tap majority that removes one-tap
 bubbles, and raises cal_fail when the edge is at tap 62 or above, when there is no band, or when the
-band is broken. The mirror is held at 2N + 1 quarter taps: the leading edge is the last tap that the
-pulse passed, so it truncates the round trip by half a tap on average, which is one quarter tap of
-the held code.
+band is broken. A stop that stays high for 2 to 4 ns clears every capture flop, so the word fails
+the decode. Die 2 always ends its returned pulse, and a channel too long for W + D returns a level
+that stays high instead. The mirror is held at 2N + 1 quarter taps: the leading edge is the last tap
+that the pulse passed, so it truncates the round trip by half a tap on average, which is one quarter
+tap of the held code.
 
 The capture line then measures the period, the sequencer presets the cdl's code and holds the code
 for a SETTLE state of two clk8 cycles, so that every select has passed its unit's latch, and only
@@ -773,8 +775,9 @@ with the fits in ``runs/mirror_slope_*``) kept every capture error within 150 ps
 vdd2 1.89 V and 154 ps, where die 2's return waits for the far repeater to turn, so N stays at 13
 from 154 to 295 ps and the fitted slope is -32% (R22, open). Elsewhere the fits lie between -10.9
 and +10.7%, which the half-tap step of the hold limits to about 5% over that range, so the 2% aim of
-R6 is not shown. Channels of 10 to 16 segments, longer than W + D, ended in cal_fail with an empty
-word at every corner (R23).
+R6 is not shown. Channels of 8 to 16 segments, longer than W + D, end in cal_fail at every corner
+(``runs/mirror_sweep_long_*.txt``). With 8 to 10 segments die 2's floating pad returns a held level
+that clears the capture, and with more the returned fragment dies in the channel (R23, R59).
 
 Not measured yet
 ----------------

@@ -351,11 +351,52 @@ False capture from a channel longer than W + D
 
 An earlier design ended 16 segments at ff_n40C_1v89 with a clean band at N = 32 and cal_fail low,
 where the calibration must fail: dir flipped while the pulse was still in the channel, and the
-repeaters sent it back. On the present cells every channel past W + D (10 to 16 segments at three
-corners, vdd2 1.89 V) ends in cal_fail with an empty word, because the fragment that the turning
-repeaters send back narrows in each segment and dies before die 1. One segment from die 1 it was
-still 78 ps wide at typical with 10 segments, and a fragment that survived would decode as one valid
-band (``runs/mirror_sweep_*_more.txt``). Open: a check that does not rely on the fragment dying.
+repeaters sent it back. On the present cells the same happened with 8 segments at all three corners
+and with 10 at ff_n40C_1v89: N = 27 to 29 and cal_fail low (R59 in the design review).
+
+The waveforms of those runs show what die 1 receives. The pulse's head reaches die 2's pad, and the
+far repeater turns before the tail arrives. Die 2 sees a rising edge and no falling edge, so turn2
+never enables tx2, and the pad is left floating high. It was still at 1.44 to 1.81 V when the runs
+ended, 3.5 to 5.6 ns after it rose (``runs/mirror_sweep_long_before_fix.txt``). The reversed
+repeaters copy that level back, and die 1 receives a step that rises and never falls. Its rising
+edge clocks the capture flops like a return, and the band they hold decodes as a valid N. A genuine
+return always falls again, because die 2 drives its returned pulse low through tx2 until turn2
+disarms.
+
+The mirror's stop path now clears every capture flop when stop stays high for 1.9, 2.8 and 4.1 ns
+(ff, tt and ss, ``make mirror-clear``, ``runs/mirror_clear.txt``). A kit resistor charges a 50 fF
+MIM timer while stop is high, an nfet empties it whenever stop falls, and an inverter on the timer
+drives the flops' clear through a NAND with the reset. The all-zero word decodes as N = 62 with
+cal_fail, and the sequencer goes to FAIL without a retry. A genuine return is die 2's copy of the
+pulse (W is 287 to 530 ps), and the reference's high phase in the period capture is 0.83 ns at 600
+MHz. Single stop pulses of 0.9 and 1.1 ns and a burst at 600 MHz with 60% duty raised the clear's
+timer to at most 0.40 of vdd at ff and never cleared the flops. The period capture at ff_n40C_1v89
+kept its words at 800 MHz, except the one left by the select's last short stop pulse, which moved by
+one tap at a band's edge, and at 600 MHz no word was cleared
+(``runs/mirror_period_clear_ff_n40C_1v89.txt``).
+
+A Schmitt trigger on the timer, tried first, made source stepping fail on the 16-segment sweep deck
+at ff_n40C_1v89, so its operating point was never found (that run was not kept). The plain inverter
+with twice the timer capacitance gives the same hold times.
+
+The sweep past the channel range now ends every point of 8 to 16 segments in cal_fail at three
+corners (``runs/mirror_sweep_long_*.txt``). The clear empties the word with 8 to 10 segments at
+ff_n40C_1v89 and with 8 and 9 at the other two. Seven segments (814 to 1529 ps) still fit W + D,
+because dir reached the far repeater 32 to 113 ps after the pulse's tail, and they calibrated with
+capture errors of -35.8 to 1.5 ps. Points of 1 and 4 segments at slow and fast calibrate
+(``runs/mirror_sweep_range_*.txt``), with the same errors as the earlier sweeps where those ran the
+same point (-27.5 ps at ff with 1 segment, 26.0 ps at ss with 4). The mirror bench at tt_025C_1v80
+gives 11.7 and 23.2 ps at the two vdd2 ends, as in the CI run of commit edd48f8, and 0.9 to 14.9 ps
+over its eight mismatch samples (``runs/mirror_bench_tt_025C_1v80.txt``). The samples are new draws,
+because the added devices move every later device's draw.
+
+Where the channel is longer still, the pulse's head never reaches die 2 before the far repeater
+turns. The pad then stays low, and only the part of the pulse that was in the channel comes back.
+That fragment narrows in each reversed segment and died before die 1 in every such run (an empty
+word with 10 to 16 segments at tt and ss, and 11 to 16 at ff), but a fragment that survived would
+end like a genuine return and pass the clear. This case is open. It needs a mark that only die 2 can
+put on its return, such as a return stretched by die 2 beyond any width that die 1's pulse can have,
+with a lower bound on the returned width at die 1 that the period capture does not see.
 
 Die-2 turn margin at high vdd2
 ------------------------------

@@ -7,7 +7,8 @@ cases S1 to S4. Every finding from those readings was fixed in the plan or in th
 eased a limit. R15 to R19 came from the first loop on transistors, R20 and R21 from the block
 benches at the range crossings, R22 and R23 from the mirror bench, R24 to R29 from a review of the
 loop at three corners, R33 to R42 from the work on those, and R43 to R55 from bringing CI within its
-time. R30 to R32 come from a review of the model against the transistors.
+time. R30 to R32 come from a review of the model against the transistors, and R59 from a review of
+the loop as it starts itself.
 The last column says which test or run covers the finding today, or that none does yet and what
 will. The change that R24 made to the line was reviewed on its own before it was built, and its
 findings F1 to F6 follow the main table.
@@ -283,12 +284,15 @@ findings F1 to F6 follow the main table.
        in the channel, the repeaters send it back, and die 1 captures a clean band at N = 32 with
        cal_fail low. With 12 segments cal_fail rises, but the round trip reads shorter than with 6.
      - high (outside 150 to 600 ps, but a channel too long for the window must end in cal_fail)
-     - Not made. On the present cells it does not occur: channels of 10 to 16 segments at three
-       corners end in cal_fail with an empty word, because the fragment sent back dies one segment or
-       so before die 1 (still 28 to 78 ps wide there). A check that does not rely on that is still
-       needed: the repeaters turning only on an idle line, die 2 marking its return, or a minimum
-       width on the stop path.
-     - ``runs/mirror_sweep_*_vdd2_1.89_more.txt`` (10, 12, 14 and 16 segments).
+     - Made for the case that occurs on the present cells (R59): when the pulse's head has reached
+       die 2 and its tail has not, die 2 returns nothing and its floating pad comes back as a step,
+       and the mirror clears its capture flops once stop has been high for 1.9 to 4.1 ns. Open where
+       the head never reaches die 2: the fragment that comes back dies in the channel in every run,
+       and nothing yet rejects one that survives. That needs a mark on die 2's return, such as a
+       return stretched by die 2 with a lower bound on its width at die 1 outside the period capture.
+     - ``make mirror-clear`` (``runs/mirror_clear.txt``); the sweep at 7 to 16 segments and three
+       corners (``runs/mirror_sweep_long_*.txt``), whose points of 10 to 16 segments at tt and ss
+       and 11 to 16 at ff end with an empty word.
    * - R24
      - Typical corner, 800 MHz: the power row summed die 1 and die 2 (15.73 mW) and left out the
        logic (1.59 mW estimated), so the IP drew about 17.3 mW against 16 while the row passed. Both
@@ -572,6 +576,24 @@ findings F1 to F6 follow the main table.
      - The procedures are restored. Every bench script is loaded by a test that fails on a call of a
        command that does not exist.
      - ``scripts_calls_test.tcl``; the jitter bench at ss_125C_1v71 (``runs/ci_296f768.txt``).
+   * - R59
+     - tt with 8 and 9 segments, ss with 8, ff with 8 and 10: the calibration decodes N = 27 to 29
+       with cal_fail low while the returned pulse never completes. The pulse's head reaches die 2's
+       pad before the far repeater turns and its tail does not, so turn2 sees no falling edge, tx2
+       stays off, the pad floats high and the reversed repeaters return that level as a step, whose
+       rising edge clocks the capture.
+     - high: wrong N with no flag
+     - A stop held high clears every capture flop (an RC timer emptied whenever stop falls, an
+       inverter and the flops' clear), after 1.9, 2.8 and 4.1 ns at ff, tt and ss. The all-zero
+       word fails the decode, and the sequencer fails without a retry. Genuine returns last about
+       W (287 to 530 ps), and the period capture's reference high phases are shorter than the hold
+       time.
+     - Sweep at 7 to 16 segments at three corners: 8 to 16 end in cal_fail, 7 still fits W + D and
+       calibrates (``runs/mirror_sweep_long_*.txt``, with the runs before the clear in
+       ``runs/mirror_sweep_long_before_fix.txt``); 1 and 4 segments at ss and ff
+       (``runs/mirror_sweep_range_*.txt``); ``make mirror-clear``; the logic bench's case
+       ``held_return``; the mirror bench at tt_025C_1v80 (``runs/mirror_bench_tt_025C_1v80.txt``);
+       the period capture at ff_n40C_1v89 (``runs/mirror_period_clear_ff_n40C_1v89.txt``).
 
 Review of the forward enable
 ----------------------------

@@ -178,7 +178,7 @@ unchanged with every subcircuit that it reaches, is copied from `build/reuse` in
 | `make watchdog` | loss of reference on transistors with the watchdog logic co-simulated |
 | `make watchdog-sweep` | the same over 600 to 800 MHz in 10 MHz steps, recorded in `runs/` |
 | `make jitter` | added random jitter, an estimate from .noise and edge slopes |
-| `make mirror`, `make mirror-record`, `make mirror-setup`, `make mirror-sweep`, `make mirror-split` | the calibration capture and the held mirror against the channel, its record, capff's setup by polarity, the channel sweep, and the split decks against the single deck |
+| `make mirror`, `make mirror-record`, `make mirror-setup`, `make mirror-sweep`, `make mirror-split`, `make mirror-clear` | the calibration capture and the held mirror against the channel, its record, capff's setup by polarity, the channel sweep, the split decks against the single deck, and the clear of the capture by a held stop |
 | `make logic-bench` | the logic's testbench around the analog model and the reset test, as sign-off runs them |
 | `make logic-power` | power of the logic from its synthesised netlist with the activity of a gate-level run in maintain (OpenSTA estimate), recorded in `runs/` |
 | `make logic-bench-corners` | the logic bench with each corner's parameter file, recorded in `runs/` |
