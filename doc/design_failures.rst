@@ -388,7 +388,9 @@ capture errors of -35.8 to 1.5 ps. Points of 1 and 4 segments at slow and fast c
 same point (-27.5 ps at ff with 1 segment, 26.0 ps at ss with 4). The mirror bench at tt_025C_1v80
 gives 11.7 and 23.2 ps at the two vdd2 ends, as in the CI run of commit edd48f8, and 0.9 to 14.9 ps
 over its eight mismatch samples (``runs/mirror_bench_tt_025C_1v80.txt``). The samples are new draws,
-because the added devices move every later device's draw.
+because the added devices move every later device's draw. The loop bench's calibration at
+ff_n40C_1v89 gives the same N, hold and round trip as before
+(``runs/mirror_calib_ff_n40C_1v89.txt``).
 
 Where the channel is longer still, the pulse's head never reaches die 2 before the far repeater
 turns. The pad then stays low, and only the part of the pulse that was in the channel comes back.
