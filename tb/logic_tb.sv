@@ -682,6 +682,7 @@ module logic_tb;
     case_cal_fail("no_return", 600.0, 1, 2);
     case_cal_fail("broken_band", 600.0, 2, 1);
     case_cal_fail("no_return_stray_tap", 600.0, 3, 2);
+    case_cal_fail("held_return", channel_for_taps(30.5), 4, 1);
     case_period_edges("period_two_edges", 30.7, 2.0, 2);
     case_period_edges("period_five_edges", 13.44, 1.0, 5);
     case_period_fail("period_one_edge", 63.5, 0);
