@@ -54,6 +54,12 @@ class StepResponse:
     start_code: int = 0
 
 
+def decision_sigma(values):
+    """Rms of the detector's decision in ps: line jitter, detector noise and half the aperture."""
+    return float(np.sqrt(values["line_jitter_ps"] ** 2 + values["pd_noise_ps"] ** 2
+                         + (values["pd_aperture_ps"] / 2) ** 2))
+
+
 class Loop:
     """The loop at one frequency and channel, after calibration."""
 
@@ -63,7 +69,7 @@ class Loop:
         self.channel_ps = channel_ps
         self.line = line if line is not None else Line.from_parameters(values)
         self.rng = np.random.default_rng(seed)
-        self.sigma = float(np.hypot(values["line_jitter_ps"], values["pd_aperture_ps"] / 2))
+        self.sigma = decision_sigma(values)
         self.settle_cycles = int(values["decision_cycles"])
         if self.settle_cycles < 1:
             raise ValueError("decision_cycles must be at least 1")
@@ -270,3 +276,16 @@ def step_for_error(loop, start, error_codes):
     errors = [base + loop.loop_delay(code) - loop.loop_delay(start) for code in (below, below + 1)]
     crossing = errors[0] + (point - below) * (errors[1] - errors[0])
     return float((-crossing + loop.period_ps / 2) % loop.period_ps - loop.period_ps / 2)
+
+
+def held_phase(values, code, frequency_mhz=800.0, channel_ps=600.0):
+    """Calibration and fb against ref at the detector with the cdl held at a code.
+
+    The phase is folded into one period, fb late positive, and takes no
+    detector offset, as a transistor probe of the held loop measures it.
+    """
+    loop = Loop(values, frequency_mhz, channel_ps)
+    if not 0 <= code < len(loop.line.delays):
+        raise ValueError(f"code {code} lies outside the line")
+    half = loop.period_ps / 2
+    return loop.calibration, float((loop.loop_delay(code) + half) % loop.period_ps - half)

@@ -12,13 +12,13 @@ REQUIRED = (
     "capture_offset_taps",
     # Names beyond the shared set, written by the model bench
     "refbuf_ps", "driver_out_ps", "segment_fwd_ps", "segment_rev_ps",
-    "pulse_width_ps", "dir_delay_ps", "dir_buffer_ps",
+    "pulse_width_ps", "dir_delay_ps", "dir_buffer_ps", "pd_noise_ps",
 )
 
 COUNTS = ("predly_units", "decision_cycles")
 
 # Names that may be zero or negative
-SIGNED = ("pd_offset_ps", "pd_aperture_ps", "line_jitter_ps", "capture_offset_taps")
+SIGNED = ("pd_offset_ps", "pd_aperture_ps", "line_jitter_ps", "pd_noise_ps", "capture_offset_taps")
 
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$")
 
@@ -60,7 +60,7 @@ def parse_parameters(text, required=REQUIRED):
             continue
         if values[name] <= 0:
             raise ParameterError(f"{name} = {values[name]:g} must be positive")
-    for name in ("pd_aperture_ps", "line_jitter_ps"):
+    for name in ("pd_aperture_ps", "line_jitter_ps", "pd_noise_ps"):
         if values.get(name, 0) < 0:
             raise ParameterError(f"{name} = {values[name]:g} must not be negative")
     return values

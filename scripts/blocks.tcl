@@ -4,9 +4,6 @@ set blocks_root [file normalize [file dirname [file dirname [info script]]]]
 if {![namespace exists ::measure]} {
     source [file join $blocks_root scripts measure.tcl]
 }
-if {![namespace exists ::reuse]} {
-    source [file join $blocks_root scripts reuse.tcl]
-}
 
 namespace eval blocks {
     variable root $::blocks_root
@@ -49,6 +46,29 @@ namespace eval blocks {
     # Taps that the capture's leading edge may lie beyond the round trip less
     # 2P, outside which the calibration deck is taken as broken
     variable offset_limit 6
+    # Channel segments and capture taps of the calibration that gives the offset
+    # One segment keeps the offset apart from the loop's channel, where the
+    # model's N is compared with the transistors'. Its band ends at tap 16 at
+    # most, and the capture's guard needs 4 idle taps above it.
+    variable offset_segments 1
+    variable offset_taps 24
+    # Skew of fb from the detector's flip point in its noise transients
+    # At 20 ps the winning arbiter node falls as a plain NAND output. Nearer
+    # the flip, regeneration slows that edge and the skew's effect alike, so
+    # a single-stage estimate there overstates the noise (0.23 ps for each
+    # arbiter node at 2 ps against 0.05 ps at 20 ps, at tt_025C_1v80).
+    variable pd_noise_skew 20e-12
+    # Detector stages whose noise moves the decision: node, edge, run and
+    # MOSFETs. The port inverters of both sides switch in either run, and
+    # each arbiter node falls in the run where its side leads.
+    variable pd_stages {
+        refb fall lead {xnr1 xpr1}
+        rin rise lead {xnr2 xpr2}
+        fbb fall lead {xnf1 xpf1}
+        fin rise lead {xnf2 xpf2}
+        ga fall lead {xna1 xna2 xpa1 xpa2}
+        gb fall lag {xnb1 xnb2 xpb1 xpb2}
+    }
     # CPU seconds and peak MB of each deck run, by deck name
     variable usage {}
 }
@@ -99,28 +119,28 @@ proc blocks::children_cpu {} {
 
 # Run one deck through the memory queue and return its log
 # Any ngspice error or a missing log fails the run; a missing value fails
-# where it is read. The run's CPU seconds and peak memory are kept. A deck
-# that another bench or corner has run unchanged is copied from that run
-# (scripts/reuse.tcl), and costs this run no CPU and no memory.
+# where it is read. The run's CPU seconds and peak memory are kept.
 proc blocks::spice {deck megabytes} {
     variable usage
+    variable root
     set log [file rootname $deck].log
     set before [children_cpu]
-    if {[catch {reuse::run $deck $megabytes} reused]} {
-        error "ngspice failed on $deck: $reused (see $log)"
+    set here [pwd]
+    cd [file dirname $deck]
+    set failed [catch {exec tclsh [file join $root scripts memory.tcl] $megabytes ngspice -b [file tail $deck] >& $log} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $deck: $message (see $log)"
     }
     set seconds [expr {[children_cpu] - $before}]
     set text [read_file $log]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|unable to open input file} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|unable to open input file|no such vector|cannot alter} $line]} {
             error "ngspice reported '[string trim $line]' in $log"
         }
     }
     if {![regexp {Maximum ngspice program size =\s*([0-9.eE+-]+) MB} $text -> size]} {
         error "no program size in $log"
-    }
-    if {$reused} {
-        set size 0
     }
     dict set usage [file rootname [file tail $deck]] [list $seconds $size]
     return $text
@@ -648,11 +668,218 @@ proc blocks::measure_pd {folder} {
     bench_copy pd $deck
     say "running the detector bench: $deck"
     set log [spice $deck $blocks::small_mb]
-    set values [printed $log {works offset_ps aperture_ps hysteresis_ps}]
+    set values [printed $log {works offset_ps aperture_ps hysteresis_ps source_offset_ps}]
     if {[dict get $values works] != 1} {
         error "the detector bench reports a wrong decision sign or a lost decision"
     }
     return $values
+}
+
+# MOSFETs of a cell and their models, and the cell's nodes other than its supplies
+proc blocks::cell_devices {path cell} {
+    set devices [dict create]
+    set nodes {}
+    set inside 0
+    foreach line [split [read_file $path] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\w+)\s} $line -> name drain gate source body model]} {
+            dict set devices [string tolower $name] [string tolower $model]
+            lappend nodes $drain $gate $source
+        }
+    }
+    if {[dict size $devices] == 0} {
+        error "no MOSFET of $cell in $path"
+    }
+    set nodes [lsort -unique [lmap node $nodes {expr {$node in {vdd vss} ? [continue] : $node}}]]
+    return [list $devices $nodes]
+}
+
+# Two detector decisions, fb ahead of the flip point and behind it
+# The ports are driven as in the detector bench, through a bench inverter
+# pair and refbuf each, and early drives an inverter.
+proc blocks::pd_transient_deck {path flip nodes} {
+    variable pd_noise_skew
+    set period 1.25e-9
+    set half [expr {$period / 2 - 50e-12}]
+    set saved [lmap node $nodes {string cat v( $node )}]
+    set lines [header_lines "nagskew detector decisions for its noise"]
+    lappend lines [calib::transient_options [env SIGNOFF_HEADER]] \
+        ".param skew=0" \
+        "vsupply vpwr 0 {vdd}" \
+        "vref ref_source 0 pulse(0 {vdd} 0.3n 50p 50p $half $period)" \
+        "vfb fb_source 0 pulse(0 {vdd} {0.3n+skew} 50p 50p $half $period)" \
+        "rref ref_source ref_in 100" \
+        "rfb fb_source fb_in 100" \
+        {*}[bench_buffer ref_bench ref_in ref_bench vpwr] \
+        {*}[bench_buffer fb_bench fb_in fb_bench vpwr] \
+        "xrefbuf ref_bench ref vpwr 0 refbuf" \
+        "xfbbuf fb_bench fb vpwr 0 refbuf" \
+        "cw_ref ref 0 40f" \
+        "cw_fb fb 0 40f" \
+        "xpd ref fb early vpwr 0 pd" \
+        "xloadn early_b early 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88" \
+        "xloadp early_b early vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58" \
+        ".control"
+    foreach {run skew} [list lead [expr {$flip - $pd_noise_skew}] lag [expr {$flip + $pd_noise_skew}]] {
+        lappend lines "alterparam skew = [format %.6g $skew]" "reset" "tran 2p 3.8n 0 2p" \
+            "wrdata pd_noise_$run.txt $saved" "destroy all"
+    }
+    lappend lines "rusage all" ".endc" ".end"
+    write_file $path $lines
+}
+
+# Noise deck: the detector alone, held at each stage's crossing, one .noise a stage
+# Every node is tied to a DC source through a kit poly resistor of about
+# 100 ohm, and four passes move each source until its node sits at the
+# transient's value. The stage's current into its own hold is the current
+# that moves the node, and the probe gives the node's impedance, which turns
+# the devices' output noise back into a current.
+proc blocks::pd_noise_deck {path cases nodes} {
+    set lines [header_lines "nagskew detector noise at its decision bias points"]
+    lappend lines ".options sparse gminsteps=0" "vsupply vpwr 0 {vdd}" \
+        "xpd ref fb early vpwr 0 pd" \
+        "xloadn early_b early 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88" \
+        "xloadp early_b early vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58"
+    set count [llength $nodes]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend lines "vhold$index hold$index 0 dc 0" \
+            "xhold$index hold$index [lindex $nodes $index] 0 sky130_fd_pr__res_high_po_5p73 l=0.3"
+    }
+    foreach case $cases {
+        set probe [lsearch $nodes [dict get $case node]]
+        lappend lines "iprobe$probe 0 [dict get $case node] dc 0 ac 1"
+    }
+    # Make the vectors in the constant plot, where the passes write them
+    lappend lines ".control"
+    for {set index 0} {$index < $count} {incr index} {
+        lappend lines "let source$index = 0" "let seen$index = 0"
+    }
+    lappend lines "let held_current = 0" "let worst = 0"
+
+    foreach case $cases {
+        set targets [dict get $case targets]
+        set probe [lsearch $nodes [dict get $case node]]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend lines "let source$index = [lindex $targets $index]" "alter vhold$index dc = \$&source$index"
+        }
+
+        # Move each missing source by its node's error
+        for {set pass 0} {$pass < 4} {incr pass} {
+            lappend lines "op"
+            for {set index 0} {$index < $count} {incr index} {
+                lappend lines "let const.seen$index = v([lindex $nodes $index])"
+            }
+            lappend lines "setplot const"
+            for {set index 0} {$index < $count} {incr index} {
+                set target [lindex $targets $index]
+                lappend lines "if abs($target - seen$index) > 5e-4" \
+                    "let source$index = source$index + $target - seen$index" \
+                    "alter vhold$index dc = \$&source$index" "end"
+            }
+            lappend lines "destroy all"
+        }
+
+        # Report the worst hold and the stage current, then the noise
+        lappend lines "op"
+        for {set index 0} {$index < $count} {incr index} {
+            lappend lines "let const.seen$index = v([lindex $nodes $index])"
+        }
+        lappend lines "let const.held_current = i(vhold$probe)" "setplot const" "let worst = 0"
+        for {set index 0} {$index < $count} {incr index} {
+            lappend lines "let worst = max(worst, abs(seen$index - [lindex $targets $index]))"
+        }
+        set name [dict get $case name]
+        lappend lines "echo \"held $name \$&held_current \$&worst\"" "destroy all" \
+            "noise v([dict get $case node]) iprobe$probe dec $jitter::points_per_decade $jitter::band_low $jitter::sweep_high 1" \
+            "setplot noise1" \
+            "wrdata pd_noise_$name.txt onoise_spectrum inoise_spectrum [dict get $case vectors]" \
+            "destroy noise1 noise2" "setplot const"
+    }
+    lappend lines "rusage all" ".endc" ".end"
+    write_file $path $lines
+}
+
+# Stage current of one noise case from its bias report, failing when the
+# holds missed the transient's bias by more than 20 mV
+proc blocks::held_current {log name} {
+    if {![regexp -line "^held $name (\\S+) (\\S+)\\s*\$" $log -> current error]} {
+        error "no bias report for the detector's $name in the noise log"
+    }
+    if {![string is double -strict $current] || ![string is double -strict $error] || $error < 0 || $error > 0.02} {
+        error "the holds of the detector's $name missed the transient's bias by \"$error\" V"
+    }
+    if {[catch {expr {abs($current) > 0 && abs($current) < 1}} flowing] || !$flowing} {
+        error "the detector's $name carries a current of \"$current\" A at its bias point"
+    }
+    return $current
+}
+
+# Timing noise of the detector's decision in ps
+#
+# An estimate from .noise at the bias points of its decision and the edge
+# slopes, because the kit's devices are silent in a transient. The port
+# inverters and the arbiter's winning node are added in quadrature, with
+# the noise referred to time as the jitter bench refers its stages.
+proc blocks::measure_pd_noise {folder flip} {
+    variable root
+    variable pd_stages
+    lassign [cell_devices [file join $root cells pd.spice] pd] devices cell_nodes
+    set nodes [concat [lmap node $cell_nodes {expr {$node in {ref fb early} ? $node : "xpd.$node"}}] early_b]
+    set nodes [lsort -unique $nodes]
+    set vdd [env SIGNOFF_VDD]
+    set level [expr {$vdd / 2.0}]
+
+    # Run both decisions
+    set deck [file join $folder pd_tran.sp]
+    pd_transient_deck $deck $flip $nodes
+    say "running the detector's decisions for its noise: $deck"
+    spice $deck $blocks::small_mb
+
+    # Find each stage's crossing in the third reference cycle and its bias point
+    set start [expr {0.3e-9 + 2 * 1.25e-9}]
+    set cases {}
+    foreach {node direction run instances} $pd_stages {
+        set signals [measure::read_wrdata [file join $folder pd_noise_$run.txt] $nodes]
+        set full [expr {$node in {ref fb early} ? $node : "xpd.$node"}]
+        set time [edge [dict get $signals $full] $level $direction $start]
+        if {$time > $start + 1e-9} {
+            error "the detector's $node has no $direction edge within 1 ns of the decision"
+        }
+        set slope [jitter::slope [dict get $signals $full] $level $vdd $time]
+        set targets [lmap held $nodes {format %.5f [measure::value_at [dict get $signals $held] $time]}]
+        set vectors {}
+        foreach instance $instances {
+            if {![dict exists $devices $instance]} {
+                error "$instance is not a MOSFET of the detector"
+            }
+            lappend vectors onoise.m.xpd.$instance.m[dict get $devices $instance]
+        }
+        lappend cases [dict create name $node node $full targets $targets vectors $vectors \
+            window [expr {$level / $slope}] slope $slope]
+    }
+
+    # Hold each crossing and run its noise
+    set deck [file join $folder pd_noise.sp]
+    pd_noise_deck $deck $cases $nodes
+    say "running .noise at [llength $cases] bias points of the detector: $deck"
+    set log [spice $deck $blocks::small_mb]
+
+    # Refer each stage's noise to time and add them
+    set total 0.0
+    foreach case $cases {
+        set name [dict get $case name]
+        set current [held_current $log $name]
+        lassign [jitter::stage_density [file join $folder pd_noise_$name.txt] [dict get $case vectors]] frequencies densities
+        set variance [jitter::variance $frequencies $densities [dict get $case window] $current $jitter::band_low]
+        set total [expr {$total + $variance}]
+        say [format "  detector %-5s slope %6.2f V/ns  window %5.1f ps  current %7.1f uA  %6.3f ps" $name \
+            [expr {[dict get $case slope] * 1e-9}] [expr {[dict get $case window] * 1e12}] \
+            [expr {abs($current) * 1e6}] [expr {sqrt($variance) * 1e12}]]
+    }
+    return [expr {sqrt($total) * 1e12}]
 }
 
 proc blocks::measure_ring {folder} {
@@ -701,50 +928,73 @@ proc blocks::capture_offset {edge round_trip tap predly_units} {
     return $offset
 }
 
-# Capture offset from the loop bench's calibration deck at its own channel
-# The deck is built exactly as the loop bench builds it, so the deck reuse
-# runs it once a corner for both benches. It runs after the other decks,
-# so that in a whole run the loop bench has usually started it already.
+# Capture offset from a calibration deck of one segment
+# The deck is the loop bench's, with a shorter channel and capture.
 proc blocks::measure_capture {folder predly_units} {
     variable usage
-    set deck [file join $folder calib.sp]
-    set segments $loop::segments
+    variable offset_segments
+    set deck [file join $folder offset_calib.sp]
     set calib::launcher [loop::queue $loop::calib_mb]
-    say "running the loop's calibration at $segments segments: $deck"
+    say "running a calibration at $offset_segments segment for the capture offset: $deck"
     set before [children_cpu]
-    set result [calib::run $segments [env SIGNOFF_HEADER] [env SIGNOFF_NETLIST] $deck]
+    set result [calib::run $offset_segments [env SIGNOFF_HEADER] [env SIGNOFF_NETLIST] $deck \
+        [dict create taps $blocks::offset_taps]]
     set seconds [expr {[children_cpu] - $before}]
+    lassign [measure::ngspice_usage [read_file [file rootname $deck].log]] - size
+    dict set usage offset_calib [list $seconds $size]
+    return [capture_figures $result [decode $result] $predly_units]
+}
 
-    # Record the run's cost, none when it was copied
-    set size 0
-    if {![dict get $result reused]} {
-        lassign [measure::ngspice_usage [read_file [file rootname $deck].log]] - size
-    }
+# Loop bench's calibration at its own channel, run here
+# Returns the capture figures with no offset, and keeps the run's cost.
+proc blocks::loop_calibration {folder} {
+    variable usage
+    set deck [file join $folder calib.sp]
+    set calib::launcher [loop::queue $loop::calib_mb]
+    set calib::shared_runs 0
+    say "running the loop's calibration at $loop::segments segments: $deck"
+    set before [children_cpu]
+    set result [calib::run $loop::segments [env SIGNOFF_HEADER] [env SIGNOFF_NETLIST] $deck]
+    set seconds [expr {[children_cpu] - $before}]
+    lassign [measure::ngspice_usage [read_file [file rootname $deck].log]] - size
     dict set usage calib [list $seconds $size]
+    return [capture_figures $result [decode $result] ""]
+}
 
-    # Decode the word as the logic does
+# Leading edge, hold and cal_fail that the logic decodes from a calibration's word
+proc blocks::decode {result} {
+    if {![dict exists $result word]} {
+        return {}
+    }
+    return [loop::logic capdec_cli +word=[dict get $result word] +offset=$loop::hold_offset]
+}
+
+# Capture figures of a calibration result and its decoded word, with the
+# offset where the pre-delay's units are given
+proc blocks::capture_figures {result decoded predly_units} {
     if {[dict exists $result timing_error]} {
         error "the calibration deck gave no round trip: [dict get $result timing_error]"
     }
     if {![dict exists $result word]} {
         error "the calibration deck holds no capture"
     }
-    set decoded [loop::logic capdec_cli +word=[dict get $result word] +offset=$loop::hold_offset]
     foreach name {n cal_fail hold} {
         if {![dict exists $decoded $name] || ![string is integer -strict [dict get $decoded $name]]} {
             error "the capture decoder gave no $name for word [dict get $result word]"
         }
     }
     if {[dict get $decoded cal_fail]} {
-        error "the calibration failed at the loop's channel (word [dict get $result word])"
+        error "the calibration failed at [dict get $result segments] segments (word [dict get $result word])"
     }
 
     set capture [dict create n [dict get $decoded n] hold [dict get $decoded hold]]
     foreach name {channel_ps round_trip_ps tap_ps} {
         dict set capture $name [dict get $result $name]
     }
-    dict set capture offset_taps [capture_offset [dict get $decoded n] [dict get $result round_trip_ps] \
-        [dict get $result tap_ps] $predly_units]
+    if {$predly_units ne ""} {
+        dict set capture offset_taps [capture_offset [dict get $decoded n] [dict get $result round_trip_ps] \
+            [dict get $result tap_ps] $predly_units]
+    }
     return $capture
 }
 
@@ -769,9 +1019,8 @@ proc blocks::decision_cycles {} {
     return [lindex $counts 0]
 }
 
-# Start the jitter bench's line jitter in its own folder beside the block decks
-# Its decks are the jitter bench's at the same corner, so the deck reuse runs
-# them once for both benches.
+# Start the line jitter in its own folder beside the block decks
+# Its decks are built as the jitter bench builds them, and run here.
 proc blocks::start_line_jitter {folder} {
     variable root
     set place [file join $folder line_jitter]
@@ -816,6 +1065,7 @@ proc blocks::parameters {folder} {
         set line [measure_line $folder $cells]
         set channel [measure_channel $folder]
         set pd [measure_pd $folder]
+        set pd_noise [measure_pd_noise $folder [expr {[dict get $pd source_offset_ps] * 1e-12}]]
         set ring [measure_ring $folder]
         set tap [dict get $line tap_ps]
         set predly_units [expr {round([dict get $channel predly_ps] / (2 * $tap))}]
@@ -861,10 +1111,11 @@ proc blocks::parameters {folder} {
     dict set values mirror_zero_ps [dict get $mirror 0]
     dict set values fbbuf_ps [dict get $line fbbuf_ps]
     dict set values pd_hysteresis_ps [dict get $pd hysteresis_ps]
+    dict set values pd_noise_ps $pd_noise
 
     # Transistor calibration that the offset comes from
     foreach name {channel_ps round_trip_ps tap_ps n hold} {
-        dict set values calib_$name [dict get $capture $name]
+        dict set values offset_$name [dict get $capture $name]
     }
 
     return [list $values $blocks::usage]
@@ -874,7 +1125,7 @@ proc blocks::parameters {folder} {
 proc blocks::write_parameters {path values} {
     set lines [list "# nagskew block parameters at [env SIGNOFF_CORNER], measured by blocks::parameters"]
     dict for {name value} $values {
-        if {$name in {predly_units decision_cycles calib_n calib_hold}} {
+        if {$name in {predly_units decision_cycles offset_n offset_hold}} {
             lappend lines "$name = $value"
         } else {
             lappend lines [format "%s = %.3f" $name $value]
@@ -894,9 +1145,13 @@ proc blocks::main {folder} {
     }
 }
 
-# Line enables come from the loop bench's code map
+# Line enables come from the loop bench's code map, and the detector's noise
+# is referred to time as the jitter bench refers its stages
 if {![namespace exists ::loop]} {
     source [file join $blocks_root scripts loop.tcl]
+}
+if {![namespace exists ::jitter]} {
+    source [file join $blocks_root scripts jitter.tcl]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -20,6 +20,10 @@ namespace eval calib {
     variable units 64
     # Command words in front of ngspice, such as a lock that queues big runs
     variable launcher {}
+    # Whether a plain queued calibration may be copied from the deck reuse
+    # The model and loop benches clear it, since their figures must come from
+    # their own runs.
+    variable shared_runs 1
     variable leaf_cells {ldu latch capff interp refbuf pd pg txdrv div8 wdring
         rx2 dly2 obuf dly2r tx2 turn2 chseg}
     # Units of the lean capture line that keep their returns and select latches
@@ -485,7 +489,7 @@ proc calib::run {segments header netlist path {extra {}}} {
     # runs once for both. A deck with extra parts may name its own folder.
     set megabytes [queued_megabytes $launcher]
     set reused 0
-    if {[dict size $extra] == 0 && $megabytes ne ""} {
+    if {[dict size $extra] == 0 && $megabytes ne "" && $calib::shared_runs} {
         set log [file rootname $path].log
         if {[catch {reuse::run $path $megabytes} reused]} {
             error "ngspice failed on $path: $reused (see $log)"

@@ -1,7 +1,11 @@
 # Added random jitter of the clock path
 
 set root [file normalize [file dirname [file dirname [info script]]]]
-source [file join $root scripts loop.tcl]
+# Name the namespace first, since loop.tcl loads blocks.tcl, which loads this file
+namespace eval jitter {}
+if {![namespace exists ::loop]} {
+    source [file join $root scripts loop.tcl]
+}
 
 namespace eval jitter {
     variable root
@@ -37,6 +41,9 @@ namespace eval jitter {
     # 2N + 1 with N below 62, so these give the longest path to the detector.
     variable loop_code 495
     variable loop_hold 123
+    # Whether the line jitter's decks go through the deck reuse
+    # The model's line jitter comes from its own runs, so its command clears it.
+    variable shared_runs 1
 }
 set jitter::root $root
 
@@ -727,6 +734,10 @@ proc jitter::detector_variance {variances code hold} {
 # the run, or next to none when a kept run is copied.
 proc jitter::reuse_start {deck} {
     variable megabytes
+    variable shared_runs
+    if {!$shared_runs} {
+        return [list own {*}[start $deck]]
+    }
     set deck [file normalize $deck]
     set usage [file rootname $deck].usage
     file delete $usage
@@ -740,6 +751,10 @@ proc jitter::reuse_start {deck} {
 # Wait for one reused or fresh run and return {log seconds megabytes}
 # A copied run costs no memory here, so its peak is given as zero.
 proc jitter::reuse_finish {run} {
+    if {[lindex $run 0] eq "own"} {
+        set log [finish [lrange $run 1 end]]
+        return [list $log {*}[usage $log]]
+    }
     lassign $run job deck usage
     set log [file rootname $deck].log
     set reply [string trim [read $job]]
@@ -1030,6 +1045,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             puts stderr "usage: tclsh scripts/jitter.tcl line FOLDER"
             exit 2
         }
+        set jitter::shared_runs 0
         if {[catch {jitter::line_jitter [lindex $argv 1]} message]} {
             puts stderr "jitter: $message"
             exit 1

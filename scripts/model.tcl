@@ -25,13 +25,19 @@ proc model::main {} {
 
     # Measure the blocks at this corner
     say "measuring the blocks at [blocks::env SIGNOFF_CORNER]"
-    lassign [blocks::parameters $folder] values usage
+    set values [lindex [blocks::parameters $folder] 0]
     set path [file join $folder parameters.txt]
     blocks::write_parameters $path $values
     dict for {name value} $values {
         puts [format "%s = %.4g" $name $value]
     }
-    dict for {name figures} $usage {
+
+    # Calibrate on transistors at the loop's channel, which the model must predict
+    set transistor [blocks::loop_calibration $folder]
+    foreach name {channel_ps round_trip_ps tap_ps n hold} {
+        puts "calib_$name = [dict get $transistor $name]"
+    }
+    dict for {name figures} $blocks::usage {
         measure::print_cost $name {*}$figures
     }
     dict for {name source} $not_measured {
@@ -56,15 +62,14 @@ proc model::main {} {
     }
 
     # Compare the model's capture with the transistor calibration
-    set channel [dict get $values calib_channel_ps]
+    set channel [dict get $transistor channel_ps]
     say "calibrating the model at the loop's channel of [format %.1f $channel] ps"
     set figures [model_calibration $path $channel]
-    set model_n [dict get $figures model_calib_n]
-    set transistor_n [dict get $values calib_n]
     dict for {name value} $figures {
         puts "$name = $value"
     }
-    puts "model_calib_n_error = [expr {abs($model_n - $transistor_n)}]"
+    puts "model_calib_n_error = [expr {abs([dict get $figures model_calib_n] - [dict get $transistor n])}]"
+    puts "model_calib_hold_error = [expr {abs([dict get $figures model_calib_hold] - [dict get $transistor hold])}]"
     puts "bench_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"
 }
 

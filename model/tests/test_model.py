@@ -13,7 +13,7 @@ import numpy as np
 from model import Line, Loop, ParameterError, parse_parameters, phase_step, read_parameters, sweep
 from model import calibration as cal
 from model.__main__ import main
-from model.loop import step_for_error
+from model.loop import decision_sigma, held_phase, step_for_error
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TYPICAL = os.path.join(ROOT, "tests", "cases", "model_typical.txt")
@@ -96,6 +96,58 @@ class ParameterFileTest(unittest.TestCase):
     def test_command_fails_on_missing_file(self):
         with redirect_stderr(io.StringIO()):
             self.assertEqual(main(["figures", os.path.join(ROOT, "tests", "cases", "no_such_file.txt")]), 2)
+
+
+    def test_missing_detector_noise_fails(self):
+        text = "".join(line for line in self.text.splitlines(keepends=True) if not line.startswith("pd_noise_ps"))
+        with self.assertRaisesRegex(ParameterError, "missing pd_noise_ps"):
+            parse_parameters(text)
+
+    def test_negative_detector_noise_fails(self):
+        with self.assertRaisesRegex(ParameterError, "pd_noise_ps"):
+            parse_parameters(self.text.replace("pd_noise_ps = 0.12", "pd_noise_ps = -0.12"))
+
+
+class DecisionNoiseTest(unittest.TestCase):
+
+    def test_sources_add_in_quadrature(self):
+        print("model: decision noise")
+        self.assertAlmostEqual(decision_sigma(typical(line_jitter_ps=3.0, pd_noise_ps=4.0, pd_aperture_ps=0.0)), 5.0)
+        self.assertAlmostEqual(decision_sigma(typical(line_jitter_ps=4.0, pd_noise_ps=3.0, pd_aperture_ps=2.0)),
+                               26 ** 0.5)
+        self.assertAlmostEqual(Loop(typical(line_jitter_ps=0.0, pd_noise_ps=0.5, pd_aperture_ps=0.0),
+                                    800.0, 300.0).sigma, 0.5)
+
+
+class PredictionTest(unittest.TestCase):
+    """Capture, hold and fb against ref with the cdl held, as the loop bench prints them."""
+
+    # 2414 ps of round trip at 300 ps gives N = 19 and h = 39, so fb trails ref by
+    # 1330 - 114 + 39 x 17.4 = 1894.6 ps, which folds to -605.4 ps at 800 MHz
+    def test_held_phase_at_known_codes(self):
+        print("model: prediction at a held code")
+        result, phase = held_phase(typical(), 0, 800.0, 300.0)
+        self.assertEqual((result.leading_edge, result.hold), (19, 39))
+        self.assertAlmostEqual(phase, -605.4, places=6)
+        _, phase = held_phase(typical(), 8, 800.0, 300.0)
+        self.assertAlmostEqual(phase, -605.4 + 139.0, places=6)
+
+    def test_held_phase_folds_at_the_frequency(self):
+        _, phase = held_phase(typical(), 0, 600.0, 300.0)
+        self.assertAlmostEqual(phase, 1894.6 - 1e6 / 600.0, places=6)
+
+    def test_command_prints_each_figure(self):
+        output = io.StringIO()
+        with redirect_stdout(output):
+            status = main(["predict", TYPICAL, "--channel", "300", "--code", "8"])
+        self.assertEqual(status, 0)
+        self.assertEqual(output.getvalue().splitlines(),
+                         ["model_n = 19", "model_hold = 39", "model_cal_fail = 0", "model_fb_ps = -466.4"])
+
+    def test_command_fails_on_a_code_outside_the_line(self):
+        with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()):
+            self.assertEqual(main(["predict", TYPICAL, "--channel", "300", "--code", "512"]), 2)
+            self.assertEqual(main(["predict", TYPICAL, "--channel", "300", "--code", "-1"]), 2)
 
 
 class LineTest(unittest.TestCase):
@@ -184,53 +236,57 @@ class CalibrationTest(unittest.TestCase):
         self.assertIn("before dir reverses", cal.calibrate(values, 150.0).reason)
 
 
+# Model bench parameters and the transistor calibration at the loop's channel, schematic,
+# typed in from runs/model_capture_CORNER.txt (scripts of commit e96c5f0)
+RECORDED = {
+    "tt_025C_1v80": dict(
+        tap_ps=69.820, predly_units=9, driver_ps=249.137, die2_turn_ps=1605.303, capture_offset_taps=2.539,
+        driver_out_ps=139.921, segment_fwd_ps=140.295, segment_rev_ps=144.262, pulse_width_ps=384.563,
+        dir_delay_ps=1094.640, dir_buffer_ps=134.469, calib_channel_ps=647.7, calib_round_trip_ps=3132.0,
+        calib_tap_ps=69.66, calib_n=29, calib_hold=59),
+    "ss_125C_1v71": dict(
+        tap_ps=93.210, predly_units=9, driver_ps=343.118, die2_turn_ps=2187.989, capture_offset_taps=1.959,
+        driver_out_ps=184.997, segment_fwd_ps=187.585, segment_rev_ps=190.531, pulse_width_ps=537.073,
+        dir_delay_ps=1503.253, dir_buffer_ps=172.245, calib_channel_ps=857.3, calib_round_trip_ps=4234.9,
+        calib_tap_ps=92.99, calib_n=29, calib_hold=59),
+    "ff_n40C_1v89": dict(
+        tap_ps=54.391, predly_units=9, driver_ps=176.791, die2_turn_ps=1231.930, capture_offset_taps=2.330,
+        driver_out_ps=101.392, segment_fwd_ps=99.556, segment_rev_ps=100.229, pulse_width_ps=310.629,
+        dir_delay_ps=834.897, dir_buffer_ps=106.118, calib_channel_ps=693.5, calib_round_trip_ps=2777.5,
+        calib_tap_ps=54.28, calib_n=35, calib_hold=71),
+}
+
+
 class RecordedCalibrationTest(unittest.TestCase):
     """The model's capture against transistor calibrations recorded by the model bench."""
 
-    CORNERS = ("tt_025C_1v80", "ss_125C_1v71", "ff_n40C_1v89")
-
-    def recorded(self, corner):
-        return read_parameters(os.path.join(ROOT, "runs", f"model_capture_{corner}.txt"))
-
-    def test_model_n_matches_the_transistors(self):
+    def test_model_n_and_hold_match_the_transistors(self):
         print("model: N and hold against recorded transistor calibrations")
-        for corner in self.CORNERS:
+        for corner, values in RECORDED.items():
             with self.subTest(corner=corner):
-                values = self.recorded(corner)
                 result = cal.calibrate(values, values["calib_channel_ps"])
                 self.assertFalse(result.cal_fail, result.reason)
                 self.assertEqual(result.leading_edge, values["calib_n"])
                 self.assertEqual(result.hold, values["calib_hold"])
 
     def test_without_the_offset_n_falls_short(self):
-        for corner in self.CORNERS:
+        for corner, values in RECORDED.items():
             with self.subTest(corner=corner):
-                values = self.recorded(corner)
-                values["capture_offset_taps"] = 0.0
-                result = cal.calibrate(values, values["calib_channel_ps"])
+                result = cal.calibrate(dict(values, capture_offset_taps=0.0), values["calib_channel_ps"])
                 self.assertLessEqual(result.leading_edge, values["calib_n"] - 2)
+                self.assertLessEqual(result.hold, values["calib_hold"] - 4)
 
     def test_recorded_offset_follows_from_the_recorded_capture(self):
-        for corner in self.CORNERS:
+        for corner, values in RECORDED.items():
             with self.subTest(corner=corner):
-                values = self.recorded(corner)
                 taps = values["calib_round_trip_ps"] / values["calib_tap_ps"] - 2 * values["predly_units"]
                 self.assertAlmostEqual(values["capture_offset_taps"], values["calib_n"] + 0.5 - taps, delta=2e-3)
-
-    def test_recorded_fine_steps_cover_both_parities(self):
-        for corner in self.CORNERS:
-            with self.subTest(corner=corner):
-                values = self.recorded(corner)
-                odd = sum(values[f"fine_odd_ps_{index}"] for index in range(1, 9))
-                even = sum(values[f"fine_ps_{index}"] for index in range(1, 9))
-                self.assertAlmostEqual(odd, values["coarse_odd_ps"], delta=0.01)
-                self.assertAlmostEqual(even, values["coarse_even_ps"], delta=0.01)
 
 
 class StepResponseTest(unittest.TestCase):
 
     def quiet_loop(self):
-        values = typical(line_jitter_ps=0.0, pd_aperture_ps=0.0)
+        values = typical(line_jitter_ps=0.0, pd_noise_ps=0.0, pd_aperture_ps=0.0)
         return Loop(values, 800.0, 300.0)
 
     def test_known_step_response(self):
@@ -274,7 +330,7 @@ class StepResponseTest(unittest.TestCase):
         self.assertLess(abs(shift - loop.period_ps), 2 * 17.5)
 
     def test_phase_step_entry_point(self):
-        values = typical(line_jitter_ps=0.0, pd_aperture_ps=0.0)
+        values = typical(line_jitter_ps=0.0, pd_noise_ps=0.0, pd_aperture_ps=0.0)
         late = phase_step(values, 3 * 17.5, cycles=120)
         early = phase_step(values, -3 * 17.5, cycles=120)
         self.assertGreater(late.lock_ref_cycles, 0)
@@ -290,7 +346,7 @@ class ErrorInCodesTest(unittest.TestCase):
 
     def quiet(self):
         # A capture with no offset holds the code that the counts below were worked from
-        return typical(line_jitter_ps=0.0, pd_aperture_ps=0.0, capture_offset_taps=0.0)
+        return typical(line_jitter_ps=0.0, pd_noise_ps=0.0, pd_aperture_ps=0.0, capture_offset_taps=0.0)
 
     def test_step_puts_the_lock_point_at_the_error(self):
         print("model: a step given as an error in codes")

@@ -65,6 +65,45 @@ case "printed reads values and fails on garbled or missing ones" {
     expect_error {blocks::printed $log {hysteresis_ps}} "*no value of hysteresis_ps*"
 }
 
+case "held current reads a stage's bias report and refuses a missed hold" {
+    set log "held refb -2.705e-04 1.2e-03\nheld ga 1.403e-04 0.031\nheld gb 0 1e-4\nheld fin nan 1e-4\n"
+    expect_near [blocks::held_current $log refb] -2.705e-4 1e-12 "refb"
+    expect_error {blocks::held_current $log ga} "*missed the transient's bias by \"0.031\" V*"
+    expect_error {blocks::held_current $log gb} "*current of \"0\" A*"
+    expect_error {blocks::held_current $log fin} "*current of \"nan\" A*"
+    expect_error {blocks::held_current $log rin} "*no bias report for the detector's rin*"
+}
+
+case "cell devices list a cell's MOSFETs and its nodes without supplies" {
+    set path [scratch_file cells.spice]
+    set handle [open $path w]
+    puts $handle [join [list "* two cells" ".subckt other a y vdd vss" \
+        "xn9 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15" ".ends other" \
+        ".subckt pair a y vdd vss" \
+        "xn1 mid a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58" \
+        "xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58" \
+        "xN2 y mid vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15" \
+        "cw mid vss 1f" ".ends pair"] \n]
+    close $handle
+    lassign [blocks::cell_devices $path pair] devices nodes
+    expect_equal [dict get $devices xn1] sky130_fd_pr__nfet_01v8 "xn1"
+    expect_equal [dict get $devices xp1] sky130_fd_pr__pfet_01v8 "xp1"
+    expect_equal [dict get $devices xn2] sky130_fd_pr__nfet_01v8_lvt "xN2"
+    expect_equal [dict size $devices] 3 "devices"
+    expect_equal $nodes {a mid y} "nodes"
+    expect_error {blocks::cell_devices $path nosuch} "*no MOSFET of nosuch*"
+}
+
+case "the detector's noise stages are MOSFETs of the detector" {
+    lassign [blocks::cell_devices [file join $::root cells pd.spice] pd] devices nodes
+    foreach {node direction run instances} $blocks::pd_stages {
+        expect_equal [expr {$node in $nodes}] 1 "node $node"
+        foreach instance $instances {
+            expect_equal [dict exists $devices $instance] 1 "$instance"
+        }
+    }
+}
+
 case "code bits follow the code map in both parities" {
     set bits [blocks::code_bits 0]
     expect_equal [list [dict get $bits turn_a0] [dict get $bits turn_b1] [dict get $bits w0]] {1 1 0} "code 0"
