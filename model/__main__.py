@@ -1,4 +1,4 @@
-"""Command line: python3 -m model figures|step|calibrate PARAMETERS"""
+"""Command line: python3 -m model figures|step|calibrate|predict PARAMETERS"""
 
 import argparse
 import sys
@@ -7,7 +7,7 @@ import numpy as np
 
 from .calibration import calibrate
 from .parameters import ParameterError, read_parameters
-from .loop import phase_step
+from .loop import held_phase, phase_step
 from .sweep import sweep
 
 
@@ -31,6 +31,11 @@ def main(argv=None):
     capture = commands.add_parser("calibrate", help="round-trip capture and hold at one channel")
     capture.add_argument("parameters")
     capture.add_argument("--channel", type=float, required=True, help="one-way channel delay in ps")
+    predict = commands.add_parser("predict", help="capture, hold and fb against ref with the cdl held at a code")
+    predict.add_argument("parameters")
+    predict.add_argument("--channel", type=float, required=True, help="one-way channel delay in ps")
+    predict.add_argument("--code", type=int, required=True, help="cdl code held")
+    predict.add_argument("--frequency", type=float, default=800.0)
     arguments = parser.parse_args(argv)
 
     try:
@@ -57,6 +62,18 @@ def main(argv=None):
         print(f"model_calib_cal_fail = {int(result.cal_fail)}")
         if result.cal_fail:
             print(f"model: calibration fails at {arguments.channel:g} ps: {result.reason}", file=sys.stderr)
+        return 0
+
+    if arguments.command == "predict":
+        try:
+            result, phase = held_phase(values, arguments.code, arguments.frequency, arguments.channel)
+        except ValueError as problem:
+            print(f"model: {problem}", file=sys.stderr)
+            return 2
+        print(f"model_n = {result.leading_edge}")
+        print(f"model_hold = {result.hold}")
+        print(f"model_cal_fail = {int(result.cal_fail)}")
+        print(f"model_fb_ps = {phase:.1f}")
         return 0
 
     try:

@@ -531,6 +531,7 @@ proc loop::calibrate {folder} {
     variable segments
     variable hold_offset
     set calib::launcher [queue $loop::calib_mb]
+    set calib::shared_runs 0
     set result [calib::run $segments [env SIGNOFF_HEADER] [env SIGNOFF_NETLIST] [file join $folder calib.sp]]
     set decoded [logic capdec_cli +word=[dict get $result word] +offset=$hold_offset]
     puts "calib_segments = $segments"
@@ -690,7 +691,9 @@ proc loop::run {} {
     # Compare the model's phase step with the settling run
     say "comparing the model's phase step with the settling run (behavioural cdl and mirror fitted to the\
         transistor probes, transistors around the detector, the controller co-simulated)"
-    compare [finish_blocks] $signals $level $preset [dict get $calibration channel_ps]
+    set parameters [finish_blocks]
+    print_predictions $parameters $calibration $code $residual
+    compare $parameters $signals $level $preset [dict get $calibration channel_ps]
     puts "bench_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"
 }
 
@@ -1030,6 +1033,73 @@ proc loop::lock_point {rows from offset} {
         error "[llength $points] pairs of neighbouring codes straddle the detector's offset after lock, not one"
     }
     return [lindex $points 0]
+}
+
+# Model's capture, hold and fb against ref at a held code, from its own parameters
+proc loop::model_prediction {parameters channel code} {
+    variable period
+    set ::env(PYTHONPATH) $loop::root
+    set command [list [measure::python] -B -m model predict $parameters --channel [format %.1f $channel] \
+        --code $code --frequency [format %.6g [expr {1e-6 / $period}]]]
+    if {[catch {exec {*}$command 2>@ stderr} output]} {
+        error "the model's prediction failed: $output"
+    }
+    return [prediction_figures $output]
+}
+
+# Figures of the model's prediction, refusing a garbled or partial printout
+proc loop::prediction_figures {text} {
+    set figures [dict create]
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "the model's prediction printed a garbled line: \"$line\""
+        }
+        dict set figures $name $value
+    }
+    foreach name {model_n model_hold model_cal_fail} {
+        if {![dict exists $figures $name] || ![string is integer -strict [dict get $figures $name]]} {
+            error "the model's prediction gave no count $name"
+        }
+    }
+    if {![dict exists $figures model_fb_ps]} {
+        error "the model's prediction gave no model_fb_ps"
+    }
+    return $figures
+}
+
+# Lines that print each model figure beside the transistors' and their difference
+# The difference is the model's less the transistors', and the phases'
+# difference is folded into one period.
+proc loop::prediction_lines {figures transistor} {
+    variable period
+    set lines {}
+    foreach {name model_name unit format} {n model_n "" %d hold model_hold "" %d probe_fb model_fb_ps _ps %.1f} {
+        set model [dict get $figures $model_name]
+        set other [dict get $transistor $name$unit]
+        if {![string is double -strict $other]} {
+            error "the transistors' $name$unit is \"$other\", not a number"
+        }
+        set difference [expr {$model - $other}]
+        if {$unit eq "_ps"} {
+            set difference [expr {[measure::fold_phase [expr {$difference * 1e-12}] $period] * 1e12}]
+        }
+        lappend lines "model_$name$unit = [format $format $model]" "transistor_$name$unit = [format $format $other]" \
+            "model_${name}_difference$unit = [format $format $difference]"
+    }
+    return $lines
+}
+
+# Print the model's prediction beside the calibration and the last probe
+proc loop::print_predictions {parameters calibration code residual} {
+    set channel [dict get $calibration channel_ps]
+    say "predicting the calibration and the probe at code $code from the model's own parameters"
+    set figures [model_prediction $parameters $channel $code]
+    puts "model_probe_code = $code"
+    puts "model_cal_fail = [dict get $figures model_cal_fail]"
+    set transistor [dict create n [dict get $calibration n] hold [dict get $calibration hold] probe_fb_ps $residual]
+    foreach line [prediction_lines $figures $transistor] {
+        puts $line
+    }
 }
 
 # Figures of the model's step response, refusing a garbled or partial printout
