@@ -3,8 +3,8 @@
 The model follows the loop one controller cycle at a time. It takes the block
 parameters that the `model` bench measures at a corner, calibrates the mirror
 for a channel, presets the coarse line, and runs the sequencer's search until
-lock, with the detector's offset, aperture and the line's jitter on every
-decision. Every figure it gives is a model figure.
+lock, with the detector's offset, aperture and noise and the line's jitter on
+every decision. Every figure it gives is a model figure.
 
 ## Running it
 
@@ -18,6 +18,7 @@ From the project root:
 | `python3 -m model step PARAMETERS --step-ps S` | locks at 800 MHz and 600 ps, applies a phase step of S ps and prints the settling figures, `step_start_code` among them; `--trace FILE` writes the trace as CSV |
 | `python3 -m model step PARAMETERS --error-codes E` | the same, with the step chosen so that the held code starts E codes from the new lock point (negative below it), as the loop bench's settling run starts |
 | `python3 -m model calibrate PARAMETERS --channel X` | calibrates at a one-way channel of X ps and prints `model_calib_n`, `model_calib_hold`, `model_calib_cal_fail` and the round trip |
+| `python3 -m model predict PARAMETERS --channel X --code C` | calibrates at X ps and prints `model_n`, `model_hold`, `model_cal_fail` and `model_fb_ps`, fb against ref at the detector with the cdl held at code C (800 MHz unless `--frequency` is given), as the loop bench compares them with its transistor calibration and probe |
 | `make test-model` | runs the model's unit tests |
 
 The parameter file holds one `name = value` a line, with `#` comments, in ps
@@ -33,28 +34,46 @@ names shared with the logic bench, the model reads these:
 | `pulse_width_ps`, `dir_delay_ps` | pg's pulse width W and its delay D from the pulse's end to dir |
 | `dir_buffer_ps` | dir to a segment's reversed repeaters |
 | `capture_offset_taps` | taps that the capture's leading edge lies beyond the round trip less 2P (see Calibration below) |
+| `pd_noise_ps` | rms timing noise of the detector's own decision (see Where the parameters come from) |
 | `fine_odd_ps_1` to `fine_odd_ps_8` | interpolator steps at odd unit 1; a file without them uses the even ones for both parities |
 
 The bench also writes the transistor calibration that the offset comes from
-(`calib_channel_ps`, `calib_round_trip_ps`, `calib_tap_ps`, `calib_n` and
-`calib_hold`). The model reads none of them.
+(`offset_channel_ps`, `offset_round_trip_ps`, `offset_tap_ps`, `offset_n` and
+`offset_hold`). The model reads none of them.
 
 ## Where the parameters come from
 
-The `model` bench measures every parameter at its corner in the decks below,
-except `decision_cycles`, which is the logic's settle count.
-`line_jitter_ps` is the rms of fb against ref at the detector from the jitter
-bench's .noise stages at the corner: refbuf on both sides and again as fbbuf,
-the cdl at the longest code (495) and the mirror at its longest hold (123).
+The `model` bench measures every parameter at its corner in decks of its own,
+except `decision_cycles`, which is the logic's settle count. No deck is shared
+with another bench or copied from an earlier run. The loop bench measures the
+same decks again for its own model, beside its transistor runs.
 
 | Deck | Cells | Gives |
 |---|---|---|
 | `line` | refbuf, a six-unit cut of cdl and of mirror (their own netlists), txdrv, chseg, rx2, fbbuf, pd, div8 | tap, coarse steps, fine steps at units 1 and 2, mirror step, insertion, refbuf |
 | `channel` | pg, txdrv, predly, two chseg, rx2, dly2, obuf, dly2r, turn2, tx2 | pulse timing, driver, segment each way, die-2 turn, predly (P) |
 | `pd` | the detector bench | offset and aperture |
+| `pd_tran`, `pd_noise` | pd with the detector bench's drive and load | detector noise |
 | `wdring` | the watchdog ring bench | ring frequency |
-| `calib` | the loop bench's calibration deck at its own channel (4 segments at tt and ss, 6 at ff) | capture offset, and the transistor N and hold |
+| `offset_calib` | the loop bench's calibration deck with one channel segment and a 24-tap capture | capture offset |
 | `jitter_tran`, `jitter_line_noise` | the jitter bench's path from clk_ref to clk_die2 at the longest code, and .noise at the rising edges of refbuf and the cdl | line jitter |
+
+`line_jitter_ps` is the rms of fb against ref at the detector: refbuf on both
+sides and again as fbbuf, the cdl at the longest code (495) and the mirror at
+its longest hold (123).
+
+`pd_noise_ps` is the detector's own timing noise, an estimate from .noise,
+because the kit's devices are silent in a transient. Two transients put fb
+20 ps ahead of and behind the detector's flip point (`source_offset_ps` of the
+`pd` deck). At the crossing of each stage below, every node of pd is held at
+its transient voltage and .noise gives the stage's noise current, which is
+referred to time by the edge's slope as the jitter bench does for its stages.
+The stages are the port inverters of both sides (refb, rin, fbb, fin) and the
+arbiter node that falls in each run (ga with fb ahead, gb with ref ahead),
+added in quadrature. Nearer the flip point, regeneration slows both the
+arbiter's edge and the skew's effect on it, so a single-stage estimate there
+overstates the noise (0.23 ps for each arbiter node at 2 ps against 0.05 ps at
+20 ps, at tt_025C_1v80).
 
 In the `line` deck the cdl walks codes 0 and 8 to 24 at 800 MHz, and the
 mirror holds codes 0, 8 and 24 while the cdl is measured at 16, 20 and 24. Each
@@ -63,10 +82,12 @@ measured one edge later for a weight step, two for a turn move and three for
 code 0, so that no change lands while a measured edge is still in the cdl. The
 mirror has passed four edges at each code before it is measured.
 
-The `calib` deck is written exactly as the loop bench writes it, so the deck
-reuse runs it once a corner for both benches. It is the last deck that the
-model bench runs, and a calibration that fails at the loop's channel fails the
-bench.
+The `offset_calib` deck is the loop bench's calibration at one segment, so the
+offset is measured away from the loop's channel. After the parameters, the
+model bench runs the loop's own calibration deck (4 segments at tt and ss, 6 at
+ff) as `calib`, and prints the model's N and hold at that channel beside the
+transistors' (`model_calib_n_error`, `model_calib_hold_error`). A calibration
+that fails in either deck fails the bench.
 
 ## Equations
 
@@ -89,21 +110,20 @@ before dir does. The mirror is held at h = 2N + 1 quarter taps.
 The offset o holds what the capture adds to the round trip in taps: predly's
 and the mirror's input insertion beyond the 2P taps, the stop tree from
 txdrv's receiver to the capture flops' clocks, and the flops' setup. It is
-taken from the `calib` deck as
+taken from the `offset_calib` deck as
 
     o = N_t + 1/2 - (R_t / t_tap,t - 2P)
 
-where N_t is the leading edge decoded by the logic from the deck's capture
-word, R_t the round trip from pg's pulse to txdrv's receiver output, and
-t_tap,t the tap of predly's forward chain, all in that deck. One word bounds
-o to within a tap, so the middle of that tap is taken. An offset beyond
-6 taps fails the bench.
+where N_t is the leading edge decoded by the logic from the `offset_calib`
+deck's capture word, R_t the round trip from pg's pulse to txdrv's receiver
+output, and t_tap,t the tap of predly's forward chain, all in that deck. One
+word bounds o to within a tap, so the middle of that tap is taken. An offset
+beyond 6 taps fails the bench.
 
-Because o comes from the loop's channel, the model's N there equals the
-transistors' N whenever the model's own round trip, built from the `channel`
-deck's parts, lies within half a tap of the deck's. The bench prints
-`model_calib_n`, `calib_n` and `model_calib_n_error` (their distance in taps)
-to show it. At other channels the model's N rests on the same parts.
+Note that o is measured at one segment and used at every channel, so the
+model's N at the loop's channel is a prediction. It equals the transistors' N
+only if the capture's start and stop paths add the same taps at both
+channels and the capture advances one `tap_ps` a tap.
 
 **Preset.** The period capture gives T_p = floor(T / t_tap) taps. It takes no
 offset, because the period capture has not been run on transistors. As the
@@ -116,7 +136,7 @@ minus h, and adds 4 T_p a cycle until it reaches code 48. A sum above 456 fails.
 
 folded into one period, fb late positive. It asks for more delay with the
 probability Phi(-e / sigma), where sigma is the root sum of squares of the line
-jitter and half the aperture. The search steps one code per decision, one
+jitter, the detector noise and half the aperture. The search steps one code per decision, one
 decision each `decision_cycles` controller cycles, with a turn move costing one
 more cycle. A step that would leave codes 16 to 488 moves one period by single
 fine steps, one a cycle. Lock is declared after 8 reversals in 16 decisions.
