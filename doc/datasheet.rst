@@ -305,6 +305,13 @@ behavioural, fitted to the transistor probes, and its search core is the model's
 compares the model with that run and not with a settle on transistors. The block measurement adds
 about 300 to 400 s of CPU a corner.
 
+Before the settling comparison, the bench prints what the model predicts from its own parameters
+for the transistor runs that it has already made: the capture N and mirror hold at the bench's
+channel, and fb against ref at the detector with the cdl held at the last probe code. Each is
+printed beside the transistors' figure with the model's less the transistors' (``model_n``,
+``transistor_n`` and ``model_n_difference``, then the same for ``hold`` and ``probe_fb_ps``, the
+phase difference folded into one period). None of these figures is a row.
+
 Power by block
 --------------
 
@@ -430,8 +437,8 @@ Alignment range and lock time (model)
 
 The ``model`` bench measures the blocks at its corner (tap, coarse steps at even and odd units, the
 eight fine steps at an even and at an odd unit, the mirror's quarter-tap step, insertion, driver,
-die-2 turn, detector, ring, the capture offset from the loop's calibration deck, and the line jitter
-at the detector from the jitter bench's decks) and runs the phase-domain model over 600 to 800 MHz by
+die-2 turn, detector, ring, the capture offset, the line jitter and the detector's noise, each from a
+deck of its own) and runs the phase-domain model over 600 to 800 MHz by
 150 to 600 ps in 10 MHz and 10 ps steps, with the sequencer's own cycle counts, the settle state and
 the quiet timer included. Model figures on schematic parameters from the clean-clone CI run of commit
 edd48f8. The line jitter is an estimate from .noise at the edges' bias points, at the longest code
@@ -465,16 +472,6 @@ and hold.
      - 536
      - 640
      - 680
-   * - capture N of the model and of the transistor calibration at the loop's channel
-     - equal
-     - 29, 29
-     - 29, 29
-     - 35, 35
-   * - capture offset, taps
-     -
-     - 2.539
-     - 1.959
-     - 2.330
    * - line jitter at the detector, ps (estimate)
      -
      - 0.932
@@ -500,6 +497,47 @@ and hold.
      - 20.2, 12.6
      - 25.6, 17.1
      - 17.9, 9.6
+
+The capture offset now comes from a calibration of one channel segment, and the detector's own
+decision noise is added in quadrature to the line jitter. The table below gives the figures that
+these change, from model bench runs with every deck its own (``runs/model_parameters_*.txt``,
+schematic). The detector noise is an estimate from .noise at the bias points of a decision 20 ps
+from the detector's flip point. The capture N at the loop's channel is the model's prediction
+beside the transistor calibration of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - capture N of the model and of the transistor calibration at the loop's channel
+     - equal
+     - 28, 29
+     - not run
+     - not run
+   * - mirror hold of the model and of the transistor calibration, quarter taps
+     -
+     - 57, 59
+     - not run
+     - not run
+   * - capture offset at one segment, taps
+     -
+     - 1.120
+     - not run
+     - not run
+   * - detector noise, ps (estimate)
+     -
+     - 0.117
+     - not run
+     - not run
+   * - reference cycles from reset to lock at 600 MHz
+     - 2000 max
+     - 560
+     - not run
+     - not run
 
 The coarse step alternates with the parity of the turn unit, so the capture's two taps match a
 coarse step only on average. The eighth fine step, taken with the idle branch above, is the smallest.

@@ -613,3 +613,16 @@ stopped with ``invalid command name "start"`` at ss_125C_1v71 and the landing CI
 failed its jitter row. The Tcl tests and the model bench at typical, which were run on that change,
 never reach that code. The procedures are back, and ``scripts_calls_test.tcl`` now loads every
 bench script and fails when a procedure calls a command that no longer exists.
+
+Capture offset that held only at the loop's channel
+---------------------------------------------------
+
+The model's capture offset was measured in the loop's calibration deck at the loop's channel, and
+the model bench then compared the model's N at that channel with the same deck's N, so the row could
+only fail when the model's round trip and the deck's differed by half a tap. With the offset taken
+from a calibration of one segment instead, the model's N at the loop's channel is 28 against the
+transistors' 29 at typical, and its hold 57 against 59 (``runs/model_parameters_tt_025C_1v80.txt``).
+Between one and four segments the transistor N grows by 16 taps while the round trip grows by 14.6
+taps of predly's tap, so the offset is 1.12 taps at one segment and 2.54 taps at four. One capture
+word bounds each offset to a tap, which leaves at least 0.4 tap of the difference unexplained. The
+model does not yet follow it, and row model_capture stays open with that figure.

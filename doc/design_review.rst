@@ -348,29 +348,43 @@ findings F1 to F6 follow the main table.
        that the settling run itself produced, so the row could not fail. The model's own calibration
        gave N = 27, 27 and 33 against the transistors' 29, 29 and 35.
      - the row shows nothing
-     - In part. The model's N and hold now come from its own parameters with the capture offset
-       (R31) and equal the transistors' at every corner (row model_capture). A transistor settling
+     - In part. The loop bench prints the model's N, hold and fb against ref at the last probe
+       code, from the parameters that its own block decks measured, beside the transistor
+       calibration and probe of the same run, with their differences (``model_n_difference``,
+       ``model_hold_difference``, ``model_probe_fb_difference_ps``). The model's N and hold carry
+       the capture offset of one segment (R31). A transistor settling
        run with the controller co-simulated, cut lines and a start two fine steps off the lock
        estimate took 112 to 120 reference cycles and 1,643 to 4,165 CPU s a corner (about 40 minutes
        at typical), which CI's budget does not hold at three corners, so the row still compares the
        model with the behavioural settling run. A count of reference cycles to the first reversal
        moves by one decision (24 cycles, about 25%) when a lock point crosses half a code, so the
        comparison needs a finer measure before it replaces the present one.
-     - Model bench ``model_calib_n_error`` at every corner; the transistor settling runs are kept
-       with their make target on a branch of their own, outside CI.
+     - Model bench ``model_calib_n_error`` at every corner; the loop bench's printed predictions
+       and ``loop_predictions_test.tcl``; the transistor settling runs are kept with their make
+       target on a branch of their own, outside CI.
    * - R31
      - line_jitter_ps was a constant 3.5 ps, the capture's N a floor formula without the capture's
-       start and stop paths, and the odd units' fine steps were the even units'.
+       start and stop paths, and the odd units' fine steps were the even units'. Later, the line
+       jitter and the capture offset were copied through the deck reuse from other benches' runs,
+       the offset came from the same calibration that the model's N was compared with, and the
+       detector's decision noise was left out, because its aperture came from a noiseless run
+       (0.02 to 0.06 ps).
      - model parameters not from benches
-     - The line jitter is the rms of fb against ref at the detector from the jitter bench's .noise
-       stages at the corner (0.93, 1.30 and 1.11 ps at typical, slow and fast, at the longest code
-       and hold), its decks shared with the jitter bench through the deck reuse. The capture offset
-       (2.54, 1.96 and 2.33 taps) comes from the loop's calibration deck at the corner, run once for
-       both benches. The walk measures the fine steps at odd unit 1 too. The detector's aperture
-       still comes from a noiseless run.
-     - ``jitter_line_test.tcl``, ``blocks_test.tcl``, the model's tests of N against
-       ``runs/model_capture_*.txt``; ``runs/line_jitter_corners.txt``,
-       ``runs/model_odd_walk_ff_n40C_1v89.txt``; row model_capture.
+     - In part. Every parameter now comes from a deck that the model bench runs itself at the
+       corner, and the loop bench runs the same decks for its own model. The line jitter is the rms
+       of fb against ref at the detector from .noise at the path's edges (0.93 ps at typical). The
+       detector's decision noise is an estimate from .noise of its port inverters and arbiter at the
+       bias points of a decision 20 ps from its flip point (0.117 ps at typical), added in
+       quadrature to the line jitter. The capture offset comes from a calibration of one segment
+       (1.12 taps at typical), so the model's N at the loop's channel is a prediction. It reads 28
+       against the transistors' 29 at typical, and its hold 57 against 59, because the offset at
+       four segments is 2.54 taps (design failures, "Capture offset that held only at the loop's
+       channel"). The walk measures the fine steps at odd unit 1 too, and the model's description
+       ("Phase-domain model", Equations) gives the hold as 2N + 1, as its code does.
+     - Row model_capture (open, one tap at typical); ``blocks_test.tcl``,
+       ``jitter_line_test.tcl``, the model's tests of the decision noise and of N and hold against
+       the recorded calibrations; ``runs/model_parameters_tt_025C_1v80.txt``,
+       ``runs/line_jitter_corners.txt``, ``runs/model_odd_walk_ff_n40C_1v89.txt``.
    * - R32
      - The period capture on transistors (``make mirror-period``, 800 MHz at three corners and
        600 MHz at typical): the running reference leaves 3 to 5 bands in the word, one a high phase,

@@ -144,7 +144,8 @@ Against the run of commit c5c0211 (53.1 minutes, 15,230 CPU seconds), three chan
 the budget (R52 to R54 in the design review). A block measurement deck that has run before, unchanged
 together with every subcircuit that it reaches, is copied from `build/reuse` instead of run again, so
 the model and loop benches measure the blocks once a corner, and a fault reruns only the decks that
-its patch changes. The line bench runs its decks side by side and the jitter bench its noise cases in
+its patch changes. Since R31 the model and loop benches run every deck of their block measurement and
+calibration themselves, so that cost is paid in each of them and in the predly_units fault again. The line bench runs its decks side by side and the jitter bench its noise cases in
 four decks side by side, through a memory queue that also holds the running decks to the machine's
 cores. The loop bench sets the spec part's end: at fast it ended at minute 31 and at typical at
 minute 25, where its whole-line transistor run of 9.0 GB waits for memory while the line decks run. `.ci/run` prints
