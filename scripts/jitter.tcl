@@ -729,9 +729,9 @@ proc jitter::detector_variance {variances code hold} {
     return $result
 }
 
-# Start one deck through the reuse store, beside others
-# GNU time wraps the store's lock and fill, so its file holds the CPU of
-# the run, or next to none when a kept run is copied.
+# Start one deck through the reuse store, beside others, or run it here when
+# shared runs are off. GNU time wraps the store's lock and fill, so its file
+# holds the CPU of the run, or next to none when a kept run is copied.
 proc jitter::reuse_start {deck} {
     variable megabytes
     variable shared_runs
