@@ -310,7 +310,11 @@ for the transistor runs that it has already made: the capture N and mirror hold 
 channel, and fb against ref at the detector with the cdl held at the last probe code. Each is
 printed beside the transistors' figure with the model's less the transistors' (``model_n``,
 ``transistor_n`` and ``model_n_difference``, then the same for ``hold`` and ``probe_fb_ps``, the
-phase difference folded into one period). None of these figures is a row.
+phase difference folded into one period). None of these figures is a row. At ss_125C_1v71 the model
+gave N = 29 and a hold of 59 against the transistors' 29 and 59, and fb 1.9 ps after ref at probe
+code 81 against 5.1 ps on transistors, so the phase differs by -3.2 ps
+(``runs/loop_predictions_ss_125C_1v71.txt``, schematic). The loop bench has not run at the other
+corners with this printout.
 
 Power by block
 --------------

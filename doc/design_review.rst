@@ -352,7 +352,8 @@ findings F1 to F6 follow the main table.
        code, from the parameters that its own block decks measured, beside the transistor
        calibration and probe of the same run, with their differences (``model_n_difference``,
        ``model_hold_difference``, ``model_probe_fb_difference_ps``). The model's N and hold carry
-       the capture offset of one segment (R31). A transistor settling
+       the capture offset of one segment (R31). At ss_125C_1v71 they read N 29 against 29, hold 59
+       against 59, and fb at probe code 81 1.9 ps against 5.1 ps. A transistor settling
        run with the controller co-simulated, cut lines and a start two fine steps off the lock
        estimate took 112 to 120 reference cycles and 1,643 to 4,165 CPU s a corner (about 40 minutes
        at typical), which CI's budget does not hold at three corners, so the row still compares the
@@ -360,8 +361,9 @@ findings F1 to F6 follow the main table.
        moves by one decision (24 cycles, about 25%) when a lock point crosses half a code, so the
        comparison needs a finer measure before it replaces the present one.
      - Model bench ``model_calib_n_error`` at every corner; the loop bench's printed predictions
-       and ``loop_predictions_test.tcl``; the transistor settling runs are kept with their make
-       target on a branch of their own, outside CI.
+       and ``loop_predictions_test.tcl``, ``runs/loop_predictions_ss_125C_1v71.txt`` (the loop
+       bench has not run at the other corners with them); the transistor settling runs are kept
+       with their make target on a branch of their own, outside CI.
    * - R31
      - line_jitter_ps was a constant 3.5 ps, the capture's N a floor formula without the capture's
        start and stop paths, and the odd units' fine steps were the even units'. Later, the line
