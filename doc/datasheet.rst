@@ -519,29 +519,29 @@ beside the transistor calibration of the same run.
      - ff_n40C_1v89
    * - capture N of the model and of the transistor calibration at the loop's channel
      - equal
-     - 28, 29
-     - not run
-     - not run
+     - 28, 29 (missed)
+     - 29, 29
+     - 35, 35
    * - mirror hold of the model and of the transistor calibration, quarter taps
      -
      - 57, 59
-     - not run
-     - not run
+     - 59, 59
+     - 71, 71
    * - capture offset at one segment, taps
      -
      - 1.120
-     - not run
-     - not run
+     - 2.387
+     - 2.338
    * - detector noise, ps (estimate)
      -
      - 0.117
-     - not run
-     - not run
+     - 0.192
+     - 0.121
    * - reference cycles from reset to lock at 600 MHz
      - 2000 max
      - 560
-     - not run
-     - not run
+     - 544
+     - 680
 
 The coarse step alternates with the parity of the turn unit, so the capture's two taps match a
 coarse step only on average. The eighth fine step, taken with the idle branch above, is the smallest.

@@ -624,5 +624,7 @@ from a calibration of one segment instead, the model's N at the loop's channel i
 transistors' 29 at typical, and its hold 57 against 59 (``runs/model_parameters_tt_025C_1v80.txt``).
 Between one and four segments the transistor N grows by 16 taps while the round trip grows by 14.6
 taps of predly's tap, so the offset is 1.12 taps at one segment and 2.54 taps at four. One capture
-word bounds each offset to a tap, which leaves at least 0.4 tap of the difference unexplained. The
-model does not yet follow it, and row model_capture stays open with that figure.
+word bounds each offset to a tap, which leaves at least 0.4 tap of the difference unexplained. At slow
+and fast the offsets at one segment (2.39 and 2.34 taps) and at the loop's channel (1.96 and 2.33)
+lie within a tap, and the model's N and hold equal the transistors' (``runs/model_parameters_*.txt``).
+The model does not yet follow the typical corner's difference, and row model_capture stays open there.

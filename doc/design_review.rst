@@ -374,18 +374,19 @@ findings F1 to F6 follow the main table.
      - model parameters not from benches
      - In part. Every parameter now comes from a deck that the model bench runs itself at the
        corner, and the loop bench runs the same decks for its own model. The line jitter is the rms
-       of fb against ref at the detector from .noise at the path's edges (0.93 ps at typical). The
-       detector's decision noise is an estimate from .noise of its port inverters and arbiter at the
-       bias points of a decision 20 ps from its flip point (0.117 ps at typical), added in
-       quadrature to the line jitter. The capture offset comes from a calibration of one segment
-       (1.12 taps at typical), so the model's N at the loop's channel is a prediction. It reads 28
-       against the transistors' 29 at typical, and its hold 57 against 59, because the offset at
-       four segments is 2.54 taps (design failures, "Capture offset that held only at the loop's
-       channel"). The walk measures the fine steps at odd unit 1 too, and the model's description
-       ("Phase-domain model", Equations) gives the hold as 2N + 1, as its code does.
+       of fb against ref at the detector from .noise at the path's edges (0.93, 1.30 and 1.11 ps at
+       typical, slow and fast). The detector's decision noise is an estimate from .noise of its port
+       inverters and arbiter at the bias points of a decision 20 ps from its flip point (0.117,
+       0.192 and 0.121 ps), added in quadrature to the line jitter. The capture offset comes from a
+       calibration of one segment (1.12, 2.39 and 2.34 taps), so the model's N at the loop's channel
+       is a prediction. It equals the transistors' N and hold at slow and fast, and reads 28 against
+       29 and 57 against 59 at typical, where the offset at four segments is 2.54 taps (design
+       failures, "Capture offset that held only at the loop's channel"). The walk measures the fine
+       steps at odd unit 1 too, and the model's description ("Phase-domain model", Equations) gives
+       the hold as 2N + 1, as its code does.
      - Row model_capture (open, one tap at typical); ``blocks_test.tcl``,
        ``jitter_line_test.tcl``, the model's tests of the decision noise and of N and hold against
-       the recorded calibrations; ``runs/model_parameters_tt_025C_1v80.txt``,
+       the recorded calibrations; ``runs/model_parameters_*.txt``,
        ``runs/line_jitter_corners.txt``, ``runs/model_odd_walk_ff_n40C_1v89.txt``.
    * - R32
      - The period capture on transistors (``make mirror-period``, 800 MHz at three corners and

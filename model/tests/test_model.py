@@ -236,38 +236,53 @@ class CalibrationTest(unittest.TestCase):
         self.assertIn("before dir reverses", cal.calibrate(values, 150.0).reason)
 
 
-# Model bench parameters and the transistor calibration at the loop's channel, schematic,
-# typed in from runs/model_capture_CORNER.txt (scripts of commit e96c5f0)
+# Model bench parameters with the capture offset from one channel segment, and the transistor
+# calibration at the loop's channel, schematic, typed in from runs/model_parameters_CORNER.txt
 RECORDED = {
     "tt_025C_1v80": dict(
-        tap_ps=69.820, predly_units=9, driver_ps=249.137, die2_turn_ps=1605.303, capture_offset_taps=2.539,
+        tap_ps=69.820, predly_units=9, driver_ps=249.137, die2_turn_ps=1605.303, capture_offset_taps=1.120,
         driver_out_ps=139.921, segment_fwd_ps=140.295, segment_rev_ps=144.262, pulse_width_ps=384.563,
-        dir_delay_ps=1094.640, dir_buffer_ps=134.469, calib_channel_ps=647.7, calib_round_trip_ps=3132.0,
-        calib_tap_ps=69.66, calib_n=29, calib_hold=59),
+        dir_delay_ps=1094.640, dir_buffer_ps=134.469, offset_channel_ps=139.6, offset_round_trip_ps=2116.3,
+        offset_tap_ps=69.66, offset_n=13, offset_hold=27, calib_channel_ps=647.7, calib_n=29, calib_hold=59),
     "ss_125C_1v71": dict(
-        tap_ps=93.210, predly_units=9, driver_ps=343.118, die2_turn_ps=2187.989, capture_offset_taps=1.959,
+        tap_ps=93.210, predly_units=9, driver_ps=343.118, die2_turn_ps=2187.989, capture_offset_taps=2.387,
         driver_out_ps=184.997, segment_fwd_ps=187.585, segment_rev_ps=190.531, pulse_width_ps=537.073,
-        dir_delay_ps=1503.253, dir_buffer_ps=172.245, calib_channel_ps=857.3, calib_round_trip_ps=4234.9,
-        calib_tap_ps=92.99, calib_n=29, calib_hold=59),
+        dir_delay_ps=1503.253, dir_buffer_ps=172.245, offset_channel_ps=185.7, offset_round_trip_ps=2893.2,
+        offset_tap_ps=92.99, offset_n=15, offset_hold=31, calib_channel_ps=857.3, calib_n=29, calib_hold=59),
     "ff_n40C_1v89": dict(
-        tap_ps=54.391, predly_units=9, driver_ps=176.791, die2_turn_ps=1231.930, capture_offset_taps=2.330,
+        tap_ps=54.391, predly_units=9, driver_ps=176.791, die2_turn_ps=1231.930, capture_offset_taps=2.338,
         driver_out_ps=101.392, segment_fwd_ps=99.556, segment_rev_ps=100.229, pulse_width_ps=310.629,
-        dir_delay_ps=834.897, dir_buffer_ps=106.118, calib_channel_ps=693.5, calib_round_trip_ps=2777.5,
-        calib_tap_ps=54.28, calib_n=35, calib_hold=71),
+        dir_delay_ps=834.897, dir_buffer_ps=106.118, offset_channel_ps=97.1, offset_round_trip_ps=1582.6,
+        offset_tap_ps=54.27, offset_n=13, offset_hold=27, calib_channel_ps=693.5, calib_n=35, calib_hold=71),
 }
 
 
 class RecordedCalibrationTest(unittest.TestCase):
     """The model's capture against transistor calibrations recorded by the model bench."""
 
-    def test_model_n_and_hold_match_the_transistors(self):
+    def predicted(self, corner):
+        values = RECORDED[corner]
+        return cal.calibrate(values, values["calib_channel_ps"]), values
+
+    def test_model_predicts_n_and_hold_at_the_loop_channel(self):
         print("model: N and hold against recorded transistor calibrations")
+        for corner in ("ss_125C_1v71", "ff_n40C_1v89"):
+            with self.subTest(corner=corner):
+                result, values = self.predicted(corner)
+                self.assertFalse(result.cal_fail, result.reason)
+                self.assertEqual((result.leading_edge, result.hold), (values["calib_n"], values["calib_hold"]))
+
+    # A listed miss: row model_capture is open at typical, where the model gives 28 and 57
+    @unittest.expectedFailure
+    def test_model_predicts_n_and_hold_at_the_loop_channel_at_typical(self):
+        result, values = self.predicted("tt_025C_1v80")
+        self.assertEqual((result.leading_edge, result.hold), (values["calib_n"], values["calib_hold"]))
+
+    def test_model_gives_the_offset_calibration_back(self):
         for corner, values in RECORDED.items():
             with self.subTest(corner=corner):
-                result = cal.calibrate(values, values["calib_channel_ps"])
-                self.assertFalse(result.cal_fail, result.reason)
-                self.assertEqual(result.leading_edge, values["calib_n"])
-                self.assertEqual(result.hold, values["calib_hold"])
+                result = cal.calibrate(values, values["offset_channel_ps"])
+                self.assertEqual((result.leading_edge, result.hold), (values["offset_n"], values["offset_hold"]))
 
     def test_without_the_offset_n_falls_short(self):
         for corner, values in RECORDED.items():
@@ -276,11 +291,11 @@ class RecordedCalibrationTest(unittest.TestCase):
                 self.assertLessEqual(result.leading_edge, values["calib_n"] - 2)
                 self.assertLessEqual(result.hold, values["calib_hold"] - 4)
 
-    def test_recorded_offset_follows_from_the_recorded_capture(self):
+    def test_recorded_offset_follows_from_the_one_segment_capture(self):
         for corner, values in RECORDED.items():
             with self.subTest(corner=corner):
-                taps = values["calib_round_trip_ps"] / values["calib_tap_ps"] - 2 * values["predly_units"]
-                self.assertAlmostEqual(values["capture_offset_taps"], values["calib_n"] + 0.5 - taps, delta=2e-3)
+                taps = values["offset_round_trip_ps"] / values["offset_tap_ps"] - 2 * values["predly_units"]
+                self.assertAlmostEqual(values["capture_offset_taps"], values["offset_n"] + 0.5 - taps, delta=2e-3)
 
 
 class StepResponseTest(unittest.TestCase):
