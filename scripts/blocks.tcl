@@ -47,11 +47,14 @@ namespace eval blocks {
     # 2P, outside which the calibration deck is taken as broken
     variable offset_limit 6
     # Channel segments and capture taps of the calibration that gives the offset
-    # One segment keeps the offset apart from the loop's channel, where the
-    # model's N is compared with the transistors'. Its band ends at tap 16 at
-    # most, and the capture's guard needs 4 idle taps above it.
-    variable offset_segments 1
-    variable offset_taps 24
+    # Three segments keep the offset apart from the loop's channel, where the
+    # model's N is compared with the transistors'. One segment would do that
+    # better, but its round trip of about 30 taps returns no band when predly
+    # takes 36 taps (the predly_units fault), which stops the bench instead of
+    # moving the model's rows. The band ends near tap 25, and the capture's
+    # guard needs 4 idle taps above it.
+    variable offset_segments 3
+    variable offset_taps 32
     # Skew of fb from the detector's flip point in its noise transients
     # At 20 ps the winning arbiter node falls as a plain NAND output. Nearer
     # the flip, regeneration slows that edge and the skew's effect alike, so
@@ -928,14 +931,14 @@ proc blocks::capture_offset {edge round_trip tap predly_units} {
     return $offset
 }
 
-# Capture offset from a calibration deck of one segment
+# Capture offset from a calibration deck of a few segments
 # The deck is the loop bench's, with a shorter channel and capture.
 proc blocks::measure_capture {folder predly_units} {
     variable usage
     variable offset_segments
     set deck [file join $folder offset_calib.sp]
     set calib::launcher [loop::queue $loop::calib_mb]
-    say "running a calibration at $offset_segments segment for the capture offset: $deck"
+    say "running a calibration at $offset_segments segments for the capture offset: $deck"
     set before [children_cpu]
     set result [calib::run $offset_segments [env SIGNOFF_HEADER] [env SIGNOFF_NETLIST] $deck \
         [dict create taps $blocks::offset_taps]]
