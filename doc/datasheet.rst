@@ -502,12 +502,14 @@ and hold.
      - 25.6, 17.1
      - 17.9, 9.6
 
-The capture offset now comes from a calibration of one channel segment, and the detector's own
+The capture offset now comes from a calibration of a shorter channel, and the detector's own
 decision noise is added in quadrature to the line jitter. The table below gives the figures that
 these change, from model bench runs with every deck its own (``runs/model_parameters_*.txt``,
-schematic). The detector noise is an estimate from .noise at the bias points of a decision 20 ps
-from the detector's flip point. The capture N at the loop's channel is the model's prediction
-beside the transistor calibration of the same run.
+schematic). The typical run takes the offset at three segments, as the bench now does, and the slow
+and fast runs at one segment, as the bench first did (``*_offset1.txt``). The detector noise is an
+estimate from .noise at the bias points of a decision 20 ps from the detector's flip point. The
+capture N at the loop's channel is the model's prediction beside the transistor calibration of the
+same run.
 
 .. list-table::
    :header-rows: 1
@@ -527,9 +529,9 @@ beside the transistor calibration of the same run.
      - 57, 59
      - 59, 59
      - 71, 71
-   * - capture offset at one segment, taps
+   * - capture offset at three segments (typical) and at one (slow, fast), taps
      -
-     - 1.120
+     - 1.401
      - 2.387
      - 2.338
    * - detector noise, ps (estimate)

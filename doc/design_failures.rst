@@ -620,11 +620,16 @@ Capture offset that held only at the loop's channel
 The model's capture offset was measured in the loop's calibration deck at the loop's channel, and
 the model bench then compared the model's N at that channel with the same deck's N, so the row could
 only fail when the model's round trip and the deck's differed by half a tap. With the offset taken
-from a calibration of one segment instead, the model's N at the loop's channel is 28 against the
-transistors' 29 at typical, and its hold 57 against 59 (``runs/model_parameters_tt_025C_1v80.txt``).
-Between one and four segments the transistor N grows by 16 taps while the round trip grows by 14.6
-taps of predly's tap, so the offset is 1.12 taps at one segment and 2.54 taps at four. One capture
-word bounds each offset to a tap, which leaves at least 0.4 tap of the difference unexplained. At slow
-and fast the offsets at one segment (2.39 and 2.34 taps) and at the loop's channel (1.96 and 2.33)
-lie within a tap, and the model's N and hold equal the transistors' (``runs/model_parameters_*.txt``).
-The model does not yet follow the typical corner's difference, and row model_capture stays open there.
+from a shorter channel instead, the model's N at the loop's channel is 28 against the transistors'
+29 at typical, and its hold 57 against 59. The offset is 1.12 taps at one segment, 1.40 at three and
+2.54 at four: between one and four segments the transistor N grows by 16 taps while the round trip
+grows by 14.6 taps of predly's tap. One capture word bounds each offset to a tap, which leaves at
+least 0.4 tap of the difference unexplained. At slow and fast the offsets at one segment (2.39 and
+2.34 taps) and at the loop's channel (1.96 and 2.33) lie within a tap, and the model's N and hold
+equal the transistors' (``runs/model_parameters_*.txt``). The model does not yet follow the typical
+corner's difference, and row model_capture stays open there.
+
+A first version took the offset at one segment. Under the predly_units fault, whose predly takes 36
+taps, that round trip of about 30 taps returned no band, so the bench would have stopped at the
+offset instead of failing the model's row. The offset now comes from three segments, whose round
+trip is about 40 taps.

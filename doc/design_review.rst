@@ -352,8 +352,9 @@ findings F1 to F6 follow the main table.
        code, from the parameters that its own block decks measured, beside the transistor
        calibration and probe of the same run, with their differences (``model_n_difference``,
        ``model_hold_difference``, ``model_probe_fb_difference_ps``). The model's N and hold carry
-       the capture offset of one segment (R31). At ss_125C_1v71 they read N 29 against 29, hold 59
-       against 59, and fb at probe code 81 1.9 ps against 5.1 ps. A transistor settling
+       the capture offset of a shorter channel (R31). At ss_125C_1v71, with the offset of one
+       segment, they read N 29 against 29, hold 59 against 59, and fb at probe code 81 1.9 ps
+       against 5.1 ps. A transistor settling
        run with the controller co-simulated, cut lines and a start two fine steps off the lock
        estimate took 112 to 120 reference cycles and 1,643 to 4,165 CPU s a corner (about 40 minutes
        at typical), which CI's budget does not hold at three corners, so the row still compares the
@@ -378,12 +379,12 @@ findings F1 to F6 follow the main table.
        typical, slow and fast). The detector's decision noise is an estimate from .noise of its port
        inverters and arbiter at the bias points of a decision 20 ps from its flip point (0.117,
        0.192 and 0.121 ps), added in quadrature to the line jitter. The capture offset comes from a
-       calibration of one segment (1.12, 2.39 and 2.34 taps), so the model's N at the loop's channel
-       is a prediction. It equals the transistors' N and hold at slow and fast, and reads 28 against
-       29 and 57 against 59 at typical, where the offset at four segments is 2.54 taps (design
-       failures, "Capture offset that held only at the loop's channel"). The walk measures the fine
-       steps at odd unit 1 too, and the model's description ("Phase-domain model", Equations) gives
-       the hold as 2N + 1, as its code does.
+       calibration of three segments (1.40 taps at typical), so the model's N at the loop's channel
+       is a prediction. It reads 28 against 29 and a hold of 57 against 59 at typical, where the
+       offset at four segments is 2.54 taps (design failures, "Capture offset that held only at the
+       loop's channel"). With the offset of one segment, slow and fast gave equal N and hold. The
+       walk measures the fine steps at odd unit 1 too, and the model's description ("Phase-domain
+       model", Equations) gives the hold as 2N + 1, as its code does.
      - Row model_capture (open, one tap at typical); ``blocks_test.tcl``,
        ``jitter_line_test.tcl``, the model's tests of the decision noise and of N and hold against
        the recorded calibrations; ``runs/model_parameters_*.txt``,

@@ -236,14 +236,15 @@ class CalibrationTest(unittest.TestCase):
         self.assertIn("before dir reverses", cal.calibrate(values, 150.0).reason)
 
 
-# Model bench parameters with the capture offset from one channel segment, and the transistor
-# calibration at the loop's channel, schematic, typed in from runs/model_parameters_CORNER.txt
+# Model bench parameters with the capture offset from a shorter channel, and the transistor
+# calibration at the loop's channel, schematic, typed in from runs/model_parameters_tt_025C_1v80.txt
+# (three segments) and runs/model_parameters_CORNER_offset1.txt at ss and ff (one segment)
 RECORDED = {
     "tt_025C_1v80": dict(
-        tap_ps=69.820, predly_units=9, driver_ps=249.137, die2_turn_ps=1605.303, capture_offset_taps=1.120,
+        tap_ps=69.820, predly_units=9, driver_ps=249.137, die2_turn_ps=1605.303, capture_offset_taps=1.401,
         driver_out_ps=139.921, segment_fwd_ps=140.295, segment_rev_ps=144.262, pulse_width_ps=384.563,
-        dir_delay_ps=1094.640, dir_buffer_ps=134.469, offset_channel_ps=139.6, offset_round_trip_ps=2116.3,
-        offset_tap_ps=69.66, offset_n=13, offset_hold=27, calib_channel_ps=647.7, calib_n=29, calib_hold=59),
+        dir_delay_ps=1094.640, dir_buffer_ps=134.469, offset_channel_ps=478.5, offset_round_trip_ps=2793.3,
+        offset_tap_ps=69.66, offset_n=23, offset_hold=47, calib_channel_ps=647.7, calib_n=29, calib_hold=59),
     "ss_125C_1v71": dict(
         tap_ps=93.210, predly_units=9, driver_ps=343.118, die2_turn_ps=2187.989, capture_offset_taps=2.387,
         driver_out_ps=184.997, segment_fwd_ps=187.585, segment_rev_ps=190.531, pulse_width_ps=537.073,
@@ -291,7 +292,7 @@ class RecordedCalibrationTest(unittest.TestCase):
                 self.assertLessEqual(result.leading_edge, values["calib_n"] - 2)
                 self.assertLessEqual(result.hold, values["calib_hold"] - 4)
 
-    def test_recorded_offset_follows_from_the_one_segment_capture(self):
+    def test_recorded_offset_follows_from_the_shorter_capture(self):
         for corner, values in RECORDED.items():
             with self.subTest(corner=corner):
                 taps = values["offset_round_trip_ps"] / values["offset_tap_ps"] - 2 * values["predly_units"]

@@ -55,7 +55,7 @@ same decks again for its own model, beside its transistor runs.
 | `pd` | the detector bench | offset and aperture |
 | `pd_tran`, `pd_noise` | pd with the detector bench's drive and load | detector noise |
 | `wdring` | the watchdog ring bench | ring frequency |
-| `offset_calib` | the loop bench's calibration deck with one channel segment and a 24-tap capture | capture offset |
+| `offset_calib` | the loop bench's calibration deck with three channel segments and a 32-tap capture | capture offset |
 | `jitter_tran`, `jitter_line_noise` | the jitter bench's path from clk_ref to clk_die2 at the longest code, and .noise at the rising edges of refbuf and the cdl | line jitter |
 
 `line_jitter_ps` is the rms of fb against ref at the detector: refbuf on both
@@ -82,8 +82,11 @@ measured one edge later for a weight step, two for a turn move and three for
 code 0, so that no change lands while a measured edge is still in the cdl. The
 mirror has passed four edges at each code before it is measured.
 
-The `offset_calib` deck is the loop bench's calibration at one segment, so the
-offset is measured away from the loop's channel. After the parameters, the
+The `offset_calib` deck is the loop bench's calibration at three segments, so
+the offset is measured away from the loop's channel. One segment would set it
+further away, but its round trip of about 30 taps returns no band when predly
+takes 36 taps, so the predly_units fault would stop the bench there instead of
+moving the model's rows. After the parameters, the
 model bench runs the loop's own calibration deck (4 segments at tt and ss, 6 at
 ff) as `calib`, and prints the model's N and hold at that channel beside the
 transistors' (`model_calib_n_error`, `model_calib_hold_error`). A calibration
@@ -120,7 +123,7 @@ output, and t_tap,t the tap of predly's forward chain, all in that deck. One
 word bounds o to within a tap, so the middle of that tap is taken. An offset
 beyond 6 taps fails the bench.
 
-Note that o is measured at one segment and used at every channel, so the
+Note that o is measured at three segments and used at every channel, so the
 model's N at the loop's channel is a prediction. It equals the transistors' N
 only if the capture's start and stop paths add the same taps at both
 channels and the capture advances one `tap_ps` a tap.
