@@ -506,10 +506,11 @@ The capture offset now comes from a calibration of a shorter channel, and the de
 decision noise is added in quadrature to the line jitter. The table below gives the figures that
 these change, from model bench runs with every deck its own (``runs/model_parameters_*.txt``,
 schematic). The typical run takes the offset at three segments, as the bench now does, and the slow
-and fast runs at one segment, as the bench first did (``*_offset1.txt``). The detector noise is an
-estimate from .noise at the bias points of a decision 20 ps from the detector's flip point. The
-capture N at the loop's channel is the model's prediction beside the transistor calibration of the
-same run.
+and fast runs at one segment, as the bench first did. At one segment the typical corner gave 1.120
+taps and the same N and hold (``runs/model_parameters_tt_025C_1v80_offset1.txt``). The detector
+noise is an estimate from .noise at the bias points of a decision 20 ps from the detector's flip
+point. The capture N at the loop's channel is the model's prediction beside the transistor
+calibration of the same run.
 
 .. list-table::
    :header-rows: 1

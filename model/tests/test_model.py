@@ -238,7 +238,7 @@ class CalibrationTest(unittest.TestCase):
 
 # Model bench parameters with the capture offset from a shorter channel, and the transistor
 # calibration at the loop's channel, schematic, typed in from runs/model_parameters_tt_025C_1v80.txt
-# (three segments) and runs/model_parameters_CORNER_offset1.txt at ss and ff (one segment)
+# (three segments) and runs/model_parameters_CORNER.txt at ss and ff (one segment)
 RECORDED = {
     "tt_025C_1v80": dict(
         tap_ps=69.820, predly_units=9, driver_ps=249.137, die2_turn_ps=1605.303, capture_offset_taps=1.401,
