@@ -632,4 +632,5 @@ corner's difference, and row model_capture stays open there.
 A first version took the offset at one segment. Under the predly_units fault, whose predly takes 36
 taps, that round trip of about 30 taps returned no band, so the bench would have stopped at the
 offset instead of failing the model's row. The offset now comes from three segments, whose round
-trip is about 40 taps.
+trip is about 40 taps, and under the fault at typical the bench ran to the end with 294 missed
+points (``runs/fault_predly_units_offset_tt_025C_1v80.txt``).
