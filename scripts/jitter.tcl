@@ -1,7 +1,11 @@
 # Added random jitter of the clock path
 
 set root [file normalize [file dirname [file dirname [info script]]]]
-source [file join $root scripts loop.tcl]
+# Name the namespace first, since loop.tcl loads blocks.tcl, which loads this file
+namespace eval jitter {}
+if {![namespace exists ::loop]} {
+    source [file join $root scripts loop.tcl]
+}
 
 namespace eval jitter {
     variable root
