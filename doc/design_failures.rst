@@ -411,9 +411,17 @@ that range, and at 105 ps the word stayed empty (``make mirror-sweep CORNER=ss_1
 MIRROR_VDD2=1.89``). The turn path runs on vdd2 and shortens by about 280 ps from 1.71 to 1.89 V,
 while W + D is set on die 1. Four more FO1 stages in each of dly2 and dly2r, tried in a copy at that
 corner alone, gave turn margins of 105 to 126 ps and errors of -5.3 and 34.2 ps at 154 and 295 ps
-(``runs/mirror_turn_repair_ss_125C_1v71_vdd2_1.89.txt``). Open until the cells change and every
-bench has run on them at three corners, since the longer turn also adds stages and jitter to die 2's
-forward path.
+(``runs/mirror_turn_repair_ss_125C_1v71_vdd2_1.89.txt``).
+
+The same four stages were then built into both twins and swept at three corners and both vdd2 ends
+(kept on the branch wt-turn, commit d92cf82, with its records). Over 150 to 600 ps the turn margin
+was 87 to 497 ps and the largest capture error 49.0 ps, and the mirror bench met its rows at typical
+and fast. The fast cold decks then lost their operating point in source stepping and needed a node
+shunt (rshunt of 1e12 ohm). In a clean-clone CI run of that tree the line bench's mismatch sample 8
+gave a shortest phase of 39.67% against 40%, because the added devices redraw every sample after
+them and the line's worst sample had only 0.05 points of margin (40.05%). The change is therefore
+not on main. It waits until the line's shortest phase has margin, which the rebuilt interpolator
+(R25) is to give.
 
 CI over its budget
 ------------------

@@ -274,8 +274,12 @@ findings F1 to F6 follow the main table.
      - medium
      - Not made yet. The sweep shows the return waiting for the far repeater at short channels
        there (N 13 from 154 to 295 ps, error 126.1 ps at 154 ps, an empty word at 105 ps). Four more
-       FO1 stages in each of dly2 and dly2r gave margins of 105 to 126 ps at that corner alone; they
-       have not run at the other corners or in the other benches.
+       FO1 stages in each of dly2 and dly2r gave margins of 105 to 126 ps at that corner alone.
+       A second attempt built them into both twins and swept 150 to 600 ps at three corners and both
+       vdd2 ends: margins of 87 to 497 ps and a largest capture error of 49.0 ps. It is not on main,
+       because the added devices redraw the line bench's mismatch samples, and sample 8 then gave a
+       shortest phase of 39.67% against the 40% of row min_phase_mismatch in a clean-clone CI run.
+       The line's shortest phase needs margin (R25, the interpolator) before die 2's twins change.
      - Mirror bench (supply split, every corner, in sign-off), which prints the turn margin;
        ``runs/mirror_sweep_ss_125C_1v71_vdd2_1.89*.txt``,
        ``runs/mirror_turn_repair_ss_125C_1v71_vdd2_1.89.txt``.
@@ -355,20 +359,20 @@ findings F1 to F6 follow the main table.
      - In part. The loop bench prints the model's N, hold and fb against ref at the last probe
        code, from the parameters that its own block decks measured, beside the transistor
        calibration and probe of the same run, with their differences (``model_n_difference``,
-       ``model_hold_difference``, ``model_probe_fb_difference_ps``). The model's N and hold carry
-       the capture offset of a shorter channel (R31). At ss_125C_1v71, with the offset of one
-       segment, they read N 29 against 29, hold 59 against 59, and fb at probe code 81 1.9 ps
-       against 5.1 ps. A transistor settling
-       run with the controller co-simulated, cut lines and a start two fine steps off the lock
-       estimate took 112 to 120 reference cycles and 1,643 to 4,165 CPU s a corner (about 40 minutes
-       at typical), which CI's budget does not hold at three corners, so the row still compares the
-       model with the behavioural settling run. A count of reference cycles to the first reversal
-       moves by one decision (24 cycles, about 25%) when a lock point crosses half a code, so the
-       comparison needs a finer measure before it replaces the present one.
+       ``model_hold_difference``, ``model_probe_fb_difference_ps``). At ss_125C_1v71, in a run
+       whose offset came from one segment, they read N 29 against 29, hold 59 against 59, and fb
+       at probe code 81 1.9 ps against 5.1 ps. The capture offset is taken at the loop's channel
+       again (R31). A settle of the transistor loop with the search core co-simulated, lean lines
+       and a preset two to three fine steps below the lock, counted along the walk to the lock
+       point for both sides, gave 5.0, 7.5 and 5.1% against the model once the model held the
+       mirror on the line's code map (7.4, 4.2 and 17.3% before). Its deck takes 710 to 1,194 CPU
+       s a corner against about 450 that the loop bench can add, so the row still compares the
+       model with the behavioural settling run, and that work with the model's change is kept on
+       the branch wt-settle (commit ac67d43) with its records.
      - Model bench ``model_calib_n_error`` at every corner; the loop bench's printed predictions
        and ``loop_predictions_test.tcl``, ``runs/loop_predictions_ss_125C_1v71.txt`` (the loop
-       bench has not run at the other corners with them); the transistor settling runs are kept
-       with their make target on a branch of their own, outside CI.
+       bench has not run at the other corners with them); the transistor settling runs and their
+       make target are on the branch wt-settle, outside CI.
    * - R31
      - line_jitter_ps was a constant 3.5 ps, the capture's N a floor formula without the capture's
        start and stop paths, and the odd units' fine steps were the even units'. Later, the line
