@@ -698,3 +698,14 @@ taps, that round trip of about 30 taps returned no band, so the bench would have
 offset instead of failing the model's row. The offset now comes from three segments, whose round
 trip is about 40 taps, and under the fault at typical the bench ran to the end with 294 missed
 points (``runs/fault_predly_units_offset_tt_025C_1v80.txt``).
+
+Settling run that does not repeat
+---------------------------------
+
+In the clean-clone CI run of commit 02fa713 the loop bench's settling run at typical reached lock
+at 354 reference cycles and at fast at 362, against 258 and 338 in earlier runs with the same
+calibration, probes and controller, so loop_lock and model_agreement failed at both corners. The
+same deck, run again unchanged from that run's folder, raised locked at 323 ns against 443 ns in
+the CI run (``runs/ci_02fa713.txt``). The deck holds no random source, so the difference comes from
+the co-simulation of the controller in Icarus through d_cosim. The cause is not found yet (R66).
+

@@ -631,6 +631,18 @@ findings F1 to F6 follow the main table.
        (``runs/mirror_sweep_range_*.txt``); ``make mirror-clear``; the logic bench's case
        ``held_return``; the mirror bench at tt_025C_1v80 (``runs/mirror_bench_tt_025C_1v80.txt``);
        the period capture at ff_n40C_1v89 (``runs/mirror_period_clear_ff_n40C_1v89.txt``).
+   * - R66
+     - The settling run's deck at tt_025C_1v80 from the clean-clone CI run of commit 02fa713, run
+       again unchanged from that run's folder, raised locked at 323 ns where the CI run raised it at
+       443 ns (354 reference cycles, past the judging window). Its inputs were the same as in
+       earlier green runs (calibration N 29 and hold 59, probe at code 86 35.5 ps, the same
+       co-simulated controller), so the co-simulated settling run is not repeatable, and loop_lock
+       and model_agreement failed at typical and fast in that run (26.7 and 21.7%).
+     - high: rows that pass or fail by chance
+     - Not made. The controller runs in Icarus through d_cosim with the ivlng library, which is the
+       likely source. The settle must give the same trace on every run before its figures can
+       stand.
+     - ``runs/ci_02fa713.txt``.
 
 Review of the forward enable
 ----------------------------
