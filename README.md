@@ -134,7 +134,11 @@ design failures.
 
 ### CI time
 
-The whole CI must fit 15,000 CPU seconds and 45 minutes on 8 cores. The clean-clone run of commit
+The whole CI must fit 15,000 CPU seconds and 45 minutes on 8 cores. The latest clean-clone run, of
+commit 02fa713 with nothing else on the machine, took 35.4 minutes and 13,131 CPU seconds in all
+(``runs/ci_02fa713.txt``). It ended in `SIGNOFF FAIL`, because its settling runs at typical and fast
+reached lock late and loop_lock and model_agreement failed there. A rerun of the same settling deck
+locked earlier, so the co-simulated settle does not repeat (R66 in the design review). The clean-clone run of commit
 064bcc1, with nothing else on the machine, took 37.3 minutes and 12,837 CPU seconds in all, and
 ended in `SIGNOFF OPEN` with every row met that is not on the open list (``runs/ci_064bcc1.txt``).
 Sign-off's spec part took 1,860 s and its faults 258 s, all three caught. The bench runs printed
