@@ -25,19 +25,13 @@ proc model::main {} {
 
     # Measure the blocks at this corner
     say "measuring the blocks at [blocks::env SIGNOFF_CORNER]"
-    set values [lindex [blocks::parameters $folder] 0]
+    lassign [blocks::parameters $folder] values usage
     set path [file join $folder parameters.txt]
     blocks::write_parameters $path $values
     dict for {name value} $values {
         puts [format "%s = %.4g" $name $value]
     }
-
-    # Take the transistor calibration at the loop's channel from the block runs
-    set transistor [dict create]
-    foreach name {channel_ps round_trip_ps tap_ps n hold} {
-        dict set transistor $name [dict get $values calib_$name]
-    }
-    dict for {name figures} $blocks::usage {
+    dict for {name figures} $usage {
         measure::print_cost $name {*}$figures
     }
     dict for {name source} $not_measured {
@@ -62,14 +56,14 @@ proc model::main {} {
     }
 
     # Compare the model's capture with the transistor calibration
-    set channel [dict get $transistor channel_ps]
+    set channel [dict get $values calib_channel_ps]
     say "calibrating the model at the loop's channel of [format %.1f $channel] ps"
     set figures [model_calibration $path $channel]
     dict for {name value} $figures {
         puts "$name = $value"
     }
-    puts "model_calib_n_error = [expr {abs([dict get $figures model_calib_n] - [dict get $transistor n])}]"
-    puts "model_calib_hold_error = [expr {abs([dict get $figures model_calib_hold] - [dict get $transistor hold])}]"
+    puts "model_calib_n_error = [expr {abs([dict get $figures model_calib_n] - [dict get $values calib_n])}]"
+    puts "model_calib_hold_error = [expr {abs([dict get $figures model_calib_hold] - [dict get $values calib_hold])}]"
     puts "bench_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"
 }
 
