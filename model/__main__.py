@@ -1,4 +1,4 @@
-"""Command line: python3 -m model figures|step|calibrate PARAMETERS"""
+"""Command line: python3 -m model figures|step|calibrate|settle PARAMETERS, or count TRACE"""
 
 import argparse
 import sys
@@ -8,6 +8,7 @@ import numpy as np
 from .calibration import calibrate
 from .parameters import ParameterError, read_parameters
 from .loop import phase_step
+from .settling import TraceError, predict, read_walk, settle_count
 from .sweep import sweep
 
 
@@ -31,7 +32,27 @@ def main(argv=None):
     capture = commands.add_parser("calibrate", help="round-trip capture and hold at one channel")
     capture.add_argument("parameters")
     capture.add_argument("--channel", type=float, required=True, help="one-way channel delay in ps")
+    settle = commands.add_parser("settle", help="settling from a preset code to the model's own lock point")
+    settle.add_argument("parameters")
+    settle.add_argument("--preset", type=int, required=True)
+    settle.add_argument("--frequency", type=float, default=800.0)
+    settle.add_argument("--channel", type=float, default=600.0)
+    settle.add_argument("--cycles", type=int, default=40, help="controller cycles")
+    settle.add_argument("--seed", type=int, default=1)
+    count = commands.add_parser("count", help="reference cycles of a walk to its lock point")
+    count.add_argument("trace", help="CSV of reference_cycle,code")
+    count.add_argument("--lock-point", type=float, required=True)
     arguments = parser.parse_args(argv)
+
+    # Count a walk, which needs no parameters
+    if arguments.command == "count":
+        try:
+            cycles = settle_count(read_walk(arguments.trace), arguments.lock_point)
+        except (OSError, TraceError) as problem:
+            print(f"model: {arguments.trace}: {problem}", file=sys.stderr)
+            return 2
+        print(f"settle_ref_cycles = {cycles:.1f}")
+        return 0
 
     try:
         values = read_parameters(arguments.parameters)
@@ -57,6 +78,18 @@ def main(argv=None):
         print(f"model_calib_cal_fail = {int(result.cal_fail)}")
         if result.cal_fail:
             print(f"model: calibration fails at {arguments.channel:g} ps: {result.reason}", file=sys.stderr)
+        return 0
+
+    if arguments.command == "settle":
+        try:
+            prediction = predict(values, arguments.preset, arguments.frequency, arguments.channel,
+                                 arguments.cycles, arguments.seed)
+        except (RuntimeError, TraceError) as problem:
+            print(f"model: {problem}", file=sys.stderr)
+            return 1
+        print(f"model_hold = {prediction.hold}")
+        print(f"model_lock_point_code = {prediction.lock_point:.2f}")
+        print(f"model_settle_ref_cycles = {prediction.settle_ref_cycles:.1f}")
         return 0
 
     try:
