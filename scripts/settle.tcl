@@ -20,6 +20,10 @@ namespace eval settle {
     # XSPICE device, which doubles the time points of the lines. The control
     # variable xtrtol puts back the value that the probe decks run with.
     variable trtol 7
+    # Units kept past each line's furthest turn
+    # The probes keep four, but at typical fb moved by less than 0.01 ps
+    # with one, so the run keeps one, as the line bench does.
+    variable spare_units 1
     # Rise and fall of the controller's outputs into the select latches
     variable bridge_edge 80e-12
     # Peak memory of the lean deck, in MB a MOSFET, and the ngspice base
@@ -194,8 +198,8 @@ proc settle::deck {path preset hold cycles} {
     for {set unit [expr {$low / 8 - 1}]} {$unit <= $high / 8 + 1} {incr unit} {
         lappend active $unit
     }
-    set kept [loop::probe_units [list $high]]
-    set mirror_kept [loop::probe_units [list $hold]]
+    set kept [units $high]
+    set mirror_kept [units $hold]
     set cdl_short [file join $folder cdl_short.spice]
     blocks::short_cells $cdl_short $kept
     set mirror_short [file join $folder mirror_short.spice]
@@ -258,6 +262,18 @@ proc settle::deck {path preset hold cycles} {
         ".endc" ".end"
     loop::write_file $path $lines
     return [dict create cells $lean units $kept mirror_units $mirror_kept]
+}
+
+# Units kept of a line cut one spare past the furthest turn at a code
+proc settle::units {code} {
+    set map [loop::logic codemap_cli +code=$code +idle_up=1]
+    set furthest 0
+    foreach name {turn_a turn_b} {
+        foreach unit [loop::turns [loop::bits [dict get $map $name] 64]] {
+            set furthest [expr {max($furthest, $unit)}]
+        }
+    }
+    return [loop::cut_units $furthest $settle::spare_units]
 }
 
 # Lowest and highest code that the walk from a preset may reach
@@ -430,9 +446,11 @@ proc settle::run {} {
         error "the co-simulated controller did not start with preset $preset"
     }
     loop::print_usage settle $log
-    if {[regexp {Transient time points\s*=\s*(\d+)} $log -> points]} {
-        puts "settle_time_points_per_cycle = [format %.1f [expr {double($points) / $cycles}]]"
+    if {![regexp {Transient timepoints\s*=\s*(\d+)} $log -> points] || ![regexp {Transient iterations\s*=\s*(\d+)} $log -> iterations]} {
+        error "the settling run's log gives no time points or iterations"
     }
+    puts "settle_time_points_per_cycle = [format %.1f [expr {double($points) / $cycles}]]"
+    puts "settle_iterations = $iterations"
     set signals [measure::read_wrdata [file rootname $deck].txt [concat $settle::recorded [loop::numbered code 9]]]
 
     # Lock point and walk of the transistor run
@@ -467,6 +485,29 @@ proc settle::run {} {
     }
     puts "settling_error_pct = [format %.1f [loop::settling_error $measured [dict get $predicted model_settle_ref_cycles]]]"
     puts "settle_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"
+
+    # Refuse a run whose step or walk does not show the settling
+    set step_codes [expr {$point - $preset}]
+    if {$step_codes < 2} {
+        error "the phase step is [format %.2f $step_codes] codes, less than two fine steps"
+    }
+    check_walk $rows $preset
+}
+
+# Fail a walk that leaves the codes whose latches the deck keeps, or that
+# ends before it turns back
+proc settle::check_walk {rows preset} {
+    lassign [walk_codes $preset] low high
+    set codes [lmap row $rows {lindex $row 1}]
+    foreach code $codes {
+        if {$code < $low || $code > $high} {
+            error "the walk reached code $code, outside $low to $high where the deck keeps the cdl's latches"
+        }
+    }
+    set top [lsearch -exact $codes [tcl::mathfunc::max {*}$codes]]
+    if {[tcl::mathfunc::min {*}[lrange $codes $top end]] >= [lindex $codes $top]} {
+        error "the run ended before the walk turned back, so the dither does not show"
+    }
 }
 
 proc settle::main {} {
