@@ -11,6 +11,8 @@ namespace eval settle {
     # The preset sits a quarter code further than two steps, so the walk
     # covers at least two fine steps when the estimate is a little high.
     variable step_codes 2.25
+    # Reference cycles after the release whose fb edges come from the lines' start-up
+    variable startup_cycles 8
     # Reference cycles after the decision that should turn the walk back
     variable tail_cycles 16
     # Time steps a period, as in the other transistor decks
@@ -457,8 +459,10 @@ proc settle::run {} {
     set parameters [loop::finish_blocks]
     set offset [expr {[loop::parameter $parameters pd_offset_ps] * 1e-12}]
     set rows [walk $signals $level]
+    # Leave out the edges that fb brings from the line's start-up after the release
     set release [lindex [measure::crossings [dict get $signals rst_b] $level rise] 0]
-    set point [loop::lock_point [loop::phase_codes $signals $level] $release $offset]
+    set settled [expr {$release + $settle::startup_cycles * $period}]
+    set point [loop::lock_point [loop::phase_codes $signals $level] $settled $offset]
     set trace [file join $folder walk.csv]
     write_walk $trace $rows
     puts "settle_codes = [join [lsort -unique -integer [lmap row $rows {lindex $row 1}]] ,]"
@@ -467,7 +471,7 @@ proc settle::run {} {
 
     # Print each stage's phase at every code held, for the model's loop delay
     foreach {name from to} {cdl ref line_out mirror line_out mirror_out fbbuf mirror_out fb loop ref fb} {
-        dict for {code phase} [path_phases $signals $from $to $level $release] {
+        dict for {code phase} [path_phases $signals $from $to $level $settled] {
             puts "settle_${name}_at_${code}_ps = [format %.1f $phase]"
         }
     }
