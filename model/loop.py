@@ -75,7 +75,19 @@ class Loop:
     def loop_delay(self, code):
         values = self.values
         fixed = values["insertion_ps"] - values["refbuf_ps"]
-        return fixed + self.line.delay(code) + self.calibration.hold * values["mirror_quarter_ps"]
+        return fixed + self.line.delay(code) + self.mirror_delay(self.calibration.hold)
+
+    def mirror_delay(self, hold):
+        """Delay of the mirror held at a code, beyond its code 0.
+
+        The mirror is built on the cdl's line, so its held delay follows the
+        line's map of coarse parity and fine steps. The map is scaled to the
+        mirror's own walk over one odd and one even coarse step, which
+        mirror_quarter_ps gives as a sixteenth.
+        """
+        values = self.values
+        pair = values["coarse_even_ps"] + values["coarse_odd_ps"]
+        return float(self.line.delay(hold)) * 16 * values["mirror_quarter_ps"] / pair
 
     def phase_error(self, code):
         """fb against ref at the detector, folded into one period, fb late positive."""

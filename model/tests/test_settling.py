@@ -6,7 +6,7 @@ import tempfile
 import unittest
 from contextlib import redirect_stderr, redirect_stdout
 
-from model import read_parameters
+from model import Loop, read_parameters
 from model.__main__ import main
 from model.settling import TraceError, predict, read_walk, settle_count
 
@@ -134,6 +134,26 @@ class WalkFileTest(unittest.TestCase):
         status, _, errors = self.count(os.path.join(tempfile.gettempdir(), "no_such_walk.csv"), 83.0)
         self.assertEqual(status, 2)
         self.assertIn("no_such_walk", errors)
+
+
+class MirrorDelayTest(unittest.TestCase):
+
+    def test_held_mirror_follows_the_line_parity(self):
+        print("settling: the held mirror's delay by coarse parity")
+        values = read_parameters(TYPICAL)
+        values.update(coarse_even_ps=120.0, coarse_odd_ps=160.0, mirror_quarter_ps=17.0)
+        loop = Loop(values, 800.0, 647.7)
+        # Two whole units, one even and one odd, make the mirror's measured span
+        self.assertAlmostEqual(loop.mirror_delay(16), 16 * 17.0)
+        # Unit 0 is even, so the first whole unit is the shorter one
+        self.assertAlmostEqual(loop.mirror_delay(8), 120.0 * 16 * 17.0 / 280.0)
+        self.assertAlmostEqual(loop.mirror_delay(24) - loop.mirror_delay(16), 120.0 * 16 * 17.0 / 280.0)
+
+    def test_held_mirror_scales_with_its_own_walk(self):
+        values = read_parameters(TYPICAL)
+        loop = Loop(values, 800.0, 647.7)
+        slower = Loop(dict(values, mirror_quarter_ps=2 * values["mirror_quarter_ps"]), 800.0, 647.7)
+        self.assertAlmostEqual(slower.mirror_delay(59), 2 * loop.mirror_delay(59))
 
 
 class PredictionTest(unittest.TestCase):
