@@ -305,6 +305,94 @@ behavioural, fitted to the transistor probes, and its search core is the model's
 compares the model with that run and not with a settle on transistors. The block measurement adds
 about 300 to 400 s of CPU a corner.
 
+Settling on transistors
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make loop-settle CORNER=...`` compares the model with a settle of the loop on transistors, outside
+CI. It calibrates on transistors, probes the whole loop deck as the loop bench does to place the
+lock, and releases the controller at a preset two to three fine steps below that lock, so the loop
+starts from the error that a step of its delay would leave. The settling deck keeps refbuf, the cdl
+cut one unit past the furthest turn that the walk can reach, txdrv into one channel segment as the
+cdl's load, the mirror held at its hold code and cut one unit past its own turn, fbbuf with its
+loads, the detector and div8. The product's search core runs in Icarus through d_cosim, and its
+selects reach the cdl's latches through bridges with 80 ps edges. Select latches whose select
+stays low through the run keep only the gate load on their forward tap, and the mirror's capture
+flops keep only their input stage, because neither changes state. At typical this is 2,275
+MOSFETs against 4,431 in the probe deck, and the run's lock point (83.98) lies 0.02 codes from the
+one that the probe deck's fb at code 86 gives with a quarter tap a code (83.96).
+
+Both sides are counted by one procedure in the model. The controller's code is read once a
+controller cycle, the walk is the line through the points where the code changes, and the count is
+the reference cycles from the release until that line reaches the lock point. On transistors the
+lock point is the code at which fb against ref meets the detector's offset, interpolated between
+the mean phases of the two neighbouring codes. The model predicts the same walk from its own
+parameters, from the same preset: its own calibration's hold, its loop delay, its line's steps, the
+detector's offset and noise, and the sequencer's decision cycles. Its lock point is where its own
+phase error crosses zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - preset, lock point on transistors
+     - code
+     - 81, 83.98
+     - 78, 81.04
+     - 134, 137.33
+   * - lock point of the model
+     - code
+     - 83.83
+     - 80.84
+     - 137.14
+   * - settling on transistors, by the model
+     - reference cycles
+     - 71.6, 68.0
+     - 81.0, 74.9
+     - 87.9, 83.4
+   * - model against transistors
+     - %
+     - 5.0
+     - 7.5
+     - 5.1
+   * - settling deck: MOSFETs, reference cycles
+     - count
+     - 2,275, 136
+     - 2,031, 136
+     - 2,367, 136
+   * - settling deck: CPU, peak memory
+     - s, MB
+     - 1,104, 1,901
+     - 861, 1,708
+     - 1,194, 1,973
+
+The transistor figures are from ``runs/loop_settle_<corner>.txt`` (schematic), and the model's from
+``runs/loop_settle_model.txt``, on the parameters that the same runs measured. The typical run kept
+four spare units past each turn, the others one, which moved fb at code 81 by less than 0.01 ps at
+typical. The machine carried other decks during every run, so the CPU seconds are high by up to
+about a fifth.
+
+The model holds the mirror on the line's own map of codes to delay (coarse steps by parity, the
+fine steps of each unit), scaled to the mirror's walk over one odd and one even coarse step. It
+held the mirror at a straight quarter tap a code before, which ignores that the short eighth fine
+step and an even unit sit under the hold at fast (code 71). There the mirror read 130.1 ps against
+123.7 ps on transistors (folded into one period), the model's lock point sat 0.56 codes low, and
+the settling differed by 17.3%. With the line's map the mirror reads 124.5 ps at fast, and 341.0
+and -339.9 ps against 341.0 and -337.2 ps at typical and slow.
+
+The deck sets ``xtrtol`` to 7. ngspice lowers trtol to 1 for the whole circuit once a deck holds an
+XSPICE device, and with trtol 1 the first six cycles of an earlier cut of the deck took 1,194 time
+points (233 rejected) and 114 s of CPU against 770 and 71 s (``runs/loop_settle_trials.txt``). A time step of a fiftieth of a
+period took 29% fewer iterations but moved fb by 21 ps at code 81, more than a fine step, so the
+deck keeps a hundredth. Even so, the settle costs 861 to 1,194 CPU s a corner, against about 450 s
+that the loop bench could add and the 349 to 505 s of the behavioural settling run that it would
+replace (``runs/loop_cost_tt_025C_1v80.txt``, ``runs/loop_cut_ss_125C_1v71.txt`` and
+``runs/loop_cut_ff_n40C_1v89.txt``), so ``settling_error_pct`` still compares the model with the
+behavioural settling run.
+
 Power by block
 --------------
 

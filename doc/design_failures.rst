@@ -613,3 +613,33 @@ stopped with ``invalid command name "start"`` at ss_125C_1v71 and the landing CI
 failed its jitter row. The Tcl tests and the model bench at typical, which were run on that change,
 never reach that code. The procedures are back, and ``scripts_calls_test.tcl`` now loads every
 bench script and fails when a procedure calls a command that no longer exists.
+
+Settling comparison that could not fail
+---------------------------------------
+
+``settling_error_pct`` compared the model's phase step with the loop bench's settling run, whose
+line, interpolator and mirror are behavioural and whose search core is the one that the model
+copies, and the model started from the error in codes that the run itself produced. It could not
+fail: the model still gave 264 reference cycles at typical with every line step doubled (R30).
+
+A settle of the loop on transistors with the controller co-simulated (``make loop-settle``) now
+gives the comparison that the row asks for, with the model's prediction made from its own
+parameters and one count for both sides (see the datasheet, Model against the loop). Two causes
+set its cost. The deck is cut to the parts that set fb (2,275 MOSFETs at typical against 4,431 in
+the probe deck), and ngspice had lowered trtol from 7 to 1 for the whole deck because it holds
+XSPICE devices, which took 1.6 times the CPU of trtol 7 over the first six cycles. The deck now
+sets ``xtrtol`` as the watchdog bench does. A time step of a fiftieth of a period was tried and not
+kept, because it moved fb by 21 ps.
+
+The model was furthest off at fast, though within the limit. It held the mirror at a straight quarter tap a code, taken from
+its walk over units 1 to 3, while the hold at fast (code 71) ends on an even unit and just short of
+its short eighth fine step. The mirror then read 6.4 ps later than on transistors, the model's lock
+point sat 0.56 codes below the transistors' 137.33, and the settling read 72.7 reference cycles
+against 87.9 (17.3%). The model now holds the mirror on the line's own map of codes to delay,
+scaled to the mirror's walk, the same equation at every corner. It gives 5.0, 7.5 and 5.1% at
+typical, slow and fast (``runs/loop_settle_model.txt``, model, against the transistor runs in
+``runs/loop_settle_<corner>.txt``, schematic). Open: the settling deck takes 861 to 1,194 CPU s a
+corner (1.7 to 2.0 GB), against about 450 s that the loop bench can add and the 349 to 505 s of the
+behavioural settling run, so the row still compares the model with that run. About 110 reference
+cycles of the 136 that the deck runs are needed to show a step of two fine steps and the turn back,
+because the controller decides once in 24 reference cycles.

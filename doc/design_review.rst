@@ -132,7 +132,8 @@ findings F1 to F6 follow the main table.
      - Time a 20-cycle slice at each corner first and use the two-run form past 30 minutes.
      - The full settle on transistors was measured at about 0.4 s per Newton iteration and 8.5 GB, so
        the loop bench uses the two-run form. Its run times at every corner are recorded in the runs
-       folder.
+       folder. A settle of 136 reference cycles on a lean deck (2,031 to 2,367 MOSFETs, the
+       controller co-simulated) takes 861 to 1,194 CPU s a corner (``make loop-settle``, R30).
    * - S1
      - The detector compares refbuf's output with fb, so die 2 aligns with refbuf's output and lags
        the pin by the whole refbuf delay (about 100 ps at the slow corner), and a residual taken at
@@ -349,15 +350,19 @@ findings F1 to F6 follow the main table.
        gave N = 27, 27 and 33 against the transistors' 29, 29 and 35.
      - the row shows nothing
      - In part. The model's N and hold now come from its own parameters with the capture offset
-       (R31) and equal the transistors' at every corner (row model_capture). A transistor settling
-       run with the controller co-simulated, cut lines and a start two fine steps off the lock
-       estimate took 112 to 120 reference cycles and 1,643 to 4,165 CPU s a corner (about 40 minutes
-       at typical), which CI's budget does not hold at three corners, so the row still compares the
-       model with the behavioural settling run. A count of reference cycles to the first reversal
-       moves by one decision (24 cycles, about 25%) when a lock point crosses half a code, so the
-       comparison needs a finer measure before it replaces the present one.
-     - Model bench ``model_calib_n_error`` at every corner; the transistor settling runs are kept
-       with their make target on a branch of their own, outside CI.
+       (R31) and equal the transistors' at every corner (row model_capture). ``make loop-settle``
+       settles the transistor loop (lean cdl and mirror, the product's search core co-simulated)
+       from a preset two to three fine steps below the lock, and the model predicts that settle from
+       its own parameters and the same preset. One count serves both: the reference cycles until
+       the walk of codes, interpolated between its changes, reaches the lock point, so it moves by
+       24 cycles a code and not by a whole decision. With the held mirror on the line's code map
+       (it was a straight quarter tap a code, 6.4 ps late at fast) the model agrees within 5.0, 7.5
+       and 5.1% at typical, slow and fast. The settling deck takes 861 to 1,194 CPU s a corner
+       against about 450 that the loop bench can add, so the row still
+       compares the model with the behavioural settling run.
+     - Model bench ``model_calib_n_error`` at every corner. ``make loop-settle`` at every corner,
+       recorded in ``runs/loop_settle_<corner>.txt``, and the model's tests of the count (a known
+       walk, one walked down, garbled and truncated walks).
    * - R31
      - line_jitter_ps was a constant 3.5 ps, the capture's N a floor formula without the capture's
        start and stop paths, and the odd units' fine steps were the even units'.
@@ -519,7 +524,8 @@ findings F1 to F6 follow the main table.
        difference: at fast a probe one code lower moved the settling run's lock from cycle 338 to
        290 and the model's count from 288 to 360, so the row would read 21.6% against 16.3%.
      - model_agreement can fail at random
-     - Not made here. The comparison is rebuilt against a transistor settling run under R30.
+     - Not made in the loop bench. The transistor settling run under R30 counts along the walk,
+       so its count moves by 24 reference cycles a code of lock point, but it is not wired in.
      - ``runs/loop_settle_decks.txt``.
    * - R51
      - Mismatch sample 8 at typical: the short capture ended 0.78 ns after its estimated return, and
