@@ -133,7 +133,7 @@ findings F1 to F6 follow the main table.
      - The full settle on transistors was measured at about 0.4 s per Newton iteration and 8.5 GB, so
        the loop bench uses the two-run form. Its run times at every corner are recorded in the runs
        folder. A settle of 136 reference cycles on a lean deck (2,031 to 2,367 MOSFETs, the
-       controller co-simulated) takes 861 to 1,194 CPU s a corner (``make loop-settle``, R30).
+       controller co-simulated) takes 710 to 1,194 CPU s a corner (``make loop-settle``, R30).
    * - S1
      - The detector compares refbuf's output with fb, so die 2 aligns with refbuf's output and lags
        the pin by the whole refbuf delay (about 100 ps at the slow corner), and a residual taken at
@@ -357,7 +357,7 @@ findings F1 to F6 follow the main table.
        the walk of codes, interpolated between its changes, reaches the lock point, so it moves by
        24 cycles a code and not by a whole decision. With the held mirror on the line's code map
        (it was a straight quarter tap a code, 6.4 ps late at fast) the model agrees within 5.0, 7.5
-       and 5.1% at typical, slow and fast. The settling deck takes 861 to 1,194 CPU s a corner
+       and 5.1% at typical, slow and fast. The settling deck takes 710 to 1,194 CPU s a corner
        against about 450 that the loop bench can add, so the row still
        compares the model with the behavioural settling run.
      - Model bench ``model_calib_n_error`` at every corner. ``make loop-settle`` at every corner,
