@@ -133,7 +133,8 @@ findings F1 to F6 follow the main table.
      - Time a 20-cycle slice at each corner first and use the two-run form past 30 minutes.
      - The full settle on transistors was measured at about 0.4 s per Newton iteration and 8.5 GB, so
        the loop bench uses the two-run form. Its run times at every corner are recorded in the runs
-       folder.
+       folder. A settle of 136 reference cycles on a lean deck (2,031 to 2,367 MOSFETs, the
+       controller co-simulated) takes 710 to 1,194 CPU s a corner (``make loop-settle``, R30).
    * - S1
      - The detector compares refbuf's output with fb, so die 2 aligns with refbuf's output and lags
        the pin by the whole refbuf delay (about 100 ps at the slow corner), and a residual taken at
@@ -553,7 +554,8 @@ findings F1 to F6 follow the main table.
        difference: at fast a probe one code lower moved the settling run's lock from cycle 338 to
        290 and the model's count from 288 to 360, so the row would read 21.6% against 16.3%.
      - model_agreement can fail at random
-     - Not made here. The comparison is rebuilt against a transistor settling run under R30.
+     - Not made in the loop bench. The transistor settling run under R30 counts along the walk,
+       so its count moves by 24 reference cycles a code of lock point, but it is not wired in.
      - ``runs/loop_settle_decks.txt``.
    * - R51
      - Mismatch sample 8 at typical: the short capture ended 0.78 ns after its estimated return, and

@@ -122,19 +122,21 @@ class DecisionNoiseTest(unittest.TestCase):
 class PredictionTest(unittest.TestCase):
     """Capture, hold and fb against ref with the cdl held, as the loop bench prints them."""
 
-    # 2414 ps of round trip at 300 ps gives N = 19 and h = 39, so fb trails ref by
-    # 1330 - 114 + 39 x 17.4 = 1894.6 ps, which folds to -605.4 ps at 800 MHz
+    # 2414 ps of round trip at 300 ps gives N = 19 and h = 39. The mirror held at 39
+    # follows the line's map, 681.5 ps scaled by 16 x 17.4 / 279.0 ps of an odd and
+    # even coarse pair, so fb trails ref by 1330 - 114 + 680.0 ps, and folds at 800 MHz.
+    HELD = 1330 - 114 + 681.5 * 16 * 17.4 / 279.0
     def test_held_phase_at_known_codes(self):
         print("model: prediction at a held code")
         result, phase = held_phase(typical(), 0, 800.0, 300.0)
         self.assertEqual((result.leading_edge, result.hold), (19, 39))
-        self.assertAlmostEqual(phase, -605.4, places=6)
+        self.assertAlmostEqual(phase, self.HELD - 2500.0, places=6)
         _, phase = held_phase(typical(), 8, 800.0, 300.0)
-        self.assertAlmostEqual(phase, -605.4 + 139.0, places=6)
+        self.assertAlmostEqual(phase, self.HELD - 2500.0 + 139.0, places=6)
 
     def test_held_phase_folds_at_the_frequency(self):
         _, phase = held_phase(typical(), 0, 600.0, 300.0)
-        self.assertAlmostEqual(phase, 1894.6 - 1e6 / 600.0, places=6)
+        self.assertAlmostEqual(phase, self.HELD - 1e6 / 600.0, places=6)
 
     def test_command_prints_each_figure(self):
         output = io.StringIO()
@@ -142,7 +144,7 @@ class PredictionTest(unittest.TestCase):
             status = main(["predict", TYPICAL, "--channel", "300", "--code", "8"])
         self.assertEqual(status, 0)
         self.assertEqual(output.getvalue().splitlines(),
-                         ["model_n = 19", "model_hold = 39", "model_cal_fail = 0", "model_fb_ps = -466.4"])
+                         ["model_n = 19", "model_hold = 39", "model_cal_fail = 0", "model_fb_ps = -465.0"])
 
     def test_command_fails_on_a_code_outside_the_line(self):
         with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()):
