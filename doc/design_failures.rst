@@ -699,15 +699,20 @@ offset instead of failing the model's row. The offset now comes from three segme
 trip is about 40 taps, and under the fault at typical the bench ran to the end with 294 missed
 points (``runs/fault_predly_units_offset_tt_025C_1v80.txt``).
 
-Settling run that does not repeat
----------------------------------
+Settling run that locked late
+-----------------------------
 
 In the clean-clone CI run of commit 02fa713 the loop bench's settling run at typical reached lock
-at 354 reference cycles and at fast at 362, against 258 and 338 in earlier runs with the same
-calibration, probes and controller, so loop_lock and model_agreement failed at both corners. The
-same deck, run again unchanged from that run's folder, raised locked at 323 ns against 443 ns in
-the CI run (``runs/ci_02fa713.txt``). The deck holds no random source, so the difference comes from
-the co-simulation of the controller in Icarus through d_cosim. The cause is not found yet (R66).
+at 354 reference cycles and at fast at 362, past the start of the 48-cycle judging window at 352,
+so loop_lock failed at both corners. Two reruns of the typical deck with the CI run's ngspice
+settings gave waveforms identical byte for byte with the CI run's
+(``runs/settle_repeat_tt_025C_1v80.txt``), so the run repeats. At typical fb lay within a fraction
+of a picosecond of ref at code 84, and the detector's decisions there went either way. The dither
+spanned three codes and reversed at every other decision, and the search, which declares lock at 8
+reversals within 16 decisions, took 16 decisions to declare it. The run's 400 cycles had been set
+for a two-code dither. With xtrtol 7 in place of the trtol 1 that XSPICE sets, the same deck
+dithered over two codes and locked at 258 cycles in 126 CPU s against 177. The run now covers the
+three-code case with a spare decision (552 cycles) and sets xtrtol 7 (R66).
 
 
 Settling comparison that could not fail

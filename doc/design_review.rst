@@ -634,17 +634,23 @@ findings F1 to F6 follow the main table.
        ``held_return``; the mirror bench at tt_025C_1v80 (``runs/mirror_bench_tt_025C_1v80.txt``);
        the period capture at ff_n40C_1v89 (``runs/mirror_period_clear_ff_n40C_1v89.txt``).
    * - R66
-     - The settling run's deck at tt_025C_1v80 from the clean-clone CI run of commit 02fa713, run
-       again unchanged from that run's folder, raised locked at 323 ns where the CI run raised it at
-       443 ns (354 reference cycles, past the judging window). Its inputs were the same as in
-       earlier green runs (calibration N 29 and hold 59, probe at code 86 35.5 ps, the same
-       co-simulated controller), so the co-simulated settling run is not repeatable, and loop_lock
-       and model_agreement failed at typical and fast in that run (26.7 and 21.7%).
-     - high: rows that pass or fail by chance
-     - Not made. The controller runs in Icarus through d_cosim with the ivlng library, which is the
-       likely source. The settle must give the same trace on every run before its figures can
-       stand.
-     - ``runs/ci_02fa713.txt``.
+     - In the clean-clone CI run of commit 02fa713 the settling run reached lock at 354 reference
+       cycles at typical and 362 at fast, past the start of its judging window at 352, so loop_lock
+       failed there. A rerun of the deck had raised locked at 323 ns against the CI run's 443 ns,
+       and the run was taken to be unrepeatable. Two reruns with the CI run's ngspice settings gave
+       waveforms identical byte for byte with the CI run's, so the run repeats. At typical fb lay
+       within a fraction of a picosecond of ref at code 84, so the detector's decisions there went
+       either way and the dither spanned codes 83 to 85, reversing at every other decision. The
+       search declares lock at 8 reversals within 16 decisions, which such a dither reaches only
+       after 16 decisions, and the run's 400 cycles covered a two-code dither alone. The same deck
+       with xtrtol 7 dithered over two codes and locked at 323 ns, which is the earlier rerun's
+       figure, so that rerun probably ran at another truncation tolerance; its settings were not
+       recorded.
+     - high: a row that passes or fails with the dither's pattern
+     - Made. The settling run covers the preset's steps, one more, 16 decisions for the reversals,
+       a spare decision and the 48-cycle window, 552 reference cycles, and sets xtrtol 7 as the
+       other co-simulated decks do. model_agreement no longer uses this run (R30).
+     - ``runs/settle_repeat_tt_025C_1v80.txt`` (the reruns); the loop bench at every corner in CI.
 
 Review of the forward enable
 ----------------------------

@@ -1,18 +1,15 @@
-# Transistor settling run of the loop against the model
+# Loop bench at one corner, with its transistor settling run against the model
 
 SETTLE := $(BUILD)/loop-settle
 
 .PHONY: loop-settle
 
-# Calibration, probe and the lean settling deck at one corner, through a copy
-# of the configuration with a bench of its own, recorded
+# The whole loop bench at one corner with the transistor settling run, recorded
+# The settling deck takes 700 to 1,200 CPU s a corner, which CI cannot carry yet.
 loop-settle: logic venv
 	@mkdir -p $(SETTLE)
-	@{ cat $(CONFIG); printf '%s\n' '' '[[bench]]' 'name = "settle"' 'command = "tclsh scripts/settle.tcl"' \
-	  'cell = ["ldu", "latch", "capff", "interp", "refbuf", "pd", "pg", "txdrv", "div8", "wdring", "rx2", "dly2", "obuf", "dly2r", "tx2", "turn2", "chseg"]' \
-	  'minutes = 90'; } > $(SETTLE)/nagskew.toml
-	signoff sim $(SETTLE)/nagskew.toml settle --corner $(CORNER) -j 1 --out $(abspath $(SETTLE))/$(CORNER); \
+	NAGSKEW_TRANSISTOR_SETTLE=1 signoff sim $(CONFIG) loop --corner $(CORNER) -j 1 --out $(abspath $(SETTLE))/$(CORNER); \
 	status=$$?; \
-	{ echo "# made by make loop-settle CORNER=$(CORNER) (signoff sim of tclsh scripts/settle.tcl, schematic)"; \
-	  grep -h ' = ' $(SETTLE)/$(CORNER)/spec/settle/*/command.log; } > runs/loop_settle_$(CORNER).txt; \
+	{ echo "# made by make loop-settle CORNER=$(CORNER) (signoff sim of the loop bench with NAGSKEW_TRANSISTOR_SETTLE=1, schematic)"; \
+	  grep -h ' = ' $(SETTLE)/$(CORNER)/spec/loop/*/command.log; } > runs/loop_settle_$(CORNER).txt; \
 	exit $$status

@@ -10,6 +10,9 @@ if {![namespace exists ::calib]} {
 if {![namespace exists ::blocks]} {
     source [file join $root scripts blocks.tcl]
 }
+if {![namespace exists ::settle]} {
+    source [file join $root scripts settle.tcl]
+}
 
 namespace eval loop {
     variable root
@@ -40,9 +43,15 @@ namespace eval loop {
     # point of the line at the Newton iteration limit. A hundredth took half
     # the CPU there and 12% more at typical, in runs of the cdl alone.
     variable steps 100
-    # Reference cycles of the transistor loop and of its final window
-    variable cycles 400
+    # Reference cycles of the settling run and of its final window
+    # The search decides once in 24 reference cycles and declares lock at 8
+    # reversals within 16 decisions. Where the lock point lies on a code, the
+    # dither can span three codes and reverse at every other decision, so the
+    # run covers the preset's steps, one more, 16 decisions for the reversals,
+    # one spare decision and the window.
+    variable decision_cycles 24
     variable window_cycles 48
+    variable cycles [expr {$decision_cycles * ($preset_error + 1 + 2 * 8 + 1) + $window_cycles}]
     # Reference cycles of the transistor run, lead-in included
     variable transistor_cycles 16
     # Nodes that the transistor decks record
@@ -337,7 +346,7 @@ proc loop::settle_deck {path preset fit cycles} {
         "adac \[d_line d_mirror d_echo d_locked [lmap bit [numbered code 9] {string cat d_ $bit}]\] \[line_out mirror_out echo locked [numbered code 9]\] dac_logic" \
         ".model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)" \
         ".tran $step $stop 0 $step uic" \
-        ".control" "save [settle_nodes]" "run" "rusage all" \
+        ".control" "set xtrtol=$settle::trtol" "save [settle_nodes]" "run" "rusage all" \
         "wrdata [file rootname [file tail $path]].txt [lmap node [settle_nodes] {string cat v($node)}]" \
         ".endc" ".end"
     write_file $path $lines
@@ -574,6 +583,10 @@ proc loop::main {} {
             say "waiting for the block measurement to end"
             catch finish_blocks
         }
+        if {$settle::job ne ""} {
+            say "waiting for the transistor settling run to end"
+            catch {close $settle::job}
+        }
         return -options $options $message
     }
 }
@@ -654,8 +667,15 @@ proc loop::run {} {
     puts "lock_code_estimate = $target"
     puts "preset_code = $preset"
 
+    # Start the transistor settling run beside the behavioural one, where asked
+    set stepped ""
+    if {[env NAGSKEW_TRANSISTOR_SETTLE 0]} {
+        set stepped [settle::start $folder $code $residual $step $target $hold]
+    }
+
     # Settle from a few codes off lock
     say "settling for $cycles reference cycles from code $preset"
+    puts "settle_cycles = $cycles"
     set run [settle $folder settle $preset $fit $cycles]
     set signals [dict get $run signals]
     print_usage settle [dict get $run log]
@@ -693,6 +713,10 @@ proc loop::run {} {
     set parameters [finish_blocks]
     print_predictions $parameters $calibration $code $residual
     compare $parameters $signals $level $preset [dict get $calibration channel_ps]
+    if {$stepped ne ""} {
+        say "waiting for the transistor settling run"
+        settle::finish $stepped $parameters [dict get $calibration channel_ps] $level
+    }
     puts "bench_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"
 }
 

@@ -33,6 +33,8 @@ namespace eval settle {
     variable base_mb 400
     # Nodes that the run records
     variable recorded {ref fb early clk8 rst_b locked line_out mirror_out}
+    # ngspice running the deck in the background
+    variable job ""
 }
 set settle::root $root
 
@@ -389,106 +391,80 @@ proc settle::cycles {step_codes} {
     return [expr {8 * 3 * $decisions + $tail_cycles}]
 }
 
-proc settle::run {} {
-    set period $loop::period
-    set folder [loop::env SIGNOFF_DIR]
-    set vdd [loop::env SIGNOFF_VDD]
-    set level [expr {$vdd / 2.0}]
-    set started [clock milliseconds]
-
-    # Measure the blocks for the model beside the transistor decks
-    loop::start_blocks [file join $folder blocks]
-
-    # Calibrate on transistors
-    say "calibrating with $loop::segments segments"
-    set calibration [loop::calibrate $folder]
-    foreach name {n cal_fail hold tap_ps} {
-        puts "calib_$name = [dict get $calibration $name]"
-    }
-    loop::print_usage calib [read_file [file join $folder calib.log]]
-    if {[dict get $calibration cal_fail]} {
-        error "calibration failed, so the loop was not run"
-    }
-    set hold [dict get $calibration hold]
-    set tap [dict get $calibration tap_ps]
-    set step [expr {$tap / 4.0}]
-    set channel [dict get $calibration channel_ps]
-
-    # Place the lock on transistors as the loop bench does, with a probe of the whole loop deck
-    set code [loop::lock_code 0 [expr {$loop::insertion_taps * $tap + $hold * $step}] $step]
-    for {set count 1} {$count <= $loop::probes} {incr count} {
-        say "probing the transistor loop at code $code"
-        lassign [loop::probe_loop $folder $code $hold] residual log
-        puts "probe${count}_code = $code"
-        puts "probe${count}_fb_ps = [format %.1f $residual]"
-        loop::print_usage probe$count $log
-        set target [loop::lock_code $code $residual $step]
-        if {abs($target - $code) <= 4 || $count == $loop::probes} {
-            break
-        }
-        set code $target
-    }
+# Write the settling deck from the probes' lock estimate and start it in the background
+proc settle::start {folder code residual step target hold} {
+    variable step_codes
     set estimate [lock_estimate $code $residual $step $target]
-    set preset [expr {int(floor($estimate - $settle::step_codes))}]
+    set preset [expr {int(floor($estimate - $step_codes))}]
     set cycles [cycles [expr {$estimate - $preset}]]
-    puts "settle_lock_estimate_code = [format %.2f $estimate]"
-    puts "settle_preset_code = $preset"
+    puts "transistor_settle_lock_estimate_code = [format %.2f $estimate]"
+    puts "transistor_settle_preset_code = $preset"
 
-    # Run the lean deck from the preset
-    set deck [file join $folder settle.sp]
+    set deck [file join $folder settle_transistor.sp]
     set built [deck $deck $preset $hold $cycles]
     set mosfets [calib::mosfets $deck [list [loop::env SIGNOFF_NETLIST] [dict get $built cells]]]
-    puts "settle_cdl_units = [dict get $built units]"
-    puts "settle_mirror_units = [dict get $built mirror_units]"
-    puts "settle_mosfets = $mosfets"
-    puts "settle_cycles = $cycles"
-    say "settling $cycles reference cycles on transistors from code $preset ($mosfets MOSFETs)"
-    set log [loop::spice $deck [expr {int($settle::base_mb + $settle::mosfet_mb * $mosfets)}]]
+    puts "transistor_settle_cdl_units = [dict get $built units]"
+    puts "transistor_settle_mirror_units = [dict get $built mirror_units]"
+    puts "transistor_settle_mosfets = $mosfets"
+    puts "transistor_settle_cycles = $cycles"
+    say "settling $cycles reference cycles on transistors from code $preset ($mosfets MOSFETs), in the background"
+
+    # Start ngspice in the deck's folder through the memory queue
+    set megabytes [expr {int($settle::base_mb + $settle::mosfet_mb * $mosfets)}]
+    set here [pwd]
+    cd $folder
+    # The pipe is opened for writing, because its output goes to the log
+    set settle::job [open "|[list {*}[loop::queue $megabytes] ngspice -b [file tail $deck] >& [file rootname [file tail $deck]].log]" w]
+    cd $here
+    return [dict create deck $deck preset $preset cycles $cycles]
+}
+
+# Wait for the settling run, count its walk to the lock point and compare the
+# model's prediction from its own parameters and the same preset
+proc settle::finish {run parameters channel level} {
+    set period $loop::period
+    set deck [dict get $run deck]
+    set preset [dict get $run preset]
+    set cycles [dict get $run cycles]
+    set job $settle::job
+    set settle::job ""
+    if {[catch {close $job} message]} {
+        error "ngspice failed on $deck: $message (see [file rootname $deck].log)"
+    }
+    set log [calib::checked_log [file rootname $deck].log]
     if {![regexp "bbctl_cosim: preset $preset\\y" $log]} {
         error "the co-simulated controller did not start with preset $preset"
     }
-    loop::print_usage settle $log
+    loop::print_usage transistor_settle $log
     if {![regexp {Transient timepoints\s*=\s*(\d+)} $log -> points] || ![regexp {Transient iterations\s*=\s*(\d+)} $log -> iterations]} {
         error "the settling run's log gives no time points or iterations"
     }
-    puts "settle_time_points_per_cycle = [format %.1f [expr {double($points) / $cycles}]]"
-    puts "settle_iterations = $iterations"
+    puts "transistor_settle_time_points_per_cycle = [format %.1f [expr {double($points) / $cycles}]]"
+    puts "transistor_settle_iterations = $iterations"
     set signals [measure::read_wrdata [file rootname $deck].txt [concat $settle::recorded [loop::numbered code 9]]]
 
     # Lock point and walk of the transistor run
-    set parameters [loop::finish_blocks]
     set offset [expr {[loop::parameter $parameters pd_offset_ps] * 1e-12}]
     set rows [walk $signals $level]
     # Leave out the edges that fb brings from the line's start-up after the release
     set release [lindex [measure::crossings [dict get $signals rst_b] $level rise] 0]
     set settled [expr {$release + $settle::startup_cycles * $period}]
     set point [loop::lock_point [loop::phase_codes $signals $level] $settled $offset]
-    set trace [file join $folder walk.csv]
+    set trace [file join [file dirname $deck] walk.csv]
     write_walk $trace $rows
-    puts "settle_codes = [join [lsort -unique -integer [lmap row $rows {lindex $row 1}]] ,]"
-    puts "settle_lock_point_code = [format %.2f $point]"
-    puts "settle_step_codes = [format %.2f [expr {$point - $preset}]]"
+    puts "transistor_settle_codes = [join [lsort -unique -integer [lmap row $rows {lindex $row 1}]] ,]"
+    puts "transistor_settle_lock_point_code = [format %.2f $point]"
+    puts "transistor_settle_step_codes = [format %.2f [expr {$point - $preset}]]"
 
-    # Print each stage's phase at every code held, for the model's loop delay
+    # Print each stage's phase at every code held
     foreach {name from to} {cdl ref line_out mirror line_out mirror_out fbbuf mirror_out fb loop ref fb} {
         dict for {code phase} [path_phases $signals $from $to $level $settled] {
-            puts "settle_${name}_at_${code}_ps = [format %.1f $phase]"
+            puts "transistor_settle_${name}_at_${code}_ps = [format %.1f $phase]"
         }
     }
     set counted [model [list count $trace --lock-point [format %.4f $point]] settle_ref_cycles]
     set measured [dict get $counted settle_ref_cycles]
-    puts "settle_ref_cycles = $measured"
-
-    # Model's prediction from its own parameters, from the same preset
-    say "predicting the settling from the model's own parameters"
-    set predicted [model [list settle $parameters --preset $preset --channel [format %.1f $channel] \
-        --frequency [format %.6g [expr {1e-6 / $period}]] --cycles [expr {$cycles / 8 + 8}]] \
-        {model_hold model_lock_point_code model_settle_ref_cycles}]
-    dict for {name value} $predicted {
-        puts "$name = $value"
-    }
-    puts "settling_error_pct = [format %.1f [loop::settling_error $measured [dict get $predicted model_settle_ref_cycles]]]"
-    puts "settle_wall_s = [expr {([clock milliseconds] - $started) / 1000}]"
+    puts "transistor_settle_ref_cycles = $measured"
 
     # Refuse a run whose step or walk does not show the settling
     set step_codes [expr {$point - $preset}]
@@ -496,6 +472,16 @@ proc settle::run {} {
         error "the phase step is [format %.2f $step_codes] codes, less than two fine steps"
     }
     check_walk $rows $preset
+
+    # Model's prediction from its own parameters, from the same preset
+    say "predicting the settling from the model's own parameters"
+    set predicted [model [list settle $parameters --preset $preset --channel [format %.1f $channel] \
+        --frequency [format %.6g [expr {1e-6 / $period}]] --cycles [expr {$cycles / 8 + 8}]] \
+        {model_hold model_lock_point_code model_settle_ref_cycles}]
+    foreach name {model_lock_point_code model_settle_ref_cycles} {
+        puts "$name = [dict get $predicted $name]"
+    }
+    puts "transistor_settling_error_pct = [format %.1f [loop::settling_error $measured [dict get $predicted model_settle_ref_cycles]]]"
 }
 
 # Fail a walk that leaves the codes whose latches the deck keeps, or that
@@ -511,26 +497,5 @@ proc settle::check_walk {rows preset} {
     set top [lsearch -exact $codes [tcl::mathfunc::max {*}$codes]]
     if {[tcl::mathfunc::min {*}[lrange $codes $top end]] >= [lindex $codes $top]} {
         error "the run ended before the walk turned back, so the dither does not show"
-    }
-}
-
-proc settle::main {} {
-    # Keep every deck's store inside this run, so that no earlier run is copied
-    set store [file join [loop::env SIGNOFF_DIR] reuse]
-    file delete -force $store
-    set ::env(NAGSKEW_REUSE_DIR) $store
-    if {[catch run message options]} {
-        if {$loop::blocks_job ne ""} {
-            say "waiting for the block measurement to end"
-            catch loop::finish_blocks
-        }
-        return -options $options $message
-    }
-}
-
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch settle::main message]} {
-        puts stderr "settle: $message"
-        exit 1
     }
 }
