@@ -328,16 +328,16 @@ corners with this printout.
 Settling on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make loop-settle CORNER=...`` compares the model with a settle of the loop on transistors, outside
-CI. It calibrates on transistors, probes the whole loop deck as the loop bench does to place the
-lock, and releases the controller at a preset two to three fine steps below that lock, so the loop
+``make loop-settle CORNER=...`` runs the loop bench at one corner with a settle of the loop on
+transistors beside its behavioural settling run, outside CI. The settle takes the bench's own
+calibration and its last probe of the whole loop deck to place the lock, and releases the controller at a preset two to three fine steps below that lock, so the loop
 starts from the error that a step of its delay would leave. The settling deck keeps refbuf, the cdl
 cut one unit past the furthest turn that the walk can reach, txdrv into one channel segment as the
 cdl's load, the mirror held at its hold code and cut one unit past its own turn, fbbuf with its
 loads, the detector and div8. The product's search core runs in Icarus through d_cosim, and its
 selects reach the cdl's latches through bridges with 80 ps edges. Select latches whose select
 stays low through the run keep only the gate load on their forward tap, and the mirror's capture
-flops keep only their input stage, because neither changes state. At typical this is 2,031
+flops keep only their input stage, because neither changes state. At typical this is 2,042
 MOSFETs against 4,431 in the probe deck, and the run's lock point (83.98) lies 0.02 codes from the
 one that the probe deck's fb at code 86 gives with a quarter tap a code (83.96).
 
@@ -380,20 +380,21 @@ phase error crosses zero.
      - 5.1
    * - settling deck: MOSFETs, reference cycles
      - count
-     - 2,031, 136
-     - 2,031, 136
-     - 2,367, 136
+     - 2,042, 136
+     - 2,042, 136
+     - 2,378, 136
    * - settling deck: CPU, peak memory
      - s, MB
-     - 710, 1,708
-     - 861, 1,708
-     - 1,194, 1,973
+     - 703, 1,717
+     - 730, 1,717
+     - 1,028, 1,982
 
-The transistor figures are from ``runs/loop_settle_<corner>.txt`` (schematic), and the model's from
-``runs/loop_settle_model.txt``, on the parameters that the same runs measured. A first typical run
-with four spare units past each turn (2,275 MOSFETs) gave the same transistor figures. Other decks
-shared the machine during the slow and fast runs, so their CPU seconds are high by up to about a
-fifth.
+The figures are from ``runs/loop_settle_<corner>.txt`` (``make loop-settle`` on commit b83949a,
+schematic), the model's on the parameters that the same runs measured. Other decks shared the
+machine during the runs, so their CPU seconds carry some load. An earlier bench of its own, with
+its own calibration and probe, gave the same transistor and model figures
+(``runs/loop_settle_model.txt``), and a typical run with four spare units past each turn (2,275
+MOSFETs) gave the same transistor figures.
 
 The model holds the mirror on the line's own map of codes to delay (coarse steps by parity, the
 fine steps of each unit), scaled to the mirror's walk over one odd and one even coarse step. It
@@ -407,11 +408,11 @@ The deck sets ``xtrtol`` to 7. ngspice lowers trtol to 1 for the whole circuit o
 XSPICE device, and with trtol 1 the first six cycles of an earlier cut of the deck took 1,194 time
 points (233 rejected) and 114 s of CPU against 770 and 71 s (``runs/loop_settle_trials.txt``). A time step of a fiftieth of a
 period took 29% fewer iterations but moved fb by 21 ps at code 81, more than a fine step, so the
-deck keeps a hundredth. Even so, the settle costs 710 to 1,194 CPU s a corner, against about 450 s
-that the loop bench could add and the 349 to 505 s of the behavioural settling run that it would
-replace (``runs/loop_cost_tt_025C_1v80.txt``, ``runs/loop_cut_ss_125C_1v71.txt`` and
-``runs/loop_cut_ff_n40C_1v89.txt``), so ``settling_error_pct`` still compares the model with the
-behavioural settling run.
+deck keeps a hundredth. Even so, the settle costs 703 to 1,028 CPU s a corner, about 2,500 s at
+three corners, while the last clean-clone CI runs took 13,131 and 14,132 of their 15,000 CPU s
+(``runs/ci_02fa713.txt`` and the landing run in ``runs/ci_064bcc1.txt``), so ``settling_error_pct``
+still compares the model with the behavioural settling run, and the transistor figure is printed as
+``transistor_settling_error_pct``.
 
 Power by block
 --------------

@@ -133,8 +133,8 @@ findings F1 to F6 follow the main table.
      - Time a 20-cycle slice at each corner first and use the two-run form past 30 minutes.
      - The full settle on transistors was measured at about 0.4 s per Newton iteration and 8.5 GB, so
        the loop bench uses the two-run form. Its run times at every corner are recorded in the runs
-       folder. A settle of 136 reference cycles on a lean deck (2,031 to 2,367 MOSFETs, the
-       controller co-simulated) takes 710 to 1,194 CPU s a corner (``make loop-settle``, R30).
+       folder. A settle of 136 reference cycles on a lean deck (2,042 to 2,378 MOSFETs, the
+       controller co-simulated) takes 703 to 1,028 CPU s a corner (``make loop-settle``, R30).
    * - S1
      - The detector compares refbuf's output with fb, so die 2 aligns with refbuf's output and lags
        the pin by the whole refbuf delay (about 100 ps at the slow corner), and a residual taken at
@@ -360,20 +360,19 @@ findings F1 to F6 follow the main table.
      - In part. The loop bench prints the model's N, hold and fb against ref at the last probe
        code, from the parameters that its own block decks measured, beside the transistor
        calibration and probe of the same run, with their differences (``model_n_difference``,
-       ``model_hold_difference``, ``model_probe_fb_difference_ps``). At ss_125C_1v71, in a run
-       whose offset came from one segment, they read N 29 against 29, hold 59 against 59, and fb
-       at probe code 81 1.9 ps against 5.1 ps. The capture offset is taken at the loop's channel
-       again (R31). A settle of the transistor loop with the search core co-simulated, lean lines
-       and a preset two to three fine steps below the lock, counted along the walk to the lock
-       point for both sides, gave 5.0, 7.5 and 5.1% against the model once the model held the
-       mirror on the line's code map (7.4, 4.2 and 17.3% before). Its deck takes 710 to 1,194 CPU
-       s a corner against about 450 that the loop bench can add, so the row still compares the
-       model with the behavioural settling run, and that work with the model's change is kept on
-       the branch wt-settle (commit ac67d43) with its records.
+       ``model_hold_difference``, ``model_probe_fb_difference_ps``). The capture offset is taken
+       at the loop's channel (R31). Where ``make loop-settle`` asks for it, the loop bench also
+       settles the transistor loop from its own calibration and probes, beside the behavioural
+       run: lean cdl and mirror, the product's search core co-simulated, a preset two to three
+       fine steps below the lock, and one count along the walk to the lock point for both sides.
+       With the model's mirror held on the line's code map it gives 5.0, 7.5 and 5.1% at typical,
+       slow and fast (``transistor_settling_error_pct``). The deck takes 703 to 1,028 CPU s a
+       corner, about 2,500 s at three corners, which the CI budget cannot carry yet, so the row
+       still compares the model with the behavioural settling run (open row model-agreement).
      - Model bench ``model_calib_n_error`` at every corner; the loop bench's printed predictions
-       and ``loop_predictions_test.tcl``, ``runs/loop_predictions_ss_125C_1v71.txt`` (the loop
-       bench has not run at the other corners with them); the transistor settling runs and their
-       make target are on the branch wt-settle, outside CI.
+       and ``loop_predictions_test.tcl``; ``make loop-settle`` at every corner,
+       ``runs/loop_settle_<corner>.txt`` (schematic), outside CI, and ``loop_settle_test.tcl`` and
+       the model's settling tests.
    * - R31
      - line_jitter_ps was a constant 3.5 ps, the capture's N a floor formula without the capture's
        start and stop paths, and the odd units' fine steps were the even units'. Later, the line
@@ -554,9 +553,11 @@ findings F1 to F6 follow the main table.
        difference: at fast a probe one code lower moved the settling run's lock from cycle 338 to
        290 and the model's count from 288 to 360, so the row would read 21.6% against 16.3%.
      - model_agreement can fail at random
-     - Not made in the loop bench. The transistor settling run under R30 counts along the walk,
-       so its count moves by 24 reference cycles a code of lock point, but it is not wired in.
-     - ``runs/loop_settle_decks.txt``.
+     - Not made in CI. The transistor settling run under R30 counts along the walk, so its count
+       moves by 24 reference cycles a code of lock point, and the loop bench runs it where ``make
+       loop-settle`` asks, outside CI for its cost. The behavioural comparison's count also moves
+       with the dither's pattern (R66).
+     - ``runs/loop_settle_decks.txt``, ``runs/loop_settle_<corner>.txt``.
    * - R51
      - Mismatch sample 8 at typical: the short capture ended 0.78 ns after its estimated return, and
        flop 24, whose data moved with the stop, read 1.36 V and then 0.59 V in its last 62 ps, so
@@ -649,8 +650,10 @@ findings F1 to F6 follow the main table.
      - high: a row that passes or fails with the dither's pattern
      - Made. The settling run covers the preset's steps, one more, 16 decisions for the reversals,
        a spare decision and the 48-cycle window, 552 reference cycles, and sets xtrtol 7 as the
-       other co-simulated decks do. model_agreement no longer uses this run (R30).
-     - ``runs/settle_repeat_tt_025C_1v80.txt`` (the reruns); the loop bench at every corner in CI.
+       other co-simulated decks do. The behavioural comparison of model_agreement still uses
+       this run, and its count moves with the dither's pattern in the same way (R30).
+     - ``runs/settle_repeat_tt_025C_1v80.txt`` (the reruns); ``runs/loop_settle_<corner>.txt``
+       (lock at 282, 266 and FF reference cycles); the loop bench at every corner in CI.
 
 Review of the forward enable
 ----------------------------
