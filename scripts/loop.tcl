@@ -65,6 +65,8 @@ namespace eval loop {
     # units that a cut line keeps past the furthest turn
     variable unit_mb 100
     variable spare_units 4
+    # Peak memory of the quiet units' deck, in MB
+    variable quiet_mb 600
     # Block measurement running beside the transistor decks, for the model
     variable blocks_job ""
     variable blocks_folder ""
@@ -486,16 +488,26 @@ proc loop::cut_units {furthest {spares ""}} {
     return [expr {$kept + $spares >= $units ? $units : $kept}]
 }
 
-# Whole lines in the transistor run, or lines cut as in the probes
-# The power row is judged at the typical process alone, and only whole lines
-# count the static draw of the units past the forward enable. Every other
-# figure of the run comes from the switching units, so the other processes cut
-# the lines and save more than half of the deck's time and memory.
-proc loop::whole_lines {process} {
-    if {$process ni {tt ss ff}} {
-        error "whole_lines: \"$process\" is not a process corner"
+# Units kept in the transistor run: the probes' cut, extended to the end of
+# every forward group that either line enables
+# The power figures add the draw of the units past the cut from the quiet
+# units' deck, which holds every unit with its forward enable low. A cut
+# inside an enabled group would drop units that still switch.
+proc loop::transistor_units {codes} {
+    variable units
+    set kept [probe_units $codes]
+    foreach code $codes {
+        set map [logic codemap_cli +code=$code +idle_up=1]
+        if {![dict exists $map enable]} {
+            error "transistor_units: the code map printed no enable for code $code"
+        }
+        set groups [lsearch -all -exact [bits [dict get $map enable] 16] 1]
+        if {[llength $groups] == 0} {
+            error "transistor_units: code $code enables no forward group"
+        }
+        set kept [expr {max($kept, 4 * ([lindex $groups end] + 1))}]
     }
-    return [expr {$process eq "tt"}]
+    return [expr {$kept + $loop::spare_units >= $units ? $units : $kept}]
 }
 
 # Unit of each set turn bit
@@ -698,14 +710,22 @@ proc loop::run {} {
     write_trace [file join $folder trace.csv] $signals $level
 
     # Start the transistor loop at the upper code of the dither
-    set kept [expr {[whole_lines [env SIGNOFF_PROCESS]] ? $loop::units : [probe_units [list $upper $hold]]}]
+    set kept [transistor_units [list $upper $hold]]
     say "running ten reference cycles on transistors at code $upper with $kept units of each line"
     set deck [file join $folder transistor.sp]
     transistor_deck $deck $upper $hold $loop::transistor_cycles $kept
     set log [spice $deck [expr {$loop::loop_mb - ($loop::units - $kept) * $loop::unit_mb}]]
     puts "transistor_units = $kept"
     print_usage transistor $log
-    transistor_figures $deck $log $step $settled $vdd $vdd2 $kept
+
+    # Measure the static draw of the units past the cut
+    say "measuring the static draw of the [expr {$loop::units - $kept}] quiet units of each line past the cut"
+    set quiet_path [file join $folder quiet.sp]
+    quiet_deck $quiet_path $loop::transistor_cycles
+    set quiet_log [spice $quiet_path $loop::quiet_mb]
+    print_usage quiet $quiet_log
+    set quiet [quiet_figures $quiet_log $vdd $kept]
+    transistor_figures $deck $log $step $settled $vdd $vdd2 $kept $quiet
 
     # Compare the model's phase step with the settling run
     say "comparing the model's phase step with the settling run (behavioural cdl and mirror fitted to the\
@@ -721,7 +741,7 @@ proc loop::run {} {
 }
 
 # Figures of the transistor run: count, sign, static phase error and power
-proc loop::transistor_figures {deck log step settled vdd vdd2 kept} {
+proc loop::transistor_figures {deck log step settled vdd vdd2 kept quiet} {
     variable period
     variable transistor_cycles
     set level [expr {$vdd / 2.0}]
@@ -781,17 +801,18 @@ proc loop::transistor_figures {deck log step settled vdd vdd2 kept} {
     puts "die2_error_ps = [format %.1f [expr {[dict get [measure::summary $errors] mean] * 1e12}]]"
     puts "static_phase_error_ps = [format %.1f [expr {$worst + $step}]]"
 
-    # Power by block over the last eight cycles
+    # Power by block over the last eight cycles, with the quiet units added
     set cut [expr {$kept < $loop::units}]
     set figures [power_figures $log $vdd $vdd2 $cut]
+    if {$cut} {
+        set figures [add_quiet $figures $quiet]
+    }
     dict for {name value} $figures {
-        puts "${name} = [format [expr {[string match power_die* $name] ? "%.2f" : "%.3f"}] $value]"
+        puts "${name} = [format [power_format $name] $value]"
     }
     set logic [logic_power [file join [file dirname $deck] logic_power]]
     puts "power_logic_mw = [format %.3f $logic]"
-    if {!$cut} {
-        puts "power_mw = [format %.2f [expr {[dict get $figures power_die1_mw] + [dict get $figures power_die2_mw] + $logic}]]"
-    }
+    puts "power_mw = [format %.2f [expr {[dict get $figures power_die1_mw] + [dict get $figures power_die2_mw] + $logic}]]"
 
     # Sampling margins of early at the controller's clock
     set margins [sampling_margins [dict get $signals clk8] [dict get $signals early] [dict get $signals ref] $level $from]
@@ -837,6 +858,100 @@ proc loop::power_figures {log vdd vdd2 cut} {
     dict set figures power_channel_mw [dict get $sums channel]
     dict set figures power_die1${suffix}_mw [dict get $sums die1]
     dict set figures power_die2_mw [dict get $sums die2]
+    return $figures
+}
+
+# Printed digits of a power figure
+# The quiet units draw well under a microwatt at typical, so they keep more digits.
+proc loop::power_format {name} {
+    if {[string match power_die* $name]} {
+        return %.2f
+    }
+    return [expr {[string match *_quiet_mw $name] ? "%.6f" : "%.3f"}]
+}
+
+# Quiet units past the line cut: one pair of each line's units on its own supply
+# Every unit past the cut has its forward enable low, fin high, tap and turn
+# bits low and its selects reset, and its two return NANDs sit at opposite
+# levels that swap from one unit to the next. A pair therefore holds both
+# states, and the run count is always even. The reset, length and time step
+# are those of the transistor run, so the floating latch outputs follow the
+# same path. The mirror's pair adds the capture flops with their clock low.
+proc loop::quiet_deck {path cycles} {
+    variable period
+    variable steps
+    set stop [expr {($cycles + 0.5) * $period}]
+    set step [expr {$period / $steps}]
+    set window_start [expr {$stop - 8 * $period}]
+    set lines [list "* nagskew quiet units past the line cut" \
+        ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" ".options method=trap klu" \
+        "vreset rst_b 0 pwl(0 0 0.1n 0 0.15n {vdd})"]
+    foreach line {line mirror} {
+        set supply vpwr_$line
+        lappend lines "vsup1_$line $supply 0 {vdd}" \
+            "x${line}_u0 $supply ${line}_f1 ${line}_ra1 ${line}_ra0 ${line}_rb1 ${line}_rb0 ${line}_sa0 ${line}_sb0 0 ${line}_tap0 $supply 0 ldu" \
+            "x${line}_u1 ${line}_f1 ${line}_f2 0 ${line}_ra1 $supply ${line}_rb1 ${line}_sa1 ${line}_sb1 0 ${line}_tap1 $supply 0 ldu"
+        foreach unit {0 1} {
+            lappend lines \
+                "x${line}_la$unit 0 ${line}_tap$unit rst_b ${line}_sa$unit ${line}_sab$unit $supply 0 latch" \
+                "x${line}_lb$unit 0 ${line}_tap$unit rst_b ${line}_sb$unit ${line}_sbb$unit $supply 0 latch"
+            if {$line eq "mirror"} {
+                lappend lines "x${line}_cap$unit ${line}_tap$unit 0 rst_b ${line}_q$unit $supply 0 capff"
+            }
+        }
+    }
+    lappend lines \
+        ".tran $step $stop 0 $step uic" \
+        ".control" "save vsup1_line#branch vsup1_mirror#branch" "run" "rusage all" \
+        "meas tran current_vsup1_line avg i(vsup1_line) from=$window_start to=$stop" \
+        "meas tran current_vsup1_mirror avg i(vsup1_mirror) from=$window_start to=$stop" \
+        ".endc" ".end"
+    write_file $path $lines
+}
+
+# Draw of the units past the cut of each line in mW, from the quiet deck's log
+proc loop::quiet_figures {log vdd kept} {
+    variable units
+    if {![string is integer -strict $kept] || $kept < 2 || $kept > $units || $kept % 2} {
+        error "quiet_figures: \"$kept\" is not a count of kept units"
+    }
+    set figures [dict create]
+    foreach line {line mirror} cell {cdl mirror} {
+        set found [regexp -all -inline -nocase -line "^current_vsup1_$line\\s*=\\s*(\\S+)" $log]
+        if {[llength $found] != 2} {
+            error "the quiet units' supply measure of $cell is missing from the log or appears twice"
+        }
+        set current [lindex $found 1]
+        if {![string is double -strict $current]} {
+            error "the quiet units' supply measure of $cell reads \"$current\""
+        }
+        set pair [expr {-$current * $vdd * 1e3}]
+        if {$pair < 0} {
+            error "the quiet units of $cell return [format %.3g [expr {-$pair}]] mW to their supply"
+        }
+        dict set figures power_${cell}_quiet_mw [expr {$pair * ($units - $kept) / 2.0}]
+    }
+    return $figures
+}
+
+# Figures of cut lines with the quiet units added to cdl, mirror and die 1
+proc loop::add_quiet {figures quiet} {
+    if {![dict exists $figures power_die1_cut_mw]} {
+        error "add_quiet: power_die1_cut_mw is missing"
+    }
+    set die1 [dict get $figures power_die1_cut_mw]
+    foreach cell {cdl mirror} {
+        foreach {name source} [list power_${cell}_cut_mw $figures power_${cell}_quiet_mw $quiet] {
+            if {![dict exists $source $name]} {
+                error "add_quiet: $name is missing"
+            }
+        }
+        set draw [dict get $quiet power_${cell}_quiet_mw]
+        dict set figures power_${cell}_quiet_mw $draw
+        dict set figures power_${cell}_mw [expr {[dict get $figures power_${cell}_cut_mw] + $draw}]
+        set die1 [expr {$die1 + $draw}]
+    }
+    dict set figures power_die1_mw $die1
     return $figures
 }
 
