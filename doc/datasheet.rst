@@ -286,14 +286,43 @@ The probes, which only place the lock code, run both lines cut four units past t
 of either, built from the lines' own netlists as the model bench's short lines are. A hand run of
 the probe at code 86 and hold 59 at typical (``loop::probe_loop`` with the loop bench's header) kept
 16 units and gave fb 7.35 ps from ref in 94 s of CPU and 4.6 GB, against 7.5 ps, 343 s and 9.3 GB for
-the whole deck in the ``make loop`` run above. At typical the transistor run keeps both whole lines,
-because it gives the power row, and only whole lines count the static draw of the units that the
-forward enable holds quiet. At slow and fast it cuts both lines four units past the furthest turn,
-as the probes do (16 units at slow, 24 at fast), and prints the cdl, mirror and die-1 powers under
-names ending in _cut, with no total. At ss_125C_1v71, code 81 and hold 59, the cut run gave the same
-detector residual (2.6 ps), die-2 error (-39.2 ps) and static phase error (63.7 ps) as the whole
-lines, and early's margins within 0.5 ps, in 267 s of CPU and 3.7 GB against 728 s and 9.0 GB
-(``runs/loop_cut_ss_125C_1v71.txt`` and ``runs/loop_whole_ss_125C_1v71.txt``, schematic).
+the whole deck in the ``make loop`` run above. The transistor run cuts both lines the same way at
+every corner, and also keeps every unit of a forward group that either line enables, so that no
+unit past the cut switches. A cut inside an enabled group would drop up to two units that still
+switch (at code 96, for example, the probes keep 18 units and the groups run to unit 19).
+
+The units past the cut still draw a static current, which the power row must count. A second deck
+holds one pair of units of each line on a supply of its own: two lattice units with their four
+select latches for the cdl, and the same with two capture flops for the mirror. Each unit has its
+forward enable, fin, tap and turn bits at the levels that every unit past the cut holds, and the
+two return NANDs of a unit sit at opposite levels, which swap from one unit to the next, so the pair
+holds both states. The reset, length and time step are those of the transistor run, so the select
+latches' floating outputs follow the same path. The pair's draw times half the number of units past
+the cut is printed as ``power_cdl_quiet_mw`` and ``power_mirror_quiet_mw``, beside the cut lines'
+own ``power_cdl_cut_mw``, ``power_mirror_cut_mw`` and ``power_die1_cut_mw``, and the sums give
+``power_cdl_mw``, ``power_mirror_mw``, ``power_die1_mw`` and ``power_mw`` at every corner. The
+quiet deck holds 292 MOSFETs and takes about 7 s of CPU and 256 MB.
+
+At ss_125C_1v71, where leakage is largest, the quiet deck gives 2.97 uW for the cdl's 48 quiet units
+and 3.57 uW for the mirror's (``runs/loop_quiet_units.txt``, schematic). Added to the cut run at code
+81 and hold 59 this gives 2.607 and 2.412 mW, which the whole lines gave at the same code
+(``runs/loop_cut_ss_125C_1v71.txt`` and ``runs/loop_whole_ss_125C_1v71.txt``, schematic). The cut run
+also gave the same detector residual (2.6 ps), die-2 error (-39.2 ps) and static phase error
+(63.7 ps) as the whole lines, and early's margins within 0.5 ps, in 267 s of CPU and 3.7 GB against
+728 s and 9.0 GB.
+
+At typical the loop bench with the cut run (code 85, hold 59, 16 units kept) gave the cdl 2.790,
+the mirror 2.578, die 1 7.63 and the IP 9.55 mW, a detector residual of 18.8 ps and a static phase
+error of 24.4 ps, which are the whole lines' figures at the same code to the last printed digit.
+The quiet units added 0.71 uW to the cdl and 0.85 uW to the mirror. The transistor run took 315 s
+of CPU and 3.5 GB and the quiet deck 6 s and 257 MB, against 797 s and 9.0 GB for the whole lines
+(``runs/loop_quiet_tt_025C_1v80.txt`` and ``runs/loop_whole_tt_025C_1v80.txt``, schematic, with
+other benches on the machine). Early's setup and its longest delay differ by 0.9 ps (419.3 against
+420.2 ps, margin 33.5 against 33.6%). Note that early's delays come from its changes in the first
+five reference cycles, while the lines start from 0 V, and it does not change after that. The whole
+lines have 48 more units on each return chain, which most likely settle from the chain's tied end,
+so their first edges differ from the cut lines' by up to 1.1 ns. From the fifth cycle on every edge
+of line_out, mirror_out, fb and clk_die2 agrees within 0.04 ps.
 
 Model against the loop
 ----------------------
@@ -416,17 +445,17 @@ behavioural settling run.
 Power by block
 --------------
 
-The loop bench's transistor run keeps both whole 64-unit lines, with their forward enables set from
-the cdl's code and the mirror's hold as the controller sets them, gives every block a supply source
-of its own, and averages each over the last eight reference cycles at 800 MHz. The channel's
-segments belong to the bench and draw nothing from the IP's supplies, because their repeaters sit on
-their own supply. The logic's figure is an estimate from its synthesised netlist on the kit's cell
-library of the corner, with the activity of a gate-level run in maintain at 800 MHz and no clock
-tree or wires. Figures in mW from the loop bench in the clean-clone CI run of commit 83e9369
-(schematic), when the transistor run kept the whole lines at every corner. Since then it keeps them
-at typical only, and the CI run of commit c5c0211 gave the same typical column (9.56 mW in all). At
-slow and fast its cdl, mirror and die-1 figures now come from cut lines and leave out the quiet
-units' static draw. The limit of 16 mW holds at typical only.
+The loop bench's transistor run sets the forward enables of both lines from the cdl's code and the
+mirror's hold as the controller sets them, gives every block a supply source of its own, and
+averages each over the last eight reference cycles at 800 MHz. The cdl and mirror figures are the
+cut lines' own draw plus the quiet deck's figure for their units past the cut (see Loop figures). The channel's segments belong to the bench and draw nothing from the IP's supplies,
+because their repeaters sit on their own supply. The logic's figure is an estimate from its
+synthesised netlist on the kit's cell library of the corner, with the activity of a gate-level run
+in maintain at 800 MHz and no clock tree or wires. The table gives figures in mW from the loop bench
+in the clean-clone CI run of commit 83e9369 (schematic), when the transistor run kept the whole
+lines at every corner. The CI run of commit c5c0211 gave the same typical column (9.56 mW in all).
+Since then the transistor run cuts the lines at every corner and adds the quiet units, and at
+typical it gave the same column again (``runs/loop_quiet_tt_025C_1v80.txt``). The limit of 16 mW holds at typical only.
 
 .. list-table::
    :header-rows: 1

@@ -453,7 +453,9 @@ The clean-clone CI run of commit 83e9369 took 73.8 minutes (sign-off's spec part
 5,912 CPU s, and its transistor runs of 9.6 GB, which keep the whole lines for the power row, let
 only two corners run at once, so the third ended about 55 minutes in. Open: the whole lines are needed
 only at typical, where power is judged, so the transistor runs at the slow and fast corners can take
-the cut lines and run beside each other.
+the cut lines and run beside each other. The slow and fast runs were cut first (R47), and the
+typical run later too, with the static draw of the units past the cut taken from a small deck of
+its own (R67).
 
 
 Channel enabled on the edge that loads the preset

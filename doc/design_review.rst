@@ -528,9 +528,8 @@ findings F1 to F6 follow the main table.
        so only two corners fit in memory at once.
      - may break CI's time
      - At slow and fast the run cuts both lines four units past the furthest turn, as the probes
-       do. Typical keeps the whole lines, because the power row is judged there and only whole
-       lines count the static draw of the quiet units. At a cut corner the cdl, mirror and die-1
-       powers are printed with names ending in _cut and no total.
+       do. Typical kept the whole lines for the power row until R67. At a cut corner the cdl,
+       mirror and die-1 powers are printed with names ending in _cut.
      - ``runs/loop_cut_ss_125C_1v71.txt`` against ``runs/loop_whole_ss_125C_1v71.txt``: the same
        residual, die-2 error and static phase error (63.7 ps) in 267 s and 3.7 GB against 728 s and
        9.0 GB; ``loop_power_test.tcl``, ``loop_decks_test.tcl``.
@@ -651,6 +650,24 @@ findings F1 to F6 follow the main table.
        a spare decision and the 48-cycle window, 552 reference cycles, and sets xtrtol 7 as the
        other co-simulated decks do. model_agreement no longer uses this run (R30).
      - ``runs/settle_repeat_tt_025C_1v80.txt`` (the reruns); the loop bench at every corner in CI.
+   * - R67
+     - The loop's transistor run kept both whole lines at typical for the power row alone, 10,000
+       MOSFETs, 9 GB and 710 to 860 CPU s in CI, where the cut deck takes about 4.4 GB and 250 to
+       350 s. The units past the forward enable add only their static draw (3 and 4 uW at
+       ss_125C_1v71). The cut itself, four units past the furthest turn, can end inside an enabled
+       forward group (code 96 keeps 18 units, the groups run to unit 19), so up to two switching
+       units would be left out of the power.
+     - may break CI's time
+     - The transistor run cuts both lines at every corner and keeps every enabled forward group. A
+       deck of one quiet pair of units of each line (292 MOSFETs, about 7 s and 256 MB) gives the
+       static draw of the units past the cut, printed as its own figures and added to the cdl,
+       mirror, die-1 and total power.
+     - ``loop_power_test.tcl``; ``runs/loop_quiet_units.txt`` (ss_125C_1v71 cut plus quiet units
+       against whole lines); ``runs/loop_quiet_tt_025C_1v80.txt`` against
+       ``runs/loop_whole_tt_025C_1v80.txt`` at code 85 and hold 59: every power, the residual and
+       the static phase error equal, 315 s and 3.5 GB against 797 s and 9.0 GB. Early's margins
+       differ by 0.9 ps, because they are taken in the start from 0 V, where the whole lines'
+       longer return chains settle later.
 
 Review of the forward enable
 ----------------------------

@@ -41,9 +41,11 @@ a settle on transistors would take hours (see [design failures](doc/design_failu
 4. sixteen reference cycles with every block on transistors, their forward enables set as the
    controller sets them, at the upper code of the settled dither, judged over the last ten: the
    divider's count, the detector's sign, die 2 against the reference pin, the margins with which
-   clk8 samples the detector, and power by block. At typical, where the power row is judged, both
-   lines are whole and the logic's estimate is added to the IP's total. At slow and fast both lines
-   are cut four units past their furthest turn, as in the probes, and no total is printed.
+   clk8 samples the detector, and power by block. Both lines are cut four units past their
+   furthest turn, as in the probes, or at the end of the last forward group that either line
+   enables where that lies further. A small deck of one quiet pair of units of each line gives the
+   static draw of the units past the cut, which is added to the cdl, mirror and die-1 power, and
+   the logic's estimate is added to the IP's total.
 
 | Figure | Unit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
