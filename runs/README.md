@@ -41,9 +41,9 @@ capture at every corner.
 | `mirror_calib_<corner>.txt` | `make mirror-calib CORNER=...` | the loop bench's calibration on the short capture: N, hold, tap, round trip, W, D, turn margin |
 | `watchdog_trtol.txt` | `signoff sim` of the watchdog bench before and after its trtol is set back to 7 | every figure, CPU time and iterations of each deck at three corners |
 | `loop_cut_ss_125C_1v71.txt`, `loop_cut_ff_n40C_1v89.txt`, `loop_cut_ff_n40C_1v89_first.txt`, `loop_cost_tt_025C_1v80.txt` | `signoff sim` of the loop bench at that corner | every figure and each deck's CPU and memory, with the transistor run on cut lines at ss and ff |
-| `loop_quiet_units.txt` | the quiet units' deck alone at typical and slow (command in its header) | the static draw of the units past the cut of each line, with CPU and memory |
+| `loop_quiet_units.txt` | the quiet units' deck alone at three corners (command in its header) | the static draw of the units past the cut of each line, with CPU and memory |
 | `loop_quiet_tt_025C_1v80.txt` | `signoff sim` of the loop bench at typical with the transistor run on cut lines and the quiet units' deck | every figure against the whole-line run at the same code |
-| `loop_whole_ss_125C_1v71.txt` | the transistor deck with whole lines at the cut run's code and hold (command in its header) | the figures and power by block to set against the cut run |
+| `loop_whole_ss_125C_1v71.txt`, `loop_whole_tt_025C_1v80.txt` | the transistor deck with whole lines at the cut run's code and hold (command in its header) | the figures and power by block to set against the cut run |
 | `loop_settle_decks.txt` | ngspice on settling decks from one preset and fit, at three corners | iterations, CPU, memory and settle figures with and without the bridges and saved nodes |
 | `line_cut.txt` | `signoff sim` of the line bench before and after its cut at tt and ff, after at ss, and `scripts/line.tcl` alone for eight samples and the swapped-mix fault | every figure, with the MOSFETs, Newton iterations and CPU of each deck, and the time-step cap trials |
 | `mirror_samples_tail.txt` | `signoff sim` of the mirror bench at typical with its eight samples, after the short capture's tail grew | every figure of the ten runs, CPU and memory |
