@@ -728,7 +728,7 @@ fail: the model still gave 264 reference cycles at typical with every line step 
 A settle of the loop on transistors with the controller co-simulated (``make loop-settle``) now
 gives the comparison that the row asks for, with the model's prediction made from its own
 parameters and one count for both sides (see the datasheet, Model against the loop). Two causes
-set its cost. The deck is cut to the parts that set fb (2,031 MOSFETs at typical against 4,431 in
+set its cost. The deck is cut to the parts that set fb (2,042 MOSFETs at typical against 4,431 in
 the probe deck), and ngspice had lowered trtol from 7 to 1 for the whole deck because it holds
 XSPICE devices, which took 1.6 times the CPU of trtol 7 over the first six cycles. The deck now
 sets ``xtrtol`` as the watchdog bench does. A time step of a fiftieth of a period was tried and not
@@ -741,8 +741,10 @@ point sat 0.56 codes below the transistors' 137.33, and the settling read 72.7 r
 against 87.9 (17.3%). The model now holds the mirror on the line's own map of codes to delay,
 scaled to the mirror's walk, the same equation at every corner. It gives 5.0, 7.5 and 5.1% at
 typical, slow and fast (``runs/loop_settle_model.txt``, model, against the transistor runs in
-``runs/loop_settle_<corner>.txt``, schematic). Open: the settling deck takes 710 to 1,194 CPU s a
-corner (1.7 to 2.0 GB), against about 450 s that the loop bench can add and the 349 to 505 s of the
-behavioural settling run, so the row still compares the model with that run. About 110 reference
-cycles of the 136 that the deck runs are needed to show a step of two fine steps and the turn back,
-because the controller decides once in 24 reference cycles.
+``runs/loop_settle_<corner>.txt``, schematic). The loop bench now runs the settle from its own
+calibration and probes where ``make loop-settle`` asks for it, which saves the calibration, probe
+and block decks of a bench of its own. Open: the settling deck still takes 703 to 1,028 CPU s a
+corner (1.7 to 2.0 GB), about 2,500 s at three corners, which the CI budget cannot carry yet, so
+the row still compares the model with the behavioural settling run. About 110 reference cycles of
+the 136 that the deck runs are needed to show a step of two fine steps and the turn back, because
+the controller decides once in 24 reference cycles.
