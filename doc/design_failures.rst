@@ -679,25 +679,49 @@ never reach that code. The procedures are back, and ``scripts_calls_test.tcl`` n
 bench script and fails when a procedure calls a command that no longer exists.
 
 Capture offset that held only at the loop's channel
----------------------------------------------------
+----------------------------------------------------
 
 The model's capture offset was measured in the loop's calibration deck at the loop's channel, and
 the model bench then compared the model's N at that channel with the same deck's N, so the row could
-only fail when the model's round trip and the deck's differed by half a tap. With the offset taken
-from a shorter channel instead, the model's N at the loop's channel is 28 against the transistors'
-29 at typical, and its hold 57 against 59. The offset is 1.12 taps at one segment, 1.40 at three and
-2.54 at four: between one and four segments the transistor N grows by 16 taps while the round trip
-grows by 14.6 taps of predly's tap. One capture word bounds each offset to a tap, which leaves at
-least 0.4 tap of the difference unexplained. At slow and fast the offsets at one segment (2.39 and
-2.34 taps) and at the loop's channel (1.96 and 2.33) lie within a tap, and the model's N and hold
-equal the transistors' (``runs/model_parameters_*.txt``). The model does not yet follow the typical
-corner's difference, and row model_capture stays open there.
+only fail when the model's round trip and the deck's differed by half a tap. Taken from a shorter
+channel instead, the offset was 1.12 taps at one segment, 1.40 at three and 2.54 at four at typical,
+and the model gave N = 28 against the transistors' 29.
 
-A first version took the offset at one segment. Under the predly_units fault, whose predly takes 36
-taps, that round trip of about 30 taps returned no band, so the bench would have stopped at the
-offset instead of failing the model's row. The offset now comes from three segments, whose round
-trip is about 40 taps, and under the fault at typical the bench ran to the end with 294 missed
-points (``runs/fault_predly_units_offset_tt_025C_1v80.txt``).
+The cause is in the capture line. Every tap is the output of its unit's minimum tap inverter
+(0.42/0.15 on both rails), loaded by the capture flop's input and two select latch clocks. An even
+tap rises through that inverter's PMOS, which is far weaker than its NMOS, so it crosses 66 ps after
+its forward node at typical, while an odd tap falls within a few picoseconds. The taps therefore
+cross in pairs (tap 28 at 4395.2 ps and tap 29 at 4397.6 ps, tap 30 at 4531.2 ps, in the
+calibration at four segments), and the leading edge moves by two taps once a pair. Timed in the
+calibration decks at one segment and at the loop's channel, the lag of the even taps is 65 to 67 ps
+at typical, 74 to 76 at slow and 52 to 54 at fast, against taps of 69.0 to 69.1, 92.2 to 92.3 and
+53.9 ps (``runs/capture_probe_*.txt``, schematic, hand header). A single offset in taps, read from
+one word, can then be wrong by up to two taps, which the recorded offsets show.
+
+The model now times the capture: the start from pg's pulse through predly into the line, the tap,
+the even taps' lag and the stop tree from txdrv's receiver to the flops' clock, all taken from the
+tap and clock crossings of the calibration's short capture in the model bench's ``channel`` deck,
+which runs one segment out and back (model's description, "Phase-domain model", Equations). No
+capture word and nothing from the compared calibration enters the model. The deck first returned
+the pulse into a node of its own, which made die 2's turn 43 ps longer than in the calibration at
+typical (1607.2 against 1564.4 ps), so the return now comes back through the same segment reversed
+by dir, as in the calibration.
+
+The capture flops' setup is left out, so the model places a boundary between two leading edges at a
+tap's crossing. In the calibration at one segment and typical a rising tap 11.9 ps ahead of the
+clock was taken and a falling tap 8.2 ps ahead was not, so the model is a tap off wherever the clock
+lands within about 12 ps of a crossing. At the loop's channel the transistor clock lies 56.5 and
+77.2 ps from the nearest crossings at typical, 101.6 and 63.0 at slow, and 68.0 and 37.7 at fast.
+
+Note that the same pairing sets the capture's resolution to two taps (138 ps of round trip at
+typical, 184 at slow), so the mirror's hold can be a whole tap from half the round trip, against
+the quarter tap of capture rounding in the static error budget. The tap inverter is not changed
+here.
+
+A first version of the offset took it at one segment. Under the predly_units fault, whose predly
+takes 36 taps, that round trip returned no band, so the bench would have stopped at the offset
+instead of failing the model's row (``runs/fault_predly_units_offset_tt_025C_1v80.txt``). The
+timed capture needs no band in the ``channel`` deck, because it reads the tap crossings.
 
 Settling run that does not repeat
 ---------------------------------

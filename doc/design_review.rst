@@ -388,20 +388,25 @@ findings F1 to F6 follow the main table.
        of fb against ref at the detector from .noise at the path's edges (0.93, 1.30 and 1.11 ps at
        typical, slow and fast). The detector's decision noise is an estimate from .noise of its port
        inverters and arbiter at the bias points of a decision 20 ps from its flip point (0.117,
-       0.192 and 0.121 ps), added in quadrature to the line jitter. The capture offset still comes
-       from the calibration at the loop's channel, which row model_capture compares with. Taken
-       from a calibration of three segments (1.40 taps at typical), it predicts N = 28 against 29
-       and a hold of 57 against 59 at typical, where the offset at four segments is 2.54 taps
-       (design failures, "Capture offset that held only at the loop's channel"). With the offset
-       of one segment, slow and fast gave equal N and hold. Because the offset is not yet a
-       constant of the capture, the bench keeps the loop's channel as its source. The
-       walk measures the fine steps at odd unit 1 too, and the model's description ("Phase-domain
-       model", Equations) gives the hold as 2N + 1, as its code does.
-     - Row model_capture (met, but against its own source); the model test of the three-segment
-       offset at typical is a listed miss; ``blocks_test.tcl``,
-       ``jitter_line_test.tcl``, the model's tests of the decision noise and of N and hold against
-       the recorded calibrations; ``runs/model_parameters_*.txt``,
-       ``runs/line_jitter_corners.txt``, ``runs/model_odd_walk_ff_n40C_1v89.txt``.
+       0.192 and 0.121 ps), added in quadrature to the line jitter. The capture offset read from
+       one word at the loop's channel is gone. The taps cross in pairs, because each even tap rises
+       through its minimum tap inverter's PMOS 66 ps late at typical, so one word fixes an offset
+       in taps only to two taps (design failures, "Capture offset that held only at the loop's
+       channel"). The model now times the capture from pg's pulse: start, tap, the even taps' lag
+       and the stop tree, from the tap and clock crossings of the calibration's short capture in
+       the model bench's ``channel`` deck (one segment out and back), with nothing from the compared
+       calibration. At typical it gives N 29 and hold 59 against the transistors' 29 and 59. The
+       flops' setup is left out, and the channel deck's die-2 turn is 43 ps longer than the
+       calibration's (1607.4 against 1564.4 ps at typical, cause not found), which puts the model's
+       clock 44 ps late at the loop's channel. The channel deck now costs 34 CPU s and 1.9 GB at
+       typical against 19 s and 0.9 GB, paid by no cut. The walk measures the fine steps at odd
+       unit 1 too, and the model's description ("Phase-domain model", Equations) gives the hold as
+       2N + 1, as its code does.
+     - Row model_capture; the model tests of N and hold against the recorded calibrations and of
+       the channel deck's own capture; ``blocks_test.tcl`` (capture fit), ``jitter_line_test.tcl``,
+       the model's tests of the decision noise; ``runs/model_capture_timed_*.txt``,
+       ``runs/capture_probe_*.txt``, ``runs/line_jitter_corners.txt``,
+       ``runs/model_odd_walk_ff_n40C_1v89.txt``.
    * - R32
      - The period capture on transistors (``make mirror-period``, 800 MHz at three corners and
        600 MHz at typical): the running reference leaves 3 to 5 bands in the word, one a high phase,

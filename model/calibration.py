@@ -36,17 +36,31 @@ def round_trip(values, channel_ps):
     return values["driver_ps"] + channel_ps + back + values["die2_turn_ps"]
 
 
-def leading_edge(interval_ps, tap_ps):
-    """Last capture tap that the start edge has passed when stop arrives."""
-    return math.floor(interval_ps / tap_ps)
+def tap_crossing(values, tap):
+    """Time from the pulse at txdrv to the crossing of one capture tap.
+
+    An even tap rises through its tap inverter's small PMOS, so it lags the
+    line by the skew, and the taps cross in pairs.
+    """
+    lag = values["capture_skew_ps"] if tap % 2 == 0 else 0.0
+    return values["capture_start_ps"] + tap * values["capture_tap_ps"] + lag
+
+
+def leading_edge(values, trip_ps):
+    """Last capture tap that has crossed when the returned edge clocks the flops, or -1."""
+    clock = trip_ps + values["capture_stop_ps"]
+    edge = -1
+    for tap in range(CAPTURE_TAPS):
+        if tap_crossing(values, tap) <= clock:
+            edge = tap
+    return edge
 
 
 def calibrate(values, channel_ps, hold_offset=HOLD_OFFSET):
-    tap = values["tap_ps"]
     trip = round_trip(values, channel_ps)
 
-    # Capture behind predly's 2P taps, with the start and stop paths measured in taps
-    edge = leading_edge(trip + (values["capture_offset_taps"] - 2 * values["predly_units"]) * tap, tap)
+    # Capture: the start runs through predly into the line, the stop through the clock tree
+    edge = leading_edge(values, trip)
 
     # Reverse the repeaters after the pulse's tail and before its return
     dir_at_far = values["pulse_width_ps"] + values["dir_delay_ps"] + values["dir_buffer_ps"]

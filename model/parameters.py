@@ -9,7 +9,7 @@ REQUIRED = (
     *(f"fine_ps_{index}" for index in range(1, 9)),
     "mirror_quarter_ps", "insertion_ps", "driver_ps", "die2_turn_ps",
     "pd_offset_ps", "pd_aperture_ps", "decision_cycles", "ring_mhz", "line_jitter_ps",
-    "capture_offset_taps",
+    "capture_start_ps", "capture_tap_ps", "capture_skew_ps", "capture_stop_ps",
     # Names beyond the shared set, written by the model bench
     "refbuf_ps", "driver_out_ps", "segment_fwd_ps", "segment_rev_ps",
     "pulse_width_ps", "dir_delay_ps", "dir_buffer_ps", "pd_noise_ps",
@@ -18,7 +18,7 @@ REQUIRED = (
 COUNTS = ("predly_units", "decision_cycles")
 
 # Names that may be zero or negative
-SIGNED = ("pd_offset_ps", "pd_aperture_ps", "line_jitter_ps", "pd_noise_ps", "capture_offset_taps")
+SIGNED = ("pd_offset_ps", "pd_aperture_ps", "line_jitter_ps", "pd_noise_ps", "capture_skew_ps")
 
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$")
 

@@ -44,11 +44,13 @@ namespace eval blocks {
     variable mirror_change 2.5
     # Peak memory of the decks in MB, with some margin
     variable line_mb 1800
-    variable channel_mb 1000
+    variable channel_mb 2600
     variable small_mb 300
-    # Taps that the capture's leading edge may lie beyond the round trip less
-    # 2P, outside which the calibration deck is taken as broken
-    variable offset_limit 6
+    # Taps of the channel deck's short capture, and the first tap of its fit
+    # Units 0 and 1 carry calibration's turns and their returns, so their taps
+    # keep out of the fit of the lean line that the leading edge lands in.
+    variable capture_taps 24
+    variable capture_fit_from 2
     # Skew of fb from the detector's flip point in its noise transients
     # At 20 ps the winning arbiter node falls as a plain NAND output. Nearer
     # the flip, regeneration slows that edge and the skew's effect alike, so
@@ -546,15 +548,19 @@ proc blocks::measure_line {folder cells} {
     return $result
 }
 
-# Channel deck: pg, txdrv and one segment forward, die 2's turn, one segment back
-# The die-2 return drives a node of its own, loaded as the channel end, so
-# that the turn is measured apart from the repeaters' reversal.
+# Channel deck: pg, txdrv, one segment out and back through die 2's turn, and
+# the calibration's short capture started by predly and stopped by the return
+# The return comes back through the same segment reversed by dir, as in the
+# calibration. A return into a node of its own made die 2's turn 43 ps longer
+# than the calibration's at tt_025C_1v80.
 proc blocks::channel_deck {path} {
-    variable root
     variable period
+    variable capture_taps
     set half [expr {$period / 2 - 50e-12}]
-    set lines [header_lines "nagskew channel blocks"]
-    lappend lines ".include [file join $root cells predly.spice]" [calib::transient_options [env SIGNOFF_HEADER]] \
+    set cells [file rootname $path]_cells.sp
+    calib::capture_cells [env SIGNOFF_NETLIST] $cells $calib::capture_turn_units $capture_taps
+    set lines [header_lines "nagskew channel blocks and capture"]
+    lappend lines ".include $cells" [calib::transient_options [env SIGNOFF_HEADER]] \
         "vsupply vpwr 0 {vdd}" "vsupply2 vpwr2 0 {vdd2}" "vrepeat vrep 0 {vdd}" \
         "vclock clock_source 0 pulse(0 {vdd} 0.2n 50p 50p $half $period)" \
         "rclock clock_source clock_in 100" \
@@ -562,6 +568,9 @@ proc blocks::channel_deck {path} {
         "varm arm_source 0 pwl(0 0 1.6n 0 1.65n {vdd})" \
         "rarm arm_source arm_in 100" \
         {*}[bench_buffer arm arm_in arm vpwr] \
+        "vreset reset_source 0 pwl(0 0 1n 0 1.05n {vdd})" \
+        "rreset reset_source reset_in 100" \
+        {*}[bench_buffer reset reset_in rst_b vpwr] \
         "vreset2 reset2_source 0 pwl(0 0 1n 0 1.05n {vdd2})" \
         "rreset2 reset2_source reset2_in 100" \
         {*}[bench_buffer reset2 reset2_in rst_b2 vpwr2]
@@ -572,25 +581,26 @@ proc blocks::channel_deck {path} {
         "xenp en dir vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26" \
         "xenn en dir 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42" \
         "xtxdrv 0 pulse en 0 chan0 rx vpwr 0 txdrv" \
-        "xpredly pulse start vpwr 0 predly" \
-        "xstartp start_b start vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26" \
-        "xstartn start_b start 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26"
+        "xpredly pulse start vpwr 0 predly_capture"
 
-    # One segment out, die 2 and one segment back
+    # One segment and die 2
     lappend lines \
         "xseg1 chan0 chan1 dir vrep vpwr 0 chseg" \
         "xrx2 chan1 sense vpwr2 0 rx2" \
-        "xtx2load 0 0 chan1 vpwr2 0 tx2" \
         "xdly2 sense forward vpwr2 0 dly2" \
         "xobuf forward clk_die2 vpwr2 0 obuf" \
         "xcload clk_die2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85" \
         "xdly2r forward return vpwr2 0 dly2r" \
         "xturn2 rst_b2 sense oe vpwr2 0 turn2" \
-        "xtx2 return oe ret1 vpwr2 0 tx2" \
-        "xrx2load ret1 ret1_sense vpwr2 0 rx2" \
-        "xseg2 ret0 ret1 vpwr vrep vpwr 0 chseg" \
-        "xreceiver 0 0 0 0 ret0 ret_rx vpwr 0 txdrv"
-    set nodes {pulse dir xseg1.rev chan0 chan1 clk_die2 ret1 ret0 ret_rx start}
+        "xtx2 return oe chan1 vpwr2 0 tx2"
+
+    # Capture in calibration mode with code 0 on the turns, as the calibration holds it
+    set turn_a [lreplace [lrepeat 64 0] 0 0 vpwr]
+    set turn_b [lreplace [lrepeat 64 0] 1 1 vpwr]
+    lappend lines "xmirror 0 start rx vpwr rst_b $turn_a $turn_b [lrepeat 8 0] [loop::enable_ties capture]\
+        mirror_y [numbered q $capture_taps] vpwr 0 mirror_capture"
+    set nodes [concat {pulse dir xseg1.rev chan0 chan1 clk_die2 rx start xmirror.cap_clk0} \
+        [numbered xmirror.tap $capture_taps] [numbered q $capture_taps]]
 
     # Stop 2 ns after the slow corner's return, so that a predly twice as long still ends inside the run
     lappend lines ".save [lmap node $nodes {string cat v( $node )}]" \
@@ -612,9 +622,10 @@ proc blocks::edge {signal level kind {after -1}} {
 }
 
 proc blocks::measure_channel {folder} {
+    variable capture_taps
     set deck [file join $folder channel.sp]
     set nodes [channel_deck $deck]
-    say "running the channel blocks: $deck"
+    say "running the channel blocks and the capture: $deck"
     set log [spice $deck $blocks::channel_mb]
     set waves [measure::read_wrdata [file rootname $deck].txt $nodes]
     set level [expr {[env SIGNOFF_VDD] / 2.0}]
@@ -627,9 +638,10 @@ proc blocks::measure_channel {folder} {
     set reverse [edge $wave(dir) $level rise $launch]
     set out [edge $wave(chan0) $level rise $launch]
     set far [edge $wave(chan1) $level rise $out]
-    set turned [edge $wave(ret1) $level2 rise $far]
-    set back [edge $wave(ret0) $level rise $turned]
-    set received [edge $wave(ret_rx) $level rise $back]
+    set turned [edge $wave(chan1) $level rise $reverse]
+    set back [edge $wave(chan0) $level rise $turned]
+    set received [edge $wave(rx) $level rise $back]
+    set started [edge $wave(start) $level rise $launch]
     set result [dict create]
     foreach {name from to} [list \
             pulse_width_ps $launch $tail \
@@ -641,10 +653,78 @@ proc blocks::measure_channel {folder} {
             die2_fwd_ps $far [edge $wave(clk_die2) $level2 rise $far] \
             segment_rev_ps $turned $back \
             receiver_ps $back $received \
-            predly_ps $launch [edge $wave(start) $level rise $launch]] {
+            predly_ps $launch $started \
+            capture_stop_ps $received [edge $wave(xmirror.cap_clk0) $level rise $received]] {
         dict set result $name [expr {($to - $from) * 1e12}]
     }
+
+    # Crossings of the capture taps after the start, in ps from the launch
+    set crossings {}
+    for {set tap 0} {$tap < $capture_taps} {incr tap} {
+        lappend crossings [expr {([edge $wave(xmirror.tap$tap) $level both $started] - $launch) * 1e12}]
+    }
+    set result [dict merge $result [capture_line_fit $crossings]]
+
+    # Leading edge of this deck's own word, odd taps inverted back
+    set edge -1
+    for {set tap 0} {$tap < $capture_taps} {incr tap} {
+        set value [lindex [dict get $wave(q$tap) value] end]
+        if {($value > $level) ^ ($tap % 2)} {
+            set edge $tap
+        }
+    }
+    dict set result capture_deck_edge $edge
+    dict set result capture_deck_trip_ps [expr {($received - $launch) * 1e12}]
     return $result
+}
+
+# Start, tap and pair skew of the capture line from its tap crossings
+# Each tap inverter rises through its small PMOS into the flop's input and
+# two latch clocks, so an even tap, which rises, lags an odd one, which falls.
+# Odd taps give the start and the tap, as c = start + k tap, and the even
+# taps' mean lag behind that line gives the skew.
+proc blocks::capture_line_fit {crossings} {
+    variable capture_fit_from
+    set count [llength $crossings]
+    set first $capture_fit_from
+    if {$count - $first < 6} {
+        error "capture fit: [expr {$count - $first}] taps from tap $first, at least 6 needed"
+    }
+    foreach time $crossings {
+        if {![string is double -strict $time]} {
+            error "capture fit: crossing \"$time\" is not a time"
+        }
+    }
+
+    # Tap from the odd and even taps over the same span
+    set spans {}
+    foreach parity {0 1} {
+        set low [expr {$first + (($first + $parity) % 2)}]
+        set high [expr {$count - 1 - (($count - 1 + $parity) % 2)}]
+        if {$high - $low < 4} {
+            error "capture fit: too few taps of one parity"
+        }
+        lappend spans [expr {([lindex $crossings $high] - [lindex $crossings $low]) / ($high - $low)}]
+    }
+    set tap [expr {([lindex $spans 0] + [lindex $spans 1]) / 2.0}]
+    if {$tap <= 0} {
+        error "capture fit: the taps cross in reverse order"
+    }
+
+    # Start from the odd taps, skew from the even ones
+    set odd {}
+    set even {}
+    for {set index $first} {$index < $count} {incr index} {
+        set rest [expr {[lindex $crossings $index] - $index * $tap}]
+        if {$index % 2} {
+            lappend odd $rest
+        } else {
+            lappend even $rest
+        }
+    }
+    set start [expr {[tcl::mathop::+ {*}$odd] / [llength $odd]}]
+    set skew [expr {[tcl::mathop::+ {*}$even] / [llength $even] - $start}]
+    return [dict create capture_start_ps $start capture_tap_ps $tap capture_skew_ps $skew]
 }
 
 # A bench deck of bench/, with the corner's header and netlist in front
@@ -905,28 +985,9 @@ proc blocks::fine_steps {cdl first} {
     return $steps
 }
 
-# Taps that the capture's leading edge lies beyond the round trip less 2P
-# One word only bounds the offset to a tap, so the middle of that tap is taken.
-proc blocks::capture_offset {edge round_trip tap predly_units} {
-    foreach {name value} [list edge $edge "predly units" $predly_units] {
-        if {![string is integer -strict $value] || $value < 0} {
-            error "capture offset: $name \"$value\" is not a count"
-        }
-    }
-    foreach {name value} [list "round trip" $round_trip tap $tap] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "capture offset: $name \"$value\" is not a positive time"
-        }
-    }
-    set offset [expr {$edge + 0.5 - ($round_trip / $tap - 2 * $predly_units)}]
-    if {abs($offset) > $blocks::offset_limit} {
-        error "capture offset of [format %.2f $offset] taps lies beyond $blocks::offset_limit taps"
-    }
-    return $offset
-}
-
-# Capture offset from the loop bench's calibration deck at its own channel
-proc blocks::measure_capture {folder predly_units} {
+# The loop bench's calibration deck at its own channel, which the model's
+# capture is compared with and takes nothing from
+proc blocks::measure_capture {folder} {
     variable usage
     set deck [file join $folder calib.sp]
     set calib::launcher [loop::queue $loop::calib_mb]
@@ -936,7 +997,7 @@ proc blocks::measure_capture {folder predly_units} {
     set seconds [expr {[children_cpu] - $before}]
     lassign [measure::ngspice_usage [read_file [file rootname $deck].log]] - size
     dict set usage calib [list $seconds $size]
-    return [capture_figures $result [decode $result] $predly_units]
+    return [capture_figures $result [decode $result]]
 }
 
 # Leading edge, hold and cal_fail that the logic decodes from a calibration's word
@@ -947,9 +1008,8 @@ proc blocks::decode {result} {
     return [loop::logic capdec_cli +word=[dict get $result word] +offset=$loop::hold_offset]
 }
 
-# Capture figures of a calibration result and its decoded word, with the
-# offset where the pre-delay's units are given
-proc blocks::capture_figures {result decoded predly_units} {
+# Capture figures of a calibration result and its decoded word
+proc blocks::capture_figures {result decoded} {
     if {[dict exists $result timing_error]} {
         error "the calibration deck gave no round trip: [dict get $result timing_error]"
     }
@@ -968,10 +1028,6 @@ proc blocks::capture_figures {result decoded predly_units} {
     set capture [dict create n [dict get $decoded n] hold [dict get $decoded hold]]
     foreach name {channel_ps round_trip_ps tap_ps} {
         dict set capture $name [dict get $result $name]
-    }
-    if {$predly_units ne ""} {
-        dict set capture offset_taps [capture_offset [dict get $decoded n] [dict get $result round_trip_ps] \
-            [dict get $result tap_ps] $predly_units]
     }
     return $capture
 }
@@ -1047,7 +1103,7 @@ proc blocks::parameters {folder} {
         set ring [measure_ring $folder]
         set tap [dict get $line tap_ps]
         set predly_units [expr {round([dict get $channel predly_ps] / (2 * $tap))}]
-        set capture [measure_capture $folder $predly_units]
+        set capture [measure_capture $folder]
     } on error {message options} {
         catch {close $jitter}
         return -options $options $message
@@ -1076,7 +1132,9 @@ proc blocks::parameters {folder} {
     dict set values decision_cycles [decision_cycles]
     dict set values ring_mhz [dict get $ring freq_mhz]
     dict set values line_jitter_ps $line_jitter
-    dict set values capture_offset_taps [dict get $capture offset_taps]
+    foreach name {capture_start_ps capture_tap_ps capture_skew_ps capture_stop_ps} {
+        dict set values $name [dict get $channel $name]
+    }
 
     # Names beyond the shared set
     dict set values refbuf_ps [dict get $line refbuf_ps]
@@ -1091,7 +1149,10 @@ proc blocks::parameters {folder} {
     dict set values pd_hysteresis_ps [dict get $pd hysteresis_ps]
     dict set values pd_noise_ps $pd_noise
 
-    # Transistor calibration that the offset comes from
+    # Own capture of the channel deck, and the transistor calibration that the model is compared with
+    foreach name {capture_deck_edge capture_deck_trip_ps} {
+        dict set values $name [dict get $channel $name]
+    }
     foreach name {channel_ps round_trip_ps tap_ps n hold} {
         dict set values calib_$name [dict get $capture $name]
     }
@@ -1103,7 +1164,7 @@ proc blocks::parameters {folder} {
 proc blocks::write_parameters {path values} {
     set lines [list "# nagskew block parameters at [env SIGNOFF_CORNER], measured by blocks::parameters"]
     dict for {name value} $values {
-        if {$name in {predly_units decision_cycles calib_n calib_hold}} {
+        if {$name in {predly_units decision_cycles calib_n calib_hold capture_deck_edge}} {
             lappend lines "$name = $value"
         } else {
             lappend lines [format "%s = %.3f" $name $value]

@@ -25,6 +25,11 @@ def typical(**changes):
     return values
 
 
+def uniform(**changes):
+    """Typical values with no pair skew, and the clock 2P = 18 taps behind the round trip."""
+    return typical(**{"capture_skew_ps": 0.0, "capture_stop_ps": 1480 - 18 * 69.7, **changes})
+
+
 def band_word(bands):
     """Capture word with ones from each first to last tap, odd taps inverted as the flops hold them."""
     word = 0
@@ -68,15 +73,19 @@ class ParameterFileTest(unittest.TestCase):
         with self.assertRaisesRegex(ParameterError, "twice"):
             parse_parameters(self.text + "tap_ps = 70\n")
 
-    def test_missing_capture_offset_fails(self):
+    def test_missing_capture_stop_fails(self):
         text = "".join(line for line in self.text.splitlines(keepends=True)
-                       if not line.startswith("capture_offset_taps"))
-        with self.assertRaisesRegex(ParameterError, "missing capture_offset_taps"):
+                       if not line.startswith("capture_stop_ps"))
+        with self.assertRaisesRegex(ParameterError, "missing capture_stop_ps"):
             parse_parameters(text)
 
-    def test_capture_offset_may_be_negative(self):
-        values = parse_parameters(self.text.replace("capture_offset_taps = 2.5", "capture_offset_taps = -0.4"))
-        self.assertEqual(values["capture_offset_taps"], -0.4)
+    def test_capture_skew_may_be_negative(self):
+        values = parse_parameters(self.text.replace("capture_skew_ps = 62", "capture_skew_ps = -40"))
+        self.assertEqual(values["capture_skew_ps"], -40)
+
+    def test_capture_tap_must_be_positive(self):
+        with self.assertRaisesRegex(ParameterError, "capture_tap_ps"):
+            parse_parameters(self.text.replace("capture_tap_ps = 69.7", "capture_tap_ps = 0"))
 
     def test_count_must_be_whole(self):
         with self.assertRaisesRegex(ParameterError, "count"):
@@ -180,19 +189,38 @@ class CalibrationTest(unittest.TestCase):
         result = cal.calibrate(values, 300.0)
         trip = 221 + 600 + 1593
         self.assertAlmostEqual(result.round_trip_ps, trip)
-        self.assertEqual(result.leading_edge, int(trip / 69.7 - 18 + 2.5))
+        # The clock at 2414 + 400 ps has passed tap 19 at 1480 + 19 x 69.7 = 2804.3 ps
+        self.assertEqual(result.leading_edge, 19)
         self.assertEqual(result.hold, 2 * result.leading_edge + 1)
         self.assertFalse(result.cal_fail)
 
-    def test_capture_offset_moves_the_edge_by_whole_taps(self):
-        # 2414 ps is 34.63 taps, 16.63 past the pre-delay
-        edges = [cal.calibrate(typical(capture_offset_taps=offset), 300.0).leading_edge
-                 for offset in (0.0, 0.3, 0.4, 2.5, -1.0)]
-        self.assertEqual(edges, [16, 16, 17, 19, 15])
+    def test_taps_cross_in_pairs(self):
+        # Tap 20 crosses at 1480 + 20 x 69.7 + 62 = 2936 ps and tap 21 at 2943.7 ps
+        self.assertAlmostEqual(cal.tap_crossing(typical(), 20), 2936.0)
+        self.assertAlmostEqual(cal.tap_crossing(typical(), 21), 2943.7)
+        edges = [cal.leading_edge(typical(), clock - 400.0) for clock in (2935.0, 2936.0, 2943.6, 2943.7, 3005.0)]
+        self.assertEqual(edges, [19, 20, 20, 21, 21])
 
-    def test_capture_offset_is_in_taps_not_picoseconds(self):
-        slow = typical(tap_ps=2 * 69.7, capture_offset_taps=2.5)
-        self.assertEqual(cal.calibrate(slow, 300.0).leading_edge, 1)
+    def test_odd_taps_late_reverse_the_pairs(self):
+        # With the odd taps 40 ps late, tap 21 crosses at 2983.7 ps and tap 22 at 3013.4 ps
+        values = typical(capture_skew_ps=-40.0, capture_start_ps=1520.0)
+        edges = [cal.leading_edge(values, clock - 400.0) for clock in (2983.6, 2983.7, 3013.4)]
+        self.assertEqual(edges, [20, 21, 22])
+
+    def test_uniform_taps_step_one_tap(self):
+        # 2414 ps is 34.63 taps, 16.63 past the clock's 18 taps
+        self.assertEqual(cal.calibrate(uniform(), 300.0).leading_edge, 16)
+        self.assertEqual(cal.calibrate(uniform(capture_stop_ps=1480 - 17 * 69.7), 300.0).leading_edge, 17)
+
+    def test_capture_tap_sets_the_edge(self):
+        # A tap twice as long: tap 9 crosses at 2734.6 ps and tap 10 at 2936 ps
+        self.assertEqual(cal.calibrate(typical(capture_tap_ps=2 * 69.7), 300.0).leading_edge, 9)
+
+    def test_stop_before_the_start_gives_no_band(self):
+        result = cal.calibrate(typical(capture_stop_ps=-1000.0), 300.0)
+        self.assertEqual(result.leading_edge, -1)
+        self.assertTrue(result.cal_fail)
+        self.assertIn("no band", result.reason)
 
     def test_preset_takes_the_smallest_period_count(self):
         # -125 + 3 x 68 = 79, with the period in quarter taps
@@ -289,25 +317,16 @@ class CalibrationTest(unittest.TestCase):
         self.assertIn("before dir reverses", cal.calibrate(values, 150.0).reason)
 
 
-# Model bench parameters with the capture offset from a shorter channel, and the transistor
-# calibration at the loop's channel, schematic, typed in from runs/model_parameters_tt_025C_1v80.txt
-# (three segments) and runs/model_parameters_CORNER.txt at ss and ff (one segment)
+# Model bench parameters with the capture timed in the channel deck, the channel deck's own capture,
+# and the transistor calibration at the loop's channel, schematic, typed in from
+# runs/model_capture_timed_CORNER.txt
 RECORDED = {
     "tt_025C_1v80": dict(
-        tap_ps=69.820, predly_units=9, driver_ps=249.137, die2_turn_ps=1605.303, capture_offset_taps=1.401,
-        driver_out_ps=139.921, segment_fwd_ps=140.295, segment_rev_ps=144.262, pulse_width_ps=384.563,
-        dir_delay_ps=1094.640, dir_buffer_ps=134.469, offset_channel_ps=478.5, offset_round_trip_ps=2793.3,
-        offset_tap_ps=69.66, offset_n=23, offset_hold=47, calib_channel_ps=647.7, calib_n=29, calib_hold=59),
-    "ss_125C_1v71": dict(
-        tap_ps=93.210, predly_units=9, driver_ps=343.118, die2_turn_ps=2187.989, capture_offset_taps=2.387,
-        driver_out_ps=184.997, segment_fwd_ps=187.585, segment_rev_ps=190.531, pulse_width_ps=537.073,
-        dir_delay_ps=1503.253, dir_buffer_ps=172.245, offset_channel_ps=185.7, offset_round_trip_ps=2893.2,
-        offset_tap_ps=92.99, offset_n=15, offset_hold=31, calib_channel_ps=857.3, calib_n=29, calib_hold=59),
-    "ff_n40C_1v89": dict(
-        tap_ps=54.391, predly_units=9, driver_ps=176.791, die2_turn_ps=1231.930, capture_offset_taps=2.338,
-        driver_out_ps=101.392, segment_fwd_ps=99.556, segment_rev_ps=100.229, pulse_width_ps=310.629,
-        dir_delay_ps=834.897, dir_buffer_ps=106.118, offset_channel_ps=97.1, offset_round_trip_ps=1582.6,
-        offset_tap_ps=54.27, offset_n=13, offset_hold=27, calib_channel_ps=693.5, calib_n=35, calib_hold=71),
+        tap_ps=69.820, predly_units=9, driver_ps=268.519, die2_turn_ps=1607.393, driver_out_ps=139.921,
+        segment_fwd_ps=140.296, segment_rev_ps=145.596, pulse_width_ps=384.563, dir_delay_ps=1094.803,
+        dir_buffer_ps=134.637, capture_start_ps=1490.960, capture_tap_ps=69.456, capture_skew_ps=65.619,
+        capture_stop_ps=412.941, capture_deck_edge=15, capture_deck_trip_ps=2161.805,
+        calib_channel_ps=647.7, calib_n=29, calib_hold=59),
 }
 
 
@@ -320,36 +339,28 @@ class RecordedCalibrationTest(unittest.TestCase):
 
     def test_model_predicts_n_and_hold_at_the_loop_channel(self):
         print("model: N and hold against recorded transistor calibrations")
-        for corner in ("ss_125C_1v71", "ff_n40C_1v89"):
+        for corner in RECORDED:
             with self.subTest(corner=corner):
                 result, values = self.predicted(corner)
                 self.assertFalse(result.cal_fail, result.reason)
                 self.assertEqual((result.leading_edge, result.hold), (values["calib_n"], values["calib_hold"]))
 
-    # A listed miss: row model_capture is open at typical, where the model gives 28 and 57
-    @unittest.expectedFailure
-    def test_model_predicts_n_and_hold_at_the_loop_channel_at_typical(self):
-        result, values = self.predicted("tt_025C_1v80")
-        self.assertEqual((result.leading_edge, result.hold), (values["calib_n"], values["calib_hold"]))
-
-    def test_model_gives_the_offset_calibration_back(self):
+    def test_model_gives_the_channel_deck_capture_back(self):
         for corner, values in RECORDED.items():
             with self.subTest(corner=corner):
-                result = cal.calibrate(values, values["offset_channel_ps"])
-                self.assertEqual((result.leading_edge, result.hold), (values["offset_n"], values["offset_hold"]))
+                self.assertEqual(cal.leading_edge(values, values["capture_deck_trip_ps"]), values["capture_deck_edge"])
 
-    def test_without_the_offset_n_falls_short(self):
+    def test_without_the_stop_tree_n_falls_short(self):
         for corner, values in RECORDED.items():
             with self.subTest(corner=corner):
-                result = cal.calibrate(dict(values, capture_offset_taps=0.0), values["calib_channel_ps"])
-                self.assertLessEqual(result.leading_edge, values["calib_n"] - 2)
-                self.assertLessEqual(result.hold, values["calib_hold"] - 4)
+                result = cal.calibrate(dict(values, capture_stop_ps=0.0), values["calib_channel_ps"])
+                self.assertLessEqual(result.leading_edge, values["calib_n"] - 4)
 
-    def test_recorded_offset_follows_from_the_shorter_capture(self):
+    def test_without_the_pair_skew_n_moves_by_one_tap(self):
         for corner, values in RECORDED.items():
             with self.subTest(corner=corner):
-                taps = values["offset_round_trip_ps"] / values["offset_tap_ps"] - 2 * values["predly_units"]
-                self.assertAlmostEqual(values["capture_offset_taps"], values["offset_n"] + 0.5 - taps, delta=2e-3)
+                result = cal.calibrate(dict(values, capture_skew_ps=0.0), values["calib_channel_ps"])
+                self.assertEqual(result.leading_edge, values["calib_n"] + 1)
 
 
 class StepResponseTest(unittest.TestCase):
@@ -414,8 +425,8 @@ class StepResponseTest(unittest.TestCase):
 class ErrorInCodesTest(unittest.TestCase):
 
     def quiet(self):
-        # A capture with no offset holds the code that the counts below were worked from
-        return typical(line_jitter_ps=0.0, pd_noise_ps=0.0, pd_aperture_ps=0.0, capture_offset_taps=0.0)
+        # A uniform capture holds the code that the counts below were worked from
+        return uniform(line_jitter_ps=0.0, pd_noise_ps=0.0, pd_aperture_ps=0.0)
 
     def test_step_puts_the_lock_point_at_the_error(self):
         print("model: a step given as an error in codes")
@@ -467,7 +478,7 @@ class SweepTest(unittest.TestCase):
 
     def test_missed_point_is_found(self):
         print("model: a grid point out of the capture window")
-        values = typical(die2_turn_ps=4165.0, capture_offset_taps=0.0)
+        values = uniform(die2_turn_ps=4165.0)
         self.assertEqual(cal.calibrate(values, 600.0).leading_edge, 62)
         self.assertEqual(cal.calibrate(values, 590.0).leading_edge, 61)
         result = sweep(values, frequencies=(700.0,))

@@ -205,25 +205,37 @@ case "fine steps are taken in code order at the unit asked for" {
     expect_error {blocks::fine_steps $cdl 8} "*no code 12*"
 }
 
-case "capture offset is the middle of the tap that the word allows" {
-    # Loop calibration at tt_025C_1v80 of the CI run of bf882f3: N = 29
-    set offset [blocks::capture_offset 29 3132.0 69.66 9]
-    expect_near $offset [expr {29.5 - (3132.0 / 69.66 - 18)}] 1e-9 "offset"
-    expect_near $offset 2.54 0.01 "known answer"
-    expect_equal [expr {int(floor(3132.0 / 69.66 - 18 + $offset))}] 29 "edge back from the offset"
-
-    # A later edge or a longer pre-delay moves it by whole taps
-    expect_near [expr {[blocks::capture_offset 30 3132.0 69.66 9] - $offset}] 1.0 1e-9 "one tap later"
-    expect_near [expr {[blocks::capture_offset 29 3132.0 69.66 10] - $offset}] 2.0 1e-9 "one unit more"
+# Tap crossings of a capture line with a known start, tap and even-tap lag
+proc capture_crossings {start tap skew count} {
+    set crossings {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend crossings [expr {$start + $index * $tap + ($index % 2 ? 0.0 : $skew)}]
+    }
+    return $crossings
 }
 
-case "capture offset fails on a garbled or implausible calibration" {
-    expect_error {blocks::capture_offset x 3132.0 69.66 9} "*edge \"x\" is not a count*"
-    expect_error {blocks::capture_offset 29 3132.0 0 9} "*tap \"0\" is not a positive time*"
-    expect_error {blocks::capture_offset 29 {} 69.66 9} "*round trip \"\" is not a positive time*"
-    expect_error {blocks::capture_offset 29 3132.0 69.66 8.5} "*predly units \"8.5\" is not a count*"
-    expect_error {blocks::capture_offset 40 3132.0 69.66 9} "*13.54 taps lies beyond 6 taps*"
-    expect_error {blocks::capture_offset 20 3132.0 69.66 9} "*-6.46 taps lies beyond 6 taps*"
+case "capture fit gives the start, tap and pair skew of known crossings" {
+    # Close to the loop calibration at tt_025C_1v80: taps cross in pairs 138.6 ps apart
+    set fit [blocks::capture_line_fit [capture_crossings 1475.0 69.3 62.0 24]]
+    expect_near [dict get $fit capture_start_ps] 1475.0 1e-6 "start"
+    expect_near [dict get $fit capture_tap_ps] 69.3 1e-6 "tap"
+    expect_near [dict get $fit capture_skew_ps] 62.0 1e-6 "skew"
+
+    # A tap twice as long, and odd taps that lag instead
+    expect_near [dict get [blocks::capture_line_fit [capture_crossings 1475.0 138.6 62.0 24]] capture_tap_ps] 138.6 1e-6 "double tap"
+    set swapped [blocks::capture_line_fit [capture_crossings 1475.0 69.3 -40.0 24]]
+    expect_near [dict get $swapped capture_skew_ps] -40.0 1e-6 "odd taps late"
+    expect_near [dict get $swapped capture_start_ps] 1475.0 1e-6 "start with odd taps late"
+
+    # Units 0 and 1 carry the calibration turns and stay out of the fit
+    set crossings [lreplace [capture_crossings 1475.0 69.3 62.0 24] 0 1 1400.0 1490.0]
+    expect_near [dict get [blocks::capture_line_fit $crossings] capture_skew_ps] 62.0 1e-6 "turned units left out"
+}
+
+case "capture fit fails on garbled, reversed or short crossings" {
+    expect_error {blocks::capture_line_fit [lreplace [capture_crossings 1475.0 69.3 62.0 24] 5 5 x]} "*crossing \"x\" is not a time*"
+    expect_error {blocks::capture_line_fit [lreverse [capture_crossings 1475.0 69.3 62.0 24]]} "*reverse order*"
+    expect_error {blocks::capture_line_fit [capture_crossings 1475.0 69.3 62.0 7]} "*5 taps from tap 2, at least 6 needed*"
 }
 
 case "a queued calibration goes through the reuse, a hand run does not" {

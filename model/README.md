@@ -33,13 +33,18 @@ names shared with the logic bench, the model reads these:
 | `segment_fwd_ps`, `segment_rev_ps` | one channel segment each way, with die 1's and die 2's end loads |
 | `pulse_width_ps`, `dir_delay_ps` | pg's pulse width W and its delay D from the pulse's end to dir |
 | `dir_buffer_ps` | dir to a segment's reversed repeaters |
-| `capture_offset_taps` | taps that the capture's leading edge lies beyond the round trip less 2P (see Calibration below) |
+| `capture_start_ps` | pg's pulse to the crossing of odd capture tap 0 extrapolated from the odd taps: predly, the mirror's input select and the line's insertion |
+| `capture_tap_ps` | capture tap, from the capture line's own crossings |
+| `capture_skew_ps` | lag of an even capture tap behind the odd taps' line (see Calibration below) |
+| `capture_stop_ps` | txdrv's receiver output to the capture flops' clock, through the stop tree |
 | `pd_noise_ps` | rms timing noise of the detector's own decision (see Where the parameters come from) |
 | `fine_odd_ps_1` to `fine_odd_ps_8` | interpolator steps at odd unit 1; a file without them uses the even ones for both parities |
 
-The bench also writes the transistor calibration that the offset comes from
-(`calib_channel_ps`, `calib_round_trip_ps`, `calib_tap_ps`, `calib_n` and
-`calib_hold`). The model reads none of them.
+The bench also writes the leading edge of the `channel` deck's own capture
+and its round trip (`capture_deck_edge`, `capture_deck_trip_ps`), and the
+transistor calibration that the model is compared with (`calib_channel_ps`,
+`calib_round_trip_ps`, `calib_tap_ps`, `calib_n` and `calib_hold`). The model
+reads none of them.
 
 ## Where the parameters come from
 
@@ -52,11 +57,11 @@ still copied from the deck store in `build/reuse` (the open row deck-store).
 | Deck | Cells | Gives |
 |---|---|---|
 | `line` | refbuf, a six-unit cut of cdl and of mirror (their own netlists), txdrv, chseg, rx2, fbbuf, pd, div8 | tap, coarse steps, fine steps at units 1 and 2, mirror step, insertion, refbuf |
-| `channel` | pg, txdrv, predly, two chseg, rx2, dly2, obuf, dly2r, turn2, tx2 | pulse timing, driver, segment each way, die-2 turn, predly (P) |
+| `channel` | pg, txdrv, predly, two chseg, rx2, dly2, obuf, dly2r, turn2, tx2, the calibration's short capture | pulse timing, driver, segment each way, die-2 turn, predly (P), capture start, tap, skew and stop |
 | `pd` | the detector bench | offset and aperture |
 | `pd_tran`, `pd_noise` | pd with the detector bench's drive and load | detector noise |
 | `wdring` | the watchdog ring bench | ring frequency |
-| `calib` | the loop bench's calibration deck at its own channel | capture offset |
+| `calib` | the loop bench's calibration deck at its own channel | the transistor N and hold that the model is compared with |
 | `jitter_tran`, `jitter_line_noise` | the jitter bench's path from clk_ref to clk_die2 at the longest code, and .noise at the rising edges of refbuf and the cdl | line jitter |
 
 `line_jitter_ps` is the rms of fb against ref at the detector: refbuf on both
@@ -83,13 +88,15 @@ measured one edge later for a weight step, two for a turn move and three for
 code 0, so that no change lands while a measured edge is still in the cdl. The
 mirror has passed four edges at each code before it is measured.
 
+In the `channel` deck the pulse runs through one segment, die 2's turn and one
+segment back into txdrv's receiver, whose output stops the same short capture
+that the calibration uses (24 taps here), started by predly. The capture is
+timed from its waveforms, and no capture word enters the model.
+
 The `calib` deck is the loop bench's calibration at its own channel (4 segments
 at tt and ss, 6 at ff). The model bench prints the model's N and hold at that
 channel beside the transistors' (`model_calib_n_error`,
-`model_calib_hold_error`). Because the offset is taken from the same deck, these
-two figures show only that the model reads its offset back. An offset taken at
-three segments predicts N = 28 against 29 at typical (the model tests keep it
-as a listed miss), so the offset is not yet a constant of the capture. A
+`model_calib_hold_error`), and the model takes nothing from that deck. A
 calibration that fails fails the bench.
 
 ## Equations
@@ -104,30 +111,33 @@ parity of unit j and s_1 to s_8 the measured interpolator steps,
 
     R = driver + X + (X + segment_rev - segment_fwd) + die2_turn
 
-and the capture's leading edge is N = floor(R / t_tap - 2P + o), where o is
-`capture_offset_taps`. Calibration fails
-when N is 62 or above, when N is below 0 (no band), when dir reaches the far
-repeater before the pulse's tail has passed it, or when the return reaches it
-before dir does. The mirror is held at h = 2N + 1 quarter taps.
+and the capture's leading edge N is the last tap k that has crossed when the
+returned edge reaches the capture flops' clock:
 
-The offset o holds what the capture adds to the round trip in taps: predly's
-and the mirror's input insertion beyond the 2P taps, the stop tree from
-txdrv's receiver to the capture flops' clocks, and the flops' setup. It is
-taken from the `calib` deck as
+    c(k) = t_start + k t_cap + s [k even]
+    N = max { k : c(k) <= R + t_stop }
 
-    o = N_t + 1/2 - (R_t / t_tap,t - 2P)
+where t_start is `capture_start_ps`, t_cap `capture_tap_ps`, s
+`capture_skew_ps` and t_stop `capture_stop_ps`. Calibration fails when N is 62
+or above, when no tap has crossed (no band), when dir reaches the far repeater
+before the pulse's tail has passed it, or when the return reaches it before
+dir does. The mirror is held at h = 2N + 1 quarter taps.
 
-where N_t is the leading edge decoded by the logic from the `calib`
-deck's capture word, R_t the round trip from pg's pulse to txdrv's receiver
-output, and t_tap,t the tap of predly's forward chain, all in that deck. One
-word bounds o to within a tap, so the middle of that tap is taken. An offset
-beyond 6 taps fails the bench.
+Every tap is the output of its unit's minimum inverter, loaded by the
+capture flop's input and two select latch clocks. An even tap rises through
+the inverter's PMOS, which is far weaker than its NMOS, so it lags the odd
+tap's falling edge by s, close to a whole tap (67, 76 and 54 ps at typical,
+slow and fast against taps of 69, 92 and 54 ps). The taps therefore cross in
+pairs, and N moves by two taps once a pair (at typical, 138 ps of round trip),
+with an even N only in the few picoseconds between the two crossings of a
+pair. A single offset in taps cannot follow this, so the model takes the
+start, tap, skew and stop as times.
 
-Note that o is measured at the loop's channel and used at every channel. The
-model's N elsewhere equals the transistors' only if the capture's start and
-stop paths add the same taps at every channel and the capture advances one
-`tap_ps` a tap, which the recorded offsets at one, three and four segments
-(1.12, 1.40 and 2.54 taps at typical) do not yet show.
+The capture flops' setup is left out, so the model puts the boundary between
+two edges at the tap's crossing. In the calibration deck at one segment and
+typical, a rising tap 11.9 ps ahead of the clock was taken and a falling tap
+8.2 ps ahead was not (`runs/capture_probe_tt_025C_1v80.txt`), so the model
+errs by a tap where the clock lands within about 12 ps of a crossing.
 
 **Preset.** The period capture holds one band of ones for each high phase of
 the running reference, topped by its rising edge. The model decodes the word as
