@@ -538,7 +538,7 @@ Alignment range and lock time (model)
 
 The ``model`` bench measures the blocks at its corner (tap, coarse steps at even and odd units, the
 eight fine steps at an even and at an odd unit, the mirror's quarter-tap step, insertion, driver,
-die-2 turn, detector, ring, the capture offset, the line jitter and the detector's noise, each from a
+die-2 turn, detector, ring, the capture's timing, the line jitter and the detector's noise, each from a
 deck of its own) and runs the phase-domain model over 600 to 800 MHz by
 150 to 600 ps in 10 MHz and 10 ps steps, with the sequencer's own cycle counts, the settle state and
 the quiet timer included. Model figures on schematic parameters from the clean-clone CI run of commit
@@ -600,14 +600,13 @@ and hold.
      - 17.9, 9.6
 
 The detector's own decision noise is added in quadrature to the line jitter. The table below gives
-the figures that a capture offset taken at a shorter channel and the detector noise give, from
-model bench runs made outside CI (``runs/model_parameters_*.txt``, schematic): the typical run took
-the offset at three segments and the slow and fast runs at one. At one segment the typical corner
-gave 1.120 taps and the same N and hold (``runs/model_parameters_tt_025C_1v80_offset1.txt``).
-Because the typical N misses by one tap, the model bench takes the offset from the calibration at
-the loop's channel, where the model's N equals the transistors' by construction. The detector
-noise is an estimate from .noise at the bias points of a decision 20 ps from the detector's flip
-point.
+the model's calibration with the capture timed in the model bench's ``channel`` deck, from model
+bench runs made outside CI in which every deck ran (``runs/model_capture_timed_*.txt``,
+schematic). The capture's taps cross in pairs, because each even tap rises late through its tap
+inverter, so the model takes the capture's start, tap, pair skew and stop as times rather than an
+offset in taps (model's description, "Phase-domain model", Equations). Nothing in it comes from the
+transistor calibration that it is compared with. The detector noise is an estimate from .noise at
+the bias points of a decision 20 ps from the detector's flip point.
 
 .. list-table::
    :header-rows: 1
@@ -617,31 +616,41 @@ point.
      - tt_025C_1v80
      - ss_125C_1v71
      - ff_n40C_1v89
-   * - capture N of the model, offset from a shorter channel, and of the transistor calibration at the loop's channel
+   * - capture N of the model and of the transistor calibration at the loop's channel
      -
-     - 28, 29
+     - 29, 29
      - 29, 29
      - 35, 35
    * - mirror hold of the model and of the transistor calibration, quarter taps
      -
-     - 57, 59
+     - 59, 59
      - 59, 59
      - 71, 71
-   * - capture offset at three segments (typical) and at one (slow, fast), taps
+   * - round trip of the model and of the transistor calibration, ps
      -
-     - 1.401
-     - 2.387
-     - 2.338
+     - 3132.5, 3132.0
+     - 4235.5, 4234.9
+     - 2775.7, 2777.5
+   * - capture tap and lag of an even tap, ps
+     -
+     - 69.04, 65.18
+     - 92.22, 73.80
+     - 53.75, 52.24
    * - detector noise, ps (estimate)
      -
      - 0.117
      - 0.192
      - 0.121
+   * - coarse steps spare at the short and the long end
+     - 2 min
+     - 5.750, 46.125
+     - 5.250, 48.875
+     - 6.625, 44.750
    * - reference cycles from reset to lock at 600 MHz
      - 2000 max
-     - 560
-     - 544
-     - 680
+     - 512
+     - 600
+     - 640
 
 The coarse step alternates with the parity of the turn unit, so the capture's two taps match a
 coarse step only on average. The eighth fine step, taken with the idle branch above, is the smallest.

@@ -702,16 +702,26 @@ The model now times the capture: the start from pg's pulse through predly into t
 the even taps' lag and the stop tree from txdrv's receiver to the flops' clock, all taken from the
 tap and clock crossings of the calibration's short capture in the model bench's ``channel`` deck,
 which runs one segment out and back (model's description, "Phase-domain model", Equations). No
-capture word and nothing from the compared calibration enters the model. The deck first returned
-the pulse into a node of its own, which made die 2's turn 43 ps longer than in the calibration at
-typical (1607.2 against 1564.4 ps), so the return now comes back through the same segment reversed
-by dir, as in the calibration.
+capture word and nothing from the compared calibration enters the model.
+
+With the capture timed, the model's round trip at the loop's channel was still 44 ps longer than
+the calibration's at typical (3176.6 against 3132.0 ps), and all of it was die 2's turn (1607.4 ps
+in the ``channel`` deck against 1564.4 in the calibration). The deck capped its time step at 25 ps,
+against the calibration's 12.5 ps, and the trapezoidal steps made dly2's and dly2r's 18-stage
+inverter chains 17 and 25 ps slower. At 12.5 ps the same deck gave 1564.6 ps. The ``channel`` deck
+now takes the calibration's cap, which costs it about a third more CPU, and it returns the pulse
+through the same segment reversed by dir, as the calibration does. The model's round trip at the
+loop's channel is then within 2 ps of the transistors' at every corner, and its N and hold equal
+theirs: 29 and 59 at typical and slow, 35 and 71 at fast (``runs/model_capture_timed_*.txt``).
 
 The capture flops' setup is left out, so the model places a boundary between two leading edges at a
 tap's crossing. In the calibration at one segment and typical a rising tap 11.9 ps ahead of the
 clock was taken and a falling tap 8.2 ps ahead was not, so the model is a tap off wherever the clock
-lands within about 12 ps of a crossing. At the loop's channel the transistor clock lies 56.5 and
-77.2 ps from the nearest crossings at typical, 101.6 and 63.0 at slow, and 68.0 and 37.7 at fast.
+lands within about 12 ps of a crossing. The ``channel`` deck's own capture at typical is such a
+case: its clock lands 9.1 ps after odd tap 15 crosses, the transistors give 14 and the model 15,
+which the model tests keep as a listed miss. At the loop's channel the transistor clock lies 56.5
+and 77.2 ps from the nearest crossings at typical, 101.6 and 63.0 at slow, and 68.0 and 37.7 at
+fast, and the model's within 3.4 ps of each.
 
 Note that the same pairing sets the capture's resolution to two taps (138 ps of round trip at
 typical, 184 at slow), so the mirror's hold can be a whole tap from half the round trip, against
@@ -721,7 +731,10 @@ here.
 A first version of the offset took it at one segment. Under the predly_units fault, whose predly
 takes 36 taps, that round trip returned no band, so the bench would have stopped at the offset
 instead of failing the model's row (``runs/fault_predly_units_offset_tt_025C_1v80.txt``). The
-timed capture needs no band in the ``channel`` deck, because it reads the tap crossings.
+timed capture needs no band in the ``channel`` deck, because it reads the tap crossings, and fits
+the taps that cross before the run ends. The fault's ``channel`` deck at slow ran with no band and
+a start of 3637 ps, and the model on it missed 399 of 966 grid points
+(``runs/fault_predly_units_timed_ss_125C_1v71.txt``).
 
 Settling run that does not repeat
 ---------------------------------

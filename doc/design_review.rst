@@ -390,20 +390,27 @@ findings F1 to F6 follow the main table.
        inverters and arbiter at the bias points of a decision 20 ps from its flip point (0.117,
        0.192 and 0.121 ps), added in quadrature to the line jitter. The capture offset read from
        one word at the loop's channel is gone. The taps cross in pairs, because each even tap rises
-       through its minimum tap inverter's PMOS 66 ps late at typical, so one word fixes an offset
+       through its minimum tap inverter's PMOS 65 ps late at typical, so one word fixes an offset
        in taps only to two taps (design failures, "Capture offset that held only at the loop's
        channel"). The model now times the capture from pg's pulse: start, tap, the even taps' lag
        and the stop tree, from the tap and clock crossings of the calibration's short capture in
        the model bench's ``channel`` deck (one segment out and back), with nothing from the compared
-       calibration. At typical it gives N 29 and hold 59 against the transistors' 29 and 59. The
-       flops' setup is left out, and the channel deck's die-2 turn is 43 ps longer than the
-       calibration's (1607.4 against 1564.4 ps at typical, cause not found), which puts the model's
-       clock 44 ps late at the loop's channel. The channel deck now costs 34 CPU s and 1.9 GB at
-       typical against 19 s and 0.9 GB, paid by no cut. The walk measures the fine steps at odd
+       calibration. The channel deck's time step is capped at 12.5 ps as the calibration's is,
+       because 25 ps made die 2's turn 43 ps long at typical. The model's round trip at the loop's
+       channel is then 3132.5, 4235.5 and 2775.7 ps against the transistors' 3132.0, 4234.9 and
+       2777.5, and its N and hold are 29 and 59, 29 and 59, and 35 and 71 at typical, slow and fast,
+       equal to the transistors'. The model puts the clock 58.7 ps after the last crossing and
+       75.5 ps before the next at typical (transistors 56.5 and 77.2), 103.7 and 62.3 at slow
+       (101.6 and 63.0) and 71.4 and 34.6 at fast (68.0 and 37.7). The flops' setup is left out,
+       so the channel deck's own capture at typical, whose clock lands 9.1 ps after odd tap 15
+       crosses, is N 15 in the model against 14 on transistors (a listed miss). The channel deck
+       costs 46 to 56 CPU s and 1.9 GB a corner against 19 to 24 s and 0.9 GB, paid by no cut, and
+       the loop bench, which runs the same decks, pays it again. The walk measures the fine steps at odd
        unit 1 too, and the model's description ("Phase-domain model", Equations) gives the hold as
        2N + 1, as its code does.
      - Row model_capture; the model tests of N and hold against the recorded calibrations and of
-       the channel deck's own capture; ``blocks_test.tcl`` (capture fit), ``jitter_line_test.tcl``,
+       the channel deck's own capture (a listed miss at typical); ``blocks_test.tcl`` (capture
+       fit), ``jitter_line_test.tcl``,
        the model's tests of the decision noise; ``runs/model_capture_timed_*.txt``,
        ``runs/capture_probe_*.txt``, ``runs/line_jitter_corners.txt``,
        ``runs/model_odd_walk_ff_n40C_1v89.txt``.

@@ -44,7 +44,7 @@ namespace eval blocks {
     variable mirror_change 2.5
     # Peak memory of the decks in MB, with some margin
     variable line_mb 1800
-    variable channel_mb 2600
+    variable channel_mb 2800
     variable small_mb 300
     # Taps of the channel deck's short capture, and the first tap of its fit
     # Units 0 and 1 carry calibration's turns and their returns, so their taps
@@ -551,8 +551,7 @@ proc blocks::measure_line {folder cells} {
 # Channel deck: pg, txdrv, one segment out and back through die 2's turn, and
 # the calibration's short capture started by predly and stopped by the return
 # The return comes back through the same segment reversed by dir, as in the
-# calibration. A return into a node of its own made die 2's turn 43 ps longer
-# than the calibration's at tt_025C_1v80.
+# calibration.
 proc blocks::channel_deck {path} {
     variable period
     variable capture_taps
@@ -603,8 +602,10 @@ proc blocks::channel_deck {path} {
         [numbered xmirror.tap $capture_taps] [numbered q $capture_taps]]
 
     # Stop 2 ns after the slow corner's return, so that a predly twice as long still ends inside the run
+    # The time step is capped as in the calibration deck. A cap of 25 ps made
+    # die 2's 18-stage delay chains 43 ps slower at tt_025C_1v80.
     lappend lines ".save [lmap node $nodes {string cat v( $node )}]" \
-        ".tran 1p 9n 0 25p" ".control" "run" "rusage all" \
+        ".tran 1p 9n 0 [format %.4g $calib::max_step]" ".control" "run" "rusage all" \
         "wrdata [file rootname [file tail $path]].txt [lmap node $nodes {string cat v( $node )}]" \
         ".endc" ".end"
     write_file $path $lines
@@ -659,9 +660,14 @@ proc blocks::measure_channel {folder} {
     }
 
     # Crossings of the capture taps after the start, in ps from the launch
+    # A long predly, such as a predly with twice its units, can push the last
+    # taps past the end of the run, so the taps that crossed are fitted.
     set crossings {}
     for {set tap 0} {$tap < $capture_taps} {incr tap} {
-        lappend crossings [expr {([edge $wave(xmirror.tap$tap) $level both $started] - $launch) * 1e12}]
+        if {[catch {edge $wave(xmirror.tap$tap) $level both $started} time]} {
+            break
+        }
+        lappend crossings [expr {($time - $launch) * 1e12}]
     }
     set result [dict merge $result [capture_line_fit $crossings]]
 

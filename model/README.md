@@ -88,10 +88,16 @@ measured one edge later for a weight step, two for a turn move and three for
 code 0, so that no change lands while a measured edge is still in the cdl. The
 mirror has passed four edges at each code before it is measured.
 
-In the `channel` deck the pulse runs through one segment, die 2's turn and one
-segment back into txdrv's receiver, whose output stops the same short capture
-that the calibration uses (24 taps here), started by predly. The capture is
-timed from its waveforms, and no capture word enters the model.
+In the `channel` deck the pulse runs through one segment, die 2's turn and
+back through the same segment, reversed by dir, into txdrv's receiver, whose
+output stops the same short capture that the calibration uses (24 taps here),
+started by predly. The capture is timed from its waveforms, and no capture
+word enters the model. The tap is the mean of the odd and the even taps'
+spans from tap 2 on, the start is the odd taps' line at tap 0, and s is the
+even taps' mean lag behind that line. Units 0 and 1 carry the calibration's
+turns, so taps 0 and 1 are left out. The deck caps its time step
+at 12.5 ps, as the calibration does, because a cap of 25 ps made die 2's turn
+43 ps longer at typical.
 
 The `calib` deck is the loop bench's calibration at its own channel (4 segments
 at tt and ss, 6 at ff). The model bench prints the model's N and hold at that
@@ -126,8 +132,9 @@ dir does. The mirror is held at h = 2N + 1 quarter taps.
 Every tap is the output of its unit's minimum inverter, loaded by the
 capture flop's input and two select latch clocks. An even tap rises through
 the inverter's PMOS, which is far weaker than its NMOS, so it lags the odd
-tap's falling edge by s, close to a whole tap (67, 76 and 54 ps at typical,
-slow and fast against taps of 69, 92 and 54 ps). The taps therefore cross in
+tap's falling edge by s, close to a whole tap (65.2, 73.8 and 52.2 ps at
+typical, slow and fast against capture taps of 69.0, 92.2 and 53.7 ps, in
+`runs/model_capture_timed_*.txt`). The taps therefore cross in
 pairs, and N moves by two taps once a pair (at typical, 138 ps of round trip),
 with an even N only in the few picoseconds between the two crossings of a
 pair. A single offset in taps cannot follow this, so the model takes the

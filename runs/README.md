@@ -52,6 +52,8 @@ capture at every corner.
 | `loop_settle_trials.txt` | ngspice on settling decks written by `scripts/settle.tcl` at typical (command in its header) | iterations, time points, CPU and fb at one code with trtol 1 and 7, a time step of a fiftieth of a period, and one or four spare units |
 | `ci_bf882f3.txt` | `bash .ci/run` in a clean clone of commit bf882f3 with shared/ beside it | sign-off's verdict, every bench run's CPU and peak memory, the runs' start and end, the whole run's CPU and wall time |
 | `model_capture_<corner>.txt`, `model_bench_cost.txt` | `signoff sim` of the model bench at each corner with the capture offset | the loop's calibration deck in the model bench, the capture offset, the model's N and hold against the transistors', each deck's CPU and memory |
+| `capture_probe_<corner>.txt` | `tclsh scripts/capture_probe.tcl --corner ...` (the loop's calibration deck on calib.tcl's hand header, at one segment and at the loop's channel) | the crossing of every capture tap, each flop's clock and slack and its bit, the start and stop paths, N and the word, each deck's CPU and memory |
+| `model_capture_timed_<corner>.txt` | `signoff sim signoff/nagskew.toml model --corner ...` with the capture timed in the channel deck | every block parameter with the capture's start, tap, pair skew and stop, the channel deck's own leading edge, the model's N and hold against the transistors' at the loop's channel, each deck's CPU and memory |
 | `model_odd_walk_ff_n40C_1v89.txt` | the model bench's line deck at fast with one and two edges of settling after each odd-unit change | the fine steps at units 1 and 2 both ways |
 | `line_jitter_corners.txt` | `signoff sim signoff/nagskew.toml jitter --corner ...` at three corners | the line jitter at the detector by block, each deck's CPU and memory, the copy into a model-bench folder, shorter codes, and the whole-path check at typical |
 | `mirror_period_<corner>.txt`, `mirror_period_bench_<corner>.txt` | `make mirror-period CORNER=...` (typical with `PERIOD_MHZ="800 600"`), `make mirror-period-bench CORNER=...` | the period capture on the running reference: its words, the leading edges, the period from the logic's period decoder in quarter taps and by the Tcl decode in taps and quarter taps, each preset from the loop bench's hold, and its error against the loop bench's lock code from the CI run of commit bf882f3; the bench's CPU time and peak memory |
