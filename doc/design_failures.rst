@@ -689,10 +689,10 @@ and the model gave N = 28 against the transistors' 29.
 
 The cause is in the capture line. Every tap is the output of its unit's minimum tap inverter
 (0.42/0.15 on both rails), loaded by the capture flop's input and two select latch clocks. An even
-tap rises through that inverter's PMOS, which is far weaker than its NMOS, so it crosses 66 ps after
-its forward node at typical, while an odd tap falls within a few picoseconds. The taps therefore
-cross in pairs (tap 28 at 4395.2 ps and tap 29 at 4397.6 ps, tap 30 at 4531.2 ps, in the
-calibration at four segments), and the leading edge moves by two taps once a pair. Timed in the
+tap rises through that inverter's PMOS, which is far weaker than its NMOS, while an odd tap falls
+through its NMOS, so the even tap lags by nearly a whole tap and the taps cross in pairs. In the
+calibration at four segments and typical, tap 28 crosses 3484.7 ps after the pulse, tap 29 at
+3487.1 ps and tap 30 at 3620.8 ps, so the leading edge moves two taps at a time. Timed in the
 calibration decks at one segment and at the loop's channel, the lag of the even taps is 65 to 67 ps
 at typical, 74 to 76 at slow and 52 to 54 at fast, against taps of 69.0 to 69.1, 92.2 to 92.3 and
 53.9 ps (``runs/capture_probe_*.txt``, schematic, hand header). A single offset in taps, read from

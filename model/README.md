@@ -135,7 +135,7 @@ the inverter's PMOS, which is far weaker than its NMOS, so it lags the odd
 tap's falling edge by s, close to a whole tap (65.2, 73.8 and 52.2 ps at
 typical, slow and fast against capture taps of 69.0, 92.2 and 53.7 ps, in
 `runs/model_capture_timed_*.txt`). The taps therefore cross in
-pairs, and N moves by two taps once a pair (at typical, 138 ps of round trip),
+pairs, and N moves two taps at a time (every 138 ps of round trip at typical),
 with an even N only in the few picoseconds between the two crossings of a
 pair. A single offset in taps cannot follow this, so the model takes the
 start, tap, skew and stop as times.
