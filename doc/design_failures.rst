@@ -681,25 +681,62 @@ never reach that code. The procedures are back, and ``scripts_calls_test.tcl`` n
 bench script and fails when a procedure calls a command that no longer exists.
 
 Capture offset that held only at the loop's channel
----------------------------------------------------
+----------------------------------------------------
 
 The model's capture offset was measured in the loop's calibration deck at the loop's channel, and
 the model bench then compared the model's N at that channel with the same deck's N, so the row could
-only fail when the model's round trip and the deck's differed by half a tap. With the offset taken
-from a shorter channel instead, the model's N at the loop's channel is 28 against the transistors'
-29 at typical, and its hold 57 against 59. The offset is 1.12 taps at one segment, 1.40 at three and
-2.54 at four: between one and four segments the transistor N grows by 16 taps while the round trip
-grows by 14.6 taps of predly's tap. One capture word bounds each offset to a tap, which leaves at
-least 0.4 tap of the difference unexplained. At slow and fast the offsets at one segment (2.39 and
-2.34 taps) and at the loop's channel (1.96 and 2.33) lie within a tap, and the model's N and hold
-equal the transistors' (``runs/model_parameters_*.txt``). The model does not yet follow the typical
-corner's difference, and row model_capture stays open there.
+only fail when the model's round trip and the deck's differed by half a tap. Taken from a shorter
+channel instead, the offset was 1.12 taps at one segment, 1.40 at three and 2.54 at four at typical,
+and the model gave N = 28 against the transistors' 29.
 
-A first version took the offset at one segment. Under the predly_units fault, whose predly takes 36
-taps, that round trip of about 30 taps returned no band, so the bench would have stopped at the
-offset instead of failing the model's row. The offset now comes from three segments, whose round
-trip is about 40 taps, and under the fault at typical the bench ran to the end with 294 missed
-points (``runs/fault_predly_units_offset_tt_025C_1v80.txt``).
+The cause is in the capture line. Every tap is the output of its unit's minimum tap inverter
+(0.42/0.15 on both rails), loaded by the capture flop's input and two select latch clocks. An even
+tap rises through that inverter's PMOS, which is far weaker than its NMOS, while an odd tap falls
+through its NMOS, so the even tap lags by nearly a whole tap and the taps cross in pairs. In the
+calibration at four segments and typical, tap 28 crosses 3484.7 ps after the pulse, tap 29 at
+3487.1 ps and tap 30 at 3620.8 ps, so the leading edge moves two taps at a time. Timed in the
+calibration decks at one segment and at the loop's channel, the lag of the even taps is 65 to 67 ps
+at typical, 74 to 76 at slow and 52 to 54 at fast, against taps of 69.0 to 69.1, 92.2 to 92.3 and
+53.9 ps (``runs/capture_probe_*.txt``, schematic, hand header). A single offset in taps, read from
+one word, can then be wrong by up to two taps, which the recorded offsets show.
+
+The model now times the capture: the start from pg's pulse through predly into the line, the tap,
+the even taps' lag and the stop tree from txdrv's receiver to the flops' clock, all taken from the
+tap and clock crossings of the calibration's short capture in the model bench's ``channel`` deck,
+which runs one segment out and back (model's description, "Phase-domain model", Equations). No
+capture word and nothing from the compared calibration enters the model.
+
+With the capture timed, the model's round trip at the loop's channel was still 44 ps longer than
+the calibration's at typical (3176.6 against 3132.0 ps), and all of it was die 2's turn (1607.4 ps
+in the ``channel`` deck against 1564.4 in the calibration). The deck capped its time step at 25 ps,
+against the calibration's 12.5 ps, and the trapezoidal steps made dly2's and dly2r's 18-stage
+inverter chains 17 and 25 ps slower. At 12.5 ps the same deck gave 1564.6 ps. The ``channel`` deck
+now takes the calibration's cap, which costs it about a third more CPU, and it returns the pulse
+through the same segment reversed by dir, as the calibration does. The model's round trip at the
+loop's channel is then within 2 ps of the transistors' at every corner, and its N and hold equal
+theirs: 29 and 59 at typical and slow, 35 and 71 at fast (``runs/model_capture_timed_*.txt``).
+
+The capture flops' setup is left out, so the model places a boundary between two leading edges at a
+tap's crossing. In the calibration at one segment and typical a rising tap 11.9 ps ahead of the
+clock was taken and a falling tap 8.2 ps ahead was not, so the model is a tap off wherever the clock
+lands within about 12 ps of a crossing. The ``channel`` deck's own capture at typical is such a
+case: its clock lands 9.1 ps after odd tap 15 crosses, the transistors give 14 and the model 15,
+which the model tests keep as a listed miss. At the loop's channel the transistor clock lies 56.5
+and 77.2 ps from the nearest crossings at typical, 101.6 and 63.0 at slow, and 68.0 and 37.7 at
+fast, and the model's within 3.4 ps of each.
+
+Note that the same pairing sets the capture's resolution to two taps (138 ps of round trip at
+typical, 184 at slow), so the mirror's hold can be a whole tap from half the round trip, against
+the quarter tap of capture rounding in the static error budget. The tap inverter is not changed
+here.
+
+A first version of the offset took it at one segment. Under the predly_units fault, whose predly
+takes 36 taps, that round trip returned no band, so the bench would have stopped at the offset
+instead of failing the model's row (``runs/fault_predly_units_offset_tt_025C_1v80.txt``). The
+timed capture needs no band in the ``channel`` deck, because it reads the tap crossings, and fits
+the taps that cross before the run ends. The fault's ``channel`` deck at slow ran with no band and
+a start of 3637 ps, and the model on it missed 399 of 966 grid points
+(``runs/fault_predly_units_timed_ss_125C_1v71.txt``).
 
 Settling run that locked late
 -----------------------------
