@@ -8,7 +8,8 @@ eased a limit. R15 to R19 came from the first loop on transistors, R20 and R21 f
 benches at the range crossings, R22 and R23 from the mirror bench, R24 to R29 from a review of the
 loop at three corners, R33 to R42 from the work on those, and R43 to R55 from bringing CI within its
 time. R30 to R32 come from a review of the model against the transistors, and R58 and R59 from a
-review of the loop as it starts itself.
+review of the loop as it starts itself. R66 came from a clean-clone CI run, R67 from the loop
+bench's cost, and R68 from timing the capture taps for the model.
 The last column says which test or run covers the finding today, or that none does yet and what
 will. The change that R24 made to the line was reviewed on its own before it was built, and its
 findings F1 to F6 follow the main table.
@@ -360,8 +361,8 @@ findings F1 to F6 follow the main table.
      - In part. The loop bench prints the model's N, hold and fb against ref at the last probe
        code, from the parameters that its own block decks measured, beside the transistor
        calibration and probe of the same run, with their differences (``model_n_difference``,
-       ``model_hold_difference``, ``model_probe_fb_difference_ps``). The capture offset is taken
-       at the loop's channel (R31). Where ``make loop-settle`` asks for it, the loop bench also
+       ``model_hold_difference``, ``model_probe_fb_difference_ps``). The model times the capture
+       from the channel deck, with nothing from the compared calibration (R31). Where ``make loop-settle`` asks for it, the loop bench also
        settles the transistor loop from its own calibration and probes, beside the behavioural
        run: lean cdl and mirror, the product's search core co-simulated, a preset two to three
        fine steps below the lock, and one count along the walk to the lock point for both sides.
@@ -683,6 +684,19 @@ findings F1 to F6 follow the main table.
        the static phase error equal, 315 s and 3.5 GB against 797 s and 9.0 GB. Early's margins
        differ by 0.9 ps, because they are taken in the start from 0 V, where the whole lines'
        longer return chains settle later.
+   * - R68
+     - The capture taps cross in pairs. Each tap is the output of its unit's minimum tap inverter,
+       loaded by a capture flop and two latch clocks, and the even taps rise through its PMOS 65,
+       74 and 52 ps late at typical, slow and fast, against taps of 69.0, 92.2 and 53.7 ps. N then
+       moves two taps at a time, so the calibration resolves the round trip to two taps (138 ps at
+       typical, 184 ps at slow), and the mirror's hold can sit a whole tap from half the round trip,
+       where the static error's budget allows a quarter tap for the capture's rounding.
+     - medium: capture error up to a tap
+     - Not made. The tap inverter must drive its load with equal rise and fall, which changes the
+       line's unit and so comes with the line's next sizing. The model times the even taps' lag
+       (R31), so its N and hold follow the transistors'.
+     - ``runs/capture_probe_*.txt`` (tap crossings at one segment and at the loop's channel);
+       the mirror bench's capture error rows at every corner, which still pass.
 
 Review of the forward enable
 ----------------------------
