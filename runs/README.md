@@ -50,7 +50,8 @@ capture at every corner.
 | `reuse_model_tt_025C_1v80.txt` | `signoff sim` of the model bench at typical twice, and once in a copy patched with the predly_units fault, on one store of kept deck runs | every figure and parameter, and the CPU of each deck (0 where the run was copied) |
 | `line_ff_n40C_1v89.txt` | `signoff sim` of the nominal line bench at fast with its two decks side by side | every figure against the one-after-the-other run of CI, each deck's CPU and memory, the wall time |
 | `jitter_split_ss_125C_1v71.txt` | the jitter bench in the CI run of commit c5c0211, and `signoff sim` of it with four noise decks side by side | every figure with one noise deck and with four, each deck's CPU seconds, peak memory and wall time |
-| `loop_settle_<corner>.txt` | `make loop-settle CORNER=...` (`scripts/settle.tcl`) | the transistor calibration, the probe, and the lean settling deck with the controller co-simulated from two to three fine steps below the lock: the walk, the lock point, the reference cycles to it and each stage's phase at every code, against the model's prediction from its own parameters, with each deck's CPU seconds, peak memory and iterations |
+| `loop_settle_<corner>.txt` | `make loop-settle CORNER=...` (the loop bench with `scripts/settle.tcl`'s settling deck) | every figure of the loop bench at the corner, and beside them the lean transistor settling deck with the controller co-simulated from two to three fine steps below the lock: the walk, the lock point, the reference cycles to it and each stage's phase at every code, against the model's prediction from its own parameters (`transistor_settling_error_pct`), with each deck's CPU seconds, peak memory and iterations |
+| `settle_repeat_tt_025C_1v80.txt` | `ngspice -b settle.sp` on copies of a CI run's settling deck | whether the behavioural settling run repeats, and its lock with trtol 1 and xtrtol 7 |
 | `loop_settle_trials.txt` | ngspice on settling decks written by `scripts/settle.tcl` at typical (command in its header) | iterations, time points, CPU and fb at one code with trtol 1 and 7, a time step of a fiftieth of a period, and one or four spare units |
 | `ci_bf882f3.txt` | `bash .ci/run` in a clean clone of commit bf882f3 with shared/ beside it | sign-off's verdict, every bench run's CPU and peak memory, the runs' start and end, the whole run's CPU and wall time |
 | `model_capture_<corner>.txt`, `model_bench_cost.txt` | `signoff sim` of the model bench at each corner with the capture offset | the loop's calibration deck in the model bench, the capture offset, the model's N and hold against the transistors', each deck's CPU and memory |
