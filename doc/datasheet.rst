@@ -333,15 +333,16 @@ calibration and probes run, the loop bench measures every block as the model ben
 the parameters into its run folder. After the transistor run it gives the model the settling run's
 initial error in codes (the preset less the lock point found from the detector's mean phase at the
 two dither codes) at 800 MHz and the bench's channel, and compares the reference cycles from reset
-release to lock, counted in clk8 edges by the same rule in both. In the CI run of commit c5c0211
-(schematic) the initial errors were -2.70, -2.62 and -3.28 codes at typical, slow and fast, the
-settling run took 264, 272 and 344 reference cycles and the model 272, 264 and 288, so
-``settling_error_pct`` is 3.0, 2.9 and 16.3% (limit 20%). The typical figure moved from 0.0% in the
-run of commit 83e9369 with the block measurement's shorter walk, and a probe one code away moves
-the fast corner's figure to 21.6% (R50). Note that the settling run's lines are
-behavioural, fitted to the transistor probes, and its search core is the model's, so the figure
-compares the model with that run and not with a settle on transistors. The block measurement adds
-about 300 to 400 s of CPU a corner.
+release to lock, counted in clk8 edges by the same rule in both. In the CI run of commit 68ac58f
+(schematic) the initial errors were -3.01, -2.78 and -3.11 codes at typical, slow and fast, the
+settling run took 288, 272 and 296 reference cycles and the model 336, 264 and 288, so
+``settling_error_pct`` is 16.7, 2.9 and 2.7% (limit 20%). At typical the settling run's lock point
+(84.01) lies on a code, and a lock point there lets the dither span three codes, which the search
+needs up to 16 decisions to declare as lock, so both counts move with the dither's pattern (R50,
+R66): in the run of commit 02fa713 the settling run took 354 cycles there. Note that the settling
+run's lines are behavioural, fitted to the transistor probes, and its search core is the model's,
+so the figure compares the model with that run and not with a settle on transistors, which the next
+section gives. The block measurement adds about 300 to 400 s of CPU a corner.
 
 Before the settling comparison, the bench prints what the model predicts from its own parameters
 for the transistor runs that it has already made: the capture N and mirror hold at the bench's
@@ -438,8 +439,9 @@ XSPICE device, and with trtol 1 the first six cycles of an earlier cut of the de
 points (233 rejected) and 114 s of CPU against 770 and 71 s (``runs/loop_settle_trials.txt``). A time step of a fiftieth of a
 period took 29% fewer iterations but moved fb by 21 ps at code 81, more than a fine step, so the
 deck keeps a hundredth. Even so, the settle costs 703 to 1,028 CPU s a corner, about 2,500 s at
-three corners, while the last clean-clone CI runs took 13,131 and 14,132 of their 15,000 CPU s
-(``runs/ci_02fa713.txt`` and the landing run in ``runs/ci_064bcc1.txt``), so ``settling_error_pct``
+three corners, while the clean-clone CI run of commit 68ac58f took 12,527 of its 15,000 CPU s
+(``runs/ci_68ac58f.txt``), and the landing machine took 14,132 CPU s for commit 296f768 where a
+run here took 13,290 (``runs/ci_296f768.txt``), so ``settling_error_pct``
 still compares the model with the behavioural settling run, and the transistor figure is printed as
 ``transistor_settling_error_pct``.
 

@@ -23,10 +23,13 @@ the two agree. Die 2 then sees die 1's edge.
 ## Results
 
 The loop is built on transistors and locks at every corner. Every figure below is from schematics
-(no block is drawn yet) and comes from `signoff run signoff/nagskew.toml` in a clean-clone CI run of
-commit edd48f8 (the run of commit 064bcc1 gave the same figures), at 800 MHz with at least 600 ps of channel: four segments at typical and slow, six at
-fast, unless a row says otherwise. The loop bench works in the specification's two-run form, because
-a settle on transistors would take hours (see [design failures](doc/design_failures.rst)):
+(no block is drawn yet) and comes from `signoff run signoff/nagskew.toml` in a clean-clone CI run,
+at 800 MHz with at least 600 ps of channel: four segments at typical and slow, six at fast, unless a
+row says otherwise. The loop's table is from the run of commit 68ac58f, and the tables after it from
+the run of commit edd48f8 unless they say otherwise. The loop bench works in the specification's
+two-run form, because a settle on transistors to lock would take hours (see
+[design failures](doc/design_failures.rst)). A settle of 136 reference cycles on a lean transistor
+deck, against the model, runs outside CI for its cost (`make loop-settle`, see the datasheet):
 
 1. a transistor calibration (pg, txdrv, the channel segments, the die-2 path, turn2, predly and the
    mirror's capture) that gives N and the mirror's hold code;
@@ -52,17 +55,17 @@ a settle on transistors would take hours (see [design failures](doc/design_failu
 | channel segments, and the channel's delay | count, ps | 4, 647.7 | 4, 857.4 | 6, 693.5 | transistor calibration |
 | capture leading edge N, mirror hold code | taps, quarter taps | 29, 59 | 29, 59 | 35, 71 | transistor calibration |
 | probe codes (fb against ref, ps) | code | 86 (35.5) | 86 (126.6), 81 (5.1) | 135 (-27.7) | transistor probes |
-| lock from 3 fine steps off | reference cycles | 258 | 266 | 338 | settling run |
-| settled dither | codes | 83, 84 | 80, 81 | 137, 138 | settling run |
+| lock from 3 fine steps off | reference cycles | 282 | 266 | 290 | settling run |
+| settled dither | codes | 84, 85 | 80, 81 | 137, 138 | settling run |
 | locked (both runs) | 1 = yes | 1 | 1 | 1 | both runs |
-| fb against ref | ps | 2.3 | 2.6 | 12.6 | transistor run |
-| static phase error | ps | 29.2 | 63.7 | 52.5 | transistor run |
-| power: die 1, die 2, logic, the IP | mW | 7.63, 1.24, 0.684, 9.56 | 7.16 (cut lines), 1.20, 0.519, no total | 9.70 (cut lines), 1.28, 0.899, no total | transistor run and logic estimate |
-| smallest sampling margin of early at clk8 | % of the period | 33.6 | 31.0 | 36.1 | transistor run |
-| model against the settling run | % | 0.0 | 2.9 | 16.3 | settling run and model |
-| CPU time of the whole bench | s | 2381 | 1505 | 2289 | every deck of the bench, netlist setup included, with the block decks that this bench ran for both it and the model |
-| peak memory of the transistor run | MB | 9038 (64 units) | 3519 (16 units) | 4476 (24 units) | transistor run |
-| whole bench, wall clock, memory queue included | s | 2047 | 1655 | 2014 | loop bench |
+| fb against ref | ps | 18.8 | 2.6 | 12.6 | transistor run |
+| static phase error | ps | 24.4 | 63.7 | 52.5 | transistor run |
+| power: die 1, die 2, logic, the IP | mW | 7.63, 1.24, 0.683, 9.55 | 7.17, 1.20, 0.530, 8.90 | 9.70, 1.28, 0.983, 11.96 | transistor run, quiet units and logic estimate |
+| smallest sampling margin of early at clk8 | % of the period | 33.5 | 31.0 | 36.1 | transistor run |
+| model against the settling run | % | 16.7 | 2.9 | 2.7 | settling run and model |
+| CPU time of the whole bench | s | 1361 | 1545 | 1594 | every deck of the bench, netlist setup included, with the block decks that this bench ran for both it and the model |
+| peak memory of the transistor run | MB | 3527 (16 units) | 3527 (16 units) | 4485 (24 units) | transistor run |
+| whole bench, wall clock, memory queue included | s | 1294 | 1400 | 1654 | loop bench |
 
 The limits are 150 ps for the static phase error at every corner and 16 mW for power at typical.
 Power at the other corners is printed but not judged. The logic's power is an estimate from its
@@ -137,10 +140,14 @@ design failures.
 ### CI time
 
 The whole CI must fit 15,000 CPU seconds and 45 minutes on 8 cores. The latest clean-clone run, of
-commit 02fa713 with nothing else on the machine, took 35.4 minutes and 13,131 CPU seconds in all
-(``runs/ci_02fa713.txt``). It ended in `SIGNOFF FAIL`, because its settling runs at typical and fast
-reached lock late and loop_lock and model_agreement failed there. A rerun of the same settling deck
-locked earlier, so the co-simulated settle does not repeat (R66 in the design review). The clean-clone run of commit
+commit 68ac58f with nothing else on the machine, took 33.7 minutes and 12,527 CPU seconds in all,
+and ended in `SIGNOFF OPEN` with every row met that is not on the open list (``runs/ci_68ac58f.txt``).
+Sign-off's spec part took 1,655 s and its faults 270 s, all three caught. Against the run of commit
+02fa713 (35.4 minutes, 13,131 CPU seconds, ``runs/ci_02fa713.txt``), the loop's transistor run cuts
+its lines at typical too and adds the quiet units' draw from a small deck (R67), the model bench's
+channel deck times the capture (R31), and the settling run is longer but takes xtrtol 7 (R66).
+The run of commit 02fa713 ended in `SIGNOFF FAIL`, because its settling runs at typical and fast
+reached lock past the judging window. The clean-clone run of commit
 064bcc1, with nothing else on the machine, took 37.3 minutes and 12,837 CPU seconds in all, and
 ended in `SIGNOFF OPEN` with every row met that is not on the open list (``runs/ci_064bcc1.txt``).
 Sign-off's spec part took 1,860 s and its faults 258 s, all three caught. The bench runs printed
@@ -186,7 +193,7 @@ unchanged with every subcircuit that it reaches, is copied from `build/reuse` in
 | `make test` | the Tcl measurement procs, the logic testbenches (enable rule included), synthesis of the logic, the watchdog testbench and the model's unit tests |
 | `make loop` | calibration, probes, settling run and transistor run of the whole loop, with power by block |
 | `make model` | every block measured at the corner, then the phase-domain model over the grid |
-| `make loop-settle` | a settle of the transistor loop (lean cdl and mirror, the controller co-simulated) from two to three fine steps below the lock, against the model's prediction from its own parameters, recorded in `runs/` |
+| `make loop-settle` | the loop bench at one corner with a settle of the transistor loop beside its behavioural one (lean cdl and mirror, the controller co-simulated) from two to three fine steps below the lock, against the model's prediction from its own parameters, recorded in `runs/` |
 | `make line` | the transistor cdl through code steps, carries, overrides and resets (nominal run) |
 | `make line-period`, `make line-long`, `make line-preset` | the move by one period, the carry at unit 61 on the whole line, and the release of the channel after a preset, on the transistor line judged at line_out and clk_die2, recorded in `runs/` |
 | `make line-sample-carries` | the carries at units 30 and 61 in eight mismatch samples at typical, recorded in `runs/` |

@@ -66,3 +66,5 @@ capture at every corner.
 | `mirror_turn_repair_ss_125C_1v71_vdd2_1.89.txt` | the sweep at that corner in a copy with four more FO1 stages in dly2 and dly2r (command in its header) | turn margin, N and capture error at 105 to 295 ps before and after |
 | `ci_edd48f8.txt` | `bash .ci/run` in a clean clone of commit edd48f8 with shared/ beside it | sign-off's verdict, every bench run's CPU and peak memory, the runs' start and end, the whole run's CPU and wall time |
 | `ci_064bcc1.txt` | `bash .ci/run` in a clean clone of commit 064bcc1 with shared/ beside it, nothing else on the machine | sign-off's verdict, every bench run's CPU and peak memory, the runs' start and end, the whole run's CPU and wall time |
+| `ci_02fa713.txt` | `bash .ci/run` in a clean clone of commit 02fa713 with shared/ beside it, nothing else on the machine | sign-off's verdict, the loop's figures at every corner, every bench run's CPU and peak memory, the whole run's CPU and wall time |
+| `ci_68ac58f.txt` | `bash .ci/run` in a clean clone of commit 68ac58f with shared/ beside it, nothing else on the machine | sign-off's verdict, the loop's and the line's figures at every corner, every bench run's CPU and peak memory, the whole run's CPU and wall time |
