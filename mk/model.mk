@@ -22,3 +22,13 @@ test-model: venv
 # Block measurements and the model at one corner
 model: logic venv
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Tap and flop clock crossings inside calibration decks, such as
+# make capture-probe PROCESS=ff SEGMENTS="1 6"
+PROCESS ?= tt
+SEGMENTS ?= 1 4
+
+.PHONY: capture-probe
+
+capture-probe:
+	tclsh scripts/capture_probe.tcl --corner $(PROCESS) --segments "$(SEGMENTS)" --dir $(BUILD)/capture_probe/$(PROCESS)

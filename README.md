@@ -194,6 +194,7 @@ unchanged with every subcircuit that it reaches, is copied from `build/reuse` in
 | `make loop` | calibration, probes, settling run and transistor run of the whole loop, with power by block |
 | `make model` | every block measured at the corner, then the phase-domain model over the grid |
 | `make loop-settle` | the loop bench at one corner with a settle of the transistor loop beside its behavioural one (lean cdl and mirror, the controller co-simulated) from two to three fine steps below the lock, against the model's prediction from its own parameters, recorded in `runs/` |
+| `make capture-probe` | the crossing times of every capture tap and flop clock inside the calibration decks at one process (`PROCESS=tt`, `SEGMENTS="1 4"`), outside CI |
 | `make line` | the transistor cdl through code steps, carries, overrides and resets (nominal run) |
 | `make line-period`, `make line-long`, `make line-preset` | the move by one period, the carry at unit 61 on the whole line, and the release of the channel after a preset, on the transistor line judged at line_out and clk_die2, recorded in `runs/` |
 | `make line-sample-carries` | the carries at units 30 and 61 in eight mismatch samples at typical, recorded in `runs/` |
