@@ -415,12 +415,12 @@ phase error crosses zero.
      - 2,378, 136
    * - settling deck: CPU, peak memory
      - s, MB
-     - 703, 1,717
+     - 699, 1,717
      - 730, 1,717
      - 1,028, 1,982
 
-The figures are from ``runs/loop_settle_<corner>.txt`` (``make loop-settle`` on commit b83949a,
-schematic), the model's on the parameters that the same runs measured. Other decks shared the
+The figures are from ``runs/loop_settle_<corner>.txt`` (``make loop-settle``, schematic, on commit
+b83949a at slow and fast and on commit 68ac58f at typical), the model's on the parameters that the same runs measured. Other decks shared the
 machine during the runs, so their CPU seconds carry some load. An earlier bench of its own, with
 its own calibration and probe, gave the same transistor and model figures
 (``runs/loop_settle_model.txt``), and a typical run with four spare units past each turn (2,275
@@ -438,7 +438,7 @@ The deck sets ``xtrtol`` to 7. ngspice lowers trtol to 1 for the whole circuit o
 XSPICE device, and with trtol 1 the first six cycles of an earlier cut of the deck took 1,194 time
 points (233 rejected) and 114 s of CPU against 770 and 71 s (``runs/loop_settle_trials.txt``). A time step of a fiftieth of a
 period took 29% fewer iterations but moved fb by 21 ps at code 81, more than a fine step, so the
-deck keeps a hundredth. Even so, the settle costs 703 to 1,028 CPU s a corner, about 2,500 s at
+deck keeps a hundredth. Even so, the settle costs 699 to 1,028 CPU s a corner, about 2,500 s at
 three corners, while the clean-clone CI run of commit 68ac58f took 12,527 of its 15,000 CPU s
 (``runs/ci_68ac58f.txt``), and the landing machine took 14,132 CPU s for commit 296f768 where a
 run here took 13,290 (``runs/ci_296f768.txt``), so ``settling_error_pct``

@@ -780,7 +780,7 @@ scaled to the mirror's walk, the same equation at every corner. It gives 5.0, 7.
 typical, slow and fast (``runs/loop_settle_model.txt``, model, against the transistor runs in
 ``runs/loop_settle_<corner>.txt``, schematic). The loop bench now runs the settle from its own
 calibration and probes where ``make loop-settle`` asks for it, which saves the calibration, probe
-and block decks of a bench of its own. Open: the settling deck still takes 703 to 1,028 CPU s a
+and block decks of a bench of its own. Open: the settling deck still takes 699 to 1,028 CPU s a
 corner (1.7 to 2.0 GB), about 2,500 s at three corners, which the CI budget cannot carry yet, so
 the row still compares the model with the behavioural settling run. About 110 reference cycles of
 the 136 that the deck runs are needed to show a step of two fine steps and the turn back, because

@@ -135,7 +135,7 @@ findings F1 to F6 follow the main table.
      - The full settle on transistors was measured at about 0.4 s per Newton iteration and 8.5 GB, so
        the loop bench uses the two-run form. Its run times at every corner are recorded in the runs
        folder. A settle of 136 reference cycles on a lean deck (2,042 to 2,378 MOSFETs, the
-       controller co-simulated) takes 703 to 1,028 CPU s a corner (``make loop-settle``, R30).
+       controller co-simulated) takes 699 to 1,028 CPU s a corner (``make loop-settle``, R30).
    * - S1
      - The detector compares refbuf's output with fb, so die 2 aligns with refbuf's output and lags
        the pin by the whole refbuf delay (about 100 ps at the slow corner), and a residual taken at
@@ -367,7 +367,7 @@ findings F1 to F6 follow the main table.
        run: lean cdl and mirror, the product's search core co-simulated, a preset two to three
        fine steps below the lock, and one count along the walk to the lock point for both sides.
        With the model's mirror held on the line's code map it gives 5.0, 7.5 and 5.1% at typical,
-       slow and fast (``transistor_settling_error_pct``). The deck takes 703 to 1,028 CPU s a
+       slow and fast (``transistor_settling_error_pct``). The deck takes 699 to 1,028 CPU s a
        corner, about 2,500 s at three corners, which the CI budget cannot carry yet, so the row
        still compares the model with the behavioural settling run (open row model-agreement).
      - Model bench ``model_calib_n_error`` at every corner; the loop bench's printed predictions
