@@ -719,12 +719,15 @@ proc loop::run {} {
     print_usage transistor $log
 
     # Measure the static draw of the units past the cut
-    say "measuring the static draw of the [expr {$loop::units - $kept}] quiet units of each line past the cut"
-    set quiet_path [file join $folder quiet.sp]
-    quiet_deck $quiet_path $loop::transistor_cycles
-    set quiet_log [spice $quiet_path $loop::quiet_mb]
-    print_usage quiet $quiet_log
-    set quiet [quiet_figures $quiet_log $vdd $kept]
+    set quiet [dict create]
+    if {$kept < $loop::units} {
+        say "measuring the static draw of the [expr {$loop::units - $kept}] quiet units of each line past the cut"
+        set quiet_path [file join $folder quiet.sp]
+        quiet_deck $quiet_path $loop::transistor_cycles
+        set quiet_log [spice $quiet_path $loop::quiet_mb]
+        print_usage quiet $quiet_log
+        set quiet [quiet_figures $quiet_log $vdd $kept]
+    }
     transistor_figures $deck $log $step $settled $vdd $vdd2 $kept $quiet
 
     # Compare the model's phase step with the settling run
@@ -1185,15 +1188,21 @@ proc loop::model_prediction {parameters channel code} {
     return [prediction_figures $output]
 }
 
-# Figures of the model's prediction, refusing a garbled or partial printout
-proc loop::prediction_figures {text} {
+# Name = value figures of a model printout, refusing a garbled line
+proc loop::model_values {text source} {
     set figures [dict create]
     foreach line [split [string trim $text] \n] {
         if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            error "the model's prediction printed a garbled line: \"$line\""
+            error "$source printed a garbled line: \"$line\""
         }
         dict set figures $name $value
     }
+    return $figures
+}
+
+# Figures of the model's prediction, refusing a garbled or partial printout
+proc loop::prediction_figures {text} {
+    set figures [model_values $text "the model's prediction"]
     foreach name {model_n model_hold model_cal_fail} {
         if {![dict exists $figures $name] || ![string is integer -strict [dict get $figures $name]]} {
             error "the model's prediction gave no count $name"
@@ -1245,13 +1254,7 @@ proc loop::model_figures {text} {
     if {[string trim $text] eq ""} {
         error "the model printed nothing"
     }
-    set figures [dict create]
-    foreach line [split [string trim $text] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            error "the model printed a garbled line: \"$line\""
-        }
-        dict set figures $name $value
-    }
+    set figures [model_values $text "the model"]
     foreach name {step_ps step_start_code step_lock_ref_cycles} {
         if {![dict exists $figures $name]} {
             error "the model printed no $name"

@@ -43,13 +43,6 @@ proc settle::say {text} {
     flush stderr
 }
 
-proc settle::read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Body lines of one subcircuit in a file of subcircuits, with its header and end
 proc settle::subckt_lines {text name} {
     set lines {}
@@ -76,7 +69,7 @@ proc settle::subckt_lines {text name} {
 # keeps the latches at its two turns and the weights that are set, and its
 # capture flops, whose clock never runs, keep only their input stage.
 proc settle::lean_cells {path cdl_short mirror_short hold active netlist} {
-    set text [read_file $netlist]
+    set text [blocks::read_file $netlist]
     set lines [concat [calib::latch_clock $text] [flop_input $text]]
 
     # Selects held low in the mirror
@@ -103,12 +96,12 @@ proc settle::lean_cells {path cdl_short mirror_short hold active netlist} {
             dict set held b$unit 1
         }
     }
-    set source [read_file $cdl_short]
+    set source [blocks::read_file $cdl_short]
     lappend lines {*}[lean_line [subckt_lines $source line_short] cdl_line $held]
     lappend lines {*}[lean_parent [subckt_lines $source cdl_short] cdl cdl_line [dict create] 0]
 
     # Mirror on a line with its low latches reduced
-    set source [read_file $mirror_short]
+    set source [blocks::read_file $mirror_short]
     lappend lines {*}[lean_line [subckt_lines $source line_short] mirror_line $low]
     lappend lines {*}[lean_parent [subckt_lines $source mirror_short] mirror mirror_line $low 1]
     loop::write_file $path $lines
@@ -362,13 +355,7 @@ proc settle::model {arguments names} {
     if {[catch {exec [measure::python] -B -m model {*}$arguments 2>@ stderr} output]} {
         error "the model failed: $output"
     }
-    set figures [dict create]
-    foreach line [split [string trim $output] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            error "the model printed a garbled line: \"$line\""
-        }
-        dict set figures $name $value
-    }
+    set figures [loop::model_values $output "the model"]
     foreach name $names {
         if {![dict exists $figures $name]} {
             error "the model printed no $name"
