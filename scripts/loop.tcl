@@ -67,6 +67,13 @@ namespace eval loop {
     variable spare_units 4
     # Peak memory of the quiet units' deck, in MB
     variable quiet_mb 600
+    # Quiet units' run: 30 ms from reset, then the draw over 0.3 ms, with a
+    # step cap of 100 us once nothing switches
+    variable quiet_hold 30e-3
+    variable quiet_window 0.3e-3
+    variable quiet_step 100e-6
+    # Times at which the quiet deck reads the selects, with their labels
+    variable quiet_reads {10us 10e-6 100us 100e-6 10ms 10e-3 30ms 30e-3}
     # Block measurement running beside the transistor decks, for the model
     variable blocks_job ""
     variable blocks_folder ""
@@ -723,7 +730,7 @@ proc loop::run {} {
     if {$kept < $loop::units} {
         say "measuring the static draw of the [expr {$loop::units - $kept}] quiet units of each line past the cut"
         set quiet_path [file join $folder quiet.sp]
-        quiet_deck $quiet_path $loop::transistor_cycles
+        quiet_deck $quiet_path
         set quiet_log [spice $quiet_path $loop::quiet_mb]
         print_usage quiet $quiet_log
         set quiet [quiet_figures $quiet_log $vdd $kept]
@@ -877,15 +884,16 @@ proc loop::power_format {name} {
 # Every unit past the cut has its forward enable low, fin high, tap and turn
 # bits low and its selects reset, and its two return NANDs sit at opposite
 # levels that swap from one unit to the next. A pair therefore holds both
-# states, and the run count is always even. The reset, length and time step
-# are those of the transistor run, so the floating latch outputs follow the
-# same path. The mirror's pair adds the capture flops with their clock low.
-proc loop::quiet_deck {path cycles} {
-    variable period
-    variable steps
-    set stop [expr {($cycles + 0.5) * $period}]
-    set step [expr {$period / $steps}]
-    set window_start [expr {$stop - 8 * $period}]
+# states, and the run count is always even. The mirror's pair adds the capture
+# flops with their clock low. A held unit never clocks its select latches after
+# reset, so the deck follows the pair for 30 ms from reset and reads the draw
+# and the selects once leakage has had that long to act.
+proc loop::quiet_deck {path} {
+    variable quiet_hold
+    variable quiet_window
+    variable quiet_step
+    variable quiet_reads
+    set stop [expr {$quiet_hold + $quiet_window}]
     set lines [list "* nagskew quiet units past the line cut" \
         ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" ".options method=trap klu" \
         "vreset rst_b 0 pwl(0 0 0.1n 0 0.15n {vdd})"]
@@ -904,12 +912,28 @@ proc loop::quiet_deck {path cycles} {
         }
     }
     lappend lines \
-        ".tran $step $stop 0 $step uic" \
-        ".control" "save vsup1_line#branch vsup1_mirror#branch" "run" "rusage all" \
-        "meas tran current_vsup1_line avg i(vsup1_line) from=$window_start to=$stop" \
-        "meas tran current_vsup1_mirror avg i(vsup1_mirror) from=$window_start to=$stop" \
-        ".endc" ".end"
+        ".tran 1n $stop 0 $quiet_step uic" \
+        ".control" "run" "rusage all" \
+        "meas tran current_vsup1_line avg i(vsup1_line) from=$quiet_hold to=$stop" \
+        "meas tran current_vsup1_mirror avg i(vsup1_mirror) from=$quiet_hold to=$stop"
+    foreach {label time} $quiet_reads {
+        foreach select [quiet_selects] {
+            lappend lines "meas tran select_${select}_$label find v($select) at=$time"
+        }
+    }
+    lappend lines ".endc" ".end"
     write_file $path $lines
+}
+
+# Select nodes of the quiet deck, each line's pair in turn
+proc loop::quiet_selects {} {
+    set selects {}
+    foreach line {line mirror} {
+        foreach unit {0 1} {
+            lappend selects ${line}_sa$unit ${line}_sb$unit
+        }
+    }
+    return $selects
 }
 
 # Draw of the units past the cut of each line in mW, from the quiet deck's log

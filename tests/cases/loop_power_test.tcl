@@ -96,7 +96,7 @@ case "the quiet deck holds one pair of each line's units on its own measured sup
     set ::env(SIGNOFF_NETLIST) cells.spice
     file mkdir $::scratch
     set path [file join $::scratch quiet.sp]
-    loop::quiet_deck $path 16
+    loop::quiet_deck $path
     set handle [open $path]
     set text [read $handle]
     close $handle
@@ -108,8 +108,19 @@ case "the quiet deck holds one pair of each line's units on its own measured sup
             [expr {$line eq "line" ? 6 : 8}] "$line instances on their own supply"
         set found [regexp -line -inline "^meas tran current_vsup1_$line avg i\\(vsup1_$line\\) from=(\\S+) to=(\\S+)$" $text]
         expect_equal [llength $found] 3 "$line measure"
-        expect_near [lindex $found 1] 10.625e-9 1e-15 "$line window start, eight cycles before the end"
-        expect_near [lindex $found 2] 20.625e-9 1e-15 "$line window end"
+        expect_near [lindex $found 1] 30e-3 1e-12 "$line window start, 30 ms after reset"
+        expect_near [lindex $found 2] 30.3e-3 1e-12 "$line window end"
+    }
+    set run [regexp -line -inline {^\.tran 1n (\S+) 0 (\S+) uic$} $text]
+    expect_equal [llength $run] 3 "transient line"
+    expect_near [lindex $run 1] 30.3e-3 1e-12 "run length, 30 ms and the window"
+    expect_near [lindex $run 2] 100e-6 1e-12 "step cap"
+    foreach select {line_sa0 line_sb1 mirror_sa1 mirror_sb0} {
+        foreach {label time} {10us 10e-6 30ms 30e-3} {
+            set found [regexp -line -inline "^meas tran select_${select}_$label find v\\($select\\) at=(\\S+)\$" $text]
+            expect_equal [llength $found] 2 "$select read at $label"
+            expect_near [lindex $found 1] $time 1e-12 "$select read time at $label"
+        }
     }
 }
 
