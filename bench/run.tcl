@@ -11,6 +11,7 @@ namespace eval bench {
     variable megabytes {
         div8 400
         interp_steps 4500
+        latch 400
         line_steps 7500
         pd 400
         refbuf 400

@@ -26,6 +26,16 @@ xns2 q mb ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.1218 ps=0.3
 xns1 ns clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1.42 pd=0.3 $ minimum
 xnsr q rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 
+* keeper
+* A unit held off by its forward enable never clocks its latches again, so q
+* must hold against leakage for as long as the unit stays held. The pull-down
+* is off while the slave is open, because the slave's three-high pull-up could
+* not override it. The pull-up stays on, long, since the slave's pull-down
+* overrides it, and it shares the reset device, so reset never fights it.
+xpk q qb ps1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.063 ad=0.1218 ps=0.3 pd=1.42 $ long: weak, no clock load on the tap
+xnk2 q qb nk1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.1218 ps=0.3 pd=1.42 $ minimum
+xnk1 nk1 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1.42 pd=0.3 $ minimum: off while the slave is open
+
 * complement
 xnqb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 xpqb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum

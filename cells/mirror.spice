@@ -50,7 +50,7 @@ Xw6 w6 wclk rst_b wq6 wq_unused6 vpwr vss latch
 Xw7 w7 wclk rst_b wq7 wq_unused7 vpwr vss latch
 
 * Drive the weights
-* The latch output floats while its clock is low, and the mixing node would drag it
+* The latch's keeper is weak, and the mixing node would drag its output
 * through the enable gates. Static inverters hold every weight line firmly.
 Xnwn0 weight_b0 wq0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the enable gates against the mix node
 Xpwn0 weight_b0 wq0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ holds the enable gates against the mix node

@@ -45,7 +45,8 @@ line, the enable of every group whose first unit lies at most four units past th
 of either branch, over the code it applies on a clk8 edge and the code of the edge before. The enable
 therefore grows on the edge that sends a new select and shrinks one clk8 cycle after the select that
 needed it went away, so the latch at a turn is always clocked while its select changes. A group that
-is held off keeps its forward output high, so its taps and select latches are still. The mirror runs
+is held off keeps its forward output high, so its taps and select latches are still, and each latch's
+keeper holds the select that was written before the group was held off. The mirror runs
 all 16 groups in every capture state, registered from the next state, and afterwards the groups of
 its held code. Its capture clock is gated with ``mode``, so the 64 capture flops are still in
 maintain. The logic's registers that hold still in maintain (the calibration results, the mirror's
@@ -66,18 +67,18 @@ Blocks
        inverter, dummy loads
      - 26
    * - latch
-     - select retiming flop with reset
-     - 18
+     - select retiming flop with reset and a keeper on its output
+     - 21
    * - line
-     - 64 ldu in 16 enable groups of four, and 128 latches
-     - 3712
+     - 64 ldu in 16 enable groups of four and a spare, and 128 latches
+     - 4378
    * - interp
      - 8 + 8 tri-state drivers, slowed mixing node, output stage
      - 70
    * - cdl, mirror
      - line, 8 weight latches and interp; the mirror adds an input mux and 64 capture flops whose
        clock is gated with mode
-     - about 3930 and 5050
+     - 4672 and 6123
    * - refbuf, pd, div8, wdring
      - reference buffer, arbiter detector, TSPC divider with keepers, watchdog ring
      - 4, 67, 110, 74
@@ -296,12 +297,16 @@ holds one pair of units of each line on a supply of its own: two lattice units w
 select latches for the cdl, and the same with two capture flops for the mirror. Each unit has its
 forward enable, fin, tap and turn bits at the levels that every unit past the cut holds, and the
 two return NANDs of a unit sit at opposite levels, which swap from one unit to the next, so the pair
-holds both states. The reset, length and time step are those of the transistor run, so the select
-latches' floating outputs follow the same path. The pair's draw times half the number of units past
+holds both states. A held unit never clocks its select latches after reset, so the deck follows the
+pair for 30 ms from reset and averages its draw over the next 0.3 ms, at the levels that the selects
+hold in operation. The pair's draw times half the number of units past
 the cut is printed as ``power_cdl_quiet_mw`` and ``power_mirror_quiet_mw``, beside the cut lines'
 own ``power_cdl_cut_mw``, ``power_mirror_cut_mw`` and ``power_die1_cut_mw``, and the sums give
 ``power_cdl_mw``, ``power_mirror_mw``, ``power_die1_mw`` and ``power_mw`` at every corner. The
-quiet deck holds 292 MOSFETs and takes about 7 s of CPU and 256 MB.
+quiet deck holds 316 MOSFETs and takes about 3 s of CPU and 260 MB.
+
+The cut against the whole lines below was run when the quiet deck still followed its pair only for
+the transistor run's length, so its quiet figures are those of selects fresh from reset.
 
 At ss_125C_1v71, where leakage is largest, the quiet deck gives 2.97 uW for the cdl's 48 quiet units
 and 3.57 uW for the mirror's (``runs/loop_quiet_units.txt``, schematic). Added to the cut run at code
@@ -772,6 +777,61 @@ high phase of 44% at clk_die2, but a release in a high phase cuts it to 15.28% (
 Note that most of the margin to 40% is spent before any step: clk_die2 is 56.1% high at typical and
 56.8% at fast with the codes still, because the interpolator and the cdl's input mux stretch the
 high phase (R20, R25). A fine step at a carry also depends on the direction of travel.
+
+Held units (hold bench)
+-----------------------
+
+A unit whose forward group is held off never clocks its two select latches again, so its selects are
+held by the latches' keepers alone, for as long as the group stays off. The ``hold`` bench follows a
+pair of held units of each line for 30 ms from reset (the loop bench's quiet deck) and reads the
+selects at 10 us, 100 us, 10 ms and 30 ms and the draw of one unit. It then runs the cdl at its lock
+code and the mirror at its hold at 800 MHz, each through refbuf from a 100 ohm source with 80 ps
+edges and loaded by a refbuf and about 20 fF, with every held select started at the level that the
+pair reached. The lines are cut two units past the enabled groups of the longer one, so the first
+held unit, whose fin still toggles, is in the deck. The row held_select limits the largest distance
+of a held select from the level written at reset to 0.1 V. The row held_min_phase holds the shorter
+of each output's shortest phase and the period less its longest stretch without an edge to 40%,
+so an output that misses an edge or has none fails it.
+
+Figures from ``make hold-record`` at each corner (``runs/hold_<corner>.txt``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - held select at 30 ms, worst of eight (V)
+     - 0.0000
+     - 0.0000
+     - 0.0000
+   * - draw of a held cdl unit (uW)
+     - 0.0023
+     - 0.045
+     - 0.0006
+   * - cdl code and mirror hold
+     - 84, 59
+     - 80, 59
+     - 137, 71
+   * - shortest phase, cdl and mirror
+     - 43.52, 43.73%
+     - 47.24, 46.76%
+     - 43.53, 43.51%
+   * - CPU time of the lines deck, peak memory
+     - 159 s, 2610 MB
+     - 140 s, 2610 MB
+     - 289 s, 3530 MB
+
+At ff_125C_1v89 (``make hold-record CORNER=ff_n40C_1v89 HOLD_AT=temp=125``) the selects hold 0 V and
+the shortest phases are 47.36 and 49.95%. At ss_n40C_1v71 (``CORNER=ss_125C_1v71 HOLD_AT=temp=-40``)
+the selects hold 0 V too, but the lines give 32.25 and 17.83%, the interpolator's distortion at slow
+and cold that stands open under the range crossings (R20).
+
+The ``latch`` block bench (``make bench-latch``) writes a 1 and a 0 through one latch at 800 MHz and
+then holds both for 30 ms with the clock at rest low (``runs/bench_latch.txt``, schematic). Writing a
+1 takes 254, 310 and 205 ps from the tap's rise at typical, slow and fast, and writing a 0 takes 119,
+197 and 80 ps. Neither held select moves by more than 1.2 mV in 30 ms at any corner.
 
 Loss of reference (watchdog bench)
 ----------------------------------

@@ -214,7 +214,34 @@ Held mirror drifting at the slow corner (open)
 In the mirror bench at the slow corner with a 2.5 ns clock, the held mirror's delay crept by 5 to
 6 ps a cycle, and both held decks failed the bench's drift check. Leakage on the dynamic select
 levels at 125 C is the likely cause and has not been confirmed. The held deck now runs at 800 MHz and
-pairs edges by count, and has not run at the slow corner in that form.
+pairs edges by count, and has not run at the slow corner in that form. The held units' selects,
+which floated then, now have keepers (see Held selects lost to leakage).
+
+Held selects lost to leakage
+----------------------------
+
+A unit held off by its forward enable keeps its tap low, so its two select latches are never clocked
+after reset, and each latch's slave was closed with nothing to hold q. Leakage set the selects. Thirty
+milliseconds after reset they sat at 0.825 V at typical, 1.707 V at ss_125C_1v71, 0.436 V at
+ff_n40C_1v89 and 1.888 V at ff_125C_1v89 (``runs/hold_before_keeper_<corner>.txt``, on the latch of
+commit 334065b). At typical each held unit then drew 101.9 uW through its turn NANDs and latches, and
+the loop bench's power row read 19.33 mW against 16 with 96 held units
+(``runs/loop_before_keeper_tt_025C_1v80.txt``). At the hot corners the first held unit, whose fin
+still toggles, turned both branches a second time. At ss_125C_1v71 the cdl at code 80 gave a shortest
+phase of 25.18% and the mirror at hold 59 one edge in five cycles, and at ff_125C_1v89 the two lines
+gave 17.32 and 17.07%. No bench had seen it, because every transistor run ends tens of nanoseconds
+after its reset and the quiet units' deck took the transistor run's length.
+
+The latch now holds q with a keeper: a pull-down of two minimum devices gated by qb and clkb, so that
+it is off while the slave is open, and a long pull-up gated by qb through the reset device. In hand
+runs of the latch between two units at five corners, not kept, an always-on keeper of two long
+devices held the selects, but the slave's pull-up of three devices in series could not override its
+pull-down within the clock's high phase at typical, slow and fast-cold, and a keeper clocked on both
+sides put another gate on the tap and delayed it. The kept keeper takes 254 ps to write a 1 at
+typical against 205 ps before, and holds a 1 and a 0 within 1.2 mV for 30 ms at every corner
+(``runs/bench_latch.txt``). The quiet units' deck and the hold bench follow a held pair for 30 ms
+from reset, so the power row and the rows held_select and held_min_phase read the selects where
+leakage has acted.
 
 Codes lost across a die-1 reset
 -------------------------------

@@ -697,6 +697,13 @@ findings F1 to F6 follow the main table.
        (R31), so its N and hold follow the transistors'.
      - ``runs/capture_probe_*.txt`` (tap crossings at one segment and at the loop's channel);
        the mirror bench's capture error rows at every corner, which still pass.
+   * - R69
+     - Held units never clock their select latches, which had no keeper. 30 ms after reset the
+       selects sat at 0.825 V (tt) and 1.707 V (ss_125C_1v71): 19.33 mW at typical, one mirror
+       edge in five cycles at slow.
+     - high
+     - Keeper on the latch output.
+     - Hold bench; power row.
 
 Review of the forward enable
 ----------------------------

@@ -1,6 +1,6 @@
 # Block testbenches and the jitter estimate
 
-BENCH_DECKS := div8 interp_steps line_steps pd refbuf wdring
+BENCH_DECKS := div8 interp_steps latch line_steps pd refbuf wdring
 
 .PHONY: benches bench-record bench-duty jitter $(BENCH_DECKS:%=bench-%)
 

@@ -50,7 +50,7 @@ namespace eval calib {
     variable settle_check 50e-12
     # Levels of a select latch's inner nodes with d low and reset released
     # The clock load keeps every device on clk and clkb at these levels.
-    variable latch_levels {mb vdd pm vdd nm1 vdd ps1 vdd ps2 vdd ns vss}
+    variable latch_levels {mb vdd pm vdd nm1 vdd ps1 vdd ps2 vdd ns vss nk1 vss}
     variable corners {
         tt_025C_1v80 {tt 25 1.80}
         ss_125C_1v71 {ss 125 1.71}

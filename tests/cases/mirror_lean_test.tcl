@@ -23,7 +23,7 @@ case "forward unit keeps the forward, turn and tap devices and no return node" {
 
 case "latch clock load keeps the devices on clk and clkb at held levels" {
     set lines [calib::latch_clock [leaf_text]]
-    expect_equal [element_names $lines] {xnck xpck xpm2 xnm2 xps2 xns1} "devices"
+    expect_equal [element_names $lines] {xnck xpck xpm2 xnm2 xps2 xns1 xnk1} "devices"
     foreach line [lrange $lines 1 end-1] {
         foreach node [calib::element_nodes $line] {
             if {$node ni {clk clkb vdd vss}} {
@@ -91,7 +91,7 @@ case "mirror deck holds one lean mirror with its code sources and both transient
     expect_equal [lrange $mirror 1 6] {line_out start rx mode rst_b code_a0} "first pins"
     expect_equal [llength [regexp -all -inline -line {^vcode_} $text]] 42 "code sources"
     expect_equal [llength [regexp -all -inline -line {^tran } $text]] 1 "held transient"
-    expect_equal [calib::mosfets $deck [list $netlist [file rootname $deck]_cells.sp [file join $::mirror::root cells predly.spice]]] 5320 "transistors"
+    expect_equal [calib::mosfets $deck [list $netlist [file rootname $deck]_cells.sp [file join $::mirror::root cells predly.spice]]] 5594 "transistors"
 }
 
 # Kit devices of a cell in the order of the expanded netlist, with their sizes

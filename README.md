@@ -46,9 +46,9 @@ deck, against the model, runs outside CI for its cost (`make loop-settle`, see t
    divider's count, the detector's sign, die 2 against the reference pin, the margins with which
    clk8 samples the detector, and power by block. Both lines are cut four units past their
    furthest turn, as in the probes, or at the end of the last forward group that either line
-   enables where that lies further. A small deck of one quiet pair of units of each line gives the
-   static draw of the units past the cut, which is added to the cdl, mirror and die-1 power, and
-   the logic's estimate is added to the IP's total.
+   enables where that lies further. A small deck of one quiet pair of units of each line, followed
+   for 30 ms from reset, gives the static draw of the units past the cut, which is added to the
+   cdl, mirror and die-1 power, and the logic's estimate is added to the IP's total.
 
 | Figure | Unit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
