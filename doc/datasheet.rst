@@ -563,7 +563,8 @@ can be read while the reference is missing.
        resumes the search from the code it holds
    * - 5
      - control
-     - bit 0 requests a recalibration, which sends the preamble first
+     - bit 0 requests a recalibration, which sends the preamble first, but the preamble has no
+       driver to the channel yet (open, R37)
 
 Alignment range and lock time (model)
 -------------------------------------
@@ -1012,10 +1013,14 @@ keeps spare. At 600 MHz and typical (``make mirror-period``, ``runs/mirror_perio
 the word holds three edges (1, 25 and 49), which give 96 quarter taps (ideal 95.7) and a preset
 of 63. A run takes 92 to 103 s of CPU and 2.6 GB with 3,238 MOSFETs.
 
-Not measured yet
-----------------
+Open items
+----------
 
-The OpenROAD flow and the drawn interpolator have no figure yet, and the loop, line and mirror
-benches have not run at the range crossings. The high share at clk_die2 misses the 47 to 53% aim,
-the channel's release after a preset can cut a runt, and a calibration driven by the controller's
-own channel enable has not run. Each stands in ``signoff/pending`` with its reason.
+The OpenROAD flow and the drawn interpolator have no figure yet. At the range crossing
+ss_n40C_1v71 the loop cannot lock, because the mirror, fed from the cdl's distorted output, gives
+no output edges and the detector sees no feedback. The loop has not run at the other crossings, and
+the line and mirror benches have not run at any. The high share at clk_die2 misses the 47 to 53%
+aim, and the channel's release after a preset can cut a runt. A calibration driven by the
+controller's own channel enable fails at typical with four segments. No pulse reaches the channel,
+the capture word stays empty and cal_fail is raised. The preamble has no driver to the channel
+either, so it cannot re-arm die 2. Each stands in ``signoff/pending`` with its reason.

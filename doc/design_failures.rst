@@ -224,7 +224,8 @@ says a calibration and preset completed must outlive ``rst_b``. Those flops then
 all, and the Icarus reset test of the whole logic found them unknown after power-up. The logic now
 has a power-on reset input ``por_b`` that clears the kept state, and ``rst_b`` alone resumes the
 search. The first calibration after power-on skips the preamble, because die 2 arms on its own
-reset, and a die 2 released late is reached by the preamble of the retry after no return.
+reset. The retry after no return sends the preamble for a die 2 released late, but the preamble has
+no driver to the channel yet and does not reach die 2 (open, R37 in the design review).
 
 Lock flag high through an outage
 --------------------------------

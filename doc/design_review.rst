@@ -267,7 +267,9 @@ findings F1 to F6 follow the main table.
        single-ended tap cannot give it by construction (design failures, "Capture setup skew at
        slow and cold"). A balance sized and checked at every corner and crossing, or a capture of
        one polarity, remains.
-     - ``make crossings`` (capff setup). The mirror and loop benches have not run at the crossing.
+     - ``make crossings`` (capff setup). The mirror bench has not run at the crossing. The loop
+       cannot lock there, because the mirror, fed from the cdl's distorted output (R20), gives no
+       output edges.
    * - R22
      - ss_125C_1v71 with vdd2 at 1.89 V, 600 ps or more of channel: die 2 turns 1865 ps after the
        pulse, while W + D is 2080 ps, so its turn margin beyond W + D is -214 ps (-35 ps at typical).
@@ -457,7 +459,9 @@ findings F1 to F6 follow the main table.
      - blocks calibration on the chip
      - Not made. en during calibration must come from dir, or the driver must pass the pulse on
        its own with the pulse path as long as the line's.
-     - None yet: a calibration deck driven by the logic's own txdrv_en.
+     - None yet. A calibration driven by the logic's own txdrv_en at tt_025C_1v80 with four
+       segments sends no pulse into the channel and ends in cal_fail. The preamble has no driver to
+       the channel either.
    * - R38
      - The retiming flop that F1 and F2 call for is clocked by txdrv's input, which every calibration
        deck holds low, so it would never load, and its state after reset is undefined.

@@ -135,7 +135,9 @@ ff_n40C_1v89 with high passives (records in `runs/`), and `make bench-duty` meas
 after every stage at each of them. At slow and cold the interpolator's output is 64 to 68% high and
 clk_die2 arrives 72.5% high, and capff's setup differs by 80 ps between the two polarities. Both are
 open design failures (R20 and R21 in the design review), with the attempts made on each in the
-design failures.
+design failures. At ss_n40C_1v71 the loop cannot lock, because the mirror, fed from the cdl's
+distorted output, gives no output edges and the detector sees no feedback. The loop has not run at
+the other crossings, and the line and mirror benches have not run at any.
 
 ### CI time
 
