@@ -813,3 +813,17 @@ corner (1.7 to 2.0 GB), about 2,500 s at three corners, which the CI budget cann
 the row still compares the model with the behavioural settling run. About 110 reference cycles of
 the 136 that the deck runs are needed to show a step of two fine steps and the turn back, because
 the controller decides once in 24 reference cycles.
+
+Lock point on a code
+--------------------
+
+The settling comparison finds the lock point where the mean phases of two neighbouring codes after
+lock straddle the detector's offset. With the select keeper the typical probe moved by 0.4 ps, and
+the settling run's mean at code 84 came out at +0.19 ps against an offset of -0.047 ps, while
+code 83 was never visited, so no pair straddled it and the loop bench stopped
+(``signoff sim`` of the loop bench at tt_025C_1v80 on commit bb565ed, schematic). The phases at a
+held code move by about a picosecond from cycle to cycle with the divider's load, so a lock point
+that close to a code can leave the mean on either side. Where no pair straddles the offset, the one
+code whose own phases span it now gives the point, on the line through its neighbour's mean, as long
+as those phases agree within half the step to the neighbour. On the same trace this gives 83.99,
+where the run before the keeper gave 84.01.

@@ -1194,10 +1194,44 @@ proc loop::lock_point {rows from offset} {
             lappend points [expr {$code + ($offset - $low) / ($high - $low)}]
         }
     }
+    if {[llength $points] == 0} {
+        set points [lock_on_code $phases $means $offset]
+    }
     if {[llength $points] != 1} {
         error "[llength $points] pairs of neighbouring codes straddle the detector's offset after lock, not one"
     }
     return [lindex $points 0]
+}
+
+# Lock point that sits on a visited code, or nothing
+# The divider's load moves fb by about a picosecond from cycle to cycle, so
+# where the lock point lies within that of a code the mean there can land on
+# either side of the offset and no pair straddles it. Such a code's own
+# phases span the offset. It gives the point, on the line through its
+# neighbour's mean, where it is the one code that spans the offset and its
+# phases agree within half the step to that neighbour.
+proc loop::lock_on_code {phases means offset} {
+    set spanning [lmap code [dict keys $phases] {
+        set values [dict get $phases $code]
+        expr {[tcl::mathfunc::min {*}$values] <= $offset && $offset <= [tcl::mathfunc::max {*}$values] ? $code : [continue]}
+    }]
+    if {[llength $spanning] != 1} {
+        return {}
+    }
+    set code [lindex $spanning 0]
+    set values [dict get $phases $code]
+    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    set mean [dict get $means $code]
+    foreach neighbour [list [expr {$code + 1}] [expr {$code - 1}]] {
+        if {![dict exists $means $neighbour]} {
+            continue
+        }
+        set slope [expr {([dict get $means $neighbour] - $mean) / ($neighbour - $code)}]
+        if {$spread < abs($slope) / 2} {
+            return [list [expr {$code + ($offset - $mean) / $slope}]]
+        }
+    }
+    return {}
 }
 
 # Model's capture, hold and fb against ref at a held code, from its own parameters

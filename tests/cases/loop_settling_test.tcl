@@ -84,6 +84,35 @@ case "lock point fails with no crossing or two" {
     expect_error {loop::lock_point [dither {85 86 87 88} {-6e-12 10e-12 -3e-12 9e-12}] 0 0} "*2 pairs*"
 }
 
+# Rows of {time phase code} after lock, each code held for 24 reference
+# edges whose phases repeat a pattern around the code's mean
+proc patterned {codes means pattern} {
+    set rows {}
+    set time 0.0
+    foreach code $codes mean $means {
+        for {set edge 0} {$edge < 24} {incr edge} {
+            set value [expr {$edge < 4 ? $mean + 40e-12 : $mean + [lindex $pattern [expr {$edge % [llength $pattern]}]]}]
+            lappend rows [list $time $value $code]
+            set time [expr {$time + 1.25e-9}]
+        }
+    }
+    return $rows
+}
+
+case "lock point on a code whose own phases span the offset" {
+    puts "  loop: lock point within the divider's pattern of a code"
+    set pattern {-0.4e-12 0.3e-12 0.1e-12 0.5e-12}
+    set rows [patterned {84 85 84 85} {0.2e-12 17.7e-12 0.2e-12 17.7e-12} $pattern]
+    expect_near [loop::lock_point $rows 0 -0.05e-12] [expr {84 - 0.375 / 17.5}] 1e-6 "just below code 84"
+    set rows [patterned {85 84 85 84} {-0.3e-12 -17.8e-12 -0.3e-12 -17.8e-12} $pattern]
+    expect_near [loop::lock_point $rows 0 0.0] [expr {85 + 0.175 / 17.5}] 1e-6 "just above code 85, other order"
+}
+
+case "lock point on a code fails where the code's phases spread too far or none spans the offset" {
+    expect_error {loop::lock_point [patterned {84 85} {0.2e-12 4e-12} {-9e-12 9e-12}] 0 0} "*0 pairs*"
+    expect_error {loop::lock_point [patterned {84 85} {0.6e-12 17.7e-12} {-0.4e-12 0.3e-12}] 0 0} "*0 pairs*"
+}
+
 case "model figures are read and a garbled printout fails" {
     set text "step_ps = -35.94\nstep_start_code = 91\nstep_lock_ref_cycles = 264\nstep_fine_ps = 17.26\n"
     set figures [loop::model_figures $text]
