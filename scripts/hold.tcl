@@ -54,21 +54,7 @@ proc hold::held_figures {log vdd} {
             dict set levels $label $select $value
         }
     }
-    set draws [dict create]
-    foreach line {line mirror} cell {cdl mirror} {
-        set found [regexp -all -inline -nocase -line "^current_vsup1_$line\\s*=\\s*(\\S+)" $log]
-        if {[llength $found] != 2} {
-            error "the held units' supply measure of $cell is missing from the log or appears twice"
-        }
-        set current [lindex $found 1]
-        if {![number $current]} {
-            error "the held units' supply measure of $cell reads \"$current\""
-        }
-        if {$current > 0} {
-            error "the held units of $cell return current to their supply"
-        }
-        dict set draws $cell [expr {-$current * $vdd * 1e6 / 2.0}]
-    }
+    set draws [dict map {cell pair} [loop::quiet_pairs $log $vdd] {expr {$pair * 1e3 / 2.0}}]
     return [dict create levels $levels draws $draws]
 }
 

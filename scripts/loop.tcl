@@ -943,22 +943,31 @@ proc loop::quiet_figures {log vdd kept} {
         error "quiet_figures: \"$kept\" is not a count of kept units"
     }
     set figures [dict create]
+    dict for {cell pair} [quiet_pairs $log $vdd] {
+        dict set figures power_${cell}_quiet_mw [expr {$pair * ($units - $kept) / 2.0}]
+    }
+    return $figures
+}
+
+# Draw of the quiet deck's pair of each line in mW, cdl and mirror
+proc loop::quiet_pairs {log vdd} {
+    set pairs [dict create]
     foreach line {line mirror} cell {cdl mirror} {
         set found [regexp -all -inline -nocase -line "^current_vsup1_$line\\s*=\\s*(\\S+)" $log]
         if {[llength $found] != 2} {
             error "the quiet units' supply measure of $cell is missing from the log or appears twice"
         }
         set current [lindex $found 1]
-        if {![string is double -strict $current]} {
+        if {![string is double -strict $current] || [catch {expr {$current * 1.0}}]} {
             error "the quiet units' supply measure of $cell reads \"$current\""
         }
         set pair [expr {-$current * $vdd * 1e3}]
         if {$pair < 0} {
             error "the quiet units of $cell return [format %.3g [expr {-$pair}]] mW to their supply"
         }
-        dict set figures power_${cell}_quiet_mw [expr {$pair * ($units - $kept) / 2.0}]
+        dict set pairs $cell $pair
     }
-    return $figures
+    return $pairs
 }
 
 # Figures of cut lines with the quiet units added to cdl, mirror and die 1

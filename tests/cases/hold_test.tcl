@@ -71,7 +71,7 @@ case "held figures: missing, garbled, repeated or reversed reads fail" {
     expect_error {hold::held_figures [regsub -line {^select_line_sb0_30ms = .*$} $log "select_line_sb0_30ms = failed"] 1.8} "*reads*"
     expect_error {hold::held_figures "$log\n$log" 1.8} "*twice*"
     expect_error {hold::held_figures [held_log 0.0 {} -2e-4 nan] 1.8} "*reads*"
-    expect_error {hold::held_figures [held_log 0.0 {} 2e-4] 1.8} "*return current*"
+    expect_error {hold::held_figures [held_log 0.0 {} 2e-4] 1.8} "*return*"
     expect_error {hold::held_figures [held_log 3.5] 1.8} "*reads*"
 }
 
