@@ -827,3 +827,18 @@ that close to a code can leave the mean on either side. Where no pair straddles 
 code whose own phases span it now gives the point, on the line through its neighbour's mean, as long
 as those phases agree within half the step to the neighbour. On the same trace this gives 83.99,
 where the run before the keeper gave 84.01.
+
+Model's phase step from one seed
+--------------------------------
+
+The clean-clone CI run of commit a785c73 failed model_agreement at ff_n40C_1v89 with 21.6%. The
+keeper had moved the line's coarse steps by about 0.5 ps and its insertion by 1.3 ps, so the
+settling run's lock point came to sit on code 137 (136.997) where it had sat near 137.1, and the
+initial error was -3.00 codes. The settling run still took 296 reference cycles. The model took 360,
+but it draws the detector's noise from a seed, and with the lock point on a code each decision there
+is left to that draw: seeds 1 to 8 gave 264 to 408 cycles at each of the three corners' errors
+(``model step`` on that run's parameters). One draw is no prediction of a count that spread, so the
+bench now runs the model's step with seeds 1 to 8 and compares the settling run with their mean. On
+that CI run's settling traces and parameters the comparison gives 11.5, 2.9 and 6.4% at typical,
+slow and fast, where seed 1 alone gave 16.7, 2.9 and 21.6%. The bench prints the smallest and
+largest count beside the mean.

@@ -572,7 +572,7 @@ findings F1 to F6 follow the main table.
      - Not made in CI. The transistor settling run under R30 counts along the walk, so its count
        moves by 24 reference cycles a code of lock point, and the loop bench runs it where ``make
        loop-settle`` asks, outside CI for its cost. The behavioural comparison's count also moves
-       with the dither's pattern (R66).
+       with the dither's pattern (R66), and the model's count is the mean over eight fixed seeds.
      - ``runs/loop_settle_decks.txt``, ``runs/loop_settle_<corner>.txt``.
    * - R51
      - Mismatch sample 8 at typical: the short capture ended 0.78 ns after its estimated return, and

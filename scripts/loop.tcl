@@ -65,6 +65,8 @@ namespace eval loop {
     # units that a cut line keeps past the furthest turn
     variable unit_mb 100
     variable spare_units 4
+    # Seeds of the model's phase step, whose counts are averaged
+    variable model_seeds {1 2 3 4 5 6 7 8}
     # Peak memory of the quiet units' deck, in MB
     variable quiet_mb 600
     # Quiet units' run: 30 ms from reset, then the draw over 0.3 ms, with a
@@ -1338,16 +1340,34 @@ proc loop::model_figures {text} {
 }
 
 # Model's step response at the loop's frequency, from an error in codes
-proc loop::model_step {parameters error channel} {
+proc loop::model_step {parameters error channel {seed 1}} {
     variable root
     variable period
     set ::env(PYTHONPATH) $root
     set command [list [measure::python] -B -m model step $parameters --error-codes [format %.4f $error] \
-        --frequency [format %.6g [expr {1e-6 / $period}]] --channel [format %.1f $channel]]
+        --frequency [format %.6g [expr {1e-6 / $period}]] --channel [format %.1f $channel] --seed $seed]
     if {[catch {exec {*}$command 2>@ stderr} output]} {
         error "the model failed: $output"
     }
     return [model_figures $output]
+}
+
+# Model's count to lock after the step, as the mean over its seeds
+# The model draws the detector's noise from its seed, and a lock point that
+# sits on a code leaves each decision there to that draw, so one seed can
+# give anything from 264 to 408 reference cycles. Returns the mean, the
+# smallest and the largest count.
+proc loop::model_lock_cycles {counts} {
+    if {[llength $counts] == 0} {
+        error "model_lock_cycles: no count given"
+    }
+    foreach count $counts {
+        if {![string is integer -strict $count] || $count <= 0} {
+            error "model_lock_cycles: \"$count\" is not a count of reference cycles"
+        }
+    }
+    return [list [expr {double([tcl::mathop::+ {*}$counts]) / [llength $counts]}] \
+        [tcl::mathfunc::min {*}$counts] [tcl::mathfunc::max {*}$counts]]
 }
 
 # Percentage by which the model's settling differs from the loop's
@@ -1374,11 +1394,14 @@ proc loop::compare {parameters signals level preset channel} {
     puts "settle_initial_error_codes = [format %.2f $initial]"
     puts "settle_step_lock_ref_cycles = $count"
 
-    say "running the model's phase step from [format %.2f $initial] codes at [format %.1f $channel] ps of channel"
-    set figures [model_step $parameters $initial $channel]
-    set model [dict get $figures step_lock_ref_cycles]
-    puts "model_step_ps = [format %.2f [dict get $figures step_ps]]"
-    puts "model_step_lock_ref_cycles = $model"
+    say "running the model's phase step from [format %.2f $initial] codes at [format %.1f $channel] ps of channel,\
+        seeds $loop::model_seeds"
+    set runs [lmap seed $loop::model_seeds {model_step $parameters $initial $channel $seed}]
+    lassign [model_lock_cycles [lmap figures $runs {dict get $figures step_lock_ref_cycles}]] model fastest slowest
+    puts "model_step_ps = [format %.2f [dict get [lindex $runs 0] step_ps]]"
+    puts "model_step_lock_ref_cycles = [format %.1f $model]"
+    puts "model_step_lock_ref_cycles_min = $fastest"
+    puts "model_step_lock_ref_cycles_max = $slowest"
     puts "settling_error_pct = [format %.1f [settling_error $count $model]]"
 }
 

@@ -113,6 +113,16 @@ case "lock point on a code fails where the code's phases spread too far or none 
     expect_error {loop::lock_point [patterned {84 85} {0.6e-12 17.7e-12} {-0.4e-12 0.3e-12}] 0 0} "*0 pairs*"
 }
 
+case "the model's count is the mean over its seeds, with the extremes in either order" {
+    puts "  loop: model counts over seeds"
+    expect_equal [loop::model_lock_cycles {360 288 264 408}] {330.0 264 408} "mean, smallest, largest"
+    expect_equal [loop::model_lock_cycles {408 264 288 360}] {330.0 264 408} "other order"
+    expect_equal [loop::model_lock_cycles {288}] {288.0 288 288} "one seed"
+    expect_error {loop::model_lock_cycles {}} "*no count*"
+    expect_error {loop::model_lock_cycles {288 -1}} "*not a count*"
+    expect_error {loop::model_lock_cycles {288 2x8}} "*not a count*"
+}
+
 case "model figures are read and a garbled printout fails" {
     set text "step_ps = -35.94\nstep_start_code = 91\nstep_lock_ref_cycles = 264\nstep_fine_ps = 17.26\n"
     set figures [loop::model_figures $text]

@@ -30,6 +30,10 @@ estimate from its synthesised cells.
 | `watchdog_cut.txt` | `signoff sim` of the watchdog bench before and after its cut | every figure, CPU and memory of each deck |
 | `crossings_<crossing>.txt` | `make crossings` (`scripts/crossings.tcl`) | the shortest block benches, capff's setup and a calibration at a range crossing, judged, with misses and notes |
 | `loop_make_loop.txt` | `make loop` at one corner at a time | the loop bench's figures at each corner with the channel of at least 600 ps, the power table by block included |
+| `hold_<corner>.txt`, `hold_ff_n40C_1v89_temp125.txt`, `hold_ss_125C_1v71_temp-40.txt` | `make hold-record CORNER=...`, with `HOLD_AT=temp=125` or `HOLD_AT=temp=-40` for the crossings ff_125C_1v89 and ss_n40C_1v71 | a held pair of each line's units followed for 30 ms from reset (selects at 10 us to 30 ms, a unit's draw), then the cdl at its lock code and the mirror at its hold with the held selects at that level: edges and shortest phases, CPU and memory |
+| `hold_before_keeper_<corner>.txt` | the same on commit 334065b, whose select latch has no keeper | the selects lost to leakage and the lines' output phases with them |
+| `loop_before_keeper_tt_025C_1v80.txt` | `signoff sim` of the loop bench at typical on commit 334065b | every figure, with the quiet units' draw taken at the 30 ms level of selects that have no keeper |
+| `bench_latch.txt` | `make bench-latch CORNER=...` at three corners and two crossings, and at three corners on the latch without its keeper | the time to write a 1 and a 0 from the tap's rise, and the loss of a held 1 and 0 over 30 ms |
 
 `calib_tt.txt` was recorded before the line's supply port was renamed (see the design failures), so
 its capture words are all zeros and its N is an estimate from the predly taps. Its pulse widths, dir
