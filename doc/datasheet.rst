@@ -338,16 +338,20 @@ calibration and probes run, the loop bench measures every block as the model ben
 the parameters into its run folder. After the transistor run it gives the model the settling run's
 initial error in codes (the preset less the lock point found from the detector's mean phase at the
 two dither codes) at 800 MHz and the bench's channel, and compares the reference cycles from reset
-release to lock, counted in clk8 edges by the same rule in both. In the CI run of commit 68ac58f
-(schematic) the initial errors were -3.01, -2.78 and -3.11 codes at typical, slow and fast, the
-settling run took 288, 272 and 296 reference cycles and the model 336, 264 and 288, so
-``settling_error_pct`` is 16.7, 2.9 and 2.7% (limit 20%). At typical the settling run's lock point
-(84.01) lies on a code, and a lock point there lets the dither span three codes, which the search
-needs up to 16 decisions to declare as lock, so both counts move with the dither's pattern (R50,
-R66): in the run of commit 02fa713 the settling run took 354 cycles there. Note that the settling
-run's lines are behavioural, fitted to the transistor probes, and its search core is the model's,
-so the figure compares the model with that run and not with a settle on transistors, which the next
-section gives. The block measurement adds about 300 to 400 s of CPU a corner.
+release to lock, counted in clk8 edges by the same rule in both. Where the lock point lies so close
+to a code that no two codes' means straddle the detector's offset, that code's own phases, which
+the divider's load moves by about a picosecond from cycle to cycle, place it on the line through its
+neighbour's mean. The model draws its detector's noise from a seed, and from a lock point on a code
+one draw can give anything from 264 to 408 cycles, so the model's count is the mean over seeds 1
+to 8. In the CI run of commit 522af08 (schematic) the initial errors were -2.99, -2.69 and -3.00
+codes at typical, slow and fast, the settling run took 288, 272 and 296 reference cycles and the
+model 321, 264 and 315 (264 to 408, 264 and 264 to 360 over the seeds), so ``settling_error_pct``
+is 11.5, 2.9 and 6.4% (limit 20%). At typical and fast the lock point lies on a code, and a lock
+point there lets the dither span three codes, which the search needs up to 16 decisions to declare
+as lock, so both counts move with the dither's pattern (R50, R66). Note that the settling run's
+lines are behavioural, fitted to the transistor probes, and its search core is the model's, so the
+figure compares the model with that run and not with a settle on transistors, which the next section
+gives. The block measurement adds about 300 to 400 s of CPU a corner.
 
 Before the settling comparison, the bench prints what the model predicts from its own parameters
 for the transistor runs that it has already made: the capture N and mirror hold at the bench's
@@ -460,10 +464,8 @@ cut lines' own draw plus the quiet deck's figure for their units past the cut (s
 because their repeaters sit on their own supply. The logic's figure is an estimate from its
 synthesised netlist on the kit's cell library of the corner, with the activity of a gate-level run
 in maintain at 800 MHz and no clock tree or wires. The table gives figures in mW from the loop bench
-in the clean-clone CI run of commit 83e9369 (schematic), when the transistor run kept the whole
-lines at every corner. The CI run of commit c5c0211 gave the same typical column (9.56 mW in all).
-Since then the transistor run cuts the lines at every corner and adds the quiet units, and at
-typical it gave the same column again (``runs/loop_quiet_tt_025C_1v80.txt``). The limit of 16 mW holds at typical only.
+in the clean-clone CI run of commit 522af08 (schematic), with both lines cut past their furthest
+turn and the quiet units' draw read 30 ms after reset. The limit of 16 mW holds at typical only.
 
 .. list-table::
    :header-rows: 1
@@ -473,24 +475,28 @@ typical it gave the same column again (``runs/loop_quiet_tt_025C_1v80.txt``). Th
      - ss_125C_1v71
      - ff_n40C_1v89
    * - cdl (line, weight latches, interpolator)
-     - 2.790
-     - 2.607
-     - 4.358
+     - 2.844
+     - 2.654
+     - 4.444
    * - mirror (held, capture clock gated)
-     - 2.578
-     - 2.412
-     - 2.901
+     - 2.632
+     - 2.459
+     - 2.962
+   * - of which the quiet units past the cut, cdl and mirror (uW)
+     - 0.111, 0.132
+     - 2.161, 2.593
+     - 0.025, 0.029
    * - txdrv
-     - 1.468
+     - 1.467
      - 1.454
      - 1.541
    * - obuf into 200 fF
-     - 0.704
+     - 0.705
      - 0.708
-     - 0.696
+     - 0.695
    * - pd
-     - 0.268
-     - 0.226
+     - 0.265
+     - 0.225
      - 0.287
    * - dly2r, dly2, rx2
      - 0.228, 0.194, 0.028
@@ -521,21 +527,21 @@ typical it gave the same column again (``runs/loop_quiet_tt_025C_1v80.txt``). Th
      - 0.011, 0.001
      - 0.012, 0.000
    * - logic (estimate)
-     - 0.684
-     - 0.519
-     - 0.899
+     - 0.683
+     - 0.530
+     - 0.983
    * - die 1 transistors, die 2
-     - 7.63, 1.24
-     - 7.17, 1.20
-     - 9.70, 1.28
+     - 7.74, 1.24
+     - 7.26, 1.20
+     - 9.84, 1.28
    * - the IP (the power row)
-     - 9.56
-     - 8.89
-     - 11.88
+     - 9.66
+     - 8.99
+     - 12.11
 
 Before the forward enable the two lines drew 12.3 of 15.73 mW at typical (CI run of commit b0cc803),
 because both ran their forward chains the whole 64 units and clocked every select latch on every
-cycle, the mirror too after calibration. They now draw 5.4 mW, and the IP as a whole draws less than
+cycle, the mirror too after calibration. They now draw 5.5 mW, and the IP as a whole draws less than
 the lines alone did.
 
 Registers
@@ -718,10 +724,10 @@ furthest turn (R48 in the design review): the low end with the carry at unit 3 o
 unit 30 on 34 units. The mismatch samples run the low end on 6 units. The decks of one run run side
 by side.
 
-Figures from the line bench in the clean-clone CI run of commit bf882f3 (schematic), and from the
+Figures from the line bench in the clean-clone CI run of commit 522af08 (schematic), and from the
 make targets (line-long, line-period) in the runs folder, made on the cells of commit 83e9369 before
-the cut to one unit, which the cells have not changed since. The high share is the one
-furthest from 50% over the decks' reset cases, before any step.
+the cut to one unit and before the select latch's keeper, which have not run since. The high share
+is the one furthest from 50% over the decks' reset cases, before any step.
 
 .. list-table::
    :header-rows: 1
@@ -733,24 +739,24 @@ furthest from 50% over the decks' reset cases, before any step.
      - ff_n40C_1v89
    * - shortest phase, the row (line_out, clk_die2)
      - 40% min
-     - 42.20% (44.52, 42.20)
-     - 47.19% (47.19, 47.78)
-     - 42.33% (44.94, 42.33)
+     - 42.28% (44.50, 42.28)
+     - 45.82% (45.82, 46.33)
+     - 42.29% (44.90, 42.29)
    * - high share with no step, line_out and clk_die2
      - 
-     - 54.67, 55.94%
-     - 51.96, 50.89%
-     - 54.18, 56.80%
+     - 54.63, 56.10%
+     - 51.92, 50.87%
+     - 54.20, 56.82%
    * - fine steps crossed, smallest and largest, ps
      - 
-     - 13.46, 20.91
-     - 15.68, 29.32
-     - 8.60, 17.35
+     - 13.20, 21.23
+     - 18.13, 32.22
+     - 8.59, 17.38
    * - CPU time of the two decks, peak memory
      - 
-     - 441 + 379 s, 2364 MB
-     - 394 + 351 s, 2364 MB
-     - 658 + 533 s, 2403 MB
+     - 498 + 431 s, 2542 MB
+     - 424 + 377 s, 2542 MB
+     - 757 + 605 s, 2580 MB
    * - carry at unit 61 on the whole line (``make line-long``)
      - 40% min
      - 42.07% (43.82, 42.07)
@@ -762,8 +768,8 @@ furthest from 50% over the decks' reset cases, before any step.
      - 47.76% (47.76, 48.10)
      - 42.25% (44.95, 42.25)
 
-In the same CI run the eight mismatch samples at typical gave 40.05% to 43.64% (met), always at
-clk_die2, in 130 to 172 s of CPU and 996 MB each. ``make line-sample-carries`` runs the carries at
+In the same CI run the eight mismatch samples at typical gave 40.94% to 44.36% (met), always at
+clk_die2, in 154 to 181 s of CPU and 1043 MB each. ``make line-sample-carries`` runs the carries at
 units 30 and 61 under the same eight draws, two update phases a sample, so that the eight cover every
 phase at both units. On the merged cells it gave 38.74% to 46.13%: sample 6, a carry at unit 61,
 reached 38.74% at clk_die2, under the 40% limit, which stands open (``runs/line_sample_carries_tt_025C_1v80.txt``;
@@ -794,7 +800,8 @@ of a held select from the level written at reset to 0.1 V. The row held_min_phas
 of each output's shortest phase and the period less its longest stretch without an edge to 40%,
 so an output that misses an edge or has none fails it.
 
-Figures from ``make hold-record`` at each corner (``runs/hold_<corner>.txt``, schematic):
+Figures from the hold bench in the clean-clone CI run of commit 522af08 (schematic). ``make
+hold-record`` gave the same selects and phases at each corner (``runs/hold_<corner>.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -820,9 +827,9 @@ Figures from ``make hold-record`` at each corner (``runs/hold_<corner>.txt``, sc
      - 47.24, 46.76%
      - 43.53, 43.51%
    * - CPU time of the lines deck, peak memory
-     - 159 s, 2610 MB
-     - 140 s, 2610 MB
-     - 289 s, 3530 MB
+     - 146 s, 2815 MB
+     - 120 s, 2815 MB
+     - 215 s, 3810 MB
 
 At ff_125C_1v89 (``make hold-record CORNER=ff_n40C_1v89 HOLD_AT=temp=125``) the selects hold 0 V and
 the shortest phases are 47.36 and 49.95%. At ss_n40C_1v71 (``CORNER=ss_125C_1v71 HOLD_AT=temp=-40``)

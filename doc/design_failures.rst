@@ -836,8 +836,8 @@ keeper had moved the line's coarse steps by about 0.5 ps and its insertion by 1.
 settling run's lock point came to sit on code 137 (136.997) where it had sat near 137.1, and the
 initial error was -3.00 codes. The settling run still took 296 reference cycles. The model took 360,
 but it draws the detector's noise from a seed, and with the lock point on a code each decision there
-is left to that draw: seeds 1 to 8 gave 264 to 408 cycles at each of the three corners' errors
-(``model step`` on that run's parameters). One draw is no prediction of a count that spread, so the
+is left to that draw: seeds 1 to 8 gave 264 to 408 cycles at the errors of typical and fast, and 264
+each at slow (``model step`` on that run's parameters). One draw is no prediction of a count that spread, so the
 bench now runs the model's step with seeds 1 to 8 and compares the settling run with their mean. On
 that CI run's settling traces and parameters the comparison gives 11.5, 2.9 and 6.4% at typical,
 slow and fast, where seed 1 alone gave 16.7, 2.9 and 21.6%. The bench prints the smallest and

@@ -25,8 +25,8 @@ the two agree. Die 2 then sees die 1's edge.
 The loop is built on transistors and locks at every corner. Every figure below is from schematics
 (no block is drawn yet) and comes from `signoff run signoff/nagskew.toml` in a clean-clone CI run,
 at 800 MHz with at least 600 ps of channel: four segments at typical and slow, six at fast, unless a
-row says otherwise. The loop's table is from the run of commit 68ac58f, and the tables after it from
-the run of commit edd48f8 unless they say otherwise. The loop bench works in the specification's
+row says otherwise. The loop's table and the line and hold rows below are from the run of commit
+522af08, and the other rows from the run of commit edd48f8 unless they say otherwise. The loop bench works in the specification's
 two-run form, because a settle on transistors to lock would take hours (see
 [design failures](doc/design_failures.rst)). A settle of 136 reference cycles on a lean transistor
 deck, against the model, runs outside CI for its cost (`make loop-settle`, see the datasheet):
@@ -52,20 +52,20 @@ deck, against the model, runs outside CI for its cost (`make loop-settle`, see t
 
 | Figure | Unit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| channel segments, and the channel's delay | count, ps | 4, 647.7 | 4, 857.4 | 6, 693.5 | transistor calibration |
+| channel segments, and the channel's delay | count, ps | 4, 647.7 | 4, 857.3 | 6, 693.5 | transistor calibration |
 | capture leading edge N, mirror hold code | taps, quarter taps | 29, 59 | 29, 59 | 35, 71 | transistor calibration |
-| probe codes (fb against ref, ps) | code | 86 (35.5) | 86 (126.6), 81 (5.1) | 135 (-27.7) | transistor probes |
+| probe codes (fb against ref, ps) | code | 86 (35.9) | 86 (128.9), 80 (-16.1) | 135 (-27.5) | transistor probes |
 | lock from 3 fine steps off | reference cycles | 282 | 266 | 290 | settling run |
 | settled dither | codes | 84, 85 | 80, 81 | 137, 138 | settling run |
 | locked (both runs) | 1 = yes | 1 | 1 | 1 | both runs |
-| fb against ref | ps | 18.8 | 2.6 | 12.6 | transistor run |
-| static phase error | ps | 24.4 | 63.7 | 52.5 | transistor run |
-| power: die 1, die 2, logic, the IP | mW | 7.63, 1.24, 0.683, 9.55 | 7.17, 1.20, 0.530, 8.90 | 9.70, 1.28, 0.983, 11.96 | transistor run, quiet units and logic estimate |
+| fb against ref | ps | 19.4 | 4.4 | 12.8 | transistor run |
+| static phase error | ps | 24.7 | 62.6 | 53.0 | transistor run |
+| power: die 1, die 2, logic, the IP | mW | 7.74, 1.24, 0.683, 9.66 | 7.26, 1.20, 0.530, 8.99 | 9.84, 1.28, 0.983, 12.11 | transistor run, quiet units and logic estimate |
 | smallest sampling margin of early at clk8 | % of the period | 33.5 | 31.0 | 36.1 | transistor run |
-| model against the settling run | % | 16.7 | 2.9 | 2.7 | settling run and model |
-| CPU time of the whole bench | s | 1361 | 1545 | 1594 | every deck of the bench, netlist setup included, with the block decks that this bench ran for both it and the model |
-| peak memory of the transistor run | MB | 3527 (16 units) | 3527 (16 units) | 4485 (24 units) | transistor run |
-| whole bench, wall clock, memory queue included | s | 1294 | 1400 | 1654 | loop bench |
+| model against the settling run | % | 11.5 | 2.9 | 6.4 | settling run and model (mean of eight seeds) |
+| CPU time of the whole bench | s | 1031 | 1154 | 1639 | every deck of the bench, netlist setup included; in this run the model bench ran the block decks that both need |
+| peak memory of the transistor run | MB | 3756 (16 units) | 3756 (16 units) | 4789 (24 units) | transistor run |
+| whole bench, wall clock, memory queue included | s | 1116 | 1433 | 1475 | loop bench |
 
 The limits are 150 ps for the static phase error at every corner and 16 mW for power at typical.
 Power at the other corners is printed but not judged. The logic's power is an estimate from its
@@ -82,7 +82,7 @@ The plot is drawn by `scripts/plot_lock.py` (`make plots`) from the settling run
 
 ### Block benches, the model and the logic
 
-From the same CI run, unless the bench column says otherwise. The model's figures come from
+From the CI runs named above, unless the bench column says otherwise. The model's figures come from
 parameters that the same run measured.
 
 | Figure | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench |
@@ -95,9 +95,11 @@ parameters that the same run measured.
 | line jitter at the detector, a model parameter (estimate) |  | 0.932 ps | 1.302 ps | 1.114 ps | model (jitter bench's decks) |
 | period capture on transistors: cal_fail from the logic's decode | 0 max | 0 | 0 | 0 | period (`make mirror-period-bench`) |
 | the same: period in quarter taps, and the preset against the loop's lock code |  | 72, 87 / 84 | 54, 87 / 81 | 94, 141 / 137 | period (`make mirror-period-bench`) |
-| shortest phase through code steps, worst of line_out and clk_die2 | 40% min | 42.20% (44.52, 42.20) | 47.19% (47.19, 47.78) | 42.33% (44.94, 42.33) | line |
-| the same, eight mismatch samples | 40% min | 40.05% to 43.64% |  |  | line |
-| clk_die2 high with no step | 47 to 53% aim | 55.94% | 50.89% | 56.80% | line |
+| shortest phase through code steps, worst of line_out and clk_die2 | 40% min | 42.28% (44.50, 42.28) | 45.82% (45.82, 46.33) | 42.29% (44.90, 42.29) | line |
+| the same, eight mismatch samples | 40% min | 40.94% to 44.36% |  |  | line |
+| clk_die2 high with no step | 47 to 53% aim | 56.03% | 50.84% | 56.82% | line |
+| held selects 30 ms after reset, largest distance from the written 0 | 0.1 V max | 0.0000 V | 0.0000 V | 0.0000 V | hold |
+| shortest phase of the cdl and the mirror at their lock codes, held selects at that level | 40% min | 43.52% | 46.76% | 43.51% | hold |
 | shortest phase, carry at unit 61 on the whole line | 40% min | 42.07% | 48.01% | 42.21% | `make line-long` |
 | shortest phase, carries at units 30 and 61 in eight mismatch samples | 40% min | 38.74% to 46.13% (missed) |  |  | `make line-sample-carries` |
 | shortest phase through the period move | 40% min | 42.33% | 47.76% | 42.25% | `make line-period` |
@@ -142,9 +144,14 @@ the other crossings, and the line and mirror benches have not run at any.
 ### CI time
 
 The whole CI must fit 15,000 CPU seconds and 45 minutes on 8 cores. The latest clean-clone run, of
-commit 68ac58f with nothing else on the machine, took 33.7 minutes and 12,527 CPU seconds in all,
-and ended in `SIGNOFF OPEN` with every row met that is not on the open list (``runs/ci_68ac58f.txt``).
-Sign-off's spec part took 1,655 s and its faults 270 s, all three caught. Against the run of commit
+commit 522af08 with nothing else on the machine, took 38.9 minutes and 14,048 CPU seconds in all,
+and ended in `SIGNOFF OPEN` with every row met that is not on the open list (``runs/ci_522af08.txt``).
+Sign-off's spec part took 1,802 s and its faults 393 s, all three caught. Against the run of commit
+68ac58f (33.7 minutes, 12,527 CPU seconds, ``runs/ci_68ac58f.txt``), the hold bench adds about 490 s,
+the select latch's keeper adds three transistors to each of the lines' 136 latches, and the loop
+bench runs the model's phase step with eight seeds. That leaves about 950 s of the CPU budget, which
+a machine 7% slower than this one would use up. Sign-off's spec part took 1,655 s and its faults
+270 s in the run of commit 68ac58f. Against the run of commit
 02fa713 (35.4 minutes, 13,131 CPU seconds, ``runs/ci_02fa713.txt``), the loop's transistor run cuts
 its lines at typical too and adds the quiet units' draw from a small deck (R67), the model bench's
 channel deck times the capture (R31), and the settling run is longer but takes xtrtol 7 (R66).
@@ -200,6 +207,7 @@ unchanged with every subcircuit that it reaches, is copied from `build/reuse` in
 | `make line` | the transistor cdl through code steps, carries, overrides and resets (nominal run) |
 | `make line-period`, `make line-long`, `make line-preset` | the move by one period, the carry at unit 61 on the whole line, and the release of the channel after a preset, on the transistor line judged at line_out and clk_die2, recorded in `runs/` |
 | `make line-sample-carries` | the carries at units 30 and 61 in eight mismatch samples at typical, recorded in `runs/` |
+| `make hold`, `make hold-record [HOLD_AT=temp=125]` | a held pair of units followed for 30 ms from reset, then the cdl at its lock code and the mirror at its hold with the held selects at that level; `HOLD_AT` moves the corner's temperature or supply to reach a crossing; the record goes to `runs/` |
 | `make watchdog` | loss of reference on transistors with the watchdog logic co-simulated |
 | `make watchdog-sweep` | the same over 600 to 800 MHz in 10 MHz steps, recorded in `runs/` |
 | `make jitter` | added random jitter, an estimate from .noise and edge slopes |
@@ -209,7 +217,7 @@ unchanged with every subcircuit that it reaches, is copied from `build/reuse` in
 | `make logic-power` | power of the logic from its synthesised netlist with the activity of a gate-level run in maintain (OpenSTA estimate), recorded in `runs/` |
 | `make logic-bench-corners` | the logic bench with each corner's parameter file, recorded in `runs/` |
 | `make crossings [CROSSING=...]` | the shortest block benches at the range crossings, recorded in `runs/` |
-| `make bench-<deck>`, `make bench-record` | the block decks in `bench/` (div8, interp_steps, line_steps, pd, refbuf, wdring) |
+| `make bench-<deck>`, `make bench-record` | the block decks in `bench/` (div8, interp_steps, latch, line_steps, pd, refbuf, wdring) |
 | `make bench-duty`, `make bench-early`, `make bench-early-record` | the high share after every stage from refbuf to clk_die2, and the margins with which clk8 samples the detector, at a corner or crossing |
 | `make calib` | the transistor calibration with 1 and 4 segments, recorded in `runs/` |
 | `make signoff` | `signoff run signoff/nagskew.toml`, every bench at every corner |

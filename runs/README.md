@@ -72,3 +72,4 @@ capture at every corner.
 | `ci_064bcc1.txt` | `bash .ci/run` in a clean clone of commit 064bcc1 with shared/ beside it, nothing else on the machine | sign-off's verdict, every bench run's CPU and peak memory, the runs' start and end, the whole run's CPU and wall time |
 | `ci_02fa713.txt` | `bash .ci/run` in a clean clone of commit 02fa713 with shared/ beside it, nothing else on the machine | sign-off's verdict, the loop's figures at every corner, every bench run's CPU and peak memory, the whole run's CPU and wall time |
 | `ci_68ac58f.txt` | `bash .ci/run` in a clean clone of commit 68ac58f with shared/ beside it, nothing else on the machine | sign-off's verdict, the loop's and the line's figures at every corner, every bench run's CPU and peak memory, the whole run's CPU and wall time |
+| `ci_522af08.txt` | `bash .ci/run` in a clean clone of commit 522af08 with shared/ beside it, nothing else on the machine | sign-off's verdict, the loop's, hold and line figures at every corner, every bench run's CPU and peak memory, the whole run's CPU and wall time |
