@@ -6,8 +6,6 @@ if {[info commands ::loop::main] eq ""} {
 }
 
 namespace eval hold {
-    variable period 1.25e-9
-    variable steps 100
     # cdl code and mirror hold of each process: the lower code of the settled
     # dither and the hold code of the loop bench in the clean-clone CI run of
     # commit 68ac58f
@@ -31,11 +29,6 @@ proc hold::say {text} {
     flush stderr
 }
 
-# True for a finite number, as ngspice prints one
-proc hold::number {text} {
-    return [expr {[string is double -strict $text] && ![catch {expr {$text * 1.0}}]}]
-}
-
 # Select levels and unit draws of the quiet deck's log
 # Returns a dict with levels (label to a dict of select to volts) and the
 # draw of one unit of each line in uW.
@@ -48,7 +41,7 @@ proc hold::held_figures {log vdd} {
                 error "the select read select_${select}_$label is missing from the log or appears twice"
             }
             set value [lindex $found 1]
-            if {![number $value] || $value < -0.2 || $value > $vdd + 0.2} {
+            if {![loop::finite $value] || $value < -0.2 || $value > $vdd + 0.2} {
                 error "the select read select_${select}_$label reads \"$value\""
             }
             dict set levels $label $select $value
@@ -154,9 +147,9 @@ proc hold::held_selects {instance held kept} {
 # the floating selects (0.55 V at ss_125C_1v71). Every running latch takes its
 # code on its first tap edge, inside the lead-in.
 proc hold::lines_deck {path code hold kept conditions selects} {
-    variable period
-    variable steps
     variable cycles
+    set period $loop::period
+    set steps $loop::steps
     set stop [expr {($cycles + 0.5) * $period}]
     set step [expr {$period / $steps}]
     set last [expr {$stop - $step}]
@@ -197,7 +190,7 @@ proc hold::largest_move {log selects} {
         set values {}
         foreach kind {start end} {
             set found [regexp -all -inline -nocase -line "^${kind}_$name\\s*=\\s*(\\S+)" $log]
-            if {[llength $found] != 2 || ![number [lindex $found 1]]} {
+            if {[llength $found] != 2 || ![loop::finite [lindex $found 1]]} {
                 error "the held select read ${kind}_$name is missing, garbled or repeated"
             }
             lappend values [lindex $found 1]
@@ -233,7 +226,7 @@ proc hold::output_figures {signal reference level period from} {
 
 proc hold::main {} {
     variable codes
-    variable period
+    set period $loop::period
     variable lead_cycles
     variable move_limit
     variable lines_mb

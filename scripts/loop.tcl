@@ -915,7 +915,7 @@ proc loop::quiet_deck {path} {
     }
     lappend lines \
         ".tran 1n $stop 0 $quiet_step uic" \
-        ".control" "run" "rusage all" \
+        ".control" "save vsup1_line#branch vsup1_mirror#branch [quiet_selects]" "run" "rusage all" \
         "meas tran current_vsup1_line avg i(vsup1_line) from=$quiet_hold to=$stop" \
         "meas tran current_vsup1_mirror avg i(vsup1_mirror) from=$quiet_hold to=$stop"
     foreach {label time} $quiet_reads {
@@ -951,6 +951,11 @@ proc loop::quiet_figures {log vdd kept} {
     return $figures
 }
 
+# True for a finite number, as ngspice prints one
+proc loop::finite {text} {
+    return [expr {[string is double -strict $text] && ![catch {expr {$text * 1.0}}]}]
+}
+
 # Draw of the quiet deck's pair of each line in mW, cdl and mirror
 proc loop::quiet_pairs {log vdd} {
     set pairs [dict create]
@@ -960,7 +965,7 @@ proc loop::quiet_pairs {log vdd} {
             error "the quiet units' supply measure of $cell is missing from the log or appears twice"
         }
         set current [lindex $found 1]
-        if {![string is double -strict $current] || [catch {expr {$current * 1.0}}]} {
+        if {![finite $current]} {
             error "the quiet units' supply measure of $cell reads \"$current\""
         }
         set pair [expr {-$current * $vdd * 1e3}]
