@@ -144,13 +144,15 @@ the other crossings, and the line and mirror benches have not run at any.
 ### CI time
 
 The whole CI must fit 15,000 CPU seconds and 45 minutes on 8 cores. The latest clean-clone run, of
-commit 522af08 with nothing else on the machine, took 38.9 minutes and 14,048 CPU seconds in all,
-and ended in `SIGNOFF OPEN` with every row met that is not on the open list (``runs/ci_522af08.txt``).
-Sign-off's spec part took 1,802 s and its faults 393 s, all three caught. Against the run of commit
-68ac58f (33.7 minutes, 12,527 CPU seconds, ``runs/ci_68ac58f.txt``), the hold bench adds about 490 s,
-the select latch's keeper adds three transistors to each of the lines' 136 latches, and the loop
-bench runs the model's phase step with eight seeds. That leaves about 950 s of the CPU budget, which
-a machine 7% slower than this one would use up. Sign-off's spec part took 1,655 s and its faults
+commit 0cd0f00 with nothing else on the machine, took 37.1 minutes and 13,561 CPU seconds in all,
+and ended in `SIGNOFF OPEN` with every row met that is not on the open list (``runs/ci_0cd0f00.txt``),
+every figure of the tables above as in the run of commit 522af08 (38.9 minutes, 14,048 CPU seconds,
+``runs/ci_522af08.txt``). Sign-off's spec part took 1,768 s and its faults 332 s, all three caught.
+Against the run of commit 68ac58f (33.7 minutes, 12,527 CPU seconds, ``runs/ci_68ac58f.txt``), the
+hold bench adds about 490 s, the select latch's keeper adds three transistors to each of the lines'
+136 latches, and the loop bench runs the model's phase step with eight seeds. The two runs of this
+code differ by about 500 CPU seconds, so the budget keeps about 950 to 1,450 s, which a machine 7 to
+11% slower than this one would use up. Sign-off's spec part took 1,655 s and its faults
 270 s in the run of commit 68ac58f. Against the run of commit
 02fa713 (35.4 minutes, 13,131 CPU seconds, ``runs/ci_02fa713.txt``), the loop's transistor run cuts
 its lines at typical too and adds the quiet units' draw from a small deck (R67), the model bench's

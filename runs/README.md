@@ -73,3 +73,4 @@ capture at every corner.
 | `ci_02fa713.txt` | `bash .ci/run` in a clean clone of commit 02fa713 with shared/ beside it, nothing else on the machine | sign-off's verdict, the loop's figures at every corner, every bench run's CPU and peak memory, the whole run's CPU and wall time |
 | `ci_68ac58f.txt` | `bash .ci/run` in a clean clone of commit 68ac58f with shared/ beside it, nothing else on the machine | sign-off's verdict, the loop's and the line's figures at every corner, every bench run's CPU and peak memory, the whole run's CPU and wall time |
 | `ci_522af08.txt` | `bash .ci/run` in a clean clone of commit 522af08 with shared/ beside it, nothing else on the machine | sign-off's verdict, the loop's, hold and line figures at every corner, every bench run's CPU and peak memory, the whole run's CPU and wall time |
+| `ci_0cd0f00.txt` | `bash .ci/run` in a clean clone of commit 0cd0f00 with shared/ beside it and an empty HOME, nothing else on the machine | sign-off's verdict, the loop's, hold and line figures at every corner, every bench run's CPU and peak memory, the whole run's CPU and wall time |
